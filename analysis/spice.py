@@ -1,0 +1,159 @@
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+CORNERS = {
+    "tt": dict(process="tt", vdd=0.70, temp=25, rfactor=1.0, cfactor=1.0, cwire=0.15e-15),
+    "ss": dict(process="ss", vdd=0.665, temp=125, rfactor=1.2, cfactor=1.2, cwire=0.15e-15),
+    "ff": dict(process="ff", vdd=0.735, temp=-40, rfactor=0.8, cfactor=0.8, cwire=0.15e-15),
+}
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FATAL = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|simulation\(s\) aborted|"
+                   r"interrupted due to error|Timestep too small|no such command|Unable to open|"
+                   r"Too (few|many) parameters|Undefined parameter|could not find|unknown subckt|"
+                   r"is not available|RHS .* invalid", re.M)
+FAILED_MEASURE = re.compile(r"(?im)^\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!)|^(\w+)\s*=\s*failed\s*$")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def signoff_mode():
+    return bool(os.environ.get("SIGNOFF_HEADER") and os.environ.get("SIGNOFF_NETLIST"))
+
+
+def corner():
+    """The corner's values, from signoff's environment or a named corner for runs by hand."""
+    if signoff_mode():
+        values = {"process": os.environ["SIGNOFF_PROCESS"], "vdd": float(os.environ["SIGNOFF_VDD"]),
+                  "temp": float(os.environ["SIGNOFF_TEMP"])}
+        for name in ("rfactor", "cfactor", "cwire"):
+            values[name] = float(os.environ[f"SIGNOFF_{name.upper()}"])
+        values["name"] = os.environ.get("SIGNOFF_CORNER", "")
+        return values
+    name = os.environ.get("MDLL_CORNER", "tt")
+    return {"name": name, **CORNERS[name]}
+
+
+def work_folder(default):
+    folder = Path(os.environ.get("SIGNOFF_DIR") or default)
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def prelude(cells, folder):
+    """Lines that load models, corner parameters and cells.
+
+    Under signoff the header and netlist it wrote are included as they are. By hand the
+    models of MDLL_CORNER are loaded and the named files under spice/ stand in for the netlist.
+    """
+    if signoff_mode():
+        return [f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
+    values = corner()
+    lines = [f".include {PDK_ROOT}/asap7/models/ngspice/7nm_{values['process'].upper()}.pm",
+             f".temp {values['temp']}", f".param vdd={values['vdd']}"]
+    lines += [f".param {name}={values[name]}" for name in ("rfactor", "cfactor", "cwire")]
+    kit = [cell for cell in cells if cell.endswith("_ASAP7_75t_R")]
+    if kit:
+        lines.append(f'.include "{kit_cells(kit, folder)}"')
+    lines += [f'.include "{ROOT / "spice" / (cell + ".sp")}"' for cell in cells if cell not in kit]
+    return lines
+
+
+def kit_cells(names, folder):
+    """The named kit cells as ngspice reads them: devices renamed for OSDI, widths dropped."""
+    text = (PDK_ROOT / "asap7/netlist/asap7sc7p5t_28_R.sp").read_text()
+    wanted = {name.lower() for name in names}
+    keep, inside = [], None
+    for line in text.split("\n"):
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            top = words[1].split("%")[0].lower()
+            inside = top.removeprefix("pm_") in wanted
+        if inside:
+            line = re.sub(r"^M(\S+) ", r"NM\1 ", line)
+            line = re.sub(r" W=\S+", "", line).replace(" L=", " l=")
+            keep.append(line)
+        if words and words[0].lower() == ".ends":
+            inside = None
+    path = Path(folder) / "kit_cells.sp"
+    path.write_text("\n".join(keep) + "\n")
+    return path
+
+
+def spiceinit(folder):
+    path = Path(folder) / ".spiceinit"
+    if not signoff_mode() or not path.exists():
+        path.write_text("set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n"
+                        f"osdi {PDK_ROOT}/asap7/models/osdi/bsimcmg.osdi\n")
+
+
+def run(deck, folder, name):
+    """Run one deck in its folder and return {measure: value}. Any error, abort or failed measure raises."""
+    folder = Path(folder)
+    spiceinit(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(deck if deck.rstrip().endswith(".end") else deck.rstrip() + "\n.end\n")
+    environment = dict(os.environ, OPENBLAS_NUM_THREADS="1")
+    if not signoff_mode():
+        environment.pop("SPICE_USERINIT_DIR", None)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
+                          capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    fatal = [line.strip() for line in log.split("\n") if FATAL.search(line)]
+    failed = [next(filter(None, match.groups())) for match in FAILED_MEASURE.finditer(log)]
+    if done.returncode != 0 or fatal:
+        raise SimulationError(f"ngspice failed on {path}: {(fatal or ['exit code %d' % done.returncode])[0]}")
+    if failed:
+        raise SimulationError(f"measure {failed[0]} failed in {path}")
+    if "Transient analysis" not in log and "No. of Data Rows" not in log and "Initial Transient Solution" not in log:
+        raise SimulationError(f"ngspice ran no analysis in {path}")
+    return measures(log)
+
+
+def measures(log):
+    found = {}
+    for match in re.finditer(rf"(?im)^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER}|[-+]?nan|[-+]?inf)([^\n]*)$", log):
+        if re.search(r"bytes|MB", match[3]):
+            continue
+        value = float(match[2])
+        if not math.isfinite(value):
+            raise SimulationError(f"measure {match[1]} is {match[2]}, not a number")
+        found[match[1].lower()] = value
+    return found
+
+
+def read_table(path, names):
+    """Columns of an ngspice wrdata file as {name: list}. A missing, short or garbled file raises."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path} is missing")
+    rows = []
+    for number, line in enumerate(path.read_text().split("\n"), 1):
+        if not line.strip():
+            continue
+        try:
+            row = [float(word) for word in line.split()]
+        except ValueError:
+            raise SimulationError(f"{path}:{number} is not a row of numbers") from None
+        if len(row) != 2 * len(names):
+            raise SimulationError(f"{path}:{number} has {len(row)} values, not {2 * len(names)}")
+        if not all(map(math.isfinite, row)):
+            raise SimulationError(f"{path}:{number} holds a value that is not finite")
+        if rows and row[0] <= rows[-1][0]:
+            raise SimulationError(f"{path}:{number}: time does not increase")
+        rows.append(row)
+    if len(rows) < 2:
+        raise SimulationError(f"{path} holds no waveform")
+    table = {"time": [row[0] for row in rows]}
+    for index, name in enumerate(names):
+        table[name] = [row[2 * index + 1] for row in rows]
+    return table

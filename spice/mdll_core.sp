@@ -1,0 +1,22 @@
+* mdll analog core
+.subckt mdll_core ref_in b0 b1 b2 t0 t1 t2 t3 t4 t5 n0 n1 n2 inj_en cp_en pfd_reset p0 p1 hold
++ early ring_div ref_clk clk_out vdd vss
+
+* reference path
+xrefbuf ref_in ref ref_clk vdd vss ref_buffer
+
+* ring and its counter
+xring ref sel vctrl b0 b1 b2 mux_out fb tap vdd vss ring
+xcount mux_out ref fb n0 n1 n2 hold inj_en sel ref_q fb_q ring_div vdd vss select_counter
+
+* tuning loop
+xpfd ref_q fb_q pfd_reset up upb dn dnb vdd vss pfd
+xpump up upb dn dnb cp_en vctrl vdd vss charge_pump
+xtrim up dn t0 t1 t2 t3 t4 t5 vctrl vdd vss trim_dac
+xfilter vctrl p0 p1 vdd vss loop_filter
+xsampler ref fb early vdd vss sampler
+
+* output
+xdiv tap div_q div_qb vdd vss divider
+xout div_q clk_out vdd vss output_buffer
+.ends mdll_core

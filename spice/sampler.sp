@@ -1,0 +1,35 @@
+.subckt sampler ref fb early vdd vss
+
+* clock delay
+Ndly1_n clkb ref vss vss nmos_rvt l=21n nfin=2 $ light load on ref
+Ndly1_p clkb ref vdd vdd pmos_rvt l=21n nfin=2 $ equal rise and fall
+Ndly2_n clk clkb vss vss nmos_rvt l=21n nfin=4 $ drives the tail and the precharge gates
+Ndly2_p clk clkb vdd vdd pmos_rvt l=21n nfin=4 $ equal rise and fall
+
+* strongarm
+Ntail tail clk vss vss nmos_lvt l=21n nfin=8 $ starts the integration
+Nin_fb xfb fb tail vss nmos_slvt l=21n nfin=12 $ 6 mV of pair offset, under 0.2 ps on the edge
+Nin_ref xref ref tail vss nmos_slvt l=21n nfin=12 $ mirror of the fb side
+Nlat_fb outfb outref xfb vss nmos_lvt l=21n nfin=4 $ regenerates, offset divided by the pair gain
+Nlat_ref outref outfb xref vss nmos_lvt l=21n nfin=4 $ mirror of the fb side
+Nplat_fb outfb outref vdd vdd pmos_lvt l=21n nfin=4 $ restores the high side
+Nplat_ref outref outfb vdd vdd pmos_lvt l=21n nfin=4 $ mirror of the fb side
+Npre_ofb outfb clk vdd vdd pmos_lvt l=21n nfin=2 $ precharges the output in the low phase
+Npre_oref outref clk vdd vdd pmos_lvt l=21n nfin=2 $ mirror of the fb side
+Npre_xfb xfb clk vdd vdd pmos_lvt l=21n nfin=1 $ clears the pair drain, no memory of the last decision
+Npre_xref xref clk vdd vdd pmos_lvt l=21n nfin=1 $ mirror of the fb side
+
+* hold latch
+xset vss vdd outfb early_b early NAND2x1_ASAP7_75t_R
+xreset vss vdd outref early early_b NAND2x1_ASAP7_75t_R
+
+Cw_clkb clkb vss {cwire}
+Cw_clk clk vss {cwire}
+Cw_tail tail vss {cwire}
+Cw_xfb xfb vss {cwire}
+Cw_xref xref vss {cwire}
+Cw_outfb outfb vss {cwire}
+Cw_outref outref vss {cwire}
+Cw_early_b early_b vss {cwire}
+Cw_early early vss {cwire}
+.ends sampler
