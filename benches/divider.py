@@ -52,6 +52,7 @@ def deck(folder, seed, tap_ghz):
         "xout q clk_out vdd 0 output_buffer",
         "Cload clk_out 0 50f",
         "",
+        "* start from zero (uic), because the operating point of the dynamic divider nodes can fail to converge at ff",
         f".tran 0.5p {stop_ps:.0f}p 0 0.5p uic",
     ]
     for k in range(1, PERIODS + 2):

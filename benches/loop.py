@@ -18,13 +18,18 @@ CYCLES = 64
 WINDOW = 16
 MAX_STEP = 0.5e-12
 
+# supplies ramp up from zero, since the dynamic nodes of the TSPC stages give the
+# operating point no solution to find
+RAMP = 0.5e-9
+
 # first detector error aimed at, with the ring fast; the pick is only as good as the
 # local tuning curve, so aim well past the 20 ps that the run must show
 START_FAST = 45e-12
 
 BLOCKS = ["ref_buffer", "edge_mux", "delay_cell", "cap_bank", "ring_bias", "buffer_bias", "tap_buffer",
           "select_counter", "pfd", "charge_pump", "trim_dac", "loop_filter", "sampler", "divider", "output_buffer"]
-KIT = ["BUFx2_ASAP7_75t_R", "TIEHIx1_ASAP7_75t_R", "TIELOx1_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R"]
+KIT = ["DFFASRHQNx1_ASAP7_75t_R",
+       "AND2x2_ASAP7_75t_R", "INVx1_ASAP7_75t_R", "NAND2x1_ASAP7_75t_R", "NOR2x1_ASAP7_75t_R"]
 LEVELS = ["spice/ring.sp", "spice/mdll_core.sp"]
 
 
@@ -41,18 +46,17 @@ def bits(value, width):
 
 
 def tie(net, level):
-    cell = "TIEHIx1_ASAP7_75t_R" if level else "TIELOx1_ASAP7_75t_R"
-    return f"xtie_{net} 0 vbench {net} {cell}"
+    return f"rtie_{net} {net} {'vbench' if level else '0'} 1"
 
 
 def driven(net, steps):
-    """A logic output that changes at the given times, from a source through a kit buffer."""
+    """A logic output that changes at the given times, with 20 ps edges through 1 kohm."""
     points = ["0", "{vdd}" if steps[0][1] else "0"]
     for time, level in steps[1:]:
         before = "0" if level else "{vdd}"
         after = "{vdd}" if level else "0"
-        points += [f"{time - 15e-12:.6g}", before, f"{time:.6g}", after]
-    return [f"vs_{net} {net}_src 0 pwl({' '.join(points)})", f"xbuf_{net} 0 vbench {net}_src {net} BUFx2_ASAP7_75t_R"]
+        points += [f"{time - 20e-12:.6g}", before, f"{time:.6g}", after]
+    return [f"vs_{net} {net}_src 0 pwl({' '.join(points)})", f"rs_{net} {net}_src {net} 1k"]
 
 
 def core_deck(folder, band, vctrl, stop, hold_steps, pump_steps, inject=True, record=None):
@@ -60,8 +64,8 @@ def core_deck(folder, band, vctrl, stop, hold_steps, pump_steps, inject=True, re
     lines = [f"mdll closed loop, band {band}, vctrl {vctrl:.4f}"]
     lines += spice.prelude(cells(), folder) + levels()
     lines += [".option method=trap",
-              "vcore vcore 0 {vdd}",
-              "vbench vbench 0 {vdd}",
+              f"vcore vcore 0 pwl(0 0 {RAMP:.3g} {{vdd}})",
+              f"vbench vbench 0 pwl(0 0 {RAMP:.3g} {{vdd}})",
               f"vref ref_src 0 pulse(0 {{vdd}} {FIRST_EDGE:.6g} 30p 30p {TREF / 2 - 30e-12:.6g} {TREF:.6g})",
               "rref ref_src ref_in 200"]
 
@@ -80,8 +84,9 @@ def core_deck(folder, band, vctrl, stop, hold_steps, pump_steps, inject=True, re
     lines += ["xcore ref_in b0 b1 b2 t0 t1 t2 t3 t4 t5 n0 n1 n2 inj_en cp_en pfd_reset p0 p1 hold",
               "+ early ring_div ref_clk clk_out vcore 0 mdll_core",
               "cclk clk_out 0 50f",
-              "xlogic_ref 0 vbench early ref_clk logic_q0 DFFHQNx1_ASAP7_75t_R",
-              "xlogic_div 0 vbench ring_div ref_clk logic_q1 DFFHQNx1_ASAP7_75t_R",
+              "cload_early early 0 0.6f",
+              "cload_div ring_div 0 0.6f",
+              "cload_refclk ref_clk 0 0.6f",
               f".ic v(xcore.vctrl)={vctrl:.5f}",
               f".tran {MAX_STEP:.3g} {stop:.6g} 0 {MAX_STEP:.3g}"]
     if record:
@@ -108,7 +113,7 @@ def pick_start(folder, table):
     from analysis import ring
 
     target = N / (TREF - START_FAST)
-    band, vctrl = ring.pick(table, target, 0.0)
+    band, vctrl = ring.pick(table, N * FREF, START_FAST)
     low, high = vctrl - 0.02, vctrl + 0.02
     f_low, f_high = free_running(folder, band, low), free_running(folder, band, high)
     if not f_low < target < f_high:

@@ -31,6 +31,7 @@ BAND = 0
 TRIM = 32
 START_ERROR = 40e-12
 CALIBRATION_VCTRL = (0.32, 0.40)
+WINDOW_EDGE = 0.15
 
 TIMED = ("hold", "pfd_reset", "cp_en")
 SIGNALS = ["ref_q", "fb_q", "clk_out", "vctrl", "supply"]
@@ -40,11 +41,11 @@ def ratio():
     return 12 + 2 * N_CODE
 
 
-def sources(vdd, pump):
+def sources(vdd, pump, band):
     """Source value for every logic output of the core."""
     high = f"{vdd}"
     rise = f"0 0 {POWER_UP} {high}"
-    levels = {f"b{bit}": BAND >> bit & 1 for bit in range(3)}
+    levels = {f"b{bit}": band >> bit & 1 for bit in range(3)}
     levels.update({f"t{bit}": TRIM >> bit & 1 for bit in range(6)})
     levels.update({f"n{bit}": N_CODE >> bit & 1 for bit in range(3)})
     levels.update(inj_en=1, p0=0, p1=0)
@@ -104,7 +105,7 @@ def strap_resistors(path):
     path.write_text("\n".join(lines))
 
 
-def deck(real, folder, vctrl, stop, pump, every, tail):
+def deck(real, folder, vctrl, stop, pump, every, tail, band):
     vdd = corner()["vdd"]
     lines = ["* mdll_core closed loop on behavioural blocks"]
     lines += prelude(sorted(real) + kit_cells(real), folder)
@@ -122,7 +123,7 @@ def deck(real, folder, vctrl, stop, pump, every, tail):
               f"Vref ref_source 0 PULSE(0 {{vdd}} {REF_DELAY} 30p 30p {REF_PERIOD / 2 - 30e-12} {REF_PERIOD})",
               "Rref ref_source ref_in 200"]
 
-    source_lines, nets = buffers(sources(vdd, pump), every)
+    source_lines, nets = buffers(sources(vdd, pump, band), every)
     lines += ["", "* logic outputs through kit buffers"] + source_lines
 
     ports = [nets.get(port, port) for port in CORE_PORTS]
@@ -136,34 +137,46 @@ def deck(real, folder, vctrl, stop, pump, every, tail):
     return "\n".join(lines + tail + [".end"]) + "\n"
 
 
-def calibrate(real, folder, every):
+def calibrate(real, folder, every, band):
     """Lock point and gain of the injected ring, from two runs with the pump held off."""
     first = REF_DELAY + REF_PERIOD
     tail = [f".meas tran {name} when v(xcore.mux_out)='vdd/2' rise={rise} td={HOLD_RELEASE}"
             for name, rise in (("launch", 1), ("start", 3), ("finish", 13))]
-    frequencies = []
-    for vctrl in CALIBRATION_VCTRL:
-        found = run(deck(real, folder, vctrl, first + 0.85 * REF_PERIOD, False, every, tail), folder, "calibrate")
-        if not first < found["launch"] < first + 0.2e-9:
-            raise SimulationError(f"first injected edge at {found['launch']:.4g} s, not after the hold release")
-        frequencies.append(10 / (found["finish"] - found["start"]))
-    low, high = CALIBRATION_VCTRL
-    gain = math.log(frequencies[1] / frequencies[0]) / (high - low)
-    lock = low + math.log(ratio() / REF_PERIOD / frequencies[0]) / gain
+    points = CALIBRATION_VCTRL
+    for attempt in range(2):
+        frequencies = []
+        for vctrl in points:
+            found = run(deck(real, folder, vctrl, first + 0.85 * REF_PERIOD, False, every, tail, band),
+                        folder, "calibrate")
+            if not first < found["launch"] < first + 0.2e-9:
+                raise SimulationError(f"first injected edge at {found['launch']:.4g} s, not after the hold release")
+            frequencies.append(10 / (found["finish"] - found["start"]))
+        low, high = points
+        gain = math.log(frequencies[1] / frequencies[0]) / (high - low)
+        lock = low + math.log(ratio() / REF_PERIOD / frequencies[0]) / gain
+        for vctrl, frequency in zip(points, frequencies):
+            print(f"ring at vctrl {vctrl:.3f} V: {frequency / 1e9:.4f} GHz")
+
+        # a lock point outside the pair is measured again around itself
+        if low <= lock <= high:
+            break
+        points = (lock - 0.02, lock + 0.02)
+
     start = lock - math.log(1 - START_ERROR / REF_PERIOD) / gain
-    for vctrl, frequency in zip(CALIBRATION_VCTRL, frequencies):
-        print(f"ring at vctrl {vctrl:.3f} V: {frequency / 1e9:.4f} GHz")
     print(f"k_per_v = {gain:.4f}")
     print(f"vctrl_lock = {lock:.4f}")
     print(f"vctrl_start = {start:.4f}")
+    vdd = corner()["vdd"]
+    if not WINDOW_EDGE <= lock <= start <= vdd - WINDOW_EDGE:
+        raise SimulationError(f"band {band} locks at vctrl {lock:.3f} V, outside the window")
     return start
 
 
-def settle_cycle(errors, window, band):
-    """Number of cycles before every later error stays within band of the final mean."""
+def settle_cycle(errors, window, tolerance):
+    """Number of cycles before every later error stays within tolerance of the final mean."""
     final = sum(errors[-window:]) / window
     cycle = len(errors)
-    while cycle > 0 and abs(errors[cycle - 1] - final) < band:
+    while cycle > 0 and abs(errors[cycle - 1] - final) < tolerance:
         cycle -= 1
     return cycle
 
@@ -173,6 +186,7 @@ def main():
     parser.add_argument("--real", default="", help="blocks taken from spice/, comma separated")
     parser.add_argument("--cycles", type=int, default=CYCLES, help="reference cycles after the pump starts")
     parser.add_argument("--vctrl", type=float, help="start vctrl, in place of the calibration runs")
+    parser.add_argument("--band", type=int, default=BAND, choices=range(8), help="band code")
     parser.add_argument("--every-buffer", action="store_true", help="one kit buffer for every code bit")
     arguments = parser.parse_args()
     real = {name for name in arguments.real.split(",") if name}
@@ -181,7 +195,7 @@ def main():
         parser.error(f"no such block: {', '.join(sorted(unknown))}")
 
     folder = work_folder("/tmp/work/behavioural/run")
-    start_vctrl = arguments.vctrl or calibrate(real, folder, arguments.every_buffer)
+    start_vctrl = arguments.vctrl or calibrate(real, folder, arguments.every_buffer, arguments.band)
 
     data = folder / "loop.txt"
     if data.exists():
@@ -189,7 +203,7 @@ def main():
     vectors = "v(xcore.ref_q) v(xcore.fb_q) v(clk_out) v(xcore.vctrl) i(vcore)"
     stop = PUMP_START + (arguments.cycles + 0.8) * REF_PERIOD
     tail = [f".save {vectors}", ".control", "run", f"wrdata {data.name} {vectors}", ".endc"]
-    run(deck(real, folder, start_vctrl, stop, True, arguments.every_buffer, tail), folder, "loop")
+    run(deck(real, folder, start_vctrl, stop, True, arguments.every_buffer, tail, arguments.band), folder, "loop")
     table = read_table(data, SIGNALS)
     vdd = corner()["vdd"]
 
@@ -214,6 +228,8 @@ def main():
     print(f"lock_wander_ps = {lock_wander(errors, WINDOW) * 1e12:.3f}")
     print(f"lock_cycles = {settle_cycle(errors, WINDOW, 0.5e-12)}")
     print(f"vctrl_end = {table['vctrl'][-1]:.4f}")
+    clock = crossings(time[window[0]:], table["clk_out"][window[0]:], vdd / 2, "rise")
+    print(f"clk_out_ghz = {(len(clock) - 1) / (clock[-1] - clock[0]) / 1e9 if len(clock) > 1 else 0:.4f}")
     print(f"power_mw = {-vdd * charge / (time[window[-1]] - time[window[0]]) * 1e3:.3f}")
 
 

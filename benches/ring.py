@@ -10,8 +10,8 @@ BANDS = range(8)
 STEPS = 5
 SETTLE = 2e-9
 EDGES = 6
-MAX_STEP = 0.5e-12
-STOP = 5e-9
+MAX_STEP = 1e-12
+STOP = 6e-9
 
 
 def window(vdd):

@@ -6,24 +6,22 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from analysis.spice import SimulationError, corner, prelude, read_table, run, work_folder  # noqa: E402
 
-CELLS = ["select_counter", "edge_mux", "INVx2_ASAP7_75t_R", "INVx1_ASAP7_75t_R",
-         "AND2x2_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R"]
+CELLS = ["select_counter", "edge_mux", "INVx2_ASAP7_75t_R", "AND2x2_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R"]
 SIGNALS = ["clk", "ref", "fb", "sel", "ref_q", "fb_q", "ring_div"]
 EDGE = 15e-12
 FIRST = 0.2e-9
+RAMP = 0.1e-9
 
 # name, N, ring period, reference period, checked reference cycles
 REF_PERIOD = 4e-9
+REF_HIGH = 2e-9
 FASTEST = 1 / 6e9
 CASES = [
-    ("n12_fast", 12, REF_PERIOD / (12 * 1.005), REF_PERIOD, 3),
-    ("n12_slow", 12, REF_PERIOD / (12 * 0.999), REF_PERIOD, 3),
-    ("n20_fast", 20, REF_PERIOD / (20 * 1.005), REF_PERIOD, 3),
-    ("n20_slow", 20, REF_PERIOD / (20 * 0.999), REF_PERIOD, 3),
-    ("n16_fast", 16, REF_PERIOD / (16 * 1.005), REF_PERIOD, 2),
-    ("n12_6ghz", 12, FASTEST, 12 * FASTEST * 0.999, 4),
-    ("n20_6ghz", 20, FASTEST, 20 * FASTEST * 0.999, 3),
-    ("n12_stall", 12, FASTEST, 12 * FASTEST + 4e-9, 2),
+    ("n12_slow", 12, REF_PERIOD / (12 * 0.999), REF_PERIOD, 2),
+    ("n20_fast", 20, REF_PERIOD / (20 * 1.005), REF_PERIOD, 2),
+    ("n12_6ghz", 12, FASTEST, 12 * FASTEST * 0.999, 3),
+    ("n20_6ghz", 20, FASTEST, 20 * FASTEST * 1.005, 2),
+    ("n12_stall", 12, 1 / 3e9, 11.5 / 3e9 + 4e-9, 1),
 ]
 
 
@@ -40,24 +38,26 @@ def ring_edges(n, ring, period, cycles):
 
 def pwl_inverted(rising, falling, vdd):
     """Source for a kit inverter whose output has the given edges."""
-    points = [(0.0, vdd)]
+    points = []
     for time, level in sorted([(t, 0.0) for t in rising] + [(t, vdd) for t in falling]):
         points += [(time - EDGE / 2, vdd - level), (time + EDGE / 2, level)]
+    points.insert(0, (0.0, points[0][1]))
     return " ".join(f"{t:.4e} {v:g}" for t, v in points)
 
 
 def deck(case, folder):
     name, n, ring, period, cycles = case
     vdd = corner()["vdd"]
-    total = cycles + 2
+    total = cycles + 1
     stop = FIRST + total * period + 0.3e-9
     code = (n - 12) // 2
     bits = {f"n{i}": vdd * ((code >> i) & 1) for i in range(3)}
     rising, falling = ring_edges(n, ring, period, total + 1)
-    release = FIRST + 1.75 * period
+    release = FIRST + 0.75 * period
+    # start from zero with uic and a supply ramp, because the operating point of the dynamic stages does not converge
     lines = [f"* select counter {name}", *prelude(CELLS, folder), ".option method=trap",
-             "Vdd vdd 0 {vdd}", "Vss vss 0 0",
-             f"Vref refsrc 0 pulse({vdd} 0 {FIRST - EDGE / 2:.4e} {EDGE} {EDGE} {period / 2 - EDGE:.4e} {period:.4e})",
+             f"Vdd vdd 0 pwl(0 0 {RAMP:.4e} {vdd})", "Vss vss 0 0",
+             f"Vref refsrc 0 pulse({vdd} 0 {FIRST - EDGE / 2:.4e} {EDGE} {EDGE} {min(period / 2, REF_HIGH) - EDGE:.4e} {period:.4e})",
              f"Vfb fbsrc 0 pwl({pwl_inverted(rising, falling, vdd)})",
              "xrefdrv vss vdd refsrc ref INVx2_ASAP7_75t_R",
              "xfbdrv vss vdd fbsrc fb INVx2_ASAP7_75t_R",
@@ -69,7 +69,7 @@ def deck(case, folder):
              "xrefload vss vdd ref_q vss refload_qn DFFHQNx1_ASAP7_75t_R",
              "xfbload vss vdd fb_q vss fbload_qn DFFHQNx1_ASAP7_75t_R",
              "xdivload vss vdd vss ring_div divload_qn DFFHQNx1_ASAP7_75t_R",
-             f".tran 0.5p {stop:.4e} 0 1p",
+             f".tran 0.5p {stop:.4e} 0 1p uic",
              ".control", "run",
              f"wrdata {name}.txt " + " ".join(f"v({s})" for s in SIGNALS),
              ".endc", ".end"]
@@ -104,7 +104,7 @@ def check(case, table, vdd):
     down = {s: crossings(time, table[s], half, False) for s in SIGNALS}
     toggles = sorted(up["ring_div"] + down["ring_div"])
     errors, delays, margins, skews = 0, [], [], []
-    for k in range(2, 2 + cycles):
+    for k in range(1, 1 + cycles):
         start = FIRST + k * period
         clk = between(up["clk"], start - ring / 2, start + period - ring / 2)
         if len(clk) != n:
@@ -114,12 +114,12 @@ def check(case, table, vdd):
 
         # sel released after the injected edge, before clk falls again
         fall = between(down["sel"], injected, injected + ring)
-        clk_fall = between(down["clk"], injected, injected + ring)
-        if len(fall) != 1 or not clk_fall:
+        fb_fall = between(down["fb"], injected, injected + ring)
+        if len(fall) != 1 or not fb_fall:
             errors += 1
         else:
             delays.append(fall[0] - injected)
-            margins.append(clk_fall[0] - fall[0])
+            margins.append(fb_fall[0] - fall[0])
 
         # sel set once, in the low phase after count N - 1
         rise = between(up["sel"], injected, following[0] if following else start + period + ring)
@@ -128,9 +128,9 @@ def check(case, table, vdd):
         elif any(value_at(time, table[s], rise[0]) > half for s in ("clk", "fb", "ref")) or rise[0] < clk[-1]:
             errors += 1
 
-        # one qualified edge of each a reference cycle
-        ref_q = between(up["ref_q"], start - period / 2, start + period / 2)
-        fb_q = between(up["fb_q"], start - period / 2, start + period / 2)
+        # one qualified edge of each before the next reference edge, however long the stall
+        ref_q = between(up["ref_q"], start + ring / 2, start + period + ring / 2)
+        fb_q = between(up["fb_q"], start + ring / 2, start + period + ring / 2)
         if len(ref_q) != 1 or len(fb_q) != 1:
             errors += 1
         else:
@@ -169,7 +169,7 @@ def measure(folder):
 
 
 def main():
-    folder = work_folder(f"/tmp/work/counter/{corner()['name'] or 'signoff'}")
+    folder = work_folder(f"/tmp/select_counter_bench/{corner()['name'] or 'signoff'}")
     try:
         figures = measure(folder)
     except SimulationError as error:

@@ -24,11 +24,10 @@ Rl_lower tap_mid tap_bot {800*rfactor}
 Rl_bot tap_bot vss {600*rfactor}
 
 * preset switches
-* High-threshold devices keep the off leakage into vctrl near 0.1 nA at 125 C.
-Nsw_mid_n vctrl mid tap_mid vss nmos_sram l=21n nfin=4 $ about 1 kohm on, with the ladder settles 1 pF in a few ns
-Nsw_mid_p vctrl mid_b tap_mid vdd pmos_sram l=21n nfin=4 $ pmos half for the mid tap
-Nsw_top vctrl top_b tap_top vdd pmos_sram l=21n nfin=6 $ pmos alone passes the top tap
-Nsw_bot vctrl bot tap_bot vss nmos_sram l=21n nfin=6 $ nmos alone passes the bottom tap
+Nsw_mid_n vctrl mid tap_mid vss nmos_lvt l=21n nfin=8 $ low threshold, the mid tap leaves only vdd/2 of drive
+Nsw_mid_p vctrl mid_b tap_mid vdd pmos_lvt l=21n nfin=8 $ pmos half for the mid tap
+Nsw_top vctrl top_b tap_top vdd pmos_lvt l=21n nfin=8 $ pmos alone passes the top tap
+Nsw_bot vctrl bot tap_bot vss nmos_lvt l=21n nfin=8 $ nmos alone passes the bottom tap
 
 * wire loads
 Cw_p0b p0b vss {cwire}

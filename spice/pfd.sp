@@ -8,7 +8,7 @@ xflop_dn vss vdd fb_q vdd resetn vdd qn_dn DFFASRHQNx1_ASAP7_75t_R
 xboth vss vdd qn_up qn_dn both NOR2x1_ASAP7_75t_R
 Nd1p d1 both vdd vdd pmos_rvt l=21n nfin=1 $ chain length sets the reset pulse
 Nd1n d1 both vss vss nmos_rvt l=21n nfin=1 $ chain length sets the reset pulse
-Nd2p d2 d1 vdd vdd pmos_sram l=21n nfin=8 $ sram pullup is faster hot than cold, which offsets the logic spread
+Nd2p d2 d1 vdd vdd pmos_rvt l=21n nfin=1 $ chain length sets the reset pulse
 Nd2n d2 d1 vss vss nmos_rvt l=21n nfin=1 $ chain length sets the reset pulse
 Nd3p d3 d2 vdd vdd pmos_rvt l=21n nfin=1 $ chain length sets the reset pulse
 Nd3n d3 d2 vss vss nmos_rvt l=21n nfin=1 $ chain length sets the reset pulse

@@ -8,6 +8,7 @@ Ndly2_p clk clkb vdd vdd pmos_rvt l=21n nfin=4 $ equal rise and fall
 
 * strongarm
 Ntail tail clk vss vss nmos_lvt l=21n nfin=8 $ starts the integration
+Nclear tail clkb vss vss nmos_rvt l=21n nfin=1 $ holds the tail at vss in reset, since a floating tail stalls the simulator
 Nin_fb xfb fb tail vss nmos_slvt l=21n nfin=12 $ 6 mV of pair offset, under 0.2 ps on the edge
 Nin_ref xref ref tail vss nmos_slvt l=21n nfin=12 $ mirror of the fb side
 Nlat_fb outfb outref xfb vss nmos_lvt l=21n nfin=4 $ regenerates, offset divided by the pair gain
@@ -20,8 +21,14 @@ Npre_xfb xfb clk vdd vdd pmos_lvt l=21n nfin=1 $ clears the pair drain, no memor
 Npre_xref xref clk vdd vdd pmos_lvt l=21n nfin=1 $ mirror of the fb side
 
 * hold latch
-xset vss vdd outfb early_b early NAND2x1_ASAP7_75t_R
-xreset vss vdd outref early early_b NAND2x1_ASAP7_75t_R
+Nset_a early outfb vdd vdd pmos_rvt l=21n nfin=2 $ sets early when the fb side falls
+Nset_b early early_b vdd vdd pmos_rvt l=21n nfin=2 $ holds early high
+Nset_c early early_b set_mid vss nmos_rvt l=21n nfin=2 $ top of the pull-down stack
+Nset_d set_mid outfb vss vss nmos_rvt l=21n nfin=2 $ same load on outfb and outref
+Nreset_a early_b outref vdd vdd pmos_rvt l=21n nfin=2 $ clears early when the ref side falls
+Nreset_b early_b early vdd vdd pmos_rvt l=21n nfin=2 $ holds early low
+Nreset_c early_b early reset_mid vss nmos_rvt l=21n nfin=2 $ top of the pull-down stack
+Nreset_d reset_mid outref vss vss nmos_rvt l=21n nfin=2 $ mirror of the set side
 
 Cw_clkb clkb vss {cwire}
 Cw_clk clk vss {cwire}
@@ -30,6 +37,8 @@ Cw_xfb xfb vss {cwire}
 Cw_xref xref vss {cwire}
 Cw_outfb outfb vss {cwire}
 Cw_outref outref vss {cwire}
+Cw_set_mid set_mid vss {cwire}
+Cw_reset_mid reset_mid vss {cwire}
 Cw_early_b early_b vss {cwire}
 Cw_early early vss {cwire}
 .ends sampler

@@ -234,25 +234,23 @@ Npqn p py vss vss nmos_rvt l=21n nfin=2 $ clears p; rvt holds p through clk high
 Npqa p clk pqs vdd pmos_rvt l=21n nfin=2 $ raises p right after clk falls, sets sel early in the low phase
 Npqb pqs py vdd vdd pmos_rvt l=21n nfin=2 $ upper half of the p pull-up
 
-* sel release delay
-Ndl1n dl1 dec vss vss nmos_rvt l=42n nfin=1 $ long channel sets the sel delay
-Ndl1p dl1 dec vdd vdd pmos_rvt l=42n nfin=1 $ long channel sets the sel delay
-Ndl2n decl dl1 vss vss nmos_rvt l=42n nfin=1 $ long channel sets the sel delay
-Ndl2p decl dl1 vdd vdd pmos_rvt l=42n nfin=1 $ long channel sets the sel delay
-
 * sel driver
 Nsan1 selb p san vss nmos_rvt l=21n nfin=2 $ sel set path
-Nsan2 san decl vss vss nmos_rvt l=21n nfin=2 $ sel set path
+Nsan2 san dec vss vss nmos_rvt l=21n nfin=2 $ sel set path
 Nsan3 selb hold vss vss nmos_rvt l=21n nfin=2 $ hold forces sel
 Nsap1 selb hold sap vdd pmos_rvt l=21n nfin=2 $ aoi pull-up, hold in series
 Nsap2 sap p vdd vdd pmos_rvt l=21n nfin=2 $ aoi pull-up
-Nsap3 sap decl vdd vdd pmos_rvt l=21n nfin=2 $ releases sel on count 0
-Nsdn sel selb vss vss nmos_rvt l=21n nfin=4 $ drives the mux select and both qualifiers
-Nsdp sel selb vdd vdd pmos_rvt l=21n nfin=4 $ drives the mux select and both qualifiers
+Nsap3 sap dec vdd vdd pmos_rvt l=21n nfin=2 $ releases sel on count 0
+Nsdn sel selb vss vss nmos_rvt l=21n nfin=4 $ drives the mux select
+Nsdp sel selb vdd vdd pmos_rvt l=21n nfin=4 $ drives the mux select
+Nsrn sel_ref selb vss vss nmos_rvt l=21n nfin=1 $ own copy of sel for the ref qualifier
+Nsrp sel_ref selb vdd vdd pmos_rvt l=21n nfin=1 $ keeps the fb gate's kick off the ref gate
+Nsfn sel_fb selb vss vss nmos_rvt l=21n nfin=1 $ identical copy for the fb qualifier
+Nsfp sel_fb selb vdd vdd pmos_rvt l=21n nfin=1 $ keeps the ref gate's kick off the fb gate
 
-* pfd qualifiers, identical cells and pins
-xqr vss vdd sel ref ref_q AND2x2_ASAP7_75t_R
-xqf vss vdd sel fb fb_q AND2x2_ASAP7_75t_R
+* pfd qualifiers, identical cells, pins and loads
+xqr vss vdd sel_ref ref ref_q AND2x2_ASAP7_75t_R
+xqf vss vdd sel_fb fb fb_q AND2x2_ASAP7_75t_R
 
 * ring_div, toggles on counts 0 and N/2
 Nrdn ring_div q2 vss vss nmos_rvt l=21n nfin=1 $ one kit flip-flop input
@@ -377,11 +375,11 @@ Cw_py py vss {cwire}
 Cw_pys pys vss {cwire}
 Cw_p p vss {cwire}
 Cw_pqs pqs vss {cwire}
-Cw_dl1 dl1 vss {cwire}
-Cw_decl decl vss {cwire}
 Cw_selb selb vss {cwire}
 Cw_san san vss {cwire}
 Cw_sap sap vss {cwire}
+Cw_sel_ref sel_ref vss {cwire}
+Cw_sel_fb sel_fb vss {cwire}
 Cw_sel sel vss {cwire}
 Cw_ref_q ref_q vss {cwire}
 Cw_fb_q fb_q vss {cwire}

@@ -1,7 +1,7 @@
 .subckt output_buffer in out vdd vss
 Cin in vss 0.5f
 
-Blevel level vss V = 0.5*(1+tanh(100*(v(in,vss)-0.5*v(vdd,vss))))
+Blevel level vss V = 0.5*(1+tanh(15*(v(in,vss)-0.5*v(vdd,vss))))
 
 * second inverter sized for 50 ff
 Bup vdd out I = 7m*v(level,vss)*v(vdd,out)

@@ -4,14 +4,14 @@ Cfb fb_q vss 0.5f
 Crst rst vss 0.3f
 
 * clock phases
-Breflow reflow vss V = 0.5*(1-tanh(200*(v(ref_q,vss)-0.4*v(vdd,vss))))
-Brefhigh refhigh vss V = 0.5*(1+tanh(200*(v(ref_q,vss)-0.6*v(vdd,vss))))
-Bfblow fblow vss V = 0.5*(1-tanh(200*(v(fb_q,vss)-0.4*v(vdd,vss))))
-Bfbhigh fbhigh vss V = 0.5*(1+tanh(200*(v(fb_q,vss)-0.6*v(vdd,vss))))
+Breflow reflow vss V = 0.5*(1-tanh(30*(v(ref_q,vss)-0.4*v(vdd,vss))))
+Brefhigh refhigh vss V = 0.5*(1+tanh(30*(v(ref_q,vss)-0.6*v(vdd,vss))))
+Bfblow fblow vss V = 0.5*(1-tanh(30*(v(fb_q,vss)-0.4*v(vdd,vss))))
+Bfbhigh fbhigh vss V = 0.5*(1+tanh(30*(v(fb_q,vss)-0.6*v(vdd,vss))))
 
 * reset from rst or from both flops after the delay
-Bclear clear vss V = 1 - (1-0.5*(1+tanh(100*(v(rst,vss)-0.5*v(vdd,vss)))))*(1-0.5*(1+tanh(50*(v(delayed,vss)-0.5))))
-Bboth both vss V = 0.5*(1+tanh(50*(v(upstate,vss)-0.5)))*0.5*(1+tanh(50*(v(dnstate,vss)-0.5)))
+Bclear clear vss V = 1 - (1-0.5*(1+tanh(15*(v(rst,vss)-0.5*v(vdd,vss)))))*(1-0.5*(1+tanh(10*(v(delayed,vss)-0.5))))
+Bboth both vss V = 0.5*(1+tanh(10*(v(upstate,vss)-0.5)))*0.5*(1+tanh(10*(v(dnstate,vss)-0.5)))
 Rdelay both delayed 53k
 Cdelay delayed vss 1f
 
@@ -30,8 +30,8 @@ Rdnm dnm vss 1g
 Rdns dnstate vss 1g
 
 * drivers
-Bul uplevel vss V = 0.5*(1+tanh(50*(v(upstate,vss)-0.5)))
-Bdl dnlevel vss V = 0.5*(1+tanh(50*(v(dnstate,vss)-0.5)))
+Bul uplevel vss V = 0.5*(1+tanh(10*(v(upstate,vss)-0.5)))
+Bdl dnlevel vss V = 0.5*(1+tanh(10*(v(dnstate,vss)-0.5)))
 Bupup vdd up I = 0.5m*v(uplevel,vss)*v(vdd,up)
 Bupdown up vss I = 0.5m*(1-v(uplevel,vss))*v(up,vss)
 Bupbup vdd upb I = 0.5m*(1-v(uplevel,vss))*v(vdd,upb)

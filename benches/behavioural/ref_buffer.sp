@@ -1,7 +1,7 @@
 .subckt ref_buffer ref_in ref ref_clk vdd vss
 Cin ref_in vss 1f
 
-Blevel level vss V = 0.5*(1+tanh(100*(v(ref_in,vss)-0.5*v(vdd,vss))))
+Blevel level vss V = 0.5*(1+tanh(15*(v(ref_in,vss)-0.5*v(vdd,vss))))
 
 * ref drivers
 Bup vdd ref I = 1m*v(level,vss)*v(vdd,ref)

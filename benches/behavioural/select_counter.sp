@@ -9,8 +9,8 @@ Chold hold vss 0.3f
 Cinj inj_en vss 0.3f
 
 * clock phases, kept apart so that master and slave never conduct together
-Blow low vss V = 0.5*(1-tanh(200*(v(clk,vss)-0.4*v(vdd,vss))))
-Bhigh high vss V = 0.5*(1+tanh(200*(v(clk,vss)-0.6*v(vdd,vss))))
+Blow low vss V = 0.5*(1-tanh(30*(v(clk,vss)-0.4*v(vdd,vss))))
+Bhigh high vss V = 0.5*(1+tanh(30*(v(clk,vss)-0.6*v(vdd,vss))))
 Bhold held vss V = 0.5*(1+tanh(100*(v(hold,vss)-0.5*v(vdd,vss))))
 Binj inject vss V = 0.5*(1+tanh(100*(v(inj_en,vss)-0.5*v(vdd,vss))))
 Blast last vss V = 11 + 2*((v(n0,vss) > 0.5*v(vdd,vss)) + 2*(v(n1,vss) > 0.5*v(vdd,vss)) + 4*(v(n2,vss) > 0.5*v(vdd,vss)))
@@ -36,11 +36,11 @@ Rsels sels vss 1g
 * the rc sets the 40 ps from the injected edge to the fall of sel
 Rlate full late 48k
 Clate late vss 1f
-Bsel sellevel vss V = v(inject,vss)*(v(held,vss) + (1-v(held,vss))*0.5*(1+tanh(50*(v(sels,vss)-0.5)))*0.5*(1+tanh(50*(v(late,vss)-0.5))))
+Bsel sellevel vss V = v(inject,vss)*(v(held,vss) + (1-v(held,vss))*0.5*(1+tanh(10*(v(sels,vss)-0.5)))*0.5*(1+tanh(10*(v(late,vss)-0.5))))
 
 * qualified edges, one expression each so the delays match
-Brefq refqlevel vss V = 0.5*(1+tanh(100*(v(ref,vss)-0.5*v(vdd,vss))))*0.5*(1+tanh(100*(v(sel,vss)-0.5*v(vdd,vss))))
-Bfbq fbqlevel vss V = 0.5*(1+tanh(100*(v(fb,vss)-0.5*v(vdd,vss))))*0.5*(1+tanh(100*(v(sel,vss)-0.5*v(vdd,vss))))
+Brefq refqlevel vss V = 0.5*(1+tanh(15*(v(ref,vss)-0.5*v(vdd,vss))))*0.5*(1+tanh(15*(v(sel,vss)-0.5*v(vdd,vss))))
+Bfbq fbqlevel vss V = 0.5*(1+tanh(15*(v(fb,vss)-0.5*v(vdd,vss))))*0.5*(1+tanh(15*(v(sel,vss)-0.5*v(vdd,vss))))
 Bdiv divlevel vss V = v(count,vss) > 0.5*(v(last,vss)+1) - 0.5 ? 1 : 0
 
 * drivers

@@ -13,5 +13,5 @@ Bcode code vss V = (v(t0,vss) > 0.5*v(vdd,vss)) + 2*(v(t1,vss) > 0.5*v(vdd,vss))
 Rcode code vss 1meg
 
 * codes above 32 add to up while up and dn overlap
-Btrim vdd vctrl I = (v(code,vss)-32)*0.23u*0.5*(1+tanh(100*(v(up,vss)-0.5*v(vdd,vss))))*0.5*(1+tanh(100*(v(dn,vss)-0.5*v(vdd,vss))))
+Btrim vdd vctrl I = (v(code,vss)-32)*0.23u*0.5*(1+tanh(15*(v(up,vss)-0.5*v(vdd,vss))))*0.5*(1+tanh(15*(v(dn,vss)-0.5*v(vdd,vss))))
 .ends trim_dac
