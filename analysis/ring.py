@@ -58,6 +58,23 @@ def overlap_pct(table):
     return worst
 
 
+def overlap_frequency_pct(table):
+    """Smallest overlap of adjacent bands, in % of the frequency at the middle of the overlap.
+
+    A band search that confirms at the window top (count 66 of 64) and bottom (62 of 64)
+    needs one band that spans 6.25 % around the target, so this must stay above that.
+    """
+    rows = _checked(table)
+    spans = sorted((min(f for _, f in points), max(f for _, f in points)) for points in rows.values())
+    if len(spans) < 2:
+        raise ValueError("overlap needs at least two bands")
+    worst = math.inf
+    for slow, fast in zip(spans, spans[1:]):
+        middle = 0.5 * (slow[1] + fast[0])
+        worst = min(worst, 100.0 * (slow[1] - fast[0]) / middle)
+    return worst
+
+
 def k_per_volt(table, band):
     """(1/f) df/dvctrl at the band's middle control voltage, by central difference."""
     rows = _checked(table)

@@ -148,8 +148,12 @@ def read_table(path, names):
             raise SimulationError(f"{path}:{number} has {len(row)} values, not {2 * len(names)}")
         if not all(map(math.isfinite, row)):
             raise SimulationError(f"{path}:{number} holds a value that is not finite")
-        if rows and row[0] <= rows[-1][0]:
-            raise SimulationError(f"{path}:{number}: time does not increase")
+        # ngspice writes a breakpoint twice: keep the later values
+        if rows and row[0] == rows[-1][0]:
+            rows[-1] = row
+            continue
+        if rows and row[0] < rows[-1][0]:
+            raise SimulationError(f"{path}:{number}: time goes backwards")
         rows.append(row)
     if len(rows) < 2:
         raise SimulationError(f"{path} holds no waveform")

@@ -1,4 +1,5 @@
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from analysis import clock, spice
@@ -14,22 +15,23 @@ FIRST_EDGE = 1e-9
 LAUNCH = FIRST_EDGE + TREF
 RELEASE = LAUNCH - 0.375 * TREF
 PUMP_ON = LAUNCH + 0.25 * TREF
-CYCLES = 64
+CYCLES = 32
 WINDOW = 16
-MAX_STEP = 0.5e-12
+MAX_STEP = 1e-12
 
-# supplies ramp up from zero, since the dynamic nodes of the TSPC stages give the
-# operating point no solution to find
+# supplies ramp up from zero with uic, since the dynamic nodes of the TSPC stages give the
+# operating point no solution to find, and its fallback loses the .ic on vctrl
 RAMP = 0.5e-9
+OPTIONS = "abstol=1e-10 vntol=1e-5"
 
 # first detector error aimed at, with the ring fast; the pick is only as good as the
 # local tuning curve, so aim well past the 20 ps that the run must show
-START_FAST = 45e-12
+START_FAST = 35e-12
 
 BLOCKS = ["ref_buffer", "edge_mux", "delay_cell", "cap_bank", "ring_bias", "buffer_bias", "tap_buffer",
           "select_counter", "pfd", "charge_pump", "trim_dac", "loop_filter", "sampler", "divider", "output_buffer"]
-KIT = ["DFFASRHQNx1_ASAP7_75t_R",
-       "AND2x2_ASAP7_75t_R", "INVx1_ASAP7_75t_R", "NAND2x1_ASAP7_75t_R", "NOR2x1_ASAP7_75t_R"]
+KIT = ["DFFASRHQNx1_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R", "AND2x2_ASAP7_75t_R", "INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R",
+       "NAND2x1_ASAP7_75t_R", "NOR2x1_ASAP7_75t_R"]
 LEVELS = ["spice/ring.sp", "spice/mdll_core.sp"]
 
 
@@ -63,7 +65,7 @@ def core_deck(folder, band, vctrl, stop, hold_steps, pump_steps, inject=True, re
     nsel = (N - 12) // 2
     lines = [f"mdll closed loop, band {band}, vctrl {vctrl:.4f}"]
     lines += spice.prelude(cells(), folder) + levels()
-    lines += [".option method=trap",
+    lines += [f".option method=trap {OPTIONS}",
               f"vcore vcore 0 pwl(0 0 {RAMP:.3g} {{vdd}})",
               f"vbench vbench 0 pwl(0 0 {RAMP:.3g} {{vdd}})",
               f"vref ref_src 0 pulse(0 {{vdd}} {FIRST_EDGE:.6g} 30p 30p {TREF / 2 - 30e-12:.6g} {TREF:.6g})",
@@ -88,7 +90,7 @@ def core_deck(folder, band, vctrl, stop, hold_steps, pump_steps, inject=True, re
               "cload_div ring_div 0 0.6f",
               "cload_refclk ref_clk 0 0.6f",
               f".ic v(xcore.vctrl)={vctrl:.5f}",
-              f".tran {MAX_STEP:.3g} {stop:.6g} 0 {MAX_STEP:.3g}"]
+              f".tran {MAX_STEP:.3g} {stop:.6g} 0 {MAX_STEP:.3g} uic"]
     if record:
         lines += [".control", "run",
                   f"wrdata {record} v(xcore.ref_q) v(xcore.fb_q) v(clk_out) v(xcore.vctrl) i(vcore) v(xcore.fb)",
@@ -97,14 +99,14 @@ def core_deck(folder, band, vctrl, stop, hold_steps, pump_steps, inject=True, re
 
 
 def free_running(folder, band, vctrl):
-    """Ring frequency in the product's loading, free running: injection off, counter counting."""
+    """Ring frequency in the product's loading, free running over one reference period."""
     name = f"free_b{band}_{round(vctrl * 1e4)}"
-    stop = 3e-9
+    stop = FIRST_EDGE + TREF + 0.3e-9
     deck = core_deck(folder, band, vctrl, stop, [(0, 0)], [(0, 0)], inject=False, record=f"{name}.txt")
     spice.run(deck, folder, name)
     table = spice.read_table(Path(folder) / f"{name}.txt", ["ref_q", "fb_q", "clk_out", "vctrl", "icore", "fb"])
     half = spice.corner()["vdd"] / 2
-    edges = [time for time in clock.crossings(table["time"], table["fb"], half, "rise") if time > 1.5e-9]
+    edges = [time for time in clock.crossings(table["time"], table["fb"], half, "rise") if FIRST_EDGE <= time <= FIRST_EDGE + TREF]
     return clock.frequency(edges)
 
 
@@ -156,24 +158,41 @@ def deck_l(folder, band, vctrl, cycles=CYCLES):
     return figures(Path(folder) / "deck_l.txt", spice.corner()["vdd"])
 
 
+def block_figures(folder):
+    """Figures of the blocks at this corner that the loop leans on, each from its own bench."""
+    from benches import pump_bench, sampler_bench, select_counter_bench
+
+    found = {}
+    found.update(select_counter_bench.measure(spice.work_folder(folder / "counter")))
+    found.update(pump_bench.measure(spice.work_folder(folder / "pump")))
+    found.update(sampler_bench.measure(spice.work_folder(folder / "sampler")))
+    return found
+
+
 def main():
     from benches import ring as ring_bench
 
     folder = spice.work_folder(spice.ROOT / "build" / "loop")
-    try:
-        table = ring_bench.measure(folder / "ring")
-        band, vctrl, f_low, f_high = pick_start(folder, table)
-        print(f"band = {band}")
-        print(f"vctrl_start_v = {vctrl:.5f}")
-        result = deck_l(folder, band, vctrl)
-    except (spice.SimulationError, ValueError) as error:
-        print(f"loop bench failed: {error}", file=sys.stderr)
-        return 1
+    with ThreadPoolExecutor(max_workers=1) as background:
+        blocks = background.submit(block_figures, folder)
+        try:
+            table = ring_bench.measure(spice.work_folder(folder / "ring"))
+            band, vctrl, f_low, f_high = pick_start(folder, table)
+            result = deck_l(folder, band, vctrl)
+            figures = blocks.result()
+        except (spice.SimulationError, ValueError) as error:
+            print(f"loop bench failed: {error}", file=sys.stderr)
+            return 1
+
+    print(f"band = {band}")
+    print(f"vctrl_start_v = {vctrl:.5f}")
     for index, error in enumerate(result["errors"]):
         print(f"cycle {index + 1:3d}  detector error {error * 1e12:8.3f} ps")
     for name in ("lock_wander_ps", "start_error_ps", "dj_pp_ps", "spur_dbc", "power_mw"):
         print(f"{name} = {result[name]:.6g}")
     print(f"vctrl_end_v = {result['vctrl_end']:.5f}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
     return 0
 
 

@@ -103,7 +103,8 @@ def main():
     try:
         table = measure(folder)
         figures = {"f_low_ghz": ring.f_low(table) / 1e9, "f_high_ghz": ring.f_high(table) / 1e9,
-                   "overlap_min_pct": ring.overlap_pct(table)}
+                   "overlap_min_pct": ring.overlap_pct(table),
+                   "overlap_freq_min_pct": ring.overlap_frequency_pct(table)}
         for band in BANDS:
             figures[f"k_band{band}_per_v"] = ring.k_per_volt(table, band)
     except (spice.SimulationError, ValueError) as error:

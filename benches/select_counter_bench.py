@@ -6,7 +6,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from analysis.spice import SimulationError, corner, prelude, read_table, run, work_folder  # noqa: E402
 
-CELLS = ["select_counter", "edge_mux", "INVx2_ASAP7_75t_R", "AND2x2_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R"]
+CELLS = ["select_counter", "edge_mux", "INVx2_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R"]
 SIGNALS = ["clk", "ref", "fb", "sel", "ref_q", "fb_q", "ring_div"]
 EDGE = 15e-12
 FIRST = 0.2e-9

@@ -2,44 +2,44 @@
 
 Cf vctrl vss {1p*cfactor}
 
-* preset decode
+* control inverters
 Np0b_p p0b p0 vdd vdd pmos_rvt l=21n nfin=1 $ static control inverter
 Np0b_n p0b p0 vss vss nmos_rvt l=21n nfin=1 $ static control inverter
 Np1b_p p1b p1 vdd vdd pmos_rvt l=21n nfin=1 $ static control inverter
 Np1b_n p1b p1 vss vss nmos_rvt l=21n nfin=1 $ static control inverter
-xmid_b vss vdd p0 p1b mid_b NAND2x1_ASAP7_75t_R
-xtop_b vss vdd p0b p1 top_b NAND2x1_ASAP7_75t_R
-xbot_b vss vdd p0 p1 bot_b NAND2x1_ASAP7_75t_R
-Nmid_p mid mid_b vdd vdd pmos_rvt l=21n nfin=1 $ static control inverter
-Nmid_n mid mid_b vss vss nmos_rvt l=21n nfin=1 $ static control inverter
-Ntop_p top top_b vdd vdd pmos_rvt l=21n nfin=1 $ static control inverter
-Ntop_n top top_b vss vss nmos_rvt l=21n nfin=1 $ static control inverter
-Nbot_p bot bot_b vdd vdd pmos_rvt l=21n nfin=1 $ static control inverter
-Nbot_n bot bot_b vss vss nmos_rvt l=21n nfin=1 $ static control inverter
 
 * reference ladder
-Rl_top vdd tap_top {600*rfactor}
-Rl_upper tap_top tap_mid {800*rfactor}
-Rl_lower tap_mid tap_bot {800*rfactor}
-Rl_bot tap_bot vss {600*rfactor}
+* Both ends are cut while no preset is selected, so the ladder draws no current and the taps float.
+* The leakage of the sram enables into the taps then reaches vctrl (about 20 nA at ss).
+Nlt_0 lad_top p0b vdd vdd pmos_sram l=21n nfin=64 $ ladder enable for 01 and 11, sram for low leakage into the floating taps
+Nlt_1 lad_top p1b vdd vdd pmos_sram l=21n nfin=64 $ ladder enable for 10 and 11
+Rl_top lad_top tap_top {185*rfactor}
+Rl_upper tap_top tap_mid {400*rfactor}
+Rl_lower tap_mid tap_bot {400*rfactor}
+Rl_bot tap_bot lad_bot {215*rfactor}
+Nlb_0 lad_bot p0 vss vss nmos_sram l=21n nfin=48 $ ladder enable for 01 and 11, sram for low leakage into the floating taps
+Nlb_1 lad_bot p1 vss vss nmos_sram l=21n nfin=48 $ ladder enable for 10 and 11
 
 * preset switches
-Nsw_mid_n vctrl mid tap_mid vss nmos_lvt l=21n nfin=8 $ low threshold, the mid tap leaves only vdd/2 of drive
-Nsw_mid_p vctrl mid_b tap_mid vdd pmos_lvt l=21n nfin=8 $ pmos half for the mid tap
-Nsw_top vctrl top_b tap_top vdd pmos_lvt l=21n nfin=8 $ pmos alone passes the top tap
-Nsw_bot vctrl bot tap_bot vss nmos_lvt l=21n nfin=8 $ nmos alone passes the bottom tap
+* Series pairs decode p1 p0 in place of gates. Each device is wide enough that the pair and the
+* ladder settle Cf within 2 % in 5 ns at ss.
+Nmid_a mid_m p0 tap_mid vss nmos_rvt l=21n nfin=96 $ mid tap for 01, rvt trades drive for leakage at 125 C
+Nmid_b vctrl p1b mid_m vss nmos_rvt l=21n nfin=96 $ mid tap for 01
+Ntop_a top_m p0 tap_top vdd pmos_rvt l=21n nfin=128 $ top tap for 10
+Ntop_b vctrl p1b top_m vdd pmos_rvt l=21n nfin=128 $ top tap for 10
+Nbot_a bot_m p0 tap_bot vss nmos_rvt l=21n nfin=64 $ bottom tap for 11
+Nbot_b vctrl p1 bot_m vss nmos_rvt l=21n nfin=64 $ bottom tap for 11
 
 * wire loads
 Cw_p0b p0b vss {cwire}
 Cw_p1b p1b vss {cwire}
-Cw_mid_b mid_b vss {cwire}
-Cw_top_b top_b vss {cwire}
-Cw_bot_b bot_b vss {cwire}
-Cw_mid mid vss {cwire}
-Cw_top top vss {cwire}
-Cw_bot bot vss {cwire}
+Cw_lad_top lad_top vss {cwire}
+Cw_lad_bot lad_bot vss {cwire}
 Cw_tap_top tap_top vss {cwire}
 Cw_tap_mid tap_mid vss {cwire}
 Cw_tap_bot tap_bot vss {cwire}
+Cw_mid_m mid_m vss {cwire}
+Cw_top_m top_m vss {cwire}
+Cw_bot_m bot_m vss {cwire}
 Cw_vctrl vctrl vss {cwire}
 .ends loop_filter

@@ -1,16 +1,30 @@
 .subckt sampler ref fb early vdd vss
 
+* input buffers
+* the pair's gate capacitance changes with the latch state, so fb and ref see it only
+* through equal buffers, which keeps the ring period free of the reference level
+Nbuf1_fb_n fbb fb vss vss nmos_rvt l=21n nfin=2 $ small, constant load on the ring
+Nbuf1_fb_p fbb fb vdd vdd pmos_rvt l=21n nfin=2 $ equal rise and fall
+Nbuf2_fb_n fbi fbb vss vss nmos_rvt l=21n nfin=4 $ drives the 12-fin pair gate
+Nbuf2_fb_p fbi fbb vdd vdd pmos_rvt l=21n nfin=4 $ equal rise and fall
+Nbuf1_ref_n refb ref vss vss nmos_rvt l=21n nfin=2 $ mirror of the fb side
+Nbuf1_ref_p refb ref vdd vdd pmos_rvt l=21n nfin=2 $ mirror of the fb side
+Nbuf2_ref_n refi refb vss vss nmos_rvt l=21n nfin=4 $ mirror of the fb side
+Nbuf2_ref_p refi refb vdd vdd pmos_rvt l=21n nfin=4 $ mirror of the fb side
+
 * clock delay
-Ndly1_n clkb ref vss vss nmos_rvt l=21n nfin=2 $ light load on ref
-Ndly1_p clkb ref vdd vdd pmos_rvt l=21n nfin=2 $ equal rise and fall
+Ndly1_n clkb refi vss vss nmos_rvt l=21n nfin=2 $ light load on refi
+Ndly1_p clkb refi vdd vdd pmos_rvt l=21n nfin=2 $ equal rise and fall
+Ndum_n fbd fbi vss vss nmos_rvt l=21n nfin=2 $ dummy of the clock inverter, equal loads on fbi and refi
+Ndum_p fbd fbi vdd vdd pmos_rvt l=21n nfin=2 $ dummy of the clock inverter
 Ndly2_n clk clkb vss vss nmos_rvt l=21n nfin=4 $ drives the tail and the precharge gates
 Ndly2_p clk clkb vdd vdd pmos_rvt l=21n nfin=4 $ equal rise and fall
 
 * strongarm
 Ntail tail clk vss vss nmos_lvt l=21n nfin=8 $ starts the integration
 Nclear tail clkb vss vss nmos_rvt l=21n nfin=1 $ holds the tail at vss in reset, since a floating tail stalls the simulator
-Nin_fb xfb fb tail vss nmos_slvt l=21n nfin=12 $ 6 mV of pair offset, under 0.2 ps on the edge
-Nin_ref xref ref tail vss nmos_slvt l=21n nfin=12 $ mirror of the fb side
+Nin_fb xfb fbi tail vss nmos_slvt l=21n nfin=12 $ 6 mV of pair offset, under 0.2 ps on the edge
+Nin_ref xref refi tail vss nmos_slvt l=21n nfin=12 $ mirror of the fb side
 Nlat_fb outfb outref xfb vss nmos_lvt l=21n nfin=4 $ regenerates, offset divided by the pair gain
 Nlat_ref outref outfb xref vss nmos_lvt l=21n nfin=4 $ mirror of the fb side
 Nplat_fb outfb outref vdd vdd pmos_lvt l=21n nfin=4 $ restores the high side
@@ -30,6 +44,11 @@ Nreset_b early_b early vdd vdd pmos_rvt l=21n nfin=2 $ holds early low
 Nreset_c early_b early reset_mid vss nmos_rvt l=21n nfin=2 $ top of the pull-down stack
 Nreset_d reset_mid outref vss vss nmos_rvt l=21n nfin=2 $ mirror of the set side
 
+Cw_fbb fbb vss {cwire}
+Cw_fbi fbi vss {cwire}
+Cw_refb refb vss {cwire}
+Cw_refi refi vss {cwire}
+Cw_fbd fbd vss {cwire}
 Cw_clkb clkb vss {cwire}
 Cw_clk clk vss {cwire}
 Cw_tail tail vss {cwire}

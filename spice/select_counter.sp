@@ -85,8 +85,8 @@ Nf2c x2 clk w2 vdd pmos_rvt l=21n nfin=2 $ clocked pull-up next to x
 Nf2n x2 q1 vss vss nmos_rvt l=21n nfin=1 $ data pull-down
 Nf2m x2 hold vss vss nmos_rvt l=21n nfin=1 $ forces q high under hold
 Nf2y y2 clk vdd vdd pmos_rvt l=21n nfin=1 $ precharges y while clk is low, a whole half period
-Nf2ya y2 x2 e2 vss nmos_rvt l=21n nfin=2 $ discharges y early in the high phase, ahead of the qb stage
-Nf2yb e2 clk vss vss nmos_rvt l=21n nfin=2 $ clocked foot of the y discharge
+Nf2ya y2 x2 e2 vss nmos_lvt l=21n nfin=2 $ discharges y early in the high phase, ahead of the qb stage
+Nf2yb e2 clk vss vss nmos_lvt l=21n nfin=2 $ clocked foot of the y discharge
 Nf2qp qb2 y2 vdd vdd pmos_rvt l=21n nfin=2 $ raises qb; rvt keeps qb through a 4 ns stall
 Nf2qa qb2 clk r2 vss nmos_rvt l=21n nfin=2 $ clocked half of the qb pull-down; rvt for the stall
 Nf2qb r2 y2 vss vss nmos_rvt l=21n nfin=2 $ lower half of the qb pull-down
@@ -214,10 +214,10 @@ Nf10on q10 qb10 vss vss nmos_rvt l=21n nfin=1 $ static q for the next stage
 Nf10op q10 qb10 vdd vdd pmos_rvt l=21n nfin=1 $ static q, equal rise and fall
 
 * last count decode
-Ndn1 dec q1 vss vss nmos_rvt l=21n nfin=2 $ dec falls fast when q1 rises
-Ndn2 dec qb2 vss vss nmos_rvt l=21n nfin=2 $ starts the sel fall on count 0
-Ndp1 dec q1 dp vdd pmos_rvt l=21n nfin=2 $ nor pull-up
-Ndp2 dp qb2 vdd vdd pmos_rvt l=21n nfin=2 $ nor pull-up
+Ndn1 dec q1 vss vss nmos_lvt l=21n nfin=2 $ dec falls fast when q1 rises
+Ndn2 dec qb2 vss vss nmos_lvt l=21n nfin=2 $ starts the sel fall on count 0
+Ndp1 dec q1 dp vdd pmos_lvt l=21n nfin=2 $ nor pull-up
+Ndp2 dp qb2 vdd vdd pmos_lvt l=21n nfin=2 $ nor pull-up
 
 * sel set, falling edge of clk
 Npnn1 pd dec pn vss nmos_rvt l=21n nfin=1 $ nand of dec and inj_en
@@ -228,29 +228,39 @@ Npxa px clk pxs vss nmos_rvt l=21n nfin=1 $ clocked pull-down of px, transparent
 Npxb pxs pd vss vss nmos_rvt l=21n nfin=1 $ data pull-down
 Npxp px pd vdd vdd pmos_rvt l=21n nfin=1 $ data pull-up
 Npyn py clk vss vss nmos_rvt l=21n nfin=2 $ predischarges py while clk is high
-Npya py px pys vdd pmos_rvt l=21n nfin=2 $ charges py on the falling edge
-Npyb pys clk vdd vdd pmos_rvt l=21n nfin=2 $ clocked top of the py charge
+Npya py px pys vdd pmos_lvt l=21n nfin=2 $ charges py on the falling edge
+Npyb pys clk vdd vdd pmos_lvt l=21n nfin=2 $ clocked top of the py charge
 Npqn p py vss vss nmos_rvt l=21n nfin=2 $ clears p; rvt holds p through clk high
-Npqa p clk pqs vdd pmos_rvt l=21n nfin=2 $ raises p right after clk falls, sets sel early in the low phase
-Npqb pqs py vdd vdd pmos_rvt l=21n nfin=2 $ upper half of the p pull-up
+Npqa p clk pqs vdd pmos_lvt l=21n nfin=2 $ raises p right after clk falls, sets sel early in the low phase
+Npqb pqs py vdd vdd pmos_lvt l=21n nfin=2 $ upper half of the p pull-up
 
 * sel driver
-Nsan1 selb p san vss nmos_rvt l=21n nfin=2 $ sel set path
-Nsan2 san dec vss vss nmos_rvt l=21n nfin=2 $ sel set path
-Nsan3 selb hold vss vss nmos_rvt l=21n nfin=2 $ hold forces sel
-Nsap1 selb hold sap vdd pmos_rvt l=21n nfin=2 $ aoi pull-up, hold in series
-Nsap2 sap p vdd vdd pmos_rvt l=21n nfin=2 $ aoi pull-up
-Nsap3 sap dec vdd vdd pmos_rvt l=21n nfin=2 $ releases sel on count 0
-Nsdn sel selb vss vss nmos_rvt l=21n nfin=4 $ drives the mux select
-Nsdp sel selb vdd vdd pmos_rvt l=21n nfin=4 $ drives the mux select
-Nsrn sel_ref selb vss vss nmos_rvt l=21n nfin=1 $ own copy of sel for the ref qualifier
-Nsrp sel_ref selb vdd vdd pmos_rvt l=21n nfin=1 $ keeps the fb gate's kick off the ref gate
-Nsfn sel_fb selb vss vss nmos_rvt l=21n nfin=1 $ identical copy for the fb qualifier
-Nsfp sel_fb selb vdd vdd pmos_rvt l=21n nfin=1 $ keeps the ref gate's kick off the fb gate
+Nsan1 selb p san vss nmos_lvt l=21n nfin=2 $ sel set path
+Nsan2 san dec vss vss nmos_lvt l=21n nfin=2 $ sel set path
+Nsan3 selb hold vss vss nmos_lvt l=21n nfin=2 $ hold forces sel
+Nsap1 selb hold sap vdd pmos_lvt l=21n nfin=2 $ aoi pull-up, hold in series
+Nsap2 sap p vdd vdd pmos_lvt l=21n nfin=2 $ aoi pull-up
+Nsap3 sap dec vdd vdd pmos_lvt l=21n nfin=2 $ releases sel on count 0
+Nsdn sel selb vss vss nmos_lvt l=21n nfin=4 $ drives the mux select
+Nsdp sel selb vdd vdd pmos_lvt l=21n nfin=4 $ drives the mux select
+Nsrn sel_ref selb vss vss nmos_lvt l=21n nfin=1 $ own copy of sel for the ref qualifier
+Nsrp sel_ref selb vdd vdd pmos_lvt l=21n nfin=1 $ keeps the fb gate's kick off the ref gate
+Nsfn sel_fb selb vss vss nmos_lvt l=21n nfin=1 $ identical copy for the fb qualifier
+Nsfp sel_fb selb vdd vdd pmos_lvt l=21n nfin=1 $ keeps the ref gate's kick off the fb gate
 
-* pfd qualifiers, identical cells, pins and loads
-xqr vss vdd sel_ref ref ref_q AND2x2_ASAP7_75t_R
-xqf vss vdd sel_fb fb fb_q AND2x2_ASAP7_75t_R
+* pfd qualifiers, identical gates and loads
+Nqrn1 ref_qb ref qrs vss nmos_rvt l=21n nfin=2 $ edge input on top, next to the output
+Nqrn2 qrs sel_ref vss vss nmos_rvt l=21n nfin=2 $ enable settled long before the edge
+Nqrp1 ref_qb ref vdd vdd pmos_rvt l=21n nfin=2 $ nand pull-up
+Nqrp2 ref_qb sel_ref vdd vdd pmos_rvt l=21n nfin=2 $ nand pull-up
+Nqron ref_q ref_qb vss vss nmos_rvt l=21n nfin=2 $ drives one pfd flip-flop
+Nqrop ref_q ref_qb vdd vdd pmos_rvt l=21n nfin=2 $ drives one pfd flip-flop
+Nqfn1 fb_qb fb qfs vss nmos_rvt l=21n nfin=2 $ copy of the ref gate
+Nqfn2 qfs sel_fb vss vss nmos_rvt l=21n nfin=2 $ copy of the ref gate
+Nqfp1 fb_qb fb vdd vdd pmos_rvt l=21n nfin=2 $ copy of the ref gate
+Nqfp2 fb_qb sel_fb vdd vdd pmos_rvt l=21n nfin=2 $ copy of the ref gate
+Nqfon fb_q fb_qb vss vss nmos_rvt l=21n nfin=2 $ copy of the ref gate
+Nqfop fb_q fb_qb vdd vdd pmos_rvt l=21n nfin=2 $ copy of the ref gate
 
 * ring_div, toggles on counts 0 and N/2
 Nrdn ring_div q2 vss vss nmos_rvt l=21n nfin=1 $ one kit flip-flop input
@@ -381,6 +391,10 @@ Cw_sap sap vss {cwire}
 Cw_sel_ref sel_ref vss {cwire}
 Cw_sel_fb sel_fb vss {cwire}
 Cw_sel sel vss {cwire}
+Cw_ref_qb ref_qb vss {cwire}
+Cw_qrs qrs vss {cwire}
+Cw_fb_qb fb_qb vss {cwire}
+Cw_qfs qfs vss {cwire}
 Cw_ref_q ref_q vss {cwire}
 Cw_fb_q fb_q vss {cwire}
 Cw_ring_div ring_div vss {cwire}

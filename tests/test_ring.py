@@ -104,3 +104,17 @@ def test_missing_point_or_band_raises():
         ring.k_per_volt({0: linear(4.0e9, 5.0e9)}, 2)
     with pytest.raises(ValueError):
         ring.f_low({})
+
+
+def test_overlap_frequency_is_a_share_of_the_overlap_middle():
+    table = {0: [(0.15, 3.0e9), (0.55, 4.0e9)], 1: [(0.15, 3.8e9), (0.55, 5.0e9)]}
+    assert ring.overlap_frequency_pct(table) == pytest.approx(100 * 0.2 / 3.9)
+
+
+def test_overlap_frequency_takes_the_worst_pair_in_either_order():
+    wide = {0: [(0.15, 3.0e9), (0.55, 4.0e9)], 1: [(0.15, 3.5e9), (0.55, 5.0e9)]}
+    narrow = {0: [(0.15, 3.0e9), (0.55, 3.6e9)], 1: [(0.15, 3.5e9), (0.55, 5.0e9)]}
+    for first, second in ((wide, narrow), (narrow, wide)):
+        merged = {0: first[0], 1: first[1], 2: [(0.15, 4.9e9), (0.55, 6.0e9)]}
+        assert ring.overlap_frequency_pct(merged) == pytest.approx(100 * 0.1 / 4.95)
+    assert ring.overlap_frequency_pct(narrow) == pytest.approx(100 * 0.1 / 3.55)

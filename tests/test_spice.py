@@ -78,8 +78,16 @@ def test_measures_refuse_nan_and_inf():
             spice.measures(text)
 
 
-def test_read_table_refuses_time_that_does_not_increase(tmp_path):
+def test_read_table_refuses_time_that_goes_backwards(tmp_path):
     path = tmp_path / "wave.txt"
-    path.write_text("0 0.1\n1e-12 0.2\n1e-12 0.3\n")
+    path.write_text("0 0 0 0.1\n2e-12 2e-12 0 0.2\n1e-12 1e-12 0 0.3\n")
     with pytest.raises(spice.SimulationError):
-        spice.read_table(path, ["v"])
+        spice.read_table(path, ["a", "b"])
+
+
+def test_read_table_keeps_the_later_row_of_a_breakpoint(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("0 0.1\n1e-12 0.2\n1e-12 0.3\n2e-12 0.4\n")
+    table = spice.read_table(path, ["v"])
+    assert table["time"] == [0, 1e-12, 2e-12]
+    assert table["v"] == [0.1, 0.3, 0.4]
