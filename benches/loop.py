@@ -61,7 +61,7 @@ def driven(net, steps):
     return [f"vs_{net} {net}_src 0 pwl({' '.join(points)})", f"rs_{net} {net}_src {net} 1k"]
 
 
-def core_deck(folder, band, vctrl, stop, hold_steps, pump_steps, inject=True, record=None):
+def core_deck(folder, band, vctrl, stop, hold_steps, pump_steps, inject=True, record=None, trim=TRIM):
     nsel = (N - 12) // 2
     lines = [f"mdll closed loop, band {band}, vctrl {vctrl:.4f}"]
     lines += spice.prelude(cells(), folder) + levels()
@@ -73,7 +73,7 @@ def core_deck(folder, band, vctrl, stop, hold_steps, pump_steps, inject=True, re
 
     # fixed codes
     codes = dict(zip(["b0", "b1", "b2"], bits(band, 3)))
-    codes |= dict(zip([f"t{index}" for index in range(6)], bits(TRIM, 6)))
+    codes |= dict(zip([f"t{index}" for index in range(6)], bits(trim, 6)))
     codes |= dict(zip(["n0", "n1", "n2"], bits(nsel, 3)))
     codes |= {"p0": 0, "p1": 0, "inj_en": int(inject)}
     lines += [tie(net, level) for net, level in codes.items()]
@@ -151,40 +151,39 @@ def figures(path, vdd):
     }
 
 
-def deck_l(folder, band, vctrl, cycles=CYCLES):
+def trim_code(pump):
+    """The preset code that cancels the pump's static offset, from the pump bench at this corner."""
+    code = TRIM - round(pump["pump_offset_ps"] / pump["trim_step_ps"])
+    return min(63, max(0, code))
+
+
+def deck_l(folder, band, vctrl, trim=TRIM, cycles=CYCLES):
     stop = LAUNCH + cycles * TREF + 0.25 * TREF
-    deck = core_deck(folder, band, vctrl, stop, [(0, 1), (RELEASE, 0)], [(0, 0), (PUMP_ON, 1)], record="deck_l.txt")
+    deck = core_deck(folder, band, vctrl, stop, [(0, 1), (RELEASE, 0)], [(0, 0), (PUMP_ON, 1)], record="deck_l.txt", trim=trim)
     spice.run(deck, folder, "deck_l")
     return figures(Path(folder) / "deck_l.txt", spice.corner()["vdd"])
 
 
-def block_figures(folder):
-    """Figures of the blocks at this corner that the loop leans on, each from its own bench."""
-    from benches import pump_bench, sampler_bench, select_counter_bench
-
-    found = {}
-    found.update(select_counter_bench.measure(spice.work_folder(folder / "counter")))
-    found.update(pump_bench.measure(spice.work_folder(folder / "pump")))
-    found.update(sampler_bench.measure(spice.work_folder(folder / "sampler")))
-    return found
-
-
 def main():
-    from benches import ring as ring_bench
+    from benches import pump_bench, ring as ring_bench, sampler_bench, select_counter_bench
 
     folder = spice.work_folder(spice.ROOT / "build" / "loop")
     with ThreadPoolExecutor(max_workers=1) as background:
-        blocks = background.submit(block_figures, folder)
+        pump = background.submit(pump_bench.measure, spice.work_folder(folder / "pump"))
+        counter = background.submit(select_counter_bench.measure, spice.work_folder(folder / "counter"))
+        sampler = background.submit(sampler_bench.measure, spice.work_folder(folder / "sampler"))
         try:
             table = ring_bench.measure(spice.work_folder(folder / "ring"))
             band, vctrl, f_low, f_high = pick_start(folder, table)
-            result = deck_l(folder, band, vctrl)
-            figures = blocks.result()
+            trim = trim_code(pump.result())
+            result = deck_l(folder, band, vctrl, trim)
+            figures = pump.result() | counter.result() | sampler.result()
         except (spice.SimulationError, ValueError) as error:
             print(f"loop bench failed: {error}", file=sys.stderr)
             return 1
 
     print(f"band = {band}")
+    print(f"trim_code = {trim}")
     print(f"vctrl_start_v = {vctrl:.5f}")
     for index, error in enumerate(result["errors"]):
         print(f"cycle {index + 1:3d}  detector error {error * 1e12:8.3f} ps")

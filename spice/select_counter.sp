@@ -85,7 +85,7 @@ Nf2c x2 clk w2 vdd pmos_rvt l=21n nfin=2 $ clocked pull-up next to x
 Nf2n x2 q1 vss vss nmos_rvt l=21n nfin=1 $ data pull-down
 Nf2m x2 hold vss vss nmos_rvt l=21n nfin=1 $ forces q high under hold
 Nf2y y2 clk vdd vdd pmos_rvt l=21n nfin=1 $ precharges y while clk is low, a whole half period
-Nf2ya y2 x2 e2 vss nmos_lvt l=21n nfin=2 $ discharges y early in the high phase, ahead of the qb stage
+Nf2ya y2 x2 e2 vss nmos_lvt l=21n nfin=2 $ first step of the sel release; lvt, y is static while clk is low
 Nf2yb e2 clk vss vss nmos_lvt l=21n nfin=2 $ clocked foot of the y discharge
 Nf2qp qb2 y2 vdd vdd pmos_rvt l=21n nfin=2 $ raises qb; rvt keeps qb through a 4 ns stall
 Nf2qa qb2 clk r2 vss nmos_rvt l=21n nfin=2 $ clocked half of the qb pull-down; rvt for the stall
@@ -241,7 +241,7 @@ Nsan3 selb hold vss vss nmos_lvt l=21n nfin=2 $ hold forces sel
 Nsap1 selb hold sap vdd pmos_lvt l=21n nfin=2 $ aoi pull-up, hold in series
 Nsap2 sap p vdd vdd pmos_lvt l=21n nfin=2 $ aoi pull-up
 Nsap3 sap dec vdd vdd pmos_lvt l=21n nfin=2 $ releases sel on count 0
-Nsdn sel selb vss vss nmos_lvt l=21n nfin=4 $ drives the mux select
+Nsdn sel selb vss vss nmos_lvt l=21n nfin=4 $ drives the mux select; lvt release path keeps sel early at ss
 Nsdp sel selb vdd vdd pmos_lvt l=21n nfin=4 $ drives the mux select
 Nsrn sel_ref selb vss vss nmos_lvt l=21n nfin=1 $ own copy of sel for the ref qualifier
 Nsrp sel_ref selb vdd vdd pmos_lvt l=21n nfin=1 $ keeps the fb gate's kick off the ref gate
