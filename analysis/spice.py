@@ -2,6 +2,7 @@ import math
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -161,3 +162,15 @@ def read_table(path, names):
     for index, name in enumerate(names):
         table[name] = [row[2 * index + 1] for row in rows]
     return table
+
+
+def bench_main(measure, folder, name):
+    """Run a block bench's measure in folder and print its figures; 1 on any failure."""
+    try:
+        figures = measure(folder)
+    except (SimulationError, ValueError) as error:
+        print(f"{name} failed: {error}", file=sys.stderr)
+        return 1
+    for figure, value in figures.items():
+        print(f"{figure} = {value:.6g}")
+    return 0

@@ -15,7 +15,7 @@ FIRST_EDGE = 1e-9
 LAUNCH = FIRST_EDGE + TREF
 RELEASE = LAUNCH - 0.375 * TREF
 PUMP_ON = LAUNCH + 0.25 * TREF
-CYCLES = 32
+CYCLES = 38
 WINDOW = 16
 MAX_STEP = 1e-12
 
@@ -110,20 +110,38 @@ def free_running(folder, band, vctrl):
     return clock.frequency(edges)
 
 
+def refine(folder, band, vctrl, target):
+    """Control voltage for the target frequency, from two free-running runs around vctrl."""
+    low, high = vctrl - 0.02, vctrl + 0.02
+    f_low, f_high = free_running(folder, band, low), free_running(folder, band, high)
+    if f_high <= f_low:
+        raise spice.SimulationError(f"band {band} does not tune upwards near {vctrl:.3f} V")
+    return low + (target - f_low) * (high - low) / (f_high - f_low)
+
+
 def pick_start(folder, table):
-    """Band and control voltage for N = 20, fast by START_FAST over the first reference cycle."""
+    """Band and control voltage for N = 20, fast by START_FAST over the first reference cycle.
+
+    The ring bench's loads are lighter than the core's, so the pick is refined in the core.
+    A lock point in the outer fifth of the window, where K falls off, moves one band towards
+    the middle, as the band search does.
+    """
     from analysis import ring
 
     target = N / (TREF - START_FAST)
-    band, vctrl = ring.pick(table, N * FREF, START_FAST)
-    low, high = vctrl - 0.02, vctrl + 0.02
-    f_low, f_high = free_running(folder, band, low), free_running(folder, band, high)
-    if not f_low < target < f_high:
-        slope = (f_high - f_low) / (high - low)
-        if slope <= 0:
-            raise spice.SimulationError(f"band {band} does not tune upwards near {vctrl:.3f} V")
-    vctrl = low + (target - f_low) * (high - low) / (f_high - f_low)
-    return band, vctrl, f_low, f_high
+    band, vctrl = ring.pick(table, N * FREF, 0.0)
+    vdd = spice.corner()["vdd"]
+    bottom, top = 0.15, vdd - 0.15
+    margin = 0.2 * (top - bottom)
+    for _ in range(4):
+        centre, vctrl = vctrl, refine(folder, band, vctrl, target)
+        if vctrl < bottom + margin and band < max(table):
+            band, vctrl = band + 1, 0.5 * (bottom + top)
+        elif vctrl > top - margin and band > min(table):
+            band, vctrl = band - 1, 0.5 * (bottom + top)
+        elif abs(vctrl - centre) < 0.025:
+            break
+    return band, vctrl
 
 
 def figures(path, vdd):
@@ -174,7 +192,7 @@ def main():
         sampler = background.submit(sampler_bench.measure, spice.work_folder(folder / "sampler"))
         try:
             table = ring_bench.measure(spice.work_folder(folder / "ring"))
-            band, vctrl, f_low, f_high = pick_start(folder, table)
+            band, vctrl = pick_start(folder, table)
             trim = trim_code(pump.result())
             result = deck_l(folder, band, vctrl, trim)
             figures = pump.result() | counter.result() | sampler.result()

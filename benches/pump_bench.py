@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from analysis.spice import SimulationError, corner, prelude, run, work_folder  # noqa: E402
+from analysis.spice import SimulationError, bench_main, corner, prelude, run, work_folder  # noqa: E402
 
 FLOP = "DFFASRHQNx1_ASAP7_75t_R"
 DRIVER = "INVx2_ASAP7_75t_R"
@@ -202,14 +202,7 @@ def measure(folder):
 
 def main():
     folder = work_folder(os.environ.get("MDLL_RUN_DIR", Path(tempfile.gettempdir()) / "pump_bench"))
-    try:
-        figures = measure(folder)
-    except SimulationError as error:
-        print(f"pump_bench: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
-    return 0
+    return bench_main(measure, folder, "pump bench")
 
 
 if __name__ == "__main__":

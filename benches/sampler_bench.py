@@ -4,7 +4,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from analysis.spice import SimulationError, corner, prelude, run, work_folder
+from analysis.spice import SimulationError, bench_main, corner, prelude, run, work_folder
 
 PERIOD = 4e-9
 EDGE = 30e-12
@@ -145,14 +145,8 @@ def measure(folder):
 
 def main():
     folder = work_folder(f"/tmp/work/sampler/{corner()['name'] or 'signoff'}")
-    try:
-        figures = measure(folder)
-    except SimulationError as error:
-        print(f"sampler bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
+    return bench_main(measure, folder, "sampler bench")
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())
