@@ -2,9 +2,12 @@ PYTHON ?= python3
 CONFIG := signoff/mdll.toml
 SIM := build/signoff/mdll.sim
 
-.PHONY: run ring loop divider plots test pytest signoff clean
+.PHONY: run deps ring loop divider plots test pytest signoff clean
 
-run: ring loop plots
+run: deps ring loop plots
+
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt matplotlib
 
 ring:
 	signoff sim $(CONFIG) ring --corner tt

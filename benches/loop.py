@@ -122,7 +122,7 @@ def refine(folder, band, vctrl, target):
 def pick_start(folder, table):
     """Band and control voltage for N = 20, fast by START_FAST over the first reference cycle.
 
-    The ring bench's loads are lighter than the core's, so the pick is refined in the core.
+    The ring bench's stand-in loads differ from the core's, so the pick is refined in the core.
     A lock point in the outer fifth of the window, where K falls off, moves one band towards
     the middle, as the band search does.
     """

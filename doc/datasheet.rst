@@ -103,4 +103,55 @@ fixed codes. The rules below bind its design.
 Performance
 -----------
 
-PERFORMANCE_TABLE
+Figures come from the schematic, printed by the sign-off run (``signoff run
+signoff/mdll.toml``) at the corners named. The results table of the README lists every row
+of the specification with its status.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss
+     - ff
+     - Bench
+   * - ring range, all bands, vctrl 0.15 V to vdd - 0.15 V (GHz)
+     - 1.98 to 7.83
+     - 1.79 to 6.22
+     - 2.73 to 10.12
+     - ring
+   * - smallest band overlap (% of the narrower band)
+     - 66.3
+     - 35.3
+     - 77.8
+     - ring
+   * - K at the band middles (per volt)
+     - 1.38 to 1.84
+     - 0.82 to 1.29
+     - 1.60 to 1.97
+     - ring
+   * - clk_out duty over the nominal run and 20 seeds (%)
+     - 49.90 to 50.49
+     - 49.98 to 50.84
+     - 49.76 to 50.20
+     - divider
+   * - lock wander, last 16 of 38 cycles (ps)
+     - 0.25
+     - 0.58
+     - no lock
+     - loop, deck L
+   * - deterministic jitter, trim preset (ps)
+     - 9.93
+     - 11.89
+     - no lock
+     - loop, deck L
+   * - reference spur (dBc)
+     - -28.9
+     - -26.6
+     - no lock
+     - loop, deck L
+   * - analog power in lock, clk_out into 50 fF (mW)
+     - 0.209
+     - 0.199
+     - no lock
+     - loop, deck L

@@ -28,7 +28,7 @@ Findings on the plan
      - Two delay cells and the second cell's tap buffer close the ring (three inversions).
        The first tap buffer carries the same load and clocks the divider.
      - ``ring`` bench, every band and control voltage
-     - covered at every corner
+     - covered at tt, ss and ff
    * - O2
      - high
      - ref reaches the tri-state PFD unqualified, so after release the first ref edge is
@@ -36,7 +36,7 @@ Findings on the plan
      - ref and fb pass identical gates qualified by sel. The PFD is held in reset until
        after the first injected edge and the pump is enabled then.
      - ``loop`` bench, deck L start-up on transistors
-     - covered at tt
+     - covered at tt and ss; at ff injection is lost in cycle 3 (pump overshoot)
    * - O3
      - high
      - With the counter clocked from fb, a ring 20 ps fast wraps the counter on its own edge
@@ -44,7 +44,7 @@ Findings on the plan
      - The counter is clocked from the mux output. sel falls a set delay (at least 30 ps)
        after the injected edge.
      - ``loop`` bench: sel delay and late-sel margin printed, rows lock_tt and lock_start
-     - covered at tt
+     - covered at tt; the late-sel margin is negative at ss for a 6 GHz ring
    * - O4
      - high
      - A single-ended sampler clocked by ref decides several ps after the crossing, and trim
@@ -52,7 +52,7 @@ Findings on the plan
      - StrongARM with fb and ref as its differential inputs, clocked at mid-ramp by a
        delayed ref, so the aperture delay cancels.
      - ``loop`` bench: sampler time offset printed at the corner
-     - covered at tt (nominal), mismatch spread waits
+     - nominal offset covered at tt and ss, spread over mismatch seeds waits
    * - O5
      - medium
      - One long deck ending on a +20 ps step reads the step as lock wander, and at g = 0.05
@@ -107,7 +107,7 @@ Findings on the plan
      - Icp about 30 uA at Cf about 1 pF, K printed at each band's middle. If K Icp / Cf still
        leaves the window, Icp gets a range setting chosen with the band.
      - ``ring`` bench (K per band) at every corner, row bandwidth
-     - K covered, bandwidth waits for the model
+     - K printed (1.4 to 2.0 per volt at tt and ff, over the plan), bandwidth waits for the model
    * - B2
      - high
      - The planned single deck needs 174 cycles at g = 0.05, about 43 minutes against 30.
@@ -122,13 +122,13 @@ Findings on the plan
      - Reset pulse held to 40 ps +/- 20 %, pre-trim offset within +/- 6 ps, trim step
        0.25 to 0.35 ps with a range of at least +/- 7.9 ps.
      - ``loop`` bench: reset pulse, trim step and range printed at the corner
-     - covered at tt
+     - covered at tt and ss; at ff the loop bench stops at deck L before it prints them
    * - B4
      - medium
      - A 4 ps buffer allowance and a +/- 1 % divider use the whole duty limit before mismatch.
      - Buffer rise and fall within 1.5 ps, divider within +/- 0.6 % over seeds.
      - ``divider`` bench, rows duty_low and duty_high
-     - covered at every corner
+     - covered at tt, ss and ff
    * - B5
      - medium
      - The lock-time budget did not follow the state table.
@@ -162,8 +162,8 @@ written.
      - When confirmation fails the search moves one band towards the target and confirms
        again before search_failed is set. Adjacent bands must also overlap by at least 7 % of
        frequency, so that one band always meets both count limits (66 and 62).
-     - ``ring`` bench figure ``overlap_freq_min_pct`` with a project goal of 7 %; logic bench
-       case with the target between two band middles
+     - ``ring`` bench, project row band_overlap_frequency (at least 7 %); logic bench case
+       with the target between two band middles
      - ring part covered, search rule waits for the logic
    * - R2
      - high

@@ -12,13 +12,58 @@ BSIM-CMG through OSDI dominates every closed-loop run. In the whole core each de
 about 10 us per Newton iteration, a device that never switches costs as much as one that
 does, and the kit cells add their extracted parasitic networks to the matrix.
 
-COST_TABLE
+.. list-table::
+   :header-rows: 1
 
-Deck L was sized from these costs. The loop gain at tt is about 0.2 a reference cycle
-(K of 1.5 to 1.8 per volt), so a start error of 35 ps falls under 1 ps within about 16
-cycles. Deck L therefore runs 32 reference cycles after the launch: about 16 to settle
-and the 16 that give lock_wander, dj, spur and power. With the plan's 100 cycles it would
-have taken several hours.
+   * - Run
+     - Simulated
+     - Time points
+     - Newton iterations
+     - Wall time
+     - Per time point
+   * - whole core, first nanosecond, 0.5 ps step, kit tie cells
+     - 1 ns
+     - 2,224
+     - 11,892
+     - 140 s
+     - 63 ms
+   * - the same, codes tied to the rails
+     - 1 ns
+     - 2,074
+     - 6,972
+     - 63 s
+     - 30 ms
+   * - the same, 1 ps step
+     - 1 ns
+     - 1,034
+     - 3,530
+     - 36 s
+     - 35 ms
+   * - five-cycle deck L, 1 ps step, abstol 1e-10, vntol 1e-5
+     - 25 ns
+     - 25,099
+     - 71,776
+     - 383 s
+     - 15.3 ms
+
+The first three rows ran with the first cuts of the pump, trim DAC, filter and PFD (about
+720 devices with the kit cells). The five-cycle deck ran with their second cuts: 511
+devices, of which 231 are in the select counter and 66 in the PFD's two kit flip-flops.
+The machine was shared with other simulations during every run, so the wall times are upper
+bounds. The relaxed abstol and vntol moved the ring period by under 0.01 ps against the
+default tolerances in a 3 ns check, and a 2 ps step moved it by 0.1 ps, so the step stays at
+1 ps (200 steps a cycle at 5 GHz).
+
+Deck L at tt (38 reference cycles after the launch, 158 ns) ran for 21.6 minutes in the
+sign-off run, alongside the other benches and corners. A first sizing with 32 cycles ran for
+20 minutes, but its lock wander of 0.99 ps still held part of the settling tail, so six
+cycles were added. The whole sign-off run took 31 minutes on 8 cores.
+
+Deck L was sized from these costs. At 15 ms a time point the plan's 100 reference cycles
+would take about 1.7 hours, so the deck was cut to what the rows need. The loop gain at tt
+is about 0.2 a reference cycle for large errors and about 0.1 near lock, so a start error of
+35 to 50 ps settles to a flat tail within about 22 cycles. Deck L runs 38 reference cycles
+after the launch, and the last 16 give lock_wander, dj, spur and power.
 
 Failures and fixes
 ------------------
@@ -67,6 +112,25 @@ PFD reset pulse and trim step over corners
    ff, and the trim step followed it. The pulse now comes from a current-starved stage
    biased from the same delta-Vgs reference as the pump, which holds it at 38.9 to 41.7 ps,
    and the trim unit is a scaled copy of the pump's bias.
+
+Pump overshoot after large DN pulses
+   In deck L at tt, the first two DN pulses (47.7 and 28.5 ps of error) moved vctrl by 2.5
+   and 5.3 mV where 1.5 and 0.9 mV were expected, and the cycle after them still moved it
+   down although the error had turned positive. The charge pump's balance loop drives the UP
+   source gate until the dump node sits at vctrl, and a long DN pulse pulls that loop off its
+   point for several reference cycles. At tt the loop overshoots to +13.9 ps and recovers. At
+   ff the same overshoot leaves the ring more than the 32 ps sel delay slow in cycle 3, so
+   injection is lost. A faster balance loop, or one that holds its state while the pulses
+   last, is the likely fix. It has not been tried, and the row lock stands open at ff.
+
+Lock point at the bottom of the window at ss
+   The first sign-off rehearsal picked band 0 at ss, whose frequency at mid-window was
+   nearest 5.0 GHz on the ring bench. In the core the ring ran faster than on the ring bench
+   (its stand-in loads differ), so the lock point fell to about 0.14 V, below the window,
+   where the clamp leaves little tuning gain. After 32 cycles the error was still -18 ps and
+   the wander 8.1 ps. The loop bench now refines the pick in the core and moves one band
+   towards the middle when the lock point falls in the outer fifth of the window, as the band
+   search will. In band 1 the loop locked at ss with 0.58 ps of wander.
 
 Select counter release at ss
    The counter's sel delay is 58.6 ps at ss, so at a 6 GHz ring sel falls 3.8 ps after the

@@ -10,18 +10,14 @@ hand-written SPICE on the ASAP7 predictive FinFET models for ngspice 45, at 0.7 
 -40 to 125 C.
 
 ```
- ref_in -> ref_buffer --ref--+-----------------------------+------------------+
-                             |                             |                  |
-                             v        sel                  v                  v
-                          edge_mux --mux_out--> delay_cell -> delay_cell -> tap_buffer --fb--+
-                             ^          |          |  cap_bank    |  cap_bank                |
-                             |          v          v              |                          |
-                             |   select_counter   tap_buffer --> divider --> output_buffer --> clk_out
-                             |   (sel, ref_q, fb_q, ring_div)                                |
-                             +---------------------------------------------------------------+
+ ref_in -> ref_buffer -+-ref-> edge_mux -mux_out-> delay_cell -c1-> delay_cell -c2-> tap_buffer -+- fb
+                       |         ^   ^ sel           |  cap_bank      cap_bank                  |
+                    ref_clk      |   |               +-> tap_buffer -> divider -> output_buffer -> clk_out
+                                 |   +-- select_counter (clk = mux_out; ref, fb in; ref_q, fb_q, ring_div out)
+                                 +------------------------------- fb ---------------------------+
 
  ref_q, fb_q -> pfd -> charge_pump + trim_dac -> loop_filter (Cf) -> vctrl -> ring_bias   -> vb
- ref, fb -> sampler -> early                                              -> buffer_bias -> vleak
+ ref, fb -> sampler -> early                                               -> buffer_bias -> vleak
 ```
 
 The delay cell is a common-source NFET with a PFET load. The load's gate comes from an
@@ -32,7 +28,56 @@ bias. A 3-bit capacitor bank on each cell output selects the band (code 0 fastes
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the schematic (pre-layout, cwire on every local net) and were
+printed by the sign-off run (`signoff run signoff/mdll.toml`, its `spec/table.md` and
+`spec/values.csv`), one bench a row, at the corners shown. Rows marked pending stand in
+`signoff/pending` with their reason.
+
+| Row | Limit | tt | ss | ff | Bench | Status |
+| --- | --- | --- | --- | --- | --- | --- |
+| lowest ring frequency (GHz) | at most 3.0 | 1.977 | 1.785 | 2.732 | ring | met |
+| highest ring frequency (GHz) | at least 5.0 | 7.833 | 6.223 | 10.12 | ring | met |
+| band overlap, share of the narrower band (%) | at least 15 | 66.3 | 35.3 | 77.8 | ring | met |
+| band overlap, share of frequency (%), project row | at least 7 | 28.8 | 9.6 | 39.5 | ring | met |
+| lock wander over the last 16 cycles, tt row (ps) | at most 1.0 | 0.25 | | | loop, deck L | met |
+| lock wander over the last 16 cycles (ps) | at most 1.0 | 0.25 | 0.58 | no lock | loop, deck L | pending (ff) |
+| first detector error (ps) | at least 20 | 47.7 | 37.6 | no figure | loop, deck L | pending (ff) |
+| deterministic jitter after trim (ps) | at most 5.0 | 9.93 | 11.89 | no figure | loop, deck L | pending |
+| reference spur (dBc) | at most -35 | -28.9 | -26.6 | no figure | loop, deck L | pending |
+| power at tt (mW) | at most 12 | 0.209 | | | loop, deck L | met |
+| clk_out duty, lowest over 21 runs (%) | at least 48 | 49.90 | 49.98 | 49.76 | divider | met |
+| clk_out duty, highest over 21 runs (%) | at most 52 | 50.49 | 50.84 | 50.20 | divider | met |
+| model against transistors on a +20 ps step (%) | at most 20 | | | | loop, deck U | pending (not built) |
+| random jitter at ss, estimate (ps) | at most 3.0 | | | | noise | pending (not built) |
+| reset to lock (us) | at most 10 | | | | model | pending (not built) |
+| tuning-loop bandwidth (MHz) | 2 to 10 | | | | model | pending (not built) |
+| logic bench, reset test, bring-up, flow | as locked | | | | logic, flow | pending (not built) |
+
+Deck L on transistors starts from band 1 (tt, ss) with the trim code preset from the pump
+bench (14 at tt, 7 at ss) and the ring fast, and runs 38 reference cycles. At ff the pump
+overshoots after the first DN pulses, the ring falls slower than the 32 ps sel delay allows
+in cycle 3 and injection is lost, so that corner gives no figure. The in-cycle period
+pattern and the untrimmed residual offset keep deterministic jitter near 10 ps.
+
+Block figures printed by the loop bench at the corner:
+
+| Figure | tt | ss |
+| --- | --- | --- |
+| PFD reset pulse (ps) | 40.1 | 41.7 |
+| Icp UP / DN (uA) | 31.5 / 30.6 | 36.2 / 35.6 |
+| trim step, mean (ps) | 0.31 | 0.29 |
+| trim range from code 32 (ps) | -10.3 / +9.2 | -10.2 / +8.0 |
+| pump and PFD offset at code 32 (ps) | +5.5 | +7.2 |
+| sel delay (ps) | 42.8 | 58.5 |
+| late-sel margin at a 6 GHz ring (ps) | +19.0 | -3.8 |
+| qualifier skew (ps) | 0.28 | 0.37 |
+| sampler time offset, nominal (ps) | -0.51 | -0.76 |
+| K at the middle of bands 0 to 7 (per volt, ring bench) | 1.38 to 1.84 | 0.82 to 1.29 |
+
+Both plots are written by `make plots` (analysis/plots.py) from the ring and loop runs at tt.
+
+![Ring tuning curves](doc/plots/tuning_curves.png)
+![Lock transient](doc/plots/lock_transient.png)
 
 ## Set-up and use
 
@@ -46,7 +91,7 @@ make run     # ring and loop benches at tt, then doc/plots/tuning_curves.png and
 make test    # pytest, the whole signoff run over tt, ss and ff, and the open items
 ```
 
-`make run` needs matplotlib and `make test` needs pytest (both in `requirements.txt`).
+`make run` installs matplotlib, numpy and pytest with pip, and `.ci/run` installs what the tests use.
 `make ring`, `make loop` and `make divider` run one bench at tt.
 
 In the closed-loop run the logic is not yet in the loop: the band, trim code and N are
