@@ -24,7 +24,9 @@ The delay cell is a common-source NFET with a PFET load. The load's gate comes f
 inverting bias (vctrl up, vb down, ring faster) that a diode-connected NFET, one tenth of
 the main NFET, clamps so the load never cuts off at low control. Each cell drives a tap
 buffer whose output common mode is held by a leaking NFET fed from a separate replica
-bias. A 3-bit capacitor bank on each cell output selects the band (code 0 fastest).
+bias. A 3-bit capacitor bank on each cell output selects the band (code 0 fastest). The
+cell, its clamped bias and the leaking buffer follow the master's thesis on the design of
+high-performance LC-tank and ring VCOs (sections 4.3, 4.4.1 and 4.4.2).
 
 ## Results
 
