@@ -1,6 +1,7 @@
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -43,9 +44,27 @@ def corner():
     return {"name": name, **CORNERS[name]}
 
 
-def work_folder(default):
-    folder = Path(os.environ.get("SIGNOFF_DIR") or default)
+def run_folder(bench):
+    """A fresh folder for one run of a bench.
+
+    Under signoff it is the folder that signoff made for the run. By hand it is
+    build/BENCH/CORNER/WORKER, emptied first, with the worker named by MDLL_WORKER.
+    """
+    if os.environ.get("SIGNOFF_DIR"):
+        folder = Path(os.environ["SIGNOFF_DIR"])
+    else:
+        worker = os.environ.get("MDLL_WORKER", "main")
+        folder = ROOT / "build" / bench / (corner()["name"] or "signoff") / worker
+        shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def sub_folder(parent, name):
+    """A fresh folder inside a run folder, for one block bench of a larger bench."""
+    folder = Path(parent) / name
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
     return folder
 
 

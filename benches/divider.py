@@ -85,7 +85,7 @@ def main():
     parser.add_argument("--tap-ghz", type=float, default=5.0)
     parser.add_argument("--seeds", type=int, default=len(SEEDS))
     arguments = parser.parse_args()
-    folder = spice.work_folder(spice.ROOT / "build" / "divider")
+    folder = spice.run_folder("divider")
 
     try:
         nominal = measure(folder, None, arguments.tap_ghz)

@@ -185,13 +185,13 @@ def deck_l(folder, band, vctrl, trim=TRIM, cycles=CYCLES):
 def main():
     from benches import pump_bench, ring as ring_bench, sampler_bench, select_counter_bench
 
-    folder = spice.work_folder(spice.ROOT / "build" / "loop")
+    folder = spice.run_folder("loop")
     with ThreadPoolExecutor(max_workers=1) as background:
-        pump = background.submit(pump_bench.measure, spice.work_folder(folder / "pump"))
-        counter = background.submit(select_counter_bench.measure, spice.work_folder(folder / "counter"))
-        sampler = background.submit(sampler_bench.measure, spice.work_folder(folder / "sampler"))
+        pump = background.submit(pump_bench.measure, spice.sub_folder(folder, "pump"))
+        counter = background.submit(select_counter_bench.measure, spice.sub_folder(folder, "counter"))
+        sampler = background.submit(sampler_bench.measure, spice.sub_folder(folder, "sampler"))
         try:
-            table = ring_bench.measure(spice.work_folder(folder / "ring"))
+            table = ring_bench.measure(spice.sub_folder(folder, "ring"))
             band, vctrl = pick_start(folder, table)
             trim = trim_code(pump.result())
             result = deck_l(folder, band, vctrl, trim)

@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from analysis.clock import crossings, detector_errors, lock_wander, start_error
-from analysis.spice import SimulationError, corner, prelude, read_table, run, signoff_mode, work_folder
+from analysis.spice import SimulationError, corner, prelude, read_table, run, signoff_mode, run_folder
 
 ROOT = Path(__file__).resolve().parent.parent
 STAND_INS = ROOT / "benches" / "behavioural"
@@ -194,7 +194,7 @@ def main():
     if unknown:
         parser.error(f"no such block: {', '.join(sorted(unknown))}")
 
-    folder = work_folder("/tmp/work/behavioural/run")
+    folder = run_folder("loop_behavioural")
     start_vctrl = arguments.vctrl or calibrate(real, folder, arguments.every_buffer, arguments.band)
 
     data = folder / "loop.txt"

@@ -1,12 +1,11 @@
 """Testbench for the pfd, charge_pump, trim_dac and loop_filter blocks at one corner."""
 import os
 import sys
-import tempfile
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from analysis.spice import SimulationError, bench_main, corner, prelude, run, work_folder  # noqa: E402
+from analysis.spice import SimulationError, bench_main, corner, prelude, run, run_folder  # noqa: E402
 
 FLOP = "DFFASRHQNx1_ASAP7_75t_R"
 DRIVER = "INVx2_ASAP7_75t_R"
@@ -201,7 +200,7 @@ def measure(folder):
 
 
 def main():
-    folder = work_folder(os.environ.get("MDLL_RUN_DIR", Path(tempfile.gettempdir()) / "pump_bench"))
+    folder = run_folder("pump")
     return bench_main(measure, folder, "pump bench")
 
 

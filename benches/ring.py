@@ -99,7 +99,7 @@ def measure(folder):
 
 
 def main():
-    folder = spice.work_folder("/tmp/work/ring/run")
+    folder = spice.run_folder("ring")
     try:
         table = measure(folder)
         figures = {"f_low_ghz": ring.f_low(table) / 1e9, "f_high_ghz": ring.f_high(table) / 1e9,

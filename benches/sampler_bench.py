@@ -4,7 +4,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from analysis.spice import SimulationError, bench_main, corner, prelude, run, work_folder
+from analysis.spice import SimulationError, bench_main, corner, prelude, run, run_folder
 
 PERIOD = 4e-9
 EDGE = 30e-12
@@ -144,7 +144,7 @@ def measure(folder):
 
 
 def main():
-    folder = work_folder(f"/tmp/work/sampler/{corner()['name'] or 'signoff'}")
+    folder = run_folder("sampler")
     return bench_main(measure, folder, "sampler bench")
 
 

@@ -4,7 +4,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from analysis.spice import SimulationError, bench_main, corner, prelude, read_table, run, work_folder  # noqa: E402
+from analysis.spice import SimulationError, bench_main, corner, prelude, read_table, run, run_folder  # noqa: E402
 
 CELLS = ["select_counter", "edge_mux", "INVx2_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R"]
 SIGNALS = ["clk", "ref", "fb", "sel", "ref_q", "fb_q", "ring_div"]
@@ -169,7 +169,7 @@ def measure(folder):
 
 
 def main():
-    folder = work_folder(f"/tmp/select_counter_bench/{corner()['name'] or 'signoff'}")
+    folder = run_folder("select_counter")
     return bench_main(measure, folder, "select counter bench")
 
 
