@@ -8,6 +8,7 @@ FREF = 250e6
 TREF = 1 / FREF
 N = 20
 TRIM = 32
+ICP_RANGE = 2
 
 # ref_in edges come every TREF from FIRST_EDGE; the ring is released in the low phase
 # before the edge at LAUNCH, and the pump turns on before the next edge at LAUNCH + TREF
@@ -75,6 +76,7 @@ def core_deck(folder, band, vctrl, stop, hold_steps, pump_steps, inject=True, re
     codes = dict(zip(["b0", "b1", "b2"], bits(band, 3)))
     codes |= dict(zip([f"t{index}" for index in range(6)], bits(trim, 6)))
     codes |= dict(zip(["n0", "n1", "n2"], bits(nsel, 3)))
+    codes |= dict(zip(["i0", "i1"], bits(ICP_RANGE, 2)))
     codes |= {"p0": 0, "p1": 0, "inj_en": int(inject)}
     lines += [tie(net, level) for net, level in codes.items()]
 
@@ -83,7 +85,7 @@ def core_deck(folder, band, vctrl, stop, hold_steps, pump_steps, inject=True, re
     lines += driven("pfd_reset", [(time, 1 - level) for time, level in pump_steps])
     lines += driven("cp_en", pump_steps)
 
-    lines += ["xcore ref_in b0 b1 b2 t0 t1 t2 t3 t4 t5 n0 n1 n2 inj_en cp_en pfd_reset p0 p1 hold",
+    lines += ["xcore ref_in b0 b1 b2 t0 t1 t2 t3 t4 t5 i0 i1 n0 n1 n2 inj_en cp_en pfd_reset p0 p1 hold",
               "+ early ring_div ref_clk clk_out vcore 0 mdll_core",
               "cclk clk_out 0 50f",
               "cload_early early 0 0.6f",

@@ -1,5 +1,6 @@
 * mdll analog core
-.subckt mdll_core ref_in b0 b1 b2 t0 t1 t2 t3 t4 t5 n0 n1 n2 inj_en cp_en pfd_reset p0 p1 hold
+* i0 i1 select the pump's current range (icp_range)
+.subckt mdll_core ref_in b0 b1 b2 t0 t1 t2 t3 t4 t5 i0 i1 n0 n1 n2 inj_en cp_en pfd_reset p0 p1 hold
 + early ring_div ref_clk clk_out vdd vss
 
 * reference path
