@@ -48,13 +48,15 @@ def run_folder(bench):
     """A fresh folder for one run of a bench.
 
     Under signoff it is the folder that signoff made for the run. By hand it is
-    build/BENCH/CORNER/WORKER, emptied first, with the worker named by MDLL_WORKER.
+    build/BENCH/CORNER/WORKER, emptied first, with the worker named by MDLL_WORKER
+    (MDLL_BUILD moves the build tree, for work trees that share one).
     """
     if os.environ.get("SIGNOFF_DIR"):
         folder = Path(os.environ["SIGNOFF_DIR"])
     else:
         worker = os.environ.get("MDLL_WORKER", "main")
-        folder = ROOT / "build" / bench / (corner()["name"] or "signoff") / worker
+        build = Path(os.environ.get("MDLL_BUILD", ROOT / "build"))
+        folder = build / bench / (corner()["name"] or "signoff") / worker
         shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True, exist_ok=True)
     return folder
