@@ -1,0 +1,75 @@
+`timescale 1ns/1ps
+
+// ngspice takes every option on the vlnggen line as its own, so the settling count
+// is set with +define+COSIM_SETTLE=cycles in place of -G
+`ifndef COSIM_SETTLE
+`define COSIM_SETTLE 32
+`endif
+
+// vlnggen reorders the ports of the top, so everything crosses as one vector each way
+module cosim_lock #(
+  parameter int SETTLE = `COSIM_SETTLE
+) (
+  input  logic [9:0] in,
+  output logic [7:0] out
+);
+
+  logic ref_clk, early, rst_n, load;
+  logic [5:0] preset_code;
+  logic load_seen, load_pulse, loaded;
+  logic [5:0] trim, trim_out;
+  logic tracking, railed, lock, lost;
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic busy, done, lose;
+  /* verilator lint_on UNUSEDSIGNAL */
+
+  assign {ref_clk, early, rst_n, load, preset_code} = in;
+  assign out = {trim_out, lock, lost};
+
+  // load acts once on its first rising edge, so the deck may hold it high
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) begin
+      load_seen <= 1'b0;
+      loaded <= 1'b0;
+    end else begin
+      load_seen <= load;
+      if (load_pulse) loaded <= 1'b1;
+    end
+
+  assign load_pulse = load && !load_seen;
+
+  mdll_trim #(.LOAD_SETTLE(SETTLE)) integrator (
+    .clk(ref_clk),
+    .rst_n,
+    .early,
+    .enable(1'b1),
+    .search(1'b0),
+    .load(load_pulse),
+    .load_code(preset_code),
+    .code(trim),
+    .busy,
+    .done,
+    .tracking,
+    .railed
+  );
+
+  mdll_lock detector (
+    .clk(ref_clk),
+    .rst_n,
+    .armed(loaded),
+    .live(1'b1),
+    .settled(tracking),
+    .count_error(1'b0),
+    .railed,
+    .clear_lost(1'b0),
+    .lock,
+    .lost,
+    .lose
+  );
+
+  // the code reaches the trim DAC in the low phase, clear of the PFD reset pulse
+  always_ff @(negedge ref_clk or negedge rst_n)
+    if (!rst_n) trim_out <= 6'd32;
+    else trim_out <= trim;
+
+endmodule
