@@ -1,0 +1,190 @@
+module mdll_logic #(
+  parameter real PS_PER_CODE = 0.3,
+  parameter real ICP0_UA = 20.0,
+  parameter real ICP1_UA = 28.0,
+  parameter real ICP2_UA = 40.0,
+  parameter real ICP3_UA = 56.0,
+  parameter real CF_PF = 1.0,
+  parameter real FREF_MHZ = 250.0,
+  parameter real WINDOW_V = 0.467
+) (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic [3:0] reg_addr,
+  input  logic [7:0] reg_wdata,
+  input  logic       reg_we,
+  output logic [7:0] reg_rdata,
+  input  logic       early,
+  input  logic       ring_div,
+  output logic [2:0] band,
+  output logic [5:0] trim,
+  output logic [1:0] icp_range,
+  output logic [2:0] nsel,
+  output logic       inj_en,
+  output logic       cp_en,
+  output logic       pfd_reset,
+  output logic       hold,
+  output logic [1:0] preset,
+  output logic       lock
+);
+
+  localparam int COUNT_BITS = 10;
+
+  logic reset_meta, reset_sync;
+
+  logic start, trim_en, manual, restart, clear_lost, live;
+  logic [4:0] ndiv;
+  logic [2:0] manual_band;
+  logic [5:0] manual_trim;
+
+  logic [COUNT_BITS-1:0] ring_count;
+
+  logic [2:0] state, live_band;
+  logic [1:0] live_icp_range, live_preset;
+  logic live_inj_en, live_pfd_reset, live_hold;
+  logic trim_enable, trim_search, trim_load, armed, count_error, search_failed, stop;
+  logic [5:0] trim_load_code;
+
+  logic [5:0] trim_code;
+  logic trim_done, trim_tracking, trim_railed;
+
+  logic lost, lose;
+
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic trim_busy;
+  /* verilator lint_on UNUSEDSIGNAL */
+
+  // reset, asserted at once and released on ref_clk
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      reset_meta <= 1'b0;
+      reset_sync <= 1'b0;
+    end else begin
+      reset_meta <= 1'b1;
+      reset_sync <= reset_meta;
+    end
+
+  mdll_registers registers (
+    .clk,
+    .rst_n(reset_sync),
+    .addr(reg_addr),
+    .wdata(reg_wdata),
+    .we(reg_we),
+    .rdata(reg_rdata),
+    .lock,
+    .lost,
+    .search_failed,
+    .trim_railed,
+    .state,
+    .live_band,
+    .live_trim(trim_code),
+    .stop,
+    .start,
+    .trim_en,
+    .manual,
+    .ndiv,
+    .band(manual_band),
+    .trim(manual_trim),
+    .restart,
+    .clear_lost
+  );
+
+  assign live = trim_en && !manual;
+
+  mdll_ring_counter #(.WIDTH(COUNT_BITS)) ring_counter (
+    .clk,
+    .rst_n(reset_sync),
+    .ring_div,
+    .count(ring_count)
+  );
+
+  mdll_sequencer #(
+    .COUNT_BITS(COUNT_BITS),
+    .ICP0_UA(ICP0_UA),
+    .ICP1_UA(ICP1_UA),
+    .ICP2_UA(ICP2_UA),
+    .ICP3_UA(ICP3_UA),
+    .CF_PF(CF_PF),
+    .FREF_MHZ(FREF_MHZ),
+    .WINDOW_V(WINDOW_V)
+  ) sequencer (
+    .clk,
+    .rst_n(reset_sync),
+    .start,
+    .restart,
+    .live,
+    .ring_count,
+    .trim_done,
+    .trim_code,
+    .lose,
+    .state,
+    .band(live_band),
+    .icp_range(live_icp_range),
+    .inj_en(live_inj_en),
+    .pfd_reset(live_pfd_reset),
+    .hold(live_hold),
+    .preset(live_preset),
+    .trim_enable,
+    .trim_search,
+    .trim_load,
+    .trim_load_code,
+    .armed,
+    .count_error,
+    .search_failed,
+    .stop
+  );
+
+  mdll_trim #(.PS_PER_CODE(PS_PER_CODE)) integrator (
+    .clk,
+    .rst_n(reset_sync),
+    .early,
+    .enable(trim_enable),
+    .search(trim_search),
+    .load(trim_load),
+    .load_code(trim_load_code),
+    .code(trim_code),
+    .busy(trim_busy),
+    .done(trim_done),
+    .tracking(trim_tracking),
+    .railed(trim_railed)
+  );
+
+  mdll_lock detector (
+    .clk,
+    .rst_n(reset_sync),
+    .armed,
+    .live,
+    .settled(trim_tracking),
+    .count_error,
+    .railed(trim_railed),
+    .clear_lost,
+    .lock,
+    .lost,
+    .lose
+  );
+
+  // analog controls change in the low phase of ref_clk, away from the edges that the core compares
+  always_ff @(negedge clk or negedge reset_sync)
+    if (!reset_sync) begin
+      band <= 3'b100;
+      trim <= 6'd32;
+      icp_range <= 2'd1;
+      nsel <= 3'd4;
+      inj_en <= 1'b0;
+      cp_en <= 1'b0;
+      pfd_reset <= 1'b1;
+      hold <= 1'b1;
+      preset <= 2'b01;
+    end else begin
+      band <= manual ? manual_band : live_band;
+      trim <= manual ? manual_trim : trim_code;
+      icp_range <= live_icp_range;
+      nsel <= 3'((ndiv - 5'd12) >> 1);
+      inj_en <= live_inj_en;
+      cp_en <= 1'b1;
+      pfd_reset <= live_pfd_reset;
+      hold <= live_hold;
+      preset <= live_preset;
+    end
+
+endmodule
