@@ -50,6 +50,17 @@ module mdll_logic #(
 
   logic lost, lose;
 
+  // entry into lock from given codes, which the loop model drives; tied off here
+  logic lock_load;
+  logic [2:0] lock_band;
+  logic [1:0] lock_icp_range;
+  logic [5:0] lock_trim;
+
+  assign lock_load = 1'b0;
+  assign lock_band = '0;
+  assign lock_icp_range = '0;
+  assign lock_trim = '0;
+
   /* verilator lint_off UNUSEDSIGNAL */
   logic trim_busy;
   /* verilator lint_on UNUSEDSIGNAL */
@@ -117,6 +128,10 @@ module mdll_logic #(
     .trim_done,
     .trim_code,
     .lose,
+    .lock_load,
+    .lock_band,
+    .lock_icp_range,
+    .lock_trim,
     .state,
     .band(live_band),
     .icp_range(live_icp_range),

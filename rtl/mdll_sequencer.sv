@@ -27,6 +27,10 @@ module mdll_sequencer
   input  logic                  trim_done,
   input  logic [5:0]            trim_code,
   input  logic                  lose,
+  input  logic                  lock_load,
+  input  logic [2:0]            lock_band,
+  input  logic [1:0]            lock_icp_range,
+  input  logic [5:0]            lock_trim,
   output logic [2:0]            state,
   output logic [2:0]            band,
   output logic [1:0]            icp_range,
@@ -180,6 +184,13 @@ module mdll_sequencer
       if (!start) begin
         state <= STATE_RESET;
         meter_stop <= 1'b1;
+      end else if (lock_load) begin
+        state <= STATE_LOCKED;
+        band <= lock_band;
+        icp_range <= lock_icp_range;
+        trim_load <= 1'b1;
+        trim_load_code <= lock_trim;
+        meter_go <= 1'b1;
       end else if (begin_search) begin
         state <= STATE_SEARCH;
         phase <= SAR;

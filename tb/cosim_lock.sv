@@ -1,7 +1,7 @@
 `timescale 1ns/1ps
 
-// ngspice takes every option on the vlnggen line as its own, so the settling count
-// is set with +define+COSIM_SETTLE=cycles in place of -G
+// decisions are counted from SETTLE reference cycles after load; ngspice takes every
+// option on the vlnggen line as its own, so SETTLE is set with +define+COSIM_SETTLE=cycles
 `ifndef COSIM_SETTLE
 `define COSIM_SETTLE 32
 `endif

@@ -56,9 +56,12 @@ def source(net, points):
     return [f"vs_{net} {net}_src 0 pwl({' '.join(wave)})", f"rs_{net} {net}_src {net} 1k"]
 
 
+def edge(cycle):
+    return FIRST_EDGE + cycle * TREF
+
+
 def deck(folder, library, record):
     vdd = spice.corner()["vdd"]
-    edge = lambda cycle: FIRST_EDGE + cycle * TREF  # noqa: E731
     lines = ["cosim smoke, trim integrator and lock detector"] + spice.prelude([], folder)
     lines += [".option method=trap", "vsupply vdd 0 {vdd}",
               f"vs_ref_clk ref_clk_src 0 pulse(0 {{vdd}} {FIRST_EDGE:.6g} {EDGE:.3g} {EDGE:.3g} "
