@@ -50,7 +50,7 @@ module mdll_logic #(
 
   logic lost, lose;
 
-  // entry into lock from given codes, which the loop model drives; tied off here
+  // entry into lock from given codes, tied off here and driven by the loop model alone
   logic lock_load;
   logic [2:0] lock_band;
   logic [1:0] lock_icp_range;

@@ -1,7 +1,7 @@
 `timescale 1ns/1ps
 
-// decisions are counted from SETTLE reference cycles after load; ngspice takes every
-// option on the vlnggen line as its own, so SETTLE is set with +define+COSIM_SETTLE=cycles
+// Decisions are counted from SETTLE reference cycles after load. SETTLE is set with
+// +define+COSIM_SETTLE=cycles, because ngspice takes every option on the vlnggen line as its own.
 `ifndef COSIM_SETTLE
 `define COSIM_SETTLE 32
 `endif
