@@ -124,6 +124,7 @@ module mdll_logic #(
     .start,
     .restart,
     .live,
+    .manual,
     .ring_count,
     .trim_done,
     .trim_code,

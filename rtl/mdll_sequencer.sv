@@ -23,6 +23,7 @@ module mdll_sequencer
   input  logic                  start,
   input  logic                  restart,
   input  logic                  live,
+  input  logic                  manual,
   input  logic [COUNT_BITS-1:0] ring_count,
   input  logic                  trim_done,
   input  logic [5:0]            trim_code,
@@ -135,7 +136,8 @@ module mdll_sequencer
   assign armed = state == STATE_LOCKED;
   assign count_error = armed && window_bad;
 
-  // a lost lock, a pull-in or trim that loses injection, or a legal NDIV write starts the search again
+  // a lost lock, a pull-in or trim that loses injection, or a legal NDIV write starts the search again,
+  // which manual mode skips for the band as written
   assign begin_search = start && !stop &&
                         (state == STATE_RESET || restart || lose ||
                          (window_bad && (state == STATE_PULL_IN || state == STATE_TRIM)));
@@ -191,6 +193,11 @@ module mdll_sequencer
         trim_load <= 1'b1;
         trim_load_code <= lock_trim;
         meter_go <= 1'b1;
+      end else if (begin_search && manual) begin
+        state <= STATE_PULL_IN;
+        timer <= '0;
+        search_failed <= 1'b0;
+        meter_stop <= 1'b1;
       end else if (begin_search) begin
         state <= STATE_SEARCH;
         phase <= SAR;

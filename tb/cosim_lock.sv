@@ -1,6 +1,6 @@
 `timescale 1ns/1ps
 
-// Decisions are counted from SETTLE reference cycles after load. SETTLE is set with
+// decisions are counted from SETTLE reference cycles after load. SETTLE is set with
 // +define+COSIM_SETTLE=cycles, because ngspice takes every option on the vlnggen line as its own.
 `ifndef COSIM_SETTLE
 `define COSIM_SETTLE 32
