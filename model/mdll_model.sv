@@ -1,0 +1,153 @@
+`timescale 1ps / 1fs
+
+// status bits of the logic that the trace reads
+`ifndef MDLL_STATE
+`define MDLL_STATE control.sequencer.state
+`endif
+`ifndef MDLL_LOST
+`define MDLL_LOST control.registers.lost
+`endif
+`ifndef MDLL_SEARCH_FAILED
+`define MDLL_SEARCH_FAILED control.sequencer.search_failed
+`endif
+
+module mdll_model (
+  input  logic       rst_n,
+  input  logic [3:0] reg_addr,
+  input  logic [7:0] reg_wdata,
+  input  logic       reg_we,
+  output logic [7:0] reg_rdata,
+  output logic       lock,
+  output logic       ref_clk
+);
+
+  localparam real FIRST_EDGE_PS = 1000.0;
+
+  real reference_ps, step_ps;
+  int step_cycle, stop_cycles;
+  bit start_locked;
+
+  logic ref_in = 0;
+  logic ref_buffered, mux_out, fb, tap, sel, ref_q, fb_q, ring_div, early, up, dn;
+  logic div_q, div_qb, clk_out;
+  real vctrl, pump_ua, trim_ua, error_ps, gain;
+  int comparisons;
+
+  // logic outputs and the codes that reach the core
+  logic [2:0] band, nsel, core_band, core_nsel;
+  logic [5:0] trim, core_trim;
+  logic [1:0] icp_range, preset, core_icp_range, core_preset;
+  logic inj_en, cp_en, pfd_reset, hold;
+  logic core_inj_en, core_cp_en, core_pfd_reset, core_hold;
+  logic start_hold = 1, start_pfd_reset = 1;
+  logic [2:0] start_band, start_nsel;
+  logic [5:0] start_trim;
+  logic [1:0] start_icp_range;
+
+  initial begin
+    reference_ps = 1.0e6 / model_params::get("fref_mhz");
+    step_ps = model_params::get_or("step_ps", 0.0);
+    step_cycle = $rtoi(model_params::get_or("step_cycle", 0.0));
+    stop_cycles = $rtoi(model_params::get_or("stop_cycles", 0.0));
+    start_locked = model_params::get_or("start_locked", 0.0) != 0.0;
+  end
+
+  // reference, with an optional phase step from edge step_cycle on
+  initial begin
+    real edge_ps;
+    #(FIRST_EDGE_PS);
+    for (int cycle = 0; stop_cycles == 0 || cycle < stop_cycles; cycle++) begin
+      edge_ps = FIRST_EDGE_PS + cycle * reference_ps + ((step_ps != 0.0 && cycle >= step_cycle) ? step_ps : 0.0);
+      #(edge_ps - $realtime) ref_in = 1;
+      #(0.5 * reference_ps) ref_in = 0;
+    end
+    #(0.5 * reference_ps);
+    $finish;
+  end
+
+  ref_buffer reference (.ref_in(ref_in), .ref_out(ref_buffered), .ref_clk(ref_clk));
+
+  ring oscillator (.ref_in(ref_buffered), .sel(sel), .vctrl(vctrl), .band(core_band), .mux_out(mux_out), .fb(fb), .tap(tap));
+
+  select_counter counter (
+    .clk(mux_out), .ref_in(ref_buffered), .fb(fb), .nsel(core_nsel), .hold(core_hold), .inj_en(core_inj_en),
+    .sel(sel), .ref_q(ref_q), .fb_q(fb_q), .ring_div(ring_div));
+
+  pfd detector (.ref_q(ref_q), .fb_q(fb_q), .rst(core_pfd_reset), .up(up), .dn(dn), .error_ps(error_ps), .comparisons(comparisons));
+
+  charge_pump pump (.up(up), .dn(dn), .enable(core_cp_en), .range(core_icp_range), .gain(gain), .current_ua(pump_ua));
+
+  trim_dac trimmer (.up(up), .dn(dn), .enable(core_cp_en), .code(core_trim), .range(core_icp_range), .gain(gain), .current_ua(trim_ua));
+
+  loop_filter filter (.pump_ua(pump_ua), .trim_ua(trim_ua), .preset(core_preset), .vctrl(vctrl));
+
+  sampler decision (.ref_in(ref_buffered), .fb(fb), .early(early));
+
+  divider halver (.clk(tap), .q(div_q), .qb(div_qb));
+
+  output_buffer driver (.in(div_q), .out(clk_out));
+
+  mdll_logic control (
+    .clk(ref_clk), .rst_n(rst_n),
+    .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we), .reg_rdata(reg_rdata),
+    .early(early), .ring_div(ring_div),
+    .band(band), .trim(trim), .icp_range(icp_range), .nsel(nsel),
+    .inj_en(inj_en), .cp_en(cp_en), .pfd_reset(pfd_reset), .hold(hold),
+    .preset(preset), .lock(lock));
+
+  // a locked start holds the ring for the first reference edge, releases it in the low phase
+  // before the next, and frees the detector after that edge, as the sequencer does
+  initial begin
+    if (model_params::get_or("start_locked", 0.0) != 0.0) begin
+      start_band = 3'($rtoi(model_params::get("start_band")));
+      start_nsel = 3'(($rtoi(model_params::get_or("start_n", 20.0)) - 12) / 2);
+      start_icp_range = 2'($rtoi(model_params::get("start_icp_range")));
+      start_trim = 6'($rtoi(model_params::get("start_trim")));
+      #(FIRST_EDGE_PS + 0.625 * reference_ps) start_hold = 0;
+      #(0.625 * reference_ps) start_pfd_reset = 0;
+    end
+  end
+
+  always @* begin
+    if (start_locked) begin
+      core_band = start_band;
+      core_nsel = start_nsel;
+      core_icp_range = start_icp_range;
+      core_trim = start_trim;
+      core_preset = 2'b00;
+      core_inj_en = 1;
+      core_cp_en = 1;
+      core_hold = start_hold;
+      core_pfd_reset = start_pfd_reset;
+    end else begin
+      core_band = band;
+      core_nsel = nsel;
+      core_icp_range = icp_range;
+      core_trim = trim;
+      core_preset = preset;
+      core_inj_en = inj_en;
+      core_cp_en = cp_en;
+      core_hold = hold;
+      core_pfd_reset = pfd_reset;
+    end
+  end
+
+  // pump gain: scaled, or set so that g takes the forced value at the band's lock point
+  always @(core_band, core_nsel, core_icp_range) begin
+    real lock_vctrl, icp_ua, k_per_v;
+    if (model_params::has("g_force")) begin
+      lock_vctrl = model_params::vctrl_for_error(int'(core_band), 12 + 2 * int'(core_nsel), 0.0, reference_ps);
+      k_per_v = model_params::gain_per_volt(int'(core_band), lock_vctrl);
+      icp_ua = 0.5 * (model_params::get($sformatf("icp_up_r%0d_ua", core_icp_range))
+                    + model_params::get($sformatf("icp_dn_r%0d_ua", core_icp_range)));
+      gain = model_params::get("g_force") * model_params::get("cf_pf") * model_params::get("fref_mhz") / k_per_v / icp_ua;
+    end else
+      gain = model_params::get_or("gain_scale", 1.0);
+  end
+
+  mdll_model_trace trace (
+    .ref_clk(ref_clk), .state(`MDLL_STATE), .band(core_band), .vctrl(vctrl), .icp_range(core_icp_range), .trim(core_trim),
+    .error_ps(error_ps), .comparisons(comparisons), .early(early), .lock(lock), .lost(`MDLL_LOST),
+    .search_failed(`MDLL_SEARCH_FAILED), .ring_div(ring_div));
+
+endmodule

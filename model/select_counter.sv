@@ -1,0 +1,78 @@
+`timescale 1ps / 1fs
+
+module select_counter (
+  input  logic       clk,
+  input  logic       ref_in,
+  input  logic       fb,
+  input  logic [2:0] nsel,
+  input  logic       hold,
+  input  logic       inj_en,
+  output logic       sel,
+  output logic       ref_q,
+  output logic       fb_q,
+  output logic       ring_div
+);
+
+  // fixed stage delays: the loop sees only their difference, the qualifier skew
+  localparam real SET_PS = 10.0;
+  localparam real QUALIFY_PS = 15.0;
+  localparam real DIVIDE_PS = 15.0;
+
+  real sel_delay_ps, skew_ps, div_ppm, div_phase;
+  int count, n;
+  logic armed = 0;
+  logic div_half = 0;
+
+  initial begin
+    sel_delay_ps = model_params::get("sel_delay_ps");
+    skew_ps = model_params::get("qualifier_skew_ps");
+    div_ppm = model_params::get_or("ring_div_ppm", 0.0);
+    ring_div = 0;
+    ref_q = 0;
+    fb_q = 0;
+    count = 0;
+    div_phase = 0.0;
+  end
+
+  assign n = 12 + 2 * int'(nsel);
+  assign sel = hold | armed;
+
+  // count rising edges at the mux output, the injected one being count 0
+  always @(posedge clk) begin
+    if (sel) begin
+      count = 0;
+      if (!hold) armed <= #(sel_delay_ps) 1'b0;
+    end else
+      count = (count + 1) % n;
+
+    if (div_ppm == 0.0) begin
+      if (count == 0 || count == 2 * (n / 4)) ring_div <= #(DIVIDE_PS) !ring_div;
+    end else begin
+      div_phase += 1.0 / (n * (1.0 + div_ppm * 1.0e-6));
+      if (!div_half && div_phase >= 0.5) begin
+        div_half = 1;
+        ring_div <= #(DIVIDE_PS) !ring_div;
+      end
+      if (div_phase >= 1.0) begin
+        div_phase -= 1.0;
+        div_half = 0;
+        ring_div <= #(DIVIDE_PS) !ring_div;
+      end
+    end
+  end
+
+  // sel rises in the low phase after count N - 1
+  always @(negedge clk) if (!hold && inj_en && count == n - 1) armed <= #(SET_PS) 1'b1;
+
+  // on release the held ring waits for the next reference edge
+  always @(negedge hold) armed = inj_en;
+
+  // one qualified edge of each a reference cycle
+  always @(posedge ref_in) if (armed && !hold) ref_q <= #(QUALIFY_PS) 1'b1;
+  always @(posedge fb) if (armed && !hold) fb_q <= #(QUALIFY_PS - skew_ps) 1'b1;
+  always @(negedge armed) begin
+    ref_q <= #(QUALIFY_PS) 1'b0;
+    fb_q <= #(QUALIFY_PS - skew_ps) 1'b0;
+  end
+
+endmodule
