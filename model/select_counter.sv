@@ -64,8 +64,9 @@ module select_counter (
   // sel rises in the low phase after count N - 1
   always @(negedge clk) if (!hold && inj_en && count == n - 1) armed <= #(SET_PS) 1'b1;
 
-  // on release the held ring waits for the next reference edge
-  always @(negedge hold) armed = inj_en;
+  // armed follows inj_en while the ring is held, so sel stays high through the release and
+  // the held ring waits for the next reference edge
+  always @(hold, inj_en) if (hold) armed = inj_en;
 
   // one qualified edge of each a reference cycle
   always @(posedge ref_in) if (armed && !hold) ref_q <= #(QUALIFY_PS) 1'b1;

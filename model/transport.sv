@@ -2,6 +2,8 @@
 
 // Transport delay taken at each input edge. An intra-assignment delay on a nonblocking
 // assignment is not used, because Verilator evaluates its right-hand side when the delay ends.
+// Each delay is rounded to the 1 fs precision with the remainder carried to the next edge, so
+// rounding does not build up over the ring's edges and N ring periods stay exact to a few fs.
 module transport (
   input  logic in,
   input  real  delay_ps,
@@ -11,9 +13,14 @@ module transport (
   real due[$];
   logic level[$];
   event arrived;
+  real carry = 0.0;
+  real wanted, rounded;
 
   always @(in) begin
-    due.push_back($realtime + delay_ps);
+    wanted = delay_ps + carry;
+    rounded = $floor(wanted * 1.0e3 + 0.5) / 1.0e3;
+    carry = wanted - rounded;
+    due.push_back($realtime + rounded);
     level.push_back(in);
     -> arrived;
   end
@@ -21,6 +28,12 @@ module transport (
   initial forever begin
     if (due.size() == 0) @(arrived);
     #(due[0] - $realtime);
+
+    // edges that fall due together leave only the last level, so a zero-width glitch never reaches out
+    while (due.size() > 1 && due[1] <= due[0]) begin
+      void'(due.pop_front());
+      void'(level.pop_front());
+    end
     out = level[0];
     void'(due.pop_front());
     void'(level.pop_front());

@@ -1,0 +1,232 @@
+import csv
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+from analysis import fit, spice
+
+N = 20
+RUN_CYCLES = 2500
+SETTLED_CYCLES = 16
+
+# the bandwidth step: small against the lock range, after the start has settled
+STEP_PS = 10.0
+STEP_CYCLE = 40
+STEP_RUN_CYCLES = 60
+DECAY_CYCLES = 8
+
+MODEL = ["model_params", "transport", "ref_buffer", "ring_bias", "buffer_bias", "cap_bank", "delay_cell", "tap_buffer",
+         "edge_mux", "ring", "select_counter", "pfd", "charge_pump", "trim_dac", "loop_filter", "sampler", "divider",
+         "output_buffer", "mdll_model_trace", "mdll_model", "mdll_model_run"]
+DEFINES = []
+TRACE = ["cycle", "time_us", "state", "band", "vctrl", "icp_range", "trim", "error_ps", "early", "lock", "lost",
+         "search_failed", "ring_div_count"]
+
+
+def logic_sources():
+    """The logic's RTL, packages first. The model is always built around the real logic."""
+    folder = spice.ROOT / "rtl"
+    if not (folder / "mdll_logic.sv").exists():
+        raise spice.SimulationError(f"{folder / 'mdll_logic.sv'} is missing: the model needs the real logic")
+    files = sorted(folder.glob("*.sv"))
+    return sorted(files, key=lambda path: not path.stem.endswith("_pkg"))
+
+
+def sources():
+    return [spice.ROOT / "model" / f"{name}.sv" for name in MODEL] + logic_sources()
+
+
+def build(folder):
+    """Verilate the model and its run bench into folder/model_build, once a run folder."""
+    target = Path(folder) / "model_build"
+    binary = target / "model_run"
+    if binary.exists():
+        return binary
+    target.mkdir(parents=True, exist_ok=True)
+    command = ["verilator", "--binary", "--timing", "-O2", "--build-jobs", "1", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+               "--top-module", "mdll_model_run", "--Mdir", str(target), "-o", "model_run"] + DEFINES + [str(path) for path in sources()]
+    done = subprocess.run(command, capture_output=True, text=True)
+    (target / "build.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or not binary.exists():
+        raise spice.SimulationError(f"verilator failed, see {target / 'build.log'}")
+    return binary
+
+
+def write_case(path, values):
+    path = Path(path)
+    path.write_text("".join(f"{name} = {value:.9g}\n" for name, value in values.items()))
+    return path
+
+
+def run(folder, params_path, case, name):
+    """Run the model with a case; returns (printed figures, trace rows)."""
+    folder = Path(folder)
+    binary = build(folder)
+    case_path = write_case(folder / f"{name}.case", case)
+    trace_path = folder / f"{name}.csv"
+    done = subprocess.run([str(binary), f"+params={params_path}", f"+case={case_path}", f"+trace={trace_path}"],
+                          capture_output=True, text=True, cwd=folder)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0 or "cycles = " not in log:
+        raise spice.SimulationError(f"model run {name} failed, see {folder / (name + '.log')}")
+    return spice.measures(log), read_trace(trace_path)
+
+
+def read_trace(path):
+    """The trace as a list of dicts of numbers; error_ps is None where the detector did not compare."""
+    path = Path(path)
+    if not path.exists():
+        raise spice.SimulationError(f"{path} is missing")
+    with path.open() as handle:
+        reader = csv.reader(handle)
+        header = next(reader, None)
+        if header != TRACE:
+            raise spice.SimulationError(f"{path} does not start with the trace header")
+        rows = []
+        for number, line in enumerate(reader, 2):
+            if len(line) != len(TRACE):
+                raise spice.SimulationError(f"{path}:{number} has {len(line)} fields")
+            try:
+                row = {key: (None if key == "error_ps" and value == "nan" else float(value)) for key, value in zip(TRACE, line)}
+            except ValueError:
+                raise spice.SimulationError(f"{path}:{number} is not a row of numbers") from None
+            rows.append(row)
+    if not rows:
+        raise spice.SimulationError(f"{path} holds no cycles")
+    return rows
+
+
+def locked_state(rows, lock_cycle):
+    """Band, codes and control voltage at the end of the run, and the settled error over its last cycles."""
+    tail = [row for row in rows if row["cycle"] > lock_cycle][-SETTLED_CYCLES:]
+    errors = [row["error_ps"] for row in tail]
+    if len(tail) < SETTLED_CYCLES or None in errors or any(row["lock"] != 1 for row in tail):
+        raise spice.SimulationError(f"the run does not stay locked for {SETTLED_CYCLES} cycles after lock")
+    last = tail[-1]
+    return {"band": int(last["band"]), "vctrl": last["vctrl"], "icp_range": int(last["icp_range"]),
+            "trim": int(last["trim"]), "start_error_ps": sum(errors) / len(errors),
+            "error_pp_ps": max(errors) - min(errors)}
+
+
+def step_case(state, step_ps, cycles, step_cycle):
+    case = {"start_locked": 1, "start_band": state["band"], "start_icp_range": state["icp_range"],
+            "start_trim": state["trim"], "start_n": N, "stop_cycles": cycles + 2}
+    if state.get("start_error_ps") is not None:
+        case["start_error_ps"] = state["start_error_ps"]
+    else:
+        case["start_vctrl"] = state["vctrl"]
+    if step_ps:
+        # comparison i is made at reference edge i + 2: one edge launches the ring, the next is compared
+        case |= {"step_ps": step_ps, "step_cycle": step_cycle + 2}
+    return case
+
+
+def step_run(folder, params_path, state, step_ps, cycles, step_cycle=1):
+    """Detector error (s) of each comparison from a locked start, with a reference step.
+
+    state holds band, icp_range and trim, and start_error_ps (the first comparison's error,
+    which sets vctrl) or vctrl. Comparison 0 is the first after the launch, and the reference
+    edges from comparison step_cycle on arrive step_ps later.
+    """
+    for key in ("band", "icp_range", "trim"):
+        if key not in state:
+            raise ValueError(f"the locked state has no {key}")
+    if state.get("start_error_ps") is None and state.get("vctrl") is None:
+        raise ValueError("the locked state needs start_error_ps or vctrl")
+    if cycles < 1 or not 0 <= step_cycle < cycles:
+        raise ValueError("the step must fall inside the run")
+    _, rows = run(folder, params_path, step_case(state, step_ps, cycles, step_cycle), f"step_{len(list(Path(folder).glob('step_*.csv')))}")
+    errors = [row["error_ps"] for row in rows if row["cycle"] >= 2][:cycles]
+    if len(errors) < cycles or None in errors:
+        raise spice.SimulationError("the locked start did not compare in every cycle")
+    return [error * 1e-12 for error in errors]
+
+
+def block_figures(folder):
+    """Each block bench once, one ngspice at a time, through the corner's netlist."""
+    from benches import pump_bench, ring as ring_bench, sampler_bench, select_counter_bench
+
+    from analysis import ring
+
+    table = ring_bench.measure(spice.sub_folder(folder, "ring"))
+    figures = {"f_low_ghz": ring.f_low(table) / 1e9, "f_high_ghz": ring.f_high(table) / 1e9}
+    figures |= {f"k_band{band}_per_v": ring.k_per_volt(table, band) for band in sorted(table)}
+    pump = pump_bench.measure(spice.sub_folder(folder, "pump"))
+    counter = select_counter_bench.measure(spice.sub_folder(folder, "counter"))
+    sampler = sampler_bench.measure(spice.sub_folder(folder, "sampler"))
+    return table, pump, counter, sampler, figures | pump | counter | sampler
+
+
+def calibrate(folder):
+    """Block benches, fit, and the model from reset to lock at N = 20, then a step for the bandwidth."""
+    folder = Path(folder)
+    table, pump, counter, sampler, figures = block_figures(folder)
+    params = fit.fit(table, pump, counter, sampler, spice.corner()["vdd"])
+    return figures | model_figures(folder, params) | {"block_figures": figures}
+
+
+def model_figures(folder, params):
+    """The model's runs from fitted parameters: reset to lock, then the step for the bandwidth."""
+    folder = Path(folder)
+    params_path = fit.write_params(params, folder / "model.params")
+
+    printed, rows = run(folder, params_path, {"stop_cycles": RUN_CYCLES}, "lock")
+    if "lock_time_us" not in printed:
+        last = rows[-1]
+        raise spice.SimulationError(f"the model did not lock in {RUN_CYCLES} cycles (state {last['state']:.0f}, "
+                                    f"band {last['band']:.0f}, search_failed {last['search_failed']:.0f})")
+    state = locked_state(rows, printed["lock_cycle"])
+
+    start = {key: state[key] for key in ("band", "icp_range", "trim", "vctrl")}
+    errors = [error * 1e12 for error in step_run(folder, params_path, start, STEP_PS, STEP_RUN_CYCLES, STEP_CYCLE)]
+    settled = errors[STEP_CYCLE - SETTLED_CYCLES:STEP_CYCLE]
+    if max(settled) - min(settled) > 0.05 * STEP_PS:
+        raise spice.SimulationError("the locked start has not settled before the step")
+    settled_ps = sum(settled) / len(settled)
+    g = fit.gain_from_step(errors, STEP_CYCLE, settled_ps, DECAY_CYCLES)
+
+    side = "up" if settled_ps >= 0 else "dn"
+    return {
+        "lock_time_us": printed["lock_time_us"],
+        "lock_cycle": printed["lock_cycle"],
+        "bw_mhz": fit.bandwidth_mhz(g, params["fref_mhz"]),
+        "g": g,
+        "g_fitted": fit.fitted_g(params, state["band"], state["vctrl"], state["icp_range"], settled_ps),
+        "bw_fitted_mhz": fit.bandwidth_mhz(fit.fitted_g(params, state["band"], state["vctrl"], state["icp_range"], settled_ps)),
+        "band": state["band"],
+        "vctrl": state["vctrl"],
+        "icp_range": state["icp_range"],
+        "trim": state["trim"],
+        "k_per_v": fit.k_per_volt(params, state["band"], state["vctrl"]),
+        "icp_ua": params[f"icp_{side}_r{state['icp_range']}_ua"],
+        "cf_pf": params["cf_pf"],
+        "lock_error_ps": state["start_error_ps"],
+        "lock_error_pp_ps": state["error_pp_ps"],
+        "params_path": str(params_path),
+        "params": params,
+        "trace_path": str(folder / "lock.csv"),
+    }
+
+
+def main():
+    folder = spice.run_folder("model")
+    try:
+        result = calibrate(folder)
+    except (spice.SimulationError, ValueError, OSError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        return 1
+    for name in ("lock_time_us", "bw_mhz", "g", "g_fitted", "bw_fitted_mhz", "lock_cycle", "band", "icp_range", "trim",
+                 "vctrl", "k_per_v", "icp_ua", "cf_pf", "lock_error_ps", "lock_error_pp_ps"):
+        print(f"{name} = {result[name]:.6g}")
+    printed = {"lock_time_us", "bw_mhz", "band", "icp_range", "trim", "vctrl", "cf_pf"}
+    for name, value in (result["block_figures"] | result["params"]).items():
+        if name not in printed:
+            print(f"{name} = {value:.6g}")
+            printed.add(name)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
