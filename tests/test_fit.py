@@ -1,0 +1,192 @@
+import math
+
+import pytest
+
+from analysis import fit
+
+VDD = 0.7
+VOLTAGES = [0.15, 0.2875, 0.425, 0.5625, 0.7 - 0.15]
+
+
+def table(slope_per_v=1.0e9):
+    """Ring table with f linear in vctrl: band b at 6 - 0.5 b GHz at 0.425 V."""
+    return {band: [(v, (6.0 - 0.5 * band) * 1e9 + slope_per_v * (v - 0.425)) for v in VOLTAGES] for band in range(8)}
+
+
+def pump():
+    figures = {"pfd_reset_ps": 40.0, "pump_offset_ps": 5.0, "cf_pf": 1.0, "filter_leak_offset_ps": 0.5,
+               "icp_up_ua": 30.0, "icp_dn_ua": 30.0, "preset_error_pct": 1.0}
+    for r, icp in enumerate((20.0, 28.0, 40.0, 56.0)):
+        figures |= {f"icp_up_r{r}_ua": icp * 1.05, f"icp_dn_r{r}_ua": icp * 0.95, f"trim_step_r{r}_ps": 0.3}
+    return figures
+
+
+COUNTER = {"sel_delay_ps": 42.8, "qualifier_skew_ps": 0.28}
+SAMPLER = {"sampler_offset_ps": -0.51, "early_delay_ps": 30.0, "ref_delay_ps": 25.0}
+
+
+def fitted(**changes):
+    figures = pump() | changes
+    return fit.fit(table(), figures, COUNTER, SAMPLER, VDD)
+
+
+def test_leakage_and_preset_settling():
+    params = fitted()
+    # 0.5 ps of lock point at 30 uA over a 4 ns cycle is 3.75 nA
+    assert params["filter_leak_na"] == pytest.approx(3.75)
+    # 1 % left after 5 ns
+    assert params["preset_tau_ps"] == pytest.approx(5000 / math.log(100))
+    assert params["window_top_v"] == pytest.approx(0.55)
+    assert params["window_bottom_v"] == pytest.approx(0.15)
+
+
+def test_ring_table_and_gain():
+    params = fitted()
+    assert params["ring_points"] == 5
+    assert params["ring_band2_f2_ghz"] == pytest.approx(5.0)
+    # linear data interpolate exactly: 1 GHz/V at 5.1 GHz
+    assert fit.ring_ghz(params, 2, 0.5) == pytest.approx(5.075)
+    assert fit.k_per_volt(params, 2, 0.5) == pytest.approx(1.0 / 5.075, rel=1e-6)
+
+
+def test_fitted_gain_takes_the_side_of_the_error():
+    params = fitted()
+    k = fit.k_per_volt(params, 2, 0.425)
+    # K Icp / (Cf fref) with 42 uA up and 38 uA down at range 2
+    assert fit.fitted_g(params, 2, 0.425, 2, +1.0) == pytest.approx(k * 42e-6 / (1e-12 * 250e6))
+    assert fit.fitted_g(params, 2, 0.425, 2, -1.0) == pytest.approx(k * 38e-6 / (1e-12 * 250e6))
+
+
+def test_bandwidth():
+    assert fit.bandwidth_mhz(0.165) == pytest.approx(-math.log(0.835) * 250 / (2 * math.pi))
+    assert fit.bandwidth_mhz(0.165) == pytest.approx(7.17, abs=0.01)
+    with pytest.raises(ValueError):
+        fit.bandwidth_mhz(1.2)
+
+
+def test_gain_from_a_step():
+    g, settled, step = 0.15, -0.8, 10.0
+    errors = [settled] * 10 + [settled - step] + [settled + g * step * (1 - g) ** k for k in range(12)]
+    assert fit.gain_from_step(errors, 10, settled) == pytest.approx(g, rel=1e-9)
+    # the same decay on the other side gives the same gain
+    mirrored = [2 * settled - value for value in errors]
+    assert fit.gain_from_step(mirrored, 10, settled) == pytest.approx(g, rel=1e-9)
+    # twice the decay rate is told apart
+    faster = [settled] * 10 + [settled - step] + [settled + step * 0.3 * 0.7 ** k for k in range(12)]
+    assert fit.gain_from_step(faster, 10, settled) == pytest.approx(0.3, rel=1e-9)
+
+
+def test_step_errors_that_do_not_decay_fail():
+    settled = 0.0
+    ringing = [settled] * 10 + [-10.0] + [1.5 * (-0.8) ** k for k in range(12)]
+    with pytest.raises(ValueError):
+        fit.gain_from_step(ringing, 10, settled)
+    with pytest.raises(ValueError):
+        fit.gain_from_step([0.0] * 12, 10, settled)
+    with pytest.raises(ValueError):
+        fit.gain_from_step([0.0] * 11 + [None] * 8, 10, settled)
+
+
+@pytest.mark.parametrize("name", ["cf_pf", "icp_up_r3_ua", "trim_step_r0_ps", "pfd_reset_ps", "pump_offset_ps"])
+def test_missing_pump_figure_fails(name):
+    figures = pump()
+    del figures[name]
+    with pytest.raises(ValueError, match=name):
+        fit.fit(table(), figures, COUNTER, SAMPLER, VDD)
+
+
+def test_missing_block_bench_fails():
+    with pytest.raises(ValueError, match="sel_delay_ps"):
+        fit.fit(table(), pump(), {"qualifier_skew_ps": 0.28}, SAMPLER, VDD)
+    with pytest.raises(ValueError, match="sampler_offset_ps"):
+        fit.fit(table(), pump(), COUNTER, None, VDD)
+
+
+@pytest.mark.parametrize("change", [{"cf_pf": float("nan")}, {"icp_dn_r1_ua": -28.0}, {"cf_pf": "1 pF"},
+                                    {"preset_error_pct": 120.0}, {"pfd_reset_ps": 0.0}])
+def test_garbled_figure_fails(change):
+    with pytest.raises(ValueError):
+        fitted(**change)
+
+
+def test_ring_table_with_a_missing_band_fails():
+    rows = table()
+    del rows[7]
+    with pytest.raises(ValueError, match="band 7"):
+        fit.fit(rows, pump(), COUNTER, SAMPLER, VDD)
+    rows = table()
+    rows[3] = rows[3][:-1] + [(0.6, 4.6e9)]
+    with pytest.raises(ValueError, match="band 3"):
+        fit.fit(rows, pump(), COUNTER, SAMPLER, VDD)
+
+
+def test_params_file_round_trip(tmp_path):
+    params = fitted()
+    path = fit.write_params(params, tmp_path / "model.params")
+    assert path.read_text().startswith("# ")
+    assert fit.read_params(path) == pytest.approx(params)
+
+
+@pytest.mark.parametrize("text", ["cf_pf 1.0\n", "cf_pf = one\n", "cf_pf = nan\n", "= 1.0\n"])
+def test_garbled_params_file_fails(tmp_path, text):
+    path = tmp_path / "bad.params"
+    path.write_text("vdd = 0.7\n" + text)
+    with pytest.raises(ValueError):
+        fit.read_params(path)
+    with pytest.raises(ValueError):
+        fit.read_params(tmp_path / "missing.params")
+
+
+def trace_text(rows):
+    from benches import model
+
+    lines = [",".join(model.TRACE)]
+    for cycle, error, lock in rows:
+        lines.append(f"{cycle},{cycle * 0.004:.6f},4,2,0.40,2,31,{error},0,{lock},0,0,{cycle}")
+    return "\n".join(lines) + "\n"
+
+
+def test_trace_and_locked_state(tmp_path):
+    from benches import model
+
+    rows = [(cycle, "nan" if cycle < 3 else f"{-0.5 - 0.01 * (cycle % 2):.3f}", int(cycle >= 10)) for cycle in range(40)]
+    path = tmp_path / "lock.csv"
+    path.write_text(trace_text(rows))
+    trace = model.read_trace(path)
+    assert trace[0]["error_ps"] is None and trace[5]["error_ps"] == pytest.approx(-0.51)
+    state = model.locked_state(trace, 10)
+    assert (state["band"], state["icp_range"], state["trim"]) == (2, 2, 31)
+    assert state["start_error_ps"] == pytest.approx(-0.505)
+    assert state["error_pp_ps"] == pytest.approx(0.01)
+    # a lock that drops in the last cycles is no locked state
+    path.write_text(trace_text(rows[:-1] + [(39, "-0.5", 0)]))
+    with pytest.raises(Exception, match="locked"):
+        model.locked_state(model.read_trace(path), 10)
+
+
+@pytest.mark.parametrize("damage", ["header", "short", "word"])
+def test_garbled_trace_fails(tmp_path, damage):
+    from analysis import spice
+    from benches import model
+
+    text = trace_text([(cycle, "-0.5", 1) for cycle in range(5)])
+    if damage == "header":
+        text = text.replace("error_ps", "error")
+    elif damage == "short":
+        text = text.rstrip("\n").rsplit(",", 1)[0] + "\n"
+    else:
+        text = text.replace("0.40", "high", 1)
+    path = tmp_path / "lock.csv"
+    path.write_text(text)
+    with pytest.raises(spice.SimulationError):
+        model.read_trace(path)
+
+
+def test_step_case_places_the_step_on_its_comparison():
+    from benches import model
+
+    case = model.step_case({"band": 1, "icp_range": 2, "trim": 30, "vctrl": 0.4}, 20.0, 30, 5)
+    assert case["start_vctrl"] == 0.4 and "start_error_ps" not in case
+    assert case["step_cycle"] == 7 and case["step_ps"] == 20.0
+    case = model.step_case({"band": 1, "icp_range": 2, "trim": 30, "start_error_ps": 35.0}, 0.0, 30, 5)
+    assert case["start_error_ps"] == 35.0 and "step_ps" not in case
