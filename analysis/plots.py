@@ -67,16 +67,47 @@ def lock_transient(loop_folder, out):
     plot.close(figure)
 
 
+def model_lock(model_folder, out):
+    """Band search, pull-in, trim and lock of the loop model from its trace."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plot
+
+    from benches import model
+
+    rows = model.read_trace(Path(model_folder) / "lock.csv")
+    time = [row["time_us"] for row in rows]
+    figure, axes = plot.subplots(4, 1, figsize=(5, 4.6), dpi=100, sharex=True,
+                                 gridspec_kw={"height_ratios": [2.2, 1, 1, 0.6]})
+    axes[0].plot(time, [row["vctrl"] for row in rows], linewidth=0.8)
+    axes[0].set_ylabel("vctrl (V)")
+    for axis, key, label in ((axes[1], "band", "band"), (axes[2], "trim", "trim"), (axes[3], "lock", "lock")):
+        axis.step(time, [row[key] for row in rows], where="post", linewidth=0.8)
+        axis.set_ylabel(label)
+    axes[3].set_yticks([0, 1])
+    axes[3].set_xlabel("time (us)")
+    for axis in axes:
+        axis.grid(alpha=0.3)
+    axes[0].set_title("Lock from reset (loop model with the real logic, tt)", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(Path(out) / "model_lock.png")
+    plot.close(figure)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--ring", required=True)
-    parser.add_argument("--loop", required=True)
+    parser.add_argument("--loop")
+    parser.add_argument("--model")
     parser.add_argument("--out", required=True)
     options = parser.parse_args()
     Path(options.out).mkdir(parents=True, exist_ok=True)
     try:
         tuning_curves(options.ring, options.out)
-        lock_transient(options.loop, options.out)
+        if options.loop:
+            lock_transient(options.loop, options.out)
+        if options.model:
+            model_lock(options.model, options.out)
     except (spice.SimulationError, ValueError) as error:
         print(f"plots failed: {error}", file=sys.stderr)
         return 1
