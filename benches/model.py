@@ -7,7 +7,7 @@ from pathlib import Path
 from analysis import fit, spice
 
 N = 20
-RUN_CYCLES = 2500
+RUN_CYCLES = 4000
 SETTLED_CYCLES = 16
 
 # the bandwidth step: small against the lock range, after the start has settled
@@ -19,7 +19,6 @@ DECAY_CYCLES = 8
 MODEL = ["model_params", "transport", "ref_buffer", "ring_bias", "buffer_bias", "cap_bank", "delay_cell", "tap_buffer",
          "edge_mux", "ring", "select_counter", "pfd", "charge_pump", "trim_dac", "loop_filter", "sampler", "divider",
          "output_buffer", "mdll_model_trace", "mdll_model", "mdll_model_run"]
-DEFINES = []
 TRACE = ["cycle", "time_us", "state", "band", "vctrl", "icp_range", "trim", "error_ps", "early", "lock", "lost",
          "search_failed", "ring_div_count"]
 
@@ -45,7 +44,7 @@ def build(folder):
         return binary
     target.mkdir(parents=True, exist_ok=True)
     command = ["verilator", "--binary", "--timing", "-O2", "--build-jobs", "1", "-Wno-fatal", "-Wno-lint", "-Wno-style",
-               "--top-module", "mdll_model_run", "--Mdir", str(target), "-o", "model_run"] + DEFINES + [str(path) for path in sources()]
+               "--top-module", "mdll_model_run", "--Mdir", str(target), "-o", "model_run"] + [str(path) for path in sources()]
     done = subprocess.run(command, capture_output=True, text=True)
     (target / "build.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or not binary.exists():

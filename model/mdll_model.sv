@@ -2,13 +2,13 @@
 
 // status bits of the logic that the trace reads
 `ifndef MDLL_STATE
-`define MDLL_STATE control.sequencer.state
+`define MDLL_STATE control.state
 `endif
 `ifndef MDLL_LOST
-`define MDLL_LOST control.registers.lost
+`define MDLL_LOST control.lost
 `endif
 `ifndef MDLL_SEARCH_FAILED
-`define MDLL_SEARCH_FAILED control.sequencer.search_failed
+`define MDLL_SEARCH_FAILED control.search_failed
 `endif
 
 module mdll_model (
