@@ -7,10 +7,7 @@ BANDS = range(8)
 PRESET_SETTLE_PS = 5000.0
 WINDOW_MARGIN_V = 0.15
 
-PUMP = ["pfd_reset_ps", "pump_offset_ps", "cf_pf", "filter_leak_offset_ps", "icp_up_ua", "icp_dn_ua", "preset_error_pct"]
 PUMP_RANGED = ["icp_up_r{r}_ua", "icp_dn_r{r}_ua", "trim_step_r{r}_ps"]
-COUNTER = ["sel_delay_ps", "qualifier_skew_ps"]
-SAMPLER = ["sampler_offset_ps", "early_delay_ps", "ref_delay_ps"]
 
 
 def _figure(figures, name, bench):
@@ -67,7 +64,11 @@ def fit(table, pump, counter, sampler, vdd):
             name = pattern.format(r=r)
             params[name] = _positive(_figure(pump, name, "pump"), name)
     params["pfd_reset_ps"] = _positive(_figure(pump, "pfd_reset_ps", "pump"), "pfd_reset_ps")
-    params["pump_offset_ps"] = _figure(pump, "pump_offset_ps", "pump")
+    # the offset at code 32 of each range where the bench gives it, else its one figure for every range
+    ranged = all(f"pump_offset_r{r}_ps" in pump for r in RANGES)
+    for r in RANGES:
+        name = f"pump_offset_r{r}_ps" if ranged else "pump_offset_ps"
+        params[f"pump_offset_r{r}_ps"] = _figure(pump, name, "pump")
     params["cf_pf"] = _positive(_figure(pump, "cf_pf", "pump"), "cf_pf")
 
     # the pump bench gives the leakage as a lock-point offset at its own Icp; the sign is

@@ -10,17 +10,16 @@ module charge_pump (
 );
 
   real up_ua[4], dn_ua[4], overlap_ua[4];
-  real reset_ps, offset_ps, icp_ua;
+  real reset_ps, icp_ua;
 
   // the charge of a reset pulse at code 32 matches the pump bench's offset, mismatch included
   initial begin
     reset_ps = model_params::get("pfd_reset_ps");
-    offset_ps = model_params::get("pump_offset_ps");
     for (int r = 0; r < 4; r++) begin
       up_ua[r] = model_params::get($sformatf("icp_up_r%0d_ua", r));
       dn_ua[r] = model_params::get($sformatf("icp_dn_r%0d_ua", r));
       icp_ua = 0.5 * (up_ua[r] + dn_ua[r]);
-      overlap_ua[r] = icp_ua * offset_ps / reset_ps - (up_ua[r] - dn_ua[r]);
+      overlap_ua[r] = icp_ua * model_params::get($sformatf("pump_offset_r%0d_ps", r)) / reset_ps - (up_ua[r] - dn_ua[r]);
     end
     current_ua = 0.0;
   end

@@ -87,7 +87,7 @@ def test_step_errors_that_do_not_decay_fail():
         fit.gain_from_step([0.0] * 11 + [None] * 8, 10, settled)
 
 
-@pytest.mark.parametrize("name", ["cf_pf", "icp_up_r3_ua", "trim_step_r0_ps", "pfd_reset_ps", "pump_offset_ps"])
+@pytest.mark.parametrize("name", ["cf_pf", "icp_up_r3_ua", "trim_step_r0_ps", "pfd_reset_ps", "filter_leak_offset_ps"])
 def test_missing_pump_figure_fails(name):
     figures = pump()
     del figures[name]
@@ -190,3 +190,15 @@ def test_step_case_places_the_step_on_its_comparison():
     assert case["step_cycle"] == 7 and case["step_ps"] == 20.0
     case = model.step_case({"band": 1, "icp_range": 2, "trim": 30, "start_error_ps": 35.0}, 0.0, 30, 5)
     assert case["start_error_ps"] == 35.0 and "step_ps" not in case
+
+
+def test_pump_offset_of_each_range():
+    params = fitted()
+    assert [params[f"pump_offset_r{r}_ps"] for r in range(4)] == [5.0] * 4
+    ranged = {f"pump_offset_r{r}_ps": 1.0 + r for r in range(4)}
+    params = fitted(**ranged)
+    assert [params[f"pump_offset_r{r}_ps"] for r in range(4)] == [1.0, 2.0, 3.0, 4.0]
+    figures = pump()
+    del figures["pump_offset_ps"]
+    with pytest.raises(ValueError, match="pump_offset_ps"):
+        fit.fit(table(), figures, COUNTER, SAMPLER, VDD)
