@@ -7,6 +7,7 @@ from pathlib import Path
 from analysis import fit, spice
 
 N = 20
+LAUNCH_EDGE = 16
 RUN_CYCLES = 4000
 SETTLED_CYCLES = 16
 
@@ -109,25 +110,27 @@ def locked_state(rows, lock_cycle):
             "error_pp_ps": max(errors) - min(errors)}
 
 
-def step_case(state, step_ps, cycles, step_cycle):
-    case = {"start_locked": 1, "start_band": state["band"], "start_icp_range": state["icp_range"],
-            "start_trim": state["trim"], "start_n": N, "stop_cycles": cycles + 2}
+def step_case(state, step_ps, cycles, step_cycle, trim_live=True):
+    case = {"start_locked": 1, "trim_en": int(trim_live), "start_band": state["band"], "start_icp_range": state["icp_range"],
+            "start_trim": state["trim"], "start_n": N, "stop_cycles": LAUNCH_EDGE + cycles + 2}
     if state.get("start_error_ps") is not None:
         case["start_error_ps"] = state["start_error_ps"]
     else:
         case["start_vctrl"] = state["vctrl"]
     if step_ps:
-        # comparison i is made at reference edge i + 2: one edge launches the ring, the next is compared
-        case |= {"step_ps": step_ps, "step_cycle": step_cycle + 2}
+        # the held ring is launched by reference edge LAUNCH_EDGE, and comparison i is made at the edge after it
+        case |= {"step_ps": step_ps, "step_cycle": LAUNCH_EDGE + 1 + step_cycle}
     return case
 
 
-def step_run(folder, params_path, state, step_ps, cycles, step_cycle=1):
+def step_run(folder, params_path, state, step_ps, cycles, step_cycle=1, trim_live=True):
     """Detector error (s) of each comparison from a locked start, with a reference step.
 
     state holds band, icp_range and trim, and start_error_ps (the first comparison's error,
-    which sets vctrl) or vctrl. Comparison 0 is the first after the launch, and the reference
-    edges from comparison step_cycle on arrive step_ps later.
+    which sets vctrl) or vctrl. The logic enters lock with these codes through the sequencer's
+    load port, and its trim integrator stays live unless trim_live is false. Comparison 0 is
+    the first after the launch, and the reference edges from comparison step_cycle on arrive
+    step_ps later.
     """
     for key in ("band", "icp_range", "trim"):
         if key not in state:
@@ -136,8 +139,8 @@ def step_run(folder, params_path, state, step_ps, cycles, step_cycle=1):
         raise ValueError("the locked state needs start_error_ps or vctrl")
     if cycles < 1 or not 0 <= step_cycle < cycles:
         raise ValueError("the step must fall inside the run")
-    _, rows = run(folder, params_path, step_case(state, step_ps, cycles, step_cycle), f"step_{len(list(Path(folder).glob('step_*.csv')))}")
-    errors = [row["error_ps"] for row in rows if row["cycle"] >= 2][:cycles]
+    _, rows = run(folder, params_path, step_case(state, step_ps, cycles, step_cycle, trim_live), f"step_{len(list(Path(folder).glob('step_*.csv')))}")
+    errors = [row["error_ps"] for row in rows if row["cycle"] > LAUNCH_EDGE][:cycles]
     if len(errors) < cycles or None in errors:
         raise spice.SimulationError("the locked start did not compare in every cycle")
     return [error * 1e-12 for error in errors]
@@ -178,10 +181,11 @@ def model_figures(folder, params):
                                     f"band {last['band']:.0f}, search_failed {last['search_failed']:.0f})")
     state = locked_state(rows, printed["lock_cycle"])
 
+    # the trim code is frozen for the step, since a trim move in the decay would pass for loop gain
     start = {key: state[key] for key in ("band", "icp_range", "trim", "vctrl")}
-    errors = [error * 1e12 for error in step_run(folder, params_path, start, STEP_PS, STEP_RUN_CYCLES, STEP_CYCLE)]
+    errors = [error * 1e12 for error in step_run(folder, params_path, start, STEP_PS, STEP_RUN_CYCLES, STEP_CYCLE, False)]
     settled = errors[STEP_CYCLE - SETTLED_CYCLES:STEP_CYCLE]
-    if max(settled) - min(settled) > 0.05 * STEP_PS:
+    if max(settled) - min(settled) > 0.02 * STEP_PS:
         raise spice.SimulationError("the locked start has not settled before the step")
     settled_ps = sum(settled) / len(settled)
     g = fit.gain_from_step(errors, STEP_CYCLE, settled_ps, DECAY_CYCLES)

@@ -22,6 +22,8 @@ module mdll_model (
 );
 
   localparam real FIRST_EDGE_PS = 1000.0;
+  localparam int LOAD_EDGE = 12;
+  localparam int LAUNCH_EDGE = 16;
 
   real reference_ps, step_ps;
   int step_cycle, stop_cycles;
@@ -34,13 +36,13 @@ module mdll_model (
   int comparisons;
 
   // logic outputs and the codes that reach the core
-  logic [2:0] band, nsel, core_band, core_nsel;
-  logic [5:0] trim, core_trim;
+  logic [2:0] band, nsel, core_band;
+  logic [5:0] trim;
   logic [1:0] icp_range, preset, core_icp_range, core_preset;
   logic inj_en, cp_en, pfd_reset, hold;
   logic core_inj_en, core_cp_en, core_pfd_reset, core_hold;
   logic start_hold = 1, start_pfd_reset = 1;
-  logic [2:0] start_band, start_nsel;
+  logic [2:0] start_band;
   logic [5:0] start_trim;
   logic [1:0] start_icp_range;
 
@@ -70,14 +72,14 @@ module mdll_model (
   ring oscillator (.ref_in(ref_buffered), .sel(sel), .vctrl(vctrl), .band(core_band), .mux_out(mux_out), .fb(fb), .tap(tap));
 
   select_counter counter (
-    .clk(mux_out), .ref_in(ref_buffered), .fb(fb), .nsel(core_nsel), .hold(core_hold), .inj_en(core_inj_en),
+    .clk(mux_out), .ref_in(ref_buffered), .fb(fb), .nsel(nsel), .hold(core_hold), .inj_en(core_inj_en),
     .sel(sel), .ref_q(ref_q), .fb_q(fb_q), .ring_div(ring_div));
 
   pfd detector (.ref_q(ref_q), .fb_q(fb_q), .rst(core_pfd_reset), .up(up), .dn(dn), .error_ps(error_ps), .comparisons(comparisons));
 
   charge_pump pump (.up(up), .dn(dn), .enable(core_cp_en), .range(core_icp_range), .gain(gain), .current_ua(pump_ua));
 
-  trim_dac trimmer (.up(up), .dn(dn), .enable(core_cp_en), .code(core_trim), .range(core_icp_range), .gain(gain), .current_ua(trim_ua));
+  trim_dac trimmer (.up(up), .dn(dn), .enable(core_cp_en), .code(trim), .range(core_icp_range), .gain(gain), .current_ua(trim_ua));
 
   loop_filter filter (.pump_ua(pump_ua), .trim_ua(trim_ua), .preset(core_preset), .vctrl(vctrl));
 
@@ -95,15 +97,20 @@ module mdll_model (
     .inj_en(inj_en), .cp_en(cp_en), .pfd_reset(pfd_reset), .hold(hold),
     .preset(preset), .lock(lock));
 
-  // a locked start holds the ring for the first reference edge, releases it in the low phase
-  // before the next, and frees the detector after that edge, as the sequencer does
+  // A locked start loads the codes through the sequencer's load port once the run bench has
+  // started the logic, holds the ring until the low phase before LAUNCH_EDGE and frees the
+  // detector after that edge, as the sequencer does at the end of pull-in.
   initial begin
     if (model_params::get_or("start_locked", 0.0) != 0.0) begin
       start_band = 3'($rtoi(model_params::get("start_band")));
-      start_nsel = 3'(($rtoi(model_params::get_or("start_n", 20.0)) - 12) / 2);
       start_icp_range = 2'($rtoi(model_params::get("start_icp_range")));
       start_trim = 6'($rtoi(model_params::get("start_trim")));
-      #(FIRST_EDGE_PS + 0.625 * reference_ps) start_hold = 0;
+      force control.lock_band = start_band;
+      force control.lock_icp_range = start_icp_range;
+      force control.lock_trim = start_trim;
+      #(FIRST_EDGE_PS + (LOAD_EDGE - 0.5) * reference_ps) force control.lock_load = 1'b1;
+      #(reference_ps) force control.lock_load = 1'b0;
+      #((LAUNCH_EDGE - LOAD_EDGE - 0.875) * reference_ps) start_hold = 0;
       #(0.625 * reference_ps) start_pfd_reset = 0;
     end
   end
@@ -111,9 +118,7 @@ module mdll_model (
   always @* begin
     if (start_locked) begin
       core_band = start_band;
-      core_nsel = start_nsel;
       core_icp_range = start_icp_range;
-      core_trim = start_trim;
       core_preset = 2'b00;
       core_inj_en = 1;
       core_cp_en = 1;
@@ -121,9 +126,7 @@ module mdll_model (
       core_pfd_reset = start_pfd_reset;
     end else begin
       core_band = band;
-      core_nsel = nsel;
       core_icp_range = icp_range;
-      core_trim = trim;
       core_preset = preset;
       core_inj_en = inj_en;
       core_cp_en = cp_en;
@@ -133,10 +136,10 @@ module mdll_model (
   end
 
   // pump gain: scaled, or set so that g takes the forced value at the band's lock point
-  always @(core_band, core_nsel, core_icp_range) begin
+  always @(core_band, nsel, core_icp_range) begin
     real lock_vctrl, icp_ua, k_per_v;
     if (model_params::has("g_force")) begin
-      lock_vctrl = model_params::vctrl_for_error(int'(core_band), 12 + 2 * int'(core_nsel), 0.0, reference_ps);
+      lock_vctrl = model_params::vctrl_for_error(int'(core_band), 12 + 2 * int'(nsel), 0.0, reference_ps);
       k_per_v = model_params::gain_per_volt(int'(core_band), lock_vctrl);
       icp_ua = 0.5 * (model_params::get($sformatf("icp_up_r%0d_ua", core_icp_range))
                     + model_params::get($sformatf("icp_dn_r%0d_ua", core_icp_range)));
@@ -146,7 +149,7 @@ module mdll_model (
   end
 
   mdll_model_trace trace (
-    .ref_clk(ref_clk), .state(`MDLL_STATE), .band(core_band), .vctrl(vctrl), .icp_range(core_icp_range), .trim(core_trim),
+    .ref_clk(ref_clk), .state(`MDLL_STATE), .band(core_band), .vctrl(vctrl), .icp_range(core_icp_range), .trim(trim),
     .error_ps(error_ps), .comparisons(comparisons), .early(early), .lock(lock), .lost(`MDLL_LOST),
     .search_failed(`MDLL_SEARCH_FAILED), .ring_div(ring_div));
 

@@ -1,10 +1,12 @@
 `timescale 1ps / 1fs
 
-// reset, then a plain start as software would do it; prints the lock time
+// reset, then a start as software would do it (trim_en unless the case clears it); prints the lock time
 module mdll_model_run;
 
   localparam int RESET_CYCLES = 4;
-  localparam logic [7:0] CTRL_START_TRIM = 8'b0000_0011;
+  localparam int START_DELAY = 3;
+  localparam logic [7:0] CTRL_START = 8'b0000_0001;
+  localparam logic [7:0] CTRL_TRIM_EN = 8'b0000_0010;
 
   logic rst_n = 0;
   logic [3:0] reg_addr = 0;
@@ -21,17 +23,15 @@ module mdll_model_run;
   always @(posedge ref_clk) cycle++;
 
   initial begin
-    if (model_params::get_or("start_locked", 0.0) == 0.0) begin
-      repeat (RESET_CYCLES) @(negedge ref_clk);
-      rst_n = 1;
-      release_ps = $realtime;
-      @(negedge ref_clk);
-      reg_addr = 0;
-      reg_wdata = CTRL_START_TRIM;
-      reg_we = 1;
-      @(negedge ref_clk);
-      reg_we = 0;
-    end
+    repeat (RESET_CYCLES) @(negedge ref_clk);
+    rst_n = 1;
+    release_ps = $realtime;
+    repeat (START_DELAY) @(negedge ref_clk);
+    reg_addr = 0;
+    reg_wdata = CTRL_START | (model_params::get_or("trim_en", 1.0) != 0.0 ? CTRL_TRIM_EN : 8'b0);
+    reg_we = 1;
+    @(negedge ref_clk);
+    reg_we = 0;
   end
 
   always @(posedge lock) begin

@@ -187,7 +187,7 @@ def test_step_case_places_the_step_on_its_comparison():
 
     case = model.step_case({"band": 1, "icp_range": 2, "trim": 30, "vctrl": 0.4}, 20.0, 30, 5)
     assert case["start_vctrl"] == 0.4 and "start_error_ps" not in case
-    assert case["step_cycle"] == 7 and case["step_ps"] == 20.0
+    assert case["step_cycle"] == 22 and case["step_ps"] == 20.0
     case = model.step_case({"band": 1, "icp_range": 2, "trim": 30, "start_error_ps": 35.0}, 0.0, 30, 5)
     assert case["start_error_ps"] == 35.0 and "step_ps" not in case
 
