@@ -44,7 +44,7 @@ def build(folder):
     if binary.exists():
         return binary
     target.mkdir(parents=True, exist_ok=True)
-    command = ["verilator", "--binary", "--timing", "-O2", "--build-jobs", "1", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+    command = ["verilator", "--binary", "--timing", "-O2", "--build-jobs", "1", "-Wno-fatal", "-Wno-lint", "-Wno-style", "-Wno-ZERODLY",
                "--top-module", "mdll_model_run", "--Mdir", str(target), "-o", "model_run"] + [str(path) for path in sources()]
     done = subprocess.run(command, capture_output=True, text=True)
     (target / "build.log").write_text(done.stdout + done.stderr)
