@@ -202,3 +202,10 @@ def test_pump_offset_of_each_range():
     del figures["pump_offset_ps"]
     with pytest.raises(ValueError, match="pump_offset_ps"):
         fit.fit(table(), figures, COUNTER, SAMPLER, VDD)
+
+
+def test_leakage_of_the_whole_idle_node_is_preferred():
+    assert fitted(idle_leak_offset_ps=1.0)["filter_leak_na"] == pytest.approx(7.5)
+    assert fitted(idle_leak_offset_ps=-1.0)["filter_leak_na"] == pytest.approx(7.5)
+    with pytest.raises(ValueError):
+        fitted(idle_leak_offset_ps=float("inf"))
