@@ -48,17 +48,10 @@ def ring_points(table):
     return voltages, frequencies
 
 
-def fit(table, pump, counter, sampler, vdd):
-    """Model parameters at one corner from the block benches' figures. A missing figure raises."""
+def pump_params(pump, vdd):
+    """The parameters of the pump, trim, PFD and filter. A missing figure raises."""
     vdd = _positive(float(vdd), "vdd")
-    voltages, frequencies = ring_points(table)
-    params = {"vdd": vdd, "fref_mhz": REFERENCE_MHZ, "ring_points": len(voltages)}
-    for index, vctrl in enumerate(voltages):
-        params[f"ring_vctrl{index}"] = vctrl
-    for band in BANDS:
-        for index, ghz in enumerate(frequencies[band]):
-            params[f"ring_band{band}_f{index}_ghz"] = ghz
-
+    params = {}
     for r in RANGES:
         for pattern in PUMP_RANGED:
             name = pattern.format(r=r)
@@ -86,6 +79,21 @@ def fit(table, pump, counter, sampler, vdd):
     params["preset_tau_ps"] = PRESET_SETTLE_PS / math.log(1 / max(remaining, 1e-9))
     params["window_top_v"] = vdd - WINDOW_MARGIN_V
     params["window_bottom_v"] = WINDOW_MARGIN_V
+    return params
+
+
+def fit(table, pump, counter, sampler, vdd):
+    """Model parameters at one corner from the block benches' figures. A missing figure raises."""
+    vdd = _positive(float(vdd), "vdd")
+    voltages, frequencies = ring_points(table)
+    params = {"vdd": vdd, "fref_mhz": REFERENCE_MHZ, "ring_points": len(voltages)}
+    for index, vctrl in enumerate(voltages):
+        params[f"ring_vctrl{index}"] = vctrl
+    for band in BANDS:
+        for index, ghz in enumerate(frequencies[band]):
+            params[f"ring_band{band}_f{index}_ghz"] = ghz
+
+    params |= pump_params(pump, vdd)
 
     params["sel_delay_ps"] = _positive(_figure(counter, "sel_delay_ps", "counter"), "sel_delay_ps")
     params["qualifier_skew_ps"] = _figure(counter, "qualifier_skew_ps", "counter")
