@@ -101,17 +101,19 @@ module mdll_model (
   // started the logic, holds the ring until the low phase before LAUNCH_EDGE and frees the
   // detector after that edge, as the sequencer does at the end of pull-in.
   initial begin
+    real period_ps;
     if (model_params::get_or("start_locked", 0.0) != 0.0) begin
+      period_ps = 1.0e6 / model_params::get("fref_mhz");
       start_band = 3'($rtoi(model_params::get("start_band")));
       start_icp_range = 2'($rtoi(model_params::get("start_icp_range")));
       start_trim = 6'($rtoi(model_params::get("start_trim")));
       force control.lock_band = start_band;
       force control.lock_icp_range = start_icp_range;
       force control.lock_trim = start_trim;
-      #(FIRST_EDGE_PS + (LOAD_EDGE - 0.5) * reference_ps) force control.lock_load = 1'b1;
-      #(reference_ps) force control.lock_load = 1'b0;
-      #((LAUNCH_EDGE - LOAD_EDGE - 0.875) * reference_ps) start_hold = 0;
-      #(0.625 * reference_ps) start_pfd_reset = 0;
+      #(FIRST_EDGE_PS + (LOAD_EDGE - 0.5) * period_ps) force control.lock_load = 1'b1;
+      #(period_ps) force control.lock_load = 1'b0;
+      #((LAUNCH_EDGE - LOAD_EDGE - 0.875) * period_ps) start_hold = 0;
+      #(0.625 * period_ps) start_pfd_reset = 0;
     end
   end
 
@@ -136,17 +138,19 @@ module mdll_model (
   end
 
   // pump gain: scaled, or set so that g takes the forced value at the band's lock point
-  always @(core_band, nsel, core_icp_range) begin
-    real lock_vctrl, icp_ua, k_per_v;
-    if (model_params::has("g_force")) begin
-      lock_vctrl = model_params::vctrl_for_error(int'(core_band), 12 + 2 * int'(nsel), 0.0, reference_ps);
-      k_per_v = model_params::gain_per_volt(int'(core_band), lock_vctrl);
-      icp_ua = 0.5 * (model_params::get($sformatf("icp_up_r%0d_ua", core_icp_range))
-                    + model_params::get($sformatf("icp_dn_r%0d_ua", core_icp_range)));
-      gain = model_params::get("g_force") * model_params::get("cf_pf") * model_params::get("fref_mhz") / k_per_v / icp_ua;
-    end else
-      gain = model_params::get_or("gain_scale", 1.0);
-  end
+  function automatic real pump_gain(int band_code, int n, int range_code);
+    real lock_vctrl, icp_ua;
+    if (!model_params::has("g_force")) return model_params::get_or("gain_scale", 1.0);
+    lock_vctrl = model_params::vctrl_for_error(band_code, n, 0.0, 1.0e6 / model_params::get("fref_mhz"));
+    icp_ua = 0.5 * (model_params::get($sformatf("icp_up_r%0d_ua", range_code))
+                  + model_params::get($sformatf("icp_dn_r%0d_ua", range_code)));
+    return model_params::get("g_force") * model_params::get("cf_pf") * model_params::get("fref_mhz")
+         / model_params::gain_per_volt(band_code, lock_vctrl) / icp_ua;
+  endfunction
+
+  initial #0 gain = pump_gain(int'(core_band), 12 + 2 * int'(nsel), int'(core_icp_range));
+
+  always @(core_band, nsel, core_icp_range) gain = pump_gain(int'(core_band), 12 + 2 * int'(nsel), int'(core_icp_range));
 
   mdll_model_trace trace (
     .ref_clk(ref_clk), .state(`MDLL_STATE), .band(core_band), .vctrl(vctrl), .icp_range(core_icp_range), .trim(trim),
