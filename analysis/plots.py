@@ -76,6 +76,10 @@ def model_lock(model_folder, out):
     from benches import model
 
     rows = model.read_trace(Path(model_folder) / "lock.csv")
+    locked = [row["time_us"] for row in rows if row["lock"] == 1]
+    if not locked:
+        raise spice.SimulationError(f"the model trace in {model_folder} never locks")
+    rows = [row for row in rows if row["time_us"] <= 1.5 * locked[0]]
     time = [row["time_us"] for row in rows]
     figure, axes = plot.subplots(4, 1, figsize=(5, 4.6), dpi=100, sharex=True,
                                  gridspec_kw={"height_ratios": [2.2, 1, 1, 0.6]})
