@@ -123,14 +123,14 @@ def step_case(state, step_ps, cycles, step_cycle, trim_live=True):
     return case
 
 
-def step_run(folder, params_path, state, step_ps, cycles, step_cycle=1, trim_live=True):
+def step_run(folder, params_path, state, step_ps, cycles, step_cycle=1, trim_live=True, overrides=None):
     """Detector error (s) of each comparison from a locked start, with a reference step.
 
     state holds band, icp_range and trim, and start_error_ps (the first comparison's error,
     which sets vctrl) or vctrl. The logic enters lock with these codes through the sequencer's
     load port, and its trim integrator stays live unless trim_live is false. Comparison 0 is
     the first after the launch, and the reference edges from comparison step_cycle on arrive
-    step_ps later.
+    step_ps later. overrides are further case keys (gain_scale, g_force, offset_ps).
     """
     for key in ("band", "icp_range", "trim"):
         if key not in state:
@@ -139,7 +139,8 @@ def step_run(folder, params_path, state, step_ps, cycles, step_cycle=1, trim_liv
         raise ValueError("the locked state needs start_error_ps or vctrl")
     if cycles < 1 or not 0 <= step_cycle < cycles:
         raise ValueError("the step must fall inside the run")
-    _, rows = run(folder, params_path, step_case(state, step_ps, cycles, step_cycle, trim_live), f"step_{len(list(Path(folder).glob('step_*.csv')))}")
+    case = step_case(state, step_ps, cycles, step_cycle, trim_live) | (overrides or {})
+    _, rows = run(folder, params_path, case, f"step_{len(list(Path(folder).glob('step_*.csv')))}")
     errors = [row["error_ps"] for row in rows if row["cycle"] > LAUNCH_EDGE][:cycles]
     if len(errors) < cycles or None in errors:
         raise spice.SimulationError("the locked start did not compare in every cycle")

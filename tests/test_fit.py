@@ -209,3 +209,65 @@ def test_leakage_of_the_whole_idle_node_is_preferred():
     assert fitted(idle_leak_offset_ps=-1.0)["filter_leak_na"] == pytest.approx(7.5)
     with pytest.raises(ValueError):
         fitted(idle_leak_offset_ps=float("inf"))
+
+
+def ring_table():
+    """Bands 7 % apart around 6 GHz at band 0, K of 1.6 per volt at 0.425 V."""
+    return {band: [(v, 6.0e9 * 0.93**band * (1 + 1.6 * (v - 0.425))) for v in VOLTAGES] for band in range(8)}
+
+
+@pytest.fixture(scope="module")
+def model_run(tmp_path_factory):
+    from benches import model
+
+    folder = tmp_path_factory.mktemp("model")
+    params = fit.fit(ring_table(), pump(), COUNTER, SAMPLER, VDD)
+    return folder, model.model_figures(folder, params)
+
+
+def test_model_locks_with_the_fitted_loop_gain(model_run):
+    _, result = model_run
+    assert 0 < result["lock_time_us"] < 10
+    # the step's decay in the model against K Icp / (Cf fref) at the lock point
+    assert result["g"] == pytest.approx(result["g_fitted"], rel=0.03)
+    assert 0.05 < result["g"] < 0.5
+
+
+@pytest.mark.parametrize("overrides, gain", [({"g_force": 0.1}, 0.1), ({"g_force": 0.05}, 0.05)])
+def test_model_follows_a_forced_gain(model_run, overrides, gain):
+    from benches import model
+
+    folder, result = model_run
+    state = {key: result[key] for key in ("band", "icp_range", "trim", "vctrl")}
+    errors = model.step_run(folder, result["params_path"], state, 10.0, 160, 140, False, overrides)
+    errors = [error * 1e12 for error in errors]
+    settled = sum(errors[130:140]) / 10
+    # the decay follows the pump current on the side of the settled error, 5 % from the mean
+    side = 1.05 if settled >= 0 else 0.95
+    assert fit.gain_from_step(errors, 140, settled) == pytest.approx(gain * side, rel=0.03)
+
+
+def test_model_gain_scales_with_the_pump(model_run):
+    from benches import model
+
+    folder, result = model_run
+    state = {key: result[key] for key in ("band", "icp_range", "trim", "vctrl")}
+    errors = [error * 1e12 for error in model.step_run(folder, result["params_path"], state, 10.0, 60, 40, False,
+                                                        {"gain_scale": 2.0})]
+    doubled = fit.gain_from_step(errors, 40, sum(errors[30:40]) / 10)
+    assert doubled == pytest.approx(2 * result["g"], rel=0.05)
+
+
+def test_model_offset_moves_the_lock_point(model_run):
+    from benches import model
+
+    folder, result = model_run
+    state = {key: result[key] for key in ("band", "icp_range", "trim", "vctrl")}
+    vctrl = []
+    for name, overrides in (("base", {}), ("offset", {"offset_ps": 4.0})):
+        case = model.step_case(state, 0.0, 200, 1, False) | overrides
+        _, rows = model.run(folder, result["params_path"], case, name)
+        vctrl.append(rows[-1]["vctrl"])
+    # the detector sees fb 4 ps late, so the ring settles 4 ps fast: 1e-3 of its frequency
+    params = fit.read_params(result["params_path"])
+    assert vctrl[1] - vctrl[0] == pytest.approx(4.0 / 4000.0 / fit.k_per_volt(params, result["band"], vctrl[0]), rel=0.05)
