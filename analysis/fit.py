@@ -77,8 +77,10 @@ def pump_params(pump, vdd):
     if not 0 <= remaining < 1:
         raise ValueError(f"preset_error_pct must be 0 to 100, not {remaining * 100}")
     params["preset_tau_ps"] = PRESET_SETTLE_PS / math.log(1 / max(remaining, 1e-9))
-    params["window_top_v"] = vdd - WINDOW_MARGIN_V
-    params["window_bottom_v"] = WINDOW_MARGIN_V
+    # preset taps as the pump bench settles them where it prints them, else the targets that it checks them against
+    for name, target in (("top", vdd - WINDOW_MARGIN_V), ("mid", vdd / 2), ("bottom", WINDOW_MARGIN_V)):
+        figure = f"preset_{name}_v"
+        params[f"window_{name}_v"] = _positive(_figure(pump, figure, "pump"), figure) if figure in pump else target
     return params
 
 

@@ -9,14 +9,14 @@ module loop_filter (
 
   localparam real UPDATE_PS = 50.0;
 
-  real cf_pf, leak_ua, tau_ps, top_v, bottom_v, last_time, last_ua, target;
+  real cf_pf, leak_ua, tau_ps, top_v, mid_v, bottom_v, last_time, last_ua, target;
 
   // the preset switches pull vctrl to a tap with the settling that the pump bench measured
   task automatic update();
     real span;
     span = $realtime - last_time;
     if (preset != 2'b00) begin
-      target = (preset == 2'b01) ? 0.5 * model_params::vdd() :
+      target = (preset == 2'b01) ? mid_v :
                (preset == 2'b10) ? top_v : bottom_v;
       vctrl = target + (vctrl - target) * $exp(-span / tau_ps);
     end else
@@ -32,6 +32,7 @@ module loop_filter (
     leak_ua = model_params::get("filter_leak_na") * 1.0e-3;
     tau_ps = model_params::get("preset_tau_ps");
     top_v = model_params::get("window_top_v");
+    mid_v = model_params::get("window_mid_v");
     bottom_v = model_params::get("window_bottom_v");
     last_time = 0.0;
     last_ua = 0.0;

@@ -271,3 +271,11 @@ def test_model_offset_moves_the_lock_point(model_run):
     # the detector sees fb 4 ps late, so the ring settles 4 ps fast: 1e-3 of its frequency
     params = fit.read_params(result["params_path"])
     assert vctrl[1] - vctrl[0] == pytest.approx(4.0 / 4000.0 / fit.k_per_volt(params, result["band"], vctrl[0]), rel=0.05)
+
+
+def test_preset_taps_as_measured():
+    params = fitted(preset_top_v=0.58, preset_mid_v=0.36, preset_bottom_v=0.13)
+    assert (params["window_top_v"], params["window_mid_v"], params["window_bottom_v"]) == (0.58, 0.36, 0.13)
+    assert fitted()["window_mid_v"] == pytest.approx(0.35)
+    with pytest.raises(ValueError):
+        fitted(preset_top_v=-0.1)
