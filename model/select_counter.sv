@@ -13,7 +13,7 @@ module select_counter (
   output logic       ring_div
 );
 
-  // fixed stage delays: the loop sees only their difference, the qualifier skew
+  // gate delays that no bench gives; of the qualifiers the loop sees only the skew between them
   localparam real SET_PS = 10.0;
   localparam real QUALIFY_PS = 15.0;
   localparam real DIVIDE_PS = 15.0;
