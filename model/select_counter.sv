@@ -18,7 +18,7 @@ module select_counter (
   localparam real QUALIFY_PS = 15.0;
   localparam real DIVIDE_PS = 15.0;
 
-  real sel_delay_ps, skew_ps, div_ppm, div_phase;
+  real sel_delay_ps, skew_ps, div_ppm, div_start_ps, div_phase;
   int count, n;
   logic armed = 0;
   logic div_half = 0;
@@ -27,6 +27,7 @@ module select_counter (
     sel_delay_ps = model_params::get("sel_delay_ps");
     skew_ps = model_params::get("qualifier_skew_ps");
     div_ppm = model_params::get_or("ring_div_ppm", 0.0);
+    div_start_ps = model_params::get_or("ring_div_start_us", 0.0) * 1.0e6;
     ring_div = 0;
     ref_q = 0;
     fb_q = 0;
@@ -45,8 +46,11 @@ module select_counter (
     end else
       count = (count + 1) % n;
 
-    if (div_ppm == 0.0) begin
+    // ring_div off frequency, from ring_div_start_us on, carries on from the present count
+    if (div_ppm == 0.0 || $realtime < div_start_ps) begin
       if (count == 0 || count == 2 * (n / 4)) ring_div <= #(DIVIDE_PS) !ring_div;
+      div_phase = real'(count) / n;
+      div_half = count >= 2 * (n / 4);
     end else begin
       div_phase += 1.0 / (n * (1.0 + div_ppm * 1.0e-6));
       if (!div_half && div_phase >= 0.5) begin

@@ -279,3 +279,15 @@ def test_preset_taps_as_measured():
     assert fitted()["window_mid_v"] == pytest.approx(0.35)
     with pytest.raises(ValueError):
         fitted(preset_top_v=-0.1)
+
+
+def test_model_ring_div_off_frequency_loses_lock(model_run):
+    from benches import model
+
+    folder, result = model_run
+    start_us = result["lock_time_us"] + 1.0
+    _, rows = model.run(folder, result["params_path"], {"stop_cycles": 2600, "ring_div_ppm": 50000,
+                                                        "ring_div_start_us": start_us}, "ring_div")
+    before = [row for row in rows if result["lock_time_us"] + 0.2 < row["time_us"] < start_us]
+    assert before and all(row["lock"] == 1 and row["lost"] == 0 for row in before)
+    assert rows[-1]["lost"] == 1 and rows[-1]["lock"] == 0
