@@ -15,7 +15,7 @@ module mdll_sequencer
   parameter real ICP3_UA = 56.0,
   parameter real CF_PF = 1.0,
   parameter real FREF_MHZ = 250.0,
-  parameter real WINDOW_V = 0.467,
+  parameter real WINDOW_V = 0.40,
   parameter real G_TARGET = 0.165
 ) (
   input  logic                  clk,
