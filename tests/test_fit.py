@@ -252,10 +252,16 @@ def test_model_gain_scales_with_the_pump(model_run):
 
     folder, result = model_run
     state = {key: result[key] for key in ("band", "icp_range", "trim", "vctrl")}
-    errors = [error * 1e12 for error in model.step_run(folder, result["params_path"], state, 10.0, 60, 40, False,
-                                                        {"gain_scale": 2.0})]
-    doubled = fit.gain_from_step(errors, 40, sum(errors[30:40]) / 10)
-    assert doubled == pytest.approx(2 * result["g"], rel=0.05)
+    means = {}
+    for scale in (1.0, 2.0):
+        # the new scale moves the settled error, so the step waits for it as in the forced case
+        errors = [error * 1e12 for error in model.step_run(folder, result["params_path"], state, 10.0, 160, 140, False,
+                                                            {"gain_scale": scale})]
+        settled = sum(errors[130:140]) / 10
+        # the trim current is not scaled, so the settled error and with it the pump side can change
+        side = 1.05 if settled >= 0 else 0.95
+        means[scale] = fit.gain_from_step(errors, 140, settled) / side
+    assert means[2.0] == pytest.approx(2 * means[1.0], rel=0.05)
 
 
 def test_model_offset_moves_the_lock_point(model_run):
