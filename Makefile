@@ -2,9 +2,9 @@ PYTHON ?= python3
 CONFIG := signoff/mdll.toml
 SIM := build/signoff/mdll.sim
 
-.PHONY: run deps ring loop divider plots test pytest signoff clean
+.PHONY: run deps ring model loop divider logic deck_u plots registers test pytest signoff clean
 
-run: deps ring loop plots
+run: deps ring model plots
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt matplotlib
@@ -12,20 +12,35 @@ deps:
 ring:
 	signoff sim $(CONFIG) ring --corner tt
 
+model:
+	signoff sim $(CONFIG) model --corner tt
+
 loop:
 	signoff sim $(CONFIG) loop --corner tt
+	$(PYTHON) -m analysis.plots --ring $(SIM).ring/spec/ring/tt --loop $(SIM).loop/spec/loop/tt --out doc/plots
 
 divider:
 	signoff sim $(CONFIG) divider --corner tt
 
+logic:
+	signoff sim $(CONFIG) logic --corner tt
+
+# deck U runs outside CI: trim held at 32 for dj_pretrim
+deck_u:
+	MDLL_CORNER=tt $(PYTHON) -m benches.loop --deck-u
+
 plots:
-	$(PYTHON) -m analysis.plots --ring $(SIM).ring/spec/ring/tt --loop $(SIM).loop/spec/loop/tt --out doc/plots
+	$(PYTHON) -m analysis.plots --ring $(SIM).ring/spec/ring/tt --model $(SIM).model/spec/model/tt --out doc/plots
+
+registers:
+	$(PYTHON) rtl/registers.py
 
 test: pytest signoff
 	@echo "open items (signoff/pending):"
 	@grep -v '^\s*#' signoff/pending | sed '/^\s*$$/d'
 
 pytest:
+	$(PYTHON) rtl/registers.py --check
 	$(PYTHON) -m pytest -q tests
 
 signoff:
