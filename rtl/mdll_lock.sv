@@ -14,7 +14,8 @@ module mdll_lock (
 
   logic fault;
 
-  assign fault = armed && (count_error || railed);
+  // a frozen code at a rail is no fault: trim off and manual mode freeze it on purpose
+  assign fault = armed && (count_error || (railed && live));
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
