@@ -81,24 +81,408 @@ Analog core ports
      - out
      - N x 125 MHz, 50 % duty cycle
 
-Start-up and lock detection
----------------------------
+Registers
+---------
 
-The logic that drives the core is not part of this release, and the closed-loop run uses
-fixed codes. The rules below bind its design.
+The logic (mdll_logic) runs on ref_clk from the core. Software reaches it through the
+register port (reg_addr[3:0], reg_wdata[7:0] and reg_we in, reg_rdata[7:0] out). rst_n is
+asserted asynchronously and released on the second rising edge of ref_clk, and until then
+every register is held at its reset value and writes have no effect.
 
-* The band search counts ring_div over 64 reference cycles at mid-window for each of the
-  three band bits, then confirms the chosen band at the window top (count 66 or more) and
-  at the bottom (62 or fewer). When the confirmation fails the search moves one band
-  towards the target and confirms again, and only then sets search_failed. Adjacent bands
-  overlap by at least 7 % of frequency, so one band always meets both counts.
-* Pull-in holds the ring, presets vctrl to the window top and releases the ring in the
-  reference's low phase. The PFD stays in reset until after the first injected edge, and
-  the pump turns on then.
-* lock is asserted only while trim is live (trim_en = 1 and manual = 0). In lock, trim moves
-  one step a decision, and a ring_div count error or trim at a rail raises lost and returns
-  to the search. A ring that stays fast therefore walks trim to a rail and is reported.
-  With trim off or in manual mode, lock reads 0.
+.. include:: registers.rst
+   :start-after: =========
+
+Start-up sequence
+-----------------
+
+The sequencer (mdll_sequencer) steps through five states, which STATUS.state reports. The
+analog controls are registered on the falling edge of ref_clk, so each one changes half a
+reference cycle after the state that sets it, away from the rising edges that the core
+compares. The pump is biased in every state after reset (cp_en = 1), and where the table
+shows the PFD in reset, pfd_reset holds UP and DN in the dump. Cycle counts are reference
+cycles of 4 ns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 20 16 16 28 10
+
+   * - State
+     - Ring
+     - PFD
+     - vctrl preset
+     - Ends
+     - Cycles
+   * - reset (0)
+     - held (sel high, count cleared)
+     - in reset
+     - mid-window
+     - CTRL.start set (to search)
+     - until start
+   * - search (1)
+     - free running, no injection
+     - in reset
+     - mid-window for the band trials, top and bottom for the confirmation
+     - a band confirmed (to pull-in), or none (to reset, with search_failed set)
+     - 370, at most 518
+   * - pull-in (2)
+     - held for 8 cycles, then launched by a reference rising edge and injected
+     - in reset until after the launching edge, then live
+     - window top until after the launching edge, then off
+     - 256 cycles with the PFD live (to trim)
+     - 265
+   * - trim (3)
+     - injected
+     - live
+     - off
+     - last trim bit decided (to locked)
+     - 438, or 527
+   * - locked (4)
+     - injected
+     - live
+     - off
+     - a fault, which sets lost (to search)
+     - lock after 25
+
+Clearing CTRL.start returns the sequencer to reset from any state. While start is set, a
+legal write to NDIV restarts the band search from any state. A ring_div count error in
+pull-in or trim also restarts the search, without setting lost. From pull-in on, ring_div is
+counted over back-to-back windows of 64 cycles, and a window that counts outside 62 to 66 is
+a count error, because an injected ring counts 64.
+
+In manual mode (CTRL.manual = 1) the search is skipped. Reset, a restart or a loss goes
+straight to pull-in, and the core runs on the BAND and TRIM codes as written, while icp_range
+keeps the value of the last search (1 after reset). With trim off (trim_en = 0 or
+manual = 1), pull-in goes straight to locked and the trim code stays frozen.
+
+Band search
+~~~~~~~~~~~
+
+The search starts at band 4 and decides the three band bits from the most significant down.
+For each trial the band is applied with vctrl preset to mid-window, ring_div is given 8
+cycles to settle, and its rising edges are counted over 64 cycles. A ring at the target
+counts 64. A count of 64 or more keeps the bit set (the slower half of the remaining bands),
+and a lower count clears it. The three trials end on two neighbouring bands that bracket the
+target, and the band whose mid-window count lies nearer 64 is taken (the faster one on a
+tie). When every trial counts fast, band 7 is taken, and when every trial counts slow,
+band 0.
+
+The chosen band is then confirmed with vctrl preset to the window top, where it must count 66
+or more, and to the window bottom, where it must count 62 or fewer. A band that fails at the
+top gives way to its faster neighbour (band code less one), and a band that fails at the
+bottom to its slower neighbour (band code plus one). The neighbour is confirmed at the top
+and the bottom in turn. A second failure, or a failure of band 0 at the top or band 7 at the
+bottom, sets STATUS.search_failed, clears CTRL.start and returns the sequencer to reset. Only
+one neighbour is tried in a search.
+
+Each count takes 74 cycles: one to start the counter, 8 to settle, 64 to count and one to
+act on the result. The search takes 370 cycles (three trials and two confirmations), 444 when
+the neighbour follows a failure at the top, and 518 when it follows a failure at the bottom.
+
+Pump current range
+~~~~~~~~~~~~~~~~~~
+
+The difference between the top and bottom counts of the confirmed band measures its tuning
+gain over the window, and icp_range is set from it when the band is confirmed, so pull-in
+already runs on the chosen range. Each threshold lies where two neighbouring ranges give loop
+gains equally far from 0.165, taking the nominal range currents below, Cf = 1 pF,
+fref = 250 MHz and a window of 0.40 V (its width at tt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Top count less bottom count
+     - icp_range
+     - Nominal Icp (uA)
+   * - 44 or more
+     - 0
+     - 20
+   * - 31 to 43
+     - 1
+     - 28
+   * - 22 to 30
+     - 2
+     - 40
+   * - 21 or less
+     - 3
+     - 56
+
+Pull-in
+~~~~~~~
+
+Pull-in holds the ring with vctrl preset to the window top for 8 cycles. hold is then
+released in the low phase of ref_clk, so the next reference rising edge launches the ring,
+which starts fast. The PFD leaves reset and the preset opens in the low phase after that
+edge, so the launching edge, which has no fb edge to pair with, never reaches the PFD. The
+pump then pulls the ring down for 256 cycles. Pull-in ends on this count and not on a balance
+test, because a static offset can hold every decision on one side.
+
+Trim
+~~~~
+
+Trim starts at code 32 and decides the six code bits from bit 5 down by successive
+approximation. Each bit is decided by 32 decisions of the sampler (early, captured on the
+falling edge of ref_clk). More than 16 early decisions clear the bit, otherwise it stays set,
+and the next bit is then set. Before each set of decisions the loop settles from the last
+move for ceil(ln(move x 0.3 ps / 0.1 ps) / -ln(1 - 0.05)) cycles, which leaves 0.1 ps of a
+move of 0.3 ps a code at the lowest loop gain (g = 0.05).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bit decided
+     - Move before it (codes)
+     - Settling (cycles)
+   * - 5
+     - none from code 32, up to 32 otherwise
+     - 0, or 89
+   * - 4
+     - 16
+     - 76
+   * - 3
+     - 8
+     - 62
+   * - 2
+     - 4
+     - 49
+   * - 1
+     - 2
+     - 35
+   * - 0
+     - 1
+     - 22
+
+Trim takes 438 cycles from code 32, where the code sits after reset. After a loss the code
+is frozen through the search and pull-in, and trim first settles the move back to 32 for 89
+cycles.
+
+Locked
+~~~~~~
+
+The code that trim ends on is loaded into the lock integrator, which waits 22 cycles for the
+last move to settle and then tracks. It sums the decisions of each window of 16 as a signed
+count (early +1, late -1) and moves the code by one step only when the count passes +8
+(down) or -8 (up), that is when 13 or more of the 16 fall on one side. After a move it waits
+22 cycles. In a noiseless loop the code therefore dithers by one step at most. lock is
+asserted 25 cycles after the sequencer enters locked.
+
+Reset to lock
+~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Search
+     - Pull-in
+     - Trim
+     - Locked to lock
+     - Total (cycles)
+     - Total (us)
+   * - from reset
+     - 370
+     - 265
+     - 438
+     - 25
+     - 1098
+     - 4.39
+   * - from reset, neighbour band
+     - 518
+     - 265
+     - 438
+     - 25
+     - 1246
+     - 4.98
+   * - after a loss, neighbour band
+     - 518
+     - 265
+     - 527
+     - 25
+     - 1335
+     - 5.34
+
+The totals count from the rising edge of ref_clk at which the search starts, one cycle after
+the write that sets CTRL.start. The specification limits reset to lock to 10 us.
+
+Lock definition
+---------------
+
+lock (the output and STATUS.lock) is asserted while all of these hold:
+
+* the sequencer is in locked,
+* trim is live (CTRL.trim_en = 1 and CTRL.manual = 0),
+* the lock integrator tracks, after its 22 settling cycles,
+* no fault was found in that cycle or the one before.
+
+With trim off or in manual mode lock reads 0, even while the loop holds its lock point. A
+ring that stays fast stalls at the mux every cycle and the select counter waits with it, so
+no count error occurs, and only a live trim, which then walks to a rail, can report it.
+Clearing trim_en or setting manual in locked drops lock in the next cycle and freezes the
+code.
+
+A fault in locked sets STATUS.lost and returns the sequencer to the band search (to pull-in
+in manual mode). There are two faults, checked whether trim is live or not:
+
+* a ring_div count error, a 64-cycle count outside 62 to 66, which means that injection was
+  lost,
+* a trim code of 0 or 63 (STATUS.trim_railed), which means that the static offset has left
+  the trim range.
+
+lost is sticky and is cleared by writing 1 to it. A fault in the cycle of that write wins.
+
+The loop recalibrates by itself after a loss while CTRL.start stays set, and lock returns
+after a full calibration, at most 1335 cycles after the search restarts. Software should
+treat clk_out as unlocked from the moment it reads lost, wait for lock, and then clear lost.
+STATUS.trim_railed still reads 1 through the new search and pull-in when a rail caused the
+loss, because the code stays frozen until trim restarts it at 32. A loss that returns after
+every lock means that the band or the trim cannot hold the target, for example under a
+temperature drift beyond the band or an offset beyond the trim range, and should be reported
+as a failure. When search_failed is set, start has cleared itself and the loop stays in reset
+until NDIV is checked and start is set again.
+
+Bandwidth definition
+--------------------
+
+The tuning-loop bandwidth is the -3 dB frequency of the transfer from reference phase to
+ring phase. Because injection resets the ring phase every reference cycle, the loop is a
+first-order sampled loop. A detector error e changes the next error by -g e, with the loop
+gain a reference cycle g = K Icp / (Cf fref) and K = (1/f) df/dvctrl at the lock point. The
+bandwidth is then
+
+.. math::
+
+   bw = \frac{-\ln(1 - g)\, f_{ref}}{2 \pi}
+
+The specification holds bw between 2 and 10 MHz at every corner, which is g from 0.049 to
+0.222.
+
+The model bench measures g in the model. It runs the model from reset to lock and then
+starts it again in lock at the band, icp_range, trim code and vctrl that the first run ended
+on, with trim frozen (trim_en = 0), because a trim move during the decay would pass for loop
+gain. After 40 comparisons the reference steps 10 ps late. The 16 comparisons before the step
+must lie within 0.2 ps of each other, and their mean is the settled error. The pump pulse of
+the cycle that holds the step moves the ring by g of the step, so the following errors start
+g x 10 ps from the settled error and shrink by (1 - g) a cycle. g is 1 - exp(s), where s is
+the least-squares slope of the logarithm of the distance from the settled error over the 8
+cycles after the step, and bw follows from g. The bench also prints g_fitted, which is
+K Icp / (Cf fref) from the fitted parameters at the lock point with the pump current of the
+side of the settled error.
+
+Loop model
+----------
+
+The loop model (model/mdll_model.sv) is a real-number SystemVerilog model of the core,
+built with Verilator around the real RTL of the logic. Each analog block has a module of its
+own, which carries only what the loop sees. The parameters are fitted at the corner by
+analysis/fit.py from the block benches that the model bench runs first, and written to
+model.params in the bench's run folder. They are fitted in every CI run and are never
+committed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 52 30
+
+   * - Block
+     - Model
+     - Fitted from
+   * - ref_buffer
+     - a fixed delay, one ref for the mux, counter, sampler and ref_clk
+     - sampler bench (ref_delay_ps)
+   * - ring (edge_mux, delay_cell, tap_buffer, ring_bias, buffer_bias, cap_bank)
+     - frequency against vctrl for each band, a monotone cubic through the measured points
+       and straight beyond the end points. Each of the four stages takes a quarter of the
+       half period. The biases pass vctrl through, since the table is measured against vctrl,
+       and the bank passes the band code.
+     - ring bench (8 bands by 5 control voltages)
+   * - select_counter
+     - mux_out rising edges counted modulo N, sel raised in the low phase after count N - 1
+       and released sel_delay_ps after the injected edge, the skew between the ref and fb
+       qualifiers, ring_div toggling at counts 0 and 2 floor(N/4). Its other gate delays are
+       fixed (10 ps to raise sel, 15 ps for the qualifiers and ring_div).
+     - select counter bench (sel_delay_ps, qualifier_skew_ps)
+   * - pfd
+     - tri-state comparison of the qualified edges and the reset pulse
+     - pump bench (pfd_reset_ps)
+   * - charge_pump
+     - UP and DN currents for each icp_range, and an overlap current during the reset pulse
+       that gives the measured offset at code 32 for that range
+     - pump bench (icp_up_rR_ua, icp_dn_rR_ua, pump_offset_rR_ps)
+   * - trim_dac
+     - a current during the reset pulse proportional to the code less 32, one trim step of
+       lock point a code for each range
+     - pump bench (trim_step_rR_ps)
+   * - loop_filter
+     - Cf, a constant leakage current, and the three preset taps reached with the measured
+       settling
+     - pump bench (cf_pf, idle_leak_offset_ps or filter_leak_offset_ps, preset_error_pct)
+   * - sampler
+     - early as the level of fb at the reference edge shifted by the time offset, read after
+       the latch delay
+     - sampler bench (sampler_offset_ps, early_delay_ps)
+   * - divider, output_buffer
+     - fixed delays (12 ps and 10 ps), outside the loop
+     - not fitted
+
+The pump bench gives the leakage as a lock-point offset without its sign, and the model takes
+it as charging vctrl, as the preset switches leak at ss. The preset taps are taken from the
+pump bench where it prints them (preset_top_v, preset_mid_v, preset_bottom_v), and otherwise
+placed at vdd - 0.15 V, vdd / 2 and 0.15 V. A case file can
+override any parameter and add keys that the logic bench uses (a ring frequency scale and
+drift, a ring_div frequency error, a detector offset, a pump gain scale or a forced loop
+gain).
+
+The model's figures at tt are printed by the model bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Printed as
+     - Limit
+     - tt
+   * - reset to lock (us)
+     - model.lock_time_us
+     - at most 10
+     - to be filled from the model bench
+   * - tuning-loop bandwidth from the step (MHz)
+     - model.bw_mhz
+     - 2 to 10
+     - to be filled from the model bench
+   * - loop gain from the step
+     - model.g
+     -
+     - to be filled from the model bench
+   * - loop gain from the fitted parameters
+     - model.g_fitted
+     -
+     - to be filled from the model bench
+   * - bandwidth from the fitted gain (MHz)
+     - model.bw_fitted_mhz
+     -
+     - to be filled from the model bench
+   * - band, icp_range and trim code in lock
+     - model.band, model.icp_range, model.trim
+     -
+     - to be filled from the model bench
+   * - vctrl in lock (V)
+     - model.vctrl
+     -
+     - to be filled from the model bench
+   * - K at the lock point (per volt)
+     - model.k_per_v
+     -
+     - to be filled from the model bench
+   * - Icp on the side of the settled error (uA)
+     - model.icp_ua
+     -
+     - to be filled from the model bench
+   * - settled detector error (ps)
+     - model.lock_error_ps
+     -
+     - to be filled from the model bench
+   * - detector error swing over the last 16 cycles (ps)
+     - model.lock_error_pp_ps
+     -
+     - to be filled from the model bench
 
 Performance
 -----------
