@@ -164,7 +164,8 @@ written.
        frequency, so that one band always meets both count limits (66 and 62).
      - ``ring`` bench, project row band_overlap_frequency (at least 7 %); logic bench case
        with the target between two band middles
-     - ring part covered, search rule waits for the logic
+     - ring part covered. Search rule built in the logic; covered by the logic bench case
+       ``tests/cases/neighbour_band.case``
    * - R2
      - high
      - Deck U steps the reference by +20 ps. If the compared cycles include the step cycle,
@@ -183,4 +184,172 @@ written.
        stays fast walks trim to a rail and raises lost. In manual mode or with trim off, lock
        reads 0.
      - logic bench case with trim_en = 0 and a fast band, and one in manual mode
-     - waits for the logic
+     - rule built in the logic; covered by the logic bench cases
+       ``tests/cases/trim_off_fast.case`` and ``tests/cases/manual.case``
+
+Findings on the first loop
+--------------------------
+
+The first loop on transistors was reviewed from its netlists, its benches and the waveforms
+of a sign-off run on a clean clone (deck L at tt and ss, and the free-running core runs).
+That run ended open with 8 of 26 items, and lock_tt was met at 0.25 ps. Each finding names
+the run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 18 8
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - L1
+     - high
+     - The select counter was about 95 % of the gate load on mux_out, and its clocked TSPC
+       stages loaded the clock according to their data. In the free-running core at tt
+       (band 1, vctrl 0.31 V, injection and pump off) the ring period followed the Johnson
+       count from 198.5 to 200.6 ps and back (2.06 ps peak-to-peak, 3.5 ps at ss). That alone
+       gives about 5 ps of TIE at tt and 9 ps (-28 dBc) at ss.
+     - The counter is clocked from mux_out through a buffer of its own, so the ring sees one
+       constant gate. It is rebuilt from one TSPC stage subcircuit (a full-rate stage and a
+       half-rate Johnson counter) toward 110 to 130 devices, with sel released from the first
+       stage to win back the buffer's delay.
+     - ``select_counter_bench`` on the product ring, period pattern over the count (budget
+       0.3 ps)
+     - see notes
+   * - L2
+     - high
+     - In deck L at tt the injected cycle was 191.6 ps against a mean of 200.4 ps for the
+       other 19 (-8.9 ps, and -5.6 ps at ss) while the detector error was +0.7 ps. Lock held
+       a sawtooth of about 9 ps of fixed sign, most of the 9.93 ps of DJ. The raw fb edge
+       reached the ring 14 ps before fb_q, so the 0.28 ps qualifier skew measured with an
+       ideal fb did not hold in the product.
+     - Raw ref, fb, sel and mux_out are recorded in the core to locate the error. A part that
+       the sampler sees is nulled by trim, and a part after the sampler must be designed
+       under 1 ps.
+     - ``inject_bench`` (the core with injection on, raw edges recorded) and the ``loop``
+       bench (injected-cycle error and sampler-input offset in lock)
+     - see notes
+   * - L3
+     - high
+     - In the pump, Nup_dump switched on up and Nup_out on upb, one inverter later, so every
+       UP start charged the source node and emptied it into vctrl: 171 aC at code 32 at tt
+       (5.5 ps) and 257 aC at ss (7.2 ps). With the preset-switch leakage (2.2 ps at ss) the
+       loop needed 9.4 of the 10.2 ps of low-side trim range at ss before the sampler and
+       mux terms.
+     - Each switch pair is driven by matched complementary signals, so output and dump change
+       together and the UP and DN output switches move at the same instant. The offset at
+       code 32 must stay within 1.5 ps at every corner. The preset series nodes are parked at
+       vctrl while no preset is selected.
+     - ``pump_bench`` with the loop filter as its load and the product PFD as its driver, at
+       every corner
+     - see notes
+   * - L4
+     - high
+     - With cp_en low the pump's bias, sources and balance amplifier were off. On enable the
+       amplifier slewed its 500 fF compensation for about 8 ns while the DN sink came up
+       first, so the first two comparisons acted as DN (2.5 and 5.3 mV against 1.5 and
+       0.9 mV expected) and the loop overshot to +13.9 ps at tt. At ff (Cf 0.8 pF, sel delay
+       32 ps) injection was lost in cycle 3.
+     - The pump is biased from reset exit, and pfd_reset alone holds UP and DN in the dump.
+       The first vctrl step must equal Icp e / Cf within 10 %.
+     - ``pump_bench`` from enable and on the first pull-in pulses
+     - see notes
+   * - L5
+     - medium
+     - The counter bench drove fb as an ideal 50 % square wave, but the product's fb is high
+       for 84 to 88 ps of 200 ps at tt and 91 to 96 ps of 202 ps at ss. The bench's +12.3 ps
+       late-sel margin at ss and 5 GHz was +3 to +7 ps in the product and about -10 ps at
+       6 GHz, and a sel path 20 % slower (ss at -40 C, or doubled wires) closed it.
+     - The counter bench is driven from the product ring and tap buffer. sel's release is
+       bounded between 30 ps at ff and the high time of fb less the mux delay less 10 ps at
+       the slowest crossing.
+     - ``select_counter_bench`` on the product ring, sel margins at every corner and crossing
+     - see notes
+   * - L6
+     - medium
+     - The clean-clone CI took 34.7 min and 168 CPU-minutes on 8 cores for the ring, divider
+       and loop benches alone, before deck U, the model, noise, logic and flow. On a 2-core
+       machine the same run would take 84 min. KLU saved only 6 % on a 6 ns slice of deck L
+       (36.6 s against 39.1 s), because BSIM-CMG evaluation dominates.
+     - Fewer devices (L1), decks sized from a clean start (L4) and each block measurement
+       made once a bench. CI is budgeted at 40 min and 180 CPU-minutes on 8 cores.
+     - CI run times and CPU-minutes in the design notes (Simulation cost)
+     - see notes
+
+L1 was first put down to the reference level. The free-running runs show no step at the
+reference edges.
+
+Findings on the revised plan
+----------------------------
+
+The plan revised after L1 to L6 was reviewed by hand against the specification and those
+findings, before work on it started. Nothing was simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 18 8
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - P1
+     - high
+     - sel's release path was a fixed gate chain, 58.6 ps at ss and 32 ps at ff (a ratio of
+       1.83), so 30 ps at ff meant 55 ps at ss, while fb falls at the mux 62 to 66 ps after
+       the injected edge at ss and 5 GHz. The counter's clock buffer (L1) adds about 23 ps
+       at ss. sel then falls 16 to 20 ps after fb, mux_out holds high on ref and the injected
+       cycle grows by as much.
+     - sel's release is timed from the ring itself (for example the falling output of the
+       first cell, about a quarter period after the injected edge, through one gate armed by
+       the counter). Both bounds are fractions of the ring period with 10 ps to spare at
+       every corner and crossing.
+     - ``select_counter_bench`` on the product ring, sel margins at every corner and crossing
+     - see notes
+   * - P2
+     - high
+     - In lock, a trim step on every decision, seen two edges later through a loop of
+       g = 0.2, settles into a limit cycle of 16 cycles with the error from -0.48 to
+       +0.49 ps and the code swinging by 4 either way. At g = 0.05 the swing reaches about
+       7 codes either way, touches a rail and raises lost.
+     - In lock a signed count of 16 decisions moves trim by one step when it passes +8 or
+       -8, so the dither is one step (0.3 ps).
+     - logic bench (tb/logic_bench), cases ``g_02`` and ``g_005`` with a noiseless model
+     - see notes
+   * - P3
+     - high
+     - Deck L cannot calibrate. From reset the logic needs about 1300 cycles, and an
+       integrator live from cycle 0 sees only early decisions during pull-in, walks 13 codes
+       and leaves 2.1 ps of wander. Nothing entered lock from a preset code.
+     - Calibration runs on the model. Deck L starts from the code that calibration ends on,
+       loaded through the port that the sequencer uses at the end of calibration, and the
+       integrator counts only after its settling cycles.
+     - logic bench (tb/logic_bench), calibration from reset on the model and the early share
+       in lock (case ``offset_4ps``)
+     - see notes
+   * - P4
+     - high
+     - A separate deck U that starts like deck L needs about 55 cycles. With deck L at 40
+       the decks take about 130 CPU-minutes over three corners, and with the 103 CPU-minutes
+       that the first CI spent outside deck L the budget of 180 is gone before the model,
+       noise, logic and flow.
+     - The step goes at the end of deck L, after its lock window (under 60 cycles in all).
+       Deck U, for the stretch row dj_pretrim, becomes a make target outside CI. Each block
+       bench runs once a bench, and the design notes keep a CPU ledger for each bench.
+     - CI run times and CPU-minutes in the design notes (Simulation cost)
+     - see notes
+   * - P5
+     - high
+     - With the measured K a fixed Icp gives g of 0.17 to 0.24 at tt (7.6 to 10.7 MHz), 0.21
+       to 0.31 at ff (up to 14.8 MHz) and 0.10 to 0.16 at ss. Bandwidth fails at tt and ff,
+       and at ss the loop settles too slowly for a 40-cycle deck.
+     - A 2-bit icp_range in the pump (mdll_core port icp_range[1:0]), chosen by the logic
+       from the band's K as the confirmation counts measure it, holds g at 0.13 to 0.2.
+     - the pump's four current ranges (``pump_bench``) and the ``model`` bench (g and
+       bw_mhz at the lock point)
+     - see notes
