@@ -136,3 +136,56 @@ Select counter release at ss
    The counter's sel delay is 58.6 ps at ss, so at a 6 GHz ring sel falls 3.8 ps after the
    next falling edge of clk. At 5 GHz the margin is +12.3 ps. The ring at ss tops out at
    6.2 GHz in its fastest band, so this margin binds only above the N = 20 band.
+
+Logic and loop model
+--------------------
+
+Options on the vlnggen line
+   ngspice reads every option on the ``vlnggen`` line as its own, so ``--top-module`` and
+   ``-G`` were refused. Verilator now finds the wrapper's top by itself, and the settling
+   count of the d_cosim wrapper goes in through ``+define+COSIM_SETTLE``, which ngspice
+   passes on.
+
+Shared library named ``.so``
+   With only ``.sv`` sources vlnggen named its library after the first ``.v`` file and wrote
+   ``.so``. The run folder links ``cosim_lock.v`` to the wrapper, which gives
+   ``cosim_lock.so``.
+
+Array parameters in Icarus
+   Icarus 13 refuses packed and unpacked array parameters. The trim integrator's settling
+   table is one localparam a move, looked up through a case function.
+
+Lint of the generated package
+   Verilator's -Wall flagged every constant of the generated register package as unused.
+   The generator wraps the package in a lint_off and lint_on pair.
+
+Ring mistimed under Verilator
+   Verilator evaluates the right-hand side of an intra-assignment delay on a nonblocking
+   assignment when the delay ends, not when it starts, so the model's ring ran at the wrong
+   rate. Every delayed stage of the model now goes through one transport module that queues
+   the level and its due time.
+
+Rounding noise in the model
+   Each stage delay was rounded to 1 fs, and about 160 roundings a cycle shifted as vctrl
+   moved, which gave 0.1 to 0.15 ps of error noise a cycle. The transport carries each
+   remainder into the stage's next edge, and the error settles within 1 fs.
+
+Glitch at hold release in the model
+   sel, the OR of hold and the counter's armed state, dropped for one delta before armed was
+   set and launched the ring on a zero-width pulse. armed now follows inj_en while the ring
+   is held, and edges that fall due together leave only the last level.
+
+Pump gain left at zero in the model
+   The model set the pump's gain only on a change of band, N or range, so a run that kept its
+   reset values had none. It is now also set at start.
+
+Window width in the range choice
+   The logic took the preset window as 0.467 V when it turned the spread of the confirmation
+   counts into K, while the window is 0.40 V at tt. The spread of 33 counts for band 1 at tt
+   then chose range 2 and a loop gain of about 0.25 (11.5 MHz) in the model with the nominal
+   range currents. With 0.40 V the same spread chooses range 1.
+
+Trim fault with the trim frozen
+   The lock detector raised a fault whenever the trim code sat at a rail, also with trim off
+   or in manual mode, where the code is frozen on purpose. A frozen code at 0 or 63 then
+   restarted the search every 265 cycles. The rail now counts only while trim is live.
