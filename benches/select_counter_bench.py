@@ -1,171 +1,502 @@
-"""Select counter testbench: counting, sel timing and PFD qualifiers behind the edge mux."""
+"""Select counter testbench: the counter behind the product ring, edge mux and reference buffer."""
+import math
+import os
+import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from analysis.spice import SimulationError, bench_main, corner, prelude, read_table, run, run_folder  # noqa: E402
+from analysis import clock  # noqa: E402
+from analysis.spice import (ROOT, SimulationError, bench_main, corner, prelude, read_table, run,  # noqa: E402
+                            run_folder)
 
-CELLS = ["select_counter", "edge_mux", "INVx2_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R"]
-SIGNALS = ["clk", "ref", "fb", "sel", "ref_q", "fb_q", "ring_div"]
-EDGE = 15e-12
-FIRST = 0.2e-9
+BLOCKS = ["select_counter", "counter_stage", "ref_buffer", "edge_mux", "delay_cell", "cap_bank", "ring_bias",
+          "buffer_bias", "tap_buffer", "divider", "output_buffer"]
+KIT = ["DFFASRHQNx1_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R"]
+LEVELS = ["spice/ring.sp"]
+SIGNALS = ["ref", "clk", "c1", "fb", "sel", "ref_q", "fb_q", "ring_div"]
+
 RAMP = 0.1e-9
+RELEASE = 0.2e-9
+LAUNCH = 0.3e-9
+REF_EDGE = 30e-12
+CONTROL_EDGE = 20e-12
+MAX_STEP = 1e-12
+STALL_STEP = 4e-12
+STALL = 4e-9
 
-# name, N, ring period, reference period, checked reference cycles
-REF_PERIOD = 4e-9
-REF_HIGH = 2e-9
-FASTEST = 1 / 6e9
-CASES = [
-    ("n12_slow", 12, REF_PERIOD / (12 * 0.999), REF_PERIOD, 2),
-    ("n20_fast", 20, REF_PERIOD / (20 * 1.005), REF_PERIOD, 2),
-    ("n12_6ghz", 12, FASTEST, 12 * FASTEST * 0.999, 3),
-    ("n20_6ghz", 20, FASTEST, 20 * FASTEST * 1.005, 2),
-    ("n12_stall", 12, 1 / 3e9, 11.5 / 3e9 + 4e-9, 1),
-]
+# the ring for the pattern and the slow and fast cases, and the fastest the counter must follow
+NOMINAL_HZ = 5.0e9
+FASTEST_HZ = 6.0e9
+
+# a slow ring's own edge lands this far after ref, a fast one this far before
+SLOW = 8e-12
+FAST = 20e-12
+
+# free-running runs: launch, settle, then measure over whole periods
+SETTLE_PERIODS = 3
+MEASURE_PERIODS = 4
+SHORT_RUN = 1.0e-9
+TUNE_TOLERANCE = 0.01
+PATTERN_CYCLES = 2
+# ref keeps toggling in the pattern run, on a period that no count cycle divides
+PATTERN_REF_PERIOD = 3.1e-9
 
 
-def ring_edges(n, ring, period, cycles):
-    """Rising and falling edge times of a ring restarted by every reference edge."""
-    rising, falling = [], []
-    for k in range(cycles):
-        start = FIRST + k * period
-        for j in range(1, n + 1):
-            falling.append(start + (j - 0.5) * ring)
-            rising.append(start + j * ring)
-    return rising, falling
+@dataclass
+class Case:
+    name: str
+    n: int
+    band: int
+    vctrl: float
+    ref_rises: list
+    stop: float
+    inject: bool = True
+    max_step: float = MAX_STEP
+    kit_loads: bool = False
 
 
-def pwl_inverted(rising, falling, vdd):
-    """Source for a kit inverter whose output has the given edges."""
-    points = []
-    for time, level in sorted([(t, 0.0) for t in rising] + [(t, vdd) for t in falling]):
-        points += [(time - EDGE / 2, vdd - level), (time + EDGE / 2, level)]
-    points.insert(0, (0.0, points[0][1]))
-    return " ".join(f"{t:.4e} {v:g}" for t, v in points)
+def cells():
+    return BLOCKS + KIT
+
+
+def bits(value, width):
+    return [(value >> index) & 1 for index in range(width)]
+
+
+def reference_wave(rises, high, vdd):
+    """PWL points of ref_in: rising at each time, falling high later, 30 ps edges."""
+    points = [(0.0, 0.0)]
+    for rise in rises:
+        points += [(rise - REF_EDGE / 2, 0.0), (rise + REF_EDGE / 2, vdd),
+                   (rise + high - REF_EDGE / 2, vdd), (rise + high + REF_EDGE / 2, 0.0)]
+    return " ".join(f"{time:.6e} {level:g}" for time, level in points)
+
+
+def control(net, steps, vdd):
+    """A control input with 20 ps edges through 1 kohm; steps are (time, level) with the level at 0 first."""
+    points = [(0.0, vdd * steps[0][1])]
+    for time, level in steps[1:]:
+        points += [(time - CONTROL_EDGE, vdd * (1 - level)), (time, vdd * level)]
+    text = " ".join(f"{time:.6e} {level:g}" for time, level in points)
+    return [f"Vs_{net} {net}_src 0 pwl({text})", f"Rs_{net} {net}_src {net} 1k"]
 
 
 def deck(case, folder):
-    name, n, ring, period, cycles = case
     vdd = corner()["vdd"]
-    total = cycles + 1
-    stop = FIRST + total * period + 0.3e-9
-    code = (n - 12) // 2
-    bits = {f"n{i}": vdd * ((code >> i) & 1) for i in range(3)}
-    rising, falling = ring_edges(n, ring, period, total + 1)
-    release = FIRST + 0.75 * period
-    # start from zero with uic and a supply ramp, because the operating point of the dynamic stages does not converge
-    lines = [f"* select counter {name}", *prelude(CELLS, folder), ".option method=trap",
-             f"Vdd vdd 0 pwl(0 0 {RAMP:.4e} {vdd})", "Vss vss 0 0",
-             f"Vref refsrc 0 pulse({vdd} 0 {FIRST - EDGE / 2:.4e} {EDGE} {EDGE} {min(period / 2, REF_HIGH) - EDGE:.4e} {period:.4e})",
-             f"Vfb fbsrc 0 pwl({pwl_inverted(rising, falling, vdd)})",
-             "xrefdrv vss vdd refsrc ref INVx2_ASAP7_75t_R",
-             "xfbdrv vss vdd fbsrc fb INVx2_ASAP7_75t_R",
-             f"Vhold hold 0 pwl(0 {vdd} {release:.4e} {vdd} {release + 20e-12:.4e} 0)",
-             "Vinj inj_en 0 {vdd}",
-             *[f"V{bit} {bit} 0 {level}" for bit, level in bits.items()],
-             "xmux ref fb sel clk vdd vss edge_mux",
-             "xdut clk ref fb n0 n1 n2 hold inj_en sel ref_q fb_q ring_div vdd vss select_counter",
-             "xrefload vss vdd ref_q vss refload_qn DFFHQNx1_ASAP7_75t_R",
-             "xfbload vss vdd fb_q vss fbload_qn DFFHQNx1_ASAP7_75t_R",
-             "xdivload vss vdd vss ring_div divload_qn DFFHQNx1_ASAP7_75t_R",
-             f".tran 0.5p {stop:.4e} 0 1p uic",
-             ".control", "run",
-             f"wrdata {name}.txt " + " ".join(f"v({s})" for s in SIGNALS),
-             ".endc", ".end"]
+    half_period = min(2e-9, 0.5 * min(np.diff(case.ref_rises), default=4e-9))
+    lines = [f"* select counter {case.name}", *prelude(cells() if case.kit_loads else BLOCKS, folder)]
+    lines += [f'.include "{ROOT / path}"' for path in LEVELS]
+    lines += [".option method=trap",
+              f"Vdd vdd 0 pwl(0 0 {RAMP:.3e} {vdd})",
+              "Vss vss 0 0",
+              "",
+              "* reference through the product buffer",
+              f"Vref ref_src 0 pwl({reference_wave(case.ref_rises, half_period, vdd)})",
+              "Rref ref_src ref_in 200",
+              "xrefbuf ref_in ref ref_clk vdd vss ref_buffer",
+              "Cref_clk ref_clk vss 0.6f",
+              "",
+              "* control voltage through the filter's source resistance",
+              f"Vset vset 0 {case.vctrl:.5f}",
+              "Rset vset vctrl 10k",
+              "Cfilter vctrl vss {1p*cfactor}",
+              f".ic v(vctrl)={case.vctrl:.5f}",
+              "",
+              "* codes and controls"]
+    codes = dict(zip(["b0", "b1", "b2"], bits(case.band, 3))) | dict(zip(["n0", "n1", "n2"], bits((case.n - 12) // 2, 3)))
+    for net, level in codes.items():
+        lines += [f"Vs_{net} {net}_src 0 {vdd * level:g}", f"Rs_{net} {net}_src {net} 1k"]
+    lines += control("hold", [(0, 1), (RELEASE, 0)], vdd)
+    lines += control("inj_en", [(0, int(case.inject))], vdd)
+    lines += ["",
+              "xring ref sel vctrl b0 b1 b2 clk c1 fb tap vdd vss ring",
+              "xdut clk c1 ref fb n0 n1 n2 hold inj_en sel ref_q fb_q ring_div vdd vss select_counter",
+              "",
+              "* product loads on the ring: sampler input buffers, divider and clock buffer",
+              "Nsb1n fbb fb vss vss nmos_rvt l=21n nfin=2",
+              "Nsb1p fbb fb vdd vdd pmos_rvt l=21n nfin=2",
+              "Nsb2n fbi fbb vss vss nmos_rvt l=21n nfin=4",
+              "Nsb2p fbi fbb vdd vdd pmos_rvt l=21n nfin=4",
+              "Cw_fbb fbb vss {cwire}",
+              "Cw_fbi fbi vss {cwire}",
+              "xdiv tap div_q div_qb vdd vss divider",
+              "xout div_q clk_out vdd vss output_buffer",
+              "Cclk_out clk_out vss 50f"]
+    if case.kit_loads:
+        lines += ["",
+                  "* pfd flip-flops on the qualifiers, one flip-flop clock on ring_div",
+                  "xpfd_ref vss vdd ref_q vdd vdd vdd ref_qn DFFASRHQNx1_ASAP7_75t_R",
+                  "xpfd_fb vss vdd fb_q vdd vdd vdd fb_qn DFFASRHQNx1_ASAP7_75t_R",
+                  "xdivflop vss vdd ring_div div_d div_d DFFHQNx1_ASAP7_75t_R"]
+    else:
+        # The kit flip-flops triple the cost of a run, so runs that read no qualifier timing
+        # load each output with a copy of the flip-flop's clock input inverter and pin wire.
+        lines += ["", "* copies of the flip-flop clock inputs"]
+        for net in ("ref_q", "fb_q", "ring_div"):
+            lines += [f"Npin_{net}_n {net}_pin {net} vss vss nmos_rvt l=21n nfin=2",
+                      f"Npin_{net}_p {net}_pin {net} vdd vdd pmos_rvt l=21n nfin=2",
+                      f"Cpin_{net} {net} vss 0.08f",
+                      f"Cw_{net}_pin {net}_pin vss {{cwire}}"]
+
+    # the dynamic stages have no operating point, so the supply ramps from zero with uic
+    lines += [f".tran {case.max_step:.3e} {case.stop:.6e} 0 {case.max_step:.3e} uic",
+              ".control", "run",
+              f"wrdata {case.name}.txt " + " ".join(f"v({signal})" for signal in SIGNALS),
+              ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def crossings(time, wave, level, rising):
-    found = []
-    for i in range(1, len(time)):
-        a, b = wave[i - 1], wave[i]
-        if (a < level <= b) if rising else (a > level >= b):
-            found.append(time[i - 1] + (level - a) * (time[i] - time[i - 1]) / (b - a))
+def simulate(case, folder):
+    run(deck(case, folder), folder, case.name)
+    return read_table(Path(folder) / f"{case.name}.txt", SIGNALS)
+
+
+def edges(table, vdd):
+    """Rising and falling mid-supply crossings of every recorded signal."""
+    half = vdd / 2
+    found = {}
+    for signal in SIGNALS:
+        found[signal + "_up"] = clock.crossings(table["time"], table[signal], half, "rise")
+        found[signal + "_down"] = clock.crossings(table["time"], table[signal], half, "fall")
     return found
 
 
-def value_at(time, wave, at):
-    for i in range(1, len(time)):
-        if time[i] >= at:
-            return wave[i - 1] + (wave[i] - wave[i - 1]) * (at - time[i - 1]) / (time[i] - time[i - 1])
-    return wave[-1]
+def within(times, start, end):
+    times = np.asarray(times, dtype=float)
+    return times[(times >= start) & (times < end)]
 
 
-def between(times, start, end):
-    return [t for t in times if start <= t < end]
+def nearest(times, at, reach):
+    near = within(times, at - reach, at + reach)
+    if near.size == 0:
+        return None
+    return float(near[np.argmin(np.abs(near - at))])
 
 
-def check(case, table, vdd):
-    """Per-cycle checks of one run: (errors, sel delays, late margins, qualifier skews)."""
-    name, n, ring, period, cycles = case
-    time, half = table["time"], vdd / 2
-    up = {s: crossings(time, table[s], half, True) for s in SIGNALS}
-    down = {s: crossings(time, table[s], half, False) for s in SIGNALS}
-    toggles = sorted(up["ring_div"] + down["ring_div"])
-    errors, delays, margins, skews = 0, [], [], []
-    for k in range(1, 1 + cycles):
-        start = FIRST + k * period
-        clk = between(up["clk"], start - ring / 2, start + period - ring / 2)
-        if len(clk) != n:
+def check_injection(found, n, launches, skew=True):
+    """Per-cycle figures and errors of an injected run.
+
+    found holds the edge lists of edges(); launches are the ref rising edges (at the mux)
+    that must each be injected. Returns (errors, cycles) where each cycle is a dict of
+    timing figures in seconds, for every cycle but the launch.
+    """
+    if n < 12 or n > 20 or n % 2:
+        raise ValueError(f"N = {n} is not one of 12, 14, 16, 18, 20")
+    clk = np.asarray(found["clk_up"], dtype=float)
+    launches = np.asarray(launches, dtype=float)
+    if launches.size < 2:
+        raise ValueError("an injected run needs at least two reference edges")
+    errors, cycles = 0, []
+    half = 2 * (n // 4)
+
+    injected = []
+    for ref in launches:
+        after = within(clk, ref, ref + 100e-12)
+        injected.append(float(after[0]) if after.size else None)
+    if any(edge is None for edge in injected):
+        raise ValueError(f"the reference edge at {launches[injected.index(None)]:.6g} s was not injected")
+
+    for k in range(len(launches) - 1):
+        ring = within(clk, injected[k], injected[k + 1])
+        period = float(np.mean(np.diff(ring))) if ring.size > 2 else float("nan")
+        if ring.size != n:
             errors += 1
             continue
-        injected, following = clk[0], between(up["clk"], start + period - ring / 2, start + period + ring)
 
-        # sel released after the injected edge, before clk falls again
-        fall = between(down["sel"], injected, injected + ring)
-        fb_fall = between(down["fb"], injected, injected + ring)
-        if len(fall) != 1 or not fb_fall:
+        # ring_div toggles once after count 0 and once after count 2 floor(N/4)
+        toggles = np.sort(np.concatenate([within(found["ring_div_up"], ring[0], injected[k + 1]),
+                                          within(found["ring_div_down"], ring[0], injected[k + 1])]))
+        if toggles.size != 2 or not ring[0] < toggles[0] < ring[1] or not ring[half] < toggles[1] < ring[half + 1]:
             errors += 1
+
+        # sel rises once in the low phase after count N - 1, before the ring's own edge
+        ref = launches[k + 1]
+        rises = within(found["sel_up"], ring[-1], ref)
+        if rises.size != 1 or within(found["sel_down"], ring[-1], ref).size:
+            errors += 1
+            continue
+        # the ring's own Nth edge, the first fb rise after the last counted edge
+        own = within(found["fb_up"], ring[-1] + period / 2, ref + period / 2)
+        own = float(own[0]) if own.size else None
+        if own is None or (own < ref and rises[0] > own):
+            errors += 1
+            continue
+
+        # sel falls once, after ref and the ring's own edge, before fb falls
+        falls = within(found["sel_down"], ref, ref + period)
+        fb_fall = within(found["fb_down"], max(ref, own), ref + period)
+        if falls.size != 1 or fb_fall.size == 0:
+            errors += 1
+            continue
+        figures = {"period": period, "own_s": own - ref, "sel_delay": falls[0] - ref,
+                   "margin_own": falls[0] - max(ref, own), "margin_fb": fb_fall[0] - falls[0]}
+
+        # one qualified edge of each, from their own edges
+        window = (ring[-1], ref + period)
+        ref_q = within(found["ref_q_up"], *window)
+        fb_q = within(found["fb_q_up"], *window)
+        if ref_q.size != 1 or fb_q.size != 1 or not 0 < ref_q[0] - ref < 100e-12 or not 0 < fb_q[0] - own < 100e-12:
+            errors += 1
+        elif skew:
+            figures["skew"] = (ref_q[0] - ref) - (fb_q[0] - own)
+        cycles.append(figures)
+    return errors, cycles
+
+
+def count_marks(clk_rises, ring_div_rises, n):
+    """Count index (0 to N - 1) of every mux edge, from ring_div rising after count 0.
+
+    Edges before the first ring_div rise have no index (None).
+    """
+    clk = np.asarray(clk_rises, dtype=float)
+    marks = [None] * clk.size
+    anchors = [int(np.searchsorted(clk, rise) - 1) for rise in ring_div_rises]
+    anchors = [index for index in anchors if index >= 0]
+    if not anchors:
+        raise ValueError("ring_div never rises after a mux edge")
+    for previous, anchor in zip(anchors, anchors[1:]):
+        if anchor - previous != n:
+            raise ValueError(f"ring_div rises {anchor - previous} mux edges apart, not {n}")
+    for index in range(anchors[0], clk.size):
+        marks[index] = (index - anchors[0]) % n
+    return marks
+
+
+def period_by_count(fb_rises, clk_rises, ring_div_rises, n, cycles, skip):
+    """Periods (s) at fb, cycle by cycle, with the count of the mux edge each fb rise launches.
+
+    The first skip periods are dropped while the ring settles, and the next n * cycles are
+    returned as a list of (count, period).
+    """
+    fb = clock._edges("fb_rises", fb_rises, 3)
+    clk = clock._edges("clk_rises", clk_rises, 3)
+    marks = count_marks(clk, ring_div_rises, n)
+    readings = []
+    for first, second in zip(fb[:-1], fb[1:]):
+        index = int(np.searchsorted(clk, first))
+        if index >= clk.size or clk[index] - first > 0.5 * (second - first):
+            raise ValueError(f"the fb rise at {first:.6g} s launches no mux edge")
+        if marks[index] is not None:
+            readings.append((marks[index], second - first))
+    if len(readings) < skip + n * cycles:
+        raise ValueError(f"fewer than {cycles} whole count cycles of fb periods after {skip} to settle")
+    readings = readings[skip:skip + n * cycles]
+    periods = [period for _, period in readings]
+    median = float(np.median(periods))
+    if any(abs(period - median) > 0.25 * median for period in periods):
+        raise ValueError("an fb period is far from the others: a missing or extra edge")
+    return readings
+
+
+def pattern_pp(readings, n):
+    """Peak-to-peak (s) over the count of the period averaged at each count."""
+    table = {}
+    for count, period in readings:
+        table.setdefault(count, []).append(period)
+    if sorted(table) != list(range(n)):
+        raise ValueError("the readings do not cover every count")
+    means = [float(np.mean(table[count])) for count in range(n)]
+    return max(means) - min(means)
+
+
+def pattern_repeat(readings, n):
+    """Largest change (s) of one count's period from one count cycle to the next."""
+    table = {}
+    for count, period in readings:
+        table.setdefault(count, []).append(period)
+    return max(max(values) - min(values) for values in table.values())
+
+
+def free_period(found, start, settle=SETTLE_PERIODS, periods=MEASURE_PERIODS):
+    """Mean period (s) at fb after settle periods, over at most periods and at least two."""
+    rises = within(found["fb_up"], start, float("inf"))[settle:settle + periods + 1]
+    if rises.size < 3:
+        raise SimulationError("the free-running ring gave too few fb edges")
+    return float((rises[-1] - rises[0]) / (rises.size - 1))
+
+
+def free_running(folder, name, n, band, vctrl, stop):
+    """Edges of a run with injection off, launched from hold by the first ref edge."""
+    rises = list(np.arange(LAUNCH, stop, PATTERN_REF_PERIOD))
+    case = Case(name, n, band, vctrl, rises, stop, inject=False)
+    return edges(simulate(case, folder), corner()["vdd"])
+
+
+def window(vdd):
+    return 0.15, vdd - 0.15
+
+
+def pick(folder, target, table):
+    """Band, vctrl and free-running period near a target frequency, from short runs.
+
+    table maps (band, vctrl) to the measured period and is shared between targets. The band
+    nearest the target at mid-window is found by bisection, band 0 being the fastest, and its
+    vctrl refined by a secant on log frequency. When the fastest band is slow even at the top
+    of the window, that setting is returned.
+    """
+    bottom, top = window(corner()["vdd"])
+    middle = round(0.5 * (bottom + top), 4)
+
+    def period_at(band, vctrl):
+        key = (band, round(vctrl, 4))
+        if key not in table:
+            found = free_running(folder, f"free_b{band}_{round(vctrl * 1e4)}", 20, band, key[1], LAUNCH + SHORT_RUN)
+            table[key] = free_period(found, LAUNCH, settle=2)
+        return table[key]
+
+    def error(band, vctrl):
+        return math.log(target * period_at(band, vctrl))
+
+    low, high = 0, 7
+    while high - low > 1:
+        band = (low + high) // 2
+        if error(band, middle) > 0:
+            high = band
         else:
-            delays.append(fall[0] - injected)
-            margins.append(fb_fall[0] - fall[0])
+            low = band
+    band = min((low, high), key=lambda b: abs(error(b, middle)))
+    if band == 0 and error(0, middle) > 0 and error(0, top) > 0:
+        return 0, top, period_at(0, top)
 
-        # sel set once, in the low phase after count N - 1
-        rise = between(up["sel"], injected, following[0] if following else start + period + ring)
-        if len(rise) != 1 or len(between(down["sel"], injected, rise[-1] if rise else injected)) != 1:
-            errors += 1
-        elif any(value_at(time, table[s], rise[0]) > half for s in ("clk", "fb", "ref")) or rise[0] < clk[-1]:
-            errors += 1
+    # secant on log frequency, inside the window
+    a, b = middle, round(middle + (0.05 if error(band, middle) > 0 else -0.05), 4)
+    for _ in range(3):
+        if abs(error(band, b)) < TUNE_TOLERANCE or error(band, b) == error(band, a):
+            break
+        step = error(band, b) * (b - a) / (error(band, b) - error(band, a))
+        a, b = b, round(min(top, max(bottom, b - step)), 4)
+    return band, b, period_at(band, b)
 
-        # one qualified edge of each before the next reference edge, however long the stall
-        ref_q = between(up["ref_q"], start + ring / 2, start + period + ring / 2)
-        fb_q = between(up["fb_q"], start + ring / 2, start + period + ring / 2)
-        if len(ref_q) != 1 or len(fb_q) != 1:
-            errors += 1
+
+def launches_for(period, n, offsets, first=LAUNCH):
+    """Reference rising edges: each cycle N ring periods long, less the offset (positive is a slow ring)."""
+    rises = [first]
+    for offset in offsets:
+        rises.append(rises[-1] + n * period - offset)
+    return rises
+
+
+def reference_at_mux(found, rises_in):
+    """ref rising edges at the mux for each ref_in edge."""
+    ref = np.asarray(found["ref_up"], dtype=float)
+    result = []
+    for rise in rises_in:
+        after = within(ref, rise, rise + 200e-12)
+        if after.size == 0:
+            raise SimulationError(f"ref did not rise after the ref_in edge at {rise:.6g} s")
+        result.append(float(after[0]))
+    return result
+
+
+def injected_case(folder, name, n, setting, offsets, kit_loads=False, max_step=MAX_STEP):
+    band, vctrl, period = setting
+    rises = launches_for(period, n, offsets)
+    case = Case(name, n, band, vctrl, rises, rises[-1] + 0.3e-9, max_step=max_step, kit_loads=kit_loads)
+    found = edges(simulate(case, folder), corner()["vdd"])
+    errors, cycles = check_injection(found, n, reference_at_mux(found, rises), skew=kit_loads)
+    for figures in cycles:
+        figures["case"] = name
+    return errors, cycles
+
+
+def counter_devices(text=None):
+    """Transistors in select_counter, counting those of its stage instances."""
+    if text is None:
+        netlist = os.environ.get("SIGNOFF_NETLIST")
+        if netlist:
+            text = Path(netlist).read_text()
         else:
-            ref_edge = between(up["ref"], ref_q[0] - 100e-12, ref_q[0])
-            fb_edge = between(up["fb"], fb_q[0] - 100e-12, fb_q[0])
-            if ref_edge and fb_edge:
-                skews.append((ref_q[0] - ref_edge[-1]) - (fb_q[0] - fb_edge[-1]))
-            else:
-                errors += 1
+            text = "\n".join((ROOT / "spice" / f"{cell}.sp").read_text() for cell in ("select_counter", "counter_stage"))
+    bodies, inside = {}, None
+    for line in text.split("\n"):
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1].lower()
+            bodies[inside] = []
+        elif words[0].lower() == ".ends":
+            inside = None
+        elif inside:
+            bodies[inside].append(words)
 
-        # ring_div toggles after counts 0 and N/2
-        marks = clk + following[:1]
-        if len(marks) <= n or len(between(toggles, start - ring / 2, marks[n])) != 2 \
-                or len(between(toggles, marks[0], marks[1])) != 1 \
-                or len(between(toggles, marks[n // 2], marks[n // 2 + 1])) != 1:
-            errors += 1
-    return errors, delays, margins, skews
+    def devices(cell, depth=0):
+        if cell not in bodies or depth > 4:
+            raise ValueError(f"no subcircuit {cell} in the netlist")
+        total = 0
+        for words in bodies[cell]:
+            kind = words[0][0].lower()
+            if kind in "nm":
+                total += 1
+            elif kind == "x":
+                total += devices(words[-1].lower(), depth + 1)
+        return total
+
+    return devices("select_counter")
+
+
+def summarise(cycles):
+    """Worst sel timing and qualifier skew over injected cycles."""
+    if not cycles:
+        raise ValueError("no injected cycle gave timing figures")
+    skews = [cycle["skew"] for cycle in cycles if "skew" in cycle]
+    if not skews:
+        raise ValueError("no qualified edge pair was found")
+    return {"sel_delay_ps": min(c["sel_delay"] for c in cycles) * 1e12,
+            "sel_margin_own_edge_ps": min(c["margin_own"] for c in cycles) * 1e12,
+            "sel_margin_own_edge_frac": min(c["margin_own"] / c["period"] for c in cycles),
+            "sel_margin_fb_fall_ps": min(c["margin_fb"] for c in cycles) * 1e12,
+            "sel_margin_fb_fall_frac": min(c["margin_fb"] / c["period"] for c in cycles),
+            "qualifier_skew_ps": max(skews, key=abs) * 1e12}
 
 
 def measure(folder):
     folder = Path(folder)
-    vdd = corner()["vdd"]
-    errors, delays, margins, skews = 0, [], [], []
-    for case in CASES:
-        run(deck(case, folder), folder, case[0])
-        table = read_table(folder / f"{case[0]}.txt", SIGNALS)
-        result = check(case, table, vdd)
-        errors += result[0]
-        delays += result[1]
-        margins += result[2]
-        skews += result[3]
-    if not delays or not skews:
-        raise SimulationError("no sel release or qualified edge was found")
-    return {"sel_delay_ps": min(delays) * 1e12, "sel_late_margin_ps": min(margins) * 1e12,
-            "qualifier_skew_ps": max(skews, key=abs) * 1e12, "count_errors": errors}
+    table = {}
+
+    # ring settings from short free-running runs
+    nominal = pick(folder, NOMINAL_HZ, table)
+    fastest = pick(folder, FASTEST_HZ, table)
+
+    # period pattern over the count, injection off, ref on a period of its own
+    stop = LAUNCH + (SETTLE_PERIODS + 20 * PATTERN_CYCLES + 2) * nominal[2]
+    found = free_running(folder, "pattern", 20, nominal[0], nominal[1], stop)
+    launched = {key: within(found[key], LAUNCH, float("inf")) for key in ("fb_up", "clk_up", "ring_div_up")}
+    readings = period_by_count(launched["fb_up"], launched["clk_up"], launched["ring_div_up"], 20, PATTERN_CYCLES,
+                               SETTLE_PERIODS)
+    nominal = (nominal[0], nominal[1], float(np.mean([period for _, period in readings])))
+    (folder / "pattern.csv").write_text("count,period_ps\n" + "".join(f"{c},{p * 1e12:.4f}\n" for c, p in readings))
+
+    # injected cases; the stall run checks counting only, on a coarse step
+    results = [injected_case(folder, "n20_nominal", 20, nominal, [SLOW, -FAST], kit_loads=True),
+               injected_case(folder, "n14_nominal", 14, nominal, [SLOW]),
+               injected_case(folder, "n12_fastest", 12, fastest, [SLOW]),
+               injected_case(folder, "n20_fastest", 20, fastest, [SLOW]),
+               injected_case(folder, "n12_stall", 12, nominal, [-STALL, SLOW], max_step=STALL_STEP)]
+    errors = sum(result[0] for result in results)
+    cycles = [cycle for result in results[:-1] for cycle in result[1]]
+    every = [cycle for result in results for cycle in result[1]]
+    (folder / "cycles.csv").write_text(
+        "case,period_ps,own_edge_ps,sel_delay_ps,margin_own_ps,margin_fb_ps,skew_ps\n" + "".join(
+            f"{c['case']},{c['period'] * 1e12:.3f},{c['own_s'] * 1e12:.3f},{c['sel_delay'] * 1e12:.3f},"
+            f"{c['margin_own'] * 1e12:.3f},{c['margin_fb'] * 1e12:.3f},{c.get('skew', float('nan')) * 1e12:.3f}\n"
+            for c in every))
+
+    even = np.mean([p for c, p in readings if c % 2 == 0])
+    odd = np.mean([p for c, p in readings if c % 2])
+    return summarise(cycles) | {
+            "count_errors": errors,
+            "period_pattern_ps": pattern_pp(readings, 20) * 1e12,
+            "period_repeat_ps": pattern_repeat(readings, 20) * 1e12,
+            "period_alternation_ps": (even - odd) * 1e12,
+            "counter_devices": counter_devices(),
+            "ring_nominal_ghz": 1e-9 / nominal[2],
+            "ring_fastest_ghz": 1e-9 / fastest[2]}
 
 
 def main():

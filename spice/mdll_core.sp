@@ -7,8 +7,8 @@
 xrefbuf ref_in ref ref_clk vdd vss ref_buffer
 
 * ring and its counter
-xring ref sel vctrl b0 b1 b2 mux_out fb tap vdd vss ring
-xcount mux_out ref fb n0 n1 n2 hold inj_en sel ref_q fb_q ring_div vdd vss select_counter
+xring ref sel vctrl b0 b1 b2 mux_out c1 fb tap vdd vss ring
+xcount mux_out c1 ref fb n0 n1 n2 hold inj_en sel ref_q fb_q ring_div vdd vss select_counter
 
 * tuning loop
 xpfd ref_q fb_q pfd_reset up upb dn dnb vdd vss pfd
