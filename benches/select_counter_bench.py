@@ -25,23 +25,24 @@ RELEASE = 0.2e-9
 LAUNCH = 0.3e-9
 REF_EDGE = 30e-12
 CONTROL_EDGE = 20e-12
+# the pattern and the qualifier skew need the fine step; counting and margins do with 2 ps
 MAX_STEP = 1e-12
-STALL_STEP = 4e-12
+COARSE_STEP = 2e-12
 STALL = 4e-9
 
 # the ring for the pattern and the slow and fast cases, and the fastest the counter must follow
 NOMINAL_HZ = 5.0e9
 FASTEST_HZ = 6.0e9
 
-# a slow ring's own edge lands this far after ref, a fast one this far before
-SLOW = 8e-12
+# a slow ring's own edge lands this far after ref, a fast one this far before; the
+# injected cycle runs about 4 ps short at tt, which SLOW allows for
+SLOW = 12e-12
 FAST = 20e-12
 
 # free-running runs: launch, settle, then measure over whole periods
 SETTLE_PERIODS = 3
 MEASURE_PERIODS = 4
-SHORT_RUN = 1.0e-9
-TUNE_TOLERANCE = 0.01
+SHORT_RUN = 1.2e-9
 PATTERN_CYCLES = 2
 # ref keeps toggling in the pattern run, on a period that no count cycle divides
 PATTERN_REF_PERIOD = 3.1e-9
@@ -171,13 +172,6 @@ def within(times, start, end):
     return times[(times >= start) & (times < end)]
 
 
-def nearest(times, at, reach):
-    near = within(times, at - reach, at + reach)
-    if near.size == 0:
-        return None
-    return float(near[np.argmin(np.abs(near - at))])
-
-
 def check_injection(found, n, launches, skew=True):
     """Per-cycle figures and errors of an injected run.
 
@@ -208,10 +202,12 @@ def check_injection(found, n, launches, skew=True):
             errors += 1
             continue
 
-        # ring_div toggles once after count 0 and once after count 2 floor(N/4)
-        toggles = np.sort(np.concatenate([within(found["ring_div_up"], ring[0], injected[k + 1]),
-                                          within(found["ring_div_down"], ring[0], injected[k + 1])]))
-        if toggles.size != 2 or not ring[0] < toggles[0] < ring[1] or not ring[half] < toggles[1] < ring[half + 1]:
+        # ring_div toggles after count 0 and after count 2 floor(N/4), each within two periods
+        span = injected[k + 1] + 2 * period
+        toggles = np.sort(np.concatenate([within(found["ring_div_up"], ring[0], span),
+                                          within(found["ring_div_down"], ring[0], span)]))
+        counts = np.searchsorted(np.concatenate([ring, within(clk, injected[k + 1], span)]), toggles) - 1
+        if toggles.size < 2 or counts[0] not in (0, 1) or counts[1] - counts[0] != half:
             errors += 1
 
         # sel rises once in the low phase after count N - 1, before the ring's own edge
@@ -293,6 +289,16 @@ def period_by_count(fb_rises, clk_rises, ring_div_rises, n, cycles, skip):
     return readings
 
 
+def detrend(readings):
+    """Readings less their straight-line drift over the run, and that drift (s) end to end."""
+    periods = np.array([period for _, period in readings])
+    index = np.arange(periods.size)
+    slope, offset = np.polyfit(index, periods, 1)
+    level = float(np.mean(periods))
+    kept = [(count, float(period - slope * i - offset + level)) for i, (count, period) in zip(index, readings)]
+    return kept, float(slope * (periods.size - 1))
+
+
 def pattern_pp(readings, n):
     """Peak-to-peak (s) over the count of the period averaged at each count."""
     table = {}
@@ -320,18 +326,30 @@ def free_period(found, start, settle=SETTLE_PERIODS, periods=MEASURE_PERIODS):
     return float((rises[-1] - rises[0]) / (rises.size - 1))
 
 
-def free_running(folder, name, n, band, vctrl, stop):
+def free_running(folder, name, n, band, vctrl, stop, max_step=COARSE_STEP):
     """Edges of a run with injection off, launched from hold by the first ref edge."""
     rises = list(np.arange(LAUNCH, stop, PATTERN_REF_PERIOD))
-    case = Case(name, n, band, vctrl, rises, stop, inject=False)
+    case = Case(name, n, band, vctrl, rises, stop, inject=False, max_step=max_step)
     return edges(simulate(case, folder), corner()["vdd"])
+
+
+def launch_period(found, n):
+    """Mean period (s) of the first N mux edges after the launch from hold.
+
+    A count cycle after injection starts from the same state as one after the launch, so
+    N of these periods place the ring's own Nth edge where a reference edge should meet it.
+    """
+    clk = within(found["clk_up"], LAUNCH, float("inf"))
+    if clk.size < n + 1:
+        raise SimulationError(f"the free-running ring gave {clk.size} mux edges, {n + 1} are needed")
+    return float((clk[n] - clk[0]) / n)
 
 
 def window(vdd):
     return 0.15, vdd - 0.15
 
 
-def pick(folder, target, table):
+def pick(folder, target, table, tolerance):
     """Band, vctrl and free-running period near a target frequency, from short runs.
 
     table maps (band, vctrl) to the measured period and is shared between targets. The band
@@ -345,8 +363,9 @@ def pick(folder, target, table):
     def period_at(band, vctrl):
         key = (band, round(vctrl, 4))
         if key not in table:
-            found = free_running(folder, f"free_b{band}_{round(vctrl * 1e4)}", 20, band, key[1], LAUNCH + SHORT_RUN)
-            table[key] = free_period(found, LAUNCH, settle=2)
+            found = free_running(folder, f"free_b{band}_{round(vctrl * 1e4)}", 20, band, key[1],
+                                 LAUNCH + SHORT_RUN)
+            table[key] = free_period(found, LAUNCH, settle=1)
         return table[key]
 
     def error(band, vctrl):
@@ -364,9 +383,11 @@ def pick(folder, target, table):
         return 0, top, period_at(0, top)
 
     # secant on log frequency, inside the window
+    if abs(error(band, middle)) < tolerance:
+        return band, middle, period_at(band, middle)
     a, b = middle, round(middle + (0.05 if error(band, middle) > 0 else -0.05), 4)
     for _ in range(3):
-        if abs(error(band, b)) < TUNE_TOLERANCE or error(band, b) == error(band, a):
+        if abs(error(band, b)) < tolerance or error(band, b) == error(band, a):
             break
         step = error(band, b) * (b - a) / (error(band, b) - error(band, a))
         a, b = b, round(min(top, max(bottom, b - step)), 4)
@@ -393,8 +414,7 @@ def reference_at_mux(found, rises_in):
     return result
 
 
-def injected_case(folder, name, n, setting, offsets, kit_loads=False, max_step=MAX_STEP):
-    band, vctrl, period = setting
+def injected_case(folder, name, n, band, vctrl, period, offsets, kit_loads=False, max_step=COARSE_STEP):
     rises = launches_for(period, n, offsets)
     case = Case(name, n, band, vctrl, rises, rises[-1] + 0.3e-9, max_step=max_step, kit_loads=kit_loads)
     found = edges(simulate(case, folder), corner()["vdd"])
@@ -460,24 +480,27 @@ def measure(folder):
     table = {}
 
     # ring settings from short free-running runs
-    nominal = pick(folder, NOMINAL_HZ, table)
-    fastest = pick(folder, FASTEST_HZ, table)
+    band, vctrl, short_period = pick(folder, NOMINAL_HZ, table, 0.04)
+    fast_band, fast_vctrl, fast_period = pick(folder, FASTEST_HZ, table, 0.01)
+    found = free_running(folder, "fastest", 20, fast_band, fast_vctrl, LAUNCH + 22 * fast_period)
+    fastest = {n: launch_period(found, n) for n in (12, 20)}
 
     # period pattern over the count, injection off, ref on a period of its own
-    stop = LAUNCH + (SETTLE_PERIODS + 20 * PATTERN_CYCLES + 2) * nominal[2]
-    found = free_running(folder, "pattern", 20, nominal[0], nominal[1], stop)
+    stop = LAUNCH + (SETTLE_PERIODS + 20 * PATTERN_CYCLES + 3) * short_period
+    found = free_running(folder, "pattern", 20, band, vctrl, stop, max_step=MAX_STEP)
     launched = {key: within(found[key], LAUNCH, float("inf")) for key in ("fb_up", "clk_up", "ring_div_up")}
     readings = period_by_count(launched["fb_up"], launched["clk_up"], launched["ring_div_up"], 20, PATTERN_CYCLES,
                                SETTLE_PERIODS)
-    nominal = (nominal[0], nominal[1], float(np.mean([period for _, period in readings])))
+    nominal = {n: launch_period(found, n) for n in (12, 14, 20)}
     (folder / "pattern.csv").write_text("count,period_ps\n" + "".join(f"{c},{p * 1e12:.4f}\n" for c, p in readings))
 
-    # injected cases; the stall run checks counting only, on a coarse step
-    results = [injected_case(folder, "n20_nominal", 20, nominal, [SLOW, -FAST], kit_loads=True),
-               injected_case(folder, "n14_nominal", 14, nominal, [SLOW]),
-               injected_case(folder, "n12_fastest", 12, fastest, [SLOW]),
-               injected_case(folder, "n20_fastest", 20, fastest, [SLOW]),
-               injected_case(folder, "n12_stall", 12, nominal, [-STALL, SLOW], max_step=STALL_STEP)]
+    # injected cases; the stall run checks counting only
+    results = [injected_case(folder, "n20_nominal", 20, band, vctrl, nominal[20], [SLOW, -FAST]),
+               injected_case(folder, "n14_nominal", 14, band, vctrl, nominal[14], [SLOW], kit_loads=True,
+                             max_step=MAX_STEP),
+               injected_case(folder, "n12_fastest", 12, fast_band, fast_vctrl, fastest[12], [SLOW]),
+               injected_case(folder, "n20_fastest", 20, fast_band, fast_vctrl, fastest[20], [SLOW]),
+               injected_case(folder, "n12_stall", 12, band, vctrl, nominal[12], [-STALL, SLOW])]
     errors = sum(result[0] for result in results)
     cycles = [cycle for result in results[:-1] for cycle in result[1]]
     every = [cycle for result in results for cycle in result[1]]
@@ -487,16 +510,19 @@ def measure(folder):
             f"{c['margin_own'] * 1e12:.3f},{c['margin_fb'] * 1e12:.3f},{c.get('skew', float('nan')) * 1e12:.3f}\n"
             for c in every))
 
-    even = np.mean([p for c, p in readings if c % 2 == 0])
-    odd = np.mean([p for c, p in readings if c % 2])
+    # the ring settles slowly after launch, so the drift is taken out before the count is read
+    steady, drift = detrend(readings)
+    even = np.mean([p for c, p in steady if c % 2 == 0])
+    odd = np.mean([p for c, p in steady if c % 2])
     return summarise(cycles) | {
             "count_errors": errors,
-            "period_pattern_ps": pattern_pp(readings, 20) * 1e12,
-            "period_repeat_ps": pattern_repeat(readings, 20) * 1e12,
+            "period_pattern_ps": pattern_pp(steady, 20) * 1e12,
+            "period_repeat_ps": pattern_repeat(steady, 20) * 1e12,
+            "period_drift_ps": drift * 1e12,
             "period_alternation_ps": (even - odd) * 1e12,
             "counter_devices": counter_devices(),
-            "ring_nominal_ghz": 1e-9 / nominal[2],
-            "ring_fastest_ghz": 1e-9 / fastest[2]}
+            "ring_nominal_ghz": 1e-9 / float(np.mean([period for _, period in readings])),
+            "ring_fastest_ghz": 1e-9 / fast_period}
 
 
 def main():

@@ -35,15 +35,15 @@ Nf5a next q5b f5 vss nmos_rvt l=21n nfin=1 $ tap q5
 Nf5b f5 n2 vss vss nmos_rvt l=21n nfin=1 $ tap q5
 Nf5c f5 n1 f6 vss nmos_rvt l=21n nfin=1 $ tap q5
 Nf5d f6 n0 vss vss nmos_rvt l=21n nfin=1 $ tap q5
-Ng3a g3 q3b vdd vdd pmos_rvt l=21n nfin=1 $ pull-up, dual of the taps
-Ng3b g3 use3 vdd vdd pmos_rvt l=21n nfin=1 $ pull-up
-Ng4a g4 q4b g3 vdd pmos_rvt l=21n nfin=1 $ pull-up
-Ng4b g4 n0 g7 vdd pmos_rvt l=21n nfin=1 $ pull-up
-Ng4c g7 n1 g3 vdd pmos_rvt l=21n nfin=1 $ pull-up
-Ng5a next q5b g4 vdd pmos_rvt l=21n nfin=1 $ pull-up
-Ng5b next n2 g8 vdd pmos_rvt l=21n nfin=1 $ pull-up
-Ng5c g8 n1 g4 vdd pmos_rvt l=21n nfin=1 $ pull-up
-Ng5d g8 n0 g4 vdd pmos_rvt l=21n nfin=1 $ pull-up
+Ng3a g3 q3b vdd vdd pmos_lvt l=21n nfin=2 $ three-high pull-up, sets how late ring_div falls for odd N/2
+Ng3b g3 use3 vdd vdd pmos_lvt l=21n nfin=2 $ pull-up
+Ng4a g4 q4b g3 vdd pmos_lvt l=21n nfin=2 $ pull-up
+Ng4b g4 n0 g7 vdd pmos_lvt l=21n nfin=2 $ pull-up
+Ng4c g7 n1 g3 vdd pmos_lvt l=21n nfin=2 $ pull-up
+Ng5a next q5b g4 vdd pmos_lvt l=21n nfin=2 $ pull-up
+Ng5b next n2 g8 vdd pmos_lvt l=21n nfin=2 $ pull-up
+Ng5c g8 n1 g4 vdd pmos_lvt l=21n nfin=2 $ pull-up
+Ng5d g8 n0 g4 vdd pmos_lvt l=21n nfin=2 $ pull-up
 
 * last count, johnson wrapping with the toggle low
 Ndn1 dec next vss vss nmos_rvt l=21n nfin=1 $ nor of next, q1 and tq
@@ -60,10 +60,10 @@ Nsc sb clkn vss vss nmos_rvt l=21n nfin=2 $ clock at the foot, so its kick stays
 Nsh selb hold vss vss nmos_rvt l=21n nfin=1 $ hold forces sel
 * Release is timed by c1, which falls about a quarter period after the injected edge, so
 * it follows the ring period. clkn keeps it off in the low phase and under hold.
-Nra ra c1 vdd vdd pmos_lvt l=21n nfin=2 $ small gate on c1, next to the supply
-Nrb selb clkn ra vdd pmos_lvt l=21n nfin=2 $ release stack
-Ndrn sel selb vss vss nmos_lvt l=21n nfin=4 $ drives the mux select and both qualifiers
-Ndrp sel selb vdd vdd pmos_lvt l=21n nfin=4 $ drives the mux select and both qualifiers
+Nra ra c1 vdd vdd pmos_slvt l=21n nfin=3 $ the only gate on c1, next to the supply so selb stays off its gate
+Nrb selb clkn ra vdd pmos_slvt l=21n nfin=3 $ slvt, the release has about 20 ps to spare at ss and 6 GHz
+Ndrn sel selb vss vss nmos_slvt l=21n nfin=4 $ releases the mux select and both qualifiers
+Ndrp sel selb vdd vdd pmos_lvt l=21n nfin=2 $ half the nfet, sel rises with most of the low phase to spare
 
 * pfd qualifiers, identical gates and loads
 Nqr1 ref_qb ref qrs vss nmos_rvt l=21n nfin=2 $ edge input on top, next to the output
@@ -81,8 +81,8 @@ Nqf6 fb_q fb_qb vdd vdd pmos_rvt l=21n nfin=2 $ copy of the ref gate
 
 * ring_div, q1 for even N/2; for odd N/2 it falls when the taps fill, a count earlier
 Nrd1 ring_div q1b vss vss nmos_rvt l=21n nfin=1 $ one flip-flop clock pin
-Nrd2 ring_div next rd vss nmos_rvt l=21n nfin=1 $ aoi of q1b, next and n0
-Nrd3 rd n0 vss vss nmos_rvt l=21n nfin=1 $ aoi pull-down
+Nrd2 ring_div next rd vss nmos_lvt l=21n nfin=2 $ aoi of q1b, next and n0
+Nrd3 rd n0 vss vss nmos_lvt l=21n nfin=2 $ aoi pull-down
 Nrd4 rp q1b vdd vdd pmos_rvt l=21n nfin=2 $ aoi pull-up
 Nrd5 ring_div next rp vdd pmos_rvt l=21n nfin=2 $ aoi pull-up
 Nrd6 ring_div n0 rp vdd pmos_rvt l=21n nfin=2 $ aoi pull-up

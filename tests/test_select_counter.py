@@ -48,6 +48,17 @@ def test_repeat_sees_a_change_between_count_cycles():
     assert bench.pattern_pp(readings, 20) == pytest.approx(0.15e-12, abs=1e-16)
 
 
+def test_drift_is_taken_out_before_the_pattern():
+    fb, clk, ring_div = free_clock(20, 3, moved_count=4, moved_by=0.2e-12)
+    fb = np.array(fb)
+    fb += 0.5 * 0.01e-12 * np.arange(fb.size) ** 2
+    readings = bench.period_by_count(fb, fb + MUX, ring_div, 20, 2, 0)
+    steady, drift = bench.detrend(readings)
+    assert drift == pytest.approx(39 * 0.01e-12, rel=1e-6)
+    assert bench.pattern_pp(steady, 20) == pytest.approx(0.2e-12, abs=5e-15)
+    assert bench.pattern_pp(readings, 20) > 0.23e-12
+
+
 def test_missing_fb_edge_fails():
     fb, clk, ring_div = free_clock(20, 3)
     del fb[25]
