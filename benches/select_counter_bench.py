@@ -1,7 +1,6 @@
 """Select counter testbench: the counter behind the product ring, edge mux and reference buffer."""
 import math
 import os
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
