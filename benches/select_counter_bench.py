@@ -24,7 +24,8 @@ RELEASE = 0.2e-9
 LAUNCH = 0.3e-9
 REF_EDGE = 30e-12
 CONTROL_EDGE = 20e-12
-# the pattern and the qualifier skew need the fine step; counting and margins do with 2 ps
+# Short runs and the fastest ring use a 2 ps step. It moves the period by up to 0.4 ps at
+# ff against 1 ps, so every run placed from the pattern run's periods keeps the 1 ps step.
 MAX_STEP = 1e-12
 COARSE_STEP = 2e-12
 STALL = 4e-9
@@ -33,9 +34,9 @@ STALL = 4e-9
 NOMINAL_HZ = 5.0e9
 FASTEST_HZ = 6.0e9
 
-# a slow ring's own edge lands this far after ref, a fast one this far before; the
-# injected cycle runs about 4 ps short at tt, which SLOW allows for
-SLOW = 12e-12
+# a slow ring's own edge lands this far after ref, a fast one this far before; the loop
+# never starts slow, and the static offset before trim is held within 6 ps
+SLOW = 8e-12
 FAST = 20e-12
 
 # free-running runs: launch, settle, then measure over whole periods
@@ -108,7 +109,8 @@ def deck(case, folder):
               f".ic v(vctrl)={case.vctrl:.5f}",
               "",
               "* codes and controls"]
-    codes = dict(zip(["b0", "b1", "b2"], bits(case.band, 3))) | dict(zip(["n0", "n1", "n2"], bits((case.n - 12) // 2, 3)))
+    codes = dict(zip(["b0", "b1", "b2"], bits(case.band, 3)))
+    codes |= dict(zip(["n0", "n1", "n2"], bits((case.n - 12) // 2, 3)))
     for net, level in codes.items():
         lines += [f"Vs_{net} {net}_src 0 {vdd * level:g}", f"Rs_{net} {net}_src {net} 1k"]
     lines += control("hold", [(0, 1), (RELEASE, 0)], vdd)
@@ -430,7 +432,8 @@ def counter_devices(text=None):
         if netlist:
             text = Path(netlist).read_text()
         else:
-            text = "\n".join((ROOT / "spice" / f"{cell}.sp").read_text() for cell in ("select_counter", "counter_stage"))
+            cells = ("select_counter", "counter_stage")
+            text = "\n".join((ROOT / "spice" / f"{cell}.sp").read_text() for cell in cells)
     bodies, inside = {}, None
     for line in text.split("\n"):
         words = line.split()
@@ -494,12 +497,13 @@ def measure(folder):
     (folder / "pattern.csv").write_text("count,period_ps\n" + "".join(f"{c},{p * 1e12:.4f}\n" for c, p in readings))
 
     # injected cases; the stall run checks counting only
-    results = [injected_case(folder, "n20_nominal", 20, band, vctrl, nominal[20], [SLOW, -FAST]),
+    results = [injected_case(folder, "n20_nominal", 20, band, vctrl, nominal[20], [SLOW, -FAST],
+                             max_step=MAX_STEP),
                injected_case(folder, "n14_nominal", 14, band, vctrl, nominal[14], [SLOW], kit_loads=True,
                              max_step=MAX_STEP),
                injected_case(folder, "n12_fastest", 12, fast_band, fast_vctrl, fastest[12], [SLOW]),
                injected_case(folder, "n20_fastest", 20, fast_band, fast_vctrl, fastest[20], [SLOW]),
-               injected_case(folder, "n12_stall", 12, band, vctrl, nominal[12], [-STALL, SLOW])]
+               injected_case(folder, "n12_stall", 12, band, vctrl, nominal[12], [-STALL, SLOW], max_step=MAX_STEP)]
     errors = sum(result[0] for result in results)
     cycles = [cycle for result in results[:-1] for cycle in result[1]]
     every = [cycle for result in results for cycle in result[1]]
