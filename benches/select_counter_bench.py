@@ -24,8 +24,8 @@ RELEASE = 0.2e-9
 LAUNCH = 0.3e-9
 REF_EDGE = 30e-12
 CONTROL_EDGE = 20e-12
-# Short runs and the fastest ring use a 2 ps step. It moves the period by up to 0.4 ps at
-# ff against 1 ps, so every run placed from the pattern run's periods keeps the 1 ps step.
+# Short runs and the runs on the fastest ring use a 2 ps step. It moves the period by up to
+# 0.4 ps at ff against 1 ps, so every run placed from the pattern run's periods keeps 1 ps.
 MAX_STEP = 1e-12
 COARSE_STEP = 2e-12
 STALL = 4e-9
@@ -503,7 +503,7 @@ def measure(folder):
                              max_step=MAX_STEP),
                injected_case(folder, "n12_fastest", 12, fast_band, fast_vctrl, fastest[12], [SLOW]),
                injected_case(folder, "n20_fastest", 20, fast_band, fast_vctrl, fastest[20], [SLOW]),
-               injected_case(folder, "n12_stall", 12, band, vctrl, nominal[12], [-STALL, SLOW], max_step=MAX_STEP)]
+               injected_case(folder, "n12_stall", 12, fast_band, fast_vctrl, fastest[12], [-STALL, SLOW])]
     errors = sum(result[0] for result in results)
     cycles = [cycle for result in results[:-1] for cycle in result[1]]
     every = [cycle for result in results for cycle in result[1]]
