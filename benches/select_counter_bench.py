@@ -119,7 +119,7 @@ def deck(case, folder):
               "xring ref sel vctrl b0 b1 b2 clk c1 fb tap vdd vss ring",
               "xdut clk c1 ref fb n0 n1 n2 hold inj_en sel ref_q fb_q ring_div vdd vss select_counter",
               "",
-              "* product loads on the ring: sampler input buffers, divider and clock buffer",
+              "* product loads on the ring: sampler input buffers, divider and output buffer",
               "Nsb1n fbb fb vss vss nmos_rvt l=21n nfin=2",
               "Nsb1p fbb fb vdd vdd pmos_rvt l=21n nfin=2",
               "Nsb2n fbi fbb vss vss nmos_rvt l=21n nfin=4",
