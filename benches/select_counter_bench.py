@@ -366,7 +366,9 @@ def pick(folder, target, table, tolerance):
         if key not in table:
             found = free_running(folder, f"free_b{band}_{round(vctrl * 1e4)}", 20, band, key[1],
                                  LAUNCH + SHORT_RUN)
-            table[key] = free_period(found, LAUNCH, settle=1)
+            # a band too slow to give three edges in the run only steers the search
+            rises = within(found["fb_up"], LAUNCH, float("inf"))
+            table[key] = free_period(found, LAUNCH, settle=1) if rises.size > 3 else SHORT_RUN
         return table[key]
 
     def error(band, vctrl):
