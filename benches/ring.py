@@ -4,8 +4,7 @@ from pathlib import Path
 
 from analysis import ring, spice
 
-KIT = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R", "NAND2x1_ASAP7_75t_R"]
-CELLS = ["edge_mux", "delay_cell", "cap_bank", "ring_bias", "buffer_bias", "tap_buffer"] + KIT
+CELLS = ["edge_mux", "delay_cell", "cap_bank", "ring_bias", "buffer_bias", "tap_buffer", "divider"]
 BANDS = range(8)
 STEPS = 5
 SETTLE = 2e-9
@@ -13,54 +12,86 @@ EDGES = 6
 MAX_STEP = 1e-12
 STOP = 6e-9
 
+# The ring's next stages in the core, device for device: the counter's clock gate and
+# buffer on mux_out, its release gate on c1, its fb qualifier and the sampler's fb buffer
+# on fb. The divider itself sits on tap. Control inputs stay at their idle levels.
+LOADS = """.subckt ring_loads mux_out c1 fb vdd vss
+Nkn1 clkn mux_out kn vss nmos_rvt l=21n nfin=2
+Nkn2 kn vdd vss vss nmos_rvt l=21n nfin=2
+Nkp1 clkn mux_out vdd vdd pmos_rvt l=21n nfin=1
+Nkp2 clkn vdd vdd vdd pmos_rvt l=21n nfin=1
+Nbn cclk clkn vss vss nmos_rvt l=21n nfin=2
+Nbp cclk clkn vdd vdd pmos_rvt l=21n nfin=2
+Nra ra c1 vdd vdd pmos_slvt l=21n nfin=3
+Nrb selb clkn ra vdd pmos_slvt l=21n nfin=3
+Nrd selb vdd vss vss nmos_rvt l=21n nfin=1
+Nqf1 fb_qb fb qfs vss nmos_rvt l=21n nfin=2
+Nqf2 qfs vss vss vss nmos_rvt l=21n nfin=2
+Nqf3 fb_qb fb vdd vdd pmos_rvt l=21n nfin=2
+Nqf4 fb_qb vss vdd vdd pmos_rvt l=21n nfin=2
+Nsn fbb fb vss vss nmos_rvt l=21n nfin=2
+Nsp fbb fb vdd vdd pmos_rvt l=21n nfin=2
+Nsn2 fbi fbb vss vss nmos_rvt l=21n nfin=4
+Nsp2 fbi fbb vdd vdd pmos_rvt l=21n nfin=4
+Cw_clkn clkn vss {cwire}
+Cw_kn kn vss {cwire}
+Cw_cclk cclk vss {cwire}
+Cw_ra ra vss {cwire}
+Cw_selb selb vss {cwire}
+Cw_fb_qb fb_qb vss {cwire}
+Cw_qfs qfs vss {cwire}
+Cw_fbb fbb vss {cwire}
+Cw_fbi fbi vss {cwire}
+.ends ring_loads"""
 
-def window(vdd):
+
+def window(vdd, steps=STEPS):
     low, high = 0.15, vdd - 0.15
-    return [round(low + (high - low) * i / (STEPS - 1), 6) for i in range(STEPS)]
+    return [round(low + (high - low) * i / (steps - 1), 6) for i in range(steps)]
 
 
-def deck(folder):
+def deck(folder, steps=STEPS):
     values = spice.corner()
     vdd = values["vdd"]
     half = vdd / 2
     lines = ["* ring oscillator: bands by control voltage", *spice.prelude(CELLS, folder)]
     lines.append(f'.include "{spice.ROOT / "spice" / "ring.sp"}"')
     lines += [
+        LOADS,
         "",
         "* supply ramp starts the ring from rest",
         "vsup vdd 0 pwl(0 0 100p {vdd})",
         "",
-        "* ref and sel held low by kit inverters",
-        "xref_drive 0 vdd vdd ref INVx1_ASAP7_75t_R",
-        "xsel_drive 0 vdd vdd sel INVx1_ASAP7_75t_R",
+        "* ref and sel held low through the logic's source resistance",
+        "vlow low 0 dc 0",
+        "rref low ref 1k",
+        "rsel low sel 1k",
         "",
-        "* band bits, each from a kit inverter",
+        "* band bits",
     ]
     for bit in range(3):
-        lines += [f"vbit{bit} bitn{bit} 0 dc {vdd}",
-                  f"xbit{bit} 0 vdd bitn{bit} b{bit} INVx1_ASAP7_75t_R"]
+        lines += [f"vbit{bit} bitsrc{bit} 0 dc 0",
+                  f"rbit{bit} bitsrc{bit} b{bit} 1k"]
     lines += [
         "",
         "* control through the filter node resistance",
         "vset vset 0 dc 0.35",
         "rset vset vctrl 10k",
         "",
-        "xring ref sel vctrl b0 b1 b2 mux_out fb tap vdd 0 ring",
+        "xring ref sel vctrl b0 b1 b2 mux_out c1 fb tap vdd 0 ring",
         "",
         "* next stages",
-        "xqualify 0 vdd fb vdd qualify NAND2x1_ASAP7_75t_R",
-        "xsampler 0 vdd fb vdd sample NAND2x1_ASAP7_75t_R",
-        "xdivider1 0 vdd tap divide1 INVx1_ASAP7_75t_R",
-        "xdivider2 0 vdd tap divide2 INVx1_ASAP7_75t_R",
-        "xcounter 0 vdd mux_out count INVx2_ASAP7_75t_R",
+        "xloads mux_out c1 fb vdd 0 ring_loads",
+        "xdivider tap divider_q divider_qb vdd 0 divider",
+        "cdivider_q divider_q 0 0.5f",
         "",
         ".save v(fb)",
         ".control",
     ]
     for band in BANDS:
-        for step, vctrl in enumerate(window(vdd)):
+        for step, vctrl in enumerate(window(vdd, steps)):
             tag = f"{band}_{step}"
-            lines += [f"alter vbit{bit} dc={0 if (band >> bit) & 1 else vdd}" for bit in range(3)]
+            lines += [f"alter vbit{bit} dc={vdd if (band >> bit) & 1 else 0}" for bit in range(3)]
             lines += [f"alter vset dc={vctrl}",
                       f"tran {MAX_STEP} {STOP} 0 {MAX_STEP}"]
             lines += [f"meas tran e{edge}_{tag} when v(fb)={half} td={SETTLE} rise={edge + 1}"
@@ -72,15 +103,15 @@ def deck(folder):
     return "\n".join(lines) + "\n"
 
 
-def measure(folder):
+def measure(folder, steps=STEPS):
     """Frequency table {band: [(vctrl, Hz), ...]} from one deck over every band and control step."""
     folder = Path(folder)
-    found = spice.run(deck(folder), folder, "ring")
+    found = spice.run(deck(folder, steps), folder, "ring")
     vdd = spice.corner()["vdd"]
     table = {}
     for band in BANDS:
         table[band] = []
-        for step, vctrl in enumerate(window(vdd)):
+        for step, vctrl in enumerate(window(vdd, steps)):
             tag = f"{band}_{step}"
             try:
                 edges = [found[f"e{edge}_{tag}"] for edge in range(EDGES)]
