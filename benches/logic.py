@@ -326,7 +326,9 @@ def read_trace(path):
             values = [float(word) for word in row]
         except ValueError:
             raise BenchError(f"{path}:{number} is not a row of numbers") from None
-        if not all(map(math.isfinite, values)):
+        # error_ps is nan in a cycle in which the detector compared no edges
+        if not all(math.isfinite(value) or (name == "error_ps" and math.isnan(value))
+                   for name, value in zip(TRACE_COLUMNS, values)):
             raise BenchError(f"{path}:{number} holds a value that is not finite")
         if table["cycle"] and values[0] <= table["cycle"][-1]:
             raise BenchError(f"{path}:{number}: cycle does not advance")
@@ -355,7 +357,8 @@ def trace_failure(check, trace, mark_cycles, last):
     first, final = window_cycles(check, mark_cycles, last)
     if first is None or final is None:
         return "its window starts or ends on a step that failed"
-    values = [value for cycle, value in zip(trace["cycle"], trace[check.column]) if first <= cycle <= final]
+    values = [value for cycle, value in zip(trace["cycle"], trace[check.column])
+              if first <= cycle <= final and not math.isnan(value)]
     if not values:
         return f"no trace cycles between {first} and {final}"
     if check.kind == "=":

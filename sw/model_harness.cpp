@@ -59,6 +59,9 @@ void ModelHarness::reset(unsigned cycles) {
   wait_cycles(cycles);
   model_->rst_n = 1;
   model_->eval();
+
+  // the logic synchronises rst_n and ignores the register port until it is through
+  wait_cycles(4);
 }
 
 uint8_t ModelHarness::read(unsigned address) {

@@ -21,7 +21,8 @@ module logic_bench;
     .rst_n(rst_n), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we),
     .reg_rdata(reg_rdata), .lock(lock), .ref_clk(ref_clk));
 
-  int cycle = 0;
+  // numbered as the model's trace numbers its rows
+  int cycle = -1;
   always @(posedge ref_clk) cycle <= cycle + 1;
 
   // inputs change on the falling edge, half a period clear of the logic's sampling edge
@@ -65,9 +66,10 @@ module logic_bench;
       $finish;
     end
 
-    // reset at power-up
+    // the logic synchronises rst_n, so it ignores the port for two cycles after the release
     idle(4);
     rst_n = 1'b1;
+    idle(4);
 
     count = 0;
     while ($fgets(line, steps) > 0) begin
@@ -102,6 +104,7 @@ module logic_bench;
           rst_n = 1'b0;
           idle(a);
           rst_n = 1'b1;
+          idle(4);
         end
 
         OP_PIN: begin

@@ -1,0 +1,54 @@
+# Logic bench
+
+The logic bench closes the loops of the real logic around the loop model (mdll_model) and
+drives the register port as software would. logic_bench.sv is a small interpreter: it holds
+rst_n low for four reference cycles, then reads numbered steps from `+steps=FILE` and prints
+one line for each check, each mark and the end of the run. Inputs change on the falling edge
+of ref_clk. A read holds the address for a whole cycle, so registered and combinational read
+data are both valid when taken.
+
+benches/logic.py writes the steps from a case file in tests/cases/, with register and field
+names resolved through rtl/registers.toml, and passes the case's model keys to the model as
+`+case=FILE`. It then judges the bench's lines and the model's trace (`+trace=FILE`, one row a
+reference cycle) against the case's checks. Every case file is run, and a check that fails is
+counted in `failures`.
+
+## Case files
+
+One step a line, `#` starts a comment. A register value is a number or a list of fields
+(`start trim_en`, `lock=1 state=locked`). A bare field name means 1, and fields that a write
+leaves out are written as 0. A read compares only the fields that it names, or the whole
+register when it is given a number. Field values may use the names that rtl/registers.toml
+gives them.
+
+| Step | Effect |
+| --- | --- |
+| `set KEY = VALUE` | model key, passed in the `+case` file |
+| `write REG VALUE` | one register write |
+| `read REG VALUE [as NAME]` | one read, a check |
+| `poll REG VALUE within CYCLES [as NAME]` | reads until the fields match, a check that fails after CYCLES |
+| `pin lock=0\|1 within CYCLES [as NAME]` | waits for the lock output, a check |
+| `run CYCLES` | idles |
+| `reset CYCLES` | holds rst_n low |
+| `mark NAME` | records the cycle |
+| `trace COLUMN = V [from EDGE] [to EDGE]` | the column equals V in every cycle of the window |
+| `trace COLUMN != V ...` | the column never equals V in the window |
+| `trace COLUMN seen V ...` | the column equals V at least once in the window |
+| `trace COLUMN swing <= V ...` | largest minus smallest value in the window |
+
+A window edge is `start`, `end` or a named step, with an optional offset in cycles
+(`locked+200`, `stopping-4`). A named poll or pin marks the cycle in which it matched, and a
+window that starts or ends on a failed step fails. The read named `failed_search` gives
+`failed_search_flagged`. `stop_cycles` is set from the steps unless the case sets it.
+
+## Output
+
+| Line | Meaning |
+| --- | --- |
+| `check ID pass\|fail CYCLE VALUE` | result of a read, poll or pin, with the value last read |
+| `mark ID CYCLE` | a mark |
+| `done STEPS CYCLE` | the last step ran |
+| `error: TEXT` | the step file could not be read |
+
+A run that ends without `done`, prints a garbled line or leaves a check without a result
+stops benches/logic.py with a non-zero exit.
