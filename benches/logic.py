@@ -17,7 +17,7 @@ CASES = ROOT / "tests" / "cases"
 REGISTERS = ROOT / "rtl" / "registers.toml"
 BENCH = ROOT / "tb" / "logic_bench" / "logic_bench.sv"
 
-OP_WRITE, OP_READ, OP_RUN, OP_POLL, OP_RESET, OP_PIN, OP_MARK = range(7)
+OP_WRITE, OP_READ, OP_RUN, OP_POLL, OP_RESET, OP_PIN, OP_MARK, OP_RING_DIV_PPM = range(8)
 
 TRACE_COLUMNS = ["cycle", "time_us", "state", "band", "vctrl", "icp_range", "trim", "error_ps", "early",
                  "lock", "lost", "search_failed", "ring_div_count"]
@@ -96,7 +96,7 @@ def load_registers(path=REGISTERS):
 class TraceCheck:
     text: str
     column: str
-    kind: str  # "=", "!=", "swing", "seen"
+    kind: str  # "=", "!=", "seen" or a statistic and its bound, "swing <="
     value: float
     start: tuple  # (mark, offset)
     stop: tuple
@@ -215,6 +215,11 @@ def parse_case(name, text, registers):
             case.marks[rest[0]] = 1000 + sum(step[0] == OP_MARK for step in case.steps)
             case.steps.append((OP_MARK, case.marks[rest[0]], 0, 0, 0, 0))
 
+        elif verb == "ring_div_ppm":
+            if len(rest) != 1 or not re.fullmatch(r"-?\d+", rest[0]):
+                raise BenchError(f"line {line}: ring_div_ppm needs a whole number")
+            case.steps.append((OP_RING_DIV_PPM, int(rest[0]), 0, 0, 0, 0))
+
         elif verb == "trace":
             case.trace_checks.append(parse_trace(rest, line, registers))
 
@@ -235,16 +240,24 @@ def parse_case(name, text, registers):
     return case
 
 
+STATISTICS = {
+    "swing": lambda values: max(values) - min(values),
+    "mean": lambda values: sum(values) / len(values),
+    "min": min,
+    "max": max,
+}
+
+
 def parse_trace(words, line, registers):
-    """trace COLUMN =|!=|seen VALUE or COLUMN swing <= VALUE, then from MARK[+N] [to MARK[+N]]."""
+    """trace COLUMN =|!=|seen VALUE or COLUMN swing|mean|min|max <=|>= VALUE, then [from EDGE] [to EDGE]."""
     text = "trace " + " ".join(words)
     if len(words) < 3 or words[0] not in TRACE_COLUMNS[2:]:
         raise BenchError(f"line {line}: {text} names no trace column")
     column, words = words[0], words[1:]
-    if words[0] == "swing":
-        if len(words) < 3 or words[1] != "<=":
-            raise BenchError(f"line {line}: swing needs <= VALUE")
-        kind, value, words = "swing", words[2], words[3:]
+    if words[0] in STATISTICS:
+        if len(words) < 3 or words[1] not in ("<=", ">="):
+            raise BenchError(f"line {line}: {words[0]} needs <= or >= and a value")
+        kind, value, words = f"{words[0]} {words[1]}", words[2], words[3:]
     elif words[0] in ("=", "!=", "seen"):
         kind, value, words = words[0], words[1], words[2:]
     else:
@@ -369,8 +382,10 @@ def trace_failure(check, trace, mark_cycles, last):
         return f"{wrong} of {len(values)} cycles equal {check.value:g}" if wrong else None
     if check.kind == "seen":
         return None if check.value in values else f"never {check.value:g} in {len(values)} cycles"
-    swing = max(values) - min(values)
-    return f"swing {swing:g}" if swing > check.value else None
+    statistic, bound = check.kind.split()
+    found = STATISTICS[statistic](values)
+    passed = found <= check.value if bound == "<=" else found >= check.value
+    return None if passed else f"{statistic} {found:.4g} over {len(values)} cycles"
 
 
 def judge(case, output, trace):

@@ -73,10 +73,14 @@ def test_case_becomes_steps_and_checks():
     assert parsed.steps[3] == (logic.OP_READ, 2, 0x03, 0x01, 1, 0)
     assert parsed.steps[4] == (logic.OP_MARK, 1000, 0, 0, 0, 0)
     assert parsed.marks == {"locked": 0, "late": 1000}
-    assert [check.kind for check in parsed.trace_checks] == ["swing", "=", "="]
+    assert [check.kind for check in parsed.trace_checks] == ["swing <=", "=", "="]
     assert parsed.trace_checks[0].start == ("locked", 10)
     assert parsed.trace_checks[2].value == 4
     assert int(parsed.overrides["stop_cycles"]) > 2500
+
+
+def test_ring_div_step():
+    assert case("ring_div_ppm -50000\nread STATUS lost=1\n").steps[0] == (logic.OP_RING_DIV_PPM, -50000, 0, 0, 0, 0)
 
 
 def test_case_override_lines():
@@ -99,8 +103,12 @@ def test_case_override_lines():
     "trace lock = 1 from nowhere\n",
     "trace nocolumn = 1\n",
     "trace trim swing < 1\n",
+    "trace trim mean 1\n",
+    "trace trim median <= 1\n",
     "trace lock = 1 after start\n",
     "jump 3\n",
+    "ring_div_ppm 5e4\n",
+    "ring_div_ppm\n",
     "write CTRL start\n",
     "read STATUS lock=1 as a\nread STATUS lock=1 as a\n",
 ])
@@ -217,6 +225,19 @@ def test_judge_seen_and_not_equal(tmp_path):
     text = "read STATUS lock=1 as locked\ntrace state seen 4\ntrace state != 2\ntrace state seen 2\ntrace lock != 1\n"
     failures, _ = logic.judge(case(text), "check 0 pass 800 1\ndone 1 1300\n", trace)
     assert [failure.split(":")[0] for failure in failures] == ["trace state seen 2", "trace lock != 1"]
+
+
+@pytest.mark.parametrize("test, passes", [
+    ("trim mean >= 32.4", True), ("trim mean >= 32.6", False),
+    ("trim mean <= 32.6", True), ("trim mean <= 32.4", False),
+    ("trim min >= 32", True), ("trim min >= 33", False),
+    ("trim max <= 33", True), ("trim max <= 32", False),
+])
+def test_judge_statistics_both_ways(tmp_path, test, passes):
+    trace = write_trace(tmp_path, locked_run([32, 33] * 250))
+    text = f"read STATUS lock=1 as locked\ntrace {test} from locked\n"
+    failures, _ = logic.judge(case(text), "check 0 pass 800 1\ndone 1 1300\n", trace)
+    assert (failures == []) == passes
 
 
 def test_judge_flags_the_failed_search(tmp_path):
