@@ -10,12 +10,13 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from analysis import spice
+from analysis import fit, spice
 
 ROOT = spice.ROOT
 CASES = ROOT / "tests" / "cases"
 REGISTERS = ROOT / "rtl" / "registers.toml"
 BENCH = ROOT / "tb" / "logic_bench" / "logic_bench.sv"
+BLOCK_FIGURES = CASES / "blocks_tt.toml"
 
 OP_WRITE, OP_READ, OP_RUN, OP_POLL, OP_RESET, OP_PIN, OP_MARK, OP_RING_DIV_PPM = range(8)
 
@@ -426,6 +427,42 @@ def run(command, folder, name, seconds):
     return done.stdout
 
 
+def block_figures(path=BLOCK_FIGURES):
+    """The typed block figures at tt as the arguments of fit.fit: ring table, pump, counter, sampler."""
+    path = Path(path)
+    if not path.exists():
+        raise BenchError(f"{path} is missing")
+    try:
+        figures = tomllib.loads(path.read_text())
+        voltages = figures["ring"]["vctrl"]
+        table = {}
+        for band in fit.BANDS:
+            row = figures["ring"][f"band{band}_ghz"]
+            if len(row) != len(voltages):
+                raise ValueError(f"band {band} has {len(row)} figures for {len(voltages)} control voltages")
+            table[band] = [(vctrl, ghz * 1e9) for vctrl, ghz in zip(voltages, row)]
+        pump = {name: value for name, value in figures["pump"].items() if name != "ranges"}
+        ranges = figures["pump"]["ranges"]
+        for name in ("icp_up_ua", "icp_dn_ua", "trim_step_ps"):
+            if len(ranges[name]) != len(fit.RANGES):
+                raise ValueError(f"{name} needs one figure for each of the {len(fit.RANGES)} pump codes")
+            stem, unit = name.rsplit("_", 1)
+            pump |= {f"{stem}_r{r}_{unit}": ranges[name][r] for r in fit.RANGES}
+        return table, pump, figures["counter"], figures["sampler"]
+    except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise BenchError(f"{path}: {error}") from None
+
+
+def fitted_params(folder, path=BLOCK_FIGURES):
+    """A params file fitted at tt from the typed block figures."""
+    table, pump, counter, sampler = block_figures(path)
+    try:
+        params = fit.fit(table, pump, counter, sampler, spice.CORNERS["tt"]["vdd"])
+    except ValueError as error:
+        raise BenchError(f"the fit failed: {error}") from None
+    return fit.write_params(params, Path(folder) / "model.params")
+
+
 def sources(folder_name):
     """SystemVerilog files of a folder, packages first."""
     files = sorted((ROOT / folder_name).glob("*.sv"))
@@ -463,6 +500,18 @@ def load_cases(registers, folder=CASES):
     if not paths:
         raise BenchError(f"{folder} holds no case")
     return [parse_case(path.stem, path.read_text(), registers) for path in paths]
+
+
+def reset_test(folder):
+    """reset_unknowns from the Icarus reset test of the logic."""
+    work = spice.sub_folder(folder, "reset_test")
+    files = sources("rtl") + sorted((ROOT / "tb" / "reset_test").glob("*.sv"))
+    if len(files) == len(sources("rtl")):
+        raise BenchError("tb/reset_test/ holds no SystemVerilog")
+    run(["iverilog", "-g2012", "-o", str(work / "reset_test.vvp")] + [str(path) for path in files],
+        work, "reset_build", BUILD_SECONDS)
+    output = run(["vvp", "-n", str(work / "reset_test.vvp")], work, "reset_test", RUN_SECONDS)
+    return figure(output, "reset_unknowns", "the reset test")
 
 
 def build_bringup(folder):

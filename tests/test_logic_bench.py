@@ -266,3 +266,36 @@ def test_figure_reads_one_count():
 def test_figure_refuses_garbled_counts(output):
     with pytest.raises(logic.BenchError):
         logic.figure(output, "bringup_failures", "run")
+
+
+# block figures for the fit
+
+def test_block_figures_fit(tmp_path):
+    table, pump, counter, sampler = logic.block_figures()
+    assert table[7][0] == (0.15, pytest.approx(1.97715e9))
+    assert pump["icp_up_r3_ua"] == pytest.approx(56.82) and pump["trim_step_r0_ps"] == pytest.approx(0.31)
+    params = logic.fit.read_params(logic.fitted_params(tmp_path))
+    assert params["ring_band0_f4_ghz"] == pytest.approx(7.83284)
+    assert params["icp_dn_r2_ua"] == pytest.approx(39.42)
+    assert params["sel_delay_ps"] == pytest.approx(42.8)
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("band3_ghz", "band9_ghz"),
+    lambda text: text.replace("[3.06852, ", "["),
+    lambda text: text.replace("trim_step_ps = [0.31, 0.31, 0.31, 0.31]", "trim_step_ps = [0.31, 0.31, 0.31]"),
+    lambda text: text.replace("sel_delay_ps = 42.8\n", ""),
+    lambda text: text.replace("cf_pf = 1.0", "cf_pf = -1.0"),
+    lambda text: text.replace("pfd_reset_ps = 40.1", "pfd_reset_ps = \"forty\""),
+    lambda text: text.replace("[sampler]", "[sampler"),
+])
+def test_garbled_block_figures_fail(tmp_path, change):
+    path = tmp_path / "blocks.toml"
+    path.write_text(change(logic.BLOCK_FIGURES.read_text()))
+    with pytest.raises(logic.BenchError):
+        logic.fitted_params(tmp_path, path)
+
+
+def test_missing_block_figures_fail(tmp_path):
+    with pytest.raises(logic.BenchError, match="missing"):
+        logic.fitted_params(tmp_path, tmp_path / "none.toml")
