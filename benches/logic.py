@@ -208,7 +208,7 @@ def parse_case(name, text, registers):
                 raise BenchError(f"line {line}: {verb} needs one cycle count")
             cycles = count(words[0], line)
             case.steps.append((OP_RUN if verb == "run" else OP_RESET, cycles, 0, 0, 0, 0))
-            case.cycles += cycles
+            case.cycles += cycles + (4 if verb == "reset" else 0)
 
         elif verb == "mark":
             if len(rest) != 1 or not re.fullmatch(r"[a-z_]\w*", rest[0]) or rest[0] in case.marks:
@@ -499,7 +499,13 @@ def load_cases(registers, folder=CASES):
     paths = sorted(Path(folder).glob("*.case"))
     if not paths:
         raise BenchError(f"{folder} holds no case")
-    return [parse_case(path.stem, path.read_text(), registers) for path in paths]
+    cases = []
+    for path in paths:
+        try:
+            cases.append(parse_case(path.stem, path.read_text(), registers))
+        except BenchError as error:
+            raise BenchError(f"{path.name}: {error}") from None
+    return cases
 
 
 def reset_test(folder):

@@ -39,9 +39,8 @@ trim_step_ps = [0.31, 0.31, 0.31, 0.31]
 sel_delay_ps = 42.8
 qualifier_skew_ps = 0.28
 
+# The two delays are from the sampler bench's aligned deck at tt, the first of its runs.
 [sampler]
 sampler_offset_ps = -0.51
-# early is valid 50 ps after the reference rising edge (datasheet, analog core ports)
-early_delay_ps = 50.0
-# a common delay of ref and ref_clk, which the loop does not see
-ref_delay_ps = 20.0
+early_delay_ps = 46.94
+ref_delay_ps = 26.75
