@@ -1,4 +1,5 @@
 import csv
+import importlib.util
 import math
 import os
 import re
@@ -510,14 +511,16 @@ def load_cases(registers, folder=CASES):
 
 def reset_test(folder):
     """reset_unknowns from the Icarus reset test of the logic."""
-    work = spice.sub_folder(folder, "reset_test")
-    files = sources("rtl") + sorted((ROOT / "tb" / "reset_test").glob("*.sv"))
-    if len(files) == len(sources("rtl")):
-        raise BenchError("tb/reset_test/ holds no SystemVerilog")
-    run(["iverilog", "-g2012", "-o", str(work / "reset_test.vvp")] + [str(path) for path in files],
-        work, "reset_build", BUILD_SECONDS)
-    output = run(["vvp", "-n", str(work / "reset_test.vvp")], work, "reset_test", RUN_SECONDS)
-    return figure(output, "reset_unknowns", "the reset test")
+    path = ROOT / "tb" / "reset_test" / "run.py"
+    if not path.exists():
+        raise BenchError(f"{path} is missing")
+    specification = importlib.util.spec_from_file_location("reset_test_run", path)
+    module = importlib.util.module_from_spec(specification)
+    specification.loader.exec_module(module)
+    try:
+        return module.reset_unknowns(spice.sub_folder(folder, "reset_test"))
+    except module.ResetTestError as error:
+        raise BenchError(f"reset test: {error}") from None
 
 
 def build_bringup(folder):
