@@ -41,6 +41,28 @@ A window edge is `start`, `end` or a named step, with an optional offset in cycl
 window that starts or ends on a failed step fails. The read named `failed_search` gives
 `failed_search_flagged`. `stop_cycles` is set from the steps unless the case sets it.
 
+## Cases
+
+The model parameters are fitted by analysis/fit.py from the block figures at tt in
+tests/cases/blocks_tt.toml, whose comments give the source of each figure. Every case starts
+from the power-up reset at N = 20 unless it writes NDIV.
+
+| Case | Model keys | Checks |
+| --- | --- | --- |
+| reset_values | | every register at its reset value, no start without CTRL.start |
+| lock_n12, lock_n16, lock_n20 | | lock within 2500 cycles (10 us) and held for 1000 more, lost never set |
+| search_fails | freq_scale 3.0 | search_failed set and lock low (failed_search_flagged) |
+| neighbour_band | band 1 narrowed at its slow end | band 1 fails confirmation, band 2 locks |
+| trim_off_fast | drift +5 %/us | with trim_en = 0 lock stays low while vctrl runs to the rail |
+| trim_off_in_lock | | clearing trim_en or setting manual in lock drops lock, the code is frozen |
+| manual | | manual codes reach the core and the loop settles, but lock stays low |
+| ndiv_refused | | NDIV writes of 13 and 22 in lock set bad_n, keep N and lock, and refuse a start |
+| ring_div_off | ring_div 5 % slow from lock on | lost set within 200 cycles, the search runs again |
+| offset_4ps | offset_ps 4 | lock with the early share between 0.3 and 0.7 |
+| temperature_ramp | drift +1 %/us from 6 us | vctrl and trim rail, lost, search, lock in a slower band |
+| g_02, g_005 | g_force 0.2, 0.05 | trim code swings by one step at most over 2000 cycles in lock, lost never set |
+| reset_mid_run | | a reset in lock restores every register, a new start locks |
+
 ## Output
 
 | Line | Meaning |
