@@ -1,3 +1,4 @@
+import argparse
 import csv
 import importlib.util
 import math
@@ -12,6 +13,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from analysis import fit, spice
+from benches import model as model_bench
 
 ROOT = spice.ROOT
 CASES = ROOT / "tests" / "cases"
@@ -72,9 +74,9 @@ class Register:
         return value, mask
 
 
-def load_registers(path=REGISTERS):
+def load_registers(path=None):
     """The register map as {name: Register}, from the one file that defines the bit positions."""
-    path = Path(path)
+    path = Path(path or REGISTERS)
     if not path.exists():
         raise BenchError(f"{path} is missing")
     try:
@@ -428,9 +430,9 @@ def run(command, folder, name, seconds):
     return done.stdout
 
 
-def block_figures(path=BLOCK_FIGURES):
+def block_figures(path=None):
     """The typed block figures at tt as the arguments of fit.fit: ring table, pump, counter, sampler."""
-    path = Path(path)
+    path = Path(path or BLOCK_FIGURES)
     if not path.exists():
         raise BenchError(f"{path} is missing")
     try:
@@ -454,7 +456,7 @@ def block_figures(path=BLOCK_FIGURES):
         raise BenchError(f"{path}: {error}") from None
 
 
-def fitted_params(folder, path=BLOCK_FIGURES):
+def fitted_params(folder, path=None):
     """A params file fitted at tt from the typed block figures."""
     table, pump, counter, sampler = block_figures(path)
     try:
@@ -464,40 +466,49 @@ def fitted_params(folder, path=BLOCK_FIGURES):
     return fit.write_params(params, Path(folder) / "model.params")
 
 
-def sources(folder_name):
-    """SystemVerilog files of a folder, packages first."""
-    files = sorted((ROOT / folder_name).glob("*.sv"))
-    if not files:
-        raise BenchError(f"{folder_name}/ holds no SystemVerilog")
+def sources():
+    """The logic and the model in the model bench's order, which Icarus needs: packages first."""
+    try:
+        files = model_bench.sources()
+    except spice.SimulationError as error:
+        raise BenchError(str(error)) from None
+    files = [path for path in files if path.stem != "mdll_model_run"]
+    missing = [path for path in files if not path.exists()]
+    if missing:
+        raise BenchError(f"{missing[0]} is missing")
     return sorted(files, key=lambda path: not path.stem.endswith("_pkg"))
 
 
-def build_bench(folder):
-    """The Verilated logic bench around the model and the real logic."""
+def build_bench(folder, simulator="verilator"):
+    """The logic bench around the model and the real logic, as a command that runs it."""
+    files = [str(path) for path in sources() + [BENCH]]
+    if simulator == "icarus":
+        image = Path(folder) / "logic_bench.vvp"
+        run(["iverilog", "-g2012", "-s", "logic_bench", "-o", str(image)] + files, folder, "bench_build", BUILD_SECONDS)
+        return ["vvp", "-n", str(image)]
     objects = spice.sub_folder(folder, "bench_obj")
-    files = sources("rtl") + sources("model") + [BENCH]
     run(["verilator", "--binary", "--timing", "-Wno-fatal", "--build-jobs", "1", "-O2",
-         "--top-module", "logic_bench", "-Mdir", str(objects)] + [str(path) for path in files],
-        folder, "bench_build", BUILD_SECONDS)
+         "--top-module", "logic_bench", "-Mdir", str(objects)] + files, folder, "bench_build", BUILD_SECONDS)
     binary = objects / "Vlogic_bench"
     if not binary.exists():
         raise BenchError("the logic bench did not build")
-    return binary
+    return [str(binary)]
 
 
-def run_case(binary, params, case, folder):
+def run_case(command, params, case, folder):
     """The case's failures and its failed-search flag, from one run of the bench."""
     work = spice.sub_folder(folder, case.name)
     (work / "steps.txt").write_text(steps_text(case))
     (work / "overrides.txt").write_text(overrides_text(case))
-    output = run([str(binary), f"+params={params}", f"+case={work / 'overrides.txt'}",
+    output = run(command + [f"+params={params}", f"+case={work / 'overrides.txt'}",
                   f"+steps={work / 'steps.txt'}", f"+trace={work / 'trace.csv'}"],
                  work, "bench", RUN_SECONDS)
     return judge(case, output, read_trace(work / "trace.csv"))
 
 
-def load_cases(registers, folder=CASES):
-    paths = sorted(Path(folder).glob("*.case"))
+def load_cases(registers, folder=None):
+    folder = Path(folder or CASES)
+    paths = sorted(folder.glob("*.case"))
     if not paths:
         raise BenchError(f"{folder} holds no case")
     cases = []
@@ -526,8 +537,8 @@ def reset_test(folder):
 def build_bringup(folder):
     """The bring-up code and its harness, linked with the Verilated model."""
     objects = spice.sub_folder(folder, "bringup_obj")
-    software = sorted(path for path in (ROOT / "sw").glob("*.cpp"))
-    files = sources("rtl") + sources("model")
+    software = sorted((ROOT / "sw").glob("*.cpp"))
+    files = sources()
     run(["verilator", "--cc", "--exe", "--build", "--timing", "-Wno-fatal", "--build-jobs", "1", "-O2",
          "--top-module", "mdll_model", "-Mdir", str(objects), "-CFLAGS", f"-std=c++17 -I{ROOT / 'sw'}",
          "-o", "bringup"] + [str(path) for path in files + software],
@@ -555,17 +566,21 @@ def figure(output, name, source):
     return int(found[0])
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="logic bench, reset test and bring-up around the loop model")
+    parser.add_argument("--simulator", choices=["verilator", "icarus"], default="verilator",
+                        help="simulator of the logic bench; Icarus takes about 25 times longer")
+    options = parser.parse_args(argv)
     folder = spice.run_folder("logic")
     started = time.time()
     try:
         registers = load_registers()
         cases = load_cases(registers)
         params = fitted_params(folder)
-        binary = build_bench(folder)
+        command = build_bench(folder, options.simulator)
         failures, flagged = 0, None
         for case in cases:
-            missed, flag = run_case(binary, params, case, folder)
+            missed, flag = run_case(command, params, case, folder)
             failures += len(missed)
             if flag is not None:
                 flagged = flag

@@ -299,3 +299,25 @@ def test_garbled_block_figures_fail(tmp_path, change):
 def test_missing_block_figures_fail(tmp_path):
     with pytest.raises(logic.BenchError, match="missing"):
         logic.fitted_params(tmp_path, tmp_path / "none.toml")
+
+
+# tools and the whole bench
+
+def test_tool_failures_raise(tmp_path):
+    assert logic.run(["echo", "fine"], tmp_path, "echo", 10) == "fine\n"
+    with pytest.raises(logic.BenchError, match="exited with 1"):
+        logic.run(["false"], tmp_path, "false", 10)
+    with pytest.raises(logic.BenchError, match="not installed"):
+        logic.run(["nokit-simulator"], tmp_path, "missing", 10)
+    with pytest.raises(logic.BenchError, match="ran past"):
+        logic.run(["sleep", "5"], tmp_path, "sleep", 0.2)
+
+
+@pytest.mark.parametrize("missing", ["REGISTERS", "CASES", "BLOCK_FIGURES"])
+def test_bench_fails_without_its_inputs(tmp_path, monkeypatch, capsys, missing):
+    monkeypatch.setenv("MDLL_BUILD", str(tmp_path / "build"))
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.setattr(logic, missing, tmp_path / "none")
+    assert logic.main([]) == 1
+    output = capsys.readouterr()
+    assert "failures =" not in output.out and "logic bench failed" in output.err
