@@ -187,7 +187,7 @@ def test_step_case_places_the_step_on_its_comparison():
 
     case = model.step_case({"band": 1, "icp_range": 2, "trim": 30, "vctrl": 0.4}, 20.0, 30, 5)
     assert case["start_vctrl"] == 0.4 and "start_error_ps" not in case
-    assert case["step_cycle"] == 7 and case["step_ps"] == 20.0
+    assert case["step_cycle"] == 22 and case["step_ps"] == 20.0
     case = model.step_case({"band": 1, "icp_range": 2, "trim": 30, "start_error_ps": 35.0}, 0.0, 30, 5)
     assert case["start_error_ps"] == 35.0 and "step_ps" not in case
 
@@ -202,3 +202,10 @@ def test_pump_offset_of_each_range():
     del figures["pump_offset_ps"]
     with pytest.raises(ValueError, match="pump_offset_ps"):
         fit.fit(table(), figures, COUNTER, SAMPLER, VDD)
+
+
+def test_leakage_of_the_whole_idle_node_is_preferred():
+    assert fitted(idle_leak_offset_ps=1.0)["filter_leak_na"] == pytest.approx(7.5)
+    assert fitted(idle_leak_offset_ps=-1.0)["filter_leak_na"] == pytest.approx(7.5)
+    with pytest.raises(ValueError):
+        fitted(idle_leak_offset_ps=float("inf"))
