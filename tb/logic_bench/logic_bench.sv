@@ -120,7 +120,7 @@ module logic_bench;
 
         OP_MARK: $display("mark %0d %0d", a, cycle);
 
-        // The model's ring_div_ppm key acts from time zero, where it misleads the band search
+        // the model's ring_div_ppm key acts from time zero, where it misleads the band search
         // itself and lock is never reached, so the bench sets the counter's error in lock instead.
         OP_RING_DIV_PPM: dut.counter.div_ppm = real'(a);
 

@@ -1,5 +1,5 @@
-# Block figures at tt for the loop model of the logic bench, fitted by analysis/fit.py.
-# The ring table is the ring bench at tt on the schematic (cwire on every local net), the
+# block figures at tt for the loop model of the logic bench, fitted by analysis/fit.py.
+# the ring table is the ring bench at tt on the schematic (cwire on every local net), the
 # run whose extremes are the README's 1.977 and 7.833 GHz. The PFD, pump, trim, counter and
 # sampler offset figures are the block figures at tt printed by the loop bench in the
 # sign-off run. Figures that no tt run has printed yet are marked with their source.
@@ -27,7 +27,7 @@ filter_leak_offset_ps = 0.5
 # the preset ladder settles Cf within 2 % in 5 ns, its design bound at ss
 preset_error_pct = 2.0
 
-# The four pump codes at their nominal 20, 28, 40 and 56 uA, split into UP and DN as the
+# the four pump codes at their nominal 20, 28, 40 and 56 uA, split into UP and DN as the
 # measured 31.5 and 30.6 uA are. The trim step is the measured mean at every code, since the
 # trim unit is a scaled copy of the pump bias.
 [pump.ranges]
@@ -39,7 +39,7 @@ trim_step_ps = [0.31, 0.31, 0.31, 0.31]
 sel_delay_ps = 42.8
 qualifier_skew_ps = 0.28
 
-# The two delays are from the sampler bench's aligned deck at tt, the first of its runs.
+# the two delays are from the sampler bench's aligned deck at tt, the first of its runs.
 [sampler]
 sampler_offset_ps = -0.51
 early_delay_ps = 46.94
