@@ -1,5 +1,5 @@
 # block figures at tt for the loop model of the logic bench, fitted by analysis/fit.py.
-# the ring table is the ring bench at tt on the schematic (cwire on every local net), the
+# The ring table is the ring bench at tt on the schematic (cwire on every local net), the
 # run whose extremes are the README's 1.977 and 7.833 GHz. The PFD, pump, trim, counter and
 # sampler offset figures are the block figures at tt printed by the loop bench in the
 # sign-off run. Figures that no tt run has printed yet are marked with their source.
