@@ -52,6 +52,7 @@ from the power-up reset at N = 20 unless it writes NDIV.
 | reset_values | | every register at its reset value, no start without CTRL.start |
 | lock_n12, lock_n16, lock_n20 | | lock within 2500 cycles (10 us) and held for 1000 more, lost never set |
 | search_fails | freq_scale 3.0 | search_failed set and lock low (failed_search_flagged) |
+| search_fails_slow | freq_scale 0.5 | search_failed set after band 0 is tried, CTRL.start cleared |
 | neighbour_band | band 1 narrowed at its slow end | band 1 fails confirmation, band 2 locks |
 | trim_off_fast | drift +5 %/us | with trim_en = 0 lock stays low while vctrl runs to the rail |
 | trim_off_in_lock | | clearing trim_en or setting manual in lock drops lock, the code is frozen |
