@@ -1,9 +1,10 @@
 # Logic bench
 
 The logic bench closes the loops of the real logic around the loop model (mdll_model) and
-drives the register port as software would. logic_bench.sv is a small interpreter: it holds
-rst_n low for four reference cycles, then reads numbered steps from `+steps=FILE` and prints
-one line for each check, each mark and the end of the run. Inputs change on the falling edge
+drives the register port as software would. logic_bench.sv is a small interpreter. It holds
+rst_n low for four reference cycles and waits four more after the release, because the logic
+synchronises rst_n and ignores the port meanwhile. It then reads numbered steps from
+`+steps=FILE` and prints one line for each check, each mark and the end of the run. Inputs change on the falling edge
 of ref_clk. A read holds the address for a whole cycle, so registered and combinational read
 data are both valid when taken.
 
@@ -31,14 +32,17 @@ gives them.
 | `run CYCLES` | idles |
 | `reset CYCLES` | holds rst_n low |
 | `mark NAME` | records the cycle |
+| `ring_div_ppm PPM` | sets the model's ring_div error from this cycle on |
 | `trace COLUMN = V [from EDGE] [to EDGE]` | the column equals V in every cycle of the window |
 | `trace COLUMN != V ...` | the column never equals V in the window |
 | `trace COLUMN seen V ...` | the column equals V at least once in the window |
 | `trace COLUMN swing <= V ...` | largest minus smallest value in the window |
+| `trace COLUMN mean\|min\|max <=\|>= V ...` | mean, smallest or largest value in the window |
 
 A window edge is `start`, `end` or a named step, with an optional offset in cycles
 (`locked+200`, `stopping-4`). A named poll or pin marks the cycle in which it matched, and a
-window that starts or ends on a failed step fails. The read named `failed_search` gives
+window that starts or ends on a failed step fails. Cycles in which the detector compared no
+edges (error_ps is nan) are left out of every trace check. The read named `failed_search` gives
 `failed_search_flagged`. `stop_cycles` is set from the steps unless the case sets it.
 
 ## Cases
@@ -64,7 +68,22 @@ from the power-up reset at N = 20 unless it writes NDIV.
 | g_02, g_005 | g_force 0.2, 0.05 | trim code swings by one step at most over 2000 cycles in lock, lost never set |
 | reset_mid_run | | a reset in lock restores every register, a new start locks |
 
-## Output
+## Running
+
+`python3 -m benches.logic` fits the parameters, builds the bench with Verilator and runs every
+case, then runs the Icarus reset test of tb/reset_test/ and the bring-up code of sw/. It takes
+about 80 s on one core. `--simulator icarus` runs the cases under Icarus instead, which gives
+the same checks in about 520 s. A failed build or run, or a figure that a tool did not print,
+ends it with exit code 1 before any figure is printed.
+
+| Figure | Meaning |
+| --- | --- |
+| failures | failed checks over every case |
+| failed_search_flagged | 1 when the read named failed_search passed |
+| reset_unknowns | unknown output bits after reset in the Icarus reset test |
+| bringup_failures | failed steps of the bring-up run |
+
+## Bench lines
 
 | Line | Meaning |
 | --- | --- |
