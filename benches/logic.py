@@ -395,6 +395,8 @@ def trace_failure(check, trace, mark_cycles, last):
 def judge(case, output, trace):
     """The case's failures as a list of 'check: reason'."""
     results, marks, last = read_output(output, case)
+    if trace["cycle"][-1] < last:
+        raise BenchError(f"{case.name}: the trace ends at cycle {trace['cycle'][-1]:g}, before the bench's last cycle {last}")
     failures = [f"{case.checks[check]}: got {value:#04x} at cycle {cycle}"
                 for check, (passed, cycle, value) in sorted(results.items()) if not passed]
     mark_cycles = {}

@@ -189,7 +189,7 @@ def locked_run(trims, lost=0):
     return rows
 
 
-OUTPUT = "check 0 pass 800 129\ncheck 1 pass 803 1\nmark 1000 1200\ndone 5 1300\n"
+OUTPUT = "check 0 pass 800 129\ncheck 1 pass 803 1\nmark 1000 1200\ndone 5 1299\n"
 
 
 def test_judge_passes_a_clean_lock(tmp_path):
@@ -223,7 +223,7 @@ def test_judge_state_window_and_failed_poll(tmp_path):
 def test_judge_seen_and_not_equal(tmp_path):
     trace = write_trace(tmp_path, locked_run([32] * 500))
     text = "read STATUS lock=1 as locked\ntrace state seen 4\ntrace state != 2\ntrace state seen 2\ntrace lock != 1\n"
-    failures, _ = logic.judge(case(text), "check 0 pass 800 1\ndone 1 1300\n", trace)
+    failures, _ = logic.judge(case(text), "check 0 pass 800 1\ndone 1 1299\n", trace)
     assert [failure.split(":")[0] for failure in failures] == ["trace state seen 2", "trace lock != 1"]
 
 
@@ -236,7 +236,7 @@ def test_judge_seen_and_not_equal(tmp_path):
 def test_judge_statistics_both_ways(tmp_path, test, passes):
     trace = write_trace(tmp_path, locked_run([32, 33] * 250))
     text = f"read STATUS lock=1 as locked\ntrace {test} from locked\n"
-    failures, _ = logic.judge(case(text), "check 0 pass 800 1\ndone 1 1300\n", trace)
+    failures, _ = logic.judge(case(text), "check 0 pass 800 1\ndone 1 1299\n", trace)
     assert (failures == []) == passes
 
 
@@ -246,6 +246,12 @@ def test_judge_flags_the_failed_search(tmp_path):
     assert logic.judge(case(text), "check 0 pass 90 4\ndone 1 95\n", trace) == ([], True)
     failures, flagged = logic.judge(case(text), "check 0 fail 90 0\ndone 1 95\n", trace)
     assert flagged is False and len(failures) == 1
+
+
+def test_short_trace_fails(tmp_path):
+    trace = write_trace(tmp_path, [(cycle, 1, 32, 0, 0) for cycle in range(90)])
+    with pytest.raises(logic.BenchError, match="trace ends"):
+        logic.judge(case("read STATUS lock=0\ntrace lock = 0\n"), "check 0 pass 9 0\ndone 1 95\n", trace)
 
 
 def test_empty_window_fails(tmp_path):
