@@ -21,7 +21,7 @@ REGISTERS = ROOT / "rtl" / "registers.toml"
 BENCH = ROOT / "tb" / "logic_bench" / "logic_bench.sv"
 BLOCK_FIGURES = CASES / "blocks_tt.toml"
 
-OP_WRITE, OP_READ, OP_RUN, OP_POLL, OP_RESET, OP_PIN, OP_MARK, OP_RING_DIV_PPM = range(8)
+OP_WRITE, OP_READ, OP_RUN, OP_POLL, OP_RESET, OP_PIN, OP_MARK = range(7)
 
 TRACE_COLUMNS = ["cycle", "time_us", "state", "band", "vctrl", "icp_range", "trim", "error_ps", "early",
                  "lock", "lost", "search_failed", "ring_div_count"]
@@ -218,11 +218,6 @@ def parse_case(name, text, registers):
                 raise BenchError(f"line {line}: mark needs one new name")
             case.marks[rest[0]] = 1000 + sum(step[0] == OP_MARK for step in case.steps)
             case.steps.append((OP_MARK, case.marks[rest[0]], 0, 0, 0, 0))
-
-        elif verb == "ring_div_ppm":
-            if len(rest) != 1 or not re.fullmatch(r"-?\d+", rest[0]):
-                raise BenchError(f"line {line}: ring_div_ppm needs a whole number")
-            case.steps.append((OP_RING_DIV_PPM, int(rest[0]), 0, 0, 0, 0))
 
         elif verb == "trace":
             case.trace_checks.append(parse_trace(rest, line, registers))

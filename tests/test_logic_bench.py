@@ -79,10 +79,6 @@ def test_case_becomes_steps_and_checks():
     assert int(parsed.overrides["stop_cycles"]) > 2500
 
 
-def test_ring_div_step():
-    assert case("ring_div_ppm -50000\nread STATUS lost=1\n").steps[0] == (logic.OP_RING_DIV_PPM, -50000, 0, 0, 0, 0)
-
-
 def test_case_override_lines():
     parsed = case("set freq_scale = 3.0\nread STATUS search_failed=1 as failed_search\n")
     assert parsed.overrides["freq_scale"] == "3.0"
@@ -107,8 +103,7 @@ def test_case_override_lines():
     "trace trim median <= 1\n",
     "trace lock = 1 after start\n",
     "jump 3\n",
-    "ring_div_ppm 5e4\n",
-    "ring_div_ppm\n",
+    "ring_div_ppm 50000\n",
     "write CTRL start\n",
     "read STATUS lock=1 as a\nread STATUS lock=1 as a\n",
 ])

@@ -9,7 +9,6 @@ module logic_bench;
   localparam int OP_RESET = 4;
   localparam int OP_PIN   = 5;
   localparam int OP_MARK  = 6;
-  localparam int OP_RING_DIV_PPM = 7;
 
   logic       rst_n = 1'b0;
   logic [3:0] reg_addr = '0;
@@ -119,10 +118,6 @@ module logic_bench;
         end
 
         OP_MARK: $display("mark %0d %0d", a, cycle);
-
-        // the model's ring_div_ppm key acts from time zero, where it misleads the band search
-        // itself and lock is never reached, so the bench sets the counter's error in lock instead.
-        OP_RING_DIV_PPM: dut.counter.div_ppm = real'(a);
 
         default: begin
           $display("error: unknown step %0d", op);

@@ -32,7 +32,6 @@ gives them.
 | `run CYCLES` | idles |
 | `reset CYCLES` | holds rst_n low |
 | `mark NAME` | records the cycle |
-| `ring_div_ppm PPM` | sets the model's ring_div error from this cycle on |
 | `trace COLUMN = V [from EDGE] [to EDGE]` | the column equals V in every cycle of the window |
 | `trace COLUMN != V ...` | the column never equals V in the window |
 | `trace COLUMN seen V ...` | the column equals V at least once in the window |
@@ -62,7 +61,7 @@ from the power-up reset at N = 20 unless it writes NDIV.
 | trim_off_in_lock | | clearing trim_en or setting manual in lock drops lock, the code is frozen |
 | manual | | manual codes reach the core and the loop settles, but lock stays low |
 | ndiv_refused | | NDIV writes of 13 and 22 in lock set bad_n, keep N and lock, and refuse a start |
-| ring_div_off | ring_div 5 % slow from lock on | lost set within 200 cycles, the search runs again |
+| ring_div_off | ring_div 5 % slow from 8 us, in lock | lost set, the search runs again |
 | offset_4ps | offset_ps 4 | lock with the early share between 0.3 and 0.7 |
 | temperature_ramp | drift +1 %/us from 6 us | vctrl and trim rail, lost, search, lock in a slower band |
 | g_02, g_005 | g_force 0.2, 0.05 | trim code swings by one step at most over 2000 cycles in lock, lost never set |
