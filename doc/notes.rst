@@ -189,3 +189,11 @@ Trim fault with the trim frozen
    The lock detector raised a fault whenever the trim code sat at a rail, also with trim off
    or in manual mode, where the code is frozen on purpose. A frozen code at 0 or 63 then
    restarted the search every 265 cycles. The rail now counts only while trim is live.
+
+Slowest band at ff after the counter lost its clock load
+   The rebuilt select counter puts one small gate on mux_out where the old counter put
+   about 95 % of that node's load, so the ring runs about 7 % faster at a given band and
+   control voltage. The ring bench, now loaded as the core loads the ring, read the slowest
+   band at the window bottom at 2.205 GHz at tt and 2.989 GHz at ff, 0.4 % inside the
+   3.0 GHz limit (ring bench by hand, build/ring/CORNER/ringbench). The bank's capacitors
+   grew by 12 %, and the same bench read 2.789 GHz at ff.
