@@ -168,3 +168,65 @@ def lock_wander(errors, cycles=16):
 def start_error(errors):
     """Magnitude (s) of the first detector error."""
     return float(abs(_series("errors", errors, 1)[0]))
+
+
+def inject_error(edges, injections, count, delay=0.0):
+    """Injected period less the mean of the other count - 1 (s), one value an injection.
+
+    The injected period ends at the first ring edge later than the injection time plus delay.
+    Rising edges at mux_out take no delay; at fb, one ring period after the mux, half a ring
+    period picks the edge that the injected one launched. Each value uses the count periods
+    that end at the injected edge and the count - 1 before it.
+    """
+    edges = _edges("edges", edges, 3)
+    injections = _edges("injections", injections, 1)
+    if isinstance(count, bool) or not isinstance(count, (int, np.integer)) or count < 2:
+        raise ValueError(f"count must be a whole number of at least 2, not {count!r}")
+    delay = _number("delay", delay)
+
+    errors = []
+    for injection in injections:
+        end = int(np.searchsorted(edges, injection + delay, side="right"))
+        if end >= edges.size:
+            raise ValueError(f"no ring edge follows the injection at {injection:.6g} s")
+        if end < count:
+            raise ValueError(f"the injection at {injection:.6g} s has fewer than {count} ring periods before it")
+        periods = np.diff(edges[end - count:end + 1])
+        errors.append(periods[-1] - periods[:-1].mean())
+    return np.asarray(errors)
+
+
+def sampler_offset(ref_edges, fb_edges):
+    """Raw fb minus raw ref (s) at the sampler's inputs, for the fb edge nearest each ref edge."""
+    return detector_errors(ref_edges, fb_edges)
+
+
+def period_by_count(edges, marks, count):
+    """Mean period (s) at each position of the count, from the ring edges and one mark a count cycle.
+
+    A mark is an edge of a signal that the counter makes once a cycle (sel or ring_div). Position
+    0 is the period that holds the mark; only whole count cycles between two marks are used.
+    """
+    edges = _edges("edges", edges, 3)
+    marks = _edges("marks", marks, 2)
+    if isinstance(count, bool) or not isinstance(count, (int, np.integer)) or count < 2:
+        raise ValueError(f"count must be a whole number of at least 2, not {count!r}")
+
+    rows = []
+    for first, last in zip(marks[:-1], marks[1:]):
+        start = int(np.searchsorted(edges, first, side="right")) - 1
+        stop = int(np.searchsorted(edges, last, side="right")) - 1
+        if start < 0 or stop >= edges.size - 1:
+            continue
+        if stop - start != count:
+            raise ValueError(f"the count cycle from {first:.6g} s holds {stop - start} ring periods, not {count}")
+        rows.append(np.diff(edges[start:stop + 1]))
+    if not rows:
+        raise ValueError("no whole count cycle lies between two marks inside the edges")
+    return np.mean(rows, axis=0)
+
+
+def pattern_pp(edges, marks, count):
+    """Peak-to-peak (s) of the mean period over the positions of the count."""
+    pattern = period_by_count(edges, marks, count)
+    return float(pattern.max() - pattern.min())

@@ -205,3 +205,105 @@ def test_lock_wander_and_start_error_reject_short_input():
 @pytest.mark.parametrize("first", [-25 * PS, 25 * PS])
 def test_start_error_is_the_first_magnitude(first):
     assert clock.start_error([first, 40 * PS, -3 * PS]) == pytest.approx(25 * PS, abs=1e-18)
+
+
+# injected cycle
+
+def injected_clock(count, shift, cycles=4, delay=0.0):
+    """Edges of a ring restarted every count periods, the edge after each injection moved by shift."""
+    edges = ideal(count * cycles + 1)
+    injections = edges[count::count] - 0.3 * PERIOD - delay
+    moved = edges.copy()
+    moved[count::count] += shift
+    return moved, injections
+
+
+@pytest.mark.parametrize("shift", [-4 * PS, 2 * PS])
+def test_inject_error_of_a_displaced_edge(shift):
+    count = 10
+    edges, injections = injected_clock(count, shift)
+    # the period into the moved edge grows by shift and the one after it shrinks by shift
+    expected = shift + shift / (count - 1)
+    errors = clock.inject_error(edges, injections[1:], count)
+    assert errors == pytest.approx(np.full(errors.size, expected), abs=1e-17)
+
+
+def test_inject_error_with_one_displaced_edge_only():
+    count = 8
+    edges = ideal(40)
+    edges[16] += 3 * PS
+    injections = [edges[16] - 0.2 * PERIOD]
+    assert clock.inject_error(edges, injections, count) == pytest.approx([3 * PS], abs=1e-17)
+
+
+def test_inject_error_delay_picks_a_later_edge():
+    count = 10
+    edges, injections = injected_clock(count, 5 * PS, delay=PERIOD)
+    late = clock.inject_error(edges, injections[1:], count, delay=PERIOD)
+    early = clock.inject_error(edges, injections[1:], count)
+    assert late == pytest.approx(np.full(late.size, 5 * PS * count / (count - 1)), abs=1e-17)
+    assert early == pytest.approx(np.zeros(early.size), abs=1e-17)
+
+
+def test_inject_error_rejects_short_or_garbled_input():
+    edges, injections = injected_clock(10, 1 * PS)
+    with pytest.raises(ValueError, match="fewer than 10"):
+        clock.inject_error(edges, [edges[3]], 10)
+    with pytest.raises(ValueError, match="no ring edge"):
+        clock.inject_error(edges, [edges[-1] + PS], 10)
+    with pytest.raises(ValueError, match="count"):
+        clock.inject_error(edges, injections[1:], 1)
+    with pytest.raises(ValueError, match="count"):
+        clock.inject_error(edges, injections[1:], 10.0)
+    with pytest.raises(ValueError):
+        clock.inject_error(edges, [], 10)
+    with pytest.raises(ValueError):
+        clock.inject_error(edges[::-1], injections[1:], 10)
+    with pytest.raises(ValueError):
+        clock.inject_error(None, injections[1:], 10)
+
+
+# sampler offset
+
+@pytest.mark.parametrize("lag", [-2.5 * PS, 1.5 * PS])
+def test_sampler_offset_is_fb_minus_ref_for_each_cycle(lag):
+    ref = ideal(5, 4e-9)
+    fb = np.sort(np.concatenate([ref + lag, ref + 1e-9]))
+    assert clock.sampler_offset(ref, fb) == pytest.approx(np.full(5, lag), abs=1e-18)
+
+
+def test_sampler_offset_rejects_missing_edges():
+    ref = ideal(5, 4e-9)
+    with pytest.raises(ValueError, match="no fb edge"):
+        clock.sampler_offset(ref, np.delete(ref, 2))
+    with pytest.raises(ValueError):
+        clock.sampler_offset(ref, None)
+
+
+# period over the count
+
+def counted_clock(pattern, cycles=3):
+    periods = np.tile(pattern, cycles)
+    edges = np.concatenate([[1e-9], 1e-9 + np.cumsum(periods)])
+    marks = edges[::len(pattern)][:cycles + 1] + 0.25 * PERIOD
+    return edges, marks
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_period_by_count_reads_each_position(order):
+    pattern = PERIOD + order * np.array([0.0, 1.0, 2.0, -1.0, 0.5, 0.0]) * PS
+    edges, marks = counted_clock(pattern)
+    assert clock.period_by_count(edges, marks, 6) == pytest.approx(pattern, abs=1e-18)
+    assert clock.pattern_pp(edges, marks, 6) == pytest.approx(3 * PS, abs=1e-18)
+
+
+def test_period_by_count_rejects_a_wrong_count():
+    edges, marks = counted_clock(np.full(6, PERIOD))
+    with pytest.raises(ValueError, match="not 5"):
+        clock.period_by_count(edges, marks, 5)
+    with pytest.raises(ValueError, match="no whole count cycle"):
+        clock.period_by_count(edges[:4], marks, 6)
+    with pytest.raises(ValueError):
+        clock.period_by_count(edges, marks[:1], 6)
+    with pytest.raises(ValueError, match="count"):
+        clock.pattern_pp(edges, marks, True)
