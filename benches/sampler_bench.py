@@ -12,19 +12,31 @@ START = 0.5e-9
 PRESET = 60e-12
 WINDOW = 8e-12
 STEPS = 8
-KIT = ["INVx1_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R"]
+KIT = ["DFFHQNx1_ASAP7_75t_R"]
+CELLS = ("ref_buffer", "sampler", "edge_mux", "delay_cell", "cap_bank", "ring_bias", "buffer_bias", "tap_buffer")
+CONTROL = 1e3
 
-# The kit NAND2x1 with one input held high stalls ngspice (time step too small), so its
-# devices stand in for it as loads, without the cell's extracted parasitics.
-NAND_LOAD = [
-    ".subckt nand_load a b y vdd vss",
-    "Na_n y a mid vss nmos_rvt l=21n nfin=6",
-    "Nb_n mid b vss vss nmos_rvt l=21n nfin=6",
-    "Na_p y a vdd vdd pmos_rvt l=21n nfin=3",
-    "Nb_p y b vdd vdd pmos_rvt l=21n nfin=3",
+# the two cells and the tap buffer take this much longer than the ref buffer, so the fb
+# drive leads to bring the two edges together at the sampler before the search
+FB_LEAD = 47e-12
+
+# band and control voltage of the N = 20 lock point at tt
+BAND = 1
+VCTRL = 0.318
+
+# copy of the select counter's pfd qualifier, the third load on ref and on fb
+QUALIFIER = [
+    ".subckt qualifier_load a b y vdd vss",
+    "Na_n y a mid vss nmos_rvt l=21n nfin=2",
+    "Nb_n mid b vss vss nmos_rvt l=21n nfin=2",
+    "Na_p y a vdd vdd pmos_rvt l=21n nfin=2",
+    "Nb_p y b vdd vdd pmos_rvt l=21n nfin=2",
+    "No_n q y vss vss nmos_rvt l=21n nfin=2",
+    "No_p q y vdd vdd pmos_rvt l=21n nfin=2",
     "Cw_mid mid vss {cwire}",
     "Cw_y y vss {cwire}",
-    ".ends nand_load",
+    "Cw_q q vss {cwire}",
+    ".ends qualifier_load",
 ]
 
 # cycle 0 sets early, 1 is tested, 2 clears early, 3 is tested again
@@ -32,24 +44,34 @@ SHIFTS = (-PRESET, 0.0, PRESET, 0.0)
 
 
 def fb_source(dt, vdd, center):
-    points = [(0.0, 0.0)]
+    """Drive for the first delay cell; fb rises two cells and a tap buffer after each falling edge."""
+    points = [(0.0, vdd)]
     for cycle, shift in enumerate(SHIFTS):
-        rise = START + cycle * PERIOD + center + dt + shift
-        fall = START + cycle * PERIOD + PERIOD / 2
-        points += [(rise, 0.0), (rise + EDGE, vdd), (fall, vdd), (fall + EDGE, 0.0)]
+        fall = START + cycle * PERIOD - FB_LEAD + center + dt + shift
+        rise = START + cycle * PERIOD + PERIOD / 2
+        points += [(fall, vdd), (fall + EDGE, 0.0), (rise, 0.0), (rise + EDGE, vdd)]
     return " ".join(f"{time:.6e} {value:g}" for time, value in points)
 
 
-def deck(dt, center, folder, timing=False, cells=("ref_buffer", "sampler")):
+def deck(dt, center, folder, timing=False, cells=CELLS):
     vdd = corner()["vdd"]
     half = round(vdd / 2, 4)
+    codes = {f"b{index}": (BAND >> index) & 1 for index in range(3)}
     lines = ["* sampler time offset"] + prelude(list(cells) + KIT, folder)
-    lines += NAND_LOAD + [
+    lines += QUALIFIER + [
         "vss vss 0 0",
         "",
         "* supplies ramp up, since the kit cells find no operating point at full supply",
         "vsupply vdd vss pwl(0 0 100p {vdd})",
-        "venable enable vss pwl(0 0 100p {vdd})",
+        "",
+        "* controls through their source impedance",
+        f"vctrl_src vctrl_in vss {VCTRL}",
+        f"rctrl vctrl_in vctrl {CONTROL:g}",
+        "cctrl vctrl vss {1p*cfactor}",
+        f"vsel_src sel_in vss pwl(0 0 100p {vdd})",
+        f"rsel sel_in sel {CONTROL:g}",
+        *[f"v{bit}_src {bit}_in vss pwl(0 0 100p {vdd * level})" for bit, level in codes.items()],
+        *[f"r{bit} {bit}_in {bit} {CONTROL:g}" for bit in codes],
         "",
         "* reference through its source impedance",
         f"vref ref_src vss pulse(0 {vdd} {START} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})",
@@ -57,20 +79,25 @@ def deck(dt, center, folder, timing=False, cells=("ref_buffer", "sampler")):
         "cw_ref_in ref_in vss {cwire}",
         "xbuffer ref_in ref ref_clk vdd vss ref_buffer",
         "",
-        "* feedback edge, shifted per cycle",
+        "* feedback from two delay cells and the tap buffer of the ring",
         f"vfb fb_src vss pwl({fb_source(dt, vdd, center)})",
         "rfb fb_src fb_in 200",
         "cw_fb_in fb_in vss {cwire}",
-        "xfb1 vss vdd fb_in fb_mid INVx1_ASAP7_75t_R",
-        "xfb2 vss vdd fb_mid fb INVx1_ASAP7_75t_R",
-        "cw_fb_mid fb_mid vss {cwire}",
-        "cw_fb fb vss {cwire}",
+        "xbias vctrl vb vdd vss ring_bias",
+        "xleak vctrl vleak vdd vss buffer_bias",
+        "xcell1 fb_in c1 vb vdd vss delay_cell",
+        "xbank1 c1 b0 b1 b2 vdd vss cap_bank",
+        "xtap1 c1 tap vleak vdd vss tap_buffer",
+        "xcell2 c1 c2 vb vdd vss delay_cell",
+        "xbank2 c2 b0 b1 b2 vdd vss cap_bank",
+        "xtap2 c2 fb vleak vdd vss tap_buffer",
+        "ctap tap vss 0.6f",
         "",
         "* loads as in the core",
-        "xref_mux ref enable ref_mux_y vdd vss nand_load",
-        "xref_gate ref enable ref_gate_y vdd vss nand_load",
-        "xfb_mux fb enable fb_mux_y vdd vss nand_load",
-        "xfb_gate fb enable fb_gate_y vdd vss nand_load",
+        "xmux ref fb sel mux_out vdd vss edge_mux",
+        "xmux_load mux_out mux_c1 vb vdd vss delay_cell",
+        "xref_gate ref sel ref_gate_y vdd vss qualifier_load",
+        "xfb_gate fb sel fb_gate_y vdd vss qualifier_load",
         "xlogic vss vdd ref_clk vss logic_qn DFFHQNx1_ASAP7_75t_R",
         "xsampler ref fb early vdd vss sampler",
         "",
@@ -86,7 +113,6 @@ def deck(dt, center, folder, timing=False, cells=("ref_buffer", "sampler")):
             f".meas tran tfb{cycle} when v(fb)={half} rise=1 td={edge:.6e}",
         ]
     edge = START + PERIOD - 0.2e-9
-    clear = START + 2 * PERIOD - 0.2e-9
     lines += [
         f".meas tran ref_slew trig v(ref) val={0.2 * vdd:.4f} td={edge:.6e} rise=1 "
         f"targ v(ref) val={0.8 * vdd:.4f} td={edge:.6e} rise=1",
@@ -98,9 +124,10 @@ def deck(dt, center, folder, timing=False, cells=("ref_buffer", "sampler")):
         f".meas tran early_clear find v(early) at={START + 3 * PERIOD - 0.1e-9:.6e}",
     ]
     if timing:
-        # only the aligned run is sure to clear early in cycle 2
-        lines += [f".meas tran early_delay trig v(ref) val={half:.4f} td={clear:.6e} rise=1 "
-                  f"targ v(early) val={half:.4f} td={clear:.6e} fall=1"]
+        # cycle 0 is sure to set early, whatever the skew of the run
+        first = START - 0.2e-9
+        lines += [f".meas tran early_delay trig v(ref) val={half:.4f} td={first:.6e} rise=1 "
+                  f"targ v(early) val={half:.4f} td={first:.6e} rise=1"]
     lines.append(".end")
     return "\n".join(lines) + "\n"
 
