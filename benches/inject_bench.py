@@ -3,6 +3,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+import numpy as np  # noqa: E402
+
 from analysis import clock, spice  # noqa: E402
 from benches import loop  # noqa: E402
 
@@ -16,12 +18,12 @@ SOURCE = 1e3
 
 # near the lock point of band 1 at tt in the core
 BAND = 1
-VCTRL = 0.3197
+VCTRL = 0.322
 
 PROBES = {
     "ref": "xcore.ref", "fb": "xcore.fb", "sel": "xcore.sel", "mux_out": "xcore.mux_out",
     "ref_q": "xcore.ref_q", "fb_q": "xcore.fb_q", "c1": "xcore.xring.c1", "c2": "xcore.xring.c2",
-    "xr": "xcore.xring.xmux.xr", "xf": "xcore.xring.xmux.xf",
+    "rgb": "xcore.xring.xmux.rgb", "fgb": "xcore.xring.xmux.fgb",
     "refi": "xcore.xsampler.refi", "fbi": "xcore.xsampler.fbi", "vctrl": "xcore.vctrl",
 }
 
@@ -66,14 +68,17 @@ def deck(folder, name, vctrl=VCTRL, band=BAND, cycles=CYCLES, extra=()):
 
 RING_PROBES = {
     "ref": "ref", "fb": "fb", "sel": "sel", "mux_out": "mux_out", "ref_q": "ref_q", "fb_q": "fb_q",
-    "c1": "xring.c1", "c2": "xring.c2", "xr": "xring.xmux.xr", "xf": "xring.xmux.xf",
+    "c1": "xring.c1", "c2": "xring.c2", "rgb": "xring.xmux.rgb", "fgb": "xring.xmux.fgb",
     "refi": "xsampler.refi", "fbi": "xsampler.fbi", "vctrl": "vctrl",
     "selb": "xring.xmux.selb", "seld": "xring.xmux.seld",
 }
 
+# a load on fb_q alone moves the qualifier skew; with the pfd held in reset nothing
+# else may move
+QUALIFIER_LOAD = ("cextra_fb_q xcore.fb_q 0 0.3f",)
+
 # sel release times after the reference source edge, the first for the launch
 SWEEP = [80e-12, 57e-12, 67e-12, 77e-12, 87e-12]
-RING_PERIOD = N * 177.33e-12
 
 # sel rises this long before each reference edge, in the middle of the low phase of fb
 SEL_RISE = 30e-12
@@ -155,6 +160,17 @@ def simulate_ring(folder, name, delays, **options):
     return spice.read_table(Path(folder) / f"{name}.txt", list(RING_PROBES))
 
 
+def ring_period(folder, vctrl=VCTRL):
+    """Own ring period (s) of the ring deck, from the cycle after the launch."""
+    table = simulate_ring(folder, "period", SWEEP[:2], vctrl=vctrl)
+    half = spice.corner()["vdd"] / 2
+    rises = edges(table, "fb", half, "rise")
+    own = rises[(rises > LAUNCH + 0.5e-9) & (rises < LAUNCH + TREF * (N - 2) / N)]
+    if own.size < N // 2:
+        raise ValueError(f"the ring deck gave {own.size} fb edges after the launch")
+    return float(np.median(np.diff(own)))
+
+
 def edges(table, name, level, edge):
     return clock.crossings(table["time"], table[name], level, edge)
 
@@ -211,14 +227,6 @@ def readings(table, qualifiers=True, period=TREF):
         fb_path.append(sum(mux_rise[mux_rise > edge][0] - edge for edge in own) / len(own))
     mismatch = [a - b for a, b in zip(ref_path, fb_path)]
 
-    # the old counter loads mux_out by its count, so the fb path is also read at the injected
-    # count position, extrapolated from the last two own edges
-    local = []
-    for injection, delay in zip(injections, ref_path):
-        own = fb_rise[(fb_rise > injection - 2.5 * ring) & (fb_rise < injection - ring / 2)][-2:]
-        last, before = (mux_rise[mux_rise > edge][0] - edge for edge in own[::-1])
-        local.append(delay - (2 * last - before))
-
     # the half periods at mux_out after the injected edge and in the cycles before it
     high_after = [mux_fall[mux_fall > edge][0] - edge for edge in injected]
     low_after = [mux_rise[mux_rise > fall][0] - fall for fall in (mux_fall[mux_fall > edge][0] for edge in injected)]
@@ -251,7 +259,6 @@ def readings(table, qualifiers=True, period=TREF):
         "mux_ref_path": ref_path,
         "mux_fb_path": fb_path,
         "mux_mismatch": mismatch,
-        "mux_mismatch_local": local,
         "high_after": high_after,
         "high_normal": high_normal,
         "low_after": low_after,
@@ -290,14 +297,18 @@ def main():
     folder = spice.run_folder("inject")
     try:
         core = readings(simulate(spice.sub_folder(folder, "core"), "core"))
-        sweep = readings(simulate_ring(spice.sub_folder(folder, "sweep"), "sweep", SWEEP, vctrl=0.3194, period=RING_PERIOD),
-                         qualifiers=False, period=RING_PERIOD)
+        loaded = readings(simulate(spice.sub_folder(folder, "qualifier"), "qualifier", cycles=2, extra=QUALIFIER_LOAD))
+        period = N * ring_period(spice.sub_folder(folder, "period"))
+        sweep = readings(simulate_ring(spice.sub_folder(folder, "sweep"), "sweep", SWEEP, period=period),
+                         qualifiers=False, period=period)
     except (spice.SimulationError, ValueError) as error:
         print(f"inject bench failed: {error}", file=sys.stderr)
         return 1
 
     show("core", core)
+    show("qualifier", loaded)
     show("sweep", sweep)
+    print(f"ring_deck_period_ps = {period / N * 1e12:.5g}")
 
     # the first injection follows the launch from hold, so the figures start at the second
     settled = {key: mean(values[1:]) for key, values in core.items()}
@@ -305,13 +316,18 @@ def main():
     print(f"inject_error_ps = {settled['inject_error_fb'] * 1e12:.4g}")
     print(f"sampler_offset_ps = {settled['sampler_offset'] * 1e12:.4g}")
     print(f"after_sampler_ps = {settled['after_sampler'] * 1e12:.4g}")
-    print(f"mux_mismatch_ps = {settled['mux_mismatch'] * 1e12:.4g}")
+    # the ring deck has no count pattern on mux_out, so it gives the mux alone
+    print(f"mux_mismatch_ps = {mean(sweep['mux_mismatch']) * 1e12:.4g}")
+    print(f"mux_mismatch_core_ps = {settled['mux_mismatch'] * 1e12:.4g}")
     print(f"ref_slew_ps = {settled['ref_slew'] * 1e12:.4g}")
     print(f"fb_slew_ps = {settled['fb_slew'] * 1e12:.4g}")
     print(f"slew_mismatch_pct = {ratio * 100:.3g}")
     print(f"qualifier_skew_ps = {settled['qualifier_skew'] * 1e12:.4g}")
     print(f"sel_release_ps = {settled['sel_after_edge'] * 1e12:.4g}")
     print(f"sel_before_fb_fall_ps = {settled['fb_fall_after_sel'] * 1e12:.4g}")
+    moved = {key: values[-1] - core[key][1] for key, values in loaded.items()}
+    print(f"with {QUALIFIER_LOAD[0].split()[-1]} on fb_q: qualifier skew moves {moved['qualifier_skew'] * 1e12:+.3f} ps, "
+          f"after_sampler {moved['after_sampler'] * 1e12:+.3f} ps, sampler offset {moved['sampler_offset'] * 1e12:+.3f} ps")
     for release, ahead, error in zip(sweep["sel_after_edge"], sweep["fb_fall_after_sel"], sweep["after_sampler"]):
         print(f"sel released {release * 1e12:5.1f} ps after the injected edge, {ahead * 1e12:5.1f} ps "
               f"before fb falls: after_sampler {error * 1e12:6.3f} ps")

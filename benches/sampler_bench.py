@@ -6,7 +6,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from analysis.spice import SimulationError, bench_main, corner, prelude, run, run_folder
 
-PERIOD = 4e-9
+PERIOD = 2e-9
 EDGE = 30e-12
 START = 0.5e-9
 PRESET = 60e-12
@@ -39,8 +39,10 @@ QUALIFIER = [
     ".ends qualifier_load",
 ]
 
-# cycle 0 sets early, 1 is tested, 2 clears early, 3 is tested again
-SHIFTS = (-PRESET, 0.0, PRESET, 0.0)
+# cycle 0 clears early, 1 sets it, 2 is tested, 3 clears early, 4 is tested again; the
+# period is half the reference's, which leaves every node settled before each edge
+SHIFTS = (PRESET, -PRESET, 0.0, PRESET, 0.0)
+TESTED = (2, 4)
 
 
 def fb_source(dt, vdd, center):
@@ -101,10 +103,10 @@ def deck(dt, center, folder, timing=False, cells=CELLS):
         "xlogic vss vdd ref_clk vss logic_qn DFFHQNx1_ASAP7_75t_R",
         "xsampler ref fb early vdd vss sampler",
         "",
-        f".tran 0.5p {START + 3 * PERIOD + PERIOD / 2 + 0.2e-9:.4e} 0 0.5p",
+        f".tran 0.5p {START + 4 * PERIOD + PERIOD / 2 + 0.2e-9:.4e} 0 0.5p",
         ".option klu method=trap abstol=1e-10 vntol=1e-5",
     ]
-    for cycle in (1, 3):
+    for cycle in TESTED:
         edge = START + cycle * PERIOD - 0.2e-9
         read = START + cycle * PERIOD + PERIOD / 2 - 0.1e-9
         lines += [
@@ -112,7 +114,7 @@ def deck(dt, center, folder, timing=False, cells=CELLS):
             f".meas tran tref{cycle} when v(ref)={half} rise=1 td={edge:.6e}",
             f".meas tran tfb{cycle} when v(fb)={half} rise=1 td={edge:.6e}",
         ]
-    edge = START + PERIOD - 0.2e-9
+    edge = START + 2 * PERIOD - 0.2e-9
     lines += [
         f".meas tran ref_slew trig v(ref) val={0.2 * vdd:.4f} td={edge:.6e} rise=1 "
         f"targ v(ref) val={0.8 * vdd:.4f} td={edge:.6e} rise=1",
@@ -120,12 +122,12 @@ def deck(dt, center, folder, timing=False, cells=CELLS):
         f"targ v(fb) val={0.8 * vdd:.4f} td={edge:.6e} rise=1",
         f".meas tran ref_delay trig v(ref_in) val={half:.4f} td={edge:.6e} rise=1 "
         f"targ v(ref) val={half:.4f} td={edge:.6e} rise=1",
-        f".meas tran early_set find v(early) at={START + PERIOD - 0.1e-9:.6e}",
-        f".meas tran early_clear find v(early) at={START + 3 * PERIOD - 0.1e-9:.6e}",
+        f".meas tran early_set find v(early) at={START + 2 * PERIOD - 0.1e-9:.6e}",
+        f".meas tran early_clear find v(early) at={START + 4 * PERIOD - 0.1e-9:.6e}",
     ]
     if timing:
-        # cycle 0 is sure to set early, whatever the skew of the run
-        first = START - 0.2e-9
+        # cycle 0 clears early, so cycle 1 is sure to set it
+        first = START + PERIOD - 0.2e-9
         lines += [f".meas tran early_delay trig v(ref) val={half:.4f} td={first:.6e} rise=1 "
                   f"targ v(early) val={half:.4f} td={first:.6e} rise=1"]
     lines.append(".end")
@@ -138,8 +140,8 @@ def decide(dt, center, folder, name, timing=False):
     if result["early_set"] < 0.8 * vdd or result["early_clear"] > 0.2 * vdd:
         raise SimulationError(f"{name}: the latch did not follow the preset cycles")
     # early counts only when it holds from either previous state
-    votes = [result[f"early{cycle}"] > vdd / 2 for cycle in (1, 3)]
-    skew = sum(result[f"tfb{cycle}"] - result[f"tref{cycle}"] for cycle in (1, 3)) / 2
+    votes = [result[f"early{cycle}"] > vdd / 2 for cycle in TESTED]
+    skew = sum(result[f"tfb{cycle}"] - result[f"tref{cycle}"] for cycle in TESTED) / 2
     return all(votes), skew, result
 
 

@@ -10,7 +10,7 @@ Nsq_p b a vdd vdd pmos_rvt l=21n nfin=3 $ equal rise and fall
 Ndrv_n c b vss vss nmos_rvt l=21n nfin=3 $ fan-out of two into the driver
 Ndrv_p c b vdd vdd pmos_rvt l=21n nfin=3 $ equal rise and fall
 Nout_n ref c vss vss nmos_rvt l=21n nfin=2 $ two fins give ref the slew of fb from the tap buffer, at the mux, gate and sampler
-Nout_p ref c vdd vdd pmos_rvt l=21n nfin=2 $ rising edge is the timing edge, matched to the fb rise
+Nout_p ref c vdd vdd pmos_lvt l=21n nfin=2 $ lvt puts the rise, the timing edge, within 10 % of the fb rise
 
 * logic branch
 Nclk1_n d a vss vss nmos_rvt l=21n nfin=2 $ own branch, so the logic load stays off ref
