@@ -1,202 +1,530 @@
 """Testbench for the pfd, charge_pump, trim_dac and loop_filter blocks at one corner."""
-import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from analysis.spice import SimulationError, bench_main, corner, prelude, run, run_folder  # noqa: E402
+from analysis import clock  # noqa: E402
+from analysis.spice import SimulationError, bench_main, corner, prelude, read_table, run, run_folder  # noqa: E402
 
 FLOP = "DFFASRHQNx1_ASAP7_75t_R"
 DRIVER = "INVx2_ASAP7_75t_R"
+CELLS = ["pfd", "charge_pump", "trim_dac", "loop_filter", FLOP, DRIVER]
+CONTROLS = ["t0", "t1", "t2", "t3", "t4", "t5", "i0", "i1", "cp_en", "pfd_reset", "p0", "p1"]
+RECORDED = ["vctrl", "up", "upb", "dn", "dnb", "dump"]
+
+RANGES = (0, 1, 2, 3)
+REFERENCE_RANGE = 2
 TRIM_CODES = (0, 16, 31, 32, 33, 48, 63)
+LEVELS = ("bottom", "mid", "top")
+PRESET_CODES = {"off": (0, 0), "mid": (1, 0), "top": (0, 1), "bottom": (1, 1)}
+MARGIN = 0.15
+
 REF_PERIOD = 4e-9
-EDGE = 1.5e-9
-PUMP_PULSE = 100e-12
+SPACING = 1.0e-9
+PULSE_SPACING = 2e-9
+PULSE = 100e-12
+CONTROL_EDGE = 20e-12
+REF_HIGH = 0.4e-9
+RANGE_SETTLE = 2e-9
+CODE_SETTLE = 1e-9
+START_SETTLE = 10e-9
+MAX_STEP = 20e-12
+
+# The kit cells stall ngspice when a step over 2 ps meets one of their edges, so a dummy source
+# puts a breakpoint every MARK_STEP across every edge of the ref and fb drivers and the controls
+# and the quiet spans between them run on longer steps.
+MARK_STEP = 2e-12
+MARK_SPAN = (-30e-12, 300e-12)
+
+# drift windows around an event, from its first edge and from its last edge
+BEFORE = (-0.3e-9, -0.04e-9)
+AFTER = (0.4e-9, 0.7e-9)
+
+CALIBRATION_CURRENT = 20e-6
+CALIBRATION_WIDTH = 250e-12
+
+FIRST_LEAD = -40e-12
+LONG_LEADS = (-400e-12, -350e-12, -300e-12, -250e-12, -200e-12, -175e-12, -150e-12, -125e-12)
+RECOVERY_CYCLES = 2
+HELD_SKEW = 200e-12
+START_RANGE = 3
 SETTLE = 5e-9
-SETTLE_ERROR = 0.02
 
 # The kit flops can leave the operating point without a solution unless every node has a
 # weak path to ground, so the decks with them carry rshunt (0.7 nA at most a node).
 SHUNT = ".option rshunt=1e9"
+OPTIONS = ".option method=trap reltol=1e-4"
 
 
-def supplies():
-    return ["vsup vdd 0 {vdd}", "vss vss 0 0"]
+# stimulus
+
+class Schedule:
+    """Control steps, ref and fb edges and measured events of one transient."""
+
+    def __init__(self, levels):
+        self.time = 0.0
+        self.steps = {net: [(0.0, level)] for net, level in levels.items()}
+        self.edges = []
+        self.events = []
+        self.charges = []
+
+    def set(self, net, level):
+        if self.steps[net][-1][1] != level:
+            self.steps[net].append((self.time, level))
+
+    def set_code(self, code):
+        for bit in range(6):
+            self.set(f"t{bit}", (code >> bit) & 1)
+
+    def set_range(self, icp_range):
+        self.set("i0", icp_range & 1)
+        self.set("i1", icp_range >> 1 & 1)
+
+    def set_preset(self, name):
+        p0, p1 = PRESET_CODES[name]
+        self.set("p0", p0)
+        self.set("p1", p1)
+
+    def wait(self, duration):
+        self.time += duration
+
+    def compare(self, lead, label, spacing=SPACING):
+        """A ref edge and an fb edge lead seconds later; a positive lead is an UP pulse."""
+        ref, fb = self.time + max(0.0, -lead), self.time + max(0.0, lead)
+        self.edges.append((ref, fb))
+        self.events.append({"label": label, "lead": lead, "start": min(ref, fb), "stop": max(ref, fb)})
+        self.time += spacing
+
+    def inject(self, charge, label):
+        """A known charge into vctrl from the bench's own current source."""
+        self.charges.append((self.time, charge))
+        self.events.append({"label": label, "lead": 0.0, "start": self.time,
+                            "stop": self.time + CALIBRATION_WIDTH + CONTROL_EDGE})
+        self.time += SPACING
 
 
-def loop_deck(title, folder, code, vctrl, rst=0, skew=0.0):
-    """PFD, pump and trim on a held vctrl, with ref and fb edges through kit inverters."""
-    bits = [f"vt{bit} t{bit} 0 {{{(code >> bit) & 1}*vdd}}" for bit in range(6)]
-    edges = []
-    for name, delay in (("ref", EDGE), ("fb", EDGE + skew)):
-        edges += [f"v{name} {name}_src 0 pulse(0 {{vdd}} {delay} 20p 20p 1.5n {REF_PERIOD})",
-                  f"x{name}_a vss vdd {name}_src {name}_n {DRIVER}",
-                  f"x{name}_b vss vdd {name}_n {name}_q {DRIVER}"]
-    return [f"* pump bench, {title}"] + prelude(["pfd", "charge_pump", "trim_dac", FLOP, DRIVER], folder) + \
-        supplies() + edges + bits + [
-            f"vrst rst 0 {{{rst}*vdd}}", "ven en 0 {vdd}", f"vhold vctrl 0 {vctrl:.4f}",
-            "xpfd ref_q fb_q rst up upb dn dnb vdd vss pfd",
-            "xpump up upb dn dnb en vctrl vdd vss charge_pump",
-            "xtrim up dn t0 t1 t2 t3 t4 t5 vctrl vdd vss trim_dac",
-            SHUNT]
+def control_lines(net, steps):
+    """A logic output that changes at the given times, with real edges through 1 kohm."""
+    points = ["0", "{vdd}" if steps[0][1] else "0"]
+    for time, level in steps[1:]:
+        points += [f"{time:.6g}", "0" if level else "{vdd}",
+                   f"{time + CONTROL_EDGE:.6g}", "{vdd}" if level else "0"]
+    return [f"vs_{net} {net}_src 0 pwl({' '.join(points)})", f"rs_{net} {net}_src {net} 1k"]
 
 
-def reset_pulse(folder, vctrl):
-    """UP and DN overlap for coincident edges, with the pump and trim as the load."""
-    lines = loop_deck("pfd reset pulse", folder, 32, vctrl) + [
-        f".tran 0.5p {EDGE + 0.5e-9} 0 0.5p",
-        f".meas tran up_rise when v(up)='vdd/2' rise=1 td={EDGE - 0.1e-9}",
-        f".meas tran dn_rise when v(dn)='vdd/2' rise=1 td={EDGE - 0.1e-9}",
-        f".meas tran up_fall when v(up)='vdd/2' fall=1 td={EDGE - 0.1e-9}",
-        f".meas tran dn_fall when v(dn)='vdd/2' fall=1 td={EDGE - 0.1e-9}",
-        f".meas tran upb_fall when v(upb)='vdd/2' fall=1 td={EDGE - 0.1e-9}",
-        f".meas tran dnb_fall when v(dnb)='vdd/2' fall=1 td={EDGE - 0.1e-9}"]
-    result = run("\n".join(lines), folder, "reset_pulse")
-    return {"pulse": min(result["up_fall"], result["dn_fall"]) - max(result["up_rise"], result["dn_rise"]),
-            "delay": result["up_rise"] - EDGE,
-            "skew": max(abs(result["upb_fall"] - result["up_rise"]), abs(result["dnb_fall"] - result["dn_rise"]))}
+def edge_lines(name, times):
+    """Rising edges at the given times through two kit inverters, falling REF_HIGH later."""
+    points = ["0", "0"]
+    for time in times:
+        points += [f"{time - CONTROL_EDGE:.6g}", "0", f"{time:.6g}", "{vdd}",
+                   f"{time + REF_HIGH:.6g}", "{vdd}", f"{time + REF_HIGH + CONTROL_EDGE:.6g}", "0"]
+    return [f"v{name} {name}_src 0 pwl({' '.join(points)})",
+            f"x{name}_a vss vdd {name}_src {name}_n {DRIVER}",
+            f"x{name}_b vss vdd {name}_n {name}_q {DRIVER}"]
 
 
-def pfd_held(folder, vctrl):
-    """Highest up and dn while rst is held high through a pair of skewed edges."""
-    lines = loop_deck("pfd held in reset", folder, 32, vctrl, rst=1, skew=200e-12) + [
-        f".tran 1p {EDGE + 1e-9}",
-        f".meas tran up_max max v(up) from={EDGE - 0.1e-9} to={EDGE + 1e-9}",
-        f".meas tran dn_max max v(dn) from={EDGE - 0.1e-9} to={EDGE + 1e-9}"]
-    result = run("\n".join(lines), folder, "pfd_held")
-    return max(result["up_max"], result["dn_max"])
+def calibration_lines(charges):
+    points = ["0", "0"]
+    for time, charge in charges:
+        current = charge / CALIBRATION_WIDTH
+        points += [f"{time:.6g}", "0", f"{time + CONTROL_EDGE:.6g}", f"{current:.6g}",
+                   f"{time + CALIBRATION_WIDTH:.6g}", f"{current:.6g}",
+                   f"{time + CALIBRATION_WIDTH + CONTROL_EDGE:.6g}", "0"]
+    return [f"ical 0 vctrl pwl({' '.join(points)})"]
 
 
-def cycle_charge(folder, code, vctrl):
-    """Net charge into vctrl over one reference cycle for coincident edges."""
-    lines = loop_deck(f"trim code {code}", folder, code, vctrl) + [
-        f".tran 1p {EDGE + REF_PERIOD - 0.5e-9}",
-        f".meas tran charge integ i(vhold) from={EDGE - 0.5e-9} to={EDGE + REF_PERIOD - 0.5e-9}"]
-    return run("\n".join(lines), folder, f"cycle_{code}")["charge"]
+def mark_lines(times):
+    """A dummy source with a breakpoint every MARK_STEP around each of the given times."""
+    spans = []
+    for time in sorted(times):
+        start, stop = time + MARK_SPAN[0], time + MARK_SPAN[1]
+        if spans and start <= spans[-1][1]:
+            spans[-1][1] = max(spans[-1][1], stop)
+        else:
+            spans.append([max(start, MARK_STEP), stop])
+    points, level = ["0", "0"], 0
+    for start, stop in spans:
+        for index in range(int(round((stop - start) / MARK_STEP)) + 1):
+            level = 1 - level
+            points += [f"{start + index * MARK_STEP:.6g}", f"{level}m"]
+    return [f"vmark mark 0 pwl({' '.join(points)})", "rmark mark 0 1k"]
 
 
-def pulse_wave(start, width, high):
-    """A pulse of vdd (or its complement) from start for width, with 5 ps edges."""
-    low_level, high_level = ("0", "{vdd}") if high else ("{vdd}", "0")
-    return (f"pwl(0 {low_level} {start} {low_level} {start + 5e-12} {high_level} "
-            f"{start + width} {high_level} {start + width + 5e-12} {low_level})")
+def edge_times(schedule):
+    times = [moment for net in CONTROLS for moment, _ in schedule.steps[net][1:]]
+    for ref, fb in schedule.edges:
+        times += [ref, fb, ref + REF_HIGH, fb + REF_HIGH]
+    times += [moment for moment, _ in schedule.charges]
+    return times
 
 
-def pump_charge(folder, name, vctrl):
-    """Charge that one UP or DN pulse delivers, after the balance loop has settled at vctrl."""
-    start = SETTLE
-    wave = {signal: ("0" if signal in ("up", "dn") else "{vdd}") for signal in ("up", "upb", "dn", "dnb")}
-    wave[name] = pulse_wave(start, PUMP_PULSE, True)
-    wave[name + "b"] = pulse_wave(start, PUMP_PULSE, False)
-    lines = [f"* pump bench, {name} pulse"] + prelude(["charge_pump"], folder) + supplies() + [
-        f"v{signal} {signal} 0 {value}" for signal, value in wave.items()] + [
-        "ven en 0 {vdd}", f"vhold vctrl 0 {vctrl:.4f}",
-        "xpump up upb dn dnb en vctrl vdd vss charge_pump",
-        f".tran 1p {start + 1e-9}",
-        f".meas tran charge integ i(vhold) from={start - 0.2e-9} to={start + 0.6e-9}",
-        f".meas tran idle integ i(vhold) from={start - 1e-9} to={start - 0.2e-9}"]
-    result = run("\n".join(lines), folder, f"pump_{name}")
-    # the idle current over the same span is taken out
-    return result["charge"] - result["idle"]
+def chain_deck(title, folder, schedule, vctrl, record):
+    """PFD, pump, trim and filter as they sit in the core, with Cf as the pump's only load."""
+    lines = [f"* pump bench, {title}"] + prelude(CELLS, folder)
+    lines += ["vsup vdd 0 {vdd}", "vss vss 0 0"]
+    for net in CONTROLS:
+        lines += control_lines(net, schedule.steps[net])
+    lines += edge_lines("ref", [ref for ref, _ in schedule.edges])
+    lines += edge_lines("fb", [fb for _, fb in schedule.edges])
+    if schedule.charges:
+        lines += calibration_lines(schedule.charges)
+    lines += ["xpfd ref_q fb_q pfd_reset up upb dn dnb vdd vss pfd",
+              "xpump up upb dn dnb cp_en i0 i1 vctrl vpark vdd vss charge_pump",
+              "xtrim up dn t0 t1 t2 t3 t4 t5 i0 i1 vctrl vdd vss trim_dac",
+              "xfilter vctrl vpark p0 p1 vdd vss loop_filter",
+              *mark_lines(edge_times(schedule)),
+              SHUNT, OPTIONS,
+              f".ic v(vctrl)={vctrl:.5f}",
+              f".tran 1p {schedule.time:.6g} 0 {MAX_STEP:.3g}",
+              ".control", "run",
+              f"wrdata {record} v(vctrl) v(up) v(upb) v(dn) v(dnb) v(vpark)",
+              ".endc"]
+    return "\n".join(lines)
 
 
-def pump_currents(folder, values):
-    """UP and DN currents over the vctrl window and the worst mismatch."""
-    low, high = 0.15, values["vdd"] - 0.15
-    window = [low + (high - low) * step / 4 for step in range(5)]
-    worst, middle = 0.0, None
-    for vctrl in window:
-        up = pump_charge(folder, "up", vctrl) / PUMP_PULSE
-        dn = -pump_charge(folder, "dn", vctrl) / PUMP_PULSE
-        if up <= 0 or dn <= 0:
-            raise SimulationError(f"pump currents have the wrong sign at {vctrl:.3f} V")
-        worst = max(worst, 200 * abs(up - dn) / (up + dn))
-        if vctrl == window[2]:
-            middle = (up, dn)
-    return middle[0], middle[1], worst
+def simulate(folder, name, schedule, vctrl):
+    run(chain_deck(name, folder, schedule, vctrl, f"{name}.txt"), folder, name)
+    return read_table(Path(folder) / f"{name}.txt", RECORDED)
 
 
-def pump_disabled(folder, values):
-    """Largest current into vctrl with en low and UP or DN held on."""
-    worst = 0.0
-    for name, up, dn in (("up", 1, 0), ("dn", 0, 1)):
-        lines = [f"* pump bench, {name} held with en low"] + prelude(["charge_pump"], folder) + supplies() + [
-            f"vup up 0 {{{up}*vdd}}", f"vupb upb 0 {{{1 - up}*vdd}}",
-            f"vdn dn 0 {{{dn}*vdd}}", f"vdnb dnb 0 {{{1 - dn}*vdd}}",
-            "ven en 0 0", f"vhold vctrl 0 {values['vdd'] / 2:.4f}",
-            "xpump up upb dn dnb en vctrl vdd vss charge_pump",
-            ".tran 1p 20p", ".meas tran leak avg i(vhold) from=10p to=20p"]
-        worst = max(worst, abs(run("\n".join(lines), folder, f"pump_off_{name}")["leak"]))
-    return worst
+def window_schedule(level):
+    """At one level of the window: the pump at every range, and at mid the trim codes and Cf."""
+    schedule = Schedule({"cp_en": 1, "pfd_reset": 1, "p0": PRESET_CODES[level][0], "p1": PRESET_CODES[level][1],
+                         "t0": 0, "t1": 0, "t2": 0, "t3": 0, "t4": 0, "t5": 1, "i0": 0, "i1": 0})
+    schedule.wait(2e-9)
+    schedule.set_preset("off")
+    schedule.wait(0.5e-9)
+    schedule.set("pfd_reset", 0)
+    schedule.wait(1e-9)
+    if level == "mid":
+        schedule.inject(CALIBRATION_CURRENT * CALIBRATION_WIDTH, "calibration")
+    for icp_range in RANGES:
+        schedule.set_range(icp_range)
+        schedule.wait(RANGE_SETTLE)
+        schedule.compare(0.0, f"r{icp_range}_zero")
+        if level == "mid":
+            codes = TRIM_CODES if icp_range == REFERENCE_RANGE else (0, 63)
+            for code in codes:
+                if code == 32:
+                    continue
+                schedule.set_code(code)
+                schedule.wait(CODE_SETTLE)
+                schedule.compare(0.0, f"r{icp_range}_code{code}")
+            schedule.set_code(32)
+            schedule.wait(CODE_SETTLE)
+        # the dump takes about 2 ns to return to vctrl after a one-sided pulse
+        schedule.compare(PULSE, f"r{icp_range}_up", PULSE_SPACING)
+        schedule.compare(-PULSE, f"r{icp_range}_dn")
+    return schedule
+
+
+def start_schedule():
+    """Reset exit, the PFD held, its release into a pull-in of long DN pulses, and recovery."""
+    schedule = Schedule({"cp_en": 0, "pfd_reset": 1, "p0": 0, "p1": 1,
+                         "t0": 0, "t1": 0, "t2": 0, "t3": 0, "t4": 0, "t5": 1,
+                         "i0": START_RANGE & 1, "i1": START_RANGE >> 1 & 1})
+    schedule.wait(1e-9)
+    schedule.set("cp_en", 1)
+    schedule.wait(START_SETTLE / 2)
+    schedule.compare(HELD_SKEW, "held", REF_PERIOD)
+    schedule.set_preset("off")
+    schedule.wait(0.5e-9)
+    schedule.set("pfd_reset", 0)
+    schedule.wait(0.5e-9)
+    schedule.compare(FIRST_LEAD, "first", REF_PERIOD)
+    for index, lead in enumerate(LONG_LEADS):
+        schedule.compare(lead, f"long{index}", REF_PERIOD)
+    for index in range(RECOVERY_CYCLES):
+        schedule.compare(0.0, f"after{index}", REF_PERIOD)
+    return schedule
+
+
+# waveform measurements
+
+def _window(time, values, start, stop):
+    time, values = np.asarray(time, float), np.asarray(values, float)
+    if time.size != values.size:
+        raise ValueError(f"time has {time.size} samples and values {values.size}")
+    if not time.size or start < time[0] or stop > time[-1]:
+        raise ValueError(f"the waveform does not cover {start:.4g} s to {stop:.4g} s")
+    grid = np.linspace(start, stop, 41)
+    return grid, np.interp(grid, time, values)
+
+
+def line_fit(time, values, start, stop):
+    """Slope and intercept of a straight line fitted over start to stop."""
+    grid, samples = _window(time, values, start, stop)
+    slope, intercept = np.polyfit(grid, samples, 1)
+    return slope, intercept
+
+
+def step(time, values, start, stop):
+    """Change of values across an event from start to stop, with the drift on either side taken out.
+
+    Lines are fitted to the quiet spans before start and after stop and are compared at the
+    middle of the event, so a steady leakage does not count as charge.
+    """
+    if stop < start:
+        raise ValueError("an event must stop after it starts")
+    middle = 0.5 * (start + stop)
+    slope_before, offset_before = line_fit(time, values, start + BEFORE[0], start + BEFORE[1])
+    slope_after, offset_after = line_fit(time, values, stop + AFTER[0], stop + AFTER[1])
+    return (slope_after * middle + offset_after) - (slope_before * middle + offset_before)
+
+
+def drift(time, values, start):
+    """Slope of values over the quiet span before start."""
+    return line_fit(time, values, start + BEFORE[0], start + BEFORE[1])[0]
+
+
+def level_at(time, values, moment):
+    return float(np.interp(moment, np.asarray(time, float), np.asarray(values, float)))
+
+
+def crossing(time, values, level, edge, start, stop):
+    """The one crossing of level on the given edge between start and stop."""
+    found = [moment for moment in clock.crossings(time, values, level, edge) if start <= moment <= stop]
+    if len(found) != 1:
+        raise SimulationError(f"{len(found)} {edge} crossings of {level:.3f} V from {start:.4g} to {stop:.4g} s, not one")
+    return found[0]
+
+
+def event_charges(table, events, cf):
+    """Charge into vctrl at each event (C), read from the vctrl step on cf."""
+    return {event["label"]: step(table["time"], table["vctrl"], event["start"], event["stop"]) * cf
+            for event in events}
+
+
+def calibrate_cf(table, events):
+    """Cf (F) from the vctrl step for the bench's known charge."""
+    event = next((item for item in events if item["label"] == "calibration"), None)
+    if event is None:
+        raise SimulationError("the run holds no calibration charge")
+    change = step(table["time"], table["vctrl"], event["start"], event["stop"])
+    if change <= 0:
+        raise SimulationError(f"the known charge moved vctrl by {change * 1e3:.4f} mV")
+    return CALIBRATION_CURRENT * CALIBRATION_WIDTH / change
+
+
+def pump_currents(charges, icp_range, width=PULSE):
+    """UP and DN currents (A) at one range from the zero, UP and DN events."""
+    zero = charges[f"r{icp_range}_zero"]
+    up = (charges[f"r{icp_range}_up"] - zero) / width
+    dn = (zero - charges[f"r{icp_range}_dn"]) / width
+    if up <= 0 or dn <= 0:
+        raise SimulationError(f"pump currents at range {icp_range} have the wrong sign ({up:.3g}, {dn:.3g} A)")
+    return up, dn
+
+
+def mismatch_pct(up, dn):
+    return 200 * abs(up - dn) / (up + dn)
+
+
+def reset_pulse(table, event, vdd):
+    """PFD reset pulse and the skews of the switch drive at a coincident event."""
+    time, start = table["time"], event["start"] - 0.05e-9
+    stop = start + 0.4e-9
+    half = vdd / 2
+    up_rise = crossing(time, table["up"], half, "rise", start, stop)
+    dn_rise = crossing(time, table["dn"], half, "rise", start, stop)
+    up_fall = crossing(time, table["up"], half, "fall", start, stop)
+    dn_fall = crossing(time, table["dn"], half, "fall", start, stop)
+    upb_fall = crossing(time, table["upb"], half, "fall", start, stop)
+    dnb_fall = crossing(time, table["dnb"], half, "fall", start, stop)
+    return {"pulse": min(up_fall, dn_fall) - max(up_rise, dn_rise),
+            "delay": up_rise - event["start"],
+            "pair_skew": max(abs(upb_fall - up_rise), abs(dnb_fall - dn_rise)),
+            "output_skew": abs(upb_fall - dn_rise)}
+
+
+def interpolate(levels, values, vctrl):
+    order = np.argsort(levels)
+    return float(np.interp(vctrl, np.asarray(levels, float)[order], np.asarray(values, float)[order]))
+
+
+def pulse_errors(charges, events, vctrl, pump):
+    """Charge of each long pulse against Icp times its width, at the vctrl it started from.
+
+    pump holds the window levels (V) and the DN current (A) at each, for the start range.
+    """
+    rows = []
+    for event in events:
+        if not event["label"].startswith(("first", "long")):
+            continue
+        width = -event["lead"]
+        if width <= 0:
+            raise SimulationError(f"event {event['label']} is not a DN pulse")
+        current = interpolate(pump["levels"], pump["dn"], vctrl[event["label"]])
+        expected = -current * width
+        rows.append({"label": event["label"], "width": width, "vctrl": vctrl[event["label"]],
+                     "charge": charges[event["label"]], "expected": expected,
+                     "error_pct": 100 * (charges[event["label"]] / expected - 1)})
+    if not rows:
+        raise SimulationError("the run holds no DN pulses")
+    return rows
+
+
+def worst(values):
+    """The value of largest magnitude."""
+    values = list(values)
+    if not values:
+        raise ValueError("no values to pick from")
+    return max(values, key=abs)
+
+
+# runs
+
+def run_window(folder, level, values):
+    vctrl = {"bottom": MARGIN, "mid": values["vdd"] / 2, "top": values["vdd"] - MARGIN}[level]
+    schedule = window_schedule(level)
+    table = simulate(folder, f"window_{level}", schedule, vctrl)
+    return {"table": table, "events": schedule.events}
+
+
+def run_start(folder, values):
+    schedule = start_schedule()
+    table = simulate(folder, "start", schedule, values["vdd"] - MARGIN)
+    return {"table": table, "events": schedule.events}
+
+
+def filter_deck(title, folder, preset_lines, tail, pump_vctrl="vctrl"):
+    lines = [f"* pump bench, {title}"] + prelude(["charge_pump", "loop_filter"], folder) + [
+        "vsup vdd 0 {vdd}", "vss vss 0 0", "vbench vbench 0 {vdd}"]
+    for net, level in (("up", 0), ("upb", 1), ("dn", 0), ("dnb", 1), ("cp_en", 1), ("i0", 0), ("i1", 1)):
+        lines.append(f"rtie_{net} {net} {'vbench' if level else '0'} 1k")
+    lines += preset_lines + [f"xpump up upb dn dnb cp_en i0 i1 {pump_vctrl} vpark vdd vss charge_pump",
+                             "xfilter vctrl vpark p0 p1 vdd vss loop_filter"] + tail
+    return "\n".join(lines)
 
 
 def filter_leakage(folder, values):
-    """Worst leakage of the preset switches with both preset bits low."""
-    worst = 0.0
-    for index, vctrl in enumerate((0.15, values["vdd"] / 2, values["vdd"] - 0.15)):
-        lines = [f"* filter leakage at {vctrl:.3f} V"] + prelude(["loop_filter"], folder) + \
-            supplies() + ["vp0 p0 0 0", "vp1 p1 0 0", f"vhold vctrl 0 {vctrl:.4f}",
-                          "xfilter vctrl p0 p1 vdd vss loop_filter",
-                          ".tran 1p 20p", ".meas tran leak avg i(vhold) from=10p to=20p"]
-        worst = max(worst, abs(run("\n".join(lines), folder, f"leak_{index}")["leak"]))
-    return worst
+    """Worst current into the idle filter over the window, with park from the pump."""
+    vdd = values["vdd"]
+    worst_leak = 0.0
+    for index, vctrl in enumerate((MARGIN, vdd / 2, vdd - MARGIN)):
+        lines = ["rtie_p0 p0 0 1k", "rtie_p1 p1 0 1k", f"vhold vctrl 0 {vctrl:.4f}", f"vfollow vpump 0 {vctrl:.4f}"]
+        tail = [".tran 10p 1n", ".meas tran leak avg i(vhold) from=0.5n to=1n"]
+        deck = filter_deck(f"filter leakage at {vctrl:.3f} V", folder, lines, tail, "vpump")
+        result = run(deck, folder, f"leak_{index}")
+        worst_leak = max(worst_leak, abs(result["leak"]))
+    return worst_leak
 
 
 def filter_presets(folder, values):
-    """Each preset from the far side of the window: worst remaining error after 5 ns, and the ladder's idle current."""
+    """Each preset from the far side of the window: worst remaining error after 5 ns."""
     vdd = values["vdd"]
-    worst = 0.0
-    for name, p0, p1, start, target in (("mid", 1, 0, 0.0, vdd / 2), ("top", 0, 1, 0.0, vdd - 0.15),
-                                        ("bottom", 1, 1, vdd, 0.15)):
-        lines = [f"* filter preset {name}"] + prelude(["loop_filter"], folder) + supplies() + [
-            f"vp0 p0 0 pwl(0 0 10p 0 11p {p0 * vdd})", f"vp1 p1 0 pwl(0 0 10p 0 11p {p1 * vdd})",
-            "xfilter vctrl p0 p1 vdd vss loop_filter", f".ic v(vctrl)={start}",
-            f".tran 5p {SETTLE + 3e-9} uic",
-            f".meas tran early find v(vctrl) at={SETTLE + 11e-12}",
-            f".meas tran final find v(vctrl) at={SETTLE + 3e-9}"]
-        result = run("\n".join(lines), folder, f"preset_{name}")
-        worst = max(worst, abs(result["early"] - result["final"]) / abs(result["final"] - start))
+    worst_error = 0.0
+    for name, start, target in (("mid", 0.0, vdd / 2), ("top", 0.0, vdd - MARGIN), ("bottom", vdd, MARGIN)):
+        p0, p1 = PRESET_CODES[name]
+        lines = control_lines("p0", [(0.0, 0), (10e-12, p0)]) + control_lines("p1", [(0.0, 0), (10e-12, p1)])
+        tail = [f".ic v(vctrl)={start}", f".tran 5p {SETTLE + 3e-9}",
+                f".meas tran early find v(vctrl) at={SETTLE + 30e-12}",
+                f".meas tran final find v(vctrl) at={SETTLE + 3e-9}"]
+        result = run(filter_deck(f"filter preset {name}", folder, lines, tail), folder, f"preset_{name}")
+        worst_error = max(worst_error, abs(result["early"] - result["final"]) / abs(result["final"] - start))
         if abs(result["final"] - target) > 0.03:
             raise SimulationError(f"preset {name} settles at {result['final']:.3f} V, not {target:.3f} V")
-    lines = ["* filter idle supply"] + prelude(["loop_filter"], folder) + supplies() + [
-        "vp0 p0 0 0", "vp1 p1 0 0", f"vhold vctrl 0 {vdd / 2:.4f}", "xfilter vctrl p0 p1 vdd vss loop_filter",
-        ".tran 1p 20p", ".meas tran idd avg i(vsup) from=10p to=20p"]
-    idle = abs(run("\n".join(lines), folder, "preset_idle")["idd"])
-    return worst, idle
+    return worst_error
 
 
-def measure(folder):
-    values = corner()
-    middle = values["vdd"] / 2
-    icp_up, icp_dn, mismatch = pump_currents(folder, values)
-    icp = (icp_up + icp_dn) / 2
-    reset = reset_pulse(folder, middle)
-    # the lock point moves by the net charge a cycle over Icp
-    offsets = {code: cycle_charge(folder, code, middle) / icp for code in TRIM_CODES}
-    steps = [(offsets[b] - offsets[a]) / (b - a) for a, b in zip(TRIM_CODES, TRIM_CODES[1:])]
-    leak = filter_leakage(folder, values)
-    settle, ladder_idle = filter_presets(folder, values)
-    return {
-        "pfd_reset_ps": reset["pulse"] * 1e12,
-        "pfd_delay_ps": reset["delay"] * 1e12,
-        "pfd_skew_ps": reset["skew"] * 1e12,
-        "pfd_held_max_v": pfd_held(folder, middle),
-        "icp_up_ua": icp_up * 1e6,
-        "icp_dn_ua": icp_dn * 1e6,
-        "cp_mismatch_pct": mismatch,
-        "icp_over_cf_rel": icp / 30e-6 / values["cfactor"],
-        "cp_disabled_na": pump_disabled(folder, values) * 1e9,
-        "trim_step_ps": (offsets[63] - offsets[0]) / 63 * 1e12,
+def write_pulses(folder, rows, cf):
+    lines = ["label width_ps vctrl_v charge_fc expected_fc error_pct"]
+    lines += [f"{row['label']} {row['width'] * 1e12:.1f} {row['vctrl']:.5f} {row['charge'] * 1e15:.4f} "
+              f"{row['expected'] * 1e15:.4f} {row['error_pct']:.3f}" for row in rows]
+    (Path(folder) / "long_pulses.txt").write_text("\n".join(lines) + "\n")
+
+
+def figures(values, windows, start, leak, preset_error):
+    """Every printed figure from the measured runs."""
+    levels = {"bottom": MARGIN, "mid": values["vdd"] / 2, "top": values["vdd"] - MARGIN}
+    mid = windows["mid"]
+    cf = calibrate_cf(mid["table"], mid["events"])
+    charges = {level: event_charges(run["table"], run["events"], cf) for level, run in windows.items()}
+
+    result = {}
+    currents = {}
+    for icp_range in RANGES:
+        for level in LEVELS:
+            currents[icp_range, level] = pump_currents(charges[level], icp_range)
+        up, dn = currents[icp_range, "mid"]
+        icp = 0.5 * (up + dn)
+        codes = {code: charges["mid"][f"r{icp_range}_code{code}" if code != 32 else f"r{icp_range}_zero"] / icp
+                 for code in ((0, 32, 63) if icp_range != REFERENCE_RANGE else TRIM_CODES)}
+        result[f"icp_up_r{icp_range}_ua"] = up * 1e6
+        result[f"icp_dn_r{icp_range}_ua"] = dn * 1e6
+        result[f"cp_mismatch_r{icp_range}_pct"] = max(mismatch_pct(*currents[icp_range, level]) for level in LEVELS)
+        result[f"pump_offset_r{icp_range}_ps"] = codes[32] * 1e12
+        result[f"trim_step_r{icp_range}_ps"] = (codes[63] - codes[0]) / 63 * 1e12
+        result[f"trim_range_low_r{icp_range}_ps"] = (codes[0] - codes[32]) * 1e12
+        result[f"trim_range_high_r{icp_range}_ps"] = (codes[63] - codes[32]) * 1e12
+        if icp_range == REFERENCE_RANGE:
+            steps = [(codes[b] - codes[a]) / (b - a) for a, b in zip(TRIM_CODES, TRIM_CODES[1:])]
+
+    reference = f"r{REFERENCE_RANGE}"
+    up, dn = currents[REFERENCE_RANGE, "mid"]
+    icp = 0.5 * (up + dn)
+    first = next(event for event in mid["events"] if event["label"] == f"{reference}_zero")
+    pulse = reset_pulse(mid["table"], first, values["vdd"])
+
+    # pull-in from the top of the window at the start range
+    start_charges = event_charges(start["table"], start["events"], cf)
+    start_vctrl = {event["label"]: level_at(start["table"]["time"], start["table"]["vctrl"], event["start"])
+                   for event in start["events"]}
+    pump = {"levels": [levels[level] for level in LEVELS], "dn": [currents[START_RANGE, level][1] for level in LEVELS]}
+    rows = pulse_errors(start_charges, start["events"], start_vctrl, pump)
+    start_icp = 0.5 * sum(currents[START_RANGE, "mid"])
+    held = next(event for event in start["events"] if event["label"] == "held")
+    held_window = [index for index, moment in enumerate(start["table"]["time"])
+                   if held["start"] - 0.05e-9 <= moment <= held["stop"] + 0.5e-9]
+    held_max = max(max(start["table"]["up"][index], start["table"]["dn"][index]) for index in held_window)
+
+    # leakage on vctrl with everything idle, from the drift before the zero events
+    idle = [abs(drift(run["table"]["time"], run["table"]["vctrl"], event["start"]))
+            for run in windows.values() for event in run["events"] if event["label"] == f"{reference}_zero"]
+
+    result.update({
+        "pfd_reset_ps": pulse["pulse"] * 1e12,
+        "pfd_delay_ps": pulse["delay"] * 1e12,
+        "pfd_pair_skew_ps": pulse["pair_skew"] * 1e12,
+        "pfd_output_skew_ps": pulse["output_skew"] * 1e12,
+        "pfd_held_max_v": held_max,
+        "pfd_held_charge_fc": start_charges["held"] * 1e15,
+        "icp_up_ua": up * 1e6,
+        "icp_dn_ua": dn * 1e6,
+        "cp_mismatch_pct": max(result[f"cp_mismatch_r{icp_range}_pct"] for icp_range in RANGES),
+        "cf_pf": cf * 1e12,
+        "icp_over_cf_rel": icp / cf / 30e-6 * 1e-12,
+        "trim_step_ps": result[f"trim_step_{reference}_ps"],
         "trim_step_min_ps": min(steps) * 1e12,
         "trim_step_max_ps": max(steps) * 1e12,
-        "trim_range_low_ps": (offsets[0] - offsets[32]) * 1e12,
-        "trim_range_high_ps": (offsets[63] - offsets[32]) * 1e12,
-        "pump_offset_ps": offsets[32] * 1e12,
+        "trim_range_low_ps": result[f"trim_range_low_{reference}_ps"],
+        "trim_range_high_ps": result[f"trim_range_high_{reference}_ps"],
+        "pump_offset_ps": result[f"pump_offset_{reference}_ps"],
+        "first_step_error_pct": rows[0]["error_pct"],
+        "long_pulse_error_pct": worst(row["error_pct"] for row in rows[1:]),
+        "recovery_offset_ps": worst(start_charges[f"after{index}"] for index in range(RECOVERY_CYCLES)) / start_icp * 1e12,
+        "idle_leak_offset_ps": max(idle) * cf * REF_PERIOD / icp * 1e12,
         "filter_leak_offset_ps": leak * REF_PERIOD / icp * 1e12,
-        "preset_error_pct": settle * 100,
-        "ladder_idle_ua": ladder_idle * 1e6,
-    }
+        "preset_error_pct": preset_error * 100,
+    })
+    return result, rows, cf
+
+
+def measure(folder, workers=2):
+    values = corner()
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        start = pool.submit(run_start, folder, values)
+        windows = {level: pool.submit(run_window, folder, level, values) for level in ("mid", "bottom", "top")}
+        leak = pool.submit(filter_leakage, folder, values)
+        presets = pool.submit(filter_presets, folder, values)
+        windows = {level: job.result() for level, job in windows.items()}
+        result, rows, cf = figures(values, windows, start.result(), leak.result(), presets.result())
+    write_pulses(folder, rows, cf)
+    return result
 
 
 def main():

@@ -1,10 +1,11 @@
-.subckt charge_pump up upb dn dnb en vctrl vdd vss
+.subckt charge_pump up upb dn dnb en i0 i1 vctrl dump vdd vss
 
 * enable
 Nenb_p enb en vdd vdd pmos_rvt l=21n nfin=1 $ static control inverter
 Nenb_n enb en vss vss nmos_rvt l=21n nfin=1 $ static control inverter
 Nnoff nb enb vss vss nmos_rvt l=21n nfin=1 $ holds the nmos mirrors off while en is low
-Npoff pb en vdd vdd pmos_rvt l=21n nfin=1 $ holds the reference and the pmos tail off while en is low
+Nsoff ns enb vss vss nmos_rvt l=21n nfin=1 $ holds the scaled sink bias off while en is low
+Npoff pb en vdd vdd pmos_rvt l=21n nfin=1 $ holds the reference and the pmos tails off while en is low
 Ncoff pctl en vdd vdd pmos_rvt l=21n nfin=1 $ holds the up source off while en is low
 
 * bias
@@ -17,9 +18,22 @@ Rb sb vss {10k*rfactor}
 Nb_lo nb pb vdd vdd pmos_slvt l=84n nfin=16 $ mirror feeding the unit side
 Nb_dio pb pb vdd vdd pmos_slvt l=84n nfin=16 $ pmos reference diode
 
+* current range
+* Segments of 10, 4, 10 and 4 fins give 10, 14, 20 and 28 fins for icp_range 0 to 3. The last
+* segment needs both bits, so its switches are in series and no decoder is needed.
+Nrg_base ns pb vdd vdd pmos_slvt l=84n nfin=10 $ range 0, five eighths of the reference
+Nrg_a rga pb vdd vdd pmos_slvt l=84n nfin=4 $ added by i0
+Nrg_b rgb pb vdd vdd pmos_slvt l=84n nfin=10 $ added by i1
+Nrg_c rgc pb vdd vdd pmos_slvt l=84n nfin=4 $ added by i0 and i1 together
+Nrs_a ns i0 rga vss nmos_slvt l=21n nfin=2 $ segment switch, drop under 5 mV
+Nrs_b ns i1 rgb vss nmos_slvt l=21n nfin=2 $ segment switch, drop under 5 mV
+Nrs_c1 rgc_m i0 rgc vss nmos_slvt l=21n nfin=2 $ series segment switch
+Nrs_c2 ns i1 rgc_m vss nmos_slvt l=21n nfin=2 $ series segment switch
+Nns ns ns vss vss nmos_slvt l=84n nfin=16 $ scaled sink diode, a quarter of the sink
+
 * current sources
 Nsrc_up sup pctl vdd vdd pmos_rvt l=84n nfin=64 $ rvt puts pctl near mid-supply, where both amplifier halves can drive it
-Nsrc_dn sdn nb vss vss nmos_slvt l=84n nfin=64 $ four times the reference
+Nsrc_dn sdn ns vss vss nmos_slvt l=84n nfin=64 $ four times the scaled diode
 
 * steering
 Nup_out vctrl upb sup vdd pmos_slvt l=21n nfin=16 $ keeps the source saturated at the window top
@@ -27,23 +41,47 @@ Nup_dump dump up sup vdd pmos_slvt l=21n nfin=16 $ matches the output switch
 Ndn_out vctrl dn sdn vss nmos_slvt l=21n nfin=16 $ keeps the sink saturated at the window bottom
 Ndn_dump dump dnb sdn vss nmos_slvt l=21n nfin=16 $ matches the output switch
 
+* replica
+* A quarter-size copy of both sources, in series through always-on copies of the output
+* switches, is never switched, so the balance loop keeps its point through long pulses.
+Nrp_up rsup pctl vdd vdd pmos_rvt l=84n nfin=16 $ quarter of the up source
+Nrp_us rep vss rsup vdd pmos_slvt l=21n nfin=4 $ quarter of the output switch, always on
+Nrp_ds rep vdd rsdn vss nmos_slvt l=21n nfin=4 $ quarter of the output switch, always on
+Nrp_dn rsdn ns vss vss nmos_slvt l=84n nfin=16 $ quarter of the sink
+
 * balance amplifier
-* The dump node is the replica: while both switches point at it, the amplifier trims the up
-* source until the dump sits at vctrl, which holds only when UP equals DN at that voltage.
-* The halves are complementary so the loop works across the whole window.
+* The amplifier trims the up source until the replica's middle sits at vctrl, which holds only
+* when UP equals DN at that voltage. The halves are complementary so the loop works across the
+* whole window.
 Nan_tail tn nb vss vss nmos_slvt l=84n nfin=16 $ tail at the reference current
-Nan_in an dump tn vss nmos_slvt l=84n nfin=4 $ input pair
+Nan_in an rep tn vss nmos_slvt l=84n nfin=4 $ input pair
 Nan_fb pctl vctrl tn vss nmos_slvt l=84n nfin=4 $ input pair
 Nan_ld an an vdd vdd pmos_slvt l=84n nfin=4 $ mirror load
 Nan_lm pctl an vdd vdd pmos_slvt l=84n nfin=4 $ mirror load
 Nap_tail tp pb vdd vdd pmos_slvt l=84n nfin=16 $ tail at the reference current
-Nap_in ap dump tp vdd pmos_slvt l=84n nfin=4 $ input pair
+Nap_in ap rep tp vdd pmos_slvt l=84n nfin=4 $ input pair
 Nap_fb pctl vctrl tp vdd pmos_slvt l=84n nfin=4 $ input pair
 Nap_ld ap ap vss vss nmos_slvt l=84n nfin=4 $ mirror load
 Nap_lm pctl ap vss vss nmos_slvt l=84n nfin=4 $ mirror load
 * series resistor gives the zero that keeps the two-integrator loop stable
 Rz pctl cz {5k*rfactor}
 Cc cz vdd {500f*cfactor}
+Crep rep vss {50f*cfactor}
+
+* dump follower
+* The dump takes a whole source while the other one pulses, so the follower holds it at vctrl
+* with tails at four references and a capacitor that absorbs the pulse. The node also parks the
+* filter's idle preset switches.
+Nfn_tail ftn nb vss vss nmos_slvt l=84n nfin=64 $ four references
+Nfn_in fan vctrl ftn vss nmos_slvt l=84n nfin=8 $ input pair
+Nfn_fb dump dump ftn vss nmos_slvt l=84n nfin=8 $ input pair
+Nfn_ld fan fan vdd vdd pmos_slvt l=84n nfin=8 $ mirror load
+Nfn_lm dump fan vdd vdd pmos_slvt l=84n nfin=8 $ mirror load
+Nfp_tail ftp pb vdd vdd pmos_slvt l=84n nfin=64 $ four references
+Nfp_in fap vctrl ftp vdd pmos_slvt l=84n nfin=8 $ input pair
+Nfp_fb dump dump ftp vdd pmos_slvt l=84n nfin=8 $ input pair
+Nfp_ld fap fap vss vss nmos_slvt l=84n nfin=8 $ mirror load
+Nfp_lm dump fap vss vss nmos_slvt l=84n nfin=8 $ mirror load
 Cdump dump vss {200f*cfactor}
 
 * wire loads
@@ -51,8 +89,16 @@ Cw_enb enb vss {cwire}
 Cw_nb nb vss {cwire}
 Cw_pb pb vss {cwire}
 Cw_sb sb vss {cwire}
+Cw_ns ns vss {cwire}
+Cw_rga rga vss {cwire}
+Cw_rgb rgb vss {cwire}
+Cw_rgc rgc vss {cwire}
+Cw_rgc_m rgc_m vss {cwire}
 Cw_sup sup vss {cwire}
 Cw_sdn sdn vss {cwire}
+Cw_rsup rsup vss {cwire}
+Cw_rsdn rsdn vss {cwire}
+Cw_rep rep vss {cwire}
 Cw_dump dump vss {cwire}
 Cw_tn tn vss {cwire}
 Cw_pctl pctl vss {cwire}
@@ -60,5 +106,9 @@ Cw_cz cz vss {cwire}
 Cw_an an vss {cwire}
 Cw_tp tp vss {cwire}
 Cw_ap ap vss {cwire}
+Cw_ftn ftn vss {cwire}
+Cw_fan fan vss {cwire}
+Cw_ftp ftp vss {cwire}
+Cw_fap fap vss {cwire}
 Cw_vctrl vctrl vss {cwire}
 .ends charge_pump

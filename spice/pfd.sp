@@ -31,17 +31,43 @@ Nbd_n both_d resetn vss vss nmos_slvt l=21n nfin=4 $ gates both outputs
 * output gating
 * The pulse is ended here because the flops take about 70 ps from reset to qn.
 Ngu_pa gu_m qn_up vdd vdd pmos_rvt l=21n nfin=8 $ series pmos of the up nor
-Ngu_pb up both_d gu_m vdd pmos_slvt l=21n nfin=8 $ series pmos of the up nor
-Ngu_na up qn_up vss vss nmos_rvt l=21n nfin=4 $ up nor pull-down
-Ngu_nb up both_d vss vss nmos_slvt l=21n nfin=4 $ up nor pull-down
+Ngu_pb upi both_d gu_m vdd pmos_slvt l=21n nfin=8 $ series pmos of the up nor
+Ngu_na upi qn_up vss vss nmos_rvt l=21n nfin=4 $ up nor pull-down
+Ngu_nb upi both_d vss vss nmos_slvt l=21n nfin=4 $ up nor pull-down
 Ngd_pa gd_m qn_dn vdd vdd pmos_rvt l=21n nfin=8 $ series pmos of the dn nor
-Ngd_pb dn both_d gd_m vdd pmos_slvt l=21n nfin=8 $ series pmos of the dn nor
-Ngd_na dn qn_dn vss vss nmos_rvt l=21n nfin=4 $ dn nor pull-down
-Ngd_nb dn both_d vss vss nmos_slvt l=21n nfin=4 $ dn nor pull-down
-Nub_p upb up vdd vdd pmos_rvt l=21n nfin=8 $ drives the pump's up switch
-Nub_n upb up vss vss nmos_rvt l=21n nfin=8 $ drives the pump's up switch
-Ndb_p dnb dn vdd vdd pmos_rvt l=21n nfin=8 $ drives the pump's dn dump switch
-Ndb_n dnb dn vss vss nmos_rvt l=21n nfin=8 $ drives the pump's dn dump switch
+Ngd_pb dni both_d gd_m vdd pmos_slvt l=21n nfin=8 $ series pmos of the dn nor
+Ngd_na dni qn_dn vss vss nmos_rvt l=21n nfin=4 $ dn nor pull-down
+Ngd_nb dni both_d vss vss nmos_slvt l=21n nfin=4 $ dn nor pull-down
+
+* complementary drive
+* Every pump switch gate is one output inverter from a pair that crosses together: the true
+* side passes an inverter and the complement a transmission gate of the same delay, and a
+* cross-coupled pair pulls the two crossings into step. up, upb, dn and dnb then change at
+* the same instant, so no source is ever cut off from both of its switches.
+Nut_p ut upi vdd vdd pmos_rvt l=21n nfin=4 $ true side of the up pair
+Nut_n ut upi vss vss nmos_rvt l=21n nfin=4 $ true side of the up pair
+Nuc_n uc vdd upi vss nmos_rvt l=21n nfin=4 $ transmission gate, complement side of the up pair
+Nuc_p uc vss upi vdd pmos_rvt l=21n nfin=4 $ transmission gate, complement side of the up pair
+Nuk_tp uc ut vdd vdd pmos_rvt l=21n nfin=1 $ cross-coupled pair, weak against the drivers
+Nuk_tn uc ut vss vss nmos_rvt l=21n nfin=1 $ cross-coupled pair, weak against the drivers
+Nuk_cp ut uc vdd vdd pmos_rvt l=21n nfin=1 $ cross-coupled pair, weak against the drivers
+Nuk_cn ut uc vss vss nmos_rvt l=21n nfin=1 $ cross-coupled pair, weak against the drivers
+Nuo_p up ut vdd vdd pmos_rvt l=21n nfin=8 $ drives the up dump switch and the trim
+Nuo_n up ut vss vss nmos_rvt l=21n nfin=8 $ drives the up dump switch and the trim
+Nub_p upb uc vdd vdd pmos_rvt l=21n nfin=8 $ drives the up output switch
+Nub_n upb uc vss vss nmos_rvt l=21n nfin=8 $ drives the up output switch
+Ndt_p dt dni vdd vdd pmos_rvt l=21n nfin=4 $ true side of the dn pair
+Ndt_n dt dni vss vss nmos_rvt l=21n nfin=4 $ true side of the dn pair
+Ndc_n dc vdd dni vss nmos_rvt l=21n nfin=4 $ transmission gate, complement side of the dn pair
+Ndc_p dc vss dni vdd pmos_rvt l=21n nfin=4 $ transmission gate, complement side of the dn pair
+Ndk_tp dc dt vdd vdd pmos_rvt l=21n nfin=1 $ cross-coupled pair, weak against the drivers
+Ndk_tn dc dt vss vss nmos_rvt l=21n nfin=1 $ cross-coupled pair, weak against the drivers
+Ndk_cp dt dc vdd vdd pmos_rvt l=21n nfin=1 $ cross-coupled pair, weak against the drivers
+Ndk_cn dt dc vss vss nmos_rvt l=21n nfin=1 $ cross-coupled pair, weak against the drivers
+Ndo_p dn dt vdd vdd pmos_rvt l=21n nfin=8 $ drives the dn output switch and the trim
+Ndo_n dn dt vss vss nmos_rvt l=21n nfin=8 $ drives the dn output switch and the trim
+Ndb_p dnb dc vdd vdd pmos_rvt l=21n nfin=8 $ drives the dn dump switch
+Ndb_n dnb dc vss vss nmos_rvt l=21n nfin=8 $ drives the dn dump switch
 
 * wire loads
 Cw_qn_up qn_up vss {cwire}
@@ -57,6 +83,12 @@ Cw_resetn resetn vss {cwire}
 Cw_both_d both_d vss {cwire}
 Cw_gu_m gu_m vss {cwire}
 Cw_gd_m gd_m vss {cwire}
+Cw_upi upi vss {cwire}
+Cw_dni dni vss {cwire}
+Cw_ut ut vss {cwire}
+Cw_uc uc vss {cwire}
+Cw_dt dt vss {cwire}
+Cw_dc dc vss {cwire}
 Cw_up up vss {cwire}
 Cw_upb upb vss {cwire}
 Cw_dn dn vss {cwire}

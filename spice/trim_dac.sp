@@ -1,4 +1,4 @@
-.subckt trim_dac up dn t0 t1 t2 t3 t4 t5 vctrl vdd vss
+.subckt trim_dac up dn t0 t1 t2 t3 t4 t5 i0 i1 vctrl vdd vss
 
 * unit bias
 * Same delta-vgs reference as the pump at 3/16 of its current and the same fin density,
@@ -8,27 +8,70 @@ Nb_ref nb nb vss vss nmos_slvt l=84n nfin=3 $ unit side at the pump's density
 Nb_big pb nb sb vss nmos_slvt l=84n nfin=24 $ eight times the unit side
 Rb sb vss {53.3k*rfactor}
 Nb_lo nb pb vdd vdd pmos_slvt l=84n nfin=8 $ mirror feeding the unit side
-Nb_dio pb pb vdd vdd pmos_slvt l=84n nfin=8 $ one fin of this diode is one unit
+Nb_dio pb pb vdd vdd pmos_slvt l=84n nfin=8 $ reference diode
+
+* current range
+* The same segments as the pump's range at half its fin counts, so the unit follows Icp.
+Nrg_base nu pb vdd vdd pmos_slvt l=84n nfin=5 $ range 0
+Nrg_a rga pb vdd vdd pmos_slvt l=84n nfin=2 $ added by i0
+Nrg_b rgb pb vdd vdd pmos_slvt l=84n nfin=5 $ added by i1
+Nrg_c rgc pb vdd vdd pmos_slvt l=84n nfin=2 $ added by i0 and i1 together
+Nrs_a nu i0 rga vss nmos_slvt l=21n nfin=1 $ segment switch
+Nrs_b nu i1 rgb vss nmos_slvt l=21n nfin=1 $ segment switch
+Nrs_c1 rgc_m i0 rgc vss nmos_slvt l=21n nfin=1 $ series segment switch
+Nrs_c2 nu i1 rgc_m vss nmos_slvt l=21n nfin=1 $ series segment switch
+Nnu nu nu vss vss nmos_slvt l=84n nfin=3 $ scaled diode at the reference's density
+Npu pu nu vss vss nmos_slvt l=84n nfin=3 $ feeds the unit diode
+Npu_dio pu pu vdd vdd pmos_slvt l=84n nfin=6 $ one fin of this diode is one unit
 
 * overlap
-Nov_pa both_b up vdd vdd pmos_rvt l=21n nfin=1 $ nand of up and dn
-Nov_pb both_b dn vdd vdd pmos_rvt l=21n nfin=1 $ nand of up and dn
-Nov_na both_b up ov_m vss nmos_rvt l=21n nfin=2 $ nand of up and dn
-Nov_nb ov_m dn vss vss nmos_rvt l=21n nfin=2 $ nand of up and dn
+Nov_pa ov_n up vdd vdd pmos_rvt l=21n nfin=2 $ nand of up and dn, drives the pair below
+Nov_pb ov_n dn vdd vdd pmos_rvt l=21n nfin=2 $ nand of up and dn, drives the pair below
+Nov_na ov_n up ov_m vss nmos_rvt l=21n nfin=4 $ nand of up and dn, drives the pair below
+Nov_nb ov_m dn vss vss nmos_rvt l=21n nfin=4 $ nand of up and dn, drives the pair below
+
+* complementary drive
+* As in the PFD, a true and a complement that cross together drive each switch pair, so the
+* sources are never cut off from both of their switches.
+Not_p ot ov_n vdd vdd pmos_rvt l=21n nfin=3 $ true side, three times the cross-coupled pair
+Not_n ot ov_n vss vss nmos_rvt l=21n nfin=3 $ true side, three times the cross-coupled pair
+Noc_n oc vdd ov_n vss nmos_rvt l=21n nfin=3 $ transmission gate, complement side
+Noc_p oc vss ov_n vdd pmos_rvt l=21n nfin=3 $ transmission gate, complement side
+Nok_tp oc ot vdd vdd pmos_rvt l=21n nfin=1 $ cross-coupled pair, weak against the drivers
+Nok_tn oc ot vss vss nmos_rvt l=21n nfin=1 $ cross-coupled pair, weak against the drivers
+Nok_cp ot oc vdd vdd pmos_rvt l=21n nfin=1 $ cross-coupled pair, weak against the drivers
+Nok_cn ot oc vss vss nmos_rvt l=21n nfin=1 $ cross-coupled pair, weak against the drivers
+Nov_bp ovb ot vdd vdd pmos_rvt l=21n nfin=2 $ low during the overlap
+Nov_bn ovb ot vss vss nmos_rvt l=21n nfin=2 $ low during the overlap
+Nov_tp ov oc vdd vdd pmos_rvt l=21n nfin=2 $ high during the overlap
+Nov_tn ov oc vss vss nmos_rvt l=21n nfin=2 $ high during the overlap
 
 * bit selects
-* A bit turns its source on at the gate. The codes change slowly, so pb has time to settle.
-Ng0_n g0 t0 pb vss nmos_rvt l=21n nfin=1 $ passes pb while the bit is set
+* A bit turns its source on at the gate through a pmos, which passes pu in a few hundred
+* picoseconds where an nmos could not pull above vdd - vth.
+Ntb0_p tb0 t0 vdd vdd pmos_rvt l=21n nfin=1 $ static control inverter
+Ntb0_n tb0 t0 vss vss nmos_rvt l=21n nfin=1 $ static control inverter
+Ng0_s g0 tb0 pu vdd pmos_rvt l=21n nfin=1 $ passes pu while the bit is set
 Ng0_p g0 t0 vdd vdd pmos_rvt l=21n nfin=1 $ parks the source off
-Ng1_n g1 t1 pb vss nmos_rvt l=21n nfin=1 $ passes pb while the bit is set
+Ntb1_p tb1 t1 vdd vdd pmos_rvt l=21n nfin=1 $ static control inverter
+Ntb1_n tb1 t1 vss vss nmos_rvt l=21n nfin=1 $ static control inverter
+Ng1_s g1 tb1 pu vdd pmos_rvt l=21n nfin=1 $ passes pu while the bit is set
 Ng1_p g1 t1 vdd vdd pmos_rvt l=21n nfin=1 $ parks the source off
-Ng2_n g2 t2 pb vss nmos_rvt l=21n nfin=1 $ passes pb while the bit is set
+Ntb2_p tb2 t2 vdd vdd pmos_rvt l=21n nfin=1 $ static control inverter
+Ntb2_n tb2 t2 vss vss nmos_rvt l=21n nfin=1 $ static control inverter
+Ng2_s g2 tb2 pu vdd pmos_rvt l=21n nfin=1 $ passes pu while the bit is set
 Ng2_p g2 t2 vdd vdd pmos_rvt l=21n nfin=1 $ parks the source off
-Ng3_n g3 t3 pb vss nmos_rvt l=21n nfin=1 $ passes pb while the bit is set
+Ntb3_p tb3 t3 vdd vdd pmos_rvt l=21n nfin=1 $ static control inverter
+Ntb3_n tb3 t3 vss vss nmos_rvt l=21n nfin=1 $ static control inverter
+Ng3_s g3 tb3 pu vdd pmos_rvt l=21n nfin=1 $ passes pu while the bit is set
 Ng3_p g3 t3 vdd vdd pmos_rvt l=21n nfin=1 $ parks the source off
-Ng4_n g4 t4 pb vss nmos_rvt l=21n nfin=1 $ passes pb while the bit is set
+Ntb4_p tb4 t4 vdd vdd pmos_rvt l=21n nfin=1 $ static control inverter
+Ntb4_n tb4 t4 vss vss nmos_rvt l=21n nfin=1 $ static control inverter
+Ng4_s g4 tb4 pu vdd pmos_rvt l=21n nfin=1 $ passes pu while the bit is set
 Ng4_p g4 t4 vdd vdd pmos_rvt l=21n nfin=1 $ parks the source off
-Ng5_n g5 t5 pb vss nmos_rvt l=21n nfin=1 $ passes pb while the bit is set
+Ntb5_p tb5 t5 vdd vdd pmos_rvt l=21n nfin=1 $ static control inverter
+Ntb5_n tb5 t5 vss vss nmos_rvt l=21n nfin=1 $ static control inverter
+Ng5_s g5 tb5 pu vdd pmos_rvt l=21n nfin=1 $ passes pu while the bit is set
 Ng5_p g5 t5 vdd vdd pmos_rvt l=21n nfin=1 $ parks the source off
 
 * up array
@@ -38,18 +81,16 @@ Nsrc2 sup g2 vdd vdd pmos_slvt l=84n nfin=4 $ four units
 Nsrc3 sup g3 vdd vdd pmos_slvt l=84n nfin=8 $ eight units
 Nsrc4 sup g4 vdd vdd pmos_slvt l=84n nfin=16 $ sixteen units
 Nsrc5 sup g5 vdd vdd pmos_slvt l=84n nfin=32 $ thirty-two units
-Nup_out vctrl both_b sup vdd pmos_slvt l=21n nfin=4 $ on during the overlap only
-Nup_da dump up sup vdd pmos_slvt l=21n nfin=2 $ dump path while up is low
-Nup_db dump dn sup vdd pmos_slvt l=21n nfin=2 $ dump path while dn is low
+Nup_out vctrl ovb sup vdd pmos_slvt l=21n nfin=4 $ on during the overlap only
+Nup_dump dump ov sup vdd pmos_slvt l=21n nfin=4 $ matches the output switch
 
 * fixed dn, 32 units
-Nsink sdn nb vss vss nmos_slvt l=84n nfin=12 $ four references, 32 units
-Ndn_oa vctrl up dn_m vss nmos_slvt l=21n nfin=8 $ series pair conducts during the overlap only
-Ndn_ob dn_m dn sdn vss nmos_slvt l=21n nfin=8 $ series pair conducts during the overlap only
-Ndn_dump dump both_b sdn vss nmos_slvt l=21n nfin=4 $ dump path outside the overlap
+Nsink sdn nu vss vss nmos_slvt l=84n nfin=16 $ 32 units
+Ndn_out vctrl ov sdn vss nmos_slvt l=21n nfin=4 $ on during the overlap only
+Ndn_dump dump ovb sdn vss nmos_slvt l=21n nfin=4 $ matches the output switch
 
 * dump follower, nmos half
-Nbn_tail tn nb vss vss nmos_slvt l=84n nfin=64 $ four times the largest idle imbalance
+Nbn_tail tn nu vss vss nmos_slvt l=84n nfin=64 $ four times the largest idle imbalance
 Nbn_in an vctrl tn vss nmos_slvt l=84n nfin=4 $ input pair
 Nbn_fb dump dump tn vss nmos_slvt l=84n nfin=4 $ input pair
 Nbn_ld an an vdd vdd pmos_slvt l=84n nfin=4 $ mirror load
@@ -58,7 +99,7 @@ Nbn_lm dump an vdd vdd pmos_slvt l=84n nfin=4 $ mirror load
 * dump follower, pmos half
 * Complementary halves keep the dump near vctrl across the window. The error grows with the
 * idle imbalance of (code - 32) units, which bends the step near mid-code.
-Nbp_tail tp pb vdd vdd pmos_slvt l=84n nfin=128 $ four times the largest idle imbalance
+Nbp_tail tp pu vdd vdd pmos_slvt l=84n nfin=128 $ four times the largest idle imbalance
 Nbp_in ap vctrl tp vdd pmos_slvt l=84n nfin=4 $ input pair
 Nbp_fb dump dump tp vdd pmos_slvt l=84n nfin=4 $ input pair
 Nbp_ld ap ap vss vss nmos_slvt l=84n nfin=4 $ mirror load
@@ -69,8 +110,24 @@ Cdump dump vss {50f*cfactor}
 Cw_nb nb vss {cwire}
 Cw_pb pb vss {cwire}
 Cw_sb sb vss {cwire}
-Cw_both_b both_b vss {cwire}
+Cw_nu nu vss {cwire}
+Cw_pu pu vss {cwire}
+Cw_rga rga vss {cwire}
+Cw_rgb rgb vss {cwire}
+Cw_rgc rgc vss {cwire}
+Cw_rgc_m rgc_m vss {cwire}
+Cw_ov_n ov_n vss {cwire}
 Cw_ov_m ov_m vss {cwire}
+Cw_ot ot vss {cwire}
+Cw_oc oc vss {cwire}
+Cw_ov ov vss {cwire}
+Cw_ovb ovb vss {cwire}
+Cw_tb0 tb0 vss {cwire}
+Cw_tb1 tb1 vss {cwire}
+Cw_tb2 tb2 vss {cwire}
+Cw_tb3 tb3 vss {cwire}
+Cw_tb4 tb4 vss {cwire}
+Cw_tb5 tb5 vss {cwire}
 Cw_g0 g0 vss {cwire}
 Cw_g1 g1 vss {cwire}
 Cw_g2 g2 vss {cwire}
@@ -79,7 +136,6 @@ Cw_g4 g4 vss {cwire}
 Cw_g5 g5 vss {cwire}
 Cw_sup sup vss {cwire}
 Cw_sdn sdn vss {cwire}
-Cw_dn_m dn_m vss {cwire}
 Cw_dump dump vss {cwire}
 Cw_tn tn vss {cwire}
 Cw_an an vss {cwire}

@@ -1,0 +1,187 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from analysis.spice import SimulationError  # noqa: E402
+from benches import pump_bench  # noqa: E402
+
+START, STOP = 10e-9, 10.2e-9
+
+
+def ramp(change, slope=2e3, base=0.35):
+    """vctrl with a steady drift and a step of change volts between START and STOP."""
+    time = np.linspace(8e-9, 12e-9, 4001)
+    values = base + slope * (time - 8e-9)
+    inside = (time > START) & (time < STOP)
+    values[inside] += change * (time[inside] - START) / (STOP - START)
+    values[time >= STOP] += change
+    return time, values
+
+
+# steps on vctrl
+
+@pytest.mark.parametrize("change", [1e-3, -1e-3, 12e-6])
+def test_step_takes_out_the_drift(change):
+    time, values = ramp(change)
+    assert pump_bench.step(time, values, START, STOP) == pytest.approx(change, rel=1e-3, abs=1e-9)
+
+
+def test_step_without_drift_correction_would_be_wrong():
+    time, values = ramp(1e-3, slope=1e5)
+    raw = np.interp(STOP + 0.5e-9, time, values) - np.interp(START - 0.2e-9, time, values)
+    assert abs(raw - 1e-3) > 5e-5
+    assert pump_bench.step(time, values, START, STOP) == pytest.approx(1e-3, rel=1e-3)
+
+
+def test_drift_reads_the_slope():
+    time, values = ramp(0.0, slope=-3e3)
+    assert pump_bench.drift(time, values, START) == pytest.approx(-3e3, rel=1e-6)
+
+
+def test_step_refuses_a_waveform_that_ends_early():
+    time, values = ramp(1e-3)
+    keep = time < STOP + 0.5e-9
+    with pytest.raises(ValueError, match="does not cover"):
+        pump_bench.step(time[keep], values[keep], START, STOP)
+
+
+def test_step_refuses_an_event_that_stops_before_it_starts():
+    time, values = ramp(1e-3)
+    with pytest.raises(ValueError):
+        pump_bench.step(time, values, STOP, START)
+
+
+# charges and currents
+
+def test_cf_from_the_known_charge():
+    time, values = ramp(5e-3)
+    events = [{"label": "calibration", "start": START, "stop": STOP}]
+    table = {"time": time, "vctrl": values}
+    charge = pump_bench.CALIBRATION_CURRENT * pump_bench.CALIBRATION_WIDTH
+    assert pump_bench.calibrate_cf(table, events) == pytest.approx(charge / 5e-3, rel=1e-3)
+
+
+def test_cf_refuses_a_step_of_the_wrong_sign():
+    time, values = ramp(-5e-3)
+    with pytest.raises(SimulationError):
+        pump_bench.calibrate_cf({"time": time, "vctrl": values}, [{"label": "calibration", "start": START, "stop": STOP}])
+
+
+def test_cf_needs_the_calibration_event():
+    time, values = ramp(5e-3)
+    with pytest.raises(SimulationError, match="calibration"):
+        pump_bench.calibrate_cf({"time": time, "vctrl": values}, [{"label": "r0_zero", "start": START, "stop": STOP}])
+
+
+def test_pump_currents_from_known_charges():
+    charges = {"r1_zero": 50e-18, "r1_up": 50e-18 + 30e-6 * 100e-12, "r1_dn": 50e-18 - 27e-6 * 100e-12}
+    up, dn = pump_bench.pump_currents(charges, 1)
+    assert up == pytest.approx(30e-6)
+    assert dn == pytest.approx(27e-6)
+
+
+def test_pump_currents_refuse_swapped_pulses():
+    charges = {"r1_zero": 0.0, "r1_up": -3e-15, "r1_dn": 3e-15}
+    with pytest.raises(SimulationError, match="wrong sign"):
+        pump_bench.pump_currents(charges, 1)
+
+
+def test_pump_currents_need_every_event():
+    with pytest.raises(KeyError):
+        pump_bench.pump_currents({"r1_zero": 0.0, "r1_up": 3e-15}, 1)
+
+
+def test_mismatch_is_symmetric():
+    assert pump_bench.mismatch_pct(30e-6, 27e-6) == pytest.approx(200 * 3 / 57)
+    assert pump_bench.mismatch_pct(27e-6, 30e-6) == pytest.approx(200 * 3 / 57)
+
+
+def test_worst_picks_the_largest_magnitude_in_either_order():
+    assert pump_bench.worst([1.0, -3.0, 2.0]) == -3.0
+    assert pump_bench.worst([2.0, -3.0, 1.0][::-1]) == -3.0
+    assert pump_bench.worst([-1.0, 4.0]) == 4.0
+    with pytest.raises(ValueError):
+        pump_bench.worst([])
+
+
+def test_pulse_errors_against_icp_times_width():
+    events = [{"label": "held", "lead": 200e-12}, {"label": "first", "lead": -40e-12},
+              {"label": "long0", "lead": -400e-12}]
+    pump = {"levels": [0.15, 0.35, 0.55], "dn": [40e-6, 38e-6, 36e-6]}
+    vctrl = {"held": 0.55, "first": 0.55, "long0": 0.45}
+    charges = {"held": 0.0, "first": -36e-6 * 40e-12 * 1.05, "long0": -37e-6 * 400e-12 * 0.98}
+    rows = pump_bench.pulse_errors(charges, events, vctrl, pump)
+    assert [row["label"] for row in rows] == ["first", "long0"]
+    assert rows[0]["error_pct"] == pytest.approx(5.0)
+    assert rows[1]["error_pct"] == pytest.approx(-2.0)
+
+
+def test_pulse_errors_refuse_an_up_pulse():
+    events = [{"label": "long0", "lead": 200e-12}]
+    with pytest.raises(SimulationError, match="not a DN pulse"):
+        pump_bench.pulse_errors({"long0": 1e-15}, events, {"long0": 0.3}, {"levels": [0.15, 0.55], "dn": [1e-5, 1e-5]})
+
+
+def test_interpolate_in_any_order():
+    assert pump_bench.interpolate([0.55, 0.15, 0.35], [3.0, 1.0, 2.0], 0.45) == pytest.approx(2.5)
+
+
+# reset pulse
+
+def pulse_table(vdd=0.7):
+    time = np.linspace(0, 1e-9, 10001)
+
+    def square(rise, fall, high=True):
+        wave = np.where((time >= rise) & (time < fall), vdd, 0.0)
+        return wave if high else vdd - wave
+
+    return {"time": time, "up": square(0.30e-9, 0.345e-9), "dn": square(0.31e-9, 0.345e-9),
+            "upb": square(0.30e-9, 0.345e-9, False), "dnb": square(0.312e-9, 0.346e-9, False)}
+
+
+def test_reset_pulse_from_the_later_rise_to_the_earlier_fall():
+    result = pump_bench.reset_pulse(pulse_table(), {"start": 0.25e-9}, 0.7)
+    assert result["pulse"] == pytest.approx(35e-12, abs=0.2e-12)
+    assert result["delay"] == pytest.approx(50e-12, abs=0.2e-12)
+    assert result["pair_skew"] == pytest.approx(2e-12, abs=0.2e-12)
+    assert result["output_skew"] == pytest.approx(10e-12, abs=0.2e-12)
+
+
+def test_reset_pulse_needs_both_edges():
+    table = pulse_table()
+    table["dn"] = np.zeros_like(table["dn"])
+    with pytest.raises(SimulationError, match="crossings"):
+        pump_bench.reset_pulse(table, {"start": 0.25e-9}, 0.7)
+
+
+# stimulus
+
+def test_compare_puts_fb_after_ref_for_an_up_pulse():
+    schedule = pump_bench.Schedule({net: 0 for net in pump_bench.CONTROLS})
+    schedule.wait(5e-9)
+    schedule.compare(100e-12, "up")
+    schedule.compare(-100e-12, "dn")
+    (ref_up, fb_up), (ref_dn, fb_dn) = schedule.edges
+    assert fb_up - ref_up == pytest.approx(100e-12)
+    assert ref_dn - fb_dn == pytest.approx(100e-12)
+    assert schedule.events[1]["start"] == pytest.approx(fb_dn)
+
+
+def test_mark_spans_merge_and_cover_each_edge():
+    lines = pump_bench.mark_lines([1e-9, 1.1e-9, 3e-9])
+    words = lines[0].split("pwl(")[1].rstrip(")").split()
+    times = [float(word) for word in words[0::2]][1:]
+    assert min(times) == pytest.approx(1e-9 + pump_bench.MARK_SPAN[0])
+    assert max(times) == pytest.approx(3e-9 + pump_bench.MARK_SPAN[1])
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    assert not any(1.5e-9 < moment < 2.9e-9 for moment in times)
+
+
+def test_controls_change_through_a_source_impedance():
+    lines = pump_bench.control_lines("p0", [(0.0, 1), (2e-9, 0)])
+    assert lines[0].startswith("vs_p0 p0_src 0 pwl(0 {vdd} 2e-09 {vdd} 2.02e-09 0)")
+    assert lines[1] == "rs_p0 p0_src p0 1k"
