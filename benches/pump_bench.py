@@ -30,8 +30,10 @@ PULSE = 100e-12
 CONTROL_EDGE = 20e-12
 REF_HIGH = 0.4e-9
 RANGE_SETTLE = 2e-9
-CODE_SETTLE = 1e-9
-START_SETTLE = 10e-9
+CODE_SETTLE = 1.5e-9
+ENABLE_STOP = 300e-9
+ENABLE_STEP = 50e-12
+ENABLE_TOLERANCE = 1e-3
 MAX_STEP = 20e-12
 
 # The kit cells stall ngspice when a step over 2 ps meets one of their edges, so a dummy source
@@ -122,7 +124,8 @@ def edge_lines(name, times):
     for time in times:
         points += [f"{time - CONTROL_EDGE:.6g}", "0", f"{time:.6g}", "{vdd}",
                    f"{time + REF_HIGH:.6g}", "{vdd}", f"{time + REF_HIGH + CONTROL_EDGE:.6g}", "0"]
-    return [f"v{name} {name}_src 0 pwl({' '.join(points)})",
+    source = f"pwl({' '.join(points)})" if times else "dc 0"
+    return [f"v{name} {name}_src 0 {source}",
             f"x{name}_a vss vdd {name}_src {name}_n {DRIVER}",
             f"x{name}_b vss vdd {name}_n {name}_q {DRIVER}"]
 
@@ -191,50 +194,50 @@ def simulate(folder, name, schedule, vctrl):
     return read_table(Path(folder) / f"{name}.txt", RECORDED)
 
 
-def window_schedule(level):
-    """At one level of the window: the pump at every range, and at mid the trim codes and Cf."""
-    schedule = Schedule({"cp_en": 1, "pfd_reset": 1, "p0": PRESET_CODES[level][0], "p1": PRESET_CODES[level][1],
-                         "t0": 0, "t1": 0, "t2": 0, "t3": 0, "t4": 0, "t5": 1, "i0": 0, "i1": 0})
-    schedule.wait(2e-9)
-    schedule.set_preset("off")
+def window_schedule(level, icp_range):
+    """One range at one level of the window, with the trim codes at mid and Cf at the reference range.
+
+    vctrl starts from .ic and every bias from the operating point, so nothing has to settle
+    before the first event.
+    """
+    schedule = Schedule({"cp_en": 1, "pfd_reset": 1, "p0": 0, "p1": 0, "t0": 0, "t1": 0, "t2": 0, "t3": 0,
+                         "t4": 0, "t5": 1, "i0": icp_range & 1, "i1": icp_range >> 1 & 1})
     schedule.wait(0.5e-9)
     schedule.set("pfd_reset", 0)
     schedule.wait(1e-9)
-    if level == "mid":
+    if level == "mid" and icp_range == REFERENCE_RANGE:
         schedule.inject(CALIBRATION_CURRENT * CALIBRATION_WIDTH, "calibration")
-    for icp_range in RANGES:
-        schedule.set_range(icp_range)
-        schedule.wait(RANGE_SETTLE)
-        schedule.compare(0.0, f"r{icp_range}_zero")
-        if level == "mid":
-            codes = TRIM_CODES if icp_range == REFERENCE_RANGE else (0, 63)
-            for code in codes:
-                if code == 32:
-                    continue
-                schedule.set_code(code)
-                schedule.wait(CODE_SETTLE)
-                schedule.compare(0.0, f"r{icp_range}_code{code}")
-            schedule.set_code(32)
+    schedule.compare(0.0, "zero")
+    if level == "mid":
+        for code in (TRIM_CODES if icp_range == REFERENCE_RANGE else (0, 63)):
+            if code == 32:
+                continue
+            schedule.set_code(code)
             schedule.wait(CODE_SETTLE)
-        # the dump takes about 2 ns to return to vctrl after a one-sided pulse
-        schedule.compare(PULSE, f"r{icp_range}_up", PULSE_SPACING)
-        schedule.compare(-PULSE, f"r{icp_range}_dn")
+            schedule.compare(0.0, f"code{code}")
+        schedule.set_code(32)
+        schedule.wait(CODE_SETTLE)
+    # the dump takes about 2 ns to return to vctrl after a one-sided pulse
+    schedule.compare(PULSE, "up", PULSE_SPACING)
+    schedule.compare(-PULSE, "dn")
     return schedule
 
 
 def start_schedule():
-    """Reset exit, the PFD held, its release into a pull-in of long DN pulses, and recovery."""
-    schedule = Schedule({"cp_en": 0, "pfd_reset": 1, "p0": 0, "p1": 1,
+    """The PFD held, then released into a pull-in of long DN pulses, and recovery.
+
+    The pump is biased from the operating point on, as it is from reset exit in the product,
+    where microseconds pass before the PFD is released; enable_settle shows that this is enough.
+    """
+    schedule = Schedule({"cp_en": 1, "pfd_reset": 1, "p0": 0, "p1": 1,
                          "t0": 0, "t1": 0, "t2": 0, "t3": 0, "t4": 0, "t5": 1,
                          "i0": START_RANGE & 1, "i1": START_RANGE >> 1 & 1})
     schedule.wait(1e-9)
-    schedule.set("cp_en", 1)
-    schedule.wait(START_SETTLE / 2)
-    schedule.compare(HELD_SKEW, "held", REF_PERIOD)
+    schedule.compare(HELD_SKEW, "held", 2e-9)
     schedule.set_preset("off")
     schedule.wait(0.5e-9)
     schedule.set("pfd_reset", 0)
-    schedule.wait(0.5e-9)
+    schedule.wait(2e-9)
     schedule.compare(FIRST_LEAD, "first", REF_PERIOD)
     for index, lead in enumerate(LONG_LEADS):
         schedule.compare(lead, f"long{index}", REF_PERIOD)
@@ -310,18 +313,23 @@ def calibrate_cf(table, events):
     return CALIBRATION_CURRENT * CALIBRATION_WIDTH / change
 
 
-def pump_currents(charges, icp_range, width=PULSE):
-    """UP and DN currents (A) at one range from the zero, UP and DN events."""
-    zero = charges[f"r{icp_range}_zero"]
-    up = (charges[f"r{icp_range}_up"] - zero) / width
-    dn = (zero - charges[f"r{icp_range}_dn"]) / width
+def pump_currents(charges, width=PULSE):
+    """UP and DN currents (A) from the zero, UP and DN events of one run."""
+    up = (charges["up"] - charges["zero"]) / width
+    dn = (charges["zero"] - charges["dn"]) / width
     if up <= 0 or dn <= 0:
-        raise SimulationError(f"pump currents at range {icp_range} have the wrong sign ({up:.3g}, {dn:.3g} A)")
+        raise SimulationError(f"pump currents have the wrong sign ({up:.3g}, {dn:.3g} A)")
     return up, dn
 
 
 def mismatch_pct(up, dn):
     return 200 * abs(up - dn) / (up + dn)
+
+
+def spread_pct(currents):
+    """Widest spread of a set of currents around their middle."""
+    low, high = min(currents), max(currents)
+    return 100 * (high - low) / (high + low)
 
 
 def reset_pulse(table, event, vdd):
@@ -378,11 +386,46 @@ def worst(values):
 
 # runs
 
-def run_window(folder, level, values):
+def run_window(folder, level, icp_range, values):
     vctrl = {"bottom": MARGIN, "mid": values["vdd"] / 2, "top": values["vdd"] - MARGIN}[level]
-    schedule = window_schedule(level)
-    table = simulate(folder, f"window_{level}", schedule, vctrl)
+    schedule = window_schedule(level, icp_range)
+    table = simulate(folder, f"window_{level}_r{icp_range}", schedule, vctrl)
     return {"table": table, "events": schedule.events}
+
+
+def enable_settle(folder, values):
+    """Time from cp_en rising until the dump and the replica stay within ENABLE_TOLERANCE of vctrl.
+
+    Nothing switches in the kit cells here, so the run takes long steps.
+    """
+    schedule = Schedule({"cp_en": 0, "pfd_reset": 1, "p0": 0, "p1": 0, "t0": 0, "t1": 0, "t2": 0, "t3": 0,
+                         "t4": 0, "t5": 1, "i0": START_RANGE & 1, "i1": START_RANGE >> 1 & 1})
+    schedule.wait(1e-9)
+    schedule.set("cp_en", 1)
+    lines = ["* pump bench, enable"] + prelude(CELLS, folder) + ["vsup vdd 0 {vdd}", "vss vss 0 0"]
+    for net in CONTROLS:
+        lines += control_lines(net, schedule.steps[net])
+    lines += edge_lines("ref", []) + edge_lines("fb", [])
+    lines += ["xpfd ref_q fb_q pfd_reset up upb dn dnb vdd vss pfd",
+              "xpump up upb dn dnb cp_en i0 i1 vctrl vpark vdd vss charge_pump",
+              "xtrim up dn t0 t1 t2 t3 t4 t5 i0 i1 vctrl vdd vss trim_dac",
+              "xfilter vctrl vpark p0 p1 vdd vss loop_filter",
+              SHUNT, OPTIONS, f".ic v(vctrl)={values['vdd'] / 2:.5f}",
+              f".tran 10p {ENABLE_STOP:.6g} 0 {ENABLE_STEP:.3g}",
+              ".control", "run", "wrdata enable.txt v(vctrl) v(vpark) v(xpump.rep)", ".endc"]
+    run("\n".join(lines), folder, "enable")
+    table = read_table(Path(folder) / "enable.txt", ["vctrl", "dump", "rep"])
+    return settle_time(table, 1e-9)
+
+
+def settle_time(table, start):
+    """Time after start until dump and rep stay within ENABLE_TOLERANCE of vctrl."""
+    time = np.asarray(table["time"], float)
+    error = np.maximum(np.abs(np.asarray(table["dump"]) - table["vctrl"]), np.abs(np.asarray(table["rep"]) - table["vctrl"]))
+    outside = np.flatnonzero(error > ENABLE_TOLERANCE)
+    if outside.size and outside[-1] == time.size - 1:
+        raise SimulationError(f"the pump has not settled {time[-1] * 1e9:.0f} ns after enable")
+    return (time[outside[-1] + 1] if outside.size else time[0]) - start
 
 
 def run_start(folder, values):
@@ -438,25 +481,28 @@ def write_pulses(folder, rows, cf):
     (Path(folder) / "long_pulses.txt").write_text("\n".join(lines) + "\n")
 
 
-def figures(values, windows, start, leak, preset_error):
+def figures(values, windows, start, leak, preset_error, enable):
     """Every printed figure from the measured runs."""
-    levels = {"bottom": MARGIN, "mid": values["vdd"] / 2, "top": values["vdd"] - MARGIN}
-    mid = windows["mid"]
-    cf = calibrate_cf(mid["table"], mid["events"])
-    charges = {level: event_charges(run["table"], run["events"], cf) for level, run in windows.items()}
+    reference = windows["mid", REFERENCE_RANGE]
+    cf = calibrate_cf(reference["table"], reference["events"])
+    charges = {key: event_charges(run["table"], run["events"], cf) for key, run in windows.items()}
+    levels = {key: level_at(run["table"]["time"], run["table"]["vctrl"], run["events"][0]["start"])
+              for key, run in windows.items()}
 
     result = {}
     currents = {}
     for icp_range in RANGES:
         for level in LEVELS:
-            currents[icp_range, level] = pump_currents(charges[level], icp_range)
+            currents[icp_range, level] = pump_currents(charges[level, icp_range])
         up, dn = currents[icp_range, "mid"]
         icp = 0.5 * (up + dn)
-        codes = {code: charges["mid"][f"r{icp_range}_code{code}" if code != 32 else f"r{icp_range}_zero"] / icp
+        mid = charges["mid", icp_range]
+        codes = {code: mid[f"code{code}" if code != 32 else "zero"] / icp
                  for code in ((0, 32, 63) if icp_range != REFERENCE_RANGE else TRIM_CODES)}
         result[f"icp_up_r{icp_range}_ua"] = up * 1e6
         result[f"icp_dn_r{icp_range}_ua"] = dn * 1e6
         result[f"cp_mismatch_r{icp_range}_pct"] = max(mismatch_pct(*currents[icp_range, level]) for level in LEVELS)
+        result[f"icp_spread_r{icp_range}_pct"] = spread_pct([value for level in LEVELS for value in currents[icp_range, level]])
         result[f"pump_offset_r{icp_range}_ps"] = codes[32] * 1e12
         result[f"trim_step_r{icp_range}_ps"] = (codes[63] - codes[0]) / 63 * 1e12
         result[f"trim_range_low_r{icp_range}_ps"] = (codes[0] - codes[32]) * 1e12
@@ -464,17 +510,17 @@ def figures(values, windows, start, leak, preset_error):
         if icp_range == REFERENCE_RANGE:
             steps = [(codes[b] - codes[a]) / (b - a) for a, b in zip(TRIM_CODES, TRIM_CODES[1:])]
 
-    reference = f"r{REFERENCE_RANGE}"
     up, dn = currents[REFERENCE_RANGE, "mid"]
     icp = 0.5 * (up + dn)
-    first = next(event for event in mid["events"] if event["label"] == f"{reference}_zero")
-    pulse = reset_pulse(mid["table"], first, values["vdd"])
+    first = next(event for event in reference["events"] if event["label"] == "zero")
+    pulse = reset_pulse(reference["table"], first, values["vdd"])
 
     # pull-in from the top of the window at the start range
     start_charges = event_charges(start["table"], start["events"], cf)
     start_vctrl = {event["label"]: level_at(start["table"]["time"], start["table"]["vctrl"], event["start"])
                    for event in start["events"]}
-    pump = {"levels": [levels[level] for level in LEVELS], "dn": [currents[START_RANGE, level][1] for level in LEVELS]}
+    pump = {"levels": [levels[level, START_RANGE] for level in LEVELS],
+            "dn": [currents[START_RANGE, level][1] for level in LEVELS]}
     rows = pulse_errors(start_charges, start["events"], start_vctrl, pump)
     start_icp = 0.5 * sum(currents[START_RANGE, "mid"])
     held = next(event for event in start["events"] if event["label"] == "held")
@@ -483,8 +529,8 @@ def figures(values, windows, start, leak, preset_error):
     held_max = max(max(start["table"]["up"][index], start["table"]["dn"][index]) for index in held_window)
 
     # leakage on vctrl with everything idle, from the drift before the zero events
-    idle = [abs(drift(run["table"]["time"], run["table"]["vctrl"], event["start"]))
-            for run in windows.values() for event in run["events"] if event["label"] == f"{reference}_zero"]
+    idle = [abs(drift(run["table"]["time"], run["table"]["vctrl"], run["events"][0]["start"]))
+            for key, run in windows.items() if key[1] == REFERENCE_RANGE]
 
     result.update({
         "pfd_reset_ps": pulse["pulse"] * 1e12,
@@ -492,18 +538,18 @@ def figures(values, windows, start, leak, preset_error):
         "pfd_pair_skew_ps": pulse["pair_skew"] * 1e12,
         "pfd_output_skew_ps": pulse["output_skew"] * 1e12,
         "pfd_held_max_v": held_max,
-        "pfd_held_charge_fc": start_charges["held"] * 1e15,
         "icp_up_ua": up * 1e6,
         "icp_dn_ua": dn * 1e6,
         "cp_mismatch_pct": max(result[f"cp_mismatch_r{icp_range}_pct"] for icp_range in RANGES),
         "cf_pf": cf * 1e12,
         "icp_over_cf_rel": icp / cf / 30e-6 * 1e-12,
-        "trim_step_ps": result[f"trim_step_{reference}_ps"],
+        "trim_step_ps": result[f"trim_step_r{REFERENCE_RANGE}_ps"],
         "trim_step_min_ps": min(steps) * 1e12,
         "trim_step_max_ps": max(steps) * 1e12,
-        "trim_range_low_ps": result[f"trim_range_low_{reference}_ps"],
-        "trim_range_high_ps": result[f"trim_range_high_{reference}_ps"],
-        "pump_offset_ps": result[f"pump_offset_{reference}_ps"],
+        "trim_range_low_ps": result[f"trim_range_low_r{REFERENCE_RANGE}_ps"],
+        "trim_range_high_ps": result[f"trim_range_high_r{REFERENCE_RANGE}_ps"],
+        "pump_offset_ps": result[f"pump_offset_r{REFERENCE_RANGE}_ps"],
+        "enable_settle_ns": enable * 1e9,
         "first_step_error_pct": rows[0]["error_pct"],
         "long_pulse_error_pct": worst(row["error_pct"] for row in rows[1:]),
         "recovery_offset_ps": worst(start_charges[f"after{index}"] for index in range(RECOVERY_CYCLES)) / start_icp * 1e12,
@@ -518,11 +564,13 @@ def measure(folder, workers=2):
     values = corner()
     with ThreadPoolExecutor(max_workers=workers) as pool:
         start = pool.submit(run_start, folder, values)
-        windows = {level: pool.submit(run_window, folder, level, values) for level in ("mid", "bottom", "top")}
+        windows = {(level, icp_range): pool.submit(run_window, folder, level, icp_range, values)
+                   for level in LEVELS for icp_range in RANGES}
         leak = pool.submit(filter_leakage, folder, values)
         presets = pool.submit(filter_presets, folder, values)
+        enable = pool.submit(enable_settle, folder, values)
         windows = {level: job.result() for level, job in windows.items()}
-        result, rows, cf = figures(values, windows, start.result(), leak.result(), presets.result())
+        result, rows, cf = figures(values, windows, start.result(), leak.result(), presets.result(), enable.result())
     write_pulses(folder, rows, cf)
     return result
 

@@ -71,17 +71,18 @@ Crep rep vss {50f*cfactor}
 * dump follower
 * The dump takes a whole source while the other one pulses, so the follower holds it at vctrl
 * with tails at four references and a capacitor that absorbs the pulse. The node also parks the
-* filter's idle preset switches.
+* filter's idle preset switches. Any offset of the dump from vctrl is charged onto sup and sdn at
+* every pulse (about 19 fF), which is why the loads are so wide.
 Nfn_tail ftn nb vss vss nmos_slvt l=84n nfin=64 $ four references
-Nfn_in fan vctrl ftn vss nmos_slvt l=84n nfin=8 $ input pair
-Nfn_fb dump dump ftn vss nmos_slvt l=84n nfin=8 $ input pair
-Nfn_ld fan fan vdd vdd pmos_slvt l=84n nfin=8 $ mirror load
-Nfn_lm dump fan vdd vdd pmos_slvt l=84n nfin=8 $ mirror load
+Nfn_in fan vctrl ftn vss nmos_slvt l=84n nfin=32 $ input pair, wide for gain
+Nfn_fb dump dump ftn vss nmos_slvt l=84n nfin=32 $ input pair, wide for gain
+Nfn_ld fan fan vdd vdd pmos_slvt l=84n nfin=64 $ mirror load, wide for a low saturation voltage at the window edges
+Nfn_lm dump fan vdd vdd pmos_slvt l=84n nfin=64 $ mirror load, wide for a low saturation voltage at the window edges
 Nfp_tail ftp pb vdd vdd pmos_slvt l=84n nfin=64 $ four references
-Nfp_in fap vctrl ftp vdd pmos_slvt l=84n nfin=8 $ input pair
-Nfp_fb dump dump ftp vdd pmos_slvt l=84n nfin=8 $ input pair
-Nfp_ld fap fap vss vss nmos_slvt l=84n nfin=8 $ mirror load
-Nfp_lm dump fap vss vss nmos_slvt l=84n nfin=8 $ mirror load
+Nfp_in fap vctrl ftp vdd pmos_slvt l=84n nfin=32 $ input pair, wide for gain
+Nfp_fb dump dump ftp vdd pmos_slvt l=84n nfin=32 $ input pair, wide for gain
+Nfp_ld fap fap vss vss nmos_slvt l=84n nfin=64 $ mirror load, wide for a low saturation voltage at the window edges
+Nfp_lm dump fap vss vss nmos_slvt l=84n nfin=64 $ mirror load, wide for a low saturation voltage at the window edges
 Cdump dump vss {200f*cfactor}
 
 * wire loads

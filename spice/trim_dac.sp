@@ -91,19 +91,19 @@ Ndn_dump dump ovb sdn vss nmos_slvt l=21n nfin=4 $ matches the output switch
 
 * dump follower, nmos half
 Nbn_tail tn nu vss vss nmos_slvt l=84n nfin=64 $ four times the largest idle imbalance
-Nbn_in an vctrl tn vss nmos_slvt l=84n nfin=4 $ input pair
-Nbn_fb dump dump tn vss nmos_slvt l=84n nfin=4 $ input pair
-Nbn_ld an an vdd vdd pmos_slvt l=84n nfin=4 $ mirror load
-Nbn_lm dump an vdd vdd pmos_slvt l=84n nfin=4 $ mirror load
+Nbn_in an vctrl tn vss nmos_slvt l=84n nfin=16 $ input pair, wide for gain
+Nbn_fb dump dump tn vss nmos_slvt l=84n nfin=16 $ input pair, wide for gain
+Nbn_ld an an vdd vdd pmos_slvt l=84n nfin=32 $ mirror load, wide for a low saturation voltage at the window edges
+Nbn_lm dump an vdd vdd pmos_slvt l=84n nfin=32 $ mirror load, wide for a low saturation voltage at the window edges
 
 * dump follower, pmos half
 * Complementary halves keep the dump near vctrl across the window. The error grows with the
-* idle imbalance of (code - 32) units, which bends the step near mid-code.
+* idle imbalance of (code - 32) units, which adds a nearly linear term to the step.
 Nbp_tail tp pu vdd vdd pmos_slvt l=84n nfin=128 $ four times the largest idle imbalance
-Nbp_in ap vctrl tp vdd pmos_slvt l=84n nfin=4 $ input pair
-Nbp_fb dump dump tp vdd pmos_slvt l=84n nfin=4 $ input pair
-Nbp_ld ap ap vss vss nmos_slvt l=84n nfin=4 $ mirror load
-Nbp_lm dump ap vss vss nmos_slvt l=84n nfin=4 $ mirror load
+Nbp_in ap vctrl tp vdd pmos_slvt l=84n nfin=16 $ input pair, wide for gain
+Nbp_fb dump dump tp vdd pmos_slvt l=84n nfin=16 $ input pair, wide for gain
+Nbp_ld ap ap vss vss nmos_slvt l=84n nfin=32 $ mirror load, wide for a low saturation voltage at the window edges
+Nbp_lm dump ap vss vss nmos_slvt l=84n nfin=32 $ mirror load, wide for a low saturation voltage at the window edges
 Cdump dump vss {50f*cfactor}
 
 * wire loads

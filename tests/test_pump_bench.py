@@ -78,26 +78,31 @@ def test_cf_needs_the_calibration_event():
 
 
 def test_pump_currents_from_known_charges():
-    charges = {"r1_zero": 50e-18, "r1_up": 50e-18 + 30e-6 * 100e-12, "r1_dn": 50e-18 - 27e-6 * 100e-12}
-    up, dn = pump_bench.pump_currents(charges, 1)
+    charges = {"zero": 50e-18, "up": 50e-18 + 30e-6 * 100e-12, "dn": 50e-18 - 27e-6 * 100e-12}
+    up, dn = pump_bench.pump_currents(charges)
     assert up == pytest.approx(30e-6)
     assert dn == pytest.approx(27e-6)
 
 
 def test_pump_currents_refuse_swapped_pulses():
-    charges = {"r1_zero": 0.0, "r1_up": -3e-15, "r1_dn": 3e-15}
+    charges = {"zero": 0.0, "up": -3e-15, "dn": 3e-15}
     with pytest.raises(SimulationError, match="wrong sign"):
-        pump_bench.pump_currents(charges, 1)
+        pump_bench.pump_currents(charges)
 
 
 def test_pump_currents_need_every_event():
     with pytest.raises(KeyError):
-        pump_bench.pump_currents({"r1_zero": 0.0, "r1_up": 3e-15}, 1)
+        pump_bench.pump_currents({"zero": 0.0, "up": 3e-15})
 
 
 def test_mismatch_is_symmetric():
     assert pump_bench.mismatch_pct(30e-6, 27e-6) == pytest.approx(200 * 3 / 57)
     assert pump_bench.mismatch_pct(27e-6, 30e-6) == pytest.approx(200 * 3 / 57)
+
+
+def test_spread_in_either_order():
+    assert pump_bench.spread_pct([27e-6, 30e-6, 33e-6]) == pytest.approx(10.0)
+    assert pump_bench.spread_pct([33e-6, 30e-6, 27e-6]) == pytest.approx(10.0)
 
 
 def test_worst_picks_the_largest_magnitude_in_either_order():
@@ -185,3 +190,28 @@ def test_controls_change_through_a_source_impedance():
     lines = pump_bench.control_lines("p0", [(0.0, 1), (2e-9, 0)])
     assert lines[0].startswith("vs_p0 p0_src 0 pwl(0 {vdd} 2e-09 {vdd} 2.02e-09 0)")
     assert lines[1] == "rs_p0 p0_src p0 1k"
+
+
+# enable
+
+def settling(error_end):
+    time = np.linspace(0, 100e-9, 1001)
+    vctrl = np.full_like(time, 0.35)
+    dump = 0.35 + 0.2 * np.exp(-time / 5e-9)
+    rep = 0.35 - error_end * np.exp(-time / 8e-9)
+    return {"time": time, "vctrl": vctrl, "dump": dump, "rep": rep}
+
+
+def test_settle_time_waits_for_the_slower_node():
+    table = settling(0.3)
+    expected = 8e-9 * np.log(0.3 / pump_bench.ENABLE_TOLERANCE)
+    assert pump_bench.settle_time(table, 1e-9) == pytest.approx(expected - 1e-9, abs=0.2e-9)
+    swapped = dict(table, dump=table["rep"], rep=table["dump"])
+    assert pump_bench.settle_time(swapped, 1e-9) == pytest.approx(expected - 1e-9, abs=0.2e-9)
+
+
+def test_settle_time_fails_when_the_pump_never_settles():
+    table = settling(0.3)
+    table["rep"] = table["rep"] - 0.01
+    with pytest.raises(SimulationError, match="not settled"):
+        pump_bench.settle_time(table, 1e-9)
