@@ -40,6 +40,8 @@ Nup_out vctrl upb sup vdd pmos_slvt l=21n nfin=16 $ keeps the source saturated a
 Nup_dump dump up sup vdd pmos_slvt l=21n nfin=16 $ matches the output switch
 Ndn_out vctrl dn sdn vss nmos_slvt l=21n nfin=16 $ keeps the sink saturated at the window bottom
 Ndn_dump dump dnb sdn vss nmos_slvt l=21n nfin=16 $ matches the output switch
+Nup_dmy vctrl up vctrl vdd pmos_slvt l=21n nfin=8 $ half-size dummy, takes back the output switch's channel charge
+Ndn_dmy vctrl dnb vctrl vss nmos_slvt l=21n nfin=8 $ half-size dummy, takes back the output switch's channel charge
 
 * replica
 * A quarter-size copy of both sources, in series through always-on copies of the output
