@@ -29,7 +29,6 @@ PULSE_SPACING = 2e-9
 PULSE = 100e-12
 CONTROL_EDGE = 20e-12
 REF_HIGH = 0.4e-9
-RANGE_SETTLE = 2e-9
 CODE_SETTLE = 1.5e-9
 ENABLE_STOP = 300e-9
 ENABLE_STEP = 50e-12
@@ -81,10 +80,6 @@ class Schedule:
     def set_code(self, code):
         for bit in range(6):
             self.set(f"t{bit}", (code >> bit) & 1)
-
-    def set_range(self, icp_range):
-        self.set("i0", icp_range & 1)
-        self.set("i1", icp_range >> 1 & 1)
 
     def set_preset(self, name):
         p0, p1 = PRESET_CODES[name]
@@ -205,8 +200,6 @@ def window_schedule(level, icp_range):
     schedule.wait(0.5e-9)
     schedule.set("pfd_reset", 0)
     schedule.wait(1e-9)
-    if level == "mid" and icp_range == REFERENCE_RANGE:
-        schedule.inject(CALIBRATION_CURRENT * CALIBRATION_WIDTH, "calibration")
     schedule.compare(0.0, "zero")
     if level == "mid":
         for code in (TRIM_CODES if icp_range == REFERENCE_RANGE else (0, 63)):
@@ -218,8 +211,13 @@ def window_schedule(level, icp_range):
         schedule.set_code(32)
         schedule.wait(CODE_SETTLE)
     # the dump takes about 2 ns to return to vctrl after a one-sided pulse
+    calibrated = level == "mid" and icp_range == REFERENCE_RANGE
     schedule.compare(PULSE, "up", PULSE_SPACING)
-    schedule.compare(-PULSE, "dn")
+    schedule.compare(-PULSE, "dn", PULSE_SPACING if calibrated else SPACING)
+
+    # Cf comes last because the known charge also moves the dump off vctrl for a while
+    if calibrated:
+        schedule.inject(CALIBRATION_CURRENT * CALIBRATION_WIDTH, "calibration")
     return schedule
 
 
