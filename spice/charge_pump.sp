@@ -25,8 +25,8 @@ Nrg_base ns pb vdd vdd pmos_slvt l=84n nfin=10 $ range 0, five eighths of the re
 Nrg_a rga pb vdd vdd pmos_slvt l=84n nfin=4 $ added by i0
 Nrg_b rgb pb vdd vdd pmos_slvt l=84n nfin=10 $ added by i1
 Nrg_c rgc pb vdd vdd pmos_slvt l=84n nfin=4 $ added by i0 and i1 together
-Nrs_a ns i0 rga vss nmos_slvt l=21n nfin=2 $ segment switch, drop under 5 mV
-Nrs_b ns i1 rgb vss nmos_slvt l=21n nfin=2 $ segment switch, drop under 5 mV
+Nrs_a ns i0 rga vss nmos_slvt l=21n nfin=2 $ segment switch
+Nrs_b ns i1 rgb vss nmos_slvt l=21n nfin=2 $ segment switch
 Nrs_c1 rgc_m i0 rgc vss nmos_slvt l=21n nfin=2 $ series segment switch
 Nrs_c2 ns i1 rgc_m vss nmos_slvt l=21n nfin=2 $ series segment switch
 Nns ns ns vss vss nmos_slvt l=84n nfin=16 $ scaled sink diode, a quarter of the sink
