@@ -392,7 +392,7 @@ def run_window(folder, level, icp_range, values):
 
 
 def enable_settle(folder, values):
-    """Time from cp_en rising until the dump and the replica stay within ENABLE_TOLERANCE of vctrl.
+    """Time from cp_en rising until the dump and the replica settle against vctrl.
 
     Nothing switches in the kit cells here, so the run takes long steps.
     """
@@ -413,15 +413,21 @@ def enable_settle(folder, values):
               ".control", "run", "wrdata enable.txt v(vctrl) v(vpark) v(xpump.rep)", ".endc"]
     run("\n".join(lines), folder, "enable")
     table = read_table(Path(folder) / "enable.txt", ["vctrl", "dump", "rep"])
-    return settle_time(table, 1e-9)
+    return {"settle": settle_time(table, 1e-9), "dump": table["dump"][-1] - table["vctrl"][-1],
+            "rep": table["rep"][-1] - table["vctrl"][-1]}
 
 
 def settle_time(table, start):
-    """Time after start until dump and rep stay within ENABLE_TOLERANCE of vctrl."""
+    """Time after start until dump and rep stay within ENABLE_TOLERANCE of their final offsets from vctrl.
+
+    The amplifiers keep a small static offset, which is reported with the pump's figures and
+    is not counted here. The last tenth of the run must already be flat.
+    """
     time = np.asarray(table["time"], float)
-    error = np.maximum(np.abs(np.asarray(table["dump"]) - table["vctrl"]), np.abs(np.asarray(table["rep"]) - table["vctrl"]))
+    offsets = [np.asarray(table[name], float) - np.asarray(table["vctrl"], float) for name in ("dump", "rep")]
+    error = np.maximum(*[np.abs(offset - offset[-1]) for offset in offsets])
     outside = np.flatnonzero(error > ENABLE_TOLERANCE)
-    if outside.size and outside[-1] == time.size - 1:
+    if outside.size and time[outside[-1]] > time[-1] - 0.1 * (time[-1] - time[0]):
         raise SimulationError(f"the pump has not settled {time[-1] * 1e9:.0f} ns after enable")
     return (time[outside[-1] + 1] if outside.size else time[0]) - start
 
@@ -547,7 +553,9 @@ def figures(values, windows, start, leak, preset_error, enable):
         "trim_range_low_ps": result[f"trim_range_low_r{REFERENCE_RANGE}_ps"],
         "trim_range_high_ps": result[f"trim_range_high_r{REFERENCE_RANGE}_ps"],
         "pump_offset_ps": result[f"pump_offset_r{REFERENCE_RANGE}_ps"],
-        "enable_settle_ns": enable * 1e9,
+        "enable_settle_ns": enable["settle"] * 1e9,
+        "dump_offset_mv": enable["dump"] * 1e3,
+        "replica_offset_mv": enable["rep"] * 1e3,
         "first_step_error_pct": rows[0]["error_pct"],
         "long_pulse_error_pct": worst(row["error_pct"] for row in rows[1:]),
         "recovery_offset_ps": worst(start_charges[f"after{index}"] for index in range(RECOVERY_CYCLES)) / start_icp * 1e12,

@@ -194,11 +194,11 @@ def test_controls_change_through_a_source_impedance():
 
 # enable
 
-def settling(error_end):
+def settling(error_start, static=0.0):
     time = np.linspace(0, 100e-9, 1001)
     vctrl = np.full_like(time, 0.35)
     dump = 0.35 + 0.2 * np.exp(-time / 5e-9)
-    rep = 0.35 - error_end * np.exp(-time / 8e-9)
+    rep = 0.35 + static - error_start * np.exp(-time / 8e-9)
     return {"time": time, "vctrl": vctrl, "dump": dump, "rep": rep}
 
 
@@ -210,8 +210,13 @@ def test_settle_time_waits_for_the_slower_node():
     assert pump_bench.settle_time(swapped, 1e-9) == pytest.approx(expected - 1e-9, abs=0.2e-9)
 
 
+def test_settle_time_ignores_a_static_offset():
+    expected = 8e-9 * np.log(0.3 / pump_bench.ENABLE_TOLERANCE)
+    assert pump_bench.settle_time(settling(0.3, static=-3e-3), 1e-9) == pytest.approx(expected - 1e-9, abs=0.2e-9)
+
+
 def test_settle_time_fails_when_the_pump_never_settles():
     table = settling(0.3)
-    table["rep"] = table["rep"] - 0.01
+    table["rep"] = table["rep"] + 0.02 * np.sin(table["time"] / 3e-9)
     with pytest.raises(SimulationError, match="not settled"):
         pump_bench.settle_time(table, 1e-9)
