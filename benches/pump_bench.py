@@ -485,18 +485,18 @@ def write_pulses(folder, rows, cf):
     (Path(folder) / "long_pulses.txt").write_text("\n".join(lines) + "\n")
 
 
-def figures(values, windows, start, leak, preset_error, enable):
-    """Every printed figure from the measured runs."""
+def figures(values, windows, start, leak, preset_error, enable, levels=LEVELS):
+    """Every printed figure from the measured runs; without start and enable runs, the loop model's set."""
     reference = windows["mid", REFERENCE_RANGE]
     cf = calibrate_cf(reference["table"], reference["events"])
     charges = {key: event_charges(run["table"], run["events"], cf) for key, run in windows.items()}
-    levels = {key: level_at(run["table"]["time"], run["table"]["vctrl"], run["events"][0]["start"])
-              for key, run in windows.items()}
+    levels_at = {key: level_at(run["table"]["time"], run["table"]["vctrl"], run["events"][0]["start"])
+                 for key, run in windows.items()}
 
     result = {}
     currents = {}
     for icp_range in RANGES:
-        for level in LEVELS:
+        for level in levels:
             currents[icp_range, level] = pump_currents(charges[level, icp_range])
         up, dn = currents[icp_range, "mid"]
         icp = 0.5 * (up + dn)
@@ -505,8 +505,9 @@ def figures(values, windows, start, leak, preset_error, enable):
                  for code in ((0, 32, 63) if icp_range != REFERENCE_RANGE else TRIM_CODES)}
         result[f"icp_up_r{icp_range}_ua"] = up * 1e6
         result[f"icp_dn_r{icp_range}_ua"] = dn * 1e6
-        result[f"cp_mismatch_r{icp_range}_pct"] = max(mismatch_pct(*currents[icp_range, level]) for level in LEVELS)
-        result[f"icp_spread_r{icp_range}_pct"] = spread_pct([value for level in LEVELS for value in currents[icp_range, level]])
+        result[f"cp_mismatch_r{icp_range}_pct"] = max(mismatch_pct(*currents[icp_range, level]) for level in levels)
+        if len(levels) > 1:
+            result[f"icp_spread_r{icp_range}_pct"] = spread_pct([value for level in levels for value in currents[icp_range, level]])
         result[f"pump_offset_r{icp_range}_ps"] = codes[32] * 1e12
         result[f"trim_step_r{icp_range}_ps"] = (codes[63] - codes[0]) / 63 * 1e12
         result[f"trim_range_low_r{icp_range}_ps"] = (codes[0] - codes[32]) * 1e12
@@ -520,17 +521,19 @@ def figures(values, windows, start, leak, preset_error, enable):
     pulse = reset_pulse(reference["table"], first, values["vdd"])
 
     # pull-in from the top of the window at the start range
-    start_charges = event_charges(start["table"], start["events"], cf)
-    start_vctrl = {event["label"]: level_at(start["table"]["time"], start["table"]["vctrl"], event["start"])
-                   for event in start["events"]}
-    pump = {"levels": [levels[level, START_RANGE] for level in LEVELS],
-            "dn": [currents[START_RANGE, level][1] for level in LEVELS]}
-    rows = pulse_errors(start_charges, start["events"], start_vctrl, pump)
-    start_icp = 0.5 * sum(currents[START_RANGE, "mid"])
-    held = next(event for event in start["events"] if event["label"] == "held")
-    held_window = [index for index, moment in enumerate(start["table"]["time"])
-                   if held["start"] - 0.05e-9 <= moment <= held["stop"] + 0.5e-9]
-    held_max = max(max(start["table"]["up"][index], start["table"]["dn"][index]) for index in held_window)
+    rows = []
+    if start is not None:
+        start_charges = event_charges(start["table"], start["events"], cf)
+        start_vctrl = {event["label"]: level_at(start["table"]["time"], start["table"]["vctrl"], event["start"])
+                       for event in start["events"]}
+        pump = {"levels": [levels_at[level, START_RANGE] for level in LEVELS],
+                "dn": [currents[START_RANGE, level][1] for level in LEVELS]}
+        rows = pulse_errors(start_charges, start["events"], start_vctrl, pump)
+        start_icp = 0.5 * sum(currents[START_RANGE, "mid"])
+        held = next(event for event in start["events"] if event["label"] == "held")
+        held_window = [index for index, moment in enumerate(start["table"]["time"])
+                       if held["start"] - 0.05e-9 <= moment <= held["stop"] + 0.5e-9]
+        held_max = max(max(start["table"]["up"][index], start["table"]["dn"][index]) for index in held_window)
 
     # leakage on vctrl with everything idle, from the drift before the zero events
     idle = [abs(drift(run["table"]["time"], run["table"]["vctrl"], run["events"][0]["start"]))
@@ -541,7 +544,6 @@ def figures(values, windows, start, leak, preset_error, enable):
         "pfd_delay_ps": pulse["delay"] * 1e12,
         "pfd_pair_skew_ps": pulse["pair_skew"] * 1e12,
         "pfd_output_skew_ps": pulse["output_skew"] * 1e12,
-        "pfd_held_max_v": held_max,
         "icp_up_ua": up * 1e6,
         "icp_dn_ua": dn * 1e6,
         "cp_mismatch_pct": max(result[f"cp_mismatch_r{icp_range}_pct"] for icp_range in RANGES),
@@ -553,31 +555,44 @@ def figures(values, windows, start, leak, preset_error, enable):
         "trim_range_low_ps": result[f"trim_range_low_r{REFERENCE_RANGE}_ps"],
         "trim_range_high_ps": result[f"trim_range_high_r{REFERENCE_RANGE}_ps"],
         "pump_offset_ps": result[f"pump_offset_r{REFERENCE_RANGE}_ps"],
-        "enable_settle_ns": enable["settle"] * 1e9,
-        "dump_offset_mv": enable["dump"] * 1e3,
-        "replica_offset_mv": enable["rep"] * 1e3,
-        "first_step_error_pct": rows[0]["error_pct"],
-        "long_pulse_error_pct": worst(row["error_pct"] for row in rows[1:]),
-        "recovery_offset_ps": worst(start_charges[f"after{index}"] for index in range(RECOVERY_CYCLES)) / start_icp * 1e12,
         "idle_leak_offset_ps": max(idle) * cf * REF_PERIOD / icp * 1e12,
         "filter_leak_offset_ps": leak * REF_PERIOD / icp * 1e12,
         "preset_error_pct": preset_error * 100,
     })
+    if start is not None:
+        result.update({
+            "pfd_held_max_v": held_max,
+            "first_step_error_pct": rows[0]["error_pct"],
+            "long_pulse_error_pct": worst(row["error_pct"] for row in rows[1:]),
+            "recovery_offset_ps": worst(start_charges[f"after{index}"] for index in range(RECOVERY_CYCLES)) / start_icp * 1e12,
+        })
+    if enable is not None:
+        result.update({
+            "enable_settle_ns": enable["settle"] * 1e9,
+            "dump_offset_mv": enable["dump"] * 1e3,
+            "replica_offset_mv": enable["rep"] * 1e3,
+        })
     return result, rows, cf
 
 
-def measure(folder, workers=2):
+def measure(folder, workers=2, full=True):
+    """The pump bench at the corner. Without full, only what the loop model is fitted from:
+    the window middle at every range, the leakage and the presets, in about a fifth of the time.
+    """
     values = corner()
+    levels = LEVELS if full else ("mid",)
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        start = pool.submit(run_start, folder, values)
+        start = pool.submit(run_start, folder, values) if full else None
         windows = {(level, icp_range): pool.submit(run_window, folder, level, icp_range, values)
-                   for level in LEVELS for icp_range in RANGES}
+                   for level in levels for icp_range in RANGES}
         leak = pool.submit(filter_leakage, folder, values)
         presets = pool.submit(filter_presets, folder, values)
-        enable = pool.submit(enable_settle, folder, values)
+        enable = pool.submit(enable_settle, folder, values) if full else None
         windows = {level: job.result() for level, job in windows.items()}
-        result, rows, cf = figures(values, windows, start.result(), leak.result(), presets.result(), enable.result())
-    write_pulses(folder, rows, cf)
+        result, rows, cf = figures(values, windows, start.result() if full else None, leak.result(), presets.result(),
+                                   enable.result() if full else None, levels)
+    if rows:
+        write_pulses(folder, rows, cf)
     return result
 
 
