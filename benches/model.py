@@ -1,6 +1,7 @@
 import csv
 import math
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 import sys
 from pathlib import Path
 
@@ -148,22 +149,25 @@ def step_run(folder, params_path, state, step_ps, cycles, step_cycle=1, trim_liv
 
 
 def block_figures(folder):
-    """Each block bench once, one ngspice at a time, through the corner's netlist.
+    """Each block bench once, through the corner's netlist.
 
     The pump bench runs first and its figures are fitted at once, so that a pump bench
-    without a figure that the model needs fails before the longer benches run.
+    without a figure that the model needs fails before the longer benches run. The ring,
+    counter and sampler benches then run side by side, one ngspice each.
     """
     from benches import pump_bench, ring as ring_bench, sampler_bench, select_counter_bench
 
     from analysis import ring
 
-    pump = pump_bench.measure(spice.sub_folder(folder, "pump"))
+    pump = pump_bench.measure(spice.sub_folder(folder, "pump"), full=False)
     fit.pump_params(pump, spice.corner()["vdd"])
-    table = ring_bench.measure(spice.sub_folder(folder, "ring"))
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        table = pool.submit(ring_bench.measure, spice.sub_folder(folder, "ring"))
+        counter = pool.submit(select_counter_bench.measure, spice.sub_folder(folder, "counter"))
+        sampler = pool.submit(sampler_bench.measure, spice.sub_folder(folder, "sampler"))
+        table, counter, sampler = table.result(), counter.result(), sampler.result()
     figures = {"f_low_ghz": ring.f_low(table) / 1e9, "f_high_ghz": ring.f_high(table) / 1e9}
     figures |= {f"k_band{band}_per_v": ring.k_per_volt(table, band) for band in sorted(table)}
-    counter = select_counter_bench.measure(spice.sub_folder(folder, "counter"))
-    sampler = sampler_bench.measure(spice.sub_folder(folder, "sampler"))
     return table, pump, counter, sampler, figures | pump | counter | sampler
 
 
