@@ -10,8 +10,9 @@ PERIOD = 2e-9
 EDGE = 30e-12
 START = 0.5e-9
 PRESET = 60e-12
-WINDOW = 8e-12
-STEPS = 8
+# a 4 ps window in six halvings resolves 0.125 ps, an eighth of the offset budget
+WINDOW = 4e-12
+STEPS = 6
 KIT = ["DFFHQNx1_ASAP7_75t_R"]
 CELLS = ("ref_buffer", "sampler", "edge_mux", "delay_cell", "cap_bank", "ring_bias", "buffer_bias", "tap_buffer")
 CONTROL = 1e3
