@@ -1,8 +1,13 @@
+import argparse
+import math
+import shutil
+import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from analysis import clock, spice
+import numpy as np
+
+from analysis import clock, spice, step
 
 FREF = 250e6
 TREF = 1 / FREF
@@ -11,29 +16,51 @@ TRIM = 32
 ICP_RANGE = 2
 
 # ref_in edges come every TREF from FIRST_EDGE; the ring is released in the low phase
-# before the edge at LAUNCH, and the pump turns on before the next edge at LAUNCH + TREF
+# before the edge at LAUNCH, and pfd_reset lets the pump act from the next edge on
 FIRST_EDGE = 1e-9
 LAUNCH = FIRST_EDGE + TREF
 RELEASE = LAUNCH - 0.375 * TREF
 PUMP_ON = LAUNCH + 0.25 * TREF
-CYCLES = 38
-WINDOW = 16
 MAX_STEP = 1e-12
+
+# detector comparisons: settling, the lock window, the cycle that holds the step, its response
+SETTLE = 20
+WINDOW = 16
+STEP = 20e-12
+STEP_CYCLE = SETTLE + WINDOW + 1
+AFTER = 16
 
 # supplies ramp up from zero with uic, since the dynamic nodes of the TSPC stages give the
 # operating point no solution to find, and its fallback loses the .ic on vctrl
 RAMP = 0.5e-9
 OPTIONS = "abstol=1e-10 vntol=1e-5"
 
-# first detector error aimed at, with the ring fast; the pick is only as good as the
-# local tuning curve, so aim well past the 20 ps that the run must show
-START_FAST = 35e-12
+# the free-running estimate misses the injected cycle's own error, so aim past the 20 ps
+# that the first comparison must show
+START_FAST = 28e-12
+
+# the logic's outputs change 100 ps after its clock, so that a trim move never lands
+# inside the PFD reset pulse
+LOGIC_DELAY = 100e-12
+LOGIC_EDGE = 20e-12
+LOGIC_INPUTS = ["ref_clk", "early", "rst_n", "load"] + [f"preset{bit}" for bit in range(5, -1, -1)]
+LOGIC_OUTPUTS = [f"trim{bit}" for bit in range(5, -1, -1)] + ["lock", "lost"]
+RESET_END = 0.7e-9
+LOAD_END = FIRST_EDGE + 0.5 * TREF
 
 BLOCKS = ["ref_buffer", "edge_mux", "delay_cell", "cap_bank", "ring_bias", "buffer_bias", "tap_buffer",
           "select_counter", "pfd", "charge_pump", "trim_dac", "loop_filter", "sampler", "divider", "output_buffer"]
 KIT = ["DFFASRHQNx1_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R", "AND2x2_ASAP7_75t_R", "INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R",
        "NAND2x1_ASAP7_75t_R", "NOR2x1_ASAP7_75t_R"]
 LEVELS = ["spice/ring.sp", "spice/mdll_core.sp"]
+TRIM_PINS = [f"t{bit}" for bit in range(6)]
+SIGNALS = {"ref_q": "xcore.ref_q", "fb_q": "xcore.fb_q", "clk_out": "clk_out", "vctrl": "xcore.vctrl",
+           "icore": "i(vcore)", "fb": "xcore.fb", "ref": "xcore.ref", "sel": "xcore.sel",
+           "mux_out": "xcore.mux_out", "early": "early", "ref_clk": "ref_clk"} | {pin: pin for pin in TRIM_PINS}
+
+
+class LogicError(RuntimeError):
+    pass
 
 
 def cells():
@@ -62,28 +89,77 @@ def driven(net, steps):
     return [f"vs_{net} {net}_src 0 pwl({' '.join(points)})", f"rs_{net} {net}_src {net} 1k"]
 
 
-def core_deck(folder, band, vctrl, stop, hold_steps, pump_steps, inject=True, record=None, trim=TRIM):
+def reference_edge(index):
+    """Start of the index-th rising edge of ref_in; edges from the step cycle on come STEP late."""
+    late = STEP if index >= 1 + STEP_CYCLE else 0.0
+    return FIRST_EDGE + index * TREF + late
+
+
+def reference(stop, stepped):
+    """ref_in from a 200 ohm source with 30 ps edges, as a PWL that can carry the step."""
+    points = ["0", "0"]
+    for index in range(int(stop / TREF) + 2):
+        start = reference_edge(index) if stepped else FIRST_EDGE + index * TREF
+        if start > stop:
+            break
+        points += [f"{start:.6g}", "0", f"{start + 30e-12:.6g}", "{vdd}",
+                   f"{start + 0.5 * TREF:.6g}", "{vdd}", f"{start + 0.5 * TREF + 30e-12:.6g}", "0"]
+    return [f"vref ref_src 0 pwl({' '.join(points)})", "rref ref_src ref_in 200"]
+
+
+def logic_lines(library, preset):
+    """The trim integrator and lock detector in d_cosim, driving the trim pins through inverters."""
+    vdd = spice.corner()["vdd"]
+    half = vdd / 2
+    lines = [f'.model lock_logic d_cosim simulation="{library}" delay={LOGIC_DELAY:.3g}',
+             f".model to_logic adc_bridge in_low={half:.4f} in_high={half:.4f} rise_delay=1p fall_delay=1p",
+             f".model from_logic dac_bridge out_low=0 out_high={vdd:.4f} out_undef=0 input_load=1e-15 "
+             f"t_rise={LOGIC_EDGE:.3g} t_fall={LOGIC_EDGE:.3g}",
+             f"vrst rst_src 0 pwl(0 0 {RESET_END - 20e-12:.6g} 0 {RESET_END:.6g} {{vdd}})",
+             f"vload load_src 0 pwl(0 {{vdd}} {LOAD_END - 20e-12:.6g} {{vdd}} {LOAD_END:.6g} 0)"]
+    lines += [tie(f"preset_src{bit}", level) for bit, level in enumerate(bits(preset, 6))]
+    analog = {"ref_clk": "ref_clk", "early": "early", "rst_n": "rst_src", "load": "load_src"}
+    analog |= {f"preset{bit}": f"preset_src{bit}" for bit in range(6)}
+    lines.append(f"abridge_in [{' '.join(analog[name] for name in LOGIC_INPUTS)}] "
+                 f"[{' '.join(name + '_d' for name in LOGIC_INPUTS)}] to_logic")
+
+    # trim leaves the logic inverted and is put right by one transistor inverter a bit
+    outputs = [f"~{name}_d" if name.startswith("trim") else f"{name}_d" for name in LOGIC_OUTPUTS]
+    lines.append(f"alogic [{' '.join(name + '_d' for name in LOGIC_INPUTS)}] [{' '.join(outputs)}] lock_logic")
+    lines.append(f"abridge_out [{' '.join(name + '_d' for name in LOGIC_OUTPUTS)}] "
+                 f"[{' '.join(name + '_a' for name in LOGIC_OUTPUTS)}] from_logic")
+    for bit in range(6):
+        lines += [f"Nn_t{bit} t{bit} trim{bit}_a 0 0 nmos_rvt l=20n nfin=3 $ INVx1 size",
+                  f"Np_t{bit} t{bit} trim{bit}_a vbench vbench pmos_rvt l=20n nfin=3 $ INVx1 size",
+                  f"Cw_t{bit} t{bit} 0 {{cwire}}"]
+    return lines
+
+
+def core_deck(folder, band, vctrl, stop, hold_steps, pump_steps, inject=True, record=None, trim=TRIM,
+              icp_range=ICP_RANGE, logic=None, stepped=False):
     nsel = (N - 12) // 2
     lines = [f"mdll closed loop, band {band}, vctrl {vctrl:.4f}"]
     lines += spice.prelude(cells(), folder) + levels()
     lines += [f".option method=trap {OPTIONS}",
               f"vcore vcore 0 pwl(0 0 {RAMP:.3g} {{vdd}})",
-              f"vbench vbench 0 pwl(0 0 {RAMP:.3g} {{vdd}})",
-              f"vref ref_src 0 pulse(0 {{vdd}} {FIRST_EDGE:.6g} 30p 30p {TREF / 2 - 30e-12:.6g} {TREF:.6g})",
-              "rref ref_src ref_in 200"]
+              f"vbench vbench 0 pwl(0 0 {RAMP:.3g} {{vdd}})"]
+    lines += reference(stop, stepped)
 
     # fixed codes
     codes = dict(zip(["b0", "b1", "b2"], bits(band, 3)))
-    codes |= dict(zip([f"t{index}" for index in range(6)], bits(trim, 6)))
+    if logic is None:
+        codes |= dict(zip(TRIM_PINS, bits(trim, 6)))
     codes |= dict(zip(["n0", "n1", "n2"], bits(nsel, 3)))
-    codes |= dict(zip(["i0", "i1"], bits(ICP_RANGE, 2)))
-    codes |= {"p0": 0, "p1": 0, "inj_en": int(inject)}
+    codes |= dict(zip(["i0", "i1"], bits(icp_range, 2)))
+    codes |= {"p0": 0, "p1": 0, "inj_en": int(inject), "cp_en": 1}
     lines += [tie(net, level) for net, level in codes.items()]
 
     # timed controls
     lines += driven("hold", hold_steps)
-    lines += driven("pfd_reset", [(time, 1 - level) for time, level in pump_steps])
-    lines += driven("cp_en", pump_steps)
+    lines += driven("pfd_reset", pump_steps)
+
+    if logic is not None:
+        lines += logic_lines(logic, trim)
 
     lines += ["xcore ref_in b0 b1 b2 t0 t1 t2 t3 t4 t5 i0 i1 n0 n1 n2 inj_en cp_en pfd_reset p0 p1 hold",
               "+ early ring_div ref_clk clk_out vcore 0 mdll_core",
@@ -94,19 +170,22 @@ def core_deck(folder, band, vctrl, stop, hold_steps, pump_steps, inject=True, re
               f".ic v(xcore.vctrl)={vctrl:.5f}",
               f".tran {MAX_STEP:.3g} {stop:.6g} 0 {MAX_STEP:.3g} uic"]
     if record:
-        lines += [".control", "run",
-                  f"wrdata {record} v(xcore.ref_q) v(xcore.fb_q) v(clk_out) v(xcore.vctrl) i(vcore) v(xcore.fb)",
-                  ".endc"]
+        vectors = [name if name.startswith("i(") else f"v({name})" for name in SIGNALS.values()]
+        lines += [".control", "run", f"wrdata {record} {' '.join(vectors)}", ".endc"]
     return "\n".join(lines) + "\n.end\n"
+
+
+def read(path):
+    return spice.read_table(path, list(SIGNALS))
 
 
 def free_running(folder, band, vctrl):
     """Ring frequency in the product's loading, free running over one reference period."""
     name = f"free_b{band}_{round(vctrl * 1e4)}"
     stop = FIRST_EDGE + TREF + 0.3e-9
-    deck = core_deck(folder, band, vctrl, stop, [(0, 0)], [(0, 0)], inject=False, record=f"{name}.txt")
+    deck = core_deck(folder, band, vctrl, stop, [(0, 0)], [(0, 1)], inject=False, record=f"{name}.txt")
     spice.run(deck, folder, name)
-    table = spice.read_table(Path(folder) / f"{name}.txt", ["ref_q", "fb_q", "clk_out", "vctrl", "icore", "fb"])
+    table = read(Path(folder) / f"{name}.txt")
     half = spice.corner()["vdd"] / 2
     edges = [time for time in clock.crossings(table["time"], table["fb"], half, "rise") if FIRST_EDGE <= time <= FIRST_EDGE + TREF]
     return clock.frequency(edges)
@@ -121,8 +200,18 @@ def refine(folder, band, vctrl, target):
     return low + (target - f_low) * (high - low) / (f_high - f_low)
 
 
-def pick_start(folder, table):
-    """Band and control voltage for N = 20, fast by START_FAST over the first reference cycle.
+def start_vctrl(folder, band, vctrl, fast=START_FAST):
+    """Control voltage near vctrl that runs the ring fast by `fast` over one reference period in the core."""
+    target = N / (TREF - fast)
+    for _ in range(3):
+        centre, vctrl = vctrl, refine(folder, band, vctrl, target)
+        if abs(vctrl - centre) < 0.01:
+            return vctrl
+    raise spice.SimulationError(f"band {band}: the start point moved on after three refinements")
+
+
+def pick_start(folder, table, fast=0.0):
+    """Band and control voltage for N = 20, fast by `fast` over the first reference cycle.
 
     The ring bench's stand-in loads differ from the core's, so the pick is refined in the core.
     A lock point in the outer fifth of the window, where K falls off, moves one band towards
@@ -130,7 +219,7 @@ def pick_start(folder, table):
     """
     from analysis import ring
 
-    target = N / (TREF - START_FAST)
+    target = N / (TREF - fast)
     band, vctrl = ring.pick(table, N * FREF, 0.0)
     vdd = spice.corner()["vdd"]
     bottom, top = 0.15, vdd - 0.15
@@ -146,73 +235,233 @@ def pick_start(folder, table):
     return band, vctrl
 
 
-def figures(path, vdd):
-    table = spice.read_table(path, ["ref_q", "fb_q", "clk_out", "vctrl", "icore", "fb"])
-    half = vdd / 2
-    time = table["time"]
-    ref_edges = [edge for edge in clock.crossings(time, table["ref_q"], half, "rise") if edge > PUMP_ON]
-    fb_edges = [edge for edge in clock.crossings(time, table["fb_q"], half, "rise") if edge > PUMP_ON]
-    errors = clock.detector_errors(ref_edges, fb_edges)
-    end = ref_edges[-1]
-    start = end - WINDOW * TREF
-    out_edges = [edge for edge in clock.crossings(time, table["clk_out"], half, "rise") if start <= edge < end]
-    period = 2 * TREF / N
-    power = [-vdd * current for moment, current in zip(time, table["icore"]) if start <= moment < end]
-    moments = [moment for moment in time if start <= moment < end]
-    energy = sum(0.5 * (power[index] + power[index + 1]) * (moments[index + 1] - moments[index]) for index in range(len(power) - 1))
-    return {
-        "errors": errors,
-        "lock_wander_ps": clock.lock_wander(errors, WINDOW) * 1e12,
-        "start_error_ps": clock.start_error(errors) * 1e12,
-        "dj_pp_ps": clock.tie_pp(out_edges, period) * 1e12,
-        "spur_dbc": clock.spur_dbc(out_edges, period, FREF),
-        "power_mw": energy / (moments[-1] - moments[0]) * 1e3,
-        "vctrl_end": table["vctrl"][-1],
-    }
-
-
 def trim_code(pump):
     """The preset code that cancels the pump's static offset, from the pump bench at this corner."""
     code = TRIM - round(pump["pump_offset_ps"] / pump["trim_step_ps"])
     return min(63, max(0, code))
 
 
-def deck_l(folder, band, vctrl, trim=TRIM, cycles=CYCLES):
-    stop = LAUNCH + cycles * TREF + 0.25 * TREF
-    deck = core_deck(folder, band, vctrl, stop, [(0, 1), (RELEASE, 0)], [(0, 0), (PUMP_ON, 1)], record="deck_l.txt", trim=trim)
+def calibrate_blocks(folder):
+    """Lock point and block figures from the block benches, in the form that the model's calibration returns.
+
+    This serves until the loop model lands: band and vctrl come from the ring bench refined
+    in the core, the trim code from the pump bench, and icp_range stays at its fixed code.
+    """
+    from analysis import ring
+    from benches import pump_bench, ring as ring_bench, sampler_bench, select_counter_bench
+
+    table = ring_bench.measure(spice.sub_folder(folder, "ring"))
+    band, vctrl = pick_start(spice.sub_folder(folder, "pick"), table)
+    pump = pump_bench.measure(spice.sub_folder(folder, "pump"))
+    counter = select_counter_bench.measure(spice.sub_folder(folder, "counter"))
+    sampler = sampler_bench.measure(spice.sub_folder(folder, "sampler"))
+    values = spice.corner()
+    k_per_v = ring.k_per_volt(table, band)
+    icp_ua = 0.5 * (pump["icp_up_ua"] + pump["icp_dn_ua"])
+    cf_pf = values["cfactor"]
+    g = k_per_v * icp_ua * 1e-6 / (cf_pf * 1e-12 * FREF)
+    state = {"band": band, "vctrl": vctrl, "icp_range": ICP_RANGE, "trim": trim_code(pump), "g": g,
+             "k_per_v": k_per_v, "icp_ua": icp_ua, "cf_pf": cf_pf, "lock_time_us": None,
+             "bw_mhz": -math.log(1 - g) * FREF / (2 * math.pi) / 1e6, "params_path": None}
+    return state | pump | counter | sampler
+
+
+def calibrate(folder):
+    try:
+        from benches import model
+    except ImportError:
+        return calibrate_blocks(folder)
+    return model.calibrate(folder)
+
+
+def build_logic(folder, root=spice.ROOT):
+    """The trim integrator and lock detector built for d_cosim; LogicError says what failed."""
+    wrapper = root / "tb" / "cosim_lock.sv"
+    if not wrapper.exists():
+        raise LogicError("tb/cosim_lock.sv is missing")
+    if shutil.which("ngspice") is None or shutil.which("verilator") is None:
+        raise LogicError("tool: ngspice or verilator is not installed")
+    sources = [str(path) for path in sorted((root / "rtl").glob("*_pkg.sv"))]
+    command = ["ngspice", "vlnggen", "--", "-Wno-fatal", "--top-module", "cosim_lock",
+               "-y", str(root / "rtl"), *sources, str(wrapper)]
+    done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    (Path(folder) / "vlnggen.log").write_text(done.stdout + done.stderr)
+    library = Path(folder) / "verilated.so"
+    if done.returncode != 0 or not library.exists():
+        lines = [line for line in (done.stdout + done.stderr).split("\n") if "%Error" in line or "rror" in line]
+        raise LogicError(f"tool: ngspice vlnggen built no library ({(lines or ['exit code %d' % done.returncode])[0].strip()})")
+    return library
+
+
+def at(time, values, moment):
+    return float(np.interp(moment, time, values))
+
+
+def level(time, values, moment, half):
+    return int(at(time, values, moment) > half)
+
+
+def figures(path, vdd, icp_ua, cf_pf):
+    table = read(path)
+    half = vdd / 2
+    time = np.asarray(table["time"])
+    ref_edges = [edge for edge in clock.crossings(time, table["ref_q"], half, "rise") if edge > PUMP_ON]
+    fb_edges = [edge for edge in clock.crossings(time, table["fb_q"], half, "rise") if edge > PUMP_ON]
+    errors = clock.detector_errors(ref_edges, fb_edges)
+    if len(errors) < STEP_CYCLE:
+        raise ValueError(f"{len(errors)} detector comparisons, the lock window needs {STEP_CYCLE}")
+
+    # lock window, the WINDOW reference periods that end at the cycle before the step
+    start, end = ref_edges[SETTLE - 1], ref_edges[SETTLE + WINDOW - 1]
+    out_edges = [edge for edge in clock.crossings(time, table["clk_out"], half, "rise") if start <= edge < end]
+    period = 2 * TREF / N
+    inside = (time >= start) & (time < end)
+    power = -vdd * np.trapezoid(np.asarray(table["icore"])[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+
+    # trim code a cycle, read at the pins just before each comparison
+    codes = [sum(level(time, table[pin], edge - 0.2e-9, half) << bit for bit, pin in enumerate(TRIM_PINS))
+             for edge in ref_edges]
+
+    # early as the logic takes it, on the falling edge of ref_clk after each comparison
+    falls = clock.crossings(time, table["ref_clk"], half, "fall")
+    decisions = []
+    for edge in ref_edges[SETTLE:SETTLE + WINDOW]:
+        following = [fall for fall in falls if fall > edge]
+        if not following:
+            raise ValueError(f"no ref_clk fall follows the comparison at {edge:.6g} s")
+        decisions.append(level(time, table["early"], following[0], half))
+
+    # first pump step, against Icp e / Cf
+    first = ref_edges[0]
+    moved = at(time, table["vctrl"], first + 1e-9) - at(time, table["vctrl"], first - 0.1e-9)
+    expected = icp_ua * 1e-6 * errors[0] / (cf_pf * 1e-12)
+
+    return {
+        "errors": list(errors),
+        "codes": codes,
+        "ref_edges": ref_edges,
+        "table": table,
+        "lock_wander_ps": clock.lock_wander(errors[:SETTLE + WINDOW], WINDOW) * 1e12,
+        "start_error_ps": clock.start_error(errors) * 1e12,
+        "dj_pp_ps": clock.tie_pp(out_edges, period) * 1e12,
+        "spur_dbc": clock.spur_dbc(out_edges, period, FREF),
+        "power_mw": power * 1e3,
+        "early_share_pct": 100 * sum(decisions) / len(decisions),
+        "first_step_error_pct": 100 * (moved / expected - 1),
+        "first_step_mv": moved * 1e3,
+        "vctrl_lock_v": at(time, table["vctrl"], end - 0.1e-9),
+    }
+
+
+def deck_l(folder, band, vctrl, trim, icp_range, logic):
+    stop = LAUNCH + (STEP_CYCLE + AFTER + 0.25) * TREF + STEP
+    deck = core_deck(folder, band, vctrl, stop, [(0, 1), (RELEASE, 0)], [(0, 1), (PUMP_ON, 0)], record="deck_l.txt",
+                     trim=trim, icp_range=icp_range, logic=logic, stepped=True)
     spice.run(deck, folder, "deck_l")
-    return figures(Path(folder) / "deck_l.txt", spice.corner()["vdd"])
+    return Path(folder) / "deck_l.txt"
+
+
+def deck_u(folder, band, vctrl, icp_range):
+    stop = LAUNCH + (SETTLE + WINDOW + 0.25) * TREF
+    deck = core_deck(folder, band, vctrl, stop, [(0, 1), (RELEASE, 0)], [(0, 1), (PUMP_ON, 0)], record="deck_u.txt",
+                     trim=TRIM, icp_range=icp_range)
+    spice.run(deck, folder, "deck_u")
+    table = read(Path(folder) / "deck_u.txt")
+    half = spice.corner()["vdd"] / 2
+    time = table["time"]
+    ref_edges = [edge for edge in clock.crossings(time, table["ref_q"], half, "rise") if edge > PUMP_ON]
+    fb_edges = [edge for edge in clock.crossings(time, table["fb_q"], half, "rise") if edge > PUMP_ON]
+    errors = clock.detector_errors(ref_edges, fb_edges)
+    start, end = ref_edges[-1 - WINDOW], ref_edges[-1]
+    out_edges = [edge for edge in clock.crossings(time, table["clk_out"], half, "rise") if start <= edge < end]
+    return errors, {"dj_pretrim_pp_ps": clock.tie_pp(out_edges, 2 * TREF / N) * 1e12,
+                    "lock_wander_pretrim_ps": clock.lock_wander(errors, WINDOW) * 1e12}
+
+
+def print_figures(values):
+    for name, value in values.items():
+        if isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value):
+            print(f"{name} = {value:.6g}")
+
+
+def print_cycles(errors, codes=None):
+    for index, error in enumerate(errors):
+        code = f"  trim {codes[index]:2d}" if codes else ""
+        print(f"cycle {index + 1:3d}  detector error {error * 1e12:8.3f} ps{code}")
+
+
+def main_u(folder, state):
+    band, icp_range = state["band"], state["icp_range"]
+    vctrl = start_vctrl(folder, band, state["vctrl"])
+    errors, result = deck_u(folder, band, vctrl, icp_range)
+    print_cycles(errors)
+    print_figures(result)
+    return 0
 
 
 def main():
-    from benches import pump_bench, ring as ring_bench, sampler_bench, select_counter_bench
+    parser = argparse.ArgumentParser(prog="python3 -m benches.loop")
+    parser.add_argument("--deck-u", action="store_true", help="trim held at mid-scale for dj_pretrim, no step")
+    arguments = parser.parse_args()
 
     folder = spice.run_folder("loop")
-    with ThreadPoolExecutor(max_workers=1) as background:
-        pump = background.submit(pump_bench.measure, spice.sub_folder(folder, "pump"))
-        counter = background.submit(select_counter_bench.measure, spice.sub_folder(folder, "counter"))
-        sampler = background.submit(sampler_bench.measure, spice.sub_folder(folder, "sampler"))
-        try:
-            table = ring_bench.measure(spice.sub_folder(folder, "ring"))
-            band, vctrl = pick_start(folder, table)
-            trim = trim_code(pump.result())
-            result = deck_l(folder, band, vctrl, trim)
-            figures = pump.result() | counter.result() | sampler.result()
-        except (spice.SimulationError, ValueError) as error:
-            print(f"loop bench failed: {error}", file=sys.stderr)
-            return 1
+    try:
+        state = calibrate(spice.sub_folder(folder, "model"))
+        if arguments.deck_u:
+            return main_u(folder, state)
+        band, icp_range, trim = state["band"], state["icp_range"], state["trim"]
+        vctrl = start_vctrl(folder, band, state["vctrl"])
+    except (spice.SimulationError, ValueError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        return 1
+
+    try:
+        logic = build_logic(spice.sub_folder(folder, "logic"))
+    except LogicError as error:
+        print(f"trim logic not in the loop, trim code held at {trim}: {error}", file=sys.stderr)
+        logic = None
+
+    try:
+        result = figures(deck_l(folder, band, vctrl, trim, icp_range, logic), spice.corner()["vdd"],
+                         state["icp_ua"], state["cf_pf"])
+    except (spice.SimulationError, ValueError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        return 1
+
+    errors, codes = result["errors"], result["codes"]
+    print_cycles(errors, codes)
+    moves = [(index + 1, codes[index - 1], codes[index]) for index in range(1, len(codes)) if codes[index] != codes[index - 1]]
+    for cycle, before, after in moves:
+        print(f"trim moves {before} -> {after} before cycle {cycle}")
+
+    missing = []
+    try:
+        if state["params_path"] is None:
+            raise ValueError("no loop model to compare with")
+        from benches import model
+        model_state = {"band": band, "vctrl": result["vctrl_lock_v"], "icp_range": icp_range,
+                       "trim": codes[STEP_CYCLE - 1], "start_error_ps": step.settled_offset(errors, STEP_CYCLE - 1) * 1e12}
+        predicted = model.step_run(spice.sub_folder(folder, "step"), state["params_path"], model_state,
+                                   STEP * 1e12, 2 * WINDOW + AFTER)
+        result["step_error_pct"] = step.step_error_pct(errors, predicted, STEP, transistor_index=STEP_CYCLE - 1)
+    except (spice.SimulationError, ValueError) as error:
+        missing.append(f"step_error_pct: {error}")
 
     print(f"band = {band}")
+    print(f"icp_range = {icp_range}")
     print(f"trim_code = {trim}")
+    print(f"trim_logic_live = {int(logic is not None)}")
+    print(f"trim_moves = {len(moves)}")
+    print(f"vctrl_model_v = {state['vctrl']:.5f}")
     print(f"vctrl_start_v = {vctrl:.5f}")
-    for index, error in enumerate(result["errors"]):
-        print(f"cycle {index + 1:3d}  detector error {error * 1e12:8.3f} ps")
-    for name in ("lock_wander_ps", "start_error_ps", "dj_pp_ps", "spur_dbc", "power_mw"):
-        print(f"{name} = {result[name]:.6g}")
-    print(f"vctrl_end_v = {result['vctrl_end']:.5f}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    print_figures({name: result[name] for name in ("lock_wander_ps", "start_error_ps", "dj_pp_ps", "spur_dbc",
+                                                   "power_mw", "step_error_pct", "early_share_pct",
+                                                   "first_step_error_pct", "first_step_mv", "vctrl_lock_v")
+                   if name in result})
+    print_figures({name: value for name, value in state.items() if name not in ("band", "vctrl", "icp_range", "trim")})
+    for line in missing:
+        print(f"loop bench figure not made, {line}", file=sys.stderr)
+    return 1 if missing else 0
 
 
 if __name__ == "__main__":

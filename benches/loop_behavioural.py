@@ -14,7 +14,7 @@ BLOCKS = ["ref_buffer", "edge_mux", "delay_cell", "cap_bank", "ring_bias", "buff
           "select_counter", "pfd", "charge_pump", "trim_dac", "loop_filter", "sampler", "divider",
           "output_buffer"]
 KIT_BUFFER = "BUFx2_ASAP7_75t_R"
-CORE_PORTS = ["ref_in", "b0", "b1", "b2", "t0", "t1", "t2", "t3", "t4", "t5", "n0", "n1", "n2", "inj_en",
+CORE_PORTS = ["ref_in", "b0", "b1", "b2", "t0", "t1", "t2", "t3", "t4", "t5", "i0", "i1", "n0", "n1", "n2", "inj_en",
               "cp_en", "pfd_reset", "p0", "p1", "hold", "early", "ring_div", "ref_clk", "clk_out"]
 
 REF_PERIOD = 4e-9
@@ -29,11 +29,12 @@ WINDOW = 16
 N_CODE = 4
 BAND = 0
 TRIM = 32
+ICP_RANGE = 2
 START_ERROR = 40e-12
 CALIBRATION_VCTRL = (0.32, 0.40)
 WINDOW_EDGE = 0.15
 
-TIMED = ("hold", "pfd_reset", "cp_en")
+TIMED = ("hold", "pfd_reset")
 SIGNALS = ["ref_q", "fb_q", "clk_out", "vctrl", "supply"]
 
 
@@ -48,19 +49,18 @@ def sources(vdd, pump, band):
     levels = {f"b{bit}": band >> bit & 1 for bit in range(3)}
     levels.update({f"t{bit}": TRIM >> bit & 1 for bit in range(6)})
     levels.update({f"n{bit}": N_CODE >> bit & 1 for bit in range(3)})
-    levels.update(inj_en=1, p0=0, p1=0)
+    levels.update({f"i{bit}": ICP_RANGE >> bit & 1 for bit in range(2)})
+    levels.update(inj_en=1, p0=0, p1=0, cp_en=1)
     values = {name: f"PWL({rise})" if level else "DC 0" for name, level in levels.items()}
 
     # hold falls in ref's low phase, so a ref rising edge launches the ring
     values["hold"] = f"PWL({rise} {HOLD_RELEASE} {high} {HOLD_RELEASE + 30e-12} 0)"
 
-    # the pump waits until after the first injected edge
+    # the pump is biased throughout and pfd_reset holds it until after the first injected edge
     if pump:
         values["pfd_reset"] = f"PWL({rise} {PUMP_START} {high} {PUMP_START + 30e-12} 0)"
-        values["cp_en"] = f"PWL(0 0 {PUMP_START} 0 {PUMP_START + 30e-12} {high})"
     else:
         values["pfd_reset"] = f"PWL({rise})"
-        values["cp_en"] = "DC 0"
     return values
 
 
@@ -128,7 +128,7 @@ def deck(real, folder, vctrl, stop, pump, every, tail, band):
 
     ports = [nets.get(port, port) for port in CORE_PORTS]
     lines += ["", "* core and its loads",
-              f"xcore {' '.join(ports[:19])}", f"+ {' '.join(ports[19:])} vdd 0 mdll_core",
+              f"xcore {' '.join(ports[:21])}", f"+ {' '.join(ports[21:])} vdd 0 mdll_core",
               "Cclk_out clk_out 0 {50f*cfactor}",
               "Cearly early 0 0.5f", "Cring_div ring_div 0 0.5f", "Cref_clk ref_clk 0 0.5f"]
 
