@@ -46,6 +46,10 @@ LOGIC_EDGE = 20e-12
 LOGIC_INPUTS = ["ref_clk", "early", "rst_n", "load"] + [f"preset{bit}" for bit in range(5, -1, -1)]
 LOGIC_OUTPUTS = [f"trim{bit}" for bit in range(5, -1, -1)] + ["lock", "lost"]
 RESET_END = 0.7e-9
+
+# the preset loads on reference edge 0 and the first comparison is on edge 2, so the
+# integrator's first decision is the first comparison of the lock window
+LOGIC_SETTLE = SETTLE + 2
 LOAD_END = FIRST_EDGE + 0.5 * TREF
 
 BLOCKS = ["ref_buffer", "edge_mux", "delay_cell", "cap_bank", "ring_bias", "buffer_bias", "tap_buffer",
@@ -274,22 +278,30 @@ def calibrate(folder):
     return model.calibrate(folder)
 
 
-def build_logic(folder, root=spice.ROOT):
+def build_logic(folder, settle, root=spice.ROOT):
     """The trim integrator and lock detector built for d_cosim; LogicError says what failed."""
+    folder = Path(folder)
     wrapper = root / "tb" / "cosim_lock.sv"
-    if not wrapper.exists():
-        raise LogicError("tb/cosim_lock.sv is missing")
-    if shutil.which("ngspice") is None or shutil.which("verilator") is None:
-        raise LogicError("tool: ngspice or verilator is not installed")
-    sources = [str(path) for path in sorted((root / "rtl").glob("*_pkg.sv"))]
-    command = ["ngspice", "vlnggen", "--", "-Wno-fatal", "--top-module", "cosim_lock",
-               "-y", str(root / "rtl"), *sources, str(wrapper)]
+    sources = [root / "rtl" / name for name in ("mdll_trim.sv", "mdll_lock.sv")]
+    for path in [wrapper, *sources]:
+        if not path.exists():
+            raise LogicError(f"{path.relative_to(root)} is missing")
+    for tool in ("ngspice", "verilator"):
+        if shutil.which(tool) is None:
+            raise LogicError(f"tool: {tool} is not installed")
+
+    # vlnggen names the library after the first .v file and takes every - option as its own
+    link = folder / "cosim_lock.v"
+    link.unlink(missing_ok=True)
+    link.symlink_to(wrapper)
+    command = ["ngspice", "vlnggen", f"+define+COSIM_SETTLE={settle}", link.name, *map(str, sources)]
     done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
-    (Path(folder) / "vlnggen.log").write_text(done.stdout + done.stderr)
-    library = Path(folder) / "verilated.so"
-    if done.returncode != 0 or not library.exists():
-        lines = [line for line in (done.stdout + done.stderr).split("\n") if "%Error" in line or "rror" in line]
-        raise LogicError(f"tool: ngspice vlnggen built no library ({(lines or ['exit code %d' % done.returncode])[0].strip()})")
+    log = done.stdout + done.stderr
+    (folder / "vlnggen.log").write_text(log)
+    library = folder / "cosim_lock.so"
+    if done.returncode != 0 or not library.exists() or "%Error" in log:
+        errors = [line.strip() for line in log.split("\n") if "%Error" in line]
+        raise LogicError(f"tool: ngspice vlnggen built no library ({(errors or ['exit code %d' % done.returncode])[0]})")
     return library
 
 
@@ -416,7 +428,7 @@ def main():
         return 1
 
     try:
-        logic = build_logic(spice.sub_folder(folder, "logic"))
+        logic = build_logic(spice.sub_folder(folder, "logic"), LOGIC_SETTLE)
     except LogicError as error:
         print(f"trim logic not in the loop, trim code held at {trim}: {error}", file=sys.stderr)
         logic = None
