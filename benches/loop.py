@@ -35,9 +35,9 @@ AFTER = 16
 RAMP = 0.5e-9
 OPTIONS = "abstol=1e-10 vntol=1e-5"
 
-# the free-running estimate misses the injected cycle's own error, so aim past the 20 ps
-# that the first comparison must show
-START_FAST = 28e-12
+# the free-running estimate misses the injected cycle's own error (about 12 ps more lead
+# at tt), so this aim keeps the first comparison past 20 ps whether or not that is fixed
+START_FAST = 24e-12
 
 # the logic's outputs change 100 ps after its clock, so that a trim move never lands
 # inside the PFD reset pulse
@@ -348,7 +348,16 @@ def figures(path, vdd, icp_ua, cf_pf):
     moved = at(time, table["vctrl"], first + 1e-9) - at(time, table["vctrl"], first - 0.1e-9)
     expected = icp_ua * 1e-6 * errors[0] / (cf_pf * 1e-12)
 
-    return {
+    # injected cycle and sampler inputs over the lock window, from the raw ring and reference
+    ref_raw = [edge for edge in clock.crossings(time, table["ref"], half, "rise") if start <= edge < end]
+    fb_raw = clock.crossings(time, table["fb"], half, "rise")
+    mux_edges = clock.crossings(time, table["mux_out"], half, "rise")
+    injection = {}
+    if hasattr(clock, "inject_error") and hasattr(clock, "sampler_offset"):
+        injection["inject_error_ps"] = float(np.mean(clock.inject_error(mux_edges, ref_raw, N))) * 1e12
+        injection["sampler_offset_ps"] = float(np.mean(clock.sampler_offset(ref_raw, fb_raw))) * 1e12
+
+    return injection | {
         "errors": list(errors),
         "codes": codes,
         "ref_edges": ref_edges,
@@ -466,8 +475,11 @@ def main():
     print(f"trim_moves = {len(moves)}")
     print(f"vctrl_model_v = {state['vctrl']:.5f}")
     print(f"vctrl_start_v = {vctrl:.5f}")
+    if "inject_error_ps" not in result:
+        missing.append("inject_error_ps and sampler_offset_ps: analysis.clock has no inject_error or sampler_offset")
     print_figures({name: result[name] for name in ("lock_wander_ps", "start_error_ps", "dj_pp_ps", "spur_dbc",
-                                                   "power_mw", "step_error_pct", "early_share_pct",
+                                                   "power_mw", "step_error_pct", "inject_error_ps",
+                                                   "sampler_offset_ps", "early_share_pct",
                                                    "first_step_error_pct", "first_step_mv", "vctrl_lock_v")
                    if name in result})
     print_figures({name: value for name, value in state.items() if name not in ("band", "vctrl", "icp_range", "trim")})
