@@ -30,6 +30,10 @@ STEP = 20e-12
 STEP_CYCLE = SETTLE + WINDOW + 1
 AFTER = 16
 
+# the model starts from the locked state and takes WINDOW cycles to settle on its own offset
+# before the WINDOW cycles that give it
+MODEL_STEP = 2 * WINDOW
+
 # supplies ramp up from zero with uic, since the dynamic nodes of the TSPC stages give the
 # operating point no solution to find, and its fallback loses the .ic on vctrl
 RAMP = 0.5e-9
@@ -270,6 +274,12 @@ def calibrate_blocks(folder):
     return state | pump | counter | sampler
 
 
+def down_current_ua(state):
+    """The pump's DN current at the chosen range, which acts first because the ring starts fast."""
+    params = state.get("params") or {}
+    return params.get(f"icp_dn_r{state['icp_range']}_ua", state.get("icp_dn_ua", state["icp_ua"]))
+
+
 def calibrate(folder):
     try:
         from benches import model
@@ -444,7 +454,7 @@ def main():
 
     try:
         result = figures(deck_l(folder, band, vctrl, trim, icp_range, logic), spice.corner()["vdd"],
-                         state["icp_ua"], state["cf_pf"])
+                         down_current_ua(state), state["cf_pf"])
     except (spice.SimulationError, ValueError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
@@ -463,8 +473,11 @@ def main():
         model_state = {"band": band, "vctrl": result["vctrl_lock_v"], "icp_range": icp_range,
                        "trim": codes[STEP_CYCLE - 1], "start_error_ps": step.settled_offset(errors, STEP_CYCLE - 1) * 1e12}
         predicted = model.step_run(spice.sub_folder(folder, "step"), state["params_path"], model_state,
-                                   STEP * 1e12, 2 * WINDOW + AFTER)
-        result["step_error_pct"] = step.step_error_pct(errors, predicted, STEP, transistor_index=STEP_CYCLE - 1)
+                                   STEP * 1e12, MODEL_STEP + 1 + AFTER, MODEL_STEP)
+        for index, error in enumerate(predicted):
+            print(f"model cycle {index + 1:3d}  detector error {error * 1e12:8.3f} ps")
+        result["step_error_pct"] = step.step_error_pct(errors, predicted, STEP, transistor_index=STEP_CYCLE - 1,
+                                                       model_index=MODEL_STEP)
     except (spice.SimulationError, ValueError) as error:
         missing.append(f"step_error_pct: {error}")
 
