@@ -1,0 +1,207 @@
+import math
+from pathlib import Path
+
+REFERENCE_MHZ = 250.0
+RANGES = range(4)
+BANDS = range(8)
+PRESET_SETTLE_PS = 5000.0
+WINDOW_MARGIN_V = 0.15
+
+PUMP_RANGED = ["icp_up_r{r}_ua", "icp_dn_r{r}_ua", "trim_step_r{r}_ps"]
+
+
+def _figure(figures, name, bench):
+    if figures is None or name not in figures:
+        raise ValueError(f"the {bench} bench gives no {name}")
+    value = figures[name]
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise ValueError(f"{bench} figure {name} is not a number: {value!r}") from None
+    if not math.isfinite(value):
+        raise ValueError(f"{bench} figure {name} is not finite")
+    return value
+
+
+def _positive(value, name):
+    if value <= 0:
+        raise ValueError(f"{name} must be positive, not {value}")
+    return value
+
+
+def ring_points(table):
+    """The ring table as (control voltages, {band: GHz list}), every band on the same points."""
+    from analysis import ring
+
+    rows = ring._checked(table)
+    missing = [band for band in BANDS if band not in rows]
+    if missing:
+        raise ValueError(f"the ring table has no band {missing[0]}")
+    voltages = [vctrl for vctrl, _ in rows[0]]
+    if len(voltages) < 3:
+        raise ValueError("the ring table needs three control points a band")
+    frequencies = {}
+    for band in BANDS:
+        if [vctrl for vctrl, _ in rows[band]] != voltages:
+            raise ValueError(f"band {band} is not measured on the control points of band 0")
+        frequencies[band] = [hz / 1e9 for _, hz in rows[band]]
+    return voltages, frequencies
+
+
+def pump_params(pump, vdd):
+    """The parameters of the pump, trim, PFD and filter. A missing figure raises."""
+    vdd = _positive(float(vdd), "vdd")
+    params = {}
+    for r in RANGES:
+        for pattern in PUMP_RANGED:
+            name = pattern.format(r=r)
+            params[name] = _positive(_figure(pump, name, "pump"), name)
+    params["pfd_reset_ps"] = _positive(_figure(pump, "pfd_reset_ps", "pump"), "pfd_reset_ps")
+    # the offset at code 32 of each range where the bench gives it, else its one figure for every range
+    ranged = all(f"pump_offset_r{r}_ps" in pump for r in RANGES)
+    for r in RANGES:
+        name = f"pump_offset_r{r}_ps" if ranged else "pump_offset_ps"
+        params[f"pump_offset_r{r}_ps"] = _figure(pump, name, "pump")
+    params["cf_pf"] = _positive(_figure(pump, "cf_pf", "pump"), "cf_pf")
+
+    # The pump bench gives the leakage as a lock-point offset at its own Icp, on the whole idle
+    # vctrl node where it measures that, else on the filter alone. The sign is lost there, and
+    # it is taken as charging vctrl, as the preset switches leak at ss.
+    icp_ua = 0.5 * (_positive(_figure(pump, "icp_up_ua", "pump"), "icp_up_ua")
+                    + _positive(_figure(pump, "icp_dn_ua", "pump"), "icp_dn_ua"))
+    leak_name = "idle_leak_offset_ps" if "idle_leak_offset_ps" in pump else "filter_leak_offset_ps"
+    leak_ps = _figure(pump, leak_name, "pump")
+    params["filter_leak_na"] = abs(leak_ps) * icp_ua / (1e6 / REFERENCE_MHZ) * 1e3
+
+    remaining = _figure(pump, "preset_error_pct", "pump") / 100
+    if not 0 <= remaining < 1:
+        raise ValueError(f"preset_error_pct must be 0 to 100, not {remaining * 100}")
+    params["preset_tau_ps"] = PRESET_SETTLE_PS / math.log(1 / max(remaining, 1e-9))
+    # preset taps as the pump bench settles them where it prints them, else the targets that it checks them against
+    for name, target in (("top", vdd - WINDOW_MARGIN_V), ("mid", vdd / 2), ("bottom", WINDOW_MARGIN_V)):
+        figure = f"preset_{name}_v"
+        params[f"window_{name}_v"] = _positive(_figure(pump, figure, "pump"), figure) if figure in pump else target
+    return params
+
+
+def fit(table, pump, counter, sampler, vdd):
+    """Model parameters at one corner from the block benches' figures. A missing figure raises."""
+    vdd = _positive(float(vdd), "vdd")
+    voltages, frequencies = ring_points(table)
+    params = {"vdd": vdd, "fref_mhz": REFERENCE_MHZ, "ring_points": len(voltages)}
+    for index, vctrl in enumerate(voltages):
+        params[f"ring_vctrl{index}"] = vctrl
+    for band in BANDS:
+        for index, ghz in enumerate(frequencies[band]):
+            params[f"ring_band{band}_f{index}_ghz"] = ghz
+
+    params |= pump_params(pump, vdd)
+
+    params["sel_delay_ps"] = _positive(_figure(counter, "sel_delay_ps", "counter"), "sel_delay_ps")
+    params["qualifier_skew_ps"] = _figure(counter, "qualifier_skew_ps", "counter")
+    params["sampler_offset_ps"] = _figure(sampler, "sampler_offset_ps", "sampler")
+    params["early_delay_ps"] = _positive(_figure(sampler, "early_delay_ps", "sampler"), "early_delay_ps")
+    params["ref_delay_ps"] = _positive(_figure(sampler, "ref_delay_ps", "sampler"), "ref_delay_ps")
+    if params["early_delay_ps"] <= params["sampler_offset_ps"]:
+        raise ValueError("early_delay_ps must exceed sampler_offset_ps")
+    return params
+
+
+def write_params(params, path):
+    path = Path(path)
+    lines = ["# loop model parameters, generated by analysis/fit.py from the block benches"]
+    lines += [f"{name} = {value:.9g}" for name, value in params.items()]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def read_params(path):
+    """A params or case file as {key: value}. A line that is not key = number raises."""
+    path = Path(path)
+    if not path.exists():
+        raise ValueError(f"{path} is missing")
+    params = {}
+    for number, line in enumerate(path.read_text().split("\n"), 1):
+        text = line.strip()
+        if not text or text.startswith("#"):
+            continue
+        key, sign, value = (text.split(None, 2) + ["", ""])[:3]
+        try:
+            params[key] = float(value)
+        except ValueError:
+            raise ValueError(f"{path}:{number} is not a line of key = number") from None
+        if sign != "=" or not math.isfinite(params[key]):
+            raise ValueError(f"{path}:{number} is not a line of key = number")
+    return params
+
+
+def _slopes(voltages, values):
+    # monotone cubic (Fritsch and Carlson), as the model interpolates
+    last = len(voltages) - 1
+    secant = [(values[i + 1] - values[i]) / (voltages[i + 1] - voltages[i]) for i in range(last)]
+    slope = [secant[0]] + [0.0 if secant[i - 1] * secant[i] <= 0 else 0.5 * (secant[i - 1] + secant[i])
+                           for i in range(1, last)] + [secant[-1]]
+    for i in range(last):
+        if secant[i] == 0:
+            slope[i] = slope[i + 1] = 0.0
+            continue
+        a, b = slope[i] / secant[i], slope[i + 1] / secant[i]
+        h = a * a + b * b
+        if h > 9:
+            slope[i], slope[i + 1] = 3 * a / math.sqrt(h) * secant[i], 3 * b / math.sqrt(h) * secant[i]
+    return slope
+
+
+def ring_ghz(params, band, vctrl):
+    count = int(params["ring_points"])
+    voltages = [params[f"ring_vctrl{i}"] for i in range(count)]
+    values = [params[f"ring_band{band}_f{i}_ghz"] for i in range(count)]
+    slope = _slopes(voltages, values)
+    if vctrl <= voltages[0]:
+        return values[0] + slope[0] * (vctrl - voltages[0])
+    if vctrl >= voltages[-1]:
+        return values[-1] + slope[-1] * (vctrl - voltages[-1])
+    i = max(index for index in range(count - 1) if voltages[index] <= vctrl)
+    h = voltages[i + 1] - voltages[i]
+    t = (vctrl - voltages[i]) / h
+    return ((2 * t**3 - 3 * t**2 + 1) * values[i] + (t**3 - 2 * t**2 + t) * h * slope[i]
+            + (-2 * t**3 + 3 * t**2) * values[i + 1] + (t**3 - t**2) * h * slope[i + 1])
+
+
+def k_per_volt(params, band, vctrl):
+    step = 1e-4
+    return (ring_ghz(params, band, vctrl + step) - ring_ghz(params, band, vctrl - step)) / (2 * step) / ring_ghz(params, band, vctrl)
+
+
+def fitted_g(params, band, vctrl, icp_range, error_ps):
+    """K Icp / (Cf fref) at the lock point, with the pump current that the error's side sees."""
+    side = "up" if error_ps >= 0 else "dn"
+    icp_ua = params[f"icp_{side}_r{icp_range}_ua"]
+    return k_per_volt(params, band, vctrl) * icp_ua * 1e-6 / (params["cf_pf"] * 1e-12 * params["fref_mhz"] * 1e6)
+
+
+def bandwidth_mhz(g, fref_mhz=REFERENCE_MHZ):
+    if not 0 < g < 1:
+        raise ValueError(f"loop gain {g} is outside 0 to 1")
+    return -math.log(1 - g) * fref_mhz / (2 * math.pi)
+
+
+def gain_from_step(errors, step_index, settled_ps, cycles=8):
+    """Loop gain g from the detector errors (ps a cycle) around a reference phase step.
+
+    The cycle at step_index holds the step. Its pump pulse moves the ring by g of the step,
+    so the cycles after it start g of the step away from settled_ps on the other side and
+    decay by (1 - g) a cycle. g comes from a least-squares line through the log of their
+    distance from settled_ps.
+    """
+    tail = errors[step_index + 1:step_index + 1 + cycles]
+    if step_index < 0 or len(tail) < cycles or any(value is None or not math.isfinite(value) for value in tail):
+        raise ValueError(f"the step needs {cycles} finite errors after cycle {step_index}")
+    distances = [value - settled_ps for value in tail]
+    if any(distance * distances[0] <= 0 for distance in distances):
+        raise ValueError("the error after the step does not decay from one side")
+    logs = [math.log(abs(distance)) for distance in distances]
+    middle = (len(logs) - 1) / 2
+    mean = sum(logs) / len(logs)
+    slope = sum((k - middle) * (value - mean) for k, value in enumerate(logs)) / sum((k - middle) ** 2 for k in range(len(logs)))
+    return 1 - math.exp(slope)
