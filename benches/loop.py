@@ -57,7 +57,7 @@ LOGIC_SETTLE = SETTLE + 2
 LOAD_END = FIRST_EDGE + 0.5 * TREF
 
 BLOCKS = ["ref_buffer", "edge_mux", "delay_cell", "cap_bank", "ring_bias", "buffer_bias", "tap_buffer",
-          "select_counter", "pfd", "charge_pump", "trim_dac", "loop_filter", "sampler", "divider", "output_buffer"]
+          "select_counter", "counter_stage", "pfd", "charge_pump", "trim_dac", "loop_filter", "sampler", "divider", "output_buffer"]
 KIT = ["DFFASRHQNx1_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R", "AND2x2_ASAP7_75t_R", "INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R",
        "NAND2x1_ASAP7_75t_R", "NOR2x1_ASAP7_75t_R"]
 LEVELS = ["spice/ring.sp", "spice/mdll_core.sp"]
