@@ -119,7 +119,7 @@ def deck(case, folder):
               "xring ref sel vctrl b0 b1 b2 clk c1 fb tap vdd vss ring",
               "xdut clk c1 ref fb n0 n1 n2 hold inj_en sel ref_q fb_q ring_div vdd vss select_counter",
               "",
-              "* product loads on the ring: sampler input buffers, divider and clock buffer",
+              "* product loads on the ring: sampler input buffers, divider and output buffer",
               "Nsb1n fbb fb vss vss nmos_rvt l=21n nfin=2",
               "Nsb1p fbb fb vdd vdd pmos_rvt l=21n nfin=2",
               "Nsb2n fbi fbb vss vss nmos_rvt l=21n nfin=4",
@@ -366,7 +366,9 @@ def pick(folder, target, table, tolerance):
         if key not in table:
             found = free_running(folder, f"free_b{band}_{round(vctrl * 1e4)}", 20, band, key[1],
                                  LAUNCH + SHORT_RUN)
-            table[key] = free_period(found, LAUNCH, settle=1)
+            # a band too slow to give three edges in the run only steers the search
+            rises = within(found["fb_up"], LAUNCH, float("inf"))
+            table[key] = free_period(found, LAUNCH, settle=1) if rises.size > 3 else SHORT_RUN
         return table[key]
 
     def error(band, vctrl):
