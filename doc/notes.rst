@@ -90,6 +90,19 @@ Ring period moved with the reference level
    and the free-running frequency is taken over one whole reference period. The sampler's
    time offset moved from 0.32 ps to -0.51 ps, inside its 1 ps limit.
 
+Period pattern over the count, not over the reference level
+   After the sampler's buffers went in, the remaining in-cycle pattern was put down to the
+   reference level, wrongly. In the free-running core at tt (band 1, vctrl 0.31 V, injection
+   and pump off) the ring period ramped from 198.5 to 200.6 ps and back over the 20-count
+   cycle, following the Johnson count of the first counter, whose clocked stages were about
+   95 % of the load on mux_out. The counter is now clocked through one NAND2 of its own, the
+   only gate on mux_out. The same free-running core then read 184.78 to 185.04 ps over the
+   count with no ramp (select counter bench by hand, build/select_counter_core/tt/counter).
+   The counter bench's isolating runs at tt name what is left: with ref held high and the
+   divider removed the pattern is 0.002 ps; the divider on tap adds an alternation of about
+   0.17 ps between even and odd periods; a period that holds a ref rise is about 0.1 ps
+   longer, and one while ref is high 0.04 to 0.05 ps longer.
+
 Delay cell swapped alone into the behavioural loop
    The transistor delay cell with the behavioural bias ran at 6.6 to 7.9 GHz and did not
    lock, because the stand-in's vb suited no real PFET load. The whole ring (cells, banks,
@@ -183,7 +196,8 @@ Window width in the range choice
    The logic took the preset window as 0.467 V when it turned the spread of the confirmation
    counts into K, while the window is 0.40 V at tt. The spread of 33 counts for band 1 at tt
    then chose range 2 and a loop gain of about 0.25 (11.5 MHz) in the model with the nominal
-   range currents. With 0.40 V the same spread chooses range 1.
+   range currents (a development run of the model bench at tt on the first-cut block
+   figures). With 0.40 V the same spread chooses range 1.
 
 Trim fault with the trim frozen
    The lock detector raised a fault whenever the trim code sat at a rail, also with trim off
@@ -197,3 +211,116 @@ Slowest band at ff after the counter lost its clock load
    band at the window bottom at 2.205 GHz at tt and 2.989 GHz at ff, 0.4 % inside the
    3.0 GHz limit (ring bench by hand, build/ring/CORNER/ringbench). The bank's capacitors
    grew by 12 %, and the same bench read 2.789 GHz at ff.
+
+Select counter
+--------------
+
+Release too late at ss
+   At a 6 GHz ring sel fell only 7.1 ps before fb at ss, because c1 drove a two-high lvt
+   stack into a 4+4-fin driver. A slvt 3-fin release stack and a slvt 4-fin driver NFET with a
+   2-fin PFET give 18.8 ps (select counter bench at ss).
+
+ring_div a count late for N = 14 at ss
+   The feedback node rose through a three-high 1-fin PFET stack. A 2-fin lvt pull-up fixed it.
+
+Short free-running runs in slow bands
+   The bench picks band and vctrl from short free-running runs, and 1 ns runs gave too few fb
+   edges in band 3 at ss. The runs are now 1.2 ns with one settling period, and a band with
+   too few edges counts as slow.
+
+Reference edges of the slow cases
+   Slow cases landed 12 ps fast at ss and 18 ps slow at ff, because the reference edges came
+   from settled periods or from runs on another time step (2 ps moves the period by up to
+   0.4 ps at ff). They now come from the mean of the first N periods after launch, on the
+   run's own step.
+
+Kit flip-flops in every counter run
+   A run with the PFD's kit flip-flops on ref_q and fb_q cost 162 s against 54 s with copies of
+   their clock-input inverter, so only the qualifier-skew run carries them.
+
+Charge pump, trim DAC and filter
+--------------------------------
+
+Kit cells stall ngspice on long steps
+   A step over about 2 ps across a kit-cell edge ends in a time step too small. The pump bench
+   places a breakpoint every 2 ps from -30 to +300 ps around each driver and control edge,
+   with a 20 ps maximum step elsewhere. This is most of the bench's cost.
+
+Trim codes without effect
+   The NFET bit-select pass gates could not pass the unit bias, about 0.5 V, above
+   vdd - vth. They are PFET pass gates driven from the inverted bits.
+
+Trim overlap pair stuck at mid-rail
+   Its 1-fin drivers fought a 1-fin cross-coupled pair. The drivers are 3 fins.
+
+Offset across the window
+   Every pulse charges sup and sdn (about 19 fF) by the dump's offset from vctrl. At 0.15 V
+   the offset was +11 mV, which gave +205 aC at every range (10 ps at range 0). A wider
+   follower cut it to +3.5, 0 and -4.4 mV at the bottom, middle and top of the window.
+
+Charge after a range change
+   The balance amplifier needs several ns to settle after the range changes, so each range
+   and level of the pump bench has its own deck that starts from the operating point.
+
+Known charge for Cf spoiled the next event
+   The bench's known charge moves the dump off vctrl for a while, so the code 32 event that
+   followed it read 39 aC against 22 aC interpolated. The known charge now comes last.
+
+Injected cycle and edge mux
+---------------------------
+
+Injected cycle 8.9 ps short
+   With the qualifier, pump and trim as they were, the core at tt read a sampler offset of
+   -1.8 to -6.6 ps and an error after the sampler of -7.7 ps in every injected cycle (injected
+   cycle bench, core deck, before any change). The counter dropped sel about 19 ps before fb
+   fell at the mux. In the NAND-NAND mux the fb gate then opened one inverter later, while fb
+   was already falling, so its internal node reached only 0.27 V and mux_out fell 7 ps early.
+   The mux is now NOR-NOR: when sel falls, ref and fb are both high and no node of the mux
+   moves. In the ring deck the error after the sampler is -0.48 to +0.72 ps for a release 12
+   to 42 ps after the injected edge (-0.01 ps at 32 ps), and the mux path mismatch is 0.03 ps.
+
+Opening a NAND fb gate kicked fb
+   Even with the fb gate opened before the ref gate closed, its internal node falling while
+   fb was high pulled fb down by 15 to 20 mV through the fb PFET's gate-drain capacitance,
+   which advanced fb's fall by up to 5.1 ps. The NOR-NOR mux has no such swing.
+
+Mux mismatch read against the count pattern
+   With the first counter on mux_out the fb-to-mux_out delay ramped from 21.9 to 23.9 ps over
+   the count, and the injected edge sat on that ramp, so the mismatch read +1.35 ps. The ring
+   deck clocks the counter through its own buffer and reads the mux alone.
+
+Closed loop
+-----------
+
+Start lead of deck L
+   The first comparison leads the free-running estimate by about 12 ps at tt (an aim of 28 ps
+   gave 40.5 ps), because the estimate misses the injected cycle's own error. The aim is 24 ps,
+   which keeps the first error past 20 ps whether or not that error is removed.
+
+First pump step in deck L
+   In deck L at tt with the first-cut pump, vctrl fell 4.34 mV within 200 ps of the first
+   comparison against 1.03 mV for Icp e / Cf, with cp_en high from the start. The rebuilt
+   pump's own bench reads 13.9 % at tt; the top preset's release kicks vctrl past the window
+   top, where the dump follower is about 10 mV off.
+
+Trim move inside the step response
+   The integrator's first 16 decisions fall in the lock window, so a noiseless offset of fixed
+   sign moves trim one step in the cycle after the step, about 0.3 ps inside the compared
+   cycles. The comparison at tt still read 5.3 %.
+
+Logic bench
+-----------
+
+Register writes lost after reset
+   The logic passes rst_n through two flops and ignores the register port for two cycles
+   after its release, so the first NDIV write was dropped. The bench and the bring-up harness
+   wait four cycles after the release.
+
+ring_div error from time zero
+   Applied from time zero, the ring_div frequency error misled the band search itself, so
+   the loop cycled through search, pull-in and count errors and never locked. The case starts
+   the error in lock.
+
+Neighbour case passed confirmation
+   At 4.90 GHz the band-1 bottom count was 62.7, which can round to 62 and pass. The case's
+   band-1 bottom is 4.95 GHz (count 63.4).
