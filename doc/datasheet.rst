@@ -430,7 +430,9 @@ override any parameter and add keys that the logic bench uses (a ring frequency 
 drift, a ring_div frequency error, a detector offset, a pump gain scale or a forced loop
 gain).
 
-The model's figures at tt are printed by the model bench.
+The model's figures at tt below come from the model bench run by ``signoff sim signoff/mdll.toml model
+--corner tt`` on the schematic blocks of this release. They are figures of the model, fitted to the
+schematic's block benches.
 
 .. list-table::
    :header-rows: 1
@@ -442,47 +444,47 @@ The model's figures at tt are printed by the model bench.
    * - reset to lock (us)
      - model.lock_time_us
      - at most 10
-     - to be filled from the model bench
+     - 4.41
    * - tuning-loop bandwidth from the step (MHz)
      - model.bw_mhz
      - 2 to 10
-     - to be filled from the model bench
+     - 8.997
    * - loop gain from the step
      - model.g
      -
-     - to be filled from the model bench
+     - 0.202
    * - loop gain from the fitted parameters
      - model.g_fitted
      -
-     - to be filled from the model bench
+     - 0.203
    * - bandwidth from the fitted gain (MHz)
      - model.bw_fitted_mhz
      -
-     - to be filled from the model bench
+     - 9.04
    * - band, icp_range and trim code in lock
      - model.band, model.icp_range, model.trim
      -
-     - to be filled from the model bench
+     - 2, 1, 20
    * - vctrl in lock (V)
      - model.vctrl
      -
-     - to be filled from the model bench
+     - 0.395
    * - K at the lock point (per volt)
      - model.k_per_v
      -
-     - to be filled from the model bench
+     - 1.93
    * - Icp on the side of the settled error (uA)
      - model.icp_ua
      -
-     - to be filled from the model bench
+     - 26.5
    * - settled detector error (ps)
      - model.lock_error_ps
      -
-     - to be filled from the model bench
+     - 0.80
    * - detector error swing over the last 16 cycles (ps)
      - model.lock_error_pp_ps
      -
-     - to be filled from the model bench
+     - 0.014
 
 Performance
 -----------
