@@ -53,6 +53,9 @@ Analog core ports
    * - t0 .. t5
      - in
      - trim code of the UP/DN balance during the PFD reset pulse, 32 balanced
+   * - i0 i1
+     - in
+     - pump current range (icp_range = 2 i1 + i0): about 19, 27, 38 and 52 uA at tt; the trim unit scales with it
    * - n0 n1 n2
      - in
      - N = 12 + 2 (4 n2 + 2 n1 + n0)
@@ -62,9 +65,12 @@ Analog core ports
    * - hold
      - in
      - holds sel high with the count cleared, so the next reference rising edge launches the ring
-   * - pfd_reset, cp_en
+   * - cp_en
      - in
-     - PFD held in reset, pump enabled
+     - pump bias enable, raised at reset exit and kept high; the pump needs about 25 ns to settle
+   * - pfd_reset
+     - in
+     - holds the PFD in reset, so UP and DN stay in the pump's dump
    * - p1 p0
      - in
      - vctrl preset: 00 off, 01 mid-window, 10 window top, 11 window bottom
@@ -73,7 +79,7 @@ Analog core ports
      - sampler decision, high when fb leads ref, valid 50 ps after the reference rising edge
    * - ring_div
      - out
-     - ring frequency over N, square wave, toggles at counts 0 and N/2
+     - ring frequency over N, toggles at counts 0 and 2 floor(N/4)
    * - ref_clk
      - out
      - buffered reference for the logic
