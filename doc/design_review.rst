@@ -44,7 +44,7 @@ Findings on the plan
      - The counter is clocked from the mux output. sel falls a set delay (at least 30 ps)
        after the injected edge.
      - ``loop`` bench: sel delay and late-sel margin printed, rows lock_tt and lock_start
-     - covered at tt; the late-sel margin is negative at ss for a 6 GHz ring
+     - covered at tt, ss and ff by the counter bench on the product ring: sel falls 18.7 ps or more after the slow ring's own edge and before fb falls, at 6 GHz
    * - O4
      - high
      - A single-ended sampler clocked by ref decides several ps after the crossing, and trim
@@ -68,7 +68,7 @@ Findings on the plan
      - Pull-in exits on a count of 256 cycles. In lock, trim moves one step at a time. Lost
        is raised only on a ring_div count error or trim at a rail.
      - logic bench with a model offset of +4 ps
-     - waits for the logic
+     - covered by logic bench case offset_4ps (locks, trim absorbs the offset; its early-share bound is a listed miss)
    * - M2
      - high
      - The band is chosen at the window top and never checked, so a small temperature rise
@@ -77,7 +77,7 @@ Findings on the plan
      - Search at mid-window, confirm at the window top (count 66 or more) and bottom (62 or
        fewer), otherwise search_failed. Lost and pull-in time-out return to search.
      - logic bench: temperature ramp, slowest band too fast, fastest band too slow
-     - waits for the logic
+     - covered by logic bench cases temperature_ramp, search_fails and search_fails_slow
    * - M3
      - medium
      - ring_div sampled on ref_clk beats at a few MHz and cannot be counted. early can
@@ -85,7 +85,7 @@ Findings on the plan
      - Gray counter in the ring_div domain with a two-flop synchroniser, ring_div toggling at
        counts 0 and N/2, early captured on the falling edge of ref_clk.
      - logic bench with ring_div off frequency, flow constraints
-     - ring_div built in the select counter, the rest waits for the logic
+     - covered by logic bench case ring_div_off; the Gray counter and synchroniser are in the logic
    * - M4
      - medium
      - NDIV reset to 0 maps to N = 16 and locks silently. TRIM = 0 is a rail. A refused NDIV
@@ -93,13 +93,13 @@ Findings on the plan
      - NDIV resets to 20, TRIM to 32, BAND and TRIM mirror the live codes, a refused write
        only sets bad_n.
      - logic bench register cases, Icarus reset test
-     - waits for the logic
+     - covered by logic bench cases reset_values and ndiv_refused and by the Icarus reset test
    * - M5
      - medium
      - Settling windows sized for g = 0.12 leave 29 % of each trim move at g = 0.05.
      - Every settling count is sized for g = 0.05.
      - logic bench at g = 0.05, row lock_time
-     - waits for the logic and the model
+     - covered by logic bench case g_005; reset to lock 4.41 us at tt in the model
    * - B1
      - high
      - 15 % band overlap with the corner spread of the cards needs a high K, which puts the
@@ -107,7 +107,7 @@ Findings on the plan
      - Icp about 30 uA at Cf about 1 pF, K printed at each band's middle. If K Icp / Cf still
        leaves the window, Icp gets a range setting chosen with the band.
      - ``ring`` bench (K per band) at every corner, row bandwidth
-     - K printed (1.4 to 2.0 per volt at tt and ff, over the plan), bandwidth waits for the model
+     - K printed at every band and corner; bandwidth 9.0 MHz at tt in the model with the range choice
    * - B2
      - high
      - The planned single deck needs 174 cycles at g = 0.05, about 43 minutes against 30.
@@ -134,7 +134,7 @@ Findings on the plan
      - The lock-time budget did not follow the state table.
      - Budget rewritten from cycle counts: search 360, pull-in 256, trim 672 at most.
      - row lock_time
-     - waits for the model
+     - 4.41 us at tt in the model bench
 
 Cases from the second review
 ----------------------------
@@ -174,7 +174,7 @@ written.
      - The 16 compared cycles start after the cycle that holds the step, so the peak is the
        loop's own response (g times 20 ps), and each run's settled offset is subtracted first.
      - ``loop`` bench, deck U against the model, row model_agreement
-     - waits for deck U and the model
+     - built (analysis/step.py with its tests) and run by make step outside sign-off
    * - R3
      - medium
      - With trim off (trim_en = 0 at reset, or manual) a ring that stays fast stalls at the
@@ -218,7 +218,7 @@ the run that shows it.
        stage to win back the buffer's delay.
      - ``select_counter_bench`` on the product ring, period pattern over the count (budget
        0.3 ps)
-     - see notes
+     - covered at tt, ss and ff: 0.198, 0.207 and 0.185 ps (counter bench), the counter at 136 devices; the remainder is the divider's alternation
    * - L2
      - high
      - In deck L at tt the injected cycle was 191.6 ps against a mean of 200.4 ps for the
@@ -231,7 +231,7 @@ the run that shows it.
        under 1 ps.
      - ``inject_bench`` (the core with injection on, raw edges recorded) and the ``loop``
        bench (injected-cycle error and sampler-input offset in lock)
-     - see notes
+     - mux cause removed (NOR-NOR mux, 0.03 ps mismatch in the ring deck); the error in lock with the rebuilt blocks is printed by the loop bench at every corner
    * - L3
      - high
      - In the pump, Nup_dump switched on up and Nup_out on upb, one inverter later, so every
@@ -245,7 +245,7 @@ the run that shows it.
        vctrl while no preset is selected.
      - ``pump_bench`` with the loop filter as its load and the product PFD as its driver, at
        every corner
-     - see notes
+     - offset at code 32 within 1.5 ps at range 2 at tt and ss, not at ranges 0 and 1 or at ff (listed)
    * - L4
      - high
      - With cp_en low the pump's bias, sources and balance amplifier were off. On enable the
@@ -256,7 +256,7 @@ the run that shows it.
      - The pump is biased from reset exit, and pfd_reset alone holds UP and DN in the dump.
        The first vctrl step must equal Icp e / Cf within 10 %.
      - ``pump_bench`` from enable and on the first pull-in pulses
-     - see notes
+     - balance loop holds through 125 to 400 ps pulses (under 2 %); first step 13.9 % at tt and 26 % at ss against 10 % (listed)
    * - L5
      - medium
      - The counter bench drove fb as an ideal 50 % square wave, but the product's fb is high
@@ -267,7 +267,7 @@ the run that shows it.
        bounded between 30 ps at ff and the high time of fb less the mux delay less 10 ps at
        the slowest crossing.
      - ``select_counter_bench`` on the product ring, sel margins at every corner and crossing
-     - see notes
+     - covered: every block bench now drives and loads its block as the core does
    * - L6
      - medium
      - The clean-clone CI took 34.7 min and 168 CPU-minutes on 8 cores for the ring, divider
@@ -277,7 +277,7 @@ the run that shows it.
      - Fewer devices (L1), decks sized from a clean start (L4) and each block measurement
        made once a bench. CI is budgeted at 40 min and 180 CPU-minutes on 8 cores.
      - CI run times and CPU-minutes in the design notes (Simulation cost)
-     - see notes
+     - not met: CI over budget (listed), ledger in the design notes
 
 L1 was first put down to the reference level. The free-running runs show no step at the
 reference edges.
@@ -310,7 +310,7 @@ findings, before work on it started. Nothing was simulated.
        the counter). Both bounds are fractions of the ring period with 10 ps to spare at
        every corner and crossing.
      - ``select_counter_bench`` on the product ring, sel margins at every corner and crossing
-     - see notes
+     - covered at tt, ss and ff and at two crossings: both margins 18.7 ps or more
    * - P2
      - high
      - In lock, a trim step on every decision, seen two edges later through a loop of
@@ -320,7 +320,7 @@ findings, before work on it started. Nothing was simulated.
      - In lock a signed count of 16 decisions moves trim by one step when it passes +8 or
        -8, so the dither is one step (0.3 ps).
      - logic bench (tb/logic_bench), cases ``g_02`` and ``g_005`` with a noiseless model
-     - see notes
+     - covered by logic bench cases g_02 and g_005: one-step dither, lost never set
    * - P3
      - high
      - Deck L cannot calibrate. From reset the logic needs about 1300 cycles, and an
@@ -331,7 +331,7 @@ findings, before work on it started. Nothing was simulated.
        integrator counts only after its settling cycles.
      - logic bench (tb/logic_bench), calibration from reset on the model and the early share
        in lock (case ``offset_4ps``)
-     - see notes
+     - built: deck L starts from the model's calibration with the trim logic in d_cosim
    * - P4
      - high
      - A separate deck U that starts like deck L needs about 55 cycles. With deck L at 40
@@ -342,7 +342,7 @@ findings, before work on it started. Nothing was simulated.
        Deck U, for the stretch row dj_pretrim, becomes a make target outside CI. Each block
        bench runs once a bench, and the design notes keep a CPU ledger for each bench.
      - CI run times and CPU-minutes in the design notes (Simulation cost)
-     - see notes
+     - step moved out of sign-off to make step; CI over budget (listed)
    * - P5
      - high
      - With the measured K a fixed Icp gives g of 0.17 to 0.24 at tt (7.6 to 10.7 MHz), 0.21
@@ -352,4 +352,4 @@ findings, before work on it started. Nothing was simulated.
        from the band's K as the confirmation counts measure it, holds g at 0.13 to 0.2.
      - the pump's four current ranges (``pump_bench``) and the ``model`` bench (g and
        bw_mhz at the lock point)
-     - see notes
+     - built: 2-bit range, chosen from the confirmation counts; g 0.202 at tt in the model
