@@ -1,4 +1,5 @@
-.subckt loop_filter vctrl p0 p1 vdd vss
+.subckt loop_filter vctrl park p0 p1 vdd vss
+Cpark park vss 0.3f
 Cp0 p0 vss 0.3f
 Cp1 p1 vss 0.3f
 

@@ -1,4 +1,4 @@
-.subckt ring ref sel vctrl b0 b1 b2 mux_out fb tap vdd vss
+.subckt ring ref sel vctrl b0 b1 b2 mux_out c1 fb tap vdd vss
 * loop
 xmux ref fb sel mux_out vdd vss edge_mux
 xcell1 mux_out c1 vb vdd vss delay_cell

@@ -1,5 +1,6 @@
-.subckt select_counter clk ref fb n0 n1 n2 hold inj_en sel ref_q fb_q ring_div vdd vss
+.subckt select_counter clk c1 ref fb n0 n1 n2 hold inj_en sel ref_q fb_q ring_div vdd vss
 Cclk clk vss 0.5f
+Cc1 c1 vss 0.3f
 Cref ref vss 0.4f
 Cfb fb vss 0.4f
 Cn0 n0 vss 0.3f
