@@ -324,3 +324,15 @@ ring_div error from time zero
 Neighbour case passed confirmation
    At 4.90 GHz the band-1 bottom count was 62.7, which can round to 62 and pass. The case's
    band-1 bottom is 4.95 GHz (count 63.4).
+
+Qualified ref edge too short for the PFD's flip-flop
+   In the first sign-off run with the rebuilt blocks deck L failed at every corner: the
+   first comparison set DN and UP never rose, so DN stayed on for a whole cycle and vctrl
+   fell from 0.400 to 0.288 V at tt. The rebuilt counter releases sel about 33 ps after the
+   injected edge at tt (26 ps at ff), and sel closed both qualifier gates, so ref_q was a
+   pulse of about 30 ps, too short to clock the PFD's kit flip-flop; fb_q, which leads by the
+   start error, was longer and set DN. The qualifiers now close four inverters after sel. In
+   the same short core deck at tt (band 2, vctrl 0.40285 V, trim 20, range 1, 14 ns) UP and DN
+   then rise together at 9.06 and 13.06 ns and reset, and vctrl holds at 0.399 V
+   (build/loop_diag/tt/diag2 against build/loop_diag/tt/diag, which differ only in the
+   qualifier enable).

@@ -65,17 +65,29 @@ Nrb selb clkn ra vdd pmos_slvt l=21n nfin=3 $ slvt, the release has about 20 ps 
 Ndrn sel selb vss vss nmos_slvt l=21n nfin=4 $ releases the mux select and both qualifiers
 Ndrp sel selb vdd vdd pmos_lvt l=21n nfin=2 $ half the nfet, sel rises with most of the low phase to spare
 
+* qualifier enable
+* sel itself closes the ref qualifier about 30 ps after the injected edge, too short a clock
+* pulse for the PFD's flip-flop, so the qualifiers close four inverters later
+Nqd1n selq1 sel vss vss nmos_rvt l=21n nfin=1 $ delay stage
+Nqd1p selq1 sel vdd vdd pmos_rvt l=21n nfin=1 $ delay stage
+Nqd2n selq2 selq1 vss vss nmos_rvt l=21n nfin=1 $ delay stage
+Nqd2p selq2 selq1 vdd vdd pmos_rvt l=21n nfin=1 $ delay stage
+Nqd3n selq3 selq2 vss vss nmos_rvt l=21n nfin=1 $ delay stage
+Nqd3p selq3 selq2 vdd vdd pmos_rvt l=21n nfin=1 $ delay stage
+Nqd4n selq selq3 vss vss nmos_rvt l=21n nfin=2 $ drives both qualifier enables
+Nqd4p selq selq3 vdd vdd pmos_rvt l=21n nfin=2 $ drives both qualifier enables
+
 * pfd qualifiers, identical gates and loads
 Nqr1 ref_qb ref qrs vss nmos_rvt l=21n nfin=2 $ edge input on top, next to the output
-Nqr2 qrs sel vss vss nmos_rvt l=21n nfin=2 $ enable settled long before the edge
+Nqr2 qrs selq vss vss nmos_rvt l=21n nfin=2 $ enable settled long before the edge
 Nqr3 ref_qb ref vdd vdd pmos_rvt l=21n nfin=2 $ nand pull-up
-Nqr4 ref_qb sel vdd vdd pmos_rvt l=21n nfin=2 $ nand pull-up
+Nqr4 ref_qb selq vdd vdd pmos_rvt l=21n nfin=2 $ nand pull-up
 Nqr5 ref_q ref_qb vss vss nmos_rvt l=21n nfin=2 $ drives one pfd flip-flop clock
 Nqr6 ref_q ref_qb vdd vdd pmos_rvt l=21n nfin=2 $ drives one pfd flip-flop clock
 Nqf1 fb_qb fb qfs vss nmos_rvt l=21n nfin=2 $ copy of the ref gate
-Nqf2 qfs sel vss vss nmos_rvt l=21n nfin=2 $ copy of the ref gate
+Nqf2 qfs selq vss vss nmos_rvt l=21n nfin=2 $ copy of the ref gate
 Nqf3 fb_qb fb vdd vdd pmos_rvt l=21n nfin=2 $ copy of the ref gate
-Nqf4 fb_qb sel vdd vdd pmos_rvt l=21n nfin=2 $ copy of the ref gate
+Nqf4 fb_qb selq vdd vdd pmos_rvt l=21n nfin=2 $ copy of the ref gate
 Nqf5 fb_q fb_qb vss vss nmos_rvt l=21n nfin=2 $ copy of the ref gate
 Nqf6 fb_q fb_qb vdd vdd pmos_rvt l=21n nfin=2 $ copy of the ref gate
 
@@ -123,6 +135,10 @@ Cw_sa sa vss {cwire}
 Cw_sb sb vss {cwire}
 Cw_ra ra vss {cwire}
 Cw_sel sel vss {cwire}
+Cw_selq1 selq1 vss {cwire}
+Cw_selq2 selq2 vss {cwire}
+Cw_selq3 selq3 vss {cwire}
+Cw_selq selq vss {cwire}
 Cw_ref_qb ref_qb vss {cwire}
 Cw_qrs qrs vss {cwire}
 Cw_fb_qb fb_qb vss {cwire}
