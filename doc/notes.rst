@@ -65,6 +65,48 @@ is about 0.2 a reference cycle for large errors and about 0.1 near lock, so a st
 35 to 50 ps settles to a flat tail within about 22 cycles. Deck L runs 38 reference cycles
 after the launch, and the last 16 give lock_wander, dj, spur and power.
 
+CI runs
+-------
+
+A clean clone of main at ea81837 ran ``bash .ci/run`` with an empty HOME and CI=true on the
+8-core machine: 62.1 minutes of wall time and 325.9 CPU-minutes (323.7 user, 2.2 system),
+against the budget of 40 minutes and 180 CPU-minutes. Its verdict was SIGNOFF FAIL, because
+deck L broke in its first cycles at every corner (see the qualifier entry below) and the
+rows lock_tt, lock_start and power, met before, gave no figure. The fix was checked with deck
+L run by hand at each corner; the whole CI was not run again.
+
+.. list-table:: CPU ledger of that run, from the runs' own times where they were taken and
+   from the remainder otherwise
+   :header-rows: 1
+
+   * - Bench
+     - Each corner (CPU-minutes)
+     - All corners
+   * - ring (40 operating points)
+     - about 7
+     - about 21
+   * - divider (nominal and 20 seeds)
+     - 2.4 at tt
+     - about 7
+   * - model (pump, ring, counter and sampler benches, fit, model)
+     - 27.9 at tt
+     - about 84
+   * - loop (the model bench's work again, two free-running runs, deck L of 29 comparisons)
+     - about 70
+     - about 210
+   * - logic (no corners)
+     - 1.6
+     - 1.6
+   * - pytest and the register check
+     - 
+     - under 1
+
+Deck L alone ran about 35 CPU-minutes a corner (118 ns at 1 ps). The model bench's work is
+done twice a corner, once by each bench, since benches share no results. Cutting either is
+the next step for the budget: the spec's alternative for a deck over 30 minutes (a
+behavioural settling run and ten transistor cycles started in lock), and block benches that
+measure only what the fit needs.
+
 Failures and fixes
 ------------------
 

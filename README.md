@@ -40,7 +40,60 @@ searches the band, calibrates the trim and flags lock; a real-number model of ev
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the schematic (pre-layout, cwire on every local net). Rows marked
+ring, divider, model and logic were printed by the clean-clone sign-off run of commit ea81837
+(`signoff run signoff/mdll.toml`). In that run deck L failed at every corner in its first
+cycles (the qualified ref edge was too short to clock the PFD, doc/notes.rst); the loop rows
+below come from deck L run by hand after the fix (build/deck_l_check/CORNER/check), with the
+model's calibrated state of the sign-off run and the real trim integrator and lock detector
+in d_cosim. Rows not met stand in `signoff/pending` with their reason.
+
+| Row | Limit | tt | ss | ff | Run | Status |
+| --- | --- | --- | --- | --- | --- | --- |
+| lowest ring frequency (GHz) | at most 3.0 | 2.044 | 1.887 | 2.786 | ring | met |
+| highest ring frequency (GHz) | at least 5.0 | 9.260 | 7.699 | 11.61 | ring | met |
+| band overlap, share of the narrower band (%) | at least 15 | 67.3 | 38.1 | 78.5 | ring | met |
+| band overlap, share of frequency (%), project row | at least 7 | 32.7 | 12.3 | 43.5 | ring | met |
+| clk_out duty, lowest over 21 runs (%) | at least 48 | 49.90 | 49.98 | 49.76 | divider | met |
+| clk_out duty, highest over 21 runs (%) | at most 52 | 50.49 | 50.84 | 50.20 | divider | met |
+| reset to lock (us) | at most 10 | 4.41 | 4.41 | 4.41 | model | met |
+| tuning-loop bandwidth (MHz) | 2 to 10 | 9.00 | 7.41 | 8.42 | model | met |
+LOOP_ROWS
+| logic bench failures | 0 | 1 | | | logic | pending (one listed miss) |
+| failed band search flagged | 1 | 1 | | | logic | met |
+| unknown outputs after reset | 0 | 0 | | | logic | met |
+| bring-up failures | 0 | 0 | | | logic | met |
+| random jitter at ss, estimate (ps) | at most 3.0 | | | | noise | pending (not built) |
+| flow rows | as locked | | | | flow | pending (not built) |
+
+The model's calibration at the corner ended on band 2, range 1, trim 20 at tt (g 0.202),
+band 1, range 2, trim 29 at ss (g 0.170) and band 3, range 0, trim 7 at ff (g 0.191).
+
+Block figures printed by the model bench of the same sign-off run:
+
+| Figure | tt | ss | ff |
+| --- | --- | --- | --- |
+| PFD reset pulse (ps) | 37.2 | 37.2 | 36.8 |
+| Icp at the chosen range, side of the settled error (uA) | 26.5 | 43.9 | 18.8 |
+| Cf (pF) | 1.007 | 1.208 | 0.807 |
+| pump offset at code 32, range 2 (ps) | 0.73 | -0.49 | 1.87 |
+| trim step, range 2 (ps) | 0.299 | 0.293 | 0.298 |
+| sel margin after the slow ring's own edge at 6 GHz (ps) | 26.3 | 34.7 | 18.6 |
+| sel margin before fb falls at 6 GHz (ps) | 26.6 | 20.7 | 29.2 |
+| qualifier skew (ps) | -0.57 | -0.70 | -0.38 |
+| ring period pattern over the count, free running (ps) | 0.198 | 0.237 | 0.211 |
+| sampler time offset, nominal (ps) | 0.18 | 0.19 | 0.31 |
+| K at the lock point (per volt) | 1.93 | 1.18 | 2.06 |
+
+These block figures were taken before the qualifiers were made to close four inverters after
+sel, which changes the qualifier skew and the counter's device count (144 now) and nothing in
+the ring or sel's release.
+
+Plots from the same run at tt: the ring's tuning curves and the model's lock from reset.
+
+![Ring tuning curves](doc/plots/tuning_curves.png)
+![Loop model, lock from reset](doc/plots/model_lock.png)
+
 
 ## Set-up and use
 
