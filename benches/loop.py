@@ -26,7 +26,7 @@ MAX_STEP = 1e-12
 # detector comparisons: settling, the lock window, the cycle that holds the step, its response.
 # The sign-off deck stops after the lock window, since a comparison costs about 90 s of one core;
 # the step and its response run with --step.
-SETTLE = 12
+SETTLE = 20
 WINDOW = 16
 STEP = 20e-12
 STEP_CYCLE = SETTLE + WINDOW + 1
@@ -388,7 +388,8 @@ def figures(path, vdd, icp_ua, cf_pf):
 
 def deck_l(folder, band, vctrl, trim, icp_range, logic, stepped=False):
     cycles = STEP_CYCLE + AFTER if stepped else SETTLE + WINDOW
-    stop = LAUNCH + (cycles + 0.25) * TREF + (STEP if stepped else 0.0)
+    # past the ref_clk fall that takes the last compared decision
+    stop = LAUNCH + (cycles + 0.6) * TREF + (STEP if stepped else 0.0)
     deck = core_deck(folder, band, vctrl, stop, [(0, 1), (RELEASE, 0)], [(0, 1), (PUMP_ON, 0)], record="deck_l.txt",
                      trim=trim, icp_range=icp_range, logic=logic, stepped=stepped)
     spice.run(deck, folder, "deck_l")

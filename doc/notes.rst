@@ -378,3 +378,23 @@ Qualified ref edge too short for the PFD's flip-flop
    then rise together at 9.06 and 13.06 ns and reset, and vctrl holds at 0.399 V
    (build/loop_diag/tt/diag2 against build/loop_diag/tt/diag, which differ only in the
    qualifier enable).
+
+Deterministic jitter at tt, three attempts
+   1. First loop, fixed trim code from the pump bench: 9.93 ps at tt and 11.89 ps at ss
+      (sign-off run of the first loop).
+   2. Deck L with the trim integrator and lock detector in d_cosim, first-cut counter and pump:
+      9.76 ps and -28.9 dBc at tt (deck L by hand, build/loop/tt/loop). The injected cycle
+      carried most of it: the late sel release kicked the NAND mux.
+   3. Rebuilt counter, NOR-NOR mux, rebuilt pump and the qualifier fix: 2.65, 1.52 and
+      2.92 ps and -50.1, -54.2 and -46.0 dBc at tt, ss and ff (deck L by hand with 12 settling
+      comparisons, build/deck_l_check/CORNER/check). The rows dj and spur are met in these
+      runs. The loop was still settling, with 1.86, 1.15 and 2.96 ps of wander, so the
+      sign-off deck settles 20 comparisons. The injected cycle is -1.91, -0.48 and -1.53 ps
+      against the others, over its 1 ps budget at tt and ff, and the first vctrl step is 71 %
+      over Icp e / Cf at tt.
+
+Deck L's last decision
+   The shortened deck stopped 0.25 reference periods after its last comparison, before the
+   ref_clk fall on which the logic takes that comparison's decision, so the bench could not
+   read it. The deck now runs 0.6 periods past the last comparison. The figures above were
+   read from the same waveforms with that fall supplied at the end.

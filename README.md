@@ -44,7 +44,8 @@ All figures come from the schematic (pre-layout, cwire on every local net). Rows
 ring, divider, model and logic were printed by the clean-clone sign-off run of commit ea81837
 (`signoff run signoff/mdll.toml`). In that run deck L failed at every corner in its first
 cycles (the qualified ref edge was too short to clock the PFD, doc/notes.rst); the loop rows
-below come from deck L run by hand after the fix (build/deck_l_check/CORNER/check), with the
+below come from deck L run by hand after the fix (build/deck_l_check/CORNER/check, 12 settling
+comparisons and 16 in lock; sign-off now settles 20), with the
 model's calibrated state of the sign-off run and the real trim integrator and lock detector
 in d_cosim. Rows not met stand in `signoff/pending` with their reason.
 
@@ -58,7 +59,13 @@ in d_cosim. Rows not met stand in `signoff/pending` with their reason.
 | clk_out duty, highest over 21 runs (%) | at most 52 | 50.49 | 50.84 | 50.20 | divider | met |
 | reset to lock (us) | at most 10 | 4.41 | 4.41 | 4.41 | model | met |
 | tuning-loop bandwidth (MHz) | 2 to 10 | 9.00 | 7.41 | 8.42 | model | met |
-LOOP_ROWS
+| lock wander over the last 16 cycles (ps) | at most 1.0 | 1.86 | 1.15 | 2.96 | deck L by hand, 12 settling comparisons | pending |
+| first detector error (ps) | at least 20 | 21.96 | 20.25 | 19.69 | deck L by hand | pending (ff) |
+| deterministic jitter after trim (ps) | at most 5.0 | 2.65 | 1.52 | 2.92 | deck L by hand | met by hand |
+| reference spur (dBc) | at most -35 | -50.1 | -54.2 | -46.0 | deck L by hand | met by hand |
+| power at tt (mW) | at most 12 | 0.260 | | | deck L by hand | met by hand |
+| injected cycle less the others, in lock (ps) | budget 1 | -1.91 | -0.48 | -1.53 | deck L by hand | budget missed at tt and ff |
+| model against transistors on a +20 ps step (%) | at most 20 | | | | make step | pending (outside sign-off) |
 | logic bench failures | 0 | 1 | | | logic | pending (one listed miss) |
 | failed band search flagged | 1 | 1 | | | logic | met |
 | unknown outputs after reset | 0 | 0 | | | logic | met |
