@@ -1,20 +1,12 @@
 import numpy as np
 
+from analysis import clock
+
 CYCLES = 16
 
 
 def _errors(name, values):
-    if values is None:
-        raise ValueError(f"{name} is missing")
-    try:
-        array = np.asarray(values, dtype=float)
-    except (TypeError, ValueError):
-        raise ValueError(f"{name} is not a list of numbers") from None
-    if array.ndim != 1:
-        raise ValueError(f"{name} must be a flat list of numbers, not of shape {array.shape}")
-    if not np.all(np.isfinite(array)):
-        raise ValueError(f"{name} holds a value that is not finite")
-    return array
+    return clock._series(name, values, 0)
 
 
 def _step(step):

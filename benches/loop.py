@@ -364,10 +364,8 @@ def figures(path, vdd, icp_ua, cf_pf):
     ref_raw = [edge for edge in clock.crossings(time, table["ref"], half, "rise") if start <= edge < end]
     fb_raw = clock.crossings(time, table["fb"], half, "rise")
     mux_edges = clock.crossings(time, table["mux_out"], half, "rise")
-    injection = {}
-    if hasattr(clock, "inject_error") and hasattr(clock, "sampler_offset"):
-        injection["inject_error_ps"] = float(np.mean(clock.inject_error(mux_edges, ref_raw, N))) * 1e12
-        injection["sampler_offset_ps"] = float(np.mean(clock.sampler_offset(ref_raw, fb_raw))) * 1e12
+    injection = {"inject_error_ps": float(np.mean(clock.inject_error(mux_edges, ref_raw, N))) * 1e12,
+                 "sampler_offset_ps": float(np.mean(clock.sampler_offset(ref_raw, fb_raw))) * 1e12}
 
     return injection | {
         "errors": list(errors),
@@ -502,8 +500,6 @@ def main():
     print(f"trim_moves = {len(moves)}")
     print(f"vctrl_model_v = {state['vctrl']:.5f}")
     print(f"vctrl_start_v = {vctrl:.5f}")
-    if "inject_error_ps" not in result:
-        missing.append("inject_error_ps and sampler_offset_ps: analysis.clock has no inject_error or sampler_offset")
     print_figures({name: result[name] for name in ("lock_wander_ps", "start_error_ps", "dj_pp_ps", "spur_dbc",
                                                    "power_mw", "step_error_pct", "inject_error_ps",
                                                    "sampler_offset_ps", "early_share_pct",
