@@ -505,8 +505,9 @@ def figures(values, windows, start, leak, preset_error, enable, levels=LEVELS):
                  for code in ((0, 32, 63) if icp_range != REFERENCE_RANGE else TRIM_CODES)}
         result[f"icp_up_r{icp_range}_ua"] = up * 1e6
         result[f"icp_dn_r{icp_range}_ua"] = dn * 1e6
-        result[f"cp_mismatch_r{icp_range}_pct"] = max(mismatch_pct(*currents[icp_range, level]) for level in levels)
+        # the mismatch and spread are figures over the whole window, so only the full bench prints them
         if len(levels) > 1:
+            result[f"cp_mismatch_r{icp_range}_pct"] = max(mismatch_pct(*currents[icp_range, level]) for level in levels)
             result[f"icp_spread_r{icp_range}_pct"] = spread_pct([value for level in levels for value in currents[icp_range, level]])
         result[f"pump_offset_r{icp_range}_ps"] = codes[32] * 1e12
         result[f"trim_step_r{icp_range}_ps"] = (codes[63] - codes[0]) / 63 * 1e12
@@ -546,7 +547,6 @@ def figures(values, windows, start, leak, preset_error, enable, levels=LEVELS):
         "pfd_output_skew_ps": pulse["output_skew"] * 1e12,
         "icp_up_ua": up * 1e6,
         "icp_dn_ua": dn * 1e6,
-        "cp_mismatch_pct": max(result[f"cp_mismatch_r{icp_range}_pct"] for icp_range in RANGES),
         "cf_pf": cf * 1e12,
         "icp_over_cf_rel": icp / cf / 30e-6 * 1e-12,
         "trim_step_ps": result[f"trim_step_r{REFERENCE_RANGE}_ps"],
@@ -559,6 +559,8 @@ def figures(values, windows, start, leak, preset_error, enable, levels=LEVELS):
         "filter_leak_offset_ps": leak * REF_PERIOD / icp * 1e12,
         "preset_error_pct": preset_error * 100,
     })
+    if len(levels) > 1:
+        result["cp_mismatch_pct"] = max(result[f"cp_mismatch_r{icp_range}_pct"] for icp_range in RANGES)
     if start is not None:
         result.update({
             "pfd_held_max_v": held_max,
