@@ -62,6 +62,16 @@ def run_folder(bench):
     return folder
 
 
+def yield_to_loop():
+    """Lower this bench's priority (nice 10).
+
+    The loop bench's transistor deck is the longest run of the sign-off and sets its wall
+    time, so the ring, divider, model and logic benches, which signoff starts beside it,
+    leave it the cores first. Their CPU time is unchanged.
+    """
+    os.nice(10)
+
+
 def sub_folder(parent, name):
     """A fresh folder inside a run folder, for one block bench of a larger bench."""
     folder = Path(parent) / name

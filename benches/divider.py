@@ -85,6 +85,7 @@ def main():
     parser.add_argument("--tap-ghz", type=float, default=5.0)
     parser.add_argument("--seeds", type=int, default=len(SEEDS))
     arguments = parser.parse_args()
+    spice.yield_to_loop()
     folder = spice.run_folder("divider")
 
     try:

@@ -568,6 +568,7 @@ def main(argv=None):
     parser.add_argument("--simulator", choices=["verilator", "icarus"], default="verilator",
                         help="simulator of the logic bench; Icarus takes about 25 times longer")
     options = parser.parse_args(argv)
+    spice.yield_to_loop()
     folder = spice.run_folder("logic")
     started = time.time()
     try:

@@ -3,6 +3,7 @@ import math
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -21,11 +22,12 @@ FIRST_EDGE = 1e-9
 LAUNCH = FIRST_EDGE + TREF
 RELEASE = LAUNCH - 0.375 * TREF
 PUMP_ON = LAUNCH + 0.25 * TREF
-MAX_STEP = 1e-12
+# 200 steps a clk_out cycle (2.5 GHz at N = 20), as the jitter figures need; against 1 ps it
+# moved the detector errors and figures of a whole deck L at tt by the amounts in doc/notes.rst
+# (Time step of the transistor decks), at about half the cost
+MAX_STEP = 2e-12
 
-# detector comparisons: settling, the lock window, the cycle that holds the step, its response.
-# The sign-off deck stops after the lock window, since a comparison costs about 90 s of one core;
-# the step and its response run with --step.
+# detector comparisons: settling, the lock window, the cycle that holds the step, its response
 SETTLE = 20
 WINDOW = 16
 STEP = 20e-12
@@ -204,7 +206,8 @@ def free_running(folder, band, vctrl):
 def refine(folder, band, vctrl, target):
     """Control voltage for the target frequency, from two free-running runs around vctrl."""
     low, high = vctrl - 0.02, vctrl + 0.02
-    f_low, f_high = free_running(folder, band, low), free_running(folder, band, high)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        f_low, f_high = pool.map(lambda point: free_running(folder, band, point), (low, high))
     if f_high <= f_low:
         raise spice.SimulationError(f"band {band} does not tune upwards near {vctrl:.3f} V")
     return low + (target - f_low) * (high - low) / (f_high - f_low)
@@ -220,62 +223,6 @@ def start_vctrl(folder, band, vctrl, fast=START_FAST):
     raise spice.SimulationError(f"band {band}: the start point moved on after three refinements")
 
 
-def pick_start(folder, table, fast=0.0):
-    """Band and control voltage for N = 20, fast by `fast` over the first reference cycle.
-
-    The ring bench's stand-in loads differ from the core's, so the pick is refined in the core.
-    A lock point in the outer fifth of the window, where K falls off, moves one band towards
-    the middle, as the band search does.
-    """
-    from analysis import ring
-
-    target = N / (TREF - fast)
-    band, vctrl = ring.pick(table, N * FREF, 0.0)
-    vdd = spice.corner()["vdd"]
-    bottom, top = 0.15, vdd - 0.15
-    margin = 0.2 * (top - bottom)
-    for _ in range(4):
-        centre, vctrl = vctrl, refine(folder, band, vctrl, target)
-        if vctrl < bottom + margin and band < max(table):
-            band, vctrl = band + 1, 0.5 * (bottom + top)
-        elif vctrl > top - margin and band > min(table):
-            band, vctrl = band - 1, 0.5 * (bottom + top)
-        elif abs(vctrl - centre) < 0.025:
-            break
-    return band, vctrl
-
-
-def trim_code(pump):
-    """The preset code that cancels the pump's static offset, from the pump bench at this corner."""
-    code = TRIM - round(pump["pump_offset_ps"] / pump["trim_step_ps"])
-    return min(63, max(0, code))
-
-
-def calibrate_blocks(folder):
-    """Lock point and block figures from the block benches, in the form that the model's calibration returns.
-
-    This serves until the loop model lands: band and vctrl come from the ring bench refined
-    in the core, the trim code from the pump bench, and icp_range stays at its fixed code.
-    """
-    from analysis import ring
-    from benches import pump_bench, ring as ring_bench, sampler_bench, select_counter_bench
-
-    table = ring_bench.measure(spice.sub_folder(folder, "ring"))
-    band, vctrl = pick_start(spice.sub_folder(folder, "pick"), table)
-    pump = pump_bench.measure(spice.sub_folder(folder, "pump"))
-    counter = select_counter_bench.measure(spice.sub_folder(folder, "counter"))
-    sampler = sampler_bench.measure(spice.sub_folder(folder, "sampler"))
-    values = spice.corner()
-    k_per_v = ring.k_per_volt(table, band)
-    icp_ua = 0.5 * (pump["icp_up_ua"] + pump["icp_dn_ua"])
-    cf_pf = values["cfactor"]
-    g = k_per_v * icp_ua * 1e-6 / (cf_pf * 1e-12 * FREF)
-    state = {"band": band, "vctrl": vctrl, "icp_range": ICP_RANGE, "trim": trim_code(pump), "g": g,
-             "k_per_v": k_per_v, "icp_ua": icp_ua, "cf_pf": cf_pf, "lock_time_us": None,
-             "bw_mhz": -math.log(1 - g) * FREF / (2 * math.pi) / 1e6, "params_path": None}
-    return state | pump | counter | sampler
-
-
 def down_current_ua(state):
     """The pump's DN current at the chosen range, which acts first because the ring starts fast."""
     params = state.get("params") or {}
@@ -283,11 +230,10 @@ def down_current_ua(state):
 
 
 def calibrate(folder):
-    try:
-        from benches import model
-    except ImportError:
-        return calibrate_blocks(folder)
-    return model.calibrate(folder)
+    """The model bench's block benches (the counter's fit cases only), fit and calibration at the corner."""
+    from benches import model
+
+    return model.calibrate(folder, full=False)
 
 
 def build_logic(folder, settle, root=spice.ROOT):
@@ -384,12 +330,12 @@ def figures(path, vdd, icp_ua, cf_pf):
     }
 
 
-def deck_l(folder, band, vctrl, trim, icp_range, logic, stepped=False):
-    cycles = STEP_CYCLE + AFTER if stepped else SETTLE + WINDOW
-    # past the ref_clk fall that takes the last compared decision
-    stop = LAUNCH + (cycles + 0.6) * TREF + (STEP if stepped else 0.0)
+def deck_l(folder, band, vctrl, trim, icp_range, logic):
+    """Deck L: settling, the lock window, the cycle that holds the +20 ps step and its response."""
+    # a quarter period past the last comparison; the lock window's decisions are all taken by then
+    stop = LAUNCH + (STEP_CYCLE + AFTER + 0.25) * TREF + STEP
     deck = core_deck(folder, band, vctrl, stop, [(0, 1), (RELEASE, 0)], [(0, 1), (PUMP_ON, 0)], record="deck_l.txt",
-                     trim=trim, icp_range=icp_range, logic=logic, stepped=stepped)
+                     trim=trim, icp_range=icp_range, logic=logic, stepped=True)
     spice.run(deck, folder, "deck_l")
     return Path(folder) / "deck_l.txt"
 
@@ -451,7 +397,6 @@ def compare_step(folder, state, result, band, icp_range):
 def main():
     parser = argparse.ArgumentParser(prog="python3 -m benches.loop")
     parser.add_argument("--deck-u", action="store_true", help="trim held at mid-scale for dj_pretrim, no step")
-    parser.add_argument("--step", action="store_true", help="deck L goes on with the +20 ps step and the model comparison")
     arguments = parser.parse_args()
 
     folder = spice.run_folder("loop")
@@ -460,19 +405,25 @@ def main():
         if arguments.deck_u:
             return main_u(folder, state)
         band, icp_range, trim = state["band"], state["icp_range"], state["trim"]
-        vctrl = start_vctrl(folder, band, state["vctrl"])
+        # the logic builds while the start point is refined
+        with ThreadPoolExecutor(max_workers=1) as pool:
+            logic_job = pool.submit(build_logic, spice.sub_folder(folder, "logic"), LOGIC_SETTLE)
+            vctrl = start_vctrl(folder, band, state["vctrl"])
+            logic_error = logic_job.exception()
     except (spice.SimulationError, ValueError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
 
-    try:
-        logic = build_logic(spice.sub_folder(folder, "logic"), LOGIC_SETTLE)
-    except LogicError as error:
-        print(f"trim logic not in the loop, trim code held at {trim}: {error}", file=sys.stderr)
-        logic = None
+    logic = None
+    if isinstance(logic_error, LogicError):
+        print(f"trim logic not in the loop, trim code held at {trim}: {logic_error}", file=sys.stderr)
+    elif logic_error is not None:
+        raise logic_error
+    else:
+        logic = logic_job.result()
 
     try:
-        result = figures(deck_l(folder, band, vctrl, trim, icp_range, logic, arguments.step), spice.corner()["vdd"],
+        result = figures(deck_l(folder, band, vctrl, trim, icp_range, logic), spice.corner()["vdd"],
                          down_current_ua(state), state["cf_pf"])
     except (spice.SimulationError, ValueError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
@@ -485,13 +436,10 @@ def main():
         print(f"trim moves {before} -> {after} before cycle {cycle}")
 
     missing = []
-    if arguments.step:
-        try:
-            result["step_error_pct"] = compare_step(folder, state, result, band, icp_range)
-        except (spice.SimulationError, ValueError) as error:
-            missing.append(f"step_error_pct: {error}")
-    else:
-        print("step_error_pct not measured: the +20 ps step runs with --step, outside sign-off", file=sys.stderr)
+    try:
+        result["step_error_pct"] = compare_step(folder, state, result, band, icp_range)
+    except (spice.SimulationError, ValueError) as error:
+        missing.append(f"step_error_pct: {error}")
 
     print(f"band = {band}")
     print(f"icp_range = {icp_range}")

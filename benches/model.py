@@ -148,33 +148,33 @@ def step_run(folder, params_path, state, step_ps, cycles, step_cycle=1, trim_liv
     return [error * 1e-12 for error in errors]
 
 
-def block_figures(folder):
-    """Each block bench once, through the corner's netlist.
+def block_figures(folder, full=True):
+    """Each block bench once, through the corner's netlist, side by side, one ngspice each.
 
-    The pump bench runs first and its figures are fitted at once, so that a pump bench
-    without a figure that the model needs fails before the longer benches run. The ring,
-    counter and sampler benches then run side by side, one ngspice each.
+    The pump bench runs its window middles on two workers beside the ring, counter and
+    sampler benches. Without full, the counter bench runs only the cases that the fit and
+    the period pattern need, as the loop bench does, since the model bench prints the rest.
     """
     from benches import pump_bench, ring as ring_bench, sampler_bench, select_counter_bench
 
     from analysis import ring
 
-    pump = pump_bench.measure(spice.sub_folder(folder, "pump"), full=False)
-    fit.pump_params(pump, spice.corner()["vdd"])
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        pump = pool.submit(pump_bench.measure, spice.sub_folder(folder, "pump"), full=False)
         table = pool.submit(ring_bench.measure, spice.sub_folder(folder, "ring"))
-        counter = pool.submit(select_counter_bench.measure, spice.sub_folder(folder, "counter"))
+        counter = pool.submit(select_counter_bench.measure, spice.sub_folder(folder, "counter"), full=full)
         sampler = pool.submit(sampler_bench.measure, spice.sub_folder(folder, "sampler"))
-        table, counter, sampler = table.result(), counter.result(), sampler.result()
+        pump, table, counter, sampler = pump.result(), table.result(), counter.result(), sampler.result()
+    fit.pump_params(pump, spice.corner()["vdd"])
     figures = {"f_low_ghz": ring.f_low(table) / 1e9, "f_high_ghz": ring.f_high(table) / 1e9}
     figures |= {f"k_band{band}_per_v": ring.k_per_volt(table, band) for band in sorted(table)}
     return table, pump, counter, sampler, figures | pump | counter | sampler
 
 
-def calibrate(folder):
+def calibrate(folder, full=True):
     """Block benches, fit, and the model from reset to lock at N = 20, then a step for the bandwidth."""
     folder = Path(folder)
-    table, pump, counter, sampler, figures = block_figures(folder)
+    table, pump, counter, sampler, figures = block_figures(folder, full)
     params = fit.fit(table, pump, counter, sampler, spice.corner()["vdd"])
     return figures | model_figures(folder, params) | {"block_figures": figures}
 
@@ -224,6 +224,7 @@ def model_figures(folder, params):
 
 
 def main():
+    spice.yield_to_loop()
     folder = spice.run_folder("model")
     try:
         result = calibrate(folder)

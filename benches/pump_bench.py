@@ -40,6 +40,8 @@ MAX_STEP = 20e-12
 # and the quiet spans between them run on longer steps.
 MARK_STEP = 2e-12
 MARK_SPAN = (-30e-12, 300e-12)
+# a falling ref or fb edge moves only the flops' clock inverters, which settle within 60 ps
+FALL_SPAN = (-30e-12, 80e-12)
 
 # drift windows around an event, from its first edge and from its last edge
 BEFORE = (-0.3e-9, -0.04e-9)
@@ -135,11 +137,13 @@ def calibration_lines(charges):
     return [f"ical 0 vctrl pwl({' '.join(points)})"]
 
 
-def mark_lines(times):
-    """A dummy source with a breakpoint every MARK_STEP around each of the given times."""
+def mark_lines(times, falls=()):
+    """A dummy source with a breakpoint every MARK_STEP around each of the given times, over
+    MARK_SPAN, and around each falling input edge, over FALL_SPAN."""
     spans = []
-    for time in sorted(times):
-        start, stop = time + MARK_SPAN[0], time + MARK_SPAN[1]
+    marked = [(time, MARK_SPAN) for time in times] + [(time, FALL_SPAN) for time in falls]
+    for time, span in sorted(marked):
+        start, stop = time + span[0], time + span[1]
         if spans and start <= spans[-1][1]:
             spans[-1][1] = max(spans[-1][1], stop)
         else:
@@ -153,11 +157,14 @@ def mark_lines(times):
 
 
 def edge_times(schedule):
+    """Times of the control steps, rising input edges and charges, and of the falling input edges."""
     times = [moment for net in CONTROLS for moment, _ in schedule.steps[net][1:]]
+    falls = []
     for ref, fb in schedule.edges:
-        times += [ref, fb, ref + REF_HIGH, fb + REF_HIGH]
+        times += [ref, fb]
+        falls += [ref + REF_HIGH, fb + REF_HIGH]
     times += [moment for moment, _ in schedule.charges]
-    return times
+    return times, falls
 
 
 def chain_deck(title, folder, schedule, vctrl, record):
@@ -174,7 +181,7 @@ def chain_deck(title, folder, schedule, vctrl, record):
               "xpump up upb dn dnb cp_en i0 i1 vctrl vpark vdd vss charge_pump",
               "xtrim up dn t0 t1 t2 t3 t4 t5 i0 i1 vctrl vdd vss trim_dac",
               "xfilter vctrl vpark p0 p1 vdd vss loop_filter",
-              *mark_lines(edge_times(schedule)),
+              *mark_lines(*edge_times(schedule)),
               SHUNT, OPTIONS,
               f".ic v(vctrl)={vctrl:.5f}",
               f".tran 1p {schedule.time:.6g} 0 {MAX_STEP:.3g}",

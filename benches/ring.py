@@ -7,10 +7,16 @@ from analysis import ring, spice
 CELLS = ["edge_mux", "delay_cell", "cap_bank", "ring_bias", "buffer_bias", "tap_buffer", "divider"]
 BANDS = range(8)
 STEPS = 5
-SETTLE = 2e-9
+# the ring settles within a nanosecond of the supply ramp: against 2 ns and a 6 ns run, these
+# moved no frequency of the table at tt by more than 0.04 %; six edges of the slowest band at
+# ss (1.9 GHz) end by 4.4 ns
+SETTLE = 1.2e-9
 EDGES = 6
-MAX_STEP = 1e-12
-STOP = 6e-9
+# 2 ps gives 50 steps a period up to 10 GHz (43 at the fastest point at ff, 11.6 GHz, whose row
+# has a wide margin) and lengthens the period by about 0.1 % against 1 ps (doc/notes.rst, Time
+# step of the transistor decks); the loop's decks run at the same step
+MAX_STEP = 2e-12
+STOP = 5e-9
 
 # The ring's next stages in the core, device for device: the counter's clock gate and
 # buffer on mux_out, its release gate on c1, its fb qualifier and the sampler's fb buffer
@@ -130,6 +136,7 @@ def measure(folder, steps=STEPS):
 
 
 def main():
+    spice.yield_to_loop()
     folder = spice.run_folder("ring")
     try:
         table = measure(folder)

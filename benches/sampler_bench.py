@@ -16,6 +16,9 @@ STEPS = 6
 KIT = ["DFFHQNx1_ASAP7_75t_R"]
 CELLS = ("ref_buffer", "sampler", "edge_mux", "delay_cell", "cap_bank", "ring_bias", "buffer_bias", "tap_buffer")
 CONTROL = 1e3
+# 1 ps moved the offset at tt by 0.01 ps against 0.5 ps (0.193 against 0.180 ps, inside the
+# search's 0.125 ps resolution) and the delays by 0.05 ps, at half the cost
+MAX_STEP = 1e-12
 
 # the two cells and the tap buffer take this much longer than the ref buffer, so the fb
 # drive leads to bring the two edges together at the sampler before the search
@@ -104,7 +107,7 @@ def deck(dt, center, folder, timing=False, cells=CELLS):
         "xlogic vss vdd ref_clk vss logic_qn DFFHQNx1_ASAP7_75t_R",
         "xsampler ref fb early vdd vss sampler",
         "",
-        f".tran 0.5p {START + 4 * PERIOD + PERIOD / 2 + 0.2e-9:.4e} 0 0.5p",
+        f".tran {MAX_STEP:.3g} {START + 4 * PERIOD + PERIOD / 2 + 0.2e-9:.4e} 0 {MAX_STEP:.3g}",
         ".option klu method=trap abstol=1e-10 vntol=1e-5",
     ]
     for cycle in TESTED:

@@ -479,15 +479,20 @@ def summarise(cycles):
             "qualifier_skew_ps": max(skews, key=abs) * 1e12}
 
 
-def measure(folder):
+def measure(folder, full=True):
+    """The counter bench at the corner. Without full, only the period pattern and the two
+    nominal injected cases, which give the fit its sel delay and qualifier skew; the cases
+    on the fastest ring and the stall run are left to the full bench.
+    """
     folder = Path(folder)
     table = {}
 
     # ring settings from short free-running runs
     band, vctrl, short_period = pick(folder, NOMINAL_HZ, table, 0.04)
-    fast_band, fast_vctrl, fast_period = pick(folder, FASTEST_HZ, table, 0.01)
-    found = free_running(folder, "fastest", 20, fast_band, fast_vctrl, LAUNCH + 22 * fast_period)
-    fastest = {n: launch_period(found, n) for n in (12, 20)}
+    if full:
+        fast_band, fast_vctrl, fast_period = pick(folder, FASTEST_HZ, table, 0.01)
+        found = free_running(folder, "fastest", 20, fast_band, fast_vctrl, LAUNCH + 22 * fast_period)
+        fastest = {n: launch_period(found, n) for n in (12, 20)}
 
     # period pattern over the count, injection off, ref on a period of its own
     stop = LAUNCH + (SETTLE_PERIODS + 20 * PATTERN_CYCLES + 3) * short_period
@@ -498,16 +503,18 @@ def measure(folder):
     nominal = {n: launch_period(found, n) for n in (12, 14, 20)}
     (folder / "pattern.csv").write_text("count,period_ps\n" + "".join(f"{c},{p * 1e12:.4f}\n" for c, p in readings))
 
-    # injected cases; the stall run checks counting only
+    # injected cases
     results = [injected_case(folder, "n20_nominal", 20, band, vctrl, nominal[20], [SLOW, -FAST],
                              max_step=MAX_STEP),
                injected_case(folder, "n14_nominal", 14, band, vctrl, nominal[14], [SLOW], kit_loads=True,
-                             max_step=MAX_STEP),
-               injected_case(folder, "n12_fastest", 12, fast_band, fast_vctrl, fastest[12], [SLOW]),
-               injected_case(folder, "n20_fastest", 20, fast_band, fast_vctrl, fastest[20], [SLOW]),
-               injected_case(folder, "n12_stall", 12, fast_band, fast_vctrl, fastest[12], [-STALL, SLOW])]
+                             max_step=MAX_STEP)]
+    if full:
+        results += [injected_case(folder, "n12_fastest", 12, fast_band, fast_vctrl, fastest[12], [SLOW]),
+                    injected_case(folder, "n20_fastest", 20, fast_band, fast_vctrl, fastest[20], [SLOW]),
+                    injected_case(folder, "n12_stall", 12, fast_band, fast_vctrl, fastest[12], [-STALL, SLOW])]
     errors = sum(result[0] for result in results)
-    cycles = [cycle for result in results[:-1] for cycle in result[1]]
+    # the stall run checks counting only
+    cycles = [cycle for result in results[:len(results) - int(full)] for cycle in result[1]]
     every = [cycle for result in results for cycle in result[1]]
     (folder / "cycles.csv").write_text(
         "case,period_ps,own_edge_ps,sel_delay_ps,margin_own_ps,margin_fb_ps,skew_ps\n" + "".join(
@@ -526,8 +533,8 @@ def measure(folder):
             "period_drift_ps": drift * 1e12,
             "period_alternation_ps": (even - odd) * 1e12,
             "counter_devices": counter_devices(),
-            "ring_nominal_ghz": 1e-9 / float(np.mean([period for _, period in readings])),
-            "ring_fastest_ghz": 1e-9 / fast_period}
+            "ring_nominal_ghz": 1e-9 / float(np.mean([period for _, period in readings]))} | (
+            {"ring_fastest_ghz": 1e-9 / fast_period} if full else {})
 
 
 def main():

@@ -51,8 +51,8 @@ The first three rows ran with the first cuts of the pump, trim DAC, filter and P
 devices, of which 231 are in the select counter and 66 in the PFD's two kit flip-flops.
 The machine was shared with other simulations during every run, so the wall times are upper
 bounds. The relaxed abstol and vntol moved the ring period by under 0.01 ps against the
-default tolerances in a 3 ns check, and a 2 ps step moved it by 0.1 ps, so the step stays at
-1 ps (200 steps a cycle at 5 GHz).
+default tolerances in a 3 ns check, and a 2 ps step moved it by 0.1 ps; the step was first
+kept at 1 ps (200 steps a ring cycle at 5 GHz) and is now 2 ps (below).
 
 Deck L at tt (38 reference cycles after the launch, 158 ns) ran for 21.6 minutes in the
 sign-off run, alongside the other benches and corners. A first sizing with 32 cycles ran for
@@ -64,6 +64,55 @@ would take about 1.7 hours, so the deck was cut to what the rows need. The loop 
 is about 0.2 a reference cycle for large errors and about 0.1 near lock, so a start error of
 35 to 50 ps settles to a flat tail within about 22 cycles. Deck L runs 38 reference cycles
 after the launch, and the last 16 give lock_wander, dj, spur and power.
+
+Time step of the transistor decks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A time point of the whole core costs the same at any step (16.2 ms for deck L, 3.4 Newton
+iterations a point), and ngspice takes every step at the maximum, so the deck's cost is its
+length over the step. Tighter or looser tolerances (reltol 2e-3 or 3e-3, vntol 5e-5, abstol
+1e-9), bypass and xmu left the iteration count within 4 % on a 5.3 ns free-running core deck,
+so the step is the only handle. To size it, the hand-run deck L at tt
+(build/deck_l_check/tt/check, 12 settling comparisons, the trim logic in d_cosim) ran again
+from the same deck with a 2 ps step in place of 1 ps (build/dev/tt/step2), and both
+waveforms were read by the loop bench's own figures over the same 15-decision window:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 1 ps
+     - 2 ps
+   * - first detector error (ps)
+     - 21.96
+     - 17.58
+   * - lock wander (ps)
+     - 1.84
+     - 1.88
+   * - dj (ps)
+     - 2.62
+     - 2.73
+   * - spur (dBc)
+     - -50.3
+     - -51.9
+   * - injected cycle less the others (ps)
+     - -1.87
+     - -1.76
+   * - sampler-input offset (ps)
+     - 1.02
+     - 0.90
+   * - run time (s; the 1 ps run shared the machine with the other corners' decks)
+     - about 2,100
+     - 963
+
+The 2 ps ring runs 0.22 ps a ring period slower (0.1 %), so a start point refined at 1 ps
+starts 4.4 ps closer at 2 ps; the two runs' detector errors meet within 0.4 ps after 12
+comparisons and settle 0.25 ps apart, a static shift that trim takes out. dj moved by 0.11
+ps and the injected-cycle error by 0.11 ps. 2 ps is 200 steps a clk_out cycle at N = 20. The
+loop bench now runs deck L, its free-running start-point runs and the ring bench at 2 ps, so
+the model's tuning curves and the transistor loop share the step. The sampler bench went
+from 0.5 to 1 ps: the offset at tt moved from 0.180 to 0.193 ps, inside its search's 0.125 ps
+resolution, and the run time halved (317 to 158 s).
 
 CI runs
 -------
