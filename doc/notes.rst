@@ -114,6 +114,17 @@ the model's tuning curves and the transistor loop share the step. The sampler be
 from 0.5 to 1 ps: the offset at tt moved from 0.180 to 0.193 ps, inside its search's 0.125 ps
 resolution, and the run time halved (317 to 158 s).
 
+Two block benches were shortened in the same way, each checked against its longer run at tt.
+The ring bench's settling before its six measured edges went from 2 ns to 1.2 ns and its run
+from 6 ns to 5 ns: no frequency of the 40-point table moved by more than 0.04 %, and the run
+took 179 s against 244 s on a shared machine. The pump bench steps at 2 ps over a span around
+every input edge, since the kit flip-flops stall ngspice when a longer step meets one of their
+edges; a falling ref or fb edge, which moves only the flops' clock inverters, is now marked
+over 110 ps in place of 330 ps. Every figure of its loop-model set (window middles of the four
+ranges, leakage and presets) stayed within 0.0002 of its old value in its fourth digit, and
+the set took 240 s in place of 328 s. A reltol of 3e-4 in place of 1e-4 changed neither the
+figures nor the time, since the marks and not the error control set the pump bench's steps.
+
 CI runs
 -------
 
