@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/mdll.toml
 SIM := build/signoff/mdll.sim
 
-.PHONY: run deps ring model loop divider logic deck_u pump inject plots registers test pytest signoff clean
+.PHONY: run deps ring model loop divider logic deck_u step pump inject plots registers test pytest signoff clean
 
 run: deps ring model plots
 
@@ -25,10 +25,13 @@ divider:
 logic:
 	signoff sim $(CONFIG) logic --corner tt
 
-# outside CI: deck U (trim held at 32, dj_pretrim), the whole pump bench (window, long pulses,
-# enable) and the injected-cycle decks
+# outside CI: deck U (trim held at 32, dj_pretrim), deck L with the +20 ps step against the
+# model, the whole pump bench (window, long pulses, enable) and the injected-cycle decks
 deck_u:
 	MDLL_CORNER=tt $(PYTHON) -m benches.loop --deck-u
+
+step:
+	MDLL_CORNER=tt $(PYTHON) -m benches.loop --step
 
 pump:
 	MDLL_CORNER=tt $(PYTHON) -m benches.pump_bench

@@ -84,6 +84,33 @@ def pump_params(pump, vdd):
     return params
 
 
+def inject_memory(pairs):
+    """The ring's memory of an injected period: m = c + a (1 - exp(-d / tau)), least squares.
+
+    pairs holds (d, m) in seconds: d the injected period less the free-running one, m the
+    period after the injected edge less the same. tau is searched on a grid from 2 to 60 ps,
+    c and a are linear at each tau. Returns c, a, tau and the rms residual, in seconds.
+    """
+    import numpy as np
+
+    points = np.asarray(pairs, dtype=float)
+    if points.ndim != 2 or points.shape[1] != 2 or len(points) < 4:
+        raise ValueError("the ring's memory needs four (d, m) pairs or more")
+    if not np.all(np.isfinite(points)):
+        raise ValueError("a (d, m) pair of the ring's memory is not finite")
+    d, m = points[:, 0], points[:, 1]
+    if np.ptp(d) < 5e-12:
+        raise ValueError("the injected periods span under 5 ps, too little to fit the ring's memory")
+    best = None
+    for tau in np.geomspace(2e-12, 60e-12, 300):
+        columns = np.column_stack([np.ones_like(d), 1.0 - np.exp(-d / tau)])
+        (c, a), *_ = np.linalg.lstsq(columns, m, rcond=None)
+        residual = float(np.sqrt(np.mean((columns @ np.array([c, a]) - m) ** 2)))
+        if best is None or residual < best["residual"]:
+            best = {"c": float(c), "a": float(a), "tau": float(tau), "residual": residual}
+    return best
+
+
 def fit(table, pump, counter, sampler, vdd):
     """Model parameters at one corner from the block benches' figures. A missing figure raises."""
     vdd = _positive(float(vdd), "vdd")
@@ -99,6 +126,9 @@ def fit(table, pump, counter, sampler, vdd):
 
     params["sel_delay_ps"] = _positive(_figure(counter, "sel_delay_ps", "counter"), "sel_delay_ps")
     params["qualifier_skew_ps"] = _figure(counter, "qualifier_skew_ps", "counter")
+    for name in ("inject_memory_c_ps", "inject_memory_a_ps"):
+        params[name] = _figure(counter, name, "counter")
+    params["inject_memory_tau_ps"] = _positive(_figure(counter, "inject_memory_tau_ps", "counter"), "inject_memory_tau_ps")
     params["sampler_offset_ps"] = _figure(sampler, "sampler_offset_ps", "sampler")
     params["early_delay_ps"] = _positive(_figure(sampler, "early_delay_ps", "sampler"), "early_delay_ps")
     params["ref_delay_ps"] = _positive(_figure(sampler, "ref_delay_ps", "sampler"), "ref_delay_ps")

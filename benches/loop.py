@@ -22,12 +22,15 @@ FIRST_EDGE = 1e-9
 LAUNCH = FIRST_EDGE + TREF
 RELEASE = LAUNCH - 0.375 * TREF
 PUMP_ON = LAUNCH + 0.25 * TREF
-# 200 steps a clk_out cycle (2.5 GHz at N = 20), as the jitter figures need; against 1 ps it
-# moved the detector errors and figures of a whole deck L at tt by the amounts in doc/notes.rst
-# (Time step of the transistor decks), at about half the cost
-MAX_STEP = 2e-12
+# 200 steps a ring cycle at 5 GHz. A 2 ps step halves the cost and moved deck L's figures at tt
+# little, but at ff it lost lock after comparison 36 where 1 ps held it (doc/notes.rst, Time
+# step of the transistor decks), so the deck stays at 1 ps
+MAX_STEP = 1e-12
 
-# detector comparisons: settling, the lock window, the cycle that holds the step, its response
+# detector comparisons: settling, the lock window, the cycle that holds the step, its response.
+# The sign-off deck stops after the lock window, since a comparison costs about 70 s of one core
+# at 1 ps; the step and its response run with --step (doc/notes.rst, Deck L settling and the
+# step at tt, for the 24 settling comparisons that a 2 ps deck needed at tt).
 SETTLE = 20
 WINDOW = 16
 STEP = 20e-12
@@ -330,12 +333,13 @@ def figures(path, vdd, icp_ua, cf_pf):
     }
 
 
-def deck_l(folder, band, vctrl, trim, icp_range, logic):
-    """Deck L: settling, the lock window, the cycle that holds the +20 ps step and its response."""
-    # a quarter period past the last comparison; the lock window's decisions are all taken by then
-    stop = LAUNCH + (STEP_CYCLE + AFTER + 0.25) * TREF + STEP
+def deck_l(folder, band, vctrl, trim, icp_range, logic, stepped=False):
+    """Deck L: settling and the lock window, and with stepped the +20 ps step and its response."""
+    cycles = STEP_CYCLE + AFTER if stepped else SETTLE + WINDOW
+    # past the ref_clk fall that takes the last compared decision
+    stop = LAUNCH + (cycles + 0.6) * TREF + (STEP if stepped else 0.0)
     deck = core_deck(folder, band, vctrl, stop, [(0, 1), (RELEASE, 0)], [(0, 1), (PUMP_ON, 0)], record="deck_l.txt",
-                     trim=trim, icp_range=icp_range, logic=logic, stepped=True)
+                     trim=trim, icp_range=icp_range, logic=logic, stepped=stepped)
     spice.run(deck, folder, "deck_l")
     return Path(folder) / "deck_l.txt"
 
@@ -397,6 +401,7 @@ def compare_step(folder, state, result, band, icp_range):
 def main():
     parser = argparse.ArgumentParser(prog="python3 -m benches.loop")
     parser.add_argument("--deck-u", action="store_true", help="trim held at mid-scale for dj_pretrim, no step")
+    parser.add_argument("--step", action="store_true", help="deck L goes on with the +20 ps step and the model comparison")
     arguments = parser.parse_args()
 
     folder = spice.run_folder("loop")
@@ -423,7 +428,7 @@ def main():
         logic = logic_job.result()
 
     try:
-        result = figures(deck_l(folder, band, vctrl, trim, icp_range, logic), spice.corner()["vdd"],
+        result = figures(deck_l(folder, band, vctrl, trim, icp_range, logic, arguments.step), spice.corner()["vdd"],
                          down_current_ua(state), state["cf_pf"])
     except (spice.SimulationError, ValueError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
@@ -436,10 +441,13 @@ def main():
         print(f"trim moves {before} -> {after} before cycle {cycle}")
 
     missing = []
-    try:
-        result["step_error_pct"] = compare_step(folder, state, result, band, icp_range)
-    except (spice.SimulationError, ValueError) as error:
-        missing.append(f"step_error_pct: {error}")
+    if arguments.step:
+        try:
+            result["step_error_pct"] = compare_step(folder, state, result, band, icp_range)
+        except (spice.SimulationError, ValueError) as error:
+            missing.append(f"step_error_pct: {error}")
+    else:
+        print("step_error_pct not measured: the +20 ps step runs with --step, outside sign-off", file=sys.stderr)
 
     print(f"band = {band}")
     print(f"icp_range = {icp_range}")

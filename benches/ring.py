@@ -14,7 +14,7 @@ SETTLE = 1.2e-9
 EDGES = 6
 # 2 ps gives 50 steps a period up to 10 GHz (43 at the fastest point at ff, 11.6 GHz, whose row
 # has a wide margin) and lengthens the period by about 0.1 % against 1 ps (doc/notes.rst, Time
-# step of the transistor decks); the loop's decks run at the same step
+# step of the transistor decks); the loop refines its start point in the core at its own step
 MAX_STEP = 2e-12
 STOP = 5e-9
 

@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from analysis import clock  # noqa: E402
+from analysis import clock, fit  # noqa: E402
 from analysis.spice import (ROOT, SimulationError, bench_main, corner, prelude, read_table, run,  # noqa: E402
                             run_folder)
 
@@ -427,6 +427,30 @@ def injected_case(folder, name, n, band, vctrl, period, offsets, kit_loads=False
     return errors, cycles
 
 
+# injections for the ring's memory of the injected period, as offsets of launches_for: from a
+# ring 20 ps fast (the loop's start) to one 6 ps slow, at N = 12 to keep the run short
+MEMORY_N = 12
+MEMORY_OFFSETS = (-20e-12, -8e-12, -3e-12, 3e-12, 6e-12)
+
+
+def memory_case(folder, band, vctrl, period):
+    """(d, m) for each injected edge: d the injected period less the cycle's free-running
+    period, m the period after the injected edge less the same, both at the mux output."""
+    rises = launches_for(period, MEMORY_N, MEMORY_OFFSETS)
+    case = Case("n12_memory", MEMORY_N, band, vctrl, rises, rises[-1] + 0.5e-9)
+    found = edges(simulate(case, folder), corner()["vdd"])
+    clk = np.asarray(found["clk_up"], dtype=float)
+    pairs = []
+    for rise in reference_at_mux(found, rises[1:]):
+        index = int(np.searchsorted(clk, rise - 5e-12))
+        if index < MEMORY_N or index + 3 > clk.size or clk[index] - rise > 60e-12:
+            raise SimulationError(f"no injected mux edge follows the ref edge at {rise:.6g} s")
+        periods = np.diff(clk[index - MEMORY_N + 1:index + 2])
+        injected, after, free = periods[-2], periods[-1], float(np.mean(periods[2:-3]))
+        pairs.append((injected - free, after - free))
+    return pairs
+
+
 def counter_devices(text=None):
     """Transistors in select_counter, counting those of its stage instances."""
     if text is None:
@@ -512,6 +536,7 @@ def measure(folder, full=True):
         results += [injected_case(folder, "n12_fastest", 12, fast_band, fast_vctrl, fastest[12], [SLOW]),
                     injected_case(folder, "n20_fastest", 20, fast_band, fast_vctrl, fastest[20], [SLOW]),
                     injected_case(folder, "n12_stall", 12, fast_band, fast_vctrl, fastest[12], [-STALL, SLOW])]
+    memory = fit.inject_memory(memory_case(folder, band, vctrl, nominal[12]))
     errors = sum(result[0] for result in results)
     # the stall run checks counting only
     cycles = [cycle for result in results[:len(results) - int(full)] for cycle in result[1]]
@@ -533,6 +558,10 @@ def measure(folder, full=True):
             "period_drift_ps": drift * 1e12,
             "period_alternation_ps": (even - odd) * 1e12,
             "counter_devices": counter_devices(),
+            "inject_memory_c_ps": memory["c"] * 1e12,
+            "inject_memory_a_ps": memory["a"] * 1e12,
+            "inject_memory_tau_ps": memory["tau"] * 1e12,
+            "inject_memory_fit_ps": memory["residual"] * 1e12,
             "ring_nominal_ghz": 1e-9 / float(np.mean([period for _, period in readings]))} | (
             {"ring_fastest_ghz": 1e-9 / fast_period} if full else {})
 

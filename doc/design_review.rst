@@ -174,7 +174,8 @@ written.
      - The 16 compared cycles start after the cycle that holds the step, so the peak is the
        loop's own response (g times 20 ps), and each run's settled offset is subtracted first.
      - ``loop`` bench, deck U against the model, row model_agreement
-     - built (analysis/step.py with its tests) and run by make step outside sign-off
+     - built (analysis/step.py with its tests); the step runs with make step outside sign-off
+       (59.9 % at tt in a 2 ps deck, 30 % with the model's new injection memory)
    * - R3
      - medium
      - With trim off (trim_en = 0 at reset, or manual) a ring that stays fast stalls at the
@@ -342,7 +343,9 @@ findings, before work on it started. Nothing was simulated.
        Deck U, for the stretch row dj_pretrim, becomes a make target outside CI. Each block
        bench runs once a bench, and the design notes keep a CPU ledger for each bench.
      - CI run times and CPU-minutes in the design notes (Simulation cost)
-     - step moved out of sign-off to make step; CI over budget (listed)
+     - step outside sign-off (make step): a 2 ps deck with the step fits the budget but lost
+       lock at ff; the loop bench runs only the block cases that its fit needs; CI over budget
+       (listed), its time in the design notes
    * - P5
      - high
      - With the measured K a fixed Icp gives g of 0.17 to 0.24 at tt (7.6 to 10.7 MHz), 0.21

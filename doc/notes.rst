@@ -108,9 +108,21 @@ waveforms were read by the loop bench's own figures over the same 15-decision wi
 The 2 ps ring runs 0.22 ps a ring period slower (0.1 %), so a start point refined at 1 ps
 starts 4.4 ps closer at 2 ps; the two runs' detector errors meet within 0.4 ps after 12
 comparisons and settle 0.25 ps apart, a static shift that trim takes out. dj moved by 0.11
-ps and the injected-cycle error by 0.11 ps. 2 ps is 200 steps a clk_out cycle at N = 20. The
-loop bench now runs deck L, its free-running start-point runs and the ring bench at 2 ps, so
-the model's tuning curves and the transistor loop share the step. The sampler bench went
+ps and the injected-cycle error by 0.11 ps. 2 ps is 200 steps a clk_out cycle at N = 20.
+
+Deck L with the +20 ps step at 2 ps (57 comparisons, about 33 minutes of one core) was then
+run in the sign-off configuration at tt, ss and ff (``signoff sim ... loop --corner C``, 20
+settling comparisons). tt and ss ran through. At ff ngspice stopped with "Timestep too small"
+at 157.079 ns, as the reference and fb edges of comparison 39 reached the PFD together, and a
+rerun of the same deck stopped at the same instant (build/dev/ff/crash_same). With rshunt of
+1 Gohm on every node the same deck ran through (build/dev/ff/crash_rshunt), but the loop lost
+lock there: the error rose from 2.03 to 2.74 ps over comparisons 30 to 36, faster each cycle,
+then read -17.1 (the step), +12.0, -400 and -1642 ps, with trim moving from 7 to 8 (four bits
+at once) before comparison 38. At 1 ps the same corner had held a smooth 0.1 ps a cycle over
+comparisons 20 to 28. Which of the step, the trim move and the time step sets this has not
+been isolated, so deck L stays at 1 ps and stops after its lock window in sign-off, and the
+step runs with make step. The ring bench stays at 2 ps; the loop refines its start point in
+the core at deck L's own step. The sampler bench went
 from 0.5 to 1 ps: the offset at tt moved from 0.180 to 0.193 ps, inside its search's 0.125 ps
 resolution, and the run time halved (317 to 158 s).
 
@@ -409,6 +421,45 @@ Trim move inside the step response
    The integrator's first 16 decisions fall in the lock window, so a noiseless offset of fixed
    sign moves trim one step in the cycle after the step, about 0.3 ps inside the compared
    cycles. The comparison at tt still read 5.3 %.
+
+Lock wander of 1.2 ps with 20 settling comparisons
+   Deck L at tt in the sign-off configuration (``signoff sim ... loop --corner tt``, 2 ps
+   step, band 2, range 1, trim 20, start 22.05 ps) read a lock wander of 1.20 ps over
+   comparisons 21 to 36 (the 1 ps deck of the earlier sign-off run had met the row with the
+same 20). Read cycle by cycle, vctrl moved in each comparison by 1.15 to 1.3
+   times Icp e / Cf for errors of 3 to 18 ps, but by 0.7 times that between 0 and 2 ps, so the
+   error crossed zero slowly (0.11 ps a cycle from comparison 13 to 20) and was still rising
+   0.2 ps a cycle into the window towards its settled +2.0 ps. The same 2 ps deck with 24
+   settling comparisons (build/loop/tt/settle24) read 0.53 ps, dj 3.02 ps and spur -46.5 dBc.
+   Sign-off keeps the 1 ps deck with 20 (see Time step of the transistor decks).
+
+Model against transistors after the step: the ring remembers the injected period
+   In the same run the step comparison read 59.9 %: after the step the transistors gave
+   +8.34, +0.91, +4.55, +2.62, +2.90 ps where the model gave +4.90, +4.10, +3.43, +2.83,
+   +2.36 ps. The ring's periods, read edge by edge at mux_out, put the whole difference in
+   the first period after each injected edge: in lock it is 201.23 ps against 200.08 ps for
+   the middle of the count, and it moves with the injected period before it, 203.50 ps after
+   the 217.30 ps injected period that holds the step and 198.02 ps after the 191.06 ps that
+   follows, while the middle periods moved only as far as vctrl moved them (+0.23 ps for the
+   0.556 mV step, against 0.21 ps from K). Over the run the period after an injected edge
+   follows c + a (1 - exp(-d / tau)) with d the injected period less the free-running one,
+   about c = 2.2 ps, a = 2.5 ps and tau = 8 ps: a longer wait at the mux leaves the first
+   cell's output nearer the rail, so its next fall comes later, up to a bound. The model had
+   no such term, so it missed the alternation. With the term (read from these waveforms) the
+   model run from the same state gave +7.26, +0.43, +3.81, +1.85, +2.39 ps and a step error of
+   4.7 % against the same transistor errors; without it, 59.9 % again. The term is now in the
+   model's edge mux, fitted at each corner by analysis/fit.py from an injected case of the
+   counter bench on the product ring (N = 12, injected periods from 20 ps long to 6 ps short).
+   At tt that case gives c = 1.90 ps, a = 1.49 ps and tau = 6.76 ps (rms residual 0.025 ps;
+   build/select_counter/tt/memory), which match the core's own periods after injection within
+   0.2 ps at d of -9.2, -2.8, -1.9 and +20 ps. With these fitted values the model against the
+   24-comparison deck reads 30.2 % (65.5 % without the term): the model settles 1.2 ps nearer
+   zero than the transistors, so it sits on a flatter part of the memory curve, and the
+   model's static offset is the next error to find.
+   The circuit cause, the first cell's output not settling within a period, stays. In lock
+   the injected period was 2.8 ps shorter than the middle ones, 2.0 ps of it the detector
+   error at which the loop settles with the preset code (the sampler saw fb 1.7 ps late, every
+   decision of the window was late and trim had moved one step by the end of the run).
 
 Logic bench
 -----------

@@ -11,10 +11,39 @@ module edge_mux #(
   output logic out
 );
 
-  real delay_ps;
+  real delay_ps, edge_delay_ps, period_ps, last_rise_ps;
+  real memory_c_ps, memory_a_ps, memory_tau_ps;
+  logic in_level = 0;
 
-  always @(vb, load) delay_ps = SHARE * 0.5 * model_params::ring_period_ps($rtoi(load), vb, $realtime);
+  // The ring after an injected edge remembers how long the injected period was: the first
+  // cell's output, held high for longer, falls from a level nearer the rail. The period that
+  // follows an injected edge is longer by c + a (1 - exp(-d / tau)), d being the injected
+  // period less the free-running one; it is put on the injected edge's way into the ring.
+  initial begin
+    memory_c_ps = model_params::get("inject_memory_c_ps");
+    memory_a_ps = model_params::get("inject_memory_a_ps");
+    memory_tau_ps = model_params::get("inject_memory_tau_ps");
+    last_rise_ps = -1.0e9;
+  end
 
-  transport stage (.in(sel ? ref_in : fb), .delay_ps(delay_ps), .out(out));
+  always @(vb, load) begin
+    period_ps = model_params::ring_period_ps($rtoi(load), vb, $realtime);
+    delay_ps = SHARE * 0.5 * period_ps;
+  end
+
+  always @(sel, ref_in, fb) begin
+    if ((sel ? ref_in : fb) !== in_level) begin
+      edge_delay_ps = delay_ps;
+      if (!in_level) begin
+        // a rising edge; an injected one carries the memory of its period
+        if (sel && $realtime - last_rise_ps < 2.0 * period_ps)
+          edge_delay_ps += memory_c_ps + memory_a_ps * (1.0 - $exp(-($realtime - last_rise_ps - period_ps) / memory_tau_ps));
+        last_rise_ps = $realtime;
+      end
+      in_level = sel ? ref_in : fb;
+    end
+  end
+
+  transport stage (.in(in_level), .delay_ps(edge_delay_ps), .out(out));
 
 endmodule

@@ -21,7 +21,9 @@ def pump():
     return figures
 
 
-COUNTER = {"sel_delay_ps": 42.8, "qualifier_skew_ps": 0.28}
+# no memory of the injected period, so that the gain tests see the pump alone
+COUNTER = {"sel_delay_ps": 42.8, "qualifier_skew_ps": 0.28, "inject_memory_c_ps": 0.0, "inject_memory_a_ps": 0.0,
+           "inject_memory_tau_ps": 8.0}
 SAMPLER = {"sampler_offset_ps": -0.51, "early_delay_ps": 30.0, "ref_delay_ps": 25.0}
 
 
@@ -297,3 +299,45 @@ def test_model_ring_div_off_frequency_loses_lock(model_run):
     before = [row for row in rows if result["lock_time_us"] + 0.2 < row["time_us"] < start_us]
     assert before and all(row["lock"] == 1 and row["lost"] == 0 for row in before)
     assert rows[-1]["lost"] == 1 and rows[-1]["lock"] == 0
+
+
+def test_inject_memory_known_answer():
+    c, a, tau = 2.2e-12, 2.5e-12, 8e-12
+    d = [-6e-12, -3e-12, 3e-12, 8e-12, 20e-12]
+    found = fit.inject_memory([(x, c + a * (1 - math.exp(-x / tau))) for x in d])
+    assert found["c"] == pytest.approx(c, rel=0.02)
+    assert found["a"] == pytest.approx(a, rel=0.02)
+    assert found["tau"] == pytest.approx(tau, rel=0.03)
+    assert found["residual"] < 1e-15
+
+
+@pytest.mark.parametrize("pairs", [[(1e-12, 0.0)] * 3, [(1e-12, 0.0), (2e-12, 0.1e-12), (3e-12, 0.2e-12), (4e-12, 0.3e-12)],
+                                   [(0.0, 0.0), (1e-11, float("nan")), (2e-11, 0.0), (3e-11, 0.0)]])
+def test_inject_memory_fit_refuses_too_little(pairs):
+    with pytest.raises(ValueError):
+        fit.inject_memory(pairs)
+
+
+def test_missing_inject_memory_fails():
+    counter = {key: value for key, value in COUNTER.items() if key != "inject_memory_a_ps"}
+    with pytest.raises(ValueError, match="inject_memory_a_ps"):
+        fit.fit(table(), pump(), counter, SAMPLER, VDD)
+
+
+def test_model_memory_alternates_the_step_response(model_run):
+    """A ring that remembers its injected period answers a step with an alternating error."""
+    from benches import model
+
+    folder, result = model_run
+    state = {key: result[key] for key in ("band", "icp_range", "trim", "vctrl")}
+    responses = {}
+    for name, a_ps in (("none", 0.0), ("memory", 2.5)):
+        params = fit.read_params(result["params_path"]) | {"inject_memory_a_ps": a_ps}
+        path = fit.write_params(params, folder / f"memory_{name}.params")
+        errors = [error * 1e12 for error in model.step_run(folder, path, state, 20.0, 80, 60, False)]
+        settled = sum(errors[44:60]) / 16
+        responses[name] = [error - settled for error in errors[61:64]]
+    none, memory = responses["none"], responses["memory"]
+    # the cycle after the step is later by about a (1 - exp(-20 / 8)), and the next one swings back
+    assert memory[0] - none[0] == pytest.approx(2.5 * (1 - math.exp(-20 / 8)), rel=0.25)
+    assert memory[1] < none[1] - 1.0

@@ -38,6 +38,11 @@ trim_step_ps = [0.31, 0.31, 0.31, 0.31]
 [counter]
 sel_delay_ps = 42.8
 qualifier_skew_ps = 0.28
+# the ring's memory of the injected period, from the counter bench's injected case at tt
+# (build/select_counter/tt/memory, N = 12, injected periods 20 ps long to 6 ps short)
+inject_memory_c_ps = 1.905
+inject_memory_a_ps = 1.490
+inject_memory_tau_ps = 6.755
 
 # the two delays are from the sampler bench's aligned deck at tt, the first of its runs.
 [sampler]

@@ -116,10 +116,10 @@ make test    # the register check, pytest, the whole sign-off run over tt, ss an
 
 `make run` takes about 15 minutes on two cores and installs matplotlib, numpy and pytest
 with pip; `.ci/run` installs what the tests use. `make ring`, `make model`, `make divider`,
-`make logic` and `make loop` run one bench at tt (`make loop` runs the transistor loop, deck L
-with its +20 ps reference step against the model, about 40 minutes). Outside CI, `make deck_u`
-runs deck U (trim held at 32), `make pump` the whole pump bench and `make inject` the
-injected-cycle decks. `make registers` regenerates the register package,
+`make logic` and `make loop` run one bench at tt (`make loop` runs the transistor loop, about
+45 minutes of one core). Outside CI, `make step` runs deck L with the +20 ps reference step
+against the model, `make deck_u` runs deck U (trim held at 32), `make pump` the whole pump
+bench and `make inject` the injected-cycle decks. `make registers` regenerates the register package,
 C++ header and register table from rtl/registers.toml.
 
 ## Layout
