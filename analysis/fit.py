@@ -216,18 +216,21 @@ def bandwidth_mhz(g, fref_mhz=REFERENCE_MHZ):
     return -math.log(1 - g) * fref_mhz / (2 * math.pi)
 
 
-def gain_from_step(errors, step_index, settled_ps, cycles=8):
+def gain_from_step(errors, step_index, settled_ps, cycles=8, skip=0):
     """Loop gain g from the detector errors (ps a cycle) around a reference phase step.
 
     The cycle at step_index holds the step. Its pump pulse moves the ring by g of the step,
     so the cycles after it start g of the step away from settled_ps on the other side and
     decay by (1 - g) a cycle. g comes from a least-squares line through the log of their
-    distance from settled_ps.
+    distance from settled_ps, over cycles after the first skip. The ring's memory of the
+    injected period adds a mode that alternates in sign (about -0.3 a cycle at tt, nearer -0.9
+    at ff), so the distances are averaged over each pair of neighbouring cycles, which keeps
+    the ratio of the slow mode that sets the bandwidth and cancels most of the other.
     """
-    tail = errors[step_index + 1:step_index + 1 + cycles]
-    if step_index < 0 or len(tail) < cycles or any(value is None or not math.isfinite(value) for value in tail):
-        raise ValueError(f"the step needs {cycles} finite errors after cycle {step_index}")
-    distances = [value - settled_ps for value in tail]
+    tail = errors[step_index + 1 + skip:step_index + 2 + skip + cycles]
+    if step_index < 0 or len(tail) < cycles + 1 or any(value is None or not math.isfinite(value) for value in tail):
+        raise ValueError(f"the step needs {cycles + 1} finite errors after cycle {step_index + skip}")
+    distances = [0.5 * (a + b) - settled_ps for a, b in zip(tail, tail[1:])]
     if any(distance * distances[0] <= 0 for distance in distances):
         raise ValueError("the error after the step does not decay from one side")
     logs = [math.log(abs(distance)) for distance in distances]

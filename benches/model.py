@@ -17,6 +17,9 @@ STEP_PS = 10.0
 STEP_CYCLE = 40
 STEP_RUN_CYCLES = 60
 DECAY_CYCLES = 8
+# cycles after the step left out of the decay, for the alternating mode of the ring's memory,
+# which falls by about 0.3 a cycle at tt and 0.9 at ff
+SKIP_CYCLES = 3
 
 MODEL = ["model_params", "transport", "ref_buffer", "ring_bias", "buffer_bias", "cap_bank", "delay_cell", "tap_buffer",
          "edge_mux", "ring", "select_counter", "pfd", "charge_pump", "trim_dac", "loop_filter", "sampler", "divider",
@@ -198,7 +201,9 @@ def model_figures(folder, params):
     if max(settled) - min(settled) > 0.02 * STEP_PS:
         raise spice.SimulationError("the locked start has not settled before the step")
     settled_ps = sum(settled) / len(settled)
-    g = fit.gain_from_step(errors, STEP_CYCLE, settled_ps, DECAY_CYCLES)
+    # without a memory there is no alternating mode to wait out
+    skip = SKIP_CYCLES if params["inject_memory_a_ps"] != 0 else 0
+    g = fit.gain_from_step(errors, STEP_CYCLE, settled_ps, DECAY_CYCLES, skip)
 
     side = "up" if settled_ps >= 0 else "dn"
     return {

@@ -397,8 +397,12 @@ committed.
      - frequency against vctrl for each band, a monotone cubic through the measured points
        and straight beyond the end points. Each of the four stages takes a quarter of the
        half period. The biases pass vctrl through, since the table is measured against vctrl,
-       and the bank passes the band code.
-     - ring bench (8 bands by 5 control voltages)
+       and the bank passes the band code. The mux delays each injected edge by
+       c + a (1 - exp(-d / tau)), d being the injected period less the free-running one: the
+       ring's first cell does not settle within a period, so the period after an injected
+       edge remembers how long the ring waited at the mux.
+     - ring bench (8 bands by 5 control voltages); select counter bench, injected case at
+       N = 12 (inject_memory_c_ps, inject_memory_a_ps, inject_memory_tau_ps)
    * - select_counter
      - mux_out rising edges counted modulo N, sel raised in the low phase after count N - 1
        and released sel_delay_ps after the injected edge, the skew between the ref and fb
@@ -437,8 +441,10 @@ drift, a ring_div frequency error, a detector offset, a pump gain scale or a for
 gain).
 
 The model's figures at tt below come from the model bench run by ``signoff sim signoff/mdll.toml model
---corner tt`` on the schematic blocks of this release. They are figures of the model, fitted to the
-schematic's block benches.
+--corner tt`` on the schematic blocks, before the injection memory was added to the model (at tt
+the counter bench fits it as c = 1.90 ps, a = 1.49 ps, tau = 6.76 ps). They are figures of the
+model, fitted to the schematic's block benches; the CI run's figures at every corner are in the
+README.
 
 .. list-table::
    :header-rows: 1

@@ -461,6 +461,18 @@ Model against transistors after the step: the ring remembers the injected period
    error at which the loop settles with the preset code (the sampler saw fb 1.7 ps late, every
    decision of the window was late and trim had moved one step by the end of the run).
 
+Bandwidth step with the ring's memory
+   The first CI run with the memory in the model stopped at ff: the model's 10 ps step
+   answered with an error that changed sign from cycle to cycle, so the decay could not be
+   fitted. At ff the counter bench's injected case reads a far stronger memory than at tt
+   (the period after an injected edge moved +1.2 ps for an injected period 1.3 ps long and
+   -1.45 ps for one 3.8 ps short; fitted c = 0.74 ps, a = 2.93 ps, tau = 6.8 ps), which with
+   g of 0.2 gives a mode of about -0.9 a cycle beside the slow one. The bandwidth now comes
+   from the slow mode: the decay is fitted after three cycles, over the mean of each pair of
+   neighbouring cycles. With the ff memory on the tt parameters g reads 0.108 (4.6 MHz)
+   against 0.202 without it. The same memory is the likeliest cause of deck L at ff rising
+   faster each cycle before its step and losing lock after it, not yet isolated.
+
 Logic bench
 -----------
 
