@@ -73,6 +73,18 @@ in d_cosim. Rows not met stand in `signoff/pending` with their reason.
 | random jitter at ss, estimate (ps) | at most 3.0 | | | | noise | pending (not built) |
 | flow rows | as locked | | | | flow | pending (not built) |
 
+Runs of deck L at a 2 ps step with the +20 ps step (``signoff sim signoff/mdll.toml loop
+--corner C``, schematic, before the model's injection memory), kept out of sign-off because
+ff lost lock after its step (doc/notes.rst, Time step of the transistor decks):
+
+| Figure | tt, 20 settling | tt, 24 settling | ss, 20 settling | ff, 20 settling |
+| --- | --- | --- | --- | --- |
+| lock wander (ps) | 1.20 | 0.53 | 0.24 | lost lock after the step |
+| first detector error (ps) | 22.05 | 22.05 | 19.94 | 19.82 |
+| dj (ps) | 2.98 | 3.02 | 3.94 | 3.66 before the step |
+| spur (dBc) | -47.6 | -46.5 | -39.1 | -40.4 before the step |
+| model against transistors on the step (%) | 59.9 | 65.5, 30.2 with the memory | | |
+
 The model's calibration at the corner ended on band 2, range 1, trim 20 at tt (g 0.202),
 band 1, range 2, trim 29 at ss (g 0.170) and band 3, range 0, trim 7 at ff (g 0.191).
 
