@@ -79,7 +79,7 @@ ff lost lock after its step (doc/notes.rst, Time step of the transistor decks):
 
 | Figure | tt, 20 settling | tt, 24 settling | ss, 20 settling | ff, 20 settling |
 | --- | --- | --- | --- | --- |
-| lock wander (ps) | 1.20 | 0.53 | 0.24 | lost lock after the step |
+| lock wander (ps) | 1.20 | 0.53 | 0.24 | lost lock after the step (rerun with rshunt; without it ngspice stopped at 157 ns) |
 | first detector error (ps) | 22.05 | 22.05 | 19.94 | 19.82 |
 | dj (ps) | 2.98 | 3.02 | 3.94 | 3.66 before the step |
 | spur (dBc) | -47.6 | -46.5 | -39.1 | -40.4 before the step |
