@@ -89,7 +89,8 @@ def inject_memory(pairs):
 
     pairs holds (d, m) in seconds: d the injected period less the free-running one, m the
     period after the injected edge less the same. tau is searched on a grid from 2 to 60 ps,
-    c and a are linear at each tau. Returns c, a, tau and the rms residual, in seconds.
+    c and a are linear at each tau; a best tau at either end of the grid leaves the fit
+    undecided and raises. Returns c, a, tau, the rms residual and the span of d, in seconds.
     """
     import numpy as np
 
@@ -102,13 +103,16 @@ def inject_memory(pairs):
     if np.ptp(d) < 5e-12:
         raise ValueError("the injected periods span under 5 ps, too little to fit the ring's memory")
     best = None
-    for tau in np.geomspace(2e-12, 60e-12, 300):
+    grid = np.geomspace(2e-12, 60e-12, 300)
+    for tau in grid:
         columns = np.column_stack([np.ones_like(d), 1.0 - np.exp(-d / tau)])
         (c, a), *_ = np.linalg.lstsq(columns, m, rcond=None)
         residual = float(np.sqrt(np.mean((columns @ np.array([c, a]) - m) ** 2)))
         if best is None or residual < best["residual"]:
             best = {"c": float(c), "a": float(a), "tau": float(tau), "residual": residual}
-    return best
+    if best["tau"] in (grid[0], grid[-1]):
+        raise ValueError(f"the ring's memory fit ends on the edge of its tau grid ({best['tau'] * 1e12:.3g} ps)")
+    return best | {"d_low": float(d.min()), "d_high": float(d.max())}
 
 
 def fit(table, pump, counter, sampler, vdd):
@@ -126,8 +130,10 @@ def fit(table, pump, counter, sampler, vdd):
 
     params["sel_delay_ps"] = _positive(_figure(counter, "sel_delay_ps", "counter"), "sel_delay_ps")
     params["qualifier_skew_ps"] = _figure(counter, "qualifier_skew_ps", "counter")
-    for name in ("inject_memory_c_ps", "inject_memory_a_ps"):
+    for name in ("inject_memory_c_ps", "inject_memory_a_ps", "inject_memory_d_low_ps", "inject_memory_d_high_ps"):
         params[name] = _figure(counter, name, "counter")
+    if params["inject_memory_d_low_ps"] >= params["inject_memory_d_high_ps"]:
+        raise ValueError("the ring's memory was measured over no span of injected periods")
     params["inject_memory_tau_ps"] = _positive(_figure(counter, "inject_memory_tau_ps", "counter"), "inject_memory_tau_ps")
     params["sampler_offset_ps"] = _figure(sampler, "sampler_offset_ps", "sampler")
     params["early_delay_ps"] = _positive(_figure(sampler, "early_delay_ps", "sampler"), "early_delay_ps")

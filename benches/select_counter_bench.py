@@ -562,6 +562,8 @@ def measure(folder, full=True):
             "inject_memory_a_ps": memory["a"] * 1e12,
             "inject_memory_tau_ps": memory["tau"] * 1e12,
             "inject_memory_fit_ps": memory["residual"] * 1e12,
+            "inject_memory_d_low_ps": memory["d_low"] * 1e12,
+            "inject_memory_d_high_ps": memory["d_high"] * 1e12,
             "ring_nominal_ghz": 1e-9 / float(np.mean([period for _, period in readings]))} | (
             {"ring_fastest_ghz": 1e-9 / fast_period} if full else {})
 

@@ -400,9 +400,10 @@ committed.
        and the bank passes the band code. The mux delays each injected edge by
        c + a (1 - exp(-d / tau)), d being the injected period less the free-running one: the
        ring's first cell does not settle within a period, so the period after an injected
-       edge remembers how long the ring waited at the mux.
+       edge remembers how long the ring waited at the mux. d is held to the span of
+       injected periods that the bench measured.
      - ring bench (8 bands by 5 control voltages); select counter bench, injected case at
-       N = 12 (inject_memory_c_ps, inject_memory_a_ps, inject_memory_tau_ps)
+       N = 12 (inject_memory_c_ps, inject_memory_a_ps, inject_memory_tau_ps, inject_memory_d_low_ps, inject_memory_d_high_ps)
    * - select_counter
      - mux_out rising edges counted modulo N, sel raised in the low phase after count N - 1
        and released sel_delay_ps after the injected edge, the skew between the ref and fb

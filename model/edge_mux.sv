@@ -12,7 +12,7 @@ module edge_mux #(
 );
 
   real delay_ps, edge_delay_ps, period_ps, last_rise_ps;
-  real memory_c_ps, memory_a_ps, memory_tau_ps;
+  real memory_c_ps, memory_a_ps, memory_tau_ps, memory_low_ps, memory_high_ps, change_ps;
   logic in_level = 0;
 
   // The ring after an injected edge remembers how long the injected period was: the first
@@ -23,6 +23,8 @@ module edge_mux #(
     memory_c_ps = model_params::get("inject_memory_c_ps");
     memory_a_ps = model_params::get("inject_memory_a_ps");
     memory_tau_ps = model_params::get("inject_memory_tau_ps");
+    memory_low_ps = model_params::get("inject_memory_d_low_ps");
+    memory_high_ps = model_params::get("inject_memory_d_high_ps");
     last_rise_ps = -1.0e9;
   end
 
@@ -35,9 +37,15 @@ module edge_mux #(
     if ((sel ? ref_in : fb) !== in_level) begin
       edge_delay_ps = delay_ps;
       if (!in_level) begin
-        // a rising edge; an injected one carries the memory of its period
-        if (sel && $realtime - last_rise_ps < 2.0 * period_ps)
-          edge_delay_ps += memory_c_ps + memory_a_ps * (1.0 - $exp(-($realtime - last_rise_ps - period_ps) / memory_tau_ps));
+        // A rising edge; an injected one carries the memory of its period. The change is held
+        // to the span that the counter bench measured, since the exponential is not known
+        // beyond it. A launch from hold, more than two periods after the last edge, has none.
+        if (sel && $realtime - last_rise_ps < 2.0 * period_ps) begin
+          change_ps = $realtime - last_rise_ps - period_ps;
+          if (change_ps < memory_low_ps) change_ps = memory_low_ps;
+          if (change_ps > memory_high_ps) change_ps = memory_high_ps;
+          edge_delay_ps += memory_c_ps + memory_a_ps * (1.0 - $exp(-change_ps / memory_tau_ps));
+        end
         last_rise_ps = $realtime;
       end
       in_level = sel ? ref_in : fb;

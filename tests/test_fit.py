@@ -23,7 +23,7 @@ def pump():
 
 # no memory of the injected period, so that the gain tests see the pump alone
 COUNTER = {"sel_delay_ps": 42.8, "qualifier_skew_ps": 0.28, "inject_memory_c_ps": 0.0, "inject_memory_a_ps": 0.0,
-           "inject_memory_tau_ps": 8.0}
+           "inject_memory_tau_ps": 8.0, "inject_memory_d_low_ps": -6.0, "inject_memory_d_high_ps": 20.0}
 SAMPLER = {"sampler_offset_ps": -0.51, "early_delay_ps": 30.0, "ref_delay_ps": 25.0}
 
 
@@ -309,6 +309,13 @@ def test_inject_memory_known_answer():
     assert found["a"] == pytest.approx(a, rel=0.02)
     assert found["tau"] == pytest.approx(tau, rel=0.03)
     assert found["residual"] < 1e-15
+    assert (found["d_low"], found["d_high"]) == (-6e-12, 20e-12)
+
+
+def test_inject_memory_on_the_grid_edge_fails():
+    # a straight line has no tau, so the fit runs to the long end of its grid
+    with pytest.raises(ValueError, match="edge of its tau grid"):
+        fit.inject_memory([(x * 1e-12, 0.3 * x * 1e-12) for x in (-6, -3, 3, 8, 20)])
 
 
 @pytest.mark.parametrize("pairs", [[(1e-12, 0.0)] * 3, [(1e-12, 0.0), (2e-12, 0.1e-12), (3e-12, 0.2e-12), (4e-12, 0.3e-12)],

@@ -43,6 +43,8 @@ qualifier_skew_ps = 0.28
 inject_memory_c_ps = 1.905
 inject_memory_a_ps = 1.490
 inject_memory_tau_ps = 6.755
+inject_memory_d_low_ps = -5.55
+inject_memory_d_high_ps = 19.86
 
 # the two delays are from the sampler bench's aligned deck at tt, the first of its runs.
 [sampler]
