@@ -140,6 +140,20 @@ figures nor the time, since the marks and not the error control set the pump ben
 CI runs
 -------
 
+A clean clone of main at dcbb579, in a fresh temporary folder, ran ``time bash .ci/run`` with an
+empty HOME and CI=true on the 8-core machine: 70.9 minutes of wall time and 349.4 CPU-minutes
+(347.3 user, 2.1 system), against the budget of 40 minutes and 180 CPU-minutes, missed. It
+exited 0 with SIGNOFF OPEN: 15 of 26 spec items passed and every failure stands in
+signoff/pending (lock 1.012 ps and lock_start 19.56 ps at ff, model_agreement not measured
+in sign-off, logic_bench 1, random_jitter and the six flow rows not built). The ring,
+divider, logic and model benches ended within 35 minutes; the three loop benches ran from
+the start to the end, their deck L at 1 ps taking about 55 minutes each beside the others.
+The run before it, of e6ee627 (without the memory span and the grid check), took 70.6
+minutes and 354.4 CPU-minutes with the same verdict and the same lock figures. A first start
+of d3a6797, with the bandwidth fitted over the first cycles after the step, was
+stopped by hand when the model bench at ff could not fit the alternating step response.
+
+
 A clean clone of main at ea81837 ran ``bash .ci/run`` with an empty HOME and CI=true on the
 8-core machine: 62.1 minutes of wall time and 325.9 CPU-minutes (323.7 user, 2.2 system),
 against the budget of 40 minutes and 180 CPU-minutes. Its verdict was SIGNOFF FAIL, because

@@ -40,31 +40,29 @@ searches the band, calibrates the trim and flags lock; a real-number model of ev
 
 ## Results
 
-All figures come from the schematic (pre-layout, cwire on every local net). Rows marked
-ring, divider, model and logic were printed by the clean-clone sign-off run of commit ea81837
-(`signoff run signoff/mdll.toml`). In that run deck L failed at every corner in its first
-cycles (the qualified ref edge was too short to clock the PFD, doc/notes.rst); the loop rows
-below come from deck L run by hand after the fix (build/deck_l_check/CORNER/check, 12 settling
-comparisons and 16 in lock; sign-off now settles 20), with the
-model's calibrated state of the sign-off run and the real trim integrator and lock detector
-in d_cosim. Rows not met stand in `signoff/pending` with their reason.
+All figures come from the schematic (pre-layout, cwire on every local net) and were printed
+by the clean-clone CI run of commit dcbb579 (`bash .ci/run`, which runs `signoff run
+signoff/mdll.toml`; verdict SIGNOFF OPEN). Deck L ran on transistors at 1 ps with 20
+settling comparisons and 16 in lock, from the model's calibrated state at the corner, with
+the real trim integrator and lock detector in d_cosim. Rows not met stand in
+`signoff/pending` with their reason.
 
 | Row | Limit | tt | ss | ff | Run | Status |
 | --- | --- | --- | --- | --- | --- | --- |
-| lowest ring frequency (GHz) | at most 3.0 | 2.044 | 1.887 | 2.786 | ring | met |
-| highest ring frequency (GHz) | at least 5.0 | 9.260 | 7.699 | 11.61 | ring | met |
+| lowest ring frequency (GHz) | at most 3.0 | 2.043 | 1.886 | 2.782 | ring | met |
+| highest ring frequency (GHz) | at least 5.0 | 9.238 | 7.688 | 11.56 | ring | met |
 | band overlap, share of the narrower band (%) | at least 15 | 67.3 | 38.1 | 78.5 | ring | met |
-| band overlap, share of frequency (%), project row | at least 7 | 32.7 | 12.3 | 43.5 | ring | met |
+| band overlap, share of frequency (%), project row | at least 7 | 32.7 | 12.3 | 43.4 | ring | met |
 | clk_out duty, lowest over 21 runs (%) | at least 48 | 49.90 | 49.98 | 49.76 | divider | met |
 | clk_out duty, highest over 21 runs (%) | at most 52 | 50.49 | 50.84 | 50.20 | divider | met |
 | reset to lock (us) | at most 10 | 4.41 | 4.41 | 4.41 | model | met |
-| tuning-loop bandwidth (MHz) | 2 to 10 | 9.00 | 7.41 | 8.42 | model | met |
-| lock wander over the last 16 cycles (ps) | at most 1.0 | 1.86 | 1.15 | 2.96 | deck L by hand, 12 settling comparisons | pending |
-| first detector error (ps) | at least 20 | 21.96 | 20.25 | 19.69 | deck L by hand | pending (ff) |
-| deterministic jitter after trim (ps) | at most 5.0 | 2.65 | 1.52 | 2.92 | deck L by hand | met by hand |
-| reference spur (dBc) | at most -35 | -50.1 | -54.2 | -46.0 | deck L by hand | met by hand |
-| power at tt (mW) | at most 12 | 0.260 | | | deck L by hand | met by hand |
-| injected cycle less the others, in lock (ps) | budget 1 | -1.91 | -0.48 | -1.53 | deck L by hand | budget missed at tt and ff |
+| tuning-loop bandwidth (MHz) | 2 to 10 | 6.62 | 6.67 | 4.16 | model | met |
+| lock wander over the last 16 cycles (ps) | at most 1.0 | 0.466 | 0.239 | 1.012 | loop | met at tt and ss, pending at ff |
+| first detector error (ps) | at least 20 | 21.88 | 20.20 | 19.56 | loop | pending (ff) |
+| deterministic jitter after trim (ps) | at most 5.0 | 2.75 | 3.93 | 3.40 | loop | met |
+| reference spur (dBc) | at most -35 | -46.9 | -39.1 | -40.9 | loop | met |
+| power at tt (mW) | at most 12 | 0.260 | | | loop | met |
+| injected cycle less the others, in lock (ps) | budget 1 | -2.44 | 3.11 | -2.49 | loop | budget missed |
 | model against transistors on a +20 ps step (%) | at most 20 | | | | make step | pending (outside sign-off) |
 | logic bench failures | 0 | 1 | | | logic | pending (one listed miss) |
 | failed band search flagged | 1 | 1 | | | logic | met |
@@ -72,6 +70,11 @@ in d_cosim. Rows not met stand in `signoff/pending` with their reason.
 | bring-up failures | 0 | 0 | | | logic | met |
 | random jitter at ss, estimate (ps) | at most 3.0 | | | | noise | pending (not built) |
 | flow rows | as locked | | | | flow | pending (not built) |
+
+The model's calibration in that run ended on band 2, range 1, trim 20 at tt (g 0.153), band
+1, range 2, trim 48 at ss (g 0.154) and band 3, range 0, trim 7 at ff (g 0.099), with the
+ring's memory of the injected period fitted by the counter bench as (c, a, tau) = (1.90,
+1.49, 6.76) ps at tt, (1.38, 0.72, 7.83) ps at ss and (0.76, 2.87, 6.68) ps at ff.
 
 Runs of deck L at a 2 ps step with the +20 ps step (``signoff sim signoff/mdll.toml loop
 --corner C``, schematic, before the model's injection memory), kept out of sign-off because
@@ -85,10 +88,11 @@ ff lost lock after its step (doc/notes.rst, Time step of the transistor decks):
 | spur (dBc) | -47.6 | -46.5 | -39.1 | -40.4 before the step |
 | model against transistors on the step (%) | 59.9 | 65.5, 30.2 with the memory | | |
 
-The model's calibration at the corner ended on band 2, range 1, trim 20 at tt (g 0.202),
-band 1, range 2, trim 29 at ss (g 0.170) and band 3, range 0, trim 7 at ff (g 0.191).
+In the earlier sign-off run of ea81837, before the memory and before the qualifier change,
+the model's calibration ended on band 2, range 1, trim 20 at tt (g 0.202), band 1, range 2,
+trim 29 at ss (g 0.170) and band 3, range 0, trim 7 at ff (g 0.191).
 
-Block figures printed by the model bench of the same sign-off run:
+Block figures printed by the model bench of that ea81837 run:
 
 | Figure | tt | ss | ff |
 | --- | --- | --- | --- |
@@ -108,7 +112,7 @@ These block figures were taken before the qualifiers were made to close four inv
 sel, which changes the qualifier skew and the counter's device count (144 now) and nothing in
 the ring or sel's release.
 
-Plots from the same run at tt: the ring's tuning curves and the model's lock from reset.
+Plots from the ea81837 run at tt (not regenerated since): the ring's tuning curves and the model's lock from reset.
 
 ![Ring tuning curves](doc/plots/tuning_curves.png)
 ![Loop model, lock from reset](doc/plots/model_lock.png)
