@@ -439,15 +439,31 @@ def memory_case(folder, band, vctrl, period):
     rises = launches_for(period, MEMORY_N, MEMORY_OFFSETS)
     case = Case("n12_memory", MEMORY_N, band, vctrl, rises, rises[-1] + 0.5e-9)
     found = edges(simulate(case, folder), corner()["vdd"])
-    clk = np.asarray(found["clk_up"], dtype=float)
-    pairs = []
-    for rise in reference_at_mux(found, rises[1:]):
+    return memory_pairs(found["clk_up"], reference_at_mux(found, rises), MEMORY_N)
+
+
+def memory_pairs(clk_up, injected, n):
+    """The memory case's (d, m) pairs from the mux output's rising edges and the reference
+    edges at the mux, the first being the launch. Exactly n mux edges must separate
+    neighbouring injected edges, or the periods would be read across a miscount."""
+    clk = np.asarray(clk_up, dtype=float)
+    indices = []
+    for rise in injected:
         index = int(np.searchsorted(clk, rise - 5e-12))
-        if index < MEMORY_N or index + 3 > clk.size or clk[index] - rise > 60e-12:
+        if index >= clk.size or clk[index] - rise > 60e-12:
             raise SimulationError(f"no injected mux edge follows the ref edge at {rise:.6g} s")
-        periods = np.diff(clk[index - MEMORY_N + 1:index + 2])
-        injected, after, free = periods[-2], periods[-1], float(np.mean(periods[2:-3]))
-        pairs.append((injected - free, after - free))
+        indices.append(index)
+    for before, after, rise in zip(indices, indices[1:], injected[1:]):
+        if after - before != n:
+            raise SimulationError(f"{after - before} mux edges, not {n}, before the injected edge at {rise:.6g} s")
+
+    pairs = []
+    for index in indices[1:]:
+        if index + 3 > clk.size:
+            raise SimulationError(f"the run stops within two periods of the injected edge at {clk[index]:.6g} s")
+        periods = np.diff(clk[index - n + 1:index + 2])
+        injected_period, after, free = periods[-2], periods[-1], float(np.mean(periods[2:-3]))
+        pairs.append((injected_period - free, after - free))
     return pairs
 
 

@@ -200,3 +200,43 @@ def test_device_count_follows_the_stage_instances():
     assert bench.counter_devices(text) == 5
     with pytest.raises(ValueError):
         bench.counter_devices(text.replace("counter_stage clk", "other clk"))
+
+
+def memory_run(n, shifts, memory=lambda change: 0.3 * change, extra_at=None):
+    """Mux rising edges of a ring launched at 1 ns and injected every n periods, each
+    injected edge shifted by its entry of shifts from the ring's own; the period after an
+    injected edge carries memory(shift). extra_at adds one ring edge in that cycle."""
+    time, previous = 1e-9, None
+    clk, injected = [], [time]
+    for cycle, shift in enumerate([*shifts, None]):
+        count = n + (1 if cycle == extra_at else 0) if shift is not None else 4
+        for index in range(count):
+            clk.append(time)
+            time += PERIOD + (memory(previous) if index == 0 and previous is not None else 0.0)
+        if shift is not None:
+            time += shift
+            injected.append(time)
+            previous = shift
+    return clk, injected
+
+
+def test_memory_pairs_known_answers():
+    clk, injected = memory_run(12, [-20e-12, 3e-12, 6e-12])
+    pairs = bench.memory_pairs(clk, injected, 12)
+    assert len(pairs) == 3
+    for (change, after), shift in zip(pairs, [-20e-12, 3e-12, 6e-12]):
+        assert change == pytest.approx(shift, abs=1e-16)
+        assert after == pytest.approx(0.3 * shift, abs=1e-16)
+
+
+def test_memory_pairs_refuse_a_miscounted_cycle():
+    clk, injected = memory_run(12, [-20e-12, 3e-12, 6e-12], extra_at=2)
+    with pytest.raises(bench.SimulationError, match="13 mux edges, not 12"):
+        bench.memory_pairs(clk, injected, 12)
+
+
+def test_memory_pairs_refuse_a_missing_injected_edge():
+    clk, injected = memory_run(12, [-20e-12, 3e-12])
+    injected[2] += 100e-12
+    with pytest.raises(bench.SimulationError, match="no injected mux edge"):
+        bench.memory_pairs(clk, injected, 12)
