@@ -37,6 +37,12 @@ FASTEST_HZ = 6.0e9
 # a slow ring's own edge lands this far after ref, a fast one this far before; the loop
 # never starts slow, and the static offset before trim is held within 6 ps
 SLOW = 8e-12
+# The qualifiers' skew depends on how far apart ref and the ring's own edge arrive: at ss it
+# read 4.95 ps with the own edge 8 ps late and -0.5 to -1.0 ps within 1.3 ps. The model takes
+# it from the cycles that land within NEAR_LOCK of ref, which these offsets give after the
+# slow cycle.
+NEAR_OFFSETS = (3e-12, 1e-12)
+NEAR_LOCK = 3e-12
 FAST = 20e-12
 
 # free-running runs: launch, settle, then measure over whole periods
@@ -505,18 +511,22 @@ def counter_devices(text=None):
 
 
 def summarise(cycles):
-    """Worst sel timing and qualifier skew over injected cycles."""
+    """Worst sel timing over injected cycles, the qualifier skew near lock and its worst."""
     if not cycles:
         raise ValueError("no injected cycle gave timing figures")
     skews = [cycle["skew"] for cycle in cycles if "skew" in cycle]
     if not skews:
         raise ValueError("no qualified edge pair was found")
+    near = [cycle["skew"] for cycle in cycles if "skew" in cycle and abs(cycle["own_s"]) <= NEAR_LOCK]
+    if not near:
+        raise ValueError(f"no qualified edge pair came within {NEAR_LOCK * 1e12:.0f} ps of its reference edge")
     return {"sel_delay_ps": min(c["sel_delay"] for c in cycles) * 1e12,
             "sel_margin_own_edge_ps": min(c["margin_own"] for c in cycles) * 1e12,
             "sel_margin_own_edge_frac": min(c["margin_own"] / c["period"] for c in cycles),
             "sel_margin_fb_fall_ps": min(c["margin_fb"] for c in cycles) * 1e12,
             "sel_margin_fb_fall_frac": min(c["margin_fb"] / c["period"] for c in cycles),
-            "qualifier_skew_ps": max(skews, key=abs) * 1e12}
+            "qualifier_skew_ps": float(np.mean(near)) * 1e12,
+            "qualifier_skew_worst_ps": max(skews, key=abs) * 1e12}
 
 
 def measure(folder, full=True):
@@ -546,7 +556,7 @@ def measure(folder, full=True):
     # injected cases
     results = [injected_case(folder, "n20_nominal", 20, band, vctrl, nominal[20], [SLOW, -FAST],
                              max_step=MAX_STEP),
-               injected_case(folder, "n14_nominal", 14, band, vctrl, nominal[14], [SLOW], kit_loads=True,
+               injected_case(folder, "n14_nominal", 14, band, vctrl, nominal[14], [SLOW, *NEAR_OFFSETS], kit_loads=True,
                              max_step=MAX_STEP)]
     if full:
         results += [injected_case(folder, "n12_fastest", 12, fast_band, fast_vctrl, fastest[12], [SLOW]),

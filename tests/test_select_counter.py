@@ -179,18 +179,26 @@ def test_reference_edge_not_injected_fails():
 
 
 def test_summary_picks_the_worst_in_either_order():
-    first = {"period": 200e-12, "sel_delay": 40e-12, "margin_own": 30e-12, "margin_fb": 25e-12, "skew": 0.2e-12}
-    second = {"period": 160e-12, "sel_delay": 38e-12, "margin_own": 35e-12, "margin_fb": 12e-12, "skew": -0.4e-12}
-    for cycles in ([first, second], [second, first]):
+    first = {"period": 200e-12, "own_s": 8e-12, "sel_delay": 40e-12, "margin_own": 30e-12, "margin_fb": 25e-12,
+             "skew": 4.9e-12}
+    second = {"period": 160e-12, "own_s": -1e-12, "sel_delay": 38e-12, "margin_own": 35e-12, "margin_fb": 12e-12,
+              "skew": -0.4e-12}
+    third = {"period": 160e-12, "own_s": 2e-12, "sel_delay": 38e-12, "margin_own": 35e-12, "margin_fb": 12e-12,
+             "skew": -0.6e-12}
+    for cycles in ([first, second, third], [third, second, first]):
         figures = bench.summarise(cycles)
         assert figures["sel_delay_ps"] == pytest.approx(38)
         assert figures["sel_margin_own_edge_ps"] == pytest.approx(30)
         assert figures["sel_margin_own_edge_frac"] == pytest.approx(0.15)
         assert figures["sel_margin_fb_fall_ps"] == pytest.approx(12)
         assert figures["sel_margin_fb_fall_frac"] == pytest.approx(0.075)
-        assert figures["qualifier_skew_ps"] == pytest.approx(-0.4)
+        # the skew near lock is the mean of the cycles within 3 ps, the worst is kept apart
+        assert figures["qualifier_skew_ps"] == pytest.approx(-0.5)
+        assert figures["qualifier_skew_worst_ps"] == pytest.approx(4.9)
     with pytest.raises(ValueError):
         bench.summarise([])
+    with pytest.raises(ValueError, match="within 3 ps"):
+        bench.summarise([first])
 
 
 def test_device_count_follows_the_stage_instances():
