@@ -64,14 +64,16 @@ def pump_params(pump, vdd):
         params[f"pump_offset_r{r}_ps"] = _figure(pump, name, "pump")
     params["cf_pf"] = _positive(_figure(pump, "cf_pf", "pump"), "cf_pf")
 
-    # The pump bench gives the leakage as a lock-point offset at its own Icp, on the whole idle
-    # vctrl node where it measures that, else on the filter alone. The sign is lost there, and
-    # it is taken as charging vctrl, as the preset switches leak at ss.
+    # The pump bench gives the leakage as a lock-point offset at its own Icp. On the whole idle
+    # vctrl node it is signed, positive charging vctrl; the filter alone gives only its size,
+    # which is then taken as charging vctrl, as the preset switches leak at ss.
     icp_ua = 0.5 * (_positive(_figure(pump, "icp_up_ua", "pump"), "icp_up_ua")
                     + _positive(_figure(pump, "icp_dn_ua", "pump"), "icp_dn_ua"))
-    leak_name = "idle_leak_offset_ps" if "idle_leak_offset_ps" in pump else "filter_leak_offset_ps"
-    leak_ps = _figure(pump, leak_name, "pump")
-    params["filter_leak_na"] = abs(leak_ps) * icp_ua / (1e6 / REFERENCE_MHZ) * 1e3
+    if "idle_leak_offset_ps" in pump:
+        leak_ps = _figure(pump, "idle_leak_offset_ps", "pump")
+    else:
+        leak_ps = abs(_figure(pump, "filter_leak_offset_ps", "pump"))
+    params["filter_leak_na"] = leak_ps * icp_ua / (1e6 / REFERENCE_MHZ) * 1e3
 
     remaining = _figure(pump, "preset_error_pct", "pump") / 100
     if not 0 <= remaining < 1:

@@ -543,9 +543,10 @@ def figures(values, windows, start, leak, preset_error, enable, levels=LEVELS):
                        if held["start"] - 0.05e-9 <= moment <= held["stop"] + 0.5e-9]
         held_max = max(max(start["table"]["up"][index], start["table"]["dn"][index]) for index in held_window)
 
-    # leakage on vctrl with everything idle, from the drift before the zero events
-    idle = [abs(drift(run["table"]["time"], run["table"]["vctrl"], run["events"][0]["start"]))
-            for key, run in windows.items() if key[1] == REFERENCE_RANGE]
+    # leakage on vctrl with everything idle, from the drift before the zero events, signed
+    # as charge into vctrl, the largest over the levels run
+    idle = max((drift(run["table"]["time"], run["table"]["vctrl"], run["events"][0]["start"])
+                for key, run in windows.items() if key[1] == REFERENCE_RANGE), key=abs)
 
     result.update({
         "pfd_reset_ps": pulse["pulse"] * 1e12,
@@ -562,7 +563,7 @@ def figures(values, windows, start, leak, preset_error, enable, levels=LEVELS):
         "trim_range_low_ps": result[f"trim_range_low_r{REFERENCE_RANGE}_ps"],
         "trim_range_high_ps": result[f"trim_range_high_r{REFERENCE_RANGE}_ps"],
         "pump_offset_ps": result[f"pump_offset_r{REFERENCE_RANGE}_ps"],
-        "idle_leak_offset_ps": max(idle) * cf * REF_PERIOD / icp * 1e12,
+        "idle_leak_offset_ps": idle * cf * REF_PERIOD / icp * 1e12,
         "filter_leak_offset_ps": leak * REF_PERIOD / icp * 1e12,
         "preset_error_pct": preset_error * 100,
     })

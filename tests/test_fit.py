@@ -206,9 +206,10 @@ def test_pump_offset_of_each_range():
         fit.fit(table(), figures, COUNTER, SAMPLER, VDD)
 
 
-def test_leakage_of_the_whole_idle_node_is_preferred():
+def test_leakage_of_the_whole_idle_node_is_preferred_with_its_sign():
     assert fitted(idle_leak_offset_ps=1.0)["filter_leak_na"] == pytest.approx(7.5)
-    assert fitted(idle_leak_offset_ps=-1.0)["filter_leak_na"] == pytest.approx(7.5)
+    assert fitted(idle_leak_offset_ps=-1.0)["filter_leak_na"] == pytest.approx(-7.5)
+    assert fitted(filter_leak_offset_ps=-1.0)["filter_leak_na"] == pytest.approx(7.5)
     with pytest.raises(ValueError):
         fitted(idle_leak_offset_ps=float("inf"))
 
