@@ -17,9 +17,14 @@ TRIM = 32
 ICP_RANGE = 2
 
 # ref_in edges come every TREF from FIRST_EDGE; the ring is released in the low phase
-# before the edge at LAUNCH, and pfd_reset lets the pump act from the next edge on
+# before the edge at LAUNCH, and pfd_reset lets the pump act from the next edge on. After the
+# supplies ramp, the pump's balance amplifier slews its gate down from near the rail, and the
+# dump reaches vctrl about 12 ns later at ff and 15 ns at tt (11 mV off at 15 ns at ss). The
+# launch waits PUMP_SETTLE reference periods for it, since an unsettled dump charged vctrl
+# on the first pulses (doc/notes.rst, First pump step in deck L).
 FIRST_EDGE = 1e-9
-LAUNCH = FIRST_EDGE + TREF
+PUMP_SETTLE = 3
+LAUNCH = FIRST_EDGE + (1 + PUMP_SETTLE) * TREF
 RELEASE = LAUNCH - 0.375 * TREF
 PUMP_ON = LAUNCH + 0.25 * TREF
 # 200 steps a ring cycle at 5 GHz. A 2 ps step halves the cost and moved deck L's figures at tt
@@ -58,9 +63,9 @@ LOGIC_INPUTS = ["ref_clk", "early", "rst_n", "load"] + [f"preset{bit}" for bit i
 LOGIC_OUTPUTS = [f"trim{bit}" for bit in range(5, -1, -1)] + ["lock", "lost"]
 RESET_END = 0.7e-9
 
-# the preset loads on reference edge 0 and the first comparison is on edge 2, so the
-# integrator's first decision is the first comparison of the lock window
-LOGIC_SETTLE = SETTLE + 2
+# the preset loads on reference edge 0 and the first comparison is on the edge after the
+# launch, so the integrator's first decision is the first comparison of the lock window
+LOGIC_SETTLE = SETTLE + 2 + PUMP_SETTLE
 LOAD_END = FIRST_EDGE + 0.5 * TREF
 
 BLOCKS = ["ref_buffer", "edge_mux", "delay_cell", "cap_bank", "ring_bias", "buffer_bias", "tap_buffer",
@@ -106,7 +111,7 @@ def driven(net, steps):
 
 def reference_edge(index):
     """Start of the index-th rising edge of ref_in; edges from the step cycle on come STEP late."""
-    late = STEP if index >= 1 + STEP_CYCLE else 0.0
+    late = STEP if index >= 1 + PUMP_SETTLE + STEP_CYCLE else 0.0
     return FIRST_EDGE + index * TREF + late
 
 

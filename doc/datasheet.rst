@@ -407,7 +407,8 @@ committed.
    * - select_counter
      - mux_out rising edges counted modulo N, sel raised in the low phase after count N - 1
        and released sel_delay_ps after the injected edge, the skew between the ref and fb
-       qualifiers, ring_div toggling at counts 0 and 2 floor(N/4). Its other gate delays are
+       qualifiers (from the injected cycles whose own edge lands within 3 ps of ref, since
+       it grows with their spacing at ss), ring_div toggling at counts 0 and 2 floor(N/4). Its other gate delays are
        fixed (10 ps to raise sel, 15 ps for the qualifiers and ring_div).
      - select counter bench (sel_delay_ps, qualifier_skew_ps)
    * - pfd
@@ -433,8 +434,9 @@ committed.
      - fixed delays (12 ps and 10 ps), outside the loop
      - not fitted
 
-The pump bench gives the leakage as a lock-point offset without its sign, and the model takes
-it as charging vctrl, as the preset switches leak at ss. The preset taps are taken from the
+The pump bench gives the leakage of the whole idle vctrl node as a signed lock-point offset,
+positive where it charges vctrl, and the model's filter leaks that way. Where only the filter's
+own figure is printed, which has no sign, it is taken as charging vctrl. The preset taps are taken from the
 pump bench where it prints them (preset_top_v, preset_mid_v, preset_bottom_v), and otherwise
 placed at vdd - 0.15 V, vdd / 2 and 0.15 V. A case file can
 override any parameter and add keys that the logic bench uses (a ring frequency scale and

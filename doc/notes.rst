@@ -316,6 +316,26 @@ Glitch at hold release in the model
    set and launched the ring on a zero-width pulse. armed now follows inj_en while the ring
    is held, and edges that fall due together leave only the last level.
 
+Idle leakage with the wrong sign
+   The model charged vctrl with the pump bench's idle leakage, whose sign the bench dropped. At
+   tt the idle vctrl node drifts at -4,250 V/s before the zero event of each range (pump bench
+   of the model bench at tt), a discharge of 4.3 nA, and deck U with the trim held at 32
+   settled at -1.89 ps against the pump bench's -2.10 ps offset at range 1. The model settled
+   0.64 ps the other way, so its calibration preset trim 20 where the transistors needed
+   about 26: deck L at tt settled at +1.65 ps with every decision of its window late. The
+   bench now prints the leakage signed, positive where it charges vctrl, and the model leaks
+   that way.
+
+Qualifier skew read far from lock
+   The counter bench took the skew of the ref and fb qualifiers from one injected cycle whose
+   own edge came 8 ps after ref, and at ss that read 4.95 ps, which set the preset trim at ss
+   to 48. Injected cycles at ss with the own edge 8.1, -1.2, 0.2, -2.1, -3.7 and -8.4 ps from
+   ref read 4.95, -0.96, -0.49, -1.17, -1.38 and -1.57 ps, while at tt they read -0.56 to
+   -0.60 ps and at ff -0.39 to -0.40 ps for any spacing (build/counter/CORNER/skew). The
+   bench adds two injected cycles aimed near lock, and the model takes the mean skew of the
+   cycles within 3 ps of ref; the worst is printed apart as qualifier_skew_worst_ps. With both
+   changes the calibration at ss ends on trim 31.
+
 Pump gain left at zero in the model
    The model set the pump's gain only on a change of band, N or range, so a run that kept its
    reset values had none. It is now also set at start.
@@ -430,6 +450,19 @@ First pump step in deck L
    comparison against 1.03 mV for Icp e / Cf, with cp_en high from the start. The rebuilt
    pump's own bench reads 13.9 % at tt; the top preset's release kicks vctrl past the window
    top, where the dump follower is about 10 mV off.
+   The clean-clone CI of dcbb579 still read 71, 65 and -248 % at tt, ss and ff. A short deck
+   at ff from the calibrated state of a loop bench run (band 3, range 0, trim 7,
+   build/loop/ff/ffstart and ffprobe) showed the cause: the first DN pulse took vctrl down
+   0.12 mV and vctrl then rose 0.8 mV within 100 ps, while the next comparisons gave clean DN
+   steps. At that first comparison the dump sat 16 to 20 mV above vctrl and the replica's
+   middle at 0.10 V against 0.35 V. After the supplies ramp, the balance amplifier slews its
+   gate down from near the rail at about 30 mV/ns, and the dump reaches vctrl about 12 ns
+   after the start at ff and 15 ns at tt (at ss it is 11 mV off at 15 ns and 1.4 mV off at
+   21 ns), but the deck released the PFD at 6 ns. The same ff deck with the launch three
+   reference periods later and nothing else changed read +17 % on the first step and +26 % on
+   the second (build/loop/ff/ffprobe2). Deck L and deck U now launch at 17 ns. The product's
+   start-up sequence gives the pump microseconds before pull-in, so only the decks' start from
+   the supply ramp is affected.
 
 Trim move inside the step response
    The integrator's first 16 decisions fall in the lock window, so a noiseless offset of fixed
