@@ -51,9 +51,9 @@ MODEL_STEP = 2 * WINDOW
 RAMP = 0.5e-9
 OPTIONS = "abstol=1e-10 vntol=1e-5"
 
-# the free-running estimate misses the injected cycle's own error (about 12 ps more lead
-# at tt), so this aim keeps the first comparison past 20 ps whether or not that is fixed
-START_FAST = 24e-12
+# the first comparison falls 1 to 4.5 ps short of the free-running estimate's aim, most at ff,
+# so the aim keeps it past 20 ps at every corner
+START_FAST = 26e-12
 
 # the logic's outputs change 100 ps after its clock, so that a trim move never lands
 # inside the PFD reset pulse

@@ -444,6 +444,9 @@ Start lead of deck L
    The first comparison leads the free-running estimate by about 12 ps at tt (an aim of 28 ps
    gave 40.5 ps), because the estimate misses the injected cycle's own error. The aim is 24 ps,
    which keeps the first error past 20 ps whether or not that error is removed.
+   With the rebuilt counter and mux the first comparison fell short of the aim instead: 21.88,
+   20.20 and 19.56 ps at tt, ss and ff in the clean-clone CI of dcbb579, and 22.68 ps at tt
+   with the later launch (``signoff sim ... loop --corner tt``). The aim is now 26 ps.
 
 First pump step in deck L
    In deck L at tt with the first-cut pump, vctrl fell 4.34 mV within 200 ps of the first
