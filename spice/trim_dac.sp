@@ -47,40 +47,41 @@ Nov_tp ov oc vdd vdd pmos_rvt l=21n nfin=2 $ high during the overlap
 Nov_tn ov oc vss vss nmos_rvt l=21n nfin=2 $ high during the overlap
 
 * bit selects
-* A bit turns its source on at the gate through a pmos, which passes pu in a few hundred
-* picoseconds where an nmos could not pull above vdd - vth.
+* Every source stays on and its bit steers the drain to sup or to vss. Switching the gates
+* instead kicked pu with each source's gate charge, which took over 1.5 ns to settle.
 Ntb0_p tb0 t0 vdd vdd pmos_rvt l=21n nfin=1 $ static control inverter
 Ntb0_n tb0 t0 vss vss nmos_rvt l=21n nfin=1 $ static control inverter
-Ng0_s g0 tb0 pu vdd pmos_rvt l=21n nfin=1 $ passes pu while the bit is set
-Ng0_p g0 t0 vdd vdd pmos_rvt l=21n nfin=1 $ parks the source off
 Ntb1_p tb1 t1 vdd vdd pmos_rvt l=21n nfin=1 $ static control inverter
 Ntb1_n tb1 t1 vss vss nmos_rvt l=21n nfin=1 $ static control inverter
-Ng1_s g1 tb1 pu vdd pmos_rvt l=21n nfin=1 $ passes pu while the bit is set
-Ng1_p g1 t1 vdd vdd pmos_rvt l=21n nfin=1 $ parks the source off
 Ntb2_p tb2 t2 vdd vdd pmos_rvt l=21n nfin=1 $ static control inverter
 Ntb2_n tb2 t2 vss vss nmos_rvt l=21n nfin=1 $ static control inverter
-Ng2_s g2 tb2 pu vdd pmos_rvt l=21n nfin=1 $ passes pu while the bit is set
-Ng2_p g2 t2 vdd vdd pmos_rvt l=21n nfin=1 $ parks the source off
 Ntb3_p tb3 t3 vdd vdd pmos_rvt l=21n nfin=1 $ static control inverter
 Ntb3_n tb3 t3 vss vss nmos_rvt l=21n nfin=1 $ static control inverter
-Ng3_s g3 tb3 pu vdd pmos_rvt l=21n nfin=1 $ passes pu while the bit is set
-Ng3_p g3 t3 vdd vdd pmos_rvt l=21n nfin=1 $ parks the source off
 Ntb4_p tb4 t4 vdd vdd pmos_rvt l=21n nfin=1 $ static control inverter
 Ntb4_n tb4 t4 vss vss nmos_rvt l=21n nfin=1 $ static control inverter
-Ng4_s g4 tb4 pu vdd pmos_rvt l=21n nfin=1 $ passes pu while the bit is set
-Ng4_p g4 t4 vdd vdd pmos_rvt l=21n nfin=1 $ parks the source off
 Ntb5_p tb5 t5 vdd vdd pmos_rvt l=21n nfin=1 $ static control inverter
 Ntb5_n tb5 t5 vss vss nmos_rvt l=21n nfin=1 $ static control inverter
-Ng5_s g5 tb5 pu vdd pmos_rvt l=21n nfin=1 $ passes pu while the bit is set
-Ng5_p g5 t5 vdd vdd pmos_rvt l=21n nfin=1 $ parks the source off
 
 * up array
-Nsrc0 sup g0 vdd vdd pmos_slvt l=84n nfin=1 $ one unit
-Nsrc1 sup g1 vdd vdd pmos_slvt l=84n nfin=2 $ two units
-Nsrc2 sup g2 vdd vdd pmos_slvt l=84n nfin=4 $ four units
-Nsrc3 sup g3 vdd vdd pmos_slvt l=84n nfin=8 $ eight units
-Nsrc4 sup g4 vdd vdd pmos_slvt l=84n nfin=16 $ sixteen units
-Nsrc5 sup g5 vdd vdd pmos_slvt l=84n nfin=32 $ thirty-two units
+* A cleared bit's drain sits about 0.2 V above vss, where its source stays saturated.
+Nsrc0 d0 pu vdd vdd pmos_slvt l=84n nfin=1 $ one unit
+Nsrc1 d1 pu vdd vdd pmos_slvt l=84n nfin=2 $ two units
+Nsrc2 d2 pu vdd vdd pmos_slvt l=84n nfin=4 $ four units
+Nsrc3 d3 pu vdd vdd pmos_slvt l=84n nfin=8 $ eight units
+Nsrc4 d4 pu vdd vdd pmos_slvt l=84n nfin=16 $ sixteen units
+Nsrc5 d5 pu vdd vdd pmos_slvt l=84n nfin=32 $ thirty-two units
+Nsel0 sup tb0 d0 vdd pmos_slvt l=21n nfin=1 $ one fin, the bit's current is small
+Nrej0 vss t0 d0 vdd pmos_slvt l=21n nfin=1 $ matches the select switch
+Nsel1 sup tb1 d1 vdd pmos_slvt l=21n nfin=1 $ one fin, the bit's current is small
+Nrej1 vss t1 d1 vdd pmos_slvt l=21n nfin=1 $ matches the select switch
+Nsel2 sup tb2 d2 vdd pmos_slvt l=21n nfin=1 $ one fin, the bit's current is small
+Nrej2 vss t2 d2 vdd pmos_slvt l=21n nfin=1 $ matches the select switch
+Nsel3 sup tb3 d3 vdd pmos_slvt l=21n nfin=2 $ 1.3 uA a fin, as bit 2, so the selected drains sit alike
+Nrej3 vss t3 d3 vdd pmos_slvt l=21n nfin=2 $ matches the select switch
+Nsel4 sup tb4 d4 vdd pmos_slvt l=21n nfin=4 $ 1.3 uA a fin, as bit 2, so the selected drains sit alike
+Nrej4 vss t4 d4 vdd pmos_slvt l=21n nfin=4 $ matches the select switch
+Nsel5 sup tb5 d5 vdd pmos_slvt l=21n nfin=8 $ 1.3 uA a fin, as bit 2, so the selected drains sit alike
+Nrej5 vss t5 d5 vdd pmos_slvt l=21n nfin=8 $ matches the select switch
 Nup_out vctrl ovb sup vdd pmos_slvt l=21n nfin=4 $ on during the overlap only
 Nup_dump dump ov sup vdd pmos_slvt l=21n nfin=4 $ matches the output switch
 
@@ -128,12 +129,12 @@ Cw_tb2 tb2 vss {cwire}
 Cw_tb3 tb3 vss {cwire}
 Cw_tb4 tb4 vss {cwire}
 Cw_tb5 tb5 vss {cwire}
-Cw_g0 g0 vss {cwire}
-Cw_g1 g1 vss {cwire}
-Cw_g2 g2 vss {cwire}
-Cw_g3 g3 vss {cwire}
-Cw_g4 g4 vss {cwire}
-Cw_g5 g5 vss {cwire}
+Cw_d0 d0 vss {cwire}
+Cw_d1 d1 vss {cwire}
+Cw_d2 d2 vss {cwire}
+Cw_d3 d3 vss {cwire}
+Cw_d4 d4 vss {cwire}
+Cw_d5 d5 vss {cwire}
 Cw_sup sup vss {cwire}
 Cw_sdn sdn vss {cwire}
 Cw_dump dump vss {cwire}
