@@ -215,8 +215,11 @@ def window_schedule(level, icp_range):
             schedule.set_code(code)
             schedule.wait(CODE_SETTLE)
             schedule.compare(0.0, f"code{code}")
+        # code 32 is read again after a change, as every other code is: the first event after
+        # pfd_reset's release carries about 3 aC more at tt and 8.6 aC less at ff than later ones
         schedule.set_code(32)
         schedule.wait(CODE_SETTLE)
+        schedule.compare(0.0, "code32")
     # the dump takes about 2 ns to return to vctrl after a one-sided pulse
     calibrated = level == "mid" and icp_range == REFERENCE_RANGE
     schedule.compare(PULSE, "up", PULSE_SPACING)
@@ -508,8 +511,7 @@ def figures(values, windows, start, leak, preset_error, enable, levels=LEVELS):
         up, dn = currents[icp_range, "mid"]
         icp = 0.5 * (up + dn)
         mid = charges["mid", icp_range]
-        codes = {code: mid[f"code{code}" if code != 32 else "zero"] / icp
-                 for code in ((0, 32, 63) if icp_range != REFERENCE_RANGE else TRIM_CODES)}
+        codes = {code: mid[f"code{code}"] / icp for code in ((0, 32, 63) if icp_range != REFERENCE_RANGE else TRIM_CODES)}
         result[f"icp_up_r{icp_range}_ua"] = up * 1e6
         result[f"icp_dn_r{icp_range}_ua"] = dn * 1e6
         # the mismatch and spread are figures over the whole window, so only the full bench prints them

@@ -398,6 +398,27 @@ Trim codes without effect
    The NFET bit-select pass gates could not pass the unit bias, about 0.5 V, above
    vdd - vth. They are PFET pass gates driven from the inverted bits.
 
+Trim step short at the mid-code carry
+   The pump bench read 0.361 ps from code 31 to 32 and 0.064 ps from 32 to 33 at tt. Each code
+   change connected a parked source's gate from vdd to pu, and its gate charge lifted pu by 11
+   to 16 mV, which recovered over about 0.5 ns, so 1.5 ns after a change the selected sources
+   were still up to 1.7 % short. A 6 ns settle alone gave 0.284 and 0.267 ps, and feeding the
+   gate switches from a stiff pu gave 0.318 and 0.161 ps (short decks at tt,
+   build/trim_scratch). The settled DAC also carried 0.3 % less a fin in its 32-fin source.
+   Every source now stays on at pu and its bit steers the drain to sup or to vss, with the
+   same device count. The DAC's own charge across the carry then steps by 11.81 and 11.87 aC
+   at tt. In the pump bench the steps beside code 32 still read 0.399 and 0.170 ps at tt and
+   0.193 and 0.271 ps at ff (0.327 and 0.288 ps at ss), because the bench took code 32 from its
+   first event after pfd_reset's release.
+
+Code 32 read from the pump bench's first event
+   With the code held at 32, the DAC delivered 24.8 to 25.3 aC on every event of the bench's
+   sequence, while the pump delivered 5.15 aC on the first event after pfd_reset's release
+   against 1.1 to 2.5 aC later at tt, and 48.5 against 57.0 to 57.2 aC at ff. The bench now
+   reads code 32 again after a code change, like every other code, for the trim steps and the
+   pump's offset. At ff single events also scatter by about 3 aC (0.08 ps) at a reltol of
+   1e-4 and agree within 0.05 aC at 1e-5, so a one-code interval is resolved to about 0.08 ps.
+
 Trim overlap pair stuck at mid-rail
    Its 1-fin drivers fought a 1-fin cross-coupled pair. The drivers are 3 fins.
 
