@@ -43,6 +43,14 @@ Ndn_dump dump dnb sdn vss nmos_slvt l=21n nfin=16 $ matches the output switch
 Nup_dmy vctrl up vctrl vdd pmos_slvt l=21n nfin=8 $ half-size dummy, takes back the output switch's channel charge
 Ndn_dmy vctrl dnb vctrl vss nmos_slvt l=21n nfin=8 $ half-size dummy, takes back the output switch's channel charge
 
+* complement loads
+* The PFD's upb and dnb cross about 2 ps ahead of up and dn, most at the end of the pulse, so
+* each pair took its switch charge from vctrl and gave it back unevenly, a fixed charge of
+* about 120 aC a cycle at tt whatever the range. These loads hold the complements back until
+* both switches of a pair hand over alike at the start and the end of the pulse.
+Cld_upb upb vss {2.5f*cfactor}
+Cld_dnb dnb vss {2.5f*cfactor}
+
 * replica
 * A quarter-size copy of both sources, in series through always-on copies of the output
 * switches, is never switched, so the balance loop keeps its point through long pulses.
