@@ -398,6 +398,24 @@ Trim codes without effect
    The NFET bit-select pass gates could not pass the unit bias, about 0.5 V, above
    vdd - vth. They are PFET pass gates driven from the inverted bits.
 
+Fixed charge from the pump's switch pairs
+   At code 32 the pump bench read 3.89, 2.10, 0.73 and -0.19 ps on ranges 0 to 3 at tt (5.69
+   to 0.78 ps at ff), which fits a fixed 123 aC a cycle over Icp plus -2.5 ps. The PFD's upb
+   and dnb cross 1 to 3 ps ahead of up and dn, more at the end of the reset pulse than at its
+   start, so each switch pair handed over differently at the two ends and the output switch's
+   channel charge did not all return to vctrl. In short decks at tt with the charge of each
+   switch read, halving the four steering switches and their dummies halved the fixed charge
+   (67 aC), drive from ideal ramps that cross together left 13 aC, and the PFD's measured
+   skews alone brought back 65 aC; the dump follower stayed within 0.4 mV of vctrl. Local gate
+   drivers with unequal pull-up and pull-down reversed the charge (-41 to -148 aC) but left the
+   DN pair uneven in every sizing. A 2.5 fF load on each complement line now brings the
+   offsets to -0.12 to 1.16 ps over the ranges and corners (pump bench, build/pump/CORNER/fix
+   in the pump's work tree, with the earlier DAC and code 32 read from the first event).
+   The same loads move the range-3 offset at the window top from -2.96 to -4.00 ps at tt, where
+   the pump bench reads its first step after release, which rose from 13.9 to 16.8 % at tt and
+   from 8.3 to 14.5 % at ff. A load on dnb alone kept the top at -1.65 ps but left about 2 ps on
+   range 0 at ss.
+
 Trim step short at the mid-code carry
    The pump bench read 0.361 ps from code 31 to 32 and 0.064 ps from 32 to 33 at tt. Each code
    change connected a parked source's gate from vdd to pu, and its gate charge lifted pu by 11
