@@ -545,11 +545,12 @@ Model against transistors after the step: the ring remembers the injected period
    24-comparison deck reads 30.2 % (65.5 % without the term): the model settles 1.2 ps nearer
    zero than the transistors, so it sits on a flatter part of the memory curve, and the
    model's static offset is the next error to find.
-   After the model's leakage sign and qualifier skew were put right (see Logic and loop model), make step
-   at tt (1 ps, 20 settling comparisons, launch at 17 ns, preset trim 24, build/loop/tt/step,
-   49 CPU-minutes) read 11.2 %: after the step the transistors gave -19.54, +6.39, +0.74,
-   +2.98 and +1.66 ps and the model -19.08, +6.50, +2.09, +3.37 and +2.42 ps. The trim moved
-   from 24 to 25 one cycle after the lock window, as every decision of the window was late.
+   After the model's leakage sign and qualifier skew were put right (see Logic and loop model),
+   make step at tt (1 ps, 20 settling comparisons, launch at 17 ns, preset trim 24,
+   build/loop/tt/step, 49 CPU-minutes) read 11.2 %: after the step the transistors gave -19.54,
+   +6.39, +0.74, +2.98 and +1.66 ps and the model -19.08, +6.50, +2.09, +3.37 and +2.42 ps. The
+   trim moved from 24 to 25 one cycle after the lock window, as every decision of the window
+   was late.
    The circuit cause, the first cell's output not settling within a period, stays. In lock
    the injected period was 2.8 ps shorter than the middle ones, 2.0 ps of it the detector
    error at which the loop settles with the preset code (the sampler saw fb 1.7 ps late, every
