@@ -443,11 +443,10 @@ override any parameter and add keys that the logic bench uses (a ring frequency 
 drift, a ring_div frequency error, a detector offset, a pump gain scale or a forced loop
 gain).
 
-The model's figures at tt below come from the model bench run by ``signoff sim signoff/mdll.toml model
---corner tt`` on the schematic blocks, before the injection memory was added to the model (at tt
-the counter bench fits it as c = 1.90 ps, a = 1.49 ps, tau = 6.76 ps). They are figures of the
-model, fitted to the schematic's block benches; the CI run's figures at every corner are in the
-README.
+The model's figures at tt below were printed by the model bench in the clean-clone CI run of
+a347c81, with the ring's memory of the injected period in the model (fitted at tt as
+c = 1.90 ps, a = 1.49 ps, tau = 6.76 ps). They are figures of the model, fitted to the
+schematic's block benches; the figures at every corner are in the README.
 
 .. list-table::
    :header-rows: 1
@@ -463,27 +462,27 @@ README.
    * - tuning-loop bandwidth from the step (MHz)
      - model.bw_mhz
      - 2 to 10
-     - 8.997
+     - 6.966
    * - loop gain from the step
      - model.g
      -
-     - 0.202
+     - 0.161
    * - loop gain from the fitted parameters
      - model.g_fitted
      -
-     - 0.203
+     - 0.205
    * - bandwidth from the fitted gain (MHz)
      - model.bw_fitted_mhz
      -
-     - 9.04
+     - 9.13
    * - band, icp_range and trim code in lock
      - model.band, model.icp_range, model.trim
      -
-     - 2, 1, 20
+     - 2, 1, 30
    * - vctrl in lock (V)
      - model.vctrl
      -
-     - 0.395
+     - 0.396
    * - K at the lock point (per volt)
      - model.k_per_v
      -
@@ -491,22 +490,24 @@ README.
    * - Icp on the side of the settled error (uA)
      - model.icp_ua
      -
-     - 26.5
+     - 26.8
    * - settled detector error (ps)
      - model.lock_error_ps
      -
-     - 0.80
+     - 0.91
    * - detector error swing over the last 16 cycles (ps)
      - model.lock_error_pp_ps
      -
-     - 0.014
+     - 0.029
 
 Performance
 -----------
 
-Figures come from the schematic, printed by the sign-off run (``signoff run
-signoff/mdll.toml``) at the corners named. The results table of the README lists every row
-of the specification with its status.
+Figures come from the schematic. They were printed by the clean-clone CI run of a347c81
+(``signoff run signoff/mdll.toml``) at the corners named, except the two rows from make
+targets, which ran at tt before the pump's complement loads and the drain-steered trim DAC
+went in (deck U also before deck L's launch moved to 17 ns). The results table of the
+README lists every row of the specification with its status.
 
 .. list-table::
    :header-rows: 1
@@ -517,42 +518,72 @@ of the specification with its status.
      - ff
      - Bench
    * - ring range, all bands, vctrl 0.15 V to vdd - 0.15 V (GHz)
-     - 1.98 to 7.83
-     - 1.79 to 6.22
-     - 2.73 to 10.12
+     - 2.04 to 9.24
+     - 1.89 to 7.69
+     - 2.78 to 11.56
      - ring
    * - smallest band overlap (% of the narrower band)
-     - 66.3
-     - 35.3
-     - 77.8
+     - 67.3
+     - 38.1
+     - 78.5
      - ring
    * - K at the band middles (per volt)
-     - 1.38 to 1.84
-     - 0.82 to 1.29
-     - 1.60 to 1.97
-     - ring
+     - 1.59 to 1.91
+     - 1.03 to 1.37
+     - 1.76 to 2.06
+     - model (ring bench)
    * - clk_out duty over the nominal run and 20 seeds (%)
      - 49.90 to 50.49
      - 49.98 to 50.84
      - 49.76 to 50.20
      - divider
-   * - lock wander, last 16 of 38 cycles (ps)
-     - 0.25
-     - 0.58
-     - no lock
+   * - reset to lock (us)
+     - 4.41
+     - 4.41
+     - 4.41
+     - model
+   * - tuning-loop bandwidth (MHz)
+     - 6.97
+     - 6.82
+     - 4.94
+     - model
+   * - lock wander, last 16 of 36 comparisons (ps)
+     - 0.424
+     - 0.123
+     - 0.526
      - loop, deck L
-   * - deterministic jitter, trim preset (ps)
-     - 9.93
-     - 11.89
-     - no lock
+   * - first detector error (ps)
+     - 24.81
+     - 22.33
+     - 23.34
+     - loop, deck L
+   * - deterministic jitter after trim (ps)
+     - 0.657
+     - 0.692
+     - 0.806
      - loop, deck L
    * - reference spur (dBc)
-     - -28.9
-     - -26.6
-     - no lock
+     - -64.0
+     - -57.5
+     - -54.0
      - loop, deck L
    * - analog power in lock, clk_out into 50 fF (mW)
-     - 0.209
-     - 0.199
-     - no lock
+     - 0.267
+     - 0.293
+     - 0.274
      - loop, deck L
+   * - injected cycle less the others, in lock (ps)
+     - -1.41
+     - -0.77
+     - -0.95
+     - loop, deck L
+   * - deterministic jitter, trim held at 32 (ps)
+     - 2.70
+     - not run
+     - not run
+     - make deck_u
+   * - model against transistors, +20 ps step (%)
+     - 11.2
+     - not run
+     - not run
+     - make step

@@ -140,6 +140,43 @@ figures nor the time, since the marks and not the error control set the pump ben
 CI runs
 -------
 
+A clean clone of main at a347c81, in a fresh temporary folder, ran ``time bash .ci/run`` with an
+empty HOME and CI=true on the 8-core machine: 28.8 minutes of wall time and 149.3 CPU-minutes
+(148.3 user, 1.1 system), inside the budget of 40 minutes and 180 CPU-minutes. Its verdict
+was SIGNOFF FAIL only because the rows lock and lock_start, pending until then, passed at
+every corner and their pending rows had to go (17 of 28 spec items passed; every other
+failure stood in signoff/pending). The benches ran at these wall times, eight runs at a
+time, in the order signoff starts them:
+
+.. list-table:: Wall time of each run in that CI, from its run folder's first and last files,
+   and the CPU time of the same bench run alone at tt on the same machine
+   :header-rows: 1
+
+   * - Bench
+     - Wall time in the CI, tt / ss / ff (s)
+     - CPU alone at tt (minutes)
+   * - ring (40 operating points)
+     - 385 / 374 / 400
+     - 1.6
+   * - divider (nominal and 20 seeds)
+     - 310 / 313 / 200
+     - 1.2
+   * - model (pump, ring, counter and sampler benches, fit, model)
+     - 466 / 416 / 423
+     - 11.5
+   * - loop (the model's calibration, two free-running runs, deck L of 39 reference periods)
+     - 1708 / 1686 / 1709
+     - 37.5
+   * - logic (no corners)
+     - 128
+     - 1.6
+
+The loop benches set the wall time. On this machine a 15 ns piece of deck L ran 128 s
+alone (8.5 ms a time point, 2.76 Newton iterations a point, the same with the pump or the
+logic taken out), and eight copies of a 2 ns core deck each took 1.2 to 1.4 times as long as
+one alone. The ledger of the earlier runs below put deck L at about 18 s a nanosecond, so
+their CPU-minutes are not comparable with this run's.
+
 A clean clone of main at dcbb579, in a fresh temporary folder, ran ``time bash .ci/run`` with an
 empty HOME and CI=true on the 8-core machine: 70.9 minutes of wall time and 349.4 CPU-minutes
 (347.3 user, 2.1 system), against the budget of 40 minutes and 180 CPU-minutes, missed. It
@@ -334,7 +371,11 @@ Qualifier skew read far from lock
    -0.60 ps and at ff -0.39 to -0.40 ps for any spacing (build/counter/CORNER/skew). The
    bench adds two injected cycles aimed near lock, and the model takes the mean skew of the
    cycles within 3 ps of ref; the worst is printed apart as qualifier_skew_worst_ps. With both
-   changes the calibration at ss ends on trim 31.
+   changes the calibration at ss ends on trim 31. With them, the pump's complement loads and
+   the drain-steered DAC, the clean-clone CI of a347c81 calibrated to trim 30, 27 and 30 at tt,
+   ss and ff, and deck L ended its lock window at +0.43, -0.01 and +0.20 ps with 0, 50 and
+   12.5 % of its decisions early, dj 0.657, 0.692 and 0.806 ps and spur -64.0, -57.5 and
+   -54.0 dBc.
 
 Pump gain left at zero in the model
    The model set the pump's gain only on a change of band, N or range, so a run that kept its

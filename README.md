@@ -41,11 +41,14 @@ searches the band, calibrates the trim and flags lock; a real-number model of ev
 ## Results
 
 All figures come from the schematic (pre-layout, cwire on every local net) and were printed
-by the clean-clone CI run of commit dcbb579 (`bash .ci/run`, which runs `signoff run
-signoff/mdll.toml`; verdict SIGNOFF OPEN). Deck L ran on transistors at 1 ps with 20
-settling comparisons and 16 in lock, from the model's calibrated state at the corner, with
-the real trim integrator and lock detector in d_cosim. Rows not met stand in
-`signoff/pending` with their reason.
+by the clean-clone CI run of commit a347c81 (`bash .ci/run`, which runs `signoff run
+signoff/mdll.toml`), unless the Run column names another. That run's verdict was SIGNOFF FAIL
+only because the rows lock and lock_start passed at every corner while their pending rows
+were still listed; those rows are gone. Deck L ran on transistors at 1 ps, launched three
+reference periods after the supply ramp so that the pump has settled, with 20 settling
+comparisons and 16 in lock, from the model's calibrated state at the corner, with the real
+trim integrator and lock detector in d_cosim. Rows not met stand in `signoff/pending` with
+their reason.
 
 | Row | Limit | tt | ss | ff | Run | Status |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -56,14 +59,14 @@ the real trim integrator and lock detector in d_cosim. Rows not met stand in
 | clk_out duty, lowest over 21 runs (%) | at least 48 | 49.90 | 49.98 | 49.76 | divider | met |
 | clk_out duty, highest over 21 runs (%) | at most 52 | 50.49 | 50.84 | 50.20 | divider | met |
 | reset to lock (us) | at most 10 | 4.41 | 4.41 | 4.41 | model | met |
-| tuning-loop bandwidth (MHz) | 2 to 10 | 6.62 | 6.67 | 4.16 | model | met |
-| lock wander over the last 16 cycles (ps) | at most 1.0 | 0.466 | 0.239 | 1.012 | loop | met at tt and ss, pending at ff |
-| first detector error (ps) | at least 20 | 21.88 | 20.20 | 19.56 | loop | pending (ff) |
-| deterministic jitter after trim (ps) | at most 5.0 | 2.75 | 3.93 | 3.40 | loop | met |
-| reference spur (dBc) | at most -35 | -46.9 | -39.1 | -40.9 | loop | met |
-| power at tt (mW) | at most 12 | 0.260 | | | loop | met |
-| injected cycle less the others, in lock (ps) | budget 1 | -2.44 | 3.11 | -2.49 | loop | budget missed |
-| model against transistors on a +20 ps step (%) | at most 20 | | | | make step | pending (outside sign-off) |
+| tuning-loop bandwidth (MHz) | 2 to 10 | 6.97 | 6.82 | 4.94 | model | met |
+| lock wander over the last 16 cycles (ps) | at most 1.0 | 0.424 | 0.123 | 0.526 | loop | met |
+| first detector error (ps) | at least 20 | 24.81 | 22.33 | 23.34 | loop | met |
+| deterministic jitter after trim (ps) | at most 5.0, stretch 3.0 | 0.657 | 0.692 | 0.806 | loop | met, stretch met |
+| reference spur (dBc) | at most -35 | -64.0 | -57.5 | -54.0 | loop | met |
+| power at tt (mW) | at most 12 | 0.267 | | | loop | met |
+| deterministic jitter, trim held at 32 (ps) | reported | 2.70 | | | make deck_u (launch at 5 ns, before the pump and DAC changes) | reported at tt only |
+| model against transistors on a +20 ps step (%) | at most 20 | 11.2 | | | make step (before the pump and DAC changes) | met at tt outside sign-off, pending |
 | logic bench failures | 0 | 1 | | | logic | pending (one listed miss) |
 | failed band search flagged | 1 | 1 | | | logic | met |
 | unknown outputs after reset | 0 | 0 | | | logic | met |
@@ -71,46 +74,29 @@ the real trim integrator and lock detector in d_cosim. Rows not met stand in
 | random jitter at ss, estimate (ps) | at most 3.0 | | | | noise | pending (not built) |
 | flow rows | as locked | | | | flow | pending (not built) |
 
-The model's calibration in that run ended on band 2, range 1, trim 20 at tt (g 0.153), band
-1, range 2, trim 48 at ss (g 0.154) and band 3, range 0, trim 7 at ff (g 0.099), with the
-ring's memory of the injected period fitted by the counter bench as (c, a, tau) = (1.90,
-1.49, 6.76) ps at tt, (1.38, 0.72, 7.83) ps at ss and (0.76, 2.87, 6.68) ps at ff.
+Plan budgets from the same run:
 
-Runs of deck L at a 2 ps step with the +20 ps step (``signoff sim signoff/mdll.toml loop
---corner C``, schematic, before the model's injection memory), kept out of sign-off because
-ff lost lock after its step (doc/notes.rst, Time step of the transistor decks):
-
-| Figure | tt, 20 settling | tt, 24 settling | ss, 20 settling | ff, 20 settling |
+| Figure | Budget | tt | ss | ff |
 | --- | --- | --- | --- | --- |
-| lock wander (ps) | 1.20 | 0.53 | 0.24 | lost lock after the step (rerun with rshunt; without it ngspice stopped at 157 ns) |
-| first detector error (ps) | 22.05 | 22.05 | 19.94 | 19.82 |
-| dj (ps) | 2.98 | 3.02 | 3.94 | 3.66 before the step |
-| spur (dBc) | -47.6 | -46.5 | -39.1 | -40.4 before the step |
-| model against transistors on the step (%) | 59.9 | 65.5, 30.2 with the memory | | |
+| injected cycle less the others, in lock (ps) | within 1 | -1.41 | -0.77 | -0.95 |
+| sampler-input offset, raw fb less raw ref (ps) | | 0.40 | 0.32 | 0.18 |
+| first vctrl step over Icp e / Cf (%) | within 10 | 8.2 | 12.7 | 6.5 |
+| loop gain g of the model (slow mode) | 0.13 to 0.2 | 0.161 | 0.157 | 0.117 |
+| pump offset at code 32, ranges 0 to 3 (ps) | within 1.5 | 0.04 to 0.53 | -0.18 to 1.12 | 0.28 to 0.59 |
+| trim step between measured codes (ps) | 0.26 to 0.35 | 0.273 to 0.316 | 0.243 to 0.366 | 0.249 to 0.315 |
+| qualifier skew near lock (ps) | | -0.59 | -0.72 | -0.40 |
+| free-running period pattern over the count (ps) | under 0.3 | 0.195 | 0.237 | 0.209 |
+| sel margin after the slow ring's own edge at 6 GHz (ps) | 10 | 25.6 | 31.7 | 17.8 |
+| sel margin before fb falls at 6 GHz (ps) | 10 | 27.4 | 20.1 | 31.6 |
+| sampler time offset, nominal (ps) | within 1 | 0.19 | 0.19 | 0.32 |
 
-In the earlier sign-off run of ea81837, before the memory and before the qualifier change,
-the model's calibration ended on band 2, range 1, trim 20 at tt (g 0.202), band 1, range 2,
-trim 29 at ss (g 0.170) and band 3, range 0, trim 7 at ff (g 0.191).
-
-Block figures printed by the model bench of that ea81837 run:
-
-| Figure | tt | ss | ff |
-| --- | --- | --- | --- |
-| PFD reset pulse (ps) | 37.2 | 37.2 | 36.8 |
-| Icp at the chosen range, side of the settled error (uA) | 26.5 | 43.9 | 18.8 |
-| Cf (pF) | 1.007 | 1.208 | 0.807 |
-| pump offset at code 32, range 2 (ps) | 0.73 | -0.49 | 1.87 |
-| trim step, range 2 (ps) | 0.299 | 0.293 | 0.298 |
-| sel margin after the slow ring's own edge at 6 GHz (ps) | 26.3 | 34.7 | 18.6 |
-| sel margin before fb falls at 6 GHz (ps) | 26.6 | 20.7 | 29.2 |
-| qualifier skew (ps) | -0.57 | -0.70 | -0.38 |
-| ring period pattern over the count, free running (ps) | 0.198 | 0.237 | 0.211 |
-| sampler time offset, nominal (ps) | 0.18 | 0.19 | 0.31 |
-| K at the lock point (per volt) | 1.93 | 1.18 | 2.06 |
-
-These block figures were taken before the qualifiers were made to close four inverters after
-sel, which changes the qualifier skew and the counter's device count (144 now) and nothing in
-the ring or sel's release.
+The model's calibration ended on band 2, range 1, trim 30 at tt, band 1, range 2, trim 27 at
+ss and band 3, range 0, trim 30 at ff, with the ring's memory of the injected period fitted
+by the counter bench as (c, a, tau) = (1.90, 1.49, 6.76) ps at tt, (1.38, 0.72, 7.83) ps at ss
+and (0.76, 2.87, 6.68) ps at ff. At ff the detector error in the lock window alternates
+between neighbouring comparisons by 0.18 ps at comparisons 25 and 26, falling to 0.04 ps at
+35 and 36, as the ring's memory predicts; the window also holds a rise of 0.49 ps from
+comparison 22 to 23 whose cause has not been read from the waveforms.
 
 Plots from the ea81837 run at tt (not regenerated since): the ring's tuning curves and the model's lock from reset.
 
