@@ -140,6 +140,11 @@ figures nor the time, since the marks and not the error control set the pump ben
 CI runs
 -------
 
+A clean clone of main at 65e92a1, which removes those two pending rows and changes no
+bench, circuit or model, then ran the same way: 30.0 minutes of wall time and 157.6
+CPU-minutes (156.5 user, 1.1 system), exit 0 with SIGNOFF OPEN, 17 of 26 spec items passed
+and every failure in signoff/pending. Its figures equal those of the run of a347c81.
+
 A clean clone of main at a347c81, in a fresh temporary folder, ran ``time bash .ci/run`` with an
 empty HOME and CI=true on the 8-core machine: 28.8 minutes of wall time and 149.3 CPU-minutes
 (148.3 user, 1.1 system), inside the budget of 40 minutes and 180 CPU-minutes. Its verdict
