@@ -362,11 +362,14 @@ Idle leakage with the wrong sign
    The model charged vctrl with the pump bench's idle leakage, whose sign the bench dropped. At
    tt the idle vctrl node drifts at -4,250 V/s before the zero event of each range (pump bench
    of the model bench at tt), a discharge of 4.3 nA, and deck U with the trim held at 32
-   settled at -1.89 ps against the pump bench's -2.10 ps offset at range 1. The model settled
-   0.64 ps the other way, so its calibration preset trim 20 where the transistors needed
-   about 26: deck L at tt settled at +1.65 ps with every decision of its window late. The
-   bench now prints the leakage signed, positive where it charges vctrl, and the model leaks
-   that way.
+   settled at -1.89 ps against the -2.10 ps that the pump's 2.10 ps offset at range 1 sets. The
+   model settled 0.64 ps the other way, so its calibration preset trim 20 where the transistors
+   needed about 26: deck L at tt settled at +1.65 ps with every decision of its window late.
+   The bench now prints the leakage signed, positive where it charges vctrl, and the model
+   leaks that way. With the drain-steered DAC the drift before every event of the pump bench's
+   middle window is negative, -3,400 to -6,500 V/s at tt and -4,800 to -7,900 V/s at ff
+   depending on the code and the event before (build/pump/CORNER/code32), so the sign holds,
+   but the 0.26 ns line fit before the zero event gives the size only to about 30 %.
 
 Qualifier skew read far from lock
    The counter bench took the skew of the ref and fb qualifiers from one injected cycle whose

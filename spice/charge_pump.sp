@@ -47,7 +47,9 @@ Ndn_dmy vctrl dnb vctrl vss nmos_slvt l=21n nfin=8 $ half-size dummy, takes back
 * The PFD's upb and dnb cross about 2 ps ahead of up and dn, most at the end of the pulse, so
 * each pair took its switch charge from vctrl and gave it back unevenly, a fixed charge of
 * about 120 aC a cycle at tt whatever the range. These loads hold the complements back until
-* both switches of a pair hand over alike at the start and the end of the pulse.
+* both switches of a pair hand over alike at the start and the end of the pulse. 2.5 fF
+* held the offset at code 32 within -0.12 to 1.16 ps over the ranges at tt, ss and ff,
+* where 2 fF left 1.6 ps on range 0 at ss and 3 fF pushed range 3 to -4.1 ps at the window top.
 Cld_upb upb vss {2.5f*cfactor}
 Cld_dnb dnb vss {2.5f*cfactor}
 

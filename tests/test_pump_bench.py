@@ -220,3 +220,15 @@ def test_settle_time_fails_when_the_pump_never_settles():
     table["rep"] = table["rep"] + 0.02 * np.sin(table["time"] / 3e-9)
     with pytest.raises(SimulationError, match="not settled"):
         pump_bench.settle_time(table, 1e-9)
+
+
+def test_code_32_is_read_after_a_code_change_at_every_range():
+    for icp_range in pump_bench.RANGES:
+        labels = [event["label"] for event in pump_bench.window_schedule("mid", icp_range).events]
+        codes = [label for label in labels if label.startswith("code")]
+        # the first event follows the PFD's release, so code 32 comes again last of the codes
+        assert labels[0] == "zero"
+        assert codes[-1] == "code32" and codes.count("code32") == 1
+        assert labels.index("code32") < labels.index("up")
+    labels = [event["label"] for event in pump_bench.window_schedule("top", 0).events]
+    assert not [label for label in labels if label.startswith("code")]
