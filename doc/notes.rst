@@ -366,10 +366,11 @@ Idle leakage with the wrong sign
    model settled 0.64 ps the other way, so its calibration preset trim 20 where the transistors
    needed about 26: deck L at tt settled at +1.65 ps with every decision of its window late.
    The bench now prints the leakage signed, positive where it charges vctrl, and the model
-   leaks that way. With the drain-steered DAC the drift before every event of the pump bench's
-   middle window is negative, -3,400 to -6,500 V/s at tt and -4,800 to -7,900 V/s at ff
-   depending on the code and the event before (build/pump/CORNER/code32), so the sign holds,
-   but the 0.26 ns line fit before the zero event gives the size only to about 30 %.
+   leaks that way. With the drain-steered DAC the drift before the events of the pump bench's
+   middle window, other than code 63, is -3,590 to -6,540 V/s at tt and -5,020 to -7,940 V/s at
+   ff; before code 63 it is +1,218 to -3,372 V/s at tt and -160 to -4,812 V/s at ff
+   (build/pump/CORNER/code32). The sign holds near code 32, where the loop locks, but the 0.26
+   ns line fit before the zero event gives the size only to about 30 %.
 
 Qualifier skew read far from lock
    The counter bench took the skew of the ref and fb qualifiers from one injected cycle whose
