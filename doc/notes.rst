@@ -140,6 +140,13 @@ figures nor the time, since the marks and not the error control set the pump ben
 CI runs
 -------
 
+A clean clone of main at a60e7f5, after the review's commits (a comment on the pump's
+complement loads, a pump bench test and notes; no bench, circuit or model changed), ran
+``time bash .ci/run`` the same way: 31.1 minutes of wall time and 162.1 CPU-minutes (160.9
+user, 1.2 system), inside the budget of 40 minutes and 180 CPU-minutes, exit 0 with SIGNOFF
+OPEN, 17 of 26 spec items passed, every failure in signoff/pending, 300 tests passed. Its
+figures equal those of the run of a347c81.
+
 A clean clone of main at 65e92a1, which removes those two pending rows and changes no
 bench, circuit or model, then ran the same way: 30.0 minutes of wall time and 157.6
 CPU-minutes (156.5 user, 1.1 system), exit 0 with SIGNOFF OPEN, 17 of 26 spec items passed

@@ -45,7 +45,8 @@ by the clean-clone CI run of commit a347c81 (`bash .ci/run`, which runs `signoff
 signoff/mdll.toml`), unless the Run column names another. That run's verdict was SIGNOFF FAIL
 only because the rows lock and lock_start passed at every corner while their pending rows
 were still listed. The clean-clone CI of 65e92a1, with those rows gone, gave the same
-figures and SIGNOFF OPEN in 30.0 minutes and 157.6 CPU-minutes on 8 cores. Deck L ran on transistors at 1 ps, launched three
+figures and SIGNOFF OPEN in 30.0 minutes and 157.6 CPU-minutes on 8 cores, and the one of
+a60e7f5 again in 31.1 minutes and 162.1 CPU-minutes. Deck L ran on transistors at 1 ps, launched three
 reference periods after the supply ramp so that the pump has settled, with 20 settling
 comparisons and 16 in lock, from the model's calibrated state at the corner, with the real
 trim integrator and lock detector in d_cosim. Rows not met stand in `signoff/pending` with
