@@ -4,6 +4,7 @@ import re
 import shutil
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -19,7 +20,7 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FATAL = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|simulation\(s\) aborted|"
                    r"interrupted due to error|Timestep too small|no such command|Unable to open|"
                    r"Too (few|many) parameters|Undefined parameter|could not find|unknown subckt|"
-                   r"is not available|RHS .* invalid", re.M)
+                   r"is not available|RHS .* invalid|Unknown model type|Unable to find definition of model", re.M)
 FAILED_MEASURE = re.compile(r"(?im)^\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!)|^(\w+)\s*=\s*failed\s*$")
 
 
@@ -121,10 +122,21 @@ def kit_cells(names, folder):
 
 
 def spiceinit(folder):
+    """The folder's start-up file, complete before any ngspice reads it.
+
+    It is written under a temporary name and renamed, so a run that starts meanwhile reads
+    the old file whole or the new one whole, never a half-written one.
+    """
     path = Path(folder) / ".spiceinit"
-    if not signoff_mode() or not path.exists():
-        path.write_text("set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n"
-                        f"osdi {PDK_ROOT}/asap7/models/osdi/bsimcmg.osdi\n")
+    if signoff_mode() and path.exists():
+        return
+    text = ("set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n"
+            f"osdi {PDK_ROOT}/asap7/models/osdi/bsimcmg.osdi\n")
+    if path.exists() and path.read_text() == text:
+        return
+    temporary = path.with_name(f".spiceinit.{os.getpid()}.{threading.get_ident()}")
+    temporary.write_text(text)
+    os.replace(temporary, path)
 
 
 def run(deck, folder, name):

@@ -28,14 +28,14 @@ LAUNCH = FIRST_EDGE + (1 + PUMP_SETTLE) * TREF
 RELEASE = LAUNCH - 0.375 * TREF
 PUMP_ON = LAUNCH + 0.25 * TREF
 # 200 steps a ring cycle at 5 GHz. A 2 ps step halves the cost and moved deck L's figures at tt
-# little, but at ff it lost lock after comparison 36 where 1 ps held it (doc/notes.rst, Time
-# step of the transistor decks), so the deck stays at 1 ps
+# by about 0.1 ps, but at ff it lost lock after comparison 36 where 1 ps held it (doc/notes.rst,
+# Time step of the transistor decks). So deck L carries the step and runs at 2 ps only at the
+# corners named here, and stops after its lock window at 1 ps elsewhere.
 MAX_STEP = 1e-12
+STEPPED_CORNERS = {"tt": 2e-12}
 
 # detector comparisons: settling, the lock window, the cycle that holds the step, its response.
-# The sign-off deck stops after the lock window, since a comparison costs about 70 s of one core
-# at 1 ps; the step and its response run with --step (doc/notes.rst, Deck L settling and the
-# step at tt, for the 24 settling comparisons that a 2 ps deck needed at tt).
+# A comparison costs about 35 s of one core at 2 ps and 70 s at 1 ps.
 SETTLE = 20
 WINDOW = 16
 STEP = 20e-12
@@ -81,6 +81,14 @@ SIGNALS = {"ref_q": "xcore.ref_q", "fb_q": "xcore.fb_q", "clk_out": "clk_out", "
 
 class LogicError(RuntimeError):
     pass
+
+
+def stepped_corner():
+    return spice.corner()["name"] in STEPPED_CORNERS
+
+
+def max_step():
+    return STEPPED_CORNERS.get(spice.corner()["name"], MAX_STEP)
 
 
 def cells():
@@ -188,7 +196,7 @@ def core_deck(folder, band, vctrl, stop, hold_steps, pump_steps, inject=True, re
               "cload_div ring_div 0 0.6f",
               "cload_refclk ref_clk 0 0.6f",
               f".ic v(xcore.vctrl)={vctrl:.5f}",
-              f".tran {MAX_STEP:.3g} {stop:.6g} 0 {MAX_STEP:.3g} uic"]
+              f".tran {max_step():.3g} {stop:.6g} 0 {max_step():.3g} uic"]
     if record:
         vectors = [name if name.startswith("i(") else f"v({name})" for name in SIGNALS.values()]
         lines += [".control", "run", f"wrdata {record} {' '.join(vectors)}", ".endc"]
@@ -432,8 +440,9 @@ def main():
     else:
         logic = logic_job.result()
 
+    stepped = arguments.step or stepped_corner()
     try:
-        result = figures(deck_l(folder, band, vctrl, trim, icp_range, logic, arguments.step), spice.corner()["vdd"],
+        result = figures(deck_l(folder, band, vctrl, trim, icp_range, logic, stepped), spice.corner()["vdd"],
                          down_current_ua(state), state["cf_pf"])
     except (spice.SimulationError, ValueError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
@@ -446,19 +455,21 @@ def main():
         print(f"trim moves {before} -> {after} before cycle {cycle}")
 
     missing = []
-    if arguments.step:
+    if stepped:
         try:
             result["step_error_pct"] = compare_step(folder, state, result, band, icp_range)
         except (spice.SimulationError, ValueError) as error:
             missing.append(f"step_error_pct: {error}")
     else:
-        print("step_error_pct not measured: the +20 ps step runs with --step, outside sign-off", file=sys.stderr)
+        print(f"step_error_pct not measured: at {spice.corner()['name']} deck L stops after its lock window "
+              "(the step runs there with --step, outside sign-off)", file=sys.stderr)
 
     print(f"band = {band}")
     print(f"icp_range = {icp_range}")
     print(f"trim_code = {trim}")
     print(f"trim_logic_live = {int(logic is not None)}")
     print(f"trim_moves = {len(moves)}")
+    print(f"max_step_ps = {max_step() * 1e12:g}")
     print(f"vctrl_model_v = {state['vctrl']:.5f}")
     print(f"vctrl_start_v = {vctrl:.5f}")
     print_figures({name: result[name] for name in ("lock_wander_ps", "start_error_ps", "dj_pp_ps", "spur_dbc",
