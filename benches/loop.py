@@ -51,6 +51,9 @@ MODEL_STEP = 2 * WINDOW
 RAMP = 0.5e-9
 OPTIONS = "abstol=1e-10 vntol=1e-5"
 
+# the free-running runs that find the start point sit this far either side of their centre (V)
+REFINE_SPAN = 0.02
+
 # the first comparison falls 1 to 4.5 ps short of the free-running estimate's aim, most at ff,
 # so the aim keeps it past 20 ps at every corner
 START_FAST = 26e-12
@@ -221,7 +224,7 @@ def free_running(folder, band, vctrl):
 
 def refine(folder, band, vctrl, target):
     """Control voltage for the target frequency, from two free-running runs around vctrl."""
-    low, high = vctrl - 0.02, vctrl + 0.02
+    low, high = vctrl - REFINE_SPAN, vctrl + REFINE_SPAN
     with ThreadPoolExecutor(max_workers=2) as pool:
         f_low, f_high = pool.map(lambda point: free_running(folder, band, point), (low, high))
     if f_high <= f_low:
@@ -230,11 +233,15 @@ def refine(folder, band, vctrl, target):
 
 
 def start_vctrl(folder, band, vctrl, fast=START_FAST):
-    """Control voltage near vctrl that runs the ring fast by `fast` over one reference period in the core."""
+    """Control voltage near vctrl that runs the ring fast by `fast` over one reference period in the core.
+
+    An answer between the two runs is an interpolation and is taken as it is. One outside
+    them is an extrapolation, so the pair is run again around it.
+    """
     target = N / (TREF - fast)
     for _ in range(3):
         centre, vctrl = vctrl, refine(folder, band, vctrl, target)
-        if abs(vctrl - centre) < 0.01:
+        if abs(vctrl - centre) <= REFINE_SPAN:
             return vctrl
     raise spice.SimulationError(f"band {band}: the start point moved on after three refinements")
 

@@ -162,12 +162,15 @@ def block_figures(folder, full=True):
 
     from analysis import ring
 
-    with ThreadPoolExecutor(max_workers=4) as pool:
+    with ThreadPoolExecutor(max_workers=5) as pool:
+        # the model builds while the block benches run
+        model = pool.submit(build, folder)
         pump = pool.submit(pump_bench.measure, spice.sub_folder(folder, "pump"), full=False)
         table = pool.submit(ring_bench.measure, spice.sub_folder(folder, "ring"))
         counter = pool.submit(select_counter_bench.measure, spice.sub_folder(folder, "counter"), full=full)
         sampler = pool.submit(sampler_bench.measure, spice.sub_folder(folder, "sampler"))
         pump, table, counter, sampler = pump.result(), table.result(), counter.result(), sampler.result()
+        model.result()
     fit.pump_params(pump, spice.corner()["vdd"])
     figures = {"f_low_ghz": ring.f_low(table) / 1e9, "f_high_ghz": ring.f_high(table) / 1e9}
     figures |= {f"k_band{band}_per_v": ring.k_per_volt(table, band) for band in sorted(table)}
