@@ -42,7 +42,7 @@ def lock_transient(loop_folder, out):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plot
 
-    path = Path(loop_folder) / "deck_l.txt"
+    path = spice.run_dir(loop_folder, "deck_l") / "deck_l.txt"
     table = spice.read_table(path, ["ref_q", "fb_q", "clk_out", "vctrl", "icore", "fb"])
     half = max(table["ref_q"]) / 2
     ref_edges = clock.crossings(table["time"], table["ref_q"], half, "rise")

@@ -23,6 +23,13 @@ FATAL = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|simulation\(
                    r"is not available|RHS .* invalid|Unknown model type|Unable to find definition of model", re.M)
 FAILED_MEASURE = re.compile(r"(?im)^\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!)|^(\w+)\s*=\s*failed\s*$")
 
+SPICEINIT = ("set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n"
+             f"osdi {PDK_ROOT}/asap7/models/osdi/bsimcmg.osdi\n")
+
+# run folders in use by this process
+_active = set()
+_active_lock = threading.Lock()
+
 
 class SimulationError(RuntimeError):
     pass
@@ -60,7 +67,7 @@ def run_folder(bench):
         folder = build / bench / (corner()["name"] or "signoff") / worker
         shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True, exist_ok=True)
-    return folder
+    return folder.resolve()
 
 
 def yield_to_loop():
@@ -116,51 +123,71 @@ def kit_cells(names, folder):
             keep.append(line)
         if words and words[0].lower() == ".ends":
             inside = None
-    path = Path(folder) / "kit_cells.sp"
-    path.write_text("\n".join(keep) + "\n")
+    # Runs started together from one folder rewrite the same file, so it is renamed into
+    # place and a run that is reading the old copy keeps it whole.
+    path = Path(folder).resolve() / "kit_cells.sp"
+    temporary = path.with_name(f"kit_cells.sp.{os.getpid()}.{threading.get_ident()}")
+    temporary.write_text("\n".join(keep) + "\n")
+    os.replace(temporary, path)
     return path
 
 
 def spiceinit(folder):
-    """The folder's start-up file, complete before any ngspice reads it.
-
-    It is written under a temporary name and renamed, so a run that starts meanwhile reads
-    the old file whole or the new one whole, never a half-written one.
-    """
+    """Write the folder's start-up file whole: under a temporary name, then renamed."""
     path = Path(folder) / ".spiceinit"
-    if signoff_mode() and path.exists():
-        return
-    text = ("set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n"
-            f"osdi {PDK_ROOT}/asap7/models/osdi/bsimcmg.osdi\n")
-    if path.exists() and path.read_text() == text:
-        return
-    temporary = path.with_name(f".spiceinit.{os.getpid()}.{threading.get_ident()}")
-    temporary.write_text(text)
+    temporary = path.with_name(".spiceinit.tmp")
+    temporary.write_text(SPICEINIT)
     os.replace(temporary, path)
 
 
+def run_dir(folder, name):
+    """The folder of run NAME in folder, which holds its deck, log and wrdata tables."""
+    return Path(folder) / name
+
+
 def run(deck, folder, name):
-    """Run one deck in its folder and return {measure: value}. Any error, abort or failed measure raises."""
-    folder = Path(folder)
-    spiceinit(folder)
-    path = folder / f"{name}.sp"
-    path.write_text(deck if deck.rstrip().endswith(".end") else deck.rstrip() + "\n.end\n")
-    environment = dict(os.environ, OPENBLAS_NUM_THREADS="1")
-    if not signoff_mode():
-        environment.pop("SPICE_USERINIT_DIR", None)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
-                          capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
+    """Run one deck in run_dir(folder, name) and return {measure: value}. Any error, abort or
+    failed measure raises.
+
+    The run's folder is emptied first and gets the project's .spiceinit before ngspice starts,
+    under signoff as well (signoff's own file stays in SIGNOFF_DIR). Runs started together
+    from one folder need different names.
+    """
+    folder = run_dir(folder, name).resolve()
+    with _active_lock:
+        if folder in _active:
+            raise SimulationError(f"two runs named {name} at once in {folder.parent}")
+        _active.add(folder)
+    try:
+        shutil.rmtree(folder, ignore_errors=True)
+        folder.mkdir(parents=True)
+        spiceinit(folder)
+        path = folder / f"{name}.sp"
+        path.write_text(deck if deck.rstrip().endswith(".end") else deck.rstrip() + "\n.end\n")
+        environment = dict(os.environ, OPENBLAS_NUM_THREADS="1")
+        if not signoff_mode():
+            environment.pop("SPICE_USERINIT_DIR", None)
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
+                              capture_output=True, text=True)
+        log = done.stdout + done.stderr
+        (folder / f"{name}.log").write_text(log)
+    finally:
+        with _active_lock:
+            _active.discard(folder)
+    check_log(log, path, done.returncode)
+    return measures(log)
+
+
+def check_log(log, path, returncode=0):
+    """Raise SimulationError for an error, abort, failed measure or missing analysis in a run's log."""
     fatal = [line.strip() for line in log.split("\n") if FATAL.search(line)]
     failed = [next(filter(None, match.groups())) for match in FAILED_MEASURE.finditer(log)]
-    if done.returncode != 0 or fatal:
-        raise SimulationError(f"ngspice failed on {path}: {(fatal or ['exit code %d' % done.returncode])[0]}")
+    if returncode != 0 or fatal:
+        raise SimulationError(f"ngspice failed on {path}: {(fatal or ['exit code %d' % returncode])[0]}")
     if failed:
         raise SimulationError(f"measure {failed[0]} failed in {path}")
     if "Transient analysis" not in log and "No. of Data Rows" not in log and "Initial Transient Solution" not in log:
         raise SimulationError(f"ngspice ran no analysis in {path}")
-    return measures(log)
 
 
 def measures(log):

@@ -26,7 +26,7 @@ def netlist_lines(folder, seed):
         paths = [spice.ROOT / "spice" / f"{cell}.sp" for cell in VARIED]
         keep = [line for line in lines if not any(str(path) in line for path in paths)]
         text = "\n".join(path.read_text() for path in paths)
-    varied = Path(folder) / f"varied_{seed}.sp"
+    varied = Path(folder).resolve() / f"varied_{seed}.sp"
     varied.write_text(vary(text, seed, cells=VARIED))
     return keep + [f'.include "{varied}"']
 

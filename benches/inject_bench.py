@@ -152,12 +152,12 @@ def ring_deck(folder, name, delays, vctrl=VCTRL, band=BAND, period=TREF, extra=(
 
 def simulate(folder, name, **options):
     spice.run(deck(folder, name, **options), folder, name)
-    return spice.read_table(Path(folder) / f"{name}.txt", list(PROBES))
+    return spice.read_table(spice.run_dir(folder, name) / f"{name}.txt", list(PROBES))
 
 
 def simulate_ring(folder, name, delays, **options):
     spice.run(ring_deck(folder, name, delays, **options), folder, name)
-    return spice.read_table(Path(folder) / f"{name}.txt", list(RING_PROBES))
+    return spice.read_table(spice.run_dir(folder, name) / f"{name}.txt", list(RING_PROBES))
 
 
 def ring_period(folder, vctrl=VCTRL):

@@ -213,7 +213,7 @@ def free_running(folder, band, vctrl):
     stop = FIRST_EDGE + TREF + 0.3e-9
     deck = core_deck(folder, band, vctrl, stop, [(0, 0)], [(0, 1)], inject=False, record=f"{name}.txt")
     spice.run(deck, folder, name)
-    table = read(Path(folder) / f"{name}.txt")
+    table = read(spice.run_dir(folder, name) / f"{name}.txt")
     half = spice.corner()["vdd"] / 2
     edges = [time for time in clock.crossings(table["time"], table["fb"], half, "rise") if FIRST_EDGE <= time <= FIRST_EDGE + TREF]
     return clock.frequency(edges)
@@ -354,7 +354,7 @@ def deck_l(folder, band, vctrl, trim, icp_range, logic, stepped=False):
     deck = core_deck(folder, band, vctrl, stop, [(0, 1), (RELEASE, 0)], [(0, 1), (PUMP_ON, 0)], record="deck_l.txt",
                      trim=trim, icp_range=icp_range, logic=logic, stepped=stepped)
     spice.run(deck, folder, "deck_l")
-    return Path(folder) / "deck_l.txt"
+    return spice.run_dir(folder, "deck_l") / "deck_l.txt"
 
 
 def deck_u(folder, band, vctrl, icp_range):
@@ -362,7 +362,7 @@ def deck_u(folder, band, vctrl, icp_range):
     deck = core_deck(folder, band, vctrl, stop, [(0, 1), (RELEASE, 0)], [(0, 1), (PUMP_ON, 0)], record="deck_u.txt",
                      trim=TRIM, icp_range=icp_range)
     spice.run(deck, folder, "deck_u")
-    table = read(Path(folder) / "deck_u.txt")
+    table = read(spice.run_dir(folder, "deck_u") / "deck_u.txt")
     half = spice.corner()["vdd"] / 2
     time = table["time"]
     ref_edges = [edge for edge in clock.crossings(time, table["ref_q"], half, "rise") if edge > PUMP_ON]

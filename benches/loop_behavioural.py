@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from analysis.clock import crossings, detector_errors, lock_wander, start_error
-from analysis.spice import SimulationError, corner, prelude, read_table, run, signoff_mode, run_folder
+from analysis.spice import SimulationError, corner, prelude, read_table, run, run_dir, signoff_mode, run_folder
 
 ROOT = Path(__file__).resolve().parent.parent
 STAND_INS = ROOT / "benches" / "behavioural"
@@ -197,14 +197,11 @@ def main():
     folder = run_folder("loop_behavioural")
     start_vctrl = arguments.vctrl or calibrate(real, folder, arguments.every_buffer, arguments.band)
 
-    data = folder / "loop.txt"
-    if data.exists():
-        data.unlink()
     vectors = "v(xcore.ref_q) v(xcore.fb_q) v(clk_out) v(xcore.vctrl) i(vcore)"
     stop = PUMP_START + (arguments.cycles + 0.8) * REF_PERIOD
-    tail = [f".save {vectors}", ".control", "run", f"wrdata {data.name} {vectors}", ".endc"]
+    tail = [f".save {vectors}", ".control", "run", f"wrdata loop.txt {vectors}", ".endc"]
     run(deck(real, folder, start_vctrl, stop, True, arguments.every_buffer, tail, arguments.band), folder, "loop")
-    table = read_table(data, SIGNALS)
+    table = read_table(run_dir(folder, "loop") / "loop.txt", SIGNALS)
     vdd = corner()["vdd"]
 
     time = table["time"]

@@ -8,7 +8,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from analysis import clock  # noqa: E402
-from analysis.spice import SimulationError, bench_main, corner, prelude, read_table, run, run_folder  # noqa: E402
+from analysis.spice import SimulationError, bench_main, corner, prelude, read_table, run, run_dir, run_folder  # noqa: E402
 
 FLOP = "DFFASRHQNx1_ASAP7_75t_R"
 DRIVER = "INVx2_ASAP7_75t_R"
@@ -193,7 +193,7 @@ def chain_deck(title, folder, schedule, vctrl, record):
 
 def simulate(folder, name, schedule, vctrl):
     run(chain_deck(name, folder, schedule, vctrl, f"{name}.txt"), folder, name)
-    return read_table(Path(folder) / f"{name}.txt", RECORDED)
+    return read_table(run_dir(folder, name) / f"{name}.txt", RECORDED)
 
 
 def window_schedule(level, icp_range):
@@ -422,7 +422,7 @@ def enable_settle(folder, values):
               f".tran 10p {ENABLE_STOP:.6g} 0 {ENABLE_STEP:.3g}",
               ".control", "run", "wrdata enable.txt v(vctrl) v(vpark) v(xpump.rep)", ".endc"]
     run("\n".join(lines), folder, "enable")
-    table = read_table(Path(folder) / "enable.txt", ["vctrl", "dump", "rep"])
+    table = read_table(run_dir(folder, "enable") / "enable.txt", ["vctrl", "dump", "rep"])
     return {"settle": settle_time(table, 1e-9), "dump": table["dump"][-1] - table["vctrl"][-1],
             "rep": table["rep"][-1] - table["vctrl"][-1]}
 

@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from analysis import clock, fit  # noqa: E402
 from analysis.spice import (ROOT, SimulationError, bench_main, corner, prelude, read_table, run,  # noqa: E402
-                            run_folder)
+                            run_dir, run_folder)
 
 BLOCKS = ["select_counter", "counter_stage", "ref_buffer", "edge_mux", "delay_cell", "cap_bank", "ring_bias",
           "buffer_bias", "tap_buffer", "divider", "output_buffer"]
@@ -161,7 +161,7 @@ def deck(case, folder):
 
 def simulate(case, folder):
     run(deck(case, folder), folder, case.name)
-    return read_table(Path(folder) / f"{case.name}.txt", SIGNALS)
+    return read_table(run_dir(folder, case.name) / f"{case.name}.txt", SIGNALS)
 
 
 def edges(table, vdd):

@@ -1,3 +1,6 @@
+import shutil
+from concurrent.futures import ThreadPoolExecutor
+
 import pytest
 
 from analysis import spice
@@ -69,7 +72,52 @@ def test_run_raises_on_an_unknown_subcircuit(tmp_path):
     deck = "unknown subcircuit\nv1 in 0 dc 0.7\nx1 in out no_such_cell\nr1 out 0 1k\n.tran 1p 10p\n"
     with pytest.raises(spice.SimulationError, match="unknown subckt"):
         spice.run(deck, tmp_path, "unknown")
-    assert (tmp_path / "unknown.log").exists()
+    assert (spice.run_dir(tmp_path, "unknown") / "unknown.log").exists()
+
+
+@pytest.mark.parametrize("line", ["Unknown model type bsimcmg_va - ignored",
+                                  "Unable to find definition of model nmos_lvt"])
+def test_a_run_without_models_fails(line):
+    log = LOG.replace("Circuit: rc test\n", f"Circuit: rc test\n\n{line}\n")
+    with pytest.raises(spice.SimulationError, match=line):
+        spice.check_log(log, "models.sp")
+    spice.check_log(LOG, "models.sp")
+
+
+def test_runs_together_get_folders_of_their_own(tmp_path, monkeypatch):
+    osdi = spice.PDK_ROOT / "asap7/models/osdi/bsimcmg.osdi"
+    if shutil.which("ngspice") is None:
+        pytest.skip("ngspice is not on the PATH")
+    if not osdi.exists():
+        pytest.skip(f"{osdi} is missing, so the ASAP7 models cannot load")
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    monkeypatch.setenv("MDLL_CORNER", "tt")
+
+    def one(index):
+        lines = [f"* run {index} of 16"] + spice.prelude([], tmp_path)
+        lines += ["vd d 0 {vdd}", "vg g 0 {vdd}", "N1 d g 0 0 nmos_lvt l=21n nfin=2",
+                  ".tran 1p 10p", ".meas tran id find i(vd) at=10p"]
+        return spice.run("\n".join(lines), tmp_path, f"run{index}")
+
+    with ThreadPoolExecutor(max_workers=16) as pool:
+        results = list(pool.map(one, range(16)))
+
+    assert all("id" in result for result in results)
+    assert results[0]["id"] < -1e-6
+    assert len({result["id"] for result in results}) == 1
+    for index in range(16):
+        folder = spice.run_dir(tmp_path, f"run{index}")
+        assert (folder / ".spiceinit").read_text() == spice.SPICEINIT
+        assert "Unknown model type" not in (folder / f"run{index}.log").read_text()
+    assert not (tmp_path / ".spiceinit").exists()
+
+
+def test_two_runs_with_one_name_at_once_fail(tmp_path, monkeypatch):
+    folder = (tmp_path / "same").resolve()
+    monkeypatch.setattr(spice, "_active", {folder})
+    with pytest.raises(spice.SimulationError, match="two runs named same"):
+        spice.run("* deck\n.tran 1p 10p\n", tmp_path, "same")
 
 
 def test_measures_refuse_nan_and_inf():

@@ -76,7 +76,7 @@ def deck(folder, library, record):
     lines += [f"ain [{' '.join(INPUTS)}] [{' '.join('d_' + net for net in INPUTS)}] to_digital",
               f".model to_digital adc_bridge(in_low={vdd / 2:.4g} in_high={vdd / 2:.4g} rise_delay=5p fall_delay=5p)",
               f"adut [{' '.join('d_' + net for net in INPUTS)}] [{' '.join('d_' + net for net in OUTPUTS)}] lock_logic",
-              f'.model lock_logic d_cosim simulation="./{library.name}" delay=10p',
+              f'.model lock_logic d_cosim simulation="{library}" delay=10p',
               f"aout [{' '.join('d_' + net for net in OUTPUTS)}] [{' '.join(net + '_dac' for net in OUTPUTS)}] to_analog",
               f".model to_analog dac_bridge(out_low=0 out_high={vdd:.4g} out_undef={vdd / 2:.4g} "
               "input_load=1f t_rise=20p t_fall=20p)"]
@@ -130,7 +130,7 @@ def main():
     folder = spice.run_folder("cosim_smoke")
     library = build_library(folder, SETTLE)
     spice.run(deck(folder, library, "outputs.txt"), folder, "cosim_smoke")
-    table = spice.read_table(folder / "outputs.txt", [f"{net}_b" for net in OUTPUTS])
+    table = spice.read_table(spice.run_dir(folder, "cosim_smoke") / "outputs.txt", [f"{net}_b" for net in OUTPUTS])
     seen = cycles(table)
     want = expected()
     # the outputs leave their power-up value at the first falling edge in reset

@@ -126,6 +126,12 @@ against the model, `make deck_u` runs deck U (trim held at 32), `make pump` the 
 bench and `make inject` the injected-cycle decks. `make registers` regenerates the register package,
 C++ header and register table from rtl/registers.toml.
 
+A block bench run by hand (`MDLL_CORNER=tt python3 -m benches.sampler_bench`) writes under
+build/BENCH/CORNER/WORKER, with the worker named by `MDLL_WORKER` (default main). Every
+ngspice run works in a folder of its own inside it, named after the run and emptied first,
+which holds the deck, the log, the run's `.spiceinit` and any wrdata tables. Runs that a
+bench starts at the same time must have different names.
+
 ## Layout
 
 | Folder | Contents |
