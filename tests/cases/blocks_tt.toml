@@ -1,53 +1,61 @@
-# block figures at tt for the loop model of the logic bench, fitted by analysis/fit.py.
-# The ring table is the ring bench at tt on the schematic (cwire on every local net), the
-# run whose extremes are the README's 1.977 and 7.833 GHz. The PFD, pump, trim, counter and
-# sampler offset figures are the block figures at tt printed by the loop bench in the
-# sign-off run. Figures that no tt run has printed yet are marked with their source.
+# Block figures at tt for the loop model of the logic bench, fitted by analysis/fit.py.
+# Every figure below comes from one run of `signoff sim signoff/mdll.toml model --corner tt`
+# on the schematic at commit 5e2b9d8, with cwire on every local net (0.15 fF). That run
+# printed every figure below and, from its own fit, locked in 4.41 us at 6.97 MHz.
 
+# ring bench as the model bench runs it, next stages loaded
 [ring]
 vctrl = [0.15, 0.25, 0.35, 0.45, 0.55]
-band0_ghz = [5.08408, 5.33185, 6.09188, 7.01687, 7.83284]
-band1_ghz = [4.21437, 4.43389, 5.12149, 5.99288, 6.79615]
-band2_ghz = [3.48299, 3.67333, 4.27860, 5.06765, 5.82244]
-band3_ghz = [3.06852, 3.24074, 3.79240, 4.52243, 5.23437]
-band4_ghz = [2.59393, 2.74379, 3.22737, 3.87774, 4.52528]
-band5_ghz = [2.36438, 2.50295, 2.95155, 3.55963, 4.17123]
-band6_ghz = [2.13064, 2.25722, 2.66845, 3.23017, 3.80107]
-band7_ghz = [1.97715, 2.09563, 2.48145, 3.01110, 3.55333]
+band0_ghz = [5.57647, 5.87229, 6.81021, 8.04093, 9.23822]
+band1_ghz = [4.51871, 4.77376, 5.58782, 6.67224, 7.75434]
+band2_ghz = [3.67429, 3.89030, 4.58644, 5.52624, 6.47731]
+band3_ghz = [3.20213, 3.39400, 4.01712, 4.86498, 5.73431]
+band4_ghz = [2.69318, 2.85632, 3.39051, 4.12818, 4.89274]
+band5_ghz = [2.44594, 2.59440, 3.08235, 3.76075, 4.47054]
+band6_ghz = [2.20255, 2.33604, 2.77682, 3.39396, 4.04501]
+band7_ghz = [2.04333, 2.16664, 2.57473, 3.14983, 3.76030]
 
+# pump bench at the window middle. The unranged currents, offset and trim step are those of
+# range 2, the bench's reference range, which the leakage figures are also scaled to.
 [pump]
-pfd_reset_ps = 40.1
-pump_offset_ps = 5.5
-icp_up_ua = 31.5
-icp_dn_ua = 30.6
-# Cf is 1 pF times cfactor, which is 1.0 at tt
-cf_pf = 1.0
-# the leakage budget of the loop filter at ss, taken as the tt figure
-filter_leak_offset_ps = 0.5
-# the preset ladder settles Cf within 2 % in 5 ns, its design bound at ss
-preset_error_pct = 2.0
+pfd_reset_ps = 37.15
+icp_up_ua = 37.99
+icp_dn_ua = 38.22
+cf_pf = 1.0072
+preset_error_pct = 0.31
 
-# the four pump codes at their nominal 20, 28, 40 and 56 uA, split into UP and DN as the
-# measured 31.5 and 30.6 uA are. The trim step is the measured mean at every code, since the
-# trim unit is a scaled copy of the pump bias.
+# offset at code 32
+pump_offset_ps = 0.501
+pump_offset_r0_ps = 0.041
+pump_offset_r1_ps = 0.347
+pump_offset_r2_ps = 0.501
+pump_offset_r3_ps = 0.528
+
+# The fit uses the signed leakage of the whole idle vctrl node, which is negative because it
+# discharges vctrl. The filter's own leakage is kept beside it, but the fit reads it only when
+# the idle figure is absent.
+idle_leak_offset_ps = -0.449
+filter_leak_offset_ps = 0.050
+
 [pump.ranges]
-icp_up_ua = [20.29, 28.41, 40.58, 56.82]
-icp_dn_ua = [19.71, 27.59, 39.42, 55.18]
-trim_step_ps = [0.31, 0.31, 0.31, 0.31]
+icp_up_ua = [19.261, 26.797, 37.990, 52.780]
+icp_dn_ua = [19.369, 26.948, 38.218, 53.026]
+trim_step_ps = [0.3222, 0.3129, 0.3047, 0.2952]
 
+# counter bench, every injected case
 [counter]
-sel_delay_ps = 42.8
-qualifier_skew_ps = 0.28
-# the ring's memory of the injected period, from the counter bench's injected case at tt
-# (build/select_counter/tt/memory, N = 12, injected periods 20 ps long to 6 ps short)
+sel_delay_ps = 32.31
+qualifier_skew_ps = -0.591
+
+# ring memory, from the N = 12 injected case
 inject_memory_c_ps = 1.905
 inject_memory_a_ps = 1.490
 inject_memory_tau_ps = 6.755
-inject_memory_d_low_ps = -5.55
-inject_memory_d_high_ps = 19.86
+inject_memory_d_low_ps = -5.550
+inject_memory_d_high_ps = 19.861
 
-# the two delays are from the sampler bench's aligned deck at tt, the first of its runs.
+# the offset is the middle of the flip window, and the delays come from the aligned deck
 [sampler]
-sampler_offset_ps = -0.51
-early_delay_ps = 46.94
-ref_delay_ps = 26.75
+sampler_offset_ps = 0.1925
+early_delay_ps = 41.73
+ref_delay_ps = 25.81

@@ -47,8 +47,15 @@ edges (error_ps is nan) are left out of every trace check. The read named `faile
 ## Cases
 
 The model parameters are fitted by analysis/fit.py from the block figures at tt in
-tests/cases/blocks_tt.toml, whose comments give the source of each figure. Every case starts
-from the power-up reset at N = 20 unless it writes NDIV.
+tests/cases/blocks_tt.toml. The figures were typed from one run of
+`signoff sim signoff/mdll.toml model --corner tt` on the schematic at commit 5e2b9d8, with
+cwire on every local net, and the file's comments name the block bench behind each group.
+The pump's offset at code 32 is given for each of its four ranges, and the idle leakage on
+vctrl is signed (negative where it discharges vctrl), since the fit prefers both to the
+single figures. The bench runs no block bench itself, so the file must be typed again from
+a new model bench run whenever a block's circuit changes.
+
+Every case starts from the power-up reset at N = 20 unless it writes NDIV.
 
 | Case | Model keys | Checks |
 | --- | --- | --- |
