@@ -68,7 +68,7 @@ Findings on the plan
      - Pull-in exits on a count of 256 cycles. In lock, trim moves one step at a time. Lost
        is raised only on a ring_div count error or trim at a rail.
      - logic bench with a model offset of +4 ps
-     - covered by logic bench case offset_4ps (locks, trim absorbs the offset; its early-share bound is a listed miss)
+     - covered by logic bench case offset_4ps (locks, and trim absorbs the offset at codes 17 and 18)
    * - M2
      - high
      - The band is chosen at the window top and never checked, so a small temperature rise
@@ -77,7 +77,8 @@ Findings on the plan
      - Search at mid-window, confirm at the window top (count 66 or more) and bottom (62 or
        fewer), otherwise search_failed. Lost and pull-in time-out return to search.
      - logic bench: temperature ramp, slowest band too fast, fastest band too slow
-     - covered by logic bench cases temperature_ramp, search_fails and search_fails_slow
+     - covered by logic bench cases temperature_ramp, search_fails and search_fails_slow. Case temperature_ramp
+       is a listed miss, because its lock band rails vctrl only after the case has stopped waiting for lost
    * - M3
      - medium
      - ring_div sampled on ref_clk beats at a few MHz and cannot be counted. early can
