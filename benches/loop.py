@@ -484,7 +484,9 @@ def main():
                                                    "sampler_offset_ps", "early_share_pct",
                                                    "first_step_error_pct", "first_step_mv", "vctrl_lock_v")
                    if name in result})
-    print_figures({name: value for name, value in state.items() if name not in ("band", "vctrl", "icp_range", "trim")})
+    # the block figures of the calibration, less the names that deck L's own figures take
+    print_figures({name: value for name, value in state.items()
+                   if name not in ("band", "vctrl", "icp_range", "trim") and name not in result})
     for line in missing:
         print(f"loop bench figure not made, {line}", file=sys.stderr)
     return 1 if missing else 0
