@@ -1,6 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/mdll.toml
 SIM := build/signoff/mdll.sim
+CORNER ?= tt
 
 .PHONY: run deps ring model loop divider logic deck_u step pump inject plots registers test pytest signoff clean
 
@@ -25,19 +26,20 @@ divider:
 logic:
 	signoff sim $(CONFIG) logic --corner tt
 
-# outside CI: deck U (trim held at 32, dj_pretrim), deck L with the +20 ps step against the
-# model, the whole pump bench (window, long pulses, enable) and the injected-cycle decks
+# outside CI, at CORNER: deck U (trim held at 32, dj_pretrim), deck L with the +20 ps step
+# against the model (sign-off carries it at tt only), the whole pump bench (window, long
+# pulses, enable) and the injected-cycle decks
 deck_u:
-	MDLL_CORNER=tt $(PYTHON) -m benches.loop --deck-u
+	MDLL_CORNER=$(CORNER) $(PYTHON) -m benches.loop --deck-u
 
 step:
-	MDLL_CORNER=tt $(PYTHON) -m benches.loop --step
+	MDLL_CORNER=$(CORNER) $(PYTHON) -m benches.loop --step
 
 pump:
-	MDLL_CORNER=tt $(PYTHON) -m benches.pump_bench
+	MDLL_CORNER=$(CORNER) $(PYTHON) -m benches.pump_bench
 
 inject:
-	MDLL_CORNER=tt $(PYTHON) -m benches.inject_bench
+	MDLL_CORNER=$(CORNER) $(PYTHON) -m benches.inject_bench
 
 plots:
 	$(PYTHON) -m analysis.plots --ring $(SIM).ring/spec/ring/tt --model $(SIM).model/spec/model/tt --out doc/plots

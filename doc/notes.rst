@@ -137,6 +137,49 @@ ranges, leakage and presets) stayed within 0.0002 of its old value in its fourth
 the set took 240 s in place of 328 s. A reltol of 3e-4 in place of 1e-4 changed neither the
 figures nor the time, since the marks and not the error control set the pump bench's steps.
 
+Cost of a time point on this host
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first 22 ns of deck L at tt (band 2, range 1, trim 30, the logic in d_cosim; the sign-off
+deck of commit 5e2b9d8 cut short, build/signoff/mdll.sim.loop/spec/loop/tt/deck_l.sp) was run
+by hand at both steps with ngspice's own counts (``rusage all``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Time points
+     - Newton iterations
+     - Run time
+     - Per time point
+   * - 1 ps, beside two other runs
+     - 22,108
+     - 51,723
+     - 409 s
+     - 18.5 ms
+   * - 2 ps, beside two other runs
+     - 11,109
+     - 27,341
+     - 216 s
+     - 19.4 ms
+   * - 2 ps, alone
+     - 11,109
+     - 27,341
+     - 194 s
+     - 17.4 ms
+   * - 2 ps, only the 17 recorded vectors saved
+     - 11,109
+     - 27,341
+     - 183 s
+     - 16.5 ms
+
+A time point costs the same at either step, with 2.3 to 2.5 iterations a point, so a 2 ps deck
+costs half a 1 ps one, and saving only the recorded vectors changes little. Device evaluation
+is 78 % of the time (matrix load 150 of 193 s alone). On this host an iteration costs about
+7 ms against about 3 ms on the host of the earlier CI runs below (8.5 ms a time point at 2.76
+iterations), so every transistor deck runs about twice as long here, while the block benches,
+with fewer devices, ran 10 to 40 % longer (sampler bench 174 s against 158 s).
+
 CI runs
 -------
 
@@ -533,6 +576,20 @@ Mux mismatch read against the count pattern
    the count, and the injected edge sat on that ramp, so the mismatch read +1.35 ps. The ring
    deck clocks the counter through its own buffer and reads the mux alone.
 
+Run folders
+-----------
+
+Shared start-up file
+   The pump bench's window runs and the loop bench's two free-running runs started together
+   in one folder, and each rewrote that folder's .spiceinit in place before it started. In
+   the clean-clone CI of 4a2130d a pump run read the file while a sibling was writing it,
+   loaded no OSDI library ("Unknown model type bsimcmg_va - ignored") and failed, so the model
+   bench gave no lock time or bandwidth at tt. Every ngspice run now works in a fresh folder
+   of its own, named after the run inside its bench's folder, with .spiceinit written under a
+   temporary name and renamed before ngspice starts, and a log that names an unknown model
+   type fails the run. A test starts 16 runs at once in one parent folder and checks that
+   each one loaded the models and printed its measure.
+
 Closed loop
 -----------
 
@@ -613,6 +670,66 @@ Model against transistors after the step: the ring remembers the injected period
    error at which the loop settles with the preset code (the sampler saw fb 1.7 ps late, every
    decision of the window was late and trim had moved one step by the end of the run).
 
+Deck L with its step at tt
+   At 1 ps the step and its 16 compared cycles take deck L from 39 to 57 reference periods
+   after the launch, about 33 CPU-minutes a corner on the earlier host and over 60 on this
+   one. At tt the sign-off deck now carries the step at a 2 ps time step, which costs no more
+   than the 1 ps deck without it. ss and ff keep the 1 ps deck that stops after its lock
+   window, because a 2 ps deck at ff lost lock after its step (Time step of the transistor
+   decks). ``signoff sim signoff/mdll.toml loop --corner tt`` at 5e2b9d8 (band 2, range 1,
+   trim 30, start vctrl 0.4078 V against the model's 0.3960 V) read, against the 1 ps deck of
+   the clean-clone CI of a60e7f5 at the same calibrated state:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - 1 ps, no step
+        - 2 ps, with the step
+      * - first detector error (ps)
+        - 24.81
+        - 24.91
+      * - lock wander (ps)
+        - 0.424
+        - 0.325
+      * - dj (ps)
+        - 0.657
+        - 0.947
+      * - spur (dBc)
+        - -64.0
+        - -54.7
+      * - injected cycle less the others (ps)
+        - -1.41
+        - -1.08
+      * - first step over Icp e / Cf (%)
+        - 8.2
+        - 7.1
+      * - model against transistors on the step (%)
+        - not run
+        - 12.6
+
+   Read edge by edge over the lock window, the 2 ps deck's clk_out TIE is a sawtooth that
+   repeats every reference period: +0.58 ps at the first edge after injection, falling to
+   -0.17 ps at the fifth, a step of +0.05 ps at the sixth, where ring_div toggles, and
+   -0.37 ps at the tenth. The whole pattern moves 0.18 ps over the 16 periods, since the
+   error still creeps from -0.25 to +0.07 ps through the window. At mux_out the injected
+   period is 199.0 to 199.2 ps and the one after it 201.8 ps against 199.9 to 200.1 ps for
+   the others, the ring's memory of the injected period. dj and the injected cycle move by
+   0.29 and 0.33 ps between the steps, more than the 0.1 ps seen in the earlier comparison at
+   tt, so the 2 ps deck's dj is taken as the sign-off figure at tt with that uncertainty,
+   far inside the 5 ps limit and the 3 ps stretch.
+   After the step the transistors gave -19.95, +6.26, +0.67, +2.93, +1.62 and +1.86 ps and
+   the model -19.07, +6.51, +2.09, +3.37, +2.42 and +2.34 ps. Each less its own settled
+   offset (-0.06 ps for the transistors over the lock window, +0.99 ps for the model), the
+   largest difference is 0.80 ps in the cycle after the step against a peak of 6.32 ps. The
+   transistors alternate more (+0.72, +2.98) than the model (+1.10, +2.38), so the model
+   carries less of the ring's memory than the circuit at this lock point. By the sixteenth
+   cycle the transistors read +0.61 ps and the model -0.13 ps, a second difference of 0.74 ps
+   that follows from the transistors' error still creeping up through the lock window, so
+   their settled offset is taken low. The deck ran 45.5
+   minutes of one core and the whole loop bench 55.5 minutes of wall time and 74 CPU-minutes
+   (the machine shared with two block benches).
+
 Bandwidth step with the ring's memory
    The first CI run with the memory in the model stopped at ff: the model's 10 ps step
    answered with an error that changed sign from cycle to cycle, so the decay could not be
@@ -627,6 +744,20 @@ Bandwidth step with the ring's memory
 
 Logic bench
 -----------
+
+Block figures of the first sign-off run
+   The logic bench's loop model was fitted from block figures typed in from the first
+   sign-off run, which still carried the pump offset of 5.5 ps from before the pump's switch
+   drive was repaired. Case offset_4ps then dithered at trim codes 1 and 2 beside the rail and
+   read an early share of 0.233 against its 0.3 bound. The figures are now those of the model
+   bench at tt on 5e2b9d8 (``signoff sim signoff/mdll.toml model --corner tt``), with the
+   offset of each pump range (0.04 to 0.53 ps) and the signed idle leakage. offset_4ps locks at
+   codes 17 and 18 with an early share of 0.429. Case temperature_ramp now misses: the search
+   settles in band 2 at 0.396 V (the new ring table puts band 1 at 5.59 GHz at mid-window, out
+   of its confirmation window), from where the ring must speed up by 49 % before vctrl rails,
+   and at +1 %/us that comes at about 55 us, after the case stops waiting for lost at 52.4 us.
+   Run longer by hand, vctrl rails at cycle 13826, trim reaches code 0 and raises lost at
+   cycle 14801, and the loop locks again in band 4. The case is kept as it is and listed.
 
 Register writes lost after reset
    The logic passes rst_n through two flops and ignores the register port for two cycles
