@@ -175,8 +175,9 @@ written.
      - The 16 compared cycles start after the cycle that holds the step, so the peak is the
        loop's own response (g times 20 ps), and each run's settled offset is subtracted first.
      - ``loop`` bench, deck U against the model, row model_agreement
-     - built (analysis/step.py with its tests); the step runs with make step outside sign-off
-       (59.9 % at tt in a 2 ps deck, 30 % with the model's new injection memory)
+     - covered at tt: deck L carries the step in sign-off there and reads 12.6 %; the tests of
+       analysis/step.py show a model with no pump gain and one with twice the gain failing
+       the limit. ss and ff wait (listed)
    * - R3
      - medium
      - With trim off (trim_en = 0 at reset, or manual) a ring that stays fast stalls at the
@@ -247,7 +248,9 @@ the run that shows it.
        vctrl while no preset is selected.
      - ``pump_bench`` with the loop filter as its load and the product PFD as its driver, at
        every corner
-     - offset at code 32 within 1.5 ps at range 2 at tt and ss, not at ranges 0 and 1 or at ff (listed)
+     - covered: offset at code 32 within -0.18 to 1.12 ps over the four ranges at tt, ss and ff
+       (pump bench in the model bench), with 2.5 fF loads on the complement lines that the
+       trim DAC and pump review still lists
    * - L4
      - high
      - With cp_en low the pump's bias, sources and balance amplifier were off. On enable the
@@ -279,7 +282,8 @@ the run that shows it.
      - Fewer devices (L1), decks sized from a clean start (L4) and each block measurement
        made once a bench. CI is budgeted at 40 min and 180 CPU-minutes on 8 cores.
      - CI run times and CPU-minutes in the design notes (Simulation cost)
-     - not met: CI over budget (listed), ledger in the design notes
+     - not met: CI over budget (listed); a transistor time point costs about twice as much on
+       this host as on the host of the earlier CI runs, ledger in the design notes
 
 L1 was first put down to the reference level. The free-running runs show no step at the
 reference edges.
@@ -344,8 +348,9 @@ findings, before work on it started. Nothing was simulated.
        Deck U, for the stretch row dj_pretrim, becomes a make target outside CI. Each block
        bench runs once a bench, and the design notes keep a CPU ledger for each bench.
      - CI run times and CPU-minutes in the design notes (Simulation cost)
-     - step outside sign-off (make step): a 2 ps deck with the step fits the budget but lost
-       lock at ff; the loop bench runs only the block cases that its fit needs; CI over budget
+     - step in sign-off at tt (deck L at 2 ps, 57 reference periods, 12.6 %); ss and ff keep
+       the 1 ps deck without the step, because a 2 ps deck lost lock at ff (listed); the loop
+       bench runs only the block cases that its fit needs; CI over budget on this host
        (listed), its time in the design notes
    * - P5
      - high
