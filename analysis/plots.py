@@ -42,26 +42,31 @@ def lock_transient(loop_folder, out):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plot
 
-    path = spice.run_dir(loop_folder, "deck_l") / "deck_l.txt"
-    table = spice.read_table(path, ["ref_q", "fb_q", "clk_out", "vctrl", "icore", "fb"])
+    from benches import loop
+
+    table = loop.read(spice.run_dir(loop_folder, "deck_l") / "deck_l.txt")
     half = max(table["ref_q"]) / 2
     ref_edges = clock.crossings(table["time"], table["ref_q"], half, "rise")
     fb_edges = clock.crossings(table["time"], table["fb_q"], half, "rise")
-    start = min(ref_edges) + 1.5 / FREF
-    errors = clock.detector_errors([edge for edge in ref_edges if edge > start], [edge for edge in fb_edges if edge > start])
+    ref_edges = [edge for edge in ref_edges if edge > loop.PUMP_ON]
+    errors = clock.detector_errors(ref_edges, [edge for edge in fb_edges if edge > loop.PUMP_ON])
 
     figure, (top, bottom) = plot.subplots(2, 1, figsize=(5, 4.2), dpi=100, sharex=True)
     step = max(1, len(table["time"]) // 4000)
     top.plot([t * 1e9 for t in table["time"][::step]], table["vctrl"][::step], linewidth=0.8)
     top.set_ylabel("vctrl (V)")
     top.grid(alpha=0.3)
-    times = [edge * 1e9 for edge in ref_edges if edge > start][:len(errors)]
+    times = [edge * 1e9 for edge in ref_edges][:len(errors)]
     bottom.plot(times, [error * 1e12 for error in errors], marker=".", linewidth=0.8)
+    if len(ref_edges) >= loop.SETTLE + loop.WINDOW:
+        for axis in (top, bottom):
+            axis.axvspan(ref_edges[loop.SETTLE - 1] * 1e9, ref_edges[loop.SETTLE + loop.WINDOW - 1] * 1e9,
+                         color="0.9", zorder=0)
     bottom.axhline(0, color="0.5", linewidth=0.6)
     bottom.set_xlabel("time (ns)")
     bottom.set_ylabel("fb - ref (ps)")
     bottom.grid(alpha=0.3)
-    top.set_title("Lock transient (schematic, loop bench deck L at tt)", fontsize=10)
+    top.set_title("Deck L at tt, lock window shaded (schematic)", fontsize=10)
     figure.tight_layout()
     figure.savefig(Path(out) / "lock_transient.png")
     plot.close(figure)
