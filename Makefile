@@ -5,7 +5,10 @@ CORNER ?= tt
 
 .PHONY: run deps ring model loop divider logic deck_u step pump inject plots registers test pytest signoff clean
 
-run: deps ring model plots
+# the model fitted from the ring bench and the typed block figures at tt, in a few minutes
+run: deps ring
+	MDLL_CORNER=tt MDLL_WORKER=typed $(PYTHON) -m benches.model --typed tests/cases/blocks_tt.toml --ring $(SIM).ring/spec/ring/tt/ring.csv
+	$(PYTHON) -m analysis.plots --ring $(SIM).ring/spec/ring/tt --model build/model/tt/typed --out doc/plots
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt matplotlib

@@ -1,3 +1,4 @@
+import argparse
 import csv
 import math
 import subprocess
@@ -231,11 +232,57 @@ def model_figures(folder, params):
     }
 
 
+def ring_table(path):
+    """The ring bench's frequency table {band: [(vctrl, Hz), ...]} from its ring.csv."""
+    path = Path(path)
+    if not path.exists():
+        raise spice.SimulationError(f"{path} is missing: run the ring bench first")
+    table = {}
+    with path.open() as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames != ["band", "vctrl", "f_ghz"]:
+            raise spice.SimulationError(f"{path} does not start with band,vctrl,f_ghz")
+        for number, row in enumerate(reader, 2):
+            try:
+                table.setdefault(int(row["band"]), []).append((float(row["vctrl"]), float(row["f_ghz"]) * 1e9))
+            except (TypeError, ValueError):
+                raise spice.SimulationError(f"{path}:{number} is not a row of numbers") from None
+    if not table:
+        raise spice.SimulationError(f"{path} holds no points")
+    return table
+
+
+def typed(folder, figures_path, ring_path):
+    """The model from typed block figures, with the ring table of a ring bench run."""
+    from benches import logic
+
+    try:
+        _, pump, counter, sampler = logic.block_figures(figures_path)
+    except logic.BenchError as error:
+        raise spice.SimulationError(str(error)) from None
+    table = ring_table(ring_path)
+    params = fit.fit(table, pump, counter, sampler, spice.corner()["vdd"])
+    return model_figures(folder, params) | {"block_figures": {}}
+
+
 def main():
+    parser = argparse.ArgumentParser(prog="python3 -m benches.model")
+    parser.add_argument("--typed", metavar="FIGURES",
+                        help="block figures typed in (a tests/cases file) in place of the pump, counter and sampler benches")
+    parser.add_argument("--ring", metavar="CSV", help="ring.csv of a ring bench run, with --typed")
+    arguments = parser.parse_args()
+    if bool(arguments.typed) != bool(arguments.ring):
+        parser.error("--typed and --ring go together")
+
     spice.yield_to_loop()
     folder = spice.run_folder("model")
     try:
-        result = calibrate(folder)
+        if arguments.typed:
+            print(f"block figures typed in from {arguments.typed}, ring table from {arguments.ring}: "
+                  "no block bench runs here", file=sys.stderr)
+            result = typed(folder, arguments.typed, arguments.ring)
+        else:
+            result = calibrate(folder)
     except (spice.SimulationError, ValueError, OSError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1

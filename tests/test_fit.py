@@ -2,7 +2,8 @@ import math
 
 import pytest
 
-from analysis import fit
+from analysis import fit, spice
+from benches import model
 
 VDD = 0.7
 VOLTAGES = [0.15, 0.2875, 0.425, 0.5625, 0.7 - 0.15]
@@ -349,3 +350,27 @@ def test_model_memory_alternates_the_step_response(model_run):
     # the cycle after the step is later by about a (1 - exp(-20 / 8)), and the next one swings back
     assert memory[0] - none[0] == pytest.approx(2.5 * (1 - math.exp(-20 / 8)), rel=0.25)
     assert memory[1] < none[1] - 1.0
+
+
+# ring table of a ring bench run, for the model with typed block figures
+
+def test_ring_table_reads_the_ring_bench_csv(tmp_path):
+    path = tmp_path / "ring.csv"
+    path.write_text("band,vctrl,f_ghz\n0,0.15,5.5\n0,0.55,9.25\n1,0.15,4.5\n1,0.55,7.0\n")
+    assert model.ring_table(path) == {0: [(0.15, 5.5e9), (0.55, 9.25e9)], 1: [(0.15, 4.5e9), (0.55, 7.0e9)]}
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "missing"),
+    ("", "band,vctrl,f_ghz"),
+    ("band,vctrl,f_ghz\n", "no points"),
+    ("band,vctrl,f_ghz\n0,0.15,fast\n", "not a row of numbers"),
+    ("band,vctrl,f_ghz\n0,0.15\n", "not a row of numbers"),
+    ("band,f_ghz,vctrl\n0,5.5,0.15\n", "band,vctrl,f_ghz"),
+])
+def test_ring_table_refuses_a_missing_or_garbled_file(tmp_path, text, message):
+    path = tmp_path / "ring.csv"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(spice.SimulationError, match=message):
+        model.ring_table(path)
