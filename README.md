@@ -118,12 +118,15 @@ make run     # ring bench and loop model at tt, then doc/plots/tuning_curves.png
 make test    # the register check, pytest, the whole sign-off run over tt, ss and ff, and the open items
 ```
 
-`make run` takes about 15 minutes on two cores and installs matplotlib, numpy and pytest
-with pip; `.ci/run` installs what the tests use. `make ring`, `make model`, `make divider`,
-`make logic` and `make loop` run one bench at tt (`make loop` runs the transistor loop, about
-45 minutes of one core). Outside CI, `make step` runs deck L with the +20 ps reference step
-against the model, `make deck_u` runs deck U (trim held at 32), `make pump` the whole pump
-bench and `make inject` the injected-cycle decks. `make registers` regenerates the register package,
+`make run` simulates the ring bench at tt and fits the loop model from its table and the
+block figures typed in tests/cases/blocks_tt.toml (model bench at tt on 5e2b9d8), so it ends
+in about five minutes. It installs matplotlib, numpy and pytest with pip; `.ci/run` installs
+what the tests use. `make ring`, `make model`, `make divider`, `make logic` and `make loop` run
+one bench at tt. `make model` runs every block bench for the fit, and `make loop` runs the
+transistor loop with its +20 ps step, about an hour of one core on the host of the last CI
+run. Outside CI, at `CORNER` (default tt), `make step` runs deck L with the step against the
+model, `make deck_u` runs deck U (trim held at 32), `make pump` the whole pump bench and
+`make inject` the injected-cycle decks. `make registers` regenerates the register package,
 C++ header and register table from rtl/registers.toml.
 
 A block bench run by hand (`MDLL_CORNER=tt python3 -m benches.sampler_bench`) writes under
