@@ -500,6 +500,26 @@ schematic's block benches; the figures at every corner are in the README.
      -
      - 0.029
 
+Transistor loop
+---------------
+
+Deck L is the whole core on transistors with the trim integrator and lock detector of the
+real RTL in d_cosim. It starts from the band, icp_range, trim code and control voltage that
+the model's calibration ends on at the corner, with vctrl set so that the free-running ring
+is 26 ps fast over a reference period. The PFD is released three reference periods after the
+supplies ramp, once the pump's balance amplifier has settled. Twenty comparisons settle the
+loop, and the next sixteen form the lock window, which gives the lock wander, the
+deterministic jitter, the spur and the power. At tt the reference then steps 20 ps late, and
+the detector errors of the 16 comparisons after the one that holds the step are compared
+with the model run from the same state, each series less the mean of its own 16 cycles
+before the step. loop.step_error_pct is the largest difference over the transistors' peak.
+
+At tt deck L runs at a 2 ps time step with the step (57 reference periods after the launch).
+At ss and ff it runs at 1 ps and stops after its lock window, because a 2 ps deck at ff lost
+lock after its step, and the step there is a make target (``make step CORNER=ss``). At tt the
+2 ps deck read dj 0.29 ps higher and the injected-cycle error 0.33 ps smaller than the 1 ps
+deck of an earlier run at the same calibrated state (design notes, Deck L with its step at tt).
+
 Performance
 -----------
 
