@@ -41,16 +41,16 @@ searches the band, calibrates the trim and flags lock; a real-number model of ev
 ## Results
 
 All figures come from the schematic (pre-layout, cwire on every local net) and were printed
-by the clean-clone CI run of commit a347c81 (`bash .ci/run`, which runs `signoff run
-signoff/mdll.toml`), unless the Run column names another. That run's verdict was SIGNOFF FAIL
-only because the rows lock and lock_start passed at every corner while their pending rows
-were still listed. The clean-clone CI of 65e92a1, with those rows gone, gave the same
-figures and SIGNOFF OPEN in 30.0 minutes and 157.6 CPU-minutes on 8 cores, and the one of
-a60e7f5 again in 31.1 minutes and 162.1 CPU-minutes. Deck L ran on transistors at 1 ps, launched three
-reference periods after the supply ramp so that the pump has settled, with 20 settling
-comparisons and 16 in lock, from the model's calibrated state at the corner, with the real
-trim integrator and lock detector in d_cosim. Rows not met stand in `signoff/pending` with
-their reason.
+by the clean-clone CI run of commit 51bd460 (`bash .ci/run`, which runs `signoff run
+signoff/mdll.toml`), unless the Run column names another. That run ended SIGNOFF OPEN, with 17
+of 26 spec items passed and every failure in `signoff/pending`, in 63.3 minutes and 326.6
+CPU-minutes on 8 cores, against a budget of 40 minutes and 180 CPU-minutes that this host
+misses (a transistor time point costs about twice as much here as on the host of the earlier
+runs). Deck L ran on transistors from the model's calibrated state at the corner, with the real
+trim integrator and lock detector in d_cosim, launched three reference periods after the
+supply ramp so that the pump has settled, with 20 settling comparisons and 16 in lock. At tt it
+ran at a 2 ps time step and went on with the +20 ps reference step and 16 compared cycles; at
+ss and ff it ran at 1 ps and stopped after its lock window.
 
 | Row | Limit | tt | ss | ff | Run | Status |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -62,27 +62,32 @@ their reason.
 | clk_out duty, highest over 21 runs (%) | at most 52 | 50.49 | 50.84 | 50.20 | divider | met |
 | reset to lock (us) | at most 10 | 4.41 | 4.41 | 4.41 | model | met |
 | tuning-loop bandwidth (MHz) | 2 to 10 | 6.97 | 6.82 | 4.94 | model | met |
-| lock wander over the last 16 cycles (ps) | at most 1.0 | 0.424 | 0.123 | 0.526 | loop | met |
-| first detector error (ps) | at least 20 | 24.81 | 22.33 | 23.34 | loop | met |
-| deterministic jitter after trim (ps) | at most 5.0, stretch 3.0 | 0.657 | 0.692 | 0.806 | loop | met, stretch met |
-| reference spur (dBc) | at most -35 | -64.0 | -57.5 | -54.0 | loop | met |
+| lock wander over the last 16 cycles (ps) | at most 1.0 | 0.326 | 0.126 | 0.526 | loop | met |
+| first detector error (ps) | at least 20 | 25.17 | 22.79 | 23.34 | loop | met |
+| deterministic jitter after trim (ps) | at most 5.0, stretch 3.0 | 0.949 | 0.696 | 0.806 | loop | met, stretch met |
+| reference spur (dBc) | at most -35 | -54.7 | -57.5 | -54.0 | loop | met |
 | power at tt (mW) | at most 12 | 0.267 | | | loop | met |
+| model against transistors on a +20 ps step (%) | at most 20 | 12.6 | not run | not run | loop (tt) | met at tt, pending at ss and ff |
 | deterministic jitter, trim held at 32 (ps) | reported | 2.70 | | | make deck_u (launch at 5 ns, before the pump and DAC changes) | reported at tt only |
-| model against transistors on a +20 ps step (%) | at most 20 | 11.2 | | | make step (before the pump and DAC changes) | met at tt outside sign-off, pending |
-| logic bench failures | 0 | 1 | | | logic | pending (one listed miss) |
+| logic bench failures | 0 | 6 | | | logic | pending (case temperature_ramp, a listed miss) |
 | failed band search flagged | 1 | 1 | | | logic | met |
 | unknown outputs after reset | 0 | 0 | | | logic | met |
 | bring-up failures | 0 | 0 | | | logic | met |
 | random jitter at ss, estimate (ps) | at most 3.0 | | | | noise | pending (not built) |
 | flow rows | as locked | | | | flow | pending (not built) |
 
+The tt figures of deck L come from its 2 ps deck. An earlier 1 ps deck at the same calibrated
+state (clean-clone CI of a60e7f5) read 0.424 ps of wander, 0.657 ps of dj, -64.0 dBc and an
+injected-cycle error of -1.41 ps (design notes, Deck L with its step at tt).
+
 Plan budgets from the same run:
 
 | Figure | Budget | tt | ss | ff |
 | --- | --- | --- | --- | --- |
-| injected cycle less the others, in lock (ps) | within 1 | -1.41 | -0.77 | -0.95 |
-| sampler-input offset, raw fb less raw ref (ps) | | 0.40 | 0.32 | 0.18 |
-| first vctrl step over Icp e / Cf (%) | within 10 | 8.2 | 12.7 | 6.5 |
+| injected cycle less the others, in lock (ps) | within 1 | -1.08 | -0.77 | -0.95 |
+| sampler-input offset, raw fb less raw ref (ps) | | 0.03 | 0.32 | 0.18 |
+| first vctrl step over Icp e / Cf (%) | within 10 | 7.1 | 12.4 | 6.5 |
+| model against transistors on the step (%) | within 10 | 12.6 | | |
 | loop gain g of the model (slow mode) | 0.13 to 0.2 | 0.161 | 0.157 | 0.117 |
 | pump offset at code 32, ranges 0 to 3 (ps) | within 1.5 | 0.04 to 0.53 | -0.18 to 1.12 | 0.28 to 0.59 |
 | trim step between measured codes (ps) | 0.26 to 0.35 | 0.273 to 0.316 | 0.243 to 0.366 | 0.249 to 0.315 |
@@ -98,12 +103,16 @@ by the counter bench as (c, a, tau) = (1.90, 1.49, 6.76) ps at tt, (1.38, 0.72, 
 and (0.76, 2.87, 6.68) ps at ff. At ff the detector error in the lock window alternates
 between neighbouring comparisons by 0.18 ps at comparisons 25 and 26, falling to 0.04 ps at
 35 and 36, as the ring's memory predicts; the window also holds a rise of 0.49 ps from
-comparison 22 to 23 whose cause has not been read from the waveforms.
+comparison 22 to 23 whose cause has not been read from the waveforms. The 1 ps deck at ff of
+the run of a347c81 gave the same errors.
 
-Plots from the ea81837 run at tt (not regenerated since): the ring's tuning curves and the model's lock from reset.
+The ring's tuning curves and the model's lock from reset come from the ea81837 run at tt (not
+regenerated since). Deck L's lock transient, with its step, comes from `signoff sim
+signoff/mdll.toml loop --corner tt` at 5e2b9d8, the same deck as the CI's at tt.
 
 ![Ring tuning curves](doc/plots/tuning_curves.png)
 ![Loop model, lock from reset](doc/plots/model_lock.png)
+![Deck L at tt, lock and step](doc/plots/lock_transient.png)
 
 
 ## Set-up and use
