@@ -103,12 +103,13 @@ by the counter bench as (c, a, tau) = (1.90, 1.49, 6.76) ps at tt, (1.38, 0.72, 
 and (0.76, 2.87, 6.68) ps at ff. At ff the detector error in the lock window alternates
 between neighbouring comparisons by 0.18 ps at comparisons 25 and 26, falling to 0.04 ps at
 35 and 36, as the ring's memory predicts; the window also holds a rise of 0.49 ps from
-comparison 22 to 23 whose cause has not been read from the waveforms. The 1 ps deck at ff of
-the run of a347c81 gave the same errors.
+comparison 22 to 23 whose cause has not been read from the waveforms. The run of a347c81
+gave the same three differences at ff.
 
 The ring's tuning curves and the model's lock from reset come from the ea81837 run at tt (not
 regenerated since). Deck L's lock transient, with its step, comes from `signoff sim
-signoff/mdll.toml loop --corner tt` at 5e2b9d8, the same deck as the CI's at tt.
+signoff/mdll.toml loop --corner tt` at 5e2b9d8, whose deck started 0.04 mV below the CI's
+(its start point took two pairs of free-running runs, the CI's one).
 
 ![Ring tuning curves](doc/plots/tuning_curves.png)
 ![Loop model, lock from reset](doc/plots/model_lock.png)
