@@ -183,6 +183,50 @@ with fewer devices, ran 10 to 40 % longer (sampler bench 174 s against 158 s).
 CI runs
 -------
 
+A clean clone of main at 51bd460, in a fresh temporary folder with a read-only copy of the
+shared folder beside it, ran ``time bash .ci/run`` with an empty HOME and CI=true on this
+session's 8-core host: 63.3 minutes of wall time and 326.6 CPU-minutes (324.5 user, 2.0
+system), against the budget of 40 minutes and 180 CPU-minutes, missed. It exited 0 with
+SIGNOFF OPEN: 17 of 26 spec items passed, and every failure stands in signoff/pending
+(model_agreement at ss and ff, logic_bench with case temperature_ramp, random_jitter and the
+six flow rows); 311 tests passed. Its figures equal those of the run of a347c81 except deck L
+at tt, which now runs at 2 ps with its step, and the logic bench, whose block figures were
+retyped. The benches ran these wall times, from their run folders' first and last files:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt (min)
+     - ss (min)
+     - ff (min)
+   * - ring
+     - 13.6
+     - 13.9
+     - 14.8
+   * - divider
+     - 12.2
+     - 12.4
+     - 5.7
+   * - model (niced, started after the ring and divider benches)
+     - 18.2
+     - 17.2
+     - 17.4
+   * - loop, of which deck L
+     - 53.8, 41.7
+     - 61.8, 49.4
+     - 63.3, 50.4
+   * - logic (no corners)
+     - 4.7
+     -
+     -
+
+The loop benches' calibration and start point took 12.1 to 12.9 minutes beside the other
+benches, and deck L then ran alone on its core. At 1 ps deck L (39 reference periods after
+the launch) took 49 to 50 minutes at ss and ff, and at 2 ps with the step (57 periods) 42
+minutes at tt. On the host of the earlier runs below the same 1 ps deck took about 23
+minutes, and the whole CI 31 minutes and 162 CPU-minutes (Cost of a time point on this host).
+
 A clean clone of main at a60e7f5, after the review's commits (a comment on the pump's
 complement loads, a pump bench test and notes; no bench, circuit or model changed), ran
 ``time bash .ci/run`` the same way: 31.1 minutes of wall time and 162.1 CPU-minutes (160.9
