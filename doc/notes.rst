@@ -768,9 +768,10 @@ Deck L with its step at tt
    largest difference is 0.80 ps in the cycle after the step against a peak of 6.32 ps. The
    transistors alternate more (+0.72, +2.98) than the model (+1.10, +2.38), so the model
    carries less of the ring's memory than the circuit at this lock point. By the sixteenth
-   cycle the transistors read +0.61 ps and the model -0.13 ps, a second difference of 0.74 ps
-   that follows from the transistors' error still creeping up through the lock window, so
-   their settled offset is taken low. The deck ran 45.5
+   cycle the transistors read +0.61 ps and the model -0.13 ps, a second difference of 0.74 ps.
+   The transistors' error was still creeping up through the lock window (-0.25 to +0.07 ps),
+   so their settled offset is taken below where they settle; no run has yet separated that
+   from a slower tail in the circuit than in the model. The deck ran 45.5
    minutes of one core and the whole loop bench 55.5 minutes of wall time and 74 CPU-minutes
    (the machine shared with two block benches).
 
