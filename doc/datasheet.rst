@@ -444,7 +444,7 @@ drift, a ring_div frequency error, a detector offset, a pump gain scale or a for
 gain).
 
 The model's figures at tt below were printed by the model bench in the clean-clone CI run of
-a347c81, with the ring's memory of the injected period in the model (fitted at tt as
+51bd460 (the same as in the run of a347c81), with the ring's memory of the injected period in the model (fitted at tt as
 c = 1.90 ps, a = 1.49 ps, tau = 6.76 ps). They are figures of the model, fitted to the
 schematic's block benches; the figures at every corner are in the README.
 
@@ -523,10 +523,10 @@ deck of an earlier run at the same calibrated state (design notes, Deck L with i
 Performance
 -----------
 
-Figures come from the schematic. They were printed by the clean-clone CI run of a347c81
-(``signoff run signoff/mdll.toml``) at the corners named, except the two rows from make
-targets, which ran at tt before the pump's complement loads and the drain-steered trim DAC
-went in (deck U also before deck L's launch moved to 17 ns). The results table of the
+Figures come from the schematic. They were printed by the clean-clone CI run of 51bd460
+(``signoff run signoff/mdll.toml``) at the corners named, except the row of deck U, which ran
+at tt by its make target before the pump's complement loads, the drain-steered trim DAC and
+deck L's launch at 17 ns went in. Deck L ran at 2 ps at tt and at 1 ps at ss and ff. The results table of the
 README lists every row of the specification with its status.
 
 .. list-table::
@@ -568,22 +568,22 @@ README lists every row of the specification with its status.
      - 4.94
      - model
    * - lock wander, last 16 of 36 comparisons (ps)
-     - 0.424
-     - 0.123
+     - 0.326
+     - 0.126
      - 0.526
      - loop, deck L
    * - first detector error (ps)
-     - 24.81
-     - 22.33
+     - 25.17
+     - 22.79
      - 23.34
      - loop, deck L
    * - deterministic jitter after trim (ps)
-     - 0.657
-     - 0.692
+     - 0.949
+     - 0.696
      - 0.806
      - loop, deck L
    * - reference spur (dBc)
-     - -64.0
+     - -54.7
      - -57.5
      - -54.0
      - loop, deck L
@@ -593,7 +593,7 @@ README lists every row of the specification with its status.
      - 0.274
      - loop, deck L
    * - injected cycle less the others, in lock (ps)
-     - -1.41
+     - -1.08
      - -0.77
      - -0.95
      - loop, deck L
@@ -603,7 +603,7 @@ README lists every row of the specification with its status.
      - not run
      - make deck_u
    * - model against transistors, +20 ps step (%)
-     - 11.2
+     - 12.6
      - not run
      - not run
-     - make step
+     - loop, deck L
