@@ -28,14 +28,15 @@ LAUNCH = FIRST_EDGE + (1 + PUMP_SETTLE) * TREF
 RELEASE = LAUNCH - 0.375 * TREF
 PUMP_ON = LAUNCH + 0.25 * TREF
 # 200 steps a ring cycle at 5 GHz. A 2 ps step halves the cost and moved deck L's figures at tt
-# by about 0.1 ps, but at ff it lost lock after comparison 36 where 1 ps held it (doc/notes.rst,
+# by 0.1 to 0.3 ps, but at ff it lost lock after comparison 36 where 1 ps held it (doc/notes.rst,
 # Time step of the transistor decks). So deck L carries the step and runs at 2 ps only at the
 # corners named here, and stops after its lock window at 1 ps elsewhere.
 MAX_STEP = 1e-12
 STEPPED_CORNERS = {"tt": 2e-12}
 
 # detector comparisons: settling, the lock window, the cycle that holds the step, its response.
-# A comparison costs about 35 s of one core at 2 ps and 70 s at 1 ps.
+# A comparison costs about 45 s of one core at 2 ps and 75 s at 1 ps on the host of the last
+# CI run (doc/notes.rst, Cost of a time point on this host).
 SETTLE = 20
 WINDOW = 16
 STEP = 20e-12
