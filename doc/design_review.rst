@@ -261,7 +261,8 @@ the run that shows it.
      - The pump is biased from reset exit, and pfd_reset alone holds UP and DN in the dump.
        The first vctrl step must equal Icp e / Cf within 10 %.
      - ``pump_bench`` from enable and on the first pull-in pulses
-     - balance loop holds through 125 to 400 ps pulses (under 2 %); first step 13.9 % at tt and 26 % at ss against 10 % (listed)
+     - balance loop holds through 125 to 400 ps pulses (under 2 %); first step in deck L 7.1, 12.4 and
+       6.5 % at tt, ss and ff against 10 % (clean-clone CI of 51bd460; ss listed)
    * - L5
      - medium
      - The counter bench drove fb as an ideal 50 % square wave, but the product's fb is high
