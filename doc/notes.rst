@@ -716,8 +716,8 @@ Model against transistors after the step: the ring remembers the injected period
 
 Deck L with its step at tt
    At 1 ps the step and its 16 compared cycles take deck L from 39 to 57 reference periods
-   after the launch, about 33 CPU-minutes a corner on the earlier host and over 60 on this
-   one. At tt the sign-off deck now carries the step at a 2 ps time step, which costs no more
+   after the launch, about 33 CPU-minutes a corner on the earlier host and, from the cost of
+   a time point, about 67 on this one. At tt the sign-off deck now carries the step at a 2 ps time step, which costs no more
    than the 1 ps deck without it. ss and ff keep the 1 ps deck that stops after its lock
    window, because a 2 ps deck at ff lost lock after its step (Time step of the transistor
    decks). ``signoff sim signoff/mdll.toml loop --corner tt`` at 5e2b9d8 (band 2, range 1,
@@ -754,9 +754,9 @@ Deck L with its step at tt
 
    Read edge by edge over the lock window, the 2 ps deck's clk_out TIE is a sawtooth that
    repeats every reference period: +0.58 ps at the first edge after injection, falling to
-   -0.17 ps at the fifth, a step of +0.05 ps at the sixth, where ring_div toggles, and
-   -0.37 ps at the tenth. The whole pattern moves 0.18 ps over the 16 periods, since the
-   error still creeps from -0.25 to +0.07 ps through the window. At mux_out the injected
+   -0.17 ps at the fifth, a step of +0.05 ps at the sixth, half-way through the count, and
+   -0.37 ps at the tenth. The whole pattern moves 0.18 ps over the 16 periods, while the
+   detector error creeps from -0.25 to +0.07 ps through the window. At mux_out the injected
    period is 199.0 to 199.2 ps and the one after it 201.8 ps against 199.9 to 200.1 ps for
    the others, the ring's memory of the injected period. dj and the injected cycle move by
    0.29 and 0.33 ps between the steps, more than the 0.1 ps seen in the earlier comparison at
