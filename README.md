@@ -106,8 +106,10 @@ between neighbouring comparisons by 0.18 ps at comparisons 25 and 26, falling to
 comparison 22 to 23 whose cause has not been read from the waveforms. The run of a347c81
 gave the same three differences at ff.
 
-The ring's tuning curves and the model's lock from reset come from the ea81837 run at tt (not
-regenerated since). Deck L's lock transient, with its step, comes from `signoff sim
+The ring's tuning curves and the model's lock from reset were made by `make run` at bbd1a8a:
+the ring bench at tt, and the model fitted from that ring table and the block figures typed
+in tests/cases/blocks_tt.toml (model bench at tt on 5e2b9d8), which locks in 4.41 us as the
+model bench does. Deck L's lock transient, with its step, comes from `signoff sim
 signoff/mdll.toml loop --corner tt` at 5e2b9d8, whose deck started 0.04 mV below the CI's
 (its start point took two pairs of free-running runs, the CI's one).
 
@@ -130,7 +132,7 @@ make test    # the register check, pytest, the whole sign-off run over tt, ss an
 
 `make run` simulates the ring bench at tt and fits the loop model from its table and the
 block figures typed in tests/cases/blocks_tt.toml (model bench at tt on 5e2b9d8), so it ends
-in about five minutes. It installs matplotlib, numpy and pytest with pip; `.ci/run` installs
+in a few minutes (3 min 41 s at bbd1a8a, beside three other simulations). It installs matplotlib, numpy and pytest with pip; `.ci/run` installs
 what the tests use. `make ring`, `make model`, `make divider`, `make logic` and `make loop` run
 one bench at tt. `make model` runs every block bench for the fit, and `make loop` runs the
 transistor loop with its +20 ps step, about an hour of one core on the host of the last CI
