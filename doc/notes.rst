@@ -183,6 +183,15 @@ with fewer devices, ran 10 to 40 % longer (sampler bench 174 s against 158 s).
 CI runs
 -------
 
+A clean clone of main at bbd1a8a, which changes from 51bd460 only comments, documents, the
+reasons in signoff/pending and the make run target, ran the same way: 57.6 minutes of wall
+time and 281.4 CPU-minutes (279.6 user, 1.7 system), against 40 minutes and 180 CPU-minutes,
+missed. It exited 0 with SIGNOFF OPEN, 17 of 26 spec items passed, every failure in
+signoff/pending and 311 tests passed, with the figures of the run of 51bd460 to the last
+printed digit. Its loop benches took 48.4, 56.6 and 57.6 minutes at tt, ss and ff, of which
+deck L took 38.2, 46.4 and 47.0, and the model benches 13 to 14 minutes. make run ran beside
+its three decks for 3.7 minutes of one core.
+
 A clean clone of main at 51bd460, in a fresh temporary folder with a read-only copy of the
 shared folder beside it, ran ``time bash .ci/run`` with an empty HOME and CI=true on this
 session's 8-core host: 63.3 minutes of wall time and 326.6 CPU-minutes (324.5 user, 2.0

@@ -44,9 +44,9 @@ All figures come from the schematic (pre-layout, cwire on every local net) and w
 by the clean-clone CI run of commit 51bd460 (`bash .ci/run`, which runs `signoff run
 signoff/mdll.toml`), unless the Run column names another. That run ended SIGNOFF OPEN, with 17
 of 26 spec items passed and every failure in `signoff/pending`, in 63.3 minutes and 326.6
-CPU-minutes on 8 cores, against a budget of 40 minutes and 180 CPU-minutes that this host
-misses (a transistor time point costs about twice as much here as on the host of the earlier
-runs). Deck L ran on transistors from the model's calibrated state at the corner, with the real
+CPU-minutes on 8 cores, and the one of bbd1a8a, with the same figures, in 57.6 minutes and
+281.4 CPU-minutes, against a budget of 40 minutes and 180 CPU-minutes that this host misses (a
+transistor time point costs about twice as much here as on the host of the earlier runs). Deck L ran on transistors from the model's calibrated state at the corner, with the real
 trim integrator and lock detector in d_cosim, launched three reference periods after the
 supply ramp so that the pump has settled, with 20 settling comparisons and 16 in lock. At tt it
 ran at a 2 ps time step and went on with the +20 ps reference step and 16 compared cycles; at
