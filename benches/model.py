@@ -273,6 +273,9 @@ def main():
     arguments = parser.parse_args()
     if bool(arguments.typed) != bool(arguments.ring):
         parser.error("--typed and --ring go together")
+    # typed figures come from no simulation of this run, so they never stand in sign-off
+    if arguments.typed and spice.signoff_mode():
+        parser.error("--typed is for make run, never for a sign-off run")
 
     spice.yield_to_loop()
     folder = spice.run_folder("model")
@@ -281,6 +284,7 @@ def main():
             print(f"block figures typed in from {arguments.typed}, ring table from {arguments.ring}: "
                   "no block bench runs here", file=sys.stderr)
             result = typed(folder, arguments.typed, arguments.ring)
+            print("typed_block_figures = 1")
         else:
             result = calibrate(folder)
     except (spice.SimulationError, ValueError, OSError) as error:
