@@ -183,6 +183,12 @@ with fewer devices, ran 10 to 40 % longer (sampler bench 174 s against 158 s).
 CI runs
 -------
 
+A clean clone of main at 8802498, whose one change to a file that CI runs refuses the model
+bench's typed mode under sign-off, ran the same way: 56.5 minutes of wall time and 272.4
+CPU-minutes (270.9 user, 1.6 system), against 40 minutes and 180 CPU-minutes, missed. It
+exited 0 with SIGNOFF OPEN, 17 of 26 spec items passed, every failure in signoff/pending and
+311 tests passed, with the figures of the runs of 51bd460 and bbd1a8a.
+
 A clean clone of main at bbd1a8a, which changes from 51bd460 only comments, documents, the
 reasons in signoff/pending and the make run target, ran the same way: 57.6 minutes of wall
 time and 281.4 CPU-minutes (279.6 user, 1.7 system), against 40 minutes and 180 CPU-minutes,
