@@ -6,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 import sys
 from pathlib import Path
 
-from analysis import fit, spice
+from analysis import fit, spice, transfer
 
 N = 20
 LAUNCH_EDGE = 16
@@ -16,8 +16,12 @@ SETTLED_CYCLES = 16
 # the bandwidth step: small against the lock range, after the start has settled
 STEP_PS = 10.0
 STEP_CYCLE = 40
-STEP_RUN_CYCLES = 60
+# long enough for the transfer's sum to end at g = 0.049, the lowest that meets 2 MHz
+STEP_RUN_CYCLES = 300
 DECAY_CYCLES = 8
+# one root is enough when it leaves this rms: a model without the memory leaves about 0.002 ps,
+# one with it 0.1 ps and more
+ROOT_FLOOR_PS = 0.01
 # cycles after the step left out of the decay, for the alternating mode of the ring's memory,
 # which falls by about 0.3 a cycle at tt and 0.9 at ff
 SKIP_CYCLES = 3
@@ -209,11 +213,23 @@ def model_figures(folder, params):
     skip = SKIP_CYCLES if params["inject_memory_a_ps"] != 0 else 0
     g = fit.gain_from_step(errors, STEP_CYCLE, settled_ps, DECAY_CYCLES, skip)
 
+    # the same start without the step, so that the start's own settling leaves the response
+    baseline = [error * 1e12 for error in step_run(folder, params_path, start, 0.0, STEP_RUN_CYCLES, STEP_CYCLE, False)]
+    loop = transfer.analyse(errors, STEP_CYCLE, STEP_PS, baseline, params["fref_mhz"] * 1e6, ROOT_FLOOR_PS / STEP_PS)
+    write_response(folder, loop["response"], params["fref_mhz"] * 1e6)
+
     side = "up" if settled_ps >= 0 else "dn"
     return {
         "lock_time_us": printed["lock_time_us"],
         "lock_cycle": printed["lock_cycle"],
-        "bw_mhz": fit.bandwidth_mhz(g, params["fref_mhz"]),
+        "bw_mhz": loop["bw_hz"] / 1e6,
+        "peaking_db": loop["peaking_db"],
+        "root_slow": loop["root_slow"],
+        "root_alt": loop["root_alt"],
+        "root_fit_rms": loop["root_fit_rms"],
+        "transfer_low": loop["transfer_low"],
+        "half_rate_db": loop["half_rate_db"],
+        "bw_slow_mhz": fit.bandwidth_mhz(g, params["fref_mhz"]),
         "g": g,
         "g_fitted": fit.fitted_g(params, state["band"], state["vctrl"], state["icp_range"], settled_ps),
         "bw_fitted_mhz": fit.bandwidth_mhz(fit.fitted_g(params, state["band"], state["vctrl"], state["icp_range"], settled_ps)),
@@ -230,6 +246,16 @@ def model_figures(folder, params):
         "params": params,
         "trace_path": str(folder / "lock.csv"),
     }
+
+
+def write_response(folder, response, fref):
+    """response.csv, h for each cycle from the step on, and transfer.csv, |H| on the analysis grid."""
+    folder = Path(folder)
+    (folder / "response.csv").write_text("cycle,h\n" + "".join(f"{index},{value:.6g}\n" for index, value in enumerate(response)))
+    frequencies = transfer.frequency_grid(fref)
+    magnitude = abs(transfer.transfer(response, frequencies, fref))
+    (folder / "transfer.csv").write_text("f_mhz,h_db\n" + "".join(f"{hz / 1e6:.6g},{20 * math.log10(level):.6g}\n"
+                                                                  for hz, level in zip(frequencies, magnitude)))
 
 
 def ring_table(path):
@@ -290,7 +316,8 @@ def main():
     except (spice.SimulationError, ValueError, OSError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
-    for name in ("lock_time_us", "bw_mhz", "g", "g_fitted", "bw_fitted_mhz", "lock_cycle", "band", "icp_range", "trim",
+    for name in ("lock_time_us", "bw_mhz", "peaking_db", "root_slow", "root_alt", "root_fit_rms", "transfer_low", "half_rate_db",
+                 "bw_slow_mhz", "g", "g_fitted", "bw_fitted_mhz", "lock_cycle", "band", "icp_range", "trim",
                  "vctrl", "k_per_v", "icp_ua", "cf_pf", "lock_error_ps", "lock_error_pp_ps"):
         print(f"{name} = {result[name]:.6g}")
     printed = {"lock_time_us", "bw_mhz", "band", "icp_range", "trim", "vctrl", "cf_pf"}

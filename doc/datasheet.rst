@@ -348,30 +348,93 @@ until NDIV is checked and start is set again.
 Bandwidth definition
 --------------------
 
-The tuning-loop bandwidth is the -3 dB frequency of the transfer from reference phase to
-ring phase. Because injection resets the ring phase every reference cycle, the loop is a
-first-order sampled loop. A detector error e changes the next error by -g e, with the loop
-gain a reference cycle g = K Icp / (Cf fref) and K = (1/f) df/dvctrl at the lock point. The
-bandwidth is then
+The tuning-loop bandwidth is the -3 dB frequency of the transfer H(f) from reference phase to
+ring phase, sampled once a reference cycle. Injection resets the ring's phase to the
+reference edge every cycle, so the loop controls only the ring's period. The ring phase is
+therefore taken as the running sum of the ring's own N-period intervals, each of which is the
+detector error e (fb - ref) plus the reference period that it was compared against. The
+ring's period returns to the reference period after a phase step, so H(0) = 1.
+
+With the pump alone the loop is first-order. A detector error e changes the next error by
+-g e, with the loop gain a reference cycle g = K Icp / (Cf fref) and
+K = (1/f) df/dvctrl at the lock point, so that
 
 .. math::
 
-   bw = \frac{-\ln(1 - g)\, f_{ref}}{2 \pi}
+   H(z) = \frac{g z^{-1}}{1 - (1 - g) z^{-1}}, \qquad
+   bw = \frac{f_{ref}}{2 \pi} \arccos\left(1 - \frac{g^2}{2 (1 - g)}\right)
 
-The specification holds bw between 2 and 10 MHz at every corner, which is g from 0.049 to
-0.222.
+which lies less than 1 % above -ln(1 - g) fref / (2 pi) for g up to 0.25. The specification
+holds bw between 2 and 10 MHz at every corner, which is g from 0.049 to 0.221.
 
-The model bench measures g in the model. It runs the model from reset to lock and then
-starts it again in lock at the band, icp_range, trim code and vctrl that the first run ended
-on, with trim frozen (trim_en = 0), because a trim move during the decay would pass for loop
-gain. After 40 comparisons the reference steps 10 ps late. The 16 comparisons before the step
-must lie within 0.2 ps of each other, and their mean is the settled error. The pump pulse of
-the cycle that holds the step moves the ring by g of the step, so the following errors start
-g x 10 ps from the settled error and shrink by (1 - g) a cycle. g is 1 - exp(s), where s is
-the least-squares slope of the logarithm of the distance from the settled error over the 8
-cycles after the step, and bw follows from g. The bench also prints g_fitted, which is
-K Icp / (Cf fref) from the fitted parameters at the lock point with the pump current of the
-side of the settled error.
+The ring's memory of the injected period (see Loop model) moves the period after an
+injected edge by m times any change in the injected period, m being the memory's slope at
+the lock point. The injected period changes by -e(k), so the ring's N periods move by
+-g e(k) - m (e(k) - e(k-1)) from cycle to cycle, and
+
+.. math::
+
+   e(k+1) = (1 - g - m)\, e(k) + m\, e(k-1), \qquad
+   H(z) = \frac{(g + m) z^{-1} - m z^{-2}}{1 - (1 - g - m) z^{-1} - m z^{-2}}
+
+with roots near 1 - g and -m. The slow root sets the bandwidth. The alternating root lifts
+|H| towards fref / 2, where it reaches (g + 2m) / (2 - g - 2m), and it peaks above 1 once
+m exceeds (1 - g) / 2.
+
+The model bench measures H in the model. It runs the model from reset to lock and then
+starts it twice in lock at the band, icp_range, trim code and vctrl that the first run ended
+on, with trim frozen (trim_en = 0), because a trim move during the response would pass for
+loop gain. Each run lasts 300 comparisons. In the first the reference steps 10 ps late from
+comparison 40 on, and the second has no step. The two runs must agree before the step. The
+impulse response is
+
+.. math::
+
+   h(j) = \frac{e_{step}(40 + j) - e_{base}(40 + j)}{10\ \mathrm{ps}} + \delta(j)
+
+for j from 0 to 259, the delta standing for the stretched reference period of the step
+cycle. Taking the run without the step as the settled offset removes the start's own
+settling, cycle by cycle. Over its last 20 cycles |h| must stay within 0.002, so that the
+response has ended inside the run. H(f) is the sum of h(j) exp(-i 2 pi f j / fref).
+
+|H(10 kHz)| must lie within 0.05 of 1 and is printed as model.transfer_low. It differs from 1
+when the pump's UP and DN currents differ, because the step reverses the sign of the
+detector error in the step cycle. The other figures are therefore taken against it:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Printed as
+     - Computed as
+   * - model.bw_mhz
+     - the lowest frequency above 10 kHz at which |H| falls below |H(10 kHz)| / sqrt(2),
+       bracketed on a grid of 2000 log-spaced and 2000 evenly spaced frequencies from 10 kHz
+       to fref / 2 and then found by bisection
+   * - model.peaking_db
+     - 20 log10 of the largest |H| on that grid over |H(10 kHz)|, 0 when |H| never rises
+   * - model.half_rate_db
+     - 20 log10 of |H(fref / 2)| over |H(10 kHz)|
+   * - model.root_slow, model.root_alt
+     - the two roots of a least-squares fit of h(j) for j from 1 to 40 as
+       A r1^(j-1) + B r2^(j-1), searched on a grid of root pairs from -0.9995 to 0.9995 and
+       refined five times; root_slow is the root nearer 1. Cycle 0 is left out because it
+       holds the step itself and the ring's memory of it. When one root alone leaves an rms
+       residual within 0.01 ps, root_alt is 0
+   * - model.root_fit_rms
+     - the rms residual of that fit, as a share of the step
+
+The bench also prints the figure of the slow mode alone. The following errors start
+g x 10 ps from the settled error (the mean of the 16 comparisons before the step, which must
+lie within 0.2 ps of each other) and shrink by (1 - g) a cycle. model.g is 1 - exp(s), s
+being the least-squares slope of the logarithm of the distance from the settled error over 8
+cycles, each the mean of two neighbouring comparisons, after the first three cycles. It
+prints as model.bw_slow_mhz through -ln(1 - g) fref / (2 pi). The bench also prints
+g_fitted, which is K Icp / (Cf fref) from the fitted parameters at the lock point with the
+pump current of the side of the settled error.
+
+The bench writes response.csv (h for each cycle from the step on) and transfer.csv (|H| in
+dB on the grid) to its run folder.
 
 Loop model
 ----------
