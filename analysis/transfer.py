@@ -23,8 +23,8 @@ def impulse_response(errors, step_index, step, baseline):
     error plus the reference period that it was compared against, so its first difference
     is that interval. baseline is the settled offset, either one number or the errors of a
     run from the same state without the step, which must match errors before the step.
-    Returns h[j] = (errors[step_index + j] - baseline) / step, plus 1 at j = 0 for the
-    reference period that holds the step.
+    Returns h[j] = (errors[step_index + j] - baseline[step_index + j]) / step, plus 1 at
+    j = 0 for the reference period that holds the step.
     """
     errors = clock._series("errors", errors, 1)
     step = clock._number("step", step)
@@ -118,8 +118,9 @@ def roots(response, floor=FLOOR, cycles=FIT_CYCLES):
 
     h[j] for j from 1 to cycles is fitted as A r1^(j - 1) + B r2^(j - 1), least squares over
     r1, r2, A and B (A and B are linear at each pair of roots, and the pair is searched on a
-    grid from -0.9995 to 0.9995 refined five times). Cycle 0 is left out, because it holds the
-    step itself and the ring's memory of it. When one root alone leaves an rms residual
+    grid from -0.9995 to 0.9995 refined five times). Cycle 0 holds the step itself and is
+    left out, so that the ring's memory of the stretched period, which is far from linear
+    for a step of several ps, enters only A and B. When one root alone leaves an rms residual
     within floor (the resolution of the response), the response holds one mode and the
     other root is 0. Returns the root nearer 1 (slow), the other (alternating) and the rms
     residual, in units of the response.

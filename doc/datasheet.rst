@@ -418,8 +418,9 @@ detector error in the step cycle. The other figures are therefore taken against 
    * - model.root_slow, model.root_alt
      - the two roots of a least-squares fit of h(j) for j from 1 to 40 as
        A r1^(j-1) + B r2^(j-1), searched on a grid of root pairs from -0.9995 to 0.9995 and
-       refined five times; root_slow is the root nearer 1. Cycle 0 is left out because it
-       holds the step itself and the ring's memory of it. When one root alone leaves an rms
+       refined five times; root_slow is the root nearer 1. Cycle 0 holds the step itself
+       and is left out, so that the ring's memory of the stretched period, which is far from
+       linear for a 10 ps step, enters only A and B. When one root alone leaves an rms
        residual within 0.01 ps, root_alt is 0
    * - model.root_fit_rms
      - the rms residual of that fit, as a share of the step
