@@ -378,7 +378,7 @@ the lock point. The injected period changes by -e(k), so the ring's N periods mo
    H(z) = \frac{(g + m) z^{-1} - m z^{-2}}{1 - (1 - g - m) z^{-1} - m z^{-2}}
 
 with roots near 1 - g and -m. The slow root sets the bandwidth. The alternating root lifts
-|H| towards fref / 2, where it reaches (g + 2m) / (2 - g - 2m), and it peaks above 1 once
+``|H|`` towards fref / 2, where it reaches (g + 2m) / (2 - g - 2m), and it peaks above 1 once
 m exceeds (1 - g) / 2.
 
 The model bench measures H in the model. It runs the model from reset to lock and then
@@ -394,10 +394,10 @@ impulse response is
 
 for j from 0 to 259, the delta standing for the stretched reference period of the step
 cycle. Taking the run without the step as the settled offset removes the start's own
-settling, cycle by cycle. Over its last 20 cycles |h| must stay within 0.002, so that the
+settling, cycle by cycle. Over its last 20 cycles ``|h|`` must stay within 0.002, so that the
 response has ended inside the run. H(f) is the sum of h(j) exp(-i 2 pi f j / fref).
 
-|H(10 kHz)| must lie within 0.05 of 1 and is printed as model.transfer_low. It differs from 1
+``|H(10 kHz)|`` must lie within 0.05 of 1 and is printed as model.transfer_low. It differs from 1
 when the pump's UP and DN currents differ, because the step reverses the sign of the
 detector error in the step cycle. The other figures are therefore taken against it:
 
@@ -408,13 +408,13 @@ detector error in the step cycle. The other figures are therefore taken against 
    * - Printed as
      - Computed as
    * - model.bw_mhz
-     - the lowest frequency above 10 kHz at which |H| falls below |H(10 kHz)| / sqrt(2),
+     - the lowest frequency above 10 kHz at which ``|H|`` falls below ``|H(10 kHz)|`` / sqrt(2),
        bracketed on a grid of 2000 log-spaced and 2000 evenly spaced frequencies from 10 kHz
        to fref / 2 and then found by bisection
    * - model.peaking_db
-     - 20 log10 of the largest |H| on that grid over |H(10 kHz)|, 0 when |H| never rises
+     - 20 log10 of the largest ``|H|`` on that grid over ``|H(10 kHz)|``, 0 when ``|H|`` never rises
    * - model.half_rate_db
-     - 20 log10 of |H(fref / 2)| over |H(10 kHz)|
+     - 20 log10 of ``|H(fref / 2)|`` over ``|H(10 kHz)|``
    * - model.root_slow, model.root_alt
      - the two roots of a least-squares fit of h(j) for j from 1 to 40 as
        A r1^(j-1) + B r2^(j-1), searched on a grid of root pairs from -0.9995 to 0.9995 and
@@ -425,16 +425,17 @@ detector error in the step cycle. The other figures are therefore taken against 
    * - model.root_fit_rms
      - the rms residual of that fit, as a share of the step
 
-The bench also prints the figure of the slow mode alone. The following errors start
+The bench also prints the figure of the slow mode alone. After the step the errors start
 g x 10 ps from the settled error (the mean of the 16 comparisons before the step, which must
 lie within 0.2 ps of each other) and shrink by (1 - g) a cycle. model.g is 1 - exp(s), s
 being the least-squares slope of the logarithm of the distance from the settled error over 8
-cycles, each the mean of two neighbouring comparisons, after the first three cycles. It
+cycles, each the mean of two neighbouring comparisons, after the first three cycles when
+the model carries the memory. It
 prints as model.bw_slow_mhz through -ln(1 - g) fref / (2 pi). The bench also prints
 g_fitted, which is K Icp / (Cf fref) from the fitted parameters at the lock point with the
 pump current of the side of the settled error.
 
-The bench writes response.csv (h for each cycle from the step on) and transfer.csv (|H| in
+The bench writes response.csv (h for each cycle from the step on) and transfer.csv (``|H|`` in
 dB on the grid) to its run folder.
 
 Loop model
