@@ -15,6 +15,10 @@ SETTLED_CYCLES = 16
 
 # the bandwidth step: small against the lock range, after the start has settled
 STEP_PS = 10.0
+# the transfer takes its own step, small against the ring memory's time constant (about 7 ps
+# at tt), so that it is the small-signal transfer that jitter sees; below 2 ps the model's
+# 1 fs time resolution shows in the tail of the response
+TRANSFER_STEP_PS = 2.0
 STEP_CYCLE = 40
 # long enough for the transfer's sum to end at g = 0.049, the lowest that meets 2 MHz
 STEP_RUN_CYCLES = 300
@@ -215,7 +219,9 @@ def model_figures(folder, params):
 
     # the same start without the step, so that the start's own settling leaves the response
     baseline = [error * 1e12 for error in step_run(folder, params_path, start, 0.0, STEP_RUN_CYCLES, STEP_CYCLE, False)]
-    loop = transfer.analyse(errors, STEP_CYCLE, STEP_PS, baseline, params["fref_mhz"] * 1e6, ROOT_FLOOR_PS / STEP_PS)
+    small = [error * 1e12 for error in step_run(folder, params_path, start, TRANSFER_STEP_PS, STEP_RUN_CYCLES, STEP_CYCLE, False)]
+    loop = transfer.analyse(small, STEP_CYCLE, TRANSFER_STEP_PS, baseline, params["fref_mhz"] * 1e6,
+                            ROOT_FLOOR_PS / TRANSFER_STEP_PS)
     write_response(folder, loop["response"], params["fref_mhz"] * 1e6)
 
     side = "up" if settled_ps >= 0 else "dn"

@@ -384,13 +384,14 @@ m exceeds (1 - g) / 2.
 The model bench measures H in the model. It runs the model from reset to lock and then
 starts it twice in lock at the band, icp_range, trim code and vctrl that the first run ended
 on, with trim frozen (trim_en = 0), because a trim move during the response would pass for
-loop gain. Each run lasts 300 comparisons. In the first the reference steps 10 ps late from
-comparison 40 on, and the second has no step. The two runs must agree before the step. The
-impulse response is
+loop gain. Each run lasts 300 comparisons. In the first the reference steps 2 ps late from
+comparison 40 on, and the second has no step. The step is small against the time constant
+of the ring's memory (about 7 ps at tt), so that H is the small-signal transfer that jitter
+sees. The two runs must agree before the step. The impulse response is
 
 .. math::
 
-   h(j) = \frac{e_{step}(40 + j) - e_{base}(40 + j)}{10\ \mathrm{ps}} + \delta(j)
+   h(j) = \frac{e_{step}(40 + j) - e_{base}(40 + j)}{2\ \mathrm{ps}} + \delta(j)
 
 for j from 0 to 259, the delta standing for the stretched reference period of the step
 cycle. Taking the run without the step as the settled offset removes the start's own
@@ -419,13 +420,14 @@ detector error in the step cycle. The other figures are therefore taken against 
      - the two roots of a least-squares fit of h(j) for j from 1 to 40 as
        A r1^(j-1) + B r2^(j-1), searched on a grid of root pairs from -0.9995 to 0.9995 and
        refined five times; root_slow is the root nearer 1. Cycle 0 holds the step itself
-       and is left out, so that the ring's memory of the stretched period, which is far from
-       linear for a 10 ps step, enters only A and B. When one root alone leaves an rms
+       and is left out, so that the ring's memory of the stretched period, which is not
+       linear in the step, enters only A and B. When one root alone leaves an rms
        residual within 0.01 ps, root_alt is 0
    * - model.root_fit_rms
      - the rms residual of that fit, as a share of the step
 
-The bench also prints the figure of the slow mode alone. After the step the errors start
+The bench also prints the figure of the slow mode alone, from a third run in which the
+reference steps 10 ps late at comparison 40. After the step the errors start
 g x 10 ps from the settled error (the mean of the 16 comparisons before the step, which must
 lie within 0.2 ps of each other) and shrink by (1 - g) a cycle. model.g is 1 - exp(s), s
 being the least-squares slope of the logarithm of the distance from the settled error over 8
