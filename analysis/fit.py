@@ -117,8 +117,23 @@ def inject_memory(pairs):
     return best | {"d_low": float(d.min()), "d_high": float(d.max())}
 
 
-def fit(table, pump, counter, sampler, vdd):
-    """Model parameters at one corner from the block benches' figures. A missing figure raises."""
+DETECTOR = ["window_high_v", "window_low_v", "phase_check_late_ps", "phase_check_early_ps"]
+
+
+def detector_params(detector):
+    """The lock detector's leaves: the window comparators' thresholds and the phase check's bounds."""
+    params = {name: _positive(_figure(detector, name, "lock detector"), name) for name in DETECTOR}
+    if params["window_low_v"] >= params["window_high_v"]:
+        raise ValueError("window_low_v must be below window_high_v")
+    return params
+
+
+def fit(table, pump, counter, sampler, vdd, detector=None):
+    """Model parameters at one corner from the block benches' figures. A missing figure raises.
+
+    detector holds the lock detector's figures for a model built with its leaves
+    (MDLL_LOCK_DETECT); every one of them must be given then.
+    """
     vdd = _positive(float(vdd), "vdd")
     voltages, frequencies = ring_points(table)
     params = {"vdd": vdd, "fref_mhz": REFERENCE_MHZ, "ring_points": len(voltages)}
@@ -142,6 +157,8 @@ def fit(table, pump, counter, sampler, vdd):
     params["ref_delay_ps"] = _positive(_figure(sampler, "ref_delay_ps", "sampler"), "ref_delay_ps")
     if params["early_delay_ps"] <= params["sampler_offset_ps"]:
         raise ValueError("early_delay_ps must exceed sampler_offset_ps")
+    if detector is not None:
+        params |= detector_params(detector)
     return params
 
 

@@ -20,11 +20,14 @@ CASES = ROOT / "tests" / "cases"
 REGISTERS = ROOT / "rtl" / "registers.toml"
 BENCH = ROOT / "tb" / "logic_bench" / "logic_bench.sv"
 BLOCK_FIGURES = CASES / "blocks_tt.toml"
+DETECTOR_LEAVES = [ROOT / "model" / "window_comparator.sv", ROOT / "model" / "phase_check.sv"]
+DEFINES = ["+define+MDLL_LOCK_DETECT"]
 
 OP_WRITE, OP_READ, OP_RUN, OP_POLL, OP_RESET, OP_PIN, OP_MARK = range(7)
 
 TRACE_COLUMNS = ["cycle", "time_us", "state", "band", "vctrl", "icp_range", "trim", "error_ps", "early",
-                 "lock", "lost", "search_failed", "ring_div_count"]
+                 "lock", "lost", "search_failed", "ring_div_count", "trim_failed", "ref_lost", "phase_err",
+                 "vc_high", "vc_low"]
 
 # the model stops on its own after stop_cycles; keep it running past the last step
 STOP_MARGIN = 64
@@ -261,7 +264,7 @@ def parse_trace(words, line, registers):
         kind, value, words = words[0], words[1], words[2:]
     else:
         raise BenchError(f"line {line}: unknown trace test {words[0]}")
-    states = registers["STATUS"].fields["state"][2] if "STATUS" in registers else {}
+    states = next((register.fields["state"][2] for register in registers.values() if "state" in register.fields), {})
     if column == "state" and value in states:
         value = states[value]
     try:
@@ -453,11 +456,23 @@ def block_figures(path=None):
         raise BenchError(f"{path}: {error}") from None
 
 
+def detector_figures(path=None):
+    """The typed figures of the lock detector's leaves; a missing group raises."""
+    path = Path(path or BLOCK_FIGURES)
+    if not path.exists():
+        raise BenchError(f"{path} is missing")
+    try:
+        return dict(tomllib.loads(path.read_text())["lock_detector"])
+    except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise BenchError(f"{path}: {error}") from None
+
+
 def fitted_params(folder, path=None):
     """A params file fitted at tt from the typed block figures."""
     table, pump, counter, sampler = block_figures(path)
+    detector = detector_figures(path)
     try:
-        params = fit.fit(table, pump, counter, sampler, spice.CORNERS["tt"]["vdd"])
+        params = fit.fit(table, pump, counter, sampler, spice.CORNERS["tt"]["vdd"], detector)
     except ValueError as error:
         raise BenchError(f"the fit failed: {error}") from None
     return fit.write_params(params, Path(folder) / "model.params")
@@ -469,7 +484,7 @@ def sources():
         files = model_bench.sources()
     except spice.SimulationError as error:
         raise BenchError(str(error)) from None
-    files = [path for path in files if path.stem != "mdll_model_run"]
+    files = [path for path in files if path.stem != "mdll_model_run"] + DETECTOR_LEAVES
     missing = [path for path in files if not path.exists()]
     if missing:
         raise BenchError(f"{missing[0]} is missing")
@@ -481,10 +496,11 @@ def build_bench(folder, simulator="verilator"):
     files = [str(path) for path in sources() + [BENCH]]
     if simulator == "icarus":
         image = Path(folder) / "logic_bench.vvp"
-        run(["iverilog", "-g2012", "-s", "logic_bench", "-o", str(image)] + files, folder, "bench_build", BUILD_SECONDS)
+        run(["iverilog", "-g2012", "-DMDLL_LOCK_DETECT", "-s", "logic_bench", "-o", str(image)] + files, folder,
+            "bench_build", BUILD_SECONDS)
         return ["vvp", "-n", str(image)]
     objects = spice.sub_folder(folder, "bench_obj")
-    run(["verilator", "--binary", "--timing", "-Wno-fatal", "--build-jobs", "1", "-O2",
+    run(["verilator", "--binary", "--timing", "-Wno-fatal", "--build-jobs", "1", "-O2", *DEFINES,
          "--top-module", "logic_bench", "-Mdir", str(objects)] + files, folder, "bench_build", BUILD_SECONDS)
     binary = objects / "Vlogic_bench"
     if not binary.exists():
@@ -536,7 +552,7 @@ def build_bringup(folder):
     objects = spice.sub_folder(folder, "bringup_obj")
     software = sorted((ROOT / "sw").glob("*.cpp"))
     files = sources()
-    run(["verilator", "--cc", "--exe", "--build", "--timing", "-Wno-fatal", "--build-jobs", "1", "-O2",
+    run(["verilator", "--cc", "--exe", "--build", "--timing", "-Wno-fatal", "--build-jobs", "1", "-O2", *DEFINES,
          "--top-module", "mdll_model", "-Mdir", str(objects), "-CFLAGS", f"-std=c++17 -I{ROOT / 'sw'}",
          "-o", "bringup"] + [str(path) for path in files + software],
         folder, "bringup_build", BUILD_SECONDS)
@@ -546,12 +562,14 @@ def build_bringup(folder):
     return binary
 
 
-def run_bringup(folder, params, cannot_lock):
+def run_bringup(folder, params, cannot_lock, cannot_trim, reference_gap):
     """bringup_failures from the bring-up run; a crash or a missing count raises."""
     work = spice.sub_folder(folder, "bringup")
-    overrides = work / "cannot_lock.txt"
-    overrides.write_text("".join(f"{key} = {value}\n" for key, value in cannot_lock.items()))
-    output = run([str(build_bringup(folder)), str(params), str(overrides), str(work)], work, "bringup", RUN_SECONDS)
+    files = []
+    for name, keys in (("cannot_lock", cannot_lock), ("cannot_trim", cannot_trim), ("reference_gap", reference_gap)):
+        files.append(work / f"{name}.txt")
+        files[-1].write_text("".join(f"{key} = {value}\n" for key, value in keys.items()))
+    output = run([str(build_bringup(folder)), str(params), *map(str, files), str(work)], work, "bringup", RUN_SECONDS)
     return figure(output, "bringup_failures", "the bring-up run")
 
 
@@ -587,9 +605,14 @@ def main(argv=None):
                 print(f"  {reason}")
         if flagged is None:
             raise BenchError("no case checks a failed band search (a read named failed_search)")
-        cannot_lock = next(case for case in cases if "failed_search" in case.named).overrides
+        runs = {}
+        for label in ("failed_search", "failed_trim", "lost_reference"):
+            found = [case for case in cases if label in case.named]
+            if len(found) != 1:
+                raise BenchError(f"the bring-up run needs one case with a read named {label}, not {len(found)}")
+            runs[label] = dict(found[0].overrides, stop_cycles=20000)
         unknowns = reset_test(folder)
-        bringup = run_bringup(folder, params, dict(cannot_lock, stop_cycles=20000))
+        bringup = run_bringup(folder, params, runs["failed_search"], runs["failed_trim"], runs["lost_reference"])
     except BenchError as error:
         print(f"logic bench failed: {error}", file=sys.stderr)
         return 1

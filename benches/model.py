@@ -26,7 +26,7 @@ MODEL = ["model_params", "transport", "ref_buffer", "ring_bias", "buffer_bias", 
          "edge_mux", "ring", "select_counter", "pfd", "charge_pump", "trim_dac", "loop_filter", "sampler", "divider",
          "output_buffer", "mdll_model_trace", "mdll_model", "mdll_model_run"]
 TRACE = ["cycle", "time_us", "state", "band", "vctrl", "icp_range", "trim", "error_ps", "early", "lock", "lost",
-         "search_failed", "ring_div_count"]
+         "search_failed", "ring_div_count", "trim_failed", "ref_lost", "phase_err", "vc_high", "vc_low"]
 
 
 def logic_sources():

@@ -10,6 +10,12 @@
 `ifndef MDLL_SEARCH_FAILED
 `define MDLL_SEARCH_FAILED control.search_failed
 `endif
+`ifndef MDLL_TRIM_FAILED
+`define MDLL_TRIM_FAILED control.trim_failed
+`endif
+`ifndef MDLL_REF_LOST
+`define MDLL_REF_LOST control.ref_lost
+`endif
 
 module mdll_model (
   input  logic       rst_n,
@@ -25,12 +31,13 @@ module mdll_model (
   localparam int LOAD_EDGE = 12;
   localparam int LAUNCH_EDGE = 16;
 
-  real reference_ps, step_ps;
-  int step_cycle, stop_cycles;
+  real reference_ps, step_ps, slip_ps;
+  int step_cycle, stop_cycles, gap_cycle, gap_edges, slip_cycle;
   bit start_locked;
 
   logic ref_in = 0;
   logic ref_buffered, mux_out, fb, tap, sel, ref_q, fb_q, ring_div, early, up, dn;
+  logic phase_err, vc_high, vc_low;
   logic div_q, div_qb, clk_out;
   real vctrl, pump_ua, trim_ua, error_ps, gain;
   int comparisons;
@@ -51,15 +58,22 @@ module mdll_model (
     step_ps = model_params::get_or("step_ps", 0.0);
     step_cycle = $rtoi(model_params::get_or("step_cycle", 0.0));
     stop_cycles = $rtoi(model_params::get_or("stop_cycles", 0.0));
+    gap_cycle = $rtoi(model_params::get_or("gap_cycle", 0.0));
+    gap_edges = $rtoi(model_params::get_or("gap_edges", 0.0));
+    slip_cycle = $rtoi(model_params::get_or("slip_cycle", -1.0));
+    slip_ps = model_params::get_or("slip_ps", 0.0);
     start_locked = model_params::get_or("start_locked", 0.0) != 0.0;
   end
 
-  // reference, with an optional phase step from edge step_cycle on
+  // reference, with an optional phase step from edge step_cycle on, gap_edges edges missing from
+  // edge gap_cycle on and edge slip_cycle moved by slip_ps (late when positive)
   initial begin
     real edge_ps;
     #(FIRST_EDGE_PS);
-    for (int cycle = 0; stop_cycles == 0 || cycle < stop_cycles; cycle++) begin
-      edge_ps = FIRST_EDGE_PS + cycle * reference_ps + ((step_ps != 0.0 && cycle >= step_cycle) ? step_ps : 0.0);
+    for (int cycle = 0; stop_cycles == 0 || cycle < stop_cycles + gap_edges; cycle++) begin
+      edge_ps = FIRST_EDGE_PS + cycle * reference_ps + ((step_ps != 0.0 && cycle >= step_cycle) ? step_ps : 0.0)
+              + ((cycle == slip_cycle) ? slip_ps : 0.0);
+      if (gap_edges > 0 && cycle >= gap_cycle && cycle < gap_cycle + gap_edges) continue;
       #(edge_ps - $realtime) ref_in = 1;
       #(0.5 * reference_ps) ref_in = 0;
     end
@@ -89,10 +103,22 @@ module mdll_model (
 
   output_buffer driver (.in(div_q), .out(clk_out));
 
+  // The lock detector's leaves are built in where their figures are fitted (the logic bench
+  // and the bring-up run define MDLL_LOCK_DETECT). Elsewhere the logic sees them quiet.
+`ifdef MDLL_LOCK_DETECT
+  window_comparator comparators (.vctrl(vctrl), .vc_high(vc_high), .vc_low(vc_low));
+
+  phase_check bounds (.error_ps(error_ps), .comparisons(comparisons), .phase_err(phase_err));
+`else
+  assign vc_high = 1'b0;
+  assign vc_low = 1'b0;
+  assign phase_err = 1'b0;
+`endif
+
   mdll_logic control (
     .clk(ref_clk), .rst_n(rst_n),
     .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we), .reg_rdata(reg_rdata),
-    .early(early), .ring_div(ring_div),
+    .early(early), .phase_err(phase_err), .vc_high(vc_high), .vc_low(vc_low), .ring_div(ring_div),
     .band(band), .trim(trim), .icp_range(icp_range), .nsel(nsel),
     .inj_en(inj_en), .cp_en(cp_en), .pfd_reset(pfd_reset), .hold(hold),
     .preset(preset), .lock(lock));
@@ -155,6 +181,7 @@ module mdll_model (
   mdll_model_trace trace (
     .ref_clk(ref_clk), .state(`MDLL_STATE), .band(core_band), .vctrl(vctrl), .icp_range(core_icp_range), .trim(trim),
     .error_ps(error_ps), .comparisons(comparisons), .early(early), .lock(lock), .lost(`MDLL_LOST),
-    .search_failed(`MDLL_SEARCH_FAILED), .ring_div(ring_div));
+    .search_failed(`MDLL_SEARCH_FAILED), .ring_div(ring_div), .trim_failed(`MDLL_TRIM_FAILED), .ref_lost(`MDLL_REF_LOST),
+    .phase_err(phase_err), .vc_high(vc_high), .vc_low(vc_low));
 
 endmodule

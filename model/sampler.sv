@@ -9,10 +9,12 @@ module sampler (
 
   real offset_ps, delay_ps, ref_time, moment;
   real rise_time[2], fall_time[2];
+  int stuck;
 
   initial begin
     offset_ps = model_params::get("sampler_offset_ps");
     delay_ps = model_params::get("early_delay_ps");
+    stuck = $rtoi(model_params::get_or("early_stuck", -1.0));
     if (delay_ps < offset_ps) $fatal(1, "early_delay_ps must exceed sampler_offset_ps");
     rise_time = '{-1.0e9, -1.0e9};
     fall_time = '{-1.0e9, -1.0e9};
@@ -35,6 +37,9 @@ module sampler (
     #(delay_ps);
     moment = ref_time + offset_ps;
     early = ((rise_time[0] <= moment) ? rise_time[0] : rise_time[1]) > ((fall_time[0] <= moment) ? fall_time[0] : fall_time[1]);
+
+    // a case may hold the decision at one level, as a latch stuck by a defect would
+    if (stuck >= 0) early = stuck != 0;
   end
 
 endmodule

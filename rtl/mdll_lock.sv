@@ -1,32 +1,105 @@
-module mdll_lock (
-  input  logic clk,
-  input  logic rst_n,
-  input  logic armed,
-  input  logic live,
-  input  logic settled,
-  input  logic count_error,
-  input  logic railed,
-  input  logic clear_lost,
-  output logic lock,
-  output logic lost,
-  output logic lose
+module mdll_lock #(
+  parameter int PHASE_CYCLES = 16,
+  parameter int PHASE_LIMIT = 8,
+  parameter int WINDOW_CYCLES = 8
+) (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       armed,
+  input  logic       live,
+  input  logic       settled,
+  input  logic       count_error,
+  input  logic       railed,
+  input  logic       phase_err,
+  input  logic       vc_high,
+  input  logic       vc_low,
+  input  logic       ref_loss,
+  input  logic       clear_lost,
+  input  logic [4:0] clear_causes,
+  output logic       lock,
+  output logic       lost,
+  output logic       lose,
+  output logic [4:0] causes
 );
 
-  logic fault;
+  localparam int CAUSE_COUNT = 0;
+  localparam int CAUSE_RAIL = 1;
+  localparam int CAUSE_PHASE = 2;
+  localparam int CAUSE_WINDOW = 3;
+  localparam int CAUSE_REFERENCE = 4;
 
-  // a frozen code at a rail is no fault: trim off and manual mode freeze it on purpose
-  assign fault = armed && (count_error || (railed && live));
+  logic phase_sample;
+  logic [PHASE_CYCLES-1:0] phase_history;
+  logic [$clog2(PHASE_CYCLES + 1)-1:0] phase_total;
+  logic high_meta, high_sync, low_meta, low_sync;
+  logic [$clog2(WINDOW_CYCLES + 1)-1:0] outside;
+  logic watching;
+  logic [4:0] fault;
+
+  // phase_err settles after the comparison, so it is taken on the falling edge with early
+  always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n) phase_sample <= 1'b0;
+    else phase_sample <= phase_err;
+
+  // the window comparators run from no clock
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      high_meta <= 1'b0;
+      high_sync <= 1'b0;
+      low_meta <= 1'b0;
+      low_sync <= 1'b0;
+    end else begin
+      high_meta <= vc_high;
+      high_sync <= high_meta;
+      low_meta <= vc_low;
+      low_sync <= low_meta;
+    end
+
+  // phase and window are watched only while the trim is live, since trim off and manual
+  // mode hold their codes on purpose
+  assign watching = armed && live;
+
+  // Lost needs phase_err in 8 of the last 16 cycles. A settled loop stays within a few ps, far
+  // inside the 20 ps bound, and even at the lowest loop gain (0.05) a reference phase step of up
+  // to 30 ps decays inside the bound within 8 cycles, so only an error that persists trips it.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      phase_history <= '0;
+      phase_total <= '0;
+      outside <= '0;
+    end else if (!watching) begin
+      phase_history <= '0;
+      phase_total <= '0;
+      outside <= '0;
+    end else begin
+      phase_history <= {phase_history[PHASE_CYCLES-2:0], phase_sample};
+      phase_total <= phase_total + $bits(phase_total)'(phase_sample) - $bits(phase_total)'(phase_history[PHASE_CYCLES-1]);
+
+      // Eight cycles in a row outside the window. The comparators have no hysteresis, and at a
+      // threshold the pump's step in a cycle can toggle them; 32 ns is still far shorter than
+      // the time that drift takes to carry vctrl from the window edge to a rail.
+      if (!(high_sync || low_sync)) outside <= '0;
+      else if (outside != $bits(outside)'(WINDOW_CYCLES)) outside <= outside + 1'b1;
+    end
+
+  assign fault[CAUSE_COUNT] = armed && count_error;
+  assign fault[CAUSE_RAIL] = watching && railed;
+  assign fault[CAUSE_PHASE] = watching && phase_total >= $bits(phase_total)'(PHASE_LIMIT);
+  assign fault[CAUSE_WINDOW] = watching && outside == $bits(outside)'(WINDOW_CYCLES);
+  assign fault[CAUSE_REFERENCE] = armed && ref_loss;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       lock <= 1'b0;
       lost <= 1'b0;
       lose <= 1'b0;
+      causes <= '0;
     end else begin
-      lock <= armed && live && settled && !fault && !lose;
-      lose <= fault;
-      if (fault) lost <= 1'b1;
+      lock <= armed && live && settled && !(|fault) && !lose;
+      lose <= |fault;
+      if (|fault) lost <= 1'b1;
       else if (clear_lost) lost <= 1'b0;
+      causes <= (causes & ~clear_causes) | fault;
     end
 
 endmodule

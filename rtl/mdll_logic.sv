@@ -15,6 +15,9 @@ module mdll_logic #(
   input  logic       reg_we,
   output logic [7:0] reg_rdata,
   input  logic       early,
+  input  logic       phase_err,
+  input  logic       vc_high,
+  input  logic       vc_low,
   input  logic       ring_div,
   output logic [2:0] band,
   output logic [5:0] trim,
@@ -42,13 +45,14 @@ module mdll_logic #(
   logic [2:0] state, live_band;
   logic [1:0] live_icp_range, live_preset;
   logic live_inj_en, live_pfd_reset, live_hold;
-  logic trim_enable, trim_search, trim_load, armed, count_error, search_failed, stop;
+  logic trim_enable, trim_search, trim_load, armed, count_error, search_failed, trim_fail, trimmed, stop;
   logic [5:0] trim_load_code;
 
   logic [5:0] trim_code;
   logic trim_done, trim_tracking, trim_railed;
 
-  logic lost, lose;
+  logic lost, lose, locked, ref_missing, ref_loss, sequencer_pfd_reset;
+  logic [4:0] causes, clear_causes;
 
   // entry into lock from given codes, tied off here and driven by the loop model alone
   logic lock_load;
@@ -61,8 +65,9 @@ module mdll_logic #(
   assign lock_icp_range = '0;
   assign lock_trim = '0;
 
+  // the sticky flags are read by the model's trace as well as the register port
   /* verilator lint_off UNUSEDSIGNAL */
-  logic trim_busy;
+  logic trim_busy, trim_failed, ref_lost;
   /* verilator lint_on UNUSEDSIGNAL */
 
   // reset, asserted at once and released on ref_clk
@@ -85,8 +90,11 @@ module mdll_logic #(
     .lock,
     .lost,
     .search_failed,
+    .trim_fail,
+    .ref_loss,
     .trim_railed,
     .state,
+    .causes,
     .live_band,
     .live_trim(trim_code),
     .stop,
@@ -96,8 +104,11 @@ module mdll_logic #(
     .ndiv,
     .band(manual_band),
     .trim(manual_trim),
+    .trim_failed,
+    .ref_lost,
     .restart,
-    .clear_lost
+    .clear_lost,
+    .clear_causes
   );
 
   assign live = trim_en && !manual;
@@ -107,6 +118,14 @@ module mdll_logic #(
     .rst_n(reset_sync),
     .ring_div,
     .count(ring_count)
+  );
+
+  mdll_watchdog watchdog (
+    .clk,
+    .rst_n(reset_sync),
+    .ring_div,
+    .missing(ref_missing),
+    .lost_edge(ref_loss)
   );
 
   mdll_sequencer #(
@@ -129,6 +148,7 @@ module mdll_logic #(
     .trim_done,
     .trim_code,
     .lose,
+    .ref_loss,
     .lock_load,
     .lock_band,
     .lock_icp_range,
@@ -147,6 +167,8 @@ module mdll_logic #(
     .armed,
     .count_error,
     .search_failed,
+    .trim_fail,
+    .trimmed,
     .stop
   );
 
@@ -170,14 +192,24 @@ module mdll_logic #(
     .rst_n(reset_sync),
     .armed,
     .live,
-    .settled(trim_tracking),
+    .settled(trim_tracking && trimmed),
     .count_error,
     .railed(trim_railed),
+    .phase_err,
+    .vc_high,
+    .vc_low,
+    .ref_loss,
     .clear_lost,
-    .lock,
+    .clear_causes,
+    .lock(locked),
     .lost,
-    .lose
+    .lose,
+    .causes
   );
+
+  // a stopped reference stops ref_clk too, so the watchdog takes lock and the detector off at once
+  assign lock = locked && !ref_missing;
+  assign pfd_reset = sequencer_pfd_reset || ref_missing;
 
   // analog controls change in the low phase of ref_clk, away from the edges that the core compares
   always_ff @(negedge clk or negedge reset_sync)
@@ -188,7 +220,7 @@ module mdll_logic #(
       nsel <= 3'd4;
       inj_en <= 1'b0;
       cp_en <= 1'b0;
-      pfd_reset <= 1'b1;
+      sequencer_pfd_reset <= 1'b1;
       hold <= 1'b1;
       preset <= 2'b01;
     end else begin
@@ -198,7 +230,7 @@ module mdll_logic #(
       nsel <= 3'((ndiv - 5'd12) >> 1);
       inj_en <= live_inj_en;
       cp_en <= 1'b1;
-      pfd_reset <= live_pfd_reset;
+      sequencer_pfd_reset <= live_pfd_reset;
       hold <= live_hold;
       preset <= live_preset;
     end

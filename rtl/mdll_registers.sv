@@ -10,8 +10,11 @@ module mdll_registers
   input  logic       lock,
   input  logic       lost,
   input  logic       search_failed,
+  input  logic       trim_fail,
+  input  logic       ref_loss,
   input  logic       trim_railed,
   input  logic [2:0] state,
+  input  logic [4:0] causes,
   input  logic [2:0] live_band,
   input  logic [5:0] live_trim,
   input  logic       stop,
@@ -21,11 +24,14 @@ module mdll_registers
   output logic [4:0] ndiv,
   output logic [2:0] band,
   output logic [5:0] trim,
+  output logic       trim_failed,
+  output logic       ref_lost,
   output logic       restart,
-  output logic       clear_lost
+  output logic       clear_lost,
+  output logic [4:0] clear_causes
 );
 
-  logic write_ctrl, write_ndiv, write_status, write_band, write_trim;
+  logic write_ctrl, write_ndiv, write_status, write_band, write_trim, write_loss;
   logic ndiv_legal;
   logic bad_n;
 
@@ -34,12 +40,15 @@ module mdll_registers
   assign write_status = we && addr == STATUS_ADDR;
   assign write_band = we && addr == BAND_ADDR;
   assign write_trim = we && addr == TRIM_ADDR;
+  assign write_loss = we && addr == LOSS_ADDR;
 
   // the whole byte is checked, so a value with high bits set is refused too
   assign ndiv_legal = !wdata[0] && wdata >= 8'(NDIV_N_MIN) && wdata <= 8'(NDIV_N_MAX);
 
   assign restart = write_ndiv && ndiv_legal;
   assign clear_lost = write_status && wdata[STATUS_LOST_LSB];
+  assign clear_causes = {5{write_loss}} & {wdata[LOSS_REFERENCE_LSB], wdata[LOSS_WINDOW_LSB], wdata[LOSS_PHASE_LSB],
+                                            wdata[LOSS_RAIL_LSB], wdata[LOSS_COUNT_LSB]};
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -50,6 +59,8 @@ module mdll_registers
       bad_n <= STATUS_BAD_N_RESET;
       band <= BAND_BAND_RESET;
       trim <= TRIM_TRIM_RESET;
+      trim_failed <= STATUS_TRIM_FAILED_RESET;
+      ref_lost <= STATUS_REF_LOST_RESET;
     end else begin
 
       // start is refused while the last NDIV write was refused
@@ -59,6 +70,12 @@ module mdll_registers
         trim_en <= wdata[CTRL_TRIM_EN_LSB];
         manual <= wdata[CTRL_MANUAL_LSB];
       end
+
+      // sticky status, a new event wins over a clear in the same cycle
+      if (trim_fail) trim_failed <= 1'b1;
+      else if (write_status && wdata[STATUS_TRIM_FAILED_LSB]) trim_failed <= 1'b0;
+      if (ref_loss) ref_lost <= 1'b1;
+      else if (write_status && wdata[STATUS_REF_LOST_LSB]) ref_lost <= 1'b0;
 
       if (write_ndiv) begin
         bad_n <= !ndiv_legal;
@@ -85,12 +102,21 @@ module mdll_registers
         rdata[STATUS_LOCK_LSB] = lock;
         rdata[STATUS_LOST_LSB] = lost;
         rdata[STATUS_SEARCH_FAILED_LSB] = search_failed;
+        rdata[STATUS_TRIM_FAILED_LSB] = trim_failed;
+        rdata[STATUS_REF_LOST_LSB] = ref_lost;
         rdata[STATUS_TRIM_RAILED_LSB] = trim_railed;
         rdata[STATUS_BAD_N_LSB] = bad_n;
-        rdata[STATUS_STATE_LSB +: STATUS_STATE_WIDTH] = state;
       end
       BAND_ADDR: rdata[BAND_BAND_LSB +: BAND_BAND_WIDTH] = manual ? band : live_band;
       TRIM_ADDR: rdata[TRIM_TRIM_LSB +: TRIM_TRIM_WIDTH] = manual ? trim : live_trim;
+      SEQUENCER_ADDR: rdata[SEQUENCER_STATE_LSB +: SEQUENCER_STATE_WIDTH] = state;
+      LOSS_ADDR: begin
+        rdata[LOSS_COUNT_LSB] = causes[0];
+        rdata[LOSS_RAIL_LSB] = causes[1];
+        rdata[LOSS_PHASE_LSB] = causes[2];
+        rdata[LOSS_WINDOW_LSB] = causes[3];
+        rdata[LOSS_REFERENCE_LSB] = causes[4];
+      end
       default: ;
     endcase
   end

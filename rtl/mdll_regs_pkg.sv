@@ -47,23 +47,22 @@ package mdll_regs_pkg;
   localparam int STATUS_SEARCH_FAILED_WIDTH = 1;
   localparam logic [7:0] STATUS_SEARCH_FAILED_MASK = 8'd4;
   localparam logic [0:0] STATUS_SEARCH_FAILED_RESET = 1'd0;
-  localparam int STATUS_TRIM_RAILED_LSB = 3;
+  localparam int STATUS_TRIM_FAILED_LSB = 3;
+  localparam int STATUS_TRIM_FAILED_WIDTH = 1;
+  localparam logic [7:0] STATUS_TRIM_FAILED_MASK = 8'd8;
+  localparam logic [0:0] STATUS_TRIM_FAILED_RESET = 1'd0;
+  localparam int STATUS_REF_LOST_LSB = 4;
+  localparam int STATUS_REF_LOST_WIDTH = 1;
+  localparam logic [7:0] STATUS_REF_LOST_MASK = 8'd16;
+  localparam logic [0:0] STATUS_REF_LOST_RESET = 1'd0;
+  localparam int STATUS_TRIM_RAILED_LSB = 5;
   localparam int STATUS_TRIM_RAILED_WIDTH = 1;
-  localparam logic [7:0] STATUS_TRIM_RAILED_MASK = 8'd8;
+  localparam logic [7:0] STATUS_TRIM_RAILED_MASK = 8'd32;
   localparam logic [0:0] STATUS_TRIM_RAILED_RESET = 1'd0;
-  localparam int STATUS_BAD_N_LSB = 4;
+  localparam int STATUS_BAD_N_LSB = 6;
   localparam int STATUS_BAD_N_WIDTH = 1;
-  localparam logic [7:0] STATUS_BAD_N_MASK = 8'd16;
+  localparam logic [7:0] STATUS_BAD_N_MASK = 8'd64;
   localparam logic [0:0] STATUS_BAD_N_RESET = 1'd0;
-  localparam int STATUS_STATE_LSB = 5;
-  localparam int STATUS_STATE_WIDTH = 3;
-  localparam logic [7:0] STATUS_STATE_MASK = 8'd224;
-  localparam logic [2:0] STATUS_STATE_RESET = 3'd0;
-  localparam logic [2:0] STATE_RESET = 3'd0;
-  localparam logic [2:0] STATE_SEARCH = 3'd1;
-  localparam logic [2:0] STATE_PULL_IN = 3'd2;
-  localparam logic [2:0] STATE_TRIM = 3'd3;
-  localparam logic [2:0] STATE_LOCKED = 3'd4;
 
   // BAND
   localparam logic [3:0] BAND_ADDR = 4'd3;
@@ -80,6 +79,43 @@ package mdll_regs_pkg;
   localparam int TRIM_TRIM_WIDTH = 6;
   localparam logic [7:0] TRIM_TRIM_MASK = 8'd63;
   localparam logic [5:0] TRIM_TRIM_RESET = 6'd32;
+
+  // SEQUENCER
+  localparam logic [3:0] SEQUENCER_ADDR = 4'd5;
+  localparam logic [7:0] SEQUENCER_RESET = 8'd0;
+  localparam int SEQUENCER_STATE_LSB = 0;
+  localparam int SEQUENCER_STATE_WIDTH = 3;
+  localparam logic [7:0] SEQUENCER_STATE_MASK = 8'd7;
+  localparam logic [2:0] SEQUENCER_STATE_RESET = 3'd0;
+  localparam logic [2:0] STATE_RESET = 3'd0;
+  localparam logic [2:0] STATE_SEARCH = 3'd1;
+  localparam logic [2:0] STATE_PULL_IN = 3'd2;
+  localparam logic [2:0] STATE_TRIM = 3'd3;
+  localparam logic [2:0] STATE_LOCKED = 3'd4;
+
+  // LOSS
+  localparam logic [3:0] LOSS_ADDR = 4'd6;
+  localparam logic [7:0] LOSS_RESET = 8'd0;
+  localparam int LOSS_COUNT_LSB = 0;
+  localparam int LOSS_COUNT_WIDTH = 1;
+  localparam logic [7:0] LOSS_COUNT_MASK = 8'd1;
+  localparam logic [0:0] LOSS_COUNT_RESET = 1'd0;
+  localparam int LOSS_RAIL_LSB = 1;
+  localparam int LOSS_RAIL_WIDTH = 1;
+  localparam logic [7:0] LOSS_RAIL_MASK = 8'd2;
+  localparam logic [0:0] LOSS_RAIL_RESET = 1'd0;
+  localparam int LOSS_PHASE_LSB = 2;
+  localparam int LOSS_PHASE_WIDTH = 1;
+  localparam logic [7:0] LOSS_PHASE_MASK = 8'd4;
+  localparam logic [0:0] LOSS_PHASE_RESET = 1'd0;
+  localparam int LOSS_WINDOW_LSB = 3;
+  localparam int LOSS_WINDOW_WIDTH = 1;
+  localparam logic [7:0] LOSS_WINDOW_MASK = 8'd8;
+  localparam logic [0:0] LOSS_WINDOW_RESET = 1'd0;
+  localparam int LOSS_REFERENCE_LSB = 4;
+  localparam int LOSS_REFERENCE_WIDTH = 1;
+  localparam logic [7:0] LOSS_REFERENCE_MASK = 8'd16;
+  localparam logic [0:0] LOSS_REFERENCE_RESET = 1'd0;
 
 endpackage
 // verilator lint_on UNUSEDPARAM

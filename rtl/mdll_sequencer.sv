@@ -28,6 +28,7 @@ module mdll_sequencer
   input  logic                  trim_done,
   input  logic [5:0]            trim_code,
   input  logic                  lose,
+  input  logic                  ref_loss,
   input  logic                  lock_load,
   input  logic [2:0]            lock_band,
   input  logic [1:0]            lock_icp_range,
@@ -46,6 +47,8 @@ module mdll_sequencer
   output logic                  armed,
   output logic                  count_error,
   output logic                  search_failed,
+  output logic                  trim_fail,
+  output logic                  trimmed,
   output logic                  stop
 );
 
@@ -136,10 +139,10 @@ module mdll_sequencer
   assign armed = state == STATE_LOCKED;
   assign count_error = armed && window_bad;
 
-  // a lost lock, a pull-in or trim that loses injection, or a legal NDIV write starts the search again,
-  // which manual mode skips for the band as written
+  // a lost lock, a lost reference, a pull-in or trim that loses injection, or a legal NDIV write
+  // starts the search again, which manual mode skips for the band as written
   assign begin_search = start && !stop &&
-                        (state == STATE_RESET || restart || lose ||
+                        (state == STATE_RESET || restart || lose || ref_loss ||
                          (window_bad && (state == STATE_PULL_IN || state == STATE_TRIM)));
 
   // band nearest the target at mid-window, from the last fast and last slow trial
@@ -175,12 +178,15 @@ module mdll_sequencer
       trim_load <= 1'b0;
       trim_load_code <= 6'd32;
       search_failed <= 1'b0;
+      trim_fail <= 1'b0;
+      trimmed <= 1'b0;
       stop <= 1'b0;
     end else begin
       meter_go <= 1'b0;
       meter_stop <= 1'b0;
       trim_search <= 1'b0;
       trim_load <= 1'b0;
+      trim_fail <= 1'b0;
       stop <= 1'b0;
 
       if (!start) begin
@@ -192,14 +198,17 @@ module mdll_sequencer
         icp_range <= lock_icp_range;
         trim_load <= 1'b1;
         trim_load_code <= lock_trim;
+        trimmed <= 1'b1;
         meter_go <= 1'b1;
       end else if (begin_search && manual) begin
         state <= STATE_PULL_IN;
         timer <= '0;
         search_failed <= 1'b0;
+        trimmed <= 1'b0;
         meter_stop <= 1'b1;
       end else if (begin_search) begin
         state <= STATE_SEARCH;
+        trimmed <= 1'b0;
         phase <= SAR;
         band <= 3'b100;
         sar_bit <= 2'd2;
@@ -285,12 +294,26 @@ module mdll_sequencer
             end
           end
 
-          // offset trim, then the code is preset into the integrator that tracks it in lock
+          // offset trim, then the code is preset into the integrator that tracks it in lock. A search
+          // that ends at a rail stops the sequencer, since another search would end there too.
+          // Trim cleared before the end leaves the code frozen and lock low.
           STATE_TRIM:
-            if (trim_done || !live) begin
+            if (trim_done && (trim_code == 6'd0 || trim_code == 6'd63)) begin
+              trim_fail <= 1'b1;
+              stop <= 1'b1;
+              state <= STATE_RESET;
+            end else if (trim_done || !live) begin
               state <= STATE_LOCKED;
               trim_load <= 1'b1;
               trim_load_code <= trim_code;
+              trimmed <= trim_done;
+            end
+
+          // trim made live again before any search completed
+          STATE_LOCKED:
+            if (live && !trimmed) begin
+              state <= STATE_TRIM;
+              trim_search <= 1'b1;
             end
 
           default: ;

@@ -125,7 +125,15 @@ def load(path=SOURCE):
         checked.append(dict(name=name, address=address, description=register["description"],
                             reset=reset, fields=fields))
     checked.sort(key=lambda register: register["address"])
-    return dict(address_bits=address_bits, data_bits=data_bits, registers=checked)
+    regmap = dict(address_bits=address_bits, data_bits=data_bits, registers=checked)
+
+    # a value name can repeat a register's constant (STATE_RESET of a register STATE)
+    seen = set()
+    for name, _, _ in constants(regmap):
+        if name in seen:
+            fail(f"constant {name} is defined twice")
+        seen.add(name)
+    return regmap
 
 
 def constants(regmap):

@@ -1,6 +1,7 @@
 #include "bringup.h"
 
 #include <cstdio>
+#include <utility>
 
 #include "mdll_regs.h"
 
@@ -11,24 +12,41 @@ Status decode_status(uint8_t value) {
   status.lock = value & STATUS_LOCK_MASK;
   status.lost = value & STATUS_LOST_MASK;
   status.search_failed = value & STATUS_SEARCH_FAILED_MASK;
+  status.trim_failed = value & STATUS_TRIM_FAILED_MASK;
+  status.ref_lost = value & STATUS_REF_LOST_MASK;
   status.trim_railed = value & STATUS_TRIM_RAILED_MASK;
   status.bad_n = value & STATUS_BAD_N_MASK;
-  status.state = (value & STATUS_STATE_MASK) >> STATUS_STATE_LSB;
   return status;
 }
 
 std::string describe(const Status& status) {
-  char text[96];
-  std::snprintf(text, sizeof text, "lock %d lost %d search_failed %d trim_railed %d bad_n %d state %u",
-                status.lock, status.lost, status.search_failed, status.trim_railed, status.bad_n,
-                status.state);
+  char text[128];
+  std::snprintf(text, sizeof text,
+                "lock %d lost %d search_failed %d trim_failed %d ref_lost %d trim_railed %d bad_n %d",
+                status.lock, status.lost, status.search_failed, status.trim_failed, status.ref_lost,
+                status.trim_railed, status.bad_n);
   return text;
+}
+
+std::string describe_loss(uint8_t loss) {
+  std::string text;
+  const std::pair<uint8_t, const char*> causes[] = {
+      {LOSS_COUNT_MASK, "count"}, {LOSS_RAIL_MASK, "rail"}, {LOSS_PHASE_MASK, "phase"},
+      {LOSS_WINDOW_MASK, "window"}, {LOSS_REFERENCE_MASK, "reference"}};
+  for (const auto& [mask, name] : causes) {
+    if (!(loss & mask)) continue;
+    if (!text.empty()) text += " ";
+    text += name;
+  }
+  return text.empty() ? "none" : text;
 }
 
 const char* describe(Outcome outcome) {
   switch (outcome) {
     case Outcome::locked: return "locked";
     case Outcome::search_failed: return "band search failed";
+    case Outcome::trim_failed: return "trim search failed";
+    case Outcome::ref_lost: return "reference lost";
     case Outcome::refused: return "N refused";
     case Outcome::timeout: return "no lock in time";
   }
@@ -51,8 +69,9 @@ Calibration calibrate(RegisterBus& bus, unsigned n, unsigned max_cycles, unsigne
     return result;
   }
 
-  // lost is sticky, so clear it before the run that it should report on
-  bus.write(STATUS_ADDR, STATUS_LOST_MASK);
+  // the sticky flags and causes are cleared before the run that they should report on
+  bus.write(STATUS_ADDR, STATUS_LOST_MASK | STATUS_TRIM_FAILED_MASK | STATUS_REF_LOST_MASK);
+  bus.write(LOSS_ADDR, LOSS_COUNT_MASK | LOSS_RAIL_MASK | LOSS_PHASE_MASK | LOSS_WINDOW_MASK | LOSS_REFERENCE_MASK);
   bus.write(CTRL_ADDR, CTRL_START_MASK | CTRL_TRIM_EN_MASK);
 
   while (result.cycles < max_cycles) {
@@ -64,12 +83,21 @@ Calibration calibrate(RegisterBus& bus, unsigned n, unsigned max_cycles, unsigne
       result.outcome = Outcome::search_failed;
       break;
     }
+    if (status.trim_failed) {
+      result.outcome = Outcome::trim_failed;
+      break;
+    }
     if (status.lock) {
       result.outcome = Outcome::locked;
       break;
     }
   }
 
+  // ref_clk runs the register port, so a lost reference can be read only once it has returned
+  if (result.outcome == Outcome::timeout && decode_status(result.status).ref_lost) result.outcome = Outcome::ref_lost;
+
+  result.loss = bus.read(LOSS_ADDR);
+  result.state = (bus.read(SEQUENCER_ADDR) & SEQUENCER_STATE_MASK) >> SEQUENCER_STATE_LSB;
   result.band = bus.read(BAND_ADDR);
   result.trim = bus.read(TRIM_ADDR);
   return result;

@@ -20,10 +20,10 @@ void step(const char* name, bool passed, const std::string& detail) {
 }
 
 std::string summary(const mdll::Calibration& result) {
-  char text[160];
-  std::snprintf(text, sizeof text, "%s after %u cycles, band %u, trim %u, %s",
-                mdll::describe(result.outcome), result.cycles, result.band, result.trim,
-                mdll::describe(mdll::decode_status(result.status)).c_str());
+  char text[256];
+  std::snprintf(text, sizeof text, "%s after %u cycles, band %u, trim %u, state %u, %s, lost by %s",
+                mdll::describe(result.outcome), result.cycles, result.band, result.trim, result.state,
+                mdll::describe(mdll::decode_status(result.status)).c_str(), mdll::describe_loss(result.loss).c_str());
   return text;
 }
 
@@ -58,16 +58,38 @@ void failed_search(const std::string& params, const std::string& overrides, cons
   step("report_failed_search", reported && !bus.lock(), summary(result));
 }
 
+void failed_trim(const std::string& params, const std::string& overrides, const std::string& folder) {
+  ModelHarness bus({"+params=" + params, "+case=" + overrides, "+trace=" + folder + "/cannot_trim.csv"});
+
+  auto result = mdll::calibrate(bus, 20, lock_timeout_cycles, poll_cycles);
+  bool reported = result.outcome == mdll::Outcome::trim_failed;
+  bool railed = result.trim == 0 || result.trim == 63;
+  if (reported) std::printf("trim search failed: STATUS %#04x, trim %u\n", result.status, result.trim);
+  step("report_failed_trim", reported && railed && !bus.lock(), summary(result));
+}
+
+// the reference stops during the band search and returns; the search starts again and locks
+void lost_reference(const std::string& params, const std::string& overrides, const std::string& folder) {
+  ModelHarness bus({"+params=" + params, "+case=" + overrides, "+trace=" + folder + "/reference_gap.csv"});
+
+  auto result = mdll::calibrate(bus, 20, lock_timeout_cycles, poll_cycles);
+  auto status = mdll::decode_status(result.status);
+  if (status.ref_lost) std::printf("reference lost: STATUS %#04x\n", result.status);
+  step("report_ref_lost", status.ref_lost && result.outcome == mdll::Outcome::locked && bus.lock(), summary(result));
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
-  if (argc != 4) {
-    std::fprintf(stderr, "usage: %s PARAMS CANNOT_LOCK_OVERRIDES FOLDER\n", argv[0]);
+  if (argc != 6) {
+    std::fprintf(stderr, "usage: %s PARAMS CANNOT_LOCK CANNOT_TRIM REFERENCE_GAP FOLDER\n", argv[0]);
     return 2;
   }
   try {
-    normal_start(argv[1], argv[3]);
-    failed_search(argv[1], argv[2], argv[3]);
+    normal_start(argv[1], argv[5]);
+    failed_search(argv[1], argv[2], argv[5]);
+    failed_trim(argv[1], argv[3], argv[5]);
+    lost_reference(argv[1], argv[4], argv[5]);
   } catch (const std::exception& error) {
     std::fprintf(stderr, "error: %s\n", error.what());
     return 2;

@@ -49,23 +49,22 @@ constexpr unsigned STATUS_SEARCH_FAILED_LSB = 2;
 constexpr unsigned STATUS_SEARCH_FAILED_WIDTH = 1;
 constexpr std::uint8_t STATUS_SEARCH_FAILED_MASK = 0x04;
 constexpr std::uint8_t STATUS_SEARCH_FAILED_RESET = 0x00;
-constexpr unsigned STATUS_TRIM_RAILED_LSB = 3;
+constexpr unsigned STATUS_TRIM_FAILED_LSB = 3;
+constexpr unsigned STATUS_TRIM_FAILED_WIDTH = 1;
+constexpr std::uint8_t STATUS_TRIM_FAILED_MASK = 0x08;
+constexpr std::uint8_t STATUS_TRIM_FAILED_RESET = 0x00;
+constexpr unsigned STATUS_REF_LOST_LSB = 4;
+constexpr unsigned STATUS_REF_LOST_WIDTH = 1;
+constexpr std::uint8_t STATUS_REF_LOST_MASK = 0x10;
+constexpr std::uint8_t STATUS_REF_LOST_RESET = 0x00;
+constexpr unsigned STATUS_TRIM_RAILED_LSB = 5;
 constexpr unsigned STATUS_TRIM_RAILED_WIDTH = 1;
-constexpr std::uint8_t STATUS_TRIM_RAILED_MASK = 0x08;
+constexpr std::uint8_t STATUS_TRIM_RAILED_MASK = 0x20;
 constexpr std::uint8_t STATUS_TRIM_RAILED_RESET = 0x00;
-constexpr unsigned STATUS_BAD_N_LSB = 4;
+constexpr unsigned STATUS_BAD_N_LSB = 6;
 constexpr unsigned STATUS_BAD_N_WIDTH = 1;
-constexpr std::uint8_t STATUS_BAD_N_MASK = 0x10;
+constexpr std::uint8_t STATUS_BAD_N_MASK = 0x40;
 constexpr std::uint8_t STATUS_BAD_N_RESET = 0x00;
-constexpr unsigned STATUS_STATE_LSB = 5;
-constexpr unsigned STATUS_STATE_WIDTH = 3;
-constexpr std::uint8_t STATUS_STATE_MASK = 0xe0;
-constexpr std::uint8_t STATUS_STATE_RESET = 0x00;
-constexpr std::uint8_t STATE_RESET = 0x00;
-constexpr std::uint8_t STATE_SEARCH = 0x01;
-constexpr std::uint8_t STATE_PULL_IN = 0x02;
-constexpr std::uint8_t STATE_TRIM = 0x03;
-constexpr std::uint8_t STATE_LOCKED = 0x04;
 
 // BAND
 constexpr std::uint8_t BAND_ADDR = 0x03;
@@ -82,5 +81,42 @@ constexpr unsigned TRIM_TRIM_LSB = 0;
 constexpr unsigned TRIM_TRIM_WIDTH = 6;
 constexpr std::uint8_t TRIM_TRIM_MASK = 0x3f;
 constexpr std::uint8_t TRIM_TRIM_RESET = 0x20;
+
+// SEQUENCER
+constexpr std::uint8_t SEQUENCER_ADDR = 0x05;
+constexpr std::uint8_t SEQUENCER_RESET = 0x00;
+constexpr unsigned SEQUENCER_STATE_LSB = 0;
+constexpr unsigned SEQUENCER_STATE_WIDTH = 3;
+constexpr std::uint8_t SEQUENCER_STATE_MASK = 0x07;
+constexpr std::uint8_t SEQUENCER_STATE_RESET = 0x00;
+constexpr std::uint8_t STATE_RESET = 0x00;
+constexpr std::uint8_t STATE_SEARCH = 0x01;
+constexpr std::uint8_t STATE_PULL_IN = 0x02;
+constexpr std::uint8_t STATE_TRIM = 0x03;
+constexpr std::uint8_t STATE_LOCKED = 0x04;
+
+// LOSS
+constexpr std::uint8_t LOSS_ADDR = 0x06;
+constexpr std::uint8_t LOSS_RESET = 0x00;
+constexpr unsigned LOSS_COUNT_LSB = 0;
+constexpr unsigned LOSS_COUNT_WIDTH = 1;
+constexpr std::uint8_t LOSS_COUNT_MASK = 0x01;
+constexpr std::uint8_t LOSS_COUNT_RESET = 0x00;
+constexpr unsigned LOSS_RAIL_LSB = 1;
+constexpr unsigned LOSS_RAIL_WIDTH = 1;
+constexpr std::uint8_t LOSS_RAIL_MASK = 0x02;
+constexpr std::uint8_t LOSS_RAIL_RESET = 0x00;
+constexpr unsigned LOSS_PHASE_LSB = 2;
+constexpr unsigned LOSS_PHASE_WIDTH = 1;
+constexpr std::uint8_t LOSS_PHASE_MASK = 0x04;
+constexpr std::uint8_t LOSS_PHASE_RESET = 0x00;
+constexpr unsigned LOSS_WINDOW_LSB = 3;
+constexpr unsigned LOSS_WINDOW_WIDTH = 1;
+constexpr std::uint8_t LOSS_WINDOW_MASK = 0x08;
+constexpr std::uint8_t LOSS_WINDOW_RESET = 0x00;
+constexpr unsigned LOSS_REFERENCE_LSB = 4;
+constexpr unsigned LOSS_REFERENCE_WIDTH = 1;
+constexpr std::uint8_t LOSS_REFERENCE_MASK = 0x10;
+constexpr std::uint8_t LOSS_REFERENCE_RESET = 0x00;
 
 }  // namespace mdll

@@ -145,7 +145,7 @@ def trace_text(rows):
 
     lines = [",".join(model.TRACE)]
     for cycle, error, lock in rows:
-        lines.append(f"{cycle},{cycle * 0.004:.6f},4,2,0.40,2,31,{error},0,{lock},0,0,{cycle}")
+        lines.append(f"{cycle},{cycle * 0.004:.6f},4,2,0.40,2,31,{error},0,{lock},0,0,{cycle},0,0,0,0,0")
     return "\n".join(lines) + "\n"
 
 

@@ -26,7 +26,7 @@ def trace_text(rows):
     """rows of (cycle, state, trim, lock, lost), the other columns held still."""
     lines = [HEADER]
     for cycle, state, trim, lock, lost in rows:
-        lines.append(f"{cycle},{cycle * 0.004:.3f},{state},3,0.35,1,{trim},0.1,0,{lock},{lost},0,64\n")
+        lines.append(f"{cycle},{cycle * 0.004:.3f},{state},3,0.35,1,{trim},0.1,0,{lock},{lost},0,64,0,0,0,0,0\n")
     return "".join(lines)
 
 
@@ -40,16 +40,20 @@ def write_trace(tmp_path, rows):
 
 def test_fields_encode_value_and_mask():
     assert REGISTERS["CTRL"].encode(["start", "trim_en"], 1) == (0x03, 0x03)
-    assert REGISTERS["STATUS"].encode(["lock=1", "state=locked"], 1) == (0x81, 0xE1)
-    assert REGISTERS["STATUS"].encode(["state=pull_in"], 1) == (0x40, 0xE0)
+    assert REGISTERS["STATUS"].encode(["lock=1", "ref_lost"], 1) == (0x11, 0x11)
+    assert REGISTERS["SEQUENCER"].encode(["state=locked"], 1) == (0x04, 0x07)
+    assert REGISTERS["SEQUENCER"].encode(["state=pull_in"], 1) == (0x02, 0x07)
+    assert REGISTERS["LOSS"].encode(["phase", "window=1"], 1) == (0x0C, 0x0C)
     assert REGISTERS["NDIV"].encode(["20"], 1) == (20, 0xFF)
     assert REGISTERS["TRIM"].encode(["0x20"], 1) == (32, 0xFF)
 
 
-@pytest.mark.parametrize("words", [[], ["nofield=1"], ["lock=2"], ["state=9"], ["state=parked"], ["256"]])
-def test_fields_refuse_bad_values(words):
+@pytest.mark.parametrize("register, words", [("STATUS", []), ("STATUS", ["nofield=1"]), ("STATUS", ["lock=2"]),
+                                             ("STATUS", ["state=locked"]), ("SEQUENCER", ["state=9"]),
+                                             ("SEQUENCER", ["state=parked"]), ("STATUS", ["256"])])
+def test_fields_refuse_bad_values(register, words):
     with pytest.raises(logic.BenchError):
-        REGISTERS["STATUS"].encode(words, 1)
+        REGISTERS[register].encode(words, 1)
 
 
 def test_register_map_missing_or_garbled(tmp_path):
@@ -117,6 +121,7 @@ def test_every_case_file_parses():
     names = {parsed.name for parsed in cases}
     assert {"lock_n12", "lock_n16", "lock_n20", "search_fails", "reset_values"} <= names
     assert sum("failed_search" in parsed.named for parsed in cases) == 1
+    assert sum("failed_trim" in parsed.named for parsed in cases) == 1
 
 
 # bench output
@@ -156,14 +161,17 @@ def test_trace_read(tmp_path):
     assert trace["state"] == [0, 1]
 
 
+ROW = "0,0,3,0.35,1,32,0,0,0,0,0,64,0,0,0,0,0\n"
+
+
 @pytest.mark.parametrize("text", [
     "",
     HEADER,
-    HEADER.replace("trim", "code") + "0,0,0,3,0.35,1,32,0,0,0,0,0,64\n1,0,0,3,0.35,1,32,0,0,0,0,0,64\n",
-    HEADER + "0,0,0,3,0.35,1,32,0,0,0,0,0,64\n1,0,0,3,0.35,1,32,0,0,0,0,0\n",
-    HEADER + "0,0,0,3,0.35,1,32,0,0,0,0,0,64\n1,0,0,3,x,1,32,0,0,0,0,0,64\n",
-    HEADER + "0,0,0,3,0.35,1,32,0,0,0,0,0,64\n1,0,0,3,nan,1,32,0,0,0,0,0,64\n",
-    HEADER + "1,0,0,3,0.35,1,32,0,0,0,0,0,64\n1,0,0,3,0.35,1,32,0,0,0,0,0,64\n",
+    HEADER.replace("trim", "code") + "0," + ROW + "1," + ROW,
+    HEADER + "0," + ROW + "1," + ROW.replace(",0\n", "\n"),
+    HEADER + "0," + ROW + "1," + ROW.replace("0.35", "x"),
+    HEADER + "0," + ROW + "1," + ROW.replace("0.35", "nan"),
+    HEADER + "1," + ROW + "1," + ROW,
 ])
 def test_garbled_trace_fails(tmp_path, text):
     path = tmp_path / "trace.csv"
@@ -282,6 +290,9 @@ def test_block_figures_fit(tmp_path):
     # the offset of each range and the signed idle leakage take over from the single figures
     assert params["pump_offset_r3_ps"] == pytest.approx(0.528) and params["pump_offset_r0_ps"] == pytest.approx(0.041)
     assert params["filter_leak_na"] < 0
+    # the lock detector's typed figures pass through under their own names
+    assert (params["window_high_v"], params["window_low_v"]) == (pytest.approx(0.55), pytest.approx(0.15))
+    assert params["phase_check_late_ps"] == pytest.approx(20) and params["phase_check_early_ps"] == pytest.approx(20)
 
 
 @pytest.mark.parametrize("change", [
@@ -292,6 +303,11 @@ def test_block_figures_fit(tmp_path):
     lambda text: text.replace("cf_pf = 1.0072", "cf_pf = -1.0072"),
     lambda text: text.replace("pfd_reset_ps = 37.15", "pfd_reset_ps = \"thirty-seven\""),
     lambda text: text.replace("[sampler]", "[sampler"),
+    lambda text: text.replace("[lock_detector]", "[detector]"),
+    lambda text: text.replace("window_low_v = 0.15\n", ""),
+    lambda text: text.replace("phase_check_early_ps = 20.0\n", ""),
+    lambda text: text.replace("window_low_v = 0.15", "window_low_v = 0.60"),
+    lambda text: text.replace("phase_check_late_ps = 20.0", "phase_check_late_ps = 0"),
 ])
 def test_garbled_block_figures_fail(tmp_path, change):
     path = tmp_path / "blocks.toml"

@@ -23,14 +23,24 @@ def test_committed_files_are_current():
 def test_map_has_the_agreed_resets_and_fields():
     regmap = registers.load()
     by_name = {register["name"]: register for register in regmap["registers"]}
-    assert [by_name[name]["address"] for name in ("CTRL", "NDIV", "STATUS", "BAND", "TRIM")] == [0, 1, 2, 3, 4]
+    assert [by_name[name]["address"] for name in ("CTRL", "NDIV", "STATUS", "BAND", "TRIM", "SEQUENCER", "LOSS")] == \
+        [0, 1, 2, 3, 4, 5, 6]
     assert by_name["CTRL"]["reset"] == 0x02
     assert by_name["NDIV"]["reset"] == 20
     assert by_name["TRIM"]["reset"] == 32
-    state = next(field for field in by_name["STATUS"]["fields"] if field["name"] == "state")
-    assert (state["mask"], state["lsb"], state["width"]) == (0xE0, 5, 3)
+    assert by_name["STATUS"]["reset"] == 0 and by_name["LOSS"]["reset"] == 0
+    fields = {field["name"]: field for field in by_name["STATUS"]["fields"]}
+    assert [fields[name]["lsb"] for name in ("lock", "lost", "search_failed", "trim_failed", "ref_lost", "trim_railed",
+                                             "bad_n")] == list(range(7))
+    assert {name for name, field in fields.items() if field["access"] == "w1c"} == {"lost", "trim_failed", "ref_lost"}
+    causes = by_name["LOSS"]["fields"]
+    assert [field["name"] for field in causes] == ["count", "rail", "phase", "window", "reference"]
+    assert all(field["access"] == "w1c" for field in causes)
+    state = by_name["SEQUENCER"]["fields"][0]
+    assert (state["mask"], state["lsb"], state["width"]) == (0x07, 0, 3)
     header = registers.header(regmap)
-    assert "constexpr std::uint8_t STATUS_STATE_MASK = 0xe0;" in header
+    assert "constexpr std::uint8_t SEQUENCER_STATE_MASK = 0x07;" in header
+    assert "constexpr std::uint8_t STATUS_REF_LOST_MASK = 0x10;" in header
     assert "constexpr std::uint8_t TRIM_TRIM_RESET = 0x20;" in header
     assert "localparam logic [2:0] STATE_LOCKED = 3'd4;" in registers.package(regmap)
 
@@ -41,7 +51,8 @@ def test_every_output_is_marked_generated():
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ('bits = "7:5"', 'bits = "7:4"', "overlap"),
+    ('bits = "6"', 'bits = "5"', "overlap"),
+    ('name = "SEQUENCER"', 'name = "STATE"', "constant STATE_RESET is defined twice"),
     ("address = 4", "address = 3", "already taken"),
     ("reset = 32", "reset = 64", "does not fit"),
     ('access = "w1c"', 'access = "wc"', "access"),

@@ -15,6 +15,9 @@ module reset_test;
   logic [7:0] reg_wdata = 'x;
   logic reg_we = 1'bx;
   logic early = 1'bx;
+  logic phase_err = 1'bx;
+  logic vc_high = 1'bx;
+  logic vc_low = 1'bx;
   logic ring_div = 1'bx;
 
   logic [7:0] reg_rdata;
@@ -53,6 +56,9 @@ module reset_test;
     reg_addr = 4'd0;
     reg_wdata = 8'd0;
     early = 1'b0;
+    phase_err = 1'b0;
+    vc_high = 1'b0;
+    vc_low = 1'b0;
     ring_div = 1'b0;
     // outputs must be known in reset too, from the first falling edge after it is asserted
     repeat (4) begin
@@ -71,6 +77,9 @@ module reset_test;
       reg_we = cycle == 20;
       reg_wdata = 8'h03;
       early = cycle[2];
+      phase_err = cycle[3];
+      vc_high = cycle[4];
+      vc_low = cycle[5];
       #(TREF_NS / 2);
       unknowns += unknown_bits(outputs);
     end

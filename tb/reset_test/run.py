@@ -13,8 +13,8 @@ sys.path.insert(0, str(ROOT))
 
 from analysis import spice  # noqa: E402
 
-RTL = ["mdll_regs_pkg.sv", "mdll_registers.sv", "mdll_ring_counter.sv", "mdll_sequencer.sv", "mdll_trim.sv",
-       "mdll_lock.sv", "mdll_logic.sv"]
+RTL = ["mdll_regs_pkg.sv", "mdll_registers.sv", "mdll_ring_counter.sv", "mdll_watchdog.sv", "mdll_sequencer.sv",
+       "mdll_trim.sv", "mdll_lock.sv", "mdll_logic.sv"]
 BENCH = ROOT / "tb" / "reset_test" / "reset_test.sv"
 TIMEOUT = 300
 

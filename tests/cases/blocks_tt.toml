@@ -59,3 +59,12 @@ inject_memory_d_high_ps = 19.861
 sampler_offset_ps = 0.1925
 early_delay_ps = 41.73
 ref_delay_ps = 25.81
+
+# The lock detector's leaves are not yet drawn, so these are the plan's values typed in until
+# the circuit benches give them: the window comparators at 0.55 and 0.15 V at tt, and the phase
+# check at 20 ps with fb late and with fb early. They will be typed again from those benches.
+[lock_detector]
+window_high_v = 0.55
+window_low_v = 0.15
+phase_check_late_ps = 20.0
+phase_check_early_ps = 20.0

@@ -42,12 +42,22 @@ A window edge is `start`, `end` or a named step, with an optional offset in cycl
 (`locked+200`, `stopping-4`). A named poll or pin marks the cycle in which it matched, and a
 window that starts or ends on a failed step fails. Cycles in which the detector compared no
 edges (error_ps is nan) are left out of every trace check. The read named `failed_search` gives
-`failed_search_flagged`. `stop_cycles` is set from the steps unless the case sets it.
+`failed_search_flagged`. The cases whose reads are named `failed_search`, `failed_trim` and
+`lost_reference` also give their model keys to the bring-up run. `stop_cycles` is set from the
+steps unless the case sets it.
+
+The trace holds one row a reference cycle with the columns cycle, time_us, state, band, vctrl,
+icp_range, trim, error_ps, early, lock, lost, search_failed, ring_div_count, trim_failed,
+ref_lost, phase_err, vc_high and vc_low. During a reference gap ref_clk stops, so no rows are
+written and the cycle count does not advance.
 
 ## Cases
 
 The model parameters are fitted by analysis/fit.py from the block figures at tt in
-tests/cases/blocks_tt.toml. The figures were typed from one run of
+tests/cases/blocks_tt.toml. The bench builds the model with the lock detector's leaves
+(model/window_comparator.sv and model/phase_check.sv, defined in by MDLL_LOCK_DETECT), whose
+figures are the group lock_detector of that file. These four are the plan's values (window 0.55
+and 0.15 V, phase bounds 20 ps each way), typed in until the leaves' circuit benches give them. The figures were typed from one run of
 `signoff sim signoff/mdll.toml model --corner tt` on the schematic at commit 5e2b9d8, with
 cwire on every local net, and the file's comments name the block bench behind each group.
 The pump's offset at code 32 is given for each of its four ranges, and the idle leakage on
@@ -66,13 +76,36 @@ Every case starts from the power-up reset at N = 20 unless it writes NDIV.
 | neighbour_band | band 1 narrowed at its slow end | band 1 fails confirmation, band 2 locks |
 | trim_off_fast | drift +5 %/us | with trim_en = 0 lock stays low while vctrl runs to the rail |
 | trim_off_in_lock | | clearing trim_en or setting manual in lock drops lock, the code is frozen |
+| trim_toggle_in_lock | | trim_en cleared for one write in lock, lock returns with no new search and no loss |
+| trim_off_in_search | | trim_en cleared 43 cycles into the trim search, lock stays low until a new search completes |
+| sampler_stuck | early_stuck 1 | the trim search ends at code 0, trim_failed set, the sequencer stops, lock never rises |
+| offset_beyond_trim | offset_ps 14 | as sampler_stuck, with an offset beyond the trim range |
 | manual | | manual codes reach the core and the loop settles, but lock stays low |
 | ndiv_refused | | NDIV writes of 13 and 22 in lock set bad_n, keep N and lock, and refuse a start |
+| ndiv_down_in_lock, ndiv_up_in_lock | | a legal NDIV write in lock (20 to 12, 12 to 20) restarts the search and locks again, lost stays clear |
 | ring_div_off | ring_div 5 % slow from 8 us, in lock | lost set, the search runs again |
 | offset_4ps | offset_ps 4 | lock with the early share between 0.3 and 0.7 |
-| temperature_ramp | drift +1 %/us from 6 us | vctrl and trim rail, lost, search, lock in a slower band |
+| temperature_ramp | drift +1 %/us from 6 us | vctrl leaves the window bottom before trim or vctrl rail, lost with LOSS.window, lock in a slower band |
+| drift_fast_up | drift +4 %/us from 6 us | as temperature_ramp |
+| drift_slow_down, drift_fast_down | drift -1 and -4 %/us from 6 us | vctrl leaves the window top, lost with LOSS.window, lock in a faster band |
+| gap_1_in_lock | 1 reference edge missing at cycle 2000 | lost with LOSS.phase, lock again, ref_lost clear |
+| gap_4_in_lock, gap_250_in_lock | 4 and 250 edges missing at cycle 2000 | lost, lock again, ref_lost and LOSS.reference set |
+| gap_search | 20 edges missing at cycle 200, in the band search | ref_lost set, the search starts again and locks, lost clear |
+| slip_early, slip_late | reference edge 2000 100 ps early or late | lost with LOSS.phase, lock again |
 | g_02, g_005 | g_force 0.2, 0.05 | trim code swings by one step at most over 2000 cycles in lock, lost never set |
 | reset_mid_run | | a reset in lock restores every register, a new start locks |
+
+The model keys of the reference are gap_cycle and gap_edges (edges left out from a given
+reference edge on) and slip_cycle and slip_ps (one edge moved, late when positive). early_stuck
+holds the sampler's decision at 0 or 1.
+
+gap_4_in_lock and gap_250_in_lock are listed misses. In the injected states the ring waits at
+the mux with sel high for the next reference edge, so a missing edge stops the ring, ring_div
+and the watchdog's count together with ref_clk. In both cases ring_div_count advances by one
+across the gap (cycles 1999 to 2000 of the trace), the watchdog never fires and ref_lost stays
+clear. DN is held through the gap, vctrl falls to 0 V, and lost comes from the phase check and
+the window (LOSS 0x0c) nine cycles after the reference returns, after which the loop locks
+again. The watchdog fires only where the ring runs free (gap_search).
 
 ## Running
 
