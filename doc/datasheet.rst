@@ -101,7 +101,7 @@ every register is held at its reset value and writes have no effect.
 Start-up sequence
 -----------------
 
-The sequencer (mdll_sequencer) steps through five states, which STATUS.state reports. The
+The sequencer (mdll_sequencer) steps through five states, which SEQUENCER.state reports. The
 analog controls are registered on the falling edge of ref_clk, so each one changes half a
 reference cycle after the state that sets it, away from the rising edges that the core
 compares. The pump is biased in every state after reset (cp_en = 1), and where the table
@@ -140,7 +140,7 @@ cycles of 4 ns.
      - injected
      - live
      - off
-     - last trim bit decided (to locked)
+     - last trim bit decided (to locked), or a code of 0 or 63 (to reset, with trim_failed set)
      - 438, or 527
    * - locked (4)
      - injected
@@ -316,34 +316,66 @@ lock (the output and STATUS.lock) is asserted while all of these hold:
 
 * the sequencer is in locked,
 * trim is live (CTRL.trim_en = 1 and CTRL.manual = 0),
+* a trim search has completed since the last band search,
 * the lock integrator tracks, after its 22 settling cycles,
-* no fault was found in that cycle or the one before.
+* no fault was found in that cycle or the one before,
+* the reference watchdog has not fired.
 
-With trim off or in manual mode lock reads 0, even while the loop holds its lock point. A
-ring that stays fast stalls at the mux every cycle and the select counter waits with it, so
-no count error occurs, and only a live trim, which then walks to a rail, can report it.
+With trim off or in manual mode lock reads 0, even while the loop holds its lock point.
 Clearing trim_en or setting manual in locked drops lock in the next cycle and freezes the
-code.
+code, and lock returns when trim is live again. Clearing trim_en during the trim search
+freezes the half-searched code and moves the sequencer to locked with lock low. When trim is
+live again the trim search runs again from code 32, and lock follows its end.
 
-A fault in locked sets STATUS.lost and returns the sequencer to the band search (to pull-in
-in manual mode). There are two faults, checked whether trim is live or not:
+A trim search that ends at code 0 or 63 means that the static offset is beyond the trim
+range. It sets STATUS.trim_failed, clears CTRL.start and returns the sequencer to reset, as a
+failed band search does, so calibration never repeats without a status bit that says why.
 
-* a ring_div count error, a 64-cycle count outside 62 to 66, which means that injection was
-  lost,
-* a trim code of 0 or 63 (STATUS.trim_railed), which means that the static offset has left
-  the trim range.
+A fault in locked sets STATUS.lost and the matching cause in LOSS, and returns the sequencer
+to the band search (to pull-in in manual mode).
 
-lost is sticky and is cleared by writing 1 to it. A fault in the cycle of that write wins.
+.. list-table::
+   :header-rows: 1
+
+   * - Cause (LOSS)
+     - Fault
+     - Checked
+   * - count
+     - a 64-cycle ring_div count outside 62 to 66
+     - always
+   * - rail
+     - a trim code of 0 or 63 (STATUS.trim_railed)
+     - with trim live
+   * - phase
+     - phase_err, sampled on the falling edge of ref_clk, high in 8 of the last 16 cycles
+     - with trim live
+   * - window
+     - vc_high or vc_low, through a two-flop synchroniser, high for 8 cycles in a row
+     - with trim live
+   * - reference
+     - the reference watchdog fired
+     - always
+
+phase_err comes from the analog core and says that the last comparison's error was beyond
+about 20 ps either way. vc_high and vc_low come from two comparators on vctrl, high above the
+window top and below its bottom, so a band that drift leaves behind is found again before
+vctrl or trim reach a rail. lost and the causes are sticky and are cleared by writing 1 to
+them. A fault in the cycle of that write wins.
+
+The reference watchdog counts ring_div edges in the ring_div domain. When 4 of them pass
+without a ref_clk edge, it clears lock and holds pfd_reset at once, without waiting for
+ref_clk, and sets STATUS.ref_lost. When the reference returns, the sequencer starts the band
+search again, so the loop locks again from the window top at pull-in. Note that ring_div runs
+only while the ring runs free (the band search). In pull-in, trim and locked the ring waits at
+the mux for the missing reference edge, so ring_div stops with ref_clk and the watchdog cannot
+fire. A gap in lock is then found by the phase check and the window after the reference
+returns.
 
 The loop recalibrates by itself after a loss while CTRL.start stays set, and lock returns
 after a full calibration, at most 1335 cycles after the search restarts. Software should
-treat clk_out as unlocked from the moment it reads lost, wait for lock, and then clear lost.
-STATUS.trim_railed still reads 1 through the new search and pull-in when a rail caused the
-loss, because the code stays frozen until trim restarts it at 32. A loss that returns after
-every lock means that the band or the trim cannot hold the target, for example under a
-temperature drift beyond the band or an offset beyond the trim range, and should be reported
-as a failure. When search_failed is set, start has cleared itself and the loop stays in reset
-until NDIV is checked and start is set again.
+treat clk_out as unlocked from the moment it reads lost, wait for lock, read LOSS, and then
+clear lost and LOSS. When search_failed or trim_failed is set, start has cleared itself and
+the loop stays in reset until start is set again.
 
 Bandwidth definition
 --------------------

@@ -122,6 +122,7 @@ def test_every_case_file_parses():
     assert {"lock_n12", "lock_n16", "lock_n20", "search_fails", "reset_values"} <= names
     assert sum("failed_search" in parsed.named for parsed in cases) == 1
     assert sum("failed_trim" in parsed.named for parsed in cases) == 1
+    assert sum("lost_reference" in parsed.named for parsed in cases) == 1
 
 
 # bench output

@@ -99,19 +99,21 @@ The model keys of the reference are gap_cycle and gap_edges (edges left out from
 reference edge on) and slip_cycle and slip_ps (one edge moved, late when positive). early_stuck
 holds the sampler's decision at 0 or 1.
 
-gap_4_in_lock and gap_250_in_lock are listed misses. In the injected states the ring waits at
-the mux with sel high for the next reference edge, so a missing edge stops the ring, ring_div
-and the watchdog's count together with ref_clk. In both cases ring_div_count advances by one
-across the gap (cycles 1999 to 2000 of the trace), the watchdog never fires and ref_lost stays
-clear. DN is held through the gap, vctrl falls to 0 V, and lost comes from the phase check and
-the window (LOSS 0x0c) nine cycles after the reference returns, after which the loop locks
-again. The watchdog fires only where the ring runs free (gap_search).
+gap_4_in_lock and gap_250_in_lock are listed misses, with two failed checks each, in the run
+of `signoff sim signoff/mdll.toml logic` at a47e24d (model). In the injected states the ring
+waits at the mux with sel high for the next reference edge, so a missing edge stops the ring,
+ring_div and the watchdog's count together with ref_clk. In both traces ring_div_count
+advances by one across the gap (rows 1999 and 2000, 20 ns and 1004 ns apart), the watchdog
+never fires and ref_lost stays clear. DN is held through the gap, vctrl falls to 0 V, lost
+comes at cycle 2009 from the phase check and the window (LOSS 0x0c), and the loop locks again
+at cycle 3198. The watchdog fires only where the ring runs free: in gap_search ring_div counts
+on through the gap and ref_lost is set at cycle 202.
 
 ## Running
 
 `python3 -m benches.logic` fits the parameters, builds the bench with Verilator and runs every
 case, then runs the Icarus reset test of tb/reset_test/ and the bring-up code of sw/. It takes
-about 80 s on one core. `--simulator icarus` runs the cases under Icarus instead, which gives
+about 90 s on one core. `--simulator icarus` runs the cases under Icarus instead, which gives
 the same checks in about 520 s. A failed build or run, or a figure that a tool did not print,
 ends it with exit code 1 before any figure is printed.
 
