@@ -77,8 +77,8 @@ Findings on the plan
      - Search at mid-window, confirm at the window top (count 66 or more) and bottom (62 or
        fewer), otherwise search_failed. Lost and pull-in time-out return to search.
      - logic bench: temperature ramp, slowest band too fast, fastest band too slow
-     - covered by logic bench cases temperature_ramp, search_fails and search_fails_slow. Case temperature_ramp
-       is a listed miss, because its lock band rails vctrl only after the case has stopped waiting for lost
+     - covered by logic bench cases temperature_ramp, search_fails and search_fails_slow. In temperature_ramp
+       the window check raises lost at vctrl 0.149 V, before vctrl or trim rail, and the loop locks again in band 4
    * - M3
      - medium
      - ring_div sampled on ref_clk beats at a few MHz and cannot be counted. early can

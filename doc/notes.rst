@@ -819,6 +819,19 @@ Block figures of the first sign-off run
    Run longer by hand, vctrl rails at cycle 13826, trim reaches code 0 and raises lost at
    cycle 14801, and the loop locks again in band 4. The case is kept as it is and listed.
 
+Lock detector and reference watchdog
+   Lock now needs a completed trim search, and a trim search that ends at a rail sets
+   trim_failed and stops. In lock, lost also comes from the phase check (phase_err in 8 of 16
+   cycles) and from vctrl outside the window for 8 cycles. With these, temperature_ramp raises
+   lost at cycle 10546 at vctrl 0.149 V and locks again in band 4, and a reference edge 100 ps
+   early or late, or a single missing one, raises lost by the phase check at cycle 2009 or
+   2010 (run of ``signoff sim signoff/mdll.toml logic`` at a47e24d, model). The reference
+   watchdog counts ring_div in its own domain, but in pull-in, trim and lock the ring waits at
+   the mux for the missing edge, so ring_div stops with ref_clk. Across a gap of 4 or 250
+   edges in lock ring_div_count advances by one and ref_lost stays clear. Only in the band
+   search, where the ring runs free, does the watchdog fire (gap_search, ref_lost at cycle
+   202). The two gap cases in lock are listed.
+
 Register writes lost after reset
    The logic passes rst_n through two flops and ignores the register port for two cycles
    after its release, so the first NDIV write was dropped. The bench and the bring-up harness
