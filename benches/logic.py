@@ -584,7 +584,7 @@ def figure(output, name, source):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="logic bench, reset test and bring-up around the loop model")
     parser.add_argument("--simulator", choices=["verilator", "icarus"], default="verilator",
-                        help="simulator of the logic bench; Icarus takes about 25 times longer")
+                        help="simulator of the logic bench; Icarus takes about 11 times longer")
     options = parser.parse_args(argv)
     spice.yield_to_loop()
     folder = spice.run_folder("logic")

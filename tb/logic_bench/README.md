@@ -114,7 +114,7 @@ on through the gap and ref_lost is set at cycle 202.
 `python3 -m benches.logic` fits the parameters, builds the bench with Verilator and runs every
 case, then runs the Icarus reset test of tb/reset_test/ and the bring-up code of sw/. It takes
 about 90 s on one core. `--simulator icarus` runs the cases under Icarus instead, which gives
-the same checks in about 520 s. A failed build or run, or a figure that a tool did not print,
+the same checks in about 1100 s. A failed build or run, or a figure that a tool did not print,
 ends it with exit code 1 before any figure is printed.
 
 | Figure | Meaning |
