@@ -1,0 +1,156 @@
+"""Window comparator testbench: trip points against the loop filter's preset taps at one corner."""
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from analysis.spice import (ROOT, SimulationError, bench_main, corner, prelude, read_table, run,  # noqa: E402
+                            run_dir, run_folder, signoff_mode)
+
+DECK = ROOT / "benches" / "window_comparator.sp"
+CELLS = ["window_comparator", "loop_filter"]
+SIGNALS = ["vctrl", "vc_high", "vc_low", "supply", "sweep", "top_tap", "bottom_tap"]
+
+# 5 mV/us with a 5 ns step resolves 0.025 mV on vctrl. The transient solver stopped at a
+# toggle (time step too small) under trap at 10 ns and at 2 ns, and under gear at 10 ns.
+RATE = 5e3
+MAX_STEP = 5e-9
+HOLD = 20e-6
+# the ramp ends lie 50 mV inside the rails, beyond both presets at every corner
+END_MARGIN = 0.05
+
+# leakage as the pump's static phase offset: one reference period at the nominal pump current
+REF_PERIOD = 4e-9
+PUMP_CURRENT = 38e-6
+
+# a preset tap counts as settled when it moves less than this over the run
+TAP_SETTLED = 1e-4
+
+
+def deck(folder, values):
+    """The bench deck under its own title, after the models and with the ramp's parameters."""
+    text = DECK.read_text()
+    title, body = text.split("\n", 1)
+
+    # Under signoff the netlist holds the blocks, so the deck's own copies are dropped, as
+    # signoff drops them from a deck bench.
+    def include(match):
+        return "" if signoff_mode() else f'.include "{(DECK.parent / match[1]).resolve()}"'
+
+    body = re.sub(r'(?im)^\.include\s+"?([^"\s]+)"?\s*$', include, body)
+    vdd = values["vdd"]
+    parameters = {"vmid": vdd / 2, "vtop": vdd - END_MARGIN, "vbottom": END_MARGIN, "rate": RATE,
+                  "hold": HOLD, "max_step": MAX_STEP}
+    lines = [title] + prelude([], folder) + [f".param {name}={value:.6g}" for name, value in parameters.items()]
+    return "\n".join(lines) + "\n" + body
+
+
+def crossings(time, values, level):
+    """Times at which values cross level, each with +1 for a rise and -1 for a fall."""
+    values = np.asarray(values) - level
+    found = []
+    for index in np.flatnonzero(np.signbit(values[:-1]) != np.signbit(values[1:])):
+        share = values[index] / (values[index] - values[index + 1])
+        found.append((time[index] + share * (time[index + 1] - time[index]), 1 if values[index] < 0 else -1))
+    return found
+
+
+def trips(table, level):
+    """vctrl at every switch of both outputs, checked against the one pattern the ramp allows."""
+    time = np.asarray(table["time"])
+    vctrl = np.asarray(table["vctrl"])
+    slope = np.gradient(vctrl, time)
+    found = {}
+    expected = {"vc_high": [(1, 1), (-1, -1)], "vc_low": [(1, -1), (-1, 1)]}
+    for output, pattern in expected.items():
+        switches = crossings(time, table[output], level)
+        seen = [(direction, int(np.sign(np.interp(when, time, slope)))) for when, direction in switches]
+        if seen != pattern:
+            raise SimulationError(f"{output} switched {len(switches)} times as {seen}, not once each way")
+        found[output] = [float(np.interp(when, time, vctrl)) for when, _ in switches]
+    return found
+
+
+def hold_average(table, name, start, stop):
+    """Time-weighted mean of a column over the second half of a hold."""
+    time = np.asarray(table["time"])
+    inside = (time >= (start + stop) / 2) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise ValueError(f"no samples of {name} between {start:.3g} and {stop:.3g} s")
+    values = np.asarray(table[name])[inside]
+    return float(np.trapezoid(values, time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
+def holds(vdd):
+    """Start, end and vctrl of each hold in the ramp schedule of the deck."""
+    vmid, vtop, vbottom = vdd / 2, vdd - END_MARGIN, END_MARGIN
+    rise = HOLD
+    top = rise + (vtop - vmid) / RATE
+    bottom = top + HOLD + (vtop - vbottom) / RATE
+    mid = bottom + HOLD + (vmid - vbottom) / RATE
+    return [(0.0, rise, vmid), (top, top + HOLD, vtop), (bottom, bottom + HOLD, vbottom), (mid, mid + HOLD, vmid)]
+
+
+def levels(table, vdd):
+    """Check that both outputs sit at their logic levels in every hold."""
+    wanted = [(0, 0), (1, 0), (0, 1), (0, 0)]
+    for (start, stop, vctrl), state in zip(holds(vdd), wanted):
+        for output, high in zip(("vc_high", "vc_low"), state):
+            level = hold_average(table, output, start, stop)
+            if (level < 0.9 * vdd) if high else (level > 0.1 * vdd):
+                raise SimulationError(f"{output} reads {level:.3f} V with vctrl held at {vctrl:.3f} V")
+
+
+def figures(table, vdd):
+    found = trips(table, vdd / 2)
+    levels(table, vdd)
+    high_set, high_clear = found["vc_high"]
+    low_set, low_clear = found["vc_low"]
+
+    taps = {}
+    time = np.asarray(table["time"])
+    for name in ("top_tap", "bottom_tap"):
+        values = np.asarray(table[name])
+        drift = np.ptp(values[time >= HOLD / 2])
+        if drift > TAP_SETTLED:
+            raise SimulationError(f"the loop filter's {name} moves {drift * 1e3:.2f} mV during the run")
+        taps[name] = float(values[-1])
+
+    supply = leak = 0.0
+    for start, stop, _ in holds(vdd):
+        supply = max(supply, -hold_average(table, "supply", start, stop))
+        leak = max(leak, abs(hold_average(table, "sweep", start, stop)))
+
+    return {"window_high_v": high_set,
+            "window_low_v": low_set,
+            "window_hysteresis_mv": min(high_set - high_clear, low_clear - low_set) * 1e3,
+            "window_power_uw": supply * vdd * 1e6,
+            "window_leak_offset_ps": leak * REF_PERIOD / PUMP_CURRENT * 1e12,
+            "window_top_tap_v": taps["top_tap"],
+            "window_bottom_tap_v": taps["bottom_tap"],
+            "window_high_error_mv": (high_set - taps["top_tap"]) * 1e3,
+            "window_low_error_mv": (low_set - taps["bottom_tap"]) * 1e3,
+            "window_hysteresis_high_mv": (high_set - high_clear) * 1e3,
+            "window_hysteresis_low_mv": (low_clear - low_set) * 1e3,
+            "window_leak_pa": leak * 1e12}
+
+
+def measure(folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    values = corner()
+    run(deck(folder, values), folder, "window")
+    table = read_table(run_dir(folder, "window") / "window.txt", SIGNALS)
+    return figures(table, values["vdd"])
+
+
+def main():
+    folder = run_folder("window")
+    return bench_main(measure, folder, "window bench")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,83 @@
+.subckt window_comparator vctrl vc_high vc_low vdd vss
+
+* reference ladder
+* The preset taps of the loop filter sit below and above their resistor ratios by the drop
+* across its enable switches, which grows at ss and shrinks at ff. The ends here are the same
+* sram devices, fully on and in triode at about the same share of the supply, so the
+* thresholds follow the taps over corners. Long devices in pairs give the drop at 1 uA.
+Nrp_a rp_m vss vdd vdd pmos_sram l=84n nfin=1 $ replica of the top enable, first of two
+Nrp_b lad_top vss rp_m vdd pmos_sram l=84n nfin=1 $ replica of the top enable, second of two
+Rl_top lad_top ref_high {96.6k*rfactor}
+Rl_hyst_high ref_high hyst_high {20k*rfactor} $ shorted while vc_high is set
+Rl_mid hyst_high hyst_low {299.3k*rfactor}
+Rl_hyst_low hyst_low ref_low {20k*rfactor} $ shorted while vc_low is set
+Rl_bot ref_low lad_bot {101.4k*rfactor}
+Nrn_a lad_bot vdd rn_m vss nmos_sram l=84n nfin=1 $ replica of the bottom enable, first of two
+Nrn_b rn_m vdd vss vss nmos_sram l=84n nfin=1 $ replica of the bottom enable, second of two
+
+* hysteresis
+* Each switch shorts a ladder resistor on the far side of its own tap once its output is set,
+* so the ladder current rises and the tap moves back into the window.
+* The switches follow their outputs through 100 ns, so an output has switched before its tap
+* moves. With the feedback as fast as the comparator the transient solver stops at the toggle.
+Rsw_high high_b high_sw {5meg*rfactor}
+Csw_high high_sw vss {20f*cfactor}
+Nsw_high hyst_high high_sw ref_high vdd pmos_lvt l=21n nfin=2 $ lvt for a low on resistance beside 20k
+Rsw_low vc_low low_sw {5meg*rfactor}
+Csw_low low_sw vss {20f*cfactor}
+Nsw_low hyst_low low_sw ref_low vss nmos_lvt l=21n nfin=2 $ lvt for a low on resistance beside 20k
+
+* bias
+Rb_n vdd bias_n {1.6meg*rfactor} $ about 0.25 uA into the diode
+Nb_n bias_n bias_n vss vss nmos_rvt l=84n nfin=2 $ unit sink diode
+Nb_p bias_p bias_p vdd vdd pmos_rvt l=84n nfin=2 $ unit source diode
+Rb_p bias_p vss {1.6meg*rfactor} $ about 0.25 uA out of the diode
+
+* high comparator
+* vctrl drives the diode side of the mirror, whose node moves least when the output switches.
+Nh_tail high_s bias_n vss vss nmos_rvt l=84n nfin=4 $ two units
+Nh_in high_d vctrl high_s vss nmos_rvt l=84n nfin=4 $ input pair, four fins for matching
+Nh_ref high_o ref_high high_s vss nmos_rvt l=84n nfin=4 $ input pair, four fins for matching
+Nh_dio high_d high_d vdd vdd pmos_rvt l=84n nfin=2 $ mirror diode
+Nh_mir high_o high_d vdd vdd pmos_rvt l=84n nfin=2 $ mirror output
+Nh_gain high_b high_o vdd vdd pmos_rvt l=84n nfin=2 $ matches the mirror, one unit at balance
+Nh_sink high_b bias_n vss vss nmos_rvt l=84n nfin=2 $ one unit
+* The transient solver stops at the toggle (time step too small) with only the wire on the
+* first stage's output, and runs through it with 10 fF there.
+Ch_out high_o vss {10f*cfactor}
+Nh_inv_p vc_high high_b vdd vdd pmos_rvt l=21n nfin=1 $ output inverter
+Nh_inv_n vc_high high_b vss vss nmos_rvt l=21n nfin=1 $ output inverter
+
+* low comparator
+* The second stage already has the polarity of vc_low, so it drives the output directly.
+Nl_tail low_s bias_p vdd vdd pmos_rvt l=84n nfin=4 $ two units
+Nl_in low_d vctrl low_s vdd pmos_rvt l=84n nfin=4 $ input pair, four fins for matching
+Nl_ref low_o ref_low low_s vdd pmos_rvt l=84n nfin=4 $ input pair, four fins for matching
+Nl_dio low_d low_d vss vss nmos_rvt l=84n nfin=2 $ mirror diode
+Nl_mir low_o low_d vss vss nmos_rvt l=84n nfin=2 $ mirror output
+Nl_gain vc_low low_o vss vss nmos_rvt l=84n nfin=2 $ matches the mirror, one unit at balance
+Nl_source vc_low bias_p vdd vdd pmos_rvt l=84n nfin=2 $ one unit
+Cl_out low_o vss {10f*cfactor} $ as on the high comparator
+
+* wire loads
+Cw_rp_m rp_m vss {cwire}
+Cw_lad_top lad_top vss {cwire}
+Cw_ref_high ref_high vss {cwire}
+Cw_hyst_high hyst_high vss {cwire}
+Cw_hyst_low hyst_low vss {cwire}
+Cw_ref_low ref_low vss {cwire}
+Cw_lad_bot lad_bot vss {cwire}
+Cw_rn_m rn_m vss {cwire}
+Cw_bias_n bias_n vss {cwire}
+Cw_bias_p bias_p vss {cwire}
+Cw_high_s high_s vss {cwire}
+Cw_high_d high_d vss {cwire}
+Cw_high_o high_o vss {cwire}
+Cw_high_b high_b vss {cwire}
+Cw_low_s low_s vss {cwire}
+Cw_low_d low_d vss {cwire}
+Cw_low_o low_o vss {cwire}
+Cw_vctrl vctrl vss {cwire}
+Cw_vc_high vc_high vss {cwire}
+Cw_vc_low vc_low vss {cwire}
+.ends window_comparator
