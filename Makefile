@@ -3,7 +3,7 @@ CONFIG := signoff/mdll.toml
 SIM := build/signoff/mdll.sim
 CORNER ?= tt
 
-.PHONY: run deps ring model loop divider logic deck_u step pump inject plots registers test pytest signoff clean
+.PHONY: run deps ring model loop divider logic deck_u step pump inject window plots registers test pytest signoff clean
 
 # the model fitted from the ring bench and the typed block figures at tt, in a few minutes
 run: deps ring
@@ -43,6 +43,10 @@ pump:
 
 inject:
 	MDLL_CORNER=$(CORNER) $(PYTHON) -m benches.inject_bench
+
+# the window comparator's trip points against the loop filter's preset taps, at CORNER
+window:
+	MDLL_CORNER=$(CORNER) $(PYTHON) -m benches.window_bench
 
 plots:
 	$(PYTHON) -m analysis.plots --ring $(SIM).ring/spec/ring/tt --model $(SIM).model/spec/model/tt --out doc/plots

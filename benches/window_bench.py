@@ -1,4 +1,5 @@
 """Window comparator testbench: trip points against the loop filter's preset taps at one corner."""
+import argparse
 import re
 import sys
 from pathlib import Path
@@ -14,8 +15,8 @@ DECK = ROOT / "benches" / "window_comparator.sp"
 CELLS = ["window_comparator", "loop_filter"]
 SIGNALS = ["vctrl", "vc_high", "vc_low", "supply", "sweep", "top_tap", "bottom_tap"]
 
-# 5 mV/us with a 5 ns step resolves 0.025 mV on vctrl. The transient solver stopped at a
-# toggle (time step too small) under trap at 10 ns and at 2 ns, and under gear at 10 ns.
+# 5 mV/us with a 5 ns step resolves 0.025 mV on vctrl. The deck integrates with gear, since
+# trap and gear at 10 ns stopped at a toggle (time step too small).
 RATE = 5e3
 MAX_STEP = 5e-9
 HOLD = 20e-6
@@ -30,7 +31,7 @@ PUMP_CURRENT = 38e-6
 TAP_SETTLED = 1e-4
 
 
-def deck(folder, values):
+def deck(folder, values, rate=RATE):
     """The bench deck under its own title, after the models and with the ramp's parameters."""
     text = DECK.read_text()
     title, body = text.split("\n", 1)
@@ -42,7 +43,7 @@ def deck(folder, values):
 
     body = re.sub(r'(?im)^\.include\s+"?([^"\s]+)"?\s*$', include, body)
     vdd = values["vdd"]
-    parameters = {"vmid": vdd / 2, "vtop": vdd - END_MARGIN, "vbottom": END_MARGIN, "rate": RATE,
+    parameters = {"vmid": vdd / 2, "vtop": vdd - END_MARGIN, "vbottom": END_MARGIN, "rate": rate,
                   "hold": HOLD, "max_step": MAX_STEP}
     lines = [title] + prelude([], folder) + [f".param {name}={value:.6g}" for name, value in parameters.items()]
     return "\n".join(lines) + "\n" + body
@@ -84,29 +85,29 @@ def hold_average(table, name, start, stop):
     return float(np.trapezoid(values, time[inside]) / (time[inside][-1] - time[inside][0]))
 
 
-def holds(vdd):
+def holds(vdd, rate=RATE):
     """Start, end and vctrl of each hold in the ramp schedule of the deck."""
     vmid, vtop, vbottom = vdd / 2, vdd - END_MARGIN, END_MARGIN
     rise = HOLD
-    top = rise + (vtop - vmid) / RATE
-    bottom = top + HOLD + (vtop - vbottom) / RATE
-    mid = bottom + HOLD + (vmid - vbottom) / RATE
+    top = rise + (vtop - vmid) / rate
+    bottom = top + HOLD + (vtop - vbottom) / rate
+    mid = bottom + HOLD + (vmid - vbottom) / rate
     return [(0.0, rise, vmid), (top, top + HOLD, vtop), (bottom, bottom + HOLD, vbottom), (mid, mid + HOLD, vmid)]
 
 
-def levels(table, vdd):
+def levels(table, vdd, rate=RATE):
     """Check that both outputs sit at their logic levels in every hold."""
     wanted = [(0, 0), (1, 0), (0, 1), (0, 0)]
-    for (start, stop, vctrl), state in zip(holds(vdd), wanted):
+    for (start, stop, vctrl), state in zip(holds(vdd, rate), wanted):
         for output, high in zip(("vc_high", "vc_low"), state):
             level = hold_average(table, output, start, stop)
             if (level < 0.9 * vdd) if high else (level > 0.1 * vdd):
                 raise SimulationError(f"{output} reads {level:.3f} V with vctrl held at {vctrl:.3f} V")
 
 
-def figures(table, vdd):
+def figures(table, vdd, rate=RATE):
     found = trips(table, vdd / 2)
-    levels(table, vdd)
+    levels(table, vdd, rate)
     high_set, high_clear = found["vc_high"]
     low_set, low_clear = found["vc_low"]
 
@@ -120,7 +121,7 @@ def figures(table, vdd):
         taps[name] = float(values[-1])
 
     supply = leak = 0.0
-    for start, stop, _ in holds(vdd):
+    for start, stop, _ in holds(vdd, rate):
         supply = max(supply, -hold_average(table, "supply", start, stop))
         leak = max(leak, abs(hold_average(table, "sweep", start, stop)))
 
@@ -138,18 +139,21 @@ def figures(table, vdd):
             "window_leak_pa": leak * 1e12}
 
 
-def measure(folder):
+def measure(folder, rate=RATE):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     values = corner()
-    run(deck(folder, values), folder, "window")
+    run(deck(folder, values, rate), folder, "window")
     table = read_table(run_dir(folder, "window") / "window.txt", SIGNALS)
-    return figures(table, values["vdd"])
+    return figures(table, values["vdd"], rate)
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--rate-mv-per-us", type=float, default=RATE / 1e3)
+    arguments = parser.parse_args()
     folder = run_folder("window")
-    return bench_main(measure, folder, "window bench")
+    return bench_main(lambda path: measure(path, arguments.rate_mv_per_us * 1e3), folder, "window bench")
 
 
 if __name__ == "__main__":

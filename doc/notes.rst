@@ -612,6 +612,83 @@ Known charge for Cf spoiled the next event
    The bench's known charge moves the dump off vctrl for a while, so the code 32 event that
    followed it read 39 aC against 22 aC interpolated. The known charge now comes last.
 
+Window comparator
+-----------------
+
+window_comparator raises vc_high while vctrl is above the window top and vc_low while it is
+below the window bottom, as static levels that the logic synchronises and filters. Each half
+is a five-transistor amplifier with vctrl on the diode side of its mirror, followed by a
+common-source stage on a bias mirror. The high half adds an inverter, and the low half's
+second stage already has the output's polarity. Thresholds come from a ladder of its own (1.16 uA
+at tt) and nothing is clocked, so vctrl carries no charge from cycle to cycle. An output that
+toggles moves 0.3 to 1.5 aC through vctrl once, read at every corner from the bench's vctrl
+source over 3 us around the toggle, less the ramp's own current. The block has 24 transistors
+and no enable, since it draws under 3 uW.
+
+.. list-table:: Window bench at 5 mV/us, schematic, build/window/CORNER/main
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - loop filter's top tap, preset 10 (V)
+     - 0.54252
+     - 0.49887
+     - 0.58010
+   * - vc_high sets at (V)
+     - 0.54257
+     - 0.49965
+     - 0.58060
+   * - loop filter's bottom tap, preset 11 (V)
+     - 0.15001
+     - 0.14735
+     - 0.15487
+   * - vc_low sets at (V)
+     - 0.14986
+     - 0.14664
+     - 0.15447
+   * - hysteresis, high and low (mV)
+     - 5.10, 5.16
+     - 5.06, 4.83
+     - 5.03, 5.34
+   * - supply, worst hold (uW)
+     - 2.15
+     - 1.70
+     - 2.93
+   * - current from vctrl, worst hold (pA)
+     - 1.87
+     - 4.37
+     - 0.85
+   * - as static phase offset, I 4 ns / 38 uA (ps)
+     - 0.0002
+     - 0.0005
+     - 0.0001
+
+The bench ramps vctrl from mid-window past the top, down past the bottom and back, and
+reads vctrl where each output crosses vdd/2. The taps are read from two loop_filter
+instances preset top and bottom on a supply of their own. Supply and vctrl current are read
+in holds at vdd/2, 0.05 V and vdd - 0.05 V, which bracket the window. At 1 mV/us at tt
+(build/window/tt/rate1) the outputs set at 0.54229 and 0.15013 V with 4.40 and 4.51 mV of
+hysteresis, so about 0.3 mV of each trip point and 0.7 mV of the hysteresis at 5 mV/us is
+the comparator's response to the ramp.
+
+Preset taps are not ratios of vdd
+   The filter's own ladder carries about 460 uA at tt through sram enable devices, whose
+   drop moves the taps with the corner. The top tap reads 0.775, 0.750 and 0.789 of vdd at
+   tt, ss and ff, so one resistor ratio could hold it only within 13.6 mV. The comparator's
+   ladder has two l=84n sram devices in series at each end, in triode as the enables are,
+   with its resistors fitted to the taps read at the three corners. A ladder with two such
+   devices at the top and one at the bottom fitted within 4.9 mV (ladder alone, DC).
+
+Time step too small at a toggle
+   With the hysteresis switch's gate on the comparator's output, the bench's transient stopped
+   at a toggle under trap at every step from 10 to 1 ns, whatever the tolerances, gmin or
+   shunts, and under gear at 5 ns. Each gate now follows its output through 5 Mohm and 20 fF, so the
+   output has switched before its tap moves, and the bench integrates with gear at 5 ns. At
+   ff that run still stopped at the release of vc_high until each first stage's output
+   carried 10 fF. A run at 2 ns gave the same trip points at tt within 0.01 mV.
+
 Injected cycle and edge mux
 ---------------------------
 

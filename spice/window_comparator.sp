@@ -19,7 +19,8 @@ Nrn_b rn_m vdd vss vss nmos_sram l=84n nfin=1 $ replica of the bottom enable, se
 * Each switch shorts a ladder resistor on the far side of its own tap once its output is set,
 * so the ladder current rises and the tap moves back into the window.
 * The switches follow their outputs through 100 ns, so an output has switched before its tap
-* moves. With the feedback as fast as the comparator the transient solver stops at the toggle.
+* moves. With each gate on its output directly the transient solver stops at the first toggle
+* (time step too small).
 Rsw_high high_b high_sw {5meg*rfactor}
 Csw_high high_sw vss {20f*cfactor}
 Nsw_high hyst_high high_sw ref_high vdd pmos_lvt l=21n nfin=2 $ lvt for a low on resistance beside 20k
@@ -42,8 +43,7 @@ Nh_dio high_d high_d vdd vdd pmos_rvt l=84n nfin=2 $ mirror diode
 Nh_mir high_o high_d vdd vdd pmos_rvt l=84n nfin=2 $ mirror output
 Nh_gain high_b high_o vdd vdd pmos_rvt l=84n nfin=2 $ matches the mirror, one unit at balance
 Nh_sink high_b bias_n vss vss nmos_rvt l=84n nfin=2 $ one unit
-* The transient solver stops at the toggle (time step too small) with only the wire on the
-* first stage's output, and runs through it with 10 fF there.
+* Without this load the ff run stops at the release of vc_high (time step too small).
 Ch_out high_o vss {10f*cfactor}
 Nh_inv_p vc_high high_b vdd vdd pmos_rvt l=21n nfin=1 $ output inverter
 Nh_inv_n vc_high high_b vss vss nmos_rvt l=21n nfin=1 $ output inverter
