@@ -1,5 +1,6 @@
 """Window comparator testbench: trip points against the loop filter's preset taps at one corner."""
 import argparse
+import os
 import re
 import sys
 from pathlib import Path
@@ -8,6 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from analysis.mismatch import vary  # noqa: E402
 from analysis.spice import (ROOT, SimulationError, bench_main, corner, prelude, read_table, run,  # noqa: E402
                             run_dir, run_folder, signoff_mode)
 
@@ -31,8 +33,11 @@ PUMP_CURRENT = 38e-6
 TAP_SETTLED = 1e-4
 
 
-def deck(folder, values, rate=RATE):
-    """The bench deck under its own title, after the models and with the ramp's parameters."""
+def deck(folder, values, rate=RATE, seed=None):
+    """The bench deck under its own title, after the models and with the ramp's parameters.
+
+    With a seed the comparator's devices carry threshold offsets drawn from it.
+    """
     text = DECK.read_text()
     title, body = text.split("\n", 1)
 
@@ -46,7 +51,15 @@ def deck(folder, values, rate=RATE):
     parameters = {"vmid": vdd / 2, "vtop": vdd - END_MARGIN, "vbottom": END_MARGIN, "rate": rate,
                   "hold": HOLD, "max_step": MAX_STEP}
     lines = [title] + prelude([], folder) + [f".param {name}={value:.6g}" for name, value in parameters.items()]
-    return "\n".join(lines) + "\n" + body
+    text = "\n".join(lines) + "\n" + body
+    if seed is None:
+        return text
+    source = Path(os.environ["SIGNOFF_NETLIST"]) if signoff_mode() else ROOT / "spice" / "window_comparator.sp"
+    varied = Path(folder).resolve() / f"varied_{seed}.sp"
+    varied.write_text(vary(source.read_text(), seed, cells=["window_comparator"]))
+    if f'"{source.resolve()}"' not in text:
+        raise SimulationError(f"the deck does not include {source}")
+    return text.replace(f'"{source.resolve()}"', f'"{varied}"')
 
 
 def crossings(time, values, level):
@@ -139,21 +152,40 @@ def figures(table, vdd, rate=RATE):
             "window_leak_pa": leak * 1e12}
 
 
-def measure(folder, rate=RATE):
+def measure(folder, rate=RATE, seed=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     values = corner()
-    run(deck(folder, values, rate), folder, "window")
-    table = read_table(run_dir(folder, "window") / "window.txt", SIGNALS)
+    name = "window" if seed is None else f"window_seed{seed}"
+    run(deck(folder, values, rate, seed), folder, name)
+    table = read_table(run_dir(folder, name) / "window.txt", SIGNALS)
     return figures(table, values["vdd"], rate)
+
+
+def measure_seeds(folder, rate=RATE, seeds=0):
+    """The nominal figures, and with seeds the worst trip errors over seeds 1 to seeds."""
+    figures = measure(folder, rate)
+    errors = {"high": [], "low": []}
+    for seed in range(1, seeds + 1):
+        varied = measure(folder, rate, seed)
+        print(f"seed {seed}: vc_high {varied['window_high_error_mv']:+.2f} mV, "
+              f"vc_low {varied['window_low_error_mv']:+.2f} mV", file=sys.stderr)
+        errors["high"].append(varied["window_high_error_mv"])
+        errors["low"].append(varied["window_low_error_mv"])
+    if seeds:
+        for side, values in errors.items():
+            figures[f"window_{side}_error_worst_mv"] = max(values, key=abs)
+    return figures
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--rate-mv-per-us", type=float, default=RATE / 1e3)
+    parser.add_argument("--seeds", type=int, default=0)
     arguments = parser.parse_args()
     folder = run_folder("window")
-    return bench_main(lambda path: measure(path, arguments.rate_mv_per_us * 1e3), folder, "window bench")
+    rate = arguments.rate_mv_per_us * 1e3
+    return bench_main(lambda path: measure_seeds(path, rate, arguments.seeds), folder, "window bench")
 
 
 if __name__ == "__main__":

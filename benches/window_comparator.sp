@@ -30,8 +30,10 @@ vfilter vdd_filter 0 {vdd}
 xtop top_tap top_tap vss vdd_filter vdd_filter vss loop_filter
 xbottom bottom_tap bottom_tap vdd_filter vdd_filter vdd_filter vss loop_filter
 
+* At ff the operating point failed every gmin and source stepping at the default gmin of
+* 1e-12, and converges at 1e-13.
 .tran {max_step} {t_end} 0 {max_step}
-.option method=gear
+.option method=gear gmin=1e-13
 
 .control
 run

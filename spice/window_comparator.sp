@@ -7,11 +7,11 @@
 * thresholds follow the taps over corners. Long devices in pairs give the drop at 1 uA.
 Nrp_a rp_m vss vdd vdd pmos_sram l=84n nfin=1 $ replica of the top enable, first of two
 Nrp_b lad_top vss rp_m vdd pmos_sram l=84n nfin=1 $ replica of the top enable, second of two
-Rl_top lad_top ref_high {96.6k*rfactor}
-Rl_hyst_high ref_high hyst_high {20k*rfactor} $ shorted while vc_high is set
-Rl_mid hyst_high hyst_low {299.3k*rfactor}
-Rl_hyst_low hyst_low ref_low {20k*rfactor} $ shorted while vc_low is set
-Rl_bot ref_low lad_bot {101.4k*rfactor}
+Rl_top lad_top ref_high {96.6k*rfactor} $ fitted to the filter's taps at tt, ss and ff
+Rl_hyst_high ref_high hyst_high {20k*rfactor} $ about 5 mV of hysteresis, shorted while vc_high is set
+Rl_mid hyst_high hyst_low {299.3k*rfactor} $ fitted to the filter's taps at tt, ss and ff
+Rl_hyst_low hyst_low ref_low {20k*rfactor} $ about 5 mV of hysteresis, shorted while vc_low is set
+Rl_bot ref_low lad_bot {101.4k*rfactor} $ fitted to the filter's taps at tt, ss and ff
 Nrn_a lad_bot vdd rn_m vss nmos_sram l=84n nfin=1 $ replica of the bottom enable, first of two
 Nrn_b rn_m vdd vss vss nmos_sram l=84n nfin=1 $ replica of the bottom enable, second of two
 
@@ -21,11 +21,11 @@ Nrn_b rn_m vdd vss vss nmos_sram l=84n nfin=1 $ replica of the bottom enable, se
 * The switches follow their outputs through 100 ns, so an output has switched before its tap
 * moves. With each gate on its output directly the transient solver stops at the first toggle
 * (time step too small).
-Rsw_high high_b high_sw {5meg*rfactor}
-Csw_high high_sw vss {20f*cfactor}
+Rsw_high high_b high_sw {5meg*rfactor} $ 100 ns with Csw_high
+Csw_high high_sw vss {20f*cfactor} $ 100 ns with Rsw_high
 Nsw_high hyst_high high_sw ref_high vdd pmos_lvt l=21n nfin=2 $ lvt for a low on resistance beside 20k
-Rsw_low vc_low low_sw {5meg*rfactor}
-Csw_low low_sw vss {20f*cfactor}
+Rsw_low vc_low low_sw {5meg*rfactor} $ 100 ns with Csw_low
+Csw_low low_sw vss {20f*cfactor} $ 100 ns with Rsw_low
 Nsw_low hyst_low low_sw ref_low vss nmos_lvt l=21n nfin=2 $ lvt for a low on resistance beside 20k
 
 * bias
@@ -74,9 +74,11 @@ Cw_high_s high_s vss {cwire}
 Cw_high_d high_d vss {cwire}
 Cw_high_o high_o vss {cwire}
 Cw_high_b high_b vss {cwire}
+Cw_high_sw high_sw vss {cwire}
 Cw_low_s low_s vss {cwire}
 Cw_low_d low_d vss {cwire}
 Cw_low_o low_o vss {cwire}
+Cw_low_sw low_sw vss {cwire}
 Cw_vctrl vctrl vss {cwire}
 Cw_vc_high vc_high vss {cwire}
 Cw_vc_low vc_low vss {cwire}

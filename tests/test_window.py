@@ -96,3 +96,19 @@ def test_deck_resolves_its_includes(tmp_path, monkeypatch):
     assert any(line.endswith('spice/window_comparator.sp"') for line in includes)
     assert all(Path(line.split('"')[1]).exists() for line in includes if '"' in line)
     assert text.startswith("* window comparator")
+
+
+def test_a_seeded_deck_varies_only_the_comparator(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    text = window_bench.deck(tmp_path, {"vdd": VDD}, seed=3)
+    varied = tmp_path / "varied_3.sp"
+    assert f'.include "{varied.resolve()}"' in text
+    assert 'spice/window_comparator.sp"' not in text
+    assert 'spice/loop_filter.sp"' in text
+    devices = [line for line in varied.read_text().split("\n") if line.startswith("N")]
+    assert devices and all("delvtrand=" in line for line in devices)
+    again = tmp_path / "again"
+    again.mkdir()
+    window_bench.deck(again, {"vdd": VDD}, seed=3)
+    assert (again / "varied_3.sp").read_text() == varied.read_text()
