@@ -669,7 +669,8 @@ The bench ramps vctrl from mid-window past the top, down past the bottom and bac
 reads vctrl where each output crosses vdd/2. The taps are read from two loop_filter
 instances preset top and bottom on a supply of their own. Supply and vctrl current are read
 in holds at vdd/2, 0.05 V and vdd - 0.05 V, which bracket the window. At 1 mV/us at tt
-(build/window/tt/rate1) the outputs set at 0.54229 and 0.15013 V with 4.40 and 4.51 mV of
+(build/window/tt/rate1, on the cell before the switch gates carried their wire loads and with
+the default gmin) the outputs set at 0.54229 and 0.15013 V with 4.40 and 4.51 mV of
 hysteresis, so about 0.3 mV of each trip point and 0.7 mV of the hysteresis at 5 mV/us is
 the comparator's response to the ramp.
 
@@ -683,11 +684,23 @@ Preset taps are not ratios of vdd
 
 Time step too small at a toggle
    With the hysteresis switch's gate on the comparator's output, the bench's transient stopped
-   at a toggle under trap at every step from 10 to 1 ns, whatever the tolerances, gmin or
-   shunts, and under gear at 5 ns. Each gate now follows its output through 5 Mohm and 20 fF, so the
-   output has switched before its tap moves, and the bench integrates with gear at 5 ns. At
+   at a toggle under trap at steps of 10, 3, 2 and 1 ns, whatever the tolerances, gmin or
+   shunts, and under gear at 5 ns. Each gate now follows its output through 5 Mohm and 20 fF,
+   so the output has switched before its tap moves, and the bench integrates with gear at 5 ns. At
    ff that run still stopped at the release of vc_high until each first stage's output
-   carried 10 fF. A run at 2 ns gave the same trip points at tt within 0.01 mV.
+   carried 10 fF. A run at 2 ns gave the same trip points at tt within 0.01 mV. Once the
+   switch gates carried their wire loads, the operating point at ff failed every gmin and
+   source stepping, with every node voltage reading nan, and it converges with gmin at 1e-13.
+   Which device gives the nan has not been found, nor whether the stops at a toggle have the
+   same cause.
+
+Offset under mismatch
+   Threshold offsets drawn as in the project's other seeded benches (15 mV for one fin over
+   the square root of the fin count, seeds 1 to 5) put vc_high's trip -3.6 to +10.0 mV from the top
+   tap and vc_low's -27.0 to +26.5 mV from the bottom tap at tt (window bench --seeds 5,
+   build/window/tt/seeds). The input pairs have four fins and the mirrors two, so the offset
+   is far beyond the 10 mV the window allows at 3 sigma. This is open. Wider pairs and mirrors
+   cost no devices, and the gate leakage they add is small beside 0.0005 ps.
 
 Injected cycle and edge mux
 ---------------------------
