@@ -14,7 +14,6 @@ from analysis.spice import (ROOT, SimulationError, bench_main, corner, prelude, 
                             run_dir, run_folder, signoff_mode)
 
 DECK = ROOT / "benches" / "window_comparator.sp"
-CELLS = ["window_comparator", "loop_filter"]
 SIGNALS = ["vctrl", "vc_high", "vc_low", "supply", "sweep", "top_tap", "bottom_tap"]
 
 # 5 mV/us with a 5 ns step resolves 0.025 mV on vctrl. The deck integrates with gear, since
