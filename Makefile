@@ -3,7 +3,7 @@ CONFIG := signoff/mdll.toml
 SIM := build/signoff/mdll.sim
 CORNER ?= tt
 
-.PHONY: run deps ring model loop divider logic deck_u step pump inject phase_check plots registers test pytest signoff clean
+.PHONY: run deps ring model loop divider logic deck_u step pump inject phase_check window plots registers test pytest signoff clean
 
 # the model fitted from the ring bench and the typed block figures at tt, in a few minutes
 run: deps ring
@@ -47,6 +47,10 @@ inject:
 # the lock detector's phase check on the product PFD, outside CI, at CORNER
 phase_check:
 	MDLL_CORNER=$(CORNER) $(PYTHON) -m benches.phase_check_bench
+
+# the window comparator's trip points against the loop filter's preset taps, at CORNER
+window:
+	MDLL_CORNER=$(CORNER) $(PYTHON) -m benches.window_bench
 
 plots:
 	$(PYTHON) -m analysis.plots --ring $(SIM).ring/spec/ring/tt --model $(SIM).model/spec/model/tt --out doc/plots
