@@ -3,7 +3,7 @@ CONFIG := signoff/mdll.toml
 SIM := build/signoff/mdll.sim
 CORNER ?= tt
 
-.PHONY: run deps ring model loop divider logic deck_u step pump inject plots registers test pytest signoff clean
+.PHONY: run deps ring model loop divider logic deck_u step slow50 slow150 pump inject plots registers test pytest signoff clean
 
 # the model fitted from the ring bench and the typed block figures at tt, in a few minutes
 run: deps ring
@@ -37,6 +37,14 @@ deck_u:
 
 step:
 	MDLL_CORNER=$(CORNER) $(PYTHON) -m benches.loop --step
+
+# outside CI: deck L's netlist and length with the ring started 50 or 150 ps slow, each
+# ending in lock (START gives BAND,RANGE,TRIM,VCTRL in place of the model's calibration)
+slow50:
+	MDLL_CORNER=$(CORNER) MDLL_WORKER=slow50 $(PYTHON) -m benches.loop --slow 50 $(if $(START),--start $(START))
+
+slow150:
+	MDLL_CORNER=$(CORNER) MDLL_WORKER=slow150 $(PYTHON) -m benches.loop --slow 150 $(if $(START),--start $(START))
 
 pump:
 	MDLL_CORNER=$(CORNER) $(PYTHON) -m benches.pump_bench

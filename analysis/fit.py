@@ -57,6 +57,10 @@ def pump_params(pump, vdd):
             name = pattern.format(r=r)
             params[name] = _positive(_figure(pump, name, "pump"), name)
     params["pfd_reset_ps"] = _positive(_figure(pump, "pfd_reset_ps", "pump"), "pfd_reset_ps")
+    # Block figures from before the PFD's per-cycle clear have no pfd_clear_ps; the model
+    # then has no clear, as that detector had none.
+    if "pfd_clear_ps" in pump:
+        params["pfd_clear_ps"] = _positive(_figure(pump, "pfd_clear_ps", "pump"), "pfd_clear_ps")
     # the offset at code 32 of each range where the bench gives it, else its one figure for every range
     ranged = all(f"pump_offset_r{r}_ps" in pump for r in RANGES)
     for r in RANGES:
@@ -132,6 +136,9 @@ def fit(table, pump, counter, sampler, vdd):
 
     params["sel_delay_ps"] = _positive(_figure(counter, "sel_delay_ps", "counter"), "sel_delay_ps")
     params["qualifier_skew_ps"] = _figure(counter, "qualifier_skew_ps", "counter")
+    # likewise the fb qualifier's window: without it the model closes fb's gate with sel
+    if "qualifier_window_frac" in counter:
+        params["qualifier_window_frac"] = _positive(_figure(counter, "qualifier_window_frac", "counter"), "qualifier_window_frac")
     for name in ("inject_memory_c_ps", "inject_memory_a_ps", "inject_memory_d_low_ps", "inject_memory_d_high_ps"):
         params[name] = _figure(counter, name, "counter")
     if params["inject_memory_d_low_ps"] >= params["inject_memory_d_high_ps"]:

@@ -133,7 +133,7 @@ def ring_deck(folder, name, delays, vctrl=VCTRL, band=BAND, period=TREF, extra=(
               "Cw_clk_mid clk_mid 0 {cwire}",
               "Cw_clk clk 0 {cwire}",
               "xcount clk ref fb n0 n1 n2 hold inj_en sel_count ref_q fb_q ring_div vdd 0 select_counter",
-              "xpfd ref_q fb_q pfd_reset up upb dn dnb vdd 0 pfd",
+              "xpfd ref_q fb_q ref_clk pfd_reset up upb dn dnb vdd 0 pfd",
               "xsampler ref fb early vdd 0 sampler",
               "xdiv tap div_q div_qb vdd 0 divider",
               "xout div_q clk_out vdd 0 output_buffer",

@@ -80,7 +80,15 @@ LEVELS = ["spice/ring.sp", "spice/mdll_core.sp"]
 TRIM_PINS = [f"t{bit}" for bit in range(6)]
 SIGNALS = {"ref_q": "xcore.ref_q", "fb_q": "xcore.fb_q", "clk_out": "clk_out", "vctrl": "xcore.vctrl",
            "icore": "i(vcore)", "fb": "xcore.fb", "ref": "xcore.ref", "sel": "xcore.sel",
-           "mux_out": "xcore.mux_out", "early": "early", "ref_clk": "ref_clk"} | {pin: pin for pin in TRIM_PINS}
+           "mux_out": "xcore.mux_out", "early": "early", "ref_clk": "ref_clk", "up": "xcore.up",
+           "dn": "xcore.dn"} | {pin: pin for pin in TRIM_PINS}
+
+# A deck started slow ends in lock when its last WINDOW comparisons are all paired and their
+# peak-to-peak error is within the lock row's bound. A ring slow by more than half a period
+# gets one saturated UP and then comes in from about 300 ps fast, so these decks settle
+# longer than deck L.
+LOCK_WANDER = 1e-12
+SLOW_SETTLE = 36
 
 
 class LogicError(RuntimeError):
@@ -403,6 +411,71 @@ def main_u(folder, state):
     return 0
 
 
+def slow_cycles(path, vdd):
+    """Each comparison of a deck started slow: its fb_q edge if one falls within half a
+    reference period, the UP and DN pulses that start in that span, and vctrl after it."""
+    table = read(path)
+    half = vdd / 2
+    time = np.asarray(table["time"])
+    ref_edges = [edge for edge in clock.crossings(time, table["ref_q"], half, "rise") if edge > PUMP_ON]
+    fb_edges = clock.crossings(time, table["fb_q"], half, "rise")
+    pulses = {}
+    for name in ("up", "dn"):
+        rises = clock.crossings(time, table[name], half, "rise")
+        falls = clock.crossings(time, table[name], half, "fall")
+        pulses[name] = [(rise, min([fall for fall in falls if fall > rise], default=time[-1]) - rise) for rise in rises]
+    cycles = []
+    for edge in ref_edges:
+        span = (edge - 0.5 * TREF, edge + 0.5 * TREF)
+        paired = [fb for fb in fb_edges if span[0] <= fb < span[1]]
+        row = {"ref": edge, "error": paired[0] - edge if len(paired) == 1 else None, "fb_edges": len(paired),
+               "vctrl": at(time, table["vctrl"], min(edge + 0.5 * TREF, time[-1]))}
+        for name in ("up", "dn"):
+            row[name] = sum(width for start, width in pulses[name] if span[0] <= start < span[1])
+        cycles.append(row)
+    return cycles
+
+
+def main_slow(folder, state, slow, logic):
+    """Deck L's netlist started slow, settling SLOW_SETTLE comparisons; ends in lock or returns 1."""
+    band, icp_range, trim = state["band"], state["icp_range"], state["trim"]
+    vctrl = start_vctrl(folder, band, state["vctrl"], -slow)
+    stop = LAUNCH + (SLOW_SETTLE + WINDOW + 0.6) * TREF
+    deck = core_deck(folder, band, vctrl, stop, [(0, 1), (RELEASE, 0)], [(0, 1), (PUMP_ON, 0)], record="deck_slow.txt",
+                     trim=trim, icp_range=icp_range, logic=logic)
+    spice.run(deck, folder, "deck_slow")
+    cycles = slow_cycles(spice.run_dir(folder, "deck_slow") / "deck_slow.txt", spice.corner()["vdd"])
+    for index, row in enumerate(cycles):
+        error = f"{row['error'] * 1e12:8.2f} ps" if row["error"] is not None else f"unpaired ({row['fb_edges']} fb_q)"
+        print(f"cycle {index + 1:3d}  detector error {error:>18}  up {row['up'] * 1e12:8.1f} ps  "
+              f"dn {row['dn'] * 1e12:8.1f} ps  vctrl {row['vctrl']:.4f} V")
+    last = cycles[-WINDOW:]
+    paired = len(cycles) >= SLOW_SETTLE + WINDOW and all(row["error"] is not None for row in last)
+    wander = max(row["error"] for row in last) - min(row["error"] for row in last) if paired else float("nan")
+    print(f"band = {band}")
+    print(f"icp_range = {icp_range}")
+    print(f"trim_code = {trim}")
+    print(f"trim_logic_live = {int(logic is not None)}")
+    print(f"slow_start_ps = {slow * 1e12:g}")
+    print(f"vctrl_start_v = {vctrl:.5f}")
+    print(f"comparisons = {len(cycles)}")
+    print(f"unpaired_cycles = {sum(row['error'] is None for row in cycles)}")
+    print_figures({"first_error_ps": cycles[0]["error"] * 1e12 if cycles and cycles[0]["error"] is not None else float("nan"),
+                   "lock_wander_ps": wander * 1e12})
+    locked = paired and wander <= LOCK_WANDER
+    print(f"locked = {int(locked)}")
+    return 0 if locked else 1
+
+
+def start_state(text):
+    """BAND,RANGE,TRIM,VCTRL given in place of the model's calibration."""
+    try:
+        band, icp_range, trim, vctrl = text.split(",")
+        return {"band": int(band), "icp_range": int(icp_range), "trim": int(trim), "vctrl": float(vctrl)}
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not BAND,RANGE,TRIM,VCTRL") from None
+
+
 def compare_step(folder, state, result, band, icp_range):
     """loop.step_error_pct: the detector's response to the step against the model's from the same state."""
     if state["params_path"] is None:
@@ -423,20 +496,29 @@ def main():
     parser = argparse.ArgumentParser(prog="python3 -m benches.loop")
     parser.add_argument("--deck-u", action="store_true", help="trim held at mid-scale for dj_pretrim, no step")
     parser.add_argument("--step", action="store_true", help="deck L goes on with the +20 ps step and the model comparison")
+    parser.add_argument("--slow", type=float, metavar="PS", help="start the ring PS slow instead of START_FAST fast, "
+                        "with a longer settling than deck L's and no step")
+    parser.add_argument("--start", type=start_state, metavar="BAND,RANGE,TRIM,VCTRL",
+                        help="start from this state instead of the model's calibration (with --slow)")
     arguments = parser.parse_args()
+    if arguments.start and arguments.slow is None:
+        parser.error("--start goes with --slow")
 
     folder = spice.run_folder("loop")
     try:
-        state = calibrate(spice.sub_folder(folder, "model"))
+        state = arguments.start or calibrate(spice.sub_folder(folder, "model"))
         if arguments.deck_u:
             return main_u(folder, state)
+        if arguments.slow is not None:
+            logic = build_logic(spice.sub_folder(folder, "logic"), SLOW_SETTLE + 2 + PUMP_SETTLE)
+            return main_slow(folder, state, arguments.slow * 1e-12, logic)
         band, icp_range, trim = state["band"], state["icp_range"], state["trim"]
         # the logic builds while the start point is refined
         with ThreadPoolExecutor(max_workers=1) as pool:
             logic_job = pool.submit(build_logic, spice.sub_folder(folder, "logic"), LOGIC_SETTLE)
             vctrl = start_vctrl(folder, band, state["vctrl"])
             logic_error = logic_job.exception()
-    except (spice.SimulationError, ValueError) as error:
+    except (spice.SimulationError, ValueError, LogicError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
 

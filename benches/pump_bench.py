@@ -14,7 +14,7 @@ FLOP = "DFFASRHQNx1_ASAP7_75t_R"
 DRIVER = "INVx2_ASAP7_75t_R"
 CELLS = ["pfd", "charge_pump", "trim_dac", "loop_filter", FLOP, DRIVER]
 CONTROLS = ["t0", "t1", "t2", "t3", "t4", "t5", "i0", "i1", "cp_en", "pfd_reset", "p0", "p1"]
-RECORDED = ["vctrl", "up", "upb", "dn", "dnb", "dump"]
+RECORDED = ["vctrl", "up", "upb", "dn", "dnb", "dump", "ref_clk"]
 
 RANGES = (0, 1, 2, 3)
 REFERENCE_RANGE = 2
@@ -56,6 +56,8 @@ RECOVERY_CYCLES = 2
 HELD_SKEW = 200e-12
 START_RANGE = 3
 SETTLE = 5e-9
+# ref_clk falls half a reference period after the comparison, as the buffered reference does
+CLEAR_AFTER = 0.5 * REF_PERIOD
 
 # The kit flops can leave the operating point without a solution unless every node has a
 # weak path to ground, so the decks with them carry rshunt (0.7 nA at most a node).
@@ -74,6 +76,7 @@ class Schedule:
         self.edges = []
         self.events = []
         self.charges = []
+        self.clears = []
 
     def set(self, net, level):
         if self.steps[net][-1][1] != level:
@@ -97,6 +100,13 @@ class Schedule:
         self.edges.append((ref, fb))
         self.events.append({"label": label, "lead": lead, "start": min(ref, fb), "stop": max(ref, fb)})
         self.time += spacing
+
+    def lone_ref(self, label, spacing=SPACING):
+        """A ref edge with no fb edge, and the fall of ref_clk CLEAR_AFTER later."""
+        self.edges.append((self.time, None))
+        self.clears.append(self.time + CLEAR_AFTER)
+        self.events.append({"label": label, "lead": None, "start": self.time, "stop": self.time + CLEAR_AFTER})
+        self.time += CLEAR_AFTER + spacing
 
     def inject(self, charge, label):
         """A known charge into vctrl from the bench's own current source."""
@@ -161,10 +171,25 @@ def edge_times(schedule):
     times = [moment for net in CONTROLS for moment, _ in schedule.steps[net][1:]]
     falls = []
     for ref, fb in schedule.edges:
-        times += [ref, fb]
-        falls += [ref + REF_HIGH, fb + REF_HIGH]
+        times += [ref] + ([fb] if fb is not None else [])
+        falls += [ref + REF_HIGH] + ([fb + REF_HIGH] if fb is not None else [])
     times += [moment for moment, _ in schedule.charges]
+    times += schedule.clears
     return times, falls
+
+
+def clock_lines(falls):
+    """ref_clk through two kit inverters, falling at the given times and high otherwise; with
+    no falls it is held high and the PFD's per-cycle clear stays idle."""
+    if not falls:
+        return ["vref_clk ref_clk 0 {vdd}"]
+    points = ["0", "{vdd}"]
+    for time in falls:
+        points += [f"{time - CONTROL_EDGE:.6g}", "{vdd}", f"{time:.6g}", "0",
+                   f"{time + REF_HIGH:.6g}", "0", f"{time + REF_HIGH + CONTROL_EDGE:.6g}", "{vdd}"]
+    return [f"vref_clk ref_clk_src 0 pwl({' '.join(points)})",
+            f"xref_clk_a vss vdd ref_clk_src ref_clk_n {DRIVER}",
+            f"xref_clk_b vss vdd ref_clk_n ref_clk {DRIVER}"]
 
 
 def chain_deck(title, folder, schedule, vctrl, record):
@@ -174,10 +199,11 @@ def chain_deck(title, folder, schedule, vctrl, record):
     for net in CONTROLS:
         lines += control_lines(net, schedule.steps[net])
     lines += edge_lines("ref", [ref for ref, _ in schedule.edges])
-    lines += edge_lines("fb", [fb for _, fb in schedule.edges])
+    lines += edge_lines("fb", [fb for _, fb in schedule.edges if fb is not None])
+    lines += clock_lines(schedule.clears)
     if schedule.charges:
         lines += calibration_lines(schedule.charges)
-    lines += ["xpfd ref_q fb_q pfd_reset up upb dn dnb vdd vss pfd",
+    lines += ["xpfd ref_q fb_q ref_clk pfd_reset up upb dn dnb vdd vss pfd",
               "xpump up upb dn dnb cp_en i0 i1 vctrl vpark vdd vss charge_pump",
               "xtrim up dn t0 t1 t2 t3 t4 t5 i0 i1 vctrl vdd vss trim_dac",
               "xfilter vctrl vpark p0 p1 vdd vss loop_filter",
@@ -186,7 +212,7 @@ def chain_deck(title, folder, schedule, vctrl, record):
               f".ic v(vctrl)={vctrl:.5f}",
               f".tran 1p {schedule.time:.6g} 0 {MAX_STEP:.3g}",
               ".control", "run",
-              f"wrdata {record} v(vctrl) v(up) v(upb) v(dn) v(dnb) v(vpark)",
+              f"wrdata {record} v(vctrl) v(up) v(upb) v(dn) v(dnb) v(vpark) v(ref_clk)",
               ".endc"]
     return "\n".join(lines)
 
@@ -228,6 +254,18 @@ def window_schedule(level, icp_range):
     # Cf comes last because the known charge also moves the dump off vctrl for a while
     if calibrated:
         schedule.inject(CALIBRATION_CURRENT * CALIBRATION_WIDTH, "calibration")
+    return schedule
+
+
+def clear_schedule():
+    """A lone ref edge held until the fall of ref_clk clears it, then a coincident pair."""
+    schedule = Schedule({"cp_en": 1, "pfd_reset": 1, "p0": 0, "p1": 0, "t0": 0, "t1": 0, "t2": 0, "t3": 0,
+                         "t4": 0, "t5": 1, "i0": REFERENCE_RANGE & 1, "i1": REFERENCE_RANGE >> 1 & 1})
+    schedule.wait(0.5e-9)
+    schedule.set("pfd_reset", 0)
+    schedule.wait(1e-9)
+    schedule.lone_ref("lone")
+    schedule.compare(0.0, "paired")
     return schedule
 
 
@@ -413,8 +451,8 @@ def enable_settle(folder, values):
     lines = ["* pump bench, enable"] + prelude(CELLS, folder) + ["vsup vdd 0 {vdd}", "vss vss 0 0"]
     for net in CONTROLS:
         lines += control_lines(net, schedule.steps[net])
-    lines += edge_lines("ref", []) + edge_lines("fb", [])
-    lines += ["xpfd ref_q fb_q pfd_reset up upb dn dnb vdd vss pfd",
+    lines += edge_lines("ref", []) + edge_lines("fb", []) + clock_lines([])
+    lines += ["xpfd ref_q fb_q ref_clk pfd_reset up upb dn dnb vdd vss pfd",
               "xpump up upb dn dnb cp_en i0 i1 vctrl vpark vdd vss charge_pump",
               "xtrim up dn t0 t1 t2 t3 t4 t5 i0 i1 vctrl vdd vss trim_dac",
               "xfilter vctrl vpark p0 p1 vdd vss loop_filter",
@@ -440,6 +478,24 @@ def settle_time(table, start):
     if outside.size and time[outside[-1]] > time[-1] - 0.1 * (time[-1] - time[0]):
         raise SimulationError(f"the pump has not settled {time[-1] * 1e9:.0f} ns after enable")
     return (time[outside[-1] + 1] if outside.size else time[0]) - start
+
+
+def run_clear(folder, values):
+    """pfd_clear_ps, from the fall of ref_clk at the PFD to the end of a lone UP pulse."""
+    schedule = clear_schedule()
+    table = simulate(folder, "clear", schedule, values["vdd"] / 2)
+    half = values["vdd"] / 2
+    lone = next(event for event in schedule.events if event["label"] == "lone")
+    start, stop = lone["start"] - 0.05e-9, lone["stop"] + 0.3e-9
+    rise = crossing(table["time"], table["up"], half, "rise", start, stop)
+    fall = crossing(table["time"], table["up"], half, "fall", start, stop)
+    clock_fall = crossing(table["time"], table["ref_clk"], half, "fall", start, stop)
+    if fall < clock_fall:
+        raise SimulationError(f"the lone UP pulse ended {(clock_fall - fall) * 1e12:.1f} ps before ref_clk fell")
+    paired = next(event for event in schedule.events if event["label"] == "paired")
+    pulse = reset_pulse(table, paired, values["vdd"])
+    return {"pfd_clear_ps": (fall - clock_fall) * 1e12, "pfd_lone_up_ns": (fall - rise) * 1e9,
+            "pfd_reset_after_clear_ps": pulse["pulse"] * 1e12}
 
 
 def run_start(folder, values):
@@ -599,10 +655,12 @@ def measure(folder, workers=2, full=True):
                    for level in levels for icp_range in RANGES}
         leak = pool.submit(filter_leakage, folder, values)
         presets = pool.submit(filter_presets, folder, values)
+        clear = pool.submit(run_clear, folder, values)
         enable = pool.submit(enable_settle, folder, values) if full else None
         windows = {level: job.result() for level, job in windows.items()}
         result, rows, cf = figures(values, windows, start.result() if full else None, leak.result(), presets.result(),
                                    enable.result() if full else None, levels)
+        result |= clear.result()
     if rows:
         write_pulses(folder, rows, cf)
     return result

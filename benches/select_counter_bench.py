@@ -17,7 +17,8 @@ BLOCKS = ["select_counter", "counter_stage", "ref_buffer", "edge_mux", "delay_ce
           "buffer_bias", "tap_buffer", "divider", "output_buffer"]
 KIT = ["DFFASRHQNx1_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R"]
 LEVELS = ["spice/ring.sp"]
-SIGNALS = ["ref", "clk", "c1", "fb", "sel", "ref_q", "fb_q", "ring_div"]
+SIGNALS = ["ref", "clk", "c1", "fb", "sel", "ref_q", "fb_q", "ring_div", "qual_en"]
+NODES = {"qual_en": "xdut.qual_en"}
 
 RAMP = 0.1e-9
 RELEASE = 0.2e-9
@@ -154,7 +155,7 @@ def deck(case, folder):
     # the dynamic stages have no operating point, so the supply ramps from zero with uic
     lines += [f".tran {case.max_step:.3e} {case.stop:.6e} 0 {case.max_step:.3e} uic",
               ".control", "run",
-              f"wrdata {case.name}.txt " + " ".join(f"v({signal})" for signal in SIGNALS),
+              f"wrdata {case.name}.txt " + " ".join(f"v({NODES.get(signal, signal)})" for signal in SIGNALS),
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -238,6 +239,14 @@ def check_injection(found, n, launches, skew=True):
             continue
         figures = {"period": period, "own_s": own - ref, "sel_delay": falls[0] - ref,
                    "margin_own": falls[0] - max(ref, own), "margin_fb": fb_fall[0] - falls[0]}
+
+        # the qualifiers close once after the injected edge, before fb rises again
+        closes = within(found["qual_en_down"], injected[k + 1], injected[k + 1] + 1.5 * period)
+        again = within(found["fb_up"], max(ref, own) + period / 2, ref + 2 * period)
+        if closes.size != 1 or again.size == 0 or closes[0] > again[0]:
+            errors += 1
+            continue
+        figures |= {"window": closes[0] - injected[k + 1], "window_margin": again[0] - closes[0]}
 
         # one qualified edge of each, from their own edges
         window = (ring[-1], ref + period)
@@ -526,7 +535,10 @@ def summarise(cycles):
             "sel_margin_fb_fall_ps": min(c["margin_fb"] for c in cycles) * 1e12,
             "sel_margin_fb_fall_frac": min(c["margin_fb"] / c["period"] for c in cycles),
             "qualifier_skew_ps": float(np.mean(near)) * 1e12,
-            "qualifier_skew_worst_ps": max(skews, key=abs) * 1e12}
+            "qualifier_skew_worst_ps": max(skews, key=abs) * 1e12,
+            "qualifier_window_ps": min(c["window"] for c in cycles) * 1e12,
+            "qualifier_window_frac": min(c["window"] / c["period"] for c in cycles),
+            "qualifier_window_margin_ps": min(c["window_margin"] for c in cycles) * 1e12}
 
 
 def measure(folder, full=True):

@@ -408,12 +408,15 @@ committed.
      - mux_out rising edges counted modulo N, sel raised in the low phase after count N - 1
        and released sel_delay_ps after the injected edge, the skew between the ref and fb
        qualifiers (from the injected cycles whose own edge lands within 3 ps of ref, since
-       it grows with their spacing at ss), ring_div toggling at counts 0 and 2 floor(N/4). Its other gate delays are
-       fixed (10 ps to raise sel, 15 ps for the qualifiers and ring_div).
-     - select counter bench (sel_delay_ps, qualifier_skew_ps)
+       it grows with their spacing at ss), ring_div toggling at counts 0 and 2 floor(N/4). Both
+       qualifiers pass levels while sel is high and for qualifier_window_frac of the last ring
+       period after the injected edge, so a slow ring's own edge still reaches the PFD. Its
+       other gate delays are fixed (10 ps to raise sel, 15 ps for the qualifiers and ring_div).
+     - select counter bench (sel_delay_ps, qualifier_skew_ps, qualifier_window_frac)
    * - pfd
-     - tri-state comparison of the qualified edges and the reset pulse
-     - pump bench (pfd_reset_ps)
+     - tri-state comparison of the qualified edges and the reset pulse; UP and DN are cleared
+       pfd_clear_ps after each fall of ref_clk, so an unpaired edge lasts one cycle at most
+     - pump bench (pfd_reset_ps, pfd_clear_ps)
    * - charge_pump
      - UP and DN currents for each icp_range, and an overlap current during the reset pulse
        that gives the measured offset at code 32 for that range

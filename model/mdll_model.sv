@@ -75,7 +75,7 @@ module mdll_model (
     .clk(mux_out), .ref_in(ref_buffered), .fb(fb), .nsel(nsel), .hold(core_hold), .inj_en(core_inj_en),
     .sel(sel), .ref_q(ref_q), .fb_q(fb_q), .ring_div(ring_div));
 
-  pfd detector (.ref_q(ref_q), .fb_q(fb_q), .rst(core_pfd_reset), .up(up), .dn(dn), .error_ps(error_ps), .comparisons(comparisons));
+  pfd detector (.ref_q(ref_q), .fb_q(fb_q), .ref_clk(ref_clk), .rst(core_pfd_reset), .up(up), .dn(dn), .error_ps(error_ps), .comparisons(comparisons));
 
   charge_pump pump (.up(up), .dn(dn), .enable(core_cp_en), .range(core_icp_range), .gain(gain), .current_ua(pump_ua));
 

@@ -3,6 +3,7 @@
 module pfd (
   input  logic ref_q,
   input  logic fb_q,
+  input  logic ref_clk,
   input  logic rst,
   output logic up,
   output logic dn,
@@ -10,11 +11,12 @@ module pfd (
   output int   comparisons
 );
 
-  real reset_ps, ref_extra_ps, fb_extra_ps, up_time, dn_time;
+  real reset_ps, clear_ps, ref_extra_ps, fb_extra_ps, up_time, dn_time;
 
   // a case offset delays one input, as a static offset in the detector would
   initial begin
     reset_ps = model_params::get("pfd_reset_ps");
+    clear_ps = model_params::get_or("pfd_clear_ps", -1.0);
     ref_extra_ps = model_params::get_or("offset_ps", 0.0) < 0.0 ? -model_params::get_or("offset_ps", 0.0) : 0.0;
     fb_extra_ps = model_params::get_or("offset_ps", 0.0) > 0.0 ? model_params::get_or("offset_ps", 0.0) : 0.0;
     up = 0;
@@ -44,6 +46,16 @@ module pfd (
   always @(posedge rst) begin
     up = 0;
     dn = 0;
+  end
+
+  // the fall of ref_clk clears an edge left without its partner; a negative delay is a
+  // detector without the clear
+  always @(negedge ref_clk) begin
+    if (clear_ps >= 0.0) begin
+      #(clear_ps);
+      up = 0;
+      dn = 0;
+    end
   end
 
   task automatic compare();

@@ -19,15 +19,21 @@ module select_counter (
   localparam real DIVIDE_PS = 15.0;
 
   real sel_delay_ps, skew_ps, div_ppm, div_start_ps, div_phase;
+  real window, period_ps, last_clk_ps;
   int count, n;
   logic armed = 0;
   logic div_half = 0;
+  logic window_open = 0;
+  logic enable;
 
   initial begin
     sel_delay_ps = model_params::get("sel_delay_ps");
     skew_ps = model_params::get("qualifier_skew_ps");
     div_ppm = model_params::get_or("ring_div_ppm", 0.0);
     div_start_ps = model_params::get_or("ring_div_start_us", 0.0) * 1.0e6;
+    window = model_params::get_or("qualifier_window_frac", 0.0);
+    period_ps = 0.0;
+    last_clk_ps = -1.0e9;
     ring_div = 0;
     ref_q = 0;
     fb_q = 0;
@@ -43,8 +49,15 @@ module select_counter (
     if (sel) begin
       count = 0;
       if (!hold) armed <= #(sel_delay_ps) 1'b0;
-    end else
+      if (!hold && window > 0.0 && period_ps > 0.0) begin
+        window_open = 1;
+        window_open <= #(window * period_ps) 1'b0;
+      end
+    end else begin
       count = (count + 1) % n;
+      period_ps = $realtime - last_clk_ps;
+    end
+    last_clk_ps = $realtime;
 
     // ring_div off frequency, from ring_div_start_us on, carries on from the present count
     if (div_ppm == 0.0 || $realtime < div_start_ps) begin
@@ -72,12 +85,12 @@ module select_counter (
   // the held ring waits for the next reference edge
   always @(hold, inj_en) if (hold) armed = inj_en;
 
-  // one qualified edge of each a reference cycle
-  always @(posedge ref_in) if (armed && !hold) ref_q <= #(QUALIFY_PS) 1'b1;
-  always @(posedge fb) if (armed && !hold) fb_q <= #(QUALIFY_PS - skew_ps) 1'b1;
-  always @(negedge armed) begin
-    ref_q <= #(QUALIFY_PS) 1'b0;
-    fb_q <= #(QUALIFY_PS - skew_ps) 1'b0;
-  end
+  // Both gates are open while sel is high and, with a window, for that share of a ring period
+  // after the injected edge, so that a slow ring's own edge still reaches the detector. They
+  // gate levels, so a ref already high when sel rises late passes as the window opens.
+  assign enable = armed | window_open;
+
+  always @(ref_in, enable, hold) ref_q <= #(QUALIFY_PS) ref_in & enable & !hold;
+  always @(fb, enable, hold) fb_q <= #(QUALIFY_PS - skew_ps) fb & enable & !hold;
 
 endmodule

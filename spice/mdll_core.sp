@@ -11,7 +11,7 @@ xring ref sel vctrl b0 b1 b2 mux_out c1 fb tap vdd vss ring
 xcount mux_out c1 ref fb n0 n1 n2 hold inj_en sel ref_q fb_q ring_div vdd vss select_counter
 
 * tuning loop
-xpfd ref_q fb_q pfd_reset up upb dn dnb vdd vss pfd
+xpfd ref_q fb_q ref_clk pfd_reset up upb dn dnb vdd vss pfd
 xpump up upb dn dnb cp_en i0 i1 vctrl vpark vdd vss charge_pump
 xtrim up dn t0 t1 t2 t3 t4 t5 i0 i1 vctrl vdd vss trim_dac
 xfilter vctrl vpark p0 p1 vdd vss loop_filter

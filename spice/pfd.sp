@@ -1,4 +1,4 @@
-.subckt pfd ref_q fb_q rst up upb dn dnb vdd vss
+.subckt pfd ref_q fb_q ref_clk rst up upb dn dnb vdd vss
 
 * state flops
 xflop_up vss vdd ref_q vdd resetn vdd qn_up DFFASRHQNx1_ASAP7_75t_R
@@ -14,17 +14,33 @@ Rb sb vss {80k*rfactor}
 Nb_lo nb pb vdd vdd pmos_slvt l=84n nfin=2 $ mirror feeding the unit side
 Nb_dio pb pb vdd vdd pmos_slvt l=84n nfin=2 $ pmos reference diode
 
+* per-cycle clear
+* A pulse on the fall of ref_clk, 2 ns after the comparison, clears any flop that an edge left
+* set without its partner, so an unpaired edge can hold UP or DN for one cycle at most.
+Ncd1_n cd1 ref_clk vss vss nmos_rvt l=84n nfin=1 $ long channel, the three stages set the clear width
+Ncd1_p cd1 ref_clk vdd vdd pmos_rvt l=84n nfin=1 $ long channel, clear width
+Ncd2_n cd2 cd1 vss vss nmos_rvt l=84n nfin=1 $ long channel, clear width
+Ncd2_p cd2 cd1 vdd vdd pmos_rvt l=84n nfin=1 $ long channel, clear width
+Ncd3_n cd3 cd2 vss vss nmos_rvt l=84n nfin=1 $ long channel, clear width
+Ncd3_p cd3 cd2 vdd vdd pmos_rvt l=84n nfin=1 $ long channel, clear width
+Ncl_pa cl_m ref_clk vdd vdd pmos_rvt l=21n nfin=2 $ nor of ref_clk and its delayed complement
+Ncl_pb clr cd3 cl_m vdd pmos_rvt l=21n nfin=2 $ nor of ref_clk and its delayed complement
+Ncl_na clr ref_clk vss vss nmos_rvt l=21n nfin=1 $ nor pull-down
+Ncl_nb clr cd3 vss vss nmos_rvt l=21n nfin=1 $ nor pull-down
+
 * reset path
 Nbo_pa bo_m qn_up vdd vdd pmos_slvt l=21n nfin=4 $ nor of the two qn
 Nbo_pb both qn_dn bo_m vdd pmos_slvt l=21n nfin=4 $ nor of the two qn
 Nbo_na both qn_up vss vss nmos_slvt l=21n nfin=2 $ nor of the two qn
 Nbo_nb both qn_dn vss vss nmos_slvt l=21n nfin=2 $ nor of the two qn
 * resetn falls through the starved pair, so its slope sets most of the pulse
-Nrs_pa rs_m rst vdd vdd pmos_rvt l=21n nfin=2 $ releases the flops quickly
+Nrs_pc rs_c clr vdd vdd pmos_rvt l=21n nfin=3 $ at the supply, off only for the clear
+Nrs_pa rs_m rst rs_c vdd pmos_rvt l=21n nfin=2 $ releases the flops quickly
 Nrs_pb resetn both rs_m vdd pmos_rvt l=21n nfin=2 $ releases the flops quickly
 Nrs_na resetn both rs_s vss nmos_slvt l=21n nfin=2 $ switch of the starved pull-down
 Nrs_ns rs_s nb vss vss nmos_slvt l=84n nfin=23 $ starving source, a fixed multiple of the reference
 Nrs_nr resetn rst vss vss nmos_rvt l=21n nfin=1 $ holds the flops in reset
+Nrs_nc resetn clr vss vss nmos_rvt l=21n nfin=1 $ the per-cycle clear
 Nbd_p both_d resetn vdd vdd pmos_slvt l=21n nfin=4 $ gates both outputs
 Nbd_n both_d resetn vss vss nmos_slvt l=21n nfin=4 $ gates both outputs
 
@@ -75,6 +91,12 @@ Cw_qn_dn qn_dn vss {cwire}
 Cw_nb nb vss {cwire}
 Cw_pb pb vss {cwire}
 Cw_sb sb vss {cwire}
+Cw_cd1 cd1 vss {cwire}
+Cw_cd2 cd2 vss {cwire}
+Cw_cd3 cd3 vss {cwire}
+Cw_cl_m cl_m vss {cwire}
+Cw_clr clr vss {cwire}
+Cw_rs_c rs_c vss {cwire}
 Cw_bo_m bo_m vss {cwire}
 Cw_both both vss {cwire}
 Cw_rs_m rs_m vss {cwire}

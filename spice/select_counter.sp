@@ -60,34 +60,33 @@ Nsc sb clkn vss vss nmos_rvt l=21n nfin=2 $ clock at the foot, so its kick stays
 Nsh selb hold vss vss nmos_rvt l=21n nfin=1 $ hold forces sel
 * Release is timed by c1, which falls about a quarter period after the injected edge, so
 * it follows the ring period. clkn keeps it off in the low phase and under hold.
-Nra ra c1 vdd vdd pmos_slvt l=21n nfin=3 $ the only gate on c1, next to the supply so selb stays off its gate
+Nra ra c1 vdd vdd pmos_slvt l=21n nfin=3 $ next to the supply so selb stays off its gate
 Nrb selb clkn ra vdd pmos_slvt l=21n nfin=3 $ slvt, the release has about 20 ps to spare at ss and 6 GHz
-Ndrn sel selb vss vss nmos_slvt l=21n nfin=4 $ releases the mux select and both qualifiers
+Ndrn sel selb vss vss nmos_slvt l=21n nfin=4 $ releases the mux select and arms the qualifier window
 Ndrp sel selb vdd vdd pmos_lvt l=21n nfin=2 $ half the nfet, sel rises with most of the low phase to spare
 
-* qualifier enable
-* sel itself closes the ref qualifier about 30 ps after the injected edge, too short a clock
-* pulse for the PFD's flip-flop, so the qualifiers close four inverters later
-Nqd1n selq1 sel vss vss nmos_rvt l=21n nfin=1 $ delay stage
-Nqd1p selq1 sel vdd vdd pmos_rvt l=21n nfin=1 $ delay stage
-Nqd2n selq2 selq1 vss vss nmos_rvt l=21n nfin=1 $ delay stage
-Nqd2p selq2 selq1 vdd vdd pmos_rvt l=21n nfin=1 $ delay stage
-Nqd3n selq3 selq2 vss vss nmos_rvt l=21n nfin=1 $ delay stage
-Nqd3p selq3 selq2 vdd vdd pmos_rvt l=21n nfin=1 $ delay stage
-Nqd4n selq selq3 vss vss nmos_rvt l=21n nfin=2 $ drives both qualifier enables
-Nqd4p selq selq3 vdd vdd pmos_rvt l=21n nfin=2 $ drives both qualifier enables
+* qualifier window
+* A slow ring's own edge reaches fb after sel's release, so both qualifiers stay open until c1
+* rises again after the release, about three quarters of a ring period after the injected
+* edge and before fb can rise again. The long window also keeps ref_q wide enough to clock
+* the PFD's flip-flop when sel rises late, after ref.
+Nqd1n selq1 sel vss vss nmos_rvt l=21n nfin=1 $ sel inverted for the window
+Nqd1p selq1 sel vdd vdd pmos_rvt l=21n nfin=1 $ sel inverted for the window
+Nqw_p qual_en selq1 vdd vdd pmos_rvt l=21n nfin=2 $ opens both gates with sel
+Nqw_n1 qual_en selq1 qw vss nmos_slvt l=21n nfin=2 $ closes once sel is low
+Nqw_n2 qw c1 vss vss nmos_slvt l=21n nfin=1 $ and c1 is high; slvt closes early on its slow rise, one fin keeps the load small
 
 * pfd qualifiers, identical gates and loads
 Nqr1 ref_qb ref qrs vss nmos_rvt l=21n nfin=2 $ edge input on top, next to the output
-Nqr2 qrs selq vss vss nmos_rvt l=21n nfin=2 $ enable settled long before the edge
+Nqr2 qrs qual_en vss vss nmos_rvt l=21n nfin=2 $ enable settled long before the edge
 Nqr3 ref_qb ref vdd vdd pmos_rvt l=21n nfin=2 $ nand pull-up
-Nqr4 ref_qb selq vdd vdd pmos_rvt l=21n nfin=2 $ nand pull-up
+Nqr4 ref_qb qual_en vdd vdd pmos_rvt l=21n nfin=2 $ nand pull-up
 Nqr5 ref_q ref_qb vss vss nmos_rvt l=21n nfin=2 $ drives one pfd flip-flop clock
 Nqr6 ref_q ref_qb vdd vdd pmos_rvt l=21n nfin=2 $ drives one pfd flip-flop clock
 Nqf1 fb_qb fb qfs vss nmos_rvt l=21n nfin=2 $ copy of the ref gate
-Nqf2 qfs selq vss vss nmos_rvt l=21n nfin=2 $ copy of the ref gate
+Nqf2 qfs qual_en vss vss nmos_rvt l=21n nfin=2 $ copy of the ref gate
 Nqf3 fb_qb fb vdd vdd pmos_rvt l=21n nfin=2 $ copy of the ref gate
-Nqf4 fb_qb selq vdd vdd pmos_rvt l=21n nfin=2 $ copy of the ref gate
+Nqf4 fb_qb qual_en vdd vdd pmos_rvt l=21n nfin=2 $ copy of the ref gate
 Nqf5 fb_q fb_qb vss vss nmos_rvt l=21n nfin=2 $ copy of the ref gate
 Nqf6 fb_q fb_qb vdd vdd pmos_rvt l=21n nfin=2 $ copy of the ref gate
 
@@ -136,9 +135,8 @@ Cw_sb sb vss {cwire}
 Cw_ra ra vss {cwire}
 Cw_sel sel vss {cwire}
 Cw_selq1 selq1 vss {cwire}
-Cw_selq2 selq2 vss {cwire}
-Cw_selq3 selq3 vss {cwire}
-Cw_selq selq vss {cwire}
+Cw_qual_en qual_en vss {cwire}
+Cw_qw qw vss {cwire}
 Cw_ref_qb ref_qb vss {cwire}
 Cw_qrs qrs vss {cwire}
 Cw_fb_qb fb_qb vss {cwire}

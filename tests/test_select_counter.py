@@ -89,7 +89,7 @@ def injected_run(n=12, slow=8e-12, fast=20e-12):
     launches.append(launches[-1] + n * PERIOD - slow)
     launches.append(launches[-1] + n * PERIOD + fast)
     found = {key: [] for key in ("clk_up", "fb_up", "fb_down", "sel_up", "sel_down", "ref_q_up", "ring_div_up",
-                                 "ring_div_down", "fb_q_up")}
+                                 "ring_div_down", "fb_q_up", "qual_en_down")}
     for k, ref in enumerate(launches):
         start = ref + MUX
         ring = [start + j * PERIOD for j in range(n)]
@@ -104,6 +104,7 @@ def injected_run(n=12, slow=8e-12, fast=20e-12):
             own = launches[k - 1] + MUX + n * PERIOD - MUX
             found["fb_up"].append(own)
             found["fb_q_up"].append(own + 20.5e-12)
+            found["qual_en_down"].append(start + 0.7 * PERIOD)
         if k < len(launches) - 1:
             found["sel_up"].append(ring[-1] + 0.6 * PERIOD)
             found["ring_div_up"].append(ring[0] + 30e-12)
@@ -127,6 +128,16 @@ def test_injected_run_known_answers():
     assert fast["margin_fb"] == pytest.approx(0.43 * PERIOD - 40e-12)
     assert slow["skew"] == pytest.approx(-0.5e-12)
     assert slow["period"] == pytest.approx(PERIOD)
+    # the fb qualifier closes 0.7 of a period after the injected edge, before fb rises again
+    assert slow["window"] == pytest.approx(0.7 * PERIOD)
+    assert slow["window_margin"] == pytest.approx(0.3 * PERIOD - MUX)
+
+
+def test_fb_qualifier_closing_after_fb_rises_again_is_an_error():
+    found, launches = injected_run()
+    found["qual_en_down"] = [edge + 0.5 * PERIOD for edge in found["qual_en_down"]]
+    errors, _ = bench.check_injection(found, 12, launches)
+    assert errors == 2
 
 
 def test_sel_falling_before_ref_is_an_error():
@@ -180,11 +191,11 @@ def test_reference_edge_not_injected_fails():
 
 def test_summary_picks_the_worst_in_either_order():
     first = {"period": 200e-12, "own_s": 8e-12, "sel_delay": 40e-12, "margin_own": 30e-12, "margin_fb": 25e-12,
-             "skew": 4.9e-12}
+             "skew": 4.9e-12, "window": 150e-12, "window_margin": 40e-12}
     second = {"period": 160e-12, "own_s": -1e-12, "sel_delay": 38e-12, "margin_own": 35e-12, "margin_fb": 12e-12,
-              "skew": -0.4e-12}
+              "skew": -0.4e-12, "window": 112e-12, "window_margin": 45e-12}
     third = {"period": 160e-12, "own_s": 2e-12, "sel_delay": 38e-12, "margin_own": 35e-12, "margin_fb": 12e-12,
-             "skew": -0.6e-12}
+             "skew": -0.6e-12, "window": 120e-12, "window_margin": 38e-12}
     for cycles in ([first, second, third], [third, second, first]):
         figures = bench.summarise(cycles)
         assert figures["sel_delay_ps"] == pytest.approx(38)
@@ -195,6 +206,9 @@ def test_summary_picks_the_worst_in_either_order():
         # the skew near lock is the mean of the cycles within 3 ps, the worst is kept apart
         assert figures["qualifier_skew_ps"] == pytest.approx(-0.5)
         assert figures["qualifier_skew_worst_ps"] == pytest.approx(4.9)
+        assert figures["qualifier_window_ps"] == pytest.approx(112)
+        assert figures["qualifier_window_frac"] == pytest.approx(0.7)
+        assert figures["qualifier_window_margin_ps"] == pytest.approx(38)
     with pytest.raises(ValueError):
         bench.summarise([])
     with pytest.raises(ValueError, match="within 3 ps"):

@@ -1,5 +1,7 @@
-.subckt pfd ref_q fb_q rst up upb dn dnb vdd vss
+.subckt pfd ref_q fb_q ref_clk rst up upb dn dnb vdd vss
+* ref_clk is a load only: the stand-in has no per-cycle clear
 Cref ref_q vss 0.5f
+Cref_clk ref_clk vss 0.3f
 Cfb fb_q vss 0.5f
 Crst rst vss 0.3f
 

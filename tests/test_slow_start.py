@@ -1,0 +1,59 @@
+import pytest
+
+from analysis import fit, spice
+from benches import logic, model
+
+# The per-cycle clear and the fb window from the pump bench and the counter bench at tt
+# (python3 -m benches.pump_bench and python3 -m benches.select_counter_bench, schematic).
+CLEAR = {"pfd_clear_ps": 69.33}
+WINDOW = {"qualifier_window_frac": 0.724}
+
+SLOW_PS = 50.0
+CYCLES = 30
+
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    """The model at tt from the typed block figures, started 50 ps slow, before and after the repair."""
+    folder = tmp_path_factory.mktemp("slow_start")
+    table, pump, counter, sampler = logic.block_figures()
+    vdd = spice.CORNERS["tt"]["vdd"]
+    locked = {"band": 2, "icp_range": 1, "trim": 30, "start_error_ps": SLOW_PS}
+    errors, vctrl = {}, {}
+    for name, extra_pump, extra_counter in (("before", {}, {}), ("after", CLEAR, WINDOW)):
+        params = fit.fit(table, pump | extra_pump, counter | extra_counter, sampler, vdd)
+        path = fit.write_params(params, folder / f"{name}.params")
+        case = model.step_case(locked, 0.0, CYCLES, 1, False)
+        _, rows = model.run(folder, path, case, name)
+        after = [row for row in rows if row["cycle"] > model.LAUNCH_EDGE][:CYCLES]
+        errors[name] = [row["error_ps"] for row in after]
+        vctrl[name] = [row["vctrl"] for row in after]
+    return errors, vctrl
+
+
+def test_fit_passes_the_repair_figures_through():
+    table, pump, counter, sampler = logic.block_figures()
+    params = fit.fit(table, pump | CLEAR, counter | WINDOW, sampler, spice.CORNERS["tt"]["vdd"])
+    assert params["pfd_clear_ps"] == CLEAR["pfd_clear_ps"]
+    assert params["qualifier_window_frac"] == WINDOW["qualifier_window_frac"]
+    with pytest.raises(ValueError):
+        fit.fit(table, pump | {"pfd_clear_ps": -1.0}, counter, sampler, spice.CORNERS["tt"]["vdd"])
+
+
+def test_slow_start_slips_without_the_repair(runs):
+    # ref_q of one cycle pairs with fb_q of the next: UP for most of every reference period,
+    # and vctrl rails
+    errors, vctrl = runs[0]["before"], runs[1]["before"]
+    assert len(errors) == CYCLES
+    assert all(error is not None and error > 1000.0 for error in errors[-10:])
+    assert min(vctrl[-10:]) > 0.69
+
+
+def test_slow_start_recovers_with_the_repair(runs):
+    errors, vctrl = runs[0]["after"], runs[1]["after"]
+    assert len(errors) == CYCLES and None not in errors
+    # the first comparison sees the slow ring, every later one less of it
+    assert 0.0 < errors[0] < SLOW_PS + 25.0
+    assert all(later < earlier for earlier, later in zip(errors[:10], errors[1:11]))
+    assert max(abs(error) for error in errors[-10:]) < 3.0
+    assert max(vctrl) < 0.45
