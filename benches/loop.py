@@ -84,9 +84,9 @@ SIGNALS = {"ref_q": "xcore.ref_q", "fb_q": "xcore.fb_q", "clk_out": "clk_out", "
            "dn": "xcore.dn"} | {pin: pin for pin in TRIM_PINS}
 
 # A deck started slow ends in lock when its last WINDOW comparisons are all paired and their
-# peak-to-peak error is within the lock row's bound. A ring slow by more than half a period
-# gets one saturated UP and then comes in from about 300 ps fast, so these decks settle
-# longer than deck L.
+# peak-to-peak error is within the lock row's bound. A start 50 or 150 ps slow gets one
+# saturated UP and then comes in from about 300 ps fast, so these decks settle longer than
+# deck L.
 LOCK_WANDER = 1e-12
 SLOW_SETTLE = 36
 

@@ -432,6 +432,20 @@ Select counter release at ss
 Logic and loop model
 --------------------
 
+Slow start in the model
+   The model's PFD clears UP and DN pfd_clear_ps after each fall of ref_clk, and its
+   qualifiers gate levels and stay open for qualifier_window_frac of the last ring period
+   after the injected edge. Without either figure the model is the detector from before the
+   change. tests/test_slow_start.py fits the typed block figures at tt and starts the model
+   50 ps slow from band 2, range 1, trim 30. Without the two figures the model slips as the
+   transistors did: the first comparison pairs nothing, the next ones read 3717, 3187, 2841
+   and 2595 ps, and from the fifth every comparison reads 2531 ps with vctrl at the 0.7 V
+   rail. With pfd_clear_ps = 69.33 and qualifier_window_frac = 0.724 it reads 66.5, 39.4,
+   31.4, 25.0 and 20.0 ps and settles at 1.1 ps by the thirtieth comparison. The model
+   passes the ring's own edge inside the window, where the transistor decks started 50 and
+   150 ps slow lost it and took one saturated UP (Slow starts, below), so the model's
+   recovery is faster than the circuit's.
+
 Options on the vlnggen line
    ngspice reads every option on the ``vlnggen`` line as its own, so ``--top-module`` and
    ``-G`` were refused. Verilator now finds the wrapper's top by itself, and the settling
@@ -545,6 +559,57 @@ Kit flip-flops in every counter run
    A run with the PFD's kit flip-flops on ref_q and fb_q cost 162 s against 54 s with copies of
    their clock-input inverter, so only the qualifier-skew run carries them.
 
+Qualifier window for a slow ring
+   A ring slow by more than sel's release delay reaches fb after sel has closed the fb
+   qualifier, so the PFD got ref_q alone and from then on paired ref_q of one cycle with fb_q
+   of the next (Design review, Review of the logic, the model and the three-corner loop,
+   finding Q13). Both qualifiers now stay open until c1 rises again after sel's release: a
+   2-fin PFET on selq1 opens their enable with sel and a two-high slvt stack on selq1 and c1
+   closes it. The four inverters that closed the qualifiers after sel are gone, so the counter
+   holds 141 devices against 144. With an rvt stack the window closed at 0.854 of the period
+   with only 8.1 ps before fb could rise again; slvt closes it earlier on c1's slow rise.
+   The counter bench, ``python3 -m benches.select_counter_bench``, read at tt, the first
+   column on the tree before the change:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - before (144 devices)
+        - after (141 devices)
+      * - sel_margin_own_edge_ps (of the period)
+        - 25.62 (0.1321)
+        - 25.41 (0.1316)
+      * - sel_margin_fb_fall_ps (of the period)
+        - 27.45 (0.1645)
+        - 26.65 (0.1606)
+      * - qualifier_skew_ps
+        - -0.591
+        - -0.601
+      * - period_pattern_ps
+        - 0.195
+        - 0.178
+      * - qualifier_window_ps (of the period)
+        - 
+        - 122.4 (0.724)
+      * - qualifier_window_margin_ps
+        - 
+        - 29.5
+
+   At ss and ff the window closes at 0.712 and 0.730 of the period with 26.5 and 29.5 ps to
+   spare. Both sel margins are 0.2 and 0.8 ps smaller at tt than before; no run has yet
+   separated the new gate's load on c1 from the bench's pick of a slightly faster ring
+   (6.03 GHz against 6.00 GHz), and the loss is not won back.
+   A first cut closed only the fb qualifier late and kept the ref qualifier on the inverter
+   chain. In a ten-cycle core deck at tt (deck L's netlist, trim 30, band 2, range 1, vctrl
+   0.396 V, build/loop/tt/diag47) the ring was slow enough that sel rose 9 ps after ref, the
+   injected edge left the mux 34 ps late and sel fell 44 ps after it rose. ref_q was then a
+   40 ps pulse, too short to clock the PFD's flip-flop, and fb_q did not rise, so the PFD
+   set neither UP nor DN in the first two comparisons. With the ref qualifier on the same
+   window and the stack's selq1 device at 2 fins (build/loop/tt/diag47b) ref_q rose as the
+   window opened, UP was held for 1.95 ns until the clear, and the ring came in from 251 ps
+   fast.
+
 Charge pump, trim DAC and filter
 --------------------------------
 
@@ -612,6 +677,37 @@ Known charge for Cf spoiled the next event
    The bench's known charge moves the dump off vctrl for a while, so the code 32 event that
    followed it read 39 aC against 22 aC interpolated. The known charge now comes last.
 
+Per-cycle clear
+   The tri-state PFD kept an unpaired edge's flip-flop set into the next cycle, which is what
+   held it out of step after a slow start. A pulse from the fall of ref_clk, 2 ns after the
+   comparison, now clears both flip-flops through resetn: three long-channel inverters and a
+   NOR make it, a PFET at the supply end of resetn's pull-up and an NFET beside its pull-downs
+   apply it. The pump bench measures it from a lone ref edge held until ref_clk falls:
+   pfd_clear_ps = 69.3 ps from the fall of ref_clk at the PFD to the end of UP, a lone UP of
+   1.985 ns and a 37.06 ps reset pulse on the next pair. The window decks hold ref_clk high,
+   so the clear stays idle in them. The loop model's figures of the pump bench at tt (its
+   window middles at every range, run on one worker, build/pump/tt/after_quick against the
+   tree before the change) read:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - before
+        - after
+      * - pfd_reset_ps
+        - 37.15
+        - 37.39
+      * - pump_offset_ps (range 2, code 32)
+        - 0.501
+        - 0.493
+      * - trim_step_ps
+        - 0.305
+        - 0.307
+
+   The reset pulse is 0.24 ps longer and the offset 0.008 ps smaller. No run has yet
+   separated which of the clear's devices moves the pulse.
+
 Injected cycle and edge mux
 ---------------------------
 
@@ -651,6 +747,59 @@ Shared start-up file
 
 Closed loop
 -----------
+
+Slow starts
+   ``make slow50`` and ``make slow150`` run deck L's netlist with the ring aimed 50 and 150 ps
+   slow over a free-running reference period, settle 36 comparisons and end in deck L's lock
+   window of 16. They ran at tt from band 2, range 1, trim 30 and the model's 0.396 V
+   (``START=2,1,30,0.396``, the calibrated state of the sign-off run at 5e2b9d8), with the
+   trim logic live, at a 2 ps step, side by side in about 43 minutes
+   (build/loop/tt/slow50 and build/loop/tt/slow150). Before the pump was enabled vctrl had
+   fallen from 0.4015 and 0.3874 V to 0.3953 and 0.3823 V. Read from the waveforms:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Comparison
+        - 50 ps slow: error, UP, DN (ps)
+        - 150 ps slow: error, UP, DN (ps)
+      * - 1
+        - unpaired, 1975, 0
+        - unpaired, 1881, 0
+      * - 2
+        - -301.4, 35.0, 339.9
+        - -114.2, 35.0, 152.7
+      * - 3
+        - -331.8, 35.1, 370.3
+        - -257.8, 35.1, 296.4
+      * - 4
+        - -271.7, 35.1, 310.3
+        - -209.6, 35.2, 248.2
+      * - 5
+        - -221.2, 35.2, 259.8
+        - -169.7, 35.2, 208.4
+      * - 10
+        - -74.6, 35.3, 113.2
+        - -55.7, 35.3, 94.3
+      * - 20
+        - -6.05, 34.9, 42.9
+        - -4.35, 35.3, 41.3
+      * - 52
+        - +0.48, 37.5, 38.1
+        - +0.48, 37.5, 38.1
+
+   Each lock window was fully paired, with 0.23 and 0.20 ps of wander, so both ended in lock.
+   In the first comparison of the 50 ps deck the ring's own edge was due at fb about 53 ps
+   after ref (its last fb rise plus one period); sel rose 19 ps before ref, the injected
+   edge left the mux at +10 ps and sel fell at +30 ps with fb still low, so mux_out fell
+   again at +57 ps, and fb next rose at +156 ps, after ref_q had fallen with the window's
+   close at +137 ps. The own edge due at +53 ps never reached fb; where inside the ring it
+   was lost was not read, since the decks do not record c1's successor. In the 150 ps deck
+   sel rose 78 ps after ref, ref_q rose as the window opened and no fb edge rose inside it.
+   In both the PFD held UP until the clear, 71 ps after ref_clk fell, vctrl rose by 62 and
+   59 mV, and the ring came in from about 300 ps fast with neighbouring errors in a ratio of
+   about 0.81. Here a ring slow by about 50 ps or more gets one saturated UP and then
+   converges. The window alone did not give these starts a slow-side range of half a period.
 
 Start lead of deck L
    The first comparison leads the free-running estimate by about 12 ps at tt (an aim of 28 ps

@@ -3,8 +3,9 @@ import pytest
 from analysis import fit, spice
 from benches import logic, model
 
-# The per-cycle clear and the fb window from the pump bench and the counter bench at tt
-# (python3 -m benches.pump_bench and python3 -m benches.select_counter_bench, schematic).
+# the per-cycle clear and the qualifier window at tt, from the pump bench's clear run and the
+# counter bench on the schematic (Design notes, Per-cycle clear and Qualifier window for a
+# slow ring)
 CLEAR = {"pfd_clear_ps": 69.33}
 WINDOW = {"qualifier_window_frac": 0.724}
 
