@@ -685,9 +685,8 @@ Per-cycle clear
    apply it. The pump bench measures it from a lone ref edge held until ref_clk falls:
    pfd_clear_ps = 69.3 ps from the fall of ref_clk at the PFD to the end of UP, a lone UP of
    1.985 ns and a 37.06 ps reset pulse on the next pair. The window decks hold ref_clk high,
-   so the clear stays idle in them. The loop model's figures of the pump bench at tt (its
-   window middles at every range, run on one worker, build/pump/tt/after_quick against the
-   tree before the change) read:
+   so the clear stays idle in them. The pump bench at tt, ``python3 -m benches.pump_bench``
+   on the tree before the change and after it (build/pump/tt/after), read:
 
    .. list-table::
       :header-rows: 1
@@ -704,6 +703,12 @@ Per-cycle clear
       * - trim_step_ps
         - 0.305
         - 0.307
+      * - first_step_error_pct
+        - 17.24
+        - 17.29
+      * - long_pulse_error_pct
+        - 0.725
+        - 0.739
 
    The reset pulse is 0.24 ps longer and the offset 0.008 ps smaller. No run has yet
    separated which of the clear's devices moves the pulse.
