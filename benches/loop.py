@@ -63,7 +63,10 @@ START_FAST = 26e-12
 # inside the PFD reset pulse
 LOGIC_DELAY = 100e-12
 LOGIC_EDGE = 20e-12
-LOGIC_INPUTS = ["ref_clk", "early", "rst_n", "load"] + [f"preset{bit}" for bit in range(5, -1, -1)]
+# the core has no phase check or window comparator yet, so the lock detector's phase_err,
+# vc_high and vc_low are held low in the deck
+DETECTOR_INPUTS = ["phase_err", "vc_high", "vc_low"]
+LOGIC_INPUTS = ["ref_clk", "early", "rst_n", "load"] + DETECTOR_INPUTS + [f"preset{bit}" for bit in range(5, -1, -1)]
 LOGIC_OUTPUTS = [f"trim{bit}" for bit in range(5, -1, -1)] + ["lock", "lost"]
 RESET_END = 0.7e-9
 
@@ -158,7 +161,9 @@ def logic_lines(library, preset):
              f"vrst rst_src 0 pwl(0 0 {RESET_END - 20e-12:.6g} 0 {RESET_END:.6g} {{vdd}})",
              f"vload load_src 0 pwl(0 {{vdd}} {LOAD_END - 20e-12:.6g} {{vdd}} {LOAD_END:.6g} 0)"]
     lines += [tie(f"preset_src{bit}", level) for bit, level in enumerate(bits(preset, 6))]
+    lines.append(tie("detector_off", 0))
     analog = {"ref_clk": "ref_clk", "early": "early", "rst_n": "rst_src", "load": "load_src"}
+    analog |= {name: "detector_off" for name in DETECTOR_INPUTS}
     analog |= {f"preset{bit}": f"preset_src{bit}" for bit in range(6)}
     lines.append(f"abridge_in [{' '.join(analog[name] for name in LOGIC_INPUTS)}] "
                  f"[{' '.join(name + '_d' for name in LOGIC_INPUTS)}] to_logic")

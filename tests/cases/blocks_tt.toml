@@ -19,6 +19,9 @@ band7_ghz = [2.04333, 2.16664, 2.57473, 3.14983, 3.76030]
 # range 2, the bench's reference range, which the leakage figures are also scaled to.
 [pump]
 pfd_reset_ps = 37.15
+# the per-cycle clear, from a later run of the pump bench alone at tt on the PFD with the
+# clear (python3 -m benches.pump_bench, commit 175f0d2)
+pfd_clear_ps = 69.33
 icp_up_ua = 37.99
 icp_dn_ua = 38.22
 cf_pf = 1.0072
@@ -46,6 +49,9 @@ trim_step_ps = [0.3222, 0.3129, 0.3047, 0.2952]
 [counter]
 sel_delay_ps = 32.31
 qualifier_skew_ps = -0.591
+# the qualifiers' window, from a later run of the counter bench alone at tt on the counter
+# with the ring-timed close (python3 -m benches.select_counter_bench, commit 175f0d2)
+qualifier_window_frac = 0.724
 
 # ring memory, from the N = 12 injected case
 inject_memory_c_ps = 1.905
@@ -60,11 +66,12 @@ sampler_offset_ps = 0.1925
 early_delay_ps = 41.73
 ref_delay_ps = 25.81
 
-# The lock detector's leaves are not yet drawn, so these are the plan's values typed in until
-# the circuit benches give them: the window comparators at 0.55 and 0.15 V at tt, and the phase
-# check at 20 ps with fb late and with fb early. They will be typed again from those benches.
+# The lock detector's leaves, each from one run of its own bench alone at tt on the schematic:
+# the window comparator's trip points (python3 -m benches.window_bench, commit d3c0b2c) and
+# the phase check's trip points with fb late and with fb early (python3 -m
+# benches.phase_check_bench, commit 5eae23e). Neither leaf is in mdll_core yet.
 [lock_detector]
-window_high_v = 0.55
-window_low_v = 0.15
-phase_check_late_ps = 20.0
-phase_check_early_ps = 20.0
+window_high_v = 0.54257
+window_low_v = 0.14986
+phase_check_late_ps = 17.03
+phase_check_early_ps = 19.03
