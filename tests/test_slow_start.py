@@ -21,6 +21,9 @@ def runs(tmp_path_factory):
     vdd = spice.CORNERS["tt"]["vdd"]
     locked = {"band": 2, "icp_range": 1, "trim": 30, "start_error_ps": SLOW_PS}
     errors, vctrl = {}, {}
+    # the typed figures carry the repair, so the run before it leaves both figures out
+    pump = {name: value for name, value in pump.items() if name not in CLEAR}
+    counter = {name: value for name, value in counter.items() if name not in WINDOW}
     for name, extra_pump, extra_counter in (("before", {}, {}), ("after", CLEAR, WINDOW)):
         params = fit.fit(table, pump | extra_pump, counter | extra_counter, sampler, vdd)
         path = fit.write_params(params, folder / f"{name}.params")
