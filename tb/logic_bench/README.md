@@ -56,10 +56,13 @@ written and the cycle count does not advance.
 The model parameters are fitted by analysis/fit.py from the block figures at tt in
 tests/cases/blocks_tt.toml. The bench builds the model with the lock detector's leaves
 (model/window_comparator.sv and model/phase_check.sv, defined in by MDLL_LOCK_DETECT), whose
-figures are the group lock_detector of that file. These four are the plan's values (window 0.55
-and 0.15 V, phase bounds 20 ps each way), typed in until the leaves' circuit benches give them. The figures were typed from one run of
+figures are the group lock_detector of that file, typed from one run at tt of each leaf's own
+bench (window 0.54257 and 0.14986 V, phase bounds 17.03 ps with fb late and 19.03 ps with fb
+early). The other figures were typed from one run of
 `signoff sim signoff/mdll.toml model --corner tt` on the schematic at commit 5e2b9d8, with
-cwire on every local net, and the file's comments name the block bench behind each group.
+cwire on every local net, except the PFD's per-cycle clear (pfd_clear_ps) and the qualifier
+window (qualifier_window_frac), which come from runs of the pump and counter benches alone
+at tt at commit 175f0d2. The file's comments name the block bench behind each group.
 The pump's offset at code 32 is given for each of its four ranges, and the idle leakage on
 vctrl is signed (negative where it discharges vctrl), since the fit prefers both to the
 single figures. The bench runs no block bench itself, so the file must be typed again from
