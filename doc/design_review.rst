@@ -363,3 +363,131 @@ findings, before work on it started. Nothing was simulated.
      - the pump's four current ranges (``pump_bench``) and the ``model`` bench (g and
        bw_mhz at the lock point)
      - built: 2-bit range, chosen from the confirmation counts; g 0.202 at tt in the model
+
+Findings on the logic, the model and the three-corner loop
+----------------------------------------------------------
+
+The logic, the loop model and the closed loop at tt, ss and ff were reviewed against runs of
+the real RTL inside the model and short transistor decks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 18 8
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - Q1
+     - high
+     - In a clean-clone CI the model bench at tt started a pump run while a sibling run was
+       still writing the shared folder's .spiceinit. ngspice read no osdi line ("Unknown
+       model type bsimcmg_va"), and lock_time and bandwidth had no value at tt.
+     - Every ngspice run has a folder of its own, build/BENCH/CORNER/WORKER/RUN, and its
+       .spiceinit is written to a temporary name and renamed before ngspice starts. A run
+       that loads no model fails with that line.
+     - tests/test_spice.py (16 runs started at once through analysis/spice.py)
+     - covered
+   * - Q2
+     - high
+     - The ring remembers the injected period (a / tau of 0.22, 0.09 and 0.43 at tt, ss and
+       ff), which adds an alternating root near -m to the loop. Deck L's lock window at ff
+       fits an alternating root of -0.905, and the 2 ps deck at ff lost lock.
+     - Remove the memory at its cause in the ring, so that the alternating root stays within
+       0.5 at every corner and crossing. The model carries both roots.
+     - counter bench memory case, model bench roots, deck L's pair differences
+     - open: the model bench prints both roots (model.root_alt), the memory is not removed
+   * - Q3
+     - high
+     - One missing reference edge in lock holds DN through the gap and vctrl falls to 0 V.
+       Every second comparison then reads -1191 ps while lock stays 1 and lost 0, because
+       injection wraps the counter every reference cycle whatever the ring does.
+     - A reference watchdog in the ring_div domain, a phase check that flags an error beyond
+       about 20 ps either way (lost at 8 flags in 16 cycles), and a LOSS register with the
+       cause. Every loss returns to the search.
+     - logic bench cases gap_1_in_lock, gap_4_in_lock, gap_250_in_lock, gap_search,
+       slip_early and slip_late; phase check bench
+     - partly covered: gap_1_in_lock, gap_search and slip_late pass; gap_4_in_lock,
+       gap_250_in_lock and slip_early are listed misses. The ring stalls at the mux through a
+       gap in lock, so ring_div stops and the watchdog does not fire. The phase check is
+       built and benched but is not yet in mdll_core
+   * - Q4
+     - high
+     - A sampler stuck at early, or an offset beyond the trim range, rails the trim search at
+       code 0, gives lost and searches again every 1165 cycles for ever, with no status bit.
+     - A trim search that ends at code 0 or 63 sets the sticky trim_failed and stops. The
+       bring-up code reports it.
+     - logic bench cases sampler_stuck and offset_beyond_trim; bring-up step
+       report_failed_trim
+     - covered
+   * - Q5
+     - high
+     - trim_en cleared during the trim search loaded a half-searched code and raised lock at
+       -6.1 ps. vctrl drifting up left the window with lock still 1.
+     - Lock requires a completed trim search. vctrl outside the window (two comparators in
+       the core) raises lost after 8 cycles.
+     - logic bench cases trim_off_in_search, trim_toggle_in_lock, temperature_ramp and four
+       drift cases; window comparator bench
+     - covered in the model; the window comparator is built and benched but is not yet in
+       mdll_core
+   * - Q6
+     - high
+     - The margin before fb falls is read at sel, while the mux opens its fb gate two
+       inverters later. At ss and 6 GHz it is about 6.7 ps, not 20.1 ps, against 10 ps.
+     - Read both margins at the mux's gate enables and drive the fb gate's enable within one
+       gate of the release.
+     - counter bench at every corner and crossing
+     - open
+   * - Q7
+     - medium
+     - The release follows the bands but not vctrl, since c1 falls through its NFET. Nra
+       loads c1 in the injected cycle alone.
+     - Time the release from an edge that vctrl tunes, through a gate of its own.
+     - counter bench margins over the window, period pattern
+     - open
+   * - Q8
+     - high
+     - The binary trim DAC's unit sources are 1-fin devices. At the 31 to 32 carry sigma is
+       about 2.7 units, so the step is negative on about a third of seeds.
+     - Unary top bits and units at a lower gm / Id.
+     - pump bench over 20 seeds at every carry
+     - open
+   * - Q9
+     - medium
+     - The pump's switch pairs are balanced by ideal 2.5 fF loads that scale with cfactor.
+     - Equal gate loads by dummy devices, each pair from its own matched outputs.
+     - pump offset at the crossings
+     - open
+   * - Q10
+     - medium
+     - The sampler's 2-fin input buffers give about 0.35 ps sigma between sides, and its bench
+       runs at band 1 and 0.318 V at every corner.
+     - Larger input buffers, and the bench at the corner's lock point.
+     - sampler bench over 20 seeds at every corner
+     - open
+   * - Q11
+     - medium
+     - model.bw_mhz came from the slow mode alone, while the datasheet defines the -3 dB
+       frequency of the transfer from reference phase to ring phase.
+     - The transfer from the model's response to a 2 ps reference step, with both roots and
+       the peaking.
+     - model bench; tests/test_transfer.py on first- and second-order loops
+     - covered
+   * - Q12
+     - medium
+     - The logic bench's case offset_4ps carried the pump offset from before the L3 repair.
+     - The bench's block figures typed again from the model bench.
+     - logic bench case offset_4ps
+     - covered
+   * - Q13
+     - high
+     - Started 47 ps slow, the ring's own edge came after sel had closed the fb qualifier.
+       The PFD got ref_q with no fb_q and from then on paired ref_q(k) with fb_q(k+1), with
+       UP about 3 ns every cycle and vctrl at the rail for good.
+     - A clear of the PFD's flip-flops on every fall of ref_clk, and qualifiers that close
+       when c1 rises again after the release (0.72 of the ring period at tt).
+     - make slow50 and make slow150 at tt; tests/test_slow_start.py (the model slips without
+       the repair and recovers with it)
+     - covered at tt: both decks end in lock; not run at ss and ff (listed)
