@@ -362,6 +362,13 @@ window top and below its bottom, so a band that drift leaves behind is found aga
 vctrl or trim reach a rail. lost and the causes are sticky and are cleared by writing 1 to
 them. A fault in the cycle of that write wins.
 
+In this release the phase check (phase_check, 29 transistors) and the window comparators
+(window_comparator, 24 transistors) are drawn and measured as leaf blocks with benches of
+their own, but they are not yet placed in mdll_core, so the core's ports above do not carry
+phase_err, vc_high and vc_low. The logic bench and the bring-up run model both from their
+benches' trip points at tt (window 0.543 and 0.150 V, phase check 17.0 ps with fb late and
+19.0 ps with fb early, schematic), and the transistor loop holds the three inputs low.
+
 The reference watchdog counts ring_div edges in the ring_div domain. When 4 of them pass
 without a ref_clk edge, it clears lock and holds pfd_reset at once, without waiting for
 ref_clk, and sets STATUS.ref_lost. When the reference returns, the sequencer starts the band
