@@ -1076,6 +1076,16 @@ Lock detector and reference watchdog
    search, where the ring runs free, does the watchdog fire (gap_search, ref_lost at cycle
    202). The two gap cases in lock are listed.
 
+A slip after the PFD's clear and the qualifier window
+   With the per-cycle clear and the qualifier window typed into the logic bench's block
+   figures (pfd_clear_ps 69.33, qualifier_window_frac 0.724), case slip_early still raises
+   lost by the phase check at cycle 2009, but the band search that follows reads ring_div at
+   about 2 counts a reference cycle where the first search read 0.7, walks to band 7 and ends
+   in search_failed (``signoff sim signoff/mdll.toml logic`` at 704cb89, model). The one case
+   was run again with the clear alone, the window alone and neither, and passed in all three,
+   so the failure needs both repairs in the model. Its cause in the model is not found, and no
+   transistor deck has been run on a slip. The case is listed, with the two gap cases.
+
 Register writes lost after reset
    The logic passes rst_n through two flops and ignores the register port for two cycles
    after its release, so the first NDIV write was dropped. The bench and the bring-up harness
