@@ -1082,9 +1082,15 @@ A slip after the PFD's clear and the qualifier window
    lost by the phase check at cycle 2009, but the band search that follows reads ring_div at
    about 2 counts a reference cycle where the first search read 0.7, walks to band 7 and ends
    in search_failed (``signoff sim signoff/mdll.toml logic`` at 704cb89, model). The one case
-   was run again with the clear alone, the window alone and neither, and passed in all three,
-   so the failure needs both repairs in the model. Its cause in the model is not found, and no
-   transistor deck has been run on a slip. The case is listed, with the two gap cases.
+   was run again with the clear alone, the window alone and neither, and passed in all three.
+   A copy of the model that counts mux_out and fb edges in each reference cycle shows why:
+   until the slip the ring gives 20 edges a cycle, after it 20 and 40 in turn, and in the
+   search that follows 40 to 41 where the first search gave 13 to 14 in the same band 4. Three
+   wavefronts circulate in the model's ring from the slip on, because its transport delays
+   pass any pulse, however short, and never swallow one. Which of the two repairs' timings
+   lets the mux catch the extra edges was not found, and no transistor deck has been run on a
+   slip. A first try at inertial delays in the model's transport stopped the bench with
+   Verilator's DIDNOTCONVERGE and was not kept. The case is listed, with the two gap cases.
 
 Register writes lost after reset
    The logic passes rst_n through two flops and ignores the register port for two cycles
