@@ -17,7 +17,7 @@ hand-written SPICE on the ASAP7 predictive FinFET models for ngspice 45, at 0.7 
                                  |        ref, fb in; ref_q, fb_q, ring_div out)
                                  +------------------------------- fb ---------------------------+
 
- ref_q, fb_q -> pfd -> charge_pump (icp_range) + trim_dac -> loop_filter (Cf) -> vctrl -> ring_bias   -> vb
+ ref_q, fb_q, ref_clk -> pfd -> charge_pump (icp_range) + trim_dac -> loop_filter (Cf) -> vctrl -> ring_bias   -> vb
  ref, fb -> sampler -> early                                                           -> buffer_bias -> vleak
  ref_clk, early, ring_div -> mdll_logic (registers, sequencer, band search, trim, lock) -> codes, lock
 ```
@@ -34,7 +34,10 @@ The select counter is clocked through one gate of its own on mux_out and release
 the first cell's falling output, so its release follows the ring period. The edge mux is
 NOR-NOR, so that sel's release moves no node of the mux. The pump has four current ranges,
 which the logic chooses from the band's gain measured by the band search, and a replica
-balance loop that holds through long pull-in pulses. The logic (rtl/) starts the loop,
+balance loop that holds through long pull-in pulses. The PFD clears its flip-flops on every
+fall of ref_clk and the qualifiers stay open until c1 rises again after the release, so a
+ring that starts slow gets one saturated UP pulse and is then pulled in, where the detector
+used to stay out of step for good. The logic (rtl/) starts the loop,
 searches the band, calibrates the trim and flags lock; a real-number model of every block
 (model/) wraps it for calibration, lock time and bandwidth.
 
@@ -138,7 +141,10 @@ one bench at tt. `make model` runs every block bench for the fit, and `make loop
 transistor loop with its +20 ps step, about an hour of one core on the host of the last CI
 run. Outside CI, at `CORNER` (default tt), `make step` runs deck L with the step against the
 model, `make deck_u` runs deck U (trim held at 32), `make pump` the whole pump bench and
-`make inject` the injected-cycle decks. `make registers` regenerates the register package,
+`make inject` the injected-cycle decks. `make slow50` and `make slow150` run deck L at tt
+started 50 and 150 ps slow (about 45 minutes of one core each). `make window` and `make
+phase_check` run the benches of the lock detector's two leaves, which are drawn but not yet
+placed in the core. `make registers` regenerates the register package,
 C++ header and register table from rtl/registers.toml.
 
 A block bench run by hand (`MDLL_CORNER=tt python3 -m benches.sampler_bench`) writes under
