@@ -15,10 +15,11 @@ SETTLED_CYCLES = 16
 
 # the bandwidth step: small against the lock range, after the start has settled
 STEP_PS = 10.0
-# the transfer takes its own step, small against the ring memory's time constant (about 7 ps
-# at tt), so that it is the small-signal transfer that jitter sees; below 2 ps the model's
-# 1 fs time resolution shows in the tail of the response
-TRANSFER_STEP_PS = 2.0
+# The transfer takes its own step, below the ring memory's time constant (about 7 ps at tt),
+# so that it is nearer the small-signal transfer that jitter sees. At 2 ps the model's 1 fs
+# time resolution leaves 0.002 of the step in the tail at ff, the tail check's bound, and at
+# 4 ps half that at ff and a quarter at tt and ss.
+TRANSFER_STEP_PS = 4.0
 STEP_CYCLE = 40
 # long enough for the transfer's sum to end at g = 0.049, the lowest that meets 2 MHz
 STEP_RUN_CYCLES = 300

@@ -423,14 +423,17 @@ m exceeds (1 - g) / 2.
 The model bench measures H in the model. It runs the model from reset to lock and then
 starts it twice in lock at the band, icp_range, trim code and vctrl that the first run ended
 on, with trim frozen (trim_en = 0), because a trim move during the response would pass for
-loop gain. Each run lasts 300 comparisons. In the first the reference steps 2 ps late from
-comparison 40 on, and the second has no step. The step is small against the time constant
-of the ring's memory (about 7 ps at tt), so that H is the small-signal transfer that jitter
-sees. The two runs must agree before the step. The impulse response is
+loop gain. Each run lasts 300 comparisons. In the first the reference steps 4 ps late from
+comparison 40 on, and the second has no step. The step is below the time constant of the
+ring's memory (about 7 ps at tt), so that H comes nearer the small-signal transfer that
+jitter sees, and it is large enough that the model's 1 fs time resolution leaves at most
+0.001 of it in the tail of the response at every corner. A 10 ps step hides the peaking at
+ff (0 dB against 3.5 dB at 4 ps, on the parameters fitted at ff in a clean-clone CI run of
+7b25c96, model). The two runs must agree before the step. The impulse response is
 
 .. math::
 
-   h(j) = \frac{e_{step}(40 + j) - e_{base}(40 + j)}{2\ \mathrm{ps}} + \delta(j)
+   h(j) = \frac{e_{step}(40 + j) - e_{base}(40 + j)}{4\ \mathrm{ps}} + \delta(j)
 
 for j from 0 to 259, the delta standing for the stretched reference period of the step
 cycle. Taking the run without the step as the settled offset removes the start's own
