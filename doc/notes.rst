@@ -1046,6 +1046,18 @@ Bandwidth step with the ring's memory
    against 0.202 without it. The same memory is the likeliest cause of deck L at ff rising
    faster each cycle before its step and losing lock after it, not yet isolated.
 
+Transfer step below the model's resolution
+   The transfer from reference phase to ring phase was first taken from a 2 ps step. In the
+   clean-clone CI of 7b25c96 the model bench and the loop bench's calibration at ff stopped
+   with "the response has not died out in the run": the tail of the impulse response held
+   0.002 of the step, exactly the check's bound, and read as a noise of 1 to 4 fs, the model's
+   time resolution, not a slow mode. That CI was stopped by hand after 31 minutes. On the
+   parameters that run fitted at each corner, the model was run by hand with steps of 2, 4 and
+   10 ps. At 4 ps the tail holds 0.001 of the step at ff and 0.0005 at tt and ss, and the
+   figures are bw 7.26, 6.90 and 5.39 MHz with peaking 0, 0 and 3.5 dB (alternating roots
+   -0.32, -0.13 and -0.64) at tt, ss and ff. At 10 ps ff shows no peaking (root -0.60), so the
+   large step hides it. The transfer now takes 4 ps.
+
 Logic bench
 -----------
 
