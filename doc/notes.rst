@@ -183,6 +183,55 @@ with fewer devices, ran 10 to 40 % longer (sampler bench 174 s against 158 s).
 CI runs
 -------
 
+A clean clone of main at 138085a, in a fresh temporary folder with a read-only copy of the
+shared folder beside it, ran ``time bash .ci/run`` with an empty HOME, CI=true and no other
+environment than the tool paths: 70.6 minutes of wall time and 345.9 CPU-minutes (343.7 user,
+2.1 system), against 40 minutes and 180 CPU-minutes, missed. It exited 0 with SIGNOFF OPEN,
+17 of 26 spec items passed, every failure in signoff/pending, and 366 tests passed. It is the
+first CI with the PFD's per-cycle clear, the ring-timed qualifiers, the lock detector's
+logic and the transfer from a 4 ps step. A first start at 7b25c96 (transfer from a 2 ps step)
+was stopped by hand after 31 minutes, when the model and loop benches had failed at ff (see
+Transfer step below the model's resolution). The benches ran these wall times, from their run
+folders' first and last files:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt (min)
+     - ss (min)
+     - ff (min)
+   * - ring
+     - 13.7
+     - 13.3
+     - 15.7
+   * - divider
+     - 11.6
+     - 11.8
+     - 7.8
+   * - model (niced, waits for the loop benches' calibration)
+     - 20.2
+     - 19.0
+     - 19.4
+   * - loop, of which deck L
+     - 57.4, 44.8
+     - 67.0, 54.3
+     - 70.6, 57.6
+   * - logic (no corners)
+     - 8.2
+     -
+     -
+
+Deck L took 3 to 7 minutes longer than in the run of 8802498, with 12 more devices in the PFD
+and 3 fewer in the counter, and the machine's load stood at 14 to 19 for the first 25 minutes
+while the three calibrations, the ring and divider benches and the model benches ran side by
+side. Its figures at tt, ss and ff: lock wander 0.341, 0.266 and 0.515 ps, first error
+25.97, 24.31 and 23.16 ps, dj 0.437, 0.991 and 0.774 ps, spur -61.9, -50.3 and -67.7 dBc,
+power 0.267 mW at tt, step error 9.08 % at tt, injected cycle less the others -1.49, -2.44
+and -1.01 ps, sampler-input offset 0.41, 1.69 and 0.19 ps, first step 10.6, 16.7 and 6.0 %
+over Icp e / Cf. The model: lock 4.41 us at every corner, bandwidth 7.26, 6.90 and 5.39 MHz,
+peaking 0, 0 and 3.51 dB, alternating root -0.32, -0.13 and -0.64, g 0.159, 0.157 and 0.109.
+
 A clean clone of main at 8802498, whose one change to a file that CI runs refuses the model
 bench's typed mode under sign-off, ran the same way: 56.5 minutes of wall time and 272.4
 CPU-minutes (270.9 user, 1.6 system), against 40 minutes and 180 CPU-minutes, missed. It

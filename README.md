@@ -44,16 +44,18 @@ searches the band, calibrates the trim and flags lock; a real-number model of ev
 ## Results
 
 All figures come from the schematic (pre-layout, cwire on every local net) and were printed
-by the clean-clone CI run of commit 51bd460 (`bash .ci/run`, which runs `signoff run
+by the clean-clone CI run of commit 138085a (`bash .ci/run`, which runs `signoff run
 signoff/mdll.toml`), unless the Run column names another. That run ended SIGNOFF OPEN, with 17
-of 26 spec items passed and every failure in `signoff/pending`, in 63.3 minutes and 326.6
-CPU-minutes on 8 cores, and the one of bbd1a8a, with the same figures, in 57.6 minutes and
-281.4 CPU-minutes, against a budget of 40 minutes and 180 CPU-minutes that this host misses (a
-transistor time point costs about twice as much here as on the host of the earlier runs). Deck L ran on transistors from the model's calibrated state at the corner, with the real
-trim integrator and lock detector in d_cosim, launched three reference periods after the
-supply ramp so that the pump has settled, with 20 settling comparisons and 16 in lock. At tt it
-ran at a 2 ps time step and went on with the +20 ps reference step and 16 compared cycles; at
-ss and ff it ran at 1 ps and stopped after its lock window.
+of 26 spec items passed and every failure in `signoff/pending`, in 70.6 minutes and 345.9
+CPU-minutes on 8 cores, against a budget of 40 minutes and 180 CPU-minutes that this host
+misses (a transistor time point costs about twice as much here as on the host of the earlier
+runs). Deck L ran on transistors from the model's calibrated state at the corner, with the
+real trim integrator and lock detector in d_cosim (its phase, window and reference inputs held
+low, since the phase check and the window comparators are not yet in the core), launched three
+reference periods after the supply ramp so that the pump has settled, with 20 settling
+comparisons and 16 in lock. At tt it ran at a 2 ps time step and went on with the +20 ps
+reference step and 16 compared cycles; at ss and ff it ran at 1 ps and stopped after its lock
+window.
 
 | Row | Limit | tt | ss | ff | Run | Status |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -64,40 +66,40 @@ ss and ff it ran at 1 ps and stopped after its lock window.
 | clk_out duty, lowest over 21 runs (%) | at least 48 | 49.90 | 49.98 | 49.76 | divider | met |
 | clk_out duty, highest over 21 runs (%) | at most 52 | 50.49 | 50.84 | 50.20 | divider | met |
 | reset to lock (us) | at most 10 | 4.41 | 4.41 | 4.41 | model | met |
-| tuning-loop bandwidth (MHz) | 2 to 10 | 6.97 | 6.82 | 4.94 | model | met |
-| lock wander over the last 16 cycles (ps) | at most 1.0 | 0.326 | 0.126 | 0.526 | loop | met |
-| first detector error (ps) | at least 20 | 25.17 | 22.79 | 23.34 | loop | met |
-| deterministic jitter after trim (ps) | at most 5.0, stretch 3.0 | 0.949 | 0.696 | 0.806 | loop | met, stretch met |
-| reference spur (dBc) | at most -35 | -54.7 | -57.5 | -54.0 | loop | met |
+| tuning-loop bandwidth, -3 dB of the transfer (MHz) | 2 to 10 | 7.26 | 6.90 | 5.39 | model | met |
+| lock wander over the last 16 cycles (ps) | at most 1.0 | 0.341 | 0.266 | 0.515 | loop | met |
+| first detector error (ps) | at least 20 | 25.97 | 24.31 | 23.16 | loop | met |
+| deterministic jitter after trim (ps) | at most 5.0, stretch 3.0 | 0.437 | 0.991 | 0.774 | loop | met, stretch met |
+| reference spur (dBc) | at most -35 | -61.9 | -50.3 | -67.7 | loop | met |
 | power at tt (mW) | at most 12 | 0.267 | | | loop | met |
-| model against transistors on a +20 ps step (%) | at most 20 | 12.6 | not run | not run | loop (tt) | met at tt, pending at ss and ff |
+| model against transistors on a +20 ps step (%) | at most 20 | 9.08 | not run | not run | loop (tt) | met at tt, pending at ss and ff |
 | deterministic jitter, trim held at 32 (ps) | reported | 2.70 | | | make deck_u (launch at 5 ns, before the pump and DAC changes) | reported at tt only |
-| logic bench failures | 0 | 6 | | | logic | pending (case temperature_ramp, a listed miss) |
+| logic bench failures | 0 | 7 | | | logic | pending (cases gap_4_in_lock, gap_250_in_lock and slip_early, listed misses) |
 | failed band search flagged | 1 | 1 | | | logic | met |
 | unknown outputs after reset | 0 | 0 | | | logic | met |
 | bring-up failures | 0 | 0 | | | logic | met |
 | random jitter at ss, estimate (ps) | at most 3.0 | | | | noise | pending (not built) |
 | flow rows | as locked | | | | flow | pending (not built) |
 
-The tt figures of deck L come from its 2 ps deck. An earlier 1 ps deck at the same calibrated
-state (clean-clone CI of a60e7f5) read 0.424 ps of wander, 0.657 ps of dj, -64.0 dBc and an
-injected-cycle error of -1.41 ps (design notes, Deck L with its step at tt).
+The tt figures of deck L come from its 2 ps deck. The model's transfer also peaks by 0, 0
+and 3.51 dB at tt, ss and ff, with alternating roots of -0.32, -0.13 and -0.64 beside slow
+roots of 0.84, 0.84 and 0.91 (the ring's memory, listed).
 
 Plan budgets from the same run:
 
 | Figure | Budget | tt | ss | ff |
 | --- | --- | --- | --- | --- |
-| injected cycle less the others, in lock (ps) | within 1 | -1.08 | -0.77 | -0.95 |
-| sampler-input offset, raw fb less raw ref (ps) | | 0.03 | 0.32 | 0.18 |
-| first vctrl step over Icp e / Cf (%) | within 10 | 7.1 | 12.4 | 6.5 |
-| model against transistors on the step (%) | within 10 | 12.6 | | |
-| loop gain g of the model (slow mode) | 0.13 to 0.2 | 0.161 | 0.157 | 0.117 |
-| pump offset at code 32, ranges 0 to 3 (ps) | within 1.5 | 0.04 to 0.53 | -0.18 to 1.12 | 0.28 to 0.59 |
-| trim step between measured codes (ps) | 0.26 to 0.35 | 0.273 to 0.316 | 0.243 to 0.366 | 0.249 to 0.315 |
-| qualifier skew near lock (ps) | | -0.59 | -0.72 | -0.40 |
-| free-running period pattern over the count (ps) | under 0.3 | 0.195 | 0.237 | 0.209 |
-| sel margin after the slow ring's own edge at 6 GHz (ps) | 10 | 25.6 | 31.7 | 17.8 |
-| sel margin before fb falls at 6 GHz (ps) | 10 | 27.4 | 20.1 | 31.6 |
+| injected cycle less the others, in lock (ps) | within 1 | -1.49 | -2.44 | -1.01 |
+| sampler-input offset, raw fb less raw ref (ps) | | 0.41 | 1.69 | 0.19 |
+| first vctrl step over Icp e / Cf (%) | within 10 | 10.6 | 16.7 | 6.0 |
+| model against transistors on the step (%) | within 10 | 9.08 | | |
+| loop gain g of the model (slow mode) | 0.13 to 0.2 | 0.159 | 0.157 | 0.109 |
+| pump offset at code 32, ranges 0 to 3 (ps) | within 1.5 | 0.00 to 0.51 | -0.16 to 1.14 | 0.27 to 0.59 |
+| trim step between measured codes (ps) | 0.26 to 0.35 | 0.279 to 0.319 | 0.246 to 0.370 | 0.217 to 0.315 |
+| qualifier skew near lock (ps) | | -0.60 | -0.68 | -0.41 |
+| free-running period pattern over the count (ps) | under 0.3 | 0.178 | 0.195 | 0.206 |
+| sel margin after the slow ring's own edge at 6 GHz (ps) | 10 | 25.4 | 31.8 | 17.9 |
+| sel margin before fb falls at 6 GHz (ps) | 10 | 26.7 | 19.5 | 30.3 |
 | sampler time offset, nominal (ps) | within 1 | 0.19 | 0.19 | 0.32 |
 
 The model's calibration ended on band 2, range 1, trim 30 at tt, band 1, range 2, trim 27 at
