@@ -635,7 +635,7 @@ deck of an earlier run at the same calibrated state (design notes, Deck L with i
 Performance
 -----------
 
-Figures come from the schematic. They were printed by the clean-clone CI run of 51bd460
+Figures come from the schematic. They were printed by the clean-clone CI run of 138085a
 (``signoff run signoff/mdll.toml``) at the corners named, except the row of deck U, which ran
 at tt by its make target before the pump's complement loads, the drain-steered trim DAC and
 deck L's launch at 17 ns went in. Deck L ran at 2 ps at tt and at 1 ps at ss and ff. The results table of the
@@ -675,39 +675,39 @@ README lists every row of the specification with its status.
      - 4.41
      - model
    * - tuning-loop bandwidth (MHz)
-     - 6.97
-     - 6.82
-     - 4.94
+     - 7.26
+     - 6.90
+     - 5.39
      - model
    * - lock wander, last 16 of 36 comparisons (ps)
-     - 0.326
-     - 0.126
-     - 0.526
+     - 0.341
+     - 0.266
+     - 0.515
      - loop, deck L
    * - first detector error (ps)
-     - 25.17
-     - 22.79
-     - 23.34
+     - 25.97
+     - 24.31
+     - 23.16
      - loop, deck L
    * - deterministic jitter after trim (ps)
-     - 0.949
-     - 0.696
-     - 0.806
+     - 0.437
+     - 0.991
+     - 0.774
      - loop, deck L
    * - reference spur (dBc)
-     - -54.7
-     - -57.5
-     - -54.0
+     - -61.9
+     - -50.3
+     - -67.7
      - loop, deck L
    * - analog power in lock, clk_out into 50 fF (mW)
      - 0.267
-     - 0.293
-     - 0.274
+     - 0.294
+     - 0.276
      - loop, deck L
    * - injected cycle less the others, in lock (ps)
-     - -1.08
-     - -0.77
-     - -0.95
+     - -1.49
+     - -2.44
+     - -1.01
      - loop, deck L
    * - deterministic jitter, trim held at 32 (ps)
      - 2.70
@@ -715,7 +715,7 @@ README lists every row of the specification with its status.
      - not run
      - make deck_u
    * - model against transistors, +20 ps step (%)
-     - 12.6
+     - 9.08
      - not run
      - not run
      - loop, deck L
