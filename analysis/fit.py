@@ -48,7 +48,7 @@ def ring_points(table):
     return voltages, frequencies
 
 
-def pump_params(pump, vdd):
+def pump_params(pump, vdd, repaired=True):
     """The parameters of the pump, trim, PFD and filter. A missing figure raises."""
     vdd = _positive(float(vdd), "vdd")
     params = {}
@@ -57,9 +57,9 @@ def pump_params(pump, vdd):
             name = pattern.format(r=r)
             params[name] = _positive(_figure(pump, name, "pump"), name)
     params["pfd_reset_ps"] = _positive(_figure(pump, "pfd_reset_ps", "pump"), "pfd_reset_ps")
-    # Block figures from before the PFD's per-cycle clear have no pfd_clear_ps; the model
-    # then has no clear, as that detector had none.
-    if "pfd_clear_ps" in pump:
+    # repaired=False stands for the detector before the per-cycle clear, and only then may
+    # the figure be absent
+    if repaired:
         params["pfd_clear_ps"] = _positive(_figure(pump, "pfd_clear_ps", "pump"), "pfd_clear_ps")
     # the offset at code 32 of each range where the bench gives it, else its one figure for every range
     ranged = all(f"pump_offset_r{r}_ps" in pump for r in RANGES)
@@ -132,11 +132,13 @@ def detector_params(detector):
     return params
 
 
-def fit(table, pump, counter, sampler, vdd, detector=None):
+def fit(table, pump, counter, sampler, vdd, detector=None, repaired=True):
     """Model parameters at one corner from the block benches' figures. A missing figure raises.
 
     detector holds the lock detector's figures for a model built with its leaves
-    (MDLL_LOCK_DETECT); every one of them must be given then.
+    (MDLL_LOCK_DETECT); every one of them must be given then. repaired=False fits the
+    detector from before the PFD's per-cycle clear and the qualifier window, without those
+    two figures, to reproduce the slip that they repair.
     """
     vdd = _positive(float(vdd), "vdd")
     voltages, frequencies = ring_points(table)
@@ -147,12 +149,12 @@ def fit(table, pump, counter, sampler, vdd, detector=None):
         for index, ghz in enumerate(frequencies[band]):
             params[f"ring_band{band}_f{index}_ghz"] = ghz
 
-    params |= pump_params(pump, vdd)
+    params |= pump_params(pump, vdd, repaired)
 
     params["sel_delay_ps"] = _positive(_figure(counter, "sel_delay_ps", "counter"), "sel_delay_ps")
     params["qualifier_skew_ps"] = _figure(counter, "qualifier_skew_ps", "counter")
-    # likewise the fb qualifier's window: without it the model closes fb's gate with sel
-    if "qualifier_window_frac" in counter:
+    # likewise the qualifier window: without it the model closes fb's gate with sel
+    if repaired:
         params["qualifier_window_frac"] = _positive(_figure(counter, "qualifier_window_frac", "counter"), "qualifier_window_frac")
     for name in ("inject_memory_c_ps", "inject_memory_a_ps", "inject_memory_d_low_ps", "inject_memory_d_high_ps"):
         params[name] = _figure(counter, name, "counter")

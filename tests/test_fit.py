@@ -15,7 +15,7 @@ def table(slope_per_v=1.0e9):
 
 
 def pump():
-    figures = {"pfd_reset_ps": 40.0, "pump_offset_ps": 5.0, "cf_pf": 1.0, "filter_leak_offset_ps": 0.5,
+    figures = {"pfd_reset_ps": 40.0, "pfd_clear_ps": 70.0, "pump_offset_ps": 5.0, "cf_pf": 1.0, "filter_leak_offset_ps": 0.5,
                "icp_up_ua": 30.0, "icp_dn_ua": 30.0, "preset_error_pct": 1.0}
     for r, icp in enumerate((20.0, 28.0, 40.0, 56.0)):
         figures |= {f"icp_up_r{r}_ua": icp * 1.05, f"icp_dn_r{r}_ua": icp * 0.95, f"trim_step_r{r}_ps": 0.3}
@@ -23,7 +23,7 @@ def pump():
 
 
 # no memory of the injected period, so that the gain tests see the pump alone
-COUNTER = {"sel_delay_ps": 42.8, "qualifier_skew_ps": 0.28, "inject_memory_c_ps": 0.0, "inject_memory_a_ps": 0.0,
+COUNTER = {"sel_delay_ps": 42.8, "qualifier_skew_ps": 0.28, "qualifier_window_frac": 0.72, "inject_memory_c_ps": 0.0, "inject_memory_a_ps": 0.0,
            "inject_memory_tau_ps": 8.0, "inject_memory_d_low_ps": -6.0, "inject_memory_d_high_ps": 20.0}
 SAMPLER = {"sampler_offset_ps": -0.51, "early_delay_ps": 30.0, "ref_delay_ps": 25.0}
 
@@ -90,7 +90,8 @@ def test_step_errors_that_do_not_decay_fail():
         fit.gain_from_step([0.0] * 11 + [None] * 8, 10, settled)
 
 
-@pytest.mark.parametrize("name", ["cf_pf", "icp_up_r3_ua", "trim_step_r0_ps", "pfd_reset_ps", "filter_leak_offset_ps"])
+@pytest.mark.parametrize("name", ["cf_pf", "icp_up_r3_ua", "trim_step_r0_ps", "pfd_reset_ps", "pfd_clear_ps",
+                                  "filter_leak_offset_ps"])
 def test_missing_pump_figure_fails(name):
     figures = pump()
     del figures[name]

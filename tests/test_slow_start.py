@@ -25,7 +25,7 @@ def runs(tmp_path_factory):
     pump = {name: value for name, value in pump.items() if name not in CLEAR}
     counter = {name: value for name, value in counter.items() if name not in WINDOW}
     for name, extra_pump, extra_counter in (("before", {}, {}), ("after", CLEAR, WINDOW)):
-        params = fit.fit(table, pump | extra_pump, counter | extra_counter, sampler, vdd)
+        params = fit.fit(table, pump | extra_pump, counter | extra_counter, sampler, vdd, repaired=name == "after")
         path = fit.write_params(params, folder / f"{name}.params")
         case = model.step_case(locked, 0.0, CYCLES, 1, False)
         _, rows = model.run(folder, path, case, name)
@@ -42,6 +42,15 @@ def test_fit_passes_the_repair_figures_through():
     assert params["qualifier_window_frac"] == WINDOW["qualifier_window_frac"]
     with pytest.raises(ValueError):
         fit.fit(table, pump | {"pfd_clear_ps": -1.0}, counter, sampler, spice.CORNERS["tt"]["vdd"])
+    # a bench that stops giving either figure fails the fit, never a detector without the repair
+    for name in CLEAR:
+        with pytest.raises(ValueError, match=name):
+            fit.fit(table, {key: value for key, value in pump.items() if key != name}, counter | WINDOW, sampler,
+                    spice.CORNERS["tt"]["vdd"])
+    for name in WINDOW:
+        with pytest.raises(ValueError, match=name):
+            fit.fit(table, pump | CLEAR, {key: value for key, value in counter.items() if key != name}, sampler,
+                    spice.CORNERS["tt"]["vdd"])
 
 
 def test_slow_start_slips_without_the_repair(runs):
