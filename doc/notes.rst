@@ -183,6 +183,11 @@ with fewer devices, ran 10 to 40 % longer (sampler bench 174 s against 158 s).
 CI runs
 -------
 
+The commits after 138085a change documents and the reasons in signoff/pending, except
+771dc76, which makes the fit require the PFD's clear and the qualifier window (the fit had
+taken a missing figure for the detector without them). That commit ran the pytest suite
+(367 passed) and no clean-clone CI, which takes about 70 minutes on this host.
+
 A clean clone of main at 138085a, in a fresh temporary folder with a read-only copy of the
 shared folder beside it, ran ``time bash .ci/run`` with an empty HOME, CI=true and no other
 environment than the tool paths: 70.6 minutes of wall time and 345.9 CPU-minutes (343.7 user,
