@@ -632,6 +632,52 @@ lock after its step, and the step there is a make target (``make step CORNER=ss`
 2 ps deck read dj 0.29 ps higher and the injected-cycle error 0.33 ps smaller than the 1 ps
 deck of an earlier run at the same calibrated state (design notes, Deck L with its step at tt).
 
+Starts from the slow side
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make slow50`` and ``make slow150`` run deck L's netlist with the free-running ring aimed 50
+and 150 ps slow over a reference period. At tt (band 2, range 1, trim 30, vctrl from the
+model, 2 ps time step, the trim logic live; run folders build/loop/tt/slow50 and
+build/loop/tt/slow150, schematic) the ring's own edge arrives after the fb qualifier has
+closed in the first comparison. The PFD then holds UP until the per-cycle clear, 71 ps after
+ref_clk falls, and vctrl rises by 62 and 59 mV. The ring comes back about 300 ps fast and
+settles with neighbouring errors in a ratio of about 0.81. Both lock windows were fully
+paired, with 0.23 and 0.20 ps of wander, so both decks end in lock. The detector error and
+the UP and DN widths, read from the waveforms:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Comparison
+     - 50 ps slow: error, UP, DN (ps)
+     - 150 ps slow: error, UP, DN (ps)
+   * - 1
+     - unpaired, 1975, 0
+     - unpaired, 1881, 0
+   * - 2
+     - -301.4, 35.0, 339.9
+     - -114.2, 35.0, 152.7
+   * - 3
+     - -331.8, 35.1, 370.3
+     - -257.8, 35.1, 296.4
+   * - 4
+     - -271.7, 35.1, 310.3
+     - -209.6, 35.2, 248.2
+   * - 5
+     - -221.2, 35.2, 259.8
+     - -169.7, 35.2, 208.4
+   * - 10
+     - -74.6, 35.3, 113.2
+     - -55.7, 35.3, 94.3
+   * - 20
+     - -6.05, 34.9, 42.9
+     - -4.35, 35.3, 41.3
+   * - 52
+     - +0.48, 37.5, 38.1
+     - +0.48, 37.5, 38.1
+
+These decks have run at tt only. A negative error is fb ahead of ref.
+
 Performance
 -----------
 
