@@ -10,9 +10,11 @@ PERIOD = 2e-9
 EDGE = 30e-12
 START = 0.5e-9
 PRESET = 60e-12
-# a 4 ps window in six halvings resolves 0.125 ps, an eighth of the offset budget
-WINDOW = 4e-12
-STEPS = 6
+# A 2 ps window, twice the 1 ps offset budget, in five halvings resolves 0.125 ps, an eighth of
+# the budget. An offset within 1.875 ps runs the same decisions as a 4 ps window in six
+# halvings, less its run at 2 ps, and one beyond fails the search.
+WINDOW = 2e-12
+STEPS = 5
 KIT = ["DFFHQNx1_ASAP7_75t_R"]
 CELLS = ("ref_buffer", "sampler", "edge_mux", "delay_cell", "cap_bank", "ring_bias", "buffer_bias", "tap_buffer")
 CONTROL = 1e3
@@ -49,17 +51,26 @@ SHIFTS = (PRESET, -PRESET, 0.0, PRESET, 0.0)
 TESTED = (2, 4)
 
 
-def fb_source(dt, vdd, center):
+def cycle_start(cycle, first):
+    """Time of the reference edge of a cycle, in a run whose first cycle is first."""
+    return START + (cycle - first) * PERIOD
+
+
+def fb_source(dt, vdd, center, first):
     """Drive for the first delay cell; fb rises two cells and a tap buffer after each falling edge."""
     points = [(0.0, vdd)]
-    for cycle, shift in enumerate(SHIFTS):
-        fall = START + cycle * PERIOD - FB_LEAD + center + dt + shift
-        rise = START + cycle * PERIOD + PERIOD / 2
+    for cycle, shift in enumerate(SHIFTS[first:], first):
+        fall = cycle_start(cycle, first) - FB_LEAD + center + dt + shift
+        rise = cycle_start(cycle, first) + PERIOD / 2
         points += [(fall, vdd), (fall + EDGE, 0.0), (rise, 0.0), (rise + EDGE, vdd)]
     return " ".join(f"{time:.6e} {value:g}" for time, value in points)
 
 
 def deck(dt, center, folder, timing=False, cells=CELLS):
+    # Cycle 0 only clears early for the early_delay measure of cycle 1, so the search runs start
+    # at cycle 1, whose preset sets early from any state. At tt and ff the search made the same
+    # decisions and its skews moved by under 0.01 ps.
+    first = 0 if timing else 1
     vdd = corner()["vdd"]
     half = round(vdd / 2, 4)
     codes = {f"b{index}": (BAND >> index) & 1 for index in range(3)}
@@ -86,7 +97,7 @@ def deck(dt, center, folder, timing=False, cells=CELLS):
         "xbuffer ref_in ref ref_clk vdd vss ref_buffer",
         "",
         "* feedback from two delay cells and the tap buffer of the ring",
-        f"vfb fb_src vss pwl({fb_source(dt, vdd, center)})",
+        f"vfb fb_src vss pwl({fb_source(dt, vdd, center, first)})",
         "rfb fb_src fb_in 200",
         "cw_fb_in fb_in vss {cwire}",
         "xbias vctrl vb vdd vss ring_bias",
@@ -107,18 +118,18 @@ def deck(dt, center, folder, timing=False, cells=CELLS):
         "xlogic vss vdd ref_clk vss logic_qn DFFHQNx1_ASAP7_75t_R",
         "xsampler ref fb early vdd vss sampler",
         "",
-        f".tran {MAX_STEP:.3g} {START + 4 * PERIOD + PERIOD / 2 + 0.2e-9:.4e} 0 {MAX_STEP:.3g}",
+        f".tran {MAX_STEP:.3g} {cycle_start(4, first) + PERIOD / 2 + 0.2e-9:.4e} 0 {MAX_STEP:.3g}",
         ".option klu method=trap abstol=1e-10 vntol=1e-5",
     ]
     for cycle in TESTED:
-        edge = START + cycle * PERIOD - 0.2e-9
-        read = START + cycle * PERIOD + PERIOD / 2 - 0.1e-9
+        edge = cycle_start(cycle, first) - 0.2e-9
+        read = cycle_start(cycle, first) + PERIOD / 2 - 0.1e-9
         lines += [
             f".meas tran early{cycle} find v(early) at={read:.6e}",
             f".meas tran tref{cycle} when v(ref)={half} rise=1 td={edge:.6e}",
             f".meas tran tfb{cycle} when v(fb)={half} rise=1 td={edge:.6e}",
         ]
-    edge = START + 2 * PERIOD - 0.2e-9
+    edge = cycle_start(2, first) - 0.2e-9
     lines += [
         f".meas tran ref_slew trig v(ref) val={0.2 * vdd:.4f} td={edge:.6e} rise=1 "
         f"targ v(ref) val={0.8 * vdd:.4f} td={edge:.6e} rise=1",
@@ -126,14 +137,14 @@ def deck(dt, center, folder, timing=False, cells=CELLS):
         f"targ v(fb) val={0.8 * vdd:.4f} td={edge:.6e} rise=1",
         f".meas tran ref_delay trig v(ref_in) val={half:.4f} td={edge:.6e} rise=1 "
         f"targ v(ref) val={half:.4f} td={edge:.6e} rise=1",
-        f".meas tran early_set find v(early) at={START + 2 * PERIOD - 0.1e-9:.6e}",
-        f".meas tran early_clear find v(early) at={START + 4 * PERIOD - 0.1e-9:.6e}",
+        f".meas tran early_set find v(early) at={cycle_start(2, first) - 0.1e-9:.6e}",
+        f".meas tran early_clear find v(early) at={cycle_start(4, first) - 0.1e-9:.6e}",
     ]
     if timing:
         # cycle 0 clears early, so cycle 1 is sure to set it
-        first = START + PERIOD - 0.2e-9
-        lines += [f".meas tran early_delay trig v(ref) val={half:.4f} td={first:.6e} rise=1 "
-                  f"targ v(early) val={half:.4f} td={first:.6e} rise=1"]
+        setting = cycle_start(1, first) - 0.2e-9
+        lines += [f".meas tran early_delay trig v(ref) val={half:.4f} td={setting:.6e} rise=1 "
+                  f"targ v(early) val={half:.4f} td={setting:.6e} rise=1"]
     lines.append(".end")
     return "\n".join(lines) + "\n"
 
