@@ -2,6 +2,7 @@
 import math
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -541,10 +542,11 @@ def summarise(cycles):
             "qualifier_window_margin_ps": min(c["window_margin"] for c in cycles) * 1e12}
 
 
-def measure(folder, full=True):
+def measure(folder, full=True, workers=3):
     """The counter bench at the corner. Without full, only the period pattern and the two
     nominal injected cases, which give the fit its sel delay and qualifier skew; the cases
-    on the fastest ring and the stall run are left to the full bench.
+    on the fastest ring and the stall run are left to the full bench. The runs placed from the
+    pattern run go on up to workers at a time.
     """
     folder = Path(folder)
     table = {}
@@ -565,16 +567,20 @@ def measure(folder, full=True):
     nominal = {n: launch_period(found, n) for n in (12, 14, 20)}
     (folder / "pattern.csv").write_text("count,period_ps\n" + "".join(f"{c},{p * 1e12:.4f}\n" for c, p in readings))
 
-    # injected cases
-    results = [injected_case(folder, "n20_nominal", 20, band, vctrl, nominal[20], [SLOW, -FAST],
-                             max_step=MAX_STEP),
-               injected_case(folder, "n14_nominal", 14, band, vctrl, nominal[14], [SLOW, *NEAR_OFFSETS], kit_loads=True,
-                             max_step=MAX_STEP)]
-    if full:
-        results += [injected_case(folder, "n12_fastest", 12, fast_band, fast_vctrl, fastest[12], [SLOW]),
-                    injected_case(folder, "n20_fastest", 20, fast_band, fast_vctrl, fastest[20], [SLOW]),
-                    injected_case(folder, "n12_stall", 12, fast_band, fast_vctrl, fastest[12], [-STALL, SLOW])]
-    memory = fit.inject_memory(memory_case(folder, band, vctrl, nominal[12]))
+    # injected cases and the memory case, side by side, the kit-loaded case first as the longest
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        skewed = pool.submit(injected_case, folder, "n14_nominal", 14, band, vctrl, nominal[14], [SLOW, *NEAR_OFFSETS],
+                             kit_loads=True, max_step=MAX_STEP)
+        jobs = [pool.submit(injected_case, folder, "n20_nominal", 20, band, vctrl, nominal[20], [SLOW, -FAST],
+                            max_step=MAX_STEP), skewed]
+        pairs = pool.submit(memory_case, folder, band, vctrl, nominal[12])
+        if full:
+            jobs += [pool.submit(injected_case, folder, "n12_fastest", 12, fast_band, fast_vctrl, fastest[12], [SLOW]),
+                     pool.submit(injected_case, folder, "n20_fastest", 20, fast_band, fast_vctrl, fastest[20], [SLOW]),
+                     pool.submit(injected_case, folder, "n12_stall", 12, fast_band, fast_vctrl, fastest[12],
+                                 [-STALL, SLOW])]
+        results = [job.result() for job in jobs]
+        memory = fit.inject_memory(pairs.result())
     errors = sum(result[0] for result in results)
     # the stall run checks counting only
     cycles = [cycle for result in results[:len(results) - int(full)] for cycle in result[1]]
