@@ -7,16 +7,25 @@ from analysis import ring, spice
 CELLS = ["edge_mux", "delay_cell", "cap_bank", "ring_bias", "buffer_bias", "tap_buffer", "divider"]
 BANDS = range(8)
 STEPS = 5
-# the ring settles within a nanosecond of the supply ramp: against 2 ns and a 6 ns run, these
-# moved no frequency of the table at tt by more than 0.04 %; six edges of the slowest band at
-# ss (1.9 GHz) end by 4.4 ns
-SETTLE = 1.2e-9
-EDGES = 6
+# At tt and ss every period that starts after 0.6 ns is within 0.2 ps of its settled value,
+# on top of an alternation of up to 0.2 ps between even and odd periods, which an even count
+# of periods cancels. The first crossing after SETTLE is not used, since meas placed one that
+# fell within a time step of its td 0.6 ps early (band 4, step 1 at ff). Four periods read
+# this way moved no frequency of the table by more than 0.04 % against five after 1.2 ns at
+# any corner.
+SETTLE = 0.6e-9
+EDGES = 5
 # 2 ps gives 50 steps a period up to 10 GHz (43 at the fastest point at ff, 11.6 GHz, whose row
 # has a wide margin) and lengthens the period by about 0.1 % against 1 ps (doc/notes.rst, Time
 # step of the transistor decks); the loop refines its start point in the core at its own step
 MAX_STEP = 2e-12
+# The slowest point, band 7 at the window bottom, runs first and to STOP: its edges end by
+# 3.8 ns at ss (1.9 GHz). Every other point stops a spare period after its last edge could
+# fall, reckoned from the period of a point that is slower by construction (the band above at
+# the window bottom, or the step below in the same band). A point that breaks that order fails
+# its measures and the bench.
 STOP = 5e-9
+SPARE_PERIODS = 1
 
 # The ring's next stages in the core, device for device: the counter's clock gate and
 # buffer on mux_out, its release gate on c1, its fb qualifier and the sampler's fb buffer
@@ -94,17 +103,27 @@ def deck(folder, steps=STEPS):
         ".save v(fb)",
         ".control",
     ]
-    for band in BANDS:
+    for band in reversed(BANDS):
         for step, vctrl in enumerate(window(vdd, steps)):
             tag = f"{band}_{step}"
             lines += [f"alter vbit{bit} dc={vdd if (band >> bit) & 1 else 0}" for bit in range(3)]
-            lines += [f"alter vset dc={vctrl}",
-                      f"tran {MAX_STEP} {STOP} 0 {MAX_STEP}"]
-            lines += [f"meas tran e{edge}_{tag} when v(fb)={half} td={SETTLE} rise={edge + 1}"
+            lines.append(f"alter vset dc={vctrl}")
+            if band == BANDS[-1] and step == 0:
+                lines.append(f"let finish = {STOP}")
+            else:
+                slower = "slower_band" if step == 0 else "slower_step"
+                lines += [f"let finish = {SETTLE} + {EDGES + 1 + SPARE_PERIODS} * ${slower}",
+                          f"if finish > {STOP}", f"let finish = {STOP}", "end"]
+            lines.append(f"tran {MAX_STEP} $&finish 0 {MAX_STEP}")
+            lines += [f"meas tran e{edge}_{tag} when v(fb)={half} td={SETTLE} rise={edge + 2}"
                       for edge in range(EDGES)]
             lines += [f"meas tran top_{tag} max v(fb) from={SETTLE}",
                       f"meas tran bottom_{tag} min v(fb) from={SETTLE}",
-                      "destroy all"]
+                      f"let period = (e{EDGES - 1}_{tag} - e0_{tag}) / {EDGES - 1}",
+                      "set slower_step = $&period"]
+            if step == 0:
+                lines.append("set slower_band = $&period")
+            lines.append("destroy all")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
