@@ -9,9 +9,9 @@ from analysis.mismatch import vary
 VARIED = ["tap_buffer", "divider", "output_buffer"]
 CELLS = ["INVx1_ASAP7_75t_R", "buffer_bias"] + VARIED
 SEEDS = range(1, 21)
-SETTLE_PS = 1200
-# after the settling, clk_out repeats from one period to the next within 0.0001 % of duty at
-# every corner and seed, so two periods give the duty of four
+# Only clk_out's first period is off (411 ps at ss, 403 ps at ff with seed 9). Two periods
+# from 0.6 ns gave every seed's duty within 0.001 % of four periods from 1.2 ns at tt, ss and ff.
+SETTLE_PS = 600
 PERIODS = 2
 
 
