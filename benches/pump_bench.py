@@ -25,7 +25,6 @@ MARGIN = 0.15
 
 REF_PERIOD = 4e-9
 SPACING = 1.0e-9
-PULSE_SPACING = 2e-9
 PULSE = 100e-12
 CONTROL_EDGE = 20e-12
 REF_HIGH = 0.4e-9
@@ -56,7 +55,8 @@ RECOVERY_CYCLES = 2
 HELD_SKEW = 200e-12
 START_RANGE = 3
 SETTLE = 5e-9
-# ref_clk falls half a reference period after the comparison, as the buffered reference does
+# ref_clk rises with each ref edge and falls half a reference period later, as the buffered
+# reference does, so the PFD's clear fires once a comparison
 CLEAR_AFTER = 0.5 * REF_PERIOD
 
 # The kit flops can leave the operating point without a solution unless every node has a
@@ -76,6 +76,7 @@ class Schedule:
         self.edges = []
         self.events = []
         self.charges = []
+        self.rises = []
         self.clears = []
 
     def set(self, net, level):
@@ -94,19 +95,29 @@ class Schedule:
     def wait(self, duration):
         self.time += duration
 
-    def compare(self, lead, label, spacing=SPACING):
-        """A ref edge and an fb edge lead seconds later; a positive lead is an UP pulse."""
+    def compare(self, lead, label, spacing=REF_PERIOD):
+        """A ref edge and an fb edge lead seconds later; a positive lead is an UP pulse.
+
+        The event runs on to the fall of ref_clk, so its charge includes the clear's.
+        """
         ref, fb = self.time + max(0.0, -lead), self.time + max(0.0, lead)
         self.edges.append((ref, fb))
-        self.events.append({"label": label, "lead": lead, "start": min(ref, fb), "stop": max(ref, fb)})
-        self.time += spacing
+        self._cycle(label, lead, ref, spacing)
 
-    def lone_ref(self, label, spacing=SPACING):
-        """A ref edge with no fb edge, and the fall of ref_clk CLEAR_AFTER later."""
+    def lone_ref(self, label, spacing=REF_PERIOD):
+        """A ref edge with no fb edge, held until the fall of ref_clk clears it."""
         self.edges.append((self.time, None))
-        self.clears.append(self.time + CLEAR_AFTER)
-        self.events.append({"label": label, "lead": None, "start": self.time, "stop": self.time + CLEAR_AFTER})
-        self.time += CLEAR_AFTER + spacing
+        self._cycle(label, None, self.time, spacing)
+
+    def _cycle(self, label, lead, ref, spacing):
+        start, stop = self.time, ref + CLEAR_AFTER
+        if start + spacing < stop + AFTER[1] - BEFORE[0]:
+            raise ValueError(f"event {label} needs {(stop + AFTER[1] - BEFORE[0] - start) * 1e9:.2f} ns, "
+                             f"not {spacing * 1e9:.2f} ns")
+        self.rises.append(ref)
+        self.clears.append(stop)
+        self.events.append({"label": label, "lead": lead, "start": start, "stop": stop})
+        self.time += spacing
 
     def inject(self, charge, label):
         """A known charge into vctrl from the bench's own current source."""
@@ -178,16 +189,16 @@ def edge_times(schedule):
     return times, falls
 
 
-def clock_lines(falls):
-    """ref_clk through two kit inverters, falling at the given times and high otherwise; with
-    no falls it is held high and the PFD's per-cycle clear stays idle."""
-    if not falls:
-        return ["vref_clk ref_clk 0 {vdd}"]
-    points = ["0", "{vdd}"]
-    for time in falls:
-        points += [f"{time - CONTROL_EDGE:.6g}", "{vdd}", f"{time:.6g}", "0",
-                   f"{time + REF_HIGH:.6g}", "0", f"{time + REF_HIGH + CONTROL_EDGE:.6g}", "{vdd}"]
-    return [f"vref_clk ref_clk_src 0 pwl({' '.join(points)})",
+def clock_lines(rises, falls):
+    """ref_clk through two kit inverters, low from the start, rising and falling at the given times."""
+    edges = sorted([(time, 1) for time in rises] + [(time, 0) for time in falls])
+    if [level for _, level in edges] != [1, 0] * len(rises) or len(rises) != len(falls):
+        raise ValueError("ref_clk must rise and fall in turn")
+    points = ["0", "0"]
+    for time, level in edges:
+        points += [f"{time - CONTROL_EDGE:.6g}", "0" if level else "{vdd}", f"{time:.6g}", "{vdd}" if level else "0"]
+    source = f"pwl({' '.join(points)})" if edges else "dc 0"
+    return [f"vref_clk ref_clk_src 0 {source}",
             f"xref_clk_a vss vdd ref_clk_src ref_clk_n {DRIVER}",
             f"xref_clk_b vss vdd ref_clk_n ref_clk {DRIVER}"]
 
@@ -200,7 +211,7 @@ def chain_deck(title, folder, schedule, vctrl, record):
         lines += control_lines(net, schedule.steps[net])
     lines += edge_lines("ref", [ref for ref, _ in schedule.edges])
     lines += edge_lines("fb", [fb for _, fb in schedule.edges if fb is not None])
-    lines += clock_lines(schedule.clears)
+    lines += clock_lines(schedule.rises, schedule.clears)
     if schedule.charges:
         lines += calibration_lines(schedule.charges)
     lines += ["xpfd ref_q fb_q ref_clk pfd_reset up upb dn dnb vdd vss pfd",
@@ -246,13 +257,11 @@ def window_schedule(level, icp_range):
         schedule.set_code(32)
         schedule.wait(CODE_SETTLE)
         schedule.compare(0.0, "code32")
-    # the dump takes about 2 ns to return to vctrl after a one-sided pulse
-    calibrated = level == "mid" and icp_range == REFERENCE_RANGE
-    schedule.compare(PULSE, "up", PULSE_SPACING)
-    schedule.compare(-PULSE, "dn", PULSE_SPACING if calibrated else SPACING)
+    schedule.compare(PULSE, "up")
+    schedule.compare(-PULSE, "dn")
 
     # Cf comes last because the known charge also moves the dump off vctrl for a while
-    if calibrated:
+    if level == "mid" and icp_range == REFERENCE_RANGE:
         schedule.inject(CALIBRATION_CURRENT * CALIBRATION_WIDTH, "calibration")
     return schedule
 
@@ -279,16 +288,16 @@ def start_schedule():
                          "t0": 0, "t1": 0, "t2": 0, "t3": 0, "t4": 0, "t5": 1,
                          "i0": START_RANGE & 1, "i1": START_RANGE >> 1 & 1})
     schedule.wait(1e-9)
-    schedule.compare(HELD_SKEW, "held", 2e-9)
+    schedule.compare(HELD_SKEW, "held")
     schedule.set_preset("off")
     schedule.wait(0.5e-9)
     schedule.set("pfd_reset", 0)
     schedule.wait(2e-9)
-    schedule.compare(FIRST_LEAD, "first", REF_PERIOD)
+    schedule.compare(FIRST_LEAD, "first")
     for index, lead in enumerate(LONG_LEADS):
-        schedule.compare(lead, f"long{index}", REF_PERIOD)
+        schedule.compare(lead, f"long{index}")
     for index in range(RECOVERY_CYCLES):
-        schedule.compare(0.0, f"after{index}", REF_PERIOD)
+        schedule.compare(0.0, f"after{index}")
     return schedule
 
 
@@ -451,7 +460,9 @@ def enable_settle(folder, values):
     lines = ["* pump bench, enable"] + prelude(CELLS, folder) + ["vsup vdd 0 {vdd}", "vss vss 0 0"]
     for net in CONTROLS:
         lines += control_lines(net, schedule.steps[net])
-    lines += edge_lines("ref", []) + edge_lines("fb", []) + clock_lines([])
+    # ref_clk is held high because pfd_reset holds the flops all through this run, so the clear
+    # has nothing to clear, and its drivers' edges would stall the long steps
+    lines += edge_lines("ref", []) + edge_lines("fb", []) + ["vref_clk ref_clk 0 {vdd}"]
     lines += ["xpfd ref_q fb_q ref_clk pfd_reset up upb dn dnb vdd vss pfd",
               "xpump up upb dn dnb cp_en i0 i1 vctrl vpark vdd vss charge_pump",
               "xtrim up dn t0 t1 t2 t3 t4 t5 i0 i1 vctrl vdd vss trim_dac",

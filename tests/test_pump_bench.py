@@ -176,6 +176,46 @@ def test_compare_puts_fb_after_ref_for_an_up_pulse():
     assert schedule.events[1]["start"] == pytest.approx(fb_dn)
 
 
+def test_every_comparison_is_cleared_half_a_period_after_its_ref_edge():
+    schedule = pump_bench.Schedule({net: 0 for net in pump_bench.CONTROLS})
+    schedule.wait(5e-9)
+    schedule.compare(100e-12, "up")
+    schedule.compare(-100e-12, "dn")
+    schedule.lone_ref("lone")
+    refs = [ref for ref, _ in schedule.edges]
+    assert schedule.rises == refs
+    assert schedule.clears == pytest.approx([ref + pump_bench.CLEAR_AFTER for ref in refs])
+    # each event runs on to its clear, so the clear's charge is counted with it
+    assert [event["stop"] for event in schedule.events] == schedule.clears
+
+
+def test_compare_refuses_a_spacing_that_cuts_into_its_clear():
+    schedule = pump_bench.Schedule({net: 0 for net in pump_bench.CONTROLS})
+    with pytest.raises(ValueError, match="needs"):
+        schedule.compare(0.0, "zero", spacing=2e-9)
+
+
+def test_every_window_and_start_event_has_the_clear():
+    schedules = [pump_bench.window_schedule(level, icp_range) for level in pump_bench.LEVELS
+                 for icp_range in pump_bench.RANGES] + [pump_bench.start_schedule(), pump_bench.clear_schedule()]
+    for schedule in schedules:
+        assert len(schedule.clears) == len(schedule.edges) > 0
+        pump_bench.clock_lines(schedule.rises, schedule.clears)
+
+
+def test_clock_rises_and_falls_in_turn():
+    lines = pump_bench.clock_lines([1e-9, 5e-9], [3e-9, 7e-9])
+    words = lines[0].split("pwl(")[1].rstrip(")").split()
+    assert words[:2] == ["0", "0"]
+    assert words[2:6] == ["9.8e-10", "0", "1e-09", "{vdd}"]
+    assert words[6:10] == ["2.98e-09", "{vdd}", "3e-09", "0"]
+    assert lines[2].endswith("ref_clk INVx2_ASAP7_75t_R")
+    with pytest.raises(ValueError):
+        pump_bench.clock_lines([1e-9, 2e-9], [3e-9, 7e-9])
+    with pytest.raises(ValueError):
+        pump_bench.clock_lines([1e-9], [])
+
+
 def test_mark_spans_merge_and_cover_each_edge():
     lines = pump_bench.mark_lines([1e-9, 1.1e-9, 3e-9])
     words = lines[0].split("pwl(")[1].rstrip(")").split()
