@@ -68,7 +68,7 @@ OPTIONS = ".option method=trap reltol=1e-4"
 # stimulus
 
 class Schedule:
-    """Control steps, ref and fb edges and measured events of one transient."""
+    """Control steps, ref, fb and ref_clk edges and measured events of one transient."""
 
     def __init__(self, levels):
         self.time = 0.0

@@ -16,34 +16,34 @@ band6_ghz = [2.20255, 2.33604, 2.77682, 3.39396, 4.04501]
 band7_ghz = [2.04333, 2.16664, 2.57473, 3.14983, 3.76030]
 
 # pump bench at the window middle. The unranged currents, offset and trim step are those of
-# range 2, the bench's reference range, which the leakage figures are also scaled to.
+# range 2, the bench's reference range, which the leakage figures are also scaled to. The pump
+# figures come from a later run of the pump bench alone at tt, as the model bench calls it,
+# with ref_clk clocked so that the PFD's clear fires after every comparison (commit 1cc2091).
 [pump]
-pfd_reset_ps = 37.15
-# the per-cycle clear, from a later run of the pump bench alone at tt on the PFD with the
-# clear (python3 -m benches.pump_bench, commit 175f0d2)
-pfd_clear_ps = 69.33
-icp_up_ua = 37.99
-icp_dn_ua = 38.22
+pfd_reset_ps = 37.40
+pfd_clear_ps = 68.90
+icp_up_ua = 38.21
+icp_dn_ua = 38.47
 cf_pf = 1.0072
 preset_error_pct = 0.31
 
 # offset at code 32
-pump_offset_ps = 0.501
-pump_offset_r0_ps = 0.041
-pump_offset_r1_ps = 0.347
-pump_offset_r2_ps = 0.501
-pump_offset_r3_ps = 0.528
+pump_offset_ps = 0.596
+pump_offset_r0_ps = 0.180
+pump_offset_r1_ps = 0.431
+pump_offset_r2_ps = 0.596
+pump_offset_r3_ps = 0.549
 
 # The fit uses the signed leakage of the whole idle vctrl node, which is negative because it
 # discharges vctrl. The filter's own leakage is kept beside it, but the fit reads it only when
 # the idle figure is absent.
-idle_leak_offset_ps = -0.449
+idle_leak_offset_ps = -0.446
 filter_leak_offset_ps = 0.050
 
 [pump.ranges]
-icp_up_ua = [19.261, 26.797, 37.990, 52.780]
-icp_dn_ua = [19.369, 26.948, 38.218, 53.026]
-trim_step_ps = [0.3222, 0.3129, 0.3047, 0.2952]
+icp_up_ua = [19.385, 26.959, 38.209, 53.045]
+icp_dn_ua = [19.549, 27.167, 38.472, 53.361]
+trim_step_ps = [0.3207, 0.3129, 0.3059, 0.2969]
 
 # counter bench, every injected case
 [counter]
