@@ -3,7 +3,7 @@ CONFIG := signoff/mdll.toml
 SIM := build/signoff/mdll.sim
 CORNER ?= tt
 
-.PHONY: run deps ring model loop divider logic deck_u step slow50 slow150 pump inject phase_check window plots registers test pytest signoff clean
+.PHONY: run deps ring model loop divider logic deck_u step slow50 slow150 pump inject phase_check window ref_timer plots registers test pytest signoff clean
 
 # the model fitted from the ring bench and the typed block figures at tt, in a few minutes
 run: deps ring
@@ -59,6 +59,11 @@ phase_check:
 # the window comparator's trip points against the loop filter's preset taps, at CORNER
 window:
 	MDLL_CORNER=$(CORNER) $(PYTHON) -m benches.window_bench
+
+# the reference-loss timer's trip and clear times at tt, ss and ff, outside CI
+ref_timer:
+	@status=0; for corner in tt ss ff; do echo "ref_timer at $$corner"; \
+	MDLL_CORNER=$$corner $(PYTHON) -m benches.ref_timer_bench || status=1; done; exit $$status
 
 plots:
 	$(PYTHON) -m analysis.plots --ring $(SIM).ring/spec/ring/tt --model $(SIM).model/spec/model/tt --out doc/plots

@@ -38,7 +38,7 @@ cload ref_quiet vss 1f
 
 * the closed-loop decks' method and tolerances
 .option method=trap abstol=1e-10 vntol=1e-5
-.tran {max_step} {start + 48 * period} 0 {max_step}
+.tran {max_step} {stop} 0 {max_step}
 
 .control
 run

@@ -21,9 +21,9 @@ START = 2e-9
 MAX_STEP = 1e-12
 
 # the deck's rising edges on the reference grid: gaps of one edge low and high, of four edges
-# low and high, and a stop of ten edges low
+# low and high, and a stop of ten edges low; the run ends one period after the last
 EDGES = [*range(0, 8), *range(9, 13), *range(14, 18), *range(22, 26), *range(30, 34), *range(44, 47)]
-END = 48
+END = 47
 
 # the first edges clear the power-up state, so gaps are read from this edge on
 SETTLE = 2
@@ -43,7 +43,7 @@ def deck(folder, values):
         return "" if signoff_mode() else f'.include "{(DECK.parent / match[1]).resolve()}"'
 
     body = re.sub(r'(?im)^\.include\s+"?([^"\s]+)"?\s*$', include, body)
-    parameters = {"period": PERIOD, "edge": EDGE, "start": START, "max_step": MAX_STEP}
+    parameters = {"period": PERIOD, "edge": EDGE, "start": START, "stop": START + END * PERIOD, "max_step": MAX_STEP}
     lines = [title] + prelude([], folder) + [f".param {name}={value:.6g}" for name, value in parameters.items()]
     return "\n".join(lines) + "\n" + body
 
