@@ -1,4 +1,6 @@
 """Reference-loss timer testbench: trip and clear times over gaps in the reference at one corner."""
+import argparse
+import os
 import re
 import sys
 from pathlib import Path
@@ -7,6 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from analysis.mismatch import vary  # noqa: E402
 from analysis.spice import (ROOT, SimulationError, bench_main, corner, prelude, read_table, run,  # noqa: E402
                             run_dir, run_folder, signoff_mode)
 
@@ -33,8 +36,11 @@ SHORT_GAP = 2
 LONG_GAP = 5
 
 
-def deck(folder, values):
-    """The bench deck under its own title, after the models and with the schedule's parameters."""
+def deck(folder, values, seed=None):
+    """The bench deck under its own title, after the models and with the schedule's parameters.
+
+    With a seed the timer's devices carry threshold offsets drawn from it.
+    """
     text = DECK.read_text()
     title, body = text.split("\n", 1)
 
@@ -45,7 +51,15 @@ def deck(folder, values):
     body = re.sub(r'(?im)^\.include\s+"?([^"\s]+)"?\s*$', include, body)
     parameters = {"period": PERIOD, "edge": EDGE, "start": START, "stop": START + END * PERIOD, "max_step": MAX_STEP}
     lines = [title] + prelude([], folder) + [f".param {name}={value:.6g}" for name, value in parameters.items()]
-    return "\n".join(lines) + "\n" + body
+    text = "\n".join(lines) + "\n" + body
+    if seed is None:
+        return text
+    source = Path(os.environ["SIGNOFF_NETLIST"]) if signoff_mode() else ROOT / "spice" / "ref_timer.sp"
+    varied = Path(folder).resolve() / f"varied_{seed}.sp"
+    varied.write_text(vary(source.read_text(), seed, cells=["ref_timer"]))
+    if f'"{source.resolve()}"' not in text:
+        raise SimulationError(f"the deck does not include {source}")
+    return text.replace(f'"{source.resolve()}"', f'"{varied}"')
 
 
 def crossings(time, values, level, direction):
@@ -148,17 +162,39 @@ def figures(table, vdd):
             "ref_timer_quiet_power_uw": quiet_power * 1e6}
 
 
-def measure(folder):
+def measure(folder, seed=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     values = corner()
-    run(deck(folder, values), folder, "ref_timer")
-    table = read_table(run_dir(folder, "ref_timer") / "ref_timer.txt", SIGNALS)
+    name = "ref_timer" if seed is None else f"ref_timer_seed{seed}"
+    run(deck(folder, values, seed), folder, name)
+    table = read_table(run_dir(folder, name) / "ref_timer.txt", SIGNALS)
     return figures(table, values["vdd"])
 
 
+def measure_seeds(folder, seeds=0):
+    """The nominal figures, and with seeds the extremes of trip time and margin over seeds 1 to seeds."""
+    found = measure(folder)
+    varied = []
+    for seed in range(1, seeds + 1):
+        one = measure(folder, seed)
+        print(f"seed {seed}: trip {one['ref_timer_trip_shortest_ns']:.3f} to {one['ref_timer_trip_ns']:.3f} ns, "
+              f"one-edge margin {one['ref_timer_one_gap_margin_v']:.3f} V", file=sys.stderr)
+        varied.append(one)
+    if varied:
+        found["ref_timer_trip_seed_longest_ns"] = max(one["ref_timer_trip_ns"] for one in varied)
+        found["ref_timer_trip_seed_shortest_ns"] = min(one["ref_timer_trip_shortest_ns"] for one in varied)
+        found["ref_timer_one_gap_margin_seed_v"] = min(one["ref_timer_one_gap_margin_v"] for one in varied)
+        found["ref_timer_false_trips_seed"] = sum(one["ref_timer_false_trips"] for one in varied)
+        found["ref_timer_missed_trips_seed"] = sum(one["ref_timer_missed_trips"] for one in varied)
+    return found
+
+
 def main():
-    return bench_main(measure, run_folder("ref_timer"), "ref_timer bench")
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--seeds", type=int, default=0)
+    arguments = parser.parse_args()
+    return bench_main(lambda path: measure_seeds(path, arguments.seeds), run_folder("ref_timer"), "ref_timer bench")
 
 
 if __name__ == "__main__":

@@ -16,17 +16,14 @@ Cd_2 delay_2 vss {3f*cfactor} $ as Cd_1
 Nr_a timer ref_clk reset_mid vss nmos_rvt l=21n nfin=2 $ empties the timer from the rail within the pulse at ff
 Nr_b reset_mid late_b vss vss nmos_rvt l=21n nfin=2 $ as Nr_a
 
-* charge current
-Rb bias vss {3.6meg*rfactor} $ sets about 0.1 uA, the trip time with the timer's capacitance
-Nb_dio bias bias vdd vdd pmos_rvt l=84n nfin=1 $ mirror diode, long for output resistance
-Nb_out timer bias vdd vdd pmos_rvt l=84n nfin=1 $ mirror output, as the diode
-
-* timer capacitance
-* The gate capacitance falls at ss and rises at ff, against the mirror current, which falls
-* with rfactor at ss and rises at ff. Most of the capacitance is gate, so the trip time holds
-* over corners, and the ideal part sets the balance.
-Nc_gate vdd timer vdd vdd pmos_rvt l=84n nfin=16 $ gate capacitance, inverted over the timer's range
-Ct timer vss {1f*cfactor} $ share of the capacitance that scales with cfactor
+* timer
+* A resistor charges the timer, in place of a mirrored current, because a mirror of one-fin
+* devices at about 0.1 uA runs in weak inversion, where threshold mismatch moved the trip time
+* from 5.5 ns to beyond 21 ns over eight seeds at tt.
+Rt vdd timer {4.0meg*rfactor} $ trip time with the gate capacitance below
+* The capacitance is all gate, with no ideal capacitor. Over the timer's range it falls at ss
+* and rises at ff, against rfactor, so the time constant holds over corners.
+Nc_gate vdd timer vdd vdd pmos_rvt l=84n nfin=24 $ gate capacitance, inverted over the timer's range
 
 * threshold
 Nt1_n quiet_b timer vss vss nmos_rvt l=21n nfin=1 $ trip point near mid-supply
@@ -40,7 +37,6 @@ Cw_delay_1 delay_1 vss {cwire}
 Cw_delay_2 delay_2 vss {cwire}
 Cw_late_b late_b vss {cwire}
 Cw_reset_mid reset_mid vss {cwire}
-Cw_bias bias vss {cwire}
 Cw_timer timer vss {cwire}
 Cw_quiet_b quiet_b vss {cwire}
 Cw_ref_quiet ref_quiet vss {cwire}

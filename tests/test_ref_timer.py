@@ -124,3 +124,15 @@ def test_deck_edges_match_the_schedule():
             count = re.search(r"(\d+)\)$", line)[1]
             given += range(int(first), int(first) + int(count))
     assert sorted(given) == bench.EDGES
+
+
+def test_a_seeded_deck_varies_only_the_timer(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    text = bench.deck(tmp_path, {"vdd": VDD}, seed=3)
+    varied = tmp_path / "varied_3.sp"
+    assert f'.include "{varied.resolve()}"' in text
+    assert 'spice/ref_timer.sp"' not in text
+    assert 'spice/ref_buffer.sp"' in text
+    devices = [line for line in varied.read_text().split("\n") if line.startswith("N")]
+    assert devices and all("delvtrand=" in line for line in devices)
