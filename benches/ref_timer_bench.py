@@ -19,8 +19,8 @@ SIGNALS = ["ref_clk", "ref_quiet", "timer", "quiet_b", "supply"]
 PERIOD = 4e-9
 EDGE = 30e-12
 START = 2e-9
-# The closed-loop decks' step. With their tolerances trap stopped at 5 ps on the first gate
-# after an ideal source (time step too small).
+# The closed-loop decks' step. With their tolerances and a 5 ps step, trap stopped at the first
+# gate after the ideal source (time step too small).
 MAX_STEP = 1e-12
 
 # the deck's rising edges on the reference grid: gaps of one edge low and high, of four edges
@@ -128,11 +128,11 @@ def figures(table, vdd):
             continue
         if gap < LONG_GAP:
             continue
-        if len(tripped) != 1:
-            missed_trips += len(tripped) == 0
-            if len(tripped) > 1:
-                raise SimulationError(f"ref_quiet rose {len(tripped)} times in the gap at {start * 1e9:.2f} ns")
+        if len(tripped) == 0:
+            missed_trips += 1
             continue
+        if len(tripped) > 1:
+            raise SimulationError(f"ref_quiet rose {len(tripped)} times in the gap at {start * 1e9:.2f} ns")
         trips.append(tripped[0] - start)
         thresholds.append(float(np.interp(tripped[0], time, timer)))
         if index + 1 < len(edges):
