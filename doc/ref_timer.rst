@@ -187,7 +187,31 @@ slower. In the runs above the reset left the timer within 2 mV of vss at every e
 trip as well, and ref_quiet stayed low through both gaps of one edge at every corner. Most of
 the supply current is the delay chain's switching.
 
-With threshold offsets on every device of the timer, seeds 1 to 8 at tt gave trip times from
-12.52 to 13.84 ns and a one-edge margin of at least 0.115 V, with no false or missed trip
-(schematic, ``python3 -m benches.ref_timer_bench --seeds 8`` at commit aff5346, run folder
-build/ref_timer/tt/seeds).
+Threshold offsets on every device of the timer move the trip time by little more than the
+corners do (schematic, ``python3 -m benches.ref_timer_bench --seeds N`` on the block of commit
+aff5346, run folder build/ref_timer/CORNER/seeds). No seed gave a false or missed trip.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Seeds
+     - Trip time
+     - Smallest one-edge margin
+   * - tt
+     - 1 to 8
+     - 12.52 to 13.84 ns
+     - 0.115 V
+   * - ss
+     - 1 to 4
+     - 13.24 to 13.80 ns
+     - 0.125 V
+   * - ff
+     - 1 to 4
+     - 13.58 to 13.96 ns
+     - 0.144 V
+
+With cwire doubled at tt the trip time rose to 13.57 ns with the reference held low and
+14.37 ns held high, and the other figures moved by less than 12 ps and 10 mV (schematic, the
+same bench at tt with the wire loads at 0.3 fF). Each 0.15 fF on the timer adds about 0.5 ns,
+so the timer's own capacitance is about 3.7 fF.
