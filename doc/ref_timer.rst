@@ -212,6 +212,7 @@ aff5346, run folder build/ref_timer/CORNER/seeds). No seed gave a false or misse
      - 0.144 V
 
 With cwire doubled at tt the trip time rose to 13.57 ns with the reference held low and
-14.37 ns held high, and the other figures moved by less than 12 ps and 10 mV (schematic, the
-same bench at tt with the wire loads at 0.3 fF). Each 0.15 fF on the timer adds about 0.5 ns,
-so the timer's own capacitance is about 3.7 fF.
+14.37 ns held high, the clear time to 63 ps and the power to 1.06 uW, and the margins moved
+by less than 10 mV (schematic, the same bench at tt with the wire loads at 0.3 fF). The
+0.15 fF added to the timer lengthened the trip by 4 %, so the timer node carries about 3.7 fF
+in all.
