@@ -121,11 +121,12 @@ def inject_memory(pairs):
     return best | {"d_low": float(d.min()), "d_high": float(d.max())}
 
 
-DETECTOR = ["window_high_v", "window_low_v", "phase_check_late_ps", "phase_check_early_ps"]
+DETECTOR = ["window_high_v", "window_low_v", "phase_check_late_ps", "phase_check_early_ps", "ref_timer_trip_ns"]
 
 
 def detector_params(detector):
-    """The lock detector's leaves: the window comparators' thresholds and the phase check's bounds."""
+    """The lock detector's leaves: the window comparators' thresholds, the phase check's bounds and the
+    reference timer's trip time."""
     params = {name: _positive(_figure(detector, name, "lock detector"), name) for name in DETECTOR}
     if params["window_low_v"] >= params["window_high_v"]:
         raise ValueError("window_low_v must be below window_high_v")

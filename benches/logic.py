@@ -20,7 +20,7 @@ CASES = ROOT / "tests" / "cases"
 REGISTERS = ROOT / "rtl" / "registers.toml"
 BENCH = ROOT / "tb" / "logic_bench" / "logic_bench.sv"
 BLOCK_FIGURES = CASES / "blocks_tt.toml"
-DETECTOR_LEAVES = [ROOT / "model" / "window_comparator.sv", ROOT / "model" / "phase_check.sv"]
+DETECTOR_LEAVES = [ROOT / "model" / name for name in ("window_comparator.sv", "phase_check.sv", "ref_timer.sv")]
 DEFINES = ["+define+MDLL_LOCK_DETECT"]
 
 OP_WRITE, OP_READ, OP_RUN, OP_POLL, OP_RESET, OP_PIN, OP_MARK = range(7)

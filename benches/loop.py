@@ -65,7 +65,7 @@ LOGIC_DELAY = 100e-12
 LOGIC_EDGE = 20e-12
 # the core has no phase check or window comparator yet, so the lock detector's phase_err,
 # vc_high and vc_low are held low in the deck
-DETECTOR_INPUTS = ["phase_err", "vc_high", "vc_low"]
+DETECTOR_INPUTS = ["phase_err", "vc_high", "vc_low", "ref_quiet"]
 LOGIC_INPUTS = ["ref_clk", "early", "rst_n", "load"] + DETECTOR_INPUTS + [f"preset{bit}" for bit in range(5, -1, -1)]
 LOGIC_OUTPUTS = [f"trim{bit}" for bit in range(5, -1, -1)] + ["lock", "lost"]
 RESET_END = 0.7e-9

@@ -37,7 +37,7 @@ module mdll_model (
 
   logic ref_in = 0;
   logic ref_buffered, mux_out, fb, tap, sel, ref_q, fb_q, ring_div, early, up, dn;
-  logic phase_err, vc_high, vc_low;
+  logic phase_err, vc_high, vc_low, ref_quiet;
   logic div_q, div_qb, clk_out;
   real vctrl, pump_ua, trim_ua, error_ps, gain;
   int comparisons;
@@ -109,16 +109,19 @@ module mdll_model (
   window_comparator comparators (.vctrl(vctrl), .vc_high(vc_high), .vc_low(vc_low));
 
   phase_check bounds (.error_ps(error_ps), .comparisons(comparisons), .phase_err(phase_err));
+
+  ref_timer timer (.ref_clk(ref_clk), .ref_quiet(ref_quiet));
 `else
   assign vc_high = 1'b0;
   assign vc_low = 1'b0;
   assign phase_err = 1'b0;
+  assign ref_quiet = 1'b0;
 `endif
 
   mdll_logic control (
     .clk(ref_clk), .rst_n(rst_n),
     .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we), .reg_rdata(reg_rdata),
-    .early(early), .phase_err(phase_err), .vc_high(vc_high), .vc_low(vc_low), .ring_div(ring_div),
+    .early(early), .phase_err(phase_err), .vc_high(vc_high), .vc_low(vc_low), .ref_quiet(ref_quiet), .ring_div(ring_div),
     .band(band), .trim(trim), .icp_range(icp_range), .nsel(nsel),
     .inj_en(inj_en), .cp_en(cp_en), .pfd_reset(pfd_reset), .hold(hold),
     .preset(preset), .lock(lock));

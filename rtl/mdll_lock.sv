@@ -13,13 +13,16 @@ module mdll_lock #(
   input  logic       phase_err,
   input  logic       vc_high,
   input  logic       vc_low,
+  input  logic       ref_quiet,
   input  logic       ref_loss,
   input  logic       clear_lost,
   input  logic [4:0] clear_causes,
   output logic       lock,
   output logic       lost,
   output logic       lose,
-  output logic [4:0] causes
+  output logic [4:0] causes,
+  output logic       quiet,
+  output logic       quiet_loss
 );
 
   localparam int CAUSE_COUNT = 0;
@@ -33,7 +36,8 @@ module mdll_lock #(
   logic [$clog2(PHASE_CYCLES + 1)-1:0] phase_total;
   logic high_meta, high_sync, low_meta, low_sync;
   logic [$clog2(WINDOW_CYCLES + 1)-1:0] outside;
-  logic watching;
+  logic quiet_meta, quiet_sync, quiet_taken;
+  logic watching, locked;
   logic [4:0] fault;
 
   // phase_err settles after the comparison, so it is taken on the falling edge with early
@@ -54,6 +58,32 @@ module mdll_lock #(
       low_meta <= vc_low;
       low_sync <= low_meta;
     end
+
+  // ref_clk itself stops in a reference gap, so the timer's output sets quiet without a clock,
+  // and quiet stays set until ref_clk runs again and has taken it
+  always_ff @(posedge clk or posedge ref_quiet or negedge rst_n)
+    if (!rst_n) quiet <= 1'b0;
+    else if (ref_quiet) quiet <= 1'b1;
+    else if (quiet_taken) quiet <= 1'b0;
+
+  // The synchroniser is cleared with quiet, so a second gap gives a new loss even when it
+  // starts before the chain has drained (ref_clk, and so the chain, stops with it).
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      quiet_meta <= 1'b0;
+      quiet_sync <= 1'b0;
+      quiet_taken <= 1'b0;
+    end else if (quiet_taken) begin
+      quiet_meta <= 1'b0;
+      quiet_sync <= 1'b0;
+      quiet_taken <= 1'b0;
+    end else begin
+      quiet_meta <= quiet;
+      quiet_sync <= quiet_meta;
+      quiet_taken <= quiet_sync;
+    end
+
+  assign quiet_loss = quiet_sync && !quiet_taken;
 
   // phase and window are watched only while the trim is live, since trim off and manual
   // mode hold their codes on purpose
@@ -86,20 +116,23 @@ module mdll_lock #(
   assign fault[CAUSE_RAIL] = watching && railed;
   assign fault[CAUSE_PHASE] = watching && phase_total >= $bits(phase_total)'(PHASE_LIMIT);
   assign fault[CAUSE_WINDOW] = watching && outside == $bits(outside)'(WINDOW_CYCLES);
-  assign fault[CAUSE_REFERENCE] = armed && ref_loss;
+  assign fault[CAUSE_REFERENCE] = armed && (ref_loss || quiet_loss);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      lock <= 1'b0;
+      locked <= 1'b0;
       lost <= 1'b0;
       lose <= 1'b0;
       causes <= '0;
     end else begin
-      lock <= armed && live && settled && !(|fault) && !lose;
+      locked <= armed && live && settled && !(|fault) && !lose;
       lose <= |fault;
       if (|fault) lost <= 1'b1;
       else if (clear_lost) lost <= 1'b0;
       causes <= (causes & ~clear_causes) | fault;
     end
+
+  // a stopped reference takes lock off at once
+  assign lock = locked && !quiet;
 
 endmodule

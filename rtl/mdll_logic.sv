@@ -18,6 +18,7 @@ module mdll_logic #(
   input  logic       phase_err,
   input  logic       vc_high,
   input  logic       vc_low,
+  input  logic       ref_quiet,
   input  logic       ring_div,
   output logic [2:0] band,
   output logic [5:0] trim,
@@ -51,7 +52,7 @@ module mdll_logic #(
   logic [5:0] trim_code;
   logic trim_done, trim_tracking, trim_railed;
 
-  logic lost, lose, locked, ref_missing, ref_loss, sequencer_pfd_reset;
+  logic lost, lose, locked, ref_missing, ring_div_loss, ref_quiet_held, ref_quiet_loss, ref_loss, sequencer_pfd_reset;
   logic [4:0] causes, clear_causes;
 
   // entry into lock from given codes, tied off here and driven by the loop model alone
@@ -125,8 +126,11 @@ module mdll_logic #(
     .rst_n(reset_sync),
     .ring_div,
     .missing(ref_missing),
-    .lost_edge(ref_loss)
+    .lost_edge(ring_div_loss)
   );
+
+  // the reference timer covers a gap while the ring waits at the mux, where ring_div stops too
+  assign ref_loss = ring_div_loss || ref_quiet_loss;
 
   mdll_sequencer #(
     .COUNT_BITS(COUNT_BITS),
@@ -198,18 +202,22 @@ module mdll_logic #(
     .phase_err,
     .vc_high,
     .vc_low,
-    .ref_loss,
+    .ref_quiet,
+    .ref_loss(ring_div_loss),
     .clear_lost,
     .clear_causes,
     .lock(locked),
     .lost,
     .lose,
-    .causes
+    .causes,
+    .quiet(ref_quiet_held),
+    .quiet_loss(ref_quiet_loss)
   );
 
-  // a stopped reference stops ref_clk too, so the watchdog takes lock and the detector off at once
+  // a stopped reference stops ref_clk too, so the watchdog and the timer take lock and the
+  // detector off at once
   assign lock = locked && !ref_missing;
-  assign pfd_reset = sequencer_pfd_reset || ref_missing;
+  assign pfd_reset = sequencer_pfd_reset || ref_missing || ref_quiet_held;
 
   // analog controls change in the low phase of ref_clk, away from the edges that the core compares
   always_ff @(negedge clk or negedge reset_sync)

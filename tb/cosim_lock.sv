@@ -10,21 +10,21 @@
 module cosim_lock #(
   parameter int SETTLE = `COSIM_SETTLE
 ) (
-  input  logic [12:0] in,
+  input  logic [13:0] in,
   output logic [7:0] out
 );
 
-  logic ref_clk, early, rst_n, load, phase_err, vc_high, vc_low;
+  logic ref_clk, early, rst_n, load, phase_err, vc_high, vc_low, ref_quiet;
   logic [5:0] preset_code;
   logic load_seen, load_pulse, loaded;
   logic [5:0] trim, trim_out;
   logic tracking, railed, lock, lost;
   /* verilator lint_off UNUSEDSIGNAL */
-  logic busy, done, lose;
+  logic busy, done, lose, quiet, quiet_loss;
   logic [4:0] causes;
   /* verilator lint_on UNUSEDSIGNAL */
 
-  assign {ref_clk, early, rst_n, load, phase_err, vc_high, vc_low, preset_code} = in;
+  assign {ref_clk, early, rst_n, load, phase_err, vc_high, vc_low, ref_quiet, preset_code} = in;
   assign out = {trim_out, lock, lost};
 
   // load acts once on its first rising edge, so the deck may hold it high
@@ -65,13 +65,16 @@ module cosim_lock #(
     .phase_err,
     .vc_high,
     .vc_low,
+    .ref_quiet,
     .ref_loss(1'b0),
     .clear_lost(1'b0),
     .clear_causes(5'd0),
     .lock,
     .lost,
     .lose,
-    .causes
+    .causes,
+    .quiet,
+    .quiet_loss
   );
 
   // the code reaches the trim DAC in the low phase, clear of the PFD reset pulse

@@ -294,6 +294,7 @@ def test_block_figures_fit(tmp_path):
     # the lock detector's typed figures pass through under their own names
     assert (params["window_high_v"], params["window_low_v"]) == (pytest.approx(0.54257), pytest.approx(0.14986))
     assert params["phase_check_late_ps"] == pytest.approx(17.03) and params["phase_check_early_ps"] == pytest.approx(19.03)
+    assert params["ref_timer_trip_ns"] == pytest.approx(13.0)
 
 
 @pytest.mark.parametrize("change", [
@@ -309,6 +310,8 @@ def test_block_figures_fit(tmp_path):
     lambda text: text.replace("phase_check_early_ps = 19.03\n", ""),
     lambda text: text.replace("window_low_v = 0.14986", "window_low_v = 0.60"),
     lambda text: text.replace("phase_check_late_ps = 17.03", "phase_check_late_ps = 0"),
+    lambda text: text.replace("ref_timer_trip_ns = 13.0\n", ""),
+    lambda text: text.replace("ref_timer_trip_ns = 13.0", "ref_timer_trip_ns = -13.0"),
 ])
 def test_garbled_block_figures_fail(tmp_path, change):
     path = tmp_path / "blocks.toml"

@@ -13,7 +13,7 @@ from analysis import spice  # noqa: E402
 
 SOURCES = ["rtl/mdll_trim.sv", "rtl/mdll_lock.sv"]
 WRAPPER = "tb/cosim_lock.sv"
-INPUTS = ["ref_clk", "early", "rst_n", "load", "phase_err", "vc_high", "vc_low", "p5", "p4", "p3", "p2", "p1", "p0"]
+INPUTS = ["ref_clk", "early", "rst_n", "load", "phase_err", "vc_high", "vc_low", "ref_quiet", "p5", "p4", "p3", "p2", "p1", "p0"]
 OUTPUTS = ["t5", "t4", "t3", "t2", "t1", "t0", "lock", "lost"]
 
 FREF = 250e6
@@ -73,7 +73,7 @@ def deck(folder, library, record):
         lines += [f"vs_p{bit} p{bit} 0 {{{(PRESET >> bit) & 1}*vdd}}"]
 
     # the lock detector's analog flags stay quiet, so lost can come only from a trim rail
-    lines += [f"vs_{net} {net} 0 0" for net in ("phase_err", "vc_high", "vc_low")]
+    lines += [f"vs_{net} {net} 0 0" for net in ("phase_err", "vc_high", "vc_low", "ref_quiet")]
 
     # bridges
     lines += [f"ain [{' '.join(INPUTS)}] [{' '.join('d_' + net for net in INPUTS)}] to_digital",

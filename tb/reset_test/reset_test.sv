@@ -18,6 +18,7 @@ module reset_test;
   logic phase_err = 1'bx;
   logic vc_high = 1'bx;
   logic vc_low = 1'bx;
+  logic ref_quiet = 1'bx;
   logic ring_div = 1'bx;
 
   logic [7:0] reg_rdata;
@@ -59,6 +60,7 @@ module reset_test;
     phase_err = 1'b0;
     vc_high = 1'b0;
     vc_low = 1'b0;
+    ref_quiet = 1'b0;
     ring_div = 1'b0;
     // outputs must be known in reset too, from the first falling edge after it is asserted
     repeat (4) begin

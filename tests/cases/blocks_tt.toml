@@ -69,9 +69,12 @@ ref_delay_ps = 25.81
 # The lock detector's leaves, each from one run of its own bench alone at tt on the schematic:
 # the window comparator's trip points (python3 -m benches.window_bench, commit d3c0b2c) and
 # the phase check's trip points with fb late and with fb early (python3 -m
-# benches.phase_check_bench, commit 5eae23e). Neither leaf is in mdll_core yet.
+# benches.phase_check_bench, commit 5eae23e). The reference timer has no bench yet, so its
+# trip time is the design's aim at tt, not a measured figure. None of the three leaves is in
+# mdll_core yet.
 [lock_detector]
 window_high_v = 0.54257
 window_low_v = 0.14986
 phase_check_late_ps = 17.03
 phase_check_early_ps = 19.03
+ref_timer_trip_ns = 13.0
