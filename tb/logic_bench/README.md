@@ -55,18 +55,20 @@ written and the cycle count does not advance.
 
 The model parameters are fitted by analysis/fit.py from the block figures at tt in
 tests/cases/blocks_tt.toml. The bench builds the model with the lock detector's leaves
-(model/window_comparator.sv and model/phase_check.sv, defined in by MDLL_LOCK_DETECT), whose
-figures are the group lock_detector of that file, typed from one run at tt of each leaf's own
-bench (window 0.54257 and 0.14986 V, phase bounds 17.03 ps with fb late and 19.03 ps with fb
-early). The other figures were typed from one run of
-`signoff sim signoff/mdll.toml model --corner tt` on the schematic at commit 5e2b9d8, with
-cwire on every local net, except the PFD's per-cycle clear (pfd_clear_ps) and the qualifier
-window (qualifier_window_frac), which come from runs of the pump and counter benches alone
-at tt at commit 175f0d2. The file's comments name the block bench behind each group.
-The pump's offset at code 32 is given for each of its four ranges, and the idle leakage on
-vctrl is signed (negative where it discharges vctrl), since the fit prefers both to the
-single figures. The bench runs no block bench itself, so the file must be typed again from
-a new model bench run whenever a block's circuit changes.
+(model/window_comparator.sv, model/phase_check.sv and model/ref_timer.sv, defined in by
+MDLL_LOCK_DETECT), whose figures are the group lock_detector of that file. The window and phase
+check figures were typed from one run at tt of each leaf's own bench (window 0.54257 and
+0.14986 V, phase bounds 17.03 ps with fb late and 19.03 ps with fb early). The reference timer
+has no bench yet, so its trip time (ref_timer_trip_ns) is the design's aim at tt, 13.0 ns, and
+model/ref_timer.sv stands in for the leaf's own model with a release of 1 ns after the
+returning edge. The other figures were typed from one run of `signoff sim signoff/mdll.toml
+model --corner tt` on the schematic at commit 5e2b9d8, with cwire on every local net, except
+the PFD's per-cycle clear (pfd_clear_ps) and the qualifier window (qualifier_window_frac),
+which come from runs of the pump and counter benches alone at tt at commit 175f0d2. The file's
+comments name the block bench behind each group. The pump's offset at code 32 is given for each
+of its four ranges, and the idle leakage on vctrl is signed (negative where it discharges
+vctrl), since the fit prefers both to the single figures. The bench runs no block bench itself,
+so the file must be typed again from a new model bench run whenever a block's circuit changes.
 
 Every case starts from the power-up reset at N = 20 unless it writes NDIV.
 
@@ -94,6 +96,7 @@ Every case starts from the power-up reset at N = 20 unless it writes NDIV.
 | gap_1_in_lock | 1 reference edge missing at cycle 2000 | lost with LOSS.phase, lock again, ref_lost clear |
 | gap_4_in_lock, gap_250_in_lock | 4 and 250 edges missing at cycle 2000 | lost, lock again, ref_lost and LOSS.reference set |
 | gap_search | 20 edges missing at cycle 200, in the band search | ref_lost set, the search starts again and locks, lost clear |
+| gap_4_in_pull_in, gap_4_in_trim | 4 edges missing at cycle 500 (pull-in) and 800 (trim search) | ref_lost set, the search starts again and locks, lost clear |
 | slip_early, slip_late | reference edge 2000 100 ps early or late | lost with LOSS.phase, lock again |
 | g_02, g_005 | g_force 0.2, 0.05 | trim code swings by one step at most over 2000 cycles in lock, lost never set |
 | reset_mid_run | | a reset in lock restores every register, a new start locks |
@@ -102,15 +105,24 @@ The model keys of the reference are gap_cycle and gap_edges (edges left out from
 reference edge on) and slip_cycle and slip_ps (one edge moved, late when positive). early_stuck
 holds the sampler's decision at 0 or 1.
 
-gap_4_in_lock and gap_250_in_lock are listed misses, with two failed checks each, in the run
-of `signoff sim signoff/mdll.toml logic` at a47e24d (model). In the injected states the ring
-waits at the mux with sel high for the next reference edge, so a missing edge stops the ring,
-ring_div and the watchdog's count together with ref_clk. In both traces ring_div_count
-advances by one across the gap (rows 1999 and 2000, 20 ns and 1004 ns apart), the watchdog
-never fires and ref_lost stays clear. DN is held through the gap, vctrl falls to 0 V, lost
-comes at cycle 2009 from the phase check and the window (LOSS 0x0c), and the loop locks again
-at cycle 3198. The watchdog fires only where the ring runs free: in gap_search ring_div counts
-on through the gap and ref_lost is set at cycle 202.
+In the injected states (pull-in, trim search and locked) the ring waits at the mux with sel
+high for the next reference edge, so a missing edge stops the ring, ring_div and the count of
+the ring_div watchdog together with ref_clk. The reference timer covers these states. The
+figures below come from the run of `signoff sim signoff/mdll.toml logic` at c98c11c (model),
+and the times within a cycle from the same cases in a build of the bench that prints the
+timer's and the logic's signals at every change. In gap_4_in_lock and gap_250_in_lock the last
+edge before the gap rises at 7997.026 ns and ref_quiet rises 13.0 ns later. DN has then been
+high for 8.98 ns since fb's edge and has taken vctrl from 0.396 to 0.156 V. lock falls and
+pfd_reset rises in the same time step, and vctrl moves by under 1 mV for the rest of the gap.
+ref_quiet falls 1 ns after the returning edge, the timer's loss reaches the sequencer on the
+third edge after the gap, and lost, ref_lost and LOSS.reference (LOSS 0x10) are set there
+(cycle 2002). The loop locks again at cycle 3191. In gap_1_in_lock the edges are 8 ns apart
+across the gap, ref_quiet never rises, and lost comes from the phase check at cycle 2009 with
+ref_lost clear. In gap_search the ring runs free, so the timer and the ring_div watchdog both
+fire, and their losses reach the logic on the same edge. With ref_quiet forced low in that
+build, gap_4_in_lock and gap_250_in_lock miss as before (lost at cycle 2009 with LOSS 0x0c and
+ref_lost clear), and gap_4_in_pull_in and gap_4_in_trim never set ref_lost. slip_early stays a
+listed miss with three failed checks in the same run.
 
 ## Running
 
