@@ -17,11 +17,17 @@ module ring (
   buffer_bias leak (.vctrl(vctrl), .vleak(vleak));
   cap_bank bank (.band(band), .load(load));
 
-  // three inversions around the loop, each of the four stages a quarter of the half period
+  // The mux takes a quarter of each half period, and the two cells and the fb buffer share
+  // the other three quarters edge by edge in the proportions of the transistor ring at tt
+  // (slip wavefront bench, band 1 at 5 GHz), so mux_out and fb keep their timing. The first
+  // cell rises slowly through its starved pfet and falls fast, so a low pulse at mux_out
+  // narrower than the difference, about 0.39 of a half period, never reaches c1. The second
+  // cell swallowed a 12.7 ps pulse at c1 on transistors (0.127 of the half period), which its
+  // own delays would widen.
   edge_mux mux (.ref_in(ref_in), .fb(fb), .sel(sel), .vb(vb), .load(load), .out(mux_out));
-  delay_cell cell1 (.in(mux_out), .vb(vb), .load(load), .out(c1));
-  delay_cell cell2 (.in(c1), .vb(vb), .load(load), .out(c2));
+  delay_cell #(.RISE(0.479), .FALL(0.088)) cell1 (.in(mux_out), .vb(vb), .load(load), .out(c1));
+  delay_cell #(.RISE(0.410), .FALL(0.195), .REJECT(0.127)) cell2 (.in(c1), .vb(vb), .load(load), .out(c2));
   tap_buffer tap1 (.in(c1), .vleak(vleak), .load(load), .out(tap));
-  tap_buffer tap2 (.in(c2), .vleak(vleak), .load(load), .out(fb));
+  tap_buffer #(.RISE(0.076), .FALL(0.252)) tap2 (.in(c2), .vleak(vleak), .load(load), .out(fb));
 
 endmodule

@@ -1,7 +1,8 @@
 `timescale 1ps / 1fs
 
 module tap_buffer #(
-  parameter real SHARE = 0.25
+  parameter real RISE = 0.25,
+  parameter real FALL = 0.25
 ) (
   input  logic in,
   input  real  vleak,
@@ -9,10 +10,16 @@ module tap_buffer #(
   output logic out
 );
 
-  real delay_ps;
+  real half_ps, edge_delay_ps;
+  logic inverted;
 
-  always @(vleak, load) delay_ps = SHARE * 0.5 * model_params::ring_period_ps($rtoi(load), vleak, $realtime);
+  always @(vleak, load) half_ps = 0.5 * model_params::ring_period_ps($rtoi(load), vleak, $realtime);
 
-  transport stage (.in(!in), .delay_ps(delay_ps), .out(out));
+  always @(in) begin
+    edge_delay_ps = (in ? FALL : RISE) * half_ps;
+    inverted = !in;
+  end
+
+  transport stage (.in(inverted), .delay_ps(edge_delay_ps), .out(out));
 
 endmodule

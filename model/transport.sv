@@ -29,7 +29,9 @@ module transport (
     if (due.size() == 0) @(arrived);
     #(due[0] - $realtime);
 
-    // edges that fall due together leave only the last level, so a zero-width glitch never reaches out
+    // An edge that falls due with or before the one queued ahead of it cancels it, so a stage
+    // whose output rise and fall take different delays swallows a pulse narrower than their
+    // difference, and a zero-width glitch never reaches out.
     while (due.size() > 1 && due[1] <= due[0]) begin
       void'(due.pop_front());
       void'(level.pop_front());
