@@ -27,8 +27,8 @@ SLIP_EDGE = 3
 SLIP = -100e-12
 AFTER = 6
 
-# the free-running frequency of band 1 at tt comes to N fref near this vctrl (ring bench)
-VCTRL = 0.278
+# first guesses of the lock point at tt, from the ring bench's table, and dF/dV near them
+START = {1: 0.278, 2: 0.396}
 SLOPE = 8.1e9
 ERROR_BOUND = 3e-12
 
@@ -37,9 +37,9 @@ def bits(value, width):
     return [(value >> index) & 1 for index in range(width)]
 
 
-def deck(folder, vctrl, rises, stop):
+def deck(folder, band, vctrl, rises, stop):
     values = {"vctrl": vctrl, "inj": 1, "high": TREF / 2, "stop": stop, "step": STEP}
-    values |= dict(zip(["b0", "b1", "b2"], bits(BAND, 3)))
+    values |= dict(zip(["b0", "b1", "b2"], bits(band, 3)))
     values |= dict(zip(["n0", "n1", "n2"], bits((N - 12) // 2, 3)))
     values |= {f"r{index}": rise for index, rise in enumerate(rises)}
     lines = ["* slip wavefront bench"] + prelude([], folder)
@@ -48,8 +48,8 @@ def deck(folder, vctrl, rises, stop):
     return "\n".join(lines)
 
 
-def simulate(folder, name, vctrl, rises, stop):
-    run(deck(folder, vctrl, rises, stop), folder, name)
+def simulate(folder, name, band, vctrl, rises, stop):
+    run(deck(folder, band, vctrl, rises, stop), folder, name)
     return read_table(run_dir(folder, name) / "slip_wavefront.txt", SIGNALS)
 
 
@@ -78,13 +78,13 @@ def ring_error(table, rises):
     return N * float(np.mean(np.diff(cycle))) - TREF
 
 
-def tune(folder):
+def tune(folder, band):
     """vctrl at which N own periods of the injected ring match the reference period."""
     rises = [LAUNCH + index * TREF for index in range(EDGES)]
     stop = rises[3] + 0.3e-9
-    vctrl = VCTRL
+    vctrl = START[band]
     for attempt in range(4):
-        error = ring_error(simulate(folder, f"tune{attempt}", vctrl, rises, stop), rises)
+        error = ring_error(simulate(folder, f"tune{attempt}", band, vctrl, rises, stop), rises)
         print(f"tune vctrl {vctrl:.5f} V: N periods less tref {error * 1e12:+.2f} ps")
         if abs(error) < ERROR_BOUND:
             return vctrl
@@ -124,6 +124,24 @@ def excursions(table, name, start, end, vdd):
     return found
 
 
+# each stage's output edge and the input edge that launches it, around the loop
+PATH = [("c1", "rise", "clk", "fall"), ("c2", "fall", "c1", "rise"), ("fb", "rise", "c2", "fall"),
+        ("clk", "rise", "fb", "rise"), ("c1", "fall", "clk", "rise"), ("c2", "rise", "c1", "fall"),
+        ("fb", "fall", "c2", "rise"), ("clk", "fall", "fb", "fall")]
+
+
+def stage_delays(table, start, end):
+    """Mean delay (s) of every stage edge from start to end, as (output, edge, delay)."""
+    found = []
+    for output, kind, source, source_kind in PATH:
+        launches = crossings(table, source, source_kind)
+        launches = launches[(launches > start) & (launches < end)]
+        arrivals = crossings(table, output, kind)
+        delays = [arrivals[arrivals > moment][0] - moment for moment in launches]
+        found.append((output, kind, float(np.mean(delays))))
+    return found
+
+
 def report(folder, table, rises, slip_edge):
     vdd = corner()["vdd"]
     ref = reference_rises(table, rises)
@@ -132,6 +150,14 @@ def report(folder, table, rises, slip_edge):
     for index in range(ref.size - 1):
         row = [int(((times >= ref[index]) & (times < ref[index + 1])).sum()) for times in counts.values()]
         lines.append(f"{index} {ref[index] * 1e9:.4f} " + " ".join(map(str, row)))
+
+    # stage delays in the free cycles before the slip, with the half period each path makes
+    lines.append("")
+    delays = stage_delays(table, ref[1] + 200e-12, ref[slip_edge] - 200e-12)
+    for output, kind, delay in delays:
+        lines.append(f"{output} {kind} {delay * 1e12:.2f} ps")
+    for half, path in (("low", delays[:4]), ("high", delays[4:])):
+        lines.append(f"mux_out {half} phase {sum(delay for _, _, delay in path) * 1e12:.2f} ps")
 
     # pulses stage by stage around the slipped edge
     start, end = ref[slip_edge] - 300e-12, ref[slip_edge] + 700e-12
@@ -152,19 +178,20 @@ def report(folder, table, rises, slip_edge):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--slip-ps", type=float, nargs="+", default=[SLIP * 1e12])
+    parser.add_argument("--band", type=int, choices=sorted(START), default=BAND)
     parser.add_argument("--vctrl", type=float, help="skip the tuning runs")
     parser.add_argument("--after", type=int, default=AFTER, help="reference windows run after the slipped edge")
     arguments = parser.parse_args()
 
     folder = run_folder("slip_wavefront")
     try:
-        vctrl = arguments.vctrl or tune(sub_folder(folder, "tune"))
+        vctrl = arguments.vctrl or tune(sub_folder(folder, "tune"), arguments.band)
         for slip in arguments.slip_ps:
             rises = [LAUNCH + index * TREF + (slip * 1e-12 if index == SLIP_EDGE else 0.0) for index in range(EDGES)]
             name = f"slip{slip:+.0f}".replace("+", "p").replace("-", "m")
             stop = LAUNCH + (SLIP_EDGE + arguments.after) * TREF + 0.3e-9
-            print(f"{name}: vctrl {vctrl:.5f} V, ref edge {SLIP_EDGE} moved {slip:+.1f} ps, folder {folder / name}")
-            table = simulate(folder, name, vctrl, rises, stop)
+            print(f"{name}: band {arguments.band}, vctrl {vctrl:.5f} V, ref edge {SLIP_EDGE} moved {slip:+.1f} ps, folder {folder / name}")
+            table = simulate(folder, name, arguments.band, vctrl, rises, stop)
             report(run_dir(folder, name), table, rises, SLIP_EDGE)
     except (SimulationError, ValueError) as error:
         print(f"slip wavefront bench failed: {error}", file=sys.stderr)
