@@ -6,11 +6,11 @@ from benches import logic, model
 # the per-cycle clear and the qualifier window at tt, from the pump bench's clear run and the
 # counter bench on the schematic (Design notes, Per-cycle clear and Qualifier window for a
 # slow ring)
-CLEAR = {"pfd_clear_ps": 69.33}
+CLEAR = {"pfd_clear_ps": 68.90}
 WINDOW = {"qualifier_window_frac": 0.724}
 
 SLOW_PS = 50.0
-CYCLES = 30
+CYCLES = 40
 
 
 @pytest.fixture(scope="module")
@@ -64,9 +64,12 @@ def test_slow_start_slips_without_the_repair(runs):
 
 def test_slow_start_recovers_with_the_repair(runs):
     errors, vctrl = runs[0]["after"], runs[1]["after"]
-    assert len(errors) == CYCLES and None not in errors
-    # the first comparison sees the slow ring, every later one less of it
-    assert 0.0 < errors[0] < SLOW_PS + 25.0
-    assert all(later < earlier for earlier, later in zip(errors[:10], errors[1:11]))
+    assert len(errors) == CYCLES
+    # as in the transistor deck started 50 ps slow (make slow50): the ring's own edge misses
+    # the qualifier once, the clear ends that one saturated UP, and the ring comes back fast
+    # (-301, -332, -272 ps on the schematic) and converges from there
+    assert errors[0] is None and None not in errors[1:]
+    assert -350.0 < errors[1] < -250.0
+    assert all(abs(later) < abs(earlier) for earlier, later in zip(errors[2:12], errors[3:13]))
     assert max(abs(error) for error in errors[-10:]) < 3.0
     assert max(vctrl) < 0.45
