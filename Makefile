@@ -3,7 +3,7 @@ CONFIG := signoff/mdll.toml
 SIM := build/signoff/mdll.sim
 CORNER ?= tt
 
-.PHONY: run deps ring model loop divider logic deck_u step slow50 slow150 pump inject phase_check window plots registers test pytest signoff clean
+.PHONY: run deps ring model loop divider logic deck_u step slow50 slow150 gap1 pump inject phase_check window plots registers test pytest signoff clean
 
 # the model fitted from the ring bench and the typed block figures at tt, in a few minutes
 run: deps ring
@@ -45,6 +45,11 @@ slow50:
 
 slow150:
 	MDLL_CORNER=$(CORNER) MDLL_WORKER=slow150 $(PYTHON) -m benches.loop --slow 150 $(if $(START),--start $(START))
+
+# outside CI: deck L's netlist with one reference edge removed four comparisons into the lock
+# window, run until lock falls (START as for slow50)
+gap1:
+	MDLL_CORNER=$(CORNER) MDLL_WORKER=gap1 $(PYTHON) -m benches.loop --gap 24,1 $(if $(START),--start $(START))
 
 pump:
 	MDLL_CORNER=$(CORNER) $(PYTHON) -m benches.pump_bench

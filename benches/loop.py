@@ -63,8 +63,7 @@ START_FAST = 26e-12
 # inside the PFD reset pulse
 LOGIC_DELAY = 100e-12
 LOGIC_EDGE = 20e-12
-# the core has no phase check or window comparator yet, so the lock detector's phase_err,
-# vc_high and vc_low are held low in the deck
+# the lock detector's inputs come from the core's phase check and window comparator
 DETECTOR_INPUTS = ["phase_err", "vc_high", "vc_low"]
 LOGIC_INPUTS = ["ref_clk", "early", "rst_n", "load"] + DETECTOR_INPUTS + [f"preset{bit}" for bit in range(5, -1, -1)]
 LOGIC_OUTPUTS = [f"trim{bit}" for bit in range(5, -1, -1)] + ["lock", "lost"]
@@ -76,7 +75,8 @@ LOGIC_SETTLE = SETTLE + 2 + PUMP_SETTLE
 LOAD_END = FIRST_EDGE + 0.5 * TREF
 
 BLOCKS = ["ref_buffer", "edge_mux", "delay_cell", "cap_bank", "ring_bias", "buffer_bias", "tap_buffer",
-          "select_counter", "counter_stage", "pfd", "charge_pump", "trim_dac", "loop_filter", "sampler", "divider", "output_buffer"]
+          "select_counter", "counter_stage", "pfd", "charge_pump", "trim_dac", "loop_filter", "sampler", "divider", "output_buffer",
+          "phase_check", "window_comparator"]
 KIT = ["DFFASRHQNx1_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R", "AND2x2_ASAP7_75t_R", "INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R",
        "NAND2x1_ASAP7_75t_R", "NOR2x1_ASAP7_75t_R"]
 LEVELS = ["spice/ring.sp", "spice/mdll_core.sp"]
@@ -84,7 +84,9 @@ TRIM_PINS = [f"t{bit}" for bit in range(6)]
 SIGNALS = {"ref_q": "xcore.ref_q", "fb_q": "xcore.fb_q", "clk_out": "clk_out", "vctrl": "xcore.vctrl",
            "icore": "i(vcore)", "fb": "xcore.fb", "ref": "xcore.ref", "sel": "xcore.sel",
            "mux_out": "xcore.mux_out", "early": "early", "ref_clk": "ref_clk", "up": "xcore.up",
-           "dn": "xcore.dn"} | {pin: pin for pin in TRIM_PINS}
+           "dn": "xcore.dn"} | {pin: pin for pin in TRIM_PINS} | {name: name for name in DETECTOR_INPUTS}
+# the logic's own outputs, recorded only where the logic is in the deck
+LOGIC_SIGNALS = {"lock": "lock_a", "lost": "lost_a"}
 
 # A deck started slow ends in lock when its last WINDOW comparisons are all paired and their
 # peak-to-peak error is within the lock row's bound. A start 50 or 150 ps slow gets one
@@ -138,13 +140,16 @@ def reference_edge(index):
     return FIRST_EDGE + index * TREF + late
 
 
-def reference(stop, stepped):
-    """ref_in from a 200 ohm source with 30 ps edges, as a PWL that can carry the step."""
+def reference(stop, stepped, gap=()):
+    """ref_in from a 200 ohm source with 30 ps edges, as a PWL that can carry the step; the
+    periods whose edge index is in gap stay low."""
     points = ["0", "0"]
     for index in range(int(stop / TREF) + 2):
         start = reference_edge(index) if stepped else FIRST_EDGE + index * TREF
         if start > stop:
             break
+        if index in gap:
+            continue
         points += [f"{start:.6g}", "0", f"{start + 30e-12:.6g}", "{vdd}",
                    f"{start + 0.5 * TREF:.6g}", "{vdd}", f"{start + 0.5 * TREF + 30e-12:.6g}", "0"]
     return [f"vref ref_src 0 pwl({' '.join(points)})", "rref ref_src ref_in 200"]
@@ -161,9 +166,8 @@ def logic_lines(library, preset):
              f"vrst rst_src 0 pwl(0 0 {RESET_END - 20e-12:.6g} 0 {RESET_END:.6g} {{vdd}})",
              f"vload load_src 0 pwl(0 {{vdd}} {LOAD_END - 20e-12:.6g} {{vdd}} {LOAD_END:.6g} 0)"]
     lines += [tie(f"preset_src{bit}", level) for bit, level in enumerate(bits(preset, 6))]
-    lines.append(tie("detector_off", 0))
     analog = {"ref_clk": "ref_clk", "early": "early", "rst_n": "rst_src", "load": "load_src"}
-    analog |= {name: "detector_off" for name in DETECTOR_INPUTS}
+    analog |= {name: name for name in DETECTOR_INPUTS}
     analog |= {f"preset{bit}": f"preset_src{bit}" for bit in range(6)}
     lines.append(f"abridge_in [{' '.join(analog[name] for name in LOGIC_INPUTS)}] "
                  f"[{' '.join(name + '_d' for name in LOGIC_INPUTS)}] to_logic")
@@ -181,14 +185,14 @@ def logic_lines(library, preset):
 
 
 def core_deck(folder, band, vctrl, stop, hold_steps, pump_steps, inject=True, record=None, trim=TRIM,
-              icp_range=ICP_RANGE, logic=None, stepped=False):
+              icp_range=ICP_RANGE, logic=None, stepped=False, gap=()):
     nsel = (N - 12) // 2
     lines = [f"mdll closed loop, band {band}, vctrl {vctrl:.4f}"]
     lines += spice.prelude(cells(), folder) + levels()
     lines += [f".option method=trap {OPTIONS}",
               f"vcore vcore 0 pwl(0 0 {RAMP:.3g} {{vdd}})",
               f"vbench vbench 0 pwl(0 0 {RAMP:.3g} {{vdd}})"]
-    lines += reference(stop, stepped)
+    lines += reference(stop, stepped, gap)
 
     # fixed codes
     codes = dict(zip(["b0", "b1", "b2"], bits(band, 3)))
@@ -207,21 +211,23 @@ def core_deck(folder, band, vctrl, stop, hold_steps, pump_steps, inject=True, re
         lines += logic_lines(logic, trim)
 
     lines += ["xcore ref_in b0 b1 b2 t0 t1 t2 t3 t4 t5 i0 i1 n0 n1 n2 inj_en cp_en pfd_reset p0 p1 hold",
-              "+ early ring_div ref_clk clk_out vcore 0 mdll_core",
+              "+ early ring_div ref_clk clk_out phase_err vc_high vc_low vcore 0 mdll_core",
               "cclk clk_out 0 50f",
               "cload_early early 0 0.6f",
               "cload_div ring_div 0 0.6f",
-              "cload_refclk ref_clk 0 0.6f",
-              f".ic v(xcore.vctrl)={vctrl:.5f}",
+              "cload_refclk ref_clk 0 0.6f"]
+    lines += [f"cload_{name} {name} 0 0.6f" for name in DETECTOR_INPUTS]
+    lines += [f".ic v(xcore.vctrl)={vctrl:.5f}",
               f".tran {max_step():.3g} {stop:.6g} 0 {max_step():.3g} uic"]
     if record:
-        vectors = [name if name.startswith("i(") else f"v({name})" for name in SIGNALS.values()]
+        names = list(SIGNALS.values()) + (list(LOGIC_SIGNALS.values()) if logic is not None else [])
+        vectors = [name if name.startswith("i(") else f"v({name})" for name in names]
         lines += [".control", "run", f"wrdata {record} {' '.join(vectors)}", ".endc"]
     return "\n".join(lines) + "\n.end\n"
 
 
-def read(path):
-    return spice.read_table(path, list(SIGNALS))
+def read(path, logic=False):
+    return spice.read_table(path, list(SIGNALS) + (list(LOGIC_SIGNALS) if logic else []))
 
 
 def free_running(folder, band, vctrl):
@@ -308,8 +314,8 @@ def level(time, values, moment, half):
     return int(at(time, values, moment) > half)
 
 
-def figures(path, vdd, icp_ua, cf_pf):
-    table = read(path)
+def figures(path, vdd, icp_ua, cf_pf, logic=False):
+    table = read(path, logic)
     half = vdd / 2
     time = np.asarray(table["time"])
     ref_edges = [edge for edge in clock.crossings(time, table["ref_q"], half, "rise") if edge > PUMP_ON]
@@ -331,12 +337,21 @@ def figures(path, vdd, icp_ua, cf_pf):
 
     # early as the logic takes it, on the falling edge of ref_clk after each comparison
     falls = clock.crossings(time, table["ref_clk"], half, "fall")
-    decisions = []
+    decisions, detector = [], []
     for edge in ref_edges[SETTLE:SETTLE + WINDOW]:
         following = [fall for fall in falls if fall > edge]
         if not following:
             raise ValueError(f"no ref_clk fall follows the comparison at {edge:.6g} s")
         decisions.append(level(time, table["early"], following[0], half))
+        detector.append({name: level(time, table[name], following[0], half) for name in DETECTOR_INPUTS})
+
+    # lock and lost as the logic drives them, read before every comparison of the deck
+    held = {}
+    if logic:
+        locks = [level(time, table["lock"], edge - 0.2e-9, half) for edge in ref_edges]
+        held["lock_first_cycle"] = locks.index(1) + 1 if 1 in locks else float("nan")
+        held["lock_falls"] = sum(1 for before, after in zip(locks, locks[1:]) if before and not after)
+        held["lost_seen"] = max(level(time, table["lost"], edge - 0.2e-9, half) for edge in ref_edges)
 
     # first pump step, against Icp e / Cf
     first = ref_edges[0]
@@ -350,7 +365,9 @@ def figures(path, vdd, icp_ua, cf_pf):
     injection = {"inject_error_ps": float(np.mean(clock.inject_error(mux_edges, ref_raw, N))) * 1e12,
                  "sampler_offset_ps": float(np.mean(clock.sampler_offset(ref_raw, fb_raw))) * 1e12}
 
-    return injection | {
+    return injection | held | {
+        "phase_flags": sum(row["phase_err"] for row in detector),
+        "window_flags": sum(row["vc_high"] or row["vc_low"] for row in detector),
         "errors": list(errors),
         "codes": codes,
         "ref_edges": ref_edges,
@@ -472,6 +489,104 @@ def main_slow(folder, state, slow, logic):
     return 0 if locked else 1
 
 
+def comparison_edge(cycle):
+    """Index of the ref_in edge that makes comparison CYCLE (counted from 1 after the launch)."""
+    return 1 + PUMP_SETTLE + cycle
+
+
+def gap_cycles(path, vdd, first, count):
+    """Each reference period from the first comparison on, whether or not ref_in had its edge:
+    the ref_q and fb_q edges in it, its UP and DN pulses, phase_err as the logic samples it on
+    the fall of ref_clk, and lock, lost and vctrl at its end."""
+    table = read(path, logic=True)
+    half = vdd / 2
+    time = np.asarray(table["time"])
+    ref_edges = clock.crossings(time, table["ref_q"], half, "rise")
+    fb_edges = clock.crossings(time, table["fb_q"], half, "rise")
+    falls = clock.crossings(time, table["ref_clk"], half, "fall")
+    pulses = {}
+    for name in ("up", "dn"):
+        rises = clock.crossings(time, table[name], half, "rise")
+        ends = clock.crossings(time, table[name], half, "fall")
+        pulses[name] = [(rise, min([end for end in ends if end > rise], default=time[-1]) - rise) for rise in rises]
+    rows = []
+    for index in range(count):
+        nominal = first + index * TREF
+        span = (nominal - 0.25 * TREF, nominal + 0.75 * TREF)
+        if span[1] > time[-1]:
+            break
+        refs = [edge for edge in ref_edges if span[0] <= edge < span[1]]
+        fbs = [edge for edge in fb_edges if span[0] <= edge < span[1]]
+        sampled = [fall for fall in falls if span[0] <= fall < span[1]]
+        row = {"refs": len(refs), "fbs": len(fbs),
+               "error": fbs[0] - refs[0] if len(refs) == 1 and len(fbs) == 1 else None,
+               "phase_err": level(time, table["phase_err"], sampled[0], half) if sampled else None,
+               "lock": level(time, table["lock"], span[1] - 0.05e-9, half),
+               "lost": level(time, table["lost"], span[1] - 0.05e-9, half),
+               "vctrl": at(time, table["vctrl"], span[1] - 0.05e-9)}
+        for name in ("up", "dn"):
+            row[name] = sum(width for start, width in pulses[name] if span[0] <= start < span[1])
+        rows.append(row)
+    return rows
+
+
+def main_gap(folder, state, cycle, edges, logic):
+    """Deck L's netlist with ref_in edges removed from comparison CYCLE on; runs WINDOW + 4
+    comparisons past the gap and returns 1 unless lock has fallen by then."""
+    band, icp_range, trim = state["band"], state["icp_range"], state["trim"]
+    vctrl = start_vctrl(folder, band, state["vctrl"])
+    gap = set(range(comparison_edge(cycle), comparison_edge(cycle) + edges))
+    periods = cycle + edges + WINDOW + 4
+    stop = LAUNCH + (periods + 0.6) * TREF
+    deck = core_deck(folder, band, vctrl, stop, [(0, 1), (RELEASE, 0)], [(0, 1), (PUMP_ON, 0)], record="deck_gap.txt",
+                     trim=trim, icp_range=icp_range, logic=logic, gap=gap)
+    spice.run(deck, folder, "deck_gap")
+    path = spice.run_dir(folder, "deck_gap") / "deck_gap.txt"
+
+    # every period is timed from the first comparison, which the gap never falls on
+    table = read(path, logic=True)
+    half = spice.corner()["vdd"] / 2
+    first = next(edge for edge in clock.crossings(table["time"], table["ref_q"], half, "rise") if edge > PUMP_ON)
+    rows = gap_cycles(path, spice.corner()["vdd"], first, periods)
+    for index, row in enumerate(rows):
+        if row["error"] is not None:
+            error = f"{row['error'] * 1e12:8.2f} ps"
+        else:
+            error = f"({row['refs']} ref_q, {row['fbs']} fb_q)"
+        flag = "-" if row["phase_err"] is None else str(row["phase_err"])
+        print(f"cycle {index + 1:3d}  detector error {error:>18}  up {row['up'] * 1e12:8.1f} ps  "
+              f"dn {row['dn'] * 1e12:8.1f} ps  phase_err {flag}  lock {row['lock']}  lost {row['lost']}  "
+              f"vctrl {row['vctrl']:.4f} V")
+
+    locked = [index + 1 for index, row in enumerate(rows) if row["lock"]]
+    fall = next((index + 1 for index in range(cycle, len(rows)) if not rows[index]["lock"]), None)
+    print(f"band = {band}")
+    print(f"icp_range = {icp_range}")
+    print(f"trim_code = {trim}")
+    print(f"vctrl_start_v = {vctrl:.5f}")
+    print(f"gap_cycle = {cycle}")
+    print(f"gap_edges = {edges}")
+    print(f"lock_before_gap = {int(bool(rows[cycle - 2]['lock']))}")
+    print_figures({"lock_first_cycle": locked[0] if locked else float("nan"),
+                   "lock_fall_cycle": fall if fall is not None else float("nan"),
+                   "lock_fall_after_gap": fall - cycle if fall is not None else float("nan")})
+    print(f"lost_at_end = {rows[-1]['lost']}")
+    fell = fall is not None and fall - cycle <= WINDOW
+    print(f"lock_fell = {int(fell)}")
+    return 0 if fell else 1
+
+
+def gap_spec(text):
+    """CYCLE,EDGES: the first comparison whose reference edge is removed, and how many."""
+    try:
+        cycle, edges = (int(word) for word in text.split(","))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not CYCLE,EDGES") from None
+    if cycle < 2 or edges < 1:
+        raise argparse.ArgumentTypeError("the gap needs CYCLE of 2 or more and at least one edge")
+    return cycle, edges
+
+
 def start_state(text):
     """BAND,RANGE,TRIM,VCTRL given in place of the model's calibration."""
     try:
@@ -503,11 +618,13 @@ def main():
     parser.add_argument("--step", action="store_true", help="deck L goes on with the +20 ps step and the model comparison")
     parser.add_argument("--slow", type=float, metavar="PS", help="start the ring PS slow instead of START_FAST fast, "
                         "with a longer settling than deck L's and no step")
+    parser.add_argument("--gap", type=gap_spec, metavar="CYCLE,EDGES",
+                        help="remove EDGES reference edges from comparison CYCLE on and run until lock falls")
     parser.add_argument("--start", type=start_state, metavar="BAND,RANGE,TRIM,VCTRL",
-                        help="start from this state instead of the model's calibration (with --slow)")
+                        help="start from this state instead of the model's calibration (with --slow or --gap)")
     arguments = parser.parse_args()
-    if arguments.start and arguments.slow is None:
-        parser.error("--start goes with --slow")
+    if arguments.start and arguments.slow is None and arguments.gap is None:
+        parser.error("--start goes with --slow or --gap")
 
     folder = spice.run_folder("loop")
     try:
@@ -517,6 +634,9 @@ def main():
         if arguments.slow is not None:
             logic = build_logic(spice.sub_folder(folder, "logic"), SLOW_SETTLE + 2 + PUMP_SETTLE)
             return main_slow(folder, state, arguments.slow * 1e-12, logic)
+        if arguments.gap is not None:
+            logic = build_logic(spice.sub_folder(folder, "logic"), LOGIC_SETTLE)
+            return main_gap(folder, state, *arguments.gap, logic)
         band, icp_range, trim = state["band"], state["icp_range"], state["trim"]
         # the logic builds while the start point is refined
         with ThreadPoolExecutor(max_workers=1) as pool:
@@ -538,7 +658,7 @@ def main():
     stepped = arguments.step or stepped_corner()
     try:
         result = figures(deck_l(folder, band, vctrl, trim, icp_range, logic, stepped), spice.corner()["vdd"],
-                         down_current_ua(state), state["cf_pf"])
+                         down_current_ua(state), state["cf_pf"], logic is not None)
     except (spice.SimulationError, ValueError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
@@ -570,7 +690,9 @@ def main():
     print_figures({name: result[name] for name in ("lock_wander_ps", "start_error_ps", "dj_pp_ps", "spur_dbc",
                                                    "power_mw", "step_error_pct", "inject_error_ps",
                                                    "sampler_offset_ps", "early_share_pct",
-                                                   "first_step_error_pct", "first_step_mv", "vctrl_lock_v")
+                                                   "first_step_error_pct", "first_step_mv", "vctrl_lock_v",
+                                                   "phase_flags", "window_flags", "lock_first_cycle", "lock_falls",
+                                                   "lost_seen")
                    if name in result})
     # the block figures of the calibration, less the names that deck L's own figures take
     print_figures({name: value for name, value in state.items()

@@ -15,6 +15,9 @@ vsup vdd 0 {vdd}
 vss vss 0 0
 vbench vbench 0 {vdd}
 
+* ref_clk held high, so the PFD's per-cycle clear stays idle
+vref_clk ref_clk 0 {vdd}
+
 * controls: range 2, trim code 32, pump on, PFD released after 0.5 ns
 rtie_cp_en cp_en vbench 1k
 rtie_i0 i0 0 1k
@@ -94,23 +97,22 @@ xfb_a vss vdd fb_src fb_n INVx2_ASAP7_75t_R
 xfb_b vss vdd fb_n fb_q INVx2_ASAP7_75t_R
 
 * reference chain, the PFD with its core loads only
-xpfd_a ref_q fb_q pfd_reset up_a upb_a dn_a dnb_a vdd vss pfd
+xpfd_a ref_q fb_q ref_clk pfd_reset up_a upb_a dn_a dnb_a vdd vss pfd
 xpump_a up_a upb_a dn_a dnb_a cp_en i0 i1 vctrl_a dump_a vdd vss charge_pump
 xtrim_a up_a dn_a t0 t1 t2 t3 t4 t5 i0 i1 vctrl_a vdd vss trim_dac
 cf_a vctrl_a 0 {1p*cfactor}
 
 * checked chain, the same with the phase check on the pump drive
-xpfd_b ref_q fb_q pfd_reset up_b upb_b dn_b dnb_b vdd vss pfd
+xpfd_b ref_q fb_q ref_clk pfd_reset up_b upb_b dn_b dnb_b vdd vss pfd
 xpump_b up_b upb_b dn_b dnb_b cp_en i0 i1 vctrl_b dump_b vdd vss charge_pump
 xtrim_b up_b dn_b t0 t1 t2 t3 t4 t5 i0 i1 vctrl_b vdd vss trim_dac
 cf_b vctrl_b 0 {1p*cfactor}
 xcheck up_b upb_b dn_b dnb_b phase_err vdd vss phase_check
 
 * The kit flip-flops can leave the operating point without a solution unless every node has
-* a weak path to ground. With trap the bench stopped on a time step too small at the PFD's
-* edges, once the check was on its outputs, so it integrates with gear.
+* a weak path to ground.
 .option rshunt=1e9
-.option method=gear reltol=1e-4
+.option method=trap
 .ic v(vctrl_a)={vdd/2} v(vctrl_b)={vdd/2}
 .tran 1p {start+cycles*period} 0 {step}
 

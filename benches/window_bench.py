@@ -16,8 +16,7 @@ from analysis.spice import (ROOT, SimulationError, bench_main, corner, prelude, 
 DECK = ROOT / "benches" / "window_comparator.sp"
 SIGNALS = ["vctrl", "vc_high", "vc_low", "supply", "sweep", "top_tap", "bottom_tap"]
 
-# 5 mV/us with a 5 ns step resolves 0.025 mV on vctrl. The deck integrates with gear, since
-# trap and gear at 10 ns stopped at a toggle (time step too small).
+# 5 mV/us with a 5 ns step resolves 0.025 mV on vctrl
 RATE = 5e3
 MAX_STEP = 5e-9
 HOLD = 20e-6

@@ -33,7 +33,7 @@ xbottom bottom_tap bottom_tap vdd_filter vdd_filter vdd_filter vss loop_filter
 * At ff the operating point failed every gmin and source stepping at the default gmin of
 * 1e-12, and converges at 1e-13.
 .tran {max_step} {t_end} 0 {max_step}
-.option method=gear gmin=1e-13
+.option method=trap gmin=1e-13
 
 .control
 run

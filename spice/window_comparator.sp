@@ -5,8 +5,13 @@
 * across its enable switches, which grows at ss and shrinks at ff. The ends here are the same
 * sram devices, fully on and in triode at about the same share of the supply, so the
 * thresholds follow the taps over corners. Long devices in pairs give the drop at 1 uA.
+* The nodes at the triode pairs have picosecond time constants on wire load alone, and trap
+* rang there at the bench's 5 ns step and stopped when the hysteresis moved the ladder current
+* (time step too small), so each carries a capacitor.
 Nrp_a rp_m vss vdd vdd pmos_sram l=84n nfin=1 $ replica of the top enable, first of two
 Nrp_b lad_top vss rp_m vdd pmos_sram l=84n nfin=1 $ replica of the top enable, second of two
+Cd_rp_m rp_m vss {100f*cfactor}
+Cd_lad_top lad_top vss {100f*cfactor}
 Rl_top lad_top ref_high {96.6k*rfactor} $ fitted to the filter's taps at tt, ss and ff
 Rl_hyst_high ref_high hyst_high {20k*rfactor} $ about 5 mV of hysteresis, shorted while vc_high is set
 Rl_mid hyst_high hyst_low {299.3k*rfactor} $ fitted to the filter's taps at tt, ss and ff
@@ -14,6 +19,8 @@ Rl_hyst_low hyst_low ref_low {20k*rfactor} $ about 5 mV of hysteresis, shorted w
 Rl_bot ref_low lad_bot {101.4k*rfactor} $ fitted to the filter's taps at tt, ss and ff
 Nrn_a lad_bot vdd rn_m vss nmos_sram l=84n nfin=1 $ replica of the bottom enable, first of two
 Nrn_b rn_m vdd vss vss nmos_sram l=84n nfin=1 $ replica of the bottom enable, second of two
+Cd_lad_bot lad_bot vss {100f*cfactor}
+Cd_rn_m rn_m vss {100f*cfactor}
 
 * hysteresis
 * Each switch shorts a ladder resistor on the far side of its own tap once its output is set,
@@ -37,11 +44,11 @@ Rb_p bias_p vss {1.6meg*rfactor} $ about 0.25 uA out of the diode
 * high comparator
 * vctrl drives the diode side of the mirror, whose node moves least when the output switches.
 Nh_tail high_s bias_n vss vss nmos_rvt l=84n nfin=4 $ two units
-Nh_in high_d vctrl high_s vss nmos_rvt l=84n nfin=4 $ input pair, four fins for matching
-Nh_ref high_o ref_high high_s vss nmos_rvt l=84n nfin=4 $ input pair, four fins for matching
-Nh_dio high_d high_d vdd vdd pmos_rvt l=84n nfin=2 $ mirror diode
-Nh_mir high_o high_d vdd vdd pmos_rvt l=84n nfin=2 $ mirror output
-Nh_gain high_b high_o vdd vdd pmos_rvt l=84n nfin=2 $ matches the mirror, one unit at balance
+Nh_in high_d vctrl high_s vss nmos_rvt l=84n nfin=32 $ input pair, area for the offset
+Nh_ref high_o ref_high high_s vss nmos_rvt l=84n nfin=32 $ input pair, area for the offset
+Nh_dio high_d high_d vdd vdd pmos_rvt l=84n nfin=16 $ mirror diode, area for the offset
+Nh_mir high_o high_d vdd vdd pmos_rvt l=84n nfin=16 $ mirror output, area for the offset
+Nh_gain high_b high_o vdd vdd pmos_rvt l=84n nfin=16 $ matches the mirror, one unit at balance
 Nh_sink high_b bias_n vss vss nmos_rvt l=84n nfin=2 $ one unit
 * Without this load the ff run stops at the release of vc_high (time step too small).
 Ch_out high_o vss {10f*cfactor}
@@ -51,11 +58,11 @@ Nh_inv_n vc_high high_b vss vss nmos_rvt l=21n nfin=1 $ output inverter
 * low comparator
 * The second stage already has the polarity of vc_low, so it drives the output directly.
 Nl_tail low_s bias_p vdd vdd pmos_rvt l=84n nfin=4 $ two units
-Nl_in low_d vctrl low_s vdd pmos_rvt l=84n nfin=4 $ input pair, four fins for matching
-Nl_ref low_o ref_low low_s vdd pmos_rvt l=84n nfin=4 $ input pair, four fins for matching
-Nl_dio low_d low_d vss vss nmos_rvt l=84n nfin=2 $ mirror diode
-Nl_mir low_o low_d vss vss nmos_rvt l=84n nfin=2 $ mirror output
-Nl_gain vc_low low_o vss vss nmos_rvt l=84n nfin=2 $ matches the mirror, one unit at balance
+Nl_in low_d vctrl low_s vdd pmos_rvt l=84n nfin=32 $ input pair, area for the offset
+Nl_ref low_o ref_low low_s vdd pmos_rvt l=84n nfin=32 $ input pair, area for the offset
+Nl_dio low_d low_d vss vss nmos_rvt l=84n nfin=16 $ mirror diode, area for the offset
+Nl_mir low_o low_d vss vss nmos_rvt l=84n nfin=16 $ mirror output, area for the offset
+Nl_gain vc_low low_o vss vss nmos_rvt l=84n nfin=16 $ matches the mirror, one unit at balance
 Nl_source vc_low bias_p vdd vdd pmos_rvt l=84n nfin=2 $ one unit
 Cl_out low_o vss {10f*cfactor} $ as on the high comparator
 
