@@ -52,7 +52,7 @@ def deck(folder, name, vctrl=VCTRL, band=BAND, cycles=CYCLES, extra=()):
     lines += loop.driven("hold", [(0, 1), (RELEASE, 0)])
 
     lines += ["xcore ref_in b0 b1 b2 t0 t1 t2 t3 t4 t5 i0 i1 n0 n1 n2 inj_en cp_en pfd_reset p0 p1 hold",
-              "+ early ring_div ref_clk clk_out phase_err vc_high vc_low vcore 0 mdll_core",
+              "+ early ring_div ref_clk clk_out phase_err vc_high vc_low ref_quiet vcore 0 mdll_core",
               "cclk clk_out 0 50f",
               "cload_early early 0 0.6f",
               "cload_div ring_div 0 0.6f",

@@ -63,7 +63,8 @@ START_FAST = 26e-12
 # inside the PFD reset pulse
 LOGIC_DELAY = 100e-12
 LOGIC_EDGE = 20e-12
-# the lock detector's inputs come from the core's phase check and window comparator
+# the lock detector's inputs come from the core's phase check and window comparator. The core's
+# ref_quiet is recorded but reaches no logic input, since the logic's wrapper has none for it.
 DETECTOR_INPUTS = ["phase_err", "vc_high", "vc_low"]
 LOGIC_INPUTS = ["ref_clk", "early", "rst_n", "load"] + DETECTOR_INPUTS + [f"preset{bit}" for bit in range(5, -1, -1)]
 LOGIC_OUTPUTS = [f"trim{bit}" for bit in range(5, -1, -1)] + ["lock", "lost"]
@@ -76,7 +77,7 @@ LOAD_END = FIRST_EDGE + 0.5 * TREF
 
 BLOCKS = ["ref_buffer", "edge_mux", "delay_cell", "cap_bank", "ring_bias", "buffer_bias", "tap_buffer",
           "select_counter", "counter_stage", "pfd", "charge_pump", "trim_dac", "loop_filter", "sampler", "divider", "output_buffer",
-          "phase_check", "window_comparator"]
+          "phase_check", "window_comparator", "ref_timer"]
 KIT = ["DFFASRHQNx1_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R", "AND2x2_ASAP7_75t_R", "INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R",
        "NAND2x1_ASAP7_75t_R", "NOR2x1_ASAP7_75t_R"]
 LEVELS = ["spice/ring.sp", "spice/mdll_core.sp"]
@@ -84,7 +85,7 @@ TRIM_PINS = [f"t{bit}" for bit in range(6)]
 SIGNALS = {"ref_q": "xcore.ref_q", "fb_q": "xcore.fb_q", "clk_out": "clk_out", "vctrl": "xcore.vctrl",
            "icore": "i(vcore)", "fb": "xcore.fb", "ref": "xcore.ref", "sel": "xcore.sel",
            "mux_out": "xcore.mux_out", "early": "early", "ref_clk": "ref_clk", "up": "xcore.up",
-           "dn": "xcore.dn"} | {pin: pin for pin in TRIM_PINS} | {name: name for name in DETECTOR_INPUTS}
+           "dn": "xcore.dn"} | {pin: pin for pin in TRIM_PINS} | {name: name for name in DETECTOR_INPUTS + ["ref_quiet"]}
 # the logic's own outputs, recorded only where the logic is in the deck
 LOGIC_SIGNALS = {"lock": "lock_a", "lost": "lost_a"}
 
@@ -211,12 +212,12 @@ def core_deck(folder, band, vctrl, stop, hold_steps, pump_steps, inject=True, re
         lines += logic_lines(logic, trim)
 
     lines += ["xcore ref_in b0 b1 b2 t0 t1 t2 t3 t4 t5 i0 i1 n0 n1 n2 inj_en cp_en pfd_reset p0 p1 hold",
-              "+ early ring_div ref_clk clk_out phase_err vc_high vc_low vcore 0 mdll_core",
+              "+ early ring_div ref_clk clk_out phase_err vc_high vc_low ref_quiet vcore 0 mdll_core",
               "cclk clk_out 0 50f",
               "cload_early early 0 0.6f",
               "cload_div ring_div 0 0.6f",
               "cload_refclk ref_clk 0 0.6f"]
-    lines += [f"cload_{name} {name} 0 0.6f" for name in DETECTOR_INPUTS]
+    lines += [f"cload_{name} {name} 0 0.6f" for name in DETECTOR_INPUTS + ["ref_quiet"]]
     lines += [f".ic v(xcore.vctrl)={vctrl:.5f}",
               f".tran {max_step():.3g} {stop:.6g} 0 {max_step():.3g} uic"]
     if record:

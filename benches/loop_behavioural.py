@@ -16,7 +16,7 @@ BLOCKS = ["ref_buffer", "edge_mux", "delay_cell", "cap_bank", "ring_bias", "buff
 KIT_BUFFER = "BUFx2_ASAP7_75t_R"
 CORE_PORTS = ["ref_in", "b0", "b1", "b2", "t0", "t1", "t2", "t3", "t4", "t5", "i0", "i1", "n0", "n1", "n2", "inj_en",
               "cp_en", "pfd_reset", "p0", "p1", "hold", "early", "ring_div", "ref_clk", "clk_out", "phase_err", "vc_high",
-              "vc_low"]
+              "vc_low", "ref_quiet"]
 
 REF_PERIOD = 4e-9
 REF_DELAY = 1e-9
@@ -115,7 +115,7 @@ def deck(real, folder, vctrl, stop, pump, every, tail, band):
     lines += [f'.include "{STAND_INS / (name + ".sp")}"' for name in BLOCKS if name not in real]
     ring = ROOT / "spice" / "ring.sp"
     lines.append(f'.include "{ring if ring.exists() else STAND_INS / "ring.sp"}"')
-    lines += [f'.include "{ROOT / "spice" / (name + ".sp")}"' for name in ("phase_check", "window_comparator")]
+    lines += [f'.include "{ROOT / "spice" / (name + ".sp")}"' for name in ("phase_check", "window_comparator", "ref_timer")]
     lines.append(f'.include "{ROOT / "spice" / "mdll_core.sp"}"')
 
     # supplies ramp up, since the kit buffers fail to start from zero at a step

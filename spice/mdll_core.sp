@@ -1,7 +1,7 @@
 * mdll analog core
 * i0 i1 select the pump's current range (icp_range)
 .subckt mdll_core ref_in b0 b1 b2 t0 t1 t2 t3 t4 t5 i0 i1 n0 n1 n2 inj_en cp_en pfd_reset p0 p1 hold
-+ early ring_div ref_clk clk_out phase_err vc_high vc_low vdd vss
++ early ring_div ref_clk clk_out phase_err vc_high vc_low ref_quiet vdd vss
 
 * reference path
 xrefbuf ref_in ref ref_clk vdd vss ref_buffer
@@ -20,6 +20,7 @@ xsampler ref fb early vdd vss sampler
 * lock detector
 xcheck up upb dn dnb phase_err vdd vss phase_check
 xwindow vctrl vc_high vc_low vdd vss window_comparator
+xtimer ref_clk ref_quiet vdd vss ref_timer
 
 * output
 xdiv tap div_q div_qb vdd vss divider
