@@ -16,9 +16,11 @@ from analysis.spice import (ROOT, SimulationError, bench_main, corner, prelude, 
 DECK = ROOT / "benches" / "window_comparator.sp"
 SIGNALS = ["vctrl", "vc_high", "vc_low", "supply", "sweep", "top_tap", "bottom_tap"]
 
-# 5 mV/us with a 5 ns step resolves 0.025 mV on vctrl
+# 5 mV/us with a 1 ns step resolves 5 uV on vctrl. Trap needs the short step: at 5 ns the nodes
+# beside the ladder's triode replicas rang from step to step, and the release of vc_high then
+# stopped the run (time step too small).
 RATE = 5e3
-MAX_STEP = 5e-9
+MAX_STEP = 1e-9
 HOLD = 20e-6
 # the ramp ends lie 50 mV inside the rails, beyond both presets at every corner
 END_MARGIN = 0.05

@@ -50,10 +50,14 @@ build/phase_static/CORNER/main). The same point did not converge at ff. Each of 
 position for both members of a pair, so the pump's switch pairs keep equal loads. No node of
 the PFD's reset path is loaded.
 
-The core does not yet place the check. It goes on the PFD's outputs as
-``xcheck up upb dn dnb phase_err vdd vss phase_check``, with phase_err a new output of
-mdll_core to the logic, and phase_check joins the cell lists of the sign-off configuration and
-of the benches that netlist the whole core.
+The core places the check on the PFD's outputs, and phase_err is an output of mdll_core. The
+window comparator sits beside it on vctrl and drives the core's outputs vc_high and vc_low. In
+the loop bench the three outputs feed the lock detector's logic in d_cosim.
+
+Each PFD output already drives one nand input of a single fin at the shortest length, so the
+check cannot be sized down further. A lighter load would need either ratioed gates with one
+transistor on each output, whose trip points would have to be measured again at every corner,
+or taps inside the PFD ahead of its output inverters.
 
 Bench
 -----
@@ -62,6 +66,8 @@ The phase check bench (benches/phase_check.sp, run by ``make phase_check CORNER=
 two copies of the product PFD from the same ref_q and fb_q, each through two kit inverters and
 each loaded by its own charge pump and trim DAC at range 2 and code 32. Only the second copy
 carries the check, so the difference between the copies' output edges is the check's load.
+ref_clk is held high, so the PFD's per-cycle clear stays idle, and the deck integrates with
+trap as the closed-loop decks do.
 Cycles are 2.2 ns apart. Each side is swept from a clean comparison up through 12 to 28 ps in
 4 ps steps to a 100 ps error, and back down through 26 to 14 ps, so the trip point is crossed
 once from each state of the flag. A 4 ps comparison follows each sweep, then a cycle with no fb
@@ -138,3 +144,34 @@ changes by up to 0.07 ps at tt and ff and 0.17 ps at ss.
 
 With today's PFD the cycle after the one with no fb edge is flagged as well, because UP is
 held into it until its fb edge resets the flip-flops.
+
+In the loop
+-----------
+
+Deck L at tt (``signoff sim signoff/mdll.toml loop --corner tt``, 2 ps step, band 2, range 1,
+trim preset 30, run folder build/signoff/mdll.sim.loop/spec/loop/tt/deck_l) carries the check
+and the window comparator in the core, with their outputs into the lock detector in d_cosim.
+Read from the waveforms of the schematic, phase_err was set after comparisons 1 and 2 (-27.6
+and -21.2 ps) and low at every later sample, vc_high was high for the first two cycles while
+the comparator's bias came up from the supply ramp, and neither vc_high nor vc_low rose after
+that. lock rose before comparison 24 and stayed high to the end of the deck, through the
++20 ps step, whose first comparison (-19.6 ps) set phase_err once. This deck placed no
+reference-loss timer, which was added to the core after it ran.
+
+The reference-gap deck (``make gap1``, deck L's netlist and start with the ref_in edge of
+comparison 24 removed, 2 ps step, build/loop/tt/gap1) shows what one missing edge does in lock.
+The select counter raised sel on time and the mux waited 4.2 ns for the reference, but the
+ring's own edge still reached fb and fb_q rose at the nominal time with no ref_q. With no fall
+of ref_clk in the gap, the per-cycle clear could not end DN, which stayed high for 4.04 ns
+until the next ref_q, and vctrl fell from 0.402 to 0.326 V. The ring came back with 243 ps
+periods against 200 ps.
+
+In the cycles that followed, the injected edge entered the ring only when sel rose, so the
+ring's lag behind ref grew by 0.48 ns and then by less in each cycle as vctrl rose. ref_q rose
+with sel, each cycle compared ref_q with no fb_q, and UP lasted from sel's rise to the clear,
+1.2 ns shrinking to 0.1 ns. In the eighth cycle after the gap sel rose after ref had fallen,
+so fb_q came alone and held DN for 1.9 ns, and vctrl fell to 0.324 V. Four cycles of
+saturated UP then took vctrl to 0.487 V, and comparisons paired again from the 14th after the
+gap, with the ring fast (-549 ps) and converging. phase_err was set in every cycle from the
+first after the gap, lock fell before comparison 34, 10 comparisons after the gap, and lost
+stayed set to the end of the run.

@@ -5,9 +5,9 @@
 * across its enable switches, which grows at ss and shrinks at ff. The ends here are the same
 * sram devices, fully on and in triode at about the same share of the supply, so the
 * thresholds follow the taps over corners. Long devices in pairs give the drop at 1 uA.
-* The nodes at the triode pairs have picosecond time constants on wire load alone, and trap
-* rang there at the bench's 5 ns step and stopped when the hysteresis moved the ladder current
-* (time step too small), so each carries a capacitor.
+* The nodes beside the triode pairs have time constants of a picosecond on wire load alone,
+* which trap does not damp at a long step, so each carries a capacitor. Without them trap
+* stopped at the release of vc_high (time step too small).
 Nrp_a rp_m vss vdd vdd pmos_sram l=84n nfin=1 $ replica of the top enable, first of two
 Nrp_b lad_top vss rp_m vdd pmos_sram l=84n nfin=1 $ replica of the top enable, second of two
 Cd_rp_m rp_m vss {100f*cfactor}
