@@ -292,7 +292,7 @@ def test_block_figures_fit(tmp_path):
     assert params["pump_offset_r3_ps"] == pytest.approx(0.528) and params["pump_offset_r0_ps"] == pytest.approx(0.041)
     assert params["filter_leak_na"] < 0
     # the lock detector's typed figures pass through under their own names
-    assert (params["window_high_v"], params["window_low_v"]) == (pytest.approx(0.54257), pytest.approx(0.14986))
+    assert (params["window_high_v"], params["window_low_v"]) == (pytest.approx(0.54264), pytest.approx(0.14979))
     assert params["phase_check_late_ps"] == pytest.approx(17.03) and params["phase_check_early_ps"] == pytest.approx(19.03)
 
 
@@ -305,9 +305,9 @@ def test_block_figures_fit(tmp_path):
     lambda text: text.replace("pfd_reset_ps = 37.15", "pfd_reset_ps = \"thirty-seven\""),
     lambda text: text.replace("[sampler]", "[sampler"),
     lambda text: text.replace("[lock_detector]", "[detector]"),
-    lambda text: text.replace("window_low_v = 0.14986\n", ""),
+    lambda text: text.replace("window_low_v = 0.14979\n", ""),
     lambda text: text.replace("phase_check_early_ps = 19.03\n", ""),
-    lambda text: text.replace("window_low_v = 0.14986", "window_low_v = 0.60"),
+    lambda text: text.replace("window_low_v = 0.14979", "window_low_v = 0.60"),
     lambda text: text.replace("phase_check_late_ps = 17.03", "phase_check_late_ps = 0"),
 ])
 def test_garbled_block_figures_fail(tmp_path, change):

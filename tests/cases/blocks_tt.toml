@@ -67,11 +67,12 @@ early_delay_ps = 41.73
 ref_delay_ps = 25.81
 
 # The lock detector's leaves, each from one run of its own bench alone at tt on the schematic:
-# the window comparator's trip points (python3 -m benches.window_bench, commit d3c0b2c) and
-# the phase check's trip points with fb late and with fb early (python3 -m
-# benches.phase_check_bench, commit 5eae23e). Neither leaf is in mdll_core yet.
+# the window comparator's trip points (python3 -m benches.window_bench with trap at a 1 ns
+# step, after its input pairs and mirrors were sized for offset) and the phase check's trip
+# points with fb late and with fb early (python3 -m benches.phase_check_bench, commit 5eae23e,
+# the same to 0.01 ps with trap). Both leaves are in mdll_core.
 [lock_detector]
-window_high_v = 0.54257
-window_low_v = 0.14986
+window_high_v = 0.54264
+window_low_v = 0.14979
 phase_check_late_ps = 17.03
 phase_check_early_ps = 19.03
