@@ -40,11 +40,11 @@ node sits at vdd and the block draws no static current beyond leakage.
      - supply
      -
 
-The core does not yet place the timer. It goes on ref_clk as
-``xtimer ref_clk ref_quiet vdd vss ref_timer``, with ref_quiet a new output of mdll_core to the
-logic, and ref_timer joins the cell lists of the benches that netlist the whole core. In the
+The core places the timer on ref_clk as ``xtimer ref_clk ref_quiet vdd vss ref_timer``, with
+ref_quiet an output of mdll_core to the logic. In the
 loop model, model/ref_timer.sv takes ref_timer_trip_ns and ref_timer_clear_ns from the block
-figures and starts with ref_quiet high, as the circuit does before the first edge.
+figures and starts with ref_quiet low, as the circuit does when it powers up with its gate
+capacitance discharged.
 
 Sizes
 -----
