@@ -86,6 +86,15 @@ Analog core ports
    * - clk_out
      - out
      - N x 125 MHz, 50 % duty cycle
+   * - phase_err
+     - out
+     - phase check, high when UP or DN is still high about 20 ps after the later PFD input
+   * - vc_high vc_low
+     - out
+     - window comparators, high while vctrl is above the window top or below its bottom
+   * - ref_quiet
+     - out
+     - reference timer, high when no rising ref_clk edge has come for about 13 ns
 
 Registers
 ---------
@@ -319,7 +328,7 @@ lock (the output and STATUS.lock) is asserted while all of these hold:
 * a trim search has completed since the last band search,
 * the lock integrator tracks, after its 22 settling cycles,
 * no fault was found in that cycle or the one before,
-* the reference watchdog has not fired.
+* neither the reference watchdog nor the reference timer has fired.
 
 With trim off or in manual mode lock reads 0, even while the loop holds its lock point.
 Clearing trim_en or setting manual in locked drops lock in the next cycle and freezes the
@@ -353,7 +362,7 @@ to the band search (to pull-in in manual mode).
      - vc_high or vc_low, through a two-flop synchroniser, high for 8 cycles in a row
      - with trim live
    * - reference
-     - the reference watchdog fired
+     - the reference watchdog or the reference timer fired
      - always
 
 phase_err comes from the analog core and says that the last comparison's error was beyond
@@ -362,21 +371,25 @@ window top and below its bottom, so a band that drift leaves behind is found aga
 vctrl or trim reach a rail. lost and the causes are sticky and are cleared by writing 1 to
 them. A fault in the cycle of that write wins.
 
-In this release the phase check (phase_check, 29 transistors) and the window comparators
-(window_comparator, 24 transistors) are drawn and measured as leaf blocks with benches of
-their own, but they are not yet placed in mdll_core, so the core's ports above do not carry
-phase_err, vc_high and vc_low. The logic bench and the bring-up run model both from their
-benches' trip points at tt (window 0.543 and 0.150 V, phase check 17.0 ps with fb late and
-19.0 ps with fb early, schematic), and the transistor loop holds the three inputs low.
+The phase check (phase_check, 29 transistors), the window comparators (window_comparator,
+24 transistors) and the reference timer (ref_timer, 13 transistors) are placed in mdll_core,
+whose outputs phase_err, vc_high, vc_low and ref_quiet drive the logic. The logic bench and
+the bring-up run model them from their benches' figures at tt (window 0.543 and 0.150 V,
+phase check 17.0 ps with fb late and 19.0 ps with fb early, timer trip 13.45 ns and clear
+52 ps, schematic).
 
-The reference watchdog counts ring_div edges in the ring_div domain. When 4 of them pass
-without a ref_clk edge, it clears lock and holds pfd_reset at once, without waiting for
-ref_clk, and sets STATUS.ref_lost. When the reference returns, the sequencer starts the band
-search again, so the loop locks again from the window top at pull-in. Note that ring_div runs
-only while the ring runs free (the band search). In pull-in, trim and locked the ring waits at
-the mux for the missing reference edge, so ring_div stops with ref_clk and the watchdog cannot
-fire. A gap in lock is then found by the phase check and the window after the reference
-returns.
+Two circuits watch the reference. The reference timer raises ref_quiet when no rising
+ref_clk edge has come for its trip time, 13.05 to 13.86 ns at tt, ss and ff whether the
+reference stops high or low (schematic, make ref_timer), so one missing edge never trips it
+and four always do. ref_quiet falls within 72 ps of the next rising edge. ref_quiet sets a
+flip-flop with an asynchronous set, which clears lock and holds pfd_reset at once, without a
+clock. The reference watchdog counts ring_div edges in the ring_div domain and does the same
+when 4 of them pass without a ref_clk edge, but ring_div runs only while the ring runs free
+(the band search). In pull-in, trim and locked the ring waits at the mux for the missing
+edge, so the timer covers those states. When the reference returns, the loss passes through a
+two-flop synchroniser and on the third ref_clk edge sets STATUS.ref_lost (in locked also
+STATUS.lost and LOSS.reference). The sequencer then starts the band search again, so the loop
+locks again from the window top.
 
 The loop recalibrates by itself after a loss while CTRL.start stays set, and lock returns
 after a full calibration, at most 1335 cycles after the search restarts. Software should

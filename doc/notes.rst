@@ -1203,3 +1203,76 @@ Deck L's last decision
    ref_clk fall on which the logic takes that comparison's decision, so the bench could not
    read it. The deck now runs 0.6 periods past the last comparison. The figures above were
    read from the same waveforms with that fall supplied at the end.
+
+Lock integrity
+--------------
+
+Reference gap in lock
+   The ring_div watchdog cannot see a gap in pull-in, trim or lock, because the ring waits at
+   the mux for the missing reference edge and ring_div stops with ref_clk. A clock-free
+   reference-loss timer (ref_timer, 13 transistors) now sits in mdll_core: a resistor
+   charges gate capacitance that every rising ref_clk edge empties, and ref_quiet rises when no
+   edge has come for the trip time. ref_quiet sets a flop with an asynchronous set in the
+   logic, which clears lock and holds pfd_reset at once, and the first ref_clk edges after the
+   gap set STATUS.ref_lost and LOSS.reference and restart the search. The first version of the
+   timer charged its node from a current mirror of about 0.1 uA, and over mismatch seeds 1 to
+   8 at tt its trip time spread from 5.5 ns to beyond 21 ns, one seed never tripping. The
+   resistor replaced the mirror. The timer's bench (``make ref_timer``, schematic, commit
+   aff5346) trips after 13.05 to 13.86 ns at tt, ss and ff, with the reference stopped low or
+   high, against 10 to 16 ns, clears within 72 ps of the returning edge and draws 1.0 uW. A
+   gap of one edge leaves the timer node 0.12 V below its threshold. Over seeds the trip
+   stayed within 12.52 to 13.96 ns (8 seeds at tt, 4 at ss and ff). The logic bench's cases
+   gap_4_in_lock and gap_250_in_lock now lock again with ref_lost set, and two new cases
+   cover a gap in pull-in and in the trim search (model of the timer at its tt figures).
+
+   The reference-gap deck (``make gap1``, deck L's netlist at tt with the reference edge of
+   comparison 24 removed, build/loop/tt/gap1, run before the timer was placed) shows the
+   transistor loop losing lock from the phase check 10 comparisons after the gap. DN stayed
+   high for 4.04 ns through the gap, since the per-cycle clear needs a fall of ref_clk, and
+   vctrl fell from 0.402 to 0.326 V. The gap has not been run with the timer in the core.
+
+Early reference edge in lock
+   In the model the slip case (one reference edge 100 ps early in lock) left three wavefronts
+   circulating in the ring, so the band search that followed read ring_div at about twice its
+   rate and failed. On transistors the same event (benches/slip_wavefront.sp, ring and select
+   counter at tt, band 1, build/slip_wavefront/tt/main/slipm100) leaves one wavefront: the
+   early edge makes a 61.2 ps low pulse at mux_out, and the first cell swallows it, c1 peaking
+   at 0.320 V against the 0.35 V midpoint. In band 2 the same pulse brings c1 to 0.345 V, a
+   margin of 5 mV, and ss, ff and mismatch have not been run. The model's stages took a
+   quarter of the half period for both edges, so a pulse never narrowed. Each stage now takes
+   rise and fall shares read from the transistor ring's free cycles, and the second cell
+   rejects pulses under 0.127 of a half period. The slip case now loses lock at cycle 2010 and
+   locks again. The model bench at tt (schematic block figures) gave a bandwidth of 7.30 MHz
+   against 7.26 MHz, every step error moving by at most 1 fs with the new per-stage rounding.
+   The case ring_div_off moved from a pass to a miss: the old model started with several
+   wavefronts when every node left X together, which set ring_div's phase, and with one
+   wavefront the dropped counts of the 5 % slow divider fall so that the first 64-cycle
+   window after lock holds two drops against a margin of two. Lost then comes at cycle 2129,
+   21 cycles after the case's poll closes. The slow-start model test now expects what the
+   transistor deck started 50 ps slow shows, one unpaired comparison and a return from about
+   300 ps fast.
+
+Pump offset with the clear active
+   The pump bench now clocks ref_clk as the loop does, rising with each ref edge and falling
+   2 ns later, so the PFD's clear fires after every comparison and each event's charge runs on
+   past it. Across the clear vctrl moves by 0.005 aC at tt. The clear's reset pulse moves the
+   next comparison, at tt 0.45 ps later with 1.8 aC less, through the flip-flops and the output
+   gating alike (1.7 and 1.3 aC with the clear on either alone). Against the same schedule with
+   ref_clk held high the offset at code 32 moves by -0.040, -0.006 and -0.017 ps at tt, ss and
+   ff (range 2, schematic), within 0.05 ps. With comparisons 4 ns apart, as in the loop, the
+   offset at code 32 reads 0.596 ps at tt, against 0.493 ps with 1 ns spacing and ref_clk held
+   high. Five comparisons in a row at one code read 0.52 ps held and 0.47 ps clocked, so the
+   figure depends on the events before it by about 0.1 ps, for a reason not yet found.
+
+Block bench cost
+   The 40-point ring deck runs in the ring bench, the model bench and the loop bench's
+   calibration, and the three runs gave the same table to the last digit at every corner; the
+   pump, counter and sampler benches run twice a corner. Benches share no results, so each
+   deck was shortened instead. Each ring point now stops a period after its last edge could
+   fall and reads four periods from the second crossing after 0.6 ns (no frequency moved by
+   more than 0.021, 0.011 and 0.039 % at tt, ss and ff, 55,714 time points at tt against
+   100,440). The sampler's search starts at cycle 1 in a 2 ps window (the same decisions at tt
+   and ff), the divider settles 0.6 ns and reads two periods (every seed's duty within
+   0.001 %), and the counter runs its placed cases side by side. Runs by hand at tt before and
+   after, on a shared machine (build/cost in a separate worktree, schematic), put the saving at
+   about 6 to 7 CPU-minutes a corner.
