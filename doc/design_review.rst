@@ -404,15 +404,16 @@ the real RTL inside the model and short transistor decks.
      - One missing reference edge in lock holds DN through the gap and vctrl falls to 0 V.
        Every second comparison then reads -1191 ps while lock stays 1 and lost 0, because
        injection wraps the counter every reference cycle whatever the ring does.
-     - A reference watchdog in the ring_div domain, a phase check that flags an error beyond
-       about 20 ps either way (lost at 8 flags in 16 cycles), and a LOSS register with the
-       cause. Every loss returns to the search.
-     - logic bench cases gap_1_in_lock, gap_4_in_lock, gap_250_in_lock, gap_search,
-       slip_early and slip_late; phase check bench
-     - partly covered: gap_1_in_lock, gap_search and slip_late pass; gap_4_in_lock,
-       gap_250_in_lock and slip_early are listed misses. The ring stalls at the mux through a
-       gap in lock, so ring_div stops and the watchdog does not fire. The phase check is
-       built and benched but is not yet in mdll_core
+     - A reference watchdog in the ring_div domain, a clock-free reference timer in the core
+       for the states in which the ring waits at the mux, a phase check that flags an error
+       beyond about 20 ps either way (lost at 8 flags in 16 cycles), and a LOSS register with
+       the cause. Every loss returns to the search.
+     - logic bench cases gap_1_in_lock, gap_4_in_lock, gap_250_in_lock, gap_4_in_pull_in,
+       gap_4_in_trim, gap_search, slip_early and slip_late; phase check and reference timer
+       benches; make gap1 at tt
+     - covered: every gap and slip case passes in the model, and in make gap1 at tt the
+       transistor loop lost lock 10 comparisons after the missing edge (run before the timer
+       was placed in the core)
    * - Q4
      - high
      - A sampler stuck at early, or an offset beyond the trim range, rails the trim search at
@@ -430,8 +431,8 @@ the real RTL inside the model and short transistor decks.
        the core) raises lost after 8 cycles.
      - logic bench cases trim_off_in_search, trim_toggle_in_lock, temperature_ramp and four
        drift cases; window comparator bench
-     - covered in the model; the window comparator is built and benched but is not yet in
-       mdll_core
+     - covered in the model; the window comparator is in mdll_core, and deck L at tt held it
+       low through lock
    * - Q6
      - high
      - The margin before fb falls is read at sel, while the mux opens its fb gate two
