@@ -100,8 +100,9 @@ picoseconds may be flagged.
 Results
 -------
 
-Every figure below comes from the schematic, phase check bench, run folder
-build/phase_check/CORNER/n6, with 2 ps steps.
+Every figure below comes from the schematic, phase check bench with trap and 2 ps steps, run
+folders build/phase_check/ss/main and build/phase_check/ff/main, and at tt the bench's own
+deck run in build/exp/pc1.
 
 .. list-table::
    :header-rows: 1
@@ -112,12 +113,12 @@ build/phase_check/CORNER/n6, with 2 ps steps.
      - ff
    * - phase_check_late_ps
      - 17.03 +/- 1.03
-     - 23.13 +/- 1.02
-     - 12.98 +/- 1.00
+     - 23.05 +/- 1.03
+     - 13.00 +/- 1.00
    * - phase_check_early_ps
      - 19.03 +/- 0.97
-     - 25.10 +/- 0.95
-     - 12.98 +/- 1.00
+     - 25.06 +/- 0.98
+     - 13.00 +/- 1.00
    * - phase_check_missing_fb_flag
      - 1
      - 1
@@ -127,20 +128,19 @@ build/phase_check/CORNER/n6, with 2 ps steps.
      - 0
      - 0
    * - phase_check_edge_shift_ps
-     - 0.233
-     - 0.266
-     - 0.190
+     - 0.222
+     - 0.265
+     - 0.184
    * - phase_check_pair_skew_shift_ps
-     - 0.102
-     - 0.237
-     - 0.074
+     - 0.093
+     - 0.219
+     - 0.076
 
 At ff both trip points lie between the 12 ps cycle, which is clear, and the 14 ps cycle, which
 is flagged, so the lower end of that interval is below 12 ps. Every edge of up, upb, dn and dnb
-moves later by 0.1 to 0.27 ps under the check's load. The skew within a pair changes most at
+moves later by up to 0.27 ps under the check's load. The skew within a pair changes most at
 the end of the pulse, where the complement that rises loses less delay than the true output
-that falls, by up to 0.24 ps at ss in the cycles with large errors. In the cycles within 4 ps it
-changes by up to 0.07 ps at tt and ff and 0.17 ps at ss.
+that falls, by up to 0.22 ps at ss in the cycles with large errors.
 
 With today's PFD the cycle after the one with no fb edge is flagged as well, because UP is
 held into it until its fb edge resets the flip-flops.
