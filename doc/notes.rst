@@ -1276,3 +1276,26 @@ Block bench cost
    0.001 %), and the counter runs its placed cases side by side. Runs by hand at tt before and
    after, on a shared machine (build/cost in a separate worktree, schematic), put the saving at
    about 6 to 7 CPU-minutes a corner.
+
+Detector leaves in the core
+   The phase check, the window comparator and the reference timer are placed in mdll_core,
+   and deck L feeds phase_err, vc_high, vc_low and ref_quiet to the logic in d_cosim. Deck L
+   at tt with the first two in the core (``signoff sim signoff/mdll.toml loop --corner tt``,
+   before the timer was placed, 67.8 minutes on two cores shared with the gap deck) read
+   wander 0.303 ps, first error 27.60 ps, dj 0.387 ps, spur -63.35 dBc, power 0.2709 mW, step
+   error 7.70 %, injected cycle less the others -1.445 ps, sampler-input offset 0.363 ps and
+   first step 8.90 % (schematic). phase_err was set after comparisons 1 and 2 and low at every
+   later sample, vc_high was high for two cycles while the comparator's bias came up after the
+   supply ramp, and lock rose before comparison 24 and held through the step. The 1.6 ps
+   change of the first error from the CI of 138085a has not been traced.
+
+   The window comparator's bench stopped under trap with time step too small wherever vc_high
+   was released, at the nodes beside the ladder's triode replica pairs, whose time constants
+   are a few picoseconds. 100 fF on those nodes with a 1 ns bench step lets trap run at tt and
+   ss (20 fF failed, and 100 fF at a 5 ns step failed one seed); at ff the transient still
+   stops at its start, not yet investigated. Its input pairs went from 4 to 32 fins and its
+   mirrors from 2 to 16, which brought the trip points' spread over 5 seeds at tt from 27 mV
+   to 9.4 mV, against 10 mV. The phase check's bench had stopped running when the PFD gained
+   its ref_clk port; it holds ref_clk high and runs under trap at all three corners, with trip
+   points of 17.03 and 19.03 ps at tt, 23.05 and 25.06 ps at ss and 13.00 ps at ff. Its load
+   still moves the PFD's output edges by 0.18 to 0.27 ps.
