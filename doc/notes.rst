@@ -1299,3 +1299,8 @@ Detector leaves in the core
    its ref_clk port; it holds ref_clk high and runs under trap at all three corners, with trip
    points of 17.03 and 19.03 ps at tt, 23.05 and 25.06 ps at ss and 13.00 ps at ff. Its load
    still moves the PFD's output edges by 0.18 to 0.27 ps.
+
+A clean clone of main at dc79af1 (first CI with the reference timer and the detector leaves in
+mdll_core), run as before with an empty HOME, exited 0 with SIGNOFF OPEN, 17 of 26 spec items
+passed, in 90.1 minutes of wall time and 414.8 CPU-minutes (412.1 user, 2.6 system), against
+40 minutes and 180 CPU-minutes, missed. Its figures have not yet been read into the tables.
