@@ -33,6 +33,13 @@ xbuffer ref_in ref ref_clk vdd_buffer vss ref_buffer
 vsupply vdd 0 {vdd}
 xtimer ref_clk ref_quiet vdd vss ref_timer
 
+* the core's other loads on ref_clk: the gates of the PFD's clear and the logic's clock pin
+Nload_delay_n load_delay ref_clk vss vss nmos_rvt l=84n nfin=1
+Nload_delay_p load_delay ref_clk vdd vdd pmos_rvt l=84n nfin=1
+Nload_nor_n load_nor ref_clk vss vss nmos_rvt l=21n nfin=1
+Nload_nor_p load_nor ref_clk vdd vdd pmos_rvt l=21n nfin=2
+cload_logic ref_clk vss 0.6f
+
 * stand-in for the logic's input
 cload ref_quiet vss 1f
 

@@ -375,13 +375,13 @@ The phase check (phase_check, 29 transistors), the window comparators (window_co
 24 transistors) and the reference timer (ref_timer, 13 transistors) are placed in mdll_core,
 whose outputs phase_err, vc_high, vc_low and ref_quiet drive the logic. The logic bench and
 the bring-up run model them from their benches' figures at tt (window 0.543 and 0.150 V,
-phase check 17.0 ps with fb late and 19.0 ps with fb early, timer trip 13.45 ns and clear
-52 ps, schematic).
+phase check 17.0 ps with fb late and 19.0 ps with fb early, timer trip 13.46 ns and clear
+57 ps, schematic).
 
 Two circuits watch the reference. The reference timer raises ref_quiet when no rising
-ref_clk edge has come for its trip time, 13.05 to 13.86 ns at tt, ss and ff whether the
+ref_clk edge has come for its trip time, 13.07 to 13.87 ns at tt, ss and ff whether the
 reference stops high or low (schematic, make ref_timer), so one missing edge never trips it
-and four always do. ref_quiet falls within 72 ps of the next rising edge. ref_quiet sets a
+and four always do. ref_quiet falls within 80 ps of the next rising edge. ref_quiet sets a
 flip-flop with an asynchronous set, which clears lock and holds pfd_reset at once, without a
 clock. The reference watchdog counts ring_div edges in the ring_div domain and does the same
 when 4 of them pass without a ref_clk edge, but ring_div runs only while the ring runs free

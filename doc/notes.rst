@@ -1219,7 +1219,10 @@ Reference gap in lock
    8 at tt its trip time spread from 5.5 ns to beyond 21 ns, one seed never tripping. The
    resistor replaced the mirror. The timer's bench (``make ref_timer``, schematic, commit
    aff5346) trips after 13.05 to 13.86 ns at tt, ss and ff, with the reference stopped low or
-   high, against 10 to 16 ns, clears within 72 ps of the returning edge and draws 1.0 uW. A
+   high, against 10 to 16 ns, clears within 72 ps of the returning edge and draws 1.0 uW. Its
+   bench first drove ref_clk into the timer alone. With the gates of the PFD's clear and the
+   logic's clock pin on ref_clk as well, as in the core, the trips read 13.07 to 13.87 ns and
+   the clear 80 ps at most (``make ref_timer``). A
    gap of one edge leaves the timer node 0.12 V below its threshold. Over seeds the trip
    stayed within 12.52 to 13.96 ns (8 seeds at tt, 4 at ss and ff). The logic bench's cases
    gap_4_in_lock and gap_250_in_lock now lock again with ref_lost set, and two new cases

@@ -127,8 +127,10 @@ and prints the extremes.
 Results
 -------
 
-Every figure below comes from the schematic, reference-loss timer bench at commit aff5346,
-run folder build/ref_timer/CORNER/main.
+Every figure below comes from the schematic, reference-loss timer bench (``make ref_timer``)
+with ref_clk also loaded by the gates of the PFD's clear and the logic's clock pin, as in the
+core, run folder build/ref_timer/CORNER/main. Without those loads (commit aff5346) the trip
+times were within 0.02 ns of these and the clear times 3 to 8 ps shorter.
 
 .. list-table::
    :header-rows: 1
@@ -138,28 +140,28 @@ run folder build/ref_timer/CORNER/main.
      - ss
      - ff
    * - ref_timer_trip_ns
-     - 13.45
-     - 13.68
-     - 13.86
+     - 13.46
+     - 13.69
+     - 13.87
    * - ref_timer_trip_shortest_ns
-     - 13.05
-     - 13.18
-     - 13.54
+     - 13.07
+     - 13.21
+     - 13.56
    * - ref_timer_clear_ns
-     - 0.052
-     - 0.072
-     - 0.039
+     - 0.057
+     - 0.080
+     - 0.042
    * - ref_timer_threshold_v
      - 0.353
      - 0.344
      - 0.363
    * - ref_timer_running_margin_v
-     - 0.244
-     - 0.240
-     - 0.251
+     - 0.245
+     - 0.241
+     - 0.252
    * - ref_timer_one_gap_margin_v
-     - 0.128
-     - 0.124
+     - 0.129
+     - 0.125
      - 0.143
    * - ref_timer_false_trips
      - 0
@@ -170,9 +172,9 @@ run folder build/ref_timer/CORNER/main.
      - 0
      - 0
    * - ref_timer_power_uw
-     - 1.01
      - 1.02
-     - 1.01
+     - 1.03
+     - 1.02
    * - ref_timer_quiet_power_uw
      - 0.009
      - 0.038

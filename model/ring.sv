@@ -18,8 +18,10 @@ module ring (
   cap_bank bank (.band(band), .load(load));
 
   // The mux takes a quarter of each half period, and the two cells and the fb buffer share
-  // the other three quarters edge by edge in the proportions of the transistor ring at tt
-  // (slip wavefront bench, band 1 at 5 GHz), so mux_out and fb keep their timing. The first
+  // the rest edge by edge in the proportions of the transistor ring at tt (slip wavefront
+  // bench, band 1 at 5 GHz). The ring period and the mux's delay are kept, while fb rises
+  // 0.574 and falls 0.926 of a half period after mux_out's opposite edge, against 0.75 for
+  // both before, as the transistor ring's slow c1 rise makes it. The first
   // cell rises slowly through its starved pfet and falls fast, so a low pulse at mux_out
   // narrower than the difference, about 0.39 of a half period, never reaches c1. The second
   // cell swallowed a 12.7 ps pulse at c1 on transistors (0.127 of the half period), which its

@@ -10,8 +10,8 @@
 * stopped at the release of vc_high (time step too small).
 Nrp_a rp_m vss vdd vdd pmos_sram l=84n nfin=1 $ replica of the top enable, first of two
 Nrp_b lad_top vss rp_m vdd pmos_sram l=84n nfin=1 $ replica of the top enable, second of two
-Cd_rp_m rp_m vss {100f*cfactor}
-Cd_lad_top lad_top vss {100f*cfactor}
+Cd_rp_m rp_m vss {100f*cfactor} $ damps the replica node for trap
+Cd_lad_top lad_top vss {100f*cfactor} $ damps the replica node for trap
 Rl_top lad_top ref_high {96.6k*rfactor} $ fitted to the filter's taps at tt, ss and ff
 Rl_hyst_high ref_high hyst_high {20k*rfactor} $ about 5 mV of hysteresis, shorted while vc_high is set
 Rl_mid hyst_high hyst_low {299.3k*rfactor} $ fitted to the filter's taps at tt, ss and ff
@@ -19,8 +19,8 @@ Rl_hyst_low hyst_low ref_low {20k*rfactor} $ about 5 mV of hysteresis, shorted w
 Rl_bot ref_low lad_bot {101.4k*rfactor} $ fitted to the filter's taps at tt, ss and ff
 Nrn_a lad_bot vdd rn_m vss nmos_sram l=84n nfin=1 $ replica of the bottom enable, first of two
 Nrn_b rn_m vdd vss vss nmos_sram l=84n nfin=1 $ replica of the bottom enable, second of two
-Cd_lad_bot lad_bot vss {100f*cfactor}
-Cd_rn_m rn_m vss {100f*cfactor}
+Cd_lad_bot lad_bot vss {100f*cfactor} $ damps the replica node for trap
+Cd_rn_m rn_m vss {100f*cfactor} $ damps the replica node for trap
 
 * hysteresis
 * Each switch shorts a ladder resistor on the far side of its own tap once its output is set,
@@ -51,7 +51,7 @@ Nh_mir high_o high_d vdd vdd pmos_rvt l=84n nfin=16 $ mirror output, area for th
 Nh_gain high_b high_o vdd vdd pmos_rvt l=84n nfin=16 $ matches the mirror, one unit at balance
 Nh_sink high_b bias_n vss vss nmos_rvt l=84n nfin=2 $ one unit
 * Without this load the ff run stops at the release of vc_high (time step too small).
-Ch_out high_o vss {10f*cfactor}
+Ch_out high_o vss {10f*cfactor} $ trap load at the release of vc_high
 Nh_inv_p vc_high high_b vdd vdd pmos_rvt l=21n nfin=1 $ output inverter
 Nh_inv_n vc_high high_b vss vss nmos_rvt l=21n nfin=1 $ output inverter
 

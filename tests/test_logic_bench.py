@@ -294,7 +294,7 @@ def test_block_figures_fit(tmp_path):
     # the lock detector's typed figures pass through under their own names
     assert (params["window_high_v"], params["window_low_v"]) == (pytest.approx(0.54264), pytest.approx(0.14979))
     assert params["phase_check_late_ps"] == pytest.approx(17.03) and params["phase_check_early_ps"] == pytest.approx(19.03)
-    assert params["ref_timer_trip_ns"] == pytest.approx(13.45)
+    assert params["ref_timer_trip_ns"] == pytest.approx(13.46)
 
 
 @pytest.mark.parametrize("change", [
@@ -310,8 +310,8 @@ def test_block_figures_fit(tmp_path):
     lambda text: text.replace("phase_check_early_ps = 19.03\n", ""),
     lambda text: text.replace("window_low_v = 0.14979", "window_low_v = 0.60"),
     lambda text: text.replace("phase_check_late_ps = 17.03", "phase_check_late_ps = 0"),
-    lambda text: text.replace("ref_timer_trip_ns = 13.45\n", ""),
-    lambda text: text.replace("ref_timer_trip_ns = 13.45", "ref_timer_trip_ns = -13.45"),
+    lambda text: text.replace("ref_timer_trip_ns = 13.46\n", ""),
+    lambda text: text.replace("ref_timer_trip_ns = 13.46", "ref_timer_trip_ns = -13.46"),
 ])
 def test_garbled_block_figures_fail(tmp_path, change):
     path = tmp_path / "blocks.toml"

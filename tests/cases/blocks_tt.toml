@@ -72,11 +72,11 @@ ref_delay_ps = 25.81
 # points with fb late and with fb early (python3 -m benches.phase_check_bench, commit 5eae23e,
 # the same to 0.01 ps with trap), and the reference timer's longer trip time (the reference
 # stopped high) and its clear after the returning edge (python3 -m benches.ref_timer_bench,
-# commit aff5346). All three leaves are in mdll_core.
+# with ref_clk loaded as in the core). All three leaves are in mdll_core.
 [lock_detector]
 window_high_v = 0.54264
 window_low_v = 0.14979
 phase_check_late_ps = 17.03
 phase_check_early_ps = 19.03
-ref_timer_trip_ns = 13.45
-ref_timer_clear_ns = 0.052
+ref_timer_trip_ns = 13.46
+ref_timer_clear_ns = 0.057
