@@ -1306,4 +1306,26 @@ Detector leaves in the core
 A clean clone of main at dc79af1 (first CI with the reference timer and the detector leaves in
 mdll_core), run as before with an empty HOME, exited 0 with SIGNOFF OPEN, 17 of 26 spec items
 passed, in 90.1 minutes of wall time and 414.8 CPU-minutes (412.1 user, 2.6 system), against
-40 minutes and 180 CPU-minutes, missed. Its figures have not yet been read into the tables.
+40 minutes and 180 CPU-minutes, missed. Deck L's figures at tt, ss and ff: lock wander 0.302,
+0.262 and 0.742 ps, first error 27.60, 24.93 and 25.36 ps, dj 0.387, 0.977 and 1.425 ps, spur
+-63.3, -50.4 and -55.3 dBc, power 0.272 mW at tt, step error 7.66 % at tt, injected cycle
+less the others -1.45, -2.42 and -0.66 ps, sampler-input offset 0.36, 1.67 and -0.16 ps and
+first step 8.0, 15.6 and 4.0 %. The model: lock 4.41 us at every corner, bandwidth 7.32, 6.95
+and 5.51 MHz, peaking 0, 0 and 2.58 dB, alternating root -0.32, -0.13 and -0.61. At ff the
+wander, dj and spur are worse than in the run of 138085a (0.515 ps, 0.774 ps, -67.7 dBc); no
+run has yet separated the detector leaves in the core from the changed block figures as the
+cause. Every corner printed lost_seen 1 (next section).
+
+Spurious reference loss at the start of deck L
+   In that CI the logic in deck L set lost at 13.16 ns, before the launch, at every corner.
+   The reference timer's node rises with the supply through its gate capacitance tied to vdd,
+   so ref_quiet is high from 0.34 ns until the first ref_clk edge clears it at 1.10 ns. The
+   deck's logic wrapper released the lock detector's reset at 0.7 ns, so the first ref_clk
+   edge took ref_quiet as a stopped reference, and the loss reached lost three edges later.
+   In mdll_logic the detector leaves reset on the second ref_clk edge, after the first edge
+   has cleared the timer. The wrapper now gives the detector the same synchronised reset, and
+   the first 18 ns of the same tt deck with the rebuilt library kept lost at 0
+   (build/resetcheck/tt/deck). The loop model's timer, which had been set to start low, starts
+   high again, as the circuit does. The window comparator's outputs also start wrong: vc_low
+   is high from 1.6 to 6.3 ns and vc_high from 9.9 to 26.3 ns while its bias settles, 4
+   reference cycles against the 8 in a row that the window fault needs.

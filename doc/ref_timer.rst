@@ -43,8 +43,9 @@ node sits at vdd and the block draws no static current beyond leakage.
 The core places the timer on ref_clk as ``xtimer ref_clk ref_quiet vdd vss ref_timer``, with
 ref_quiet an output of mdll_core to the logic. In the
 loop model, model/ref_timer.sv takes ref_timer_trip_ns and ref_timer_clear_ns from the block
-figures and starts with ref_quiet low, as the circuit does when it powers up with its gate
-capacitance discharged.
+figures and starts with ref_quiet high, as the circuit does: its timer node rises with the
+supply through the gate capacitance tied to vdd, and the first rising edge of ref_clk clears
+it.
 
 Sizes
 -----

@@ -17,6 +17,7 @@ module cosim_lock #(
   logic ref_clk, early, rst_n, load, phase_err, vc_high, vc_low, ref_quiet;
   logic [5:0] preset_code;
   logic load_seen, load_pulse, loaded;
+  logic detector_meta, detector_reset;
   logic [5:0] trim, trim_out;
   logic tracking, railed, lock, lost;
   /* verilator lint_off UNUSEDSIGNAL */
@@ -54,9 +55,21 @@ module cosim_lock #(
     .railed
   );
 
+  // As in mdll_logic, the detector leaves reset on the second ref_clk edge. The reference
+  // timer's output is high from the supply ramp until the first edge clears it, and a
+  // detector already out of reset would take that as a loss of the reference.
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) begin
+      detector_meta <= 1'b0;
+      detector_reset <= 1'b0;
+    end else begin
+      detector_meta <= 1'b1;
+      detector_reset <= detector_meta;
+    end
+
   mdll_lock detector (
     .clk(ref_clk),
-    .rst_n,
+    .rst_n(detector_reset),
     .armed(loaded),
     .live(1'b1),
     .settled(tracking),
