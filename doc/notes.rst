@@ -1316,6 +1316,13 @@ wander, dj and spur are worse than in the run of 138085a (0.515 ps, 0.774 ps, -6
 run has yet separated the detector leaves in the core from the changed block figures as the
 cause. Every corner printed lost_seen 1 (next section).
 
+A clean clone of main at a50ae83, with the wrapper's reset below and the reference timer's
+bench loading ref_clk as the core does, ran the same way: 89.4 minutes of wall time and 405.6
+CPU-minutes (402.8 user, 2.8 system), against 40 minutes and 180 CPU-minutes, missed. It
+exited 0 with SIGNOFF OPEN, 17 of 26 spec items passed and 389 tests passed. Every figure
+above repeated to its printed digit, the logic bench again read 4 failed checks (ring_div_off),
+and lost_seen read 0 at every corner.
+
 Spurious reference loss at the start of deck L
    In that CI the logic in deck L set lost at 13.16 ns, before the launch, at every corner.
    The reference timer's node rises with the supply through its gate capacitance tied to vdd,
