@@ -1,7 +1,5 @@
 import argparse
 import math
-import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -9,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from analysis import clock, spice, step
+from benches.cosim import LogicError, build_logic
 
 FREF = 250e6
 TREF = 1 / FREF
@@ -95,10 +94,6 @@ LOGIC_SIGNALS = {"lock": "lock_a", "lost": "lost_a"}
 # deck L.
 LOCK_WANDER = 1e-12
 SLOW_SETTLE = 36
-
-
-class LogicError(RuntimeError):
-    pass
 
 
 def stepped_corner():
@@ -278,33 +273,6 @@ def calibrate(folder):
     from benches import model
 
     return model.calibrate(folder, full=False)
-
-
-def build_logic(folder, settle, root=spice.ROOT):
-    """The trim integrator and lock detector built for d_cosim; LogicError says what failed."""
-    folder = Path(folder)
-    wrapper = root / "tb" / "cosim_lock.sv"
-    sources = [root / "rtl" / name for name in ("mdll_trim.sv", "mdll_lock.sv")]
-    for path in [wrapper, *sources]:
-        if not path.exists():
-            raise LogicError(f"{path.relative_to(root)} is missing")
-    for tool in ("ngspice", "verilator"):
-        if shutil.which(tool) is None:
-            raise LogicError(f"tool: {tool} is not installed")
-
-    # vlnggen names the library after the first .v file and takes every - option as its own
-    link = folder / "cosim_lock.v"
-    link.unlink(missing_ok=True)
-    link.symlink_to(wrapper)
-    command = ["ngspice", "vlnggen", f"+define+COSIM_SETTLE={settle}", link.name, *map(str, sources)]
-    done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / "vlnggen.log").write_text(log)
-    library = folder / "cosim_lock.so"
-    if done.returncode != 0 or not library.exists() or "%Error" in log:
-        errors = [line.strip() for line in log.split("\n") if "%Error" in line]
-        raise LogicError(f"tool: ngspice vlnggen built no library ({(errors or ['exit code %d' % done.returncode])[0]})")
-    return library
 
 
 def at(time, values, moment):
@@ -643,18 +611,10 @@ def main():
         with ThreadPoolExecutor(max_workers=1) as pool:
             logic_job = pool.submit(build_logic, spice.sub_folder(folder, "logic"), LOGIC_SETTLE)
             vctrl = start_vctrl(folder, band, state["vctrl"])
-            logic_error = logic_job.exception()
+            logic = logic_job.result()
     except (spice.SimulationError, ValueError, LogicError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
-
-    logic = None
-    if isinstance(logic_error, LogicError):
-        print(f"trim logic not in the loop, trim code held at {trim}: {logic_error}", file=sys.stderr)
-    elif logic_error is not None:
-        raise logic_error
-    else:
-        logic = logic_job.result()
 
     stepped = arguments.step or stepped_corner()
     try:
