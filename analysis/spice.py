@@ -7,6 +7,8 @@ import sys
 import threading
 from pathlib import Path
 
+from analysis import ledger
+
 ROOT = Path(__file__).resolve().parent.parent
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
@@ -29,6 +31,10 @@ SPICEINIT = ("set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n"
 # run folders in use by this process
 _active = set()
 _active_lock = threading.Lock()
+
+# MDLL_SPICE_RUNS caps the ngspice runs that one process has going at once, on a machine
+# shared with other work; the block benches otherwise start up to seven side by side
+_slots = threading.BoundedSemaphore(int(os.environ["MDLL_SPICE_RUNS"])) if os.environ.get("MDLL_SPICE_RUNS") else None
 
 
 class SimulationError(RuntimeError):
@@ -55,12 +61,14 @@ def corner():
 def run_folder(bench):
     """A fresh folder for one run of a bench.
 
-    Under signoff it is the folder that signoff made for the run. By hand it is
+    Under signoff it is the folder that signoff made for the run, and the bench's CPU and
+    wall time go into it at exit (analysis.ledger). By hand it is
     build/BENCH/CORNER/WORKER, emptied first, with the worker named by MDLL_WORKER
     (MDLL_BUILD moves the build tree, for work trees that share one).
     """
     if os.environ.get("SIGNOFF_DIR"):
         folder = Path(os.environ["SIGNOFF_DIR"])
+        ledger.start(folder, bench, os.environ.get("SIGNOFF_CORNER", ""))
     else:
         worker = os.environ.get("MDLL_WORKER", "main")
         build = Path(os.environ.get("MDLL_BUILD", ROOT / "build"))
@@ -167,8 +175,14 @@ def run(deck, folder, name):
         environment = dict(os.environ, OPENBLAS_NUM_THREADS="1")
         if not signoff_mode():
             environment.pop("SPICE_USERINIT_DIR", None)
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
-                              capture_output=True, text=True)
+        if _slots:
+            _slots.acquire()
+        try:
+            done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
+                                  capture_output=True, text=True)
+        finally:
+            if _slots:
+                _slots.release()
         log = done.stdout + done.stderr
         (folder / f"{name}.log").write_text(log)
     finally:

@@ -1,0 +1,263 @@
+import argparse
+import atexit
+import math
+import os
+import resource
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+RECORD = "cpu_ledger.txt"
+POINT_COST = "point_cost.txt"
+RECORD_KEYS = ("bench", "corner", "cpu_s", "self_s", "children_s", "wall_s")
+POINT_KEYS = ("deck_point_ms", "timepoints", "cpu_s")
+
+# the plan's CI budget, on a host where a deck L time point costs BUDGET_POINT_MS
+BUDGET_WALL_MIN = 40.0
+BUDGET_CPU_MIN = 180.0
+BUDGET_POINT_MS = 12.0
+
+_started = set()
+
+
+class LedgerError(RuntimeError):
+    pass
+
+
+@dataclass
+class Record:
+    bench: str
+    corner: str
+    cpu_s: float
+    wall_s: float
+
+
+# records written by a bench
+
+def usage():
+    """This process's CPU seconds and those of its waited-for children, user plus system."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime, children.ru_utime + children.ru_stime
+
+
+def process_wall_s():
+    """Seconds since this process started, from the kernel's start time."""
+    # the command name sits in parentheses and may hold spaces, so fields are counted after it
+    fields = Path("/proc/self/stat").read_text().rpartition(")")[2].split()
+    started = int(fields[19]) / os.sysconf("SC_CLK_TCK")
+    return float(Path("/proc/uptime").read_text().split()[0]) - started
+
+
+def write_record(folder, bench, corner, wall_s=None):
+    own, children = usage()
+    wall_s = process_wall_s() if wall_s is None else wall_s
+    path = Path(folder) / RECORD
+    temporary = path.with_name(RECORD + ".tmp")
+    temporary.write_text(f"bench {bench} corner {corner or '-'} cpu_s {own + children:.3f} "
+                         f"self_s {own:.3f} children_s {children:.3f} wall_s {wall_s:.3f}\n")
+    os.replace(temporary, path)
+    return path
+
+
+def start(folder, bench, corner):
+    """Write the bench's record into its run folder when the process exits.
+
+    The record is written at exit so that it holds every child the bench waited for. A bench
+    killed by a signal writes none, and the ledger prints it as missing.
+    """
+    key = str(Path(folder).resolve())
+    if key in _started:
+        return
+    _started.add(key)
+    atexit.register(write_record, folder, bench, corner)
+
+
+# reading records
+
+def _pairs(path, keys):
+    path = Path(path)
+    if not path.exists():
+        raise LedgerError(f"{path} is missing")
+    lines = [line for line in path.read_text().split("\n") if line.strip()]
+    if len(lines) != 1:
+        raise LedgerError(f"{path} holds {len(lines)} lines, not 1")
+    words = lines[0].split()
+    if len(words) != 2 * len(keys) or tuple(words[0::2]) != keys:
+        raise LedgerError(f"{path} is not a line of {' '.join(keys)}")
+    return dict(zip(words[0::2], words[1::2]))
+
+
+def _seconds(path, name, text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise LedgerError(f"{path}: {name} {text} is not a number") from None
+    if not math.isfinite(value) or value < 0:
+        raise LedgerError(f"{path}: {name} {text} is not a time")
+    return value
+
+
+def read_record(path):
+    values = _pairs(path, RECORD_KEYS)
+    cpu, own, children, wall = (_seconds(path, name, values[name]) for name in RECORD_KEYS[2:])
+    if abs(own + children - cpu) > 0.01:
+        raise LedgerError(f"{path}: cpu_s {cpu:g} is not self_s plus children_s")
+    return Record(values["bench"], values["corner"], cpu, wall)
+
+
+def read_point_cost(path):
+    """(ms a deck L time point, time points, CPU seconds) from the loop bench's point_cost.txt."""
+    values = _pairs(path, POINT_KEYS)
+    cost, points, cpu = (_seconds(path, name, values[name]) for name in POINT_KEYS)
+    if cost <= 0 or points < 1 or points != int(points):
+        raise LedgerError(f"{path} holds no cost of a time point")
+    return cost, int(points), cpu
+
+
+# the run's benches and their folders
+
+def configured_benches(config):
+    """[(bench, [corners])] of a sign-off configuration and the files it includes."""
+    config = Path(config)
+    root = config.resolve().parent.parent
+    try:
+        table = tomllib.loads(config.read_text())
+        included = tomllib.loads((root / table["include"]).read_text()) if "include" in table else {}
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise LedgerError(f"{config}: {error}") from None
+    corners = [corner["name"] for corner in table.get("corner", []) + included.get("corner", [])]
+    benches = [(bench["name"], corners[:1] if "no_corners" in bench else corners)
+               for bench in table.get("bench", []) + included.get("bench", [])]
+    if not corners or not benches:
+        raise LedgerError(f"{config} names no corner or no bench")
+    return benches
+
+
+def run_folder(runs, bench, corner):
+    return Path(runs) / "spec" / bench / corner
+
+
+def collect(runs, benches):
+    """{(bench, corner): Record, or 'not run' where sign-off made no run folder, 'missing' where
+    the folder holds no record and 'garbled' where its record cannot be read}."""
+    found = {}
+    for bench, corners in benches:
+        for corner in corners:
+            folder = run_folder(runs, bench, corner)
+            path = folder / RECORD
+            if not folder.is_dir():
+                found[bench, corner] = "not run"
+            elif not path.exists():
+                found[bench, corner] = "missing"
+            else:
+                try:
+                    record = read_record(path)
+                except LedgerError:
+                    record = None
+                found[bench, corner] = record if record and record.bench == bench else "garbled"
+    return found
+
+
+def point_costs(runs, corners, bench="loop"):
+    """{corner: (ms, points, cpu_s), or 'missing' or 'garbled'} of the loop bench's decks."""
+    costs = {}
+    for corner in corners:
+        path = run_folder(runs, bench, corner) / POINT_COST
+        try:
+            costs[corner] = read_point_cost(path)
+        except LedgerError:
+            costs[corner] = "missing" if not path.exists() else "garbled"
+    return costs
+
+
+# the table
+
+def table(found, benches, run_cpu_s=None):
+    """Bench rows {corner: CPU-minutes or the reason a record is missing} with their totals
+    (None where a record is missing), the sum of every record, and the rest of the run."""
+    rows = []
+    for bench, corners in benches:
+        cells = {corner: found[bench, corner].cpu_s / 60 if isinstance(found[bench, corner], Record)
+                 else found[bench, corner] for corner in corners}
+        known = [value for value in cells.values() if not isinstance(value, str)]
+        rows.append((bench, cells, sum(known) if len(known) == len(cells) else None))
+    recorded = sum(value.cpu_s for value in found.values() if isinstance(value, Record)) / 60
+    complete = all(total is not None for _, _, total in rows)
+    rest = run_cpu_s / 60 - recorded if run_cpu_s is not None else None
+    return rows, recorded, complete, rest
+
+
+def scale(costs):
+    """The measured cost of a deck L time point, weighted by time points, and its ratio to
+    the budget's; (None, None) when no deck left its cost."""
+    measured = [cost for cost in costs.values() if not isinstance(cost, str)]
+    if not measured:
+        return None, None
+    points = sum(cost[1] for cost in measured)
+    ms = sum(cost[0] * cost[1] for cost in measured) / points
+    return ms, ms / BUDGET_POINT_MS
+
+
+def report(runs, config, run_wall_s=None, run_cpu_s=None):
+    benches = configured_benches(config)
+    corners = [corner for corner in benches[0][1]]
+    for _, names in benches:
+        corners += [name for name in names if name not in corners]
+    found = collect(runs, benches)
+    rows, recorded, complete, rest = table(found, benches, run_cpu_s)
+
+    def cell(value, width=9):
+        return f"{value:{width}.1f}" if not isinstance(value, str) else f"{value:>{width}s}"
+
+    blank = " " * 9 * len(corners)
+    lines = ["CPU ledger in CPU-minutes (user plus system, each bench with its children)",
+             f"{'bench':10s}" + "".join(f"{corner:>9s}" for corner in corners) + f"{'total':>9s}"]
+    for bench, cells, total in rows:
+        line = f"{bench:10s}" + "".join(cell(cells[corner]) if corner in cells else " " * 9 for corner in corners)
+        lines.append(line + cell(total if total is not None else "missing"))
+    lines.append(f"{'benches':10s}{blank}{cell(recorded)}" + ("" if complete else "  (records missing)"))
+    if rest is not None:
+        lines.append(f"{'rest':10s}{blank}{cell(rest)}  (faults, pytest and the rest of sign-off"
+                     + (")" if complete else ", with the benches whose records are missing)"))
+
+    loop_corners = [corner for corner in corners if isinstance(found.get(("loop", corner)), Record)
+                    or found.get(("loop", corner)) in ("missing", "garbled")]
+    costs = point_costs(runs, loop_corners)
+    for corner, cost in costs.items():
+        text = f"{cost[0]:.2f} ms over {cost[1]} points" if not isinstance(cost, str) else f"point_cost.txt {cost}"
+        lines.append(f"deck L time point at {corner}: {text}")
+    ms, factor = scale(costs)
+    wall_budget = BUDGET_WALL_MIN * (factor or 1.0)
+    cpu_budget = BUDGET_CPU_MIN * (factor or 1.0)
+    if factor is None:
+        lines.append(f"budget {wall_budget:.1f} minutes and {cpu_budget:.1f} CPU-minutes, not scaled, "
+                     "since no deck L time point cost was recorded")
+    else:
+        lines.append(f"budget {wall_budget:.1f} minutes and {cpu_budget:.1f} CPU-minutes, scaled by "
+                     f"{ms:.2f} ms against {BUDGET_POINT_MS:g} ms a deck L time point")
+    if run_wall_s is not None and run_cpu_s is not None:
+        lines.append(f"run {run_wall_s / 60:.1f} minutes and {run_cpu_s / 60:.1f} CPU-minutes, "
+                     f"{cpu_budget - run_cpu_s / 60:.1f} CPU-minutes left under the budget")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m analysis.ledger",
+                                     description="print the CPU ledger of a sign-off run from its run folders")
+    parser.add_argument("--runs", default="build/signoff/mdll", help="the sign-off run's build folder")
+    parser.add_argument("--config", default="signoff/mdll.toml")
+    parser.add_argument("--wall-s", type=float, help="the whole run's wall seconds")
+    parser.add_argument("--cpu-s", type=float, help="the whole run's CPU seconds, user plus system")
+    options = parser.parse_args(argv)
+    try:
+        print(report(options.runs, options.config, options.wall_s, options.cpu_s))
+    except LedgerError as error:
+        print(f"CPU ledger not made: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,175 @@
+import os
+import subprocess
+import sys
+import textwrap
+
+import pytest
+
+from analysis import ledger, spice
+
+BURN = "import time\nstart = time.process_time()\nwhile time.process_time() - start < {seconds}:\n    pass\n"
+
+BENCHES = [("ring", ["tt", "ss", "ff"]), ("loop", ["tt", "ss", "ff"]), ("logic", ["tt"])]
+
+
+def write(runs, bench, corner, cpu_s, wall_s=100.0):
+    folder = ledger.run_folder(runs, bench, corner)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ledger.RECORD).write_text(f"bench {bench} corner {corner} cpu_s {cpu_s} self_s 0 "
+                                        f"children_s {cpu_s} wall_s {wall_s}\n")
+    return folder
+
+
+# records written at a bench's exit
+
+def test_a_bench_records_itself_and_its_children(tmp_path):
+    folder = tmp_path / "run"
+    script = textwrap.dedent(f"""
+        import subprocess, sys
+        from analysis import spice
+        spice.run_folder("loop")
+        subprocess.run([sys.executable, "-c", {BURN.format(seconds=1.0)!r}], check=True)
+        {BURN.format(seconds=0.5)!r}
+        exec({BURN.format(seconds=0.5)!r})
+    """)
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_CORNER="ss", PYTHONPATH=str(spice.ROOT))
+    subprocess.run([sys.executable, "-c", script], check=True, env=environment, cwd=tmp_path)
+
+    words = (folder / ledger.RECORD).read_text().split()
+    values = dict(zip(words[0::2], words[1::2]))
+    record = ledger.read_record(folder / ledger.RECORD)
+    assert (record.bench, record.corner) == ("loop", "ss")
+    assert float(values["children_s"]) >= 1.0
+    assert float(values["self_s"]) >= 0.5
+    assert 1.5 <= record.cpu_s < 2.5
+    assert record.wall_s >= 1.5
+
+
+def test_no_record_outside_signoff(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.setenv("MDLL_BUILD", str(tmp_path))
+    before = set(ledger._started)
+    spice.run_folder("ledger_test")
+    assert ledger._started == before
+
+
+# reading records
+
+GOOD = "bench loop corner tt cpu_s 90.5 self_s 0.5 children_s 90 wall_s 95\n"
+
+
+def test_read_record(tmp_path):
+    path = tmp_path / ledger.RECORD
+    path.write_text(GOOD)
+    assert ledger.read_record(path) == ledger.Record("loop", "tt", 90.5, 95.0)
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "missing"),
+    ("", "0 lines"),
+    (GOOD + GOOD, "2 lines"),
+    ("bench loop corner tt cpu_s 90.5 self_s 0.5 children_s 90\n", "not a line of"),
+    ("bench loop corner tt cpu 90.5 self_s 0.5 children_s 90 wall_s 95\n", "not a line of"),
+    ("bench loop corner tt cpu_s fast self_s 0.5 children_s 90 wall_s 95\n", "not a number"),
+    ("bench loop corner tt cpu_s nan self_s 0.5 children_s 90 wall_s 95\n", "not a time"),
+    ("bench loop corner tt cpu_s 90.5 self_s 0.5 children_s 90 wall_s -1\n", "not a time"),
+    ("bench loop corner tt cpu_s 45 self_s 0.5 children_s 90 wall_s 95\n", "not self_s plus children_s"),
+])
+def test_a_missing_or_garbled_record_fails(tmp_path, text, message):
+    path = tmp_path / ledger.RECORD
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(ledger.LedgerError, match=message):
+        ledger.read_record(path)
+
+
+@pytest.mark.parametrize("text", [None, "deck_point_ms 12 timepoints 0 cpu_s 10\n",
+                                  "deck_point_ms 12 timepoints 1.5 cpu_s 10\n", "deck_point_ms 12 cpu_s 10\n"])
+def test_a_missing_or_garbled_point_cost_fails(tmp_path, text):
+    path = tmp_path / ledger.POINT_COST
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(ledger.LedgerError):
+        ledger.read_point_cost(path)
+
+
+# the table
+
+def test_the_table_sums_exactly(tmp_path):
+    for bench, corners in BENCHES:
+        for index, corner in enumerate(corners):
+            write(tmp_path, bench, corner, {"ring": 60, "loop": 1200, "logic": 90}[bench] * (index + 1))
+    rows, recorded, complete, rest = ledger.table(ledger.collect(tmp_path, BENCHES), BENCHES, 15000)
+    assert rows == [("ring", {"tt": 1, "ss": 2, "ff": 3}, 6),
+                    ("loop", {"tt": 20, "ss": 40, "ff": 60}, 120),
+                    ("logic", {"tt": 1.5}, 1.5)]
+    assert recorded == 127.5
+    assert complete
+    assert rest == 250 - 127.5
+
+
+def test_a_missing_record_is_never_zero(tmp_path):
+    for bench, corners in BENCHES:
+        for corner in corners:
+            write(tmp_path, bench, corner, 600)
+    (ledger.run_folder(tmp_path, "loop", "ss") / ledger.RECORD).unlink()
+    (ledger.run_folder(tmp_path, "ring", "ff") / ledger.RECORD).write_text("bench ring corner ff cpu_s 600\n")
+    write(tmp_path, "loop", "ff", 600).joinpath(ledger.RECORD).write_text(GOOD.replace("loop", "ring"))
+    found = ledger.collect(tmp_path, BENCHES)
+    assert (found["loop", "ss"], found["ring", "ff"], found["loop", "ff"]) == ("missing", "garbled", "garbled")
+
+    rows, recorded, complete, rest = ledger.table(found, BENCHES, 6000)
+    assert rows[1] == ("loop", {"tt": 10, "ss": "missing", "ff": "garbled"}, None)
+    assert recorded == 40
+    assert not complete
+    assert rest == 60
+
+    text = ledger.report(tmp_path, spice.ROOT / "signoff" / "mdll.toml", 3000, 6000)
+    loop = next(line for line in text.split("\n") if line.startswith("loop "))
+    assert loop.split()[1:] == ["10.0", "missing", "garbled", "missing"]
+    assert "records missing" in text
+
+
+def test_a_bench_that_did_not_run(tmp_path):
+    write(tmp_path, "ring", "tt", 60)
+    found = ledger.collect(tmp_path, BENCHES)
+    assert found["ring", "ss"] == "not run"
+    assert ledger.table(found, BENCHES)[0][0] == ("ring", {"tt": 1, "ss": "not run", "ff": "not run"}, None)
+
+
+def test_the_budget_scales_with_the_cost_of_a_point(tmp_path):
+    for corner, text in [("tt", "deck_point_ms 24 timepoints 1000 cpu_s 24"),
+                         ("ss", "deck_point_ms 12 timepoints 3000 cpu_s 36"),
+                         ("ff", "deck_point_ms 12 timepoints")]:
+        write(tmp_path, "loop", corner, 600).joinpath(ledger.POINT_COST).write_text(text + "\n")
+    costs = ledger.point_costs(tmp_path, ["tt", "ss", "ff"])
+    assert costs["ff"] == "garbled"
+    assert ledger.scale(costs) == (15, 1.25)
+
+    text = ledger.report(tmp_path, spice.ROOT / "signoff" / "mdll.toml", 2400, 12000)
+    assert "budget 50.0 minutes and 225.0 CPU-minutes" in text
+    assert "run 40.0 minutes and 200.0 CPU-minutes, 25.0 CPU-minutes left" in text
+
+
+def test_the_budget_stays_unscaled_without_a_point_cost(tmp_path):
+    write(tmp_path, "loop", "tt", 600)
+    assert ledger.scale(ledger.point_costs(tmp_path, ["tt"])) == (None, None)
+    text = ledger.report(tmp_path, spice.ROOT / "signoff" / "mdll.toml", 2400, 12000)
+    assert "budget 40.0 minutes and 180.0 CPU-minutes, not scaled" in text
+    assert "point_cost.txt missing" in text
+
+
+# the configuration
+
+def test_configured_benches():
+    benches = dict(ledger.configured_benches(spice.ROOT / "signoff" / "mdll.toml"))
+    assert benches["loop"] == ["tt", "ss", "ff"]
+    assert benches["logic"] == ["tt"]
+
+
+def test_a_configuration_without_benches_fails(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    config = tmp_path / "signoff" / "empty.toml"
+    config.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\n')
+    with pytest.raises(ledger.LedgerError, match="no bench"):
+        ledger.configured_benches(config)
