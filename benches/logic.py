@@ -23,7 +23,7 @@ BLOCK_FIGURES = CASES / "blocks_tt.toml"
 DETECTOR_LEAVES = [ROOT / "model" / name for name in ("window_comparator.sv", "phase_check.sv", "ref_timer.sv")]
 DEFINES = ["+define+MDLL_LOCK_DETECT"]
 
-OP_WRITE, OP_READ, OP_RUN, OP_POLL, OP_RESET, OP_PIN, OP_MARK = range(7)
+OP_WRITE, OP_READ, OP_RUN, OP_POLL, OP_RESET, OP_PIN, OP_MARK, OP_STICK = range(8)
 
 TRACE_COLUMNS = ["cycle", "time_us", "state", "band", "vctrl", "icp_range", "trim", "error_ps", "early",
                  "lock", "lost", "search_failed", "ring_div_count", "trim_failed", "ref_lost", "phase_err",
@@ -219,8 +219,16 @@ def parse_case(name, text, registers):
         elif verb == "mark":
             if len(rest) != 1 or not re.fullmatch(r"[a-z_]\w*", rest[0]) or rest[0] in case.marks:
                 raise BenchError(f"line {line}: mark needs one new name")
-            case.marks[rest[0]] = 1000 + sum(step[0] == OP_MARK for step in case.steps)
+            case.marks[rest[0]] = 1000 + sum(step[0] in (OP_MARK, OP_STICK) for step in case.steps)
             case.steps.append((OP_MARK, case.marks[rest[0]], 0, 0, 0, 0))
+
+        elif verb == "stick":
+            if len(rest) != 3 or rest[0] not in ("early=0", "early=1") or rest[1] != "as" or \
+                    not re.fullmatch(r"[a-z_]\w*", rest[2]) or rest[2] in case.marks or rest[2] in ("start", "end"):
+                raise BenchError(f"line {line}: stick needs early=0|1 as NAME")
+            case.marks[rest[2]] = 1000 + sum(step[0] in (OP_MARK, OP_STICK) for step in case.steps)
+            case.steps.append((OP_STICK, int(rest[0][-1]), case.marks[rest[2]], 0, 0, 0))
+            case.cycles += 1
 
         elif verb == "trace":
             case.trace_checks.append(parse_trace(rest, line, registers))

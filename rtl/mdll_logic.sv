@@ -1,4 +1,6 @@
-module mdll_logic #(
+module mdll_logic
+  import mdll_regs_pkg::*;
+#(
   parameter real PS_PER_CODE = 0.3,
   parameter real ICP0_UA = 20.0,
   parameter real ICP1_UA = 28.0,
@@ -53,7 +55,8 @@ module mdll_logic #(
   logic trim_done, trim_tracking, trim_railed;
 
   logic lost, lose, locked, ref_missing, ring_div_loss, ref_quiet_held, ref_quiet_loss, ref_loss, sequencer_pfd_reset;
-  logic [4:0] causes, clear_causes;
+  logic [6:0] causes, clear_causes;
+  logic searching, trim_step_up, trim_step_down;
 
   // entry into lock from given codes, tied off here and driven by the loop model alone
   logic lock_load;
@@ -188,17 +191,24 @@ module mdll_logic #(
     .busy(trim_busy),
     .done(trim_done),
     .tracking(trim_tracking),
-    .railed(trim_railed)
+    .railed(trim_railed),
+    .step_up(trim_step_up),
+    .step_down(trim_step_down)
   );
+
+  assign searching = state == STATE_TRIM;
 
   mdll_lock detector (
     .clk,
     .rst_n(reset_sync),
     .armed,
+    .searching,
     .live,
     .settled(trim_tracking && trimmed),
     .count_error,
     .railed(trim_railed),
+    .step_up(trim_step_up),
+    .step_down(trim_step_down),
     .phase_err,
     .vc_high,
     .vc_low,

@@ -116,6 +116,14 @@ package mdll_regs_pkg;
   localparam int LOSS_REFERENCE_WIDTH = 1;
   localparam logic [7:0] LOSS_REFERENCE_MASK = 8'd16;
   localparam logic [0:0] LOSS_REFERENCE_RESET = 1'd0;
+  localparam int LOSS_WALK_LSB = 5;
+  localparam int LOSS_WALK_WIDTH = 1;
+  localparam logic [7:0] LOSS_WALK_MASK = 8'd32;
+  localparam logic [0:0] LOSS_WALK_RESET = 1'd0;
+  localparam int LOSS_RUNAWAY_LSB = 6;
+  localparam int LOSS_RUNAWAY_WIDTH = 1;
+  localparam logic [7:0] LOSS_RUNAWAY_MASK = 8'd64;
+  localparam logic [0:0] LOSS_RUNAWAY_RESET = 1'd0;
 
 endpackage
 // verilator lint_on UNUSEDPARAM

@@ -18,7 +18,9 @@ module mdll_trim #(
   output logic       busy,
   output logic       done,
   output logic       tracking,
-  output logic       railed
+  output logic       railed,
+  output logic       step_up,
+  output logic       step_down
 );
 
   // cycles for a move of this many codes to settle to the residue at the lowest loop gain
@@ -80,8 +82,12 @@ module mdll_trim #(
       balance <= '0;
       done <= 1'b0;
       tracking <= 1'b0;
+      step_up <= 1'b0;
+      step_down <= 1'b0;
     end else begin
       done <= 1'b0;
+      step_up <= 1'b0;
+      step_down <= 1'b0;
 
       if (load) begin
         mode <= TRACK;
@@ -132,9 +138,11 @@ module mdll_trim #(
               balance <= '0;
               if (balance_next > THRESHOLD && code != 6'd0) begin
                 code <= code - 1'b1;
+                step_down <= 1'b1;
                 wait_count <= WAIT_BITS'(SETTLE_1);
               end else if (balance_next < -THRESHOLD && code != 6'd63) begin
                 code <= code + 1'b1;
+                step_up <= 1'b1;
                 wait_count <= WAIT_BITS'(SETTLE_1);
               end
             end else begin

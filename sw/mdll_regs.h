@@ -118,5 +118,13 @@ constexpr unsigned LOSS_REFERENCE_LSB = 4;
 constexpr unsigned LOSS_REFERENCE_WIDTH = 1;
 constexpr std::uint8_t LOSS_REFERENCE_MASK = 0x10;
 constexpr std::uint8_t LOSS_REFERENCE_RESET = 0x00;
+constexpr unsigned LOSS_WALK_LSB = 5;
+constexpr unsigned LOSS_WALK_WIDTH = 1;
+constexpr std::uint8_t LOSS_WALK_MASK = 0x20;
+constexpr std::uint8_t LOSS_WALK_RESET = 0x00;
+constexpr unsigned LOSS_RUNAWAY_LSB = 6;
+constexpr unsigned LOSS_RUNAWAY_WIDTH = 1;
+constexpr std::uint8_t LOSS_RUNAWAY_MASK = 0x40;
+constexpr std::uint8_t LOSS_RUNAWAY_RESET = 0x00;
 
 }  // namespace mdll

@@ -19,10 +19,10 @@ module cosim_lock #(
   logic load_seen, load_pulse, loaded;
   logic detector_meta, detector_reset;
   logic [5:0] trim, trim_out;
-  logic tracking, railed, lock, lost;
+  logic tracking, railed, step_up, step_down, lock, lost;
   /* verilator lint_off UNUSEDSIGNAL */
   logic busy, done, lose, quiet, quiet_loss;
-  logic [4:0] causes;
+  logic [6:0] causes;
   /* verilator lint_on UNUSEDSIGNAL */
 
   assign {ref_clk, early, rst_n, load, phase_err, vc_high, vc_low, ref_quiet, preset_code} = in;
@@ -52,7 +52,9 @@ module cosim_lock #(
     .busy,
     .done,
     .tracking,
-    .railed
+    .railed,
+    .step_up,
+    .step_down
   );
 
   // As in mdll_logic, the detector leaves reset on the second ref_clk edge. The reference
@@ -71,17 +73,20 @@ module cosim_lock #(
     .clk(ref_clk),
     .rst_n(detector_reset),
     .armed(loaded),
+    .searching(1'b0),
     .live(1'b1),
     .settled(tracking),
     .count_error(1'b0),
     .railed,
+    .step_up,
+    .step_down,
     .phase_err,
     .vc_high,
     .vc_low,
     .ref_quiet,
     .ref_loss(1'b0),
     .clear_lost(1'b0),
-    .clear_causes(5'd0),
+    .clear_causes(7'd0),
     .lock,
     .lost,
     .lose,

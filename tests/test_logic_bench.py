@@ -83,6 +83,15 @@ def test_case_becomes_steps_and_checks():
     assert int(parsed.overrides["stop_cycles"]) > 2500
 
 
+def test_stick_holds_early_from_a_mark():
+    parsed = case("mark before\nstick early=1 as stuck\nstick early=0 as freed\npin lock=0 within 200\n"
+                  "trace lock = 0 from stuck+200\n")
+    assert parsed.steps[1] == (logic.OP_STICK, 1, 1001, 0, 0, 0)
+    assert parsed.steps[2] == (logic.OP_STICK, 0, 1002, 0, 0, 0)
+    assert parsed.marks["stuck"] == 1001 and parsed.marks["freed"] == 1002
+    assert parsed.trace_checks[0].start == ("stuck", 200)
+
+
 def test_case_override_lines():
     parsed = case("set freq_scale = 3.0\nread STATUS search_failed=1 as failed_search\n")
     assert parsed.overrides["freq_scale"] == "3.0"
@@ -110,6 +119,11 @@ def test_case_override_lines():
     "ring_div_ppm 50000\n",
     "write CTRL start\n",
     "read STATUS lock=1 as a\nread STATUS lock=1 as a\n",
+    "stick early=1\n",
+    "stick early=2 as stuck\n",
+    "stick late=1 as stuck\n",
+    "stick early=1 as end\n",
+    "mark stuck\nstick early=1 as stuck\n",
 ])
 def test_case_refuses_garbled_lines(text):
     with pytest.raises(logic.BenchError):

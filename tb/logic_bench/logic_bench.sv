@@ -9,6 +9,7 @@ module logic_bench;
   localparam int OP_RESET = 4;
   localparam int OP_PIN   = 5;
   localparam int OP_MARK  = 6;
+  localparam int OP_STICK = 7;
 
   logic       rst_n = 1'b0;
   logic [3:0] reg_addr = '0;
@@ -16,6 +17,7 @@ module logic_bench;
   logic       reg_we = 1'b0;
   logic [7:0] reg_rdata;
   logic       lock, ref_clk;
+  logic       stuck_level = 1'b0;
 
   mdll_model dut (
     .rst_n(rst_n), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we),
@@ -118,6 +120,14 @@ module logic_bench;
         end
 
         OP_MARK: $display("mark %0d %0d", a, cycle);
+
+        // the sampler's decision held from here on, as a latch stuck by a defect would hold it
+        OP_STICK: begin
+          @(negedge ref_clk);
+          stuck_level = a[0];
+          force dut.early = stuck_level;
+          $display("mark %0d %0d", b, cycle);
+        end
 
         default: begin
           $display("error: unknown step %0d", op);

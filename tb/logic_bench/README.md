@@ -32,6 +32,7 @@ gives them.
 | `run CYCLES` | idles |
 | `reset CYCLES` | holds rst_n low |
 | `mark NAME` | records the cycle |
+| `stick early=0\|1 as NAME` | holds the sampler's decision at a level from here on, and marks the cycle |
 | `trace COLUMN = V [from EDGE] [to EDGE]` | the column equals V in every cycle of the window |
 | `trace COLUMN != V ...` | the column never equals V in the window |
 | `trace COLUMN seen V ...` | the column equals V at least once in the window |
@@ -90,9 +91,12 @@ Every case starts from the power-up reset at N = 20 unless it writes NDIV.
 | ndiv_down_in_lock, ndiv_up_in_lock | | a legal NDIV write in lock (20 to 12, 12 to 20) restarts the search and locks again, lost stays clear |
 | ring_div_off | ring_div 5 % slow from 8 us, in lock | lost set, the search runs again |
 | offset_4ps | offset_ps 4 | lock with the early share between 0.3 and 0.7 |
-| temperature_ramp | drift +1 %/us from 6 us | vctrl leaves the window bottom before trim or vctrl rail, lost with LOSS.window, lock in a slower band |
-| drift_fast_up | drift +4 %/us from 6 us | as temperature_ramp |
-| drift_slow_down, drift_fast_down | drift -1 and -4 %/us from 6 us | vctrl leaves the window top, lost with LOSS.window, lock in a faster band |
+| temperature_ramp | drift +1 %/us from 6 us | vctrl leaves the window bottom before trim or vctrl rail, lost with LOSS.window and no LOSS.walk, lock in a slower band |
+| drift_fast_up | drift +4 %/us from 6 us | as temperature_ramp, with LOSS.walk while the trim chases the tracking error |
+| drift_slow_down, drift_fast_down | drift -1 and -4 %/us from 6 us | vctrl leaves the window top, lost with LOSS.window, lock in a faster band; LOSS.walk at -4 %/us only |
+| drift_in_retry | drift +12 %/us from 6 us | the retry's trim search ends with LOSS.runaway and a new search, never trim_failed; search_failed at last |
+| early_stuck_1_in_lock, early_stuck_0_in_lock | early held at 1 or 0 from 500 cycles into lock | lock low within 220 cycles with LOSS.walk, then LOSS.rail, lost and trim_failed |
+| disturbed_at_lock | 2 reference edges missing at cycle 1106, after the trim search and before lock | lock never rises while the phase check flags, lost with LOSS.phase, lock again after 16 clean cycles |
 | gap_1_in_lock | 1 reference edge missing at cycle 2000 | lost with LOSS.phase, lock again, ref_lost clear |
 | gap_4_in_lock, gap_250_in_lock | 4 and 250 edges missing at cycle 2000 | lost, lock again, ref_lost and LOSS.reference set |
 | gap_search | 20 edges missing at cycle 200, in the band search | ref_lost set, the search starts again and locks, lost clear |
@@ -101,6 +105,7 @@ Every case starts from the power-up reset at N = 20 unless it writes NDIV.
 | g_02, g_005 | g_force 0.2, 0.05 | trim code swings by one step at most over 2000 cycles in lock, lost never set |
 | reset_mid_run | | a reset in lock restores every register, a new start locks |
 
+The stick step forces the model's early net from the bench, since the model's own early_stuck key holds it from the start.
 The model keys of the reference are gap_cycle and gap_edges (edges left out from a given
 reference edge on) and slip_cycle and slip_ps (one edge moved, late when positive). early_stuck
 holds the sampler's decision at 0 or 1.
