@@ -1336,3 +1336,102 @@ Spurious reference loss at the start of deck L
    high again, as the circuit does. The window comparator's outputs also start wrong: vc_low
    is high from 1.6 to 6.3 ns and vc_high from 9.9 to 26.3 ns while its bias settles, 4
    reference cycles against the 8 in a row that the window fault needs.
+
+Lock flag rules
+---------------
+
+Every figure in this section comes from the loop model with the real RTL (the logic bench,
+block figures typed at tt), not from the schematic. The runs named "new" are the logic bench
+under sign-off at 92dfdc1 (``signoff sim signoff/mdll.toml logic --corner tt``). The runs
+named "old" are the same cases run by hand on the RTL of 0cff3da with the bench of 92dfdc1.
+In the plain start at N = 20 the trim search ends at cycle 1083 and lock rises at cycle 1108.
+
+Lock rising during a disturbance
+   Lock used to rise on the cycle after the integrator settled, unless the phase check had
+   already counted 8 flags in 16 cycles. In case disturbed_at_lock two reference edges are
+   missing at cycle 1106, between the end of the trim search and the rise of lock. DN holds
+   for 8 ns and takes vctrl from 0.396 to 0.180 V, and the phase check flags in every cycle
+   after the gap. In the old run lock rose at cycle 1108 and stayed high to cycle 1114 with
+   phase_err high in each of those cycles, and lost came at cycle 1115. Lock now needs 16
+   cycles in a row with no phase flag and vctrl inside the window, and lost keeps its rule of
+   8 flags in 16 cycles. In the new run lock stayed low, lost came at cycle 1115 with
+   LOSS.phase, and lock rose again at cycle 2304 after a new search. The count runs through
+   the trim search, so in a clean start lock rises on the same cycle as before (1108).
+
+Sampler stuck in lock
+   In cases early_stuck_1_in_lock and early_stuck_0_in_lock the bench forces the sampler's
+   decision to 1 or 0 at cycle 1610, 500 cycles into lock. The integrator then moves one code
+   every 38 cycles (16 decisions and 22 settling cycles), to code 0 or 63. In the old runs lock
+   stayed high until LOSS.rail at cycles 2757 and 2811 (1,147 and 1,201 cycles), while the
+   detector error grew to 9.94 and -9.15 ps. A walk of 5 codes one way, the first and fifth
+   within 192 cycles, now takes lock down and sets LOSS.walk. In the new runs lock fell at
+   cycles 1769 and 1747 (159 and 137 cycles after the stick, at trim 26 and 35). The walk goes
+   on to the rail, LOSS.rail and lost follow at the same cycles as before, and the new trim
+   search ends in trim_failed at cycles 3922 and 3976.
+
+Sizing of the walk rule
+   The trim moves faster than real offset drift only when every decision goes one way. Under
+   a ring drift the loop tracks with an error of about (drift rate) Tref^2 / g at the sampler,
+   0.97 ps at 1 %/us and 3.9 ps at 4 %/us with g = 0.165, and the integrator chases it at its
+   top speed. The trim moves in lock were read from every trace of the new run:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Case
+        - Drift
+        - Longest walk one way (codes)
+        - Most codes one way in 200 cycles
+      * - temperature_ramp
+        - +1 %/us
+        - 4
+        - 4
+      * - drift_slow_down
+        - -1 %/us
+        - 3
+        - 3
+      * - drift_fast_down
+        - -4 %/us
+        - 12
+        - 6
+      * - drift_fast_up
+        - +4 %/us
+        - 15
+        - 6
+      * - early_stuck_1_in_lock, early_stuck_0_in_lock
+        - none
+        - 31, 33
+        - 6
+
+   Every walk in these cases runs at the integrator's top speed, so the count of codes
+   separates them and the window only excludes slower walks. 5 codes is one more than the
+   temperature ramp's walk, and the 192-cycle window holds a walk of 5 codes at top speed (152
+   cycles) with 40 cycles to spare. A stuck sampler needs up to 38 cycles for its first move,
+   so lock falls within about 190 cycles of the stick. No count separates a stuck sampler from
+   the 4 %/us cases inside their walks of 12 to 15 codes, and a count above 15 would leave
+   lock high for over 600 cycles. The walk therefore takes lock down and starts no search,
+   and lock rises again 16 clean cycles after the walk ends (a move the other way, or 192
+   cycles without a move). In the new runs of drift_fast_up and drift_fast_down lock was low
+   from cycle 1693 and 1655 to cycle 1960, and lost came later from the window, as before
+   (drift_fast_up walked again from cycle 3375 until that loss at cycle 3772).
+
+Ring running away in the trim search
+   The phase and window checks used to act only in lock. In case drift_in_retry the ring
+   speeds up by 12 %/us from 6 us. In the old run lock stayed high from cycle 1108 to 2214
+   while the trim walked from 30 to 13, lost came from the phase check, and the retry's trim
+   search ran on band 4 with vctrl below the window from cycle 3298 until it ended at code 0
+   and set trim_failed at cycle 3379. Both checks now also run in the trim search, and a
+   fault there sets LOSS.runaway and starts the search again with lost clear. In the new run
+   lock fell with LOSS.walk at cycle 1693, LOSS.runaway came at cycle 3310, 12 cycles after
+   vc_low rose, and the next retry locked on band 7 at cycle 4498 and lost it with LOSS.window
+   at cycle 4538. search_failed was set at cycle 4910, and trim_failed never was.
+
+Forcing the sampler in the bench
+   A first form of the stick step forced dut.early to the constant 1'b1 in one branch of an
+   if and 1'b0 in the other. Under Verilator 5.046 both stuck cases then held early at 0 and
+   gave the same trace. The step now forces the net from a variable of the bench, which holds
+   early at 1 and at 0 as written.
+
+The new run took 135.1 CPU-seconds (2.25 CPU-minutes) from its run folder's CPU ledger, with
+37 of 38 cases passed and 4 failed checks, all in the listed miss ring_div_off as before.
+The Icarus reset test read 0 unknown outputs, and the bring-up run 0 failures.
