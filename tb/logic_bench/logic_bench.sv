@@ -121,7 +121,9 @@ module logic_bench;
 
         OP_MARK: $display("mark %0d %0d", a, cycle);
 
-        // the sampler's decision held from here on, as a latch stuck by a defect would hold it
+        // The sampler's decision is held from here on, as a latch stuck by a defect would hold it.
+        // It is forced from a variable, since under Verilator 5.046 a constant forced in each
+        // branch of an if held early at 0 for both levels.
         OP_STICK: begin
           @(negedge ref_clk);
           stuck_level = a[0];
