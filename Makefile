@@ -3,7 +3,7 @@ CONFIG := signoff/mdll.toml
 SIM := build/signoff/mdll.sim
 CORNER ?= tt
 
-.PHONY: run deps ring model loop divider logic deck_u step slow50 slow150 gap1 pump inject phase_check window ref_timer plots registers test pytest signoff clean
+.PHONY: run deps ring model loop divider logic deck_u step step_replay slow50 slow150 gap1 pump inject phase_check window ref_timer plots registers test pytest signoff clean
 
 # the model fitted from the ring bench and the typed block figures at tt, in a few minutes
 run: deps ring
@@ -37,6 +37,10 @@ deck_u:
 
 step:
 	MDLL_CORNER=$(CORNER) $(PYTHON) -m benches.loop --step
+
+# the model's step run again against the deck L of a make step run (RUN=build/loop/CORNER/WORKER)
+step_replay:
+	$(PYTHON) -m benches.step_replay $(RUN)
 
 # outside CI: deck L's netlist and length with the ring started 50 or 150 ps slow, each
 # ending in lock (START gives BAND,RANGE,TRIM,VCTRL in place of the model's calibration)

@@ -31,9 +31,10 @@ ROOT_FLOOR_PS = 0.01
 # which falls by about 0.3 a cycle at tt and 0.9 at ff
 SKIP_CYCLES = 3
 
+MODEL_DIR = spice.ROOT / "model"
 MODEL = ["model_params", "transport", "ref_buffer", "ring_bias", "buffer_bias", "cap_bank", "delay_cell", "tap_buffer",
          "edge_mux", "ring", "select_counter", "pfd", "charge_pump", "trim_dac", "loop_filter", "sampler", "divider",
-         "output_buffer", "mdll_model_trace", "mdll_model", "mdll_model_run"]
+         "output_buffer", "edge_log", "mdll_model_trace", "mdll_model", "mdll_model_run"]
 TRACE = ["cycle", "time_us", "state", "band", "vctrl", "icp_range", "trim", "error_ps", "early", "lock", "lost",
          "search_failed", "ring_div_count", "trim_failed", "ref_lost", "phase_err", "vc_high", "vc_low"]
 
@@ -48,7 +49,7 @@ def logic_sources():
 
 
 def sources():
-    return [spice.ROOT / "model" / f"{name}.sv" for name in MODEL] + logic_sources()
+    return [Path(MODEL_DIR) / f"{name}.sv" for name in MODEL] + logic_sources()
 
 
 def build(folder):
@@ -73,14 +74,17 @@ def write_case(path, values):
     return path
 
 
-def run(folder, params_path, case, name):
-    """Run the model with a case; returns (printed figures, trace rows)."""
+def run(folder, params_path, case, name, edges=False):
+    """Run the model with a case; returns (printed figures, trace rows). With edges the run
+    also writes NAME_edges.csv, every edge that the step comparison reads."""
     folder = Path(folder)
     binary = build(folder)
     case_path = write_case(folder / f"{name}.case", case)
     trace_path = folder / f"{name}.csv"
-    done = subprocess.run([str(binary), f"+params={params_path}", f"+case={case_path}", f"+trace={trace_path}"],
-                          capture_output=True, text=True, cwd=folder)
+    command = [str(binary), f"+params={params_path}", f"+case={case_path}", f"+trace={trace_path}"]
+    if edges:
+        command.append(f"+edges={folder / (name + '_edges.csv')}")
+    done = subprocess.run(command, capture_output=True, text=True, cwd=folder)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     if done.returncode != 0 or "cycles = " not in log:
@@ -137,14 +141,15 @@ def step_case(state, step_ps, cycles, step_cycle, trim_live=True):
     return case
 
 
-def step_run(folder, params_path, state, step_ps, cycles, step_cycle=1, trim_live=True, overrides=None):
+def step_run(folder, params_path, state, step_ps, cycles, step_cycle=1, trim_live=True, overrides=None, edges=False):
     """Detector error (s) of each comparison from a locked start, with a reference step.
 
     state holds band, icp_range and trim, and start_error_ps (the first comparison's error,
     which sets vctrl) or vctrl. The logic enters lock with these codes through the sequencer's
     load port, and its trim integrator stays live unless trim_live is false. Comparison 0 is
     the first after the launch, and the reference edges from comparison step_cycle on arrive
-    step_ps later. overrides are further case keys (gain_scale, g_force, offset_ps).
+    step_ps later. overrides are further case keys (gain_scale, g_force, offset_ps), and
+    edges keeps the run's edge log beside its trace.
     """
     for key in ("band", "icp_range", "trim"):
         if key not in state:
@@ -154,7 +159,8 @@ def step_run(folder, params_path, state, step_ps, cycles, step_cycle=1, trim_liv
     if cycles < 1 or not 0 <= step_cycle < cycles:
         raise ValueError("the step must fall inside the run")
     case = step_case(state, step_ps, cycles, step_cycle, trim_live) | (overrides or {})
-    _, rows = run(folder, params_path, case, f"step_{len(list(Path(folder).glob('step_*.csv')))}")
+    name = f"step_{len(list(Path(folder).glob('step_*.case')))}"
+    _, rows = run(folder, params_path, case, name, edges)
     errors = [row["error_ps"] for row in rows if row["cycle"] > LAUNCH_EDGE][:cycles]
     if len(errors) < cycles or None in errors:
         raise spice.SimulationError("the locked start did not compare in every cycle")

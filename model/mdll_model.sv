@@ -181,6 +181,8 @@ module mdll_model (
 
   always @(core_band, nsel, core_icp_range) gain = pump_gain(int'(core_band), 12 + 2 * int'(nsel), int'(core_icp_range));
 
+  edge_log edges (.ref_in(ref_buffered), .mux_out(mux_out), .ref_q(ref_q), .fb_q(fb_q), .up(up), .dn(dn), .vctrl(vctrl));
+
   mdll_model_trace trace (
     .ref_clk(ref_clk), .state(`MDLL_STATE), .band(core_band), .vctrl(vctrl), .icp_range(core_icp_range), .trim(trim),
     .error_ps(error_ps), .comparisons(comparisons), .early(early), .lock(lock), .lost(`MDLL_LOST),
