@@ -59,3 +59,14 @@ def cycle_rows(ref_q, fb_q, ref, mux_out, up, dn, vctrl, n):
                 row |= {"period": float(periods[0]), "after": float(periods[1]), "free": free}
         rows.append(row)
     return rows
+
+
+def roots(response):
+    """Roots of e(k+1) = a e(k) + b e(k-1) + c, least squares over a step response."""
+    values = np.asarray(response, dtype=float)
+    if values.size < 6:
+        raise ValueError("the response is too short for its roots")
+    columns = np.column_stack([values[1:-1], values[:-2], np.ones(values.size - 2)])
+    (a, b, _), *_ = np.linalg.lstsq(columns, values[2:], rcond=None)
+    found = np.roots([1.0, -a, -b])
+    return sorted(found, key=lambda root: -root.real)

@@ -101,17 +101,6 @@ def show(label, rows, index, offset):
               f"{row['up'] * 1e12:6.1f} {row['dn'] * 1e12:6.1f} {step_mv} {row['trim']:3d} {periods}")
 
 
-def roots(response):
-    """Roots of e(k+1) = a e(k) + b e(k-1) + c, least squares over a step response."""
-    values = np.asarray(response, dtype=float)
-    if values.size < 6:
-        raise ValueError("the response is too short for its roots")
-    columns = np.column_stack([values[1:-1], values[:-2], np.ones(values.size - 2)])
-    (a, b, _), *_ = np.linalg.lstsq(columns, values[2:], rcond=None)
-    found = np.roots([1.0, -a, -b])
-    return sorted(found, key=lambda root: -root.real)
-
-
 def describe(found):
     return ", ".join(f"{root.real:+.3f}" if abs(root.imag) < 1e-9 else f"{root.real:+.3f}{root.imag:+.3f}j" for root in found)
 
@@ -141,8 +130,8 @@ def replay(folder, out, overrides):
     measured_response = step.response(errors, index, offsets["transistors"])
     model_response = step.response(predicted, loop.MODEL_STEP, offsets["model"])
     print("difference (ps): " + " ".join(f"{value * 1e12:.2f}" for value in model_response - measured_response))
-    print(f"roots_transistors = {describe(roots(measured_response))}")
-    print(f"roots_model = {describe(roots(model_response))}")
+    print(f"roots_transistors = {describe(cycles.roots(measured_response))}")
+    print(f"roots_model = {describe(cycles.roots(model_response))}")
     figure = step.step_error_pct(errors, predicted, loop.STEP, transistor_index=index, model_index=loop.MODEL_STEP)
     print(f"step_error_pct = {figure:.4g}")
     return figure

@@ -79,3 +79,23 @@ def test_missing_and_garbled_inputs_fail():
         cycles.cycle_rows(None, fb_q, ref, mux_out, up, dn, vctrl, N)
     with pytest.raises(ValueError, match="not finite"):
         cycles.cycle_rows(ref_q, fb_q, ref, mux_out, up, dn, [np.nan] * len(vctrl), N)
+
+
+def second_order(slow, alternating, count=16):
+    a, b = slow + alternating, -slow * alternating
+    values = [5.0, 1.0]
+    for _ in range(count - 2):
+        values.append(a * values[-1] + b * values[-2])
+    return values
+
+
+@pytest.mark.parametrize("slow, alternating", [(0.85, -0.4), (0.8, -0.7), (0.5, -0.9)])
+def test_roots_of_a_known_loop(slow, alternating):
+    found = cycles.roots(second_order(slow, alternating))
+    assert found[0].real == pytest.approx(slow, abs=1e-6)
+    assert found[1].real == pytest.approx(alternating, abs=1e-6)
+
+
+def test_roots_need_a_response():
+    with pytest.raises(ValueError, match="too short"):
+        cycles.roots([1.0, 0.5, 0.2])

@@ -1,4 +1,3 @@
-import numpy as np
 import pytest
 
 from benches import step_replay
@@ -33,26 +32,6 @@ def test_deck_without_codes_fails(tmp_path):
     (tmp_path / "deck_l" / "deck_l.sp").write_text("mdll closed loop, band 2, vctrl 0.3\nrtie_i0 i0 0 1\n")
     with pytest.raises(ValueError, match="band and pump range"):
         step_replay.deck_codes(tmp_path)
-
-
-def second_order(slow, alternating, count=16):
-    a, b = slow + alternating, -slow * alternating
-    values = [5.0, 1.0]
-    for _ in range(count - 2):
-        values.append(a * values[-1] + b * values[-2])
-    return values
-
-
-@pytest.mark.parametrize("slow, alternating", [(0.85, -0.4), (0.8, -0.7)])
-def test_roots_of_a_known_loop(slow, alternating):
-    found = step_replay.roots(second_order(slow, alternating))
-    assert found[0].real == pytest.approx(slow, abs=1e-6)
-    assert found[1].real == pytest.approx(alternating, abs=1e-6)
-
-
-def test_roots_need_a_response():
-    with pytest.raises(ValueError, match="too short"):
-        step_replay.roots([1.0, 0.5, 0.2])
 
 
 def test_edge_log_is_read_and_checked(tmp_path):
