@@ -9,6 +9,9 @@ WINDOW_MARGIN_V = 0.15
 
 PUMP_RANGED = ["icp_up_r{r}_ua", "icp_dn_r{r}_ua", "trim_step_r{r}_ps"]
 
+# leads (ps) of the PFD's width gain, where the pump bench gives it
+PFD_GAIN_LEADS_PS = (1, 2, 3, 5, 8, 12, 20)
+
 
 def _figure(figures, name, bench):
     if figures is None or name not in figures:
@@ -67,6 +70,7 @@ def pump_params(pump, vdd, repaired=True):
         name = f"pump_offset_r{r}_ps" if ranged else "pump_offset_ps"
         params[f"pump_offset_r{r}_ps"] = _figure(pump, name, "pump")
     params["cf_pf"] = _positive(_figure(pump, "cf_pf", "pump"), "cf_pf")
+    params |= pfd_gain_params(pump)
 
     # The pump bench gives the leakage as a lock-point offset at its own Icp. On the whole idle
     # vctrl node it is signed, positive charging vctrl; the filter alone gives only its size,
@@ -88,6 +92,46 @@ def pump_params(pump, vdd, repaired=True):
         figure = f"preset_{name}_v"
         params[f"window_{name}_v"] = _positive(_figure(pump, figure, "pump"), figure) if figure in pump else target
     return params
+
+
+def pfd_gain_params(pump):
+    """The PFD's net width over the input lead at each of PFD_GAIN_LEADS_PS, for each side.
+
+    The pump bench gives pfd_gain_up_Lps and pfd_gain_dn_Lps as the charge at a lead of L ps
+    less the charge at lead 0, over the side's Icp times L. Without any of them the model's
+    width follows the lead exactly (pfd_gain_points = 0); with only some of them the fit raises.
+    """
+    names = [f"pfd_gain_{side}_{lead}ps" for lead in PFD_GAIN_LEADS_PS for side in ("up", "dn")]
+    given = [name for name in names if name in pump]
+    if not given:
+        return {"pfd_gain_points": 0}
+    if len(given) != len(names):
+        missing = next(name for name in names if name not in pump)
+        raise ValueError(f"the pump bench gives part of the PFD's width gain but no {missing}")
+    params = {"pfd_gain_points": len(PFD_GAIN_LEADS_PS)}
+    for index, lead in enumerate(PFD_GAIN_LEADS_PS):
+        params[f"pfd_gain_lead{index}_ps"] = float(lead)
+        for side in ("up", "dn"):
+            name = f"pfd_gain_{side}_{lead}ps"
+            params[f"pfd_gain_{side}{index}"] = _positive(_figure(pump, name, "pump"), name)
+    return params
+
+
+def memory_slope(params, d_ps):
+    """Slope of the ring's memory (ps of the next period a ps of injected period) at d_ps,
+    straight on beyond the measured span as the model's edge mux takes it."""
+    low, high = params["inject_memory_d_low_ps"], params["inject_memory_d_high_ps"]
+    d_ps = min(max(d_ps, low), high)
+    return params["inject_memory_a_ps"] / params["inject_memory_tau_ps"] * math.exp(-d_ps / params["inject_memory_tau_ps"])
+
+
+def loop_roots(g, m):
+    """Roots of e(k+1) = (1 - g - m) e(k) + m e(k-1), the slow one first."""
+    b = 1 - g - m
+    root = math.sqrt(b * b + 4 * m) if b * b + 4 * m >= 0 else None
+    if root is None:
+        raise ValueError(f"g = {g} and m = {m} give complex roots")
+    return (b + root) / 2, (b - root) / 2
 
 
 def inject_memory(pairs):

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from analysis import clock, cycles, spice, step
+from analysis import clock, cycles, fit, spice, step
 from benches import loop, model
 
 # cycles shown either side of the step
@@ -132,6 +132,10 @@ def replay(folder, out, overrides):
     print("difference (ps): " + " ".join(f"{value * 1e12:.2f}" for value in model_response - measured_response))
     print(f"roots_transistors = {describe(cycles.roots(measured_response))}")
     print(f"roots_model = {describe(cycles.roots(model_response))}")
+    fitted = fit.read_params(params) | overrides
+    g = fit.fitted_g(fitted, band, state["vctrl"], icp_range, offsets["model"])
+    m = fit.memory_slope(fitted, -offsets["model"] * 1e12)
+    print(f"roots_linear = {describe(fit.loop_roots(g, m))} (g {g:.3f} and memory slope {m:.3f} at the model's offset)")
     figure = step.step_error_pct(errors, predicted, loop.STEP, transistor_index=index, model_index=loop.MODEL_STEP)
     print(f"step_error_pct = {figure:.4g}")
     return figure

@@ -28,6 +28,17 @@ module edge_mux #(
     last_rise_ps = -1.0e9;
   end
 
+  // Beyond the span that the counter bench measured the curve goes on straight with its slope at
+  // the nearer end. Held flat there, it read -1.21 ps at ff for an injected period 5.9 ps short,
+  // where deck L's ring gave -3.05 ps after the step (doc/notes.rst, The model's step response
+  // at ss and ff).
+  function automatic real memory_ps(real change_ps);
+    real end_ps;
+    end_ps = (change_ps < memory_low_ps) ? memory_low_ps : (change_ps > memory_high_ps) ? memory_high_ps : change_ps;
+    return memory_c_ps + memory_a_ps * (1.0 - $exp(-end_ps / memory_tau_ps))
+         + (change_ps - end_ps) * memory_a_ps / memory_tau_ps * $exp(-end_ps / memory_tau_ps);
+  endfunction
+
   always @(vb, load) begin
     period_ps = model_params::ring_period_ps($rtoi(load), vb, $realtime);
     delay_ps = SHARE * 0.5 * period_ps;
@@ -37,14 +48,11 @@ module edge_mux #(
     if ((sel ? ref_in : fb) !== in_level) begin
       edge_delay_ps = delay_ps;
       if (!in_level) begin
-        // A rising edge; an injected one carries the memory of its period. The change is held
-        // to the span that the counter bench measured, since the exponential is not known
-        // beyond it. A launch from hold, more than two periods after the last edge, has none.
+        // A rising edge; an injected one carries the memory of its period. A launch from hold,
+        // more than two periods after the last edge, has none.
         if (sel && $realtime - last_rise_ps < 2.0 * period_ps) begin
           change_ps = $realtime - last_rise_ps - period_ps;
-          if (change_ps < memory_low_ps) change_ps = memory_low_ps;
-          if (change_ps > memory_high_ps) change_ps = memory_high_ps;
-          edge_delay_ps += memory_c_ps + memory_a_ps * (1.0 - $exp(-change_ps / memory_tau_ps));
+          edge_delay_ps += memory_ps(change_ps);
         end
         last_rise_ps = $realtime;
       end
