@@ -118,11 +118,13 @@ def pfd_gain_params(pump):
 
 
 def memory_slope(params, d_ps):
-    """Slope of the ring's memory (ps of the next period a ps of injected period) at d_ps,
-    straight on beyond the measured span as the model's edge mux takes it."""
-    low, high = params["inject_memory_d_low_ps"], params["inject_memory_d_high_ps"]
+    """Slope of the ring's memory (ps of the next period a ps of injected period) at d_ps, as the
+    model's edge mux takes it: straight on for one time constant beyond the measured span, then flat."""
+    low, high, tau = params["inject_memory_d_low_ps"], params["inject_memory_d_high_ps"], params["inject_memory_tau_ps"]
+    if d_ps < low - tau or d_ps > high + tau:
+        return 0.0
     d_ps = min(max(d_ps, low), high)
-    return params["inject_memory_a_ps"] / params["inject_memory_tau_ps"] * math.exp(-d_ps / params["inject_memory_tau_ps"])
+    return params["inject_memory_a_ps"] / tau * math.exp(-d_ps / tau)
 
 
 def loop_roots(g, m):

@@ -29,14 +29,18 @@ module edge_mux #(
   end
 
   // Beyond the span that the counter bench measured the curve goes on straight with its slope at
-  // the nearer end. Held flat there, it read -1.21 ps at ff for an injected period 5.9 ps short,
-  // where deck L's ring gave -3.05 ps after the step (doc/notes.rst, The model's step response
-  // at ss and ff).
+  // the nearer end, for one time constant, and is held from there. Held at the span's end, it
+  // read -1.21 ps at ff for an injected period 5.9 ps short, where deck L's ring gave -3.05 ps
+  // after the step (doc/notes.rst, The model's step response at ss and ff). A ring pulled far
+  // off its period, as at a slip, is not covered by the fit either way.
   function automatic real memory_ps(real change_ps);
-    real end_ps;
+    real end_ps, reach_ps;
     end_ps = (change_ps < memory_low_ps) ? memory_low_ps : (change_ps > memory_high_ps) ? memory_high_ps : change_ps;
+    reach_ps = change_ps - end_ps;
+    if (reach_ps > memory_tau_ps) reach_ps = memory_tau_ps;
+    if (reach_ps < -memory_tau_ps) reach_ps = -memory_tau_ps;
     return memory_c_ps + memory_a_ps * (1.0 - $exp(-end_ps / memory_tau_ps))
-         + (change_ps - end_ps) * memory_a_ps / memory_tau_ps * $exp(-end_ps / memory_tau_ps);
+         + reach_ps * memory_a_ps / memory_tau_ps * $exp(-end_ps / memory_tau_ps);
   endfunction
 
   always @(vb, load) begin
@@ -53,6 +57,7 @@ module edge_mux #(
         if (sel && $realtime - last_rise_ps < 2.0 * period_ps) begin
           change_ps = $realtime - last_rise_ps - period_ps;
           edge_delay_ps += memory_ps(change_ps);
+          if (edge_delay_ps < 0.0) edge_delay_ps = 0.0;
         end
         last_rise_ps = $realtime;
       end

@@ -83,3 +83,11 @@ def test_memory_goes_on_straight_below_the_span(bench):
 def test_memory_goes_on_straight_above_the_span(bench):
     high = MEMORY["inject_memory_d_high_ps"]
     assert bench(high + 5.0) == pytest.approx(curve(high) + 5.0 * fit.memory_slope(MEMORY, high), abs=0.01)
+
+
+def test_memory_is_held_one_time_constant_beyond_the_span(bench):
+    low, tau = MEMORY["inject_memory_d_low_ps"], MEMORY["inject_memory_tau_ps"]
+    held = curve(low) - tau * fit.memory_slope(MEMORY, low)
+    assert bench(low - tau - 10.0) == pytest.approx(held, abs=0.01)
+    assert bench(low - tau - 30.0) == pytest.approx(held, abs=0.01)
+    assert fit.memory_slope(MEMORY, low - tau - 1.0) == 0.0
