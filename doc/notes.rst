@@ -1336,3 +1336,101 @@ Spurious reference loss at the start of deck L
    high again, as the circuit does. The window comparator's outputs also start wrong: vc_low
    is high from 1.6 to 6.3 ns and vc_high from 9.9 to 26.3 ns while its bias settles, 4
    reference cycles against the 8 in a row that the window fault needs.
+
+The model's step response at ss and ff
+--------------------------------------
+
+Deck L ran with its +20 ps step at a 2 ps time step at ss and ff, with the loop bench's
+stepped corners widened to both by a hand edit that was not kept (``MDLL_CORNER=ss`` and
+``ff``, ``python3 -m benches.loop --step``, build/loop/ss/step_ss and build/loop/ff/step_ff,
+46.2 and 48.0 CPU-minutes with the calibration), and at tt as sign-off runs it
+(build/loop/tt/step_tt, 49.5 CPU-minutes). Each deck was read cycle by cycle by ``make
+step_replay`` against the model fitted from the same run's block benches. The ss and ff decks repeated the review's
+30.5 and 32.8 %, and tt read 7.63 % against 7.66 % in the CI of dc79af1.
+
+.. list-table:: Response to the step less the settled offset, first five cycles (ps)
+   :header-rows: 1
+
+   * - Corner
+     - Transistors
+     - Model
+     - step_error_pct before and after the change below
+   * - tt
+     - 6.07, 0.65, 2.60, 1.53, 1.32
+     - 5.61, 0.86, 2.50, 1.41, 1.39
+     - 7.63, 7.63
+   * - ss
+     - 5.37, 0.55, 1.64, 0.93, 0.79
+     - 4.19, 2.19, 2.09, 1.67, 1.36
+     - 30.51, 30.51
+   * - ff
+     - 6.23, -2.09, 4.14, 0.04, 2.09
+     - 7.07, -3.06, 4.19, -0.90, 2.56
+     - 32.81, 33.31
+
+Ring's memory beyond the measured span
+   Read edge by edge in the decks, the period after each injected edge follows the counter
+   bench's fit within 0.2 ps at ss and 0.4 ps at ff, the step cycle included (ss: 2.19 ps
+   against 2.32 ps at d = 17.8 ps; ff: 4.94 against 4.57 ps at d = 20.1 ps). In the cycle
+   after the step at ff the injected period was 5.92 ps short, beyond the bench's shortest of
+   4.03 ps, and the ring's next period read -3.05 ps against -3.11 ps from the fitted curve.
+   The model held the curve flat beyond the span and gave -1.21 ps. It now goes on straight
+   with the curve's slope at the nearer end (-2.85 ps there), which moved the differences of
+   the first four cycles at ff from 0.85, 2.02, -1.75 and 0.31 ps to 0.85, -0.97, 0.06 and
+   -0.93 ps, and the second cycle's at tt from 0.42 to 0.22 ps, and left ss unchanged. The
+   model bench's rows from the same fits did not move: lock in 4.41 us and bandwidth 6.95 and
+   5.51 MHz at ss and ff.
+
+Charge of the cycle after the step at ss
+   At ss the figure is set by the second cycle after the step, where the transistors read
+   0.55 ps and the model 2.19 ps. In the cycle before it (error +6.80 ps) vctrl rose 0.460 mV
+   against the model's 0.159 mV. The PFD's DN output rose 124.8 ps after fb_q where every
+   other comparison of the deck gives 119.0 to 120.5 ps, and ended 7.4 ps sooner, so the net
+   UP width was 10.8 ps for an error 5.3 ps above the settled one. The same sequence on the
+   pump bench's chain at ss (PFD, pump, trim DAC and filter at trim 27, range 2 and the deck's
+   vctrl: lock, -20.2 ps, the trim move to 28, then +6.8 ps, build/lead_history/ss/hist_ss)
+   gave 291 aC for that comparison, against about 556 aC in the deck, and the DN delay stayed
+   at 121.4 ps with the same history or without it. fb high for 65 to 400 ps moved the chain's
+   DN delay by under 0.3 ps (build/fb_width/ss/fbw_ss), and the phase check on up, upb, dn and
+   dnb, as the core places it, moved the charge by under 1.5 aC
+   (build/lead_history/ss/hist_check_ss). In the deck the DN delay grows with the error on
+   the late side, 119.98 ps at +1.49 ps, 120.52 ps at +3.07 ps and 124.8 ps at +6.80 ps, while
+   the chain's grows 0.2 ps over the same leads. The excess therefore comes from the PFD's
+   surroundings in the core (the counter's qualifier gates that drive ref_q and fb_q, ref_clk
+   from the reference buffer, the sampler on ref and fb) and not from the blocks as the pump
+   bench drives them. Which of them was not isolated.
+
+PFD width gain at small leads
+   The chain at ss gives 52 to 56 aC a picosecond of lead from 1 to 12 ps, either sign, where
+   the pump bench's currents from 100 ps pulses give 45 aC/ps (build/lead_sweep/ss/lead_ss),
+   because the PFD's net output width grows 1.1 to 1.2 ps a picosecond of lead. At ff the chain
+   reads 0.88 to 1.05 times Icp on the UP side and 1.05 to 1.25 on the DN side, with 10 aC of
+   difference between two identical zero-lead events (build/lead_sweep/ff/lead_ff). The
+   model's PFD now stretches the earlier output by a gain table over the lead where the pump
+   bench gives one (``pfd_gain_up_Lps`` and ``pfd_gain_dn_Lps`` at L = 1, 2, 3, 5, 8, 12 and
+   20 ps), and follows the lead exactly without it, as in every run so far. With the chain's
+   figures set by hand, the model's slow root at ss moved from 0.852 to 0.825, against 0.810
+   for the transistors, and the first cycle's difference from -1.19 to -0.61 ps, but the
+   second cycle's grew to 1.94 ps and the figure to 36.1 %, since the excess above stays.
+
+Trim move and the lock point at ff
+   At ff the figure is set by the tail: every cycle from the sixth on differs by 1.6 to
+   2.0 ps. The transistors' trim moved from 31 to 30 after the step, as every decision of the
+   lock window had been early, and their error settled near +0.79 ps against -1.16 ps
+   before, 1.95 ps for one code where the pump bench's trim step at range 0 is 0.32 ps. The
+   model settles at +0.83 ps before the step, on the other side, so its own trim moved from
+   31 to 32. With the model's trim held the figure reads 31.8 %. The same ff deck with the trim
+   pins tied at 31 and the logic left out (build/loop/ff/held_ff, 26.8 CPU-minutes) settled at
+   -1.12 to -1.20 ps before the step and went to +0.86, +0.82 and on down to +0.70 ps after it,
+   so the lock point's move is not the trim's. The loop at ff holds a lock point on either
+   side of zero error, about 1.9 ps apart, and the step takes it from one to the other. The
+   model has one lock point, and no block figure gives two.
+
+Roots
+   Fitted to the 16 cycles after the step (e(k+1) = a e(k) + b e(k-1) + c), the transistors
+   give 0.850 and -0.429 at tt, 0.810 and -0.322 at ss and 0.253 and -0.603 at ff, the model
+   0.882 and -0.439, 0.852 and -0.211, and 1.022 and -0.709. The ff fits are pulled by the
+   lock point's move. From the block figures alone, roots of e(k+1) = (1 - g - m) e(k) +
+   m e(k-1) with g from K Icp / (Cf fref) and m the memory's slope at the model's own offset
+   read 0.843 and -0.308 (g 0.205, m 0.260) at tt, 0.844 and -0.128 (g 0.176, m 0.108) at ss
+   and 0.882 and -0.618 (g 0.191, m 0.545) at ff. The alternating root at ff is beyond 0.5.
