@@ -1424,7 +1424,12 @@ Trim move and the lock point at ff
    -1.12 to -1.20 ps before the step and went to +0.86, +0.82 and on down to +0.70 ps after it,
    so the lock point's move is not the trim's. The loop at ff holds a lock point on either
    side of zero error, about 1.9 ps apart, and the step takes it from one to the other. The
-   model has one lock point, and no block figure gives two.
+   model has one lock point, and no block figure gives two: the pump bench's chain at ff
+   (trim 31, range 0, the deck's vctrl) gave -22 to -29 aC a comparison for eight leads of
+   -1.16 ps, +9 to +14 aC for eight of +0.70 ps and -22 to -29 aC again after them
+   (build/lead_runs/ff/runs_ff), one charge curve with no memory of the side it came from. The
+   38 aC between the two leads are about what Icp gives, so in the deck about as much again
+   comes from the core around the PFD and the pump, as at ss.
 
 Roots
    Fitted to the 16 cycles after the step (e(k+1) = a e(k) + b e(k-1) + c), the transistors
