@@ -165,8 +165,10 @@ def block_figures(folder, full=True):
     """Each block bench once, through the corner's netlist, side by side, one ngspice each.
 
     The pump bench runs its window middles on two workers beside the ring, counter and
-    sampler benches. Without full, the counter bench runs only the cases that the fit and
-    the period pattern need, as the loop bench does, since the model bench prints the rest.
+    sampler benches. Without full, as in the loop bench's calibration, the pump and counter
+    benches run only what the fit reads (no trim codes between 0, 32 and 63, no period
+    pattern, no N = 20 case and no cases on the fastest ring), since the model bench prints
+    the rest.
     """
     from benches import pump_bench, ring as ring_bench, sampler_bench, select_counter_bench
 
@@ -175,7 +177,7 @@ def block_figures(folder, full=True):
     with ThreadPoolExecutor(max_workers=5) as pool:
         # the model builds while the block benches run
         model = pool.submit(build, folder)
-        pump = pool.submit(pump_bench.measure, spice.sub_folder(folder, "pump"), full=False)
+        pump = pool.submit(pump_bench.measure, spice.sub_folder(folder, "pump"), full=False, steps=full)
         table = pool.submit(ring_bench.measure, spice.sub_folder(folder, "ring"))
         counter = pool.submit(select_counter_bench.measure, spice.sub_folder(folder, "counter"), full=full)
         sampler = pool.submit(sampler_bench.measure, spice.sub_folder(folder, "sampler"))
@@ -303,15 +305,20 @@ def main():
     parser.add_argument("--typed", metavar="FIGURES",
                         help="block figures typed in (a tests/cases file) in place of the pump, counter and sampler benches")
     parser.add_argument("--ring", metavar="CSV", help="ring.csv of a ring bench run, with --typed")
+    parser.add_argument("--calibration", action="store_true",
+                        help="the block benches as the loop bench's calibration runs them (the fit's cases alone)")
     arguments = parser.parse_args()
     if bool(arguments.typed) != bool(arguments.ring):
         parser.error("--typed and --ring go together")
-    # typed figures come from no simulation of this run, so they never stand in sign-off
-    if arguments.typed and spice.signoff_mode():
-        parser.error("--typed is for make run, never for a sign-off run")
+    if arguments.typed and arguments.calibration:
+        parser.error("--typed and --calibration exclude each other")
+    # typed figures come from no simulation of this run, so they never stand in sign-off, and
+    # the model row's figures come from the whole block benches
+    if (arguments.typed or arguments.calibration) and spice.signoff_mode():
+        parser.error("--typed and --calibration are for runs by hand, never for a sign-off run")
 
     spice.yield_to_loop()
-    folder = spice.run_folder("model")
+    folder = spice.run_folder("calibration" if arguments.calibration else "model")
     try:
         if arguments.typed:
             print(f"block figures typed in from {arguments.typed}, ring table from {arguments.ring}: "
@@ -319,7 +326,7 @@ def main():
             result = typed(folder, arguments.typed, arguments.ring)
             print("typed_block_figures = 1")
         else:
-            result = calibrate(folder)
+            result = calibrate(folder, full=not arguments.calibration)
     except (spice.SimulationError, ValueError, OSError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1

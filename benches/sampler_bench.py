@@ -1,4 +1,4 @@
-import os
+import argparse
 import sys
 from pathlib import Path
 
@@ -6,7 +6,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from analysis.spice import SimulationError, bench_main, corner, prelude, run, run_folder
 
-PERIOD = 2e-9
+# 1.2 ns leaves every node settled before each edge: against 2 ns, half the reference's
+# period, it moved the offset at tt by 0.005 ps and no delay or slew by over 0.001 ps, and cut
+# the bench's CPU by a quarter
+PERIOD = 1.2e-9
 EDGE = 30e-12
 START = 0.5e-9
 PRESET = 60e-12
@@ -45,8 +48,7 @@ QUALIFIER = [
     ".ends qualifier_load",
 ]
 
-# cycle 0 clears early, 1 sets it, 2 is tested, 3 clears early, 4 is tested again; the
-# period is half the reference's, which leaves every node settled before each edge
+# cycle 0 clears early, 1 sets it, 2 is tested, 3 clears early, 4 is tested again
 SHIFTS = (PRESET, -PRESET, 0.0, PRESET, 0.0)
 TESTED = (2, 4)
 
@@ -188,6 +190,12 @@ def measure(folder):
 
 
 def main():
+    global PERIOD
+    parser = argparse.ArgumentParser(prog="python3 -m benches.sampler_bench")
+    parser.add_argument("--period-ns", type=float, help=f"cycle period in place of {PERIOD * 1e9:g} ns")
+    arguments = parser.parse_args()
+    if arguments.period_ns:
+        PERIOD = arguments.period_ns * 1e-9
     folder = run_folder("sampler")
     return bench_main(measure, folder, "sampler bench")
 

@@ -52,6 +52,8 @@ SETTLE_PERIODS = 3
 MEASURE_PERIODS = 4
 SHORT_RUN = 1.2e-9
 PATTERN_CYCLES = 2
+# enough free-running periods for the launch period of the N = 14 case, with a spare
+LAUNCH_PERIODS = 17
 # ref keeps toggling in the pattern run, on a period that no count cycle divides
 PATTERN_REF_PERIOD = 3.1e-9
 
@@ -543,10 +545,11 @@ def summarise(cycles):
 
 
 def measure(folder, full=True, workers=3):
-    """The counter bench at the corner. Without full, only the period pattern and the two
-    nominal injected cases, which give the fit its sel delay and qualifier skew; the cases
-    on the fastest ring and the stall run are left to the full bench. The runs placed from the
-    pattern run go on up to workers at a time.
+    """The counter bench at the corner. Without full, only what the fit reads: the kit-loaded
+    N = 14 case (sel delay, qualifier skew and window) and the memory case, placed from a
+    free-running run that stops once their launch periods are read. The period pattern, the
+    N = 20 case, the cases on the fastest ring and the stall run are left to the full bench.
+    The runs placed from the free-running run go on up to workers at a time.
     """
     folder = Path(folder)
     table = {}
@@ -558,24 +561,27 @@ def measure(folder, full=True, workers=3):
         found = free_running(folder, "fastest", 20, fast_band, fast_vctrl, LAUNCH + 22 * fast_period)
         fastest = {n: launch_period(found, n) for n in (12, 20)}
 
-    # period pattern over the count, injection off, ref on a period of its own
-    stop = LAUNCH + (SETTLE_PERIODS + 20 * PATTERN_CYCLES + 3) * short_period
-    found = free_running(folder, "pattern", 20, band, vctrl, stop, max_step=MAX_STEP)
-    launched = {key: within(found[key], LAUNCH, float("inf")) for key in ("fb_up", "clk_up", "ring_div_up")}
-    readings = period_by_count(launched["fb_up"], launched["clk_up"], launched["ring_div_up"], 20, PATTERN_CYCLES,
-                               SETTLE_PERIODS)
-    nominal = {n: launch_period(found, n) for n in (12, 14, 20)}
-    (folder / "pattern.csv").write_text("count,period_ps\n" + "".join(f"{c},{p * 1e12:.4f}\n" for c, p in readings))
+    # period pattern over the count, injection off, ref on a period of its own; the same run
+    # cut short gives the same launch periods, since the transient is the same up to its stop
+    periods = SETTLE_PERIODS + 20 * PATTERN_CYCLES + 3 if full else LAUNCH_PERIODS
+    found = free_running(folder, "pattern", 20, band, vctrl, LAUNCH + periods * short_period, max_step=MAX_STEP)
+    nominal = {n: launch_period(found, n) for n in ((12, 14, 20) if full else (12, 14))}
+    if full:
+        launched = {key: within(found[key], LAUNCH, float("inf")) for key in ("fb_up", "clk_up", "ring_div_up")}
+        readings = period_by_count(launched["fb_up"], launched["clk_up"], launched["ring_div_up"], 20, PATTERN_CYCLES,
+                                   SETTLE_PERIODS)
+        (folder / "pattern.csv").write_text("count,period_ps\n" + "".join(f"{c},{p * 1e12:.4f}\n" for c, p in readings))
 
     # injected cases and the memory case, side by side, the kit-loaded case first as the longest
     with ThreadPoolExecutor(max_workers=workers) as pool:
         skewed = pool.submit(injected_case, folder, "n14_nominal", 14, band, vctrl, nominal[14], [SLOW, *NEAR_OFFSETS],
                              kit_loads=True, max_step=MAX_STEP)
-        jobs = [pool.submit(injected_case, folder, "n20_nominal", 20, band, vctrl, nominal[20], [SLOW, -FAST],
-                            max_step=MAX_STEP), skewed]
+        jobs = [skewed]
         pairs = pool.submit(memory_case, folder, band, vctrl, nominal[12])
         if full:
-            jobs += [pool.submit(injected_case, folder, "n12_fastest", 12, fast_band, fast_vctrl, fastest[12], [SLOW]),
+            jobs += [pool.submit(injected_case, folder, "n20_nominal", 20, band, vctrl, nominal[20], [SLOW, -FAST],
+                                 max_step=MAX_STEP),
+                     pool.submit(injected_case, folder, "n12_fastest", 12, fast_band, fast_vctrl, fastest[12], [SLOW]),
                      pool.submit(injected_case, folder, "n20_fastest", 20, fast_band, fast_vctrl, fastest[20], [SLOW]),
                      pool.submit(injected_case, folder, "n12_stall", 12, fast_band, fast_vctrl, fastest[12],
                                  [-STALL, SLOW])]
@@ -591,25 +597,27 @@ def measure(folder, full=True, workers=3):
             f"{c['margin_own'] * 1e12:.3f},{c['margin_fb'] * 1e12:.3f},{c.get('skew', float('nan')) * 1e12:.3f}\n"
             for c in every))
 
-    # the ring settles slowly after launch, so the drift is taken out before the count is read
-    steady, drift = detrend(readings)
-    even = np.mean([p for c, p in steady if c % 2 == 0])
-    odd = np.mean([p for c, p in steady if c % 2])
-    return summarise(cycles) | {
+    result = summarise(cycles) | {
             "count_errors": errors,
-            "period_pattern_ps": pattern_pp(steady, 20) * 1e12,
-            "period_repeat_ps": pattern_repeat(steady, 20) * 1e12,
-            "period_drift_ps": drift * 1e12,
-            "period_alternation_ps": (even - odd) * 1e12,
             "counter_devices": counter_devices(),
             "inject_memory_c_ps": memory["c"] * 1e12,
             "inject_memory_a_ps": memory["a"] * 1e12,
             "inject_memory_tau_ps": memory["tau"] * 1e12,
             "inject_memory_fit_ps": memory["residual"] * 1e12,
             "inject_memory_d_low_ps": memory["d_low"] * 1e12,
-            "inject_memory_d_high_ps": memory["d_high"] * 1e12,
-            "ring_nominal_ghz": 1e-9 / float(np.mean([period for _, period in readings]))} | (
-            {"ring_fastest_ghz": 1e-9 / fast_period} if full else {})
+            "inject_memory_d_high_ps": memory["d_high"] * 1e12}
+    if full:
+        # the ring settles slowly after launch, so the drift is taken out before the count is read
+        steady, drift = detrend(readings)
+        even = np.mean([p for c, p in steady if c % 2 == 0])
+        odd = np.mean([p for c, p in steady if c % 2])
+        result |= {"period_pattern_ps": pattern_pp(steady, 20) * 1e12,
+                   "period_repeat_ps": pattern_repeat(steady, 20) * 1e12,
+                   "period_drift_ps": drift * 1e12,
+                   "period_alternation_ps": (even - odd) * 1e12,
+                   "ring_nominal_ghz": 1e-9 / float(np.mean([period for _, period in readings])),
+                   "ring_fastest_ghz": 1e-9 / fast_period}
+    return result
 
 
 def main():

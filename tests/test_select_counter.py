@@ -262,3 +262,63 @@ def test_memory_pairs_refuse_a_missing_injected_edge():
     injected[2] += 100e-12
     with pytest.raises(bench.SimulationError, match="no injected mux edge"):
         bench.memory_pairs(clk, injected, 12)
+
+
+# the fit's cases alone
+
+def fake_runs(monkeypatch, period=200e-12):
+    """Stand-ins for the counter bench's runs that record what was run."""
+    calls = []
+    monkeypatch.setattr(bench, "pick", lambda folder, target, table, tolerance: (1, 0.35, period))
+
+    def free_running(folder, name, n, band, vctrl, stop, max_step=bench.COARSE_STEP):
+        calls.append((name, stop))
+        launches = int(round((stop - bench.LAUNCH) / period))
+        fb, clk, ring_div = free_clock(20, launches // 20 + 1)
+        shift = bench.LAUNCH - clk[0]
+        keep = lambda edges: [edge + shift for edge in edges if edge + shift < stop]  # noqa: E731
+        return {"fb_up": keep(fb), "clk_up": keep(clk), "ring_div_up": keep(ring_div)}
+
+    def injected_case(folder, name, n, band, vctrl, launch, offsets, kit_loads=False, max_step=bench.COARSE_STEP):
+        calls.append((name, launch))
+        cycle = {"period": period, "own_s": 1e-12, "sel_delay": 33e-12, "margin_own": 26e-12, "margin_fb": 38e-12,
+                 "window": 145e-12, "window_margin": 40e-12, "case": name}
+        return 0, [cycle | ({"skew": -0.6e-12} if kit_loads else {})]
+
+    def memory_case(folder, band, vctrl, launch):
+        calls.append(("n12_memory", launch))
+        return [(d, 1.5e-12 + 1.6e-12 * (1 - np.exp(-d / 7e-12))) for d in (-5e-12, 0.0, 4e-12, 9e-12, 20e-12)]
+
+    monkeypatch.setattr(bench, "free_running", free_running)
+    monkeypatch.setattr(bench, "injected_case", injected_case)
+    monkeypatch.setattr(bench, "memory_case", memory_case)
+    monkeypatch.setattr(bench, "counter_devices", lambda: 141)
+    return calls
+
+
+def test_fit_form_runs_only_the_cases_the_fit_reads(monkeypatch, tmp_path):
+    calls = fake_runs(monkeypatch)
+    result = bench.measure(tmp_path, full=False)
+    names = [name for name, _ in calls]
+    assert sorted(names) == ["n12_memory", "n14_nominal", "pattern"]
+    stop = dict(calls)["pattern"]
+    assert stop == pytest.approx(bench.LAUNCH + bench.LAUNCH_PERIODS * 200e-12)
+    # the launch periods place the cases as the long run would: N periods of the free ring
+    assert dict(calls)["n14_nominal"] == pytest.approx(PERIOD, rel=1e-6)
+    assert dict(calls)["n12_memory"] == pytest.approx(PERIOD, rel=1e-6)
+    assert result["sel_delay_ps"] == pytest.approx(33.0)
+    assert result["qualifier_skew_ps"] == pytest.approx(-0.6)
+    assert result["inject_memory_tau_ps"] == pytest.approx(7.0, rel=0.05)
+    assert "period_pattern_ps" not in result and "ring_fastest_ghz" not in result
+
+
+def test_full_form_runs_the_pattern_and_every_case(monkeypatch, tmp_path):
+    calls = fake_runs(monkeypatch)
+    result = bench.measure(tmp_path, full=True)
+    names = [name for name, _ in calls]
+    for name in ("pattern", "fastest", "n14_nominal", "n20_nominal", "n12_fastest", "n20_fastest", "n12_stall", "n12_memory"):
+        assert name in names
+    stop = dict(calls)["pattern"]
+    assert stop > bench.LAUNCH + (bench.SETTLE_PERIODS + 20 * bench.PATTERN_CYCLES) * 200e-12
+    assert result["period_pattern_ps"] == pytest.approx(0.0, abs=1e-6)
+    assert result["ring_nominal_ghz"] == pytest.approx(5.0, rel=1e-6)
