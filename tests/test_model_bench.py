@@ -25,3 +25,20 @@ def test_block_figures_run_the_fit_form_without_full(monkeypatch, tmp_path, full
     assert calls["counter"] == {"full": full}
     assert figures["sel_delay_ps"] == COUNTER["sel_delay_ps"]
     assert figures["f_low_ghz"] == pytest.approx(6.0 - 0.5 * 7 - 0.275, rel=1e-6)
+
+
+@pytest.mark.parametrize("arguments", [["--calibration"], ["--typed", "x.toml", "--ring", "r.csv"]])
+def test_hand_forms_are_refused_under_signoff(monkeypatch, tmp_path, arguments):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setattr("sys.argv", ["benches.model", *arguments])
+    with pytest.raises(SystemExit) as stop:
+        model.main()
+    assert stop.value.code == 2
+
+
+def test_calibration_and_typed_exclude_each_other(monkeypatch):
+    monkeypatch.setattr("sys.argv", ["benches.model", "--calibration", "--typed", "x.toml", "--ring", "r.csv"])
+    with pytest.raises(SystemExit) as stop:
+        model.main()
+    assert stop.value.code == 2
