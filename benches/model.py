@@ -165,10 +165,9 @@ def block_figures(folder, full=True):
     """Each block bench once, through the corner's netlist, side by side, one ngspice each.
 
     The pump bench runs its window middles on two workers beside the ring, counter and
-    sampler benches. Without full, as in the loop bench's calibration, the pump and counter
-    benches run only what the fit reads (no trim codes between 0, 32 and 63, no period
-    pattern, no N = 20 case and no cases on the fastest ring), since the model bench prints
-    the rest.
+    sampler benches. Without full, as in the loop bench's calibration, the counter bench runs
+    only what the fit reads (no period pattern, no N = 20 case and no cases on the fastest
+    ring), since the model bench prints the rest.
     """
     from benches import pump_bench, ring as ring_bench, sampler_bench, select_counter_bench
 
@@ -177,7 +176,7 @@ def block_figures(folder, full=True):
     with ThreadPoolExecutor(max_workers=5) as pool:
         # the model builds while the block benches run
         model = pool.submit(build, folder)
-        pump = pool.submit(pump_bench.measure, spice.sub_folder(folder, "pump"), full=False, steps=full)
+        pump = pool.submit(pump_bench.measure, spice.sub_folder(folder, "pump"), full=False)
         table = pool.submit(ring_bench.measure, spice.sub_folder(folder, "ring"))
         counter = pool.submit(select_counter_bench.measure, spice.sub_folder(folder, "counter"), full=full)
         sampler = pool.submit(sampler_bench.measure, spice.sub_folder(folder, "sampler"))

@@ -19,8 +19,6 @@ RECORDED = ["vctrl", "up", "upb", "dn", "dnb", "dump", "ref_clk"]
 RANGES = (0, 1, 2, 3)
 REFERENCE_RANGE = 2
 TRIM_CODES = (0, 16, 31, 32, 33, 48, 63)
-# the codes that set the fit's trim step and offset at every range
-END_CODES = (0, 32, 63)
 LEVELS = ("bottom", "mid", "top")
 PRESET_CODES = {"off": (0, 0), "mid": (1, 0), "top": (0, 1), "bottom": (1, 1)}
 MARGIN = 0.15
@@ -235,10 +233,8 @@ def simulate(folder, name, schedule, vctrl):
     return read_table(run_dir(folder, name) / f"{name}.txt", RECORDED)
 
 
-def window_schedule(level, icp_range, codes=TRIM_CODES):
+def window_schedule(level, icp_range):
     """One range at one level of the window, with the trim codes at mid and Cf at the reference range.
-
-    codes are the trim codes read at the reference range; the other ranges read END_CODES.
 
     vctrl starts from .ic and every bias from the operating point, so nothing has to settle
     before the first event.
@@ -250,7 +246,7 @@ def window_schedule(level, icp_range, codes=TRIM_CODES):
     schedule.wait(1e-9)
     schedule.compare(0.0, "zero")
     if level == "mid":
-        for code in (codes if icp_range == REFERENCE_RANGE else END_CODES):
+        for code in (TRIM_CODES if icp_range == REFERENCE_RANGE else (0, 63)):
             if code == 32:
                 continue
             schedule.set_code(code)
@@ -445,9 +441,9 @@ def worst(values):
 
 # runs
 
-def run_window(folder, level, icp_range, values, codes=TRIM_CODES):
+def run_window(folder, level, icp_range, values):
     vctrl = {"bottom": MARGIN, "mid": values["vdd"] / 2, "top": values["vdd"] - MARGIN}[level]
-    schedule = window_schedule(level, icp_range, codes)
+    schedule = window_schedule(level, icp_range)
     table = simulate(folder, f"window_{level}_r{icp_range}", schedule, vctrl)
     return {"table": table, "events": schedule.events}
 
@@ -566,11 +562,8 @@ def write_pulses(folder, rows, cf):
     (Path(folder) / "long_pulses.txt").write_text("\n".join(lines) + "\n")
 
 
-def figures(values, windows, start, leak, preset_error, enable, levels=LEVELS, trim_codes=TRIM_CODES):
-    """Every printed figure from the measured runs; without start and enable runs, the loop model's set.
-
-    The steps between neighbouring codes are printed only when trim_codes holds more than END_CODES.
-    """
+def figures(values, windows, start, leak, preset_error, enable, levels=LEVELS):
+    """Every printed figure from the measured runs; without start and enable runs, the loop model's set."""
     reference = windows["mid", REFERENCE_RANGE]
     cf = calibrate_cf(reference["table"], reference["events"])
     charges = {key: event_charges(run["table"], run["events"], cf) for key, run in windows.items()}
@@ -585,7 +578,7 @@ def figures(values, windows, start, leak, preset_error, enable, levels=LEVELS, t
         up, dn = currents[icp_range, "mid"]
         icp = 0.5 * (up + dn)
         mid = charges["mid", icp_range]
-        codes = {code: mid[f"code{code}"] / icp for code in (END_CODES if icp_range != REFERENCE_RANGE else trim_codes)}
+        codes = {code: mid[f"code{code}"] / icp for code in ((0, 32, 63) if icp_range != REFERENCE_RANGE else TRIM_CODES)}
         result[f"icp_up_r{icp_range}_ua"] = up * 1e6
         result[f"icp_dn_r{icp_range}_ua"] = dn * 1e6
         # the mismatch and spread are figures over the whole window, so only the full bench prints them
@@ -597,7 +590,7 @@ def figures(values, windows, start, leak, preset_error, enable, levels=LEVELS, t
         result[f"trim_range_low_r{icp_range}_ps"] = (codes[0] - codes[32]) * 1e12
         result[f"trim_range_high_r{icp_range}_ps"] = (codes[63] - codes[32]) * 1e12
         if icp_range == REFERENCE_RANGE:
-            steps = [(codes[b] - codes[a]) / (b - a) for a, b in zip(trim_codes, trim_codes[1:])]
+            steps = [(codes[b] - codes[a]) / (b - a) for a, b in zip(TRIM_CODES, TRIM_CODES[1:])]
 
     up, dn = currents[REFERENCE_RANGE, "mid"]
     icp = 0.5 * (up + dn)
@@ -634,6 +627,8 @@ def figures(values, windows, start, leak, preset_error, enable, levels=LEVELS, t
         "cf_pf": cf * 1e12,
         "icp_over_cf_rel": icp / cf / 30e-6 * 1e-12,
         "trim_step_ps": result[f"trim_step_r{REFERENCE_RANGE}_ps"],
+        "trim_step_min_ps": min(steps) * 1e12,
+        "trim_step_max_ps": max(steps) * 1e12,
         "trim_range_low_ps": result[f"trim_range_low_r{REFERENCE_RANGE}_ps"],
         "trim_range_high_ps": result[f"trim_range_high_r{REFERENCE_RANGE}_ps"],
         "pump_offset_ps": result[f"pump_offset_r{REFERENCE_RANGE}_ps"],
@@ -641,9 +636,6 @@ def figures(values, windows, start, leak, preset_error, enable, levels=LEVELS, t
         "filter_leak_offset_ps": leak * REF_PERIOD / icp * 1e12,
         "preset_error_pct": preset_error * 100,
     })
-    if len(trim_codes) > len(END_CODES):
-        result["trim_step_min_ps"] = min(steps) * 1e12
-        result["trim_step_max_ps"] = max(steps) * 1e12
     if len(levels) > 1:
         result["cp_mismatch_pct"] = max(result[f"cp_mismatch_r{icp_range}_pct"] for icp_range in RANGES)
     if start is not None:
@@ -662,18 +654,15 @@ def figures(values, windows, start, leak, preset_error, enable, levels=LEVELS, t
     return result, rows, cf
 
 
-def measure(folder, workers=2, full=True, steps=True):
+def measure(folder, workers=2, full=True):
     """The pump bench at the corner. Without full, only what the loop model is fitted from:
     the window middle at every range, the leakage and the presets, in about a fifth of the time.
-    Without steps the reference range reads only END_CODES, as the other ranges do, so the
-    steps between neighbouring codes are not printed.
     """
     values = corner()
     levels = LEVELS if full else ("mid",)
-    codes = TRIM_CODES if steps else END_CODES
     with ThreadPoolExecutor(max_workers=workers) as pool:
         start = pool.submit(run_start, folder, values) if full else None
-        windows = {(level, icp_range): pool.submit(run_window, folder, level, icp_range, values, codes)
+        windows = {(level, icp_range): pool.submit(run_window, folder, level, icp_range, values)
                    for level in levels for icp_range in RANGES}
         leak = pool.submit(filter_leakage, folder, values)
         presets = pool.submit(filter_presets, folder, values)
@@ -681,7 +670,7 @@ def measure(folder, workers=2, full=True, steps=True):
         enable = pool.submit(enable_settle, folder, values) if full else None
         windows = {level: job.result() for level, job in windows.items()}
         result, rows, cf = figures(values, windows, start.result() if full else None, leak.result(), presets.result(),
-                                   enable.result() if full else None, levels, codes)
+                                   enable.result() if full else None, levels)
         result |= clear.result()
     if rows:
         write_pulses(folder, rows, cf)

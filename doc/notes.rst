@@ -1361,91 +1361,93 @@ they carry. The calibration runs only what the fit reads. Every run below used
      - 61 (unchanged)
    * - model bench (signoff sim, model)
      - 896
-     - 1031, with the same decks 7 to 28 % slower
+     - 1031, with the same decks 6 to 30 % slower
    * - calibration's block benches and fit (block_figures with full=False)
      - 875
-     - 848, with the same decks 7 to 28 % slower
+     - 800, with the same decks 1.5 % slower
 
-The host was shared with other simulations, and a deck that did not change took 7 to 28 %
-more CPU in the later runs (the pump's window middle of range 0 105 s against 118 s, the
-kit-loaded N = 14 counter case 70 s against 89 s), so the runs removed are the measure of the
-cut. Before the cuts the calibration's ngspice runs were the pump's four window middles (475
-s), its clear, leakage and presets (40 s), the counter bench (198 s), the sampler bench (78 s)
-and the ring bench (67 s), with about 18 s for the model's build. The calibration now leaves
-out the counter's N = 20 case (31 s) and the remaining two thirds of its pattern run (19 s),
-and the reference range's four trim codes between 0, 32 and 63 (range 2 took 128 s against
-177 s), and the sampler runs a shorter cycle in both forms (58 s against 78 s). At the first
-run's load that is about 150 s of 875, so the calibration costs about 12 CPU-minutes a corner
+The host was shared with other simulations, and a deck that did not change took 6 to 30 %
+more CPU in the model bench's later run (the pump's window middle of range 0 105 s against
+111 s, the kit-loaded N = 14 counter case 73 s against 93 s), so the runs removed are the
+measure of the cut. Before the cuts the calibration's ngspice runs were the pump's four
+window middles (475 s), its clear, leakage and presets (40 s), the counter bench (198 s),
+the sampler bench (78 s) and the ring bench (67 s), with about 18 s for the model's build.
+The calibration now leaves out the counter's N = 20 case (31 s) and the remaining two thirds
+of its pattern run (36 s against 12 s), and the sampler runs a shorter cycle in both forms
+(78 s against 49 s at the same load). The calibration costs about 13 CPU-minutes a corner
 and the model bench about 14.5, against the plan's 6 each. The pump's window middles alone
 take about 8 CPU-minutes in either form.
 
 Resolutions
    Each cut was checked by running both forms at the same corner and comparing every figure
-   against these resolutions. A ring frequency is read to 0.04 %, the bound of the ring bench's
-   own settling check, and a duty cycle to 0.001 %. The pump currents are read to 0.05 %,
-   which moves the model's bandwidth by under 0.01 MHz. A pump offset is read to 0.03 ps, a
-   tenth of the trim step that takes it out, and the trim step and its reach to 0.002 ps and
-   0.05 ps. The sampler's offset is read to its search's 0.125 ps and its delays to 0.05 ps,
-   as in the time-step check above. The counter's sel delay and margins are read to 0.05 ps,
-   the qualifier skew to 0.01 ps and the window to 0.001 of a period. The model's bandwidth is
-   read to 0.05 MHz and its lock time to 0.01 us, and the calibrated state (band, range, trim
-   and vctrl), from which deck L starts, must not move at all.
+   against these resolutions. A ring frequency is read to 0.04 %, the bound of the ring
+   bench's own settling check, and a duty cycle to 0.001 %. The pump currents are read to
+   0.05 %, which moves the model's bandwidth by under 0.01 MHz. A pump offset is read to
+   0.03 ps, a tenth of the trim step that takes it out, and the trim step and its reach to
+   0.002 ps and 0.05 ps. The sampler's offset is read to its search's 0.125 ps and its
+   delays to 0.05 ps, as in the time-step check above. The counter's sel delay and margins
+   are read to 0.05 ps, the qualifier skew to 0.01 ps and the window to 0.001 of a period.
+   The model's bandwidth is read to 0.05 MHz and its lock time to 0.01 us, and the
+   calibrated state (band, range, trim and vctrl), from which deck L starts, must not move
+   at all.
 
 Counter bench in the calibration
    The fit reads the sel delay, the qualifier skew and window, and the ring's memory. The
    kit-loaded N = 14 case gives the first three and the N = 12 memory case the last; the
-   N = 20 case gave a sel delay of 32.954 ps and a window of 0.7243 of a period at tt, where
-   the N = 14 case gives 32.954 ps and 0.7241, so it sets none of them. The pattern run places
-   the two cases from its first 14 and 12 periods, so in the calibration it stops after 17
-   periods in place of 46. Both cases' decks came out identical to the longer form's, and every
-   figure that both forms print matched within 0.011 ps (the sel margin before the ring's own
-   edge, which the N = 20 case had set 0.011 ps lower).
-   The period pattern, the N = 20 case, the fastest ring and the stall run stay in the model
-   command.
+   N = 20 case gave a sel delay of 32.954 ps and a window of 0.7243 of a period at tt
+   against the N = 14 case's 32.954 ps and 0.7241, and 43.625 ps and 0.7119 at ss against
+   43.636 ps and 0.7118 (24.862 ps in both at ff), so leaving it out moves the fit's sel
+   delay by 0.011 ps at most. The pattern run places the two cases from its first 14 and 12
+   periods, so in the calibration it stops after 17 periods in place of 46. Both cases'
+   decks came out identical to the longer form's, and every figure that both forms print
+   matched within 0.011 ps (the sel margin before the ring's own edge, which the N = 20 case
+   had set 0.011 ps lower). The period pattern, the N = 20 case, the fastest ring and the
+   stall run stay in the model command.
 
-Pump bench in the calibration
-   The fit reads each range's UP and DN currents, trim step (codes 0 and 63) and offset (code
-   32), so the calibration reads the reference range's codes as the other ranges do (0, 63,
-   then 32). The offset at range 2 then read 0.574 ps against 0.596, its trim step 0.3048 ps
-   against 0.3059 and its reach at code 63 9.524 ps against 9.571. Code 63 now follows code 0
-   in place of code 48, and code 32 comes 22 ns earlier; which of the two moves the readings
-   has not been isolated. The other ranges read the same sequence in both forms, and every
-   current moved by 0.03 % at most. The model fitted from the two forms locked in 4.41 us
-   from the same band 2, range 1, trim 30 and vctrl 0.3960 V, with g 0.1605 in both and the
-   bandwidth 7.330 MHz against 7.319 MHz. The model command keeps every code.
+Pump bench codes, tried and backed out
+   The fit reads each range's UP and DN currents, trim step (codes 0 and 63) and offset
+   (code 32), so the calibration was tried with the reference range's codes read as the
+   other ranges read them (0, 63, then 32), which saves about 50 s of range 2's run. The
+   offset at range 2 then read 0.574 ps against 0.596 at tt, 0.783 against 0.771 at ss and
+   0.290 against 0.339 at ff, and DN at range 2 0.14 % lower at ff. Code 63 then follows
+   code 0 in place of code 48 and code 32 comes 22 ns earlier; which of the two moves the
+   readings has not been isolated. The model fitted from the shorter form kept band, range
+   and trim at every corner, and its bandwidth moved by 0.011 MHz at most, but the offset at
+   ff moved beyond its 0.03 ps, so the calibration reads every code again. The calibration's
+   form with that cut took 722 and 675 CPU-seconds at ss and ff.
 
 Sampler cycle
-   The sampler bench's cycle went from 2 ns (half the reference period) to 1.2 ns: the offset
-   at tt read 0.1875 ps against 0.1925 ps, on the same decisions, and the delays and slews
-   moved by under 0.001 ps. ``make sampler_long`` runs the 2 ns cycle.
+   The sampler bench's cycle went from 2 ns (half the reference period) to 1.2 ns: the
+   offset at tt read 0.1875 ps against 0.1925 ps, on the same decisions, and the delays and
+   slews moved by under 0.001 ps. ``make sampler_long`` runs the 2 ns cycle.
 
 Pump marks, tried and backed out
-   The pump bench marks 330 ps around every input edge and control step with breakpoints 2 ps
-   apart. ngspice shortens its step after each breakpoint, so these spans run at about 0.45 ps
-   a step and hold 14,000 of the 15,200 time points of a window middle. With the marks
-   4 ps apart (steps of about 1 ps, all under 2 ps) the window middles cost 40 % less, but
-   every UP current read 0.6 to 0.9 % low, the offset at range 2 0.039 ps low and the trim
-   step 0.9 % high. With the 4 ps marks only on the controls, the clears and the falling edges,
-   UP and DN moved by 0.1 % (2 aC more in the first comparison after pfd_reset's release) and
-   the smallest trim step between codes by 0.031 ps. With them only on the clears of paired
-   comparisons and the falling edges, every figure stayed within 0.0001 of its old value but
-   the runs cost only about 1 % less, since the kit flip-flops' own switching sets the step
-   there. The marks were left as they were.
+   The pump bench marks 330 ps around every input edge and control step with breakpoints 2
+   ps apart. ngspice shortens its step after each breakpoint, so these spans run at about
+   0.45 ps a step and hold 14,000 of the 15,200 time points of a window middle. With the
+   marks 4 ps apart (steps of about 1 ps, all under 2 ps) the window middles cost 40 % less,
+   but every UP current read 0.6 to 0.9 % low, the offset at range 2 0.039 ps low and the
+   trim step 0.9 % high. With the 4 ps marks only on the controls, the clears and the
+   falling edges, UP and DN moved by 0.1 % (2 aC more in the first comparison after
+   pfd_reset's release) and the smallest trim step between codes by 0.031 ps. With them only
+   on the clears of paired comparisons and the falling edges, every figure stayed within
+   0.0001 of its old value but the runs cost only about 1 % less, since the kit flip-flops'
+   own switching sets the step there. The marks were left as they were.
 
 Lock detector leaves at the corners
-   The leaves' trip and clear figures stay typed at tt in tests/cases/blocks_tt.toml and are not
-   measured inside the model command, against about 1 CPU-minute a corner for all three. Each
-   bench was run alone at tt. The phase check bench ran over 6 CPU-minutes before it was
-   stopped (62 ns of the PFD and its kit flip-flops at 2 ps). The reference timer's bench took
-   61 CPU-seconds and read a trip of 13.459 ns and a clear of 0.057 ns, the typed 13.46 and
-   0.057 ns. The window comparator's bench took 240 CPU-seconds and read trips of 0.54264 V
-   and 0.14979 V, the typed figures, and it stops at ff (time step too small).
+   The leaves' trip and clear figures stay typed at tt in tests/cases/blocks_tt.toml and are
+   not measured inside the model command, against about 1 CPU-minute a corner for all three.
+   Each bench was run alone at tt. The phase check bench ran over 6 CPU-minutes before it
+   was stopped (62 ns of the PFD and its kit flip-flops at 2 ps). The reference timer's
+   bench took 61 CPU-seconds and read a trip of 13.459 ns and a clear of 0.057 ns, the typed
+   13.46 and 0.057 ns. The window comparator's bench took 240 CPU-seconds and read trips of
+   0.54264 V and 0.14979 V, the typed figures, and it stops at ff (time step too small).
 
 Rerunning a row
-   A fault in a block that the fit reads (a pump mirror that doubles Icp, for example) reruns
-   the model command at every corner, about 15 CPU-minutes each; no shorter deck was added.
-   ``make calibration`` runs the calibration's form of the block benches with the fit and the
-   model by hand at CORNER.
+   A fault in a block that the fit reads (a pump mirror that doubles Icp, for example)
+   reruns the model command at every corner, about 15 CPU-minutes each; no shorter deck was
+   added. ``make calibration`` runs the calibration's form of the block benches with the fit
+   and the model by hand at CORNER.
 
 Runs at the three corners
    After the cuts the ring, divider and model benches ran once at each corner under sign-off
@@ -1477,16 +1479,16 @@ Runs at the three corners
         - 963
         - 908
 
-   The model runs after the cuts met a busier host: the decks common to both forms took about
-   20 % more CPU at ss and ff (the pump's window middle of range 0 95 s against 120 s at ss),
-   while the sampler's six runs took 61, 62 and 56 s against 76, 68 and 66 s at tt, ss and ff.
-   The ring bench read 2.043, 1.886 and 2.782 GHz lowest, 9.240, 7.689 and 11.56 GHz
-   highest, overlap of the narrower band 67.27, 38.11 and 78.53 % and of frequency 32.64,
-   12.26 and 43.38 % at tt, ss and ff, and the divider's duty over its 21 runs 49.90 to
-   50.49, 49.98 to 50.84 and 49.76 to 50.20 %. The model bench printed the same 157 figures
-   before and after, and all but the sampler's were equal to the last digit: lock 4.41 us at
-   every corner, bandwidth 7.319, 6.950 and 5.514 MHz, g 0.1605, 0.1584 and 0.1099,
-   alternating root -0.315, -0.129 and -0.614, on band 2 range 1 trim 30, band 1 range 2
-   trim 27 and band 3 range 0 trim 31. The sampler's offset read 0.1875 ps against 0.1925 at
-   tt, 0.1875 at ss in both and 0.3125 against 0.3150 at ff, and its delays and slews moved
-   by under 0.001 ps.
+   The model runs after the cuts met a busier host: the decks common to both forms took
+   about 20 % more CPU at ss and ff (the pump's window middle of range 0 95 s against 120 s
+   at ss), while the sampler's six runs took 61, 62 and 56 s against 76, 68 and 66 s at tt,
+   ss and ff. The ring bench read 2.043, 1.886 and 2.782 GHz lowest, 9.240, 7.689 and 11.56
+   GHz highest, overlap of the narrower band 67.27, 38.11 and 78.53 % and of frequency
+   32.64, 12.26 and 43.38 % at tt, ss and ff, and the divider's duty over its 21 runs 49.90
+   to 50.49, 49.98 to 50.84 and 49.76 to 50.20 %. The model bench printed the same 157
+   figures before and after, and all but the sampler's were equal to the last digit: lock
+   4.41 us at every corner, bandwidth 7.319, 6.950 and 5.514 MHz, g 0.1605, 0.1584 and
+   0.1099, alternating root -0.315, -0.129 and -0.614, on band 2 range 1 trim 30, band 1
+   range 2 trim 27 and band 3 range 0 trim 31. The sampler's offset read 0.1875 ps against
+   0.1925 at tt, 0.1875 at ss in both and 0.3125 against 0.3150 at ff, and its delays and
+   slews moved by under 0.001 ps.

@@ -21,7 +21,7 @@ def test_block_figures_run_the_fit_form_without_full(monkeypatch, tmp_path, full
     monkeypatch.setattr(sampler_bench, "measure", record("sampler", SAMPLER))
     monkeypatch.setenv("MDLL_CORNER", "tt")
     *_, figures = model.block_figures(tmp_path, full=full)
-    assert calls["pump"] == {"full": False, "steps": full}
+    assert calls["pump"] == {"full": False}
     assert calls["counter"] == {"full": full}
     assert figures["sel_delay_ps"] == COUNTER["sel_delay_ps"]
     assert figures["f_low_ghz"] == pytest.approx(6.0 - 0.5 * 7 - 0.275, rel=1e-6)

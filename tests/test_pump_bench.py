@@ -274,16 +274,6 @@ def test_code_32_is_read_after_a_code_change_at_every_range():
     assert not [label for label in labels if label.startswith("code")]
 
 
-def test_reference_range_reads_the_end_codes_alone_without_steps():
-    reference = pump_bench.REFERENCE_RANGE
-    short = [event["label"] for event in pump_bench.window_schedule("mid", reference, pump_bench.END_CODES).events]
-    full = [event["label"] for event in pump_bench.window_schedule("mid", reference).events]
-    assert [label for label in short if label.startswith("code")] == ["code0", "code63", "code32"]
-    assert "code16" in full and "code48" in full
-    assert short[0] == "zero" and short[-1] == "calibration" and "up" in short and "dn" in short
-    other = [event["label"] for event in pump_bench.window_schedule("mid", 0, pump_bench.END_CODES).events]
-    assert other == [event["label"] for event in pump_bench.window_schedule("mid", 0).events]
-
 
 # figures from synthetic window runs
 
@@ -295,13 +285,13 @@ def pulse_wave(time, rise, fall):
     return np.where((time > rise) & (time < fall), VDD, 0.0)
 
 
-def window_run(icp_range, codes, currents, offset_s, step_s):
+def window_run(icp_range, currents, offset_s, step_s):
     """A window run whose vctrl steps by the charge each event should carry.
 
     Coincident events at code c carry Icp (offset_s + (c - 32) step_s), the UP and DN events
     that plus or minus Icp times the pulse, and the calibration its known charge.
     """
-    schedule = pump_bench.window_schedule("mid", icp_range, codes)
+    schedule = pump_bench.window_schedule("mid", icp_range)
     up, dn = currents[icp_range]
     icp = 0.5 * (up + dn)
     zero = icp * offset_s
@@ -322,12 +312,10 @@ def window_run(icp_range, codes, currents, offset_s, step_s):
     return {"table": table, "events": schedule.events}
 
 
-@pytest.mark.parametrize("codes", [pump_bench.TRIM_CODES, pump_bench.END_CODES])
-def test_figures_known_currents_offset_and_trim_step(codes):
+def test_figures_known_currents_offset_and_trim_step():
     currents = {0: (20e-6, 21e-6), 1: (28e-6, 27e-6), 2: (40e-6, 41e-6), 3: (56e-6, 55e-6)}
-    windows = {("mid", icp_range): window_run(icp_range, codes, currents, 0.5e-12, 0.3e-12)
-               for icp_range in pump_bench.RANGES}
-    result, rows, cf = pump_bench.figures({"vdd": VDD}, windows, None, 0.0, 0.01, None, ("mid",), codes)
+    windows = {("mid", icp_range): window_run(icp_range, currents, 0.5e-12, 0.3e-12) for icp_range in pump_bench.RANGES}
+    result, rows, cf = pump_bench.figures({"vdd": VDD}, windows, None, 0.0, 0.01, None, ("mid",))
     assert cf == pytest.approx(CF, rel=1e-3)
     for icp_range, (up, dn) in currents.items():
         assert result[f"icp_up_r{icp_range}_ua"] == pytest.approx(up * 1e6, rel=1e-3)
@@ -335,18 +323,13 @@ def test_figures_known_currents_offset_and_trim_step(codes):
         assert result[f"pump_offset_r{icp_range}_ps"] == pytest.approx(0.5, rel=1e-3)
         assert result[f"trim_step_r{icp_range}_ps"] == pytest.approx(0.3, rel=1e-3)
     assert result["pfd_reset_ps"] == pytest.approx(38.0, abs=6.0)
-    if codes == pump_bench.END_CODES:
-        assert "trim_step_min_ps" not in result and "trim_step_max_ps" not in result
-    else:
-        assert result["trim_step_min_ps"] == pytest.approx(0.3, rel=1e-3)
-        assert result["trim_step_max_ps"] == pytest.approx(0.3, rel=1e-3)
+    assert result["trim_step_min_ps"] == pytest.approx(0.3, rel=1e-3)
+    assert result["trim_step_max_ps"] == pytest.approx(0.3, rel=1e-3)
 
 
-def test_figures_need_every_end_code():
+def test_figures_need_every_code():
     currents = {icp_range: (30e-6, 30e-6) for icp_range in pump_bench.RANGES}
-    windows = {("mid", icp_range): window_run(icp_range, pump_bench.END_CODES, currents, 0.5e-12, 0.3e-12)
-               for icp_range in pump_bench.RANGES}
+    windows = {("mid", icp_range): window_run(icp_range, currents, 0.5e-12, 0.3e-12) for icp_range in pump_bench.RANGES}
     windows["mid", 1]["events"] = [event for event in windows["mid", 1]["events"] if event["label"] != "code63"]
     with pytest.raises(KeyError):
-        pump_bench.figures({"vdd": VDD}, windows, None, 0.0, 0.01, None, ("mid",), pump_bench.END_CODES)
-
+        pump_bench.figures({"vdd": VDD}, windows, None, 0.0, 0.01, None, ("mid",))
