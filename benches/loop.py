@@ -1,12 +1,14 @@
 import argparse
 import math
+import re
+import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from analysis import clock, spice, step
+from analysis import clock, roots, spice, step
 from benches.cosim import LogicError, build_logic
 
 FREF = 250e6
@@ -26,12 +28,13 @@ PUMP_SETTLE = 3
 LAUNCH = FIRST_EDGE + (1 + PUMP_SETTLE) * TREF
 RELEASE = LAUNCH - 0.375 * TREF
 PUMP_ON = LAUNCH + 0.25 * TREF
-# 200 steps a ring cycle at 5 GHz. A 2 ps step halves the cost and moved deck L's figures at tt
-# by 0.1 to 0.3 ps, but at ff it lost lock after comparison 36 where 1 ps held it (doc/notes.rst,
-# Time step of the transistor decks). So deck L carries the step and runs at 2 ps only at the
-# corners named here, and stops after its lock window at 1 ps elsewhere.
+# 200 steps a ring cycle at 5 GHz. A 2 ps step halves the cost. It moved dj at ff from 1.43 to
+# 1.89 ps and kept every row of the lock window with margin at tt, ss and ff, where a 1 ps deck
+# with the step would take about 66 CPU-minutes a corner (doc/notes.rst, Time step of the
+# transistor decks). Deck L runs at 2 ps with the step at the corners named here, and stops
+# after its lock window at MAX_STEP elsewhere.
 MAX_STEP = 1e-12
-STEPPED_CORNERS = {"tt": 2e-12}
+STEPPED_CORNERS = {"tt": 2e-12, "ss": 2e-12, "ff": 2e-12}
 
 # detector comparisons: settling, the lock window, the cycle that holds the step, its response.
 # A comparison costs about 45 s of one core at 2 ps and 75 s at 1 ps on the host of the last
@@ -181,7 +184,7 @@ def logic_lines(library, preset):
 
 
 def core_deck(folder, band, vctrl, stop, hold_steps, pump_steps, inject=True, record=None, trim=TRIM,
-              icp_range=ICP_RANGE, logic=None, stepped=False, gap=()):
+              icp_range=ICP_RANGE, logic=None, stepped=False, gap=(), usage=False):
     nsel = (N - 12) // 2
     lines = [f"mdll closed loop, band {band}, vctrl {vctrl:.4f}"]
     lines += spice.prelude(cells(), folder) + levels()
@@ -218,7 +221,7 @@ def core_deck(folder, band, vctrl, stop, hold_steps, pump_steps, inject=True, re
     if record:
         names = list(SIGNALS.values()) + (list(LOGIC_SIGNALS.values()) if logic is not None else [])
         vectors = [name if name.startswith("i(") else f"v({name})" for name in names]
-        lines += [".control", "run", f"wrdata {record} {' '.join(vectors)}", ".endc"]
+        lines += [".control", "run", f"wrdata {record} {' '.join(vectors)}"] + (["rusage all"] if usage else []) + [".endc"]
     return "\n".join(lines) + "\n.end\n"
 
 
@@ -321,6 +324,9 @@ def figures(path, vdd, icp_ua, cf_pf, logic=False):
         held["lock_first_cycle"] = locks.index(1) + 1 if 1 in locks else float("nan")
         held["lock_falls"] = sum(1 for before, after in zip(locks, locks[1:]) if before and not after)
         held["lost_seen"] = max(level(time, table["lost"], edge - 0.2e-9, half) for edge in ref_edges)
+        if len(locks) >= STEP_CYCLE + AFTER:
+            held["lock_at_step"] = locks[STEP_CYCLE - 1]
+            held["lock_low_after_step"] = sum(1 - flag for flag in locks[STEP_CYCLE - 1:STEP_CYCLE + AFTER])
 
     # first pump step, against Icp e / Cf
     first = ref_edges[0]
@@ -359,9 +365,35 @@ def deck_l(folder, band, vctrl, trim, icp_range, logic, stepped=False):
     # past the ref_clk fall that takes the last compared decision
     stop = LAUNCH + (cycles + 0.6) * TREF + (STEP if stepped else 0.0)
     deck = core_deck(folder, band, vctrl, stop, [(0, 1), (RELEASE, 0)], [(0, 1), (PUMP_ON, 0)], record="deck_l.txt",
-                     trim=trim, icp_range=icp_range, logic=logic, stepped=stepped)
+                     trim=trim, icp_range=icp_range, logic=logic, stepped=stepped, usage=True)
     spice.run(deck, folder, "deck_l")
     return spice.run_dir(folder, "deck_l") / "deck_l.txt"
+
+
+def timepoints(log_path):
+    """Transient time points from a run's rusage lines."""
+    found = re.search(r"^Transient timepoints\s*=\s*(\d+)", Path(log_path).read_text(), re.M)
+    if not found:
+        raise ValueError(f"{log_path} gives no transient time points")
+    return int(found[1])
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def loop_roots(errors, stepped):
+    """Second-order roots of the lock window and, with the step, of the response after it."""
+    parts = [("root", errors[SETTLE:SETTLE + WINDOW])]
+    if stepped:
+        parts.append(("step_root", errors[STEP_CYCLE - 1:STEP_CYCLE + AFTER]))
+    found = {}
+    for name, part in parts:
+        fitted = roots.second_order(part)
+        found |= {f"{name}_slow": fitted["slow"], f"{name}_alt": fitted["alt"], f"{name}_imag": fitted["imag"],
+                  f"{name}_fit_ps": roots.residual(part, fitted) * 1e12}
+    return found
 
 
 def deck_u(folder, band, vctrl, icp_range):
@@ -618,11 +650,17 @@ def main():
 
     stepped = arguments.step or stepped_corner()
     try:
-        result = figures(deck_l(folder, band, vctrl, trim, icp_range, logic, stepped), spice.corner()["vdd"],
-                         down_current_ua(state), state["cf_pf"], logic is not None)
+        before = children_cpu()
+        path = deck_l(folder, band, vctrl, trim, icp_range, logic, stepped)
+        deck_cpu = children_cpu() - before
+        points = timepoints(spice.run_dir(folder, "deck_l") / "deck_l.log")
+        result = figures(path, spice.corner()["vdd"], down_current_ua(state), state["cf_pf"], logic is not None)
+        found_roots = loop_roots(result["errors"], stepped)
     except (spice.SimulationError, ValueError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
+    point_ms = 1e3 * deck_cpu / points
+    (folder / "point_cost.txt").write_text(f"deck_point_ms {point_ms:.3f} timepoints {points} cpu_s {deck_cpu:.1f}\n")
 
     errors, codes = result["errors"], result["codes"]
     print_cycles(errors, codes)
@@ -653,8 +691,9 @@ def main():
                                                    "sampler_offset_ps", "early_share_pct",
                                                    "first_step_error_pct", "first_step_mv", "vctrl_lock_v",
                                                    "phase_flags", "window_flags", "lock_first_cycle", "lock_falls",
-                                                   "lost_seen")
+                                                   "lost_seen", "lock_at_step", "lock_low_after_step")
                    if name in result})
+    print_figures(found_roots | {"deck_cpu_s": deck_cpu, "deck_timepoints": points, "deck_point_ms": point_ms})
     # the block figures of the calibration, less the names that deck L's own figures take
     print_figures({name: value for name, value in state.items()
                    if name not in ("band", "vctrl", "icp_range", "trim") and name not in result})
