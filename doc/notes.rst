@@ -137,6 +137,21 @@ ranges, leakage and presets) stayed within 0.0002 of its old value in its fourth
 the set took 240 s in place of 328 s. A reltol of 3e-4 in place of 1e-4 changed neither the
 figures nor the time, since the marks and not the error control set the pump bench's steps.
 
+Deck L with the step at 2 ps at every corner
+   Deck L with its step at a 2 ps time step was later run by hand at tt, ss and ff on the
+   circuits of 0cff3da (``python3 -m benches.loop --step`` with ss and ff added to the stepped
+   corners, build/loop/CORNER/step_CORNER; 49.5, 46.2 and 48.0 CPU-minutes with the
+   calibration). All three ran through and held lock, with no loss, no fall of lock and no
+   phase or window flag: lock wander 0.302, 0.245 and 0.141 ps, dj 0.387, 0.956 and 1.885 ps,
+   spur -63.3, -50.5 and -48.9 dBc, and step error 7.63, 30.51 and 32.81 % at tt, ss and ff.
+   The same deck at ff at 1 ps without the step (bc6fc84) read dj 1.43 ps and an injected-cycle
+   error of -0.66 ps against 1.89 and 0.12 ps at 2 ps, so the lock window's figures move by
+   up to 0.8 ps with the step, while each row keeps a margin of over 3 ps (dj against 5 ps) or
+   13 dB (spur). A 1 ps deck with the step would take about 66 CPU-minutes a corner. Deck L
+   therefore runs at 2 ps with the step at every corner in sign-off, and model_agreement is
+   judged at tt, ss and ff. The dj stretch row's margin at ff (1.1 ps against 3 ps) is the
+   smallest and is read with that 0.46 ps shift in mind.
+
 Cost of a time point on this host
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -1694,3 +1709,124 @@ Runs at the three corners
    range 2 trim 27 and band 3 range 0 trim 31. The sampler's offset read 0.1875 ps against
    0.1925 at tt, 0.1875 at ss in both and 0.3125 against 0.3150 at ff, and its delays and
    slews moved by under 0.001 ps.
+
+Two-run form of the closed loop
+-------------------------------
+
+A loop bench in the specification's two-run form was built and run once in its sign-off form
+at tt, and is not in this release: it cost more than the single deck L and missed the lock
+row there (below), so sign-off keeps deck L as one run on transistors, with its step at
+every corner. The settling run started the loop 26 ps fast and ran 40 comparisons with the
+ring, edge mux and select counter replaced by one behavioural block, while the reference
+buffer, PFD, pump, trim DAC, filter, sampler, phase check, window comparator and reference
+timer stayed on transistors and the trim and lock logic acted in d_cosim as in deck L. Its
+first comparison gave loop.start_error_ps, and it ended on the settled trim code, vctrl and
+detector offset (the mean of its last three comparisons). The transistor deck was deck L's
+netlist started from that state: the trim preset to the settled code and vctrl refined by the
+free-running core runs so that its first comparison would land on the settled offset. It ran
+4 lead-in comparisons, the 16-comparison lock window, the comparison that carries the +20 ps
+reference step and 16 more.
+
+Behavioural ring and counter
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The behavioural block integrated the ring's frequency into a phase theta, counted in ring periods from
+the last injected edge, and fb rises at every whole theta. The frequency is the model's fitted
+tuning curve of the chosen band at the corner (fit.ring_ghz, the monotone cubic through the
+ring bench's table), passed as a 141-point table over the supply. At each injected reference
+edge theta restarts from the edge, delayed by the ring's memory c + a (1 - exp(-d / tau)) with
+d clamped to the span that the counter bench measured, and a launch from hold has no memory,
+as in the model. The qualifiers open at theta = N - 0.25 and, from the reference edge on, stay
+as they were taken there for the longer of the counter's sel delay and qualifier window (145 ps
+at tt), and fb_q's RC delay carries the counter's qualifier skew.
+theta keeps its old count until 0.3 of a ring period after the reference edge, in the middle
+of fb's high phase, and is then moved to its new count, so an own edge that comes after the
+reference still reaches fb and the PFD. fb shows only the ring periods around the reference
+edge (theta from N - 1.25 to 0.75 of the next count) and rests low between, since the sampler
+is its only transistor load and decides on the reference edge. Its edges come from a tanh of
+the phase through 1 kohm, about 12 ps from 10 to 90 % at 5 GHz, and ref_q and fb_q leave
+through 5 kohm and 1 fF.
+
+Failures met while the settling run was built
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Slow first comparison
+   The first settling run at tt (build/loop/tt/s1) read +29.5 ps at its first comparison in
+   place of about -26 ps, and its next seven comparisons swung between -128 and +34 ps before
+   the loop pulled in. vctrl falls from its .ic while the supplies ramp (from 0.3992 to 0.3935 V
+   within 0.1 ns, then flat), so the ring ran 1.2 % slow. The settling run now reads that fall
+   from the first 1.5 ns of the same deck and raises the .ic by it (6.25 mV at tt). The same run
+   showed theta losing 0.02 of a period at every fall of ref, where the switch fired again as
+   its timer fell back through the window; the switch now needs ref high. A residue of the held
+   state after the launch slowed the first period by about 0.1 %, and it is now taken through a
+   threshold.
+
+Cost of the settling run
+   At a fixed 2 ps step the first run cost 9.6 ms a time point and 1,052 s for 52 reference
+   periods (109,887 points), against the 5 CPU-minutes aimed at. With a longer step ngspice
+   stopped with "Timestep too small": at 10 and 20 ps within 0.55 ns of the launch while fb
+   swept the sampler's inputs in its evaluation phase, and, with fb shown only around the
+   reference edge, as fb rose 0.2 ns before the reference. Breakpoints every 2 ps around the
+   reference edges, as the pump bench uses, kept the 20 ps deck running but cost about 4.5
+   points every 2 ps, since ngspice restarts with a small step after each, so a period still
+   took about 2,600 points. The settling deck therefore steps at 2 ps throughout, like deck L,
+   with fb shown only around the reference edge and 40 comparisons.
+
+Newton failure at the second injection
+   The first sign-off runs of the settling deck at 2 ps stopped with "Timestep too small" at
+   25.11, 25.11 and 25.06 ns at tt, ss and ff, at the switch of the first injection after the
+   launch. theta moves by about 20 periods within one or two steps there, and fb and the
+   qualifiers, which read theta, swept through every edge of a period between Newton
+   iterations. fb is now held high and the qualifiers closed over a span wider than the switch,
+   and the same tt deck ran through its first three comparisons (build/dev/tt/fix1). That run
+   also showed the tuning curve's pwl reading only its first 33 of 141 points, so the ring ran
+   at 4.1 GHz and missed every other injection; the pwl now takes every point. A
+   behavioural check of the block alone at tt (ideal reference, vctrl 0.3993 V, 5.0335 GHz)
+   read -24.66 ps at the launch's comparison and -21.61 ps after, as the memory predicts.
+
+DN held for a whole cycle at ss
+   With the qualifiers closed 54 ps after the reference edge, the first sign-off settling run
+   at ss (build/signoff.ss) compared -27 ps at its first comparison and then held DN until the
+   PFD's clear, so vctrl fell from 0.309 to 0.238 V in that cycle, the ring slowed past the
+   qualifier's opening and every other injection was missed (20 comparisons in 40 periods).
+   ref_q was a pulse of about 50 ps, which the kit flip-flop at ss did not take. The qualifiers
+   now stay open for the counter's own qualifier time, 145 ps at tt, as in the circuit.
+
+Start point at ff
+   In the same run at ff the settling ran through (first comparison -28.33 ps, settled at
+   -1.50 ps with trim 30 after one move from 31, vctrl 0.3471 V), but the first free-running
+   core run of the start point (band 3, vctrl 0.3671 V) stopped with "Timestep too small" at
+   5.069 ns at a 2 ps step, at the second reference edge. A 2 ps deck L at ff had stopped the
+   same way before (Time step of the transistor decks), so the transistor decks at ff stay at
+   1 ps. The comparison of 1 and 2 ps at ff asked for in the plan was therefore not run.
+
+Sign-off run at tt
+~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/mdll.toml loop --corner tt`` on the two-run bench (build/signoff.tt, before
+the qualifier change above, which touches only the behavioural block) took 46.3 CPU-minutes:
+about 15 for the calibration, 10.3 for the settling run (92,698 points at 2 ps, 6.6 ms a
+point), 1.2 for the start point and 20.1 for the transistor deck (84,263 points, 14.3 ms a
+point). The settling run (schematic blocks with the behavioural ring, fitted band 2, range 1)
+started at -23.53 ps, decayed by about 0.8 a comparison and settled at -0.57 ps with trim 29
+after one move from 30 at comparison 38, vctrl 0.3965 V; its roots were 0.77 and -0.12. The
+transistor deck (schematic, trim preset 29, vctrl 0.4087 V) read -4.16 ps at its first
+comparison, 3.59 ps short of the settled offset against the 1 ps aimed at, and then settled
+towards +0.5 ps, not -0.57 ps: the two runs' offsets differ by about 1.1 ps and their launches
+by about 3.6 ps, neither yet traced. Its lock window therefore still held the settling tail
+(-1.01 to +0.50 ps, root 0.93 with no alternating mode), and lock wander read 1.51 ps against
+1 ps, missed. Lock rose at comparison 4 and stayed high through the step (lock_at_step 1, no
+fall, lost never set, no phase or window flag). dj 1.41 ps, spur -72.7 dBc, power 0.272 mW,
+injected cycle less the others -1.24 ps, sampler-input offset 0.17 ps and step error 13.5 %
+(met). After the step the errors read -19.50, +6.66, +1.12, +3.26, +2.25, +2.15 and then decayed
+by about 0.9 a comparison; the fit gave roots of 0.936 and -0.215 with 0.32 ps rms, so the
+first cycles after the step are not a clean second-order response. The trim moved from 29 to
+30 before comparison 34, 13 comparisons after the step.
+
+The qualifier change was checked at ss and ff by the settling run alone, by hand from
+calibrations saved at each corner (``--calibration ... --settle-only``, build/loop/ss/settle2
+and build/loop/ff/settle2): at ss the first comparison read -24.18 ps and the run settled at
+-0.52 ps with trim 26 (one move from 27), vctrl 0.3039 V, in 665 s; at ff -28.33 ps, settled
+at -1.74 ps with trim 30 (one move from 31), vctrl 0.3471 V, in 660 s. At ff a step of +0.17 ps
+at comparison 24, with no trim move, appears in both ff runs and has not been traced. The
+transistor decks at ss and ff, and so the ss and ff sign-off figures, were not run.
