@@ -30,8 +30,8 @@ logic:
 	signoff sim $(CONFIG) logic --corner tt
 
 # outside CI, at CORNER: deck U (trim held at 32, dj_pretrim), deck L with the +20 ps step
-# against the model (sign-off carries it at tt only), the whole pump bench (window, long
-# pulses, enable) and the injected-cycle decks
+# against the model as sign-off runs it, the whole pump bench (window, long pulses, enable)
+# and the injected-cycle decks
 deck_u:
 	MDLL_CORNER=$(CORNER) $(PYTHON) -m benches.loop --deck-u
 

@@ -696,7 +696,8 @@ def main():
     print_figures(found_roots | {"deck_cpu_s": deck_cpu, "deck_timepoints": points, "deck_point_ms": point_ms})
     # the block figures of the calibration, less the names that deck L's own figures take
     print_figures({name: value for name, value in state.items()
-                   if name not in ("band", "vctrl", "icp_range", "trim") and name not in result})
+                   if name not in ("band", "vctrl", "icp_range", "trim") and name not in result
+                   and name not in found_roots})
     for line in missing:
         print(f"loop bench figure not made, {line}", file=sys.stderr)
     return 1 if missing else 0

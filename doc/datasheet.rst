@@ -328,7 +328,12 @@ lock (the output and STATUS.lock) is asserted while all of these hold:
 * a trim search has completed since the last band search,
 * the lock integrator tracks, after its 22 settling cycles,
 * no fault was found in that cycle or the one before,
+* the last 16 reference cycles in a row had no phase flag and vctrl inside the window,
+* no trim walk is in progress (below),
 * neither the reference watchdog nor the reference timer has fired.
+
+The count of clean cycles runs through the trim search, so in a clean start lock rises on
+the cycle the integrator starts tracking, and it never rises while the phase check flags.
 
 With trim off or in manual mode lock reads 0, even while the loop holds its lock point.
 Clearing trim_en or setting manual in locked drops lock in the next cycle and freezes the
@@ -341,7 +346,8 @@ range. It sets STATUS.trim_failed, clears CTRL.start and returns the sequencer t
 failed band search does, so calibration never repeats without a status bit that says why.
 
 A fault in locked sets STATUS.lost and the matching cause in LOSS, and returns the sequencer
-to the band search (to pull-in in manual mode).
+to the band search (to pull-in in manual mode). The walk and runaway causes act as described
+below the table.
 
 .. list-table::
    :header-rows: 1
@@ -364,6 +370,23 @@ to the band search (to pull-in in manual mode).
    * - reference
      - the reference watchdog or the reference timer fired
      - always
+   * - walk
+     - 5 trim moves one way, the first and the fifth within 192 cycles
+     - in locked, with trim live
+   * - runaway
+     - the phase or window rule above, during the trim search
+     - in the trim search
+
+A walk takes lock low and sets LOSS.walk, but starts no search and sets no lost. Lock returns
+16 clean cycles after the walk ends (a move the other way, or 192 cycles without a move). The
+integrator moves at most one code every 38 cycles, so a sampler stuck at early or at late
+drops lock within about 190 cycles, where it used to leave lock high for about 1,200 cycles
+while the code walked to a rail. The count was sized from the logic bench's drift cases
+(model, block figures typed at tt): the longest walk one way under a ring drift of 1 %/us was
+4 codes, and at 4 %/us 12 to 15 codes at the integrator's top speed, which no count below 16
+separates from a stuck sampler. Lock is therefore low during such fast drift too. A runaway
+restarts the trim search with lost clear, so a ring that leaves the window during a retry is
+never reported as trim_failed.
 
 phase_err comes from the analog core and says that the last comparison's error was beyond
 about 20 ps either way. vc_high and vc_low come from two comparators on vctrl, high above the
@@ -634,16 +657,28 @@ the model's calibration ends on at the corner, with vctrl set so that the free-r
 is 26 ps fast over a reference period. The PFD is released three reference periods after the
 supplies ramp, once the pump's balance amplifier has settled. Twenty comparisons settle the
 loop, and the next sixteen form the lock window, which gives the lock wander, the
-deterministic jitter, the spur and the power. At tt the reference then steps 20 ps late, and
+deterministic jitter, the spur and the power. The reference then steps 20 ps late, and
 the detector errors of the 16 comparisons after the one that holds the step are compared
 with the model run from the same state, each series less the mean of its own 16 cycles
 before the step. loop.step_error_pct is the largest difference over the transistors' peak.
+The deck also prints the loop's roots, fitted as e(k+1) = p e(k) + q e(k-1) + r to the lock
+window (loop.root_slow, loop.root_alt) and to the 17 comparisons from the step on
+(loop.step_root_slow, loop.step_root_alt), and whether lock is high at the step
+(loop.lock_at_step).
 
-At tt deck L runs at a 2 ps time step with the step (57 reference periods after the launch).
-At ss and ff it runs at 1 ps and stops after its lock window, because a 2 ps deck at ff lost
-lock after its step, and the step there is a make target (``make step CORNER=ss``). At tt the
-2 ps deck read dj 0.29 ps higher and the injected-cycle error 0.33 ps smaller than the 1 ps
-deck of an earlier run at the same calibrated state (design notes, Deck L with its step at tt).
+Deck L runs at a 2 ps time step with the step at tt, ss and ff (57 reference periods after
+the launch). At ff the lock window's figures move with the time step (dj 1.43 ps at 1 ps and
+1.89 ps at 2 ps, injected-cycle error -0.66 and 0.12 ps, deck L by hand at bc6fc84 and
+0cff3da), while every row keeps its margin; a 1 ps deck with the step would take about 66
+CPU-minutes a corner (design notes, Time step of the transistor decks). The specification's
+two-run form, a behavioural settling run before a shorter transistor deck, was built and run
+at tt and is not used: it cost more and missed the lock row (design notes, Two-run form of
+the closed loop).
+
+Goals in the sign-off configuration hold deck L's own figures at every corner: the logic
+acts (trim_logic_live = 1), lock never falls and lost is never set in the deck, lock is high
+at the step, and the phase check and the window comparators raise no flag in the lock
+window.
 
 Starts from the slow side
 ~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -492,3 +492,87 @@ the real RTL inside the model and short transistor decks.
      - make slow50 and make slow150 at tt; tests/test_slow_start.py (the model slips without
        the repair and recovers with it)
      - covered at tt: both decks end in lock; not run at ss and ff (listed)
+
+Findings on lock integrity and the CI budget
+--------------------------------------------
+
+Main at bc6fc84 was reviewed from a clean clone's CI, the netlists changed since the lock
+detector went into the core, this table, the open items, .ci/run and the configuration. The
+logic's case families were run against the real RTL in the model at lengths and rates that
+the logic bench did not use, and transistor decks built from the loop bench's netlist were run
+with a slow start at ff, two missing reference edges at ss and a supply step at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 18 8
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - S1
+     - high
+     - When the logic for d_cosim could not be built, the loop bench ran deck L with the trim
+       held and no lock detector and exited 0, and nothing bounded deck L's lost_seen,
+       lock_falls, phase_flags, window_flags or trim_logic_live (lost_seen read 1 at every
+       corner in the CI of dc79af1, which ended open).
+     - The loop bench fails when the logic cannot be built or loaded. Goals in
+       signoff/mdll.toml hold trim_logic_live = 1, lost_seen = 0, lock_falls = 0,
+       phase_flags = 0, window_flags = 0 and lock_at_step = 1 at every corner.
+     - tests/test_cosim_build.py (wrapper missing, RTL that does not compile); the goals in
+       the clean-clone CI
+     - covered; the lock detector's leaves are still read at tt by the logic bench (listed)
+   * - S2
+     - high
+     - CI took 40.9 minutes and 188 CPU-minutes at bc6fc84 on a host where a deck L time point
+       costs about 12 ms, for 17 of 26 rows, with the step at ss and ff, the noise bench, the
+       flow and four faults still to come.
+     - A CPU ledger by bench and corner, printed by .ci/run. Deck L at 2 ps with its step at
+       every corner. The block benches inside the loop bench's calibration cut to the cases
+       that the fit reads. The two-run form was built and run at tt, cost more than one deck
+       L and missed the lock row there, so it is not used.
+     - the ledger of the clean-clone CI (design notes, CPU ledger)
+     - open: the run stays over its budget (listed)
+   * - S3
+     - medium
+     - A sampler stuck while the loop is locked left lock high for about 1,200 cycles while
+       the trim walked to a rail.
+     - A walk of 5 trim codes one way within 192 cycles takes lock low with LOSS.walk, sized
+       from the drift cases.
+     - logic bench cases early_stuck_1_in_lock and early_stuck_0_in_lock (lock falls 159 and
+       137 cycles after the stick); tb/lock_rules
+     - covered in the model; at 4 %/us of drift the walk also takes lock low (listed)
+   * - S4
+     - medium
+     - Nothing watched the vctrl window or the phase during the trim search, so a ring running
+       away during a retry ended in trim_failed.
+     - The phase and window rules act during the trim search and restart it with
+       LOSS.runaway.
+     - logic bench case drift_in_retry
+     - covered in the model
+   * - S8
+     - high
+     - Lock rose while the phase check flagged every cycle (deck L's netlist at ss, two
+       reference edges removed at comparison 22).
+     - Lock rises only after 16 clean cycles in a row (no phase flag, vctrl inside the
+       window); lost keeps its 8-in-16 rule.
+     - logic bench case disturbed_at_lock; tb/lock_rules
+     - covered in the model; deck L's gap deck at ss not rerun (listed)
+   * - S10
+     - high
+     - The model missed the transistors' step response at ss and ff (30.5 and 32.8 % against
+       20 %).
+     - The ring's memory carried beyond the counter bench's span in the model; the rest comes
+       from charge in the core around the PFD and pump that no block bench shows.
+     - model_agreement at tt, ss and ff in sign-off; make step_replay
+     - open after three recorded attempts (listed with its best figures)
+   * - S5, S6, S7, S9
+     - high to low
+     - An unpaired comparison drives the pump for most of a period; the window comparator's
+       simulator-only capacitors; stale documents; the slow decks' table reader.
+     - As in the review.
+     - make gap1 and supply-step decks at every corner; window bench over 20 seeds; make
+       slow50 and make slow150 at every corner
+     - open

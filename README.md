@@ -140,14 +140,21 @@ block figures typed in tests/cases/blocks_tt.toml (model bench at tt on 5e2b9d8)
 in a few minutes (3 min 41 s at bbd1a8a, beside three other simulations). It installs matplotlib, numpy and pytest with pip; `.ci/run` installs
 what the tests use. `make ring`, `make model`, `make divider`, `make logic` and `make loop` run
 one bench at tt. `make model` runs every block bench for the fit, and `make loop` runs the
-transistor loop with its +20 ps step, about an hour of one core on the host of the last CI
-run. Outside CI, at `CORNER` (default tt), `make step` runs deck L with the step against the
-model, `make deck_u` runs deck U (trim held at 32), `make pump` the whole pump bench and
+transistor loop with its +20 ps step, about 50 CPU-minutes with its calibration on the host
+of the last CI run. Outside CI, at `CORNER` (default tt), `make step` runs deck L with the step against the
+model, `make step_replay RUN=build/loop/CORNER/WORKER` reads such a run again cycle by cycle
+against the model, `make calibration` runs the loop bench's calibration alone, `make deck_u` runs deck U (trim held at 32), `make pump` the whole pump bench and
 `make inject` the injected-cycle decks. `make slow50` and `make slow150` run deck L at tt
-started 50 and 150 ps slow (about 45 minutes of one core each). `make window` and `make
-phase_check` run the benches of the lock detector's two leaves, which are drawn but not yet
-placed in the core. `make registers` regenerates the register package,
+started 50 and 150 ps slow (about 45 minutes of one core each). `make window`, `make
+phase_check` and `make ref_timer` run the benches of the lock detector's three leaves, which
+are placed in the core. `make registers` regenerates the register package,
 C++ header and register table from rtl/registers.toml.
+
+`.ci/run` installs what the tests use, runs `make test` and then prints a CPU ledger: the
+CPU-minutes of every bench at every corner (user plus system time of the bench and its
+ngspice runs, written by each bench into its run folder as cpu_ledger.txt), the rest of the
+run, the cost of a deck L time point and the budget of 40 minutes and 180 CPU-minutes scaled
+by that cost against 12 ms a point.
 
 A block bench run by hand (`MDLL_CORNER=tt python3 -m benches.sampler_bench`) writes under
 build/BENCH/CORNER/WORKER, with the worker named by `MDLL_WORKER` (default main). Every
