@@ -675,10 +675,11 @@ two-run form, a behavioural settling run before a shorter transistor deck, was b
 at tt and is not used: it cost more and missed the lock row (design notes, Two-run form of
 the closed loop).
 
-Goals in the sign-off configuration hold deck L's own figures at every corner: the logic
-acts (trim_logic_live = 1), lock never falls and lost is never set in the deck, lock is high
-at the step, and the phase check and the window comparators raise no flag in the lock
-window.
+Rows of the project's own in the sign-off configuration hold deck L's own figures at every
+corner: the logic acts (deck_logic_live), lost is never set and lock never falls in the deck
+(deck_lost, deck_lock_falls), lock is high at the step (deck_lock_at_step), and the phase
+check and the window comparators raise no flag in the lock window (deck_phase_flags,
+deck_window_flags).
 
 Starts from the slow side
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -729,11 +730,11 @@ These decks have run at tt only. A negative error is fb ahead of ref.
 Performance
 -----------
 
-Figures come from the schematic. They were printed by the clean-clone CI run of 138085a
+Figures come from the schematic. They were printed by the clean-clone CI run of 05c0dc1
 (``signoff run signoff/mdll.toml``) at the corners named, except the row of deck U, which ran
 at tt by its make target before the pump's complement loads, the drain-steered trim DAC and
-deck L's launch at 17 ns went in. Deck L ran at 2 ps at tt and at 1 ps at ss and ff. The results table of the
-README lists every row of the specification with its status.
+deck L's launch at 17 ns went in. Deck L ran at 2 ps with its step at tt, ss and ff. The
+results table of the README lists every row of the specification with its status.
 
 .. list-table::
    :header-rows: 1
@@ -769,39 +770,39 @@ README lists every row of the specification with its status.
      - 4.41
      - model
    * - tuning-loop bandwidth (MHz)
-     - 7.26
-     - 6.90
-     - 5.39
+     - 7.32
+     - 6.95
+     - 5.51
      - model
    * - lock wander, last 16 of 36 comparisons (ps)
-     - 0.341
-     - 0.266
-     - 0.515
+     - 0.302
+     - 0.245
+     - 0.141
      - loop, deck L
    * - first detector error (ps)
-     - 25.97
-     - 24.31
-     - 23.16
+     - 27.60
+     - 25.01
+     - 25.55
      - loop, deck L
    * - deterministic jitter after trim (ps)
-     - 0.437
-     - 0.991
-     - 0.774
+     - 0.387
+     - 0.956
+     - 1.885
      - loop, deck L
    * - reference spur (dBc)
-     - -61.9
-     - -50.3
-     - -67.7
+     - -63.3
+     - -50.5
+     - -48.9
      - loop, deck L
    * - analog power in lock, clk_out into 50 fF (mW)
-     - 0.267
-     - 0.294
-     - 0.276
+     - 0.272
+     - 0.299
+     - 0.281
      - loop, deck L
    * - injected cycle less the others, in lock (ps)
-     - -1.49
-     - -2.44
-     - -1.01
+     - -1.45
+     - -2.43
+     - 0.12
      - loop, deck L
    * - deterministic jitter, trim held at 32 (ps)
      - 2.70
@@ -809,7 +810,7 @@ README lists every row of the specification with its status.
      - not run
      - make deck_u
    * - model against transistors, +20 ps step (%)
-     - 9.08
-     - not run
-     - not run
+     - 7.63
+     - 30.51
+     - 33.31
      - loop, deck L

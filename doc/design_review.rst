@@ -518,11 +518,13 @@ with a slow start at ff, two missing reference edges at ss and a supply step at 
        held and no lock detector and exited 0, and nothing bounded deck L's lost_seen,
        lock_falls, phase_flags, window_flags or trim_logic_live (lost_seen read 1 at every
        corner in the CI of dc79af1, which ended open).
-     - The loop bench fails when the logic cannot be built or loaded. Goals in
-       signoff/mdll.toml hold trim_logic_live = 1, lost_seen = 0, lock_falls = 0,
-       phase_flags = 0, window_flags = 0 and lock_at_step = 1 at every corner.
-     - tests/test_cosim_build.py (wrapper missing, RTL that does not compile); the goals in
-       the clean-clone CI
+     - The loop bench fails when the logic cannot be built or loaded. Rows of the project's
+       own in signoff/mdll.toml hold trim_logic_live = 1, lost_seen = 0, lock_falls = 0,
+       lock_at_step = 1, phase_flags = 0 and window_flags = 0 at every corner (the goals
+       check reads only the figures of spec rows).
+     - tests/test_cosim_build.py (wrapper missing, RTL that does not compile); rows
+       deck_logic_live, deck_lost, deck_lock_falls, deck_lock_at_step, deck_phase_flags and
+       deck_window_flags in the clean-clone CI
      - covered; the lock detector's leaves are still read at tt by the logic bench (listed)
    * - S2
      - high

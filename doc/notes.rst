@@ -198,6 +198,87 @@ with fewer devices, ran 10 to 40 % longer (sampler bench 174 s against 158 s).
 CI runs
 -------
 
+CPU ledger
+~~~~~~~~~~
+
+Every bench run by sign-off writes its CPU time (user plus system, its own and that of the
+ngspice runs and other children it waited for) into cpu_ledger.txt in its run folder at exit,
+and the loop bench writes the CPU and time points of deck L into point_cost.txt. After
+``make test``, .ci/run prints the ledger by bench and corner, the rest of the run (pytest
+and sign-off's own work) from the shell's ``times``, and the budget scaled by the measured
+cost of a deck L time point against 12 ms. The CI of bc6fc84 had no such record; its deck L
+took 26, 31.5 and 33 CPU-minutes at tt, ss and ff in 188 CPU-minutes in all, on a host at
+11.5 to 13.4 ms a point.
+
+A clean clone of main at 85de367 (deck L at 2 ps with its +20 ps step at tt, ss and ff, the
+lock rules of the logic, the loop bench's calibration cut to the block cases the fit reads)
+ran ``time bash .ci/run`` in a fresh temporary folder with a read-only copy of the shared
+folder beside it, an empty HOME, CI=true and no other environment than the tool paths. It
+took 35.6 minutes and 186.5 CPU-minutes (185.2 user, 1.3 system) and ended SIGNOFF FAIL,
+because the goals check reads only the figures of [[spec]] rows and found none of the six
+[[goal]] figures on deck L; the deck printed every one of them within its bound at every
+corner. Every spec row that failed stood in signoff/pending (17 of 26 passed).
+
+.. list-table:: CPU-minutes by bench, clean-clone CI of 85de367
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss
+     - ff
+     - Total
+   * - ring
+     - 1.2
+     - 1.2
+     - 1.0
+     - 3.5
+   * - divider
+     - 0.9
+     - 0.9
+     - 0.8
+     - 2.6
+   * - loop (calibration, start point, deck L, model step run)
+     - 42.7
+     - 41.7
+     - 42.6
+     - 127.0
+   * - model
+     - 16.6
+     - 16.4
+     - 16.2
+     - 49.1
+   * - logic (no corners)
+     - 2.1
+     -
+     -
+     - 2.1
+   * - pytest and the rest of sign-off
+     -
+     -
+     -
+     - 2.2
+
+Deck L ran 116,455 time points at every corner, at 13.21, 12.74 and 13.43 ms a point at tt,
+ss and ff (25.6, 24.7 and 26.1 CPU-minutes). The budget scaled by 13.13 ms against 12 ms is
+43.8 minutes and 196.9 CPU-minutes, so the run left 10.4 CPU-minutes, against the 45 that
+the noise bench, the flow and four faults need. The loop bench's calibration (about 14
+CPU-minutes a corner) and the model bench (about 16) run the same pump, counter, sampler and
+ring block benches at each corner, the pump bench's four window middles taking about 8
+CPU-minutes in each (Block benches sized to their figures). That repetition and deck L's 57
+periods are what is left to cut.
+
+With deck L's own figures bound as project rows (deck_logic_live, deck_lost,
+deck_lock_falls, deck_lock_at_step, deck_phase_flags and deck_window_flags), a clean clone
+of 05c0dc1 ran the same way in 37.9 minutes and 189.5 CPU-minutes (188.2 user, 1.3 system)
+and exited 0 with SIGNOFF OPEN: 23 of 32 spec items passed, the six new rows met at tt, ss
+and ff, and every failure (model_agreement at ss and ff, random_jitter, logic_bench and the
+six flow rows) in signoff/pending; 486 tests passed. Its ledger read ring 3.3, divider 2.5,
+loop 44.9, 43.4 and 45.3 (133.6), model 15.5, 15.4 and 15.1 (46.0), logic 1.9 and the rest
+2.1 CPU-minutes. A deck L time point cost 14.20, 13.46 and 14.59 ms at tt, ss and ff over
+116,455 points, about 8 % more than in the run of 85de367 on the same host and the same
+decks, so the scaled budget was 46.9 minutes and 211.2 CPU-minutes and 21.8 CPU-minutes were
+left, against the 45 needed. The loop and model figures of the two runs agreed.
+
 The commits after 138085a change documents and the reasons in signoff/pending, except
 771dc76, which makes the fit require the PFD's clear and the qualifier window (the fit had
 taken a missing figure for the detector without them). That commit ran the pytest suite

@@ -44,72 +44,64 @@ searches the band, calibrates the trim and flags lock; a real-number model of ev
 ## Results
 
 All figures come from the schematic (pre-layout, cwire on every local net) and were printed
-by the clean-clone CI run of commit 138085a (`bash .ci/run`, which runs `signoff run
-signoff/mdll.toml`), unless the Run column names another. That run ended SIGNOFF OPEN, with 17
-of 26 spec items passed and every failure in `signoff/pending`, in 70.6 minutes and 345.9
-CPU-minutes on 8 cores, against a budget of 40 minutes and 180 CPU-minutes that this host
-misses (a transistor time point costs about twice as much here as on the host of the earlier
-runs). Deck L ran on transistors from the model's calibrated state at the corner, with the
-real trim integrator and lock detector in d_cosim (its phase, window and reference inputs held
-low, since the phase check and the window comparators are not yet in the core), launched three
-reference periods after the supply ramp so that the pump has settled, with 20 settling
-comparisons and 16 in lock. At tt it ran at a 2 ps time step and went on with the +20 ps
-reference step and 16 compared cycles; at ss and ff it ran at 1 ps and stopped after its lock
-window.
+by the clean-clone CI run of commit 05c0dc1 (`bash .ci/run`, which runs `signoff run
+signoff/mdll.toml`), unless the Run column names another. That run ended SIGNOFF OPEN, with 23
+of 32 spec items passed and every failure in `signoff/pending`, in 37.9 minutes and
+189.5 CPU-minutes on 8 cores, where a deck L time point cost 14.08 ms (the ledger's
+budget, scaled from 40 minutes and 180 CPU-minutes at 12 ms, is 46.9 minutes and 211.2 CPU-minutes, so 21.8 CPU-minutes are left against the 45 that the
+noise bench, the flow and four faults need). Deck L ran on
+transistors from the model's calibrated state at the corner, with the real trim integrator
+and lock detector in d_cosim fed by the core's phase check, window comparators and reference
+timer, launched three reference periods after the supply ramp so that the pump has settled,
+with 20 settling comparisons and 16 in lock, then the +20 ps reference step and 16 compared
+cycles, at a 2 ps time step at tt, ss and ff.
 
 | Row | Limit | tt | ss | ff | Run | Status |
 | --- | --- | --- | --- | --- | --- | --- |
 | lowest ring frequency (GHz) | at most 3.0 | 2.043 | 1.886 | 2.782 | ring | met |
-| highest ring frequency (GHz) | at least 5.0 | 9.238 | 7.688 | 11.56 | ring | met |
+| highest ring frequency (GHz) | at least 5.0 | 9.240 | 7.689 | 11.56 | ring | met |
 | band overlap, share of the narrower band (%) | at least 15 | 67.3 | 38.1 | 78.5 | ring | met |
-| band overlap, share of frequency (%), project row | at least 7 | 32.7 | 12.3 | 43.4 | ring | met |
+| band overlap, share of frequency (%), project row | at least 7 | 32.6 | 12.3 | 43.4 | ring | met |
 | clk_out duty, lowest over 21 runs (%) | at least 48 | 49.90 | 49.98 | 49.76 | divider | met |
 | clk_out duty, highest over 21 runs (%) | at most 52 | 50.49 | 50.84 | 50.20 | divider | met |
 | reset to lock (us) | at most 10 | 4.41 | 4.41 | 4.41 | model | met |
-| tuning-loop bandwidth, -3 dB of the transfer (MHz) | 2 to 10 | 7.26 | 6.90 | 5.39 | model | met |
-| lock wander over the last 16 cycles (ps) | at most 1.0 | 0.341 | 0.266 | 0.515 | loop | met |
-| first detector error (ps) | at least 20 | 25.97 | 24.31 | 23.16 | loop | met |
-| deterministic jitter after trim (ps) | at most 5.0, stretch 3.0 | 0.437 | 0.991 | 0.774 | loop | met, stretch met |
-| reference spur (dBc) | at most -35 | -61.9 | -50.3 | -67.7 | loop | met |
-| power at tt (mW) | at most 12 | 0.267 | | | loop | met |
-| model against transistors on a +20 ps step (%) | at most 20 | 9.08 | not run | not run | loop (tt) | met at tt, pending at ss and ff |
+| tuning-loop bandwidth, -3 dB of the transfer (MHz) | 2 to 10 | 7.32 | 6.95 | 5.51 | model | met |
+| lock wander over the last 16 cycles (ps) | at most 1.0 | 0.302 | 0.245 | 0.141 | loop | met |
+| first detector error (ps) | at least 20 | 27.60 | 25.01 | 25.55 | loop | met |
+| deterministic jitter after trim (ps) | at most 5.0, stretch 3.0 | 0.387 | 0.956 | 1.885 | loop | met, stretch met |
+| reference spur (dBc) | at most -35 | -63.3 | -50.5 | -48.9 | loop | met |
+| power at tt (mW) | at most 12 | 0.272 | | | loop | met |
+| model against transistors on a +20 ps step (%) | at most 20 | 7.63 | 30.51 | 33.31 | loop | met at tt; ss and ff pending after three recorded attempts |
+| deck L: logic live, lost, falls of lock, lock at the step, project rows | 1, 0, 0, 1 | 1, 0, 0, 1 | 1, 0, 0, 1 | 1, 0, 0, 1 | loop | met |
+| deck L: phase and window flags in the lock window, project rows | 0, 0 | 0, 0 | 0, 0 | 0, 0 | loop | met |
 | deterministic jitter, trim held at 32 (ps) | reported | 2.70 | | | make deck_u (launch at 5 ns, before the pump and DAC changes) | reported at tt only |
-| logic bench failures | 0 | 7 | | | logic | pending (cases gap_4_in_lock, gap_250_in_lock and slip_early, listed misses) |
+| logic bench failures | 0 | 4 | | | logic | pending (case ring_div_off, a listed miss) |
 | failed band search flagged | 1 | 1 | | | logic | met |
 | unknown outputs after reset | 0 | 0 | | | logic | met |
 | bring-up failures | 0 | 0 | | | logic | met |
 | random jitter at ss, estimate (ps) | at most 3.0 | | | | noise | pending (not built) |
 | flow rows | as locked | | | | flow | pending (not built) |
 
-The tt figures of deck L come from its 2 ps deck. The model's transfer also peaks by 0, 0
-and 3.51 dB at tt, ss and ff, with alternating roots of -0.32, -0.13 and -0.64 beside slow
-roots of 0.84, 0.84 and 0.91 (the ring's memory, listed).
+The loop's roots, fitted to deck L's errors as e(k+1) = p e(k) + q e(k-1) + r, are 0.88 and
+-0.10 at tt, 0.79 and -0.08 at ss and 0.24 and -0.65 at ff over the lock window, and 0.91 and
+-0.21, 0.90 and -0.18, and 0.18 and -0.59 over the 17 comparisons from the step. The model's
+roots are 0.84 and -0.32, 0.84 and -0.13, and 0.90 and -0.61 (g 0.160, 0.158 and 0.099). The
+alternating root at ff, beyond 0.5, is the ring's memory of the injected period (listed).
 
 Plan budgets from the same run:
 
 | Figure | Budget | tt | ss | ff |
 | --- | --- | --- | --- | --- |
-| injected cycle less the others, in lock (ps) | within 1 | -1.49 | -2.44 | -1.01 |
-| sampler-input offset, raw fb less raw ref (ps) | | 0.41 | 1.69 | 0.19 |
-| first vctrl step over Icp e / Cf (%) | within 10 | 10.6 | 16.7 | 6.0 |
-| model against transistors on the step (%) | within 10 | 9.08 | | |
-| loop gain g of the model (slow mode) | 0.13 to 0.2 | 0.159 | 0.157 | 0.109 |
-| pump offset at code 32, ranges 0 to 3 (ps) | within 1.5 | 0.00 to 0.51 | -0.16 to 1.14 | 0.27 to 0.59 |
-| trim step between measured codes (ps) | 0.26 to 0.35 | 0.279 to 0.319 | 0.246 to 0.370 | 0.217 to 0.315 |
-| qualifier skew near lock (ps) | | -0.60 | -0.68 | -0.41 |
-| free-running period pattern over the count (ps) | under 0.3 | 0.178 | 0.195 | 0.206 |
-| sel margin after the slow ring's own edge at 6 GHz (ps) | 10 | 25.4 | 31.8 | 17.9 |
-| sel margin before fb falls at 6 GHz (ps) | 10 | 26.7 | 19.5 | 30.3 |
-| sampler time offset, nominal (ps) | within 1 | 0.19 | 0.19 | 0.32 |
+| injected cycle less the others, in lock (ps) | within 1 | -1.45 | -2.43 | 0.12 |
+| sampler-input offset, raw fb less raw ref (ps) | | 0.36 | 1.64 | -1.19 |
+| first vctrl step over Icp e / Cf (%) | within 10 | 8.0 | 15.8 | 4.5 |
+| model against transistors on the step (%) | within 10 | 7.63 | 30.51 | 33.31 |
+| loop gain g of the model (slow mode) | 0.13 to 0.2 | 0.160 | 0.158 | 0.099 |
 
 The model's calibration ended on band 2, range 1, trim 30 at tt, band 1, range 2, trim 27 at
-ss and band 3, range 0, trim 30 at ff, with the ring's memory of the injected period fitted
-by the counter bench as (c, a, tau) = (1.90, 1.49, 6.76) ps at tt, (1.38, 0.72, 7.83) ps at ss
-and (0.76, 2.87, 6.68) ps at ff. At ff the detector error in the lock window alternates
-between neighbouring comparisons by 0.18 ps at comparisons 25 and 26, falling to 0.04 ps at
-35 and 36, as the ring's memory predicts; the window also holds a rise of 0.49 ps from
-comparison 22 to 23 whose cause has not been read from the waveforms. The run of a347c81
-gave the same three differences at ff.
+ss and band 3, range 0, trim 31 at ff. The model bench's other plan budgets (pump offset, trim
+step, qualifier skew, period pattern, sel margins and the sampler's nominal offset) are
+printed by the same run and listed in `signoff/pending` where they are missed.
 
 The ring's tuning curves and the model's lock from reset were made by `make run` at bbd1a8a:
 the ring bench at tt, and the model fitted from that ring table and the block figures typed
