@@ -279,6 +279,16 @@ loop 44.9, 43.4 and 45.3 (133.6), model 15.5, 15.4 and 15.1 (46.0), logic 1.9 an
 decks, so the scaled budget was 46.9 minutes and 211.2 CPU-minutes and 21.8 CPU-minutes were
 left, against the 45 needed. The loop and model figures of the two runs agreed.
 
+A third clean clone, of fb5af8b (which changes only documents and project rows of
+signoff/pending after 05c0dc1), ran the same way in 33.3 minutes and 168.5 CPU-minutes (167.4
+user, 1.1 system) and exited 0 with SIGNOFF OPEN, 23 of 32 spec items passed and the same
+failures, all pending. Its ledger read ring 1.1, 1.1 and 0.9 (3.1), divider 0.8, 0.8 and 0.8
+(2.4), loop 39.5, 38.6 and 39.4 (117.4), model 14.2, 14.2 and 13.6 (42.0), logic 1.8 and the rest
+1.8 CPU-minutes, with a deck L time point at 12.92, 12.33 and 12.96 ms over 116,455 points.
+Against 40 minutes and 180 CPU-minutes at 12 ms, scaled to 42.5 minutes and 191.1
+CPU-minutes at 12.74 ms, it left 22.6 CPU-minutes, against the 45 that the noise bench, the
+flow and four faults need, so the budget stays open.
+
 The commits after 138085a change documents and the reasons in signoff/pending, except
 771dc76, which makes the fit require the PFD's clear and the qualifier window (the fit had
 taken a missing figure for the detector without them). That commit ran the pytest suite
