@@ -3,7 +3,7 @@ CONFIG := signoff/mdll.toml
 SIM := build/signoff/mdll.sim
 CORNER ?= tt
 
-.PHONY: run deps ring model loop divider logic deck_u step step_replay slow50 slow150 gap1 pump calibration sampler_long inject phase_check window ref_timer plots registers test pytest signoff clean
+.PHONY: run deps ring model loop divider logic deck_u step step_replay slow50 slow150 gap1 pump counter sampler_long inject phase_check window ref_timer plots registers test pytest signoff clean
 
 # the model fitted from the ring bench and the typed block figures at tt, in a few minutes
 run: deps ring
@@ -58,10 +58,11 @@ gap1:
 pump:
 	MDLL_CORNER=$(CORNER) $(PYTHON) -m benches.pump_bench
 
-# outside CI, at CORNER: the block benches, fit and model as the loop bench's calibration runs
-# them, and the sampler bench at its former 2 ns cycle
-calibration:
-	MDLL_CORNER=$(CORNER) $(PYTHON) -m benches.model --calibration
+# outside CI, at CORNER: the whole counter bench (period pattern, N = 20, the fastest ring and
+# the stall run, beside the cases that the model's fit reads), and the sampler bench at its
+# former 2 ns cycle
+counter:
+	MDLL_CORNER=$(CORNER) $(PYTHON) -m benches.select_counter_bench
 
 sampler_long:
 	MDLL_CORNER=$(CORNER) MDLL_WORKER=long $(PYTHON) -m benches.sampler_bench --period-ns 2

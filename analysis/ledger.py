@@ -10,6 +10,8 @@ from pathlib import Path
 
 RECORD = "cpu_ledger.txt"
 POINT_COST = "point_cost.txt"
+# each ngspice run leaves its own CPU seconds beside its log (analysis.spice.run)
+RUN_CPU = "run_cpu.txt"
 RECORD_KEYS = ("bench", "corner", "cpu_s", "self_s", "children_s", "wall_s")
 POINT_KEYS = ("deck_point_ms", "timepoints", "cpu_s")
 
@@ -114,6 +116,29 @@ def read_point_cost(path):
     if cost <= 0 or points < 1 or points != int(points):
         raise LedgerError(f"{path} holds no cost of a time point")
     return cost, int(points), cpu
+
+
+def run_cpu(folder):
+    """{run folder relative to folder: CPU seconds} of every ngspice run below folder."""
+    folder = Path(folder)
+    found = {}
+    for path in sorted(folder.rglob(RUN_CPU)):
+        words = path.read_text().split()
+        if len(words) != 2 or words[0] != "cpu_s":
+            raise LedgerError(f"{path} is not a line cpu_s SECONDS")
+        found[str(path.parent.relative_to(folder))] = _seconds(path, "cpu_s", words[1])
+    return found
+
+
+def by_block(runs):
+    """{group: CPU seconds} of run_cpu's runs, each run counted under the folder that holds it
+    (a block bench inside a larger bench), or under its own name at the top of the bench."""
+    groups = {}
+    for name, seconds in runs.items():
+        parent = str(Path(name).parent)
+        key = name if parent == "." else parent
+        groups[key] = groups.get(key, 0.0) + seconds
+    return groups
 
 
 # the run's benches and their folders
@@ -228,6 +253,20 @@ def report(runs, config, run_wall_s=None, run_cpu_s=None):
     for corner, cost in costs.items():
         text = f"{cost[0]:.2f} ms over {cost[1]} points" if not isinstance(cost, str) else f"point_cost.txt {cost}"
         lines.append(f"deck L time point at {corner}: {text}")
+    lines.append("ngspice runs by block bench, largest first, in CPU-minutes (ledger of each run's own rusage)")
+    for bench, names in benches:
+        for corner in names:
+            folder = run_folder(runs, bench, corner)
+            if not folder.is_dir():
+                continue
+            try:
+                groups = by_block(run_cpu(folder))
+            except LedgerError as error:
+                lines.append(f"  {bench} {corner}: {error}")
+                continue
+            if groups:
+                shown = sorted(groups.items(), key=lambda item: -item[1])
+                lines.append(f"  {bench} {corner}: " + ", ".join(f"{name} {value / 60:.2f}" for name, value in shown))
     ms, factor = scale(costs)
     wall_budget = BUDGET_WALL_MIN * (factor or 1.0)
     cpu_budget = BUDGET_CPU_MIN * (factor or 1.0)

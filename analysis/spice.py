@@ -178,18 +178,29 @@ def run(deck, folder, name):
         if _slots:
             _slots.acquire()
         try:
-            done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
-                                  capture_output=True, text=True)
+            returncode, cpu_s = _ngspice(path, folder, environment)
         finally:
             if _slots:
                 _slots.release()
-        log = done.stdout + done.stderr
-        (folder / f"{name}.log").write_text(log)
+        log = (folder / f"{name}.log").read_text(errors="replace")
+        # the run's own CPU, for the ledger's breakdown of a bench into its runs
+        (folder / ledger.RUN_CPU).write_text(f"cpu_s {cpu_s:.3f}\n")
     finally:
         with _active_lock:
             _active.discard(folder)
-    check_log(log, path, done.returncode)
+    check_log(log, path, returncode)
     return measures(log)
+
+
+def _ngspice(path, folder, environment):
+    """Run ngspice on path with its output in NAME.log; (exit code, CPU seconds of the run)."""
+    with open(path.with_suffix(".log"), "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, env=environment,
+                                   stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT)
+        # wait4 reaps this child alone and gives its own rusage, which no other thread's runs share
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime
 
 
 def check_log(log, path, returncode=0):

@@ -272,10 +272,10 @@ def down_current_ua(state):
 
 
 def calibrate(folder):
-    """The model bench's block benches (the counter's fit cases only), fit and calibration at the corner."""
+    """The model bench's block benches, fit and calibration at the corner."""
     from benches import model
 
-    return model.calibrate(folder, full=False)
+    return model.calibrate(folder)
 
 
 def at(time, values, moment):

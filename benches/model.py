@@ -167,13 +167,14 @@ def step_run(folder, params_path, state, step_ps, cycles, step_cycle=1, trim_liv
     return [error * 1e-12 for error in errors]
 
 
-def block_figures(folder, full=True):
+def block_figures(folder):
     """Each block bench once, through the corner's netlist, side by side, one ngspice each.
 
     The pump bench runs its window middles on two workers beside the ring, counter and
-    sampler benches. Without full, as in the loop bench's calibration, the counter bench runs
-    only what the fit reads (no period pattern, no N = 20 case and no cases on the fastest
-    ring), since the model bench prints the rest.
+    sampler benches. The pump and counter benches run only the cases that the fit reads: the
+    pump bench its window middles, leakage, presets and clear, and the counter bench no period
+    pattern, no N = 20 case and no cases on the fastest ring. The whole benches are make pump
+    and make counter.
     """
     from benches import pump_bench, ring as ring_bench, sampler_bench, select_counter_bench
 
@@ -184,7 +185,7 @@ def block_figures(folder, full=True):
         model = pool.submit(build, folder)
         pump = pool.submit(pump_bench.measure, spice.sub_folder(folder, "pump"), full=False)
         table = pool.submit(ring_bench.measure, spice.sub_folder(folder, "ring"))
-        counter = pool.submit(select_counter_bench.measure, spice.sub_folder(folder, "counter"), full=full)
+        counter = pool.submit(select_counter_bench.measure, spice.sub_folder(folder, "counter"), full=False)
         sampler = pool.submit(sampler_bench.measure, spice.sub_folder(folder, "sampler"))
         pump, table, counter, sampler = pump.result(), table.result(), counter.result(), sampler.result()
         model.result()
@@ -194,10 +195,10 @@ def block_figures(folder, full=True):
     return table, pump, counter, sampler, figures | pump | counter | sampler
 
 
-def calibrate(folder, full=True):
+def calibrate(folder):
     """Block benches, fit, and the model from reset to lock at N = 20, then a step for the bandwidth."""
     folder = Path(folder)
-    table, pump, counter, sampler, figures = block_figures(folder, full)
+    table, pump, counter, sampler, figures = block_figures(folder)
     params = fit.fit(table, pump, counter, sampler, spice.corner()["vdd"])
     return figures | model_figures(folder, params) | {"block_figures": figures}
 
@@ -310,20 +311,15 @@ def main():
     parser.add_argument("--typed", metavar="FIGURES",
                         help="block figures typed in (a tests/cases file) in place of the pump, counter and sampler benches")
     parser.add_argument("--ring", metavar="CSV", help="ring.csv of a ring bench run, with --typed")
-    parser.add_argument("--calibration", action="store_true",
-                        help="the block benches as the loop bench's calibration runs them (the fit's cases alone)")
     arguments = parser.parse_args()
     if bool(arguments.typed) != bool(arguments.ring):
         parser.error("--typed and --ring go together")
-    if arguments.typed and arguments.calibration:
-        parser.error("--typed and --calibration exclude each other")
-    # typed figures come from no simulation of this run, so they never stand in sign-off, and
-    # the model row's figures come from the whole block benches
-    if (arguments.typed or arguments.calibration) and spice.signoff_mode():
-        parser.error("--typed and --calibration are for runs by hand, never for a sign-off run")
+    # typed figures come from no simulation of this run, so they never stand in sign-off
+    if arguments.typed and spice.signoff_mode():
+        parser.error("--typed is for runs by hand, never for a sign-off run")
 
     spice.yield_to_loop()
-    folder = spice.run_folder("calibration" if arguments.calibration else "model")
+    folder = spice.run_folder("model")
     try:
         if arguments.typed:
             print(f"block figures typed in from {arguments.typed}, ring table from {arguments.ring}: "
@@ -331,7 +327,7 @@ def main():
             result = typed(folder, arguments.typed, arguments.ring)
             print("typed_block_figures = 1")
         else:
-            result = calibrate(folder, full=not arguments.calibration)
+            result = calibrate(folder)
     except (spice.SimulationError, ValueError, OSError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1

@@ -1710,7 +1710,8 @@ Counter bench in the calibration
    decks came out identical to the longer form's, and every figure that both forms print
    matched within 0.011 ps (the sel margin before the ring's own edge, which the N = 20 case
    had set 0.011 ps lower). The period pattern, the N = 20 case, the fastest ring and the
-   stall run stay in the model command.
+   stall run stayed in the model command until that too was cut to the fit's cases (Cost of
+   the block benches); they are now ``make counter``.
 
 Pump bench codes, tried and backed out
    The fit reads each range's UP and DN currents, trim step (codes 0 and 63) and offset
@@ -1754,8 +1755,8 @@ Lock detector leaves at the corners
 Rerunning a row
    A fault in a block that the fit reads (a pump mirror that doubles Icp, for example)
    reruns the model command at every corner, about 15 CPU-minutes each; no shorter deck was
-   added. ``make calibration`` runs the calibration's form of the block benches with the fit
-   and the model by hand at CORNER.
+   added. The model command and the calibration now run the same form of the block benches
+   (Cost of the block benches).
 
 Runs at the three corners
    After the cuts the ring, divider and model benches ran once at each corner under sign-off
@@ -1800,6 +1801,90 @@ Runs at the three corners
    range 2 trim 27 and band 3 range 0 trim 31. The sampler's offset read 0.1875 ps against
    0.1925 at tt, 0.1875 at ss in both and 0.3125 against 0.3150 at ff, and its delays and
    slews moved by under 0.001 ps.
+
+Cost of the block benches
+-------------------------
+
+Every ngspice run now leaves its own CPU seconds in run_cpu.txt beside its log: the run is
+reaped with wait4, whose rusage is that child's alone, so runs side by side in one bench
+are told apart. The ledger at the end of .ci/run adds a line for each bench and corner with
+its runs grouped by the block bench that holds them, largest first. All runs below were by
+hand, the pump bench in the loop model's form (window middles, leakage, presets and clear)
+with two ngspice runs at once, unless named otherwise.
+
+Where the model command's CPU goes
+   At tt under sign-off (``signoff sim signoff/mdll.toml model --corner tt``, circuits of
+   21c27ed) the model command took 828 CPU-seconds, 803 of them in ngspice: the pump's four
+   window middles 149, 93, 92 and 91 s (range 2 reads seven trim codes), its clear 24 s, the
+   counter bench about 235 s (kit-loaded N = 14 case 69 s, memory case 49 s, pattern 34 s, N = 20
+   case 31 s, stall run 13 s, fastest-ring cases 20 s, six short free runs 18 s), the ring
+   bench 66 s and the sampler bench 49 s. The window middle of range 0 ran 15,233 time points
+   in 30 ns (6.1 ms a point), 8,023 of them under 0.5 ps: after each breakpoint of the 2 ps
+   marks ngspice restarts at a tenth of the gap and at first order.
+
+Pump bench time step, against a fine reference
+   Each form below changed one thing in the window middles and was compared with the marks
+   2 ps apart (CPU-minutes of the pump bench's loop-model form at tt, ss and ff).
+
+   - Marks 3 ps apart: 5.24 against 7.19 at tt, the offset at range 2 0.12 ps lower and the
+     smallest trim step 0.08 ps lower. Marks 4 ps apart: 4.42, 5.04 and 4.86 against 7.19,
+     8.23 and 8.08, but the offset at range 0 read -0.308 against 0.566 ps at ff. Marks 6
+     ps apart: 3.21 at tt, DN 1.4 % low.
+   - ref_clk's fall on the falling edges' 80 ps span in place of 330 ps: 6.04 and 6.02
+     against 7.19 and 8.08 at tt and ff with every figure within 0.004 ps, but at ss the
+     window middle of range 0 stopped with "Timestep too small" (node t0) 100 ps after a
+     clear. Rising edges on a 200 ps span as well: 5.28 and 5.09 at tt and ff, and at ss a
+     stop 220 ps after a ref edge. With the clear's span at 200 ps the runs saved almost
+     nothing.
+   - reltol 1e-3 in place of 1e-4: no saving (6.67 against 6.55 at tt), offsets within
+     0.01 ps.
+   - No marks and a 2 ps step throughout: 6.79 at tt, and the offsets at ranges 0 to 3 read
+     0.486, 0.690, 0.785 and 0.717 ps against 0.180, 0.431, 0.574 and 0.549 with the marks,
+     UP 0.5 % high. Comparisons every 2 ns with ref_clk high for 0.9 ns and the same 2 ps
+     step: 4.72, 4.90 and 4.81 CPU-minutes (28 % less), offsets as with the plain 2 ps step
+     (0.601, 0.738, 0.775 and 0.662 ps at tt).
+   - A 0.5 ps step throughout and no marks, as the reference (22.8 CPU-minutes at tt): offsets
+     0.113, 0.396, 0.566 and 0.558 ps and UP 19.39, 26.97, 38.22 and 53.07 uA, against 19.39,
+     26.96, 38.20 and 53.04 uA with the marks. The marks follow the reference within 0.07 ps
+     and 0.1 %, the plain 2 ps step does not, so the marks stay.
+   - ``.option bypass=1`` on the window middle of range 0: 92.2 s against 89.6 s, the same
+     time points.
+
+   A first try of the 2 ns form patched the bench's module while two runs built their decks
+   at once, so some runs kept their marks; its figures were set aside, and the runs above
+   rewrote each deck on its own.
+
+Pump bench codes, the cause isolated
+   With the reference range read at codes 0, 63 and 32 alone (Pump bench codes, tried and
+   backed out), code 32 comes 22 ns earlier and code 63 follows code 0 in place of code 48.
+   A run at ff that kept each left-out code's time as a quiet wait, so that codes 63 and 32
+   and every later event fell at the same times as in the whole form, read the offset at
+   range 2 at 0.290 ps, as without the wait, against 0.339 ps in the whole form, and the reach
+   to code 63 at 9.998 ps against 9.545 ps (9.672 without the wait). The time of the reading
+   does not move it; the code before it does. The other three ranges read code 63 straight
+   after code 0, so their trim steps carry the same history (at range 2 the step read 0.3107
+   ps after the wait against 0.3041 ps in the whole form). The calibration keeps every code.
+
+Model command on the fit's cases
+   The model command now runs the counter bench in the calibration's form, the cases the fit
+   reads, and the whole counter bench is ``make counter``. No row reads the figures that
+   moved out. By hand (``make counter CORNER=C``, two ngspice runs at once) the whole bench
+   took 4.21, 3.93 and 4.46 CPU-minutes at tt, ss and ff and read no count error at any
+   corner: sel delay 32.37, 42.51 and 24.83 ps, sel margins before the ring's own edge 25.41,
+   31.77 and 17.93 ps and before fb falls 26.65, 19.51 and 30.31 ps, period pattern 0.178,
+   0.195 and 0.206 ps, and the fastest ring 6.03, 6.05 and 6.00 GHz. The N = 20, fastest-ring,
+   stall and longer pattern runs cost 1.5 CPU-minutes a corner.
+
+Start point and start-up of deck L
+   The loop bench's start point took one pair of free-running core runs at tt (36.7 and 37.2
+   CPU-seconds, vctrl 0.4121 V from the model's 0.3960 V). The pump's balance amplifier
+   starts from its rail after the supply ramp, which is why deck L launches 17 ns in. A core
+   deck held for 20 ns at tt (band 2, vctrl 0.396 V) showed the replica about 380 mV below
+   vctrl until 8 ns and 1.4 mV off at 16 ns. With the compensation node started at its operating
+   point less vdd (0.354 V less 0.7 V, from an operating point of the pump alone at that
+   vctrl), the replica was 13.6, 2.5 and 0.27 mV off at 5, 8 and 12 ns, but by 0.5 ns vctrl had
+   fallen 17.4 mV from its start against 6.0 mV. A launch 8 ns sooner would save about 4,000 time
+   points, 0.85 CPU-minute a corner, and would move deck L's start; it was not taken.
 
 Two-run form of the closed loop
 -------------------------------

@@ -173,3 +173,42 @@ def test_a_configuration_without_benches_fails(tmp_path):
     config.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\n')
     with pytest.raises(ledger.LedgerError, match="no bench"):
         ledger.configured_benches(config)
+
+
+# ngspice runs inside a bench
+
+def write_config(root):
+    config = root / "signoff" / "mini.toml"
+    config.parent.mkdir(parents=True, exist_ok=True)
+    config.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\n[[bench]]\nname = "loop"\n')
+    return config
+
+
+def write_run(folder, name, cpu_s):
+    path = folder / name
+    path.mkdir(parents=True, exist_ok=True)
+    (path / ledger.RUN_CPU).write_text(f"cpu_s {cpu_s}\n")
+
+
+def test_runs_are_grouped_by_the_block_bench_that_holds_them(tmp_path):
+    folder = write(tmp_path, "loop", "tt", 600.0)
+    write_run(folder, "deck_l", 300.0)
+    write_run(folder, "free_b2_3950", 20.0)
+    write_run(folder, "model/pump/window_mid_r0", 60.0)
+    write_run(folder, "model/pump/window_mid_r1", 30.0)
+    write_run(folder, "model/counter/n14_nominal", 45.0)
+    runs = ledger.run_cpu(folder)
+    assert runs["model/pump/window_mid_r1"] == 30.0 and len(runs) == 5
+    assert ledger.by_block(runs) == {"deck_l": 300.0, "free_b2_3950": 20.0, "model/pump": 90.0, "model/counter": 45.0}
+    text = ledger.report(tmp_path, write_config(tmp_path))
+    line = next(line for line in text.split("\n") if line.startswith("  loop tt:"))
+    assert line == "  loop tt: deck_l 5.00, model/pump 1.50, model/counter 0.75, free_b2_3950 0.33"
+
+
+@pytest.mark.parametrize("text", ["", "cpu_s", "cpu 3.0", "cpu_s three", "cpu_s -1", "cpu_s 1 2"])
+def test_a_garbled_run_record_fails(tmp_path, text):
+    folder = tmp_path / "bench"
+    (folder / "run").mkdir(parents=True)
+    (folder / "run" / ledger.RUN_CPU).write_text(text + "\n")
+    with pytest.raises(ledger.LedgerError):
+        ledger.run_cpu(folder)

@@ -3,7 +3,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from analysis import spice
+from analysis import ledger, spice
 
 LOG = """
 Note: No compatibility mode selected!
@@ -110,7 +110,10 @@ def test_runs_together_get_folders_of_their_own(tmp_path, monkeypatch):
         folder = spice.run_dir(tmp_path, f"run{index}")
         assert (folder / ".spiceinit").read_text() == spice.SPICEINIT
         assert "Unknown model type" not in (folder / f"run{index}.log").read_text()
+        # each run leaves its own CPU seconds, which the ledger reads
+        assert 0 < ledger.run_cpu(folder)["."] < 60
     assert not (tmp_path / ".spiceinit").exists()
+    assert set(ledger.run_cpu(tmp_path)) == {f"run{index}" for index in range(16)}
 
 
 def test_two_runs_with_one_name_at_once_fail(tmp_path, monkeypatch):

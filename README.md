@@ -135,7 +135,7 @@ one bench at tt. `make model` runs every block bench for the fit, and `make loop
 transistor loop with its +20 ps step, about 50 CPU-minutes with its calibration on the host
 of the last CI run. Outside CI, at `CORNER` (default tt), `make step` runs deck L with the step against the
 model, `make step_replay RUN=build/loop/CORNER/WORKER` reads such a run again cycle by cycle
-against the model, `make calibration` runs the loop bench's calibration alone, `make deck_u` runs deck U (trim held at 32), `make pump` the whole pump bench and
+against the model, `make deck_u` runs deck U (trim held at 32), `make pump` the whole pump bench, `make counter` the whole counter bench and
 `make inject` the injected-cycle decks. `make slow50` and `make slow150` run deck L at tt
 started 50 and 150 ps slow (about 45 minutes of one core each). `make window`, `make
 phase_check` and `make ref_timer` run the benches of the lock detector's three leaves, which
