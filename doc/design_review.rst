@@ -533,10 +533,14 @@ with a slow start at ff, two missing reference edges at ss and a supply step at 
        flow and four faults still to come.
      - A CPU ledger by bench and corner, printed by .ci/run. Deck L at 2 ps with its step at
        every corner. The block benches inside the loop bench's calibration cut to the cases
-       that the fit reads. The two-run form was built and run at tt, cost more than one deck
-       L and missed the lock row there, so it is not used.
-     - the ledger of the clean-clone CI (design notes, CPU ledger)
-     - open: the run stays over its budget (listed)
+       that the fit reads, and the model command cut to the same cases. Each ngspice run's
+       own CPU in the ledger, grouped by block bench. The pump bench's 2 ps marks kept
+       against a 0.5 ps reference. The two-run form was built and run at tt, cost more than
+       one deck L and missed the lock row there, so it is not used.
+     - the ledger of the clean-clone CI (design notes, CPU ledger; CI budget: three recorded
+       attempts)
+     - open after three recorded attempts: 31.6 CPU-minutes left at 12 ms a point in the
+       clean-clone CI of 4f3606a against the 45 needed (listed)
    * - S3
      - medium
      - A sampler stuck while the loop is locked left lock high for about 1,200 cycles while

@@ -289,6 +289,50 @@ Against 40 minutes and 180 CPU-minutes at 12 ms, scaled to 42.5 minutes and 191.
 CPU-minutes at 12.74 ms, it left 22.6 CPU-minutes, against the 45 that the noise bench, the
 flow and four faults need, so the budget stays open.
 
+A fourth clean clone, of 4f3606a (each ngspice run's own CPU in the ledger, the model command
+on the counter bench's fit cases), ran the same way in 47.0 minutes and 228.3 CPU-minutes
+(226.7 user, 1.6 system) and exited 0 with SIGNOFF OPEN, 23 of 32 spec items passed, the
+same failures, all pending, and every loop and model figure equal to the run of fb5af8b to
+the last printed digit; 491 tests passed. The host was slower: a deck L time point cost
+18.45, 17.92 and 19.02 ms at tt, ss and ff over 116,455 points, 45 % more than in the run of
+fb5af8b, while the other benches took 12 to 39 % more CPU (the ring bench 12 %, the loop
+bench outside deck L 26 %, the model command 32 % with fewer runs, the logic bench 39 %). Its ledger read ring 1.2,
+1.2 and 1.1 (3.5), divider 0.9, 0.9 and 0.9 (2.7), loop 54.0, 53.4 and 54.7 (162.1), model
+18.3, 18.7 and 18.2 (55.3), logic 2.5 and the rest 2.2 CPU-minutes. By block bench, the loop
+bench at tt spent 35.80 CPU-minutes in deck L, 9.87 in the pump's runs, 3.15 in the
+counter's, 1.24 in the ring's, 1.08 in the sampler's and 1.58 in the two free-running runs
+of its start point; the model command at tt spent 12.10, 3.34, 1.31 and 1.06 in the same
+four block benches. The model command's pump runs took 22 % more CPU than the same decks in
+the loop bench beside them, as earlier runs found on a loaded host. The ledger scaled its
+budget by 18.46 ms against 12 ms to 61.5 minutes and 276.9 CPU-minutes and printed 48.6
+CPU-minutes left, over the 45 needed, but that scaling credits the run with deck L's larger
+slowdown. With every CPU-minute of a run scaled by its own point cost to 12 ms, the runs of
+85de367, 05c0dc1, fb5af8b and 4f3606a come to 170.4, 161.5, 158.7 and 148.4 CPU-minutes,
+leaving 9.6, 18.5, 21.3 and 31.6 against 180, so the budget stays open.
+
+CI budget: three recorded attempts
+   1. Cuts of fa92abc to 05c0dc1: deck L at 2 ps with its step at every corner in one run,
+      the calibration's counter bench cut to the fit's cases and the sampler's cycle to 1.2
+      ns (Block benches sized to their figures). The pump bench's trim codes and its marks
+      were tried there and backed out. Run of 05c0dc1: 18.5 CPU-minutes left at 12 ms.
+   2. The pump bench's time step (Cost of the block benches): marks 3, 4 and 6 ps apart,
+      shorter spans after ref_clk's fall and after rising edges, reltol 1e-3, no marks at a
+      2 ps step, comparisons every 2 ns, and bypass. Each form that saved CPU either moved a
+      pump figure beyond its resolution against a 0.5 ps reference or stopped ngspice at
+      ss; none was kept.
+   3. The block benches' cases (Cost of the block benches): the model command on the
+      counter's fit cases, kept, about 1.5 CPU-minutes a corner; the reference range's trim
+      codes, backed out again once the code before code 63 was shown to move the reading;
+      the start point with one free-running run, and deck L's launch 8 ns sooner from a
+      settled compensation node, both about 0.6 to 0.85 CPU-minute a corner, not taken.
+      Run of 4f3606a: 31.6 CPU-minutes left at 12 ms.
+
+   What is left is deck L (about 25 CPU-minutes a corner at 12.7 ms a point, set by its 606
+   devices and 116,455 points) and the same block benches run twice at each corner (about 12
+   and 11 CPU-minutes at tt in the model command and the calibration at 12.7 ms), since
+   sign-off's benches share no results. A fault that moves a model row reruns the model
+   command at every corner, about 37 CPU-minutes at that cost.
+
 The commits after 138085a change documents and the reasons in signoff/pending, except
 771dc76, which makes the fit require the PFD's clear and the qualifier window (the fit had
 taken a missing figure for the detector without them). That commit ran the pytest suite

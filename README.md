@@ -45,11 +45,15 @@ searches the band, calibrates the trim and flags lock; a real-number model of ev
 
 All figures come from the schematic (pre-layout, cwire on every local net) and were printed
 by the clean-clone CI run of commit 05c0dc1 (`bash .ci/run`, which runs `signoff run
-signoff/mdll.toml`), unless the Run column names another. That run ended SIGNOFF OPEN, with 23
-of 32 spec items passed and every failure in `signoff/pending`, in 37.9 minutes and
-189.5 CPU-minutes on 8 cores, where a deck L time point cost 14.08 ms (the ledger's
-budget, scaled from 40 minutes and 180 CPU-minutes at 12 ms, is 46.9 minutes and 211.2 CPU-minutes, so 21.8 CPU-minutes are left against the 45 that the
-noise bench, the flow and four faults need). Deck L ran on
+signoff/mdll.toml`), unless the Run column names another; the clean-clone CI of 4f3606a
+printed the same figures. That run of 4f3606a ended SIGNOFF OPEN, with 23 of 32 spec items
+passed and every failure in `signoff/pending`, in 47.0 minutes and 228.3 CPU-minutes on 8
+cores, on a host where a deck L time point cost 18.46 ms. The ledger's budget, scaled from
+40 minutes and 180 CPU-minutes at 12 ms by that cost, is 61.5 minutes and 276.9
+CPU-minutes, so it printed 48.6 CPU-minutes left against the 45 that the noise bench, the
+flow and four faults need; with every CPU-minute of the run scaled by the same cost the run
+is 148.4 CPU-minutes at 12 ms, 31.6 left, so the budget stays open (design notes, CI runs).
+Deck L ran on
 transistors from the model's calibrated state at the corner, with the real trim integrator
 and lock detector in d_cosim fed by the core's phase check, window comparators and reference
 timer, launched three reference periods after the supply ramp so that the pump has settled,
@@ -132,8 +136,8 @@ block figures typed in tests/cases/blocks_tt.toml (model bench at tt on 5e2b9d8)
 in a few minutes (3 min 41 s at bbd1a8a, beside three other simulations). It installs matplotlib, numpy and pytest with pip; `.ci/run` installs
 what the tests use. `make ring`, `make model`, `make divider`, `make logic` and `make loop` run
 one bench at tt. `make model` runs every block bench for the fit, and `make loop` runs the
-transistor loop with its +20 ps step, about 50 CPU-minutes with its calibration on the host
-of the last CI run. Outside CI, at `CORNER` (default tt), `make step` runs deck L with the step against the
+transistor loop with its +20 ps step, 54 CPU-minutes with its calibration at tt in the
+clean-clone CI of 4f3606a (18.46 ms a deck L time point). Outside CI, at `CORNER` (default tt), `make step` runs deck L with the step against the
 model, `make step_replay RUN=build/loop/CORNER/WORKER` reads such a run again cycle by cycle
 against the model, `make deck_u` runs deck U (trim held at 32), `make pump` the whole pump bench, `make counter` the whole counter bench and
 `make inject` the injected-cycle decks. `make slow50` and `make slow150` run deck L at tt
@@ -144,9 +148,10 @@ C++ header and register table from rtl/registers.toml.
 
 `.ci/run` installs what the tests use, runs `make test` and then prints a CPU ledger: the
 CPU-minutes of every bench at every corner (user plus system time of the bench and its
-ngspice runs, written by each bench into its run folder as cpu_ledger.txt), the rest of the
-run, the cost of a deck L time point and the budget of 40 minutes and 180 CPU-minutes scaled
-by that cost against 12 ms a point.
+ngspice runs, written by each bench into its run folder as cpu_ledger.txt), each bench's
+ngspice runs grouped by the block bench that holds them (each run's own CPU, in
+run_cpu.txt beside its log), the rest of the run, the cost of a deck L time point and the
+budget of 40 minutes and 180 CPU-minutes scaled by that cost against 12 ms a point.
 
 A block bench run by hand (`MDLL_CORNER=tt python3 -m benches.sampler_bench`) writes under
 build/BENCH/CORNER/WORKER, with the worker named by `MDLL_WORKER` (default main). Every
