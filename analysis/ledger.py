@@ -119,7 +119,11 @@ def read_point_cost(path):
 
 
 def run_cpu(folder):
-    """{run folder relative to folder: CPU seconds} of every ngspice run below folder."""
+    """{run folder relative to folder: CPU seconds} of every ngspice run below folder.
+
+    A run folder holds its deck under its own name (NAME/NAME.sp, analysis.spice.run), so a
+    deck whose folder has no record is a run that left none, and fails.
+    """
     folder = Path(folder)
     found = {}
     for path in sorted(folder.rglob(RUN_CPU)):
@@ -127,6 +131,9 @@ def run_cpu(folder):
         if len(words) != 2 or words[0] != "cpu_s":
             raise LedgerError(f"{path} is not a line cpu_s SECONDS")
         found[str(path.parent.relative_to(folder))] = _seconds(path, "cpu_s", words[1])
+    for deck in sorted(folder.rglob("*.sp")):
+        if deck.stem == deck.parent.name and not (deck.parent / RUN_CPU).exists():
+            raise LedgerError(f"the run {deck.parent} left no {RUN_CPU}")
     return found
 
 

@@ -38,10 +38,12 @@ MAX_STEP = 20e-12
 # puts a breakpoint every MARK_STEP across every edge of the ref and fb drivers and the controls
 # and the quiet spans between them run on longer steps.
 # ngspice restarts at a tenth of the gap and at first order after each breakpoint, so a mark
-# costs about 4.5 time points, but the offset at code 32 and Icp follow a 0.5 ps step: at tt
-# the window middles read the offsets within 0.07 ps and Icp within 0.1 % of it, where a plain
-# 2 ps step with no marks read the offsets 0.2 to 0.5 ps and the UP current 0.5 % high. Marks
-# every 4 ps moved the offset at ff by up to 0.87 ps (doc/notes.rst, Cost of the block benches).
+# costs about 4.5 time points, but the offset at code 32 and Icp follow a 0.5 ps step with no
+# marks: at tt the window middles read the offsets within 0.07 ps and Icp within 0.1 % of it,
+# where a plain 2 ps step read the offsets 0.2 to 0.5 ps and the UP current 0.5 % high (both
+# comparisons with range 2 read at codes 0, 63 and 32 alone and ref_clk's falls marked over
+# 200 ps). Marks every 4 ps moved the offset at ff by up to 0.87 ps (doc/notes.rst, Cost of
+# the block benches).
 MARK_STEP = 2e-12
 MARK_SPAN = (-30e-12, 300e-12)
 # a falling ref or fb edge moves only the flops' clock inverters, which settle within 60 ps

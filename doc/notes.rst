@@ -1880,6 +1880,9 @@ Pump bench time step, against a fine reference
      clear. Rising edges on a 200 ps span as well: 5.28 and 5.09 at tt and ff, and at ss a
      stop 220 ps after a ref edge. With the clear's span at 200 ps the runs saved almost
      nothing.
+   The runs from here on read range 2 at codes 0, 63 and 32 alone and marked ref_clk's
+   falls over 200 ps, both in the form tried and in the marked form it is compared with.
+
    - reltol 1e-3 in place of 1e-4: no saving (6.67 against 6.55 at tt), offsets within
      0.01 ps.
    - No marks and a 2 ps step throughout: 6.79 at tt, and the offsets at ranges 0 to 3 read

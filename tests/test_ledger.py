@@ -212,3 +212,17 @@ def test_a_garbled_run_record_fails(tmp_path, text):
     (folder / "run" / ledger.RUN_CPU).write_text(text + "\n")
     with pytest.raises(ledger.LedgerError):
         ledger.run_cpu(folder)
+
+
+def test_a_run_without_its_record_fails(tmp_path):
+    folder = tmp_path / "bench"
+    write_run(folder, "model/pump/window_mid_r0", 60.0)
+    (folder / "model" / "pump" / "window_mid_r0" / "window_mid_r0.sp").write_text("* deck\n")
+    # a deck of another name beside the runs, as kit_cells.sp, is no run
+    (folder / "model" / "pump" / "kit_cells.sp").write_text("* cells\n")
+    assert ledger.run_cpu(folder) == {"model/pump/window_mid_r0": 60.0}
+    lost = folder / "model" / "pump" / "window_mid_r1"
+    lost.mkdir()
+    (lost / "window_mid_r1.sp").write_text("* deck\n")
+    with pytest.raises(ledger.LedgerError, match="left no"):
+        ledger.run_cpu(folder)

@@ -86,10 +86,11 @@ def test_a_run_without_models_fails(line):
 
 def test_runs_together_get_folders_of_their_own(tmp_path, monkeypatch):
     osdi = spice.PDK_ROOT / "asap7/models/osdi/bsimcmg.osdi"
+    # a missing simulator or kit fails the test, never skips it
     if shutil.which("ngspice") is None:
-        pytest.skip("ngspice is not on the PATH")
+        pytest.fail("ngspice is not on the PATH")
     if not osdi.exists():
-        pytest.skip(f"{osdi} is missing, so the ASAP7 models cannot load")
+        pytest.fail(f"{osdi} is missing, so the ASAP7 models cannot load")
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
         monkeypatch.delenv(name, raising=False)
     monkeypatch.setenv("MDLL_CORNER", "tt")

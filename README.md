@@ -104,8 +104,10 @@ Plan budgets from the same run:
 
 The model's calibration ended on band 2, range 1, trim 30 at tt, band 1, range 2, trim 27 at
 ss and band 3, range 0, trim 31 at ff. The model bench's other plan budgets (pump offset, trim
-step, qualifier skew, period pattern, sel margins and the sampler's nominal offset) are
-printed by the same run and listed in `signoff/pending` where they are missed.
+step, qualifier skew and the sampler's nominal offset) are printed by the same run and
+listed in `signoff/pending` where they are missed. The period pattern over the count and
+the sel margins up to the fastest ring come from `make counter`, outside sign-off (design
+notes, Cost of the block benches), and no row binds them yet (listed).
 
 The ring's tuning curves and the model's lock from reset were made by `make run` at bbd1a8a:
 the ring bench at tt, and the model fitted from that ring table and the block figures typed
