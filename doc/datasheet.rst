@@ -731,8 +731,8 @@ Performance
 -----------
 
 Figures come from the schematic. They were printed by the clean-clone CI run of 05c0dc1
-(``signoff run signoff/mdll.toml``) at the corners named, and again unchanged by that of
-4f3606a, except the row of deck U, which ran
+(``signoff run signoff/mdll.toml``) at the corners named, and again unchanged by those of
+4f3606a and c351fd3, except the row of deck U, which ran
 at tt by its make target before the pump's complement loads, the drain-steered trim DAC and
 deck L's launch at 17 ns went in. Deck L ran at 2 ps with its step at tt, ss and ff. The
 results table of the README lists every row of the specification with its status.

@@ -539,8 +539,8 @@ with a slow start at ff, two missing reference edges at ss and a supply step at 
        one deck L and missed the lock row there, so it is not used.
      - the ledger of the clean-clone CI (design notes, CPU ledger; CI budget: three recorded
        attempts)
-     - open after three recorded attempts: 31.6 CPU-minutes left at 12 ms a point in the
-       clean-clone CI of 4f3606a against the 45 needed (listed)
+     - open after three recorded attempts: 20.7 and 31.6 CPU-minutes left at 12 ms a point
+       in the clean-clone CIs of c351fd3 and 4f3606a against the 45 needed (listed)
    * - S3
      - medium
      - A sampler stuck while the loop is locked left lock high for about 1,200 cycles while

@@ -310,6 +310,61 @@ slowdown. With every CPU-minute of a run scaled by its own point cost to 12 ms, 
 85de367, 05c0dc1, fb5af8b and 4f3606a come to 170.4, 161.5, 158.7 and 148.4 CPU-minutes,
 leaving 9.6, 18.5, 21.3 and 31.6 against 180, so the budget stays open.
 
+A fifth clean clone, of c351fd3 (the ledger failing on a run that left no CPU record, the
+shared-folder test failing without ngspice or the kit, documents and pending rows), ran the
+same way in 46.6 minutes and 232.3 CPU-minutes (230.6 user, 1.7 system) and exited 0 with
+SIGNOFF OPEN, 23 of 32 spec items passed, the same failures, all pending, and every loop and
+model figure equal to the two runs before; 492 tests passed. It printed this ledger:
+
+.. list-table:: CPU-minutes by bench, clean-clone CI of c351fd3
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss
+     - ff
+     - Total
+   * - ring
+     - 1.6
+     - 1.6
+     - 1.3
+     - 4.5
+   * - divider
+     - 1.1
+     - 1.2
+     - 1.2
+     - 3.5
+   * - loop
+     - 54.8
+     - 54.3
+     - 55.5
+     - 164.6
+   * - model
+     - 18.6
+     - 18.6
+     - 17.6
+     - 54.8
+   * - logic (no corners)
+     - 2.5
+     -
+     -
+     - 2.5
+   * - pytest and the rest of sign-off
+     -
+     -
+     -
+     - 2.4
+
+A deck L time point cost 17.45, 17.11 and 17.95 ms at tt, ss and ff over 116,455 points
+(deck L 33.87, 33.21 and 34.85 CPU-minutes). By block bench the loop bench at tt spent 11.86
+CPU-minutes in the pump's runs, 3.43 in the counter's, 1.36 in the ring's, 1.12 in the
+sampler's and 1.75 in its start point's two free-running runs, and the model command at tt
+11.24, 3.78, 1.61 and 1.35 in the same four. The ledger scaled its budget by 17.50 ms to
+58.3 minutes and 262.6 CPU-minutes and printed 30.3 CPU-minutes left. Scaled to 12 ms a
+point the run is 159.3 CPU-minutes, 20.7 left against the 45 needed, against 31.6 for the
+same work in the run of 4f3606a: on this host the block benches' share moved by about 10
+CPU-minutes between two runs, against deck L's, so the budget stays open.
+
 CI budget: three recorded attempts
    1. Cuts of fa92abc to 05c0dc1: deck L at 2 ps with its step at every corner in one run,
       the calibration's counter bench cut to the fit's cases and the sampler's cycle to 1.2
@@ -325,7 +380,7 @@ CI budget: three recorded attempts
       codes, backed out again once the code before code 63 was shown to move the reading;
       the start point with one free-running run, and deck L's launch 8 ns sooner from a
       settled compensation node, both about 0.6 to 0.85 CPU-minute a corner, not taken.
-      Run of 4f3606a: 31.6 CPU-minutes left at 12 ms.
+      Runs of 4f3606a and c351fd3: 31.6 and 20.7 CPU-minutes left at 12 ms.
 
    What is left is deck L (about 25 CPU-minutes a corner at 12.7 ms a point, set by its 606
    devices and 116,455 points) and the same block benches run twice at each corner (about 12

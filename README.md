@@ -45,14 +45,15 @@ searches the band, calibrates the trim and flags lock; a real-number model of ev
 
 All figures come from the schematic (pre-layout, cwire on every local net) and were printed
 by the clean-clone CI run of commit 05c0dc1 (`bash .ci/run`, which runs `signoff run
-signoff/mdll.toml`), unless the Run column names another; the clean-clone CI of 4f3606a
-printed the same figures. That run of 4f3606a ended SIGNOFF OPEN, with 23 of 32 spec items
-passed and every failure in `signoff/pending`, in 47.0 minutes and 228.3 CPU-minutes on 8
-cores, on a host where a deck L time point cost 18.46 ms. The ledger's budget, scaled from
-40 minutes and 180 CPU-minutes at 12 ms by that cost, is 61.5 minutes and 276.9
-CPU-minutes, so it printed 48.6 CPU-minutes left against the 45 that the noise bench, the
-flow and four faults need; with every CPU-minute of the run scaled by the same cost the run
-is 148.4 CPU-minutes at 12 ms, 31.6 left, so the budget stays open (design notes, CI runs).
+signoff/mdll.toml`), unless the Run column names another; the clean-clone CIs of 4f3606a
+and c351fd3 printed the same figures. That run of c351fd3 ended SIGNOFF OPEN, with 23 of 32
+spec items passed and every failure in `signoff/pending`, in 46.6 minutes and 232.3
+CPU-minutes on 8 cores, on a host where a deck L time point cost 17.50 ms. The ledger's
+budget, scaled from 40 minutes and 180 CPU-minutes at 12 ms by that cost, is 58.3 minutes
+and 262.6 CPU-minutes, so it printed 30.3 CPU-minutes left; with every CPU-minute of the run
+scaled by the same cost the run is 159.3 CPU-minutes at 12 ms, 20.7 left against the 45 that
+the noise bench, the flow and four faults need, so the budget stays open (design notes, CI
+runs).
 Deck L ran on
 transistors from the model's calibrated state at the corner, with the real trim integrator
 and lock detector in d_cosim fed by the core's phase check, window comparators and reference
@@ -138,8 +139,8 @@ block figures typed in tests/cases/blocks_tt.toml (model bench at tt on 5e2b9d8)
 in a few minutes (3 min 41 s at bbd1a8a, beside three other simulations). It installs matplotlib, numpy and pytest with pip; `.ci/run` installs
 what the tests use. `make ring`, `make model`, `make divider`, `make logic` and `make loop` run
 one bench at tt. `make model` runs every block bench for the fit, and `make loop` runs the
-transistor loop with its +20 ps step, 54 CPU-minutes with its calibration at tt in the
-clean-clone CI of 4f3606a (18.46 ms a deck L time point). Outside CI, at `CORNER` (default tt), `make step` runs deck L with the step against the
+transistor loop with its +20 ps step, 55 CPU-minutes with its calibration at tt in the
+clean-clone CI of c351fd3 (17.45 ms a deck L time point). Outside CI, at `CORNER` (default tt), `make step` runs deck L with the step against the
 model, `make step_replay RUN=build/loop/CORNER/WORKER` reads such a run again cycle by cycle
 against the model, `make deck_u` runs deck U (trim held at 32), `make pump` the whole pump bench, `make counter` the whole counter bench and
 `make inject` the injected-cycle decks. `make slow50` and `make slow150` run deck L at tt
