@@ -150,8 +150,8 @@ def by_block(runs):
 
 # the run's benches and their folders
 
-def configured_benches(config):
-    """[(bench, [corners])] of a sign-off configuration and the files it includes."""
+def _configuration(config):
+    """The entries of a sign-off configuration and of the file it includes, by kind."""
     config = Path(config)
     root = config.resolve().parent.parent
     try:
@@ -159,36 +159,90 @@ def configured_benches(config):
         included = tomllib.loads((root / table["include"]).read_text()) if "include" in table else {}
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise LedgerError(f"{config}: {error}") from None
-    corners = [corner["name"] for corner in table.get("corner", []) + included.get("corner", [])]
-    benches = [(bench["name"], corners[:1] if "no_corners" in bench else corners)
-               for bench in table.get("bench", []) + included.get("bench", [])]
+    return {kind: table.get(kind, []) + included.get(kind, []) for kind in ("corner", "bench", "spec", "fault")}
+
+
+def configured_benches(config):
+    """[(bench, [corners])] of a sign-off configuration and the files it includes."""
+    entries = _configuration(config)
+    corners = [corner["name"] for corner in entries["corner"]]
+    benches = [(bench["name"], corners[:1] if "no_corners" in bench else corners) for bench in entries["bench"]]
     if not corners or not benches:
         raise LedgerError(f"{config} names no corner or no bench")
     return benches
+
+
+def configured_faults(config):
+    """[(fault, bench, [corners])]: each fault by its name (its patch's stem where it has none)
+    with the bench and corners of the row it must fail, or (fault, None, []) where it names no row."""
+    entries = _configuration(config)
+    benches = dict(configured_benches(config))
+    rows = {row["name"]: row for row in entries["spec"]}
+    faults = []
+    for entry in entries["fault"]:
+        if "name" in entry:
+            name = entry["name"]
+        elif "patch" in entry:
+            name = Path(entry["patch"]).name.removesuffix(".patch")
+        else:
+            raise LedgerError(f"{config}: a fault has neither name nor patch")
+        check, _, item = str(entry.get("fails", "")).partition(":")
+        if check != "spec" or not item:
+            faults.append((name, None, []))
+            continue
+        if item not in rows:
+            raise LedgerError(f"{config}: fault {name} fails row {item}, which is not configured")
+        bench = rows[item]["figure"].partition(".")[0]
+        if bench not in benches:
+            raise LedgerError(f"{config}: fault {name} fails row {item} of bench {bench}, which is not configured")
+        faults.append((name, bench, list(rows[item].get("corners", benches[bench]))))
+    return faults
 
 
 def run_folder(runs, bench, corner):
     return Path(runs) / "spec" / bench / corner
 
 
+def fault_folder(runs, fault):
+    """The spec folder of a fault's own sign-off run, which holds BENCH/CORNER like the clean run's."""
+    return Path(runs) / "faults" / fault / "run" / "spec"
+
+
+def _cell(folder, bench):
+    path = folder / RECORD
+    if not folder.is_dir():
+        return "not run"
+    if not path.exists():
+        return "missing"
+    try:
+        record = read_record(path)
+    except LedgerError:
+        return "garbled"
+    return record if record.bench == bench else "garbled"
+
+
 def collect(runs, benches):
     """{(bench, corner): Record, or 'not run' where sign-off made no run folder, 'missing' where
     the folder holds no record and 'garbled' where its record cannot be read}."""
+    return {(bench, corner): _cell(run_folder(runs, bench, corner), bench)
+            for bench, corners in benches for corner in corners}
+
+
+def collect_faults(runs, faults):
+    """{fault: {(bench, corner): Record or reason}}, over the corners of the row each fault must
+    fail and every other bench and corner folder that its run left. A bench folder without a
+    corner folder is kept as (bench, '-') and is missing."""
     found = {}
-    for bench, corners in benches:
-        for corner in corners:
-            folder = run_folder(runs, bench, corner)
-            path = folder / RECORD
-            if not folder.is_dir():
-                found[bench, corner] = "not run"
-            elif not path.exists():
-                found[bench, corner] = "missing"
-            else:
-                try:
-                    record = read_record(path)
-                except LedgerError:
-                    record = None
-                found[bench, corner] = record if record and record.bench == bench else "garbled"
+    for fault, bench, corners in faults:
+        spec = fault_folder(runs, fault)
+        cells = {(bench, corner): _cell(spec / bench / corner, bench) for corner in corners} if bench else {}
+        for folder in sorted(path for path in spec.glob("*") if path.is_dir()):
+            inside = sorted(path for path in folder.glob("*") if path.is_dir())
+            if not inside:
+                cells[folder.name, "-"] = "missing"
+            for corner in inside:
+                cells.setdefault((folder.name, corner.name), _cell(corner, folder.name))
+        found[fault] = cells
     return found
 
 
@@ -206,9 +260,10 @@ def point_costs(runs, corners, bench="loop"):
 
 # the table
 
-def table(found, benches, run_cpu_s=None):
+def table(found, benches, run_cpu_s=None, other_min=0.0):
     """Bench rows {corner: CPU-minutes or the reason a record is missing} with their totals
-    (None where a record is missing), the sum of every record, and the rest of the run."""
+    (None where a record is missing), the sum of every record, and the rest of the run less
+    other_min, the CPU-minutes recorded outside the benches (the faults)."""
     rows = []
     for bench, corners in benches:
         cells = {corner: found[bench, corner].cpu_s / 60 if isinstance(found[bench, corner], Record)
@@ -217,8 +272,23 @@ def table(found, benches, run_cpu_s=None):
         rows.append((bench, cells, sum(known) if len(known) == len(cells) else None))
     recorded = sum(value.cpu_s for value in found.values() if isinstance(value, Record)) / 60
     complete = all(total is not None for _, _, total in rows)
-    rest = run_cpu_s / 60 - recorded if run_cpu_s is not None else None
+    rest = run_cpu_s / 60 - recorded - other_min if run_cpu_s is not None else None
     return rows, recorded, complete, rest
+
+
+def fault_table(found):
+    """Fault rows (fault, bench, {corner: CPU-minutes or reason}, total or None), the sum of
+    every fault record, and whether every fault left all its records."""
+    rows = []
+    for fault, cells in found.items():
+        benches = list(dict.fromkeys(bench for bench, _ in cells)) or [None]
+        for bench in benches:
+            mine = {corner: value.cpu_s / 60 if isinstance(value, Record) else value
+                    for (owner, corner), value in cells.items() if owner == bench}
+            known = [value for value in mine.values() if not isinstance(value, str)]
+            rows.append((fault, bench, mine, sum(known) if mine and len(known) == len(mine) else None))
+    recorded = sum(value.cpu_s for cells in found.values() for value in cells.values() if isinstance(value, Record)) / 60
+    return rows, recorded, all(total is not None for *_, total in rows)
 
 
 def scale(costs):
@@ -238,21 +308,40 @@ def report(runs, config, run_wall_s=None, run_cpu_s=None):
     for _, names in benches:
         corners += [name for name in names if name not in corners]
     found = collect(runs, benches)
-    rows, recorded, complete, rest = table(found, benches, run_cpu_s)
+    faults = configured_faults(config)
+    fault_found = collect_faults(runs, faults)
+    fault_rows, fault_recorded, faults_complete = fault_table(fault_found)
+    rows, recorded, complete, rest = table(found, benches, run_cpu_s, fault_recorded)
 
     def cell(value, width=9):
         return f"{value:{width}.1f}" if not isinstance(value, str) else f"{value:>{width}s}"
+
+    def cells_text(cells):
+        shown = "".join(cell(cells[corner]) if corner in cells else " " * 9 for corner in corners)
+        others = [f"{corner} {cell(value, 0)}" for corner, value in cells.items() if corner not in corners]
+        return shown, (f"  (also {', '.join(others)})" if others else "")
 
     blank = " " * 9 * len(corners)
     lines = ["CPU ledger in CPU-minutes (user plus system, each bench with its children)",
              f"{'bench':10s}" + "".join(f"{corner:>9s}" for corner in corners) + f"{'total':>9s}"]
     for bench, cells, total in rows:
-        line = f"{bench:10s}" + "".join(cell(cells[corner]) if corner in cells else " " * 9 for corner in corners)
-        lines.append(line + cell(total if total is not None else "missing"))
+        shown, others = cells_text(cells)
+        lines.append(f"{bench:10s}{shown}{cell(total if total is not None else 'missing')}{others}")
     lines.append(f"{'benches':10s}{blank}{cell(recorded)}" + ("" if complete else "  (records missing)"))
+
+    width = max([len(fault) for fault, *_ in fault_rows] + [len("faults")]) + 2
+    lines.append("faults, each its row's bench run again in a copy of the project with the fault planted")
+    lines.append(f"{'fault':{width}s}{'bench':10s}" + "".join(f"{corner:>9s}" for corner in corners) + f"{'total':>9s}")
+    for fault, bench, cells, total in fault_rows:
+        shown, others = cells_text(cells)
+        if not cells:
+            total = "not run"
+        lines.append(f"{fault:{width}s}{bench or '-':10s}{shown}{cell(total if total is not None else 'missing')}{others}")
+    lines.append(f"{'faults':{width}s}{'':10s}{blank}{cell(fault_recorded)}" + ("" if faults_complete else "  (records missing)"))
+    lines.append(f"{'recorded':10s}{blank}{cell(recorded + fault_recorded)}  (benches and faults)")
     if rest is not None:
-        lines.append(f"{'rest':10s}{blank}{cell(rest)}  (faults, pytest and the rest of sign-off"
-                     + (")" if complete else ", with the benches whose records are missing)"))
+        lines.append(f"{'rest':10s}{blank}{cell(rest)}  (pytest and the rest of sign-off"
+                     + (")" if complete and faults_complete else ", with the runs whose records are missing)"))
 
     loop_corners = [corner for corner in corners if isinstance(found.get(("loop", corner)), Record)
                     or found.get(("loop", corner)) in ("missing", "garbled")]
@@ -274,6 +363,20 @@ def report(runs, config, run_wall_s=None, run_cpu_s=None):
             if groups:
                 shown = sorted(groups.items(), key=lambda item: -item[1])
                 lines.append(f"  {bench} {corner}: " + ", ".join(f"{name} {value / 60:.2f}" for name, value in shown))
+    for fault, cells in fault_found.items():
+        for bench, corner in cells:
+            folder = fault_folder(runs, fault) / bench / corner
+            if not folder.is_dir():
+                continue
+            try:
+                groups = by_block(run_cpu(folder))
+            except LedgerError as error:
+                lines.append(f"  fault {fault} {bench} {corner}: {error}")
+                continue
+            if groups:
+                shown = sorted(groups.items(), key=lambda item: -item[1])
+                lines.append(f"  fault {fault} {bench} {corner}: "
+                             + ", ".join(f"{name} {value / 60:.2f}" for name, value in shown))
     ms, factor = scale(costs)
     wall_budget = BUDGET_WALL_MIN * (factor or 1.0)
     cpu_budget = BUDGET_CPU_MIN * (factor or 1.0)

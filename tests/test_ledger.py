@@ -226,3 +226,118 @@ def test_a_run_without_its_record_fails(tmp_path):
     (lost / "window_mid_r1.sp").write_text("* deck\n")
     with pytest.raises(ledger.LedgerError, match="left no"):
         ledger.run_cpu(folder)
+
+
+# faults
+
+FAULTS = [("divider_slip", "divider", ["tt", "ss", "ff"]), ("logic_slip", "logic", ["tt"])]
+
+
+def write_fault(runs, fault, bench, corner, cpu_s):
+    folder = ledger.fault_folder(runs, fault) / bench / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ledger.RECORD).write_text(f"bench {bench} corner {corner} cpu_s {cpu_s} self_s 0 "
+                                        f"children_s {cpu_s} wall_s 10\n")
+    return folder
+
+
+def write_fault_config(root):
+    config = root / "signoff" / "faults.toml"
+    config.parent.mkdir(parents=True, exist_ok=True)
+    config.write_text(textwrap.dedent("""
+        [[corner]]
+        name = "tt"
+        [[corner]]
+        name = "ss"
+        [[bench]]
+        name = "divider"
+        [[bench]]
+        name = "logic"
+        no_corners = "rtl"
+        [[spec]]
+        name = "duty_high"
+        figure = "divider.duty_max_pct"
+        [[spec]]
+        name = "reset_unknowns"
+        figure = "logic.reset_unknowns"
+        corners = ["tt"]
+        [[fault]]
+        patch = "tests/faults/divider_slip.patch"
+        fails = "spec:duty_high"
+        [[fault]]
+        name = "logic_slip"
+        patch = "tests/faults/other.patch"
+        fails = "spec:reset_unknowns"
+    """))
+    return config
+
+
+def test_faults_are_read_from_the_configuration(tmp_path):
+    assert ledger.configured_faults(write_fault_config(tmp_path)) == [
+        ("divider_slip", "divider", ["tt", "ss"]), ("logic_slip", "logic", ["tt"])]
+    faults = ledger.configured_faults(spice.ROOT / "signoff" / "mdll.toml")
+    assert ("bad_n_without_reset", "logic", ["tt"]) in faults
+
+
+def test_a_fault_on_a_row_that_is_not_configured_fails(tmp_path):
+    config = write_fault_config(tmp_path)
+    config.write_text(config.read_text().replace('fails = "spec:duty_high"', 'fails = "spec:duty_low"'))
+    with pytest.raises(ledger.LedgerError, match="duty_low"):
+        ledger.configured_faults(config)
+
+
+def test_the_faults_sum_exactly(tmp_path):
+    for corner, seconds in (("tt", 60), ("ss", 90), ("ff", 30)):
+        write_fault(tmp_path, "divider_slip", "divider", corner, seconds)
+    write_fault(tmp_path, "logic_slip", "logic", "tt", 150)
+    rows, recorded, complete = ledger.fault_table(ledger.collect_faults(tmp_path, FAULTS))
+    assert rows == [("divider_slip", "divider", {"tt": 1, "ss": 1.5, "ff": 0.5}, 3),
+                    ("logic_slip", "logic", {"tt": 2.5}, 2.5)]
+    assert recorded == 5.5
+    assert complete
+
+
+def test_a_fault_without_its_record_fails(tmp_path):
+    write_fault(tmp_path, "divider_slip", "divider", "tt", 60)
+    write_fault(tmp_path, "divider_slip", "divider", "ss", 60).joinpath(ledger.RECORD).unlink()
+    write_fault(tmp_path, "divider_slip", "divider", "ff", 60).joinpath(ledger.RECORD).write_text("bench divider\n")
+    # a bench folder with no corner folder inside is a run that left no record
+    (ledger.fault_folder(tmp_path, "logic_slip") / "logic").mkdir(parents=True)
+    found = ledger.collect_faults(tmp_path, FAULTS)
+    assert found["divider_slip"]["divider", "ss"] == "missing"
+    assert found["divider_slip"]["divider", "ff"] == "garbled"
+    assert found["logic_slip"] == {("logic", "tt"): "not run", ("logic", "-"): "missing"}
+    rows, recorded, complete = ledger.fault_table(found)
+    assert rows[0] == ("divider_slip", "divider", {"tt": 1, "ss": "missing", "ff": "garbled"}, None)
+    assert recorded == 1
+    assert not complete
+
+
+def test_a_fault_that_did_not_run(tmp_path):
+    found = ledger.collect_faults(tmp_path, FAULTS)
+    assert found["logic_slip"] == {("logic", "tt"): "not run"}
+    assert ledger.fault_table(found)[1:] == (0, False)
+
+
+def test_faults_are_counted_once_in_the_totals(tmp_path):
+    config = write_fault_config(tmp_path)
+    write(tmp_path, "divider", "tt", 120)
+    write(tmp_path, "divider", "ss", 120)
+    write(tmp_path, "logic", "tt", 60)
+    write_fault(tmp_path, "divider_slip", "divider", "tt", 30)
+    write_fault(tmp_path, "divider_slip", "divider", "ss", 30)
+    write_fault(tmp_path, "logic_slip", "logic", "tt", 90)
+    text = ledger.report(tmp_path, config, 600, 1200)
+    lines = {line.split()[0]: line.split()[1:] for line in text.split("\n") if line and not line.startswith(" ")}
+    assert lines["benches"] == ["5.0"]
+    assert lines["divider_slip"] == ["divider", "0.5", "0.5", "1.0"]
+    assert lines["logic_slip"] == ["logic", "1.5", "1.5"]
+    assert lines["faults"] == ["2.5"]
+    assert lines["recorded"][0] == "7.5"
+    assert lines["rest"][0] == "12.5"
+    assert "records missing" not in text
+
+    (ledger.fault_folder(tmp_path, "logic_slip") / "logic" / "tt" / ledger.RECORD).unlink()
+    text = ledger.report(tmp_path, config, 600, 1200)
+    assert next(line for line in text.split("\n") if line.startswith("logic_slip")).split()[1:] == ["logic", "missing", "missing"]
+    assert next(line for line in text.split("\n") if line.startswith("faults ")).endswith("(records missing)")
