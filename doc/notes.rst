@@ -2108,3 +2108,92 @@ and build/loop/ff/settle2): at ss the first comparison read -24.18 ps and the ru
 at -1.74 ps with trim 30 (one move from 31), vctrl 0.3471 V, in 660 s. At ff a step of +0.17 ps
 at comparison 24, with no trim move, appears in both ff runs and has not been traced. The
 transistor decks at ss and ff, and so the ss and ff sign-off figures, were not run.
+
+Faults
+------
+
+Three faults are planted by sign-off, each from a patch in tests/faults/ applied to a copy of
+the project, and each must turn its row from met to missed. Every figure below was printed by
+``signoff sim signoff/mdll.toml BENCH --corner C`` in a scratch copy of d2ca2ab with the patch
+applied, and the CPU is user plus system time of that command. The clean figures are those of
+the clean-clone CI of c351fd3 unless named otherwise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Row
+     - Clean (tt, ss, ff)
+     - Faulted (tt, ss, ff)
+     - CPU-minutes (tt, ss, ff)
+   * - divider_pullup_one_fin
+     - divider's state-node pull-up Np4 at 1 fin in place of 4
+     - duty_high, at most 52 %
+     - 50.49, 50.84, 50.20 %
+     - 53.98, 55.53, 52.96 %
+     - 0.92, 0.91, 0.79
+   * - pump_diode_halved
+     - charge pump's scaled sink diode Nns at 8 fins in place of 16
+     - bandwidth, 2 to 10 MHz
+     - 7.32, 6.95, 5.51 MHz
+     - 15.82, 14.67, 10.50 MHz
+     - 13.74, 12.41, 12.57
+   * - bad_n_without_reset
+     - the refused-NDIV flag bad_n left out of the register file's reset
+     - reset_unknowns, at most 0
+     - 0 (no corners)
+     - 13
+     - 1.87
+
+Together they cost 43.2 CPU-minutes on this host, 38.7 of them in the model bench. The divider
+and pump figures come from the schematic, the bandwidth through the loop model fitted to the
+schematic block benches at the corner, and the logic figure from the RTL.
+
+Divider pull-up
+   With Np4 at 1 fin, y rises late after the divider's clock, so q and clk_out fall late while
+   the rising path is untouched. In the nominal deck at tt, read edge by edge over three clk_out
+   periods, y rose 18.9 ps after the tap's rising edge against 10.8 ps, q fell at 28.2 against
+   16.9 ps and clk_out at 61.5 against 49.8 ps, while y fell at 7.4 against 7.7 ps and clk_out
+   rose at 49.1 against 49.6 ps. clk_out was high for 212.8 of 400.0 ps against 200.6, a duty
+   of 53.21 % against 50.14 %, the same in every period. The row is missed at every corner,
+   by 0.96 % at ff, where the clean margin is smallest.
+
+   The probe before it, Np6 at 1 fin, gave nominal duties of 48.17, 47.62 and 48.40 % at tt, ss
+   and ff (the same deck, no seeds) and fails duty_low at ss alone, so it was not kept. Other
+   slips tried the same way stayed inside 48 to 52 % at one corner or more: Nn6 at 1 fin (51.96,
+   52.61, 51.48 %), Np4 at 2 fins (51.02, 51.56, 50.61 %), Nn4 and Nn5 at 3 fins (51.12, 51.55,
+   50.80 %), Nn5 at 1 fin (48.73, 48.69, 48.60 %), the keeper Npk as pmos_lvt at 21 nm (48.55,
+   48.54, 48.53 %) and the q inverter in the SRAM flavour (48.72, 48.37, 48.88 % for Np6, 51.47,
+   52.31, 50.87 % for Nn6). Np6 at 84 nm gave 46.91, 45.41 and 47.82 %, a catch at every corner
+   as well.
+
+Pump diode
+   With Nns at 8 fins the sink source and its replica mirror eight times the range current in
+   place of four, the balance loop raises the up source with them, and Icp doubles on every
+   range. At tt the pump bench inside the model command read UP currents of 38.21, 53.05, 74.91
+   and 103.34 uA on ranges 0 to 3 against 19.39, 26.96, 38.21 and 53.05 uA in the typed block
+   figures (pump bench at tt on 86449cc, whose pump circuits and bench are those of d2ca2ab),
+   a ratio of 1.95 to 1.97, while the ring figures (2.043 and 9.240 GHz) and Cf (1.007 pF) stayed
+   as they were. The logic chooses the range from the band's gain alone, so the calibration ended
+   on the same band and range as the clean run at each corner (band 2 range 1, band 1 range 2,
+   band 3 range 0), with trim 27, 37 and 30. The model's g rose from 0.160, 0.158 and 0.099 to
+   0.296, 0.294 and 0.157, and its roots read 0.711 and -0.386, 0.706 and -0.160, and 0.841 and
+   -0.701. After the 4 ps transfer step at tt the ring took 0.583 of the step in the first cycle
+   and 0.010, 0.165, 0.060 and 0.062 of it in the next four. At ff the alternating root
+   is beyond 0.5, as it is in the clean model at ff (-0.61), and the bandwidth leaves the window
+   by only 0.50 MHz, so tt and ss carry the catch.
+
+   Both rows of the model bench, lock_time and bandwidth, hold every corner, and the model
+   command runs every block bench (pump, counter, ring and sampler) whichever block holds the
+   slip, so no model row or slip is cheaper to run again than this one. The lock time stayed
+   4.41 us at every corner, as in the clean run.
+
+Reset of bad_n
+   Icarus starts bad_n unknown, and nothing writes it until an NDIV write, so the status byte's
+   BAD_N bit read unknown at each of the reset test's 13 status reads in its 200 cycles (bit 6
+   of the status byte, printed at every such cycle in a scratch copy of the test). The other
+   figures of the logic bench were those of the clean logic: 4 failures (the listed miss
+   ring_div_off), failed search flagged 1, bring-up failures 0. Those run under Verilator, whose
+   two-state variables start at 0. The logic bench compiles rtl/ into its own run folder at each run, so the fault needs no
+   build step.
