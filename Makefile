@@ -3,7 +3,7 @@ CONFIG := signoff/mdll.toml
 SIM := build/signoff/mdll.sim
 CORNER ?= tt
 
-.PHONY: run deps ring model loop divider logic deck_u step step_replay slow50 slow150 gap1 pump counter sampler_long inject phase_check window ref_timer plots registers test pytest signoff clean
+.PHONY: run deps ring model loop divider logic deck_u step step_replay slow50 slow150 gap1 pump counter sampler_long inject phase_check window ref_timer plots registers flow test pytest signoff clean
 
 # the model fitted from the ring bench and the typed block figures at tt, in a few minutes
 run: deps ring
@@ -88,6 +88,16 @@ plots:
 
 registers:
 	$(PYTHON) rtl/registers.py
+
+# the logic through the stock OpenROAD flow as the flow bench runs it, then its routed layout;
+# the drawing needs the klayout module of the flow's own Python
+FLOW_RUN := build/flow/tt/main
+PYTHON_EXE ?= python3
+
+flow:
+	MDLL_CORNER=tt MDLL_WORKER=main $(PYTHON) -m benches.flow
+	$(PYTHON_EXE) flow/plot_layout.py render $(FLOW_RUN)/orfs/results/asap7/mdll_logic/base/6_final.gds $(FLOW_RUN)/layout.png
+	$(PYTHON) flow/plot_layout.py title $(FLOW_RUN)/layout.png doc/plots/routed_logic.png --run "make flow"
 
 test: pytest signoff
 	@echo "open items (signoff/pending):"

@@ -2108,3 +2108,76 @@ and build/loop/ff/settle2): at ss the first comparison read -24.18 ps and the ru
 at -1.74 ps with trim 30 (one move from 31), vctrl 0.3471 V, in 660 s. At ff a step of +0.17 ps
 at comparison 24, with no trim move, appears in both ff runs and has not been traced. The
 transistor decks at ss and ff, and so the ss and ff sign-off figures, were not run.
+
+The logic's flow
+----------------
+
+The logic (mdll_logic and the modules below it) is taken through the stock OpenROAD flow for
+the asap7 platform by flow/run.sh, with flow/config.mk and flow/constraint.sdc. Synthesis maps
+to the slow Liberty (CORNER = WC), and placement, the clock tree and routing repair against
+the slow and the fast Liberty together (CORNERS = slow fast) with 20 ps of setup and hold
+margin. The SDC is in ps and fF, with ref_clk at 4000 ps and ring_div at 800 ps, since the
+fastest band at the top of the pump's window (11.56 GHz at ff) over N = 12 gives ring_div a
+period of 1038 ps in the band search. Both crossings are bounded to one ring_div period of
+data path, and the timer applies a derate of 0.95 early and 1.05 late.
+
+The flow bench (benches/flow.py) runs the flow in its run folder and then times 6_final.odb
+once with the slow Liberty alone and once with the fast Liberty alone (flow/time_corner.tcl),
+each on parasitics extracted from the routing with the platform's RCX rules. The derate is
+read back from the timer: the worst register-to-register path of each kind is reported under
+the SDC's derate and again between the same pins with the derate removed, and the smaller of
+the late stretch and the early shrink is printed, to 0.01 %.
+
+All figures below are from the layout, from ``signoff sim signoff/mdll.toml flow --corner tt``
+(build/signoff/mdll.sim.flow), which took 10.0 CPU-minutes (598.5 s) and 5.1 minutes on 3
+cores. Its run by hand (``python3 -m benches.flow``, build/flow/tt/main) and ``make flow`` (11.1
+CPU-minutes with the drawing, 5.8 minutes) gave the same figures, and ``make flow`` drew
+doc/plots/routed_logic.png from that run's 6_final.gds (M2 to M7 shown).
+
+=============================== ============ ============
+Figure                          slow         fast
+=============================== ============ ============
+setup slack (ns)                0.1206       0.4606
+hold slack (ns)                 0.0552       0.0163
+derate read back (%)            5.00         5.00
+=============================== ============ ============
+
+The detailed router left 398, 19, 6 and 0 violations after its four iterations. The logic
+holds 2661 cells in 327.33 um2, fill and tap cells left out. All 348 registers map to
+DFFASRHQNx1, whose unused set or reset pins are tied high, so the layout also holds 351 tie
+cells. The repair after the clock tree found 117 endpoints with hold misses in the two corners
+together and inserted 270 hold buffers; the repair after global routing found no miss.
+
+Failures met
+~~~~~~~~~~~~
+
+Yosys's slang reader stops on mdll_lock with "multiple asynchronous loads unsupported", at the
+quiet flip-flop, which ref_quiet sets and rst_n clears without a clock. Yosys's own reader
+builds that flip-flop but cannot read the package import in mdll_logic's header. slang
+therefore leaves mdll_lock a black box and flow/read_lock.tcl reads it with Yosys's reader,
+after unsetting the localparams that slang hands to the black box as parameters. The RTL is
+unchanged.
+
+The flow takes ABC's clock period from the first -period in the SDC with sed and read the Tcl
+variable's name, so config.mk gives ABC_CLOCK_PERIOD_IN_PS as 800 ps, the faster clock.
+
+OpenSTA has no -datapath_only on set_max_delay. Its -ignore_clock_latency is used in its place.
+
+In the first trial (flow/run.sh by hand, build/flow/trial/a) the repair after the clock tree
+ended with -311 ps of setup slack at reg_rdata[0] at the slow corner. The path starts at the
+watchdog's missing flip-flop in the ring_div domain and reaches lock, pfd_reset and STATUS.lock
+(reg_rdata[0]) with no synchroniser, as intended, since ref_clk stops in a reference gap. The
+crossing's max delay still took the port's 800 ps output delay off its 800 ps bound. These three
+ports now have their own max delay of one ring_div period beyond the output delay, and the
+repair found no setup miss after that.
+
+Layout fault
+~~~~~~~~~~~~
+
+tests/faults/hold_repair_skipped.patch leaves out the timing repair after the clock tree and
+after global routing (SKIP_CTS_REPAIR_TIMING and SKIP_INCREMENTAL_REPAIR), so no hold buffer is
+inserted. In ``signoff sim signoff/mdll.toml flow --corner tt`` on a copy of the project with
+the patch applied (9.7 CPU-minutes, 5.0 minutes) the layout held 2391 cells and no hold buffer,
+the router left no violation, and the hold slack read -0.1495 ns at slow and -0.0901 ns at fast,
+so hold_slack_slow and hold_slack_fast missed, while setup (0.1206 and 0.4604 ns) and the
+derate (5.00 %) still passed. The fault's entry names hold_slack_fast.

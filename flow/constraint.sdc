@@ -1,0 +1,40 @@
+current_design mdll_logic
+
+set ref_period 4000
+
+# ring_div is the ring over N in the band search; 800 ps covers the fastest band at the
+# window top with N = 12 (11.56 GHz at ff, so 1038 ps) with about 25 % to spare
+set ring_period 800
+set io_delay [expr 0.2 * $ref_period]
+
+create_clock -name ref_clk -period $ref_period [get_ports clk]
+create_clock -name ring_div -period $ring_period [get_ports ring_div]
+set_clock_uncertainty 20 [all_clocks]
+
+# crossings
+# Each crossing lands on a two-flop synchroniser, so its data path is bounded to one ring_div
+# period rather than cut. On the ring counter's Gray bus this also keeps every bit within one
+# ring_div period of the others, since OpenSTA has no set_bus_skew. -ignore_clock_latency is
+# OpenSTA's form of -datapath_only.
+set_max_delay -ignore_clock_latency -from [get_clocks ring_div] -to [get_clocks ref_clk] $ring_period
+set_max_delay -ignore_clock_latency -from [get_clocks ref_clk] -to [get_clocks ring_div] $ring_period
+set_false_path -hold -from [get_clocks ring_div] -to [get_clocks ref_clk]
+set_false_path -hold -from [get_clocks ref_clk] -to [get_clocks ring_div]
+
+# The watchdog's missing flag (ring_div) reaches lock, pfd_reset and STATUS.lock with no
+# synchroniser, since ref_clk stops in a reference gap. OpenSTA still takes the port's output
+# delay off a max delay, so these ports get one ring_div period beyond it.
+set_max_delay -ignore_clock_latency -from [get_clocks ring_div] -to [get_ports {lock pfd_reset reg_rdata[*]}] \
+  [expr $ring_period + $io_delay]
+
+# ports
+set inputs [all_inputs -no_clocks]
+set_input_delay $io_delay -clock ref_clk $inputs
+set_input_delay 0 -min -clock ref_clk $inputs
+set_output_delay $io_delay -clock ref_clk [all_outputs]
+set_output_delay 0 -min -clock ref_clk [all_outputs]
+set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y $inputs
+set_load 2.0 [all_outputs]
+
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
