@@ -815,3 +815,77 @@ results table of the README lists every row of the specification with its status
      - 30.51
      - 33.31
      - loop, deck L
+
+Logic implementation
+--------------------
+
+The logic (mdll_logic and the modules below it) is taken through the stock OpenROAD flow of
+the ASAP7 platform by flow/run.sh with flow/config.mk and flow/constraint.sdc. Synthesis maps
+to the slow Liberty, and placement, the clock tree and routing are repaired against the slow
+and fast Liberty together, with 20 ps of setup and hold margin. The routed layout is then timed
+once with each Liberty alone, on parasitics extracted from the routing, under a derate of 0.95
+early and 1.05 late that is read back from the timer. The flow runs once in sign-off (bench
+flow), because its corners are the Liberty corners and no ngspice corner bears on it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clock or path
+     - Constraint
+   * - ref_clk (port clk)
+     - 4000 ps
+   * - ring_div
+     - 800 ps, below the 1038 ps of the fastest band at the window top (11.56 GHz at ff) over
+       N = 12 in the band search
+   * - ring_div to ref_clk (Gray count into its synchroniser) and ref_clk to ring_div
+     - data path within one ring_div period, no hold check
+   * - ring_div to lock, pfd_reset and reg_rdata (the watchdog's missing flag)
+     - one ring_div period beyond the ports' output delay
+   * - other inputs and outputs
+     - 800 ps (a fifth of ref_clk) against ref_clk, 2 fF of load
+
+The missing flag reaches lock, pfd_reset and STATUS.lock without a synchroniser, since ref_clk
+stops in a reference gap. A status read can therefore see STATUS.lock change within the read
+cycle when the reference fails.
+
+The figures below come from the layout, printed by ``signoff sim signoff/mdll.toml flow
+--corner tt`` at 85d7507 (10.0 CPU-minutes, 5.1 minutes on 3 cores).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow
+     - fast
+     - Limit
+   * - setup slack (ns)
+     - 0.1206
+     - 0.4606
+     - at least 0
+   * - hold slack (ns)
+     - 0.0552
+     - 0.0163
+     - at least 0
+   * - derate applied by the timer (%)
+     - 5.00
+     - 5.00
+     - at least 5
+   * - violations after detailed routing
+     - 0
+     -
+     - 0
+   * - cells, fill and tap cells left out
+     - 2661
+     -
+     -
+   * - cell area (um2)
+     - 327.33
+     -
+     -
+
+All 348 registers map to DFFASRHQNx1, and the repair after the clock tree inserted 270 hold
+buffers. The plot shows the routing layers M2 to M7 of 6_final.gds from ``make flow`` at
+85d7507, whose flow printed the same figures, drawn by flow/plot_layout.py.
+
+.. image:: plots/routed_logic.png
+   :width: 400

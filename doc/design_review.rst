@@ -86,7 +86,8 @@ Findings on the plan
      - Gray counter in the ring_div domain with a two-flop synchroniser, ring_div toggling at
        counts 0 and N/2, early captured on the falling edge of ref_clk.
      - logic bench with ring_div off frequency, flow constraints
-     - covered by logic bench case ring_div_off; the Gray counter and synchroniser are in the logic
+     - the Gray counter and synchroniser are in the logic, and the flow bounds both crossings
+       to one ring_div period (flow rows); logic bench case ring_div_off is a listed miss
    * - M4
      - medium
      - NDIV reset to 0 maps to N = 16 and locks silently. TRIM = 0 is a rail. A refused NDIV
@@ -582,3 +583,73 @@ with a slow start at ff, two missing reference edges at ss and a supply step at 
      - make gap1 and supply-step decks at every corner; window bench over 20 seeds; make
        slow50 and make slow150 at every corner
      - open
+
+Findings on the logic's flow and the faults
+-------------------------------------------
+
+The logic was taken through the stock OpenROAD flow, and four slips were planted, each in a
+copy of the project, to show that a row catches it. The figures come from ``signoff sim`` on
+one bench (the flow bench at 85d7507, the others at d2ca2ab with the patch applied) and from
+the clean-clone CI, which runs every fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 18 8
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - F1
+     - high
+     - The watchdog's missing flag, in the ring_div domain, reaches lock, pfd_reset and
+       STATUS.lock with no synchroniser. The crossing's bound of one ring_div period took the
+       ports' 800 ps output delay off and left -311 ps of setup slack at reg_rdata[0] at the
+       slow corner in the first routed trial.
+     - These three ports get one ring_div period beyond their output delay. The path stays
+       unsynchronised, because ref_clk stops in a reference gap.
+     - flow rows setup_slack_slow and setup_slack_fast
+     - covered in timing; a status read during a reference failure can see STATUS.lock change
+       (listed)
+   * - F2
+     - medium
+     - Yosys's slang reader stops on mdll_lock's quiet flip-flop (an asynchronous set and
+       reset), and Yosys's own reader cannot read the package import of mdll_logic.
+     - slang leaves mdll_lock a black box, which flow/read_lock.tcl reads with Yosys's own
+       reader. The RTL is unchanged.
+     - flow bench (route_violations, the four slacks, flow_derate)
+     - covered
+   * - F3
+     - high
+     - A divider pull-up drawn at one fin in place of four (fault divider_pullup_one_fin)
+       makes clk_out's duty 53.98, 55.53 and 52.96 % at tt, ss and ff.
+     - Row duty_high (at most 52 %) over the nominal run and 20 seeds at every corner.
+     - fault divider_pullup_one_fin in the clean-clone CI
+     - covered
+   * - F4
+     - high
+     - A pump sink diode drawn at half size (fault pump_diode_halved) doubles Icp on every
+       range, and the model's bandwidth becomes 15.82, 14.67 and 10.50 MHz at tt, ss and ff
+       while calibration ends on the same band and range.
+     - Row bandwidth (2 to 10 MHz) on the model fitted to the block benches at each corner.
+     - fault pump_diode_halved in the clean-clone CI
+     - covered
+   * - F5
+     - medium
+     - bad_n left out of the register reset (fault bad_n_without_reset) leaves STATUS.bad_n
+       unknown at each of the reset test's 13 status reads. Verilator starts it at 0, so the
+       logic bench's other cases pass.
+     - Row reset_unknowns on the Icarus reset test.
+     - fault bad_n_without_reset in the clean-clone CI
+     - covered
+   * - F6
+     - high
+     - The timing repair after the clock tree and after global routing left out (fault
+       hold_repair_skipped) routes the logic with no hold buffer and -0.1495 and -0.0901 ns
+       of hold slack at slow and fast, while setup, derate and routing still pass.
+     - Rows hold_slack_slow and hold_slack_fast on the routed layout timed one corner at a
+       time.
+     - fault hold_repair_skipped in the clean-clone CI
+     - covered

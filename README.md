@@ -38,8 +38,9 @@ balance loop that holds through long pull-in pulses. The PFD clears its flip-flo
 fall of ref_clk and the qualifiers stay open until c1 rises again after the release, so a
 ring that starts slow gets one saturated UP pulse and is then pulled in, where the detector
 used to stay out of step for good. The logic (rtl/) starts the loop,
-searches the band, calibrates the trim and flags lock; a real-number model of every block
-(model/) wraps it for calibration, lock time and bandwidth.
+searches the band, calibrates the trim and flags lock, and goes through the kit's stock
+OpenROAD flow (flow/); a real-number model of every block (model/) wraps it for calibration,
+lock time and bandwidth.
 
 ## Results
 
@@ -85,7 +86,25 @@ cycles, at a 2 ps time step at tt, ss and ff.
 | unknown outputs after reset | 0 | 0 | | | logic | met |
 | bring-up failures | 0 | 0 | | | logic | met |
 | random jitter at ss, estimate (ps) | at most 3.0 | | | | noise | pending (not built) |
-| flow rows | as locked | | | | flow | pending (not built) |
+| violations after detailed routing of the logic | 0 | 0 | | | flow | met |
+| logic setup slack, slow and fast Liberty (ns) | at least 0 | 0.1206, 0.4606 | | | flow | met |
+| logic hold slack, slow and fast Liberty (ns) | at least 0 | 0.0552, 0.0163 | | | flow | met |
+| derate applied by the timer (%) | at least 5 | 5.00 | | | flow | met |
+
+The flow rows come from the layout of the logic, routed by the stock OpenROAD flow and timed
+once with the slow and once with the fast Liberty (`signoff sim signoff/mdll.toml flow
+--corner tt` at 85d7507; the flow runs once, since no ngspice corner bears on it). The logic
+holds 2661 cells in 327.33 um2.
+
+Four faults, each a patch in tests/faults/ that sign-off applies to a copy of the project,
+must each turn a met row into a missed one:
+
+| Fault | Slip | Row | Faulted figure | Run |
+| --- | --- | --- | --- | --- |
+| divider_pullup_one_fin | divider's state-node pull-up at 1 fin in place of 4 | duty_high | 53.98, 55.53, 52.96 % at tt, ss, ff | divider bench on the patched copy at d2ca2ab |
+| pump_diode_halved | pump's scaled sink diode at half size, Icp doubled | bandwidth | 15.82, 14.67, 10.50 MHz at tt, ss, ff | model bench on the patched copy at d2ca2ab |
+| bad_n_without_reset | bad_n left out of the register reset | reset_unknowns | 13 | logic bench on the patched copy at d2ca2ab |
+| hold_repair_skipped | timing repair after the clock tree and global routing left out | hold_slack_fast | -0.0901 ns (slow -0.1495) | flow bench on the patched copy at 85d7507 |
 
 The loop's roots, fitted to deck L's errors as e(k+1) = p e(k) + q e(k-1) + r, are 0.88 and
 -0.10 at tt, 0.79 and -0.08 at ss and 0.24 and -0.65 at ff over the lock window, and 0.91 and
@@ -120,6 +139,7 @@ signoff/mdll.toml loop --corner tt` at 5e2b9d8, whose deck started 0.04 mV below
 ![Ring tuning curves](doc/plots/tuning_curves.png)
 ![Loop model, lock from reset](doc/plots/model_lock.png)
 ![Deck L at tt, lock and step](doc/plots/lock_transient.png)
+![The logic's routed layout](doc/plots/routed_logic.png)
 
 
 ## Set-up and use
@@ -146,7 +166,9 @@ against the model, `make deck_u` runs deck U (trim held at 32), `make pump` the 
 `make inject` the injected-cycle decks. `make slow50` and `make slow150` run deck L at tt
 started 50 and 150 ps slow (about 45 minutes of one core each). `make window`, `make
 phase_check` and `make ref_timer` run the benches of the lock detector's three leaves, which
-are placed in the core. `make registers` regenerates the register package,
+are placed in the core. `make flow` takes the logic through the stock OpenROAD flow
+(about 10 CPU-minutes on 3 cores), prints the flow bench's figures and draws
+doc/plots/routed_logic.png. `make registers` regenerates the register package,
 C++ header and register table from rtl/registers.toml.
 
 `.ci/run` installs what the tests use, runs `make test` and then prints a CPU ledger: the
@@ -174,6 +196,7 @@ bench starts at the same time must have different names.
 | model/ | real-number SystemVerilog models of the blocks and the model top around the logic |
 | tb/ | the logic bench, the Icarus reset test and the d_cosim wrapper of the trim logic |
 | sw/ | C++ bring-up code on the generated register header, run under Verilator against the model |
+| flow/ | the logic's flow set-up for the stock OpenROAD flow (config.mk, constraint.sdc), its run script, the one-corner timing script and the layout plot |
 | signoff/ | mdll.toml, the locked limits and the list of open items |
-| tests/ | pytest tests, tests/cases (inputs written here) |
+| tests/ | pytest tests, tests/cases (inputs written here), tests/faults (the planted faults' patches) |
 | doc/ | design review, design notes, plots |
