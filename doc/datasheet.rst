@@ -732,7 +732,7 @@ Performance
 
 Figures come from the schematic. They were printed by the clean-clone CI run of 05c0dc1
 (``signoff run signoff/mdll.toml``) at the corners named, and again unchanged by those of
-4f3606a and c351fd3, except the row of deck U, which ran
+4f3606a, c351fd3 and 9cc7e2a, except the row of deck U, which ran
 at tt by its make target before the pump's complement loads, the drain-steered trim DAC and
 deck L's launch at 17 ns went in. Deck L ran at 2 ps with its step at tt, ss and ff. The
 results table of the README lists every row of the specification with its status.
@@ -848,8 +848,9 @@ The missing flag reaches lock, pfd_reset and STATUS.lock without a synchroniser,
 stops in a reference gap. A status read can therefore see STATUS.lock change within the read
 cycle when the reference fails.
 
-The figures below come from the layout, printed by ``signoff sim signoff/mdll.toml flow
---corner tt`` at 85d7507 (10.0 CPU-minutes, 5.1 minutes on 3 cores).
+The figures below come from the layout, printed by the flow bench in the clean-clone CI of
+9cc7e2a (10.1 CPU-minutes) and, the same, by ``signoff sim signoff/mdll.toml flow --corner
+tt`` at 85d7507 (10.0 CPU-minutes, 5.1 minutes on 3 cores).
 
 .. list-table::
    :header-rows: 1

@@ -540,8 +540,8 @@ with a slow start at ff, two missing reference edges at ss and a supply step at 
        one deck L and missed the lock row there, so it is not used.
      - the ledger of the clean-clone CI (design notes, CPU ledger; CI budget: three recorded
        attempts)
-     - open after three recorded attempts: 20.7 and 31.6 CPU-minutes left at 12 ms a point
-       in the clean-clone CIs of c351fd3 and 4f3606a against the 45 needed (listed)
+     - open after three recorded attempts: with the flow and the four faults the clean-clone
+       CI of 9cc7e2a is 217.9 CPU-minutes at 12 ms a point against 180 (listed)
    * - S3
      - medium
      - A sampler stuck while the loop is locked left lock high for about 1,200 cycles while
@@ -590,7 +590,7 @@ Findings on the logic's flow and the faults
 The logic was taken through the stock OpenROAD flow, and four slips were planted, each in a
 copy of the project, to show that a row catches it. The figures come from ``signoff sim`` on
 one bench (the flow bench at 85d7507, the others at d2ca2ab with the patch applied) and from
-the clean-clone CI, which runs every fault.
+the clean-clone CI of 9cc7e2a, which ran every fault and caught all four.
 
 .. list-table::
    :header-rows: 1
@@ -626,7 +626,7 @@ the clean-clone CI, which runs every fault.
      - A divider pull-up drawn at one fin in place of four (fault divider_pullup_one_fin)
        makes clk_out's duty 53.98, 55.53 and 52.96 % at tt, ss and ff.
      - Row duty_high (at most 52 %) over the nominal run and 20 seeds at every corner.
-     - fault divider_pullup_one_fin in the clean-clone CI
+     - fault divider_pullup_one_fin in the clean-clone CI (55.53 % at ss)
      - covered
    * - F4
      - high
@@ -634,7 +634,7 @@ the clean-clone CI, which runs every fault.
        range, and the model's bandwidth becomes 15.82, 14.67 and 10.50 MHz at tt, ss and ff
        while calibration ends on the same band and range.
      - Row bandwidth (2 to 10 MHz) on the model fitted to the block benches at each corner.
-     - fault pump_diode_halved in the clean-clone CI
+     - fault pump_diode_halved in the clean-clone CI (15.82 MHz at tt)
      - covered
    * - F5
      - medium
@@ -642,7 +642,7 @@ the clean-clone CI, which runs every fault.
        unknown at each of the reset test's 13 status reads. Verilator starts it at 0, so the
        logic bench's other cases pass.
      - Row reset_unknowns on the Icarus reset test.
-     - fault bad_n_without_reset in the clean-clone CI
+     - fault bad_n_without_reset in the clean-clone CI (13)
      - covered
    * - F6
      - high
@@ -651,5 +651,5 @@ the clean-clone CI, which runs every fault.
        of hold slack at slow and fast, while setup, derate and routing still pass.
      - Rows hold_slack_slow and hold_slack_fast on the routed layout timed one corner at a
        time.
-     - fault hold_repair_skipped in the clean-clone CI
+     - fault hold_repair_skipped in the clean-clone CI (-0.0901 ns)
      - covered

@@ -365,6 +365,87 @@ point the run is 159.3 CPU-minutes, 20.7 left against the 45 needed, against 31.
 same work in the run of 4f3606a: on this host the block benches' share moved by about 10
 CPU-minutes between two runs, against deck L's, so the budget stays open.
 
+A sixth clean clone, of 9cc7e2a (the logic's flow as bench flow and the four faults), ran the
+same way in 43.3 minutes and 233.2 CPU-minutes (231.2 user, 2.1 system) and exited 0 with
+SIGNOFF OPEN, 29 of 32 spec items passed (the six flow rows now among them), the same three
+failures, all pending, and the faults check passing with 4 of 4 faults caught in 592 s; 522
+tests passed. Every loop and model figure equalled those of c351fd3, and the flow printed the
+figures of its run by hand at 85d7507. Its ledger:
+
+.. list-table:: CPU-minutes by bench and fault, clean-clone CI of 9cc7e2a
+   :header-rows: 1
+
+   * - Bench or fault
+     - tt
+     - ss
+     - ff
+     - Total
+   * - ring
+     - 1.2
+     - 1.3
+     - 1.1
+     - 3.5
+   * - divider
+     - 0.9
+     - 0.9
+     - 0.8
+     - 2.6
+   * - loop
+     - 40.2
+     - 39.3
+     - 39.9
+     - 119.5
+   * - model
+     - 13.6
+     - 13.4
+     - 13.0
+     - 40.0
+   * - logic (no corners)
+     - 1.8
+     -
+     -
+     - 1.8
+   * - flow (no corners)
+     - 10.1
+     -
+     -
+     - 10.1
+   * - fault divider_pullup_one_fin (divider bench; duty_high 55.53 % at ss)
+     - 0.9
+     - 0.9
+     - 0.8
+     - 2.6
+   * - fault pump_diode_halved (model bench; bandwidth 15.82 MHz at tt)
+     - 13.2
+     - 13.4
+     - 12.7
+     - 39.3
+   * - fault bad_n_without_reset (logic bench; reset_unknowns 13)
+     - 1.9
+     -
+     -
+     - 1.9
+   * - fault hold_repair_skipped (flow bench; hold_slack_fast -0.0901 ns)
+     - 10.0
+     -
+     -
+     - 10.0
+   * - pytest and the rest of sign-off
+     -
+     -
+     -
+     - 1.8
+
+A deck L time point cost 12.96, 12.52 and 13.05 ms at tt, ss and ff over 116,455 points, so
+the host ran about 1.36 times faster than for c351fd3 (17.50 ms). By block bench the loop bench at tt
+spent 25.15 CPU-minutes in deck L, 8.52 in the pump's runs, 2.44 in the counter's, 1.07 in
+the ring's and 0.81 in the sampler's, and the model command at tt 8.46, 2.60, 1.14 and 0.92
+in the same four. The ledger scaled its budget by 12.84 ms to 42.8 minutes and 192.6
+CPU-minutes and printed 40.6 CPU-minutes over. Scaled to 12 ms a point the run is 217.9
+CPU-minutes against 180: the benches of c351fd3 come to 158.1 (159.3 in that run), the flow
+to 9.4 and the four faults to 50.3, of which the model fault is 36.7, with the noise bench
+still to come.
+
 CI budget: three recorded attempts
    1. Cuts of fa92abc to 05c0dc1: deck L at 2 ps with its step at every corner in one run,
       the calibration's counter bench cut to the fit's cases and the sampler's cycle to 1.2
@@ -386,7 +467,10 @@ CI budget: three recorded attempts
    devices and 116,455 points) and the same block benches run twice at each corner (about 12
    and 11 CPU-minutes at tt in the model command and the calibration at 12.7 ms), since
    sign-off's benches share no results. A fault that moves a model row reruns the model
-   command at every corner, about 37 CPU-minutes at that cost.
+   command at every corner: 39.3 CPU-minutes in the CI of 9cc7e2a, 36.7 at 12 ms, since both
+   model rows hold every corner and the model command runs every block bench whichever block
+   holds the slip. The flow and its fault take 10.1 and 10.0 CPU-minutes, two thirds of each
+   in the detailed router.
 
 The commits after 138085a change documents and the reasons in signoff/pending, except
 771dc76, which makes the fit require the PFD's clear and the qualifier window (the fit had
@@ -2146,7 +2230,10 @@ the clean-clone CI of c351fd3 unless named otherwise.
      - 13
      - 1.87
 
-Together they cost 43.2 CPU-minutes on this host, 38.7 of them in the model bench. The divider
+Together they cost 43.2 CPU-minutes on this host, 38.7 of them in the model bench. In the clean-clone
+CI of 9cc7e2a sign-off planted all four faults (these three and the flow's) and each was caught:
+duty_high 55.53 % at ss, bandwidth 15.82 MHz at tt, reset_unknowns 13 and hold_slack_fast
+-0.0901 ns, in 53.8 CPU-minutes together. The divider
 and pump figures come from the schematic, the bandwidth through the loop model fitted to the
 schematic block benches at the corner, and the logic figure from the RTL.
 
@@ -2269,4 +2356,5 @@ inserted. In ``signoff sim signoff/mdll.toml flow --corner tt`` on a copy of the
 the patch applied (9.7 CPU-minutes, 5.0 minutes) the layout held 2391 cells and no hold buffer,
 the router left no violation, and the hold slack read -0.1495 ns at slow and -0.0901 ns at fast,
 so hold_slack_slow and hold_slack_fast missed, while setup (0.1206 and 0.4604 ns) and the
-derate (5.00 %) still passed. The fault's entry names hold_slack_fast.
+derate (5.00 %) still passed. The fault's entry names hold_slack_fast. The clean-clone CI of
+9cc7e2a ran the flow bench in 10.1 CPU-minutes and this fault in 10.0, with the same figures.

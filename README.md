@@ -46,15 +46,15 @@ lock time and bandwidth.
 
 All figures come from the schematic (pre-layout, cwire on every local net) and were printed
 by the clean-clone CI run of commit 05c0dc1 (`bash .ci/run`, which runs `signoff run
-signoff/mdll.toml`), unless the Run column names another; the clean-clone CIs of 4f3606a
-and c351fd3 printed the same figures. That run of c351fd3 ended SIGNOFF OPEN, with 23 of 32
-spec items passed and every failure in `signoff/pending`, in 46.6 minutes and 232.3
-CPU-minutes on 8 cores, on a host where a deck L time point cost 17.50 ms. The ledger's
-budget, scaled from 40 minutes and 180 CPU-minutes at 12 ms by that cost, is 58.3 minutes
-and 262.6 CPU-minutes, so it printed 30.3 CPU-minutes left; with every CPU-minute of the run
-scaled by the same cost the run is 159.3 CPU-minutes at 12 ms, 20.7 left against the 45 that
-the noise bench, the flow and four faults need, so the budget stays open (design notes, CI
-runs).
+signoff/mdll.toml`), unless the Run column names another; the clean-clone CIs of 4f3606a,
+c351fd3 and 9cc7e2a printed the same figures. The flow rows come from the layout of the logic,
+printed by the clean-clone CI of 9cc7e2a. That run ended SIGNOFF OPEN, with 29 of 32 spec
+items passed, every failure in `signoff/pending` and all four faults caught, in 43.3 minutes
+and 233.2 CPU-minutes on 8 cores, on a host where a deck L time point cost 12.84 ms. The
+ledger's budget, scaled from 40 minutes and 180 CPU-minutes at 12 ms by that cost, is 42.8
+minutes and 192.6 CPU-minutes, so it printed 40.6 CPU-minutes over; scaled to 12 ms the run
+is 217.9 CPU-minutes, of which the four faults are 50.3 and the flow 9.4, so the budget stays
+open (design notes, CI runs).
 Deck L ran on
 transistors from the model's calibrated state at the corner, with the real trim integrator
 and lock detector in d_cosim fed by the core's phase check, window comparators and reference
@@ -92,12 +92,15 @@ cycles, at a 2 ps time step at tt, ss and ff.
 | derate applied by the timer (%) | at least 5 | 5.00 | | | flow | met |
 
 The flow rows come from the layout of the logic, routed by the stock OpenROAD flow and timed
-once with the slow and once with the fast Liberty (`signoff sim signoff/mdll.toml flow
---corner tt` at 85d7507; the flow runs once, since no ngspice corner bears on it). The logic
-holds 2661 cells in 327.33 um2.
+once with the slow and once with the fast Liberty (bench flow in the clean-clone CI of
+9cc7e2a, the same figures as `signoff sim signoff/mdll.toml flow --corner tt` at 85d7507;
+the flow runs once, since no ngspice corner bears on it). The logic holds 2661 cells in
+327.33 um2.
 
 Four faults, each a patch in tests/faults/ that sign-off applies to a copy of the project,
-must each turn a met row into a missed one:
+must each turn a met row into a missed one. The clean-clone CI of 9cc7e2a caught all four
+(faults check, 4 of 4), with duty_high 55.53 % at ss, bandwidth 15.82 MHz at tt,
+reset_unknowns 13 and hold_slack_fast -0.0901 ns as its worst faulted figures:
 
 | Fault | Slip | Row | Faulted figure | Run |
 | --- | --- | --- | --- | --- |
@@ -159,8 +162,8 @@ block figures typed in tests/cases/blocks_tt.toml (model bench at tt on 5e2b9d8)
 in a few minutes (3 min 41 s at bbd1a8a, beside three other simulations). It installs matplotlib, numpy and pytest with pip; `.ci/run` installs
 what the tests use. `make ring`, `make model`, `make divider`, `make logic` and `make loop` run
 one bench at tt. `make model` runs every block bench for the fit, and `make loop` runs the
-transistor loop with its +20 ps step, 55 CPU-minutes with its calibration at tt in the
-clean-clone CI of c351fd3 (17.45 ms a deck L time point). Outside CI, at `CORNER` (default tt), `make step` runs deck L with the step against the
+transistor loop with its +20 ps step, 40.2 CPU-minutes with its calibration at tt in the
+clean-clone CI of 9cc7e2a (12.96 ms a deck L time point). Outside CI, at `CORNER` (default tt), `make step` runs deck L with the step against the
 model, `make step_replay RUN=build/loop/CORNER/WORKER` reads such a run again cycle by cycle
 against the model, `make deck_u` runs deck U (trim held at 32), `make pump` the whole pump bench, `make counter` the whole counter bench and
 `make inject` the injected-cycle decks. `make slow50` and `make slow150` run deck L at tt
