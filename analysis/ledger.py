@@ -291,6 +291,20 @@ def fault_table(found):
     return rows, recorded, all(total is not None for *_, total in rows)
 
 
+def block_line(label, folder):
+    """One run folder's ngspice CPU by block bench, largest first, or None where there is none."""
+    if not Path(folder).is_dir():
+        return None
+    try:
+        groups = by_block(run_cpu(folder))
+    except LedgerError as error:
+        return f"  {label}: {error}"
+    if not groups:
+        return None
+    shown = sorted(groups.items(), key=lambda item: -item[1])
+    return f"  {label}: " + ", ".join(f"{name} {value / 60:.2f}" for name, value in shown)
+
+
 def scale(costs):
     """The measured cost of a deck L time point, weighted by time points, and its ratio to
     the budget's; (None, None) when no deck left its cost."""
@@ -350,33 +364,13 @@ def report(runs, config, run_wall_s=None, run_cpu_s=None):
         text = f"{cost[0]:.2f} ms over {cost[1]} points" if not isinstance(cost, str) else f"point_cost.txt {cost}"
         lines.append(f"deck L time point at {corner}: {text}")
     lines.append("ngspice runs by block bench, largest first, in CPU-minutes (ledger of each run's own rusage)")
-    for bench, names in benches:
-        for corner in names:
-            folder = run_folder(runs, bench, corner)
-            if not folder.is_dir():
-                continue
-            try:
-                groups = by_block(run_cpu(folder))
-            except LedgerError as error:
-                lines.append(f"  {bench} {corner}: {error}")
-                continue
-            if groups:
-                shown = sorted(groups.items(), key=lambda item: -item[1])
-                lines.append(f"  {bench} {corner}: " + ", ".join(f"{name} {value / 60:.2f}" for name, value in shown))
-    for fault, cells in fault_found.items():
-        for bench, corner in cells:
-            folder = fault_folder(runs, fault) / bench / corner
-            if not folder.is_dir():
-                continue
-            try:
-                groups = by_block(run_cpu(folder))
-            except LedgerError as error:
-                lines.append(f"  fault {fault} {bench} {corner}: {error}")
-                continue
-            if groups:
-                shown = sorted(groups.items(), key=lambda item: -item[1])
-                lines.append(f"  fault {fault} {bench} {corner}: "
-                             + ", ".join(f"{name} {value / 60:.2f}" for name, value in shown))
+    folders = [(f"{bench} {corner}", run_folder(runs, bench, corner)) for bench, names in benches for corner in names]
+    folders += [(f"fault {fault} {bench} {corner}", fault_folder(runs, fault) / bench / corner)
+                for fault, cells in fault_found.items() for bench, corner in cells]
+    for label, folder in folders:
+        line = block_line(label, folder)
+        if line:
+            lines.append(line)
     ms, factor = scale(costs)
     wall_budget = BUDGET_WALL_MIN * (factor or 1.0)
     cpu_budget = BUDGET_CPU_MIN * (factor or 1.0)

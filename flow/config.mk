@@ -25,6 +25,7 @@ export SYNTH_CANONICALIZE_TCL = $(FLOW_DIR)/read_lock.tcl
 # is given here: ring_div's, the faster clock.
 export ABC_CLOCK_PERIOD_IN_PS = 800
 
+# 40 % leaves rows for the hold buffers that repair adds at the fast corner (270 at 85d7507)
 export CORE_UTILIZATION  = 40
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 1
@@ -36,6 +37,8 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 
+# the flow repairs with both corners loaded, while the bench times one corner at a time, so
+# repair works to 20 ps beyond zero slack
 export SETUP_SLACK_MARGIN = 20
 export HOLD_SLACK_MARGIN  = 20
 

@@ -34,7 +34,14 @@ set_input_delay 0 -min -clock ref_clk $inputs
 set_output_delay $io_delay -clock ref_clk [all_outputs]
 set_output_delay 0 -min -clock ref_clk [all_outputs]
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y $inputs
-set_load 2.0 [all_outputs]
+
+# loads
+# The codes drive gates in the analog core, at most 16 fins (band[2], both cap banks), at about
+# 0.103 fF a fin (the kit's INVx1, 0.62 fF over 6 fins) and about 1 fF of wire to the core.
+# preset[0] and preset[1] drive the loop filter's preset switches directly, 338 and 114 fins.
+set_load 3.0 [all_outputs]
+set_load 40.0 [get_ports {preset[0]}]
+set_load 15.0 [get_ports {preset[1]}]
 
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05

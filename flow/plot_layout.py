@@ -52,14 +52,17 @@ def main(argv=None):
     draw = steps.add_parser("render")
     draw.add_argument("gds")
     draw.add_argument("png")
-    draw.add_argument("--layers", default=Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
-                      / "platforms" / "asap7" / "KLayout" / "asap7.lyp")
+    draw.add_argument("--layers", default=Path(os.environ["FLOW_HOME"]) / "platforms" / "asap7" / "KLayout" / "asap7.lyp"
+                      if os.environ.get("FLOW_HOME") else None)
     title = steps.add_parser("title")
     title.add_argument("png")
     title.add_argument("out")
     title.add_argument("--run", required=True, help="the run named in the title")
     options = parser.parse_args(argv)
 
+    if options.step == "render" and options.layers is None:
+        print("FLOW_HOME is not set and no --layers was given", file=sys.stderr)
+        return 1
     source = Path(options.gds if options.step == "render" else options.png)
     if not source.is_file():
         print(f"{source} is missing", file=sys.stderr)

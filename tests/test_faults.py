@@ -42,7 +42,8 @@ def dry_run(patch, root, work):
 
 def test_the_faults_are_configured():
     names = {Path(path).name for path in configured_patches()}
-    assert {"divider_pullup_one_fin.patch", "pump_diode_halved.patch", "bad_n_without_reset.patch"} <= names
+    assert {"divider_pullup_one_fin.patch", "pump_diode_halved.patch", "bad_n_without_reset.patch",
+            "hold_repair_skipped.patch"} <= names
 
 
 @pytest.mark.parametrize("patch", configured_patches())
