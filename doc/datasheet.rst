@@ -732,7 +732,7 @@ Performance
 
 Figures come from the schematic. They were printed by the clean-clone CI run of 05c0dc1
 (``signoff run signoff/mdll.toml``) at the corners named, and again unchanged by those of
-4f3606a, c351fd3 and 9cc7e2a, except the row of deck U, which ran
+4f3606a, c351fd3, 9cc7e2a and 78d5214, except the row of deck U, which ran
 at tt by its make target before the pump's complement loads, the drain-steered trim DAC and
 deck L's launch at 17 ns went in. Deck L ran at 2 ps with its step at tt, ss and ff. The
 results table of the README lists every row of the specification with its status.
@@ -842,15 +842,18 @@ flow), because its corners are the Liberty corners and no ngspice corner bears o
    * - ring_div to lock, pfd_reset and reg_rdata (the watchdog's missing flag)
      - one ring_div period beyond the ports' output delay
    * - other inputs and outputs
-     - 800 ps (a fifth of ref_clk) against ref_clk, 2 fF of load
+     - 800 ps (a fifth of ref_clk) against ref_clk
+   * - loads on the outputs
+     - 40 fF on preset[0] and 15 fF on preset[1], which drive the loop filter's preset
+       switches (338 and 114 gate fins), and 3 fF on every other output (at most 16 fins)
 
 The missing flag reaches lock, pfd_reset and STATUS.lock without a synchroniser, since ref_clk
 stops in a reference gap. A status read can therefore see STATUS.lock change within the read
 cycle when the reference fails.
 
 The figures below come from the layout, printed by the flow bench in the clean-clone CI of
-9cc7e2a (10.1 CPU-minutes) and, the same, by ``signoff sim signoff/mdll.toml flow --corner
-tt`` at 85d7507 (10.0 CPU-minutes, 5.1 minutes on 3 cores).
+78d5214 (10.1 CPU-minutes) and, the same, by ``signoff sim signoff/mdll.toml flow --corner
+tt`` on the same tree (about 10 CPU-minutes, 5 minutes on 3 cores).
 
 .. list-table::
    :header-rows: 1
@@ -860,11 +863,11 @@ tt`` at 85d7507 (10.0 CPU-minutes, 5.1 minutes on 3 cores).
      - fast
      - Limit
    * - setup slack (ns)
-     - 0.1206
-     - 0.4606
+     - 0.1201
+     - 0.4601
      - at least 0
    * - hold slack (ns)
-     - 0.0552
+     - 0.0553
      - 0.0163
      - at least 0
    * - derate applied by the timer (%)
@@ -876,17 +879,17 @@ tt`` at 85d7507 (10.0 CPU-minutes, 5.1 minutes on 3 cores).
      -
      - 0
    * - cells, fill and tap cells left out
-     - 2661
+     - 2662
      -
      -
    * - cell area (um2)
-     - 327.33
+     - 326.68
      -
      -
 
 All 348 registers map to DFFASRHQNx1, and the repair after the clock tree inserted 270 hold
 buffers. The plot shows the routing layers M2 to M7 of 6_final.gds from ``make flow`` at
-85d7507, whose flow printed the same figures, drawn by flow/plot_layout.py.
+e77587b, whose flow printed the same figures, drawn by flow/plot_layout.py.
 
 .. image:: plots/routed_logic.png
    :width: 400

@@ -541,7 +541,7 @@ with a slow start at ff, two missing reference edges at ss and a supply step at 
      - the ledger of the clean-clone CI (design notes, CPU ledger; CI budget: three recorded
        attempts)
      - open after three recorded attempts: with the flow and the four faults the clean-clone
-       CI of 9cc7e2a is 217.9 CPU-minutes at 12 ms a point against 180 (listed)
+       CI of 78d5214 is 221.1 CPU-minutes at 12 ms a point against 180 (listed)
    * - S3
      - medium
      - A sampler stuck while the loop is locked left lock high for about 1,200 cycles while
@@ -589,8 +589,8 @@ Findings on the logic's flow and the faults
 
 The logic was taken through the stock OpenROAD flow, and four slips were planted, each in a
 copy of the project, to show that a row catches it. The figures come from ``signoff sim`` on
-one bench (the flow bench at 85d7507, the others at d2ca2ab with the patch applied) and from
-the clean-clone CI of 9cc7e2a, which ran every fault and caught all four.
+one bench (the flow bench at e77587b's tree, the others at d2ca2ab with the patch applied)
+and from the clean-clone CI of 78d5214, which ran every fault and caught all four.
 
 .. list-table::
    :header-rows: 1
@@ -647,9 +647,20 @@ the clean-clone CI of 9cc7e2a, which ran every fault and caught all four.
    * - F6
      - high
      - The timing repair after the clock tree and after global routing left out (fault
-       hold_repair_skipped) routes the logic with no hold buffer and -0.1495 and -0.0901 ns
+       hold_repair_skipped) routes the logic with no hold buffer and -0.1486 and -0.0896 ns
        of hold slack at slow and fast, while setup, derate and routing still pass.
      - Rows hold_slack_slow and hold_slack_fast on the routed layout timed one corner at a
        time.
-     - fault hold_repair_skipped in the clean-clone CI (-0.0901 ns)
+     - fault hold_repair_skipped in the clean-clone CI of 78d5214 (-0.0896 ns)
+     - covered
+   * - F7
+     - medium
+     - The first SDC loaded every output with 2 fF, while preset[0] and preset[1] drive the
+       loop filter's preset switches in the core directly, 338 and 114 gate fins (about 35
+       and 12 fF at 0.103 fF a fin), so their paths were timed at a fifteenth of their load.
+     - set_load from the core's gate fins: 40 and 15 fF on the two preset bits, 3 fF on the
+       rest; a test counts the fins that each output reaches in spice/ and fails where the
+       SDC's load falls short.
+     - tests/test_gate_load.py and the flow bench in the clean-clone CI of 78d5214 (hold
+       slack 0.0553 and 0.0163 ns)
      - covered

@@ -446,6 +446,89 @@ CPU-minutes against 180: the benches of c351fd3 come to 158.1 (159.3 in that run
 to 9.4 and the four faults to 50.3, of which the model fault is 36.7, with the noise bench
 still to come.
 
+A seventh clean clone, of 78d5214 (the review's mends: the flow's output loads counted from the
+core's gate fins, the hold fault's patch remade, the ledger's block lines in one helper),
+ran the same way in 44.2 minutes and 234.2 CPU-minutes (230.9 user, 3.4 system) and exited 0
+with SIGNOFF OPEN, 29 of 32 spec items passed, the same three failures, all pending, and the
+faults check passing with 4 of 4 faults caught in 596 s; 527 tests passed. Every ring,
+divider, loop and model figure equalled those of 9cc7e2a (model_agreement 7.63, 30.51 and
+33.31 %, bandwidth 7.32, 6.95 and 5.51 MHz), and the flow printed setup slack 0.1201 and
+0.4601 ns and hold slack 0.0553 and 0.0163 ns with 2662 cells, the figures of its run by hand
+on the same tree. Its ledger:
+
+.. list-table:: CPU-minutes by bench and fault, clean-clone CI of 78d5214
+   :header-rows: 1
+
+   * - Bench or fault
+     - tt
+     - ss
+     - ff
+     - Total
+   * - ring
+     - 1.2
+     - 1.2
+     - 1.0
+     - 3.5
+   * - divider
+     - 0.9
+     - 0.9
+     - 0.8
+     - 2.6
+   * - loop
+     - 40.2
+     - 38.7
+     - 40.3
+     - 119.2
+   * - model
+     - 13.7
+     - 13.6
+     - 13.1
+     - 40.4
+   * - logic (no corners)
+     - 1.7
+     -
+     -
+     - 1.7
+   * - flow (no corners)
+     - 10.1
+     -
+     -
+     - 10.1
+   * - fault divider_pullup_one_fin (divider bench; duty_high 55.53 % at ss)
+     - 0.9
+     - 1.0
+     - 0.8
+     - 2.7
+   * - fault pump_diode_halved (model bench; bandwidth 15.82 MHz at tt)
+     - 14.2
+     - 14.4
+     - 11.5
+     - 40.1
+   * - fault bad_n_without_reset (logic bench; reset_unknowns 13)
+     - 1.9
+     -
+     -
+     - 1.9
+   * - fault hold_repair_skipped (flow bench; hold_slack_fast -0.0896 ns)
+     - 9.7
+     -
+     -
+     - 9.7
+   * - pytest and the rest of sign-off
+     -
+     -
+     -
+     - 2.2
+
+A deck L time point cost 12.88, 12.23 and 13.01 ms at tt, ss and ff over 116,455 points. By
+block bench the loop bench at tt spent 25.01 CPU-minutes in deck L, 8.27 in the pump's runs,
+2.47 in the counter's, 1.14 in the ring's and 0.87 in the sampler's, and the model command at
+tt 8.53, 2.65, 1.15 and 0.85 in the same four. The ledger scaled its budget by 12.71 ms to
+42.4 minutes and 190.6 CPU-minutes and printed 43.6 CPU-minutes over. Scaled to 12 ms a point
+the run is 221.1 CPU-minutes against 180: the benches of c351fd3 come to 158.0, the flow to 9.5
+and the four faults to 51.5, of which the model fault is 37.9. The wall time scaled the same
+way is 41.7 minutes against 40. The benches retry no run, and no bench in it failed to run.
+
 CI budget: three recorded attempts
    1. Cuts of fa92abc to 05c0dc1: deck L at 2 ps with its step at every corner in one run,
       the calibration's counter bench cut to the fit's cases and the sampler's cycle to 1.2
@@ -2233,7 +2316,9 @@ the clean-clone CI of c351fd3 unless named otherwise.
 Together they cost 43.2 CPU-minutes on this host, 38.7 of them in the model bench. In the clean-clone
 CI of 9cc7e2a sign-off planted all four faults (these three and the flow's) and each was caught:
 duty_high 55.53 % at ss, bandwidth 15.82 MHz at tt, reset_unknowns 13 and hold_slack_fast
--0.0901 ns, in 53.8 CPU-minutes together. The divider
+-0.0901 ns, in 53.8 CPU-minutes together; in that of 78d5214, with the flow's output loads
+counted from the core's gate fins, the same figures but hold_slack_fast -0.0896 ns, in 54.5
+CPU-minutes. The divider
 and pump figures come from the schematic, the bandwidth through the loop model fitted to the
 schematic block benches at the corner, and the logic figure from the RTL.
 
@@ -2347,14 +2432,33 @@ crossing's max delay still took the port's 800 ps output delay off its 800 ps bo
 ports now have their own max delay of one ring_div period beyond the output delay, and the
 repair found no setup miss after that.
 
+The first SDC loaded every output with 2 fF. preset[0] and preset[1] drive the loop filter's
+preset switches in the analog core directly, 338 and 114 gate fins, about 35 and 12 fF at
+0.103 fF a fin (the kit's INVx1 in the TT Liberty, 0.62 fF over 6 fins), so the timer saw a
+fifteenth of their load. The cause was a load chosen before the core's netlist was counted.
+analysis/gate_load.py now counts the gate fins that each of mdll_core's logic pins reaches
+through every level of spice/, and tests/test_gate_load.py fails unless each output's set_load
+covers its fins at 0.103 fF plus 1 fF of wire (it failed with preset[0] at 30 fF). The SDC
+gives 40 fF to preset[0], 15 fF to preset[1] and 3 fF to the rest (at most 16 fins, band[2]).
+With these loads ``signoff sim signoff/mdll.toml flow --corner tt`` on e77587b's tree gave
+setup slack 0.1201 and 0.4601 ns, hold slack 0.0553 and 0.0163 ns at slow and fast, derate
+5.00 %, 2662 cells in 326.68 um2 and 270 hold buffers; ``make flow`` at e77587b and the
+clean-clone CI of 78d5214 printed the same, and ``make flow`` redrew
+doc/plots/routed_logic.png. The figures of the table above and the next paragraph are those of
+the first SDC, at 85d7507.
+
 Layout fault
 ~~~~~~~~~~~~
 
 tests/faults/hold_repair_skipped.patch leaves out the timing repair after the clock tree and
 after global routing (SKIP_CTS_REPAIR_TIMING and SKIP_INCREMENTAL_REPAIR), so no hold buffer is
 inserted. In ``signoff sim signoff/mdll.toml flow --corner tt`` on a copy of the project with
-the patch applied (9.7 CPU-minutes, 5.0 minutes) the layout held 2391 cells and no hold buffer,
+the patch applied, at 85d7507 (9.7 CPU-minutes, 5.0 minutes), the layout held 2391 cells and no hold buffer,
 the router left no violation, and the hold slack read -0.1495 ns at slow and -0.0901 ns at fast,
 so hold_slack_slow and hold_slack_fast missed, while setup (0.1206 and 0.4604 ns) and the
 derate (5.00 %) still passed. The fault's entry names hold_slack_fast. The clean-clone CI of
 9cc7e2a ran the flow bench in 10.1 CPU-minutes and this fault in 10.0, with the same figures.
+With the output loads counted from the core's gate fins, the same run on a patched copy of
+e77587b's tree held 2392 cells and gave -0.1486 and -0.0896 ns of hold slack, setup 0.1201 and
+0.4601 ns and derate 5.00 %, and the clean-clone CI of 78d5214 caught the fault with the same
+figures in 9.7 CPU-minutes.

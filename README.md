@@ -47,14 +47,14 @@ lock time and bandwidth.
 All figures come from the schematic (pre-layout, cwire on every local net) and were printed
 by the clean-clone CI run of commit 05c0dc1 (`bash .ci/run`, which runs `signoff run
 signoff/mdll.toml`), unless the Run column names another; the clean-clone CIs of 4f3606a,
-c351fd3 and 9cc7e2a printed the same figures. The flow rows come from the layout of the logic,
-printed by the clean-clone CI of 9cc7e2a. That run ended SIGNOFF OPEN, with 29 of 32 spec
-items passed, every failure in `signoff/pending` and all four faults caught, in 43.3 minutes
-and 233.2 CPU-minutes on 8 cores, on a host where a deck L time point cost 12.84 ms. The
-ledger's budget, scaled from 40 minutes and 180 CPU-minutes at 12 ms by that cost, is 42.8
-minutes and 192.6 CPU-minutes, so it printed 40.6 CPU-minutes over; scaled to 12 ms the run
-is 217.9 CPU-minutes, of which the four faults are 50.3 and the flow 9.4, so the budget stays
-open (design notes, CI runs).
+c351fd3, 9cc7e2a and 78d5214 printed the same figures. The flow rows come from the layout of
+the logic, printed by the clean-clone CI of 78d5214, with the output loads counted from the
+core's gate fins. That run ended SIGNOFF OPEN, with 29 of 32 spec items passed, every failure
+in `signoff/pending` and all four faults caught, in 44.2 minutes and 234.2 CPU-minutes on 8
+cores, on a host where a deck L time point cost 12.71 ms. The ledger's budget, scaled from 40
+minutes and 180 CPU-minutes at 12 ms by that cost, is 42.4 minutes and 190.6 CPU-minutes, so
+it printed 43.6 CPU-minutes over; scaled to 12 ms the run is 221.1 CPU-minutes, of which the
+four faults are 51.5 and the flow 9.5, so the budget stays open (design notes, CI runs).
 Deck L ran on
 transistors from the model's calibrated state at the corner, with the real trim integrator
 and lock detector in d_cosim fed by the core's phase check, window comparators and reference
@@ -87,27 +87,27 @@ cycles, at a 2 ps time step at tt, ss and ff.
 | bring-up failures | 0 | 0 | | | logic | met |
 | random jitter at ss, estimate (ps) | at most 3.0 | | | | noise | pending (not built) |
 | violations after detailed routing of the logic | 0 | 0 | | | flow | met |
-| logic setup slack, slow and fast Liberty (ns) | at least 0 | 0.1206, 0.4606 | | | flow | met |
-| logic hold slack, slow and fast Liberty (ns) | at least 0 | 0.0552, 0.0163 | | | flow | met |
+| logic setup slack, slow and fast Liberty (ns) | at least 0 | 0.1201, 0.4601 | | | flow | met |
+| logic hold slack, slow and fast Liberty (ns) | at least 0 | 0.0553, 0.0163 | | | flow | met |
 | derate applied by the timer (%) | at least 5 | 5.00 | | | flow | met |
 
 The flow rows come from the layout of the logic, routed by the stock OpenROAD flow and timed
 once with the slow and once with the fast Liberty (bench flow in the clean-clone CI of
-9cc7e2a, the same figures as `signoff sim signoff/mdll.toml flow --corner tt` at 85d7507;
-the flow runs once, since no ngspice corner bears on it). The logic holds 2661 cells in
-327.33 um2.
+78d5214, the same figures as `signoff sim signoff/mdll.toml flow --corner tt` on its tree;
+the flow runs once, since no ngspice corner bears on it). The logic holds 2662 cells in
+326.68 um2.
 
 Four faults, each a patch in tests/faults/ that sign-off applies to a copy of the project,
-must each turn a met row into a missed one. The clean-clone CI of 9cc7e2a caught all four
+must each turn a met row into a missed one. The clean-clone CI of 78d5214 caught all four
 (faults check, 4 of 4), with duty_high 55.53 % at ss, bandwidth 15.82 MHz at tt,
-reset_unknowns 13 and hold_slack_fast -0.0901 ns as its worst faulted figures:
+reset_unknowns 13 and hold_slack_fast -0.0896 ns as its worst faulted figures:
 
 | Fault | Slip | Row | Faulted figure | Run |
 | --- | --- | --- | --- | --- |
 | divider_pullup_one_fin | divider's state-node pull-up at 1 fin in place of 4 | duty_high | 53.98, 55.53, 52.96 % at tt, ss, ff | divider bench on the patched copy at d2ca2ab |
 | pump_diode_halved | pump's scaled sink diode at half size, Icp doubled | bandwidth | 15.82, 14.67, 10.50 MHz at tt, ss, ff | model bench on the patched copy at d2ca2ab |
 | bad_n_without_reset | bad_n left out of the register reset | reset_unknowns | 13 | logic bench on the patched copy at d2ca2ab |
-| hold_repair_skipped | timing repair after the clock tree and global routing left out | hold_slack_fast | -0.0901 ns (slow -0.1495) | flow bench on the patched copy at 85d7507 |
+| hold_repair_skipped | timing repair after the clock tree and global routing left out | hold_slack_fast | -0.0896 ns (slow -0.1486) | flow bench in the clean-clone CI of 78d5214 |
 
 The loop's roots, fitted to deck L's errors as e(k+1) = p e(k) + q e(k-1) + r, are 0.88 and
 -0.10 at tt, 0.79 and -0.08 at ss and 0.24 and -0.65 at ff over the lock window, and 0.91 and
@@ -163,7 +163,7 @@ in a few minutes (3 min 41 s at bbd1a8a, beside three other simulations). It ins
 what the tests use. `make ring`, `make model`, `make divider`, `make logic` and `make loop` run
 one bench at tt. `make model` runs every block bench for the fit, and `make loop` runs the
 transistor loop with its +20 ps step, 40.2 CPU-minutes with its calibration at tt in the
-clean-clone CI of 9cc7e2a (12.96 ms a deck L time point). Outside CI, at `CORNER` (default tt), `make step` runs deck L with the step against the
+clean-clone CI of 78d5214 (12.88 ms a deck L time point). Outside CI, at `CORNER` (default tt), `make step` runs deck L with the step against the
 model, `make step_replay RUN=build/loop/CORNER/WORKER` reads such a run again cycle by cycle
 against the model, `make deck_u` runs deck U (trim held at 32), `make pump` the whole pump bench, `make counter` the whole counter bench and
 `make inject` the injected-cycle decks. `make slow50` and `make slow150` run deck L at tt
