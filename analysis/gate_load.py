@@ -24,7 +24,9 @@ def subcircuits(texts):
 def gate_fins(library, top, ports):
     """{port: fins of the FinFET gates it reaches} through every level below top.
 
-    A port that reaches a subcircuit not in the library raises, since its load is unknown.
+    A port that reaches a subcircuit not in the library, a drain, source or body, or any
+    element but a FinFET gate or a wire capacitor ({cwire}) raises, since its load is then
+    more than the gates that are counted.
     """
     if top not in library:
         raise NetlistError(f"no subcircuit {top}")
@@ -39,6 +41,8 @@ def gate_fins(library, top, ports):
             kind = fields[0][0].lower()
             if kind == "n":
                 fins = re.search(r"\bnfin=(\d+)", line)
+                if any(node in nets for node in (fields[1], fields[3], fields[4])):
+                    raise NetlistError(f"{name}: {fields[0]} takes a traced port on a drain, source or body")
                 if fields[2] in nets:
                     if not fins:
                         raise NetlistError(f"{name}: {fields[0]} has no nfin")
@@ -51,6 +55,9 @@ def gate_fins(library, top, ports):
                     if child not in library:
                         raise NetlistError(f"{name}: {fields[0]} is {child}, which is not in the library")
                     walk(child, reached)
+            elif any(node in nets for node in fields[1:3]):
+                if not (kind == "c" and len(fields) > 3 and fields[3] == "{cwire}"):
+                    raise NetlistError(f"{name}: {fields[0]} loads a traced port with more than a gate")
 
     walk(top, {port: port for port in ports})
     return {port: total[port] for port in ports}

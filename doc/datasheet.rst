@@ -843,6 +843,10 @@ flow), because its corners are the Liberty corners and no ngspice corner bears o
      - one ring_div period beyond the ports' output delay
    * - other inputs and outputs
      - 800 ps (a fifth of ref_clk) against ref_clk
+   * - drivers of the inputs
+     - BUFx2 for the host's clk, rst_n and register bus; the kit's cell of the core's own
+       driver for each flag: INVxp67 for phase_err, INVxp33 for vc_high, vc_low, ref_quiet,
+       early and ring_div (vc_low's rise is weaker still, a source of one bias unit)
    * - loads on the outputs
      - 40 fF on preset[0] and 15 fF on preset[1], which drive the loop filter's preset
        switches (338 and 114 gate fins), and 3 fF on every other output (at most 16 fins)

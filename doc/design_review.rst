@@ -664,3 +664,25 @@ and from the clean-clone CI of 78d5214, which ran every fault and caught all fou
      - tests/test_gate_load.py and the flow bench in the clean-clone CI of 78d5214 (hold
        slack 0.0553 and 0.0163 ns)
      - covered
+   * - F8
+     - low
+     - Every input but the clocks was driven by BUFx2 (6 fins a side), while the core's flags
+       come from stages of 1 and 2 fins, so their slew at the logic was understated.
+     - Each flag gets the kit's inverter of its driver's fins: INVxp67 for phase_err and
+       INVxp33 for vc_high, vc_low, ref_quiet, early and ring_div. The gate-fin count now
+       fails where a code pin reaches a drain, source, resistor or capacitor other than wire.
+     - flow bench (the four slacks unchanged at 0.1201, 0.0553, 0.4601 and 0.0163 ns;
+       vc_low's slew at the logic 18.7 ps against 10.5 ps for reg_we at the slow corner)
+     - covered
+   * - F9
+     - medium
+     - vc_low leaves the window comparator from its second stage, with no output inverter,
+       and rises through a 2-fin 84 nm source of one bias unit. In ``make window`` at tt
+       (schematic, 1 fF stand-in for the synchroniser, vctrl at 5 mV/us, 1 ns time step)
+       vc_low took 139.8 ns from 10 to 90 % on its rise and 89.7 ns on its fall, against
+       5.8 and 3.8 ns for vc_high, which has the inverter. A rise that spans about 35
+       ref_clk cycles may be sampled high and low in turn by the synchroniser.
+     - not mended: a gain stage on vc_low changes the comparator's trip points and
+       hysteresis, which its bench and deck L must run again at every corner.
+     - window bench; signoff/pending row window_low_edge
+     - open (listed)

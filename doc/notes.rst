@@ -2447,6 +2447,30 @@ clean-clone CI of 78d5214 printed the same, and ``make flow`` redrew
 doc/plots/routed_logic.png. The figures of the table above and the next paragraph are those of
 the first SDC, at 85d7507.
 
+Every input but the clocks was driven in the SDC by BUFx2, whose output stage has 6 fins a
+side, while the core's flags come from stages of 1 and 2 fins (the sampler's latch, the phase
+check's inverter, the window comparator, the reference timer and the select counter's AOI),
+so the timer saw their slew too sharp. The cause was a driver chosen for the host's bus and
+given to every port. Each flag now has the kit's inverter of its driver's fins, INVxp67 for
+phase_err and INVxp33 for the rest, and ring_div, a clock, gets INVxp33 as well. In
+``signoff sim signoff/mdll.toml flow --corner tt`` on the tree of the commit that made it the
+four slacks and the derate were those of the loads' run (setup 0.1201 and 0.4601 ns, hold
+0.0553 and 0.0163 ns, 5.00 %), with 2661 cells in 326.61 um2; report_checks on its
+6_final.odb with the slow Liberty gave vc_low a slew of 18.70 ps at the port against 10.53 ps
+for reg_we, so the drivers were applied, and the input paths keep more than 800 ps of slack.
+The gate-fin count also stops where a traced pin reaches a drain, source or body, a resistor
+or any capacitor but a wire's, since its load would then be more than the gates counted; the
+core's code pins reach none.
+
+The same review found that vc_low leaves the window comparator from its second stage, with
+no output inverter. In ``make window`` at tt on the same tree (schematic, 3.8 minutes of one
+core; the bench loads each flag with 1 fF for its synchroniser and ramps vctrl at 5 mV/us with
+a 1 ns time step), read edge by edge from window.txt, vc_low rose in 139.8 ns and fell in
+89.7 ns from 10 to 90 % of the supply, and vc_high in 5.8 and 3.8 ns. It is not mended here,
+since a gain stage moves the trip points and the hysteresis that the window bench and deck L
+hold at every corner; it is listed in signoff/pending (window_low_edge) and in the design
+review (F9).
+
 Layout fault
 ~~~~~~~~~~~~
 
@@ -2458,6 +2482,9 @@ the router left no violation, and the hold slack read -0.1495 ns at slow and -0.
 so hold_slack_slow and hold_slack_fast missed, while setup (0.1206 and 0.4604 ns) and the
 derate (5.00 %) still passed. The fault's entry names hold_slack_fast. The clean-clone CI of
 9cc7e2a ran the flow bench in 10.1 CPU-minutes and this fault in 10.0, with the same figures.
+The patches' changed lines now say on the line itself that each is a deliberate test bug
+(the divider's pull-up and the pump's diode had kept the product's reasons, which the slip
+makes false), and the hold patch was remade for config.mk's new comments.
 With the output loads counted from the core's gate fins, the same run on a patched copy of
 e77587b's tree held 2392 cells and gave -0.1486 and -0.0896 ns of hold slack, setup 0.1201 and
 0.4601 ns and derate 5.00 %, and the clean-clone CI of 78d5214 caught the fault with the same

@@ -27,6 +27,8 @@ export ABC_CLOCK_PERIOD_IN_PS = 800
 
 # 40 % leaves rows for the hold buffers that repair adds at the fast corner (270 at 85d7507)
 export CORE_UTILIZATION  = 40
+# a square core, since no side faces the analog core yet, 1 um from the die edge to the rows
+# for the pins, and the platform's own placement density
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 1
 export PLACE_DENSITY     = 0.60
@@ -42,4 +44,5 @@ export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 export SETUP_SLACK_MARGIN = 20
 export HOLD_SLACK_MARGIN  = 20
 
+# a fixed seed, so that every run places and routes alike
 export OR_SEED = 7

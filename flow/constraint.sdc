@@ -5,10 +5,13 @@ set ref_period 4000
 # ring_div is the ring over N in the band search; 800 ps covers the fastest band at the
 # window top with N = 12 (11.56 GHz at ff, so 1038 ps) with about 25 % to spare
 set ring_period 800
+# the host's register bus and the core's flags are given a fifth of a ref_clk cycle outside
 set io_delay [expr 0.2 * $ref_period]
 
 create_clock -name ref_clk -period $ref_period [get_ports clk]
 create_clock -name ring_div -period $ring_period [get_ports ring_div]
+# 20 ps covers the deterministic jitter of either clock (at most 3 ps in the specification)
+# several times over
 set_clock_uncertainty 20 [all_clocks]
 
 # crossings
@@ -33,7 +36,18 @@ set_input_delay $io_delay -clock ref_clk $inputs
 set_input_delay 0 -min -clock ref_clk $inputs
 set_output_delay $io_delay -clock ref_clk [all_outputs]
 set_output_delay 0 -min -clock ref_clk [all_outputs]
+# drivers
+# The host's clock tree and register bus drive clk, rst_n and reg_* through a buffer of about
+# BUFx2's strength. The core's flags come from its own small stages, each given the kit's cell
+# of the same fins: phase_err from a 2-fin inverter (INVxp67); vc_high and ref_quiet from
+# 1-fin inverters, early from a 2-fin latch whose pull-down is two high, and ring_div from an
+# AOI whose pull-up is two high at 2 fins and whose pull-down is 1 fin or two high at 2 fins,
+# each about one fin (INVxp33). vc_low comes from the window comparator's second stage, whose
+# rise is a 2-fin 84 nm source of one bias unit (about 0.25 uA), far weaker than INVxp33, the
+# weakest inverter of the kit, which stands in for it here.
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y $inputs
+set_driving_cell -lib_cell INVxp67_ASAP7_75t_R -pin Y [get_ports phase_err]
+set_driving_cell -lib_cell INVxp33_ASAP7_75t_R -pin Y [get_ports {vc_high vc_low ref_quiet early ring_div}]
 
 # loads
 # The codes drive gates in the analog core, at most 16 fins (band[2], both cap banks), at about

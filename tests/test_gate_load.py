@@ -32,14 +32,28 @@ def test_fins_through_levels():
 
 
 def test_unreached_port_has_none():
-    library = subcircuits([LEAF, TOP])
-    assert gate_fins(library, "top", ["vss"]) == {"vss": 0}
+    library = subcircuits([LEAF, ".subckt spare a c vdd vss\nx1 a y1 vdd vss leaf\n.ends spare\n"])
+    assert gate_fins(library, "spare", ["c"]) == {"c": 0}
 
 
 def test_unknown_child_fails():
     library = subcircuits([TOP])
     with pytest.raises(NetlistError):
         gate_fins(library, "top", ["a"])
+
+
+@pytest.mark.parametrize("element", ["Nd a g vss vss nmos_lvt l=21n nfin=2",
+                                     "Rs a b 10k",
+                                     "Cs a vss 1f"])
+def test_other_loads_fail(element):
+    library = subcircuits([f".subckt odd a b g vdd vss\n{element}\n.ends odd\n"])
+    with pytest.raises(NetlistError):
+        gate_fins(library, "odd", ["a"])
+
+
+def test_wire_capacitor_is_not_a_gate():
+    library = subcircuits([".subckt wired a vdd vss\nCw_a a vss {cwire}\nNn y a vss vss nmos_lvt l=21n nfin=2\n.ends wired\n"])
+    assert gate_fins(library, "wired", ["a"]) == {"a": 2}
 
 
 def test_unknown_top_fails():
