@@ -686,3 +686,11 @@ and from the clean-clone CI of 78d5214, which ran every fault and caught all fou
        hysteresis, which its bench and deck L must run again at every corner.
      - window bench; signoff/pending row window_low_edge
      - open (listed)
+   * - F10
+     - medium
+     - Yosys's on-disk cache of merged Liberty files sat in one folder of /tmp for every run of
+       the same user, so the flow bench, its fault's run and make flow read a file that
+       another run had written, outside their run folders.
+     - flow/run.sh sets TMPDIR to a folder of the run's own, made fresh each time.
+     - flow bench (no cache left in /tmp after the run)
+     - covered

@@ -2471,6 +2471,16 @@ since a gain stage moves the trip points and the hysteresis that the window benc
 hold at every corner; it is listed in signoff/pending (window_low_edge) and in the design
 review (F9).
 
+The Yosys on this machine keeps the merged Liberty of its abc pass in an on-disk cache,
+by default /tmp/yosys-liberty-scl-cache-UID, shared by every run of the same user: the flow
+bench, its fault's run in sign-off's copy and ``make flow`` all find there the file that the
+first synthesis of the day left (yosys_merged_94c988f2.scl, written at 09:54 and unchanged
+after four later runs, which rewrote no copy of their own), outside their own run folders. No
+run was seen to fail from it, but it is one file written by one run and open to the next. flow/run.sh now points TMPDIR at a folder of
+the run's own, made fresh each time, and a trial of Yosys with TMPDIR set put the cache there.
+``signoff sim signoff/mdll.toml flow --corner tt`` with it (9.7 CPU-minutes, 5.0 minutes) gave
+the figures above and left no cache in /tmp.
+
 Layout fault
 ~~~~~~~~~~~~
 
