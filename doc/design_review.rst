@@ -691,6 +691,8 @@ and from the clean-clone CI of 78d5214, which ran every fault and caught all fou
      - Yosys's on-disk cache of merged Liberty files sat in one folder of /tmp for every run of
        the same user, so the flow bench, its fault's run and make flow read a file that
        another run had written, outside their run folders.
-     - flow/run.sh sets TMPDIR to a folder of the run's own, made fresh each time.
-     - flow bench (no cache left in /tmp after the run)
-     - covered
+     - Tried: flow/run.sh setting TMPDIR to a folder of the run's own. In the clean-clone CI
+       of 375c805 both flow runs then stopped in Yosys's first abc pass, deadlocked on its
+       pipes, so the change was taken out again.
+     - flow bench in the clean-clone CI; signoff/pending row flow_liberty_cache
+     - open (listed)

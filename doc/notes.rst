@@ -2476,10 +2476,24 @@ by default /tmp/yosys-liberty-scl-cache-UID, shared by every run of the same use
 bench, its fault's run in sign-off's copy and ``make flow`` all find there the file that the
 first synthesis of the day left (yosys_merged_94c988f2.scl, written at 09:54 and unchanged
 after four later runs, which rewrote no copy of their own), outside their own run folders. No
-run was seen to fail from it, but it is one file written by one run and open to the next. flow/run.sh now points TMPDIR at a folder of
-the run's own, made fresh each time, and a trial of Yosys with TMPDIR set put the cache there.
-``signoff sim signoff/mdll.toml flow --corner tt`` with it (9.7 CPU-minutes, 5.0 minutes) gave
-the figures above and left no cache in /tmp.
+run was seen to fail from it, but it is one file written by one run and open to the next.
+
+Attempt: flow/run.sh pointed TMPDIR at a folder of the run's own, made fresh each time (375c805).
+A trial of Yosys with TMPDIR set put the cache there, and ``signoff sim signoff/mdll.toml flow
+--corner tt`` with it (9.7 CPU-minutes, 5.0 minutes) gave the figures above and left no cache
+in /tmp, as did ``make synth`` through flow/run.sh under ``env -i``. In the clean-clone CI of
+375c805, though, the flow bench's synthesis stopped in its first abc pass (4.6, the generic
+mapping) at 12:00 and sign-off ended it at its 40 minutes; the fault hold_repair_skipped's run
+stopped at the same pass at 12:39. In both, abc had written output.blif, yosys-abc sat in
+select on its command pipe and Yosys in a read of its answer pipe, both at no CPU, with no
+merged Liberty in the run's temporary folder yet. The CI was stopped there (its log has no
+ledger). The same deadlock is described in the OpenROAD flow scripts' issue "yosys-abc
+deadlocks ... when invoked via pipe" (#4267), where it came from readline key bindings; there
+is no ~/.inputrc in CI's HOME, and which part of the CI's environment sets it off here is not
+isolated. The TMPDIR change was taken out again (the commit after 375c805), since the flow had
+not stopped in any run without it (the clean-clone CIs of 9cc7e2a and 78d5214, each running
+the flow twice, and every run by hand), and the shared cache stays listed in signoff/pending
+(flow_liberty_cache).
 
 Layout fault
 ~~~~~~~~~~~~

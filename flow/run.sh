@@ -7,11 +7,6 @@ work=$(mkdir -p "$1" && cd "$1" && pwd)
 shift
 
 cd "$work"
-# Yosys keeps a cache of merged Liberty files in the temporary folder, by default one shared by
-# every run of the same user; each run keeps its own, in a folder made fresh here
-rm -rf "$work/tmp"
-mkdir -p "$work/tmp"
-export TMPDIR="$work/tmp"
 # 3 cores by default, leaving the rest of an 8-core host to the benches that sign-off runs
 # beside the flow
 exec make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$here/config.mk" WORK_HOME="$work" \
