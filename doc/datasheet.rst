@@ -856,7 +856,7 @@ stops in a reference gap. A status read can therefore see STATUS.lock change wit
 cycle when the reference fails.
 
 The figures below come from the layout, printed by the flow bench in the clean-clone CI of
-78d5214 (10.1 CPU-minutes) and, the same, by ``signoff sim signoff/mdll.toml flow --corner
+eb0918b (8.1 CPU-minutes at 9.57 ms a deck L point) and, the same, by ``signoff sim signoff/mdll.toml flow --corner
 tt`` on the same tree (about 10 CPU-minutes, 5 minutes on 3 cores).
 
 .. list-table::
@@ -883,17 +883,18 @@ tt`` on the same tree (about 10 CPU-minutes, 5 minutes on 3 cores).
      -
      - 0
    * - cells, fill and tap cells left out
-     - 2662
+     - 2661
      -
      -
    * - cell area (um2)
-     - 326.68
+     - 326.61
      -
      -
 
 All 348 registers map to DFFASRHQNx1, and the repair after the clock tree inserted 270 hold
 buffers. The plot shows the routing layers M2 to M7 of 6_final.gds from ``make flow`` at
-e77587b, whose flow printed the same figures, drawn by flow/plot_layout.py.
+e77587b (2662 cells, the same slacks), before the inputs' drivers changed, drawn by
+flow/plot_layout.py.
 
 .. image:: plots/routed_logic.png
    :width: 400

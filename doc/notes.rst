@@ -529,6 +529,87 @@ the run is 221.1 CPU-minutes against 180: the benches of c351fd3 come to 158.0, 
 and the four faults to 51.5, of which the model fault is 37.9. The wall time scaled the same
 way is 41.7 minutes against 40. The benches retry no run, and no bench in it failed to run.
 
+A clean clone of 375c805 (the review's second mends and TMPDIR in the flow's run folder) was
+stopped after the flow's synthesis deadlocked in it (design notes, The logic's OpenROAD flow),
+and its log holds no ledger. An eighth clean clone, of eb0918b (the same mends with the TMPDIR
+change taken out: the core's flags driven by the kit's cells of their drivers' fins, the gate-fin
+count stopping at any load but a gate or a wire, the fault patches' changed lines marked),
+ran the same way in 33.0 minutes and 177.4 CPU-minutes (174.8 user, 2.6 system) and exited 0
+with SIGNOFF OPEN, 29 of 32 spec items passed, the same three failures, all pending, and the
+faults check passing with 4 of 4 faults caught in 424 s; 531 tests passed. Every value in its
+values.csv equalled that of 78d5214's but the flow's cell count and area, 2661 cells in 326.61
+um2, with the same slacks (0.1201 and 0.4601 ns setup, 0.0553 and 0.0163 ns hold). Its ledger:
+
+.. list-table:: CPU-minutes by bench and fault, clean-clone CI of eb0918b
+   :header-rows: 1
+
+   * - Bench or fault
+     - tt
+     - ss
+     - ff
+     - Total
+   * - ring
+     - 0.9
+     - 0.9
+     - 0.8
+     - 2.5
+   * - divider
+     - 0.7
+     - 0.7
+     - 0.7
+     - 2.0
+   * - loop
+     - 30.4
+     - 29.9
+     - 30.4
+     - 90.7
+   * - model
+     - 10.8
+     - 10.8
+     - 10.5
+     - 32.2
+   * - logic (no corners)
+     - 1.4
+     -
+     -
+     - 1.4
+   * - flow (no corners)
+     - 8.1
+     -
+     -
+     - 8.1
+   * - fault divider_pullup_one_fin (divider bench; duty_high 55.53 % at ss)
+     - 0.6
+     - 0.6
+     - 0.6
+     - 1.9
+   * - fault pump_diode_halved (model bench; bandwidth 15.82 MHz at tt)
+     - 9.6
+     - 9.6
+     - 9.0
+     - 28.2
+   * - fault bad_n_without_reset (logic bench; reset_unknowns 13)
+     - 1.4
+     -
+     -
+     - 1.4
+   * - fault hold_repair_skipped (flow bench; hold_slack_fast -0.0896 ns)
+     - 7.2
+     -
+     -
+     - 7.2
+   * - pytest and the rest of sign-off
+     -
+     -
+     -
+     - 1.8
+
+The host was faster: a deck L time point cost 9.61, 9.30 and 9.78 ms at tt, ss and ff over
+116,455 points, and the loop bench at tt spent 18.65 CPU-minutes in deck L. The ledger scaled
+its budget by 9.57 ms to 31.9 minutes and 143.5 CPU-minutes and printed 33.9 CPU-minutes over.
+Scaled to 12 ms a point the run is 222.4 CPU-minutes against 180 (the benches of c351fd3 161.5,
+the flow 10.2, the four faults 48.4, of which the model fault 35.4) and 41.4 minutes against 40.
+
 CI budget: three recorded attempts
    1. Cuts of fa92abc to 05c0dc1: deck L at 2 ps with its step at every corner in one run,
       the calibration's counter bench cut to the fit's cases and the sampler's cycle to 1.2

@@ -47,14 +47,15 @@ lock time and bandwidth.
 All figures come from the schematic (pre-layout, cwire on every local net) and were printed
 by the clean-clone CI run of commit 05c0dc1 (`bash .ci/run`, which runs `signoff run
 signoff/mdll.toml`), unless the Run column names another; the clean-clone CIs of 4f3606a,
-c351fd3, 9cc7e2a and 78d5214 printed the same figures. The flow rows come from the layout of
-the logic, printed by the clean-clone CI of 78d5214, with the output loads counted from the
-core's gate fins. That run ended SIGNOFF OPEN, with 29 of 32 spec items passed, every failure
-in `signoff/pending` and all four faults caught, in 44.2 minutes and 234.2 CPU-minutes on 8
-cores, on a host where a deck L time point cost 12.71 ms. The ledger's budget, scaled from 40
-minutes and 180 CPU-minutes at 12 ms by that cost, is 42.4 minutes and 190.6 CPU-minutes, so
-it printed 43.6 CPU-minutes over; scaled to 12 ms the run is 221.1 CPU-minutes, of which the
-four faults are 51.5 and the flow 9.5, so the budget stays open (design notes, CI runs).
+c351fd3, 9cc7e2a, 78d5214 and eb0918b printed the same figures. The flow rows come from the
+layout of the logic, printed by the clean-clone CI of eb0918b, with the output loads counted
+from the core's gate fins and the core's flags driven by cells of their drivers' fins. That run
+ended SIGNOFF OPEN, with 29 of 32 spec items passed, every failure in `signoff/pending` and all
+four faults caught, in 33.0 minutes and 177.4 CPU-minutes on 8 cores, on a host where a deck L
+time point cost 9.57 ms. The ledger's budget, scaled from 40 minutes and 180 CPU-minutes at
+12 ms by that cost, is 31.9 minutes and 143.5 CPU-minutes, so it printed 33.9 CPU-minutes over;
+scaled to 12 ms the run is 222.4 CPU-minutes and 41.4 minutes, of which the four faults are
+48.4 and the flow 10.2 CPU-minutes, so the budget stays open (design notes, CI runs).
 Deck L ran on
 transistors from the model's calibrated state at the corner, with the real trim integrator
 and lock detector in d_cosim fed by the core's phase check, window comparators and reference
@@ -93,12 +94,12 @@ cycles, at a 2 ps time step at tt, ss and ff.
 
 The flow rows come from the layout of the logic, routed by the stock OpenROAD flow and timed
 once with the slow and once with the fast Liberty (bench flow in the clean-clone CI of
-78d5214, the same figures as `signoff sim signoff/mdll.toml flow --corner tt` on its tree;
-the flow runs once, since no ngspice corner bears on it). The logic holds 2662 cells in
-326.68 um2.
+eb0918b, the same figures as `signoff sim signoff/mdll.toml flow --corner tt` on its tree;
+the flow runs once, since no ngspice corner bears on it). The logic holds 2661 cells in
+326.61 um2.
 
 Four faults, each a patch in tests/faults/ that sign-off applies to a copy of the project,
-must each turn a met row into a missed one. The clean-clone CI of 78d5214 caught all four
+must each turn a met row into a missed one. The clean-clone CI of eb0918b caught all four
 (faults check, 4 of 4), with duty_high 55.53 % at ss, bandwidth 15.82 MHz at tt,
 reset_unknowns 13 and hold_slack_fast -0.0896 ns as its worst faulted figures:
 
@@ -107,7 +108,7 @@ reset_unknowns 13 and hold_slack_fast -0.0896 ns as its worst faulted figures:
 | divider_pullup_one_fin | divider's state-node pull-up at 1 fin in place of 4 | duty_high | 53.98, 55.53, 52.96 % at tt, ss, ff | divider bench on the patched copy at d2ca2ab |
 | pump_diode_halved | pump's scaled sink diode at half size, Icp doubled | bandwidth | 15.82, 14.67, 10.50 MHz at tt, ss, ff | model bench on the patched copy at d2ca2ab |
 | bad_n_without_reset | bad_n left out of the register reset | reset_unknowns | 13 | logic bench on the patched copy at d2ca2ab |
-| hold_repair_skipped | timing repair after the clock tree and global routing left out | hold_slack_fast | -0.0896 ns (slow -0.1486) | flow bench in the clean-clone CI of 78d5214 |
+| hold_repair_skipped | timing repair after the clock tree and global routing left out | hold_slack_fast | -0.0896 ns (slow -0.1486) | flow bench in the clean-clone CI of eb0918b |
 
 The loop's roots, fitted to deck L's errors as e(k+1) = p e(k) + q e(k-1) + r, are 0.88 and
 -0.10 at tt, 0.79 and -0.08 at ss and 0.24 and -0.65 at ff over the lock window, and 0.91 and
