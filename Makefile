@@ -2,13 +2,19 @@ PYTHON ?= python3
 CONFIG := signoff/mdll.toml
 SIM := build/signoff/mdll.sim
 CORNER ?= tt
+# make run and make loop draw here, so a fresh clone stays clean; make doc_plots redraws the
+# committed plots under doc/plots
+PLOTS ?= build/plots
 
-.PHONY: run deps ring model loop divider logic deck_u step step_replay slow50 slow150 gap1 pump counter sampler_long inject phase_check window ref_timer plots registers flow test pytest signoff clean
+.PHONY: run doc_plots deps ring model loop divider logic deck_u step step_replay slow50 slow150 gap1 pump counter sampler_long inject phase_check window ref_timer plots registers flow test pytest signoff clean
 
 # the model fitted from the ring bench and the typed block figures at tt, in a few minutes
 run: deps ring
 	MDLL_CORNER=tt MDLL_WORKER=typed $(PYTHON) -m benches.model --typed tests/cases/blocks_tt.toml --ring $(SIM).ring/spec/ring/tt/ring.csv
-	$(PYTHON) -m analysis.plots --ring $(SIM).ring/spec/ring/tt --model build/model/tt/typed --out doc/plots
+	$(PYTHON) -m analysis.plots --ring $(SIM).ring/spec/ring/tt --model build/model/tt/typed --out $(PLOTS)
+
+doc_plots:
+	$(MAKE) run PLOTS=doc/plots
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt matplotlib
@@ -21,7 +27,7 @@ model:
 
 loop:
 	signoff sim $(CONFIG) loop --corner tt
-	$(PYTHON) -m analysis.plots --ring $(SIM).ring/spec/ring/tt --loop $(SIM).loop/spec/loop/tt --out doc/plots
+	$(PYTHON) -m analysis.plots --ring $(SIM).ring/spec/ring/tt --loop $(SIM).loop/spec/loop/tt --out $(PLOTS)
 
 divider:
 	signoff sim $(CONFIG) divider --corner tt
@@ -84,7 +90,7 @@ ref_timer:
 	MDLL_CORNER=$$corner $(PYTHON) -m benches.ref_timer_bench || status=1; done; exit $$status
 
 plots:
-	$(PYTHON) -m analysis.plots --ring $(SIM).ring/spec/ring/tt --model $(SIM).model/spec/model/tt --out doc/plots
+	$(PYTHON) -m analysis.plots --ring $(SIM).ring/spec/ring/tt --model $(SIM).model/spec/model/tt --out $(PLOTS)
 
 registers:
 	$(PYTHON) rtl/registers.py
