@@ -22,11 +22,11 @@ module mdll_lock #(
   input  logic       ref_quiet,
   input  logic       ref_loss,
   input  logic       clear_lost,
-  input  logic [6:0] clear_causes,
+  input  logic [7:0] clear_causes,
   output logic       lock,
   output logic       lost,
   output logic       lose,
-  output logic [6:0] causes,
+  output logic [7:0] causes,
   output logic       quiet,
   output logic       quiet_loss
 );
@@ -38,6 +38,7 @@ module mdll_lock #(
   localparam int CAUSE_REFERENCE = 4;
   localparam int CAUSE_WALK = 5;
   localparam int CAUSE_RUNAWAY = 6;
+  localparam int CAUSE_SLIP = 7;
   localparam int AGE_BITS = $clog2(WALK_CYCLES + 2);
   localparam logic [AGE_BITS-1:0] AGE_LIMIT = AGE_BITS'(WALK_CYCLES + 1);
 
@@ -48,11 +49,11 @@ module mdll_lock #(
   logic [$clog2(WINDOW_CYCLES + 1)-1:0] outside;
   logic [$clog2(CLEAN_CYCLES + 1)-1:0] clean;
   logic quiet_meta, quiet_sync, quiet_taken;
-  logic watching, checking, locked, phase_bad, window_bad;
+  logic watching, checking, locked, phase_bad, window_bad, slipped;
   logic [AGE_BITS-1:0] move_age [WALK_CODES-1];
   logic [$clog2(WALK_CODES)-1:0] run;
   logic run_down, moved, same_way, walk_start, walking;
-  logic [6:0] fault;
+  logic [7:0] fault;
 
   // phase_err settles after the comparison, so it is taken on the falling edge with early
   always_ff @(negedge clk or negedge rst_n)
@@ -135,6 +136,10 @@ module mdll_lock #(
     end
 
   assign phase_bad = phase_total >= $bits(phase_total)'(PHASE_LIMIT);
+
+  // A gross slip flags two comparisons in a row, where a reference phase step that the loop
+  // tracks flags only its first, so lock falls at once and lost keeps its own count.
+  assign slipped = phase_sample && phase_history[0];
   assign window_bad = outside == $bits(outside)'(WINDOW_CYCLES);
 
   // trim walk: the ages of the last WALK_CODES - 1 moves, all of them one way
@@ -178,8 +183,9 @@ module mdll_lock #(
   assign fault[CAUSE_REFERENCE] = armed && (ref_loss || quiet_loss);
   assign fault[CAUSE_WALK] = walk_start;
   assign fault[CAUSE_RUNAWAY] = live && searching && (phase_bad || window_bad);
+  assign fault[CAUSE_SLIP] = watching && locked && slipped;
 
-  // The walk takes lock down but starts no search. A fast drift walks the trim as a stuck
+  // The walk and the slip take lock down but start no search. A fast drift walks the trim as a stuck
   // sampler does, and its walk ends on its own; a stuck sampler's walk ends at a rail.
   // A runaway in the trim search starts the search again with lost clear, since lock was
   // never held.

@@ -55,7 +55,7 @@ module mdll_logic
   logic trim_done, trim_tracking, trim_railed;
 
   logic lost, lose, locked, ref_missing, ring_div_loss, ref_quiet_held, ref_quiet_loss, ref_loss, sequencer_pfd_reset;
-  logic [6:0] causes, clear_causes;
+  logic [7:0] causes, clear_causes;
   logic searching, trim_step_up, trim_step_down;
 
   // entry into lock from given codes, tied off here and driven by the loop model alone

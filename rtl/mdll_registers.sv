@@ -14,7 +14,7 @@ module mdll_registers
   input  logic       ref_loss,
   input  logic       trim_railed,
   input  logic [2:0] state,
-  input  logic [6:0] causes,
+  input  logic [7:0] causes,
   input  logic [2:0] live_band,
   input  logic [5:0] live_trim,
   input  logic       stop,
@@ -28,7 +28,7 @@ module mdll_registers
   output logic       ref_lost,
   output logic       restart,
   output logic       clear_lost,
-  output logic [6:0] clear_causes
+  output logic [7:0] clear_causes
 );
 
   logic write_ctrl, write_ndiv, write_status, write_band, write_trim, write_loss;
@@ -47,9 +47,9 @@ module mdll_registers
 
   assign restart = write_ndiv && ndiv_legal;
   assign clear_lost = write_status && wdata[STATUS_LOST_LSB];
-  assign clear_causes = {7{write_loss}} & {wdata[LOSS_RUNAWAY_LSB], wdata[LOSS_WALK_LSB], wdata[LOSS_REFERENCE_LSB],
-                                            wdata[LOSS_WINDOW_LSB], wdata[LOSS_PHASE_LSB], wdata[LOSS_RAIL_LSB],
-                                            wdata[LOSS_COUNT_LSB]};
+  assign clear_causes = {8{write_loss}} & {wdata[LOSS_SLIP_LSB], wdata[LOSS_RUNAWAY_LSB], wdata[LOSS_WALK_LSB],
+                                            wdata[LOSS_REFERENCE_LSB], wdata[LOSS_WINDOW_LSB], wdata[LOSS_PHASE_LSB],
+                                            wdata[LOSS_RAIL_LSB], wdata[LOSS_COUNT_LSB]};
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -119,6 +119,7 @@ module mdll_registers
         rdata[LOSS_REFERENCE_LSB] = causes[4];
         rdata[LOSS_WALK_LSB] = causes[5];
         rdata[LOSS_RUNAWAY_LSB] = causes[6];
+        rdata[LOSS_SLIP_LSB] = causes[7];
       end
       default: ;
     endcase

@@ -124,6 +124,10 @@ package mdll_regs_pkg;
   localparam int LOSS_RUNAWAY_WIDTH = 1;
   localparam logic [7:0] LOSS_RUNAWAY_MASK = 8'd64;
   localparam logic [0:0] LOSS_RUNAWAY_RESET = 1'd0;
+  localparam int LOSS_SLIP_LSB = 7;
+  localparam int LOSS_SLIP_WIDTH = 1;
+  localparam logic [7:0] LOSS_SLIP_MASK = 8'd128;
+  localparam logic [0:0] LOSS_SLIP_RESET = 1'd0;
 
 endpackage
 // verilator lint_on UNUSEDPARAM

@@ -33,7 +33,7 @@ std::string describe_loss(uint8_t loss) {
   const std::pair<uint8_t, const char*> causes[] = {
       {LOSS_COUNT_MASK, "count"}, {LOSS_RAIL_MASK, "rail"}, {LOSS_PHASE_MASK, "phase"},
       {LOSS_WINDOW_MASK, "window"}, {LOSS_REFERENCE_MASK, "reference"}, {LOSS_WALK_MASK, "walk"},
-      {LOSS_RUNAWAY_MASK, "runaway"}};
+      {LOSS_RUNAWAY_MASK, "runaway"}, {LOSS_SLIP_MASK, "slip"}};
   for (const auto& [mask, name] : causes) {
     if (!(loss & mask)) continue;
     if (!text.empty()) text += " ";
@@ -73,7 +73,7 @@ Calibration calibrate(RegisterBus& bus, unsigned n, unsigned max_cycles, unsigne
   // the sticky flags and causes are cleared before the run that they should report on
   bus.write(STATUS_ADDR, STATUS_LOST_MASK | STATUS_TRIM_FAILED_MASK | STATUS_REF_LOST_MASK);
   bus.write(LOSS_ADDR, LOSS_COUNT_MASK | LOSS_RAIL_MASK | LOSS_PHASE_MASK | LOSS_WINDOW_MASK | LOSS_REFERENCE_MASK |
-                          LOSS_WALK_MASK | LOSS_RUNAWAY_MASK);
+                          LOSS_WALK_MASK | LOSS_RUNAWAY_MASK | LOSS_SLIP_MASK);
   bus.write(CTRL_ADDR, CTRL_START_MASK | CTRL_TRIM_EN_MASK);
 
   while (result.cycles < max_cycles) {

@@ -126,5 +126,9 @@ constexpr unsigned LOSS_RUNAWAY_LSB = 6;
 constexpr unsigned LOSS_RUNAWAY_WIDTH = 1;
 constexpr std::uint8_t LOSS_RUNAWAY_MASK = 0x40;
 constexpr std::uint8_t LOSS_RUNAWAY_RESET = 0x00;
+constexpr unsigned LOSS_SLIP_LSB = 7;
+constexpr unsigned LOSS_SLIP_WIDTH = 1;
+constexpr std::uint8_t LOSS_SLIP_MASK = 0x80;
+constexpr std::uint8_t LOSS_SLIP_RESET = 0x00;
 
 }  // namespace mdll

@@ -22,7 +22,7 @@ module cosim_lock #(
   logic tracking, railed, step_up, step_down, lock, lost;
   /* verilator lint_off UNUSEDSIGNAL */
   logic busy, done, lose, quiet, quiet_loss;
-  logic [6:0] causes;
+  logic [7:0] causes;
   /* verilator lint_on UNUSEDSIGNAL */
 
   assign {ref_clk, early, rst_n, load, phase_err, vc_high, vc_low, ref_quiet, preset_code} = in;
@@ -86,7 +86,7 @@ module cosim_lock #(
     .ref_quiet,
     .ref_loss(1'b0),
     .clear_lost(1'b0),
-    .clear_causes(7'd0),
+    .clear_causes(8'd0),
     .lock,
     .lost,
     .lose,

@@ -21,9 +21,9 @@ def events(tmp_path_factory):
         if words[0] == "case":
             name = words[1]
             found[name] = [("start", 0, int(words[2]))]
-        elif words[0] in ("move", "lock", "lost", "lose", "causes", "clear") and name:
+        elif words[0] in ("move", "flag", "lock", "lost", "lose", "causes", "clear") and name:
             found[name].append((words[0], int(words[1]), int(words[-1])))
-    assert "done" in output and len(found) == 7
+    assert "done" in output and len(found) == 8
     return found
 
 
@@ -65,3 +65,14 @@ def test_runaway_in_the_trim_search_restarts_without_lost(events):
 def test_window_in_lock_is_a_loss(events):
     window = events["locked_window"]
     assert first(window, "causes", 8) is not None and first(window, "lost", 1) is not None
+
+
+def test_slip_takes_lock_down_and_one_flag_does_not(events):
+    slip = events["slip"]
+    single, double = [cycle for event, _, cycle in slip if event == "flag"]
+    assert first(slip, "lock", 1) < single
+    assert first(slip, "lock", 0) == double + 2
+    assert first(slip, "causes", 128) == double + 2
+    assert first(slip, "lost", 1) is None and first(slip, "lose") is None
+    last_clear = [cycle for event, _, cycle in slip if event == "clear"][-1]
+    assert 16 <= [cycle for event, level, cycle in slip if event == "lock" and level == 1][1] - last_clear <= 18

@@ -35,7 +35,8 @@ def test_map_has_the_agreed_resets_and_fields():
     assert {name for name, field in fields.items() if field["access"] == "w1c"} == {"lost", "trim_failed", "ref_lost"}
     causes = by_name["LOSS"]["fields"]
     assert [(field["name"], field["lsb"]) for field in causes] == \
-        [("count", 0), ("rail", 1), ("phase", 2), ("window", 3), ("reference", 4), ("walk", 5), ("runaway", 6)]
+        [("count", 0), ("rail", 1), ("phase", 2), ("window", 3), ("reference", 4), ("walk", 5), ("runaway", 6),
+         ("slip", 7)]
     assert all(field["access"] == "w1c" for field in causes)
     state = by_name["SEQUENCER"]["fields"][0]
     assert (state["mask"], state["lsb"], state["width"]) == (0x07, 0, 3)

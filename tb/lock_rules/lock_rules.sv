@@ -6,13 +6,13 @@ module lock_rules;
   logic armed = 1'b0, searching = 1'b0, settled = 1'b0;
   logic step_up = 1'b0, step_down = 1'b0, phase_err = 1'b0, vc_low = 1'b0;
   logic lock, lost, lose, quiet, quiet_loss;
-  logic [6:0] causes;
+  logic [7:0] causes;
   int cycle = 0;
 
   mdll_lock detector (
     .clk, .rst_n, .armed, .searching, .live(1'b1), .settled, .count_error(1'b0), .railed(1'b0),
     .step_up, .step_down, .phase_err, .vc_high(1'b0), .vc_low, .ref_quiet(1'b0), .ref_loss(1'b0),
-    .clear_lost(1'b0), .clear_causes(7'd0), .lock, .lost, .lose, .causes, .quiet, .quiet_loss);
+    .clear_lost(1'b0), .clear_causes(8'd0), .lock, .lost, .lose, .causes, .quiet, .quiet_loss);
 
   always #2 clk = !clk;
   always @(posedge clk) cycle <= cycle + 1;
@@ -37,6 +37,18 @@ module lock_rules;
     searching = search;
     settled = arm;
     $display("case %s %0d", name, cycle);
+  endtask
+
+  // phase flags in a row, set between two falling edges so that each is sampled once
+  task automatic flags(input int count, input int gap);
+    @(posedge clk);
+    #1 phase_err = 1'b1;
+    $display("flag %0d %0d", count, cycle);
+    repeat (count) @(negedge clk);
+    @(posedge clk);
+    #1 phase_err = 1'b0;
+    $display("clear %0d", cycle);
+    wait_cycles(gap);
   endtask
 
   // one integrator move, up or down, then a wait
@@ -84,6 +96,11 @@ module lock_rules;
     move(0, 38);
     repeat (4) move(1, 38);
     wait_cycles(50);
+
+    restart("slip", 1, 0);
+    wait_cycles(30);
+    flags(1, 30);
+    flags(2, 40);
 
     restart("runaway", 0, 1);
     wait_cycles(4);
