@@ -108,7 +108,7 @@ module mdll_model (
 `ifdef MDLL_LOCK_DETECT
   window_comparator comparators (.vctrl(vctrl), .vc_high(vc_high), .vc_low(vc_low));
 
-  phase_check bounds (.error_ps(error_ps), .comparisons(comparisons), .phase_err(phase_err));
+  phase_check bounds (.error_ps(error_ps), .comparisons(comparisons), .up(up), .dn(dn), .phase_err(phase_err));
 
   ref_timer timer (.ref_clk(ref_clk), .ref_quiet(ref_quiet));
 `else

@@ -5,10 +5,13 @@
 module phase_check (
   input  real  error_ps,
   input  int   comparisons,
+  input  logic up,
+  input  logic dn,
   output logic phase_err
 );
 
   real late_ps, early_ps;
+  int up_start, dn_start;
 
   initial begin
     late_ps = model_params::get("phase_check_late_ps");
@@ -18,5 +21,23 @@ module phase_check (
   end
 
   always @(comparisons) phase_err = error_ps > late_ps || error_ps < -early_ps;
+
+  // The circuit's timer runs from the first edge of a comparison, so an edge that is still
+  // alone past the bound sets the flag, as an unpaired comparison does before the clear.
+  always @(posedge up) begin
+    up_start = comparisons;
+    if (!dn) begin
+      #(late_ps);
+      if (comparisons == up_start && up && !dn) phase_err = 1;
+    end
+  end
+
+  always @(posedge dn) begin
+    dn_start = comparisons;
+    if (!up) begin
+      #(early_ps);
+      if (comparisons == dn_start && dn && !up) phase_err = 1;
+    end
+  end
 
 endmodule
