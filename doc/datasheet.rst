@@ -346,8 +346,8 @@ range. It sets STATUS.trim_failed, clears CTRL.start and returns the sequencer t
 failed band search does, so calibration never repeats without a status bit that says why.
 
 A fault in locked sets STATUS.lost and the matching cause in LOSS, and returns the sequencer
-to the band search (to pull-in in manual mode). The walk and runaway causes act as described
-below the table.
+to the band search (to pull-in in manual mode). The walk, runaway and slip causes act as
+described below the table.
 
 .. list-table::
    :header-rows: 1
@@ -376,6 +376,9 @@ below the table.
    * - runaway
      - the phase or window rule above, during the trim search
      - in the trim search
+   * - slip
+     - phase_err in two cycles in a row while lock is high
+     - in locked, with trim live
 
 A walk takes lock low and sets LOSS.walk, but starts no search and sets no lost. Lock returns
 16 clean cycles after the walk ends (a move the other way, or 192 cycles without a move). The
@@ -387,6 +390,52 @@ while the code walked to a rail. The count was sized from the logic bench's drif
 separates from a stuck sampler. Lock is therefore low during such fast drift too. A runaway
 restarts the trim search with lost clear, so a ring that leaves the window during a retry is
 never reported as trim_failed.
+
+A slip takes lock low on the second of two phase flags in a row and sets LOSS.slip. The first
+flagged comparison is the slip's, so lock is low two reference cycles after it. Like the walk,
+a slip starts no search and sets no lost, and lock returns after 16 clean cycles. When the
+disturbance goes on, the phase rule (8 flags in 16 cycles) follows and starts the search as
+before. Injection replaces the ring's edge every cycle, so a reference phase step that the
+loop tracks is flagged in its own comparison only, and the next comparison reads about a
+quarter of the step. One flag therefore never takes lock down. In the logic bench (model,
+block figures typed at tt, phase check at 17.0 ps with fb late and 19.0 ps with fb early) lock
+stayed high through reference steps from 40 ps early to 70 ps late, whose second comparison
+read at most 16.7 ps. An 80 ps late step flagged two comparisons and a 45 ps early one left
+the ring's edge without its partner, and both took lock low. Deck L's +20 ps step lies well
+inside these bounds. Without the slip rule lock stayed high in a gross slip until lost came, 9
+or 10 cycles after it. The logic bench's cases, each with the disturbance at reference edge 2000, gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Disturbance in lock
+     - Flagged comparisons
+     - Lock low (cycles after the slip)
+     - Then
+   * - step_in_lock
+     - reference 20 ps late from then on
+     - 1 (-19.3 ps)
+     - never
+     - lock held, LOSS clear
+   * - slip_in_lock
+     - reference 200 ps late from then on
+     - 5 in a row
+     - 2
+     - lock again 22 cycles after the slip, no search, lost clear
+   * - unpaired_in_lock
+     - one reference edge 60 ps early, ref_q with no fb_q
+     - every cycle
+     - 2
+     - lost with LOSS.phase 9 cycles after the slip, new search
+   * - gap_1_in_lock, slip_early, slip_late
+     - one edge missing, 100 ps early or 100 ps late
+     - every cycle
+     - 2
+     - lost with LOSS.phase, new search
+
+The phase check flags an unpaired comparison as well as a large error, so the slip rule sees
+a lone ref_q or fb_q in the same cycle as the phase rule does.
 
 phase_err comes from the analog core and says that the last comparison's error was beyond
 about 20 ps either way. vc_high and vc_low come from two comparators on vctrl, high above the
@@ -417,8 +466,9 @@ locks again from the window top.
 The loop recalibrates by itself after a loss while CTRL.start stays set, and lock returns
 after a full calibration, at most 1335 cycles after the search restarts. Software should
 treat clk_out as unlocked from the moment it reads lost, wait for lock, read LOSS, and then
-clear lost and LOSS. When search_failed or trim_failed is set, start has cleared itself and
-the loop stays in reset until start is set again.
+clear lost and LOSS. A fall of lock with lost clear comes from a walk or a slip, which
+LOSS.walk and LOSS.slip tell apart, and needs no action. When search_failed or trim_failed is
+set, start has cleared itself and the loop stays in reset until start is set again.
 
 Bandwidth definition
 --------------------

@@ -59,7 +59,9 @@ tests/cases/blocks_tt.toml. The bench builds the model with the lock detector's 
 (model/window_comparator.sv, model/phase_check.sv and model/ref_timer.sv, defined in by
 MDLL_LOCK_DETECT), whose figures are the group lock_detector of that file. The window and phase
 check figures were typed from one run at tt of each leaf's own bench (window 0.54257 and
-0.14986 V, phase bounds 17.03 ps with fb late and 19.03 ps with fb early). The reference timer
+0.14986 V, phase bounds 17.03 ps with fb late and 19.03 ps with fb early). As the circuit does,
+the model's phase check also flags an edge of up or dn that is still alone past its bound, so an
+unpaired comparison sets phase_err before the PFD's clear ends it. The reference timer
 has no bench yet, so its trip time (ref_timer_trip_ns) is the design's aim at tt, 13.0 ns, and
 model/ref_timer.sv stands in for the leaf's own model with a release of 1 ns after the
 returning edge. The other figures were typed from one run of `signoff sim signoff/mdll.toml
@@ -102,6 +104,9 @@ Every case starts from the power-up reset at N = 20 unless it writes NDIV.
 | gap_search | 20 edges missing at cycle 200, in the band search | ref_lost set, the search starts again and locks, lost clear |
 | gap_4_in_pull_in, gap_4_in_trim | 4 edges missing at cycle 500 (pull-in) and 800 (trim search) | ref_lost set, the search starts again and locks, lost clear |
 | slip_early, slip_late | reference edge 2000 100 ps early or late | lost with LOSS.phase, lock again |
+| step_in_lock | reference 20 ps late from edge 2000 | one phase flag, lock held, LOSS clear |
+| slip_in_lock | reference 200 ps late from edge 2000 | lock low two cycles after the first flag with LOSS.slip, lock again after 16 clean cycles with no search and lost clear |
+| unpaired_in_lock | reference edge 2000 60 ps early, ref_q with no fb_q | lock low two cycles after the unpaired comparison with LOSS.slip, then lost with LOSS.phase and lock again |
 | g_02, g_005 | g_force 0.2, 0.05 | trim code swings by one step at most over 2000 cycles in lock, lost never set |
 | reset_mid_run | | a reset in lock restores every register, a new start locks |
 
