@@ -401,9 +401,10 @@ quarter of the step. One flag therefore never takes lock down. In the logic benc
 block figures typed at tt, phase check at 17.0 ps with fb late and 19.0 ps with fb early) lock
 stayed high through reference steps from 40 ps early to 70 ps late, whose second comparison
 read at most 16.7 ps. An 80 ps late step flagged two comparisons and a 45 ps early one left
-the ring's edge without its partner, and both took lock low. Deck L's +20 ps step lies well
-inside these bounds. Without the slip rule lock stayed high in a gross slip until lost came, 9
-or 10 cycles after it. The logic bench's cases, each with the disturbance at reference edge 2000, gave:
+the ring's edge without its partner, and both took lock low. Deck L's +20 ps step, whose next
+comparisons read 5 to 7 ps on transistors at every corner, lies well inside these bounds.
+Without the slip rule lock stayed high in a gross slip until lost came, 9 or 10 cycles after
+it. The logic bench's cases, each with the disturbance at reference edge 2000, gave:
 
 .. list-table::
    :header-rows: 1
