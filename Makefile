@@ -50,10 +50,11 @@ slow50:
 slow150:
 	MDLL_CORNER=$(CORNER) MDLL_WORKER=slow150 $(PYTHON) -m benches.loop --slow 150 $(if $(START),--start $(START))
 
-# outside CI: deck L's netlist with one reference edge removed four comparisons into the lock
-# window, run until lock falls (START as for slow50)
+# outside CI: deck L's netlist with one reference edge removed at comparison 28, three or four
+# comparisons after lock rises in deck L (24 or 25), run until lock falls; it fails if lock was
+# still low before the gap (START as for slow50)
 gap1:
-	MDLL_CORNER=$(CORNER) MDLL_WORKER=gap1 $(PYTHON) -m benches.loop --gap 24,1 $(if $(START),--start $(START))
+	MDLL_CORNER=$(CORNER) MDLL_WORKER=gap1 $(PYTHON) -m benches.loop --gap 28,1 $(if $(START),--start $(START))
 
 pump:
 	MDLL_CORNER=$(CORNER) $(PYTHON) -m benches.pump_bench

@@ -219,10 +219,15 @@ def core_deck(folder, band, vctrl, stop, hold_steps, pump_steps, inject=True, re
     lines += [f".ic v(xcore.vctrl)={vctrl:.5f}",
               f".tran {max_step():.3g} {stop:.6g} 0 {max_step():.3g} uic"]
     if record:
-        names = list(SIGNALS.values()) + (list(LOGIC_SIGNALS.values()) if logic is not None else [])
-        vectors = [name if name.startswith("i(") else f"v({name})" for name in names]
+        vectors = recorded(logic is not None)
         lines += [".control", "run", f"wrdata {record} {' '.join(vectors)}"] + (["rusage all"] if usage else []) + [".endc"]
     return "\n".join(lines) + "\n.end\n"
+
+
+def recorded(logic):
+    """The vectors that a deck writes, in the order of its table's columns."""
+    names = list(SIGNALS.values()) + (list(LOGIC_SIGNALS.values()) if logic else [])
+    return [name if name.startswith("i(") else f"v({name})" for name in names]
 
 
 def read(path, logic=False):
@@ -437,7 +442,7 @@ def main_u(folder, state):
 def slow_cycles(path, vdd):
     """Each comparison of a deck started slow: its fb_q edge if one falls within half a
     reference period, the UP and DN pulses that start in that span, and vctrl after it."""
-    table = read(path)
+    table = read(path, logic=True)
     half = vdd / 2
     time = np.asarray(table["time"])
     ref_edges = [edge for edge in clock.crossings(time, table["ref_q"], half, "rise") if edge > PUMP_ON]
@@ -533,7 +538,8 @@ def gap_cycles(path, vdd, first, count):
 
 def main_gap(folder, state, cycle, edges, logic):
     """Deck L's netlist with ref_in edges removed from comparison CYCLE on; runs WINDOW + 4
-    comparisons past the gap and returns 1 unless lock has fallen by then."""
+    comparisons past the gap and returns 1 unless lock was high before the gap and has fallen
+    by then."""
     band, icp_range, trim = state["band"], state["icp_range"], state["trim"]
     vctrl = start_vctrl(folder, band, state["vctrl"])
     gap = set(range(comparison_edge(cycle), comparison_edge(cycle) + edges))
@@ -559,22 +565,36 @@ def main_gap(folder, state, cycle, edges, logic):
               f"dn {row['dn'] * 1e12:8.1f} ps  phase_err {flag}  lock {row['lock']}  lost {row['lost']}  "
               f"vctrl {row['vctrl']:.4f} V")
 
-    locked = [index + 1 for index, row in enumerate(rows) if row["lock"]]
-    fall = next((index + 1 for index in range(cycle, len(rows)) if not rows[index]["lock"]), None)
+    verdict = gap_verdict(rows, cycle)
     print(f"band = {band}")
     print(f"icp_range = {icp_range}")
     print(f"trim_code = {trim}")
     print(f"vctrl_start_v = {vctrl:.5f}")
     print(f"gap_cycle = {cycle}")
     print(f"gap_edges = {edges}")
-    print(f"lock_before_gap = {int(bool(rows[cycle - 2]['lock']))}")
-    print_figures({"lock_first_cycle": locked[0] if locked else float("nan"),
-                   "lock_fall_cycle": fall if fall is not None else float("nan"),
-                   "lock_fall_after_gap": fall - cycle if fall is not None else float("nan")})
+    print(f"lock_before_gap = {verdict['lock_before_gap']}")
+    print_figures({name: verdict[name] for name in ("lock_first_cycle", "lock_fall_cycle", "lock_fall_after_gap")})
     print(f"lost_at_end = {rows[-1]['lost']}")
-    fell = fall is not None and fall - cycle <= WINDOW
-    print(f"lock_fell = {int(fell)}")
-    return 0 if fell else 1
+    print(f"lock_fell = {verdict['lock_fell']}")
+    if not verdict["lock_before_gap"]:
+        print(f"gap bench failed: lock was low before the gap at comparison {cycle}, so the gap tests nothing",
+              file=sys.stderr)
+    return 0 if verdict["passed"] else 1
+
+
+def gap_verdict(rows, cycle):
+    """The gap deck passes when lock was high in the comparison before the gap and fell within
+    WINDOW comparisons of it. A lock that never rose would fall trivially, so it fails."""
+    if len(rows) < cycle:
+        raise ValueError(f"{len(rows)} periods read, the gap at comparison {cycle} needs more")
+    locked = [index + 1 for index, row in enumerate(rows) if row["lock"]]
+    before = int(bool(rows[cycle - 2]["lock"]))
+    fall = next((index + 1 for index in range(cycle, len(rows)) if not rows[index]["lock"]), None)
+    fell = int(fall is not None and fall - cycle <= WINDOW)
+    return {"lock_before_gap": before, "lock_fell": fell, "passed": bool(before and fell),
+            "lock_first_cycle": locked[0] if locked else float("nan"),
+            "lock_fall_cycle": fall if fall is not None else float("nan"),
+            "lock_fall_after_gap": fall - cycle if fall is not None else float("nan")}
 
 
 def gap_spec(text):

@@ -37,3 +37,33 @@ def test_gap_spec():
     for text in ("24", "1,1", "24,0", "a,b"):
         with pytest.raises(argparse.ArgumentTypeError):
             loop.gap_spec(text)
+
+
+def gap_rows(locks):
+    return [{"lock": level, "lost": 0} for level in locks]
+
+
+def test_gap_verdict_needs_lock_before_the_gap():
+    # lock never rose: its level is low after the gap too, which must not read as a fall
+    verdict = loop.gap_verdict(gap_rows([0] * 50), 22)
+    assert verdict["lock_before_gap"] == 0
+    assert verdict["lock_fell"] == 1
+    assert not verdict["passed"]
+
+    # lock rose at comparison 25 and fell 6 comparisons after a gap at 28
+    locks = [0] * 24 + [1] * 9 + [0] * 17
+    verdict = loop.gap_verdict(gap_rows(locks), 28)
+    assert verdict["lock_before_gap"] == 1
+    assert verdict["lock_first_cycle"] == 25
+    assert verdict["lock_fall_after_gap"] == 6
+    assert verdict["passed"]
+
+
+def test_gap_verdict_fails_when_lock_holds_or_rises_late():
+    held = [0] * 24 + [1] * 26
+    assert not loop.gap_verdict(gap_rows(held), 28)["passed"]
+    # lock rising in the comparison of the gap is not lock before it
+    late = [0] * 27 + [1] * 3 + [0] * 20
+    assert not loop.gap_verdict(gap_rows(late), 28)["passed"]
+    with pytest.raises(ValueError):
+        loop.gap_verdict(gap_rows([1] * 10), 28)
