@@ -234,11 +234,15 @@ def read(path, logic=False):
     return spice.read_table(path, list(SIGNALS) + (list(LOGIC_SIGNALS) if logic else []))
 
 
+def free_deck(folder, band, vctrl, stop=FIRST_EDGE + TREF + 0.3e-9):
+    """The core free running from vctrl, with the pump held and no injection; (name, deck)."""
+    name = f"free_b{band}_{round(vctrl * 1e4)}"
+    return name, core_deck(folder, band, vctrl, stop, [(0, 0)], [(0, 1)], inject=False, record=f"{name}.txt")
+
+
 def free_running(folder, band, vctrl):
     """Ring frequency in the product's loading, free running over one reference period."""
-    name = f"free_b{band}_{round(vctrl * 1e4)}"
-    stop = FIRST_EDGE + TREF + 0.3e-9
-    deck = core_deck(folder, band, vctrl, stop, [(0, 0)], [(0, 1)], inject=False, record=f"{name}.txt")
+    name, deck = free_deck(folder, band, vctrl)
     spice.run(deck, folder, name)
     table = read(spice.run_dir(folder, name) / f"{name}.txt")
     half = spice.corner()["vdd"] / 2
