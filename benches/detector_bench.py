@@ -1,0 +1,346 @@
+"""Detector testbench: the PFD and its neighbours as the core places them, with the ring's edges from sources."""
+import argparse
+import csv
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from analysis import clock, ledger  # noqa: E402
+from analysis.spice import (ROOT, SimulationError, corner, prelude, read_table, run, run_dir,  # noqa: E402
+                            run_folder, signoff_mode)
+
+DECK = ROOT / "benches" / "detector.sp"
+KIT = ["DFFASRHQNx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"]
+DRIVER = "INVx2_ASAP7_75t_R"
+RECORDED = ["ref", "fb", "ref_q", "fb_q", "ref_clk", "up", "upb", "dn", "dnb", "charge_current", "sel",
+            "qn_up", "qn_dn", "resetn", "both_d", "pfd_reset"]
+COLUMNS = ["comparison", "lead_ps", "up_rise_ps", "up_fall_ps", "dn_rise_ps", "dn_fall_ps", "net_width_ps",
+           "charge_aC", "static_nA", "ref_q_delay_ps", "fb_q_delay_ps"]
+
+N = 20
+TREF = 4e-9
+REF_EDGE = 30e-12
+MAX_STEP = 2e-12
+RELEASE = 0.5e-9
+LAUNCH = 1.0e-9
+# the closed-loop decks let the pump act a quarter period after the launch edge
+PUMP_ON = 0.25 * TREF
+CONTROL_EDGE = 20e-12
+CONTROL_RESISTANCE = 1e3
+
+# each comparison's charge runs from a nanosecond before ref to past the clear 2 ns after it;
+# the static current is read over the quiet span before ref
+CHARGE_SPAN = (-1.0e-9, 3.0e-9)
+QUIET_SPAN = (-0.9e-9, -0.2e-9)
+SPREAD_LEADS = 20.5e-12
+
+# Calibration, trim and range of the model at each corner, and vctrl near the ring's 5 GHz on
+# that band in the core.
+OPERATING = {"tt": dict(trim=30, icp_range=1, vctrl=0.40),
+             "ss": dict(trim=27, icp_range=2, vctrl=0.31),
+             "ff": dict(trim=31, icp_range=0, vctrl=0.35)}
+
+# The ring as the core loads it near 5 GHz (counter bench deck, 1 ps step), in ps: the
+# reference buffer from the middle of the ref_in ramp, ref and fb to mux_out, fb's high time,
+# fb's fall to mux_out's, mux_out to c1 both ways, and the 20 to 80 % edges of fb, mux_out
+# and c1.
+RING = {
+    "tt": dict(buffer=24.2, ref_mux=13.0, fb_mux=13.2, fb_high=81.1, fall_mux=20.1, c1_fall=9.0, c1_rise=73.2,
+               fb_rise=8.2, fb_fall=17.3, mux_rise=4.2, mux_fall=5.3, c1_rise_edge=90.0, c1_fall_edge=11.7),
+    "ss": dict(buffer=30.8, ref_mux=16.6, fb_mux=18.3, fb_high=77.6, fall_mux=25.1, c1_fall=11.0, c1_rise=51.6,
+               fb_rise=11.6, fb_fall=17.0, mux_rise=6.2, mux_fall=7.6, c1_rise_edge=71.0, c1_fall_edge=14.8),
+    "ff": dict(buffer=20.2, ref_mux=9.4, fb_mux=9.7, fb_high=72.3, fall_mux=16.1, c1_fall=7.0, c1_rise=75.5,
+               fb_rise=6.0, fb_fall=15.2, mux_rise=3.1, mux_fall=4.1, c1_rise_edge=88.0, c1_fall_edge=8.8),
+}
+# Each ring node is a linear ramp through this resistance; the ramp is shortened so the
+# node's 20 to 80 % time is the ring's.
+SOURCE_RESISTANCE = 1e3
+RAMP_SHARE = 0.6
+
+
+def schedule(name):
+    """Leads (s, fb_q later than ref_q positive), one a comparison."""
+    if name == "signoff":
+        leads = [0.0] * 3 + [-20.0]
+        for lead in (-20.0, -10.0, -6.8, -3.2, 0.0, 3.2, 6.8, 10.0, 20.0):
+            leads += [lead] * 2
+    elif name == "step":
+        leads = [0.0] * 4 + [-20.2, 6.8, 3.1, 1.5, 0.0]
+    elif name == "history":
+        leads = [-1.16] * 16 + [-21.0] + [0.8] * 32
+    elif name == "sweep":
+        up = [round(-3.0 + 0.25 * index, 2) for index in range(25)]
+        leads = [0.0] * 3 + up + up[-2::-1]
+    else:
+        raise ValueError(f"no schedule named {name}")
+    return [lead * 1e-12 for lead in leads]
+
+
+SCHEDULES = ("signoff", "step", "history", "sweep")
+
+# Each variant puts an input load, or a driver with no memory of its own, in place of one
+# neighbour of the PFD.
+VARIANTS = {
+    "sampler": [("xsampler ref fb early vdd vss sampler", "xsampler ref fb early vdd vss sampler_load")],
+    "check": [("xcheck up upb dn dnb phase_err vdd vss phase_check",
+               "xcheck up upb dn dnb phase_err vdd vss phase_check_load")],
+    "window": [("xwindow vctrl vc_high vc_low vdd vss window_comparator",
+                "xwindow vctrl vc_high vc_low vdd vss window_comparator_load")],
+    "timer": [("xtimer ref_clk ref_quiet vdd vss ref_timer", "xtimer ref_clk ref_quiet vdd vss ref_timer_load")],
+    "qualifiers": [("xcount mux_out c1 ref fb n0 n1 n2 hold inj_en sel ref_q fb_q ring_div vdd vss select_counter",
+                    "xcount mux_out c1 ref fb n0 n1 n2 hold inj_en sel ref_q_open fb_q_open ring_div vdd vss "
+                    "select_counter\ncw_ref_q_open ref_q_open vss 0.5f\ncw_fb_q_open fb_q_open vss 0.5f")],
+    "clock": [("xrefbuf ref_in ref ref_clk vdd vss ref_buffer",
+               "xrefbuf ref_in ref ref_clk_open vdd vss ref_buffer\ncw_ref_clk_open ref_clk_open vss 0.6f")],
+    "reset": [],
+}
+
+
+# stimulus
+
+def ring_times(leads, ring):
+    """ref at the core and the ring's edges for the given leads, in s.
+
+    Comparison j's fb edge is the ring's own Nth edge at ref + lead; the mux passes ref in its
+    place, and the ring's next N - 1 edges share the span to the next comparison.
+    """
+    ps = 1e-12
+    refs = [LAUNCH + ring["buffer"] * ps + index * TREF for index in range(len(leads) + 1)]
+    fb_rises, fb_falls, mux_rises, mux_falls, c1_rises, c1_falls = [], [], [], [], [], []
+    nexts = list(leads) + [0.0]
+    for index, ref in enumerate(refs):
+        if index:
+            fb_rises.append(ref + leads[index - 1])
+        mux_rises.append(ref + ring["ref_mux"] * ps)
+        fb_falls.append(ref + (ring["ref_mux"] - ring["fb_mux"] + ring["fb_high"]) * ps)
+        period = (TREF + nexts[index]) / N
+        for count in range(1, N):
+            rise = ref + count * period
+            fb_rises.append(rise)
+            mux_rises.append(rise + ring["fb_mux"] * ps)
+            fb_falls.append(rise + ring["fb_high"] * ps)
+    fb_rises.append(refs[-1] + TREF + nexts[-1])
+    mux_falls = [fall + ring["fall_mux"] * ps for fall in fb_falls]
+    c1_falls = [rise + ring["c1_fall"] * ps for rise in mux_rises]
+    c1_rises = [fall + ring["c1_rise"] * ps for fall in mux_falls]
+    return refs, {"fb": (sorted(fb_rises), sorted(fb_falls)), "mux_out": (mux_rises, mux_falls),
+                  "c1": (c1_rises, c1_falls)}
+
+
+def edge_source(net, rises, falls, rise_edge, fall_edge, high_first):
+    """A ring node from a PWL with linear ramps through SOURCE_RESISTANCE.
+
+    rise_edge and fall_edge are the node's 20 to 80 % times; each ramp is centred on its edge.
+    """
+    edges = sorted([(time, 1) for time in rises] + [(time, 0) for time in falls])
+    times = [0.0] + [time for time, _ in edges] + [float("inf")]
+    level = 1 if high_first else 0
+    points = [(0.0, level)]
+    for index, (time, new) in enumerate(edges, 1):
+        if new == level:
+            raise ValueError(f"{net} changes to {new} twice in a row at {time:.6g} s")
+        # c1's slow rise takes most of its high time, so a ramp stops short of its neighbours
+        gap = min(time - times[index - 1], times[index + 1] - time)
+        ramp = min((rise_edge if new else fall_edge) / RAMP_SHARE, 0.9 * gap)
+        if time - ramp / 2 <= points[-1][0]:
+            raise ValueError(f"{net}'s edges at {time:.6g} s overlap")
+        points += [(time - ramp / 2, level), (time + ramp / 2, new)]
+        level = new
+    text = " ".join(f"{time:.7g} {'{vdd}' if value else '0'}" for time, value in points)
+    return [f"vs_{net} {net}_src 0 pwl({text})", f"rs_{net} {net}_src {net} {SOURCE_RESISTANCE:g}"]
+
+
+def control_source(net, steps, resistance=CONTROL_RESISTANCE):
+    """A logic output with 20 ps edges: steps are (time, level), the first at 0."""
+    points = ["0", "{vdd}" if steps[0][1] else "0"]
+    for time, level in steps[1:]:
+        points += [f"{time - CONTROL_EDGE:.6g}", "0" if level else "{vdd}", f"{time:.6g}", "{vdd}" if level else "0"]
+    return [f"vs_{net} {net}_src 0 pwl({' '.join(points)})", f"rs_{net} {net}_src {net} {resistance:g}"]
+
+
+def kit_edges(net, rises, highs):
+    """net through two kit inverters, rising CONTROL_EDGE after each time and high for highs."""
+    points = ["0", "0"]
+    for time, high in zip(rises, highs):
+        points += [f"{time:.7g}", "0", f"{time + CONTROL_EDGE:.7g}", "{vdd}",
+                   f"{time + high:.7g}", "{vdd}", f"{time + high + CONTROL_EDGE:.7g}", "0"]
+    return [f"vs_{net} {net}_src 0 pwl({' '.join(points)})",
+            f"x{net}_a vss vdd {net}_src {net}_n {DRIVER}",
+            f"x{net}_b vss vdd {net}_n {net} {DRIVER}",
+            f"cw_{net}_n {net}_n vss {{cwire}}"]
+
+
+def stimulus(leads, ring, without=()):
+    refs, nodes = ring_times(leads, ring)
+    ps = 1e-12
+    # the buffer's delay runs from the middle of the ref_in ramp
+    starts = [ref - ring["buffer"] * ps for ref in refs]
+    points = ["0", "0"]
+    for start in starts:
+        points += [f"{start - REF_EDGE / 2:.7g}", "0", f"{start + REF_EDGE / 2:.7g}", "{vdd}",
+                   f"{start - REF_EDGE / 2 + TREF / 2:.7g}", "{vdd}", f"{start + REF_EDGE / 2 + TREF / 2:.7g}", "0"]
+    lines = [f"vref ref_src 0 pwl({' '.join(points)})", "rref ref_src ref_in 200"]
+
+    # held ring: mux_out low, c1 high and fb high until the launch edge
+    lines += edge_source("fb", *nodes["fb"], ring["fb_rise"] * ps, ring["fb_fall"] * ps, True)
+    lines += edge_source("mux_out", *nodes["mux_out"], ring["mux_rise"] * ps, ring["mux_fall"] * ps, False)
+    lines += edge_source("c1", *nodes["c1"], ring["c1_rise_edge"] * ps, ring["c1_fall_edge"] * ps, True)
+
+    lines += control_source("hold", [(0.0, 1), (RELEASE, 0)])
+    lines += control_source("pfd_reset", [(0.0, 1), (refs[0] + PUMP_ON, 0)],
+                            1.0 if "reset" in without else CONTROL_RESISTANCE)
+
+    # a variant's ideal drivers, timed as the core's blocks time them
+    if "qualifiers" in without:
+        qualified = 21e-12 - CONTROL_EDGE
+        lines += kit_edges("ref_q", [ref + qualified for ref in refs[1:]], [150e-12] * len(leads))
+        lines += kit_edges("fb_q", [ref + lead + qualified for ref, lead in zip(refs[1:], leads)], [60e-12] * len(leads))
+    if "clock" in without:
+        lines += kit_edges("ref_clk", [ref - CONTROL_EDGE for ref in refs], [TREF / 2] * len(refs))
+    return refs, lines
+
+
+def deck(folder, name, leads, values, without=()):
+    """The bench deck under its title, after the models, with its parameters and stimulus."""
+    unknown = set(without) - set(VARIANTS)
+    if unknown:
+        raise ValueError(f"no variant named {', '.join(sorted(unknown))}")
+    text = DECK.read_text()
+    title, body = text.split("\n", 1)
+    refs, lines = stimulus(leads, RING[values["name"]], without)
+    source = Path(folder) / f"{name}_stimulus.sp"
+    source.write_text("\n".join(lines) + "\n")
+
+    def include(match):
+        if match[1] == "stimulus.sp":
+            return f'.include "{source.resolve()}"'
+        return "" if signoff_mode() else f'.include "{(DECK.parent / match[1]).resolve()}"'
+
+    body = re.sub(r'(?im)^\.include\s+"?([^"\s]+)"?\s*$', include, body)
+    for variant in without:
+        for old, new in VARIANTS[variant]:
+            if body.count(old + "\n") != 1:
+                raise ValueError(f"the deck does not hold the line '{old}' once")
+            body = body.replace(old + "\n", new + "\n")
+    operating = OPERATING[values["name"]]
+    parameters = {f"trim{bit}": operating["trim"] >> bit & 1 for bit in range(6)}
+    parameters |= {"range0": operating["icp_range"] & 1, "range1": operating["icp_range"] >> 1 & 1,
+                   "vctrl": operating["vctrl"], "max_step": MAX_STEP, "stop": refs[-1] + CHARGE_SPAN[1]}
+    header = [title] + prelude(KIT, folder) + [f".param {key}={value:.6g}" for key, value in parameters.items()]
+    return refs, "\n".join(header) + "\n" + body
+
+
+# measurements
+
+def one_crossing(table, name, level, kind, start, stop):
+    found = [moment for moment in clock.crossings(table["time"], table[name], level, kind) if start <= moment <= stop]
+    if len(found) != 1:
+        raise SimulationError(f"{name}: {len(found)} {kind} crossings from {start * 1e9:.4f} to {stop * 1e9:.4f} ns, not one")
+    return found[0]
+
+
+def integral(time, values, start, stop):
+    time, values = np.asarray(time, float), np.asarray(values, float)
+    if start < time[0] or stop > time[-1]:
+        raise SimulationError(f"the run does not cover {start * 1e9:.4f} to {stop * 1e9:.4f} ns")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate([[start], time[inside], [stop]])
+    return float(np.trapezoid(np.interp(grid, time, values), grid))
+
+
+def comparisons(table, refs, leads, vdd):
+    """One row a comparison: lead, the PFD's edges from ref_q and fb_q, net width and charge."""
+    half = vdd / 2
+    rows = []
+    for index, (ref, lead) in enumerate(zip(refs[1:], leads), 1):
+        ref_q = one_crossing(table, "ref_q", half, "rise", ref - 50e-12, ref + 150e-12)
+        fb_q = one_crossing(table, "fb_q", half, "rise", ref + lead - 50e-12, ref + lead + 150e-12)
+        ref_at = one_crossing(table, "ref", half, "rise", ref - 50e-12, ref + 50e-12)
+        fb_at = one_crossing(table, "fb", half, "rise", ref + lead - 50e-12, ref + lead + 50e-12)
+        up_rise = one_crossing(table, "up", half, "rise", ref_q, ref_q + 400e-12)
+        up_fall = one_crossing(table, "up", half, "fall", up_rise, up_rise + 600e-12)
+        dn_rise = one_crossing(table, "dn", half, "rise", fb_q, fb_q + 400e-12)
+        dn_fall = one_crossing(table, "dn", half, "fall", dn_rise, dn_rise + 600e-12)
+        charge = integral(table["time"], table["charge_current"], ref + CHARGE_SPAN[0], ref + CHARGE_SPAN[1])
+        static = integral(table["time"], table["charge_current"], ref + QUIET_SPAN[0], ref + QUIET_SPAN[1])
+        static /= QUIET_SPAN[1] - QUIET_SPAN[0]
+        rows.append({"comparison": index, "lead_ps": (fb_q - ref_q) * 1e12,
+                     "up_rise_ps": (up_rise - ref_q) * 1e12, "up_fall_ps": (up_fall - ref_q) * 1e12,
+                     "dn_rise_ps": (dn_rise - fb_q) * 1e12, "dn_fall_ps": (dn_fall - fb_q) * 1e12,
+                     "net_width_ps": ((up_fall - up_rise) - (dn_fall - dn_rise)) * 1e12,
+                     "charge_aC": charge * 1e18, "static_nA": static * 1e9,
+                     "ref_q_delay_ps": (ref_q - ref_at) * 1e12, "fb_q_delay_ps": (fb_q - fb_at) * 1e12})
+    return rows
+
+
+def summary(rows, skip=1):
+    """Spread of the PFD's rise delays over leads within 20 ps, and the charge's slope on each side.
+
+    The first skip comparisons after the PFD's release are left out.
+    """
+    kept = [row for row in rows[skip:] if abs(row["lead_ps"]) <= SPREAD_LEADS * 1e12]
+    if len(kept) < 2:
+        raise SimulationError(f"{len(kept)} comparisons within {SPREAD_LEADS * 1e12:.1f} ps of lead, not enough for a spread")
+    figures = {}
+    for edge in ("up_rise_ps", "dn_rise_ps"):
+        values = [row[edge] for row in kept]
+        figures[edge.replace("_ps", "_spread_ps")] = max(values) - min(values)
+    for side, sign in (("up", 1), ("dn", -1)):
+        points = [(row["lead_ps"], row["charge_aC"]) for row in kept if sign * row["lead_ps"] >= 1.0]
+        if len(points) >= 2 and len({lead for lead, _ in points}) >= 2:
+            slope = np.polyfit(*zip(*points), 1)[0]
+            figures[f"charge_gain_{side}_aC_per_ps"] = float(slope)
+    return figures
+
+
+def read(folder, name):
+    return read_table(run_dir(folder, name) / "detector.txt", RECORDED)
+
+
+def simulate(folder, name, leads, without=()):
+    values = corner()
+    refs, text = deck(folder, name, leads, values, without)
+    run(text, folder, name)
+    rows = comparisons(read(folder, name), refs, leads, values["vdd"])
+    return rows, sum(ledger.run_cpu(run_dir(folder, name)).values())
+
+
+def write_rows(path, rows):
+    with open(path, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=COLUMNS)
+        writer.writeheader()
+        for row in rows:
+            writer.writerow({key: (f"{value:.4f}" if isinstance(value, float) else value) for key, value in row.items()})
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--schedule", choices=SCHEDULES, default="signoff")
+    parser.add_argument("--without", action="append", default=[], choices=sorted(VARIANTS),
+                        help="replace this neighbour of the PFD by its input load (repeatable)")
+    arguments = parser.parse_args(argv)
+    folder = run_folder("detector")
+    name = "_".join(["detector", arguments.schedule] + sorted(arguments.without))
+    try:
+        rows, cpu = simulate(folder, name, schedule(arguments.schedule), arguments.without)
+        figures = summary(rows)
+    except (SimulationError, ValueError) as error:
+        print(f"detector failed: {error}", file=sys.stderr)
+        return 1
+    write_rows(folder / f"{name}.csv", rows)
+    print(" ".join(f"{column:>14}" for column in COLUMNS))
+    for row in rows:
+        print(" ".join(f"{row[column]:>14d}" if column == "comparison" else f"{row[column]:>14.3f}" for column in COLUMNS))
+    figures["cpu_minutes"] = cpu / 60
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+    print(f"rows in {folder / (name + '.csv')}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
