@@ -31,12 +31,16 @@ LAUNCH = 1.0e-9
 PUMP_ON = 0.25 * TREF
 CONTROL_EDGE = 20e-12
 CONTROL_RESISTANCE = 1e3
+# the counter's qualifiers: ref and fb to ref_q and fb_q, and ref_q's high time (ss, lock)
+QUALIFIER_DELAY = 21e-12
+WINDOW_HIGH = 164e-12
 
 # each comparison's charge runs from a nanosecond before ref to past the clear 2 ns after it;
 # the static current is read over the quiet span before ref
 CHARGE_SPAN = (-1.0e-9, 3.0e-9)
 QUIET_SPAN = (-0.9e-9, -0.2e-9)
 SPREAD_LEADS = 20.5e-12
+STOP_MARGIN = 20e-12
 
 # Calibration, trim and range of the model at each corner, and vctrl near the ring's 5 GHz on
 # that band in the core.
@@ -65,11 +69,10 @@ RAMP_SHARE = 0.6
 def schedule(name):
     """Leads (s, fb_q later than ref_q positive), one a comparison."""
     if name == "signoff":
-        leads = [0.0] * 3 + [-20.0]
-        for lead in (-20.0, -10.0, -6.8, -3.2, 0.0, 3.2, 6.8, 10.0, 20.0):
-            leads += [lead] * 2
+        # each lead once: the delays held to 0.02 ps over repeated comparisons at ss
+        leads = [0.0, 0.0, -20.0, -20.0, -10.0, -6.8, -3.2, 0.0, 3.2, 6.8, 10.0, 20.0]
     elif name == "step":
-        leads = [0.0] * 4 + [-20.2, 6.8, 3.1, 1.5, 0.0]
+        leads = [0.0] * 2 + [-20.2, 6.8, 3.1, 0.0]
     elif name == "history":
         leads = [-1.16] * 16 + [-21.0] + [0.8] * 32
     elif name == "sweep":
@@ -102,21 +105,27 @@ VARIANTS = {
 
 # stimulus
 
-def ring_times(leads, ring):
+def ring_times(leads, ring, own_fall=False):
     """ref at the core and the ring's edges for the given leads, in s.
 
     Comparison j's fb edge is the ring's own Nth edge at ref + lead; the mux passes ref in its
-    place, and the ring's next N - 1 edges share the span to the next comparison.
+    place, and the ring's next N - 1 edges share the span to the next comparison. fb then falls
+    as the injected edge reaches it, so a late fb is high for less time, as in the ring; with
+    own_fall it falls a fixed time after its own rise instead.
     """
     ps = 1e-12
     refs = [LAUNCH + ring["buffer"] * ps + index * TREF for index in range(len(leads) + 1)]
     fb_rises, fb_falls, mux_rises, mux_falls, c1_rises, c1_falls = [], [], [], [], [], []
     nexts = list(leads) + [0.0]
     for index, ref in enumerate(refs):
+        injected_fall = ref + (ring["ref_mux"] - ring["fb_mux"] + ring["fb_high"]) * ps
         if index:
             fb_rises.append(ref + leads[index - 1])
+        if index and own_fall:
+            fb_falls.append(ref + leads[index - 1] + ring["fb_high"] * ps)
+        else:
+            fb_falls.append(injected_fall)
         mux_rises.append(ref + ring["ref_mux"] * ps)
-        fb_falls.append(ref + (ring["ref_mux"] - ring["fb_mux"] + ring["fb_high"]) * ps)
         period = (TREF + nexts[index]) / N
         for count in range(1, N):
             rise = ref + count * period
@@ -174,8 +183,8 @@ def kit_edges(net, rises, highs):
             f"cw_{net}_n {net}_n vss {{cwire}}"]
 
 
-def stimulus(leads, ring, without=()):
-    refs, nodes = ring_times(leads, ring)
+def stimulus(leads, ring, without=(), own_fall=False):
+    refs, nodes = ring_times(leads, ring, own_fall)
     ps = 1e-12
     # the buffer's delay runs from the middle of the ref_in ramp
     starts = [ref - ring["buffer"] * ps for ref in refs]
@@ -196,22 +205,25 @@ def stimulus(leads, ring, without=()):
 
     # a variant's ideal drivers, timed as the core's blocks time them
     if "qualifiers" in without:
-        qualified = 21e-12 - CONTROL_EDGE
-        lines += kit_edges("ref_q", [ref + qualified for ref in refs[1:]], [150e-12] * len(leads))
-        lines += kit_edges("fb_q", [ref + lead + qualified for ref, lead in zip(refs[1:], leads)], [60e-12] * len(leads))
+        # ref_q stays high until the window closes, fb_q until fb falls
+        qualified = QUALIFIER_DELAY - CONTROL_EDGE
+        fb_rises, fb_falls = nodes["fb"]
+        widths = [min(fall for fall in fb_falls if fall > ref + lead) - (ref + lead) for ref, lead in zip(refs[1:], leads)]
+        lines += kit_edges("ref_q", [ref + qualified for ref in refs[1:]], [WINDOW_HIGH] * len(leads))
+        lines += kit_edges("fb_q", [ref + lead + qualified for ref, lead in zip(refs[1:], leads)], widths)
     if "clock" in without:
         lines += kit_edges("ref_clk", [ref - CONTROL_EDGE for ref in refs], [TREF / 2] * len(refs))
     return refs, lines
 
 
-def deck(folder, name, leads, values, without=()):
+def deck(folder, name, leads, values, without=(), own_fall=False):
     """The bench deck under its title, after the models, with its parameters and stimulus."""
     unknown = set(without) - set(VARIANTS)
     if unknown:
         raise ValueError(f"no variant named {', '.join(sorted(unknown))}")
     text = DECK.read_text()
     title, body = text.split("\n", 1)
-    refs, lines = stimulus(leads, RING[values["name"]], without)
+    refs, lines = stimulus(leads, RING[values["name"]], without, own_fall)
     source = Path(folder) / f"{name}_stimulus.sp"
     source.write_text("\n".join(lines) + "\n")
 
@@ -229,7 +241,7 @@ def deck(folder, name, leads, values, without=()):
     operating = OPERATING[values["name"]]
     parameters = {f"trim{bit}": operating["trim"] >> bit & 1 for bit in range(6)}
     parameters |= {"range0": operating["icp_range"] & 1, "range1": operating["icp_range"] >> 1 & 1,
-                   "vctrl": operating["vctrl"], "max_step": MAX_STEP, "stop": refs[-1] + CHARGE_SPAN[1]}
+                   "vctrl": operating["vctrl"], "max_step": MAX_STEP, "stop": refs[-1] + CHARGE_SPAN[1] + STOP_MARGIN}
     header = [title] + prelude(KIT, folder) + [f".param {key}={value:.6g}" for key, value in parameters.items()]
     return refs, "\n".join(header) + "\n" + body
 
@@ -291,7 +303,7 @@ def summary(rows, skip=1):
         figures[edge.replace("_ps", "_spread_ps")] = max(values) - min(values)
     for side, sign in (("up", 1), ("dn", -1)):
         points = [(row["lead_ps"], row["charge_aC"]) for row in kept if sign * row["lead_ps"] >= 1.0]
-        if len(points) >= 2 and len({lead for lead, _ in points}) >= 2:
+        if len(points) >= 2 and max(lead for lead, _ in points) - min(lead for lead, _ in points) >= 2.0:
             slope = np.polyfit(*zip(*points), 1)[0]
             figures[f"charge_gain_{side}_aC_per_ps"] = float(slope)
     return figures
@@ -301,9 +313,9 @@ def read(folder, name):
     return read_table(run_dir(folder, name) / "detector.txt", RECORDED)
 
 
-def simulate(folder, name, leads, without=()):
+def simulate(folder, name, leads, without=(), own_fall=False):
     values = corner()
-    refs, text = deck(folder, name, leads, values, without)
+    refs, text = deck(folder, name, leads, values, without, own_fall)
     run(text, folder, name)
     rows = comparisons(read(folder, name), refs, leads, values["vdd"])
     return rows, sum(ledger.run_cpu(run_dir(folder, name)).values())
@@ -322,11 +334,12 @@ def main(argv=None):
     parser.add_argument("--schedule", choices=SCHEDULES, default="signoff")
     parser.add_argument("--without", action="append", default=[], choices=sorted(VARIANTS),
                         help="replace this neighbour of the PFD by its input load (repeatable)")
+    parser.add_argument("--own-fall", action="store_true", help="fb falls a fixed time after its own rise")
     arguments = parser.parse_args(argv)
     folder = run_folder("detector")
-    name = "_".join(["detector", arguments.schedule] + sorted(arguments.without))
+    name = "_".join(["detector", arguments.schedule] + sorted(arguments.without) + (["own"] if arguments.own_fall else []))
     try:
-        rows, cpu = simulate(folder, name, schedule(arguments.schedule), arguments.without)
+        rows, cpu = simulate(folder, name, schedule(arguments.schedule), arguments.without, arguments.own_fall)
         figures = summary(rows)
     except (SimulationError, ValueError) as error:
         print(f"detector failed: {error}", file=sys.stderr)
