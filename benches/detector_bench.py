@@ -19,7 +19,7 @@ DRIVER = "INVx2_ASAP7_75t_R"
 RECORDED = ["ref", "fb", "ref_q", "fb_q", "ref_clk", "up", "upb", "dn", "dnb", "charge_current", "sel",
             "qn_up", "qn_dn", "resetn", "both_d", "pfd_reset"]
 COLUMNS = ["comparison", "lead_ps", "up_rise_ps", "up_fall_ps", "dn_rise_ps", "dn_fall_ps", "net_width_ps",
-           "charge_aC", "static_nA", "ref_q_delay_ps", "fb_q_delay_ps"]
+           "charge_aC", "current_before_nA", "ref_q_delay_ps", "fb_q_delay_ps"]
 
 N = 20
 TREF = 4e-9
@@ -35,10 +35,13 @@ CONTROL_RESISTANCE = 1e3
 QUALIFIER_DELAY = 21e-12
 WINDOW_HIGH = 164e-12
 
-# each comparison's charge runs from a nanosecond before ref to past the clear 2 ns after it;
-# the static current is read over the quiet span before ref
-CHARGE_SPAN = (-1.0e-9, 3.0e-9)
-QUIET_SPAN = (-0.9e-9, -0.2e-9)
+# Each comparison's charge runs from just before ref to just before the next, so it holds
+# the clear 2 ns after ref and the pump's settling. The current just before ref is the
+# previous comparison's tail.
+CHARGE_SPAN = (-0.2e-9, 3.8e-9)
+BEFORE_SPAN = (-0.2e-9, -0.05e-9)
+# a flop that missed its clock holds its output until the clear
+CLEAR_SPAN = 2.5e-9
 SPREAD_LEADS = 20.5e-12
 STOP_MARGIN = 20e-12
 
@@ -63,6 +66,10 @@ RING = {
 # Each ring node is a linear ramp through this resistance; the ramp is shortened so the
 # node's 20 to 80 % time is the ring's.
 SOURCE_RESISTANCE = 1e3
+# fb's edge is moved by this much so that the scheduled lead lands at ref_q and fb_q: the
+# settled lead read at ref_q and fb_q less the scheduled one, with the qualifiers before
+# they held their outputs (tt, ss, ff)
+LEAD_OFFSET = {"tt": 1.545e-12, "ss": 1.843e-12, "ff": 0.459e-12}
 RAMP_SHARE = 0.6
 
 
@@ -120,19 +127,19 @@ def ring_times(leads, ring, own_fall=False):
     for index, ref in enumerate(refs):
         injected_fall = ref + (ring["ref_mux"] - ring["fb_mux"] + ring["fb_high"]) * ps
         if index:
-            fb_rises.append(ref + leads[index - 1])
+            fb_rises.append(ref + leads[index - 1] + ring["offset"])
         if index and own_fall:
-            fb_falls.append(ref + leads[index - 1] + ring["fb_high"] * ps)
+            fb_falls.append(ref + leads[index - 1] + ring["offset"] + ring["fb_high"] * ps)
         else:
             fb_falls.append(injected_fall)
         mux_rises.append(ref + ring["ref_mux"] * ps)
-        period = (TREF + nexts[index]) / N
+        period = (TREF + nexts[index] + ring["offset"]) / N
         for count in range(1, N):
             rise = ref + count * period
             fb_rises.append(rise)
             mux_rises.append(rise + ring["fb_mux"] * ps)
             fb_falls.append(rise + ring["fb_high"] * ps)
-    fb_rises.append(refs[-1] + TREF + nexts[-1])
+    fb_rises.append(refs[-1] + TREF + nexts[-1] + ring["offset"])
     mux_falls = [fall + ring["fall_mux"] * ps for fall in fb_falls]
     c1_falls = [rise + ring["c1_fall"] * ps for rise in mux_rises]
     c1_rises = [fall + ring["c1_rise"] * ps for fall in mux_falls]
@@ -208,9 +215,10 @@ def stimulus(leads, ring, without=(), own_fall=False):
         # ref_q stays high until the window closes, fb_q until fb falls
         qualified = QUALIFIER_DELAY - CONTROL_EDGE
         fb_rises, fb_falls = nodes["fb"]
-        widths = [min(fall for fall in fb_falls if fall > ref + lead) - (ref + lead) for ref, lead in zip(refs[1:], leads)]
+        own = [ref + lead + ring["offset"] for ref, lead in zip(refs[1:], leads)]
+        widths = [min(fall for fall in fb_falls if fall > rise) - rise for rise in own]
         lines += kit_edges("ref_q", [ref + qualified for ref in refs[1:]], [WINDOW_HIGH] * len(leads))
-        lines += kit_edges("fb_q", [ref + lead + qualified for ref, lead in zip(refs[1:], leads)], widths)
+        lines += kit_edges("fb_q", [rise + qualified for rise in own], widths)
     if "clock" in without:
         lines += kit_edges("ref_clk", [ref - CONTROL_EDGE for ref in refs], [TREF / 2] * len(refs))
     return refs, lines
@@ -223,7 +231,8 @@ def deck(folder, name, leads, values, without=(), own_fall=False):
         raise ValueError(f"no variant named {', '.join(sorted(unknown))}")
     text = DECK.read_text()
     title, body = text.split("\n", 1)
-    refs, lines = stimulus(leads, RING[values["name"]], without, own_fall)
+    ring = RING[values["name"]] | {"offset": LEAD_OFFSET[values["name"]]}
+    refs, lines = stimulus(leads, ring, without, own_fall)
     source = Path(folder) / f"{name}_stimulus.sp"
     source.write_text("\n".join(lines) + "\n")
 
@@ -248,11 +257,22 @@ def deck(folder, name, leads, values, without=(), own_fall=False):
 
 # measurements
 
-def one_crossing(table, name, level, kind, start, stop):
+def one_crossing(table, name, level, kind, start, stop, optional=False):
+    """The one crossing in start to stop; with optional, None where there is none."""
     found = [moment for moment in clock.crossings(table["time"], table[name], level, kind) if start <= moment <= stop]
+    if optional and not found:
+        return None
     if len(found) != 1:
         raise SimulationError(f"{name}: {len(found)} {kind} crossings from {start * 1e9:.4f} to {stop * 1e9:.4f} ns, not one")
     return found[0]
+
+
+def pulse_edges(table, name, half, start):
+    """Rise and fall of a PFD output after its clock at start; (nan, nan) where the flop missed it."""
+    rise = one_crossing(table, name, half, "rise", start, start + 400e-12, optional=True)
+    if rise is None:
+        return float("nan"), float("nan")
+    return rise, one_crossing(table, name, half, "fall", rise, start + CLEAR_SPAN)
 
 
 def integral(time, values, start, stop):
@@ -273,18 +293,19 @@ def comparisons(table, refs, leads, vdd):
         fb_q = one_crossing(table, "fb_q", half, "rise", ref + lead - 50e-12, ref + lead + 150e-12)
         ref_at = one_crossing(table, "ref", half, "rise", ref - 50e-12, ref + 50e-12)
         fb_at = one_crossing(table, "fb", half, "rise", ref + lead - 50e-12, ref + lead + 50e-12)
-        up_rise = one_crossing(table, "up", half, "rise", ref_q, ref_q + 400e-12)
-        up_fall = one_crossing(table, "up", half, "fall", up_rise, up_rise + 600e-12)
-        dn_rise = one_crossing(table, "dn", half, "rise", fb_q, fb_q + 400e-12)
-        dn_fall = one_crossing(table, "dn", half, "fall", dn_rise, dn_rise + 600e-12)
+        up_rise, up_fall = pulse_edges(table, "up", half, ref_q)
+        dn_rise, dn_fall = pulse_edges(table, "dn", half, fb_q)
+        if np.isnan(up_rise) and np.isnan(dn_rise):
+            raise SimulationError(f"neither UP nor DN rose in comparison {index}")
+        widths = [0.0 if np.isnan(rise) else fall - rise for rise, fall in ((up_rise, up_fall), (dn_rise, dn_fall))]
         charge = integral(table["time"], table["charge_current"], ref + CHARGE_SPAN[0], ref + CHARGE_SPAN[1])
-        static = integral(table["time"], table["charge_current"], ref + QUIET_SPAN[0], ref + QUIET_SPAN[1])
-        static /= QUIET_SPAN[1] - QUIET_SPAN[0]
+        before = integral(table["time"], table["charge_current"], ref + BEFORE_SPAN[0], ref + BEFORE_SPAN[1])
+        before /= BEFORE_SPAN[1] - BEFORE_SPAN[0]
         rows.append({"comparison": index, "lead_ps": (fb_q - ref_q) * 1e12,
                      "up_rise_ps": (up_rise - ref_q) * 1e12, "up_fall_ps": (up_fall - ref_q) * 1e12,
                      "dn_rise_ps": (dn_rise - fb_q) * 1e12, "dn_fall_ps": (dn_fall - fb_q) * 1e12,
-                     "net_width_ps": ((up_fall - up_rise) - (dn_fall - dn_rise)) * 1e12,
-                     "charge_aC": charge * 1e18, "static_nA": static * 1e9,
+                     "net_width_ps": (widths[0] - widths[1]) * 1e12,
+                     "charge_aC": charge * 1e18, "current_before_nA": before * 1e9,
                      "ref_q_delay_ps": (ref_q - ref_at) * 1e12, "fb_q_delay_ps": (fb_q - fb_at) * 1e12})
     return rows
 
@@ -294,10 +315,12 @@ def summary(rows, skip=1):
 
     The first skip comparisons after the PFD's release are left out.
     """
-    kept = [row for row in rows[skip:] if abs(row["lead_ps"]) <= SPREAD_LEADS * 1e12]
+    within = [row for row in rows[skip:] if abs(row["lead_ps"]) <= SPREAD_LEADS * 1e12]
+    kept = [row for row in within if np.isfinite(row["up_rise_ps"]) and np.isfinite(row["dn_rise_ps"])]
     if len(kept) < 2:
         raise SimulationError(f"{len(kept)} comparisons within {SPREAD_LEADS * 1e12:.1f} ps of lead, not enough for a spread")
-    figures = {}
+    # a missed capture leaves its output high until the clear, which no spread shows
+    figures = {"missed_captures": len(within) - len(kept)}
     for edge in ("up_rise_ps", "dn_rise_ps"):
         values = [row[edge] for row in kept]
         figures[edge.replace("_ps", "_spread_ps")] = max(values) - min(values)

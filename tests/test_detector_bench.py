@@ -61,7 +61,7 @@ def test_every_variant_changes_the_deck(tmp_path):
 
 def test_ring_edges_follow_the_leads():
     leads = [0.0, 5e-12, -7e-12]
-    refs, nodes = bench.ring_times(leads, bench.RING["ss"])
+    refs, nodes = bench.ring_times(leads, bench.RING["ss"] | {"offset": 0.0})
     rises = np.asarray(nodes["fb"][0])
     for ref, lead in zip(refs[1:], leads):
         nearest = rises[np.argmin(np.abs(rises - ref))]
@@ -77,7 +77,7 @@ def pulse(time, rise, fall, edge=4e-12):
 def synthetic(leads, dn_delay=120e-12, up_delay=122e-12, width=35e-12, current=20e-6):
     """ref, fb, ref_q, fb_q, up and dn with known delays; the net width flows into vctrl."""
     refs = [1e-9 + index * bench.TREF for index in range(len(leads) + 1)]
-    time = np.arange(0, refs[-1] + 3.5e-9, 0.5e-12)
+    time = np.arange(0, refs[-1] + 4e-9, 0.5e-12)
     table = {name: np.zeros_like(time) for name in bench.RECORDED}
     for ref, lead in zip(refs[1:], leads):
         fb = ref + lead
@@ -121,9 +121,25 @@ def test_summary_reads_a_delay_that_grows():
     assert figures["charge_gain_dn_aC_per_ps"] == pytest.approx(50)
 
 
+def test_a_missed_capture_is_counted():
+    leads = [0.0, 6e-12, 3e-12]
+    refs, table = synthetic(leads)
+    time = np.asarray(table["time"])
+    table["dn"] = list(np.where((time > refs[2] - 0.1e-9) & (time < refs[2] + 1e-9), 0.0, table["dn"]))
+    rows = bench.comparisons(table, refs, leads, VDD)
+    assert np.isnan(rows[1]["dn_rise_ps"]) and np.isfinite(rows[2]["dn_rise_ps"])
+    assert rows[1]["net_width_ps"] == pytest.approx(rows[1]["up_fall_ps"] - rows[1]["up_rise_ps"])
+    assert bench.summary(rows, skip=0)["missed_captures"] == 1
+
+
 def test_a_missing_edge_fails():
     leads = [0.0, 6e-12]
     refs, table = synthetic(leads)
+    table["fb_q"] = [0.0] * len(table["fb_q"])
+    with pytest.raises(SimulationError):
+        bench.comparisons(table, refs, leads, VDD)
+    refs, table = synthetic(leads)
+    table["up"] = [0.0] * len(table["up"])
     table["dn"] = [0.0] * len(table["dn"])
     with pytest.raises(SimulationError):
         bench.comparisons(table, refs, leads, VDD)
