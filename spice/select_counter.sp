@@ -77,15 +77,22 @@ Nqw_n1 qual_en selq1 qw vss nmos_slvt l=21n nfin=2 $ closes once sel is low
 Nqw_n2 qw c1 vss vss nmos_slvt l=21n nfin=1 $ and c1 is high; slvt closes early on its slow rise, one fin keeps the load small
 
 * pfd qualifiers, identical gates and loads
+* Each qualifier holds its output high until the window closes. fb falls when the injected
+* edge reaches it, so a late fb is high for less than the flip-flop's clock-to-output at ss,
+* and a clock fall inside that time drags the flop's output and delays DN.
 Nqr1 ref_qb ref qrs vss nmos_rvt l=21n nfin=2 $ edge input on top, next to the output
+Nqr7 ref_qb ref_q qrs vss nmos_rvt l=21n nfin=1 $ holds ref_qb low once set, only against leakage
 Nqr2 qrs qual_en vss vss nmos_rvt l=21n nfin=2 $ enable settled long before the edge
-Nqr3 ref_qb ref vdd vdd pmos_rvt l=21n nfin=2 $ nand pull-up
-Nqr4 ref_qb qual_en vdd vdd pmos_rvt l=21n nfin=2 $ nand pull-up
+Nqr3 ref_qb ref qrh vdd pmos_rvt l=21n nfin=2 $ edge input next to the output, as in the pull-down
+Nqr8 qrh ref_q vdd vdd pmos_rvt l=21n nfin=1 $ cuts the edge pull-up while set, holds ref_qb high before the edge only against leakage
+Nqr4 ref_qb qual_en vdd vdd pmos_rvt l=21n nfin=2 $ restores once the window closes
 Nqr5 ref_q ref_qb vss vss nmos_rvt l=21n nfin=2 $ drives one pfd flip-flop clock
 Nqr6 ref_q ref_qb vdd vdd pmos_rvt l=21n nfin=2 $ drives one pfd flip-flop clock
 Nqf1 fb_qb fb qfs vss nmos_rvt l=21n nfin=2 $ copy of the ref gate
+Nqf7 fb_qb fb_q qfs vss nmos_rvt l=21n nfin=1 $ copy of the ref gate
 Nqf2 qfs qual_en vss vss nmos_rvt l=21n nfin=2 $ copy of the ref gate
-Nqf3 fb_qb fb vdd vdd pmos_rvt l=21n nfin=2 $ copy of the ref gate
+Nqf3 fb_qb fb qfh vdd pmos_rvt l=21n nfin=2 $ copy of the ref gate
+Nqf8 qfh fb_q vdd vdd pmos_rvt l=21n nfin=1 $ copy of the ref gate
 Nqf4 fb_qb qual_en vdd vdd pmos_rvt l=21n nfin=2 $ copy of the ref gate
 Nqf5 fb_q fb_qb vss vss nmos_rvt l=21n nfin=2 $ copy of the ref gate
 Nqf6 fb_q fb_qb vdd vdd pmos_rvt l=21n nfin=2 $ copy of the ref gate
@@ -139,8 +146,10 @@ Cw_qual_en qual_en vss {cwire}
 Cw_qw qw vss {cwire}
 Cw_ref_qb ref_qb vss {cwire}
 Cw_qrs qrs vss {cwire}
+Cw_qrh qrh vss {cwire}
 Cw_fb_qb fb_qb vss {cwire}
 Cw_qfs qfs vss {cwire}
+Cw_qfh qfh vss {cwire}
 Cw_ref_q ref_q vss {cwire}
 Cw_fb_q fb_q vss {cwire}
 Cw_ring_div ring_div vss {cwire}
