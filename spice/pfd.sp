@@ -29,10 +29,20 @@ Ncl_na clr ref_clk vss vss nmos_rvt l=21n nfin=1 $ nor pull-down
 Ncl_nb clr cd3 vss vss nmos_rvt l=21n nfin=1 $ nor pull-down
 
 * reset path
-Nbo_pa bo_m qn_up vdd vdd pmos_slvt l=21n nfin=4 $ nor of the two qn
-Nbo_pb both qn_dn bo_m vdd pmos_slvt l=21n nfin=4 $ nor of the two qn
-Nbo_na both qn_up vss vss nmos_slvt l=21n nfin=2 $ nor of the two qn
-Nbo_nb both qn_dn vss vss nmos_slvt l=21n nfin=2 $ nor of the two qn
+* The nor reads buffered copies of qn. On qn itself, the nor's output pfet coupled the rise of
+* both into the later qn only, which slowed that output by up to 2.5 ps at ss.
+Nqb_up_n q_up qn_up vss vss nmos_slvt l=21n nfin=1 $ one fin keeps qn's load light
+Nqb_up_p q_up qn_up vdd vdd pmos_slvt l=21n nfin=1 $ one fin keeps qn's load light
+Nqd_up_n qn_up_b q_up vss vss nmos_slvt l=21n nfin=2 $ drives the nor input
+Nqd_up_p qn_up_b q_up vdd vdd pmos_slvt l=21n nfin=2 $ drives the nor input
+Nqb_dn_n q_dn qn_dn vss vss nmos_slvt l=21n nfin=1 $ copy of the up buffer
+Nqb_dn_p q_dn qn_dn vdd vdd pmos_slvt l=21n nfin=1 $ copy of the up buffer
+Nqd_dn_n qn_dn_b q_dn vss vss nmos_slvt l=21n nfin=2 $ copy of the up buffer
+Nqd_dn_p qn_dn_b q_dn vdd vdd pmos_slvt l=21n nfin=2 $ copy of the up buffer
+Nbo_pa bo_m qn_up_b vdd vdd pmos_slvt l=21n nfin=4 $ nor of the two qn
+Nbo_pb both qn_dn_b bo_m vdd pmos_slvt l=21n nfin=4 $ nor of the two qn
+Nbo_na both qn_up_b vss vss nmos_slvt l=21n nfin=2 $ nor of the two qn
+Nbo_nb both qn_dn_b vss vss nmos_slvt l=21n nfin=2 $ nor of the two qn
 * resetn falls through the starved pair, so its slope sets most of the pulse
 Nrs_pc rs_c clr vdd vdd pmos_rvt l=21n nfin=3 $ at the supply, off only for the clear
 Nrs_pa rs_m rst rs_c vdd pmos_rvt l=21n nfin=2 $ releases the flops quickly
@@ -88,6 +98,10 @@ Ndb_n dnb dc vss vss nmos_rvt l=21n nfin=8 $ drives the dn dump switch
 * wire loads
 Cw_qn_up qn_up vss {cwire}
 Cw_qn_dn qn_dn vss {cwire}
+Cw_q_up q_up vss {cwire}
+Cw_q_dn q_dn vss {cwire}
+Cw_qn_up_b qn_up_b vss {cwire}
+Cw_qn_dn_b qn_dn_b vss {cwire}
 Cw_nb nb vss {cwire}
 Cw_pb pb vss {cwire}
 Cw_sb sb vss {cwire}
