@@ -54,7 +54,8 @@ OPERATING = {"tt": dict(trim=30, icp_range=1, vctrl=0.40),
 # The ring as the core loads it near 5 GHz (counter bench deck, 1 ps step), in ps: the
 # reference buffer from the middle of the ref_in ramp, ref and fb to mux_out, fb's high time,
 # fb's fall to mux_out's, mux_out to c1 both ways, and the 20 to 80 % edges of fb, mux_out
-# and c1.
+# and c1. The tt figures come from a ring at 4.55 GHz, and c1's fall after mux_out at tt and
+# ff and ref to mux_out at tt are estimates; they set only the counter's timing.
 RING = {
     "tt": dict(buffer=24.2, ref_mux=13.0, fb_mux=13.2, fb_high=81.1, fall_mux=20.1, c1_fall=9.0, c1_rise=73.2,
                fb_rise=8.2, fb_fall=17.3, mux_rise=4.2, mux_fall=5.3, c1_rise_edge=90.0, c1_fall_edge=11.7),
