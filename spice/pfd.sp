@@ -48,7 +48,7 @@ Nrs_pc rs_c clr vdd vdd pmos_rvt l=21n nfin=3 $ at the supply, off only for the 
 Nrs_pa rs_m rst rs_c vdd pmos_rvt l=21n nfin=2 $ releases the flops quickly
 Nrs_pb resetn both rs_m vdd pmos_rvt l=21n nfin=2 $ releases the flops quickly
 Nrs_na resetn both rs_s vss nmos_slvt l=21n nfin=2 $ switch of the starved pull-down
-Nrs_ns rs_s nb vss vss nmos_slvt l=84n nfin=23 $ starving source, a fixed multiple of the reference
+Nrs_ns rs_s nb vss vss nmos_slvt l=84n nfin=32 $ starving source, a fixed multiple of the reference; 32 in place of 23 takes back the qn buffers and keeps the pulse at 37.9 ps at tt
 Nrs_nr resetn rst vss vss nmos_rvt l=21n nfin=1 $ holds the flops in reset
 Nrs_nc resetn clr vss vss nmos_rvt l=21n nfin=1 $ the per-cycle clear
 Nbd_p both_d resetn vdd vdd pmos_slvt l=21n nfin=4 $ gates both outputs
