@@ -634,7 +634,19 @@ def compare_step(folder, state, result, band, icp_range):
                                STEP * 1e12, MODEL_STEP + 1 + AFTER, MODEL_STEP)
     for index, error in enumerate(predicted):
         print(f"model cycle {index + 1:3d}  detector error {error * 1e12:8.3f} ps")
-    return step.step_error_pct(errors, predicted, STEP, transistor_index=STEP_CYCLE - 1, model_index=MODEL_STEP)
+    percent = step.step_error_pct(errors, predicted, STEP, transistor_index=STEP_CYCLE - 1, model_index=MODEL_STEP)
+    return percent, step_roots(errors[STEP_CYCLE - 1:STEP_CYCLE + AFTER], predicted[MODEL_STEP:MODEL_STEP + 1 + AFTER])
+
+
+def step_roots(transistors, model):
+    """Roots after the step from deck L and from the model over the same comparisons, side by side."""
+    found = {}
+    for name, part in (("step_root", transistors), ("model_step_root", model)):
+        fitted = roots.second_order(part)
+        found |= {f"{name}_slow": fitted["slow"], f"{name}_alt": fitted["alt"], f"{name}_imag": fitted["imag"]}
+    print(f"roots after the step, deck L {found['step_root_slow']:.3f} and {found['step_root_alt']:.3f}, "
+          f"model {found['model_step_root_slow']:.3f} and {found['model_step_root_alt']:.3f}")
+    return {name: value for name, value in found.items() if name.startswith("model_")}
 
 
 def main():
@@ -695,7 +707,8 @@ def main():
     missing = []
     if stepped:
         try:
-            result["step_error_pct"] = compare_step(folder, state, result, band, icp_range)
+            result["step_error_pct"], model_roots = compare_step(folder, state, result, band, icp_range)
+            found_roots |= model_roots
         except (spice.SimulationError, ValueError) as error:
             missing.append(f"step_error_pct: {error}")
     else:
