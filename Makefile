@@ -6,7 +6,7 @@ CORNER ?= tt
 # committed plots under doc/plots
 PLOTS ?= build/plots
 
-.PHONY: run doc_plots deps ring model loop divider logic deck_u step step_replay slow50 slow150 gap1 pump counter sampler_long inject phase_check window ref_timer plots registers flow test pytest signoff clean
+.PHONY: run doc_plots deps ring model loop divider logic deck_u step step_replay slow50 slow150 gap1 pump counter sampler_long inject detector phase_check window ref_timer plots registers flow test pytest signoff clean
 
 # the model fitted from the ring bench and the typed block figures at tt, in a few minutes
 run: deps ring
@@ -76,6 +76,12 @@ sampler_long:
 
 inject:
 	MDLL_CORNER=$(CORNER) $(PYTHON) -m benches.inject_bench
+
+# outside CI, at CORNER: the PFD and its neighbours as the core places them, with the ring's
+# edges from sources, over a schedule of leads (signoff, step, history or sweep)
+SCHEDULE ?= signoff
+detector:
+	MDLL_CORNER=$(CORNER) $(PYTHON) -m benches.detector_bench --schedule $(SCHEDULE)
 
 # the lock detector's phase check on the product PFD, outside CI, at CORNER
 phase_check:
