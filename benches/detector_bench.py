@@ -43,6 +43,8 @@ BEFORE_SPAN = (-0.2e-9, -0.05e-9)
 # a flop that missed its clock holds its output until the clear
 CLEAR_SPAN = 2.5e-9
 SPREAD_LEADS = 20.5e-12
+# leads (ps) on each side of zero that the charge's step at zero lead is read from
+ZERO_SPAN = 1.1
 STOP_MARGIN = 20e-12
 
 # Calibration, trim and range of the model at each corner, and vctrl near the ring's 5 GHz on
@@ -83,6 +85,9 @@ def schedule(name):
         leads = [0.0] * 2 + [-20.2, 6.8, 3.1, 0.0]
     elif name == "history":
         leads = [-1.16] * 16 + [-21.0] + [0.8] * 32
+    elif name == "zero":
+        # a few leads on each side of zero, for the charge's step where UP and DN swap order
+        leads = [0.0] * 2 + [-2.0, -1.0, -0.5, -0.25, 0.0, 0.25, 0.5, 1.0, 2.0]
     elif name == "sweep":
         up = [round(-3.0 + 0.25 * index, 2) for index in range(25)]
         leads = [0.0] * 3 + up + up[-2::-1]
@@ -91,7 +96,7 @@ def schedule(name):
     return [lead * 1e-12 for lead in leads]
 
 
-SCHEDULES = ("signoff", "step", "history", "sweep")
+SCHEDULES = ("signoff", "step", "history", "zero", "sweep")
 
 # Each variant puts an input load, or a driver with no memory of its own, in place of one
 # neighbour of the PFD.
@@ -225,7 +230,7 @@ def stimulus(leads, ring, without=(), own_fall=False):
     return refs, lines
 
 
-def deck(folder, name, leads, values, without=(), own_fall=False):
+def deck(folder, name, leads, values, without=(), own_fall=False, max_step=MAX_STEP):
     """The bench deck under its title, after the models, with its parameters and stimulus."""
     unknown = set(without) - set(VARIANTS)
     if unknown:
@@ -251,7 +256,7 @@ def deck(folder, name, leads, values, without=(), own_fall=False):
     operating = OPERATING[values["name"]]
     parameters = {f"trim{bit}": operating["trim"] >> bit & 1 for bit in range(6)}
     parameters |= {"range0": operating["icp_range"] & 1, "range1": operating["icp_range"] >> 1 & 1,
-                   "vctrl": operating["vctrl"], "max_step": MAX_STEP, "stop": refs[-1] + CHARGE_SPAN[1] + STOP_MARGIN}
+                   "vctrl": operating["vctrl"], "max_step": max_step, "stop": refs[-1] + CHARGE_SPAN[1] + STOP_MARGIN}
     header = [title] + prelude(KIT, folder) + [f".param {key}={value:.6g}" for key, value in parameters.items()]
     return refs, "\n".join(header) + "\n" + body
 
@@ -330,6 +335,15 @@ def summary(rows, skip=1):
         if len(points) >= 2 and max(lead for lead, _ in points) - min(lead for lead, _ in points) >= 2.0:
             slope = np.polyfit(*zip(*points), 1)[0]
             figures[f"charge_gain_{side}_aC_per_ps"] = float(slope)
+    # the charge's step at zero lead: a line through the leads of 0.1 to ZERO_SPAN ps on each
+    # side (a lead nearer zero has no order), each taken at zero, UP first less DN first
+    sides = []
+    for sign in (1, -1):
+        points = [(row["lead_ps"], row["charge_aC"]) for row in kept if 0.1 <= sign * row["lead_ps"] <= ZERO_SPAN]
+        if len(points) >= 3:
+            sides.append(float(np.polyval(np.polyfit(*zip(*points), 1), 0.0)))
+    if len(sides) == 2:
+        figures["zero_step_aC"] = sides[0] - sides[1]
     return figures
 
 
@@ -337,9 +351,9 @@ def read(folder, name):
     return read_table(run_dir(folder, name) / "detector.txt", RECORDED)
 
 
-def simulate(folder, name, leads, without=(), own_fall=False):
+def simulate(folder, name, leads, without=(), own_fall=False, max_step=MAX_STEP):
     values = corner()
-    refs, text = deck(folder, name, leads, values, without, own_fall)
+    refs, text = deck(folder, name, leads, values, without, own_fall, max_step)
     run(text, folder, name)
     rows = comparisons(read(folder, name), refs, leads, values["vdd"])
     return rows, sum(ledger.run_cpu(run_dir(folder, name)).values())
@@ -359,11 +373,17 @@ def main(argv=None):
     parser.add_argument("--without", action="append", default=[], choices=sorted(VARIANTS),
                         help="replace this neighbour of the PFD by its input load (repeatable)")
     parser.add_argument("--own-fall", action="store_true", help="fb falls a fixed time after its own rise")
+    parser.add_argument("--max-step", type=float, default=MAX_STEP * 1e12, metavar="PS",
+                        help=f"the transient's largest time step (default {MAX_STEP * 1e12:g} ps, as deck L)")
     arguments = parser.parse_args(argv)
+    if not 0 < arguments.max_step <= 10:
+        parser.error("--max-step must lie above 0 and at most 10 ps")
     folder = run_folder("detector")
-    name = "_".join(["detector", arguments.schedule] + sorted(arguments.without) + (["own"] if arguments.own_fall else []))
+    step = [] if arguments.max_step == MAX_STEP * 1e12 else [f"step{arguments.max_step:g}ps".replace(".", "p")]
+    name = "_".join(["detector", arguments.schedule] + sorted(arguments.without) + (["own"] if arguments.own_fall else []) + step)
     try:
-        rows, cpu = simulate(folder, name, schedule(arguments.schedule), arguments.without, arguments.own_fall)
+        rows, cpu = simulate(folder, name, schedule(arguments.schedule), arguments.without, arguments.own_fall,
+                             arguments.max_step * 1e-12)
         figures = summary(rows)
     except (SimulationError, ValueError) as error:
         print(f"detector failed: {error}", file=sys.stderr)
