@@ -13,8 +13,10 @@ run: deps ring
 	MDLL_CORNER=tt MDLL_WORKER=typed $(PYTHON) -m benches.model --typed tests/cases/blocks_tt.toml --ring $(SIM).ring/spec/ring/tt/ring.csv
 	$(PYTHON) -m analysis.plots --ring $(SIM).ring/spec/ring/tt --model build/model/tt/typed --out $(PLOTS)
 
+# the committed plots: tuning curves and the model's lock (make run), deck L at tt (make loop)
+# and the routed logic (make flow)
 doc_plots:
-	$(MAKE) run PLOTS=doc/plots
+	$(MAKE) run loop flow PLOTS=doc/plots
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt matplotlib
@@ -110,7 +112,7 @@ PYTHON_EXE ?= python3
 flow:
 	MDLL_CORNER=tt MDLL_WORKER=main $(PYTHON) -m benches.flow
 	$(PYTHON_EXE) flow/plot_layout.py render $(FLOW_RUN)/orfs/results/asap7/mdll_logic/base/6_final.gds $(FLOW_RUN)/layout.png
-	$(PYTHON) flow/plot_layout.py title $(FLOW_RUN)/layout.png doc/plots/routed_logic.png --run "make flow"
+	$(PYTHON) flow/plot_layout.py title $(FLOW_RUN)/layout.png $(PLOTS)/routed_logic.png --run "make flow"
 
 test: pytest signoff
 	@echo "open items (signoff/pending):"

@@ -70,6 +70,7 @@ def main(argv=None):
     if options.step == "render":
         render(source, options.layers, options.png)
     else:
+        Path(options.out).parent.mkdir(parents=True, exist_ok=True)
         titled(source, options.out, options.run)
     return 0
 

@@ -44,24 +44,11 @@ lock time and bandwidth.
 
 ## Results
 
-All figures come from the schematic (pre-layout, cwire on every local net) and were printed
-by the clean-clone CI run of commit 05c0dc1 (`bash .ci/run`, which runs `signoff run
-signoff/mdll.toml`), unless the Run column names another; the clean-clone CIs of 4f3606a,
-c351fd3, 9cc7e2a, 78d5214 and eb0918b printed the same figures. The flow rows come from the
-layout of the logic, printed by the clean-clone CI of eb0918b, with the output loads counted
-from the core's gate fins and the core's flags driven by cells of their drivers' fins. That run
-ended SIGNOFF OPEN, with 29 of 32 spec items passed, every failure in `signoff/pending` and all
-four faults caught, in 33.0 minutes and 177.4 CPU-minutes on 8 cores, on a host where a deck L
-time point cost 9.57 ms. The ledger's budget, scaled from 40 minutes and 180 CPU-minutes at
-12 ms by that cost, is 31.9 minutes and 143.5 CPU-minutes, so it printed 33.9 CPU-minutes over;
-scaled to 12 ms the run is 222.4 CPU-minutes and 41.4 minutes, of which the four faults are
-48.4 and the flow 10.2 CPU-minutes, so the budget stays open (design notes, CI runs).
-Deck L ran on
-transistors from the model's calibrated state at the corner, with the real trim integrator
-and lock detector in d_cosim fed by the core's phase check, window comparators and reference
-timer, launched three reference periods after the supply ramp so that the pump has settled,
-with 20 settling comparisons and 16 in lock, then the +20 ps reference step and 16 compared
-cycles, at a 2 ps time step at tt, ss and ff.
+Figures from the schematic (pre-layout, cwire on every local net), printed by the clean-clone
+CI run of commit 05c0dc1 (`bash .ci/run`, which runs `signoff run signoff/mdll.toml`) unless
+the Run column names another; the clean-clone CIs of 4f3606a, c351fd3, 9cc7e2a, 78d5214 and
+eb0918b printed the same figures, and the flow rows come from that of eb0918b. That run ended
+SIGNOFF OPEN, with 29 of 32 spec items passed and every failure in `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Run | Status |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -91,6 +78,13 @@ cycles, at a 2 ps time step at tt, ss and ff.
 | logic setup slack, slow and fast Liberty (ns) | at least 0 | 0.1201, 0.4601 | | | flow | met |
 | logic hold slack, slow and fast Liberty (ns) | at least 0 | 0.0553, 0.0163 | | | flow | met |
 | derate applied by the timer (%) | at least 5 | 5.00 | | | flow | met |
+
+Deck L ran on transistors from the model's calibrated state at the corner, with the real trim
+integrator and lock detector in d_cosim fed by the core's phase check, window comparators and
+reference timer, launched three reference periods after the supply ramp so that the pump has
+settled, with 20 settling comparisons and 16 in lock, then the +20 ps reference step and 16
+compared cycles, at a 2 ps time step at tt, ss and ff. The CI's time and CPU, with the
+ledger by bench and corner, are in doc/notes.rst (CI runs).
 
 The flow rows come from the layout of the logic, routed by the stock OpenROAD flow and timed
 once with the slow and once with the fast Liberty (bench flow in the clean-clone CI of
@@ -154,7 +148,7 @@ sign-off: only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 failure stands in `signoff/pending` with its reason.
 
 ```
-make run     # ring bench and loop model at tt, then doc/plots/tuning_curves.png and model_lock.png
+make run     # ring bench and loop model at tt, then build/plots/tuning_curves.png and model_lock.png
 make test    # the register check, pytest, the whole sign-off run over tt, ss and ff, and the open items
 ```
 
@@ -167,12 +161,16 @@ transistor loop with its +20 ps step, 40.2 CPU-minutes with its calibration at t
 clean-clone CI of 78d5214 (12.88 ms a deck L time point). Outside CI, at `CORNER` (default tt), `make step` runs deck L with the step against the
 model, `make step_replay RUN=build/loop/CORNER/WORKER` reads such a run again cycle by cycle
 against the model, `make deck_u` runs deck U (trim held at 32), `make pump` the whole pump bench, `make counter` the whole counter bench and
-`make inject` the injected-cycle decks. `make slow50` and `make slow150` run deck L at tt
+`make inject` the injected-cycle decks. `make detector` runs the PFD and its neighbours as the
+core places them, with the ring's edges from sources, over a schedule of leads (`SCHEDULE`:
+signoff, step, history, zero or sweep), about 8 to 10 CPU-minutes a corner for signoff. `make slow50` and `make slow150` run deck L at tt
 started 50 and 150 ps slow (about 45 minutes of one core each). `make window`, `make
 phase_check` and `make ref_timer` run the benches of the lock detector's three leaves, which
 are placed in the core. `make flow` takes the logic through the stock OpenROAD flow
 (about 10 CPU-minutes on 3 cores), prints the flow bench's figures and draws
-doc/plots/routed_logic.png. `make registers` regenerates the register package,
+build/plots/routed_logic.png. `make run`, `make loop` and `make flow` draw under build/plots,
+so a fresh clone stays clean; `make doc_plots` runs all three and redraws the committed plots
+in doc/plots. `make registers` regenerates the register package,
 C++ header and register table from rtl/registers.toml.
 
 `.ci/run` installs what the tests use, runs `make test` and then prints a CPU ledger: the
