@@ -34,6 +34,12 @@ Npre_oref outref clk vdd vdd pmos_lvt l=21n nfin=2 $ mirror of the fb side
 Npre_xfb xfb clk vdd vdd pmos_lvt l=21n nfin=1 $ clears the pair drain, no memory of the last decision
 Npre_xref xref clk vdd vdd pmos_lvt l=21n nfin=1 $ mirror of the fb side
 
+* pair drain release
+* each pfet is gated by the opposite output and stops a threshold above it, so it cannot turn
+* the losing latch nfet back on
+Ndis_xfb vss outref xfb vdd pmos_lvt l=21n nfin=1 $ drains xfb once ref wins, before the late fb edge can reach a floating xfb; one fin, as the precharge
+Ndis_xref vss outfb xref vdd pmos_lvt l=21n nfin=1 $ mirror of the fb side
+
 * hold latch
 Nset_a early outfb vdd vdd pmos_rvt l=21n nfin=2 $ sets early when the fb side falls
 Nset_b early early_b vdd vdd pmos_rvt l=21n nfin=2 $ holds early high
