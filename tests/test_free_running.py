@@ -21,20 +21,21 @@ def window(corner):
 
 
 @pytest.fixture(scope="module")
-def runs(tmp_path_factory):
+def runs():
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed")
     models = spice.PDK_ROOT / "asap7/models/osdi/bsimcmg.osdi"
     if not models.exists():
         pytest.fail(f"the kit is missing: {models}")
 
-    # every deck is written under its own corner, then all run side by side
+    # every deck is written under its own corner, in that corner's fresh run folder
+    # (build/free/CORNER/WORKER), then all run side by side, each in a folder of its own
     jobs = []
     saved = os.environ.get("MDLL_CORNER")
     try:
         for corner in spice.CORNERS:
             os.environ["MDLL_CORNER"] = corner
-            folder = tmp_path_factory.mktemp(f"free_{corner}")
+            folder = spice.run_folder("free")
             for vctrl in window(corner):
                 name, deck = loop.free_deck(folder, BAND, vctrl, STOP)
                 jobs.append((corner, vctrl, folder, name, deck))
