@@ -43,8 +43,9 @@ BEFORE_SPAN = (-0.2e-9, -0.05e-9)
 # a flop that missed its clock holds its output until the clear
 CLEAR_SPAN = 2.5e-9
 SPREAD_LEADS = 20.5e-12
-# leads (ps) on each side of zero that the charge's step at zero lead is read from
-ZERO_SPAN = 1.1
+# net widths (ps) on each side of zero that the charge's step where UP and DN swap order is
+# read from
+ZERO_SPAN = 1.6
 STOP_MARGIN = 20e-12
 
 # Calibration, trim and range of the model at each corner, and vctrl near the ring's 5 GHz on
@@ -86,8 +87,9 @@ def schedule(name):
     elif name == "history":
         leads = [-1.16] * 16 + [-21.0] + [0.8] * 32
     elif name == "zero":
-        # a few leads on each side of zero, for the charge's step where UP and DN swap order
-        leads = [0.0] * 2 + [-2.0, -1.0, -0.5, -0.25, 0.0, 0.25, 0.5, 1.0, 2.0]
+        # leads on each side of the one where UP and DN rise together, for the charge's step
+        # where they swap order; the PFD's own offset puts that lead near +0.7 ps at ff
+        leads = [0.0] * 2 + [-2.0, -1.0, -0.5, 0.0, 0.5, 0.75, 1.0, 1.25, 1.5, 2.0, 2.5, 3.0]
     elif name == "sweep":
         up = [round(-3.0 + 0.25 * index, 2) for index in range(25)]
         leads = [0.0] * 3 + up + up[-2::-1]
@@ -335,15 +337,18 @@ def summary(rows, skip=1):
         if len(points) >= 2 and max(lead for lead, _ in points) - min(lead for lead, _ in points) >= 2.0:
             slope = np.polyfit(*zip(*points), 1)[0]
             figures[f"charge_gain_{side}_aC_per_ps"] = float(slope)
-    # the charge's step at zero lead: a line through the leads of 0.1 to ZERO_SPAN ps on each
-    # side (a lead nearer zero has no order), each taken at zero, UP first less DN first
+    # the charge's step where UP and DN swap order, at zero net width (UP's width less DN's,
+    # both ended by the one reset): a line through the net widths of 0.1 to ZERO_SPAN ps on
+    # each side (a width nearer zero has no clear order), each taken at zero, UP first less
+    # DN first
     sides = []
     for sign in (1, -1):
-        points = [(row["lead_ps"], row["charge_aC"]) for row in kept if 0.1 <= sign * row["lead_ps"] <= ZERO_SPAN]
+        points = [(row["net_width_ps"], row["charge_aC"]) for row in kept
+                  if "net_width_ps" in row and 0.1 <= sign * row["net_width_ps"] <= ZERO_SPAN]
         if len(points) >= 3:
             sides.append(float(np.polyval(np.polyfit(*zip(*points), 1), 0.0)))
     if len(sides) == 2:
-        figures["zero_step_aC"] = sides[0] - sides[1]
+        figures["swap_step_aC"] = sides[0] - sides[1]
     return figures
 
 

@@ -157,24 +157,26 @@ def test_schedules():
         bench.schedule("none")
 
 
-def test_summary_reads_the_charge_step_at_zero_lead():
-    # 20 aC a ps on both sides, with 34 aC more once UP comes first
-    leads = [-2.0, -1.0, -0.5, -0.25, 0.0, 0.25, 0.5, 1.0, 2.0]
-    rows = [{"lead_ps": lead, "up_rise_ps": 122.0, "dn_rise_ps": 120.0,
-             "charge_aC": 20.0 * lead + (34.0 if lead > 0 else 0.0)} for lead in leads]
-    assert bench.summary(rows, skip=0)["zero_step_aC"] == pytest.approx(34.0)
+def test_summary_reads_the_charge_step_where_up_and_dn_swap():
+    # the PFD's own offset puts zero net width at +0.8 ps of lead; 20 aC a ps of net width,
+    # with 34 aC more once UP comes first
+    leads = [-2.0, -1.0, -0.5, 0.0, 0.5, 0.75, 1.0, 1.25, 1.5, 2.0, 2.5, 3.0]
+    rows = [{"lead_ps": lead, "net_width_ps": lead - 0.8, "up_rise_ps": 61.0, "dn_rise_ps": 60.2,
+             "charge_aC": 20.0 * (lead - 0.8) + (34.0 if lead > 0.8 else 0.0)} for lead in leads]
+    assert bench.summary(rows, skip=0)["swap_step_aC"] == pytest.approx(34.0)
     # one straight line has no step
     for row in rows:
-        row["charge_aC"] = 20.0 * row["lead_ps"]
-    assert bench.summary(rows, skip=0)["zero_step_aC"] == pytest.approx(0.0, abs=1e-9)
-    # too few leads on one side: no figure
-    assert "zero_step_aC" not in bench.summary(rows[:6], skip=0)
+        row["charge_aC"] = 20.0 * row["net_width_ps"]
+    assert bench.summary(rows, skip=0)["swap_step_aC"] == pytest.approx(0.0, abs=1e-9)
+    # too few widths on one side: no figure
+    assert "swap_step_aC" not in bench.summary(rows[:7], skip=0)
 
 
-def test_zero_schedule_crosses_zero_from_both_sides():
-    zero = [lead * 1e12 for lead in bench.schedule("zero")]
-    assert sum(1 for lead in zero if 0.1 <= lead <= bench.ZERO_SPAN) == 3
-    assert sum(1 for lead in zero if -bench.ZERO_SPAN <= lead <= -0.1) == 3
+def test_zero_schedule_crosses_the_swap_from_both_sides():
+    # at ff the net width is about the lead less 0.87 ps
+    widths = [lead * 1e12 - 0.87 for lead in bench.schedule("zero")[2:]]
+    assert sum(1 for width in widths if 0.1 <= width <= bench.ZERO_SPAN) >= 3
+    assert sum(1 for width in widths if -bench.ZERO_SPAN <= width <= -0.1) >= 3
 
 
 def test_max_step_reaches_the_deck(tmp_path):
