@@ -232,7 +232,7 @@ def stimulus(leads, ring, without=(), own_fall=False):
     return refs, lines
 
 
-def deck(folder, name, leads, values, without=(), own_fall=False, max_step=MAX_STEP, xmu=None):
+def deck(folder, name, leads, values, without=(), own_fall=False, max_step=MAX_STEP, options=()):
     """The bench deck under its title, after the models, with its parameters and stimulus."""
     unknown = set(without) - set(VARIANTS)
     if unknown:
@@ -255,11 +255,12 @@ def deck(folder, name, leads, values, without=(), own_fall=False, max_step=MAX_S
             if body.count(old + "\n") != 1:
                 raise ValueError(f"the deck does not hold the line '{old}' once")
             body = body.replace(old + "\n", new + "\n")
-    if xmu is not None:
-        # the trapezoidal rule's damping (ngspice's xmu, 0.5 undamped)
+    if options:
+        # simulator settings added to the deck's own, such as the trapezoidal rule's damping
+        # (xmu, 0.5 undamped) or its error bound (trtol, 7)
         if body.count(".option method=trap ") != 1:
             raise ValueError("the deck does not hold its .option line once")
-        body = body.replace(".option method=trap ", f".option method=trap xmu={xmu:g} ")
+        body = body.replace(".option method=trap ", f".option method=trap {' '.join(options)} ")
     operating = OPERATING[values["name"]]
     parameters = {f"trim{bit}": operating["trim"] >> bit & 1 for bit in range(6)}
     parameters |= {"range0": operating["icp_range"] & 1, "range1": operating["icp_range"] >> 1 & 1,
@@ -361,9 +362,9 @@ def read(folder, name):
     return read_table(run_dir(folder, name) / "detector.txt", RECORDED)
 
 
-def simulate(folder, name, leads, without=(), own_fall=False, max_step=MAX_STEP, xmu=None):
+def simulate(folder, name, leads, without=(), own_fall=False, max_step=MAX_STEP, options=()):
     values = corner()
-    refs, text = deck(folder, name, leads, values, without, own_fall, max_step, xmu)
+    refs, text = deck(folder, name, leads, values, without, own_fall, max_step, options)
     run(text, folder, name)
     rows = comparisons(read(folder, name), refs, leads, values["vdd"])
     return rows, sum(ledger.run_cpu(run_dir(folder, name)).values())
@@ -385,19 +386,21 @@ def main(argv=None):
     parser.add_argument("--own-fall", action="store_true", help="fb falls a fixed time after its own rise")
     parser.add_argument("--max-step", type=float, default=MAX_STEP * 1e12, metavar="PS",
                         help=f"the transient's largest time step (default {MAX_STEP * 1e12:g} ps, as deck L)")
-    parser.add_argument("--xmu", type=float, help="damping of the trapezoidal rule, 0 to 0.5 (ngspice's xmu; 0.5 undamped)")
+    parser.add_argument("--option", action="append", default=[], metavar="NAME=VALUE",
+                        help="a simulator setting added to the deck's .option line, such as xmu=0.4 or trtol=1 (repeatable)")
     arguments = parser.parse_args(argv)
     if not 0 < arguments.max_step <= 10:
         parser.error("--max-step must lie above 0 and at most 10 ps")
-    if arguments.xmu is not None and not 0 <= arguments.xmu <= 0.5:
-        parser.error("--xmu must lie from 0 to 0.5")
+    for option in arguments.option:
+        if not re.fullmatch(r"[a-z]+=[0-9.eE+-]+", option):
+            parser.error(f"--option {option!r} is not NAME=VALUE")
     folder = run_folder("detector")
     step = [] if arguments.max_step == MAX_STEP * 1e12 else [f"step{arguments.max_step:g}ps".replace(".", "p")]
-    step += [] if arguments.xmu is None else [f"xmu{arguments.xmu:g}".replace(".", "p")]
+    step += [option.replace("=", "").replace(".", "p") for option in arguments.option]
     name = "_".join(["detector", arguments.schedule] + sorted(arguments.without) + (["own"] if arguments.own_fall else []) + step)
     try:
         rows, cpu = simulate(folder, name, schedule(arguments.schedule), arguments.without, arguments.own_fall,
-                             arguments.max_step * 1e-12, arguments.xmu)
+                             arguments.max_step * 1e-12, arguments.option)
         figures = summary(rows)
     except (SimulationError, ValueError) as error:
         print(f"detector failed: {error}", file=sys.stderr)

@@ -185,9 +185,9 @@ def test_max_step_reaches_the_deck(tmp_path):
     assert ".param max_step=1e-12" in text
 
 
-def test_xmu_reaches_the_option_line(tmp_path):
+def test_options_reach_the_option_line(tmp_path):
     values = {"name": "ff", "vdd": 0.7}
-    _, text = bench.deck(tmp_path, "d", bench.schedule("zero"), values, xmu=0.4)
-    assert ".option method=trap xmu=0.4 " in text
+    _, text = bench.deck(tmp_path, "d", bench.schedule("zero"), values, options=["xmu=0.4", "trtol=1"])
+    assert ".option method=trap xmu=0.4 trtol=1 " in text
     _, text = bench.deck(tmp_path, "d", bench.schedule("zero"), values)
     assert "xmu=" not in text
