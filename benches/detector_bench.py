@@ -232,7 +232,19 @@ def stimulus(leads, ring, without=(), own_fall=False):
     return refs, lines
 
 
-def deck(folder, name, leads, values, without=(), own_fall=False, max_step=MAX_STEP, options=()):
+def fine_windows(refs, window):
+    """A source whose PWL corners every spacing from ref + start to ref + stop of each
+    comparison are ngspice breakpoints, which shorten the time step there alone; window is
+    (start, stop, spacing) in s."""
+    start, stop, spacing = window
+    count = int(round((stop - start) / spacing))
+    points = ["0", "0"]
+    for ref in refs:
+        points += [f"{ref + start + index * spacing:.9g} 0" for index in range(count + 1)]
+    return [f"vfine fine 0 pwl({' '.join(points)})"]
+
+
+def deck(folder, name, leads, values, without=(), own_fall=False, max_step=MAX_STEP, options=(), fine=None):
     """The bench deck under its title, after the models, with its parameters and stimulus."""
     unknown = set(without) - set(VARIANTS)
     if unknown:
@@ -241,6 +253,8 @@ def deck(folder, name, leads, values, without=(), own_fall=False, max_step=MAX_S
     title, body = text.split("\n", 1)
     ring = RING[values["name"]] | {"offset": LEAD_OFFSET[values["name"]]}
     refs, lines = stimulus(leads, ring, without, own_fall)
+    if fine:
+        lines += fine_windows(refs, fine)
     source = Path(folder) / f"{name}_stimulus.sp"
     source.write_text("\n".join(lines) + "\n")
 
@@ -260,7 +274,10 @@ def deck(folder, name, leads, values, without=(), own_fall=False, max_step=MAX_S
         # (xmu, 0.5 undamped) or its error bound (trtol, 7)
         if body.count(".option method=trap ") != 1:
             raise ValueError("the deck does not hold its .option line once")
-        body = body.replace(".option method=trap ", f".option method=trap {' '.join(options)} ")
+        # a method replaces the deck's own, since ngspice keeps the first it reads on a line
+        method = [option for option in options if option.startswith("method=")]
+        rest = [option for option in options if not option.startswith("method=")]
+        body = body.replace(".option method=trap ", f".option {(method or ['method=trap'])[-1]} {' '.join(rest)} ".replace("  ", " "))
     operating = OPERATING[values["name"]]
     parameters = {f"trim{bit}": operating["trim"] >> bit & 1 for bit in range(6)}
     parameters |= {"range0": operating["icp_range"] & 1, "range1": operating["icp_range"] >> 1 & 1,
@@ -362,9 +379,9 @@ def read(folder, name):
     return read_table(run_dir(folder, name) / "detector.txt", RECORDED)
 
 
-def simulate(folder, name, leads, without=(), own_fall=False, max_step=MAX_STEP, options=()):
+def simulate(folder, name, leads, without=(), own_fall=False, max_step=MAX_STEP, options=(), fine=None):
     values = corner()
-    refs, text = deck(folder, name, leads, values, without, own_fall, max_step, options)
+    refs, text = deck(folder, name, leads, values, without, own_fall, max_step, options, fine)
     run(text, folder, name)
     rows = comparisons(read(folder, name), refs, leads, values["vdd"])
     return rows, sum(ledger.run_cpu(run_dir(folder, name)).values())
@@ -387,20 +404,32 @@ def main(argv=None):
     parser.add_argument("--max-step", type=float, default=MAX_STEP * 1e12, metavar="PS",
                         help=f"the transient's largest time step (default {MAX_STEP * 1e12:g} ps, as deck L)")
     parser.add_argument("--option", action="append", default=[], metavar="NAME=VALUE",
-                        help="a simulator setting added to the deck's .option line, such as xmu=0.4 or trtol=1 (repeatable)")
+                        help="a simulator setting added to the deck's .option line, such as xmu=0.4, trtol=1 or method=gear (repeatable)")
+    parser.add_argument("--fine", metavar="START,STOP,SPACING",
+                        help="breakpoints every SPACING ps from START to STOP ps after each ref, which shorten the step there alone")
     arguments = parser.parse_args(argv)
+    fine = None
+    if arguments.fine:
+        try:
+            start, stop, spacing = (float(part) for part in arguments.fine.split(","))
+        except ValueError:
+            parser.error(f"--fine {arguments.fine!r} is not START,STOP,SPACING")
+        if not (0 <= start < stop and 0 < spacing <= stop - start):
+            parser.error("--fine needs 0 <= START < STOP and 0 < SPACING <= STOP - START")
+        fine = (start * 1e-12, stop * 1e-12, spacing * 1e-12)
     if not 0 < arguments.max_step <= 10:
         parser.error("--max-step must lie above 0 and at most 10 ps")
     for option in arguments.option:
-        if not re.fullmatch(r"[a-z]+=[0-9.eE+-]+", option):
+        if not re.fullmatch(r"[a-z]+=[0-9a-z.eE+-]+", option):
             parser.error(f"--option {option!r} is not NAME=VALUE")
     folder = run_folder("detector")
     step = [] if arguments.max_step == MAX_STEP * 1e12 else [f"step{arguments.max_step:g}ps".replace(".", "p")]
     step += [option.replace("=", "").replace(".", "p") for option in arguments.option]
+    step += ["fine" + arguments.fine.replace(",", "_").replace(".", "p")] if arguments.fine else []
     name = "_".join(["detector", arguments.schedule] + sorted(arguments.without) + (["own"] if arguments.own_fall else []) + step)
     try:
         rows, cpu = simulate(folder, name, schedule(arguments.schedule), arguments.without, arguments.own_fall,
-                             arguments.max_step * 1e-12, arguments.option)
+                             arguments.max_step * 1e-12, arguments.option, fine)
         figures = summary(rows)
     except (SimulationError, ValueError) as error:
         print(f"detector failed: {error}", file=sys.stderr)

@@ -189,5 +189,13 @@ def test_options_reach_the_option_line(tmp_path):
     values = {"name": "ff", "vdd": 0.7}
     _, text = bench.deck(tmp_path, "d", bench.schedule("zero"), values, options=["xmu=0.4", "trtol=1"])
     assert ".option method=trap xmu=0.4 trtol=1 " in text
+    _, text = bench.deck(tmp_path, "d", bench.schedule("zero"), values, options=["method=gear"])
+    assert ".option method=gear abstol" in text and "method=trap" not in text
     _, text = bench.deck(tmp_path, "d", bench.schedule("zero"), values)
     assert "xmu=" not in text
+
+
+def test_fine_windows_place_corners_after_each_ref():
+    line, = bench.fine_windows([1e-9, 5e-9], (40e-12, 60e-12, 10e-12))
+    times = [float(word) for word in line.split("pwl(")[1].rstrip(")").split()[::2]]
+    assert times == pytest.approx([0, 1.04e-9, 1.05e-9, 1.06e-9, 5.04e-9, 5.05e-9, 5.06e-9])
