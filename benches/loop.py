@@ -35,13 +35,6 @@ PUMP_ON = LAUNCH + 0.25 * TREF
 # after its lock window at MAX_STEP elsewhere.
 MAX_STEP = 1e-12
 STEPPED_CORNERS = {"tt": 2e-12, "ss": 2e-12, "ff": 2e-12}
-# At ff, where Icp is smallest (about 20 aC a ps of lead), a 2 ps step moves the charge of a
-# comparison by about 30 aC with where the PFD's and pump's edges fall on the step's grid, so
-# the charge curve is not monotonic near zero lead. Breakpoints every 1 ps from 60 to 260 ps
-# after each reference edge at ref_in (the PFD's pulses and the pump's settling) shorten the
-# step there alone; with them the detector bench's charge follows its 0.5 ps curve within
-# about 5 aC (doc/notes.rst, The detector as the core drives it). (start, stop, spacing) in s.
-FINE_WINDOWS = {"ff": (60e-12, 260e-12, 1e-12)}
 
 # detector comparisons: settling, the lock window, the cycle that holds the step, its response.
 # A comparison costs about 45 s of one core at 2 ps and 75 s at 1 ps on the host of the last
@@ -161,24 +154,6 @@ def reference(stop, stepped, gap=()):
     return [f"vref ref_src 0 pwl({' '.join(points)})", "rref ref_src ref_in 200"]
 
 
-def fine_windows(stop, stepped):
-    """A source whose PWL corners, ngspice breakpoints, shorten the step after each reference
-    edge at the corners of FINE_WINDOWS; no line elsewhere."""
-    window = FINE_WINDOWS.get(spice.corner()["name"])
-    if window is None:
-        return []
-    start, end, spacing = window
-    count = int(round((end - start) / spacing))
-    points = ["0 0"]
-    for index in range(int(stop / TREF) + 2):
-        edge = reference_edge(index) if stepped else FIRST_EDGE + index * TREF
-        if edge + start > stop:
-            break
-        points += [f"{edge + start + step * spacing:.9g} 0" for step in range(count + 1)]
-    rows = [" ".join(points[index:index + 20]) for index in range(0, len(points), 20)]
-    return [f"vfine fine 0 pwl({rows[0]}"] + [f"+ {row}" for row in rows[1:]] + ["+ )"]
-
-
 def logic_lines(library, preset):
     """The trim integrator and lock detector in d_cosim, driving the trim pins through inverters."""
     vdd = spice.corner()["vdd"]
@@ -217,7 +192,6 @@ def core_deck(folder, band, vctrl, stop, hold_steps, pump_steps, inject=True, re
               f"vcore vcore 0 pwl(0 0 {RAMP:.3g} {{vdd}})",
               f"vbench vbench 0 pwl(0 0 {RAMP:.3g} {{vdd}})"]
     lines += reference(stop, stepped, gap)
-    lines += fine_windows(stop, stepped)
 
     # fixed codes
     codes = dict(zip(["b0", "b1", "b2"], bits(band, 3)))

@@ -39,18 +39,3 @@ def test_roots_of_the_lock_window_and_the_step():
 def test_a_short_deck_gives_no_roots():
     with pytest.raises(ValueError):
         loop.loop_roots(sequence(0.85, -0.4, loop.SETTLE + 3), stepped=False)
-
-
-def test_fine_windows_follow_each_reference_edge(monkeypatch):
-    monkeypatch.setenv("MDLL_CORNER", "ff")
-    lines = loop.fine_windows(loop.FIRST_EDGE + 2.5 * loop.TREF, True)
-    text = " ".join(line.lstrip("+") for line in lines)
-    assert lines[0].startswith("vfine fine 0 pwl(") and lines[-1] == "+ )"
-    times = [float(word) for word in text.split("pwl(")[1].replace(")", " ").split()[::2]]
-    assert times == sorted(times)
-    start, stop, spacing = loop.FINE_WINDOWS["ff"]
-    per_edge = int(round((stop - start) / spacing)) + 1
-    assert len(times) == 1 + 3 * per_edge
-    assert times[1] == pytest.approx(loop.reference_edge(0) + start)
-    monkeypatch.setenv("MDLL_CORNER", "tt")
-    assert loop.fine_windows(loop.FIRST_EDGE + 2.5 * loop.TREF, True) == []
