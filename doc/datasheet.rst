@@ -732,6 +732,42 @@ corner: the logic acts (deck_logic_live), lost is never set and lock never falls
 check and the window comparators raise no flag in the lock window (deck_phase_flags,
 deck_window_flags).
 
+The phase detector's output delays and charge gain were read by ``make detector`` (the
+signoff schedule: leads from -20 to +20 ps set at ref_q and fb_q) on the circuits of
+df30763, with the core's reference buffer, select counter, pump, trim DAC, sampler and lock
+detector leaves around the PFD and the ring's edges from sources. They are schematic figures
+at a 2 ps step:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - spread of UP's rise after ref_q over -20 to +20 ps of lead (ps)
+     - 0.22
+     - 0.28
+     - 0.26
+   * - spread of DN's rise after fb_q over the same leads (ps)
+     - 0.26
+     - 0.27
+     - 0.33
+   * - charge a ps of lead, UP first and DN first (aC/ps)
+     - 27.5, 26.0
+     - 45.5, 43.9
+     - 21.0, 20.1
+   * - trim and range of the run
+     - 30, 1
+     - 27, 2
+     - 31, 0
+
+At ff the charge a comparison depends on the transient's step near zero net width: at
+0.5 ps it is one straight line through the point where UP and DN swap order, at deck L's
+2 ps it strays by about 30 aC, 1.5 ps of Icp at range 0 (design notes, The detector as the
+core drives it).
+
+
 Starts from the slow side
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 

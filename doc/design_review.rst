@@ -696,3 +696,98 @@ and from the clean-clone CI of 78d5214, which ran every fault and caught all fou
        pipes, so the change was taken out again.
      - flow bench in the clean-clone CI; signoff/pending row flow_liberty_cache
      - open (listed)
+
+Findings on the detector at ss and ff, the lock flag on transistors and the CI cost
+-----------------------------------------------------------------------------------
+
+Main at 1b5de87 was reviewed from a clean clone's CI, its deck L tables at ss and ff read
+comparison by comparison, the PFD and pump netlists, make run on a fresh clone, and
+transistor decks built from the loop bench's netlist (a supply droop, a slow start and
+missing reference edges). T8, the loop at ff near a period-two instability, is taken with the
+ring's memory and is not in this table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 18 8
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - T1
+     - high
+     - At ss the PFD's DN output rose 119.97 ps after fb_q in lock and 124.80 ps at +6.8 ps
+       of lead in deck L, so the net width grew 2.4 ps a picosecond of lead there and the
+       model missed the step by 30.5 %.
+     - A detector bench of the core around ring edges from sources, with variants that
+       replace one neighbour of the PFD each. Read from it at ss: a late fb, ended by the
+       injected edge, cut the DN flip-flop's clock short (missed captures at +10.5 and
+       +20.3 ps), and the reset NOR's PFET coupled its rise into the later qn. Each PFD
+       qualifier now holds its output until the window closes, and the NOR reads buffered
+       copies of qn.
+     - make detector at tt, ss and ff (rise delays within 0.33 ps over -20 to
+       +20 ps); model_agreement at ss in the clean-clone CI
+     - mended; the bench is not in the model command (pfd_gain_table, listed); model_agreement at ss 17.42 % by hand
+   * - T2
+     - high
+     - At ff deck L rested at -1.16 ps of lead before the step and near +0.79 ps after it,
+       two lock points on either side of zero.
+     - The detector bench's zero schedule at ff, run at 0.5, 1 and 2 ps and with other
+       integration settings, one change a run: at 0.5 ps the charge is one straight line
+       through the swap of UP and DN (a step of 0.38 aC), at 2 ps it strays about 30 aC
+       either side, so the two points are the 2 ps step's, not the circuit's. Deck L stays
+       at 2 ps, under the specification's 30 minutes a corner.
+     - make detector CORNER=ff SCHEDULE=zero with --max-step and --option; deck L at ff
+       at 1 and 2 ps by hand
+     - open: with the mends the loop at ff cycles at fref / 2 in its lock window (lock
+       wander 2.22 ps at 2 ps), and at 1 ps it rings after the step, so T8 decides it (rows
+       lock at ff and model_agreement at ff, listed)
+   * - T3
+     - high
+     - Lock stayed high through a gross slip: three comparisons with a ref_q and no fb_q at
+       ff after two missing edges, and 10 cycles of -15 to -125 ps errors at ss after a
+       droop, since only lost's 8-in-16 count took lock down.
+     - Lock falls on the second of two phase flags in a row while it is high, with LOSS.slip
+       and no search or lost of its own; the phase check flags an unpaired comparison as
+       well.
+     - logic bench cases step_in_lock (never drops), slip_in_lock and unpaired_in_lock
+       (lock low 2 cycles after the slip); deck_phase_flags in every lock window of deck L;
+       the ff gap deck (two edges removed at comparison 30): lock low on the second
+       phase flag after the gap, four comparisons after it
+     - covered in the model; the gap decks at tt and ss not rerun (listed)
+   * - T4
+     - high
+     - ngspice stopped ("timestep too small") in the free-running start-point run at ff,
+       band 3, 0.3363 V, at 5.07 ns, and in the ff gap deck at 157.08 ns.
+     - The sampler's pair drain on the losing side floated at vdd once the other side won,
+       until a late input edge coupled it above the supply. A 1-fin PFET a side, gated by
+       the other output, drains it.
+     - tests/test_free_running.py (five control voltages at tt, ss and ff, 15 decks);
+       the ff gap deck, which ran to its end
+     - mended
+   * - T5
+     - medium
+     - The gap bench printed lock_fell = 1 and exited 0 where lock had not risen before the
+       gap, and make gap1 removed an edge before lock rose.
+     - The gap bench fails unless lock was high before the gap; make gap1 removes the edge
+       of comparison 28.
+     - tests/test_reference_gap.py (a table where lock never rose)
+     - mended
+   * - T6
+     - high
+     - The clean-clone CI of 1b5de87 took 47.1 minutes and 239.3 CPU-minutes (206 at 12 ms a
+       deck L point) against 40 and 180.
+     - Not cut here: the detector bench stays outside CI, and the free-running sweep test
+       adds about 9 CPU-minutes.
+     - the ledger of the clean-clone CI (design notes, CI runs)
+     - open (ci_budget, listed)
+   * - T7
+     - low
+     - make run rewrote two committed plots, and the README's results opened with twelve
+       lines on CI cost.
+     - make run, make loop and make flow draw under build/plots, and make doc_plots redraws
+       the committed ones; the README's results open with the table and its run.
+     - read in the README and the Makefile
+     - mended
