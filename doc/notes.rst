@@ -1992,6 +1992,277 @@ Roots
    read 0.843 and -0.308 (g 0.205, m 0.260) at tt, 0.844 and -0.128 (g 0.176, m 0.108) at ss
    and 0.882 and -0.618 (g 0.191, m 0.545) at ff. The alternating root at ff is beyond 0.5.
 
+The detector as the core drives it
+----------------------------------
+
+In the CI's deck L at ss (clean clone of 1b5de87) DN rose 119.97 ps after fb_q in lock,
+120.55 ps at a lead of +3.2 ps and 124.80 ps at +6.8 ps, the second cycle after the step,
+while UP rose 122.05 ps after ref_q in every cycle; the pump chain driven by ideal edges gave
+121.4 ps, so the cause sat in what the core adds around the PFD (The model's step response at
+ss and ff, Charge of the cycle after the step at ss).
+
+Detector bench
+   benches/detector.sp is mdll_core's reference buffer, select counter, PFD, pump, trim DAC,
+   filter, sampler, phase check, window comparator and reference timer as the core places
+   them, with the ring's outputs (mux_out, c1, fb and the tap) replaced by linear ramps
+   through 1 kohm, timed from the counter bench's ring figures at the corner, and the filter
+   held at the corner's vctrl near 5 GHz. benches/detector_bench.py (``make detector
+   CORNER=X SCHEDULE=S``) drives a schedule of leads set at ref_q and fb_q, one a comparison,
+   and prints for each the PFD's output delays from ref_q and fb_q, the net width (UP's
+   width less DN's) and the charge from 0.2 ns before ref to 0.2 ns before the next; a flop
+   that missed its clock is counted. The signoff schedule (two settled comparisons, two at
+   -20 ps, then -10 to +20 ps) took 7.3 to 8.2 CPU-minutes a corner at a 2 ps step. Each
+   ``--without`` variant puts an input load, or ideal drivers timed as the core's block,
+   in place of one neighbour of the PFD.
+
+Cause, read at ss from runs that change one thing each (signoff schedule)
+   .. list-table::
+      :header-rows: 1
+
+      * - Tree and run
+        - DN rise over -20 to +20 ps of lead (ps)
+        - Spread of UP, DN rise (ps)
+      * - before the mends (eeeaf17, build/detector/ss/iso-pre)
+        - 118.3 at -20.1, 119.6 at 0, 121.4 at +3.4, 128.1 at +7.1; no DN until the clear
+          at +10.5 and +20.3
+        - 0.26, 9.74 with 2 missed captures
+      * - the same with the counter's qualifier gates replaced by ideal drivers of their
+          timing, fb_q high until fb falls (iso-pre-q)
+        - 115.4 at -18.1, 116.2 at +1.9, 118.2 at +8.6, 122.5 at +11.8; missed at +21.9
+        - 0.28, 7.16
+      * - each qualifier holds its output until the window closes (867018a, iso-qual)
+        - 118.9 at -20.1, 120.9 at 0, 121.0 at +3.3, 121.4 at +20.2
+        - 0.35, 2.47
+      * - the reset NOR on buffered copies of qn, its starving source at 32 fins, and the
+          sampler's drain release (df30763, final)
+        - 117.7 at -20.1, 117.9 at -0.1, 117.9 at +3.3, 117.8 at +20.2
+        - 0.28, 0.27
+
+   The ideal drivers kept the missed capture out to +11.8 ps but not the growth, so the
+   qualifier gates' own drive is not the cause. Holding fb_q high until the window closes
+   removed both missed captures and three quarters of the growth: a late fb is high for less
+   time, since the injected edge ends it, and the DN flip-flop's clock pulse was cut short.
+   What remained came from the PFD's reset NOR, whose series PFET on the later qn coupled the
+   NOR's rise into that qn alone; with the NOR reading buffered copies of qn (1-fin and
+   2-fin inverters a side, 8 devices) the later output no longer carries it. The buffers
+   lengthened the reset path, so the starving source went from 23 to 32 fins, which gives
+   the reset pulse of 37.9 ps at tt again.
+
+After the mends (df30763, ``make detector`` at each corner)
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Spread of UP and DN rise over -20 to +20 ps (ps)
+        - Charge gain, UP first and DN first (aC/ps)
+        - Run
+      * - tt
+        - 0.22, 0.26
+        - 27.5, 26.0 (Icp at range 1: 26.9, 26.5 uA)
+        - build/detector/tt/final, 7.7 CPU-minutes
+      * - ss
+        - 0.28, 0.27
+        - 45.5, 43.9 (range 2: 44.3, 43.7 uA)
+        - build/detector/ss/final, 7.9 CPU-minutes
+      * - ff
+        - 0.26, 0.33
+        - 21.0, 20.1 (range 0: 18.9, 18.7 uA)
+        - build/detector/ff/final, 7.9 CPU-minutes
+
+   The delays hold within 0.5 ps of lead at every corner, so the model's PFD follows the lead
+   exactly and carries no width gain. The charge gains are those that the pump bench's
+   currents give (Icp at the chosen range), within 3 % at tt and ss and 7 to 11 % more at ff, where the 2 ps step bends the charge curve (below); the currents come from the pump bench in the by-hand loop runs below.
+
+Detector bench in the model command
+   Run once a corner inside the model command, the bench would give the model its PFD
+   width gain (pfd_gain_up_Lps and pfd_gain_dn_Lps). It was wired in and run at tt: the model
+   command went from 816 to 1333 CPU-seconds, and the model's transfer check stopped it
+   (the transfer's magnitude 0.942 at 10 kHz, against 1 within 0.05) with gains of 1.153, 1.043, 1.036 and 1.038 on
+   UP and 1.083, 1.016, 1.002 and 0.994 on DN at 3.2, 6.8, 10 and 20 ps, cause not isolated.
+   The model command runs again in the loop bench's calibration and in the model fault, so
+   the bench would add about 75 CPU-minutes to the clean-clone CI. Cuts tried on the bench:
+   10 comparisons in place of 12 moved the gains by up to 0.086; a 3 ps step stopped at
+   ref_in; a 2.5 ps step moved the delays by 0.30 ps. It is therefore not wired in, and the
+   pending row pfd_gain_table stays with these figures. The 3 ps stop came before the
+   sampler's mend below and was not run again.
+
+The model's agreement after the mends
+   Deck L with its step at 2 ps, by hand on the circuits of df30763 (``python3 -m
+   benches.loop --step`` at each corner, build/loop/CORNER/lead-CORNER-2e-12, each with its
+   own calibration), against the model fitted from the same run's block benches; response
+   to the step less the mean of the 16 cycles before it (ps):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Transistors, first five cycles
+        - Model
+        - step_error_pct (before the mends) and the cycle that sets it
+        - Roots after the step, deck L and model
+      * - tt
+        - 5.62, 0.55, 2.43, 1.07, 1.33
+        - 5.55, 0.82, 2.47, 1.39, 1.37
+        - 5.59 (7.63), fourth cycle
+        - 0.870 and -0.202; 0.940 and -0.186
+      * - ss
+        - 4.91, 1.90, 2.25, 1.78, 1.56
+        - 4.05, 2.17, 2.06, 1.66, 1.35
+        - 17.42 (30.51), first cycle
+        - 0.921 and -0.111; 0.884 and -0.061
+      * - ff
+        - 5.95, -4.45, 3.89, -0.56, 1.71
+        - 7.05, -3.12, 4.21, -0.95, 2.60
+        - 24.87 (33.31), fifteenth cycle
+        - 0.122 and -0.705; 0.134 and -0.574
+
+   At ss the second cycle after the step, which set the old figure, now reads 1.90 ps
+   against the model's 2.17 (0.55 against 2.19 before), and the figure is set by the step's
+   own cycle. At ff the deck does not settle to one lock point (below), and the figure is set
+   by the period-two cycle in the tail.
+
+Two resting points at ff and the time step
+   The detector bench's zero schedule at ff (trim 31, range 0, the filter held at 0.35 V)
+   gives the charge of each comparison against the net width, from about -3 to +2 ps, where
+   UP and DN swap order at zero net width. Each run below changes one simulator setting of
+   the same deck (``python3 -m benches.detector_bench --schedule zero`` with the named
+   option, build/detector/ff/zero-2, zero-1, zero-0.5 and the like):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Setting
+        - Charge against net width
+        - Step at the swap (aC)
+        - CPU-minutes
+      * - 0.5 ps step
+        - one straight line, 19 to 20 aC a ps, from -54.7 aC at -2.80 ps to +41.7 aC at
+          +2.22 ps
+        - 0.38
+        - 25.7
+      * - 1 ps step
+        - the same line within about 5 aC
+        - 9.32
+        - 15.0
+      * - 2 ps step, as deck L
+        - not monotonic: -20.2 aC at -1.34 ps, -34.1 at -0.19, -31.1 at +0.09, +41.1 at
+          +1.14 and +15.9 at +2.16; about 30 aC (1.5 ps of Icp) either side of the line
+        - -30.47
+        - 9.4
+      * - 2 ps, trtol 1 in place of 7
+        - the same as 2 ps to the printed digit, since the 2 ps bound sets the step
+        - -30.47
+        - 9.4
+      * - 2 ps, xmu 0.4 and 0.3 (damped trapezoidal rule)
+        - not monotonic (+26.8 aC at +0.38 ps, then +1.5 at +1.10 with xmu 0.4)
+        - 12.41 and -55.08
+        - 9.6 and 9.8
+      * - 2 ps, Gear
+        - not monotonic (+48.2 aC at +0.98 ps, +33.6 at +1.46)
+        - 10.34
+        - 9.7
+      * - 1 ps, Gear
+        - monotonic within about 3 aC, 5 to 9 aC below the 0.5 ps line
+        - -8.98
+        - 14.9
+      * - 2 ps with breakpoints every 1 ps from 40 to 240 ps after each ref (``--fine 40,240,1``)
+        - one monotonic curve within about 5 aC of the 0.5 ps line
+        - 2.05
+        - 12.2
+      * - the same with breakpoints every 2 ps
+        - monotonic, up to 9 aC below the 0.5 ps line on the DN side
+        - 0.26
+        - 11.4
+
+   At tt and ss the same schedule at 2 ps stays monotonic: within about 9 aC of the 0.5 ps
+   line at tt (27.8 aC a ps there) and within a few aC at ss (47 aC a ps), with steps at the
+   swap of 0.49 and -1.44 aC, against 0.01 and 0.16 aC at 0.5 ps (build/detector/tt and
+   ss/zero-2 and zero-0.5, 9.1 to 9.5 CPU-minutes at 2 ps and 24.7 and 26.0 at 0.5 ps).
+
+   The charge's dependence on the order of UP and DN is therefore the 2 ps step's: where the
+   PFD's and pump's edges fall on the step's grid moves with the lead, and the charge with it.
+   The circuit at a 0.5 ps step has one continuous charge curve with no step at the swap, so
+   nothing in the circuit is mended for it, and the model carries no step.
+
+The loop at ff in a period-two cycle: three recorded attempts
+   Attempt 1. With the mends above, deck L at ff at 2 ps (``python3 -m benches.loop --step`` at ff, by
+   hand on the circuits of df30763, build/loop/ff/lead-ff-2e-12, 2 ps) settled into a
+   period-two cycle in its lock window: errors of -1.78 and +0.33 ps in turn from
+   comparison 18 on, net widths of -2.56 and -0.50 ps, and vctrl moving -57.7 and +43.5 uV
+   in turn. The comparison at +0.33 ps raised vctrl although DN was 0.5 ps the wider, which
+   is the 2 ps step's stretch of the charge curve above, with a local slope about three
+   times the curve's. The lock window's fit gives an alternating root of -0.999 and lock
+   wander of 2.22 ps, against 1.0; step_error_pct read 24.87 %.
+
+   Attempt 2. The same deck at 1 ps (lead-ff-1e-12, by hand, 2 ps elsewhere unchanged) was still
+   pulling in through its lock window, from -0.65 to +0.18 ps, with an alternating component
+   that grew (root -1.14, wander 1.16 ps), and after the step it rang at fref / 2: +7.67,
+   -6.41, +6.22, -3.39, +4.89, -1.62, +3.65 ps (step_error_pct 35.5 %). A 1 ps deck L also
+   takes about 47 CPU-minutes at ff, over the 30 minutes a corner within which the
+   specification allows one transistor run.
+
+   Attempt 3. Deck L at 2 ps with a source whose PWL corners, ngspice breakpoints, fell every 1 ps from
+   60 to 260 ps after each reference edge at ff (the detector bench's --fine above, in the
+   loop bench; build/loop/ff/fine-ff, by hand): 162,006 time points against 116,454 and
+   2214 against 1640 s of analysis. It cycled in bursts in its lock window (-1.38 and +0.64 ps
+   in turn from comparison 33, wander 2.08 ps, lock-window alternating root -0.65), rang after
+   the step (+7.05, -5.18, +4.98, -2.41, +3.54 ps) and read step_error_pct 20.73 %, roots
+   0.171 and -0.729. The windows were taken out again.
+
+   So the cycle is not the time step's alone: the ring's memory of the injected period brings the loop at ff to
+   the edge of a period-two instability, as the review's T8 found with the sampler removed,
+   and the 2 ps step's charge curve takes it over. Which mend moved the ff loop there was not isolated: main before the sampler's mend
+   stopped in its ff start-point run (above), and a run of the tree before the detector
+   mends was stopped before its deck L ended. The ring's memory is the next repair; until
+   then the rows lock and model_agreement at ff stay in signoff/pending with these figures.
+
+Lock flag on a gross slip
+   Lock falls on the second of two phase flags in a row while it is high, with LOSS.slip and
+   no search or lost of its own; lost keeps its 8-in-16 rule (datasheet, Lock definition,
+   with the logic bench's cases). On transistors, the ff gap deck on the circuits of
+   df30763 (``MDLL_CORNER=ff python3 -m benches.loop --gap 30,2 --start 3,0,31,0.34646``,
+   build/loop/ff/gap-ff, 27.6 CPU-minutes) raised lock at comparison 23. The two missing
+   edges held DN for 8.04 ns and took vctrl from 0.3532 to 0.1738 V; the next comparisons
+   had a ref_q with no fb_q, flagged at 32 and 33, and lock was low at 34, on the second
+   flag's cycle. lost followed at 41, with the loop pairing ref alone and fb alone in turn,
+   which the pump's bound on an unpaired comparison is still to end. Before the gap the same
+   deck sat in the period-two cycle of the ff deck L below (-1.78 and +0.36 ps in turn),
+   with no phase flag.
+
+Runs that ngspice stopped
+   Two runs of the loop bench stopped with "timestep too small": the free-running start-point
+   run at ff, band 3, vctrl 0.3363 V (``--start 3,0,31,0.35632``) at 5.069 ns, and the ff gap
+   deck (``--gap 30,2 --start 3,0,31,0.34646``) at 157.077 ns, four cycles after the gap. The
+   message names node ref_in, whose source edge sits at that moment, but the node that runs
+   away is the sampler's pair drain on the fb side (xfb). The sampler decides on ref's
+   edge; when ref wins, outref falls, the fb latch NFET (gate outref) turns off and xfb,
+   precharged to vdd, is left with no path until fb rises. fb then rose 19 to 32 ps after ref,
+   its 12-fin input pair coupled xfb above the supply and emptied it within one 2 ps step.
+   Decks of the same start, each changing one thing (build/loop/ff/bch-iso and bch-gapiso of
+   the earlier runs): with the sampler replaced by its input load, with the hold latch's arm
+   tied off, with fb moved 10 ps later, or with 1 fF on xfb, both runs went through; a keeper
+   resistor on the latch output, or no hold latch, stopped at the same moment; KLU let the free
+   run through but not the gap deck; Gear integration moved the ring's period by 0.22 %, and
+   removing xfb's precharge moved the stop. Fix: a 1-fin PFET from each pair drain to vss,
+   gated by the other side's output (spice/sampler.sp, Ndis_xfb and Ndis_xref), which drains
+   the losing side's drain once the other output falls and stops a threshold above vss, so it
+   cannot turn the losing latch NFET back on; the precharge is unchanged. The sampler bench
+   (``MDLL_CORNER=X python3 -m benches.sampler_bench``) read offsets of 0.1875, 0.06 and 0.1875 ps at tt, ss and ff against 0.1875,
+   0.1875 and 0.3125 ps before (build/sampler/CORNER/samp-CORNER and samp-before-CORNER); the early
+   output's delay moved by under 0.02 ps at every corner. tests/test_free_running.py runs the
+   core free from five control voltages across the window at tt, ss and ff past the second
+   reference edge: before the fix it stopped at ff, 0.3675 V; after it all 15 decks ran
+   through (9.0 CPU-minutes, two runs at a time). Main before the mend (a0ac574) stopped
+   the same way at ff in the loop bench's own start-point run, at 0.3664 V and 5.075 ns
+   (build/loop/ff/att-nosamp); with the mend the ff gap deck ran to its end (below).
+
+A gap verdict without lock
+   ``--gap 22,2`` at ss printed lock_fell = 1 and exited 0, though lock had not yet risen
+   (lock_before_gap = 0): since lock rises after 16 clean cycles, at comparison 24 or 25, a gap
+   at comparison 22 or 24 came before it. The gap bench now fails unless lock was high
+   before the gap, and make gap1 removes the edge of comparison 28. tests/test_reference_gap.py
+   reads the verdict on a table where lock never rose.
+
 Block benches sized to their figures
 ------------------------------------
 
@@ -2183,6 +2454,7 @@ Pump bench time step, against a fine reference
      clear. Rising edges on a 200 ps span as well: 5.28 and 5.09 at tt and ff, and at ss a
      stop 220 ps after a ref edge. With the clear's span at 200 ps the runs saved almost
      nothing.
+
    The runs from here on read range 2 at codes 0, 63 and 32 alone and marked ref_clk's
    falls over 200 ps, both in the form tried and in the marked form it is compared with.
 
