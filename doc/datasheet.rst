@@ -817,11 +817,13 @@ These decks have run at tt only. A negative error is fb ahead of ref.
 Performance
 -----------
 
-Figures come from the schematic. They were printed by the clean-clone CI run of 05c0dc1
-(``signoff run signoff/mdll.toml``) at the corners named, and again unchanged by those of
-4f3606a, c351fd3, 9cc7e2a and 78d5214, except the row of deck U, which ran
+Figures come from the schematic. They were printed by the clean-clone CI run of 35e8832
+(``signoff run signoff/mdll.toml``) at the corners named, except the row of deck U, which ran
 at tt by its make target before the pump's complement loads, the drain-steered trim DAC and
-deck L's launch at 17 ns went in. Deck L ran at 2 ps with its step at tt, ss and ff. The
+deck L's launch at 17 ns went in, and the K row, from the CI of 05c0dc1 (the ring is
+unchanged since). Deck L ran at 2 ps with its step at tt, ss and ff. At ff it sits in a
+period-two cycle in its lock window, so the lock wander and the figures of that window at
+ff are those of the cycle (design notes, The detector as the core drives it). The
 results table of the README lists every row of the specification with its status.
 
 .. list-table::
@@ -858,39 +860,39 @@ results table of the README lists every row of the specification with its status
      - 4.41
      - model
    * - tuning-loop bandwidth (MHz)
-     - 7.32
-     - 6.95
-     - 5.51
+     - 7.30
+     - 6.84
+     - 5.48
      - model
    * - lock wander, last 16 of 36 comparisons (ps)
-     - 0.302
-     - 0.245
-     - 0.141
+     - 0.396
+     - 0.681
+     - 2.225
      - loop, deck L
    * - first detector error (ps)
-     - 27.60
-     - 25.01
-     - 25.55
+     - 29.15
+     - 27.54
+     - 26.75
      - loop, deck L
    * - deterministic jitter after trim (ps)
-     - 0.387
-     - 0.956
-     - 1.885
+     - 1.262
+     - 1.283
+     - 2.285
      - loop, deck L
    * - reference spur (dBc)
-     - -63.3
-     - -50.5
-     - -48.9
+     - -48.3
+     - -49.1
+     - -61.7
      - loop, deck L
    * - analog power in lock, clk_out into 50 fF (mW)
      - 0.272
      - 0.299
-     - 0.281
+     - 0.282
      - loop, deck L
    * - injected cycle less the others, in lock (ps)
-     - -1.45
-     - -2.43
-     - 0.12
+     - -1.55
+     - -1.09
+     - -0.23
      - loop, deck L
    * - deterministic jitter, trim held at 32 (ps)
      - 2.70
@@ -898,9 +900,9 @@ results table of the README lists every row of the specification with its status
      - not run
      - make deck_u
    * - model against transistors, +20 ps step (%)
-     - 7.63
-     - 30.51
-     - 33.31
+     - 5.59
+     - 17.42
+     - 24.87
      - loop, deck L
 
 Logic implementation

@@ -729,7 +729,7 @@ ring's memory and is not in this table.
        copies of qn.
      - make detector at tt, ss and ff (rise delays within 0.33 ps over -20 to
        +20 ps); model_agreement at ss in the clean-clone CI
-     - mended; the bench is not in the model command (pfd_gain_table, listed); model_agreement at ss 17.42 % by hand
+     - mended; the bench is not in the model command (pfd_gain_table, listed); model_agreement at ss 17.42 % in the clean-clone CI of 35e8832
    * - T2
      - high
      - At ff deck L rested at -1.16 ps of lead before the step and near +0.79 ps after it,
@@ -780,7 +780,8 @@ ring's memory and is not in this table.
      - The clean-clone CI of 1b5de87 took 47.1 minutes and 239.3 CPU-minutes (206 at 12 ms a
        deck L point) against 40 and 180.
      - Not cut here: the detector bench stays outside CI, and the free-running sweep test
-       adds about 9 CPU-minutes.
+       adds about 9 CPU-minutes. The clean-clone CI of 35e8832 took 44.6 minutes and 243.4
+       CPU-minutes at 12.94 ms a point, 225.7 CPU-minutes and 41.4 minutes at 12 ms.
      - the ledger of the clean-clone CI (design notes, CI runs)
      - open (ci_budget, listed)
    * - T7

@@ -851,6 +851,91 @@ the next step for the budget: the spec's alternative for a deck over 30 minutes 
 behavioural settling run and ten transistor cycles started in lock), and block benches that
 measure only what the fit needs.
 
+A clean clone of 35e8832 (the detector mends, the sampler's drain release, the lock flag's
+slip rule, the free-running sweep test and the gap verdict) ran ``time bash .ci/run`` in a
+fresh temporary folder with a read-only copy of the shared folder beside it, an empty HOME,
+CI=true and no other environment than the tool paths. It took 44.6 minutes and 243.4
+CPU-minutes (240.1 user, 3.3 system) and exited 0 with SIGNOFF OPEN: 28 of 32 spec items
+passed, and the four that failed (lock and model_agreement at ff, random_jitter,
+logic_bench) stand in signoff/pending; the faults check caught 4 of 4 in 527 s, and 555
+tests passed, the free-running sweep among them. Every loop figure equalled that of the
+by-hand runs of the same circuits (The detector as the core drives it). Deck L ran 116,455,
+116,455 and 116,452 time points at 12.99, 12.66 and 13.18 ms a point at tt, ss and ff. Its
+ledger:
+
+.. list-table:: CPU-minutes by bench and fault, clean-clone CI of 35e8832
+   :header-rows: 1
+
+   * - Bench or fault
+     - tt
+     - ss
+     - ff
+     - Total
+   * - ring
+     - 1.2
+     - 1.2
+     - 1.0
+     - 3.3
+   * - divider
+     - 0.9
+     - 0.9
+     - 0.9
+     - 2.6
+   * - loop (deck L 25.2, 24.6 and 25.6)
+     - 41.3
+     - 40.8
+     - 41.1
+     - 123.2
+   * - model
+     - 14.2
+     - 14.4
+     - 13.6
+     - 42.2
+   * - logic (no corners)
+     - 1.9
+     -
+     -
+     - 1.9
+   * - flow (no corners)
+     - 9.9
+     -
+     -
+     - 9.9
+   * - fault divider_pullup_one_fin (duty_high 55.53 % at ss)
+     - 0.9
+     - 1.0
+     - 0.8
+     - 2.7
+   * - fault pump_diode_halved (bandwidth 15.76 MHz at tt)
+     - 12.7
+     - 12.7
+     - 10.8
+     - 36.2
+   * - fault bad_n_without_reset (reset_unknowns 13)
+     - 1.9
+     -
+     -
+     - 1.9
+   * - fault hold_repair_skipped (hold_slack_fast -0.0914 ns)
+     - 8.3
+     -
+     -
+     - 8.3
+   * - pytest and the rest of sign-off
+     -
+     -
+     -
+     - 11.2
+
+The ledger scaled its budget by 12.94 ms to 43.1 minutes and 194.2 CPU-minutes and printed
+49.2 CPU-minutes over. Scaled to 12 ms a point the run is 225.7 CPU-minutes and 41.4 minutes
+against 180 and 40, where the CI of 1b5de87 was 206 CPU-minutes at 12 ms, so it grew by
+about 20. The free-running sweep test (15 decks, about 9 CPU-minutes, in pytest) is about
+half of that; the rest was not broken down, since these notes do not hold that run's ledger
+by bench. The detector bench (7.7 to 7.9 CPU-minutes a corner) stays outside CI, since no
+cut elsewhere pays for it yet (pending ci_budget and pfd_gain_table). The same run gave first_step_error_pct 2.34, 2.76 and -5.41 % at tt, ss and
+ff, within the plan's 10 %, so the budget row first_step left the pending list.
+
 Failures and fixes
 ------------------
 

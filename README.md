@@ -45,10 +45,9 @@ lock time and bandwidth.
 ## Results
 
 Figures from the schematic (pre-layout, cwire on every local net), printed by the clean-clone
-CI run of commit 05c0dc1 (`bash .ci/run`, which runs `signoff run signoff/mdll.toml`) unless
-the Run column names another; the clean-clone CIs of 4f3606a, c351fd3, 9cc7e2a, 78d5214 and
-eb0918b printed the same figures, and the flow rows come from that of eb0918b. That run ended
-SIGNOFF OPEN, with 29 of 32 spec items passed and every failure in `signoff/pending`.
+CI run of commit 35e8832 (`bash .ci/run`, which runs `signoff run signoff/mdll.toml`) unless
+the Run column names another. That run ended SIGNOFF OPEN, with 28 of 32 spec items passed,
+every failure in `signoff/pending` and all four faults caught.
 
 | Row | Limit | tt | ss | ff | Run | Status |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -59,13 +58,13 @@ SIGNOFF OPEN, with 29 of 32 spec items passed and every failure in `signoff/pend
 | clk_out duty, lowest over 21 runs (%) | at least 48 | 49.90 | 49.98 | 49.76 | divider | met |
 | clk_out duty, highest over 21 runs (%) | at most 52 | 50.49 | 50.84 | 50.20 | divider | met |
 | reset to lock (us) | at most 10 | 4.41 | 4.41 | 4.41 | model | met |
-| tuning-loop bandwidth, -3 dB of the transfer (MHz) | 2 to 10 | 7.32 | 6.95 | 5.51 | model | met |
-| lock wander over the last 16 cycles (ps) | at most 1.0 | 0.302 | 0.245 | 0.141 | loop | met |
-| first detector error (ps) | at least 20 | 27.60 | 25.01 | 25.55 | loop | met |
-| deterministic jitter after trim (ps) | at most 5.0, stretch 3.0 | 0.387 | 0.956 | 1.885 | loop | met, stretch met |
-| reference spur (dBc) | at most -35 | -63.3 | -50.5 | -48.9 | loop | met |
+| tuning-loop bandwidth, -3 dB of the transfer (MHz) | 2 to 10 | 7.30 | 6.84 | 5.48 | model | met |
+| lock wander over the last 16 cycles (ps) | at most 1.0 | 0.396 | 0.681 | 2.225 | loop | met at tt and ss; ff pending (period-two cycle in the lock window) |
+| first detector error (ps) | at least 20 | 29.15 | 27.54 | 26.75 | loop | met |
+| deterministic jitter after trim (ps) | at most 5.0, stretch 3.0 | 1.262 | 1.283 | 2.285 | loop | met, stretch met |
+| reference spur (dBc) | at most -35 | -48.3 | -49.1 | -61.7 | loop | met |
 | power at tt (mW) | at most 12 | 0.272 | | | loop | met |
-| model against transistors on a +20 ps step (%) | at most 20 | 7.63 | 30.51 | 33.31 | loop | met at tt; ss and ff pending after three recorded attempts |
+| model against transistors on a +20 ps step (%) | at most 20 | 5.59 | 17.42 | 24.87 | loop | met at tt and ss; ff pending after three recorded attempts |
 | deck L: logic live, lost, falls of lock, lock at the step, project rows | 1, 0, 0, 1 | 1, 0, 0, 1 | 1, 0, 0, 1 | 1, 0, 0, 1 | loop | met |
 | deck L: phase and window flags in the lock window, project rows | 0, 0 | 0, 0 | 0, 0 | 0, 0 | loop | met |
 | deterministic jitter, trim held at 32 (ps) | reported | 2.70 | | | make deck_u (launch at 5 ns, before the pump and DAC changes) | reported at tt only |
@@ -75,8 +74,8 @@ SIGNOFF OPEN, with 29 of 32 spec items passed and every failure in `signoff/pend
 | bring-up failures | 0 | 0 | | | logic | met |
 | random jitter at ss, estimate (ps) | at most 3.0 | | | | noise | pending (not built) |
 | violations after detailed routing of the logic | 0 | 0 | | | flow | met |
-| logic setup slack, slow and fast Liberty (ns) | at least 0 | 0.1201, 0.4601 | | | flow | met |
-| logic hold slack, slow and fast Liberty (ns) | at least 0 | 0.0553, 0.0163 | | | flow | met |
+| logic setup slack, slow and fast Liberty (ns) | at least 0 | 0.1183, 0.4605 | | | flow | met |
+| logic hold slack, slow and fast Liberty (ns) | at least 0 | 0.0586, 0.0171 | | | flow | met |
 | derate applied by the timer (%) | at least 5 | 5.00 | | | flow | met |
 
 Deck L ran on transistors from the model's calibrated state at the corner, with the real trim
@@ -88,37 +87,39 @@ ledger by bench and corner, are in doc/notes.rst (CI runs).
 
 The flow rows come from the layout of the logic, routed by the stock OpenROAD flow and timed
 once with the slow and once with the fast Liberty (bench flow in the clean-clone CI of
-eb0918b, the same figures as `signoff sim signoff/mdll.toml flow --corner tt` on its tree;
-the flow runs once, since no ngspice corner bears on it). The logic holds 2661 cells in
-326.61 um2.
+35e8832; the flow runs once, since no ngspice corner bears on it). The logic holds 2700 cells
+in 329.94 um2.
 
 Four faults, each a patch in tests/faults/ that sign-off applies to a copy of the project,
-must each turn a met row into a missed one. The clean-clone CI of eb0918b caught all four
-(faults check, 4 of 4), with duty_high 55.53 % at ss, bandwidth 15.82 MHz at tt,
-reset_unknowns 13 and hold_slack_fast -0.0896 ns as its worst faulted figures:
+must each turn a met row into a missed one. The clean-clone CI of 35e8832 caught all four
+(faults check, 4 of 4), with duty_high 55.53 % at ss, bandwidth 15.76 MHz at tt,
+reset_unknowns 13 and hold_slack_fast -0.0914 ns as its worst faulted figures; the table's
+figures at every corner come from the runs named:
 
 | Fault | Slip | Row | Faulted figure | Run |
 | --- | --- | --- | --- | --- |
 | divider_pullup_one_fin | divider's state-node pull-up at 1 fin in place of 4 | duty_high | 53.98, 55.53, 52.96 % at tt, ss, ff | divider bench on the patched copy at d2ca2ab |
 | pump_diode_halved | pump's scaled sink diode at half size, Icp doubled | bandwidth | 15.82, 14.67, 10.50 MHz at tt, ss, ff | model bench on the patched copy at d2ca2ab |
 | bad_n_without_reset | bad_n left out of the register reset | reset_unknowns | 13 | logic bench on the patched copy at d2ca2ab |
-| hold_repair_skipped | timing repair after the clock tree and global routing left out | hold_slack_fast | -0.0896 ns (slow -0.1486) | flow bench in the clean-clone CI of eb0918b |
+| hold_repair_skipped | timing repair after the clock tree and global routing left out | hold_slack_fast | -0.0914 ns | flow bench in the clean-clone CI of 35e8832 |
 
-The loop's roots, fitted to deck L's errors as e(k+1) = p e(k) + q e(k-1) + r, are 0.88 and
--0.10 at tt, 0.79 and -0.08 at ss and 0.24 and -0.65 at ff over the lock window, and 0.91 and
--0.21, 0.90 and -0.18, and 0.18 and -0.59 over the 17 comparisons from the step. The model's
-roots are 0.84 and -0.32, 0.84 and -0.13, and 0.90 and -0.61 (g 0.160, 0.158 and 0.099). The
-alternating root at ff, beyond 0.5, is the ring's memory of the injected period (listed).
+The loop's roots, fitted to deck L's errors as e(k+1) = p e(k) + q e(k-1) + r, are 0.83 and
+-0.61 at tt, 0.86 and -0.11 at ss and 0.97 and -1.00 at ff over the lock window, and 0.87 and
+-0.20, 0.92 and -0.11, and 0.12 and -0.71 over the 17 comparisons from the step. The model's
+roots after the step are 0.94 and -0.19, 0.88 and -0.06, and 0.13 and -0.57 (g 0.160, 0.156
+and 0.097). At ff the loop sits in a period-two cycle in its lock window (-1.78 and +0.33 ps
+in turn), which the ring's memory of the injected period brings about (listed; design notes,
+The detector as the core drives it).
 
 Plan budgets from the same run:
 
 | Figure | Budget | tt | ss | ff |
 | --- | --- | --- | --- | --- |
-| injected cycle less the others, in lock (ps) | within 1 | -1.45 | -2.43 | 0.12 |
-| sampler-input offset, raw fb less raw ref (ps) | | 0.36 | 1.64 | -1.19 |
-| first vctrl step over Icp e / Cf (%) | within 10 | 8.0 | 15.8 | 4.5 |
-| model against transistors on the step (%) | within 10 | 7.63 | 30.51 | 33.31 |
-| loop gain g of the model (slow mode) | 0.13 to 0.2 | 0.160 | 0.158 | 0.099 |
+| injected cycle less the others, in lock (ps) | within 1 | -1.55 | -1.09 | -0.23 |
+| sampler-input offset, raw fb less raw ref (ps) | | 0.48 | 0.44 | -0.63 |
+| first vctrl step over Icp e / Cf (%) | within 10 | 2.3 | 2.8 | -5.4 |
+| model against transistors on the step (%) | within 10 | 5.59 | 17.42 | 24.87 |
+| loop gain g of the model (slow mode) | 0.13 to 0.2 | 0.160 | 0.156 | 0.097 |
 
 The model's calibration ended on band 2, range 1, trim 30 at tt, band 1, range 2, trim 27 at
 ss and band 3, range 0, trim 31 at ff. The model bench's other plan budgets (pump offset, trim
