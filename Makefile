@@ -80,7 +80,7 @@ inject:
 	MDLL_CORNER=$(CORNER) $(PYTHON) -m benches.inject_bench
 
 # outside CI, at CORNER: the PFD and its neighbours as the core places them, with the ring's
-# edges from sources, over a schedule of leads (signoff, step, history or sweep)
+# edges from sources, over a schedule of leads (signoff, step, history, zero or sweep)
 SCHEDULE ?= signoff
 detector:
 	MDLL_CORNER=$(CORNER) $(PYTHON) -m benches.detector_bench --schedule $(SCHEDULE)
