@@ -1,4 +1,5 @@
 import csv
+import os
 import sys
 from pathlib import Path
 
@@ -19,12 +20,12 @@ EDGES = 5
 # has a wide margin) and lengthens the period by about 0.1 % against 1 ps (doc/notes.rst, Time
 # step of the transistor decks); the loop refines its start point in the core at its own step
 MAX_STEP = 2e-12
-# The slowest point, band 7 at the window bottom, runs first and to STOP: its edges end by
-# 3.8 ns at ss (1.9 GHz). Every other point stops a spare period after its last edge could
-# fall, reckoned from the period of a point that is slower by construction (the band above at
-# the window bottom, or the step below in the same band). A point that breaks that order fails
-# its measures and the bench.
-STOP = 5e-9
+# The slowest point, band 7 at the window bottom, runs first and to STOP, which holds its
+# edges down to 0.5 GHz (0.51 GHz at ss, -40 C and 0.665 V). Every other point
+# stops a spare period after its last edge could fall, reckoned from the period of a point that
+# is slower by construction (the band above at the window bottom, or the step below in the same
+# band). A point that breaks that order fails its measures and the bench.
+STOP = 15e-9
 SPARE_PERIODS = 1
 
 # The ring's next stages in the core, device for device: the counter's clock gate and
@@ -58,6 +59,24 @@ Cw_qfs qfs vss {cwire}
 Cw_fbb fbb vss {cwire}
 Cw_fbi fbi vss {cwire}
 .ends ring_loads"""
+
+
+def control_steps():
+    """Control steps a band: STEPS, or the run's control_steps parameter.
+
+    Two steps read each band at the window's ends alone, which give the range and overlap
+    figures of a monotonic band but no K.
+    """
+    text = os.environ.get("SIGNOFF_CONTROL_STEPS")
+    if text is None:
+        return STEPS
+    try:
+        steps = float(text)
+    except ValueError:
+        raise ValueError(f"control_steps {text!r} is not a number") from None
+    if not 2 <= steps <= STEPS or steps != int(steps):
+        raise ValueError(f"control_steps {text!r} is not a whole number from 2 to {STEPS}")
+    return int(steps)
 
 
 def window(vdd, steps=STEPS):
@@ -158,12 +177,14 @@ def main():
     spice.yield_to_loop()
     folder = spice.run_folder("ring")
     try:
-        table = measure(folder)
+        steps = control_steps()
+        table = measure(folder, steps)
         figures = {"f_low_ghz": ring.f_low(table) / 1e9, "f_high_ghz": ring.f_high(table) / 1e9,
                    "overlap_min_pct": ring.overlap_pct(table),
                    "overlap_freq_min_pct": ring.overlap_frequency_pct(table)}
-        for band in BANDS:
-            figures[f"k_band{band}_per_v"] = ring.k_per_volt(table, band)
+        if steps >= 3:
+            for band in BANDS:
+                figures[f"k_band{band}_per_v"] = ring.k_per_volt(table, band)
     except (spice.SimulationError, ValueError) as error:
         print(f"ring bench failed: {error}", file=sys.stderr)
         return 1

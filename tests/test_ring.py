@@ -118,3 +118,22 @@ def test_overlap_frequency_takes_the_worst_pair_in_either_order():
         merged = {0: first[0], 1: first[1], 2: [(0.15, 4.9e9), (0.55, 6.0e9)]}
         assert ring.overlap_frequency_pct(merged) == pytest.approx(100 * 0.1 / 4.95)
     assert ring.overlap_frequency_pct(narrow) == pytest.approx(100 * 0.1 / 3.55)
+
+
+def test_control_steps_from_the_run(monkeypatch):
+    from benches import ring as ring_bench
+
+    monkeypatch.delenv("SIGNOFF_CONTROL_STEPS", raising=False)
+    assert ring_bench.control_steps() == ring_bench.STEPS
+    monkeypatch.setenv("SIGNOFF_CONTROL_STEPS", "2.0")
+    assert ring_bench.control_steps() == 2
+    assert ring_bench.window(0.7, 2) == [0.15, 0.55]
+
+
+@pytest.mark.parametrize("text", ["", "two", "1", "2.5", "6", "nan", "inf"])
+def test_control_steps_refuses_a_bad_value(monkeypatch, text):
+    from benches import ring as ring_bench
+
+    monkeypatch.setenv("SIGNOFF_CONTROL_STEPS", text)
+    with pytest.raises(ValueError):
+        ring_bench.control_steps()
