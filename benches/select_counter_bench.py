@@ -41,8 +41,8 @@ FASTEST_HZ = 6.0e9
 SLOW = 8e-12
 # The qualifiers' skew depends on how far apart ref and the ring's own edge arrive: at ss it
 # read 4.95 ps with the own edge 8 ps late and -0.5 to -1.0 ps within 1.3 ps. The model takes
-# it from the cycles that land within NEAR_LOCK of ref, which these offsets give after the
-# slow cycle.
+# it from the cycles that land within NEAR_LOCK of ref. These cycles run ahead of the slow
+# one, since a slow cycle's early injected edge shortens the next cycle by up to 9 ps.
 NEAR_OFFSETS = (3e-12, 1e-12)
 NEAR_LOCK = 3e-12
 FAST = 20e-12
@@ -574,7 +574,7 @@ def measure(folder, full=True, workers=3):
 
     # injected cases and the memory case, side by side, the kit-loaded case first as the longest
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        skewed = pool.submit(injected_case, folder, "n14_nominal", 14, band, vctrl, nominal[14], [SLOW, *NEAR_OFFSETS],
+        skewed = pool.submit(injected_case, folder, "n14_nominal", 14, band, vctrl, nominal[14], [*NEAR_OFFSETS, SLOW],
                              kit_loads=True, max_step=MAX_STEP)
         jobs = [skewed]
         pairs = pool.submit(memory_case, folder, band, vctrl, nominal[12])
