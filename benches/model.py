@@ -11,6 +11,10 @@ from analysis import fit, spice, transfer
 N = 20
 LAUNCH_EDGE = 16
 RUN_CYCLES = 4000
+# the other N of the band search, each a run from reset, held to the lock time's 10 us
+SEARCH_N = (12, 14, 16, 18)
+SEARCH_LOCK_US = 10.0
+SEARCH_CYCLES = 2600
 SETTLED_CYCLES = 16
 
 # the bandwidth step: small against the lock range, after the start has settled
@@ -263,6 +267,22 @@ def model_figures(folder, params):
     }
 
 
+def search_figures(folder, params_path, lock_time_us):
+    """Band and lock time from reset at every N; a run that does not lock within 10 us counts as
+    a failure. N = 20 is the lock run itself."""
+    figures, failures = {}, 0
+    for n in SEARCH_N:
+        printed, rows = run(folder, params_path, {"stop_cycles": SEARCH_CYCLES, "ndiv": n}, f"search_n{n}")
+        locked = printed.get("lock_time_us", math.inf) <= SEARCH_LOCK_US
+        failures += not locked
+        figures[f"search_band_n{n}"] = rows[-1]["band"]
+        figures[f"search_failed_n{n}"] = rows[-1]["search_failed"]
+        if locked:
+            figures[f"search_lock_time_us_n{n}"] = printed["lock_time_us"]
+    failures += lock_time_us > SEARCH_LOCK_US
+    return figures | {"search_failures": failures}
+
+
 def write_response(folder, response, fref):
     """response.csv, h for each cycle from the step on, and transfer.csv, |H| on the analysis grid."""
     folder = Path(folder)
@@ -328,6 +348,7 @@ def main():
             print("typed_block_figures = 1")
         else:
             result = calibrate(folder)
+        search = search_figures(folder, result["params_path"], result["lock_time_us"])
     except (spice.SimulationError, ValueError, OSError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
@@ -336,7 +357,7 @@ def main():
                  "vctrl", "k_per_v", "icp_ua", "cf_pf", "lock_error_ps", "lock_error_pp_ps"):
         print(f"{name} = {result[name]:.6g}")
     printed = {"lock_time_us", "bw_mhz", "band", "icp_range", "trim", "vctrl", "cf_pf"}
-    for name, value in (result["block_figures"] | result["params"]).items():
+    for name, value in (search | result["block_figures"] | result["params"]).items():
         if name not in printed:
             print(f"{name} = {value:.6g}")
             printed.add(name)

@@ -1,6 +1,7 @@
 `timescale 1ps / 1fs
 
-// reset, then a start as software would do it (trim_en unless the case clears it); prints the lock time
+// reset, then a start as software would do it (NDIV first where the case sets ndiv, trim_en unless
+// the case clears it); prints the lock time
 module mdll_model_run;
 
   localparam int RESET_CYCLES = 4;
@@ -27,6 +28,13 @@ module mdll_model_run;
     rst_n = 1;
     release_ps = $realtime;
     repeat (START_DELAY) @(negedge ref_clk);
+    if (model_params::has("ndiv")) begin
+      reg_addr = mdll_regs_pkg::NDIV_ADDR;
+      reg_wdata = 8'($rtoi(model_params::get("ndiv")));
+      reg_we = 1;
+      @(negedge ref_clk);
+      reg_we = 0;
+    end
     reg_addr = 0;
     reg_wdata = CTRL_START | (model_params::get_or("trim_en", 1.0) != 0.0 ? CTRL_TRIM_EN : 8'b0);
     reg_we = 1;

@@ -40,3 +40,21 @@ def test_typed_needs_its_ring_table(monkeypatch):
     with pytest.raises(SystemExit) as stop:
         model.main()
     assert stop.value.code == 2
+
+
+def test_search_counts_every_n_that_does_not_lock(monkeypatch, tmp_path):
+    outcomes = {12: 4.4, 14: None, 16: 10.5, 18: 6.0}
+
+    def fake_run(folder, params_path, case, name, edges=False):
+        assert case["stop_cycles"] == model.SEARCH_CYCLES
+        lock_time = outcomes[case["ndiv"]]
+        printed = {} if lock_time is None else {"lock_time_us": lock_time}
+        return printed, [{"band": 3.0, "search_failed": float(lock_time is None)}]
+
+    monkeypatch.setattr(model, "run", fake_run)
+    figures = model.search_figures(tmp_path, "model.params", 4.41)
+    assert figures["search_failures"] == 2
+    assert figures["search_failed_n14"] == 1 and figures["search_failed_n12"] == 0
+    assert figures["search_lock_time_us_n12"] == 4.4
+    assert "search_lock_time_us_n14" not in figures and "search_lock_time_us_n16" not in figures
+    assert model.search_figures(tmp_path, "model.params", 10.2)["search_failures"] == 3
