@@ -21,7 +21,7 @@ EDGES = 5
 # step of the transistor decks); the loop refines its start point in the core at its own step
 MAX_STEP = 2e-12
 # The slowest point, band 7 at the window bottom, runs first and to STOP, which holds its
-# edges down to 0.5 GHz (0.51 GHz at ss, -40 C and 0.665 V). Every other point
+# edges down to 0.45 GHz (0.47 GHz at ss, -40 C and 0.665 V). Every other point
 # stops a spare period after its last edge could fall, reckoned from the period of a point that
 # is slower by construction (the band above at the window bottom, or the step below in the same
 # band). A point that breaks that order fails its measures and the bench.

@@ -30,8 +30,8 @@ MAX_STEP = 1e-12
 FB_LEAD = 47e-12
 
 # band and control voltage of the N = 20 lock point at tt
-BAND = 1
-VCTRL = 0.318
+BAND = 0
+VCTRL = 0.334
 
 # copy of the select counter's pfd qualifier, the third load on ref and on fb
 QUALIFIER = [
