@@ -4,6 +4,7 @@ module mdll_sequencer
   parameter int SETTLE_CYCLES = 8,
   parameter int COUNT_CYCLES = 64,
   parameter int TOP_MIN = 66,
+  parameter int TOP_MAX = 120,
   parameter int BOTTOM_MAX = 62,
   parameter int COUNT_MARGIN = 2,
   parameter int HOLD_CYCLES = 8,
@@ -242,9 +243,21 @@ module mdll_sequencer
                   meter_go <= 1'b1;
                 end
 
-                // a band that misses either end gives way once to its neighbour towards the target
+                // a band whose window top runs over twice the target gives way to the slower bands in
+                // turn, since the pull-in from the top can settle with the ring at twice the target; a
+                // band that misses either end gives way once to its neighbour towards the target
                 CONFIRM_TOP:
-                  if (meter_result >= COUNT_BITS'(TOP_MIN)) begin
+                  if (meter_result > COUNT_BITS'(TOP_MAX)) begin
+                    if (band != 3'd7) begin
+                      band <= band + 1'b1;
+                      neighbour_tried <= 1'b1;
+                      meter_go <= 1'b1;
+                    end else begin
+                      search_failed <= 1'b1;
+                      stop <= 1'b1;
+                      state <= STATE_RESET;
+                    end
+                  end else if (meter_result >= COUNT_BITS'(TOP_MIN)) begin
                     top_count <= meter_result;
                     phase <= CONFIRM_BOTTOM;
                     meter_go <= 1'b1;

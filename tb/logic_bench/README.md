@@ -82,6 +82,7 @@ Every case starts from the power-up reset at N = 20 unless it writes NDIV.
 | search_fails | freq_scale 3.0 | search_failed set and lock low (failed_search_flagged) |
 | search_fails_slow | freq_scale 0.5 | search_failed set after band 0 is tried, CTRL.start cleared |
 | neighbour_band | band 1 narrowed at its slow end | band 1 fails confirmation, band 2 locks |
+| band_top_harmonic | every band as the ring bench gives it at tt, -40 C and 0.665 V, N = 12 | bands 0 and 1 fail the top ceiling (count over 120), band 2 locks |
 | trim_off_fast | drift +5 %/us | with trim_en = 0 lock stays low while vctrl runs to the rail |
 | trim_off_in_lock | | clearing trim_en or setting manual in lock drops lock, the code is frozen |
 | trim_toggle_in_lock | | trim_en cleared for one write in lock, lock returns with no new search and no loss |
