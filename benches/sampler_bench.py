@@ -18,6 +18,8 @@ PRESET = 60e-12
 # halvings, less its run at 2 ps, and one beyond fails the search.
 WINDOW = 2e-12
 STEPS = 5
+RESOLUTION = WINDOW / 2 ** (STEPS - 1)
+REALIGNS = 3
 KIT = ["DFFHQNx1_ASAP7_75t_R"]
 CELLS = ("ref_buffer", "sampler", "edge_mux", "delay_cell", "cap_bank", "ring_bias", "buffer_bias", "tap_buffer")
 CONTROL = 1e3
@@ -170,11 +172,22 @@ def measure(folder):
     _, skew, first = decide(0.0, 0.0, folder, "sampler_align", timing=True)
     center = -skew
 
+    # the ref edge kicks vb through the mux load and shortens the fb delay when it lands inside
+    # the fb edge, as in the aligning run at ss, -40 c (6.7 ps at 0.665 v), so the first
+    # halving's run is repeated at a moved center until its skew is within the resolution
+    early, skew, _ = decide(0.0, center, folder, "sampler_step0")
+    for attempt in range(1, REALIGNS + 1):
+        if abs(skew) <= RESOLUTION:
+            break
+        center -= skew
+        early, skew, _ = decide(0.0, center, folder, f"sampler_realign{attempt}")
+
     low, high = -WINDOW, WINDOW
     skew_low = skew_high = None
     for step in range(STEPS):
         middle = (low + high) / 2
-        early, skew, _ = decide(middle, center, folder, f"sampler_step{step}")
+        if step:
+            early, skew, _ = decide(middle, center, folder, f"sampler_step{step}")
         if early:
             low, skew_low = middle, skew
         else:
