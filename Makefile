@@ -6,7 +6,7 @@ CORNER ?= tt
 # committed plots under doc/plots
 PLOTS ?= build/plots
 
-.PHONY: run doc_plots deps ring model loop divider logic deck_u step step_replay slow50 slow150 gap1 pump counter sampler_long inject detector phase_check window ref_timer plots registers flow test pytest signoff clean
+.PHONY: run doc_plots deps ring model crossings loop divider logic deck_u step step_replay slow50 slow150 gap1 pump counter sampler_long inject detector phase_check window ref_timer plots registers flow test pytest signoff clean
 
 # the model fitted from the ring bench and the typed block figures at tt, in a few minutes
 run: deps ring
@@ -26,6 +26,11 @@ ring:
 
 model:
 	signoff sim $(CONFIG) model --corner tt
+
+# outside CI: the model bench (block benches, fit, band search at every N, bandwidth) at each
+# crossing of 0.665 and 0.735 V with -40 and 125 C, at tt, ss and ff, about 3 CPU-hours
+crossings:
+	signoff sim $(CONFIG) model -j 2 --corner tt,ss,ff --at vdd=0.665,0.735 --at temp=-40,125 --out build/model/crossings/main
 
 loop:
 	signoff sim $(CONFIG) loop --corner tt

@@ -44,7 +44,7 @@ def lock_transient(loop_folder, out):
 
     from benches import loop
 
-    table = loop.read(spice.run_dir(loop_folder, "deck_l") / "deck_l.txt")
+    table = loop.read(spice.run_dir(loop_folder, "deck_l") / "deck_l.txt", logic=True)
     half = max(table["ref_q"]) / 2
     ref_edges = clock.crossings(table["time"], table["ref_q"], half, "rise")
     fb_edges = clock.crossings(table["time"], table["fb_q"], half, "rise")

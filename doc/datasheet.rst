@@ -35,6 +35,121 @@ Operating conditions
 
 Every local net carries 0.15 fF of estimated wiring.
 
+The ring covers 3.0 to 5.0 GHz, with adjacent bands overlapping, over the whole supply and
+temperature range: the ring bench runs again at each crossing of 0.665 and 0.735 V with -40
+and 125 C at every process corner, with that corner's passives (rows ring_low_crossings,
+ring_high_crossings, band_overlap_crossings and band_overlap_frequency_crossings). The
+figures below are schematic figures of ``signoff sim signoff/mdll.toml ring`` at tt, ss and
+ff on the circuits of 20debfd.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process
+     - Supply (V)
+     - Temperature (C)
+     - Lowest (GHz)
+     - Highest (GHz)
+     - Overlap, narrower band (%)
+     - Overlap, share of frequency (%)
+   * - tt
+     - 0.665
+     - -40
+     - 0.693
+     - 7.52
+     - 83.1
+     - 81.5
+   * - tt
+     - 0.665
+     - 125
+     - 1.554
+     - 7.97
+     - 53.0
+     - 24.3
+   * - tt
+     - 0.735
+     - -40
+     - 1.175
+     - 8.80
+     - 73.5
+     - 54.0
+   * - tt
+     - 0.735
+     - 125
+     - 1.970
+     - 9.02
+     - 44.0
+     - 16.9
+   * - ss
+     - 0.665
+     - -40
+     - 0.465
+     - 6.34
+     - 80.7
+     - 82.1
+   * - ss
+     - 0.665
+     - 125
+     - 1.089
+     - 6.71
+     - 45.4
+     - 21.9
+   * - ss
+     - 0.735
+     - -40
+     - 0.813
+     - 7.48
+     - 69.3
+     - 52.9
+   * - ss
+     - 0.735
+     - 125
+     - 1.398
+     - 7.64
+     - 34.8
+     - 14.1
+   * - ff
+     - 0.665
+     - -40
+     - 1.032
+     - 8.97
+     - 86.5
+     - 83.2
+   * - ff
+     - 0.665
+     - 125
+     - 2.228
+     - 9.45
+     - 63.4
+     - 28.2
+   * - ff
+     - 0.735
+     - -40
+     - 1.709
+     - 10.41
+     - 79.1
+     - 56.7
+   * - ff
+     - 0.735
+     - 125
+     - 2.796
+     - 10.63
+     - 56.5
+     - 21.1
+
+The limits are at most 3.0 GHz, at least 5.0 GHz and at least 15 %; the overlap as a share
+of frequency is held to at least 7 %, since the band search confirms a band at counts of 66
+and 62 of 64. The slowest band is fastest at ff, 125 C and 0.735 V, and the fastest band is
+slowest at ss, -40 C and 0.665 V.
+
+The loop at these crossings is known from the model alone (``make crossings``, the model
+bench fitted to each crossing's block benches, on the circuits of 20debfd with the logic of
+d134e60). Every N from 12 to 20 locks from reset within 5.01 us at all twelve crossings, so
+the output range of 1.5 to 2.5 GHz holds over the whole supply and temperature range. The
+tuning-loop bandwidth exceeds 10 MHz at five of the twelve, with 16.5 MHz at ff, 125 C and
+0.665 V the highest; the design notes (The ring's range when hot) and ``signoff/pending``
+(row crossings) give each figure.
+
 Analog core ports
 -----------------
 
@@ -182,16 +297,57 @@ tie). When every trial counts fast, band 7 is taken, and when every trial counts
 band 0.
 
 The chosen band is then confirmed with vctrl preset to the window top, where it must count 66
-or more, and to the window bottom, where it must count 62 or fewer. A band that fails at the
-top gives way to its faster neighbour (band code less one), and a band that fails at the
-bottom to its slower neighbour (band code plus one). The neighbour is confirmed at the top
-and the bottom in turn. A second failure, or a failure of band 0 at the top or band 7 at the
-bottom, sets STATUS.search_failed, clears CTRL.start and returns the sequencer to reset. Only
-one neighbour is tried in a search.
+to 120, and to the window bottom, where it must count 62 or fewer. A band that counts under
+66 at the top gives way to its faster neighbour (band code less one), and a band that fails
+at the bottom to its slower neighbour (band code plus one). The neighbour is confirmed at the
+top and the bottom in turn. A second failure, or a failure of band 0 under 66 at the top or
+band 7 at the bottom, sets STATUS.search_failed, clears CTRL.start and returns the sequencer
+to reset. Only one neighbour is tried in this way.
+
+The ceiling of 120 keeps the window top under twice the target (128). Pull-in starts at the
+window top, and a ring that starts above twice the target can settle there with ring_div
+counting twice the target, which the count check then sends back to the same search. A band
+that counts over 120 at the top gives way to the next slower band, and so on up to band 7,
+which sets STATUS.search_failed if it too counts over 120. A band passed over at the ceiling
+takes the place of the one neighbour, so any later failure at the top or bottom sets
+STATUS.search_failed.
 
 Each count takes 74 cycles: one to start the counter, 8 to settle, 64 to count and one to
 act on the result. The search takes 370 cycles (three trials and two confirmations), 444 when
-the neighbour follows a failure at the top, and 518 when it follows a failure at the bottom.
+the neighbour follows a failure at the top, 518 when it follows a failure at the bottom, and
+74 more for each band passed over at the ceiling.
+
+The band that the model's search confirms from reset at each N is below (model bench at tt,
+ss and ff on the circuits of 20debfd, the model fitted to the corner's block benches). Every
+run locks in 4.41 us but N = 16 at ss, which locks in 5.01 us after a neighbour confirmation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - N
+     - tt
+     - ss
+     - ff
+   * - 12
+     - 2
+     - 2
+     - 4
+   * - 14
+     - 2
+     - 1
+     - 3
+   * - 16
+     - 1
+     - 1
+     - 2
+   * - 18
+     - 0
+     - 0
+     - 2
+   * - 20
+     - 0
+     - 0
+     - 1
 
 Pump current range
 ~~~~~~~~~~~~~~~~~~
@@ -642,10 +798,11 @@ override any parameter and add keys that the logic bench uses (a ring frequency 
 drift, a ring_div frequency error, a detector offset, a pump gain scale or a forced loop
 gain).
 
-The model's figures at tt below were printed by the model bench in the clean-clone CI run of
-51bd460 (the same as in the run of a347c81), with the ring's memory of the injected period in the model (fitted at tt as
-c = 1.90 ps, a = 1.49 ps, tau = 6.76 ps). They are figures of the model, fitted to the
-schematic's block benches; the figures at every corner are in the README.
+The model's figures at tt below were printed by the model bench (``signoff sim
+signoff/mdll.toml model --corner tt`` on the circuits of 20debfd), with the ring's memory of
+the injected period in the model (fitted at tt as c = 0.55 ps, a = 1.71 ps, tau = 7.74 ps).
+They are figures of the model, fitted to the schematic's block benches; the figures at every
+corner are in the README.
 
 .. list-table::
    :header-rows: 1
@@ -658,46 +815,50 @@ schematic's block benches; the figures at every corner are in the README.
      - model.lock_time_us
      - at most 10
      - 4.41
+   * - values of N from 12 to 20 that do not lock within 10 us from reset
+     - model.search_failures
+     - 0 (project row)
+     - 0
    * - tuning-loop bandwidth from the step (MHz)
      - model.bw_mhz
      - 2 to 10
-     - 6.966
+     - 6.837
    * - loop gain from the step
      - model.g
      -
-     - 0.161
+     - 0.153
    * - loop gain from the fitted parameters
      - model.g_fitted
      -
-     - 0.205
+     - 0.192
    * - bandwidth from the fitted gain (MHz)
      - model.bw_fitted_mhz
      -
-     - 9.13
+     - 8.48
    * - band, icp_range and trim code in lock
      - model.band, model.icp_range, model.trim
      -
-     - 2, 1, 30
+     - 0, 0, 32
    * - vctrl in lock (V)
      - model.vctrl
      -
-     - 0.396
+     - 0.319
    * - K at the lock point (per volt)
      - model.k_per_v
      -
-     - 1.93
+     - 2.50
    * - Icp on the side of the settled error (uA)
      - model.icp_ua
      -
-     - 26.8
+     - 19.3
    * - settled detector error (ps)
      - model.lock_error_ps
      -
-     - 0.91
+     - 0.78
    * - detector error swing over the last 16 cycles (ps)
      - model.lock_error_pp_ps
      -
-     - 0.029
+     - 0.033
 
 Transistor loop
 ---------------
@@ -924,8 +1085,8 @@ flow), because its corners are the Liberty corners and no ngspice corner bears o
    * - ref_clk (port clk)
      - 4000 ps
    * - ring_div
-     - 800 ps, below the 1038 ps of the fastest band at the window top (11.56 GHz at ff) over
-       N = 12 in the band search
+     - 800 ps, below the 1129 ps of the fastest band at the window top (10.63 GHz at ff,
+       125 C and 0.735 V) over N = 12 in the band search
    * - ring_div to ref_clk (Gray count into its synchroniser) and ref_clk to ring_div
      - data path within one ring_div period, no hold check
    * - ring_div to lock, pfd_reset and reg_rdata (the watchdog's missing flag)

@@ -792,3 +792,9 @@ ring's memory and is not in this table.
        the committed ones; the README's results open with the table and its run.
      - read in the README and the Makefile
      - mended
+   * - T8
+     - high
+     - At 125 C the slowest band sat above 3.0 GHz (3.85 at tt, 5.49 at ff, 0.735 V).
+     - Clamp on the degeneration, lvt bias, larger bank.
+     - rows *_crossings
+     - mended

@@ -1021,6 +1021,165 @@ Select counter release at ss
    next falling edge of clk. At 5 GHz the margin is +12.3 ps. The ring at ss tops out at
    6.2 GHz in its fastest band, so this margin binds only above the N = 20 band.
 
+The ring's range when hot
+-------------------------
+
+The ring bench at each crossing of 0.665 and 0.735 V with -40 and 125 C (rows
+ring_low_crossings, ring_high_crossings, band_overlap_crossings and
+band_overlap_frequency_crossings, ``signoff sim signoff/mdll.toml ring`` at tt, ss and ff on
+the circuits of 1da8b41) put the slowest band above 3.0 GHz when hot: 3.853 GHz at tt, 125 C
+and 0.735 V, and 3.992 and 5.486 GHz at ff, 125 C, 0.665 and 0.735 V. The overlap fell to
+11.96 % at ss, 125 C and 0.735 V, and the frequency overlap to 4.29 and 2.62 % at tt and ss
+there. The cold corners kept their range (0.790 to 7.78 GHz at tt, -40 C and 0.665 V). The
+5 ns stop of the slowest point also left too few edges at -40 C and 0.665 V (0.51 GHz at ss),
+so that point now runs to 15 ns.
+
+Cause
+   At the window bottom the main device of ring_bias was off, and the load current came from
+   the PFET diode and the NFET clamp in series across the supply, both near threshold, so it
+   rose steeply with temperature. An operating point of ring_bias with one cell load (10 fins,
+   drain at vdd / 2, control at 0.15 V), run by hand, gave 9.21 uA at tt and 25 C, 17.36 uA
+   at tt and 125 C, 21.90 uA at tt, 125 C and 0.735 V, 11.06 uA at ff and -40 C and 28.74 uA
+   at ff, 125 C and 0.735 V, against 43.49 uA at the window top there: a band spanned 1.2 to
+   1.3 in frequency when hot, and the bank, sized at ff and -40 C, could not reach 3.0 GHz.
+
+Fix
+   The clamp's source moved onto the degeneration resistor (20 kohm), so the floor current is
+   set through the resistor and no longer by two device drops alone. The main device and the
+   clamp (20 and 2 fins, one tenth) are lvt at 42 nm, so that vctrl steers the current from
+   near the window bottom, and 10 kohm in the main branch alone sets each band's span without
+   moving the floor. The diode went to 4 fins and the cell load to 8, which puts vb's
+   impedance at the ff lock point at 7.5 kohm (8.8 kohm before, 14.2 kohm with a 2-fin diode;
+   small-signal runs by hand), and the bank unit to 0.756 fF. The buffer bias is the
+   same replica. The same operating point now gives 13.20 uA at ff, 125 C and 0.735 V (8-fin
+   load) against 5.92 uA at tt and 25 C, and the ring bench meets every crossing (lowest
+   2.797 GHz at ff, 125 C and 0.735 V, highest at least 6.339 GHz at ss, -40 C and 0.665 V,
+   overlap at least 34.8 % and 14.1 % of frequency at ss, 125 C and 0.735 V).
+
+Attempts were run with ``signoff sim`` by hand on copies of the tree: the ring bench at tt,
+ss, ff and every crossing, then the model bench at tt, ss and ff.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 44 28
+
+   * - Bias and bank
+     - Result
+     - Why not kept
+   * - slvt main and clamp (10 and 1 fins, 84 nm), clamp on the 60 kohm degeneration, bank
+       unit 0.98 fF
+     - every crossing met (slowest band 2.58 GHz at ff, 125 C, 0.735 V); K at the band
+       middles 2.5 to 3.0 per volt at tt; bandwidth 4.02 and 8.81 MHz at tt and ss
+     - the counter bench at ff found no edge pair within 3 ps (below); vb's impedance at the
+       ff lock point rose from 8.8 to 14.2 kohm, and the memory's slope a / tau at ff from
+       0.48 to 0.64 (0.48 with vb from an ideal copy)
+   * - the slvt bias branch doubled (20 and 2 fins, 30 kohm, 4-fin diode, 7.1 kohm at vb),
+       cell load 8 fins, bank unit 0.70 fF
+     - crossings met; bandwidth 8.55 MHz at tt, 10.56 MHz at ss
+     - ss over 10 MHz at range 1
+   * - the same with 7.5 kohm in the main branch
+     - crossings met (frequency overlap 12.3 %); bandwidth 8.59, 10.63 and 6.98 MHz
+     - at ss range 2 was chosen, since the band is 1.34 to 1.46 times steeper at mid-window
+       than its mean, which the pump range table does not assume
+   * - the same with the bank unit at 1.12 fF
+     - at tt band 3 ran slower than band 4: at the window bottom the first cell's output
+       peaked at 0.51 V and the second's fell only to 0.17 V
+     - bands out of order
+   * - lvt main and clamp at 84 nm, 30 kohm
+     - K 3.5 to 3.9 per volt; the ring at ss, -40 C and 0.665 V below the bench's reach
+     - gain too high
+   * - lvt at 42 nm, 15 kohm in the main branch (the fix but for this resistor)
+     - crossings met (frequency overlap 7.6 %); bandwidth 5.79, 10.78 and 3.52 MHz
+     - at ss band 0 spanned 29.5 counts, range 2
+
+A change of the pump range table by a shape factor met the bandwidth with the 7.5 kohm
+variant (6.00, 7.19 and 6.99 MHz), but the logic bench, whose loop model reads the typed tt
+ring, then missed drift_in_retry (trim_failed before runaway in the retry), so the logic was
+left as it was.
+
+On the fixed circuits (20debfd) the loop bench at tt, ss and ff held every row it held
+before: lock wander 0.126 and 0.245 ps at tt and ss, dj 0.968, 1.526 and 2.211 ps, spur -50.0,
+-46.3 and -74.0 dBc, power 0.249 mW at tt and model agreement 3.89 and 19.24 % at tt and ss.
+At ff the lock window still cycles at fref / 2 (-1.55 and +0.55 ps in turn, wander 2.16 ps
+against 2.22 before) and the model agreement moved from 24.87 to 35.16 %, with deck L's roots
+after the step at 0.165 and -0.817 against the model's 0.207 and -0.620. The model bench gave
+bandwidths of 6.84, 7.93 and 7.83 MHz, lock in 4.41 us at N = 20 and within 5.01 us at
+every N.
+
+``make crossings`` on the same circuits ran the model bench at the twelve crossings. Ten ran
+through. At -40 C and 0.665 V, N = 12 and 14 did not lock at tt, nor N = 12 and 16 at ff, and
+at ss and -40 C the sampler bench inside the model bench found no flip at either supply. Both
+are mended below, and on the mended tree (d134e60, with the sampler bench of fdb8433 at -40 C
+at tt and ss) every crossing ran and every N from 12 to 20 locks within 5.01 us.
+
+The bandwidth still exceeds 10 MHz at ff, 125 C with 0.665 and 0.735 V (16.50 and 12.37 MHz),
+ff, -40 C, 0.665 V (14.77), tt, 125 C, 0.665 V (12.93) and tt, -40 C, 0.665 V (11.13), where
+the pump range table, which takes a band whose gain is even across the window, meets a band
+1.24 to 1.34 times steeper at mid-window (ring bench at tt, ss and ff), and the pump's current
+rises with temperature against the nominal range currents and Cf = 1 pF that the table takes.
+The shape-factor change above was not run at the crossings. At the other seven crossings it
+reads 5.48 to 8.81 MHz. The model's alternating root after the step passes -0.5 at ff at three
+crossings (-0.64 at -40 C and 0.735 V, -0.52 at 125 C and 0.665 V, -0.75 at 125 C and 0.735 V,
+where the transfer peaks by 10.3 dB), as it does at ff itself (-0.62).
+
+Pull-in at twice the target
+   At tt, -40 C and 0.665 V every trial of the search counts slow at N = 12 (band 1 reads
+   2.953 GHz at mid-window for 3.0 GHz), so band 0 was taken. It confirmed (count 160 at the
+   window top, 2.41 GHz at the bottom), but the pull-in from its window top, 7.52 GHz, settled
+   at vctrl 0.422 V with the ring at 6.06 GHz, ring_div counting two a reference cycle and
+   the detector's error converging to -112 ps (the model's trace, make crossings on 20debfd).
+   The count check then started the same search again, every 455 cycles, until the run
+   stopped. N = 14 at tt and N = 12 and 16 at ff there failed the same way, from band tops
+   over twice the target.
+
+Fix
+   The confirmation at the window top now also requires a count of at most 120, under twice
+   the target, and a band over it gives way to the next slower band, up to band 7
+   (rtl/mdll_sequencer.sv). The case band_top_harmonic of the logic bench types that
+   crossing's ring table at N = 12. On the logic of 20debfd it never locks, and on d134e60
+   bands 0 and 1 (counts 160 and 122) are passed over and band 2 locks. At tt, ss and ff the
+   search picks the same band at every N as before, and the logic bench's other cases and the
+   flow's rows read as before (the flow's slacks 0.1183, 0.0577, 0.4601 and 0.0164 ns with
+   2687 cells, signoff sim signoff/mdll.toml flow on d134e60).
+
+Counter bench near lock
+   The counter bench's N = 14 case placed its two near-lock cycles after the slow one, whose
+   early injected edge shortens the next cycle. On the circuits of 1da8b41 at ff the own edges
+   read 6.41, -5.23 and 1.48 ps against 8, 3 and 1 ps aimed at, so only the last landed
+   within 3 ps; on the first fixes they read 6.5, -3.6 and 6.2 ps and the bench failed. The
+   near cycles now run first. On 1da8b41 they then read 1.10 and -1.18 ps at tt, 1.83 and
+   -0.62 ps at ss and 1.41 and -1.86 ps at ff, and the qualifier skew moved by under 0.01 ps.
+
+Sampler bench lock point
+   The sampler bench drives its fb path at the N = 20 lock point at tt. At the old point
+   (band 1, 0.318 V) on the new ring, the fb path's delay at the tested cycle of a 1.7 ns run
+   differed by 2 ps from that of the 2.9 ns aligning run, and the search found no flip. It
+   now runs at the new lock point (band 0, 0.334 V).
+
+Sampler bench at ss and -40 C
+   The sampler bench found no flip at ss and -40 C at either supply. Run alone there with
+   the crossing's header, its fb path took 133.4 ps from fb_in to fb in the search runs but
+   126.7 ps in the aligning run at 0.665 V (115.9 and 112.4 ps at 0.735 V). In the aligning
+   run the ref edge reaches the sampler 77 ps after fb_in falls, while fb's first cell is
+   still rising (83.5 ps), and its kick through the mux load's delay cell dips the shared vb
+   from 0.279 to about 0.26 V, which speeds the rest of the fb edge. The search runs launch
+   fb about 50 ps sooner, clear of that kick, so every tested cycle landed 6.7 ps late (3.6 ps
+   at 0.735 V), outside the 2 ps window. A probe deck that gave the mux load a ring_bias of
+   its own held the fb delay at 133.7 to 133.9 ps in every run, and one alignment then landed
+   within 0.05 ps. At tt the ref edge arrives after fb's first cell has passed its middle, so
+   both runs see the same delay. The bench now repeats the first halving's run at a moved
+   center, at most three times, until its skew is within the search's 0.125 ps resolution.
+   At tt, ss and ff no repeat is made and every printed figure is unchanged; at ss and -40 C
+   one repeat lands within 0.03 ps, and the offset reads 0.305 and 0.308 ps at 0.665 and
+   0.735 V (the bench alone, by hand).
+
+Ring bench time step
+   The slow points cost most of the ring bench, so a step of a hundredth of the period, up to
+   10 ps, was tried. At 5 ps ngspice stopped with "Timestep too small" at node ref in three of
+   five runs. Node ref, held by a 1 kohm source onto about 1 fF of gate (1 ps), changed sign
+   from step to step in a 5 ps run that went through, as the trapezoidal rule does on a time
+   constant far below the step; the bench stays at 2 ps.
+
 Logic and loop model
 --------------------
 

@@ -3,7 +3,7 @@ current_design mdll_logic
 set ref_period 4000
 
 # ring_div is the ring over N in the band search; 800 ps covers the fastest band at the
-# window top with N = 12 (11.56 GHz at ff, so 1038 ps) with about 25 % to spare
+# window top with N = 12 (10.63 GHz at ff, 125 C and 0.735 V, so 1129 ps) with about 30 % to spare
 set ring_period 800
 # the host's register bus and the core's flags are given a fifth of a ref_clk cycle outside
 set io_delay [expr 0.2 * $ref_period]

@@ -24,7 +24,10 @@ hand-written SPICE on the ASAP7 predictive FinFET models for ngspice 45, at 0.7 
 
 The delay cell is a common-source NFET with a PFET load. The load's gate comes from an
 inverting bias (vctrl up, vb down, ring faster) that a diode-connected NFET, one tenth of
-the main NFET, clamps so the load never cuts off at low control. Each cell drives a tap
+the main NFET, clamps so the load never cuts off at low control. The clamp's source sits on
+the bias's degeneration resistor, so the load current at the window bottom is set through
+that resistor rather than by two device drops across the supply, and the slowest band stays
+below 3.0 GHz when hot. Each cell drives a tap
 buffer whose output common mode is held by a leaking NFET fed from a separate replica
 bias. A 3-bit capacitor bank on each cell output selects the band (code 0 fastest). The
 cell, its clamped bias and the leaking buffer follow the master's thesis on the design of
@@ -51,20 +54,25 @@ every failure in `signoff/pending` and all four faults caught.
 
 | Row | Limit | tt | ss | ff | Run | Status |
 | --- | --- | --- | --- | --- | --- | --- |
-| lowest ring frequency (GHz) | at most 3.0 | 2.043 | 1.886 | 2.782 | ring | met |
-| highest ring frequency (GHz) | at least 5.0 | 9.240 | 7.689 | 11.56 | ring | met |
-| band overlap, share of the narrower band (%) | at least 15 | 67.3 | 38.1 | 78.5 | ring | met |
-| band overlap, share of frequency (%), project row | at least 7 | 32.6 | 12.3 | 43.4 | ring | met |
+| lowest ring frequency (GHz) | at most 3.0 | 1.242 | 1.089 | 1.709 | ring | met |
+| lowest ring frequency, worst crossing of 0.665 and 0.735 V with -40 and 125 C (GHz), project row | at most 3.0 | 1.970 | 1.398 | 2.797 | ring | met |
+| highest ring frequency (GHz) | at least 5.0 | 8.250 | 6.706 | 10.41 | ring | met |
+| highest ring frequency, worst crossing (GHz), project row | at least 5.0 | 7.516 | 6.339 | 8.971 | ring | met |
+| band overlap, share of the narrower band (%) | at least 15 | 68.2 | 45.4 | 79.1 | ring | met |
+| band overlap, worst crossing (%), project row | at least 15 | 44.0 | 34.8 | 56.5 | ring | met |
+| band overlap, share of frequency (%), project row | at least 7 | 43.7 | 21.9 | 56.7 | ring | met |
+| band overlap, share of frequency, worst crossing (%), project row | at least 7 | 16.9 | 14.1 | 21.1 | ring | met |
 | clk_out duty, lowest over 21 runs (%) | at least 48 | 49.90 | 49.98 | 49.76 | divider | met |
-| clk_out duty, highest over 21 runs (%) | at most 52 | 50.49 | 50.84 | 50.20 | divider | met |
+| clk_out duty, highest over 21 runs (%) | at most 52 | 50.49 | 50.83 | 50.20 | divider | met |
 | reset to lock (us) | at most 10 | 4.41 | 4.41 | 4.41 | model | met |
-| tuning-loop bandwidth, -3 dB of the transfer (MHz) | 2 to 10 | 7.30 | 6.84 | 5.48 | model | met |
-| lock wander over the last 16 cycles (ps) | at most 1.0 | 0.396 | 0.681 | 2.225 | loop | met at tt and ss; ff pending (period-two cycle in the lock window) |
-| first detector error (ps) | at least 20 | 29.15 | 27.54 | 26.75 | loop | met |
-| deterministic jitter after trim (ps) | at most 5.0, stretch 3.0 | 1.262 | 1.283 | 2.285 | loop | met, stretch met |
-| reference spur (dBc) | at most -35 | -48.3 | -49.1 | -61.7 | loop | met |
-| power at tt (mW) | at most 12 | 0.272 | | | loop | met |
-| model against transistors on a +20 ps step (%) | at most 20 | 5.59 | 17.42 | 24.87 | loop | met at tt and ss; ff pending after three recorded attempts |
+| values of N from 12 to 20 that do not lock from reset within 10 us, project row | 0 | 0 | 0 | 0 | model | met |
+| tuning-loop bandwidth, -3 dB of the transfer (MHz) | 2 to 10 | 6.84 | 7.93 | 7.83 | model | met at tt, ss and ff; the model misses the 10 MHz ceiling at ff, 125 C and 0.665 V (16.50 MHz, make crossings) and at four other crossings (listed) |
+| lock wander over the last 16 cycles (ps) | at most 1.0 | 0.126 | 0.245 | 2.162 | loop | met at tt and ss; ff pending (period-two cycle in the lock window) |
+| first detector error (ps) | at least 20 | 24.47 | 27.54 | 23.74 | loop | met |
+| deterministic jitter after trim (ps) | at most 5.0, stretch 3.0 | 0.968 | 1.526 | 2.211 | loop | met, stretch met |
+| reference spur (dBc) | at most -35 | -50.0 | -46.3 | -74.0 | loop | met |
+| power at tt (mW) | at most 12 | 0.249 | | | loop | met |
+| model against transistors on a +20 ps step (%) | at most 20 | 3.89 | 19.24 | 35.16 | loop | met at tt and ss; ff pending after three recorded attempts |
 | deck L: logic live, lost, falls of lock, lock at the step, project rows | 1, 0, 0, 1 | 1, 0, 0, 1 | 1, 0, 0, 1 | 1, 0, 0, 1 | loop | met |
 | deck L: phase and window flags in the lock window, project rows | 0, 0 | 0, 0 | 0, 0 | 0, 0 | loop | met |
 | deterministic jitter, trim held at 32 (ps) | reported | 2.70 | | | make deck_u (launch at 5 ns, before the pump and DAC changes) | reported at tt only |
@@ -103,37 +111,43 @@ figures at every corner come from the runs named:
 | bad_n_without_reset | bad_n left out of the register reset | reset_unknowns | 13 | logic bench on the patched copy at d2ca2ab |
 | hold_repair_skipped | timing repair after the clock tree and global routing left out | hold_slack_fast | -0.0914 ns | flow bench in the clean-clone CI of 35e8832 |
 
-The loop's roots, fitted to deck L's errors as e(k+1) = p e(k) + q e(k-1) + r, are 0.83 and
--0.61 at tt, 0.86 and -0.11 at ss and 0.97 and -1.00 at ff over the lock window, and 0.87 and
--0.20, 0.92 and -0.11, and 0.12 and -0.71 over the 17 comparisons from the step. The model's
-roots after the step are 0.94 and -0.19, 0.88 and -0.06, and 0.13 and -0.57 (g 0.160, 0.156
-and 0.097). At ff the loop sits in a period-two cycle in its lock window (-1.78 and +0.33 ps
-in turn), which the ring's memory of the injected period brings about (listed; design notes,
-The detector as the core drives it).
+The loop's roots, fitted to deck L's errors as e(k+1) = p e(k) + q e(k-1) + r, are 0.76 and
+-0.75 at tt, 0.78 and -0.50 at ss and 1.02 and -1.00 at ff over the lock window, and 0.93 and
+-0.19, 0.90 and -0.13, and 0.16 and -0.82 over the 17 comparisons from the step. The model's
+roots after the step are 0.95 and -0.18, 0.87 and -0.06, and 0.21 and -0.62 (g 0.153, 0.177
+and 0.134). The lock window at tt holds errors of 0.05 to 0.18 ps, so its fit reads an
+alternation of about 0.01 ps. At ff the loop sits in a period-two cycle in its lock window
+(-1.55 and +0.55 ps in turn), which the ring's memory of the injected period brings about
+(listed; design notes, The detector as the core drives it).
 
-Plan budgets from the same run:
+Plan budgets from the same runs:
 
 | Figure | Budget | tt | ss | ff |
 | --- | --- | --- | --- | --- |
-| injected cycle less the others, in lock (ps) | within 1 | -1.55 | -1.09 | -0.23 |
-| sampler-input offset, raw fb less raw ref (ps) | | 0.48 | 0.44 | -0.63 |
-| first vctrl step over Icp e / Cf (%) | within 10 | 2.3 | 2.8 | -5.4 |
-| model against transistors on the step (%) | within 10 | 5.59 | 17.42 | 24.87 |
-| loop gain g of the model (slow mode) | 0.13 to 0.2 | 0.160 | 0.156 | 0.097 |
+| injected cycle less the others, in lock (ps) | within 1 | -1.18 | -1.26 | -0.50 |
+| sampler-input offset, raw fb less raw ref (ps) | | 0.51 | 1.08 | -0.35 |
+| first vctrl step over Icp e / Cf (%) | within 10 | 0.4 | 4.9 | -4.1 |
+| model against transistors on the step (%) | within 10 | 3.89 | 19.24 | 35.16 |
+| loop gain g of the model (slow mode) | 0.13 to 0.2 | 0.153 | 0.177 | 0.134 |
 
-The model's calibration ended on band 2, range 1, trim 30 at tt, band 1, range 2, trim 27 at
-ss and band 3, range 0, trim 31 at ff. The model bench's other plan budgets (pump offset, trim
+The model's calibration ended on band 0, range 0, trim 32 at tt, band 0, range 1, trim 26 at
+ss and band 1, range 0, trim 31 at ff. The model bench's other plan budgets (pump offset, trim
 step, qualifier skew and the sampler's nominal offset) are printed by the same run and
 listed in `signoff/pending` where they are missed. The period pattern over the count and
 the sel margins up to the fastest ring come from `make counter`, outside sign-off (design
 notes, Cost of the block benches), and no row binds them yet (listed).
 
-The ring's tuning curves and the model's lock from reset were made by `make run` at bbd1a8a:
-the ring bench at tt, and the model fitted from that ring table and the block figures typed
-in tests/cases/blocks_tt.toml (model bench at tt on 5e2b9d8), which locks in 4.41 us as the
-model bench does. Deck L's lock transient, with its step, comes from `signoff sim
-signoff/mdll.toml loop --corner tt` at 5e2b9d8, whose deck started 0.04 mV below the CI's
-(its start point took two pairs of free-running runs, the CI's one).
+`make crossings` runs the model bench at every crossing of 0.665 and 0.735 V with -40 and
+125 C. On the circuits of 20debfd with the logic of d134e60 every N from 12 to 20 locks from
+reset within 5.01 us at all twelve crossings, and the bandwidth exceeds 10 MHz at five of
+them (16.50 MHz at ff, 125 C and 0.665 V the highest). Each figure is in `signoff/pending`
+(row crossings) and in the design notes (The ring's range when hot).
+
+The ring's tuning curves come from the ring bench at tt on the circuits of 20debfd, and the
+model's lock from reset from the model fitted to that ring table and the block figures typed
+in tests/cases/blocks_tt.toml (model bench at tt on 5e2b9d8), as `make run` draws them; it
+locks in 4.41 us as the model bench does. Deck L's lock transient, with its step, comes from
+`signoff sim signoff/mdll.toml loop --corner tt` on the circuits of 20debfd.
 
 ![Ring tuning curves](doc/plots/tuning_curves.png)
 ![Loop model, lock from reset](doc/plots/model_lock.png)
@@ -157,7 +171,9 @@ make test    # the register check, pytest, the whole sign-off run over tt, ss an
 block figures typed in tests/cases/blocks_tt.toml (model bench at tt on 5e2b9d8), so it ends
 in a few minutes (3 min 41 s at bbd1a8a, beside three other simulations). It installs matplotlib, numpy and pytest with pip; `.ci/run` installs
 what the tests use. `make ring`, `make model`, `make divider`, `make logic` and `make loop` run
-one bench at tt. `make model` runs every block bench for the fit, and `make loop` runs the
+one bench at tt. `make model` runs every block bench for the fit, `make crossings` runs the model bench at
+every crossing of 0.665 and 0.735 V with -40 and 125 C at tt, ss and ff (outside CI, about
+3 CPU-hours), and `make loop` runs the
 transistor loop with its +20 ps step, 40.2 CPU-minutes with its calibration at tt in the
 clean-clone CI of 78d5214 (12.88 ms a deck L time point). Outside CI, at `CORNER` (default tt), `make step` runs deck L with the step against the
 model, `make step_replay RUN=build/loop/CORNER/WORKER` reads such a run again cycle by cycle
