@@ -978,13 +978,12 @@ These decks have run at tt only. A negative error is fb ahead of ref.
 Performance
 -----------
 
-Figures come from the schematic. They were printed by the clean-clone CI run of 35e8832
+Figures come from the schematic. They were printed by the clean-clone CI run of 2e4e461
 (``signoff run signoff/mdll.toml``) at the corners named, except the row of deck U, which ran
 at tt by its make target before the pump's complement loads, the drain-steered trim DAC and
-deck L's launch at 17 ns went in, and the K row, from the CI of 05c0dc1 (the ring is
-unchanged since). Deck L ran at 2 ps with its step at tt, ss and ff. At ff it sits in a
-period-two cycle in its lock window, so the lock wander and the figures of that window at
-ff are those of the cycle (design notes, The detector as the core drives it). The
+deck L's launch at 17 ns went in. Deck L ran at 2 ps with its step at tt, ss and ff. At ff
+it sits in a period-two cycle in its lock window, so the lock wander and the figures of that
+window at ff are those of the cycle (design notes, The detector as the core drives it). The
 results table of the README lists every row of the specification with its status.
 
 .. list-table::
@@ -996,23 +995,23 @@ results table of the README lists every row of the specification with its status
      - ff
      - Bench
    * - ring range, all bands, vctrl 0.15 V to vdd - 0.15 V (GHz)
-     - 2.04 to 9.24
-     - 1.89 to 7.69
-     - 2.78 to 11.56
+     - 1.24 to 8.25
+     - 1.09 to 6.71
+     - 1.71 to 10.41
      - ring
    * - smallest band overlap (% of the narrower band)
-     - 67.3
-     - 38.1
-     - 78.5
+     - 68.2
+     - 45.4
+     - 79.1
      - ring
    * - K at the band middles (per volt)
-     - 1.59 to 1.91
-     - 1.03 to 1.37
-     - 1.76 to 2.06
-     - model (ring bench)
+     - 2.52 to 2.85
+     - 1.87 to 2.21
+     - 2.74 to 3.05
+     - ring
    * - clk_out duty over the nominal run and 20 seeds (%)
-     - 49.90 to 50.49
-     - 49.98 to 50.84
+     - 49.89 to 50.49
+     - 49.98 to 50.83
      - 49.76 to 50.20
      - divider
    * - reset to lock (us)
@@ -1021,39 +1020,39 @@ results table of the README lists every row of the specification with its status
      - 4.41
      - model
    * - tuning-loop bandwidth (MHz)
-     - 7.30
      - 6.84
-     - 5.48
+     - 7.93
+     - 7.83
      - model
    * - lock wander, last 16 of 36 comparisons (ps)
-     - 0.396
-     - 0.681
-     - 2.225
+     - 0.126
+     - 0.245
+     - 2.162
      - loop, deck L
    * - first detector error (ps)
-     - 29.15
+     - 24.47
      - 27.54
-     - 26.75
+     - 23.74
      - loop, deck L
    * - deterministic jitter after trim (ps)
-     - 1.262
-     - 1.283
-     - 2.285
+     - 0.968
+     - 1.526
+     - 2.211
      - loop, deck L
    * - reference spur (dBc)
-     - -48.3
-     - -49.1
-     - -61.7
+     - -50.0
+     - -46.3
+     - -74.0
      - loop, deck L
    * - analog power in lock, clk_out into 50 fF (mW)
-     - 0.272
-     - 0.299
-     - 0.282
+     - 0.249
+     - 0.269
+     - 0.281
      - loop, deck L
    * - injected cycle less the others, in lock (ps)
-     - -1.55
-     - -1.09
-     - -0.23
+     - -1.18
+     - -1.26
+     - -0.50
      - loop, deck L
    * - deterministic jitter, trim held at 32 (ps)
      - 2.70
@@ -1061,9 +1060,9 @@ results table of the README lists every row of the specification with its status
      - not run
      - make deck_u
    * - model against transistors, +20 ps step (%)
-     - 5.59
-     - 17.42
-     - 24.87
+     - 3.89
+     - 19.24
+     - 35.16
      - loop, deck L
 
 Logic implementation
@@ -1106,8 +1105,8 @@ stops in a reference gap. A status read can therefore see STATUS.lock change wit
 cycle when the reference fails.
 
 The figures below come from the layout, printed by the flow bench in the clean-clone CI of
-eb0918b (8.1 CPU-minutes at 9.57 ms a deck L point) and, the same, by ``signoff sim signoff/mdll.toml flow --corner
-tt`` on the same tree (about 10 CPU-minutes, 5 minutes on 3 cores).
+2e4e461 and, the same, by ``signoff sim signoff/mdll.toml flow --corner tt`` on d134e60 (about
+10 CPU-minutes, 9 minutes on 3 cores beside other runs).
 
 .. list-table::
    :header-rows: 1
@@ -1117,12 +1116,12 @@ tt`` on the same tree (about 10 CPU-minutes, 5 minutes on 3 cores).
      - fast
      - Limit
    * - setup slack (ns)
-     - 0.1201
+     - 0.1183
      - 0.4601
      - at least 0
    * - hold slack (ns)
-     - 0.0553
-     - 0.0163
+     - 0.0577
+     - 0.0164
      - at least 0
    * - derate applied by the timer (%)
      - 5.00
@@ -1133,18 +1132,18 @@ tt`` on the same tree (about 10 CPU-minutes, 5 minutes on 3 cores).
      -
      - 0
    * - cells, fill and tap cells left out
-     - 2661
+     - 2687
      -
      -
    * - cell area (um2)
-     - 326.61
+     - 327.05
      -
      -
 
-All 348 registers map to DFFASRHQNx1, and the repair after the clock tree inserted 270 hold
-buffers. The plot shows the routing layers M2 to M7 of 6_final.gds from ``make flow`` at
-e77587b (2662 cells, the same slacks), before the inputs' drivers changed, drawn by
-flow/plot_layout.py.
+All 349 registers map to DFFASRHQNx1, and the repair after the clock tree inserted 266 hold
+buffers and the one after global routing one more. The plot shows the routing layers M2 to M7
+of 6_final.gds from ``make flow`` at e77587b (2662 cells, setup slack 0.1201 and 0.4601 ns),
+before the inputs' drivers and the band ceiling changed, drawn by flow/plot_layout.py.
 
 .. image:: plots/routed_logic.png
    :width: 400

@@ -936,6 +936,98 @@ by bench. The detector bench (7.7 to 7.9 CPU-minutes a corner) stays outside CI,
 cut elsewhere pays for it yet (pending ci_budget and pfd_gain_table). The same run gave first_step_error_pct 2.34, 2.76 and -5.41 % at tt, ss and
 ff, within the plan's 10 %, so the budget row first_step left the pending list.
 
+The CI run on record for 20debfd (the ring's repair and its crossing rows) exited 2 after 69.2
+minutes: the rows ring_low_crossings, band_overlap_crossings and
+band_overlap_frequency_crossings were met at every crossing but still stood in
+signoff/pending, and sign-off fails a pending row that nothing fails under. Those rows left
+the list in 2e4e461.
+
+A clean clone of 2e4e461 (the ring's repair, the band ceiling of the sequencer, the sampler
+bench's realignment, and documents) ran the same way in 91.4 minutes and 504.7 CPU-minutes
+(500.0 user, 4.8 system) and exited 0 with SIGNOFF OPEN: 33 of 37 spec items passed, and the
+four that failed (lock and model_agreement at ff, random_jitter, logic_bench) stand in
+signoff/pending; the faults check caught 4 of 4 in 1191 s, and 564 tests passed. Every ring,
+divider, loop and model figure equalled that of the by-hand runs on 20debfd (The ring's range
+when hot), and the flow's those of its run by hand on d134e60. The host ran about twice as
+slow as for 35e8832: deck L ran 116,455, 116,455 and 116,452 time points at 24.97, 25.32 and
+26.74 ms a point at tt, ss and ff, and pytest took 325 s against 238 s. Its ledger:
+
+.. list-table:: CPU-minutes by bench and fault, clean-clone CI of 2e4e461
+   :header-rows: 1
+
+   * - Bench or fault
+     - tt
+     - ss
+     - ff
+     - Total
+   * - ring, the corner's own run
+     - 2.8
+     - 3.1
+     - 2.4
+     - 8.4
+   * - ring, the four crossings (not in the ledger's lines, read from each run's cpu_ledger.txt)
+     - 5.8
+     - 6.6
+     - 4.6
+     - 16.9
+   * - divider
+     - 1.5
+     - 1.5
+     - 1.4
+     - 4.4
+   * - loop (deck L 48.5, 49.1 and 51.9)
+     - 78.4
+     - 79.5
+     - 80.9
+     - 238.8
+   * - model
+     - 28.6
+     - 29.3
+     - 28.3
+     - 86.2
+   * - logic (no corners)
+     - 3.6
+     -
+     -
+     - 3.6
+   * - flow (no corners)
+     - 19.9
+     -
+     -
+     - 19.9
+   * - fault divider_pullup_one_fin (duty_high 55.52 % at ss)
+     - 1.5
+     - 1.5
+     - 1.5
+     - 4.4
+   * - fault pump_diode_halved (bandwidth 17.26 MHz at ss)
+     - 27.4
+     - 27.8
+     - 24.6
+     - 79.7
+   * - fault bad_n_without_reset (reset_unknowns 13)
+     - 3.6
+     -
+     -
+     - 3.6
+   * - fault hold_repair_skipped (hold_slack_fast -0.0896 ns)
+     - 18.5
+     -
+     -
+     - 18.5
+   * - pytest and the rest of sign-off, less the crossings above
+     -
+     -
+     -
+     - 20.4
+
+The ledger scaled its budget by 25.68 ms to 85.6 minutes and 385.1 CPU-minutes and printed
+119.6 CPU-minutes over. Scaled to 12 ms a point the run is 235.8 CPU-minutes and 42.7
+minutes against 180 and 40, against 225.7 CPU-minutes for 35e8832: the ring's crossings
+add about 8 CPU-minutes at 12 ms and the corner's own ring runs, with the longer stop at the
+slowest point, about 1. The ledger files the crossing runs, whose folders carry the crossing in their names, under
+the rest rather than under the ring (listed, ledger_crossing_runs).
+
 Failures and fixes
 ------------------
 

@@ -48,8 +48,8 @@ lock time and bandwidth.
 ## Results
 
 Figures from the schematic (pre-layout, cwire on every local net), printed by the clean-clone
-CI run of commit 35e8832 (`bash .ci/run`, which runs `signoff run signoff/mdll.toml`) unless
-the Run column names another. That run ended SIGNOFF OPEN, with 28 of 32 spec items passed,
+CI run of commit 2e4e461 (`bash .ci/run`, which runs `signoff run signoff/mdll.toml`) unless
+the Run column names another. That run ended SIGNOFF OPEN, with 33 of 37 spec items passed,
 every failure in `signoff/pending` and all four faults caught.
 
 | Row | Limit | tt | ss | ff | Run | Status |
@@ -62,7 +62,7 @@ every failure in `signoff/pending` and all four faults caught.
 | band overlap, worst crossing (%), project row | at least 15 | 44.0 | 34.8 | 56.5 | ring | met |
 | band overlap, share of frequency (%), project row | at least 7 | 43.7 | 21.9 | 56.7 | ring | met |
 | band overlap, share of frequency, worst crossing (%), project row | at least 7 | 16.9 | 14.1 | 21.1 | ring | met |
-| clk_out duty, lowest over 21 runs (%) | at least 48 | 49.90 | 49.98 | 49.76 | divider | met |
+| clk_out duty, lowest over 21 runs (%) | at least 48 | 49.89 | 49.98 | 49.76 | divider | met |
 | clk_out duty, highest over 21 runs (%) | at most 52 | 50.49 | 50.83 | 50.20 | divider | met |
 | reset to lock (us) | at most 10 | 4.41 | 4.41 | 4.41 | model | met |
 | values of N from 12 to 20 that do not lock from reset within 10 us, project row | 0 | 0 | 0 | 0 | model | met |
@@ -82,8 +82,8 @@ every failure in `signoff/pending` and all four faults caught.
 | bring-up failures | 0 | 0 | | | logic | met |
 | random jitter at ss, estimate (ps) | at most 3.0 | | | | noise | pending (not built) |
 | violations after detailed routing of the logic | 0 | 0 | | | flow | met |
-| logic setup slack, slow and fast Liberty (ns) | at least 0 | 0.1183, 0.4605 | | | flow | met |
-| logic hold slack, slow and fast Liberty (ns) | at least 0 | 0.0586, 0.0171 | | | flow | met |
+| logic setup slack, slow and fast Liberty (ns) | at least 0 | 0.1183, 0.4601 | | | flow | met |
+| logic hold slack, slow and fast Liberty (ns) | at least 0 | 0.0577, 0.0164 | | | flow | met |
 | derate applied by the timer (%) | at least 5 | 5.00 | | | flow | met |
 
 Deck L ran on transistors from the model's calibrated state at the corner, with the real trim
@@ -95,21 +95,19 @@ ledger by bench and corner, are in doc/notes.rst (CI runs).
 
 The flow rows come from the layout of the logic, routed by the stock OpenROAD flow and timed
 once with the slow and once with the fast Liberty (bench flow in the clean-clone CI of
-35e8832; the flow runs once, since no ngspice corner bears on it). The logic holds 2700 cells
-in 329.94 um2.
+2e4e461; the flow runs once, since no ngspice corner bears on it). The logic holds 2687 cells
+in 327.05 um2.
 
 Four faults, each a patch in tests/faults/ that sign-off applies to a copy of the project,
-must each turn a met row into a missed one. The clean-clone CI of 35e8832 caught all four
-(faults check, 4 of 4), with duty_high 55.53 % at ss, bandwidth 15.76 MHz at tt,
-reset_unknowns 13 and hold_slack_fast -0.0914 ns as its worst faulted figures; the table's
-figures at every corner come from the runs named:
+must each turn a met row into a missed one. The clean-clone CI of 2e4e461 caught all four
+(faults check, 4 of 4), each on its own copy of the project:
 
-| Fault | Slip | Row | Faulted figure | Run |
-| --- | --- | --- | --- | --- |
-| divider_pullup_one_fin | divider's state-node pull-up at 1 fin in place of 4 | duty_high | 53.98, 55.53, 52.96 % at tt, ss, ff | divider bench on the patched copy at d2ca2ab |
-| pump_diode_halved | pump's scaled sink diode at half size, Icp doubled | bandwidth | 15.82, 14.67, 10.50 MHz at tt, ss, ff | model bench on the patched copy at d2ca2ab |
-| bad_n_without_reset | bad_n left out of the register reset | reset_unknowns | 13 | logic bench on the patched copy at d2ca2ab |
-| hold_repair_skipped | timing repair after the clock tree and global routing left out | hold_slack_fast | -0.0914 ns | flow bench in the clean-clone CI of 35e8832 |
+| Fault | Slip | Row | Faulted figure |
+| --- | --- | --- | --- |
+| divider_pullup_one_fin | divider's state-node pull-up at 1 fin in place of 4 | duty_high | 53.98, 55.52, 52.96 % at tt, ss, ff |
+| pump_diode_halved | pump's scaled sink diode at half size, Icp doubled | bandwidth | 14.74, 17.26, 13.74 MHz at tt, ss, ff |
+| bad_n_without_reset | bad_n left out of the register reset | reset_unknowns | 13 |
+| hold_repair_skipped | timing repair after the clock tree and global routing left out | hold_slack_fast | -0.0896 ns |
 
 The loop's roots, fitted to deck L's errors as e(k+1) = p e(k) + q e(k-1) + r, are 0.76 and
 -0.75 at tt, 0.78 and -0.50 at ss and 1.02 and -1.00 at ff over the lock window, and 0.93 and
