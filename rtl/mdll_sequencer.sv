@@ -4,6 +4,7 @@ module mdll_sequencer
   parameter int SETTLE_CYCLES = 8,
   parameter int COUNT_CYCLES = 64,
   parameter int TOP_MIN = 66,
+  // window top kept under twice the target (128) by more than the count margin; 121 to 127 not run
   parameter int TOP_MAX = 120,
   parameter int BOTTOM_MAX = 62,
   parameter int COUNT_MARGIN = 2,
