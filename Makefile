@@ -28,9 +28,11 @@ model:
 	signoff sim $(CONFIG) model --corner tt
 
 # outside CI: the model bench (block benches, fit, band search at every N, bandwidth) at each
-# crossing of 0.665 and 0.735 V with -40 and 125 C, at tt, ss and ff, about 3 CPU-hours
+# crossing of 0.665 and 0.735 V with -40 and 125 C, at tt, ss and ff, with the rows of
+# signoff/extra_rows/crossings.toml, about 3 CPU-hours
+JOBS ?= 2
 crossings:
-	signoff sim $(CONFIG) model -j 2 --corner tt,ss,ff --at vdd=0.665,0.735 --at temp=-40,125 --out build/model/crossings/main
+	signoff sim $(CONFIG) model -D extra_rows=crossings -j $(JOBS) --corner tt,ss,ff --at vdd=0.665,0.735 --at temp=-40,125 --out build/model/crossings/main
 
 loop:
 	signoff sim $(CONFIG) loop --corner tt

@@ -151,15 +151,21 @@ def by_block(runs):
 # the run's benches and their folders
 
 def _configuration(config):
-    """The entries of a sign-off configuration and of the file it includes, by kind."""
+    """The entries of a sign-off configuration and of the files it includes, by kind, with the
+    default values of its [vars] in the included paths."""
     config = Path(config)
     root = config.resolve().parent.parent
     try:
         table = tomllib.loads(config.read_text())
-        included = tomllib.loads((root / table["include"]).read_text()) if "include" in table else {}
+        paths = table.get("include", [])
+        paths = [paths] if isinstance(paths, str) else paths
+        for name, value in table.get("vars", {}).items():
+            paths = [path.replace(f"${name}", str(value)) for path in paths]
+        included = [tomllib.loads((root / path).read_text()) for path in paths]
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise LedgerError(f"{config}: {error}") from None
-    return {kind: table.get(kind, []) + included.get(kind, []) for kind in ("corner", "bench", "spec", "fault")}
+    kinds = ("corner", "bench", "spec", "fault")
+    return {kind: table.get(kind, []) + [entry for part in included for entry in part.get(kind, [])] for kind in kinds}
 
 
 def configured_benches(config):

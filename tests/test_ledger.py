@@ -167,6 +167,22 @@ def test_configured_benches():
     assert benches["logic"] == ["tt"]
 
 
+def test_included_files_follow_the_default_vars(tmp_path):
+    (tmp_path / "signoff" / "extra").mkdir(parents=True)
+    (tmp_path / "signoff" / "limits.toml").write_text('[[corner]]\nname = "tt"\n[[corner]]\nname = "ss"\n')
+    (tmp_path / "signoff" / "extra" / "none.toml").write_text("")
+    (tmp_path / "signoff" / "extra" / "more.toml").write_text('[[bench]]\nname = "more"\n')
+    config = tmp_path / "signoff" / "top.toml"
+    config.write_text('include = ["signoff/limits.toml", "signoff/extra/$rows.toml"]\n[vars]\nrows = "none"\n'
+                      '[[bench]]\nname = "ring"\n')
+    assert ledger.configured_benches(config) == [("ring", ["tt", "ss"])]
+    config.write_text(config.read_text().replace('rows = "none"', 'rows = "more"'))
+    assert ledger.configured_benches(config) == [("ring", ["tt", "ss"]), ("more", ["tt", "ss"])]
+    config.write_text(config.read_text().replace('rows = "more"', 'rows = "absent"'))
+    with pytest.raises(ledger.LedgerError, match="absent"):
+        ledger.configured_benches(config)
+
+
 def test_a_configuration_without_benches_fails(tmp_path):
     (tmp_path / "signoff").mkdir()
     config = tmp_path / "signoff" / "empty.toml"
