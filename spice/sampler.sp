@@ -22,7 +22,9 @@ Ndly2_p clk clkb vdd vdd pmos_rvt l=21n nfin=4 $ equal rise and fall
 
 * strongarm
 Ntail tail clk vss vss nmos_lvt l=21n nfin=8 $ starts the integration
-Nclear tail clkb vss vss nmos_rvt l=21n nfin=1 $ holds the tail at vss in reset, since a floating tail stalls the simulator
+Nclear tail nclk vss vss nmos_rvt l=21n nfin=1 $ holds the tail at vss until clk is up, since a floating tail stalls the simulator
+Nnclk_n nclk clk vss vss nmos_rvt l=21n nfin=1 $ clk's own inverse, so the clear overlaps the tail device by a gate delay
+Nnclk_p nclk clk vdd vdd pmos_rvt l=21n nfin=1 $ equal rise and fall
 Nin_fb xfb fbi tail vss nmos_slvt l=21n nfin=12 $ 6 mV of pair offset, under 0.2 ps on the edge
 Nin_ref xref refi tail vss nmos_slvt l=21n nfin=12 $ mirror of the fb side
 Nlat_fb outfb outref xfb vss nmos_lvt l=21n nfin=4 $ regenerates, offset divided by the pair gain
@@ -57,6 +59,7 @@ Cw_refi refi vss {cwire}
 Cw_fbd fbd vss {cwire}
 Cw_clkb clkb vss {cwire}
 Cw_clk clk vss {cwire}
+Cw_nclk nclk vss {cwire}
 Cw_tail tail vss {cwire}
 Cw_xfb xfb vss {cwire}
 Cw_xref xref vss {cwire}
