@@ -6,7 +6,7 @@ CORNER ?= tt
 # committed plots under doc/plots
 PLOTS ?= build/plots
 
-.PHONY: run doc_plots deps ring model crossings loop divider logic deck_u step step_replay slow50 slow150 gap1 pump counter sampler_long inject detector phase_check window ref_timer plots registers flow test pytest signoff clean
+.PHONY: run doc_plots deps ring model crossings loop divider logic deck_u step step_replay slow50 slow150 gap1 pump bias counter sampler_long inject detector phase_check window ref_timer plots registers flow test pytest signoff clean
 
 # the model fitted from the ring bench and the typed block figures at tt, in a few minutes
 run: deps ring
@@ -73,6 +73,11 @@ gap1:
 
 pump:
 	MDLL_CORNER=$(CORNER) $(PYTHON) -m benches.pump_bench
+
+# outside CI: pump_bias from rest at tt, ss and ff, its start time and settled current
+bias:
+	@status=0; for corner in tt ss ff; do echo "pump_bias at $$corner"; \
+	MDLL_CORNER=$$corner $(PYTHON) -m benches.pump_bias_bench || status=1; done; exit $$status
 
 # outside CI, at CORNER: the whole counter bench (period pattern, N = 20, the fastest ring and
 # the stall run, beside the cases that the model's fit reads), and the sampler bench at its

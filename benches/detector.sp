@@ -3,6 +3,7 @@
 .include ../spice/select_counter.sp
 .include ../spice/counter_stage.sp
 .include ../spice/pfd.sp
+.include ../spice/pump_bias.sp
 .include ../spice/charge_pump.sp
 .include ../spice/trim_dac.sp
 .include ../spice/loop_filter.sp
@@ -51,8 +52,9 @@ xcount mux_out c1 ref fb n0 n1 n2 hold inj_en sel ref_q fb_q ring_div vdd vss se
 
 * tuning loop
 xpfd ref_q fb_q ref_clk pfd_reset up upb dn dnb vdd vss pfd
-xpump up upb dn dnb cp_en i0 i1 vctrl vpark vdd vss charge_pump
-xtrim up dn t0 t1 t2 t3 t4 t5 i0 i1 vctrl vdd vss trim_dac
+xpbias ref_clk pb vdd vss pump_bias
+xpump up upb dn dnb cp_en i0 i1 pb vctrl vpark vdd vss charge_pump
+xtrim up dn t0 t1 t2 t3 t4 t5 i0 i1 pb vctrl vdd vss trim_dac
 xfilter vctrl vpark p0 p1 vdd vss loop_filter
 xsampler ref fb early vdd vss sampler
 
@@ -123,6 +125,7 @@ Cw_timer timer vss {cwire}
 
 * the closed-loop decks' method and tolerances; the kit flops need rshunt for the operating point
 .option method=trap abstol=1e-10 vntol=1e-5 rshunt=1e9
+.ic v(xpbias.ctl)={bias_ctl} v(xpbias.x)={bias_x}
 .tran {max_step} {stop} 0 {max_step}
 
 .control

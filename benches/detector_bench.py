@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from analysis import clock, ledger  # noqa: E402
+from analysis import bias, clock, ledger  # noqa: E402
 from analysis.spice import (ROOT, SimulationError, corner, prelude, read_table, run, run_dir,  # noqa: E402
                             run_folder, signoff_mode)
 
@@ -282,6 +282,8 @@ def deck(folder, name, leads, values, without=(), own_fall=False, max_step=MAX_S
     parameters = {f"trim{bit}": operating["trim"] >> bit & 1 for bit in range(6)}
     parameters |= {"range0": operating["icp_range"] & 1, "range1": operating["icp_range"] >> 1 & 1,
                    "vctrl": operating["vctrl"], "max_step": max_step, "stop": refs[-1] + CHARGE_SPAN[1] + STOP_MARGIN}
+    start = values["bias"] if "bias" in values else bias.start(folder)
+    parameters |= {f"bias_{node}": start[node] for node in bias.SLOW_NODES}
     header = [title] + prelude(KIT, folder) + [f".param {key}={value:.6g}" for key, value in parameters.items()]
     return refs, "\n".join(header) + "\n" + body
 

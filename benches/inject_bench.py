@@ -5,7 +5,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np  # noqa: E402
 
-from analysis import clock, spice  # noqa: E402
+from analysis import bias, clock, spice  # noqa: E402
 from benches import loop  # noqa: E402
 
 TREF = loop.TREF
@@ -58,7 +58,7 @@ def deck(folder, name, vctrl=VCTRL, band=BAND, cycles=CYCLES, extra=()):
               "cload_div ring_div 0 0.6f",
               "cload_refclk ref_clk 0 0.6f",
               *extra,
-              f".ic v(xcore.vctrl)={vctrl:.5f}",
+              f".ic v(xcore.vctrl)={vctrl:.5f}", bias.ic_line(bias.start(folder), "xcore.xpbias"),
               f".tran {loop.MAX_STEP:.3g} {stop:.6g} 0 {loop.MAX_STEP:.3g} uic",
               ".control", "run",
               f"wrdata {name}.txt " + " ".join(f"v({node})" for node in PROBES.values()),
@@ -111,7 +111,7 @@ def ring_deck(folder, name, delays, vctrl=VCTRL, band=BAND, period=TREF, extra=(
               "rref ref_src ref_in 200",
               f"vhold_vctrl vctrl_src 0 {vctrl:.5f}",
               f"rhold_vctrl vctrl_src vctrl {SOURCE:g}",
-              "cfilter vctrl 0 {1p*cfactor}"]
+              "cfilter vctrl 0 {2p*cfactor}"]
     codes = dict(zip(["b0", "b1", "b2"], loop.bits(band, 3)))
     codes |= dict(zip(["n0", "n1", "n2"], loop.bits(nsel, 3)))
     codes |= {"inj_en": 1, "pfd_reset": 1}

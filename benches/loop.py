@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from analysis import clock, roots, spice, step
+from analysis import bias, clock, roots, spice, step
 from benches.cosim import LogicError, build_logic
 
 FREF = 250e6
@@ -57,9 +57,9 @@ OPTIONS = "abstol=1e-10 vntol=1e-5"
 # the free-running runs that find the start point sit this far either side of their centre (V)
 REFINE_SPAN = 0.02
 
-# the first comparison falls 1 to 4.5 ps short of the free-running estimate's aim, most at ff,
+# the first comparison falls 1 to 7.5 ps short of the free-running estimate's aim, most at ff,
 # so the aim keeps it past 20 ps at every corner
-START_FAST = 26e-12
+START_FAST = 30e-12
 
 # the logic's outputs change 100 ps after its clock, so that a trim move never lands
 # inside the PFD reset pulse
@@ -78,7 +78,7 @@ LOGIC_SETTLE = SETTLE + 2 + PUMP_SETTLE
 LOAD_END = FIRST_EDGE + 0.5 * TREF
 
 BLOCKS = ["ref_buffer", "edge_mux", "delay_cell", "cap_bank", "ring_bias", "buffer_bias", "tap_buffer",
-          "select_counter", "counter_stage", "pfd", "charge_pump", "trim_dac", "loop_filter", "sampler", "divider", "output_buffer",
+          "select_counter", "counter_stage", "pfd", "pump_bias", "charge_pump", "trim_dac", "loop_filter", "sampler", "divider", "output_buffer",
           "phase_check", "window_comparator", "ref_timer"]
 KIT = ["DFFASRHQNx1_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R", "AND2x2_ASAP7_75t_R", "INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R",
        "NAND2x1_ASAP7_75t_R", "NOR2x1_ASAP7_75t_R"]
@@ -216,7 +216,7 @@ def core_deck(folder, band, vctrl, stop, hold_steps, pump_steps, inject=True, re
               "cload_div ring_div 0 0.6f",
               "cload_refclk ref_clk 0 0.6f"]
     lines += [f"cload_{name} {name} 0 0.6f" for name in DETECTOR_INPUTS]
-    lines += [f".ic v(xcore.vctrl)={vctrl:.5f}",
+    lines += [f".ic v(xcore.vctrl)={vctrl:.5f}", bias.ic_line(bias.start(folder), "xcore.xpbias"),
               f".tran {max_step():.3g} {stop:.6g} 0 {max_step():.3g} uic"]
     if record:
         vectors = recorded(logic is not None)

@@ -1,10 +1,11 @@
 * phase check bench
 * Models, corner parameters and kit cells come from the runner, with these parameters: lead0
 * to lead27 (s, fb minus ref of each cycle), fb0 to fb27 (1 for an fb edge in the cycle, 0
-* for none), cycles (how many of the 28 are run), period (s), ramp (s, the bench's edge time)
-* and step (s, the largest time step).
+* for none), cycles (how many of the 28 are run), period (s), ramp (s, the bench's edge time),
+* step (s, the largest time step) and bias_ctl and bias_x (V, pump_bias settled).
 
 .include "../spice/pfd.sp"
+.include "../spice/pump_bias.sp"
 .include "../spice/charge_pump.sp"
 .include "../spice/trim_dac.sp"
 .include "../spice/phase_check.sp"
@@ -15,8 +16,12 @@ vsup vdd 0 {vdd}
 vss vss 0 0
 vbench vbench 0 {vdd}
 
-* ref_clk held high, so the PFD's per-cycle clear stays idle
+* ref_clk held high, so the PFD's per-cycle clear stays idle; the pump bias has a clock of its
+* own at fref through 1 kohm, and both chains share it
 vref_clk ref_clk 0 {vdd}
+vbias_clk bias_clk_src 0 pulse(0 {vdd} {start} {ramp} {ramp} {2n-ramp} 4n)
+rbias_clk bias_clk_src bias_clk 1k
+xpbias bias_clk pb vdd vss pump_bias
 
 * controls: range 2, trim code 32, pump on, PFD released after 0.5 ns
 rtie_cp_en cp_en vbench 1k
@@ -98,22 +103,22 @@ xfb_b vss vdd fb_n fb_q INVx2_ASAP7_75t_R
 
 * reference chain, the PFD with its core loads only
 xpfd_a ref_q fb_q ref_clk pfd_reset up_a upb_a dn_a dnb_a vdd vss pfd
-xpump_a up_a upb_a dn_a dnb_a cp_en i0 i1 vctrl_a dump_a vdd vss charge_pump
-xtrim_a up_a dn_a t0 t1 t2 t3 t4 t5 i0 i1 vctrl_a vdd vss trim_dac
-cf_a vctrl_a 0 {1p*cfactor}
+xpump_a up_a upb_a dn_a dnb_a cp_en i0 i1 pb vctrl_a dump_a vdd vss charge_pump
+xtrim_a up_a dn_a t0 t1 t2 t3 t4 t5 i0 i1 pb vctrl_a vdd vss trim_dac
+cf_a vctrl_a 0 {2p*cfactor}
 
 * checked chain, the same with the phase check on the pump drive
 xpfd_b ref_q fb_q ref_clk pfd_reset up_b upb_b dn_b dnb_b vdd vss pfd
-xpump_b up_b upb_b dn_b dnb_b cp_en i0 i1 vctrl_b dump_b vdd vss charge_pump
-xtrim_b up_b dn_b t0 t1 t2 t3 t4 t5 i0 i1 vctrl_b vdd vss trim_dac
-cf_b vctrl_b 0 {1p*cfactor}
+xpump_b up_b upb_b dn_b dnb_b cp_en i0 i1 pb vctrl_b dump_b vdd vss charge_pump
+xtrim_b up_b dn_b t0 t1 t2 t3 t4 t5 i0 i1 pb vctrl_b vdd vss trim_dac
+cf_b vctrl_b 0 {2p*cfactor}
 xcheck up_b upb_b dn_b dnb_b phase_err vdd vss phase_check
 
 * The kit flip-flops can leave the operating point without a solution unless every node has
 * a weak path to ground.
 .option rshunt=1e9
 .option method=trap
-.ic v(vctrl_a)={vdd/2} v(vctrl_b)={vdd/2}
+.ic v(vctrl_a)={vdd/2} v(vctrl_b)={vdd/2} v(xpbias.ctl)={bias_ctl} v(xpbias.x)={bias_x}
 .tran 1p {start+cycles*period} 0 {step}
 
 .control

@@ -6,7 +6,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from analysis import clock  # noqa: E402
+from analysis import bias, clock  # noqa: E402
 from analysis.spice import SimulationError, bench_main, corner, prelude, read_table, run, run_dir, run_folder  # noqa: E402
 
 DECK = Path(__file__).resolve().parent / "phase_check.sp"
@@ -36,13 +36,14 @@ SCHEDULE = ((0.0,) + LATE_UP + (PRESET,) + LATE_DOWN + (4e-12,)
             + (None, 0.0, 0.0))
 
 
-def bench_lines(folder, schedule):
+def bench_lines(folder, schedule, start):
     if len(schedule) > SLOTS:
         raise ValueError(f"the deck holds {SLOTS} cycles, not {len(schedule)}")
     leads = [lead or 0.0 for lead in schedule] + [0.0] * (SLOTS - len(schedule))
     present = [int(lead is not None) for lead in schedule] + [1] * (SLOTS - len(schedule))
     lines = ["* phase check bench"] + prelude(KIT, folder)
     lines.append(f".param cycles={len(schedule)} period={PERIOD:.6g} ramp={RAMP:.6g} step={MAX_STEP:.6g}")
+    lines.append(" ".join([".param"] + [f"bias_{node}={start[node]:.6f}" for node in bias.SLOW_NODES]))
     lines += [f".param lead{index}={lead:.6g} fb{index}={fb}" for index, (lead, fb) in enumerate(zip(leads, present))]
     lines.append(f'.include "{DECK}"')
     return "\n".join(lines)
@@ -145,7 +146,7 @@ def figures(rows, table, vdd):
 
 def measure(folder):
     vdd = corner()["vdd"]
-    run(bench_lines(folder, SCHEDULE), folder, "sweep")
+    run(bench_lines(folder, SCHEDULE, bias.start(folder)), folder, "sweep")
     table = read_table(run_dir(folder, "sweep") / "phase_check.txt", RECORDED)
     rows = cycles(table, SCHEDULE, vdd)
     write_cycles(folder, rows)

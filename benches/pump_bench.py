@@ -7,12 +7,12 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from analysis import clock  # noqa: E402
+from analysis import bias, clock  # noqa: E402
 from analysis.spice import SimulationError, bench_main, corner, prelude, read_table, run, run_dir, run_folder  # noqa: E402
 
 FLOP = "DFFASRHQNx1_ASAP7_75t_R"
 DRIVER = "INVx2_ASAP7_75t_R"
-CELLS = ["pfd", "charge_pump", "trim_dac", "loop_filter", FLOP, DRIVER]
+CELLS = ["pfd", "pump_bias", "charge_pump", "trim_dac", "loop_filter", FLOP, DRIVER]
 CONTROLS = ["t0", "t1", "t2", "t3", "t4", "t5", "i0", "i1", "cp_en", "pfd_reset", "p0", "p1"]
 RECORDED = ["vctrl", "up", "upb", "dn", "dnb", "dump", "ref_clk"]
 
@@ -62,6 +62,9 @@ RECOVERY_CYCLES = 2
 HELD_SKEW = 200e-12
 START_RANGE = 3
 SETTLE = 5e-9
+# the 2 pF filter is still 7 % short of the top tap 3 ns after SETTLE at ss, so the preset's
+# final level is read later
+PRESET_FINAL = 12e-9
 # ref_clk rises with each ref edge and falls half a reference period later, as the buffered
 # reference does, so the PFD's clear fires once a comparison
 CLEAR_AFTER = 0.5 * REF_PERIOD
@@ -210,7 +213,14 @@ def clock_lines(rises, falls):
             f"xref_clk_b vss vdd ref_clk_n ref_clk {DRIVER}"]
 
 
-def chain_deck(title, folder, schedule, vctrl, record):
+def bias_lines(stop, start):
+    """pump_bias on a clock of its own at fref, since the bench's ref_clk follows its events,
+    with its slow nodes started settled."""
+    return [*bias.clock_lines("bias_clk", stop), *bias.mark_lines(stop), "xpbias bias_clk pb vdd vss pump_bias",
+            bias.ic_line(start, "xpbias")]
+
+
+def chain_deck(title, folder, schedule, vctrl, record, start):
     """PFD, pump, trim and filter as they sit in the core, with Cf as the pump's only load."""
     lines = [f"* pump bench, {title}"] + prelude(CELLS, folder)
     lines += ["vsup vdd 0 {vdd}", "vss vss 0 0"]
@@ -222,9 +232,10 @@ def chain_deck(title, folder, schedule, vctrl, record):
     if schedule.charges:
         lines += calibration_lines(schedule.charges)
     lines += ["xpfd ref_q fb_q ref_clk pfd_reset up upb dn dnb vdd vss pfd",
-              "xpump up upb dn dnb cp_en i0 i1 vctrl vpark vdd vss charge_pump",
-              "xtrim up dn t0 t1 t2 t3 t4 t5 i0 i1 vctrl vdd vss trim_dac",
+              "xpump up upb dn dnb cp_en i0 i1 pb vctrl vpark vdd vss charge_pump",
+              "xtrim up dn t0 t1 t2 t3 t4 t5 i0 i1 pb vctrl vdd vss trim_dac",
               "xfilter vctrl vpark p0 p1 vdd vss loop_filter",
+              *bias_lines(schedule.time, start),
               *mark_lines(*edge_times(schedule)),
               SHUNT, OPTIONS,
               f".ic v(vctrl)={vctrl:.5f}",
@@ -235,8 +246,8 @@ def chain_deck(title, folder, schedule, vctrl, record):
     return "\n".join(lines)
 
 
-def simulate(folder, name, schedule, vctrl):
-    run(chain_deck(name, folder, schedule, vctrl, f"{name}.txt"), folder, name)
+def simulate(folder, name, schedule, vctrl, start):
+    run(chain_deck(name, folder, schedule, vctrl, f"{name}.txt", start), folder, name)
     return read_table(run_dir(folder, name) / f"{name}.txt", RECORDED)
 
 
@@ -451,7 +462,7 @@ def worst(values):
 def run_window(folder, level, icp_range, values):
     vctrl = {"bottom": MARGIN, "mid": values["vdd"] / 2, "top": values["vdd"] - MARGIN}[level]
     schedule = window_schedule(level, icp_range)
-    table = simulate(folder, f"window_{level}_r{icp_range}", schedule, vctrl)
+    table = simulate(folder, f"window_{level}_r{icp_range}", schedule, vctrl, values["bias"])
     return {"table": table, "events": schedule.events}
 
 
@@ -471,9 +482,10 @@ def enable_settle(folder, values):
     # has nothing to clear, and its drivers' edges would stall the long steps
     lines += edge_lines("ref", []) + edge_lines("fb", []) + ["vref_clk ref_clk 0 {vdd}"]
     lines += ["xpfd ref_q fb_q ref_clk pfd_reset up upb dn dnb vdd vss pfd",
-              "xpump up upb dn dnb cp_en i0 i1 vctrl vpark vdd vss charge_pump",
-              "xtrim up dn t0 t1 t2 t3 t4 t5 i0 i1 vctrl vdd vss trim_dac",
+              "xpump up upb dn dnb cp_en i0 i1 pb vctrl vpark vdd vss charge_pump",
+              "xtrim up dn t0 t1 t2 t3 t4 t5 i0 i1 pb vctrl vdd vss trim_dac",
               "xfilter vctrl vpark p0 p1 vdd vss loop_filter",
+              *bias_lines(ENABLE_STOP, values["bias"]),
               SHUNT, OPTIONS, f".ic v(vctrl)={values['vdd'] / 2:.5f}",
               f".tran 10p {ENABLE_STOP:.6g} 0 {ENABLE_STEP:.3g}",
               ".control", "run", "wrdata enable.txt v(vctrl) v(vpark) v(xpump.rep)", ".endc"]
@@ -501,7 +513,7 @@ def settle_time(table, start):
 def run_clear(folder, values):
     """pfd_clear_ps, from the fall of ref_clk at the PFD to the end of a lone UP pulse."""
     schedule = clear_schedule()
-    table = simulate(folder, "clear", schedule, values["vdd"] / 2)
+    table = simulate(folder, "clear", schedule, values["vdd"] / 2, values["bias"])
     half = values["vdd"] / 2
     lone = next(event for event in schedule.events if event["label"] == "lone")
     start, stop = lone["start"] - 0.05e-9, lone["stop"] + 0.3e-9
@@ -518,17 +530,17 @@ def run_clear(folder, values):
 
 def run_start(folder, values):
     schedule = start_schedule()
-    table = simulate(folder, "start", schedule, values["vdd"] - MARGIN)
+    table = simulate(folder, "start", schedule, values["vdd"] - MARGIN, values["bias"])
     return {"table": table, "events": schedule.events}
 
 
-def filter_deck(title, folder, preset_lines, tail, pump_vctrl="vctrl"):
-    lines = [f"* pump bench, {title}"] + prelude(["charge_pump", "loop_filter"], folder) + [
+def filter_deck(title, folder, preset_lines, tail, start, stop, pump_vctrl="vctrl"):
+    lines = [f"* pump bench, {title}"] + prelude(["pump_bias", "charge_pump", "loop_filter"], folder) + [
         "vsup vdd 0 {vdd}", "vss vss 0 0", "vbench vbench 0 {vdd}"]
     for net, level in (("up", 0), ("upb", 1), ("dn", 0), ("dnb", 1), ("cp_en", 1), ("i0", 0), ("i1", 1)):
         lines.append(f"rtie_{net} {net} {'vbench' if level else '0'} 1k")
-    lines += preset_lines + [f"xpump up upb dn dnb cp_en i0 i1 {pump_vctrl} vpark vdd vss charge_pump",
-                             "xfilter vctrl vpark p0 p1 vdd vss loop_filter"] + tail
+    lines += preset_lines + [f"xpump up upb dn dnb cp_en i0 i1 pb {pump_vctrl} vpark vdd vss charge_pump",
+                             "xfilter vctrl vpark p0 p1 vdd vss loop_filter"] + bias_lines(stop, start) + tail
     return "\n".join(lines)
 
 
@@ -539,7 +551,7 @@ def filter_leakage(folder, values):
     for index, vctrl in enumerate((MARGIN, vdd / 2, vdd - MARGIN)):
         lines = ["rtie_p0 p0 0 1k", "rtie_p1 p1 0 1k", f"vhold vctrl 0 {vctrl:.4f}", f"vfollow vpump 0 {vctrl:.4f}"]
         tail = [".tran 10p 1n", ".meas tran leak avg i(vhold) from=0.5n to=1n"]
-        deck = filter_deck(f"filter leakage at {vctrl:.3f} V", folder, lines, tail, "vpump")
+        deck = filter_deck(f"filter leakage at {vctrl:.3f} V", folder, lines, tail, values["bias"], 1e-9, "vpump")
         result = run(deck, folder, f"leak_{index}")
         worst_leak = max(worst_leak, abs(result["leak"]))
     return worst_leak
@@ -552,10 +564,11 @@ def filter_presets(folder, values):
     for name, start, target in (("mid", 0.0, vdd / 2), ("top", 0.0, vdd - MARGIN), ("bottom", vdd, MARGIN)):
         p0, p1 = PRESET_CODES[name]
         lines = control_lines("p0", [(0.0, 0), (10e-12, p0)]) + control_lines("p1", [(0.0, 0), (10e-12, p1)])
-        tail = [f".ic v(vctrl)={start}", f".tran 5p {SETTLE + 3e-9}",
+        tail = [f".ic v(vctrl)={start}", f".tran 5p {SETTLE + PRESET_FINAL + 0.1e-9}",
                 f".meas tran early find v(vctrl) at={SETTLE + 30e-12}",
-                f".meas tran final find v(vctrl) at={SETTLE + 3e-9}"]
-        result = run(filter_deck(f"filter preset {name}", folder, lines, tail), folder, f"preset_{name}")
+                f".meas tran final find v(vctrl) at={SETTLE + PRESET_FINAL}"]
+        deck = filter_deck(f"filter preset {name}", folder, lines, tail, values["bias"], SETTLE + PRESET_FINAL + 0.1e-9)
+        result = run(deck, folder, f"preset_{name}")
         worst_error = max(worst_error, abs(result["early"] - result["final"]) / abs(result["final"] - start))
         if abs(result["final"] - target) > 0.03:
             raise SimulationError(f"preset {name} settles at {result['final']:.3f} V, not {target:.3f} V")
@@ -665,7 +678,7 @@ def measure(folder, workers=2, full=True):
     """The pump bench at the corner. Without full, only what the loop model is fitted from:
     the window middle at every range, the leakage and the presets, in about a fifth of the time.
     """
-    values = corner()
+    values = corner() | {"bias": bias.start(folder)}
     levels = LEVELS if full else ("mid",)
     with ThreadPoolExecutor(max_workers=workers) as pool:
         start = pool.submit(run_start, folder, values) if full else None

@@ -88,7 +88,7 @@ def deck(dt, center, folder, timing=False, cells=CELLS):
         "* controls through their source impedance",
         f"vctrl_src vctrl_in vss {VCTRL}",
         f"rctrl vctrl_in vctrl {CONTROL:g}",
-        "cctrl vctrl vss {1p*cfactor}",
+        "cctrl vctrl vss {2p*cfactor}",
         f"vsel_src sel_in vss pwl(0 0 100p {vdd})",
         f"rsel sel_in sel {CONTROL:g}",
         *[f"v{bit}_src {bit}_in vss pwl(0 0 100p {vdd * level})" for bit, level in codes.items()],

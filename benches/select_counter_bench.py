@@ -115,7 +115,7 @@ def deck(case, folder):
               "* control voltage through the filter's source resistance",
               f"Vset vset 0 {case.vctrl:.5f}",
               "Rset vset vctrl 10k",
-              "Cfilter vctrl vss {1p*cfactor}",
+              "Cfilter vctrl vss {2p*cfactor}",
               f".ic v(vctrl)={case.vctrl:.5f}",
               "",
               "* codes and controls"]

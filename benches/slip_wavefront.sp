@@ -42,7 +42,7 @@ cref_clk ref_clk vss 0.6f
 * control voltage through the filter's source resistance
 vset vset 0 {vctrl}
 rset vset vctrl 10k
-cfilter vctrl vss {1p*cfactor}
+cfilter vctrl vss {2p*cfactor}
 .ic v(vctrl)={vctrl}
 
 * codes, and hold released at 200 ps

@@ -6,7 +6,7 @@ module mdll_logic
   parameter real ICP1_UA = 28.0,
   parameter real ICP2_UA = 40.0,
   parameter real ICP3_UA = 56.0,
-  parameter real CF_PF = 1.0,
+  parameter real CF_PF = 2.0,
   parameter real FREF_MHZ = 250.0,
   parameter real WINDOW_V = 0.40
 ) (

@@ -15,10 +15,12 @@ module mdll_sequencer
   parameter real ICP1_UA = 28.0,
   parameter real ICP2_UA = 40.0,
   parameter real ICP3_UA = 56.0,
-  parameter real CF_PF = 1.0,
+  parameter real CF_PF = 2.0,
   parameter real FREF_MHZ = 250.0,
   parameter real WINDOW_V = 0.40,
-  parameter real G_TARGET = 0.165
+  // a band's slope at the lock point is 0.9 to 1.9 times its mean over the window, so g is
+  // aimed low enough that the steepest lock point stays under 10 MHz
+  parameter real G_TARGET = 0.14
 ) (
   input  logic                  clk,
   input  logic                  rst_n,

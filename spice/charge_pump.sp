@@ -1,22 +1,17 @@
-.subckt charge_pump up upb dn dnb en i0 i1 vctrl dump vdd vss
+.subckt charge_pump up upb dn dnb en i0 i1 pb vctrl dump vdd vss
 
 * enable
 Nenb_p enb en vdd vdd pmos_rvt l=21n nfin=1 $ static control inverter
 Nenb_n enb en vss vss nmos_rvt l=21n nfin=1 $ static control inverter
 Nnoff nb enb vss vss nmos_rvt l=21n nfin=1 $ holds the nmos mirrors off while en is low
 Nsoff ns enb vss vss nmos_rvt l=21n nfin=1 $ holds the scaled sink bias off while en is low
-Npoff pb en vdd vdd pmos_rvt l=21n nfin=1 $ holds the reference and the pmos tails off while en is low
 Ncoff pctl en vdd vdd pmos_rvt l=21n nfin=1 $ holds the up source off while en is low
 
 * bias
-* The delta-vgs reference gives about 7.5 uA that rises with temperature and falls with mobility,
-* which keeps Icp over Cf closer to constant than a resistor from vdd.
-Rstart vdd nb {5meg*rfactor}
-Nb_ref nb nb vss vss nmos_slvt l=84n nfin=16 $ unit side of the delta-vgs pair
-Nb_big pb nb sb vss nmos_slvt l=84n nfin=128 $ eight times the unit side
-Rb sb vss {10k*rfactor}
-Nb_lo nb pb vdd vdd pmos_slvt l=84n nfin=16 $ mirror feeding the unit side
-Nb_dio pb pb vdd vdd pmos_slvt l=84n nfin=16 $ pmos reference diode
+* pb is the reference diode of pump_bias, Csc vref fref, so Icp follows Cf and vdd and
+* neither the resistors nor temperature. The trim DAC shares it, and en leaves it running.
+Nb_lo nb pb vdd vdd pmos_slvt l=84n nfin=16 $ mirror feeding the nmos diode
+Nb_ref nb nb vss vss nmos_slvt l=84n nfin=16 $ nmos reference diode
 
 * current range
 * Segments of 10, 4, 10 and 4 fins give 10, 14, 20 and 28 fins for icp_range 0 to 3. The last
@@ -101,7 +96,6 @@ Cdump dump vss {200f*cfactor}
 Cw_enb enb vss {cwire}
 Cw_nb nb vss {cwire}
 Cw_pb pb vss {cwire}
-Cw_sb sb vss {cwire}
 Cw_ns ns vss {cwire}
 Cw_rga rga vss {cwire}
 Cw_rgb rgb vss {cwire}

@@ -1,6 +1,6 @@
 .subckt loop_filter vctrl park p0 p1 vdd vss
 
-Cf vctrl vss {1p*cfactor}
+Cf vctrl vss {2p*cfactor} $ 2 pF keeps g near 0.14 with the range currents of 20 to 56 uA
 
 * control inverters
 Np0b_p p0b p0 vdd vdd pmos_rvt l=21n nfin=1 $ static control inverter
@@ -29,8 +29,9 @@ Nlb_1 lad_bot p1 vss vss nmos_sram l=21n nfin=48 $ ladder enable for 10 and 11
 
 * preset switches
 * Series pairs decode p1 p0 in place of gates. Each device is wide enough that the pair and the
-* ladder settle Cf within 2 % in 5 ns at ss. The device on the vctrl side of every pair is off
-* while no preset is selected.
+* ladder bring Cf to its tap well inside the 8 cycles for which search and pull-in hold the
+* preset: 5 ns after a change of tap, 3.6 % of the step is left at tt and 21 % at ss. The device
+* on the vctrl side of every pair is off while no preset is selected.
 Nmid_a mid_m p1b tap_mid vss nmos_rvt l=21n nfin=96 $ mid tap for 01, rvt trades drive for leakage at 125 C
 Nmid_b vctrl p0 mid_m vss nmos_rvt l=21n nfin=96 $ mid tap for 01
 Ntop_a top_m p0 tap_top vdd pmos_rvt l=21n nfin=128 $ top tap for 10

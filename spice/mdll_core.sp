@@ -12,8 +12,9 @@ xcount mux_out c1 ref fb n0 n1 n2 hold inj_en sel ref_q fb_q ring_div vdd vss se
 
 * tuning loop
 xpfd ref_q fb_q ref_clk pfd_reset up upb dn dnb vdd vss pfd
-xpump up upb dn dnb cp_en i0 i1 vctrl vpark vdd vss charge_pump
-xtrim up dn t0 t1 t2 t3 t4 t5 i0 i1 vctrl vdd vss trim_dac
+xpbias ref_clk pb vdd vss pump_bias
+xpump up upb dn dnb cp_en i0 i1 pb vctrl vpark vdd vss charge_pump
+xtrim up dn t0 t1 t2 t3 t4 t5 i0 i1 pb vctrl vdd vss trim_dac
 xfilter vctrl vpark p0 p1 vdd vss loop_filter
 xsampler ref fb early vdd vss sampler
 

@@ -1,21 +1,19 @@
-.subckt trim_dac up dn t0 t1 t2 t3 t4 t5 i0 i1 vctrl vdd vss
+.subckt trim_dac up dn t0 t1 t2 t3 t4 t5 i0 i1 pb vctrl vdd vss
 
 * unit bias
-* Same delta-vgs reference as the pump at 3/16 of its current and the same fin density,
-* so a unit stays a fixed fraction of Icp.
-Rstart vdd nb {40meg*rfactor}
-Nb_ref nb nb vss vss nmos_slvt l=84n nfin=3 $ unit side at the pump's density
-Nb_big pb nb sb vss nmos_slvt l=84n nfin=24 $ eight times the unit side
-Rb sb vss {53.3k*rfactor}
-Nb_lo nb pb vdd vdd pmos_slvt l=84n nfin=8 $ mirror feeding the unit side
-Nb_dio pb pb vdd vdd pmos_slvt l=84n nfin=8 $ reference diode
+* 3/16 of the pump's reference, taken from the shared diode of pump_bias and rebuilt on a diode
+* of its own at the former density, so a unit stays a fixed fraction of Icp.
+Nub_m un pb vdd vdd pmos_slvt l=84n nfin=3 $ 3/16 of the 16-fin reference diode
+Nub_n un un vss vss nmos_slvt l=84n nfin=3 $ turns the copy round
+Nub_c ub un vss vss nmos_slvt l=84n nfin=3 $ equal to its diode
+Nub_dio ub ub vdd vdd pmos_slvt l=84n nfin=9 $ one fin over the former density, which takes back the copy's gain at its higher drain voltage
 
 * current range
 * The same segments as the pump's range at half its fin counts, so the unit follows Icp.
-Nrg_base nu pb vdd vdd pmos_slvt l=84n nfin=5 $ range 0
-Nrg_a rga pb vdd vdd pmos_slvt l=84n nfin=2 $ added by i0
-Nrg_b rgb pb vdd vdd pmos_slvt l=84n nfin=5 $ added by i1
-Nrg_c rgc pb vdd vdd pmos_slvt l=84n nfin=2 $ added by i0 and i1 together
+Nrg_base nu ub vdd vdd pmos_slvt l=84n nfin=5 $ range 0
+Nrg_a rga ub vdd vdd pmos_slvt l=84n nfin=2 $ added by i0
+Nrg_b rgb ub vdd vdd pmos_slvt l=84n nfin=5 $ added by i1
+Nrg_c rgc ub vdd vdd pmos_slvt l=84n nfin=2 $ added by i0 and i1 together
 Nrs_a nu i0 rga vss nmos_slvt l=21n nfin=1 $ segment switch
 Nrs_b nu i1 rgb vss nmos_slvt l=21n nfin=1 $ segment switch
 Nrs_c1 rgc_m i0 rgc vss nmos_slvt l=21n nfin=1 $ series segment switch
@@ -76,11 +74,11 @@ Nsel1 sup tb1 d1 vdd pmos_slvt l=21n nfin=1 $ one fin, the bit's current is smal
 Nrej1 vss t1 d1 vdd pmos_slvt l=21n nfin=1 $ matches the select switch
 Nsel2 sup tb2 d2 vdd pmos_slvt l=21n nfin=1 $ one fin, the bit's current is small
 Nrej2 vss t2 d2 vdd pmos_slvt l=21n nfin=1 $ matches the select switch
-Nsel3 sup tb3 d3 vdd pmos_slvt l=21n nfin=2 $ 1.3 uA a fin, as bit 2, so the selected drains sit alike
+Nsel3 sup tb3 d3 vdd pmos_slvt l=21n nfin=2 $ 0.65 uA a fin, as bit 2, so the selected drains sit alike
 Nrej3 vss t3 d3 vdd pmos_slvt l=21n nfin=2 $ matches the select switch
-Nsel4 sup tb4 d4 vdd pmos_slvt l=21n nfin=4 $ 1.3 uA a fin, as bit 2, so the selected drains sit alike
+Nsel4 sup tb4 d4 vdd pmos_slvt l=21n nfin=4 $ 0.65 uA a fin, as bit 2, so the selected drains sit alike
 Nrej4 vss t4 d4 vdd pmos_slvt l=21n nfin=4 $ matches the select switch
-Nsel5 sup tb5 d5 vdd pmos_slvt l=21n nfin=8 $ 1.3 uA a fin, as bit 2, so the selected drains sit alike
+Nsel5 sup tb5 d5 vdd pmos_slvt l=21n nfin=8 $ 0.65 uA a fin, as bit 2, so the selected drains sit alike
 Nrej5 vss t5 d5 vdd pmos_slvt l=21n nfin=8 $ matches the select switch
 Nup_out vctrl ovb sup vdd pmos_slvt l=21n nfin=4 $ on during the overlap only
 Nup_dump dump ov sup vdd pmos_slvt l=21n nfin=4 $ matches the output switch
@@ -108,9 +106,9 @@ Nbp_lm dump ap vss vss nmos_slvt l=84n nfin=32 $ mirror load, wide for a low sat
 Cdump dump vss {50f*cfactor}
 
 * wire loads
-Cw_nb nb vss {cwire}
 Cw_pb pb vss {cwire}
-Cw_sb sb vss {cwire}
+Cw_un un vss {cwire}
+Cw_ub ub vss {cwire}
 Cw_nu nu vss {cwire}
 Cw_pu pu vss {cwire}
 Cw_rga rga vss {cwire}

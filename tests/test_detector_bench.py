@@ -10,10 +10,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from analysis.spice import ROOT, SimulationError  # noqa: E402
 from benches import detector_bench as bench  # noqa: E402
 
-PLACED = ["xrefbuf", "xcount", "xpfd", "xpump", "xtrim", "xfilter", "xsampler", "xcheck", "xwindow", "xtimer"]
+PLACED = ["xrefbuf", "xcount", "xpfd", "xpbias", "xpump", "xtrim", "xfilter", "xsampler", "xcheck", "xwindow", "xtimer"]
 # the ring, divider and output buffer are the core's other instances
 LEFT_OUT = {"xring", "xdiv", "xout"}
 VDD = 0.7
+# settled pump_bias nodes, so that no test runs the bias
+BIAS = {"ctl": 0.1, "x": 0.17}
 
 
 def instances(text):
@@ -48,7 +50,7 @@ def test_placement_check_catches_a_drift():
 
 
 def test_every_variant_changes_the_deck(tmp_path):
-    values = {"name": "tt", "vdd": VDD}
+    values = {"name": "tt", "vdd": VDD, "bias": BIAS}
     leads = bench.schedule("step")
     _, base = bench.deck(tmp_path, "base", leads, values)
     for variant in bench.VARIANTS:
@@ -180,13 +182,13 @@ def test_zero_schedule_crosses_the_swap_from_both_sides():
 
 
 def test_max_step_reaches_the_deck(tmp_path):
-    values = {"name": "ff", "vdd": 0.7}
+    values = {"name": "ff", "vdd": 0.7, "bias": BIAS}
     _, text = bench.deck(tmp_path, "d", bench.schedule("zero"), values, max_step=1e-12)
     assert ".param max_step=1e-12" in text
 
 
 def test_options_reach_the_option_line(tmp_path):
-    values = {"name": "ff", "vdd": 0.7}
+    values = {"name": "ff", "vdd": 0.7, "bias": BIAS}
     _, text = bench.deck(tmp_path, "d", bench.schedule("zero"), values, options=["xmu=0.4", "trtol=1"])
     assert ".option method=trap xmu=0.4 trtol=1 " in text
     _, text = bench.deck(tmp_path, "d", bench.schedule("zero"), values, options=["method=gear"])

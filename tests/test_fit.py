@@ -226,7 +226,8 @@ def model_run(tmp_path_factory):
     from benches import model
 
     folder = tmp_path_factory.mktemp("model")
-    params = fit.fit(ring_table(), pump(), COUNTER, SAMPLER, VDD)
+    # the 2 pF filter that the logic's pump range table assumes, so the loop sits near its aim
+    params = fit.fit(ring_table(), pump() | {"cf_pf": 2.0}, COUNTER, SAMPLER, VDD)
     return folder, model.model_figures(folder, params)
 
 

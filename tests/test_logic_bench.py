@@ -297,13 +297,13 @@ def test_figure_refuses_garbled_counts(output):
 def test_block_figures_fit(tmp_path):
     table, pump, counter, sampler = logic.block_figures()
     assert table[7][0] == (0.15, pytest.approx(2.04333e9))
-    assert pump["icp_up_r3_ua"] == pytest.approx(53.045) and pump["trim_step_r0_ps"] == pytest.approx(0.3207)
+    assert pump["icp_up_r3_ua"] == pytest.approx(51.988) and pump["trim_step_r0_ps"] == pytest.approx(0.3324)
     params = logic.fit.read_params(logic.fitted_params(tmp_path))
     assert params["ring_band0_f4_ghz"] == pytest.approx(9.23822)
-    assert params["icp_dn_r2_ua"] == pytest.approx(38.472)
+    assert params["icp_dn_r2_ua"] == pytest.approx(37.295)
     assert params["sel_delay_ps"] == pytest.approx(32.31)
     # the offset of each range and the signed idle leakage take over from the single figures
-    assert params["pump_offset_r3_ps"] == pytest.approx(0.549) and params["pump_offset_r0_ps"] == pytest.approx(0.180)
+    assert params["pump_offset_r3_ps"] == pytest.approx(0.488) and params["pump_offset_r0_ps"] == pytest.approx(0.090)
     assert params["filter_leak_na"] < 0
     # the lock detector's typed figures pass through under their own names
     assert (params["window_high_v"], params["window_low_v"]) == (pytest.approx(0.54264), pytest.approx(0.14979))
@@ -314,10 +314,10 @@ def test_block_figures_fit(tmp_path):
 @pytest.mark.parametrize("change", [
     lambda text: text.replace("band3_ghz", "band9_ghz"),
     lambda text: text.replace("[3.20213, ", "["),
-    lambda text: text.replace("trim_step_ps = [0.3207, 0.3129, 0.3059, 0.2969]", "trim_step_ps = [0.3207, 0.3129, 0.3059]"),
+    lambda text: text.replace("trim_step_ps = [0.3324, 0.3248, 0.3179, 0.3095]", "trim_step_ps = [0.3324, 0.3248, 0.3179]"),
     lambda text: text.replace("sel_delay_ps = 32.31\n", ""),
-    lambda text: text.replace("cf_pf = 1.0072", "cf_pf = -1.0072"),
-    lambda text: text.replace("pfd_reset_ps = 37.40", "pfd_reset_ps = \"thirty-seven\""),
+    lambda text: text.replace("cf_pf = 2.0073", "cf_pf = -2.0073"),
+    lambda text: text.replace("pfd_reset_ps = 37.72", "pfd_reset_ps = \"thirty-seven\""),
     lambda text: text.replace("[sampler]", "[sampler"),
     lambda text: text.replace("[lock_detector]", "[detector]"),
     lambda text: text.replace("window_low_v = 0.14979\n", ""),

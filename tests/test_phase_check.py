@@ -145,17 +145,18 @@ def test_edge_shift_refuses_unpaired_edges():
 
 def test_bench_lines_mark_a_cycle_without_fb(tmp_path, monkeypatch):
     monkeypatch.setattr(bench, "prelude", lambda cells, folder: [])
-    text = bench.bench_lines(tmp_path, (0.0, None, 20e-12))
+    text = bench.bench_lines(tmp_path, (0.0, None, 20e-12), {"ctl": 0.1, "x": 0.17})
     assert ".param lead1=0 fb1=0" in text
     assert ".param lead2=2e-11 fb2=1" in text
     assert f".param lead{bench.SLOTS - 1}=0 fb{bench.SLOTS - 1}=1" in text
     assert "cycles=3" in text
+    assert ".param bias_ctl=0.100000 bias_x=0.170000" in text
 
 
 def test_bench_lines_refuse_a_schedule_longer_than_the_deck(tmp_path, monkeypatch):
     monkeypatch.setattr(bench, "prelude", lambda cells, folder: [])
     with pytest.raises(ValueError):
-        bench.bench_lines(tmp_path, (0.0,) * (bench.SLOTS + 1))
+        bench.bench_lines(tmp_path, (0.0,) * (bench.SLOTS + 1), {"ctl": 0.1, "x": 0.17})
 
 
 def test_schedule_fits_the_deck_and_holds_one_cycle_without_fb():

@@ -19,7 +19,8 @@ def runs(tmp_path_factory):
     folder = tmp_path_factory.mktemp("slow_start")
     table, pump, counter, sampler = logic.block_figures()
     vdd = spice.CORNERS["tt"]["vdd"]
-    locked = {"band": 2, "icp_range": 1, "trim": 30, "start_error_ps": SLOW_PS}
+    # the state that the model locks in from the typed figures at N = 20
+    locked = {"band": 2, "icp_range": 3, "trim": 27, "start_error_ps": SLOW_PS}
     errors, vctrl = {}, {}
     # the typed figures carry the repair, so the run before it leaves both figures out
     pump = {name: value for name, value in pump.items() if name not in CLEAR}
@@ -67,7 +68,7 @@ def test_slow_start_recovers_with_the_repair(runs):
     assert len(errors) == CYCLES
     # as in the transistor deck started 50 ps slow (make slow50): the ring's own edge misses
     # the qualifier once, the clear ends that one saturated UP, and the ring comes back fast
-    # (-301, -332, -272 ps on the schematic) and converges from there
+    # (-302, -335, -265 ps on the schematic) and converges from there
     assert errors[0] is None and None not in errors[1:]
     assert -350.0 < errors[1] < -250.0
     assert all(abs(later) < abs(earlier) for earlier, later in zip(errors[2:12], errors[3:13]))

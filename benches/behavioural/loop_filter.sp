@@ -3,7 +3,7 @@ Cpark park vss 0.3f
 Cp0 p0 vss 0.3f
 Cp1 p1 vss 0.3f
 
-Cf vctrl vss {1p*cfactor}
+Cf vctrl vss {2p*cfactor}
 Rleak vctrl vss 1t
 
 * presets: 01 mid, 10 top, 11 bottom

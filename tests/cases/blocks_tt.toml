@@ -1,7 +1,9 @@
-# Block figures at tt for the loop model of the logic bench, fitted by analysis/fit.py.
-# Every figure below comes from one run of `signoff sim signoff/mdll.toml model --corner tt`
-# on the schematic at commit 5e2b9d8, with cwire on every local net (0.15 fF). That run
-# printed every figure below and, from its own fit, locked in 4.41 us at 6.97 MHz.
+# Block figures at tt for the loop model of the logic bench, fitted by analysis/fit.py, all
+# from the schematic with cwire on every local net (0.15 fF). The ring and counter figures
+# come from one run of `signoff sim signoff/mdll.toml model --corner tt` at commit 5e2b9d8.
+# The pump and sampler figures come from the block benches of the loop bench's calibration at
+# tt (`signoff sim signoff/mdll.toml loop --corner tt`) on the pump with the switched-capacitor
+# bias, the 2 pF filter and the sampler whose tail is cleared until its clock is up.
 
 # ring bench as the model bench runs it, next stages loaded
 [ring]
@@ -16,34 +18,32 @@ band6_ghz = [2.20255, 2.33604, 2.77682, 3.39396, 4.04501]
 band7_ghz = [2.04333, 2.16664, 2.57473, 3.14983, 3.76030]
 
 # pump bench at the window middle. The unranged currents, offset and trim step are those of
-# range 2, the bench's reference range, which the leakage figures are also scaled to. The pump
-# figures come from a later run of the pump bench alone at tt, as the model bench calls it,
-# with ref_clk clocked so that the PFD's clear fires after every comparison (commit 1cc2091).
+# range 2, the bench's reference range, which the leakage figures are also scaled to.
 [pump]
-pfd_reset_ps = 37.40
-pfd_clear_ps = 68.90
-icp_up_ua = 38.21
-icp_dn_ua = 38.47
-cf_pf = 1.0072
-preset_error_pct = 0.31
+pfd_reset_ps = 37.72
+pfd_clear_ps = 68.88
+icp_up_ua = 37.50
+icp_dn_ua = 37.29
+cf_pf = 2.0073
+preset_error_pct = 3.56
 
 # offset at code 32
-pump_offset_ps = 0.596
-pump_offset_r0_ps = 0.180
-pump_offset_r1_ps = 0.431
-pump_offset_r2_ps = 0.596
-pump_offset_r3_ps = 0.549
+pump_offset_ps = 0.460
+pump_offset_r0_ps = 0.090
+pump_offset_r1_ps = 0.359
+pump_offset_r2_ps = 0.460
+pump_offset_r3_ps = 0.488
 
 # The fit uses the signed leakage of the whole idle vctrl node, which is negative because it
 # discharges vctrl. The filter's own leakage is kept beside it, but the fit reads it only when
 # the idle figure is absent.
-idle_leak_offset_ps = -0.446
-filter_leak_offset_ps = 0.050
+idle_leak_offset_ps = -0.453
+filter_leak_offset_ps = 0.051
 
 [pump.ranges]
-icp_up_ua = [19.385, 26.959, 38.209, 53.045]
-icp_dn_ua = [19.549, 27.167, 38.472, 53.361]
-trim_step_ps = [0.3207, 0.3129, 0.3059, 0.2969]
+icp_up_ua = [19.074, 26.490, 37.504, 51.988]
+icp_dn_ua = [18.858, 26.200, 37.295, 51.393]
+trim_step_ps = [0.3324, 0.3248, 0.3179, 0.3095]
 
 # counter bench, every injected case
 [counter]
@@ -62,8 +62,8 @@ inject_memory_d_high_ps = 19.861
 
 # the offset is the middle of the flip window, and the delays come from the aligned deck
 [sampler]
-sampler_offset_ps = 0.1925
-early_delay_ps = 41.73
+sampler_offset_ps = 0.5068
+early_delay_ps = 40.03
 ref_delay_ps = 25.81
 
 # The lock detector's leaves, each from one run of its own bench alone at tt on the schematic:
