@@ -143,12 +143,12 @@ and 62 of 64. The slowest band is fastest at ff, 125 C and 0.735 V, and the fast
 slowest at ss, -40 C and 0.665 V.
 
 The loop at these crossings is known from the model alone (``make crossings``, the model
-bench fitted to each crossing's block benches, on the circuits of 20debfd with the logic of
-d134e60). Every N from 12 to 20 locks from reset within 5.01 us at all twelve crossings, so
-the output range of 1.5 to 2.5 GHz holds over the whole supply and temperature range. The
-tuning-loop bandwidth exceeds 10 MHz at five of the twelve, with 16.5 MHz at ff, 125 C and
-0.665 V the highest; the design notes (The ring's range when hot) and ``signoff/pending``
-(row crossings) give each figure.
+bench fitted to each crossing's block benches, on the circuits of b0d588b; rows
+bandwidth_crossings and band_search_every_n_crossings, run outside CI). Every N from 12 to 20
+locks from reset within 5.002 us at all twelve crossings, so the output range of 1.5 to
+2.5 GHz holds over the whole supply and temperature range, and the tuning-loop bandwidth
+lies between 4.04 MHz (tt, 125 C, 0.735 V) and 9.15 MHz (tt, -40 C, 0.665 V). The design
+notes (Tuning-loop bandwidth at the crossings) give each crossing's figures.
 
 Analog core ports
 -----------------
@@ -182,7 +182,7 @@ Analog core ports
      - holds sel high with the count cleared, so the next reference rising edge launches the ring
    * - cp_en
      - in
-     - pump bias enable, raised at reset exit and kept high; the pump needs about 25 ns to settle
+     - pump enable, raised at reset exit and kept high; low holds the pump's mirrors off, while pump_bias runs from ref_clk whatever cp_en
    * - pfd_reset
      - in
      - holds the PFD in reset, so UP and DN stay in the pump's dump
@@ -355,8 +355,12 @@ Pump current range
 The difference between the top and bottom counts of the confirmed band measures its tuning
 gain over the window, and icp_range is set from it when the band is confirmed, so pull-in
 already runs on the chosen range. Each threshold lies where two neighbouring ranges give loop
-gains equally far from 0.165, taking the nominal range currents below, Cf = 1 pF,
-fref = 250 MHz and a window of 0.40 V (its width at tt).
+gains equally far from 0.14, taking the nominal range currents below, Cf = 2 pF,
+fref = 250 MHz and a window of 0.40 V (its width at tt). The aim sits below the middle of
+0.13 to 0.2 because a band's slope at the lock point is 0.9 to 1.9 times its mean over the
+window, so the steepest lock point still gives a bandwidth under 10 MHz. The range currents
+follow the switched-capacitor reference (Csc vdd fref / 4), so Icp / Cf holds over process
+and temperature, as the table assumes, and moves with vdd alone.
 
 .. list-table::
    :header-rows: 1
@@ -364,18 +368,46 @@ fref = 250 MHz and a window of 0.40 V (its width at tt).
    * - Top count less bottom count
      - icp_range
      - Nominal Icp (uA)
-   * - 44 or more
+   * - 75 or more
      - 0
      - 20
-   * - 31 to 43
+   * - 53 to 74
      - 1
      - 28
-   * - 22 to 30
+   * - 37 to 52
      - 2
      - 40
-   * - 21 or less
+   * - 36 or less
      - 3
      - 56
+
+The range currents are mirrored from pump_bias, a switched-capacitor reference clocked by
+ref_clk: Csc (172 fF) is shared with a node held at vdd / 4 by a servo amplifier while
+ref_clk is low and emptied while it is high, and the servo's diode copies the mean current
+into the pump's and the trim DAC's mirrors. The reference runs from the first ref_clk edge
+whatever cp_en, and its servo settles over about half a microsecond, well inside the band
+search. ``make bias`` (benches/pump_bias.sp, the block from rest with one diode copy into
+vdd / 2, schematic, on the circuits of b0d588b) reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - reference current (uA)
+     - 7.24
+     - 8.13
+     - 6.12
+   * - settled within 1 % from rest (ns)
+     - 500
+     - 504
+     - 444
+   * - ripple over the last cycle, peak to peak (%)
+     - 0.29
+     - 0.14
+     - 0.81
 
 Pull-in
 ~~~~~~~
@@ -799,8 +831,8 @@ drift, a ring_div frequency error, a detector offset, a pump gain scale or a for
 gain).
 
 The model's figures at tt below were printed by the model bench (``signoff sim
-signoff/mdll.toml model --corner tt`` on the circuits of 20debfd), with the ring's memory of
-the injected period in the model (fitted at tt as c = 0.55 ps, a = 1.71 ps, tau = 7.74 ps).
+signoff/mdll.toml model --corner tt`` on the circuits of b0d588b), with the ring's memory of
+the injected period in the model (fitted at tt as c = 0.55 ps, a = 1.70 ps, tau = 7.66 ps).
 They are figures of the model, fitted to the schematic's block benches; the figures at every
 corner are in the README.
 
@@ -822,23 +854,23 @@ corner are in the README.
    * - tuning-loop bandwidth from the step (MHz)
      - model.bw_mhz
      - 2 to 10
-     - 6.837
+     - 6.605
    * - loop gain from the step
      - model.g
      -
-     - 0.153
+     - 0.145
    * - loop gain from the fitted parameters
      - model.g_fitted
      -
-     - 0.192
+     - 0.187
    * - bandwidth from the fitted gain (MHz)
      - model.bw_fitted_mhz
      -
-     - 8.48
+     - 8.22
    * - band, icp_range and trim code in lock
      - model.band, model.icp_range, model.trim
      -
-     - 0, 0, 32
+     - 0, 2, 29
    * - vctrl in lock (V)
      - model.vctrl
      -
@@ -850,15 +882,15 @@ corner are in the README.
    * - Icp on the side of the settled error (uA)
      - model.icp_ua
      -
-     - 19.3
+     - 37.5
    * - settled detector error (ps)
      - model.lock_error_ps
      -
-     - 0.78
+     - 0.93
    * - detector error swing over the last 16 cycles (ps)
      - model.lock_error_pp_ps
      -
-     - 0.033
+     - 0.035
 
 Transistor loop
 ---------------
@@ -866,8 +898,10 @@ Transistor loop
 Deck L is the whole core on transistors with the trim integrator and lock detector of the
 real RTL in d_cosim. It starts from the band, icp_range, trim code and control voltage that
 the model's calibration ends on at the corner, with vctrl set so that the free-running ring
-is 26 ps fast over a reference period. The PFD is released three reference periods after the
-supplies ramp, once the pump's balance amplifier has settled. Twenty comparisons settle the
+is 30 ps fast over a reference period. The pump reference's two slow nodes start at their
+settled values for the corner (an operating point with Csc as 1 / (Csc fref), then 75
+reference cycles). The PFD is released three reference periods after the supplies ramp, once
+the pump's balance amplifier has settled. Twenty comparisons settle the
 loop, and the next sixteen form the lock window, which gives the lock wander, the
 deterministic jitter, the spur and the power. The reference then steps 20 ps late, and
 the detector errors of the 16 comparisons after the one that holds the step are compared
@@ -897,7 +931,8 @@ The phase detector's output delays and charge gain were read by ``make detector`
 signoff schedule: leads from -20 to +20 ps set at ref_q and fb_q) on the circuits of
 df30763, with the core's reference buffer, select counter, pump, trim DAC, sampler and lock
 detector leaves around the PFD and the ring's edges from sources. They are schematic figures
-at a 2 ps step:
+at a 2 ps step, on the pump and 1 pF filter before the switched-capacitor reference; the
+bench has not been run on the present circuits:
 
 .. list-table::
    :header-rows: 1
@@ -933,14 +968,14 @@ Starts from the slow side
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``make slow50`` and ``make slow150`` run deck L's netlist with the free-running ring aimed 50
-and 150 ps slow over a reference period. At tt (band 2, range 1, trim 30, vctrl from the
-model, 2 ps time step, the trim logic live; run folders build/loop/tt/slow50 and
-build/loop/tt/slow150, schematic) the ring's own edge arrives after the fb qualifier has
-closed in the first comparison. The PFD then holds UP until the per-cycle clear, 71 ps after
-ref_clk falls, and vctrl rises by 62 and 59 mV. The ring comes back about 300 ps fast and
-settles with neighbouring errors in a ratio of about 0.81. Both lock windows were fully
-paired, with 0.23 and 0.20 ps of wander, so both decks end in lock. The detector error and
-the UP and DN widths, read from the waveforms:
+and 150 ps slow over a reference period. At tt (band 0, range 2, trim 29 and vctrl 0.319 V,
+the loop bench's calibration, given as START; 2 ps time step, the trim logic live; run
+folders build/loop/tt/slow50 and build/loop/tt/slow150, schematic, circuits of b0d588b) the
+ring's own edge arrives after the fb qualifier has closed in the first comparison. The PFD
+then holds UP until the per-cycle clear, and vctrl rises by 42 and 41 mV. The ring comes back
+about 300 and 250 ps fast and settles with neighbouring errors in a ratio of about 0.79. Both
+lock windows were fully paired, with 0.13 and 0.10 ps of wander, so both decks end in lock.
+The detector error and the UP and DN widths, read from the waveforms:
 
 .. list-table::
    :header-rows: 1
@@ -949,39 +984,42 @@ the UP and DN widths, read from the waveforms:
      - 50 ps slow: error, UP, DN (ps)
      - 150 ps slow: error, UP, DN (ps)
    * - 1
-     - unpaired, 1975, 0
-     - unpaired, 1881, 0
+     - unpaired, 1971, 0
+     - unpaired, 1875, 0
    * - 2
-     - -301.4, 35.0, 339.9
-     - -114.2, 35.0, 152.7
+     - -302.4, 39.0, 342.5
+     - -100.4, 39.0, 140.5
    * - 3
-     - -331.8, 35.1, 370.3
-     - -257.8, 35.1, 296.4
+     - -335.4, 39.0, 375.6
+     - -255.1, 39.1, 295.3
    * - 4
-     - -271.7, 35.1, 310.3
-     - -209.6, 35.2, 248.2
+     - -264.6, 39.1, 304.8
+     - -201.0, 39.1, 241.2
    * - 5
-     - -221.2, 35.2, 259.8
-     - -169.7, 35.2, 208.4
+     - -208.4, 39.1, 248.6
+     - -158.0, 39.1, 198.2
    * - 10
-     - -74.6, 35.3, 113.2
-     - -55.7, 35.3, 94.3
+     - -63.8, 39.1, 103.9
+     - -47.8, 39.1, 87.8
    * - 20
-     - -6.05, 34.9, 42.9
-     - -4.35, 35.3, 41.3
+     - -6.02, 38.1, 45.2
+     - -4.52, 37.9, 43.4
    * - 52
-     - +0.48, 37.5, 38.1
-     - +0.48, 37.5, 38.1
+     - +0.44, 38.5, 39.1
+     - +0.44, 38.5, 39.1
 
 These decks have run at tt only. A negative error is fb ahead of ref.
 
 Performance
 -----------
 
-Figures come from the schematic. They were printed by the clean-clone CI run of 2e4e461
-(``signoff run signoff/mdll.toml``) at the corners named, except the row of deck U, which ran
-at tt by its make target before the pump's complement loads, the drain-steered trim DAC and
-deck L's launch at 17 ns went in. Deck L ran at 2 ps with its step at tt, ss and ff. At ff
+Figures come from the schematic. The ring and divider rows were printed by the clean-clone
+CI run of 2e4e461 (``signoff run signoff/mdll.toml``), on circuits that have not changed
+since; the model and loop rows by ``signoff sim signoff/mdll.toml model`` and ``loop`` at
+each corner on the circuits of b0d588b (the model at ss and ff from make crossings, whose
+crossings at 0.665 V, 125 C and 0.735 V, -40 C are those corners); and the row of deck U
+at tt by its make target before the pump's complement loads, the drain-steered trim DAC,
+deck L's launch at 17 ns and the switched-capacitor pump reference went in. Deck L ran at 2 ps with its step at tt, ss and ff. At ff
 it sits in a period-two cycle in its lock window, so the lock wander and the figures of that
 window at ff are those of the cycle (design notes, The detector as the core drives it). The
 results table of the README lists every row of the specification with its status.
@@ -1020,39 +1058,39 @@ results table of the README lists every row of the specification with its status
      - 4.41
      - model
    * - tuning-loop bandwidth (MHz)
-     - 6.84
-     - 7.93
-     - 7.83
+     - 6.61
+     - 7.34
+     - 4.67
      - model
    * - lock wander, last 16 of 36 comparisons (ps)
-     - 0.126
-     - 0.245
-     - 2.162
+     - 0.211
+     - 0.280
+     - 2.209
      - loop, deck L
    * - first detector error (ps)
-     - 24.47
-     - 27.54
-     - 23.74
+     - 25.64
+     - 29.43
+     - 22.90
      - loop, deck L
    * - deterministic jitter after trim (ps)
-     - 0.968
-     - 1.526
-     - 2.211
+     - 1.258
+     - 1.856
+     - 2.257
      - loop, deck L
    * - reference spur (dBc)
-     - -50.0
-     - -46.3
-     - -74.0
+     - -47.9
+     - -44.7
+     - -73.1
      - loop, deck L
    * - analog power in lock, clk_out into 50 fF (mW)
-     - 0.249
-     - 0.269
-     - 0.281
+     - 0.307
+     - 0.337
+     - 0.294
      - loop, deck L
    * - injected cycle less the others, in lock (ps)
-     - -1.18
-     - -1.26
-     - -0.50
+     - -1.42
+     - -1.60
+     - -0.47
      - loop, deck L
    * - deterministic jitter, trim held at 32 (ps)
      - 2.70
@@ -1060,9 +1098,9 @@ results table of the README lists every row of the specification with its status
      - not run
      - make deck_u
    * - model against transistors, +20 ps step (%)
-     - 3.89
-     - 19.24
-     - 35.16
+     - 8.35
+     - 21.84
+     - 65.10
      - loop, deck L
 
 Logic implementation
@@ -1104,9 +1142,8 @@ The missing flag reaches lock, pfd_reset and STATUS.lock without a synchroniser,
 stops in a reference gap. A status read can therefore see STATUS.lock change within the read
 cycle when the reference fails.
 
-The figures below come from the layout, printed by the flow bench in the clean-clone CI of
-2e4e461 and, the same, by ``signoff sim signoff/mdll.toml flow --corner tt`` on d134e60 (about
-10 CPU-minutes, 9 minutes on 3 cores beside other runs).
+The figures below come from the layout, printed by ``signoff sim signoff/mdll.toml flow`` on
+the logic of b0d588b, whose pump range thresholds follow the 2 pF filter and the aim of 0.14.
 
 .. list-table::
    :header-rows: 1
@@ -1116,11 +1153,11 @@ The figures below come from the layout, printed by the flow bench in the clean-c
      - fast
      - Limit
    * - setup slack (ns)
-     - 0.1183
-     - 0.4601
+     - 0.1200
+     - 0.4600
      - at least 0
    * - hold slack (ns)
-     - 0.0577
+     - 0.0576
      - 0.0164
      - at least 0
    * - derate applied by the timer (%)
@@ -1132,16 +1169,16 @@ The figures below come from the layout, printed by the flow bench in the clean-c
      -
      - 0
    * - cells, fill and tap cells left out
-     - 2687
+     - 2696
      -
      -
    * - cell area (um2)
-     - 327.05
+     - 330.36
      -
      -
 
-All 349 registers map to DFFASRHQNx1, and the repair after the clock tree inserted 266 hold
-buffers and the one after global routing one more. The plot shows the routing layers M2 to M7
+All 349 registers map to DFFASRHQNx1, and the repair after the clock tree inserted 294 hold
+buffers; the one after global routing found no hold violation. The plot shows the routing layers M2 to M7
 of 6_final.gds from ``make flow`` at e77587b (2662 cells, setup slack 0.1201 and 0.4601 ns),
 before the inputs' drivers and the band ceiling changed, drawn by flow/plot_layout.py.
 

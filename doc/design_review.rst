@@ -798,3 +798,9 @@ ring's memory and is not in this table.
      - Clamp on the degeneration, lvt bias, larger bank.
      - rows *_crossings
      - mended
+   * - T9
+     - high
+     - The model's bandwidth exceeded 10 MHz at five crossings (16.50 MHz at ff, 125 C, 0.665 V).
+     - Switched-capacitor pump reference, Cf 2 pF, table aimed at g = 0.14.
+     - row bandwidth_crossings (make crossings)
+     - mended

@@ -1272,6 +1272,267 @@ Ring bench time step
    from step to step in a 5 ps run that went through, as the trapezoidal rule does on a time
    constant far below the step; the bench stays at 2 ps.
 
+Tuning-loop bandwidth at the crossings
+--------------------------------------
+
+The row bandwidth_crossings (signoff/extra_rows/crossings.toml, which ``make crossings``
+includes) holds the model bench's bandwidth to 2 to 10 MHz at each crossing of 0.665 and
+0.735 V with -40 and 125 C at tt, ss and ff, and band_search_every_n_crossings holds every N
+to lock there. On the circuits of 1f5ae6f it missed at five crossings (``make crossings``,
+build/model/crossings/main): 16.50 MHz at ff, 125 C, 0.665 V; 14.77 at ff, -40 C, 0.665 V;
+12.93 at tt, 125 C, 0.665 V; 12.37 at ff, 125 C, 0.735 V (peaking 10.3 dB, alternating root
+-0.75); 11.13 at tt, -40 C, 0.665 V. The other seven read 5.48 to 8.81 MHz, and every N
+locked within 5.00 us.
+
+Cause
+   g = K Icp / (Cf fref). The pump range table chose icp_range from the band's spread
+   between the window's ends, taking a gain even across the window, the nominal range
+   currents and Cf = 1 pF. From each crossing run's fitted parameters, read by hand:
+
+   * K at the lock point was 0.89 to 1.85 times the band's mean K over the window, since the
+     repaired bias leaves each band flat near the window bottom and steep around mid-window.
+   * Icp over its nominal value, over Cf in pF, ran from 0.51 at ss, -40 C to 2.19 at ff,
+     125 C. The delta-vgs reference gave a current proportional to absolute temperature over
+     its resistor, and a corner moves the resistors and capacitors of the kit together, so
+     Icp / Cf tracked neither the capacitor nor the temperature.
+   * The cold crossings at 0.665 V took range 0, the smallest, and still fitted g of 0.28 to
+     0.41, so no table of the four ranges could hold them under 10 MHz.
+
+Fix
+   * spice/pump_bias.sp, a switched-capacitor reference clocked by ref_clk: Csc (172 fF) is
+     shared with node x while ref_clk is low and emptied while it is high, and a PFET pair
+     holds the mean of x at vdd / 4, so the reference current is Csc vdd fref / 4, 7.24, 8.13
+     and 6.12 uA at tt, ss and ff (``make bias``). The pump's mirrors and the trim DAC's unit
+     take it through pb. Icp then scales with the filter's own capacitor kind and with vdd,
+     and not with the resistors or with temperature.
+   * Cf went from 1 to 2 pF, so the four ranges (about 19, 27, 38 and 52 uA at tt) give g
+     near 0.14 at the bands' gains.
+   * The sequencer aims the table at g = 0.14 in place of 0.165 (rtl/mdll_sequencer.sv), so
+     that a lock point up to 1.9 times steeper than its band's mean stays under 10 MHz.
+   * Deck L aims its start 30 ps fast in place of 26 (benches/loop.py): with the 2 pF filter
+     the first comparison falls 1 to 7.5 ps short of the aim, and 26 ps left 18.6 ps at ff.
+
+Attempts, each run with the model command on copies of the tree, or with the model alone
+(``python3 -m benches.model`` steps after the fit) on the model.params that the crossing runs
+had fitted:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Change
+     - Result
+     - Why not kept
+   * - the pump range table alone, its thresholds moved and the aim lowered, on the pump
+       and filter of 1f5ae6f
+     - no table held ff, 125 C under 10 MHz while keeping g at least 0.13 at tt, ss and ff;
+       tables aimed low enough for ff, 125 C stopped the model bench ("locked start has not
+       settled")
+     - Icp / Cf spread by 4.3 times over the crossings, which a table read from K alone
+       cannot follow
+   * - Icp halved with Cf kept at 1 pF
+     - trim steps over 0.27 to 0.56 ps (pump bench), and the logic bench still missed
+       drift_in_retry
+     - trim step beyond the plan's 0.26 to 0.35 ps
+   * - switched-capacitor bias, Cf 2 pF, aimed at g = 0.14 (kept)
+     - the figures below
+     -
+
+Sampler stall at ff with the 2 pF filter
+   The free-running deck at ff stopped with "Timestep too small" at vctrl 0.4762 V, 5.059 ns,
+   while refi rose: the sampler's tail floated for a gate delay, since its clear device took
+   clkb, which falls before clk rises, and xfb coupled above vdd. With the sampler replaced by
+   its input load the same deck ran through, as it did on the circuits of 1f5ae6f and with Cf
+   at 1 pF. The clear device now takes nclk, clk's own inverse, so it holds the tail until clk
+   is up, and the deck runs. The sampler bench's offset moved from 0.30, 0.43 and 0.31 ps to
+   0.42, 0.56 and 0.31 ps at tt, ss and ff, and its early delay moved by -1.5 to -1.9 ps.
+
+The bias's slow nodes in the decks
+   pump_bias's servo integrates over about a microsecond, longer than any deck. Every deck that
+   holds it starts ctl and x from the corner's settled values (analysis/bias.py: an operating
+   point with Csc as the resistance 1 / (Csc fref), then 75 cycles at fref, the last 5
+   averaged). In deck L the uic start still moves the reference current by about +4 % for
+   10 cycles and -0.5 % at cycles 20 to 30, settled by cycle 45 (read by hand in deck L's
+   bias current).
+
+With the fix, ``make crossings`` on the circuits of b0d588b (its command run in three
+parts, since the first whole run, beside three loop benches, ran past the model command's
+30 minutes at six crossings) meets both rows at every crossing. Figures of the model, fitted at each crossing
+to the schematic's block benches:
+
+.. list-table:: Model bench at the crossings after the fix
+   :header-rows: 1
+
+   * - Corner, temperature, supply
+     - Bandwidth (MHz)
+     - g, g_fitted
+     - Band, range
+     - Roots after the step
+     - Before (MHz)
+   * - tt, -40 C, 0.665 V
+     - 9.15
+     - 0.198, 0.235
+     - 0, 1
+     - 0.802, -0.210
+     - 11.13
+   * - tt, -40 C, 0.735 V
+     - 5.39
+     - 0.122, 0.162
+     - 0, 1
+     - 0.884, -0.379
+     -
+   * - tt, 125 C, 0.665 V
+     - 8.25
+     - 0.179, 0.219
+     - 1, 3
+     - 0.822, -0.241
+     - 12.93
+   * - tt, 125 C, 0.735 V
+     - 4.04
+     - 0.089, 0.125
+     - 1, 3
+     - 0.912, -0.395
+     -
+   * - ss, -40 C, 0.665 V
+     - 6.98
+     - 0.161, 0.170
+     - 0, 1
+     - 0.841, -0.080
+     -
+   * - ss, -40 C, 0.735 V
+     - 7.29
+     - 0.162, 0.198
+     - 0, 1
+     - 0.840, -0.256
+     -
+   * - ss, 125 C, 0.665 V (the ss corner)
+     - 7.34
+     - 0.166, 0.184
+     - 0, 3
+     - 0.835, -0.129
+     -
+   * - ss, 125 C, 0.735 V
+     - 6.15
+     - 0.139, 0.166
+     - 1, 3
+     - 0.862, -0.213
+     -
+   * - ff, -40 C, 0.665 V
+     - 5.24
+     - 0.127, 0.158
+     - 0, 0
+     - 0.886, -0.379
+     - 14.77
+   * - ff, -40 C, 0.735 V (the ff corner)
+     - 4.67
+     - 0.092, 0.159
+     - 1, 1
+     - 0.910, -0.567
+     -
+   * - ff, 125 C, 0.665 V
+     - 6.86
+     - 0.144, 0.205
+     - 2, 3
+     - 0.857, -0.409
+     - 16.50
+   * - ff, 125 C, 0.735 V
+     - 4.56
+     - 0.071, 0.160
+     - 3, 3
+     - 0.917, -0.618
+     - 12.37
+
+Every N from 12 to 20 locks within 5.002 us at every crossing. At tt the model bench reads
+6.61 MHz (g 0.145, band 0, range 2, trim 29; ``signoff sim signoff/mdll.toml model --corner
+tt``). The pump_diode_halved fault, run the same way on a patched copy, reads 14.05 MHz at
+tt. The alternating root still passes -0.5 at ff, -40 C, 0.735 V (-0.567, -0.64 before) and
+ff, 125 C, 0.735 V (-0.618, -0.75 before), where the ring's memory lowers g to 0.092 and
+0.071 against fitted 0.159 and 0.160 (loop_gain, listed).
+
+The loop bench at tt, ss and ff on the circuits of b0d588b (``signoff sim signoff/mdll.toml
+loop`` at each corner) reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Before (20debfd)
+   * - lock wander (ps)
+     - 0.211
+     - 0.280
+     - 2.209
+     - 0.126, 0.245, 2.162
+   * - first detector error (ps)
+     - 25.64
+     - 29.43
+     - 22.90
+     - 24.47, 27.54, 23.74
+   * - deterministic jitter (ps)
+     - 1.258
+     - 1.856
+     - 2.257
+     - 0.968, 1.526, 2.211
+   * - spur (dBc)
+     - -47.9
+     - -44.7
+     - -73.1
+     - -50.0, -46.3, -74.0
+   * - power (mW)
+     - 0.307
+     - 0.337
+     - 0.294
+     - 0.249 at tt
+   * - model agreement on the step (%)
+     - 8.35
+     - 21.84
+     - 65.10
+     - 3.89, 19.24, 35.16
+   * - roots after the step, deck L
+     - 0.891, -0.201
+     - 0.913, -0.131
+     - -0.132, -1.015
+     - 0.93, -0.19; 0.90, -0.13; 0.165, -0.817
+   * - roots after the step, model
+     - 0.949, -0.180
+     - 0.877, -0.059
+     - 0.177, -0.480
+     - 0.95, -0.18; 0.87, -0.06; 0.207, -0.620
+   * - first vctrl step over Icp e / Cf (%)
+     - 12.0
+     - 10.9
+     - 17.1
+     - 0.4, 4.9, -4.1
+
+Every deck L row of the project's own is met at all three corners. The model's agreement at
+ss is now over its 20 %: after the step the transistors' first error, less the settled
+offset, is about 5.27 ps against the model's 4.18 ps, and the second about 1.67 against
+2.32 ps; the cause is not isolated. At ff deck L still sits in the period-two cycle in its lock window
+(-1.63 to -1.48 ps and +0.43 to +0.58 ps in turn, alternating root -0.999). From its start
+the transistor loop at ff lets its error fall from 22.90 to 3.53 ps in 9 cycles by 0.70 for
+the first and 0.78 to 0.89 a cycle after, where it fell by 0.70 to 0.75 a cycle from 80 ps
+on 1f5ae6f, so the transistor loop at ff is slower than before, as the model's g (0.092
+against 0.134) is. The first vctrl step after launch exceeds Icp e / Cf by 11 to 17 %: in
+deck L comparisons 2 to 20 move vctrl 1.08 to 1.11 times what the pump bench's Icp and
+Cf give, and the bias's uic start adds about 4 % in the first 10 cycles; the rest is not
+isolated.
+
+Logic bench on the new figures
+   The logic bench reads tests/cases/blocks_tt.toml, whose pump and sampler figures now come
+   from the loop bench's calibration at tt on the fixed circuits, with the logic's Cf of 2 pF
+   and aim of 0.14. Three cases that passed now miss (``signoff sim signoff/mdll.toml
+   logic``, 9 failed checks with ring_div_off's four). In step_in_lock the step's comparison
+   reads -18.80 ps against the phase check's early trip of 19.03 ps, since the model settles
+   1.07 to 1.17 ps late, so phase_err never rises; with the former sampler offset (0.1925 ps
+   in place of 0.5068 ps) the case passed. In g_005 the trim code spans 30 to 32 in lock at
+   the forced g of 0.05 against one step either way; it misses with the 2 pF filter and with
+   the new trim steps each alone. In drift_in_retry the retry's trim search in band 7 ends at
+   code 0 (trim_failed) with vctrl at 0.21 V, inside the window, so runaway never comes; in
+   model runs by hand the case needed g of about 0.19 in band 7 of the typed ring, which no
+   aim up to 0.25 gave with the 2 pF filter. The cases stay as they are, listed.
+
 Logic and loop model
 --------------------
 

@@ -19,6 +19,7 @@ hand-written SPICE on the ASAP7 predictive FinFET models for ngspice 45, at 0.7 
 
  ref_q, fb_q, ref_clk -> pfd -> charge_pump (icp_range) + trim_dac -> loop_filter (Cf) -> vctrl -> ring_bias   -> vb
  ref, fb -> sampler -> early                                                           -> buffer_bias -> vleak
+ ref_clk -> pump_bias (switched capacitor, Csc vdd fref / 4) -> pb -> charge_pump, trim_dac
  ref_clk, early, ring_div -> mdll_logic (registers, sequencer, band search, trim, lock) -> codes, lock
 ```
 
@@ -37,7 +38,10 @@ The select counter is clocked through one gate of its own on mux_out and release
 the first cell's falling output, so its release follows the ring period. The edge mux is
 NOR-NOR, so that sel's release moves no node of the mux. The pump has four current ranges,
 which the logic chooses from the band's gain measured by the band search, and a replica
-balance loop that holds through long pull-in pulses. The PFD clears its flip-flops on every
+balance loop that holds through long pull-in pulses. Its reference is a switched capacitor
+clocked by ref_clk and held at vdd / 4 by a servo, so the pump current is Csc vdd fref / 4
+times a mirror ratio and follows the filter capacitor's own kind: Icp / Cf
+moves neither with the resistors nor with temperature. The PFD clears its flip-flops on every
 fall of ref_clk and the qualifiers stay open until c1 rises again after the release, so a
 ring that starts slow gets one saturated UP pulse and is then pulled in, where the detector
 used to stay out of step for good. The logic (rtl/) starts the loop,
@@ -47,10 +51,13 @@ lock time and bandwidth.
 
 ## Results
 
-Figures from the schematic (pre-layout, cwire on every local net), printed by the clean-clone
-CI run of commit 2e4e461 (`bash .ci/run`, which runs `signoff run signoff/mdll.toml`) unless
-the Run column names another. That run ended SIGNOFF OPEN, with 33 of 37 spec items passed,
-every failure in `signoff/pending` and all four faults caught.
+Figures from the schematic (pre-layout, cwire on every local net). The ring and divider rows
+were printed by the clean-clone CI run of commit 2e4e461 (`bash .ci/run`, which runs `signoff
+run signoff/mdll.toml`; it ended SIGNOFF OPEN with every failure in `signoff/pending`), on
+circuits that have not changed since. The model, loop, logic and flow rows were printed by
+`signoff sim signoff/mdll.toml BENCH --corner CORNER` on the circuits and logic of b0d588b, the
+model at ss and ff by `make crossings`, whose crossings at 0.665 V, 125 C and at 0.735 V,
+-40 C are those corners.
 
 | Row | Limit | tt | ss | ff | Run | Status |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -66,24 +73,25 @@ every failure in `signoff/pending` and all four faults caught.
 | clk_out duty, highest over 21 runs (%) | at most 52 | 50.49 | 50.83 | 50.20 | divider | met |
 | reset to lock (us) | at most 10 | 4.41 | 4.41 | 4.41 | model | met |
 | values of N from 12 to 20 that do not lock from reset within 10 us, project row | 0 | 0 | 0 | 0 | model | met |
-| tuning-loop bandwidth, -3 dB of the transfer (MHz) | 2 to 10 | 6.84 | 7.93 | 7.83 | model | met at tt, ss and ff; the model misses the 10 MHz ceiling at ff, 125 C and 0.665 V (16.50 MHz, make crossings) and at four other crossings (listed) |
-| lock wander over the last 16 cycles (ps) | at most 1.0 | 0.126 | 0.245 | 2.162 | loop | met at tt and ss; ff pending (period-two cycle in the lock window) |
-| first detector error (ps) | at least 20 | 24.47 | 27.54 | 23.74 | loop | met |
-| deterministic jitter after trim (ps) | at most 5.0, stretch 3.0 | 0.968 | 1.526 | 2.211 | loop | met, stretch met |
-| reference spur (dBc) | at most -35 | -50.0 | -46.3 | -74.0 | loop | met |
-| power at tt (mW) | at most 12 | 0.249 | | | loop | met |
-| model against transistors on a +20 ps step (%) | at most 20 | 3.89 | 19.24 | 35.16 | loop | met at tt and ss; ff pending after three recorded attempts |
+| tuning-loop bandwidth, -3 dB of the transfer (MHz) | 2 to 10 | 6.61 | 7.34 | 4.67 | model | met |
+| tuning-loop bandwidth, worst crossing of 0.665 and 0.735 V with -40 and 125 C (MHz), project row | 2 to 10 | 4.04 to 9.15 | 6.15 to 7.34 | 4.56 to 6.86 | make crossings (outside CI) | met at all twelve |
+| lock wander over the last 16 cycles (ps) | at most 1.0 | 0.211 | 0.280 | 2.209 | loop | met at tt and ss; ff pending (period-two cycle in the lock window) |
+| first detector error (ps) | at least 20 | 25.64 | 29.43 | 22.90 | loop | met |
+| deterministic jitter after trim (ps) | at most 5.0, stretch 3.0 | 1.258 | 1.856 | 2.257 | loop | met, stretch met |
+| reference spur (dBc) | at most -35 | -47.9 | -44.7 | -73.1 | loop | met |
+| power at tt (mW) | at most 12 | 0.307 | | | loop | met |
+| model against transistors on a +20 ps step (%) | at most 20 | 8.35 | 21.84 | 65.10 | loop | met at tt; ss and ff pending |
 | deck L: logic live, lost, falls of lock, lock at the step, project rows | 1, 0, 0, 1 | 1, 0, 0, 1 | 1, 0, 0, 1 | 1, 0, 0, 1 | loop | met |
 | deck L: phase and window flags in the lock window, project rows | 0, 0 | 0, 0 | 0, 0 | 0, 0 | loop | met |
 | deterministic jitter, trim held at 32 (ps) | reported | 2.70 | | | make deck_u (launch at 5 ns, before the pump and DAC changes) | reported at tt only |
-| logic bench failures | 0 | 4 | | | logic | pending (case ring_div_off, a listed miss) |
+| logic bench failures | 0 | 9 | | | logic | pending (cases ring_div_off, step_in_lock, g_005 and drift_in_retry, listed misses) |
 | failed band search flagged | 1 | 1 | | | logic | met |
 | unknown outputs after reset | 0 | 0 | | | logic | met |
 | bring-up failures | 0 | 0 | | | logic | met |
 | random jitter at ss, estimate (ps) | at most 3.0 | | | | noise | pending (not built) |
 | violations after detailed routing of the logic | 0 | 0 | | | flow | met |
-| logic setup slack, slow and fast Liberty (ns) | at least 0 | 0.1183, 0.4601 | | | flow | met |
-| logic hold slack, slow and fast Liberty (ns) | at least 0 | 0.0577, 0.0164 | | | flow | met |
+| logic setup slack, slow and fast Liberty (ns) | at least 0 | 0.12, 0.46 | | | flow | met |
+| logic hold slack, slow and fast Liberty (ns) | at least 0 | 0.0576, 0.0164 | | | flow | met |
 | derate applied by the timer (%) | at least 5 | 5.00 | | | flow | met |
 
 Deck L ran on transistors from the model's calibrated state at the corner, with the real trim
@@ -94,9 +102,8 @@ compared cycles, at a 2 ps time step at tt, ss and ff. The CI's time and CPU, wi
 ledger by bench and corner, are in doc/notes.rst (CI runs).
 
 The flow rows come from the layout of the logic, routed by the stock OpenROAD flow and timed
-once with the slow and once with the fast Liberty (bench flow in the clean-clone CI of
-2e4e461; the flow runs once, since no ngspice corner bears on it). The logic holds 2687 cells
-in 327.05 um2.
+once with the slow and once with the fast Liberty (bench flow on the logic of b0d588b; the flow
+runs once, since no ngspice corner bears on it). The logic holds 2696 cells in 330.36 um2.
 
 Four faults, each a patch in tests/faults/ that sign-off applies to a copy of the project,
 must each turn a met row into a missed one. The clean-clone CI of 2e4e461 caught all four
@@ -105,47 +112,46 @@ must each turn a met row into a missed one. The clean-clone CI of 2e4e461 caught
 | Fault | Slip | Row | Faulted figure |
 | --- | --- | --- | --- |
 | divider_pullup_one_fin | divider's state-node pull-up at 1 fin in place of 4 | duty_high | 53.98, 55.52, 52.96 % at tt, ss, ff |
-| pump_diode_halved | pump's scaled sink diode at half size, Icp doubled | bandwidth | 14.74, 17.26, 13.74 MHz at tt, ss, ff |
+| pump_diode_halved | pump's scaled sink diode at half size, Icp doubled | bandwidth | 14.74, 17.26, 13.74 MHz at tt, ss, ff (CI of 2e4e461); 14.05 MHz at tt on b0d588b (signoff sim on a patched copy) |
 | bad_n_without_reset | bad_n left out of the register reset | reset_unknowns | 13 |
 | hold_repair_skipped | timing repair after the clock tree and global routing left out | hold_slack_fast | -0.0896 ns |
 
-The loop's roots, fitted to deck L's errors as e(k+1) = p e(k) + q e(k-1) + r, are 0.76 and
--0.75 at tt, 0.78 and -0.50 at ss and 1.02 and -1.00 at ff over the lock window, and 0.93 and
--0.19, 0.90 and -0.13, and 0.16 and -0.82 over the 17 comparisons from the step. The model's
-roots after the step are 0.95 and -0.18, 0.87 and -0.06, and 0.21 and -0.62 (g 0.153, 0.177
-and 0.134). The lock window at tt holds errors of 0.05 to 0.18 ps, so its fit reads an
-alternation of about 0.01 ps. At ff the loop sits in a period-two cycle in its lock window
-(-1.55 and +0.55 ps in turn), which the ring's memory of the injected period brings about
+The loop's roots, fitted to deck L's errors as e(k+1) = p e(k) + q e(k-1) + r, are 0.84 and
+-0.44 at tt, 0.80 and 0.13 at ss and 0.90 and -1.00 at ff over the lock window, and 0.89 and
+-0.20, 0.91 and -0.13, and -0.13 and -1.02 over the 17 comparisons from the step. The model's
+roots over the same comparisons are 0.95 and -0.18, 0.88 and -0.06, and 0.18 and -0.48 (g
+0.145, 0.166 and 0.092). At ff the loop sits in a period-two cycle in its lock window (-1.63 to -1.48 ps
+and +0.43 to +0.58 ps in turn), which the ring's memory of the injected period brings about
 (listed; design notes, The detector as the core drives it).
 
 Plan budgets from the same runs:
 
 | Figure | Budget | tt | ss | ff |
 | --- | --- | --- | --- | --- |
-| injected cycle less the others, in lock (ps) | within 1 | -1.18 | -1.26 | -0.50 |
-| sampler-input offset, raw fb less raw ref (ps) | | 0.51 | 1.08 | -0.35 |
-| first vctrl step over Icp e / Cf (%) | within 10 | 0.4 | 4.9 | -4.1 |
-| model against transistors on the step (%) | within 10 | 3.89 | 19.24 | 35.16 |
-| loop gain g of the model (slow mode) | 0.13 to 0.2 | 0.153 | 0.177 | 0.134 |
+| injected cycle less the others, in lock (ps) | within 1 | -1.42 | -1.60 | -0.47 |
+| sampler-input offset, raw fb less raw ref (ps) | | 0.73 | 1.43 | -0.38 |
+| first vctrl step over Icp e / Cf (%) | within 10 | 12.0 | 10.9 | 17.1 |
+| model against transistors on the step (%) | within 10 | 8.35 | 21.84 | 65.10 |
+| loop gain g of the model (slow mode) | 0.13 to 0.2 | 0.145 | 0.166 | 0.092 |
 
-The model's calibration ended on band 0, range 0, trim 32 at tt, band 0, range 1, trim 26 at
-ss and band 1, range 0, trim 31 at ff. The model bench's other plan budgets (pump offset, trim
+The model's calibration ended on band 0, range 2, trim 29 at tt, band 0, range 3, trim 28 at
+ss and band 1, range 1, trim 31 at ff. The model bench's other plan budgets (pump offset, trim
 step, qualifier skew and the sampler's nominal offset) are printed by the same run and
 listed in `signoff/pending` where they are missed. The period pattern over the count and
 the sel margins up to the fastest ring come from `make counter`, outside sign-off (design
 notes, Cost of the block benches), and no row binds them yet (listed).
 
 `make crossings` runs the model bench at every crossing of 0.665 and 0.735 V with -40 and
-125 C. On the circuits of 20debfd with the logic of d134e60 every N from 12 to 20 locks from
-reset within 5.01 us at all twelve crossings, and the bandwidth exceeds 10 MHz at five of
-them (16.50 MHz at ff, 125 C and 0.665 V the highest). Each figure is in `signoff/pending`
-(row crossings) and in the design notes (The ring's range when hot).
+125 C, with the project rows bandwidth_crossings and band_search_every_n_crossings, outside
+CI (about 2.5 CPU-hours). On the circuits of b0d588b every N from 12 to 20 locks from reset
+within 5.002 us at all twelve crossings, and the bandwidth lies between 4.04 and 9.15 MHz.
+Each figure is in the design notes (Tuning-loop bandwidth at the crossings).
 
-The ring's tuning curves come from the ring bench at tt on the circuits of 20debfd, and the
-model's lock from reset from the model fitted to that ring table and the block figures typed
-in tests/cases/blocks_tt.toml (model bench at tt on 5e2b9d8), as `make run` draws them; it
-locks in 4.41 us as the model bench does. Deck L's lock transient, with its step, comes from
-`signoff sim signoff/mdll.toml loop --corner tt` on the circuits of 20debfd.
+The ring's tuning curves come from the ring bench at tt, and the model's lock from reset from
+the model fitted to that ring table and the block figures typed in
+tests/cases/blocks_tt.toml, as `make run` draws them on the circuits of b0d588b; it locks in
+4.41 us as the model bench does. Deck L's lock transient, with its step, comes from `signoff
+sim signoff/mdll.toml loop --corner tt` on the circuits of b0d588b.
 
 ![Ring tuning curves](doc/plots/tuning_curves.png)
 ![Loop model, lock from reset](doc/plots/model_lock.png)
@@ -166,17 +172,19 @@ make test    # the register check, pytest, the whole sign-off run over tt, ss an
 ```
 
 `make run` simulates the ring bench at tt and fits the loop model from its table and the
-block figures typed in tests/cases/blocks_tt.toml (model bench at tt on 5e2b9d8), so it ends
+block figures typed in tests/cases/blocks_tt.toml (the ring and counter from the model bench
+at tt on 5e2b9d8, the pump and sampler from the loop bench's calibration at tt on b0d588b), so it ends
 in a few minutes (3 min 41 s at bbd1a8a, beside three other simulations). It installs matplotlib, numpy and pytest with pip; `.ci/run` installs
 what the tests use. `make ring`, `make model`, `make divider`, `make logic` and `make loop` run
 one bench at tt. `make model` runs every block bench for the fit, `make crossings` runs the model bench at
-every crossing of 0.665 and 0.735 V with -40 and 125 C at tt, ss and ff (outside CI, about
-3 CPU-hours), and `make loop` runs the
+every crossing of 0.665 and 0.735 V with -40 and 125 C at tt, ss and ff with the rows of
+signoff/extra_rows/crossings.toml (outside CI, about 3 CPU-hours; `JOBS` runs at once, default
+2), and `make loop` runs the
 transistor loop with its +20 ps step, 40.2 CPU-minutes with its calibration at tt in the
 clean-clone CI of 78d5214 (12.88 ms a deck L time point). Outside CI, at `CORNER` (default tt), `make step` runs deck L with the step against the
 model, `make step_replay RUN=build/loop/CORNER/WORKER` reads such a run again cycle by cycle
 against the model, `make deck_u` runs deck U (trim held at 32), `make pump` the whole pump bench, `make counter` the whole counter bench and
-`make inject` the injected-cycle decks. `make detector` runs the PFD and its neighbours as the
+`make inject` the injected-cycle decks; `make bias` runs pump_bias from rest at tt, ss and ff. `make detector` runs the PFD and its neighbours as the
 core places them, with the ring's edges from sources, over a schedule of leads (`SCHEDULE`:
 signoff, step, history, zero or sweep), about 8 to 10 CPU-minutes a corner for signoff. `make slow50` and `make slow150` run deck L at tt
 started 50 and 150 ps slow (about 45 minutes of one core each). `make window`, `make
