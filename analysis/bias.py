@@ -18,6 +18,9 @@ MARK_SPAN = (-20e-12, 80e-12)
 FIRST_RISE = 1e-9
 SETTLE_CYCLES = 75
 AVERAGE_CYCLES = 5
+# the mean current of the last AVERAGE_CYCLES and of the AVERAGE_CYCLES before them must agree
+# within this share, so that a start still drifting is never taken as settled
+DRIFT = 0.005
 MAX_STEP = 20e-12
 FREF_HZ = 250e6
 
@@ -101,9 +104,9 @@ def _header():
 def settle(folder):
     """Run pump_bias alone at the corner until it settles; {node: volts} for SLOW_NODES.
 
-    The operating point of the block's DC equivalent starts the two slow nodes within about 3 %
-    of the current, and SETTLE_CYCLES of the real block on its clock take the rest. The last
-    AVERAGE_CYCLES give each node's mean.
+    The operating point of the block's DC equivalent starts the current within about 5 % of its
+    settled value, and SETTLE_CYCLES of the real block on its clock take the rest. The last
+    AVERAGE_CYCLES give each node's mean, once they agree with the cycles before them.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -139,7 +142,17 @@ def settle(folder):
         settled[node] = _mean(table["time"], table[node], begin, stop)
     if settled["current"] <= 0:
         raise spice.SimulationError(f"pump_bias settled with no reference current ({settled['current']:.3g} A)")
+    check_drift(table["time"], table["current"], stop)
     return settled
+
+
+def check_drift(time, current, stop):
+    """Fails unless the mean current of the last AVERAGE_CYCLES is within DRIFT of the cycles before."""
+    last = _mean(time, current, stop - AVERAGE_CYCLES * PERIOD, stop)
+    before = _mean(time, current, stop - 2 * AVERAGE_CYCLES * PERIOD, stop - AVERAGE_CYCLES * PERIOD)
+    if before <= 0 or abs(last / before - 1) > DRIFT:
+        raise spice.SimulationError(f"pump_bias is still drifting after {SETTLE_CYCLES} cycles: "
+                                    f"{before * 1e6:.4g} then {last * 1e6:.4g} uA")
 
 
 def _mean(time, values, start, stop):

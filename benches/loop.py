@@ -57,8 +57,8 @@ OPTIONS = "abstol=1e-10 vntol=1e-5"
 # the free-running runs that find the start point sit this far either side of their centre (V)
 REFINE_SPAN = 0.02
 
-# the first comparison falls 1 to 7.5 ps short of the free-running estimate's aim, most at ff,
-# so the aim keeps it past 20 ps at every corner
+# the first comparison falls 0.6 to 7.1 ps short of the free-running estimate's aim, most at
+# ff (loop bench at tt, ss and ff, 30 ps aimed), so the aim keeps it past 20 ps at every corner
 START_FAST = 30e-12
 
 # the logic's outputs change 100 ps after its clock, so that a trim move never lands

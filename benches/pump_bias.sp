@@ -8,9 +8,16 @@
 vsupply vdd 0 {vdd}
 xpbias clk pb vdd 0 pump_bias
 
-* one copy of the reference diode into mid-supply, as a segment of the pump's range sees it
-Nload copy pb vdd vdd pmos_slvt l=84n nfin=16
+* pb loaded as in the core: the measured copy is the pump's own mirror Nb_lo, and every other
+* device that the pump and the trim DAC hang on pb is repeated at its size, its drain held at
+* mid-supply
+Nload copy pb vdd vdd pmos_slvt l=84n nfin=16 $ as the pump's Nb_lo, the measured copy
 vload copy 0 {vdd/2}
+Nload_rg sink pb vdd vdd pmos_slvt l=84n nfin=28 $ as the pump's four range segments, 10, 4, 10 and 4 fins
+Nload_ap sink pb vdd vdd pmos_slvt l=84n nfin=16 $ as the pump's balance amplifier tail
+Nload_fp sink pb vdd vdd pmos_slvt l=84n nfin=64 $ as the tail of the pump's dump follower
+Nload_trim sink pb vdd vdd pmos_slvt l=84n nfin=3 $ as the trim DAC's unit copy
+vsink sink 0 {vdd/2}
 
 * the kit's devices need a weak path to ground at every node for the operating point
 .option method=trap reltol=1e-4 rshunt=1e9

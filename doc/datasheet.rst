@@ -359,8 +359,10 @@ gains equally far from 0.14, taking the nominal range currents below, Cf = 2 pF,
 fref = 250 MHz and a window of 0.40 V (its width at tt). The aim sits below the middle of
 0.13 to 0.2 because a band's slope at the lock point is 0.9 to 1.9 times its mean over the
 window, so the steepest lock point still gives a bandwidth under 10 MHz. The range currents
-follow the switched-capacitor reference (Csc vdd fref / 4), so Icp / Cf holds over process
-and temperature, as the table assumes, and moves with vdd alone.
+follow the switched-capacitor reference (about Csc vdd fref / 4), so Icp / Cf tracks the
+capacitors and vdd rather than the resistors and temperature: at range 2 it reads 18.6, 17.6
+and 20.1 uA per pF at tt, ss and ff, each at its own vdd (model bench at tt and make crossings
+on b0d588b).
 
 .. list-table::
    :header-rows: 1
@@ -384,10 +386,12 @@ and temperature, as the table assumes, and moves with vdd alone.
 The range currents are mirrored from pump_bias, a switched-capacitor reference clocked by
 ref_clk: Csc (172 fF) is shared with a node held at vdd / 4 by a servo amplifier while
 ref_clk is low and emptied while it is high, and the servo's diode copies the mean current
-into the pump's and the trim DAC's mirrors. The reference runs from the first ref_clk edge
+into the pump's and the trim DAC's mirrors. The copy reads 3.7, 5.3 and 3.2 % under
+Csc vdd fref / 4 at tt, ss and ff. The reference runs from the first ref_clk edge
 whatever cp_en, and its servo settles over about half a microsecond, well inside the band
-search. ``make bias`` (benches/pump_bias.sp, the block from rest with one diode copy into
-vdd / 2, schematic, on the circuits of b0d588b) reads:
+search. ``make bias`` (benches/pump_bias.sp, the block from rest with pb loaded by copies of
+every device that the pump and the trim DAC hang on it, one of them measured into vdd / 2;
+schematic) reads:
 
 .. list-table::
    :header-rows: 1
@@ -402,12 +406,12 @@ vdd / 2, schematic, on the circuits of b0d588b) reads:
      - 6.12
    * - settled within 1 % from rest (ns)
      - 500
-     - 504
+     - 508
      - 444
    * - ripple over the last cycle, peak to peak (%)
-     - 0.29
-     - 0.14
-     - 0.81
+     - 0.26
+     - 0.10
+     - 0.74
 
 Pull-in
 ~~~~~~~

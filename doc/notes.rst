@@ -1533,6 +1533,21 @@ Logic bench on the new figures
    model runs by hand the case needed g of about 0.19 in band 7 of the typed ring, which no
    aim up to 0.25 gave with the 2 pF filter. The cases stay as they are, listed.
 
+Review of the reference and its benches
+   Three claims in spice/pump_bias.sp were read against runs and did not hold. The share
+   switch does not settle Csc within a tenth of a phase at ss and 125 C: the deck of the bias
+   bench at ss, with y and x written out and read by hand, leaves 49.6 % of the share step a
+   tenth of the way in, 1.1 % at the end of the phase, and 0.03 % at the end of the empty
+   phase. The current at the PFD's edge sits 0.10, 0.05 and 0.28 % above its mean at tt, ss
+   and ff, not under 0.1 % everywhere. The diode copy reads 3.7, 5.3 and 3.2 % under
+   Csc vdd fref / 4. The comments now give these figures. The bias bench loaded pb with one
+   16-fin copy, where the pump and the trim DAC hang 127 fins of copies on it; it now repeats
+   every one at its size, which left the current and ctl within 0.001 % and moved the ripple
+   from 0.29, 0.14 and 0.81 % to 0.26, 0.10 and 0.74 % and the settling at ss from 504 to
+   508 ns (make bias, before and after). analysis/bias.settle took its last five cycles as
+   settled without a check; it now fails when they differ from the five before by over
+   0.5 %, which every start of the runs above meets within 0.04 %.
+
 Logic and loop model
 --------------------
 

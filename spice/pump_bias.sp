@@ -5,8 +5,8 @@
 * turns off at once and on over about two gate delays. With the empty gate one inversion ahead
 * of the share gate, neither edge of the clock closes both switches together, and no node sits
 * between series devices, where a static clock would leave it without a dc path.
-Nc0_p clkb clk vdd vdd pmos_rvt l=21n nfin=1 $ the only load on ref_clk
-Nc0_n clkb clk vss vss nmos_rvt l=21n nfin=1 $ the only load on ref_clk
+Nc0_p clkb clk vdd vdd pmos_rvt l=21n nfin=1 $ minimum, all that the block puts on ref_clk
+Nc0_n clkb clk vss vss nmos_rvt l=21n nfin=1 $ minimum, all that the block puts on ref_clk
 Nc1_p c1 clkb vdd vdd pmos_rvt l=21n nfin=1 $ minimum, the phases are 2 ns long
 Nc1_n c1 clkb vss vss nmos_rvt l=21n nfin=1 $ minimum, the phases are 2 ns long
 Nem_p em clkb vdd vdd pmos_rvt l=84n nfin=1 $ slow rise, the empty switch turns on late
@@ -17,10 +17,12 @@ Nsh_n sh c1 vss vss nmos_rvt l=21n nfin=2 $ fast fall, the share switch turns of
 * switched capacitor
 * Csc is shared with x while ref_clk is low and emptied while it is high, so x sees a
 * resistance of 1 / (Csc fref) to ground, a capacitor of the same kind as the loop filter's.
-* The switches settle Csc within a tenth of a phase at ss and 125 C, where 2 fins left 9 %.
+* At ss and 125 C the share leaves 1.1 % of its step at the end of its phase (23 % a fifth of
+* the way in) and the empty phase 0.03 % (the bias bench's deck at ss, y and x read by hand).
+* make bias reads a diode copy 3.7, 5.3 and 3.2 % under Csc vref fref at tt, ss and ff.
 Nsw_sh x sh y vss nmos_rvt l=21n nfin=8 $ rvt keeps the off switch's leakage from x small at 125 C
 Nsw_em y em vss vss nmos_rvt l=21n nfin=8 $ empties Csc within the phase
-Csc y vss {172f*cfactor} $ 172 fF at vdd / 4 and 250 MHz gives 7.5 uA, as the former delta-vgs reference at tt
+Csc y vss {172f*cfactor} $ 172 fF at vdd / 4 and 250 MHz is 7.5 uA, about the former reference; make bias reads 7.24 uA at tt
 Ch x vss {1p*cfactor} $ holds the share step on x to 26 mV and puts its pole near 7 MHz
 
 * reference level
@@ -35,9 +37,10 @@ Nsrc x pb vdd vdd pmos_slvt l=84n nfin=16 $ equal to the diode, the current that
 
 * servo
 * The amplifier holds the mean of x at vref, so the reference current is Csc vref fref. ctl
-* integrates on Cc, and the loop crosses over near 1 MHz, well below the clock, so x's share
-* step moves the current by under 0.1 % at the PFD's edge. A narrow amplifier would hold ctl's
-* level only through a degeneration resistor, whose offset current gave 18 % at ss.
+* integrates on Cc, so the servo is far slower than the clock: from rest it settles within 1 %
+* in 444 to 508 ns, and at ref_clk's rising edge, where the PFD compares, the current sits
+* 0.10, 0.05 and 0.28 % above its mean at tt, ss and ff (make bias). A narrow amplifier would
+* hold ctl's level only through a degeneration resistor, whose offset current gave 18 % at ss.
 Ntail st pbias vdd vdd pmos_slvt l=84n nfin=4 $ tail, about 0.4 uA from Rtail
 Nin_a da vref st vdd pmos_slvt l=84n nfin=4 $ pmos pair, since vref at vdd / 4 is too low for nmos
 Nin_b ctl x st vdd pmos_slvt l=84n nfin=4 $ pmos pair

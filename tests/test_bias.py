@@ -67,3 +67,26 @@ def test_marks_cover_every_edge():
 def test_ic_line_names_the_slow_nodes():
     line = bias.ic_line({"ctl": 0.1432, "x": 0.175, "current": 7e-6}, "xcore.xpbias")
     assert line == ".ic v(xcore.xpbias.ctl)=0.143200 v(xcore.xpbias.x)=0.175000"
+
+
+def _ramp(rate):
+    """A current of 7 uA that moves by rate a period, sampled every 10 ps over 20 periods."""
+    time = [index * 10e-12 for index in range(int(20 * bias.PERIOD / 10e-12) + 1)]
+    return time, [7e-6 * (1 + rate * t / bias.PERIOD) for t in time], time[-1]
+
+
+def test_a_settled_current_passes_the_drift_check():
+    time, current, stop = _ramp(0.0002)
+    bias.check_drift(time, current, stop)
+
+
+def test_a_current_still_moving_fails_the_drift_check():
+    time, current, stop = _ramp(0.002)
+    with pytest.raises(spice.SimulationError, match="drifting"):
+        bias.check_drift(time, current, stop)
+
+
+def test_no_current_fails_the_drift_check():
+    time, _, stop = _ramp(0.0)
+    with pytest.raises(spice.SimulationError, match="drifting"):
+        bias.check_drift(time, [0.0] * len(time), stop)

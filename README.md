@@ -39,9 +39,9 @@ the first cell's falling output, so its release follows the ring period. The edg
 NOR-NOR, so that sel's release moves no node of the mux. The pump has four current ranges,
 which the logic chooses from the band's gain measured by the band search, and a replica
 balance loop that holds through long pull-in pulses. Its reference is a switched capacitor
-clocked by ref_clk and held at vdd / 4 by a servo, so the pump current is Csc vdd fref / 4
-times a mirror ratio and follows the filter capacitor's own kind: Icp / Cf
-moves neither with the resistors nor with temperature. The PFD clears its flip-flops on every
+clocked by ref_clk and held at vdd / 4 by a servo, so the pump current is about Csc vdd fref / 4
+times a mirror ratio and follows the filter capacitor's own kind: Icp / Cf tracks vdd, not the
+resistors or temperature (18.6, 17.6 and 20.1 uA per pF at range 2 at tt, ss and ff). The PFD clears its flip-flops on every
 fall of ref_clk and the qualifiers stay open until c1 rises again after the release, so a
 ring that starts slow gets one saturated UP pulse and is then pulled in, where the detector
 used to stay out of step for good. The logic (rtl/) starts the loop,
