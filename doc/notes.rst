@@ -1028,6 +1028,103 @@ add about 8 CPU-minutes at 12 ms and the corner's own ring runs, with the longer
 slowest point, about 1. The ledger files the crossing runs, whose folders carry the crossing in their names, under
 the rest rather than under the ring (listed, ledger_crossing_runs).
 
+A clean clone of bc0aaf2 (the switched-capacitor pump reference, the 2 pF filter and the
+range table aimed at g = 0.14, with documents) ran ``bash .ci/run`` with an empty HOME in
+43.8 minutes and 243.0 CPU-minutes at 11.52 ms a deck L time point, and exited 0 with
+SIGNOFF OPEN: 33 of 37 spec items passed, the four that failed (lock at ff, model_agreement
+at ss and ff, random_jitter, logic_bench) stand in signoff/pending, the faults check caught
+4 of 4, and 579 tests passed.
+
+A clean clone of 627e4d5 (the review of the reference and its bench) in a fresh temporary
+folder ran ``time bash .ci/run`` with an empty HOME: real 51 min 51 s, user 294 min 23 s,
+sys 2 min 30 s, exit 0. Its last lines: SIGNOFF OPEN, 33 of 37 spec items passed with the
+same four failures, all in signoff/pending; faults 4 of 4 in 653 s; 582 tests passed in
+182 s. The host was slower than for bc0aaf2 (deck L at 14.15, 13.87 and 14.36 ms a point
+over 116,455, 116,455 and 116,452 points at tt, ss and ff), and every figure equalled that of
+bc0aaf2's run and of the runs by hand on b0d588b (bandwidth 6.605, 7.345 and 4.670 MHz, lock
+wander 0.211, 0.280 and 2.209 ps), so neither run depended on the other or on the load. The
+ledger that .ci/run printed:
+
+.. list-table:: CPU-minutes by bench and fault, clean-clone CI of 627e4d5
+   :header-rows: 1
+
+   * - Bench or fault
+     - tt
+     - ss
+     - ff
+     - Total
+   * - ring
+     - 1.7
+     - 1.8
+     - 1.4
+     - 4.8
+   * - divider
+     - 0.8
+     - 0.8
+     - 0.9
+     - 2.4
+   * - loop (deck L 27.46, 26.91 and 27.88)
+     - 48.9
+     - 49.0
+     - 49.1
+     - 147.1
+   * - model
+     - 19.1
+     - 18.7
+     - 17.7
+     - 55.5
+   * - logic (no corners)
+     - 2.0
+     -
+     -
+     - 2.0
+   * - flow (no corners)
+     - 11.3
+     -
+     -
+     - 11.3
+   * - fault divider_pullup_one_fin (duty_high 55.52 % at ss)
+     - 0.6
+     - 0.6
+     - 0.6
+     - 1.8
+   * - fault pump_diode_halved (bandwidth 14.05 and 15.32 MHz at tt and ss, 9.26 at ff)
+     - 13.8
+     - 14.1
+     - 13.6
+     - 41.6
+   * - fault bad_n_without_reset (reset_unknowns 13)
+     - 1.6
+     -
+     -
+     - 1.6
+   * - fault hold_repair_skipped (hold_slack_fast -0.0916 ns)
+     - 8.9
+     -
+     -
+     - 8.9
+   * - pytest and the rest of sign-off
+     -
+     -
+     -
+     - 20.0
+
+The ledger scaled its budget by 14.13 ms to 47.1 minutes and 211.9 CPU-minutes, and printed
+the run at 51.8 minutes and 296.8 CPU-minutes, 85.0 CPU-minutes over. Scaled to 12 ms a point
+the run is about 44.0 minutes and 252 CPU-minutes against 40 and 180 (235.8 for 2e4e461).
+The bias's own start runs take 0.14 to 0.17 CPU-minutes a corner in each model command; its
+devices inside the pump bench's decks and deck L are not separated by the ledger. The pump
+fault now fails the bandwidth at tt and ss and reads 9.26 MHz, inside the row, at ff.
+ci_budget stays listed.
+
+The first ``make crossings`` of this change, run beside three loop benches and a model run at
+three corners on the same host (about 50 ngspice processes on 8 cores), lost six of its twelve
+model commands to sign-off's 30-minute limit; the same command split in three parts, beside
+at most one other bench, ran every crossing well inside it and gave the figures above. Two
+loop benches started by hand with signoff sim's default report folder, which a running loop
+bench at ff already used, were stopped within seconds; the ff run's figures equal those of
+both clean-clone runs. No run of the change failed and then passed with the same load.
+
 Failures and fixes
 ------------------
 

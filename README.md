@@ -106,15 +106,15 @@ once with the slow and once with the fast Liberty (bench flow on the logic of b0
 runs once, since no ngspice corner bears on it). The logic holds 2696 cells in 330.36 um2.
 
 Four faults, each a patch in tests/faults/ that sign-off applies to a copy of the project,
-must each turn a met row into a missed one. The clean-clone CI of 2e4e461 caught all four
+must each turn a met row into a missed one. The clean-clone CI of 627e4d5 caught all four
 (faults check, 4 of 4), each on its own copy of the project:
 
 | Fault | Slip | Row | Faulted figure |
 | --- | --- | --- | --- |
 | divider_pullup_one_fin | divider's state-node pull-up at 1 fin in place of 4 | duty_high | 53.98, 55.52, 52.96 % at tt, ss, ff |
-| pump_diode_halved | pump's scaled sink diode at half size, Icp doubled | bandwidth | 14.74, 17.26, 13.74 MHz at tt, ss, ff (CI of 2e4e461); 14.05 MHz at tt on b0d588b (signoff sim on a patched copy) |
+| pump_diode_halved | pump's scaled sink diode at half size, Icp doubled | bandwidth | 14.05, 15.32, 9.26 MHz at tt, ss, ff (missed at tt and ss) |
 | bad_n_without_reset | bad_n left out of the register reset | reset_unknowns | 13 |
-| hold_repair_skipped | timing repair after the clock tree and global routing left out | hold_slack_fast | -0.0896 ns |
+| hold_repair_skipped | timing repair after the clock tree and global routing left out | hold_slack_fast | -0.0916 ns |
 
 The loop's roots, fitted to deck L's errors as e(k+1) = p e(k) + q e(k-1) + r, are 0.84 and
 -0.44 at tt, 0.80 and 0.13 at ss and 0.90 and -1.00 at ff over the lock window, and 0.89 and
