@@ -1605,8 +1605,8 @@ loop`` at each corner) reads:
 
 Every deck L row of the project's own is met at all three corners. The model's agreement at
 ss is now over its 20 %: after the step the transistors' first error, less the settled
-offset, is about 5.27 ps against the model's 4.18 ps, and the second about 1.67 against
-2.32 ps; the cause is not isolated. At ff deck L still sits in the period-two cycle in its lock window
+offset, is 5.34 ps against the model's 4.18 ps, and the second 1.74 against
+2.31 ps (make step_replay); its parts are read in the next section. At ff deck L still sits in the period-two cycle in its lock window
 (-1.63 to -1.48 ps and +0.43 to +0.58 ps in turn, alternating root -0.999). From its start
 the transistor loop at ff lets its error fall from 22.90 to 3.53 ps in 9 cycles by 0.70 for
 the first and 0.78 to 0.89 a cycle after, where it fell by 0.70 to 0.75 a cycle from 80 ps
@@ -1644,6 +1644,86 @@ Review of the reference and its benches
    508 ns (make bias, before and after). analysis/bias.settle took its last five cycles as
    settled without a check; it now fails when they differ from the five before by over
    0.5 %, which every start of the runs above meets within 0.04 %.
+
+The model's agreement at ss on the switched-capacitor reference
+---------------------------------------------------------------
+
+With the fix above the row model_agreement at ss reads 21.84 % against at most 20 %, where
+it read 19.24 % on 20debfd. The sign-off's loop bench at ss was run again on the circuits of
+b0d588b (``signoff sim signoff/mdll.toml loop --corner ss``, build/signoff/base_ss, 77
+CPU-minutes) and gave the same figures to the printed digit (band 0, range 3, trim 28,
+step_error_pct 21.843 %). Its deck L was read cycle by cycle against the model fitted in the
+same run (``make step_replay``).
+
+The first comparison after the step sets the figure: 5.34 ps on transistors against 4.18 ps
+in the model, each less its settled offset; the second reads 1.74 against 2.31 ps. The first
+response is the sum of the ring's periods from the injected edge to fb against the reference
+period, and each part was read from deck L's edges:
+
+.. list-table:: First comparison after the step at ss, change from the lock window (ps)
+   :header-rows: 1
+
+   * - Part
+     - Transistors
+     - Model
+   * - ring's periods 2 to 19 of the count, from the vctrl step
+     - 3.69 (0.205 a period)
+     - 3.28 (0.182 a period)
+   * - the injected edge and the period after it, beyond the vctrl step (the ring's memory)
+     - 0.82 (injected edge 0.37 later, next period 0.45 longer)
+     - 0.57 (on the injected edge)
+   * - the reference edge at the core's ref node
+     - 0.47 (0.21 late in the step's cycle, 0.26 early in the next)
+     - 0
+   * - the rest (the first period's share of the vctrl step, the last period, fb and ref_q)
+     - 0.36
+     - 0.34
+
+The periods' excess has two parts. The vctrl step was 0.513 mV against 0.484 mV: the PFD's net
+width moved 20.7 ps for 20.2 ps of error (1.026 times) and the charge per picosecond of net
+width was 1.025 times the pump bench's Icp at range 3. And the ring's K at vctrl 0.336 V was
+2.00 to 2.05 per volt in deck L's own periods, and 2.00 per volt in a ring bench run by hand
+at 21 control steps (build/ring/ss/fine21), against 1.87 per volt from the model's table: the
+ring bench reads each band at five control steps 91 mV apart, and between them the model's
+monotone cubic cannot follow a band that bends from flat at the window's bottom to steep in
+its middle. Over 0.2 to 0.47 V the five-step table's K runs 21 % low to 5 % high in the bands
+at ss, nine steps 4 % either way, eleven 2 % (read against the 21-step run).
+
+The reference edge at the core's ref node moves with fb: ref_clk less ref read 12.01 ps with
+fb 29 ps early, 12.19 ps with fb on time, 12.23 ps at 1.5 ps late and 12.49 ps at 6.8 ps
+late, one curve through the pull-in, the lock window and the step, while ref_clk's own
+periods stayed within 0.01 ps of 4 ns. The model's reference has one fixed delay. The detector
+bench at ss with the signoff schedule (``make detector CORNER=ss``, build/detector/ss/refiso)
+gives the same curve with fb's ramps from a source (11.99 ps at -19.4 ps, 12.11 at 0.8 ps,
+12.52 at 11.1 ps and 13.09 at 21.8 ps), and so do its variants with the sampler replaced by
+its input load (``--without sampler``), and, by hand, with the edge mux's or the select
+counter's fb input on a separate source held at zero lead (build/detector/ss/iso-mux and
+iso-count). So the cause is none of these three loads of fb alone. In that bench the ring's
+other nodes (mux_out and c1, and sel from them) also move with the lead; which of them moves
+ref was not isolated.
+
+Attempt 1, not kept: the ring bench at nine control steps a band (benches/ring.py, STEPS),
+run by hand on a copy of the tree with the loop bench at tt, ss and ff (build/signoff/mend_tt,
+mend_ss and mend_ff) and ``make crossings`` (build/model/crossings/main):
+
+* ss: step_error_pct 18.45 % (met), deck L unchanged to the printed digit, since the
+  calibration chose the same band, range and trim.
+* ff: step_error_pct 72.10 % against 65.10 %, 10.8 % worse, with deck L unchanged (band 1,
+  range 1, trim 31; wander 2.210 ps).
+* tt: the calibration chose range 1 and trim 30 in place of range 2 and trim 29, and deck L
+  then read lock wander 0.821 ps (0.211 before), an alternating root of -0.863 in the lock
+  window, step_error_pct 18.22 % (8.35 before), dj 1.122 ps and spur -50.5 dBc.
+* crossings: bandwidth 3.96 to 8.64 MHz at all twelve (4.04 to 9.15 before), every N locked
+  within 5.002 us, alternating roots -0.570 and -0.620 at ff, 0.735 V, -40 and 125 C.
+* cost: the ring bench took 340, 296 and 238 CPU-seconds at ss, tt and ff against 183 at ss
+  with five steps, about 20 CPU-minutes more in the clean-clone CI.
+
+It met the agreement at ss but took the listed miss at ff over a tenth worse and moved the tt
+loop to a lock window with an alternating root beyond 0.5, so it is left out, and the ring
+bench keeps five steps. No other attempt was run in this round. The row model_agreement at ss
+stays in signoff/pending as missed at 21.84 % (the attempt's 18.45 % is not a figure of the
+kept circuits); the charge, K and reference-edge parts above are what a mend has to carry
+into the model, together.
 
 Logic and loop model
 --------------------

@@ -80,7 +80,7 @@ model at ss and ff by `make crossings`, whose crossings at 0.665 V, 125 C and at
 | deterministic jitter after trim (ps) | at most 5.0, stretch 3.0 | 1.258 | 1.856 | 2.257 | loop | met, stretch met |
 | reference spur (dBc) | at most -35 | -47.9 | -44.7 | -73.1 | loop | met |
 | power at tt (mW) | at most 12 | 0.307 | | | loop | met |
-| model against transistors on a +20 ps step (%) | at most 20 | 8.35 | 21.84 | 65.10 | loop | met at tt; ss and ff pending |
+| model against transistors on a +20 ps step (%) | at most 20 | 8.35 | 21.84 | 65.10 | loop | met at tt; ss missed by 1.84 points (one attempt, not kept, reached 18.45 % at ss but 72.10 % at ff; design notes, The model's agreement at ss on the switched-capacitor reference); ff pending |
 | deck L: logic live, lost, falls of lock, lock at the step, project rows | 1, 0, 0, 1 | 1, 0, 0, 1 | 1, 0, 0, 1 | 1, 0, 0, 1 | loop | met |
 | deck L: phase and window flags in the lock window, project rows | 0, 0 | 0, 0 | 0, 0 | 0, 0 | loop | met |
 | deterministic jitter, trim held at 32 (ps) | reported | 2.70 | | | make deck_u (launch at 5 ns, before the pump and DAC changes) | reported at tt only |
