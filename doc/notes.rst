@@ -1125,6 +1125,107 @@ loop benches started by hand with signoff sim's default report folder, which a r
 bench at ff already used, were stopped within seconds; the ff run's figures equal those of
 both clean-clone runs. No run of the change failed and then passed with the same load.
 
+Two clean clones of 4047a9c (documents only since 627e4d5; no circuit, bench or script
+changed) each ran ``time bash .ci/run`` in a fresh temporary folder with a read-only copy of
+the shared folder beside it, an empty HOME and CI=true, one after the other with nothing
+else running on the host. The host was slower than for 627e4d5: deck L cost 29.27, 27.85 and
+30.13 ms a point in the first and 26.60, 25.94 and 26.85 ms in the second.
+
+* First: real 103 min 12 s, user 562 min 4 s, sys 5 min 3 s, SIGNOFF FAIL, exit 1. The
+  model command at tt had not finished after sign-off's 30 minutes, so lock_time, bandwidth
+  and band_search_every_n had no value at tt, and the faults check then refused
+  pump_diode_halved, since bandwidth failed without the fault too; 582 tests passed.
+* Second: real 96 min 43 s, user 546 min 2 s, sys 5 min 1 s, exit 0. Its last lines:
+  faults 4 of 4 in 1380 s (pump_diode_halved 14.05, 15.32 and 9.26 MHz at tt, ss and ff;
+  reset_unknowns 13; hold_slack_fast -0.0916 ns), SIGNOFF OPEN, every failure (lock at ff,
+  model_agreement at ss and ff, random_jitter, logic_bench) in signoff/pending; 582 tests
+  passed in 329 s. Every figure equalled that of the first run where both gave one (model
+  bandwidth 7.34466 and 4.6698 MHz at ss and ff, lock wander 0.21083 to 2.2092 ps) and that
+  of 627e4d5's run.
+
+The one difference is the model command's wall time at tt against its 30 minutes, read from
+its folder's files (command start, model.params, cpu_ledger.txt): its block benches took
+1792 s in the first run, which then stopped it before its model runs, and 1722 s in the
+second, which ended at 1745 s. At ss and ff the command ended at 1667 and 1496 s, and 1602
+and 1479 s. The command runs at nice 10 beside the three loop benches, so its wall follows
+the host's speed and the others' load; at 14 ms a point it had about half the limit to spare.
+No run folder held two ngspice runs in either build tree (each deck in its own folder, the
+divider's varied netlists being includes), and the figures did not move, so the first run's
+failure is the time-out's margin on a slower host, not two runs sharing a file. It is not
+mended here: the limit stays, and ci_budget lists the margin.
+
+The ledger that .ci/run printed for the second run:
+
+.. list-table:: CPU-minutes by bench and fault, second clean-clone CI of 4047a9c
+   :header-rows: 1
+
+   * - Bench or fault
+     - tt
+     - ss
+     - ff
+     - Total
+   * - ring
+     - 3.1
+     - 3.2
+     - 2.6
+     - 8.9
+   * - divider
+     - 1.5
+     - 1.6
+     - 1.6
+     - 4.6
+   * - loop (deck L 51.64, 50.35 and 52.12)
+     - 85.0
+     - 83.6
+     - 85.8
+     - 254.5
+   * - model
+     - 32.8
+     - 32.9
+     - 31.1
+     - 96.8
+   * - logic (no corners)
+     - 3.4
+     -
+     -
+     - 3.4
+   * - flow (no corners)
+     - 24.1
+     -
+     -
+     - 24.1
+   * - fault divider_pullup_one_fin
+     - 1.6
+     - 1.6
+     - 1.4
+     - 4.6
+   * - fault pump_diode_halved
+     - 31.1
+     - 31.7
+     - 26.0
+     - 88.7
+   * - fault bad_n_without_reset
+     - 3.5
+     -
+     -
+     - 3.5
+   * - fault hold_repair_skipped
+     - 20.2
+     -
+     -
+     - 20.2
+   * - pytest and the rest of sign-off
+     -
+     -
+     -
+     - 41.6
+
+The ledger scaled its budget by 26.47 ms to 88.2 minutes and 397.0 CPU-minutes, and printed
+the run at 96.7 minutes and 551.0 CPU-minutes, 154.0 CPU-minutes over. Scaled to 12 ms a
+point the run is about 43.8 minutes and 250 CPU-minutes against 40 and 180, as for 627e4d5
+(44.0 and 252). The first run's ledger printed 103.1 minutes and 567.1 CPU-minutes against
+96.9 and 436.3 at 29.08 ms, with the model at tt missing.
+
 Failures and fixes
 ------------------
 
