@@ -1110,7 +1110,7 @@ results table of the README lists every row of the specification with its status
 The model's agreement on the step is met at tt and missed at ss and ff, against at most 20 %.
 At ss it misses by 1.84 points: in the first comparison after the step the transistors respond
 5.34 ps and the model 4.18 ps, since on transistors the vctrl step is 1.06 times the model's,
-the ring's K at the lock point is 2.00 per volt against the 1.87 that the model reads from the
+the ring's K at the lock point is 2.00 per volt against the 1.88 that the model reads from the
 ring bench's five control steps, the ring's memory adds 0.82 ps against 0.57 ps, and the core's
 ref edge moves with fb by 0.47 ps (loop bench at ss, read by make step_replay, schematic). The
 one attempt (the ring bench at nine steps) met ss at 18.45 % but took ff from 65.10 to

@@ -807,6 +807,6 @@ ring's memory and is not in this table.
    * - T10
      - medium
      - After T9 the model's step agreement at ss read 21.84 %.
-     - Ring bench at nine steps (K 6.8 % low from five); ff rose to 72.10 %, not kept.
+     - Ring bench at nine steps (K 6 % low from five); ff rose to 72.10 %, not kept.
      - loop at tt, ss and ff; make step_replay
      - open (model_agreement, listed)

@@ -1782,24 +1782,29 @@ period, and each part was read from deck L's edges:
 
 The periods' excess has two parts. The vctrl step was 0.513 mV against 0.484 mV: the PFD's net
 width moved 20.7 ps for 20.2 ps of error (1.026 times) and the charge per picosecond of net
-width was 1.025 times the pump bench's Icp at range 3. And the ring's K at vctrl 0.336 V was
-2.00 to 2.05 per volt in deck L's own periods, and 2.00 per volt in a ring bench run by hand
-at 21 control steps (build/ring/ss/fine21), against 1.87 per volt from the model's table: the
+width, read as the vctrl step times the pump bench's Cf, was 1.025 times the pump bench's Icp
+at range 3 (a ratio of the two benches' figures, not a separate run). And the ring's K at vctrl
+0.336 V was 2.00 per volt in deck L's own periods (0.205 ps a period for the 0.513 mV step),
+and 2.01 per volt in a ring bench run by hand at 21 control steps (build/ring/ss/fine21),
+against 1.88 per volt from the model's table at the model's lock point, 0.329 V: the
 ring bench reads each band at five control steps 91 mV apart, and between them the model's
 monotone cubic cannot follow a band that bends from flat at the window's bottom to steep in
-its middle. Over 0.2 to 0.47 V the five-step table's K runs 21 % low to 5 % high in the bands
-at ss, nine steps 4 % either way, eleven 2 % (read against the 21-step run).
+its middle. Over 0.2 to 0.47 V, against the 21-step run, the K of the five-step table (the
+run's own points, 91 mV apart) runs 21 % low to 5 % high in the bands at ss, that of a ring
+bench run by hand at nine steps (build/ring/ss/steps9) 4.3 % low to 4.0 % high, and that of
+the 21-step run's every other point 2 % either way.
 
 The reference edge at the core's ref node moves with fb: ref_clk less ref read 12.01 ps with
 fb 29 ps early, 12.19 ps with fb on time, 12.23 ps at 1.5 ps late and 12.49 ps at 6.8 ps
 late, one curve through the pull-in, the lock window and the step, while ref_clk's own
-periods stayed within 0.01 ps of 4 ns. The model's reference has one fixed delay. The detector
-bench at ss with the signoff schedule (``make detector CORNER=ss``, build/detector/ss/refiso)
+periods stayed within 0.01 ps of 4 ns apart from the step itself. The model's reference has one fixed delay. The detector
+bench at ss with the signoff schedule (``MDLL_CORNER=ss MDLL_WORKER=refiso python3 -m
+benches.detector_bench --schedule signoff``, build/detector/ss/refiso)
 gives the same curve with fb's ramps from a source (11.99 ps at -19.4 ps, 12.11 at 0.8 ps,
 12.52 at 11.1 ps and 13.09 at 21.8 ps), and so do its variants with the sampler replaced by
 its input load (``--without sampler``), and, by hand, with the edge mux's or the select
 counter's fb input on a separate source held at zero lead (build/detector/ss/iso-mux and
-iso-count). So the cause is none of these three loads of fb alone. In that bench the ring's
+iso-count; in the second the PFD, fed by the counter, also sees zero lead). So the cause is none of these three loads of fb alone. In that bench the ring's
 other nodes (mux_out and c1, and sel from them) also move with the lead; which of them moves
 ref was not isolated.
 
@@ -1817,7 +1822,7 @@ mend_ss and mend_ff) and ``make crossings`` (build/model/crossings/main):
 * crossings: bandwidth 3.96 to 8.64 MHz at all twelve (4.04 to 9.15 before), every N locked
   within 5.002 us, alternating roots -0.570 and -0.620 at ff, 0.735 V, -40 and 125 C.
 * cost: the ring bench took 340, 296 and 238 CPU-seconds at ss, tt and ff against 183 at ss
-  with five steps, about 20 CPU-minutes more in the clean-clone CI.
+  with five steps, an estimated 20 CPU-minutes more in the clean-clone CI (not run).
 
 It met the agreement at ss but took the listed miss at ff over a tenth worse and moved the tt
 loop to a lock window with an alternating root beyond 0.5, so it is left out, and the ring
